@@ -2,7 +2,8 @@
 # The including Makefile keeps its own default goal.
 RTL_SAVED_GOAL := $(.DEFAULT_GOAL)
 
-RTL_CORE_SOURCES := rtl/sairo_core.sv rtl/sairo_dlf.sv rtl/sairo_pico.sv rtl/sairo_dsm.sv
+RTL_CORE_SOURCES := rtl/sairo_core.sv rtl/sairo_regs.sv rtl/sairo_seq.sv rtl/sairo_dlf.sv \
+  rtl/sairo_pico.sv rtl/sairo_dsm.sv
 RTL_COSIM_SOURCES := rtl/sairo_cosim.v $(RTL_CORE_SOURCES)
 RTL_BUILD ?= build
 RTL_COSIM_DIR := $(RTL_BUILD)/cosim

@@ -1,101 +1,121 @@
 // Digital loop filter with the P-bank mask, its acquisition gear and the integral word.
-module sairo_dlf #(
-  parameter int unsigned GEAR_CYCLES = 64
-) (
+module sairo_dlf (
   input  logic        clk,
   input  logic        rst_n,
-  input  logic        bb,           // 1 = divider edge leads
+  input  logic        bb,             // 1 = divider edge leads
   input  logic        hold,
-  input  logic [7:0]  strap_integ,
+  input  logic [7:0]  integ_preset,
+  input  logic        load,           // word from integ_preset at the coming edge
+  input  logic        force_word,
+  input  logic [7:0]  force_int,
+  input  logic        acquire,
   input  logic [6:0]  kp,
   input  logic [9:0]  ki,
+  input  logic [1:0]  gear_step,      // whole LSB a cycle
+  input  logic [2:0]  gear_changes,
+  input  logic [9:0]  gear_limit,
   output logic [6:0]  kpen,
   output logic        gear,
-  output logic [19:0] word,         // 8 integer + 12 fraction bits
-  output logic [19:0] word_next     // value taken at the coming edge, for the DSM
+  output logic [19:0] word,           // 8 integer + 12 fraction bits
+  output logic [19:0] word_next       // value taken at the coming edge, for the DSM
 );
 
   // The MASH output spans word - 1 to word + 2, so the word stays in [1.0, 254.0) to keep
   // the DAC code inside 0..255 without wrapping.
   localparam logic [19:0] WORD_MIN = {8'd1, 12'h000};
   localparam logic [19:0] WORD_MAX = {8'd253, 12'hfff};
-  localparam int unsigned GEAR_BITS = $clog2(GEAR_CYCLES);
 
-  // RESET WORD
-  logic [19:0] word_reset;
-
-  always_comb begin
-    if (strap_integ < WORD_MIN[19:12])
-      word_reset = WORD_MIN;
-    else if (strap_integ > WORD_MAX[19:12])
-      word_reset = WORD_MAX;
+  function automatic logic [19:0] centred(input logic [7:0] whole);
+    if (whole < WORD_MIN[19:12])
+      return WORD_MIN;
+    else if (whole > WORD_MAX[19:12])
+      return WORD_MAX;
     else
-      word_reset = {strap_integ, 12'h800};
-  end
+      return {whole, 12'h800};
+  endfunction
 
   // INTEGRAL PATH
+  logic [19:0] step;
   logic [20:0] word_up;
   logic [20:0] floor_down;
 
-  assign word_up    = {1'b0, word} + {11'd0, ki};
-  assign floor_down = {1'b0, WORD_MIN} + {11'd0, ki};
+  assign step       = gear ? {6'd0, gear_step, 12'd0} : {10'd0, ki};
+  assign word_up    = {1'b0, word} + {1'b0, step};
+  assign floor_down = {1'b0, WORD_MIN} + {1'b0, step};
 
   always_comb begin
-    if (!rst_n)
-      word_next = word_reset;
+    if (!rst_n || load)
+      word_next = centred(integ_preset);
+    else if (force_word)
+      word_next = centred(force_int);
     else if (hold)
       word_next = word;
     else if (!bb)
       word_next = (word_up > {1'b0, WORD_MAX}) ? WORD_MAX : word_up[19:0];
     else
-      word_next = ({1'b0, word} < floor_down) ? WORD_MIN : word - {10'd0, ki};
+      word_next = ({1'b0, word} < floor_down) ? WORD_MIN : word - step;
   end
 
   always_ff @(posedge clk)
     word <= word_next;
 
   // ACQUISITION GEAR
-  // The first sample after reset only primes bb_last, so a bb that starts at 1 is not
-  // counted as a change.
-  logic                 primed;
-  logic                 bb_last;
-  logic [1:0]           changes;
-  logic [GEAR_BITS-1:0] cycles;
-  logic                 change;
-  logic                 gear_next;
+  // past[0] is the sample of the previous gear edge, and filled marks the samples taken
+  // since the gear started. The first gear edge only primes the history.
+  logic [6:0] past;
+  logic [6:0] filled;
+  logic [9:0] cycles;
+  logic [3:0] changes;
+  logic       closed;
+  logic       timeout;
+  logic       gear_next;
 
-  assign change    = primed && (bb != bb_last);
-  assign gear_next = gear && !(changes == 2'd1 && change)
-                          && !(cycles == GEAR_BITS'(GEAR_CYCLES - 1));
+  always_comb begin
+    changes = {3'd0, filled[0] && (bb != past[0])};
+    for (int k = 1; k < 7; k++)
+      changes = changes + {3'd0, filled[k] && (past[k] != past[k-1])};
+  end
+
+  assign closed  = (changes >= {1'b0, gear_changes});
+  assign timeout = ({1'b0, cycles} + 11'd1 >= {1'b0, gear_limit});
+
+  always_comb begin
+    if (acquire)
+      gear_next = 1'b1;
+    else if (force_word)
+      gear_next = 1'b0;
+    else
+      gear_next = gear && !closed && !timeout;
+  end
 
   always_ff @(posedge clk) begin
     if (!rst_n) begin
-      primed  <= 1'b0;
-      bb_last <= 1'b0;
-      changes <= 2'd0;
-      cycles  <= '0;
-      gear    <= 1'b1;
+      past   <= '0;
+      filled <= '0;
+      cycles <= '0;
+      gear   <= 1'b1;
     end else begin
-      primed  <= 1'b1;
-      bb_last <= bb;
-      if (gear) begin
+      if (gear && !acquire) begin
+        past   <= {past[5:0], bb};
+        filled <= {filled[5:0], 1'b1};
         cycles <= cycles + 1'b1;
-        if (change)
-          changes <= changes + 1'b1;
+      end else begin
+        filled <= '0;
+        cycles <= '0;
       end
       gear <= gear_next;
     end
   end
 
   // P-BANK MASK
-  // Hold parks every unit at the bank centre, gear or not.
+  // Hold and a forced word park every unit at the bank centre, gear or not.
   always_ff @(posedge clk) begin
-    if (!rst_n)
-      kpen <= hold ? 7'h00 : 7'h7f;
-    else if (hold)
+    if (hold || force_word)
       kpen <= 7'h00;
+    else if (!rst_n || gear_next)
+      kpen <= 7'h7f;
     else
-      kpen <= gear_next ? 7'h7f : kp;
+      kpen <= kp;
   end
 
 endmodule

@@ -82,7 +82,7 @@ test divider-all {every N from 12 to 16 wraps every N edges} -body {
 } -result {12 13 14 15 16}
 
 # DECK
-test deck-ports {d_cosim gets din MSB first with clk last and dout with gear first} -setup {
+test deck-ports {d_cosim gets din MSB first with clk last and dout with the word first} -setup {
     set dir [makeDirectory beh_deck]
 } -body {
     set run [beh::write_deck $dir {library /nowhere/sairo_cosim.so n 13 kp 21 ki 300}]
@@ -92,11 +92,11 @@ test deck-ports {d_cosim gets din MSB first with clk last and dout with gear fir
     regexp {Alogic \[\n(.*?) \] \[\n(.*?) \] logic} $text -> din dout
     set din [string map {+ ""} $din]
     set dout [string map {+ ""} $dout]
-    list [llength $din] [lrange $din 0 4] [lrange $din 48 end] [lrange $din 17 23] \
-        [llength $dout] [lindex $dout 0] [lindex $dout end] [dict get $run n]
+    list [llength $din] [lrange $din 0 6] [lrange $din 50 end] [lrange $din 19 25] \
+        [llength $dout] [lindex $dout 0] [lrange $dout 8 10] [lindex $dout end] [dict get $run n]
 } -cleanup {
     removeDirectory beh_deck
-} -result {51 {zero one one zero one} {bb rst_n clk} {zero zero one zero one zero one} 58 gear kpen0 13}
+} -result {53 {one div zero one one zero one} {bb rst_n clk} {zero zero one zero one zero one} 61 word7 {lock div_rst gear} kpen0 13}
 
 test deck-n-range {N outside 12 to 16 fails} -setup {
     set dir [makeDirectory beh_deck]

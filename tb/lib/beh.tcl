@@ -150,10 +150,10 @@ proc beh::write_deck {dir options} {
 
     # Start phase and counter preset
     # Until the first reference edge loads the straps, dout is zero and the DCO runs at f0.
-    # The phase it loses then (the edge's half, two bridge delays and half the DAC ramp)
-    # is given back in the start phase.
+    # The phase it loses then (the edge's half, the input bridge's 1 ps, the logic's 30 ps
+    # and half the DAC ramp) is given back in the start phase.
     set first_div [expr {$edge / 2 + $start_ps * 1e-12}]
-    set loading [expr {$edge / 2 + 7e-12}]
+    set loading [expr {$edge / 2 + 36e-12}]
     set phase0 [expr {-$first_div * $f_start + ($f_start - $f0) * $loading}]
     set before [expr {-int(ceil($phase0))}]
     set preset [expr {(($n - 1 - $before) % $n + $n) % $n}]
@@ -165,22 +165,26 @@ proc beh::write_deck {dir options} {
         lappend ref_points [format %.6g [expr {$t + $period / 2 + $edge}]] 0
     }
 
-    set din [concat \
+    # The divider here has no reset and no ripple count, so the logic starts from the straps
+    # with skip set.
+    set din [concat one div \
         [beh::constant $n 5] [beh::constant $mode 2] [beh::constant $ki 10] \
         [beh::constant $kp 7] [beh::constant $integ 8] [beh::constant $band 6] \
         [lrepeat 10 zero] bb rst_n clk]
-    set dout [concat gear [beh::bits ki 10] [beh::bits kp 7] bias_en fc_clr fc_en sw \
-        [beh::bits m 4] [beh::bits ibin 4] [beh::bits ith 15] [beh::bits band 6] \
-        [beh::bits kpen 7]]
-    if {[llength $din] != 51 || [llength $dout] != 58} { error "beh: port lists are wrong" }
+    set dout [concat [beh::bits word 8] lock div_rst gear [beh::bits ki 10] \
+        bias_en fc_clr fc_en sw [beh::bits m 4] [beh::bits ibin 4] [beh::bits ith 15] \
+        [beh::bits band 6] [beh::bits kpen 7]]
+    if {[llength $din] != 53 || [llength $dout] != 61} { error "beh: port lists are wrong" }
     set tuning [concat [beh::bits band 6] [beh::bits ith 15] [beh::bits ibin 4] \
         [beh::bits kpen 7] bbq]
     set tuning_in {}
     foreach name $tuning { lappend tuning_in a_$name }
-    set observed [concat [beh::bits kp 7] [beh::bits ki 10] [beh::bits m 4] sw \
+    # kp leaves the logic only as the P-bank mask, which equals it after the gear, so the
+    # mask is probed under the name kp.
+    set observed [concat [beh::bits kpen 7] [beh::bits ki 10] [beh::bits m 4] sw \
         [beh::bits band 6] div bb bbq gear]
     set observed_out {}
-    foreach name $observed { lappend observed_out o_$name }
+    foreach name $observed { lappend observed_out o_[string map {kpen kp} $name] }
 
     set counter {}
     for {set bit 0} {$bit < 5} {incr bit} {
@@ -193,7 +197,7 @@ proc beh::write_deck {dir options} {
     puts $fh "* BRIDGES AND GATES"
     puts $fh "* Every XSPICE delay is set, because the defaults are 1 ns."
     if {$library eq ""} { set library [spice::cosim_library] }
-    puts $fh ".model logic d_cosim simulation=\"$library\" delay=1p"
+    puts $fh ".model logic d_cosim simulation=\"$library\" delay=30p"
     puts $fh ".model to_digital adc_bridge in_low=[expr {$vlogic / 2}] in_high=[expr {$vlogic / 2}]"
     puts $fh "+ rise_delay=1p fall_delay=1p"
     puts $fh ".model to_dco dac_bridge out_low=0 out_high=$vlogic out_undef=[expr {$vlogic / 2}]"
@@ -216,7 +220,7 @@ proc beh::write_deck {dir options} {
     puts $fh "Aref \[ref rst\] \[clk rst_n\] to_digital"
     puts $fh ""
     puts $fh "* LOGIC"
-    puts $fh "* Both vectors are MSB first: din\[50\] and dout\[57\] come first."
+    puts $fh "* Both vectors are MSB first: din\[52\] and dout\[60\] come first."
     puts $fh "Alogic \["
     puts $fh "[beh::wrap $din] \] \["
     puts $fh "[beh::wrap $dout] \] logic"
@@ -320,7 +324,7 @@ proc beh::analyse {run text} {
     }
 
     # bb is read after the retiming edge, so entry k is the decision taken at edge k.
-    # kp is read just before edge k, where the logic uses it.
+    # The P-bank mask (probed as kp) is read just before edge k, where the bank uses it.
     set decisions {}
     set gains {}
     foreach t $ref_edges {

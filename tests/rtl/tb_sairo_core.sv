@@ -4,20 +4,57 @@ module tb_sairo_core;
   import "DPI-C" function void tb_report(input int passed, input int failed);
 
   // CLOCK AND STIMULUS
-  // 250 MHz; bb, reset and straps change on the falling edge, as the BBPD retimes bb there.
+  // 250 MHz; bb, reset, straps and the register port change on the falling edge, as the
+  // BBPD retimes bb there.
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   logic        bb = 1'b0;
+  logic        divclk = 1'b0;
+  logic [9:0]  cnt = 10'h2a5;
   logic [5:0]  strap_band = 6'd0;
   logic [7:0]  strap_integ = 8'd0;
   logic [6:0]  strap_kp = 7'd0;
   logic [9:0]  strap_ki = 10'd0;
   logic [1:0]  strap_mode = 2'd0;
   logic [4:0]  strap_n = 5'd12;
+  logic        strap_skip = 1'b1;
+  logic        reg_we = 1'b0;
+  logic [2:0]  reg_addr = 3'd0;
+  logic [15:0] reg_wdata = 16'd0;
 
   always #2 clk = ~clk;
 
+  // REGISTER MAP
+  localparam logic [2:0] CTRL    = 3'h0;
+  localparam logic [2:0] STATUS  = 3'h1;
+  localparam logic [2:0] BAND    = 3'h2;
+  localparam logic [2:0] INTEG   = 3'h3;
+  localparam logic [2:0] KP      = 3'h4;
+  localparam logic [2:0] KI      = 3'h5;
+  localparam logic [2:0] STEP    = 3'h6;
+  localparam logic [2:0] LOCKCFG = 3'h7;
+
+  localparam logic [15:0] STEP_RESET    = 16'ha026;   // ratio 16, ceiling 64, gear 1, rates 6/+0
+  localparam logic [15:0] LOCKCFG_RESET = 16'hf088;   // limit 1023, 4 changes, run 32, window 128
+
+  function automatic logic [15:0] ctrl(input logic [1:0] mode, input logic start,
+                                       input logic [4:0] n, input logic skip);
+    return {7'd0, skip, n, start, mode};
+  endfunction
+
+  function automatic logic [15:0] step_value(input logic [2:0] kp_rate, input logic [1:0] ki_rate,
+                                             input logic [1:0] gear_step, input logic [6:0] ceiling,
+                                             input logic [1:0] ratio);
+    return {ratio, ceiling, gear_step, ki_rate, kp_rate};
+  endfunction
+
+  function automatic logic [15:0] lockcfg(input logic [3:0] window, input logic [5:0] run,
+                                          input logic [2:0] changes, input logic [2:0] limit);
+    return {limit, changes, run, window};
+  endfunction
+
   // DEVICES
+  logic [15:0] reg_rdata;
   logic [6:0]  kpen;
   logic [5:0]  band;
   logic [14:0] ith;
@@ -27,6 +64,7 @@ module tb_sairo_core;
   logic        fc_en;
   logic        fc_clr;
   logic        bias_en;
+  logic        div_rst;
   logic [6:0]  kp;
   logic [9:0]  ki;
   logic        gear;
@@ -34,22 +72,61 @@ module tb_sairo_core;
   logic [19:0] word;
   logic        kp_at_ceiling;
   logic        cal_failed;
+  logic        cal_done;
+  logic        lock;
+  logic        lol;
+  logic        ref_missing;
+  logic [3:0]  state;
 
   sairo_core dut (
-    .clk, .rst_n, .bb, .strap_band, .strap_integ, .strap_kp, .strap_ki, .strap_mode, .strap_n,
-    .kpen, .band, .ith, .ibin, .m, .sw, .fc_en, .fc_clr, .bias_en, .kp, .ki, .gear,
-    .code, .word, .kp_at_ceiling, .cal_failed
+    .clk, .rst_n, .bb, .divclk, .cnt, .strap_band, .strap_integ, .strap_kp, .strap_ki,
+    .strap_mode, .strap_n, .strap_skip, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
+    .kpen, .band, .ith, .ibin, .m, .sw, .fc_en, .fc_clr, .bias_en, .div_rst, .kp, .ki, .gear,
+    .code, .word, .kp_at_ceiling, .cal_failed, .cal_done, .lock, .lol, .ref_missing, .state
   );
 
-  // The wrapper sees the same inputs through its vector, and its fields are compared with
-  // the core's outputs at every edge.
-  logic [50:0] din;
-  logic [57:0] dout;
+  // The wrapper sees the same inputs through its vector. Its fields are compared with the
+  // core's outputs at every edge until the first register write after a reset, since its
+  // own register port is tied off.
+  logic [52:0] din;
+  logic [60:0] dout;
+  bit          written = 1'b0;
 
-  assign din = {strap_n, strap_mode, strap_ki, strap_kp, strap_integ, strap_band, 10'h2a5, bb,
-                rst_n, clk};
+  assign din = {strap_skip, divclk, strap_n, strap_mode, strap_ki, strap_kp, strap_integ,
+                strap_band, cnt, bb, rst_n, clk};
 
   sairo_cosim wrap (.din, .dout);
+
+  // A loop filter of its own, for the sequencer controls that the core's sequencer does not
+  // drive yet
+  logic        alone_load = 1'b0;
+  logic        alone_force = 1'b0;
+  logic [7:0]  alone_force_int = 8'h55;
+  logic        alone_acquire = 1'b0;
+  logic        alone_hold = 1'b0;
+  logic [6:0]  alone_kpen;
+  logic        alone_gear;
+  logic [19:0] alone_word;
+  logic [19:0] alone_word_next;
+
+  sairo_dlf alone (
+    .clk, .rst_n, .bb,
+    .hold         (alone_hold),
+    .integ_preset (8'h40),
+    .load         (alone_load),
+    .force_word   (alone_force),
+    .force_int    (alone_force_int),
+    .acquire      (alone_acquire),
+    .kp           (7'd33),
+    .ki           (10'd100),
+    .gear_step    (2'd1),
+    .gear_changes (3'd4),
+    .gear_limit   (10'd1023),
+    .kpen         (alone_kpen),
+    .gear         (alone_gear),
+    .word         (alone_word),
+    .word_next    (alone_word_next)
+  );
 
   // RESULTS
   int passed = 0;
@@ -78,10 +155,13 @@ module tb_sairo_core;
   bit model_valid = 1'b0;
   int model_errors = 0;
   int wrap_errors = 0;
-  int ceiling_errors = 0;
+  int limit_errors = 0;
+  int kp_last = 1;
+  int ceiling_last = 1;
+  int ratio_last = 0;
 
-  function automatic int reset_word(input int integ);
-    int w = (integ << 12) | 'h800;
+  function automatic int centred(input int whole);
+    int w = (whole << 12) | 'h800;
     if (w < WORD_MIN) return WORD_MIN;
     if (w > WORD_MAX) return WORD_MAX;
     return w;
@@ -93,11 +173,19 @@ module tb_sairo_core;
     return t;
   endfunction
 
+  function automatic int ki_top(input int kp_code, input int ratio);
+    int top = kp_code << (ratio + 2);
+    return top > 1023 ? 1023 : top;
+  endfunction
+
   always @(posedge clk) begin
     int sum1;
     int sum2;
     int carry1;
     int carry2;
+    int size;
+    int ceiling;
+    int ratio;
 
     // outputs of the previous edge against its prediction
     if (model_valid) begin
@@ -111,26 +199,44 @@ module tb_sairo_core;
     end
 
     // cosim vector fields, from the interface table
-    if (dout[6:0] !== kpen || dout[12:7] !== band || dout[27:13] !== ith ||
+    if (!written && (dout[6:0] !== kpen || dout[12:7] !== band || dout[27:13] !== ith ||
         dout[31:28] !== ibin || dout[35:32] !== m || dout[36] !== sw || dout[37] !== fc_en ||
-        dout[38] !== fc_clr || dout[39] !== bias_en || dout[46:40] !== kp ||
-        dout[56:47] !== ki || dout[57] !== gear)
+        dout[38] !== fc_clr || dout[39] !== bias_en || dout[49:40] !== ki ||
+        dout[50] !== gear || dout[51] !== div_rst || dout[52] !== lock ||
+        dout[60:53] !== word[19:12]))
+    begin
+      if (wrap_errors < 5)
+        $display("wrapper mismatch at %0t: dout %h", $time, dout);
       wrap_errors++;
+    end
 
-    if (kp > 7'd64 || (!gear && kpen > 7'd64))
-      ceiling_errors++;
+    // gain limits; the ki ceiling follows kp one edge late
+    ceiling = (dut.kp_ceiling == 0) ? 1 : int'(dut.kp_ceiling);
+    ratio = int'(dut.ki_ratio);
+    if (rst_n && (int'(kp) > (ceiling > ceiling_last ? ceiling : ceiling_last) || kp < 7'd1 ||
+        ki < 10'd1 || int'(ki) > ki_top(kp_last > int'(kp) ? kp_last : int'(kp),
+                                         ratio > ratio_last ? ratio : ratio_last)))
+      limit_errors++;
+    kp_last = int'(kp);
+    ceiling_last = ceiling;
+    ratio_last = ratio;
 
     // prediction for this edge
     if (!rst_n) begin
-      model_word   = reset_word(int'(strap_integ));
+      model_word   = centred(int'(strap_integ));
       model_acc1   = 0;
       model_acc2   = 0;
       model_carry2 = 0;
       model_code   = model_word >> 12;
     end else begin
-      if (strap_mode != 2'd2) begin
-        if (!bb) model_word = model_word + int'(ki);
-        else     model_word = model_word - int'(ki);
+      if (dut.u_dlf.load) begin
+        model_word = centred(int'(dut.integ_preset));
+      end else if (dut.force_word) begin
+        model_word = centred(int'(dut.force_int));
+      end else if (!dut.hold) begin
+        size = gear ? (int'(dut.gear_step) << 12) : int'(ki);
+        if (!bb) model_word = model_word + size;
+        else     model_word = model_word - size;
         if (model_word > WORD_MAX) model_word = WORD_MAX;
         if (model_word < WORD_MIN) model_word = WORD_MIN;
       end
@@ -146,6 +252,17 @@ module tb_sairo_core;
     model_valid = 1'b1;
   end
 
+  // PATTERNS
+  // xorshift32 with a fixed seed, for reproducible noisy bb patterns
+  int unsigned seed = 32'h2545f491;
+
+  function automatic bit chance(input int percent);
+    seed ^= seed << 13;
+    seed ^= seed >> 17;
+    seed ^= seed << 5;
+    return (seed % 100) < percent;
+  endfunction
+
   // DRIVERS
   task automatic step(input logic b);
     @(negedge clk);
@@ -159,14 +276,17 @@ module tb_sairo_core;
     @(negedge clk);
     rst_n       = 1'b0;
     bb          = 1'b0;
+    reg_we      = 1'b0;
     strap_band  = band_value;
     strap_integ = integ;
     strap_kp    = kp_value;
     strap_ki    = ki_value;
     strap_mode  = mode;
     strap_n     = n;
+    strap_skip  = 1'b1;
     repeat (3) @(posedge clk);
     #0.5;
+    written = 1'b0;
   endtask
 
   // The first edge out of reset samples the bb left by start (0).
@@ -177,13 +297,33 @@ module tb_sairo_core;
     #0.5;
   endtask
 
-  task automatic set_mode(input logic [1:0] mode);
+  // A register access takes one loop cycle, with bb left as it was.
+  task automatic write_reg(input logic [2:0] address, input logic [15:0] data);
     @(negedge clk);
-    strap_mode = mode;
+    reg_we    = 1'b1;
+    reg_addr  = address;
+    reg_wdata = data;
+    written   = 1'b1;
+    @(posedge clk);
+    #0.5;
+    reg_we = 1'b0;
   endtask
 
-  // After the release edge, leaves the gear on a bb of 0, 1, 0.
+  task automatic read_reg(input logic [2:0] address, output logic [15:0] data);
+    @(negedge clk);
+    reg_addr = address;
+    @(posedge clk);
+    #0.5;
+    data = reg_rdata;
+  endtask
+
+  task automatic set_mode(input logic [1:0] mode);
+    write_reg(CTRL, ctrl(mode, 1'b0, dut.n, dut.skip));
+  endtask
+
+  // From the release edge (bb = 0), four changes on 1, 0, 1, 0 close the gear at the last.
   task automatic leave_gear;
+    step(1'b1);
     step(1'b0);
     step(1'b1);
     step(1'b0);
@@ -218,20 +358,28 @@ module tb_sairo_core;
     int peak;
     int low;
     int high;
+    int tally;
+    int updates;
+    bit ok;
+    logic b;
+    logic [15:0] data;
     logic [9:0] ki_before;
+    logic [6:0] kp_before;
     logic [19:0] word_before;
     int same;
     int late;
     int model_last;
 
-    // reset values from straps, two sets with every field different
+    // RESET VALUES
+    // two strap sets with every field different
     start(6'h2a, 8'h93, 7'd21, 10'd300, 2'd0, 5'd13);
     check(band == 6'h2a && m == 4'd6 && sw == 1'b1, "reset band, m and sw from straps (N = 13)");
     check(word == 20'h93800 && code == 8'h93, "reset word and code from strap_integ");
     check(ith == 15'h01ff && ibin == 4'h3, "reset thermometer and binary DAC bits");
     check(kp == 7'd21 && ki == 10'd300, "reset kp and ki from straps");
     check(kpen == 7'h7f && gear == 1'b1, "gear on and kpen all ones in reset");
-    check(fc_en == 1'b0 && fc_clr == 1'b1 && bias_en == 1'b1, "counter and bias controls");
+    check(fc_en == 1'b0 && fc_clr == 1'b1 && bias_en == 1'b1 && div_rst == 1'b0,
+          "counter, bias and divider controls with skip set");
 
     start(6'h15, 8'h4c, 7'd9, 10'd17, 2'd1, 5'd16);
     check(band == 6'h15 && m == 4'd8 && sw == 1'b0, "reset band, m and sw from straps (N = 16)");
@@ -248,46 +396,203 @@ module tb_sairo_core;
     check(word == 20'hfdfff && code == 8'd253, "strap_integ 255 starts at the high rail");
     check(kp == 7'd1, "strap_kp 0 starts at the kp floor");
 
-    // gear: shift down after the second bb change
+    start(6'h00, 8'd100, 7'd10, 10'd1000, 2'd0, 5'd12);
+    check(ki == 10'd160, $sformatf("strap_ki 1000 with kp 10 starts at 16 kp (%0d)", ki));
+
+    start(6'h00, 8'd100, 7'd10, 10'd50, 2'd0, 5'd9);
+    check(m == 4'd6 && sw == 1'b0 && dut.n == 5'd12, "strap N 9 is read as 12");
+    read_reg(STATUS, data);
+    check(data[5], "strap N 9 sets the N-refused flag");
+    start(6'h00, 8'd100, 7'd10, 10'd50, 2'd0, 5'd20);
+    check(m == 4'd8 && sw == 1'b0, "strap N 20 is read as 16");
+
+    // GEAR CLOSURE
+    // four changes on consecutive samples close it at the fourth
     start(6'h10, 8'h80, 7'd37, 10'd0, 2'd1, 5'd14);
     release_reset;
-    step(1'b0);
     step(1'b0);
     check(kpen == 7'h7f && gear, "gear on with bb constant after reset");
     step(1'b1);
-    check(kpen == 7'h7f && gear, "gear still on after one bb change");
-    step(1'b1);
-    step(1'b1);
-    check(kpen == 7'h7f && gear, "gear still on after one change and equal samples");
     step(1'b0);
-    check(kpen == 7'd37 && !gear, "shift down to kp at the edge of the second bb change");
+    step(1'b1);
+    check(kpen == 7'h7f && gear, "gear still on after three changes");
+    step(1'b0);
+    check(kpen == 7'd37 && !gear, "shift down to kp at the edge of the fourth change");
     step(1'b1);
     check(kpen == 7'd37 && !gear, "gear stays off");
 
-    // gear: shift down after 64 cycles
+    // changes every third sample never reach four among eight samples
+    start(6'h10, 8'h80, 7'd37, 10'd0, 2'd1, 5'd14);
+    release_reset;
+    count = 0;
+    for (int i = 0; i < 300; i++) begin
+      step(((i + 1) / 3) % 2 == 1);
+      if (gear) count++;
+    end
+    check(count == 300, $sformatf("changes three samples apart keep the gear on (%0d of 300)", count));
+
+    // changes two samples apart: the fourth change is the eighth sample after the release edge
+    start(6'h10, 8'h80, 7'd37, 10'd0, 2'd1, 5'd14);
+    release_reset;
+    count = 0;
+    for (int i = 0; i < 20 && gear; i++) begin
+      step(((i + 1) / 2) % 2 == 1);
+      count++;
+    end
+    check(count == 8 && !gear,
+          $sformatf("changes two samples apart close the gear at the fourth change (edge %0d)", count));
+
+    // timeout at gear_limit edges, release edge included
     start(6'h10, 8'h80, 7'd37, 10'd0, 2'd1, 5'd14);
     release_reset;
     count = gear ? 1 : 0;
-    for (int i = 0; i < 100; i++) begin
+    for (int i = 0; i < 1100; i++) begin
       step(1'b0);
       if (gear) begin
         count++;
-        if (kpen != 7'h7f) count = -1000;
+        if (kpen != 7'h7f) count = -10000;
       end
     end
-    check(count == 63 && !gear && kpen == 7'd37,
-          $sformatf("gear clears at the 64th edge with bb constant (on after %0d edges)", count));
+    check(count == 1022 && !gear && kpen == 7'd37,
+          $sformatf("gear clears at the 1023rd edge with bb constant (on after %0d edges)", count));
 
-    // integral direction and one-cycle latency
+    // closure and timeout fields
+    start(6'h10, 8'h80, 7'd37, 10'd0, 2'd1, 5'd14);
+    release_reset;
+    write_reg(LOCKCFG, lockcfg(4'd8, 6'd8, 3'd2, 3'd0));
+    count = gear ? 2 : -1000;
+    for (int i = 0; i < 200; i++) begin
+      step(1'b0);
+      if (gear) count++;
+    end
+    check(count == 126, $sformatf("gear_limit field 0 ends the gear at the 127th edge (%0d)", count));
+
+    start(6'h10, 8'h80, 7'd37, 10'd0, 2'd1, 5'd14);
+    release_reset;
+    write_reg(LOCKCFG, lockcfg(4'd8, 6'd8, 3'd2, 3'd7));
+    step(1'b1);
+    check(gear, "gear_changes 2: on after one change");
+    step(1'b0);
+    check(!gear && kpen == 7'd37, "gear_changes 2: off at the second change");
+
+    // GEAR INTEGRAL STEP
+    // whole LSB a cycle in the gear, ki after it
     start(6'h10, 8'h80, 7'd20, 10'd256, 2'd1, 5'd14);
     release_reset;
+    check(word == 20'h81800, "release edge in the gear adds one whole LSB on bb = 0");
+    step(1'b0);
+    check(word == 20'h82800, "gear step 1 adds 0x1000 on bb = 0");
+    step(1'b1);
+    check(word == 20'h81800, "gear step 1 subtracts 0x1000 on bb = 1");
+    write_reg(STEP, step_value(3'd6, 2'd0, 2'd3, 7'd64, 2'd2));
+    check(word == 20'h80800, "the STEP write edge still steps by the old gear step");
+    step(1'b1);
+    check(word == 20'h7d800, "gear step 3 subtracts 0x3000 on bb = 1");
+    step(1'b0);
+    check(word == 20'h80800, "gear step 3 adds 0x3000 on bb = 0");
+    write_reg(STEP, step_value(3'd6, 2'd0, 2'd0, 7'd64, 2'd2));
+    step(1'b1);
+    check(gear && word == 20'h83800, "gear step 0 holds the word");
+    write_reg(STEP, STEP_RESET);
+    for (int i = 0; i < 10 && gear; i++) step(i[0]);
+    check(!gear, "gear closed by alternating bb");
     word_before = word;
     step(1'b0);
-    check(word == word_before + 20'd256, "bb = 0 adds ki at the next edge");
+    check(word == word_before + 20'd256, "after the gear bb = 0 adds ki at the next edge");
     word_before = word;
     step(1'b1);
-    check(word == word_before - 20'd256, "bb = 1 subtracts ki at the next edge");
+    check(word == word_before - 20'd256, "after the gear bb = 1 subtracts ki at the next edge");
 
+    // KP UNTOUCHED DURING THE GEAR
+    // 1000 equal samples would raise kp by 15 codes if PICO ran in the gear.
+    start(6'h10, 8'd100, 7'd20, 10'd40, 2'd0, 5'd14);
+    release_reset;
+    repeat (1000) step(1'b0);
+    check(gear && kp == 7'd20 && ki == 10'd40,
+          $sformatf("kp and ki untouched over 1001 edges in the gear (kp %0d, ki %0d)", kp, ki));
+
+    // SEQUENCER CONTROLS ON THE LOOP FILTER
+    start(6'h10, 8'd100, 7'd20, 10'd40, 2'd1, 5'd14);
+    check(alone_word == 20'h40800 && alone_gear && alone_kpen == 7'h7f, "lone loop filter reset");
+    release_reset;
+    leave_gear;
+    check(!alone_gear && alone_kpen == 7'd33, "lone loop filter leaves the gear");
+
+    @(negedge clk);
+    alone_force = 1'b1;
+    alone_force_int = 8'h55;
+    for (int i = 0; i < 6; i++) step(i[0]);
+    check(alone_word == 20'h55800 && alone_kpen == 7'd0 && !alone_gear,
+          "force_word holds {force_int, 0x800} with kpen 0");
+    @(negedge clk);
+    alone_force_int = 8'h00;
+    step(1'b0);
+    check(alone_word == 20'h01000, "force_int 0 gives the low rail");
+    @(negedge clk);
+    alone_force_int = 8'hff;
+    step(1'b1);
+    check(alone_word == 20'hfdfff, "force_int 255 gives the high rail");
+    @(negedge clk);
+    alone_force_int = 8'h60;
+    step(1'b1);
+
+    // acquire in the last forced cycle: the gear is on from that edge
+    @(negedge clk);
+    alone_acquire = 1'b1;
+    bb = 1'b0;
+    check(!alone_gear, "gear off while acquire is high");
+    @(posedge clk);
+    #0.5;
+    alone_acquire = 1'b0;
+    alone_force = 1'b0;
+    check(alone_gear && alone_kpen == 7'd0 && alone_word == 20'h60800,
+          "acquire edge: gear on, word and kpen still forced");
+    step(1'b0);
+    check(alone_gear && alone_kpen == 7'h7f && alone_word == 20'h61800,
+          "first gear edge after acquire steps one whole LSB");
+    step(1'b1);
+    step(1'b0);
+    step(1'b1);
+    check(alone_gear, "three changes after acquire keep the gear");
+
+    // acquire while the gear runs clears its history
+    @(negedge clk);
+    alone_acquire = 1'b1;
+    bb = 1'b0;
+    @(posedge clk);
+    #0.5;
+    alone_acquire = 1'b0;
+    step(1'b1);
+    check(alone_gear, "a change just after a second acquire does not close the gear");
+    step(1'b0);
+    step(1'b1);
+    step(1'b0);
+    check(alone_gear, "three changes after the second acquire keep the gear");
+    step(1'b1);
+    check(!alone_gear && alone_kpen == 7'd33, "four changes after the second acquire close it");
+
+    @(negedge clk);
+    alone_load = 1'b1;
+    @(posedge clk);
+    #0.5;
+    alone_load = 1'b0;
+    check(alone_word == 20'h40800, "load takes the word to the preset");
+
+    @(negedge clk);
+    alone_hold = 1'b1;
+    alone_force = 1'b1;
+    alone_force_int = 8'h70;
+    @(posedge clk);
+    #0.5;
+    alone_force = 1'b0;
+    word_before = alone_word;
+    for (int i = 0; i < 20; i++) step(i[1]);
+    check(word_before == 20'h70800 && alone_word == word_before && alone_kpen == 7'd0,
+          "hold keeps a forced word with kpen 0");
+    @(negedge clk);
+    alone_hold = 1'b0;
+
+    // INTEGRAL PATH
     // The code must follow the model at the same edge; the model one edge late must not fit.
     start(6'h10, 8'h7f, 7'd20, 10'd1023, 2'd1, 5'd14);
     release_reset;
@@ -306,6 +611,7 @@ module tb_sairo_core;
     // clamp at the high rail with no wrap of the DSM output
     start(6'h10, 8'd250, 7'd20, 10'd1023, 2'd1, 5'd14);
     release_reset;
+    leave_gear;
     low = 255;
     high = 0;
     for (int i = 0; i < 200; i++) begin
@@ -322,6 +628,7 @@ module tb_sairo_core;
     // clamp at the low rail
     start(6'h10, 8'd4, 7'd20, 10'd1023, 2'd1, 5'd14);
     release_reset;
+    leave_gear;
     low = 255;
     high = 0;
     for (int i = 0; i < 200; i++) begin
@@ -335,34 +642,45 @@ module tb_sairo_core;
     check(low == 0 && high <= 3, $sformatf("low-rail codes %0d..%0d, no wrap", low, high));
     check_mean("low rail");
 
-    // DSM mean at several fractions
+    // the gear step also stops at the rails
+    start(6'h10, 8'd252, 7'd20, 10'd1, 2'd1, 5'd14);
+    release_reset;
+    repeat (5) step(1'b0);
+    check(gear && word == 20'hfdfff, "gear steps stop at the high rail");
+
+    // DSM mean at several fractions, each after leaving the gear with net zero
     start(6'h10, 8'd100, 7'd20, 10'd1023, 2'd1, 5'd14);
     release_reset;
-    check_mean("fraction 0x800");
+    check_mean("fraction 0x800, gear on");
 
     start(6'h10, 8'd100, 7'd20, 10'd1023, 2'd1, 5'd14);
     release_reset;
+    leave_gear;
     step(1'b0);
     check_mean("fraction 0xbff");
 
     start(6'h10, 8'd100, 7'd20, 10'd1023, 2'd1, 5'd14);
     release_reset;
+    leave_gear;
     step(1'b1);
     step(1'b1);
     check_mean("fraction 0x002");
 
     start(6'h10, 8'd100, 7'd20, 10'd1, 2'd1, 5'd14);
     release_reset;
+    leave_gear;
     step(1'b0);
     check_mean("fraction 0x801");
 
     start(6'h10, 8'd100, 7'd20, 10'd683, 2'd1, 5'd14);
     release_reset;
+    leave_gear;
     repeat (3) step(1'b1);
     check_mean("fraction 0x000 after 3 x 683 down");
 
+    // HOLD AND TRACK
     // hold from reset: P bank parked, word frozen, DSM running
-    start(6'h10, 8'd77, 7'd20, 10'd500, 2'd2, 5'd14);
+    start(6'h10, 8'd77, 7'd20, 10'd300, 2'd2, 5'd14);
     check(kpen == 7'd0, "hold parks kpen in reset");
     release_reset;
     count = 0;
@@ -376,26 +694,52 @@ module tb_sairo_core;
     end
     check(count == 0, "hold keeps kpen at 0 and the word frozen");
     check(low == 77 && high == 78, $sformatf("DSM runs in hold (codes %0d..%0d)", low, high));
-    check(kp == 7'd20 && ki == 10'd500, "gains frozen in hold");
+    check(kp == 7'd20 && ki == 10'd300, "gains frozen in hold");
+
+    // hold entered by CTRL in calibrate mode, then left
+    start(6'h10, 8'd100, 7'd30, 10'd40, 2'd0, 5'd14);
+    release_reset;
+    leave_gear;
+    set_mode(2'd2);
+    step(1'b0);
+    word_before = word;
+    kp_before = kp;
+    ki_before = ki;
+    count = 0;
+    for (int i = 0; i < 3000; i++) begin
+      step(1'b0);
+      if (kpen != 7'd0 || word != word_before) count++;
+    end
+    check(count == 0 && kp == kp_before && ki == ki_before,
+          "hold by CTRL: word, kpen and gains frozen over 3000 edges");
+    set_mode(2'd0);
+    step(1'b0);
+    check(kpen == kp && word != word_before, "leaving hold: kpen follows kp, the word moves again");
 
     // track: gains frozen on a pattern that would move them
     start(6'h10, 8'd100, 7'd20, 10'd40, 2'd1, 5'd14);
     release_reset;
     leave_gear;
     repeat (2000) step(1'b0);
-    check(kp == 7'd20 && ki == 10'd40 && kpen == 7'd20, "track keeps kp and ki");
+    check(kp == 7'd20 && ki == 10'd40 && kpen == 7'd20, "track strap keeps kp and ki");
 
-    // PICO: nothing moves while the gear is on
-    start(6'h10, 8'd100, 7'd20, 10'd40, 2'd0, 5'd14);
-    release_reset;
-    repeat (62) step(1'b0);
-    check(gear && kp == 7'd20 && ki == 10'd40, "kp and ki untouched for 63 edges in the gear");
-
-    // PICO: constant bb raises kp, alternating bb lowers it
     start(6'h10, 8'd100, 7'd20, 10'd40, 2'd0, 5'd14);
     release_reset;
     leave_gear;
-    check(kp == 7'd20, "kp untouched during the gear");
+    repeat (640) step(1'b0);
+    set_mode(2'd1);
+    kp_before = kp;
+    ki_before = ki;
+    repeat (5000) step(1'b0);
+    check(kp_before > 7'd20 && kp == kp_before && ki == ki_before && kpen == kp,
+          $sformatf("track by CTRL freezes kp at %0d and ki at %0d", kp, ki));
+
+    // PICO DIRECTIONS
+    // constant bb raises kp, alternating bb lowers it
+    start(6'h10, 8'd100, 7'd20, 10'd40, 2'd0, 5'd14);
+    release_reset;
+    leave_gear;
+    check(kp == 7'd20, "kp untouched until the gear ends");
     repeat (640) step(1'b0);
     check(kp == 7'd30 && kpen == 7'd30, $sformatf("640 equal neighbours raise kp 20 -> 30 (%0d)", kp));
     check(ki == 10'd40, "ki moves far slower than kp");
@@ -407,7 +751,7 @@ module tb_sairo_core;
     check(kp == 7'd30 && kpen == 7'd30,
           $sformatf("640 alternating samples lower kp 40 -> 30 (%0d)", kp));
 
-    // PICO: ki from the lag-two sign
+    // ki from the lag-two sign
     start(6'h10, 8'd100, 7'd30, 10'd40, 2'd0, 5'd14);
     release_reset;
     leave_gear;
@@ -419,29 +763,80 @@ module tb_sairo_core;
     start(6'h10, 8'd100, 7'd30, 10'd40, 2'd0, 5'd14);
     release_reset;
     leave_gear;
-    for (int i = 0; i < 4096; i++) step(i[0]);
-    check(ki == 10'd41, $sformatf("alternating bb raises ki by 1 in 4096 updates (%0d)", ki));
-    check(!cal_failed, "kp at its floor for fewer than 4096 updates is no failure");
+    repeat (4096) step(1'b1);
+    check(ki == 10'd41, $sformatf("constant bb raises ki by 1 in 4096 updates (%0d)", ki));
+    check(kp == 7'd64 && !cal_failed, "constant bb takes kp to the ceiling without a failure");
 
-    // PICO: kp held at the ceiling
-    start(6'h10, 8'd100, 7'd50, 10'd40, 2'd0, 5'd14);
+    // step sizes from STEP: kp one code per 16, ki one per 2^(4 + 6 + 1)
+    start(6'h10, 8'd100, 7'd20, 10'd40, 2'd0, 5'd14);
+    release_reset;
+    leave_gear;
+    write_reg(STEP, step_value(3'd4, 2'd1, 2'd1, 7'd64, 2'd2));
+    repeat (159) step(1'b0);
+    check(kp == 7'd30, $sformatf("kp rate 4: 160 equal neighbours raise kp 20 -> 30 (%0d)", kp));
+    start(6'h10, 8'd100, 7'd40, 10'd40, 2'd0, 5'd14);
+    release_reset;
+    leave_gear;
+    write_reg(STEP, step_value(3'd4, 2'd1, 2'd1, 7'd64, 2'd2));
+    repeat (4095) step(1'b0);
+    check(ki == 10'd42, $sformatf("ki rate 1 over kp rate 4: 4096 updates raise ki by 2 (%0d)", ki));
+
+    // KP CEILING
+    // 5000 updates of bb = 1 from 60: about 4700 of them at the ceiling
+    start(6'h10, 8'd100, 7'd60, 10'd40, 2'd0, 5'd14);
     release_reset;
     leave_gear;
     peak = 0;
-    for (int i = 0; i < 4000; i++) begin
+    for (int i = 0; i < 5000; i++) begin
       step(1'b1);
       if (int'(kp) > peak) peak = int'(kp);
       if (int'(kpen) > peak) peak = int'(kpen);
     end
     check(peak == 64 && kp == 7'd64 && kp_at_ceiling,
           $sformatf("kp stops at the ceiling of 64 (peak %0d)", peak));
-    check(!cal_failed, "a stop at the ceiling is not a failure");
+    check(!cal_failed && kp == 7'd64, "4700 updates at the ceiling are no failure");
     for (int i = 0; i < 32; i++) step(i[0]);
     check(kp == 7'd64, "kp stays at the ceiling after 32 steps down");
     for (int i = 0; i < 32; i++) step(i[0]);
     check(kp == 7'd63, "kp leaves the ceiling after 64 steps down");
+    read_reg(STATUS, data);
+    check(!data[4], "STATUS kp at ceiling clear below it");
 
-    // PICO: kp at its floor for 4096 updates fails calibration and restores the defaults
+    // a lowered ceiling pulls kp down at once
+    write_reg(STEP, step_value(3'd6, 2'd0, 2'd1, 7'd40, 2'd2));
+    step(1'b0);
+    check(kp == 7'd40 && kp_at_ceiling, $sformatf("ceiling written to 40 pulls kp down (%0d)", kp));
+    read_reg(STATUS, data);
+    check(data[4], "STATUS kp at ceiling");
+    write_reg(STEP, step_value(3'd6, 2'd0, 2'd1, 7'd0, 2'd2));
+    step(1'b0);
+    check(kp == 7'd1, "a ceiling of 0 is read as 1");
+
+    // KI CEILING RELATIVE TO KP
+    start(6'h10, 8'd100, 7'd20, 10'd300, 2'd1, 5'd14);
+    release_reset;
+    leave_gear;
+    check(ki == 10'd300, "ki 300 under 16 kp (320)");
+    write_reg(STEP, step_value(3'd6, 2'd0, 2'd1, 7'd64, 2'd1));
+    step(1'b0);
+    check(ki == 10'd160, $sformatf("ratio 8: ki pulled to 8 kp (%0d)", ki));
+    write_reg(STEP, step_value(3'd6, 2'd0, 2'd1, 7'd64, 2'd3));
+    step(1'b0);
+    check(ki == 10'd160, "a higher ratio does not raise ki");
+    write_reg(STEP, step_value(3'd6, 2'd0, 2'd1, 7'd5, 2'd0));
+    step(1'b0);
+    step(1'b0);
+    check(kp == 7'd5 && ki == 10'd20, $sformatf("kp ceiling 5 with ratio 4 gives ki 20 (%0d)", ki));
+
+    // in calibrate mode PICO raises ki against a falling kp
+    start(6'h10, 8'd100, 7'd12, 10'd180, 2'd0, 5'd14);
+    release_reset;
+    leave_gear;
+    for (int i = 0; i < 448; i++) step(i[0]);
+    check(kp == 7'd5 && ki == 10'd80, $sformatf("ki follows 16 kp down (kp %0d, ki %0d)", kp, ki));
+
+    // CALIBRATION FAILURE
+    // kp pushed into its floor on every update fails after one window of 4096
     start(6'h10, 8'd100, 7'd5, 10'd40, 2'd0, 5'd14);
     release_reset;
     leave_gear;
@@ -454,14 +849,244 @@ module tb_sairo_core;
     check(cal_failed && count == 4096,
           $sformatf("calibration fails after 4096 updates at the kp floor (%0d)", count));
     check(kp == 7'd5 && ki == 10'd40, "failed calibration restores the strap gains");
+    read_reg(STATUS, data);
+    check(data[3] && !data[2], "STATUS calibration failed, not done");
     repeat (200) step(1'b0);
     check(kp == 7'd5, "no update after a failed calibration");
 
-    // whole run
+    // the window is dropped off the rail: 3000 at the floor, 100 equal, 3000 more
+    start(6'h10, 8'd100, 7'd1, 10'd40, 2'd0, 5'd14);
+    release_reset;
+    leave_gear;
+    for (int i = 0; i < 3000; i++) step(i[0]);
+    check(kp == 7'd1, "kp at its floor after 3000 alternating samples");
+    repeat (100) step(1'b1);
+    check(kp > 7'd1, $sformatf("100 equal samples lift kp off the floor (%0d)", kp));
+    for (int i = 0; i < 3000; i++) step(i[0]);
+    check(kp == 7'd1 && !cal_failed, "fewer than 4096 updates at the floor since leaving it: no failure");
+
+    // kp at its floor moving away (lag-1 correlation +0.6) does not fail
+    start(6'h10, 8'd100, 7'd1, 10'd40, 2'd0, 5'd14);
+    release_reset;
+    leave_gear;
+    seed = 32'h2545f491;
+    b = 1'b0;
+    ok = 1'b1;
+    for (int i = 0; i < 4096; i++) begin
+      b = b ^ chance(20);
+      step(b);
+      if (cal_failed) ok = 1'b0;
+    end
+    check(ok && kp > 7'd1, $sformatf("kp at its floor rising with noise: no failure (kp %0d)", kp));
+
+    // kp pushed into its floor with probability 0.8 fails
+    start(6'h10, 8'd100, 7'd2, 10'd40, 2'd0, 5'd14);
+    release_reset;
+    leave_gear;
+    seed = 32'h2545f491;
+    b = 1'b0;
+    count = 0;
+    for (int i = 0; i < 8192 && !cal_failed; i++) begin
+      b = b ^ chance(80);
+      step(b);
+      count++;
+    end
+    check(cal_failed && kp == 7'd2, $sformatf("noisy push into the kp floor fails (after %0d)", count));
+
+    // ki strapped at 1 with lag-2 correlation +0.6 rises and does not fail
+    start(6'h10, 8'd100, 7'd30, 10'd1, 2'd0, 5'd14);
+    release_reset;
+    leave_gear;
+    seed = 32'h1f123bb5;
+    ok = 1'b1;
+    updates = 0;
+    for (int i = 0; i < 8192; i++) begin
+      b = dut.u_pico.bb_2 ^ chance(20);
+      step(b);
+      if (cal_failed) ok = 1'b0;
+    end
+    check(ok && ki >= 10'd2, $sformatf("ki strapped at 1 and rising: no failure (ki %0d)", ki));
+
+    // ki pushed into its floor with probability 0.8 fails
+    start(6'h10, 8'd100, 7'd30, 10'd1, 2'd0, 5'd14);
+    release_reset;
+    leave_gear;
+    seed = 32'h1f123bb5;
+    count = 0;
+    tally = 0;
+    for (int i = 0; i < 8192 && !cal_failed; i++) begin
+      b = dut.u_pico.bb_2 ^ chance(80);
+      tally += (b == dut.u_pico.bb_2) ? -1 : 1;
+      step(b);
+      count++;
+    end
+    check(cal_failed && ki == 10'd1 && kp == 7'd30,
+          $sformatf("noisy push into the ki floor fails (after %0d, tally %0d)", count, tally));
+
+    // ki strapped at 1023 (ratio 32, so kp's walk leaves the ceiling above 1023) and pushed up
+    start(6'h10, 8'd100, 7'd64, 10'd1023, 2'd0, 5'd14);
+    release_reset;
+    leave_gear;
+    write_reg(STEP, step_value(3'd6, 2'd0, 2'd1, 7'd64, 2'd3));
+    seed = 32'h0badcafe;
+    count = 0;
+    low = 1023;
+    for (int i = 0; i < 8192 && !cal_failed; i++) begin
+      b = dut.u_pico.bb_2 ^ chance(20);
+      step(b);
+      if (int'(ki) < low) low = int'(ki);
+      count++;
+    end
+    check(low == 1023, $sformatf("ki stays at 1023 when pushed up (least %0d)", low));
+    check(cal_failed && ki == 10'd1023, $sformatf("push into the ki top rail fails (after %0d)", count));
+
+    // defaults from the registers are the gains kept on failure
+    start(6'h10, 8'd100, 7'd30, 10'd40, 2'd0, 5'd14);
+    release_reset;
+    leave_gear;
+    write_reg(KP, 16'd6);
+    write_reg(KI, 16'd70);
+    for (int i = 0; i < 8000 && !cal_failed; i++) step(i[0]);
+    check(cal_failed && kp == 7'd6 && ki == 10'd70, $sformatf(
+          "failure keeps the register gains (kp %0d, ki %0d)", kp, ki));
+
+    // a start clears the failure and begins again from the presets
+    write_reg(CTRL, ctrl(2'd0, 1'b1, 5'd14, 1'b1));
+    step(1'b0);
+    check(!cal_failed && kp == 7'd6 && ki == 10'd70, "start clears the failure");
+
+    // CALIBRATION DONE
+    start(6'h10, 8'd100, 7'd30, 10'd40, 2'd0, 5'd14);
+    release_reset;
+    leave_gear;
+    seed = 32'h600dd00d;
+    for (int i = 0; i < 65535; i++) step(chance(50));
+    check(!cal_done, "not done after 65535 updates");
+    step(chance(50));
+    check(cal_done && !cal_failed, $sformatf("done after 65536 updates (kp %0d, ki %0d)", kp, ki));
+    read_reg(STATUS, data);
+    check(data[2], "STATUS calibration done");
+    write_reg(CTRL, ctrl(2'd0, 1'b1, 5'd14, 1'b1));
+    step(1'b0);
+    check(!cal_done && kp == 7'd30 && ki == 10'd40, "start clears done and restores the presets");
+
+    // REGISTERS
+    start(6'h2a, 8'h93, 7'd21, 10'd300, 2'd1, 5'd13);
+    read_reg(CTRL, data);
+    check(data == ctrl(2'd1, 1'b0, 5'd13, 1'b1), $sformatf("CTRL reset from straps (%h)", data));
+    read_reg(BAND, data);
+    check(data == 16'h002a, $sformatf("BAND reset from strap (%h)", data));
+    read_reg(INTEG, data);
+    check(data == 16'h0093, $sformatf("INTEG reset from strap (%h)", data));
+    read_reg(KP, data);
+    check(data == 16'd21, $sformatf("KP reset from strap (%h)", data));
+    read_reg(KI, data);
+    check(data == 16'd300, $sformatf("KI reset from strap (%h)", data));
+    read_reg(STEP, data);
+    check(data == STEP_RESET, $sformatf("STEP reset value (%h)", data));
+    read_reg(LOCKCFG, data);
+    check(data == LOCKCFG_RESET, $sformatf("LOCKCFG reset value (%h)", data));
+    check(dut.lock_window == 8'd128 && dut.lol_run == 8'd32 && dut.gear_changes == 3'd4 &&
+          dut.gear_limit == 10'd1023, "LOCKCFG reset fields");
+    check(dut.kp_rate == 3'd6 && dut.ki_rate == 2'd0 && dut.gear_step == 2'd1 &&
+          dut.kp_ceiling == 7'd64 && dut.ki_ratio == 2'd2, "STEP reset fields");
+    release_reset;
+
+    write_reg(STEP, 16'h5a3c);
+    read_reg(STEP, data);
+    check(data == 16'h5a3c, $sformatf("STEP written and read back (%h)", data));
+    check(dut.kp_rate == 3'd4 && dut.ki_rate == 2'd3 && dut.gear_step == 2'd1 &&
+          dut.kp_ceiling == 7'd52 && dut.ki_ratio == 2'd1, "STEP fields from 0x5a3c");
+    write_reg(STEP, STEP_RESET);
+
+    write_reg(LOCKCFG, 16'h93c5);
+    read_reg(LOCKCFG, data);
+    check(data == 16'h93c5, $sformatf("LOCKCFG written and read back (%h)", data));
+    check(dut.lock_window == 8'h50 && dut.lol_run == 8'hf0 && dut.gear_changes == 3'd4 &&
+          dut.gear_limit == 10'h27f, "LOCKCFG fields from 0x93c5");
+
+    write_reg(KP, 16'd45);
+    step(1'b0);
+    read_reg(KP, data);
+    check(data == 16'd45 && kp == 7'd45, $sformatf("KP write takes effect at once in track (%0d)", data));
+    write_reg(KI, 16'd600);
+    step(1'b0);
+    read_reg(KI, data);
+    check(data == 16'd600 && ki == 10'd600, $sformatf("KI write takes effect at once (%0d)", data));
+    write_reg(KP, 16'd90);
+    step(1'b0);
+    read_reg(KP, data);
+    check(data == 16'd64, $sformatf("KP write above the ceiling reads the ceiling (%0d)", data));
+
+    read_reg(STATUS, word_before[15:0]);
+    write_reg(STATUS, 16'hffff);
+    read_reg(STATUS, data);
+    check(data == word_before[15:0] && data[4], $sformatf("STATUS ignores writes (%h)", data));
+
+    // BAND and INTEG presets take effect at a start with skip set; hold keeps the word still
+    write_reg(CTRL, ctrl(2'd2, 1'b0, 5'd13, 1'b1));
+    write_reg(BAND, 16'h0011);
+    write_reg(INTEG, 16'h00c4);
+    write_reg(CTRL, ctrl(2'd2, 1'b1, 5'd13, 1'b1));
+    step(1'b0);
+    read_reg(BAND, data);
+    check(data == 16'h0011 && band == 6'h11, $sformatf("BAND preset after a start (%h)", data));
+    read_reg(INTEG, data);
+    check(data == 16'h00c4 && word == 20'hc4800, $sformatf("INTEG preset after a start (%h)", data));
+    read_reg(CTRL, data);
+    check(data == ctrl(2'd2, 1'b0, 5'd13, 1'b1), $sformatf("start reads back as 0 (%h)", data));
+
+    // N out of range is refused whole and flagged until an accepted write
+    write_reg(CTRL, ctrl(2'd0, 1'b0, 5'd11, 1'b0));
+    read_reg(CTRL, data);
+    check(data == ctrl(2'd2, 1'b0, 5'd13, 1'b1) && m == 4'd6 && sw,
+          $sformatf("N = 11 refused, CTRL kept (%h)", data));
+    read_reg(STATUS, data);
+    check(data[5], "N = 11 sets the refused flag");
+    write_reg(CTRL, ctrl(2'd0, 1'b0, 5'd17, 1'b0));
+    read_reg(CTRL, data);
+    check(data == ctrl(2'd2, 1'b0, 5'd13, 1'b1), $sformatf("N = 17 refused (%h)", data));
+    write_reg(CTRL, ctrl(2'd2, 1'b0, 5'd13, 1'b1));
+    read_reg(STATUS, data);
+    check(!data[5], "an accepted CTRL write clears the refused flag");
+
+    // a new N restarts; the same N does not
+    count = 0;
+    fork
+      begin
+        repeat (4) begin
+          @(posedge clk);
+          #0.5;
+          if (dut.restart) count++;
+        end
+      end
+      write_reg(CTRL, ctrl(2'd2, 1'b0, 5'd13, 1'b1));
+    join
+    check(count == 0, "writing the same N does not restart");
+    count = 0;
+    fork
+      begin
+        repeat (4) begin
+          @(posedge clk);
+          #0.5;
+          if (dut.restart) count++;
+        end
+      end
+      write_reg(CTRL, ctrl(2'd2, 1'b0, 5'd15, 1'b1));
+    join
+    check(count == 1 && m == 4'd7 && sw, "a new N is taken and restarts once");
+    read_reg(CTRL, data);
+    check(data == ctrl(2'd2, 1'b0, 5'd15, 1'b1), $sformatf("CTRL with N = 15 (%h)", data));
+
+    // mode 3 acts as track
+    write_reg(CTRL, ctrl(2'd3, 1'b0, 5'd15, 1'b1));
+    check(!dut.calibrate && !dut.hold, "mode 3 is neither calibrate nor hold");
+
+    // WHOLE RUN
     check(model_errors == 0, $sformatf("word and DAC code follow the model at every edge (%0d mismatches)",
                                        model_errors));
     check(wrap_errors == 0, $sformatf("cosim vector fields match the core (%0d mismatches)", wrap_errors));
-    check(ceiling_errors == 0, $sformatf("kp above the ceiling at %0d edges", ceiling_errors));
+    check(limit_errors == 0, $sformatf("kp or ki outside its limits at %0d edges", limit_errors));
 
     $display("%0d passed, %0d failed", passed, failed);
     tb_report(passed, failed);

@@ -1,0 +1,185 @@
+// Register block of SAIRO, with the straps as reset values of the presets.
+module sairo_regs (
+  input  logic        clk,
+  input  logic        rst_n,
+
+  input  logic [5:0]  strap_band,
+  input  logic [7:0]  strap_integ,
+  input  logic [6:0]  strap_kp,
+  input  logic [9:0]  strap_ki,
+  input  logic [1:0]  strap_mode,
+  input  logic [4:0]  strap_n,
+  input  logic        strap_skip,
+
+  input  logic        reg_we,
+  input  logic [2:0]  reg_addr,
+  input  logic [15:0] reg_wdata,
+  output logic [15:0] reg_rdata,
+
+  input  logic        lock,
+  input  logic        lol,
+  input  logic        ref_missing,
+  input  logic        cal_done,
+  input  logic        cal_failed,
+  input  logic        kp_at_ceiling,
+  input  logic        gear,
+  input  logic [3:0]  state,
+  input  logic [5:0]  band,
+  input  logic [7:0]  word_int,
+  input  logic [6:0]  kp,
+  input  logic [9:0]  ki,
+
+  output logic [1:0]  mode,
+  output logic [4:0]  n,
+  output logic        skip,
+  output logic        restart,        // one cycle, after a start or a new N
+  output logic [5:0]  band_preset,
+  output logic [7:0]  integ_preset,
+  output logic [6:0]  kp_preset,
+  output logic [9:0]  ki_preset,
+  output logic        kp_load,        // one cycle, after a write of KP
+  output logic        ki_load,
+  output logic [2:0]  kp_rate,
+  output logic [1:0]  ki_rate,
+  output logic [1:0]  gear_step,
+  output logic [6:0]  kp_ceiling,
+  output logic [1:0]  ki_ratio,
+  output logic [7:0]  lock_window,
+  output logic [7:0]  lol_run,
+  output logic [2:0]  gear_changes,
+  output logic [9:0]  gear_limit
+);
+
+  localparam logic [2:0] CTRL    = 3'h0;
+  localparam logic [2:0] STATUS  = 3'h1;
+  localparam logic [2:0] BAND    = 3'h2;
+  localparam logic [2:0] INTEG   = 3'h3;
+  localparam logic [2:0] KP      = 3'h4;
+  localparam logic [2:0] KI      = 3'h5;
+  localparam logic [2:0] STEP    = 3'h6;
+  localparam logic [2:0] LOCKCFG = 3'h7;
+
+  localparam logic [15:0] STEP_RESET    = {2'd2, 7'd64, 2'd1, 2'd0, 3'd6};
+  localparam logic [15:0] LOCKCFG_RESET = {3'd7, 3'd4, 6'd8, 4'd8};
+
+  // STRAPPED N
+  logic [4:0] strap_n_legal;
+  logic       strap_n_bad;
+
+  assign strap_n_bad   = (strap_n < 5'd12) || (strap_n > 5'd16);
+  assign strap_n_legal = (strap_n < 5'd12) ? 5'd12 : (strap_n > 5'd16) ? 5'd16 : strap_n;
+
+  // WRITES
+  logic [1:0]  mode_q;
+  logic [4:0]  n_q;
+  logic        skip_q;
+  logic        n_refused;
+  logic [5:0]  band_q;
+  logic [7:0]  integ_q;
+  logic [6:0]  kp_q;
+  logic [9:0]  ki_q;
+  logic [15:0] step_q;
+  logic [15:0] lockcfg_q;
+
+  logic [4:0]  n_written;
+  logic        n_legal;
+
+  assign n_written = reg_wdata[7:3];
+  assign n_legal   = (n_written >= 5'd12) && (n_written <= 5'd16);
+
+  always_ff @(posedge clk) begin
+    if (!rst_n) begin
+      mode_q    <= strap_mode;
+      n_q       <= strap_n_legal;
+      skip_q    <= strap_skip;
+      n_refused <= strap_n_bad;
+      band_q    <= strap_band;
+      integ_q   <= strap_integ;
+      kp_q      <= strap_kp;
+      ki_q      <= strap_ki;
+      step_q    <= STEP_RESET;
+      lockcfg_q <= LOCKCFG_RESET;
+      restart   <= 1'b0;
+      kp_load   <= 1'b0;
+      ki_load   <= 1'b0;
+    end else begin
+      restart <= 1'b0;
+      kp_load <= 1'b0;
+      ki_load <= 1'b0;
+      if (reg_we) begin
+        case (reg_addr)
+          CTRL: begin
+            // A write with N out of range is refused whole.
+            if (n_legal) begin
+              mode_q    <= reg_wdata[1:0];
+              n_q       <= n_written;
+              skip_q    <= reg_wdata[8];
+              n_refused <= 1'b0;
+              restart   <= reg_wdata[2] || (n_written != n_q);
+            end else begin
+              n_refused <= 1'b1;
+            end
+          end
+          BAND:    band_q    <= reg_wdata[5:0];
+          INTEG:   integ_q   <= reg_wdata[7:0];
+          KP: begin
+            kp_q    <= reg_wdata[6:0];
+            kp_load <= 1'b1;
+          end
+          KI: begin
+            ki_q    <= reg_wdata[9:0];
+            ki_load <= 1'b1;
+          end
+          STEP:    step_q    <= reg_wdata;
+          LOCKCFG: lockcfg_q <= reg_wdata;
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  // FIELDS
+  // The straps reach the fields while reset is held, so the first edge out of reset
+  // already sees them.
+  assign mode         = rst_n ? mode_q  : strap_mode;
+  assign n            = rst_n ? n_q     : strap_n_legal;
+  assign skip         = rst_n ? skip_q  : strap_skip;
+  assign band_preset  = rst_n ? band_q  : strap_band;
+  assign integ_preset = rst_n ? integ_q : strap_integ;
+  assign kp_preset    = rst_n ? kp_q    : strap_kp;
+  assign ki_preset    = rst_n ? ki_q    : strap_ki;
+
+  // The ki rate is stored as its distance beyond the 64-fold minimum, so every write keeps
+  // the ki step at least 64 times smaller than the kp step.
+  assign kp_rate      = step_q[2:0];
+  assign ki_rate      = step_q[4:3];
+  assign gear_step    = step_q[6:5];
+  assign kp_ceiling   = step_q[13:7];
+  assign ki_ratio     = step_q[15:14];
+
+  assign lock_window  = {lockcfg_q[3:0], 4'h0};
+  assign lol_run      = {lockcfg_q[9:4], 2'b00};
+  assign gear_changes = lockcfg_q[12:10];
+  assign gear_limit   = {lockcfg_q[15:13], 7'h7f};
+
+  // READS
+  // Read data is registered, so it shows the register addressed at the previous edge.
+  logic [15:0] status;
+
+  assign status = {4'd0, state, gear, ref_missing, n_refused, kp_at_ceiling, cal_failed,
+                   cal_done, lol, lock};
+
+  always_ff @(posedge clk) begin
+    case (reg_addr)
+      CTRL:    reg_rdata <= {7'd0, skip, n, 1'b0, mode};
+      STATUS:  reg_rdata <= status;
+      BAND:    reg_rdata <= {10'd0, band};
+      INTEG:   reg_rdata <= {8'd0, word_int};
+      KP:      reg_rdata <= {9'd0, kp};
+      KI:      reg_rdata <= {6'd0, ki};
+      STEP:    reg_rdata <= step_q;
+      default: reg_rdata <= lockcfg_q;
+    endcase
+  end
+
+endmodule
