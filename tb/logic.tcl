@@ -83,26 +83,32 @@ proc logic::main {} {
     file mkdir $dir
     set parts {}
 
+    # Every build is at -O0, because compiling takes nearly all of the bench's CPU and the
+    # runs are short. The variables reach Verilator's own make through MAKEFLAGS.
+    set fast {OPT_FAST=-O0 OPT_GLOBAL=-O0}
+
     # closed loop around the behavioural analog
     set loop [file join $dir loop]
     file mkdir $loop
+    set sources [list tests/logic/logic_analog.sv tests/logic/tb_logic.sv {*}[lsort [glob rtl/*.sv]]]
     logic::build "the closed-loop bench" [file join $loop build.log] \
-        verilator --binary --timing -j 2 -Wno-fatal --top-module tb_logic --Mdir $loop \
-        -o tb_logic tests/logic/logic_analog.sv tests/logic/tb_logic.sv {*}[lsort [glob rtl/*.sv]]
+        verilator --binary --timing -j 2 -Wno-fatal --output-split 0 \
+        -MAKEFLAGS [lindex $fast 0] -MAKEFLAGS [lindex $fast 1] \
+        --top-module tb_logic --Mdir $loop -o tb_logic {*}$sources
     lappend parts loop [logic::part loop [file join $loop tb_logic] $loop]
 
     # the core's own self-check, through the rule of rtl/rtl.mk
     set core [file join $dir rtl]
     logic::build "the core self-check" [file join $dir core-build.log] \
-        make -f rtl/rtl.mk RTL_BUILD=$core $core/rtl-test/tb_sairo_core
+        make -f rtl/rtl.mk RTL_BUILD=$core {*}$fast $core/rtl-test/tb_sairo_core
     lappend parts core [logic::part core [file join $core rtl-test tb_sairo_core] $dir]
 
     # the sequencer's own self-check, where it exists
     if {[file exists tests/rtl/tb_sairo_seq.sv]} {
         set seq [file join $dir seq]
         logic::build "the sequencer self-check" [file join $dir seq-build.log] \
-            make -f tests/rtl/seq.mk SEQ_BUILD=$seq $seq/tb_sairo_seq
-        lappend parts seq [logic::part seq [file join $seq tb_sairo_seq] $dir]
+            make -f tests/rtl/seq.mk SEQ_BUILD=$seq {*}$fast $seq/seq-test/verilator/tb_sairo_seq
+        lappend parts seq [logic::part seq [file join $seq seq-test verilator tb_sairo_seq] $dir]
     }
 
     # FIGURES
