@@ -288,6 +288,8 @@ module tb_logic;
     target = 0.25 * real'(n);
     start_core(6'd0, 8'd128, 7'd20, 10'd64, 2'd0, 5'(n), 1'b0);
     wait_lock(1500, took);
+    $display("N = %0d: lock from reset in %0d cycles at band %0d, nearest %0d", n, took, band,
+             nearest_band(target));
     check(took > 0 && took <= 750, $sformatf("N = %0d: lock from reset in %0d cycles (at most 750)", n, took));
     check(band_fits(int'(band), target),
           $sformatf("N = %0d: band %0d found, nearest %0d", n, band, nearest_band(target)));
@@ -328,10 +330,14 @@ module tb_logic;
     analog.f_offset = analog.f_offset + jump_ghz;
     wait_lol(300, took);
     check(took > 0, $sformatf("jump %.0f MHz: loss of lock flagged (%0d cycles)", jump_ghz * 1e3, took));
-    if (took > 0) check(!lock, $sformatf("jump %.0f MHz: lock cleared with loss of lock", jump_ghz * 1e3));
-    wait_lock(1500, took);
-    check(took > 0, $sformatf("jump %.0f MHz: lock regained (%0d cycles)", jump_ghz * 1e3, took));
+    check(!lock, $sformatf("jump %.0f MHz: lock cleared", jump_ghz * 1e3));
+    took = -1;
+    if (!lock) wait_lock(1500, took);
+    check(took > 0, $sformatf("jump %.0f MHz: lock regained after it was cleared (%0d cycles)",
+                              jump_ghz * 1e3, took));
     observe(200);
+    $display("jump %.0f MHz: lock back in %0d cycles, band %0d to %0d, edge error within %.1f ps",
+             jump_ghz * 1e3, took, band_before, band, obs_max_err_ps);
     check(obs_unlocked == 0 && obs_max_err_ps < 30.0,
           $sformatf("jump %.0f MHz: lock held after reacquisition (%.1f ps)", jump_ghz * 1e3, obs_max_err_ps));
     if (new_band)
@@ -396,17 +402,19 @@ module tb_logic;
     check(kp < 7'd40, $sformatf("track: kp moves once calibrate is set (%0d)", kp));
   endtask
 
+  // A start at kp = 1 cannot hold lock against the ring noise, so lock is judged once
+  // PICO has run.
   task automatic pico_case(input logic [6:0] start_kp);
     int          took;
     logic [13:0] codes;
     codes = skip_codes(16);
     start_core(codes[13:8], codes[7:0], start_kp, 10'd64, 2'd0, 5'd16, 1'b1);
-    wait_lock(600, took);
-    check(took > 0, $sformatf("PICO from kp %0d: locked", start_kp));
     cycles(30000);
     check(kp >= 7'd8 && kp <= 7'd40, $sformatf("PICO from kp %0d: kp settles at %0d", start_kp, kp));
     observe(8192);
+    $display("PICO from kp %0d: kp %0d, ki %0d, lag-1 of bb %.3f", start_kp, kp, ki, obs_lag1);
     check(magnitude(obs_lag1) < 0.1, $sformatf("PICO from kp %0d: lag-1 of bb %.3f", start_kp, obs_lag1));
+    check(obs_unlocked == 0, $sformatf("PICO from kp %0d: locked at the converged gains", start_kp));
     check(!cal_failed, $sformatf("PICO from kp %0d: calibration not failed", start_kp));
   endtask
 
@@ -584,6 +592,14 @@ module tb_logic;
     check(!ref_missing, "reference back: missing reference cleared");
   endtask
 
+  // The whole sequence takes about 0.8 ms of simulated time.
+  initial begin
+    #(T_REF * 500000);
+    $display("FAIL simulated time limit reached");
+    $display("%0d passed, %0d failed", passed, failed + 1);
+    $finish;
+  end
+
   // SEQUENCE
   initial begin
     int took;
@@ -592,12 +608,17 @@ module tb_logic;
       band_search(n);
     skip_start;
 
-    // loss of lock and reacquisition at N = 16
+    // loss of lock and reacquisition at N = 16, each large jump from a fresh lock
     start_core(6'd0, 8'd128, 7'd20, 10'd64, 2'd0, 5'd16, 1'b0);
     wait_lock(1500, took);
     check(took > 0, "jump: locked before the jumps");
     frequency_jump(0.012, 1'b0);
     frequency_jump(-0.012, 1'b0);
+    start_core(6'd0, 8'd128, 7'd20, 10'd64, 2'd0, 5'd16, 1'b0);
+    wait_lock(1500, took);
+    frequency_jump(-0.04, 1'b1);
+    start_core(6'd0, 8'd128, 7'd20, 10'd64, 2'd0, 5'd16, 1'b0);
+    wait_lock(1500, took);
     frequency_jump(-0.08, 1'b1);
 
     hold_case;
