@@ -462,6 +462,24 @@ module tb_logic;
     check(obs_unlocked == 0, "no noise: lock held with the default gains");
   endtask
 
+  // With the P path of the wrong sign the loop cannot settle, so the logic must either fail
+  // calibration or withhold lock.
+  task automatic wrong_sign_case;
+    logic [13:0] codes;
+    codes = skip_codes(16);
+    start_core(codes[13:8], codes[7:0], 7'd20, 10'd200, 2'd0, 5'd16, 1'b1);
+    analog.p_sign = -1.0;
+    cycles(60000);
+    observe(2000);
+    $display("wrong P sign: kp %0d, ki %0d, failed %0d, DCO %.4f GHz, edge error up to %.1f ps, %0d of 2000 edges unlocked",
+             kp, ki, cal_failed, analog.f_center_ghz, obs_max_err_ps, obs_unlocked);
+    check(cal_failed || obs_unlocked == 2000,
+          $sformatf("wrong P sign: calibration failed or lock withheld (%0d of 2000 edges locked)",
+                    2000 - obs_unlocked));
+    if (cal_failed)
+      check(kp == 7'd20 && ki == 10'd200, $sformatf("wrong P sign: default gains kept (%0d, %0d)", kp, ki));
+  endtask
+
   task automatic register_case;
     logic [15:0] data;
     logic [15:0] step_reset;
@@ -627,6 +645,7 @@ module tb_logic;
     pico_case(7'd64);
     ceiling_case;
     no_noise_case;
+    wrong_sign_case;
     register_case;
     n_range_case;
     reference_case;
