@@ -139,28 +139,33 @@ module sairo_regs (
   end
 
   // FIELDS
-  // The straps reach the fields while reset is held, so the first edge out of reset
-  // already sees them.
-  assign mode         = rst_n ? mode_q  : strap_mode;
-  assign n            = rst_n ? n_q     : strap_n_legal;
-  assign skip         = rst_n ? skip_q  : strap_skip;
-  assign band_preset  = rst_n ? band_q  : strap_band;
-  assign integ_preset = rst_n ? integ_q : strap_integ;
-  assign kp_preset    = rst_n ? kp_q    : strap_kp;
-  assign ki_preset    = rst_n ? ki_q    : strap_ki;
+  // The straps and reset values reach the fields while reset is held, so a reset of a
+  // single edge already loads the gains and word from them.
+  logic [15:0] step;
+  logic [15:0] lockcfg;
+
+  assign mode         = rst_n ? mode_q    : strap_mode;
+  assign n            = rst_n ? n_q       : strap_n_legal;
+  assign skip         = rst_n ? skip_q    : strap_skip;
+  assign band_preset  = rst_n ? band_q    : strap_band;
+  assign integ_preset = rst_n ? integ_q   : strap_integ;
+  assign kp_preset    = rst_n ? kp_q      : strap_kp;
+  assign ki_preset    = rst_n ? ki_q      : strap_ki;
+  assign step         = rst_n ? step_q    : STEP_RESET;
+  assign lockcfg      = rst_n ? lockcfg_q : LOCKCFG_RESET;
 
   // The ki rate is stored as its distance beyond the 64-fold minimum, so every write keeps
   // the ki step at least 64 times smaller than the kp step.
-  assign kp_rate      = step_q[2:0];
-  assign ki_rate      = step_q[4:3];
-  assign gear_step    = step_q[6:5];
-  assign kp_ceiling   = step_q[13:7];
-  assign ki_ratio     = step_q[15:14];
+  assign kp_rate      = step[2:0];
+  assign ki_rate      = step[4:3];
+  assign gear_step    = step[6:5];
+  assign kp_ceiling   = step[13:7];
+  assign ki_ratio     = step[15:14];
 
-  assign lock_window  = {lockcfg_q[3:0], 4'h0};
-  assign lol_run      = {lockcfg_q[9:4], 2'b00};
-  assign gear_changes = lockcfg_q[12:10];
-  assign gear_limit   = {lockcfg_q[15:13], 7'h7f};
+  assign lock_window  = {lockcfg[3:0], 4'h0};
+  assign lol_run      = {lockcfg[9:4], 2'b00};
+  assign gear_changes = lockcfg[12:10];
+  assign gear_limit   = {lockcfg[15:13], 7'h7f};
 
   // READS
   // Read data is registered, so it shows the register addressed at the previous edge.
@@ -177,8 +182,8 @@ module sairo_regs (
       INTEG:   reg_rdata <= {8'd0, word_int};
       KP:      reg_rdata <= {9'd0, kp};
       KI:      reg_rdata <= {6'd0, ki};
-      STEP:    reg_rdata <= step_q;
-      default: reg_rdata <= lockcfg_q;
+      STEP:    reg_rdata <= step;
+      default: reg_rdata <= lockcfg;
     endcase
   end
 

@@ -150,11 +150,15 @@ proc beh::write_deck {dir options} {
 
     # Start phase and counter preset
     # Until the first reference edge loads the straps, dout is zero and the DCO runs at f0.
-    # The phase it loses then (the edge's half, the input bridge's 1 ps, the logic's 30 ps
-    # and half the DAC ramp) is given back in the start phase.
+    # Loading takes the edge's half, the input bridge's 1 ps, the logic's 30 ps and half the
+    # DAC ramp. A first divider edge wanted before then comes from the DCO still at f0.
     set first_div [expr {$edge / 2 + $start_ps * 1e-12}]
     set loading [expr {$edge / 2 + 36e-12}]
-    set phase0 [expr {-$first_div * $f_start + ($f_start - $f0) * $loading}]
+    if {$first_div <= $loading} {
+        set phase0 [expr {-$first_div * $f0}]
+    } else {
+        set phase0 [expr {-$first_div * $f_start + ($f_start - $f0) * $loading}]
+    }
     set before [expr {-int(ceil($phase0))}]
     set preset [expr {(($n - 1 - $before) % $n + $n) % $n}]
 
@@ -167,8 +171,9 @@ proc beh::write_deck {dir options} {
 
     # The divider here has no reset and no ripple count, so the logic starts from the straps
     # with skip set.
+    set n_nodes [beh::constant $n 5]
     set din [concat one div \
-        [beh::constant $n 5] [beh::constant $mode 2] [beh::constant $ki 10] \
+        $n_nodes [beh::constant $mode 2] [beh::constant $ki 10] \
         [beh::constant $kp 7] [beh::constant $integ 8] [beh::constant $band 6] \
         [lrepeat 10 zero] bb rst_n clk]
     set dout [concat [beh::bits word 8] lock div_rst gear [beh::bits ki 10] \
@@ -237,9 +242,10 @@ proc beh::write_deck {dir options} {
     puts $fh ""
     puts $fh "* DIVIDER"
     puts $fh "* Full-rate counter, preset to $preset so that it wraps at the DCO's first rising"
-    puts $fh "* edge after phase 0."
+    puts $fh "* edge after phase 0. N comes from the strap nodes, because the logic's m and sw"
+    puts $fh "* arrive 31 ps after the first reference edge, which can be after that DCO edge."
     puts $fh "Ack \[ph0\] \[ck\] to_digital"
-    puts $fh "Anext \[count0 count1 count2 count3 count4 sw m0 m1 m2 m3\]"
+    puts $fh "Anext \[count0 count1 count2 count3 count4 [lindex $n_nodes 4] [lreverse [lrange $n_nodes 0 3]]\]"
     puts $fh "+ \[next0 next1 next2 next3 next4 div_next\] next_count"
     for {set bit 0} {$bit < 5} {incr bit} {
         puts $fh "Acount$bit next$bit ck zero zero count$bit ncount$bit flop[lindex $counter $bit]"

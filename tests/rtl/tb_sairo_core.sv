@@ -396,6 +396,20 @@ module tb_sairo_core;
     check(word == 20'hfdfff && code == 8'd253, "strap_integ 255 starts at the high rail");
     check(kp == 7'd1, "strap_kp 0 starts at the kp floor");
 
+    // A reset of one edge must load the gains from the straps, whatever the registers held.
+    start(6'h00, 8'd100, 7'd10, 10'd50, 2'd1, 5'd12);
+    release_reset;
+    write_reg(STEP, step_value(3'd6, 2'd0, 2'd1, 7'd5, 2'd0));
+    @(negedge clk);
+    rst_n = 1'b0;
+    strap_kp = 7'd40;
+    strap_ki = 10'd600;
+    @(posedge clk);
+    #0.5;
+    release_reset;
+    check(kp == 7'd40 && ki == 10'd600 && dut.kp_ceiling == 7'd64,
+          $sformatf("one reset edge loads kp %0d and ki %0d under the reset ceilings", kp, ki));
+
     start(6'h00, 8'd100, 7'd10, 10'd1000, 2'd0, 5'd12);
     check(ki == 10'd160, $sformatf("strap_ki 1000 with kp 10 starts at 16 kp (%0d)", ki));
 
