@@ -15,7 +15,7 @@ loop: cosim
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 
 # TESTS
-unit: rtl-test tcl-test
+unit: rtl-test rtl-synth cosim-smoke tcl-test
 
 signoff: cosim
 	$(SIGNOFF) run $(CONFIG)
