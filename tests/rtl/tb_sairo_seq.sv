@@ -24,13 +24,17 @@ module tb_sairo_seq;
   logic divclk = 1'b0;
   bit   clk_run = 1'b1;
   bit   divclk_run = 1'b1;
+  bit   divclk_fast = 1'b0;   // 455 MHz in place of 256 MHz
 
   always #2 if (clk_run || clk) clk = ~clk;
 
   logic div_rst;
 
   always begin
-    #1.95;
+    if (divclk_fast)
+      #1.1;
+    else
+      #1.95;
     if (div_rst === 1'b1 || !divclk_run)
       divclk = 1'b0;
     else
@@ -281,6 +285,11 @@ module tb_sairo_seq;
 
   always @(posedge clk) last_clk_edge = $realtime;
 
+  // reference edges since the last reset release
+  int edge_count = 0;
+
+  always @(posedge clk) edge_count++;
+
   always @(div_rst) begin
     if (monitor_on && $realtime != last_clk_edge)
       divrst_edge_errors++;
@@ -309,6 +318,7 @@ module tb_sairo_seq;
     monitor_on = 1'b1;
     repeat (2) @(negedge clk);
     rst_n = 1'b1;
+    edge_count = 0;
   endtask
 
   task automatic pulse_restart;
@@ -359,6 +369,31 @@ module tb_sairo_seq;
     end
   endtask
 
+  // Stops the reference for 100 ns, then counts acquire pulses over eight cycles and
+  // whether lock read 1 at any falling edge or divclk edge before the first pulse.
+  bit watch_lock = 1'b0;
+  int lock_glitches = 0;
+
+  always @(posedge divclk) if (watch_lock && lock) lock_glitches++;
+  always @(negedge clk) begin
+    if (acquire) watch_lock = 1'b0;
+    if (watch_lock && lock) lock_glitches++;
+  end
+
+  task automatic stop_reference(output int pulses, output bit missing_seen,
+                                output bit lock_seen);
+    @(negedge clk);
+    clk_run = 1'b0;
+    #100;
+    missing_seen = ref_missing;
+    lock_seen = lock;
+    lock_glitches = 0;
+    watch_lock = 1'b1;
+    clk_run = 1'b1;
+    count_acquires(pulses, 8);
+    watch_lock = 1'b0;
+  endtask
+
   // Sets the DCO so that the target N x 250 MHz sits at the given band and integral code.
   task automatic place_target(input int n_value, input int band_code, input real code);
     f_base = 250.0 * n_value - band_code * BAND_STEP - (code + 0.5) * CODE_LSB;
@@ -393,6 +428,10 @@ module tb_sairo_seq;
       check(integ_below != 0 && integ_above != 0,
             $sformatf("%s: integral counts either side of 256 (%0d below, %0d above)",
                       label, integ_below, integ_above));
+      edges_to_lock(edges, 400);
+      check(lock && edge_count == 329 + 2 + gear_length + 64,
+            $sformatf("%s: lock at edge %0d after reset with a %0d-cycle gear", label,
+                      edge_count, gear_length));
     end
   endtask
 
@@ -642,19 +681,24 @@ module tb_sairo_seq;
     edges_to_acquire(edges, 2000);
     check(band == 6'd37, "restart: band found after the second restart");
 
-    // A reference stop in skip mode: lock 0, reacquires, nothing forced
+    // A reference stop in skip mode with divclk at 455 MHz, which clears ref_missing
+    // before the reference has run three cycles.
     do_reset(1'b1, 5'd14, 6'h19);
+    divclk_fast = 1'b1;
     edges_to_lock(edges, 400);
-    @(negedge clk);
-    clk_run = 1'b0;
-    #100;
-    check(ref_missing && !lock, "skip: ref_missing while stopped");
-    clk_run = 1'b1;
-    count_acquires(pulses, 8);
-    check(pulses == 1 && band == 6'h19 && !force_word && lol,
-          "skip: reacquire from the preset after the reference returns");
+    begin
+      bit missing_seen;
+      bit lock_seen;
+      stop_reference(pulses, missing_seen, lock_seen);
+      check(missing_seen && !lock_seen, "skip: ref_missing and lock 0 while stopped");
+      check(lock_glitches == 0 && !ref_missing,
+            $sformatf("skip: lock stays 0 after the return, fast divclk (%0d)", lock_glitches));
+      check(pulses == 1 && band == 6'h19 && !force_word && lol,
+            "skip: reacquire from the preset after the reference returns");
+    end
     edges_to_lock(edges, 400);
     check(lock, "skip: relock after the stop");
+    divclk_fast = 1'b0;
 
     // SUMMARY OF THE MONITORS
     check(x_errors == 0, $sformatf("no unknown output after reset (%0d)", x_errors));
