@@ -281,8 +281,12 @@ module sairo_seq (
     if (ref_event && (state_q == BAND || state_q == NEAREST || state_q == INTEG ||
                       state_q == DIVRST))
       want_search = 1'b1;
-    if (ref_event && state_q == ACQUIRE && !hold)
-      want_acquire = 1'b1;
+    if (ref_event && state_q == ACQUIRE && !hold) begin
+      if (near_rail)
+        want_search = 1'b1;
+      else
+        want_acquire = 1'b1;
+    end
     if (hold_fall && state_q >= ACQUIRE)
       want_acquire = 1'b1;
     if (restart && (state_q != SETTLE || skip))
