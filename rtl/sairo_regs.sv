@@ -60,7 +60,7 @@ module sairo_regs (
   localparam logic [2:0] LOCKCFG = 3'h7;
 
   localparam logic [15:0] STEP_RESET    = {2'd2, 7'd64, 2'd1, 2'd0, 3'd6};
-  localparam logic [15:0] LOCKCFG_RESET = {3'd7, 3'd4, 6'd8, 4'd8};
+  localparam logic [15:0] LOCKCFG_RESET = {3'd7, 3'd4, 6'd7, 4'd4};
 
   // STRAPPED N
   logic [4:0] strap_n_legal;
@@ -163,7 +163,7 @@ module sairo_regs (
   assign ki_ratio     = step[15:14];
 
   assign lock_window  = {lockcfg[3:0], 4'h0};
-  assign lol_run      = {lockcfg[9:4], 2'b00};
+  assign lol_run      = {lockcfg[9:4], 2'b11};
   assign gear_changes = lockcfg[12:10];
   assign gear_limit   = {lockcfg[15:13], 7'h7f};
 

@@ -35,7 +35,7 @@ module tb_sairo_core;
   localparam logic [2:0] LOCKCFG = 3'h7;
 
   localparam logic [15:0] STEP_RESET    = 16'ha026;   // ratio 16, ceiling 64, gear 1, rates 6/+0
-  localparam logic [15:0] LOCKCFG_RESET = 16'hf088;   // limit 1023, 4 changes, run 32, window 128
+  localparam logic [15:0] LOCKCFG_RESET = 16'hf074;   // limit 1023, 4 changes, run 31, window 64
 
   function automatic logic [15:0] ctrl(input logic [1:0] mode, input logic start,
                                        input logic [4:0] n, input logic skip);
@@ -321,6 +321,11 @@ module tb_sairo_core;
     write_reg(CTRL, ctrl(mode, 1'b0, dut.n, dut.skip));
   endtask
 
+  // Long runs of equal bb are the point of many cases, so loss of lock is kept off there.
+  task automatic no_slip;
+    write_reg(LOCKCFG, lockcfg(4'd4, 6'd63, 3'd4, 3'd7));
+  endtask
+
   // From the release edge (bb = 0), four changes on 1, 0, 1, 0 close the gear at the last.
   task automatic leave_gear;
     step(1'b1);
@@ -460,7 +465,7 @@ module tb_sairo_core;
     start(6'h10, 8'h80, 7'd37, 10'd0, 2'd1, 5'd14);
     release_reset;
     count = gear ? 1 : 0;
-    for (int i = 0; i < 1100; i++) begin
+    for (int i = 0; i < 1100 && gear; i++) begin
       step(1'b0);
       if (gear) begin
         count++;
@@ -475,7 +480,7 @@ module tb_sairo_core;
     release_reset;
     write_reg(LOCKCFG, lockcfg(4'd8, 6'd8, 3'd2, 3'd0));
     count = gear ? 2 : -1000;
-    for (int i = 0; i < 200; i++) begin
+    for (int i = 0; i < 200 && gear; i++) begin
       step(1'b0);
       if (gear) count++;
     end
@@ -529,6 +534,7 @@ module tb_sairo_core;
     start(6'h10, 8'd100, 7'd20, 10'd40, 2'd1, 5'd14);
     check(alone_word == 20'h40800 && alone_gear && alone_kpen == 7'h7f, "lone loop filter reset");
     release_reset;
+    no_slip;
     leave_gear;
     check(!alone_gear && alone_kpen == 7'd33, "lone loop filter leaves the gear");
 
@@ -625,6 +631,7 @@ module tb_sairo_core;
     // clamp at the high rail with no wrap of the DSM output
     start(6'h10, 8'd250, 7'd20, 10'd1023, 2'd1, 5'd14);
     release_reset;
+    no_slip;
     leave_gear;
     low = 255;
     high = 0;
@@ -642,6 +649,7 @@ module tb_sairo_core;
     // clamp at the low rail
     start(6'h10, 8'd4, 7'd20, 10'd1023, 2'd1, 5'd14);
     release_reset;
+    no_slip;
     leave_gear;
     low = 255;
     high = 0;
@@ -669,12 +677,14 @@ module tb_sairo_core;
 
     start(6'h10, 8'd100, 7'd20, 10'd1023, 2'd1, 5'd14);
     release_reset;
+    no_slip;
     leave_gear;
     step(1'b0);
     check_mean("fraction 0xbff");
 
     start(6'h10, 8'd100, 7'd20, 10'd1023, 2'd1, 5'd14);
     release_reset;
+    no_slip;
     leave_gear;
     step(1'b1);
     step(1'b1);
@@ -682,12 +692,14 @@ module tb_sairo_core;
 
     start(6'h10, 8'd100, 7'd20, 10'd1, 2'd1, 5'd14);
     release_reset;
+    no_slip;
     leave_gear;
     step(1'b0);
     check_mean("fraction 0x801");
 
     start(6'h10, 8'd100, 7'd20, 10'd683, 2'd1, 5'd14);
     release_reset;
+    no_slip;
     leave_gear;
     repeat (3) step(1'b1);
     check_mean("fraction 0x000 after 3 x 683 down");
@@ -713,6 +725,7 @@ module tb_sairo_core;
     // hold entered by CTRL in calibrate mode, then left
     start(6'h10, 8'd100, 7'd30, 10'd40, 2'd0, 5'd14);
     release_reset;
+    no_slip;
     leave_gear;
     set_mode(2'd2);
     step(1'b0);
@@ -727,18 +740,24 @@ module tb_sairo_core;
     check(count == 0 && kp == kp_before && ki == ki_before,
           "hold by CTRL: word, kpen and gains frozen over 3000 edges");
     set_mode(2'd0);
-    step(1'b0);
-    check(kpen == kp && word != word_before, "leaving hold: kpen follows kp, the word moves again");
+    count = 0;
+    for (int i = 0; i < 4; i++) begin
+      step(1'b0);
+      if (gear) count++;
+    end
+    check(count > 0 && word != word_before, "leaving hold reacquires: the gear runs again");
 
     // track: gains frozen on a pattern that would move them
     start(6'h10, 8'd100, 7'd20, 10'd40, 2'd1, 5'd14);
     release_reset;
+    no_slip;
     leave_gear;
     repeat (2000) step(1'b0);
     check(kp == 7'd20 && ki == 10'd40 && kpen == 7'd20, "track strap keeps kp and ki");
 
     start(6'h10, 8'd100, 7'd20, 10'd40, 2'd0, 5'd14);
     release_reset;
+    no_slip;
     leave_gear;
     repeat (640) step(1'b0);
     set_mode(2'd1);
@@ -752,6 +771,7 @@ module tb_sairo_core;
     // constant bb raises kp, alternating bb lowers it
     start(6'h10, 8'd100, 7'd20, 10'd40, 2'd0, 5'd14);
     release_reset;
+    no_slip;
     leave_gear;
     check(kp == 7'd20, "kp untouched until the gear ends");
     repeat (640) step(1'b0);
@@ -760,6 +780,7 @@ module tb_sairo_core;
 
     start(6'h10, 8'd100, 7'd40, 10'd40, 2'd0, 5'd14);
     release_reset;
+    no_slip;
     leave_gear;
     for (int i = 0; i < 640; i++) step(i[0]);
     check(kp == 7'd30 && kpen == 7'd30,
@@ -768,6 +789,7 @@ module tb_sairo_core;
     // ki from the lag-two sign
     start(6'h10, 8'd100, 7'd30, 10'd40, 2'd0, 5'd14);
     release_reset;
+    no_slip;
     leave_gear;
     ki_before = ki;
     for (int i = 0; i < 8192; i++) step(i[1]);
@@ -776,6 +798,7 @@ module tb_sairo_core;
 
     start(6'h10, 8'd100, 7'd30, 10'd40, 2'd0, 5'd14);
     release_reset;
+    no_slip;
     leave_gear;
     repeat (4096) step(1'b1);
     check(ki == 10'd41, $sformatf("constant bb raises ki by 1 in 4096 updates (%0d)", ki));
@@ -784,12 +807,14 @@ module tb_sairo_core;
     // step sizes from STEP: kp one code per 16, ki one per 2^(4 + 6 + 1)
     start(6'h10, 8'd100, 7'd20, 10'd40, 2'd0, 5'd14);
     release_reset;
+    no_slip;
     leave_gear;
     write_reg(STEP, step_value(3'd4, 2'd1, 2'd1, 7'd64, 2'd2));
     repeat (159) step(1'b0);
     check(kp == 7'd30, $sformatf("kp rate 4: 160 equal neighbours raise kp 20 -> 30 (%0d)", kp));
     start(6'h10, 8'd100, 7'd40, 10'd40, 2'd0, 5'd14);
     release_reset;
+    no_slip;
     leave_gear;
     write_reg(STEP, step_value(3'd4, 2'd1, 2'd1, 7'd64, 2'd2));
     repeat (4095) step(1'b0);
@@ -799,6 +824,7 @@ module tb_sairo_core;
     // 5000 updates of bb = 1 from 60: about 4700 of them at the ceiling
     start(6'h10, 8'd100, 7'd60, 10'd40, 2'd0, 5'd14);
     release_reset;
+    no_slip;
     leave_gear;
     peak = 0;
     for (int i = 0; i < 5000; i++) begin
@@ -829,6 +855,7 @@ module tb_sairo_core;
     // KI CEILING RELATIVE TO KP
     start(6'h10, 8'd100, 7'd20, 10'd300, 2'd1, 5'd14);
     release_reset;
+    no_slip;
     leave_gear;
     check(ki == 10'd300, "ki 300 under 16 kp (320)");
     write_reg(STEP, step_value(3'd6, 2'd0, 2'd1, 7'd64, 2'd1));
@@ -845,6 +872,7 @@ module tb_sairo_core;
     // in calibrate mode PICO raises ki against a falling kp
     start(6'h10, 8'd100, 7'd12, 10'd180, 2'd0, 5'd14);
     release_reset;
+    no_slip;
     leave_gear;
     for (int i = 0; i < 448; i++) step(i[0]);
     check(kp == 7'd5 && ki == 10'd80, $sformatf("ki follows 16 kp down (kp %0d, ki %0d)", kp, ki));
@@ -853,6 +881,7 @@ module tb_sairo_core;
     // kp pushed into its floor on every update fails after one window of 4096
     start(6'h10, 8'd100, 7'd5, 10'd40, 2'd0, 5'd14);
     release_reset;
+    no_slip;
     leave_gear;
     count = 0;
     for (int i = 0; i < 5000; i++) begin
@@ -871,6 +900,7 @@ module tb_sairo_core;
     // the window is dropped off the rail: 3000 at the floor, 100 equal, 3000 more
     start(6'h10, 8'd100, 7'd1, 10'd40, 2'd0, 5'd14);
     release_reset;
+    no_slip;
     leave_gear;
     for (int i = 0; i < 3000; i++) step(i[0]);
     check(kp == 7'd1, "kp at its floor after 3000 alternating samples");
@@ -882,6 +912,7 @@ module tb_sairo_core;
     // kp at its floor moving away (lag-1 correlation +0.6) does not fail
     start(6'h10, 8'd100, 7'd1, 10'd40, 2'd0, 5'd14);
     release_reset;
+    no_slip;
     leave_gear;
     seed = 32'h2545f491;
     b = 1'b0;
@@ -896,6 +927,7 @@ module tb_sairo_core;
     // kp pushed into its floor with probability 0.8 fails
     start(6'h10, 8'd100, 7'd2, 10'd40, 2'd0, 5'd14);
     release_reset;
+    no_slip;
     leave_gear;
     seed = 32'h2545f491;
     b = 1'b0;
@@ -910,6 +942,7 @@ module tb_sairo_core;
     // ki strapped at 1 with lag-2 correlation +0.6 rises and does not fail
     start(6'h10, 8'd100, 7'd30, 10'd1, 2'd0, 5'd14);
     release_reset;
+    no_slip;
     leave_gear;
     seed = 32'h1f123bb5;
     ok = 1'b1;
@@ -924,6 +957,7 @@ module tb_sairo_core;
     // ki pushed into its floor with probability 0.8 fails
     start(6'h10, 8'd100, 7'd30, 10'd1, 2'd0, 5'd14);
     release_reset;
+    no_slip;
     leave_gear;
     seed = 32'h1f123bb5;
     count = 0;
@@ -940,6 +974,7 @@ module tb_sairo_core;
     // ki strapped at 1023 (ratio 32, so kp's walk leaves the ceiling above 1023) and pushed up
     start(6'h10, 8'd100, 7'd64, 10'd1023, 2'd0, 5'd14);
     release_reset;
+    no_slip;
     leave_gear;
     write_reg(STEP, step_value(3'd6, 2'd0, 2'd1, 7'd64, 2'd3));
     seed = 32'h0badcafe;
@@ -957,6 +992,7 @@ module tb_sairo_core;
     // defaults from the registers are the gains kept on failure
     start(6'h10, 8'd100, 7'd30, 10'd40, 2'd0, 5'd14);
     release_reset;
+    no_slip;
     leave_gear;
     write_reg(KP, 16'd6);
     write_reg(KI, 16'd70);
@@ -972,6 +1008,7 @@ module tb_sairo_core;
     // CALIBRATION DONE
     start(6'h10, 8'd100, 7'd30, 10'd40, 2'd0, 5'd14);
     release_reset;
+    no_slip;
     leave_gear;
     seed = 32'h600dd00d;
     for (int i = 0; i < 65535; i++) step(chance(50));
@@ -1000,7 +1037,7 @@ module tb_sairo_core;
     check(data == STEP_RESET, $sformatf("STEP reset value (%h)", data));
     read_reg(LOCKCFG, data);
     check(data == LOCKCFG_RESET, $sformatf("LOCKCFG reset value (%h)", data));
-    check(dut.lock_window == 8'd128 && dut.lol_run == 8'd32 && dut.gear_changes == 3'd4 &&
+    check(dut.lock_window == 8'd64 && dut.lol_run == 8'd31 && dut.gear_changes == 3'd4 &&
           dut.gear_limit == 10'd1023, "LOCKCFG reset fields");
     check(dut.kp_rate == 3'd6 && dut.ki_rate == 2'd0 && dut.gear_step == 2'd1 &&
           dut.kp_ceiling == 7'd64 && dut.ki_ratio == 2'd2, "STEP reset fields");
@@ -1016,7 +1053,7 @@ module tb_sairo_core;
     write_reg(LOCKCFG, 16'h93c5);
     read_reg(LOCKCFG, data);
     check(data == 16'h93c5, $sformatf("LOCKCFG written and read back (%h)", data));
-    check(dut.lock_window == 8'h50 && dut.lol_run == 8'hf0 && dut.gear_changes == 3'd4 &&
+    check(dut.lock_window == 8'h50 && dut.lol_run == 8'hf3 && dut.gear_changes == 3'd4 &&
           dut.gear_limit == 10'h27f, "LOCKCFG fields from 0x93c5");
 
     write_reg(KP, 16'd45);
@@ -1095,6 +1132,75 @@ module tb_sairo_core;
     // mode 3 acts as track
     write_reg(CTRL, ctrl(2'd3, 1'b0, 5'd15, 1'b1));
     check(!dut.calibrate && !dut.hold, "mode 3 is neither calibrate nor hold");
+
+    // SEQUENCER IN THE CORE
+    // skip: lock after the window, loss on a long run, reacquisition
+    start(6'h10, 8'd100, 7'd30, 10'd40, 2'd0, 5'd14);
+    release_reset;
+    leave_gear;
+    count = 0;
+    for (int i = 0; i < 100 && !lock; i++) begin
+      step(i[0]);
+      count++;
+    end
+    check(lock && state == 4'd7, $sformatf("lock %0d edges after the gear (window 64)", count));
+    read_reg(STATUS, data);
+    check(data[0] && !data[1] && data[11:8] == 4'd7, $sformatf("STATUS lock and state (%h)", data));
+    count = 0;
+    for (int i = 0; i < 40 && !gear; i++) begin
+      step(1'b1);
+      count++;
+    end
+    check(!lock && lol && gear, $sformatf("a run of %0d equal samples loses lock and restarts the gear", count));
+    read_reg(STATUS, data);
+    check(!data[0] && data[1], $sformatf("STATUS loss of lock (%h)", data));
+
+    // skip: a start reloads BAND and INTEG and runs the gear from there
+    start(6'h10, 8'd100, 7'd30, 10'd40, 2'd0, 5'd14);
+    release_reset;
+    leave_gear;
+    write_reg(BAND, 16'h0023);
+    write_reg(INTEG, 16'h0042);
+    check(band == 6'h10, "BAND write leaves the band until a start");
+    write_reg(CTRL, ctrl(2'd0, 1'b1, 5'd14, 1'b1));
+    step(1'b0);
+    check(word == 20'h42800 && band == 6'h23, $sformatf("start loads the presets (word %h, band %h)",
+                                                        word, band));
+    count = 0;
+    for (int i = 0; i < 4; i++) begin
+      step(1'b0);
+      if (gear && kpen == 7'h7f) count++;
+    end
+    check(count > 0, "start with skip runs the gear again");
+
+    // without skip the word is forced and PICO waits through the searches
+    start(6'h10, 8'd100, 7'd30, 10'd40, 2'd0, 5'd14);
+    strap_skip = 1'b0;
+    repeat (2) @(posedge clk);
+    #0.5;
+    release_reset;
+    count = 0;
+    for (int i = 0; i < 100; i++) begin
+      step(1'b1);
+      if (word != 20'h80800 || kpen != 7'd0 || gear || !dut.force_word) begin
+        if (count == 0)
+          $display("edge %0d: word %h kpen %0d gear %0d force %0d", i, word, kpen, gear, dut.force_word);
+        count++;
+      end
+    end
+    check(count == 0 && kp == 7'd30 && ki == 10'd40,
+          "no skip: word forced to 0x80800, kpen 0, gear off and gains frozen in the searches");
+    check(state != 4'd0, $sformatf("no skip: searches under way after 100 edges (state %0d)", state));
+
+    // a new N restarts band search
+    start(6'h10, 8'd100, 7'd30, 10'd40, 2'd0, 5'd14);
+    release_reset;
+    leave_gear;
+    write_reg(CTRL, ctrl(2'd0, 1'b0, 5'd12, 1'b0));
+    step(1'b0);
+    step(1'b0);
+    check(state == 4'd1 && dut.force_word && m == 4'd6 && !sw,
+          $sformatf("a new N without skip starts band search (state %0d)", state));
 
     // WHOLE RUN
     check(model_errors == 0, $sformatf("word and DAC code follow the model at every edge (%0d mismatches)",
