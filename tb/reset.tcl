@@ -24,6 +24,39 @@ proc reset::figures {text} {
     return $found
 }
 
+# OUTPUT LIST
+# The testbench names every output of sairo_core, so a port added to the core and not
+# checked fails the bench.
+proc reset::core_outputs {text} {
+    set names {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*output\s+(?:logic|wire|reg)?\s*(?:\[[^\]]*\])?\s*(\w+)} $line -> name]} {
+            lappend names $name
+        }
+    }
+    if {[llength $names] == 0} { error "no output ports found" }
+    return [lsort $names]
+}
+
+proc reset::checked_outputs {text} {
+    set names {}
+    foreach {-> name} [regexp -all -inline {look\("(\w+)"} $text] { lappend names $name }
+    return [lsort -unique $names]
+}
+
+proc reset::compare_outputs {core checked} {
+    set missing {}
+    foreach name $core {
+        if {$name ni $checked} { lappend missing $name }
+    }
+    set extra {}
+    foreach name $checked {
+        if {$name ni $core} { lappend extra $name }
+    }
+    if {[llength $missing] > 0} { error "outputs of sairo_core not checked: $missing" }
+    if {[llength $extra] > 0} { error "checked outputs that sairo_core does not have: $extra" }
+}
+
 # RUNS
 proc reset::execute {log args} {
     if {[catch {exec {*}$args >& $log} message options]} {
@@ -52,6 +85,9 @@ proc reset::main {} {
     }
     file delete -force $dir
     file mkdir $dir
+
+    reset::compare_outputs [reset::core_outputs [reset::read_log rtl/sairo_core.sv]] \
+        [reset::checked_outputs [reset::read_log tests/logic/tb_reset.sv]]
 
     set image [file join $dir tb_reset.vvp]
     set log [file join $dir compile.log]

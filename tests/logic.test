@@ -92,4 +92,29 @@ test reset-no-samples {no sampled output fails} -body {
     reset::figures "unknown_outputs = 0\noutput_samples = 0\nprobe_unknown = 2\n"
 } -returnCodes error -result {no output was sampled}
 
+# RESET OUTPUT LIST
+test reset-outputs {output ports are read from a port list} -body {
+    reset::core_outputs [case_text reset_core_ports.sv]
+} -result {lock reg_rdata state}
+
+test reset-outputs-none {a file without outputs fails} -body {
+    reset::core_outputs [case_text logic_log_good.txt]
+} -returnCodes error -result {no output ports found}
+
+test reset-checked {checked names are read from the look calls} -body {
+    reset::checked_outputs {look("lock", ^lock); look("state", ^state); look("lock", ^lock);}
+} -result {lock state}
+
+test reset-unchecked {an output left out of the test fails} -body {
+    reset::compare_outputs {lock reg_rdata state} {lock state}
+} -returnCodes error -result {outputs of sairo_core not checked: reg_rdata}
+
+test reset-stale {a checked name the core lacks fails} -body {
+    reset::compare_outputs {lock state} {kp lock state}
+} -returnCodes error -result {checked outputs that sairo_core does not have: kp}
+
+test reset-outputs-match {the same sets in any order pass} -body {
+    reset::compare_outputs {lock state} {state lock}
+} -result {}
+
 cleanupTests
