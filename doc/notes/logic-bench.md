@@ -48,7 +48,7 @@ RTL simulation gives the logic no clock-to-output delay. In lock the divider edg
 
 ## Reset test
 
-`tclsh tb/reset.tcl` compiles `tests/logic/tb_reset.sv` and `rtl/*.sv` with `iverilog -g2012` and runs `vvp`. Five cores with different strap sets (every mode, skip on and off, N = 12, 13, 15, 16 and an illegal 31, straps at both rails) start from power-up with both clocks running and the divider drifting against the reference. Every output of each core is sampled for an x or z bit on the last edge in reset and at 1, 2, 3, 4, 8, 32, 128 and 600 cycles after release, which is 1035 samples. The script fails when an output port of `sairo_core` is missing from the test, when the check does not see its own x and z probe, or when Icarus cannot compile the RTL. Icarus reads the RTL directly. It prints "sorry: constant selects in always_* processes are not fully supported" for eight `always_comb` blocks, which only widens their sensitivity, so no Yosys conversion is used. We checked once by hand that a copy of `sairo_dsm` without the reset of `acc1` gives 120 unknown outputs.
+`tclsh tb/reset.tcl` compiles `tests/logic/tb_reset.sv` and `rtl/*.sv` with `iverilog -g2012` and runs `vvp`. Five cores with different strap sets (every mode, skip on and off, N = 12, 13, 15, 16 and an illegal 31, straps at both rails) start from power-up with both clocks running and the divider drifting against the reference. Every output of each core is sampled for an x or z bit on the last edge in reset and at 1, 2, 3, 4, 8, 32, 128 and 600 cycles after release, which is 1035 samples. The script fails when an output port of `sairo_core` is missing from the test, when the check does not see its own x and z probe, or when Icarus cannot compile the RTL. Icarus reads the RTL directly. It prints "sorry: constant selects in always_* processes are not fully supported" for eight constant selects in `always_comb` blocks, which only widens their sensitivity, so no Yosys conversion is used. We checked once by hand that a copy of `sairo_dsm` without the reset of `acc1` gives 120 unknown outputs.
 
 ## Planted fault
 
@@ -56,4 +56,31 @@ RTL simulation gives the logic no clock-to-output delay. In lock the divider edg
 
 ## Results
 
-To be filled from the final run.
+From `signoff sim signoff/sairo.toml logic --corner tt` and `... reset --corner tt` with the logic of this branch (model, Verilator and Icarus):
+
+| Figure | Value |
+|---|---|
+| `logic.checks` | 420 (loop 130, core 180, sequencer 110) |
+| `logic.failures` | 11, all in the loop bench |
+| `reset.unknown_outputs` | 0 of 1035 samples |
+
+| N | Lock from reset (cycles) | Band found | Nearest band |
+|---|---|---|---|
+| 12 | 784 | 12 | 12 |
+| 13 | 564 | 16 | 16 |
+| 14 | 723 | 20 | 21 |
+| 15 | 638 | 25 | 25 |
+| 16 | 555 | 30 | 30 |
+
+A ±12 MHz jump at N = 16 relocks in 432 and 468 cycles. PICO took `kp` from 1 to 17 and from 64 to 19 in 30,000 cycles, with the lag-1 autocorrelation of bb at -0.005 and 0.000 over the next 8192.
+
+## Failures found
+
+These cases fail and stay in the bench as listed misses.
+
+- N = 12 locks in 784 cycles, over 750. Of these, 392 are the gear's pull-in from the 9.4 MHz that the integral search left (its one count is 15.6 MHz). A gear step of 2 LSB a cycle, or a longer last integral window, would shorten it. The specification's row is the model's at ss, where the gain is lower, so the margin there is less.
+- Loss of lock is blind to a frequency error above about 62 MHz at N = 16 (less at lower N). The divider then slips half a period in fewer than the 28 cycles of the loss-of-lock run, so runs of equal bb never reach it, and lock stays flagged with the DCO 80 MHz off. The same happens with the P path of the wrong sign, where the DCO settles 85 MHz off with lock flagged and calibration not failed (`kp` at its ceiling counts as converged). A check of the ripple count against 8N while locked, or a limit on bb changes per window, would catch it.
+- After a -40 MHz jump loss of lock is flagged, but lock does not return within 1500 cycles. The word was not near a rail at the loss, so acquisition restarts from the current band, and the gear cannot pull in 40 MHz. It cycles slips, times out and starts again. Jumps of 20 and 25 MHz relocked in 342 and 417 cycles, 30 MHz took about 1500. A band search after a gear that times out would end it.
+- On a write of N, `m` follows the register at once while `sw` and lock follow one cycle later, so for one cycle lock is set with the divider at 2M. Lock should drop at the edge where N changes.
+
+The missing-reference race described under the model is not counted here, because the model now carries the clock-to-output delay, but its margin on silicon is only that delay plus the BBPD offset. Sampling the toggle on the falling edge of `divclk` would put it half a cycle away.
