@@ -56,7 +56,7 @@ RTL simulation gives the logic no clock-to-output delay. In lock the divider edg
 
 ## Results
 
-From `signoff sim signoff/sairo.toml logic --corner tt` and `... reset --corner tt` with the logic of this branch (model, Verilator and Icarus):
+From `signoff sim signoff/sairo.toml logic --corner tt` and `... reset --corner tt` with the current logic (model, Verilator and Icarus):
 
 | Figure | Value |
 |---|---|
@@ -80,7 +80,7 @@ These cases fail and stay in the bench as listed misses.
 
 - N = 12 locks in 784 cycles, over 750. Of these, 392 are the gear's pull-in from the 9.4 MHz that the integral search left (its one count is 15.6 MHz). A gear step of 2 LSB a cycle, or a longer last integral window, would shorten it. The specification's row is the model's at ss, where the gain is lower, so the margin there is less.
 - Loss of lock is blind to a frequency error above about 62 MHz at N = 16 (less at lower N). The divider then slips half a period in fewer than the 28 cycles of the loss-of-lock run, so runs of equal bb never reach it, and lock stays flagged with the DCO 80 MHz off. The same happens with the P path of the wrong sign, where the DCO settles 85 MHz off with lock flagged and calibration not failed (`kp` at its ceiling counts as converged). A check of the ripple count against 8N while locked, or a limit on bb changes per window, would catch it.
-- After a -40 MHz jump loss of lock is flagged, but lock does not return within 1500 cycles. The word was not near a rail at the loss, so acquisition restarts from the current band, and the gear cannot pull in 40 MHz. It cycles slips, times out and starts again. Jumps of 20 and 25 MHz relocked in 342 and 417 cycles, 30 MHz took about 1500. A band search after a gear that times out would end it.
+- After a -40 MHz jump loss of lock is flagged, but lock does not return within 1500 cycles. The word was not near a rail at the loss, so acquisition restarts from the current band, and the gear cannot pull in 40 MHz. It cycles slips, times out and starts again. In separate runs from a fresh lock, jumps of -20 and -25 MHz relocked in 317 and 349 cycles, and ±30 MHz did not relock within 1500. A band search after a gear that times out would end it.
 - On a write of N, `m` follows the register at once while `sw` and lock follow one cycle later, so for one cycle lock is set with the divider at 2M. Lock should drop at the edge where N changes.
 
 The missing-reference race described under the model is not counted here, because the model now carries the clock-to-output delay, but its margin on silicon is only that delay plus the BBPD offset. Sampling the toggle on the falling edge of `divclk` would put it half a cycle away.
