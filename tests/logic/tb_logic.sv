@@ -14,8 +14,7 @@ module tb_logic;
   localparam logic [2:0] STEP    = 3'h6;
   localparam logic [2:0] LOCKCFG = 3'h7;
 
-  localparam int CTRL_START   = 2;         // CTRL: mode [1:0], start, N [7:3], skip [8]
-  localparam int CTRL_SKIP    = 8;
+  localparam int CTRL_SKIP    = 8;         // CTRL: mode [1:0], start [2], N [7:3], skip [8]
   localparam int ST_LOCK      = 0;         // STATUS bits
   localparam int ST_LOL       = 1;
   localparam int ST_CAL_DONE  = 2;
