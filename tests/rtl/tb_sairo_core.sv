@@ -954,6 +954,21 @@ module tb_sairo_core;
     end
     check(ok && ki >= 10'd2, $sformatf("ki strapped at 1 and rising: no failure (ki %0d)", ki));
 
+    // a slower rise (lag-2 correlation +0.2) keeps the code at 1 for two whole windows
+    start(6'h10, 8'd100, 7'd30, 10'd1, 2'd0, 5'd14);
+    release_reset;
+    no_slip;
+    leave_gear;
+    seed = 32'h1f123bb5;
+    ok = 1'b1;
+    for (int i = 0; i < 8192; i++) begin
+      b = dut.u_pico.bb_2 ^ chance(40);
+      step(b);
+      if (cal_failed) ok = 1'b0;
+    end
+    check(ok && ki == 10'd1 && dut.u_pico.ki_acc > 26'h18000,
+          $sformatf("ki at 1 rising at 0.2 an update: no failure over two windows (ki %0d)", ki));
+
     // ki pushed into its floor with probability 0.8 fails
     start(6'h10, 8'd100, 7'd30, 10'd1, 2'd0, 5'd14);
     release_reset;
