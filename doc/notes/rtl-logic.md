@@ -1,14 +1,16 @@
-# Loop logic, first loop
+# Loop logic
 
-The logic runs on the buffered reference at 250 MHz with a synchronous active-low reset. It holds the loop filter, the MASH modulator and PICO. Band search, the start-up sequencer, lock detection and the register block come later, so their outputs are tied (`fc_en` = 0, `fc_clr` = 1) and `band`, `m` and `sw` keep their strap values.
+The logic runs on the buffered reference at 250 MHz with a synchronous active-low reset. It holds the loop filter, the MASH modulator, PICO, the start-up sequencer and the register block. The sequencer has a note of its own (Start-up sequencer); this note covers the rest and how the parts are tied together in `sairo_core`.
 
 | module | file | contents |
 |---|---|---|
-| `sairo_core` | `rtl/sairo_core.sv` | mode decode, DAC code registers, band and divider controls |
+| `sairo_core` | `rtl/sairo_core.sv` | mode decode, DAC code registers, wiring |
+| `sairo_regs` | `rtl/sairo_regs.sv` | register port, presets from the straps, fields |
+| `sairo_seq` | `rtl/sairo_seq.sv` | bias settle, searches, divider reset, lock |
 | `sairo_dlf` | `rtl/sairo_dlf.sv` | integral word with its clamp, acquisition gear, `kpen` |
 | `sairo_dsm` | `rtl/sairo_dsm.sv` | MASH 1-1 on the 12 fraction bits |
-| `sairo_pico` | `rtl/sairo_pico.sv` | sign-sign LMS on `kp` and `ki`, calibration failure |
-| `sairo_cosim` | `rtl/sairo_cosim.v` | `d_cosim` wrapper, `din[50:0]` and `dout[57:0]` |
+| `sairo_pico` | `rtl/sairo_pico.sv` | sign-sign LMS on `kp` and `ki`, calibration failure and done |
+| `sairo_cosim` | `rtl/sairo_cosim.v` | `d_cosim` wrapper, `din[52:0]` and `dout[60:0]` |
 
 ## Timing
 
@@ -16,54 +18,136 @@ The logic runs on the buffered reference at 250 MHz with a synchronous active-lo
 
 ## Integral path
 
-The word has 8 integer and 12 fraction bits and moves by `ki` per cycle (up when `bb` = 0). The MASH output spans the word's integer part -1 to +2, so the word is clamped to 1.0 at the bottom and 253 + 4095/4096 at the top, which keeps the code inside 0 to 255. The reset value `{strap_integ, 0x800}` is clamped the same way, so straps of 0, 254 and 255 start at a rail. Hold freezes the word while the modulator keeps running on it.
+The word has 8 integer and 12 fraction bits. After the gear it moves by `ki` per cycle, up when `bb` = 0. The MASH output spans the word's integer part -1 to +2, so the word is clamped to 1.0 at the bottom and 253 + 4095/4096 at the top, which keeps the code inside 0 to 255. Every value loaded into the word is `{code, 0x800}` clamped the same way, so codes of 0, 254 and 255 load a rail.
 
-## Gear and P bank
+The word is loaded from INTEG at reset and at a start with skip set. While the sequencer asserts `force_word` it is held at `{force_int, 0x800}`. Hold freezes the word while the modulator keeps running on it.
 
-After reset `kpen` is 0x7f. The first sample after reset only primes the change detector. The gear ends at the edge that sees the second change of `bb`, or at the 64th edge after reset release, and `kpen` then follows `kp`. In hold `kpen` is 0 from reset on, gear or not, which parks the bipolar bank at its centre. The `gear` flag still runs in hold.
+## Acquisition gear
 
-| `strap_mode` | behaviour |
+The gear runs from reset and starts again at the edge that samples an `acquire` pulse, so it is on from the cycle after the pulse. In the gear `kpen` is 0x7f and the word moves by `gear_step` whole LSB a cycle (0 to 3) in place of `ki`.
+
+The gear keeps the `bb` samples taken since it started. The first gear edge only primes this history, so a restart never counts a change against a sample from before it. The gear ends at the edge whose sample brings the changes among the last 8 samples (7 adjacent pairs) to `gear_changes`, or at its `gear_limit`-th edge, counting the release or restart edge as the first. A `gear_changes` of 0 ends the gear at its first edge.
+
+`force_word` clears the gear, and `acquire` wins over it. `kpen` is 0 whenever hold or `force_word` is set, gear or not, which parks the bipolar bank at its centre. The gear still runs in hold.
+
+| mode (CTRL) | behaviour |
 |---|---|
 | 0 | calibrate, PICO acts after the gear |
 | 1 | track, gains frozen |
-| 2 | hold, word frozen, `kpen` = 0, gains frozen |
+| 2 | hold, word frozen, `kpen` = 0, gains frozen; leaving hold reacquires |
 | 3 | treated as track |
 
 ## PICO
 
-Each accumulator carries fraction bits below its gain, reset to half a code. `kp` moves one code per 64 net updates and `ki` one code per 4096, a ratio of 64. Equal `bb` samples one cycle apart raise `kp`, and equal samples two cycles apart raise `ki`. The accumulators run only in calibrate mode after the gear.
+Each accumulator carries fraction bits below its gain, and a gain loaded from a preset starts half a code above it. `kp` moves one code per 2^`kp_rate` net updates and `ki` one code per 2^(`kp_rate` + 6 + `ki_rate`), so the `ki` step is at least 64 times smaller than the `kp` step for every value the STEP register can hold. Equal `bb` samples one cycle apart raise `kp`, and equal samples two cycles apart raise `ki`. PICO updates only in calibrate mode with the gear off and no forced word.
 
-`kp` stays between 1 and its ceiling, which is the parameter `KP_CEILING` of `sairo_core` (7'd64) and a port of `sairo_pico` for the register block. `ki` stays between 1 and 1023. The limits also apply when frozen, and the strap values are clamped into them at reset. A stop at the ceiling is reported on `kp_at_ceiling` and is not a failure. When `kp` sits at 1 or `ki` at a rail for 4096 updates in a row, `cal_failed` is set, the strap gains are restored and PICO stops until reset. The steps, the `ki` range and the failure count are parameters until the STEP register exists. A ceiling on `ki` relative to `kp` is not in yet.
+`kp` stays between 1 and the ceiling (a ceiling of 0 is read as 1). `ki` stays between 1 and the smaller of 1023 and `kp` x 2^(`ki_ratio` + 2), taken from the `kp` code that holds after the edge. The limits apply in every mode, so a lowered ceiling or ratio pulls the gains down at the next edge, and presets are clamped into them when loaded.
+
+### Calibration failure
+
+While `kp` is at 1, or `ki` at 1 or 1023, PICO tallies that gain's updates, plus one toward the rail and minus one away from it. A tally runs over a window of 4096 updates that starts when the code reaches the rail and is dropped when the code leaves it. A window that ends above zero fails calibration: the preset gains (straps or KP and KI as written) are loaded, `cal_failed` is set and PICO stops until a start or reset. A noisy push into the rail with probability 0.8 ends a window near +2458 and fails, and a gain at its rail that drifts away at 0.2 an update ends near -819 and does not. `kp` at its ceiling is converged, not failed, and `kp_at_ceiling` reports it. The ki limit relative to `kp` is not a failure rail either.
+
+### Calibration done
+
+`cal_done` is set when PICO has made 65536 updates since the last start or reset without failing. PICO keeps running after that. A start clears both flags and loads the presets.
+
+## Registers
+
+The port is synchronous. A write takes `reg_addr` and `reg_wdata` at the edge where `reg_we` is 1. Read data is registered, so `reg_rdata` shows the register addressed at the previous edge. While reset is held every field shows its strap or reset value, so a reset of a single edge already loads the word and the gains from the straps. Unlisted bits read 0 and ignore writes.
+
+| register | address | field | bits | reset | access | a write takes effect |
+|---|---|---|---|---|---|---|
+| CTRL | 0x0 | `mode` | 1:0 | `strap_mode` | RW | at the next edge |
+| | | `start` | 2 | 0 | W, reads 0 | restart one cycle after the write |
+| | | `n` | 7:3 | `strap_n` | RW | at the next edge; a new N restarts |
+| | | `skip` | 8 | `strap_skip` | RW | at the next restart |
+| STATUS | 0x1 | `lock` | 0 | 0 | R | |
+| | | `lol` | 1 | 0 | R | |
+| | | `cal_done` | 2 | 0 | R | |
+| | | `cal_failed` | 3 | 0 | R | |
+| | | `kp_at_ceiling` | 4 | | R | |
+| | | `n_refused` | 5 | strap N outside 12..16 | R | |
+| | | `ref_missing` | 6 | 0 | R | |
+| | | `gear` | 7 | 1 | R | |
+| | | `state` | 11:8 | | R | |
+| BAND | 0x2 | band | 5:0 | `strap_band` | R current, W preset | at a start with skip set |
+| INTEG | 0x3 | word integer part | 7:0 | `strap_integ` | R current, W preset | at a start with skip set |
+| KP | 0x4 | `kp` | 6:0 | `strap_kp` | R current, W preset | at the next edge |
+| KI | 0x5 | `ki` | 9:0 | `strap_ki` | R current, W preset | at the next edge |
+| STEP | 0x6 | `kp_rate` | 2:0 | 6 | RW | at the next edge |
+| | | `ki_rate` | 4:3 | 0 | RW | at the next edge |
+| | | `gear_step` | 6:5 | 1 | RW | at the next edge |
+| | | `kp_ceiling` | 13:7 | 64 | RW | at the next edge |
+| | | `ki_ratio` | 15:14 | 2 (`ki` <= 16 `kp`) | RW | at the next edge |
+| LOCKCFG | 0x7 | lock window / 16 | 3:0 | 4 (64 cycles) | RW | at the next edge |
+| | | (loss-of-lock run - 3) / 4 | 9:4 | 7 (31) | RW | at the next edge |
+| | | `gear_changes` | 12:10 | 4 | RW | at the next edge |
+| | | `gear_limit` / 128 | 15:13 | 7 (1023) | RW | at the next edge |
+
+- A CTRL write with N outside 12 to 16 is refused whole (mode, start and skip included), and `n_refused` is set. The next accepted CTRL write clears it. A strap N outside the range is read as 12 or 16 and sets the flag in reset.
+- A restart (a start, or an accepted write of a new N) starts band search, or with skip set loads BAND into the band and INTEG into the word and runs the gear. It also loads the KP and KI presets into PICO and clears `cal_failed` and `cal_done`.
+- A KP or KI write loads the gain at the next edge in every mode, and the written value is also the gain kept on a failure. A write outside the limits reads back clamped.
+- The lock window is the field times 16, and the loss-of-lock run is the field times 4 plus 3, so the run can be set to 255, which never slips. The gear limit is the field times 128 plus 127.
+- The ki ratio of 16 is provisional until the loop model sets it from the peaking row, and so are the lock window and run.
+- Track freezes `kp` and `ki`. Hold freezes the word and parks `kpen` at 0, and the sequencer reacquires when hold ends.
 
 ## Observation outputs
 
-`sairo_core` has these outputs besides the ones in `dout`.
-
-| output | meaning |
-|---|---|
-| `code[7:0]` | registered DAC code |
-| `word[19:0]` | integral word |
-| `kp_at_ceiling` | `kp` equals the ceiling |
-| `cal_failed` | calibration failed, strap gains in use |
+Besides the ones in `dout`, `sairo_core` has `kp`, `code[7:0]`, the whole `word[19:0]`, `kp_at_ceiling`, `cal_failed`, `cal_done`, `lol`, `ref_missing` and `state[3:0]`. Outside the wrapper `kp` can be read from KP. In calibrate and track mode after the gear `kpen` equals `kp`.
 
 ## Checks
 
 | check | command | result |
 |---|---|---|
-| lint, both tops | `verilator --lint-only -Wall` (in `make -f rtl/rtl.mk rtl-lint`) | clean |
-| self-check | `make -f rtl/rtl.mk rtl-test` | 80 passed, 0 failed |
-| synthesis | `make -f rtl/rtl.mk rtl-synth` (Yosys `read_slang`, `synth -top sairo_core`) | 1136 generic cells, 145 flip-flops |
-| co-simulation | `make -f rtl/rtl.mk cosim cosim-smoke` | `cosim_smoke_failures = 0` |
+| lint, both tops | `make rtl-lint` (Verilator `--lint-only -Wall`) | clean |
+| self-check | `make rtl-test` | 181 passed, 0 failed |
+| synthesis | `make rtl-synth` (Yosys `read_slang`, `synth -top sairo_core`, `check -assert`) | 3434 generic cells, 381 flip-flops, no latch |
+| co-simulation | `make cosim-smoke` | `cosim_smoke_failures = 0`, clock to `gear` 46 ps |
 
-The lint waivers are three, each with its reason in the source: the unused `cnt` bits in the wrapper, the wrapper's unconnected observation outputs, and the `ki` upper limit that is constant at the default `KI_MAX`.
+`make test` runs all four through its `unit` target. The lint waivers are two, each with its reason in the wrapper: the word's fraction bits, which leave no port there, and the wrapper's unconnected observation outputs.
 
-The testbench `tests/rtl/tb_sairo_core.sv` checks reset values from two strap sets and the strap clamps, the gear's shift-down after two changes and after 64 edges, the integral direction, the rails without wrap, the DSM mean over 4096 cycles at seven words (the sum of the codes within 1 of the 20-bit word, so the mean within 1/4096 LSB), hold, track, PICO's directions on constant, alternating and ++-- patterns, the ceiling and calibration failure. A reference model of the word and the modulator, written from the interface rules, is compared at every edge. The wrapper's `dout` fields are compared with the core at every edge. We planted 14 single faults in copies of the RTL, and each made at least one check fail:
+The testbench `tests/rtl/tb_sairo_core.sv` runs the core with the sequencer in skip mode unless a case says otherwise. A reference model of the word and the modulator, written from the interface rules, is compared at every edge, and so are the wrapper's `dout` fields with the core until the first register write after a reset. `kp` and `ki` are checked against their limits at every edge. The cases cover:
 
-- the sign of the integral path, of the `kp` LMS or of the `ki` LMS swapped
-- an extra cycle of latency before the modulator, or a first-order modulator
-- no clamp at the top or at the bottom rail
-- the gear ending after one change, or PICO running in the gear
-- hold not parking `kpen`
-- `kp` and `ki` swapped in `dout`
-- a ceiling of 65, or the PICO limit one code above the ceiling
-- a `ki` step half the set size
+- reset values from two strap sets, strap clamps, N out of range, and a reset of one edge after STEP was written
+- gear closure on four changes, no closure with changes three samples apart, closure at the eighth sample with changes two apart, the timeout at 1023 edges and at 127, `gear_changes` of 2
+- the gear step at 1, 3 and 0, its sign, the rail during the gear, and `ki` after the gear
+- `kp` and `ki` untouched over 1001 gear edges of constant `bb`, which would raise `kp` by 15 codes if PICO ran
+- `force_word`, `force_int` at 0 and 255, `acquire` from a forced word and during a gear, `load` and hold, on a loop filter of its own driven by the testbench
+- the one-cycle latency, both rails without wrap, the DSM mean over 4096 cycles at seven words
+- hold from reset and by CTRL, leaving hold, track from reset and by CTRL
+- PICO's directions, its rates from STEP, the kp ceiling (4700 updates at it without failure, leaving it, a lowered ceiling, a ceiling of 0), the ki limit relative to `kp`
+- calibration failure at the kp floor, the window dropped off the floor (3000 updates, 100 equal samples, 3000 more), noisy pushes into the kp floor, the ki floor and the ki top rail that must fail, `kp` and `ki` at their floors moving away that must not (`ki` at 1 with lag-2 correlation +0.6, and +0.2 over two windows), register gains kept on failure, a start after failure
+- `cal_done` at exactly 65536 updates and its clearing by a start
+- every register read after reset, written and read back, STATUS ignoring writes, N of 11 and 17 refused and flagged, a new N restarting once and the same N not at all, mode 3
+- with the sequencer: lock after the window, loss on a long run and the gear restarting, a start loading BAND and INTEG, a start without skip holding the word and gains through the searches, a new N starting band search
+
+We made copies of `sairo_pico.sv` with each of these faults and ran the self-check on each. Every one failed the cases named:
+
+| fault | failing cases |
+|---|---|
+| `kp` at its ceiling counted as a failure rail | the 5000-update ceiling case and the three after it |
+| `ki` rails dropped from the failure rule | the noisy pushes into the ki floor and the ki top rail |
+| `ki` top clamp removed | `ki` at 1023 pushed up (least value 0), the ratio cases, the limit monitor |
+| window not dropped off the rail | the 3000/100/3000 case and the kp floor failure count |
+| every update at a rail counted toward it | `ki` at 1 rising at 0.2 an update |
+
+### Planted faults
+
+Six faults are kept as patches, each applied with `patch -p1` to a copy of the project, and the self-check failed with each when we ran it so:
+
+| patch | fault | failed cases when run |
+|---|---|---|
+| `tests/faults/rtl_integral_sign.patch` | integral path moves the word the wrong way | 15, the gear step cases among them |
+| `tests/faults/rtl_kp_lms_sign.patch` | `kp` LMS sign swapped | 23 |
+| `tests/faults/rtl_dsm_latency.patch` | one more cycle before the modulator | 2, the latency case and the model |
+| `tests/faults/rtl_top_clamp.patch` | no clamp at the top rail | 4 |
+| `tests/faults/rtl_gear_one_change.patch` | gear ends at the first change | 11 |
+| `tests/faults/rtl_pico_in_gear.patch` | PICO runs in the gear | 2, the 1001-edge gear case and the done count |
+
+The first loop's list had 14 faults. These eight of them are no longer claimed, because no file reruns them: the `ki` LMS sign, a first-order modulator, no clamp at the bottom rail, hold not parking `kpen`, `kp` and `ki` swapped in `dout` (`kp` has left `dout`), a ceiling of 65, the PICO limit one code above the ceiling, and a `ki` step half the set size.
+
+## Design failures found on the way
+
+- The ki limit was first computed with a shift of `ki_ratio + 2` in two bits, which wrapped to 0 and held `ki` at `kp`. The sum is now three bits wide.
+- A rail tally of 13 bits read +4096 as negative, so a window pushed into the rail on every update never failed. The tally now has one more bit.
+- The STEP and LOCKCFG fields came from their registers during reset. The behavioural deck gives a single reset edge, at which STEP was still unknown, so the ceiling read 1 and `kp` started at 1. Every field now shows its reset value while reset is held, and a case with a single reset edge after a STEP write covers it.
