@@ -60,7 +60,7 @@ From `signoff sim signoff/sairo.toml logic --corner tt` and `... reset --corner 
 
 | Figure | Value |
 |---|---|
-| `logic.checks` | 420 (loop 130, core 180, sequencer 110) |
+| `logic.checks` | 421 (loop 130, core 181, sequencer 110) |
 | `logic.failures` | 11, all in the loop bench |
 | `reset.unknown_outputs` | 0 of 1035 samples |
 
