@@ -1,4 +1,4 @@
-.subckt sairo_counter vdd vss ck m3 m2 m1 m0 sw mc div divb
+.subckt sairo_counter vdd vss ck m3 m2 m1 m0 sw rst mc div divb
 
 * MODULUS INPUTS
 * M is 6, 7 or 8, so m3, m1 and m0 decode it and m2 is not used.
@@ -10,6 +10,10 @@ Nm0n m0b m0 vss vss nmos_lvt l=20n nfin=1 ; one fin, static input
 Nm0p m0b m0 vdd vdd pmos_lvt l=20n nfin=1 ; one fin, static input
 Nswn swb sw vss vss nmos_lvt l=20n nfin=1 ; one fin, static input
 Nswp swb sw vdd vdd pmos_lvt l=20n nfin=1 ; one fin, static input
+Nrsn rstb rst vss vss nmos_lvt l=20n nfin=1 ; one fin, the reset moves once per start-up
+Nrsp rstb rst vdd vdd pmos_lvt l=20n nfin=1 ; one fin, drives three gates and the r inverter
+Nrn r rstb vss vss nmos_lvt l=20n nfin=1 ; one fin, drives three gates
+Nrp r rstb vdd vdd pmos_lvt l=20n nfin=1 ; one fin, drives three gates
 
 * FIRST FLOP AND FEEDBACK
 * Each flop inverts, so the count q1 q2 q3 q4 is s1 ~s2 s3 ~s4. Stage one of the first flop
@@ -67,6 +71,22 @@ Npd3 y4 ck vdd vdd pmos_lvt l=20n nfin=1 ; one fin, a whole low phase of q to pr
 Npd4 s4 y4 vdd vdd pmos_lvt l=20n nfin=1 ; one fin, drives two or three gates
 Nd4 s4 ck k8 vss nmos_lvt l=20n nfin=1 ; one fin, drives two or three gates
 Nd5 k8 y4 vss vss nmos_lvt l=20n nfin=1 ; one fin, drives two or three gates
+
+* RESET
+* The prescaler holds ck high in reset, so every flop is in its evaluate phase and each forced
+* node is pulled the way its own stage would pull it, with no fight. The count is held at 1111,
+* or at 0111 for M = 6 (m3 and m0 low), the state that raises div after exactly M cycles of ck.
+* Every y node forced high has its x node low, through r or through the flop before it.
+Nr1 y1 r j1 vss nmos_lvt l=20n nfin=1 ; one fin, y1 is static in reset; r next to y1 keeps j1 off the dynamic node
+Nr2 j1 m3 vss vss nmos_lvt l=20n nfin=1 ; one fin, static input, M = 8
+Nr3 j1 m0 vss vss nmos_lvt l=20n nfin=1 ; one fin, static input, M = 7
+Npr1 y1 rstb j2 vdd pmos_lvt l=20n nfin=1 ; one fin, y1 is static in reset; rstb next to y1 as Nr1
+Npr2 j2 m3 j3 vdd pmos_lvt l=20n nfin=1 ; one fin, static input, M = 6 only
+Npr3 j3 m0 vdd vdd pmos_lvt l=20n nfin=1 ; one fin, static input, M = 6 only
+Nr4 x2 r vss vss nmos_lvt l=20n nfin=1 ; one fin, s1 leaves x2 free when q1 is 0
+Npr4 y2 rstb vdd vdd pmos_lvt l=20n nfin=1 ; one fin, q2 = 1
+Nr5 y3 r vss vss nmos_lvt l=20n nfin=1 ; one fin, q3 = 1
+Npr5 y4 rstb vdd vdd pmos_lvt l=20n nfin=1 ; one fin, q4 = 1, so div is high until the first count ends
 
 * STATE INVERTERS
 Nq2n q2 s2 vss vss nmos_lvt l=20n nfin=1 ; one fin, two gates of the feedback
@@ -129,4 +149,9 @@ C37 e2 vss {cwire}
 C38 mc vss {cwire}
 C39 div vss {cwire}
 C40 divb vss {cwire}
+C41 rstb vss {cwire}
+C42 r vss {cwire}
+C43 j1 vss {cwire}
+C44 j2 vss {cwire}
+C45 j3 vss {cwire}
 .ends sairo_counter

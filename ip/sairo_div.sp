@@ -1,11 +1,12 @@
-.subckt sairo_div vdd vss inp inn m3 m2 m1 m0 sw en clr div divb cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0
+.subckt sairo_div vdd vss inp inn m3 m2 m1 m0 sw en clr rst div divb cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0
 
 * LEVEL-RESTORING BUFFER
 Xbuf vdd vss inp inn ck sairo_phbuf
 
 * DUAL-MODULUS PRESCALER AND COUNTER
-Xpre vdd vss ck mc q qb sairo_prescaler
-Xcnt vdd vss q m3 m2 m1 m0 sw mc div divb sairo_counter
+* rst holds both, and fcount keeps its own clear.
+Xpre vdd vss ck mc rst q qb sairo_prescaler
+Xcnt vdd vss q m3 m2 m1 m0 sw rst mc div divb sairo_counter
 
 * BAND-SEARCH COUNTER
 Xfc vdd vss q en clr cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 sairo_fcount

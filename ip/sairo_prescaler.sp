@@ -1,17 +1,35 @@
-.subckt sairo_prescaler vdd vss ck mc q qb
+.subckt sairo_prescaler vdd vss ck mc rst q qb
 
 * MODULUS CONTROL INPUT
 Nmcn mcb mc vss vss nmos_lvt l=20n nfin=1 ; one fin, mc is sampled a whole prescaler cycle later
 Nmcp mcb mc vdd vdd pmos_lvt l=20n nfin=1 ; one fin, static between samples
 
-* STATE A: A+ = NOR(A, B)
-* Stage one holds xa = NOR(a, b) while ck is low, and the last two stages pass it to a on the
-* rising edge.
-Npa1 pa1 a vdd vdd pmos_slvt l=20n nfin=2 ; three in series must lift xa within half an input cycle
+* RESET SYNCHRONISER
+* A falling-edge TSPC flop retimes rst, and A takes its output r as data at the next rising
+* edge. A release close to a falling edge then has half an input cycle to settle before A
+* samples it, and A's output, which clocks the counter, sees a clean level.
+Nrsn rstb rst vss vss nmos_lvt l=20n nfin=1 ; one fin, the reset moves once per start-up
+Nrsp rstb rst vdd vdd pmos_lvt l=20n nfin=1 ; one fin, the reset moves once per start-up
+Npr1 xr rstb vdd vdd pmos_slvt l=20n nfin=1 ; one fin, stage one has half an input cycle
+Nr1 xr ck nr1 vss nmos_slvt l=20n nfin=1 ; one fin, clock next to xr against charge sharing while ck is low
+Nr2 nr1 rstb vss vss nmos_slvt l=20n nfin=1 ; one fin, stage one has half an input cycle
+Nr3 yr ck vss vss nmos_slvt l=20n nfin=1 ; one fin, discharges yr while ck is high
+Npr2 pr1 xr vdd vdd pmos_slvt l=20n nfin=1 ; one fin, yr drives only stage three
+Npr3 yr ck pr1 vdd pmos_slvt l=20n nfin=1 ; one fin, yr drives only stage three
+Npr4 pr2 yr vdd vdd pmos_slvt l=20n nfin=1 ; one fin, r rises only at assertion
+Npr5 r ck pr2 vdd pmos_slvt l=20n nfin=1 ; clock next to r, so pr2 cannot share charge into it while ck is high
+Nr4 r yr vss vss nmos_slvt l=20n nfin=2 ; two fins, r must fall early in the low phase and drives the five fins of Npa0 and Nna0
+
+* STATE A: A+ = NOR(A, B, r)
+* Stage one holds xa = NOR(a, b, r) while ck is low, and the last two stages pass it to a on the
+* rising edge. In reset xa is held low, so A and B stay 0 and q stays high.
+Npa0 pa0 r vdd vdd pmos_slvt l=20n nfin=4 ; four fins, so the fourth device in the stack adds about a sixth to its resistance
+Npa1 pa1 a pa0 vdd pmos_slvt l=20n nfin=2 ; three in series must lift xa within half an input cycle
 Npa2 pa2 b pa1 vdd pmos_slvt l=20n nfin=2 ; as Npa1
 Npa3 xa ck pa2 vdd pmos_slvt l=20n nfin=2 ; clock next to xa against charge sharing in the high phase
 Nna1 xa a vss vss nmos_slvt l=20n nfin=1 ; one fin, either input alone pulls the node low
 Nna2 xa b vss vss nmos_slvt l=20n nfin=1 ; one fin, either input alone pulls the node low
+Nna0 xa r vss vss nmos_slvt l=20n nfin=1 ; one fin, only holds xa low against a stack that r has cut
 Npa4 ya ck vdd vdd pmos_slvt l=20n nfin=1 ; one fin, half an input cycle to precharge
 Nna3 ya xa na1 vss nmos_slvt l=20n nfin=2 ; two in series discharge ya early in the high phase
 Nna4 na1 ck vss vss nmos_slvt l=20n nfin=2 ; series with Nna3
@@ -60,4 +78,12 @@ C15 nb2 vss {cwire}
 C16 ab vss {cwire}
 C17 qb vss {cwire}
 C18 q vss {cwire}
+C19 rstb vss {cwire}
+C20 xr vss {cwire}
+C21 nr1 vss {cwire}
+C22 yr vss {cwire}
+C23 pr1 vss {cwire}
+C24 pr2 vss {cwire}
+C25 r vss {cwire}
+C26 pa0 vss {cwire}
 .ends sairo_prescaler

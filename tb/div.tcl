@@ -1,7 +1,44 @@
 source [file join [file dirname [info script]] lib div.tcl]
 
+# With the argument reset, the script runs only the reset run (bench divrst).
+set run [expr {[llength $argv] ? [lindex $argv 0] : "count"}]
+if {$run ni {count reset}} { error "div: unknown run '$run', use count or reset" }
+
 set corner [spice::env CORNER]
 set started [clock seconds]
+
+if {$run eq "reset"} {
+    # RESET RELEASE
+    set vr [div::vr $corner 4.0]
+    set errors 0
+    set spread 0.0
+    foreach n {16 13} {
+        set result [div::reset_run reset_n$n 4.0 $vr $n]
+        foreach entry [dict get $result edges] {
+            if {[dict exists $entry first_s]} {
+                puts stderr [format "N = %d, vr = %s V: release at %.4f ns, first div edge %.2f ps later, %d input cycles" \
+                    $n $vr [expr {[dict get $entry release] * 1e9}] [expr {[dict get $entry first_s] * 1e12}] \
+                    [dict get $entry cycles]]
+            } else {
+                puts stderr [format "N = %d: release at %.4f ns, no div edge" $n [expr {[dict get $entry release] * 1e9}]]
+            }
+        }
+        set first($n) [dict get $result first_edge_ns]
+        set spreads($n) [dict get $result first_edge_spread_ps]
+        set spread [expr {max($spread, $spreads($n))}]
+        incr errors [dict get $result first_count_errors]
+        set fall [dict get $result rst_fall_ps]
+    }
+    puts [format "first_edge_ns = %.4f" $first(16)]
+    puts [format "first_edge_ns_n13 = %.4f" $first(13)]
+    puts [format "first_edge_spread_ps = %.1f" $spread]
+    puts [format "first_edge_spread_ps_n16 = %.1f" $spreads(16)]
+    puts [format "first_edge_spread_ps_n13 = %.1f" $spreads(13)]
+    puts "first_count_errors = $errors"
+    puts [format "rst_fall_ps = %.1f" $fall]
+    puts "bench_s = [expr {[clock seconds] - $started}]"
+    exit 0
+}
 
 # DIVISION COUNTS
 set total 0

@@ -109,6 +109,134 @@ test modulus-2 {N outside the range} -body {
     div::modulus 17
 } -returnCodes error -result {div: N = '17' is outside 12 to 16}
 
+# RESET
+# The reset table runs the input at 10 GHz (crossings at 25 ps + k 100 ps) with ck 20 ps
+# after each crossing. After each release of rst the counter's q rises 30 ps after a chosen
+# ck edge and div 30 ps after that, so a first edge caused by the sixth crossing after a
+# release at 300 ps comes 605 ps later. Every edge is a 10 ps ramp centred on its time.
+
+# Samples every 5 ps to 3.2 ns of a waveform that starts at start (0 or 1) and toggles at
+# each time of edges, in ps
+proc ramps {edges start vdd} {
+    set values {}
+    for {set t 0} {$t <= 3200} {incr t 5} {
+        set level $start
+        set sign [expr {$start ? -1 : 1}]
+        foreach e $edges {
+            set share [expr {($t - ($e - 5)) / 10.0}]
+            set share [expr {$share < 0 ? 0 : ($share > 1 ? 1 : $share)}]
+            set level [expr {$level + $sign * $share}]
+            set sign [expr {-$sign}]
+        }
+        lappend values [expr {$level * $vdd}]
+    }
+    return $values
+}
+
+# releases and asserts in ps; causes: for each release the crossing that raises div, in ps,
+# or {} for no div edge
+proc reset_table {releases asserts causes} {
+    set vdd 0.7
+    set times {}
+    for {set t 0} {$t <= 3200} {incr t 5} { lappend times [expr {$t * 1e-12}] }
+    set in_rise {}
+    set ck_edges {}
+    for {set k 0} {$k < 32} {incr k} {
+        lappend in_rise [expr {25 + 100 * $k}] [expr {75 + 100 * $k}]
+        lappend ck_edges [expr {45 + 100 * $k}] [expr {95 + 100 * $k}]
+    }
+    set inn {}
+    foreach v [ramps $in_rise 0 0.5] { lappend inn [expr {0.5 - $v}] }
+    set rst {}
+    foreach r $releases a $asserts { lappend rst $r {*}$a }
+    set q {}
+    set div {}
+    foreach c $causes {
+        if {$c eq ""} continue
+        lappend q [expr {$c + 50}] [expr {$c + 100}]
+        lappend div [expr {$c + 80}] [expr {$c + 130}]
+    }
+    return [dict create time $times v(inp) [ramps $in_rise 0 0.5] v(inn) $inn \
+        v(ck) [ramps $ck_edges 0 $vdd] v(q) [ramps $q 0 $vdd] v(div) [ramps $div 0 $vdd] \
+        v(rst) [ramps $rst 1 $vdd]]
+}
+
+test reset-1 {known answer: time to the first edge and its input cycles} -body {
+    set table [reset_table {300 1560} {1200 {}} {825 2125}]
+    set result {}
+    foreach entry [div::first_edges $table 0.7] {
+        lappend result [expr {[dict get $entry first_s] * 1e12}] [dict get $entry cycles]
+    }
+    set result
+} -match near -result {605 6 645 6 0.01}
+
+test reset-2 {mean, spread and errors} -body {
+    set summary [div::first_edge_summary [div::first_edges \
+        [reset_table {300 1560} {1200 {}} {825 2125}] 0.7] 6]
+    list [dict get $summary first_edge_ns] [dict get $summary first_edge_spread_ps] \
+        [dict get $summary first_count_errors]
+} -match near -result {0.625 40 0 0.001}
+
+test reset-3 {spread with the longer time first} -body {
+    set summary [div::first_edge_summary [div::first_edges \
+        [reset_table {240 1560} {1200 {}} {825 2125}] 0.7] 6]
+    list [dict get $summary first_edge_ns] [dict get $summary first_edge_spread_ps]
+} -match near -result {0.655 20 0.001}
+
+test reset-4 {one cycle late passes, two cycles late or early fail} -body {
+    set late [div::first_edge_summary [div::first_edges \
+        [reset_table {300 1560} {1200 {}} {925 2125}] 0.7] 6]
+    set later [div::first_edge_summary [div::first_edges \
+        [reset_table {300 1560} {1200 {}} {1025 2125}] 0.7] 6]
+    set early [div::first_edge_summary [div::first_edges \
+        [reset_table {300 1560} {1200 {}} {825 1925}] 0.7] 6]
+    list [dict get $late first_count_errors] [dict get $later first_count_errors] \
+        [dict get $early first_count_errors]
+} -result {0 1 1}
+
+test reset-5 {an edge after the next assertion does not count} -body {
+    set edges [div::first_edges [reset_table {300 1560} {1200 {}} {1225 2125}] 0.7]
+    list [dict exists [lindex $edges 0] first_s] \
+        [dict get [div::first_edge_summary $edges 6] first_count_errors]
+} -result {0 1}
+
+test reset-6 {no release} -body {
+    div::first_edges [reset_table {} {} {825}] 0.7
+} -returnCodes error -result {div: rst is never released}
+
+test reset-7 {no div edge after any release} -body {
+    div::first_edge_summary [div::first_edges [reset_table {300} {{}} {{}}] 0.7] 6
+} -returnCodes error -result {div: no release is followed by a div edge}
+
+test reset-8 {table without rst} -body {
+    div::first_edges [spice::read_table [file join $cases div_counts_good.txt]] 0.7
+} -returnCodes error -result {div: table has no column v(rst)}
+
+test reset-9 {garbled table} -body {
+    div::reset_table [file join $cases spice_table_garbled.txt] 0.7 6
+} -returnCodes error -match glob -result {table *spice_table_garbled.txt, line 3: *}
+
+test reset-10 {rst fall time from 90 to 10 percent} -body {
+    div::release_fall_ps [reset_table {300} {{}} {825}] 0.7
+} -match near -result {8.0 0.01}
+
+test reset-11 {release times spread over one period} -body {
+    set times [div::reset_times 4.0 16]
+    set steps {}
+    foreach a [lrange [dict get $times releases] 0 end-1] b [lrange [dict get $times releases] 1 end] {
+        lappend steps [expr {($b - $a) * 1e12}]
+    }
+    concat [llength $steps] [lsort -unique [lmap s $steps {format %.3f $s}]]
+} -result {7 5781.250}
+
+test vr-1 {swing between the table's frequencies} -body {
+    list [div::vr tt 4.0] [div::vr ss 3.0] [div::vr ff 4.4]
+} -result {0.471 0.450 0.450}
+
+test vr-2 {swing outside the table} -body {
+    div::vr tt 5.0
+} -returnCodes error -result {div: no ring swing at '5.0' GHz, only from 3.0 to 4.4}
+
 # RETRY WITH A FINER STEP
 # The fake ngspice prints the deck as its log, so each deck below is the log of a run.
 
@@ -149,7 +277,16 @@ proc fake_steps {first_line} {
 
 test steps-1 {a step too small is run again once with the finer step} -body {
     fake_steps "doAnalyses: TRAN:  Timestep too small; time = 1e-10, timestep = 1e-23"
-} -errorOutput {*run again at 200 steps a cycle*} -match glob -result {115 200}
+} -errorOutput {*stopped on its time step; run again at 200 steps a cycle*} -match glob -result {115 200}
+
+proc lacks {expected actual} {
+    return [expr {[string first [string tolower $expected] [string tolower $actual]] < 0}]
+}
+customMatch lacks lacks
+
+test steps-3 {the notice does not repeat the failure text of ngspice} -body {
+    fake_steps "doAnalyses: TRAN:  Timestep too small; time = 1e-10, timestep = 1e-23"
+} -match lacks -errorOutput {timestep too small} -result {timestep too small}
 
 test steps-2 {other failures are not run again} -body {
     fake_steps "Error: unknown subckt: sairo_div"

@@ -15,6 +15,13 @@ namespace eval div {
     # Largest time step as a share of the input period, under 2 ps at 4.4 GHz. A run that
     # stops with a step too small is run once more with the second, finer step.
     variable steps_per_cycle {115 200}
+    # Reset run: releases spread evenly over one input period, each after the reset has
+    # been held for a few cycles and with the first edge due within N + 1 cycles
+    variable release_phases 8
+    variable reset_hold_cycles 4
+    # Route from a driver of the logic to the divider, which gives a 26 ps fall and a 32 ps rise
+    # (10 to 90 percent) at tt
+    variable route 1.0e-15
 }
 
 # EDGE COUNTING
@@ -157,6 +164,29 @@ proc div::logic_inputs {fh vdd levels} {
     }
 }
 
+# Two inverters of kit devices from a source to a full-swing logic input, as the logic's
+# output drivers are. source is the source's value, a level or a pwl(...).
+proc div::driver {fh net source} {
+    variable route
+    puts $fh "V$net s$net 0 $source"
+    puts $fh "N${net}n1 ${net}d s$net 0 0 nmos_lvt l=20n nfin=1"
+    puts $fh "N${net}p1 ${net}d s$net vdd vdd pmos_lvt l=20n nfin=1"
+    puts $fh "N${net}n2 $net ${net}d 0 0 nmos_lvt l=20n nfin=1"
+    puts $fh "N${net}p2 $net ${net}d vdd vdd pmos_lvt l=20n nfin=1"
+    puts $fh "C${net}d ${net}d 0 {cwire}"
+    puts $fh "C$net $net 0 {cwire + $route * cscale}"
+}
+
+# Ring swing at freq_ghz, linear between the two frequencies of the phase buffer's table
+proc div::vr {corner freq_ghz} {
+    set low [phbuf::vr $corner 3.0]
+    set high [phbuf::vr $corner 4.4]
+    if {![string is double -strict $freq_ghz] || $freq_ghz < 3.0 || $freq_ghz > 4.4} {
+        error "div: no ring swing at '$freq_ghz' GHz, only from 3.0 to 4.4"
+    }
+    return [format %.3f [expr {$low + ($high - $low) * ($freq_ghz - 3.0) / 1.4}]]
+}
+
 # Modulus control bits for N
 proc div::modulus {n} {
     if {![string is integer -strict $n] || $n < 12 || $n > 16} { error "div: N = '$n' is outside 12 to 16" }
@@ -165,11 +195,23 @@ proc div::modulus {n} {
         m0 [expr {$m & 1}] sw [expr {$n & 1}]]
 }
 
-# The division runs drive the buffer, prescaler and counter of sairo_div. fcount sits in
-# clear there and only loads q, so it is left out and replaced by the two gates of its clock
-# input, because it would more than double the cost of every time step.
-proc div::count_deck {dir freq_ghz vr n steps} {
+# The division and reset runs drive the buffer, prescaler and counter of sairo_div. fcount
+# sits in clear there and only loads q, so it is left out and replaced by the two gates of
+# its clock input, because it would more than double the cost of every time step.
+proc div::core {fh} {
     variable load
+    puts $fh "Xbuf vdd 0 inp inn ck sairo_phbuf"
+    puts $fh "Xpre vdd 0 ck mc rst q qb sairo_prescaler"
+    puts $fh "Xcnt vdd 0 q m3 m2 m1 m0 sw rst mc div divb sairo_counter"
+    puts $fh "Nfcn fct q 0 0 nmos_lvt l=20n nfin=1"
+    puts $fh "Nfcp fct q vdd vdd pmos_lvt l=20n nfin=1"
+    puts $fh "Cfct fct 0 {cwire}"
+    foreach net {ck mc q qb} { puts $fh "C$net $net 0 {cwire}" }
+    puts $fh "Cdiv div 0 $load"
+    puts $fh "Cdivb divb 0 $load"
+}
+
+proc div::count_deck {dir freq_ghz vr n steps} {
     variable startup_cycles
     variable periods
     set vdd [spice::env VDD]
@@ -182,15 +224,8 @@ proc div::count_deck {dir freq_ghz vr n steps} {
     puts $fh "Vdd vdd 0 $vdd"
     div::input_sources $fh $freq_ghz $vr
     div::logic_inputs $fh $vdd [div::modulus $n]
-    puts $fh "Xbuf vdd 0 inp inn ck sairo_phbuf"
-    puts $fh "Xpre vdd 0 ck mc q qb sairo_prescaler"
-    puts $fh "Xcnt vdd 0 q m3 m2 m1 m0 sw mc div divb sairo_counter"
-    puts $fh "Nfcn fct q 0 0 nmos_lvt l=20n nfin=1"
-    puts $fh "Nfcp fct q vdd vdd pmos_lvt l=20n nfin=1"
-    puts $fh "Cfct fct 0 {cwire}"
-    foreach net {ck mc q qb} { puts $fh "C$net $net 0 {cwire}" }
-    puts $fh "Cdiv div 0 $load"
-    puts $fh "Cdivb divb 0 $load"
+    div::driver $fh rst 0
+    div::core $fh
     # The floating nodes of the TSPC stages defeat the operating point, so the run starts
     # from zero node voltages as at power-up.
     puts $fh ".control"
@@ -217,7 +252,8 @@ proc div::run_steps {dir deck command} {
         if {![string match -nocase "*timestep too small*" $message]} {
             return -options $options $message
         }
-        puts stderr "$deck: $message; run again at $fine steps a cycle"
+        # The notice must not repeat ngspice's text, which signoff reads as a failed run.
+        puts stderr "$deck stopped on its time step; run again at $fine steps a cycle"
         set tstop [{*}$command $fine]
         spice::run $dir [file join $dir $deck] $tstop
     }
@@ -238,6 +274,158 @@ proc div::count_run {name freq_ghz vr n} {
         dict set result duty_pct [div::duty_pct $table $vdd $start]
         dict set result delay_ps [div::delay_ps $table $vdd $start]
     }
+    return $result
+}
+
+# RESET
+
+# Releases of rst and the first rising div edge after each, up to the next assertion. Each
+# entry holds the release time, the time to the first edge and the input cycles from the
+# release to the crossing that caused the edge, traced back through ck and q as in
+# div::delay_ps. A release with no div edge before the next assertion has no edge.
+proc div::first_edges {table vdd} {
+    foreach column {time v(inp) v(inn) v(ck) v(q) v(div) v(rst)} {
+        if {![dict exists $table $column]} { error "div: table has no column $column" }
+    }
+    set half [expr {$vdd / 2.0}]
+    set times [dict get $table time]
+    set releases [measure::crossings $times [dict get $table v(rst)] $half fall]
+    set asserts [measure::crossings $times [dict get $table v(rst)] $half rise]
+    if {[llength $releases] == 0} { error "div: rst is never released" }
+    set in_edges [div::input_edges $table]
+    set ck_edges [div::rising $table v(ck) $vdd]
+    set q_edges [div::rising $table v(q) $vdd]
+    set div_edges [div::rising $table v(div) $vdd]
+
+    set result {}
+    foreach release $releases {
+        set until [lindex $times end]
+        foreach t $asserts {
+            if {$t > $release} { set until $t; break }
+        }
+        set edge {}
+        foreach t $div_edges {
+            if {$t > $release} {
+                if {$t < $until} { set edge $t }
+                break
+            }
+        }
+        if {$edge eq ""} {
+            lappend result [dict create release $release]
+            continue
+        }
+        set cause [div::before $in_edges [div::before $ck_edges [div::before $q_edges $edge]]]
+        set cycles 0
+        foreach t $in_edges {
+            if {$t > $release && $t <= $cause} { incr cycles }
+        }
+        lappend result [dict create release $release first_s [expr {$edge - $release}] cycles $cycles]
+    }
+    return $result
+}
+
+# Mean and spread of the times to the first edge, and the releases whose first edge is
+# missing or not N input cycles on within one
+proc div::first_edge_summary {edges n} {
+    measure::check_count $n N
+    set times {}
+    set errors 0
+    foreach entry $edges {
+        if {![dict exists $entry first_s] || abs([dict get $entry cycles] - $n) > 1} { incr errors }
+        if {[dict exists $entry first_s]} { lappend times [dict get $entry first_s] }
+    }
+    if {[llength $times] == 0} { error "div: no release is followed by a div edge" }
+    set mean [expr {[tcl::mathop::+ {*}$times] / [llength $times]}]
+    set spread [expr {[tcl::mathfunc::max {*}$times] - [tcl::mathfunc::min {*}$times]}]
+    return [dict create first_edge_ns [expr {$mean * 1e9}] first_edge_spread_ps [expr {$spread * 1e12}] \
+        first_count_errors $errors]
+}
+
+# The same from a wrdata file
+proc div::reset_table {path vdd n} {
+    return [div::first_edge_summary [div::first_edges [spice::read_table $path] $vdd] $n]
+}
+
+# Fall time of rst from 90 to 10 percent at its first release, in ps
+proc div::release_fall_ps {table vdd} {
+    set times [dict get $table time]
+    set values [dict get $table v(rst)]
+    set high [lindex [measure::crossings $times $values [expr {0.9 * $vdd}] fall] 0]
+    if {$high eq ""} { error "div: rst does not fall" }
+    foreach t [measure::crossings $times $values [expr {0.1 * $vdd}] fall] {
+        if {$t > $high} { return [expr {($t - $high) * 1e12}] }
+    }
+    error "div: rst does not fall to 10 percent"
+}
+
+# Source edges of rst: held from power-up, released at the given phases of the input period,
+# each release after the first a whole segment and one more phase step on, and asserted again
+# N + 2.5 input cycles after each release
+proc div::reset_times {freq_ghz n} {
+    variable edge
+    variable startup_cycles
+    variable release_phases
+    variable reset_hold_cycles
+    set period [expr {1e-9 / $freq_ghz}]
+    set segment [expr {$n + 3 + $reset_hold_cycles}]
+    set first [expr {$period / 4.0 + $edge / 2.0 + $startup_cycles * $period}]
+    set releases {}
+    set asserts {}
+    for {set k 0} {$k < $release_phases} {incr k} {
+        set release [expr {$first + ($k * $segment + double($k) / $release_phases) * $period}]
+        lappend releases $release
+        lappend asserts [expr {$release + ($n + 2.5) * $period}]
+    }
+    return [dict create releases $releases asserts $asserts tstop [expr {[lindex $asserts end] + $period}]]
+}
+
+proc div::reset_deck {dir freq_ghz vr n steps} {
+    variable edge
+    set vdd [spice::env VDD]
+    set period [expr {1e-9 / $freq_ghz}]
+    set times [div::reset_times $freq_ghz $n]
+    set points "0 $vdd"
+    foreach release [dict get $times releases] assert [dict get $times asserts] {
+        append points [format " %.6e %s %.6e 0" $release $vdd [expr {$release + $edge}]]
+        append points [format " %.6e 0 %.6e %s" $assert [expr {$assert + $edge}] $vdd]
+    }
+    set tstop [dict get $times tstop]
+    set fh [open [file join $dir reset.sp] w]
+    puts $fh "divider reset bench"
+    puts $fh ".include [spice::header]"
+    puts $fh ".include [spice::netlist]"
+    puts $fh "Vdd vdd 0 $vdd"
+    div::input_sources $fh $freq_ghz $vr
+    div::logic_inputs $fh $vdd [div::modulus $n]
+    div::driver $fh rst "pwl($points)"
+    div::core $fh
+    puts $fh ".control"
+    puts $fh "tran 0.5p $tstop 0 [expr {$period / $steps}] uic"
+    puts $fh "set wr_singlescale"
+    puts $fh "set wr_vecnames"
+    puts $fh "wrdata reset.dat v(inp) v(inn) v(ck) v(q) v(div) v(rst)"
+    puts $fh "let tend = time\[length(time)-1\]"
+    puts $fh "echo tran_end = \$&tend"
+    puts $fh ".endc"
+    puts $fh ".end"
+    close $fh
+    return $tstop
+}
+
+# Time to the first div edge after releases at release_phases phases of one input period
+proc div::reset_run {name freq_ghz vr n} {
+    variable release_phases
+    set dir [spice::workdir div_$name]
+    div::run_steps $dir reset.sp [list div::reset_deck $dir $freq_ghz $vr $n]
+    set vdd [spice::env VDD]
+    set table [spice::read_table [file join $dir reset.dat]]
+    set edges [div::first_edges $table $vdd]
+    if {[llength $edges] != $release_phases} {
+        error "div: [llength $edges] releases of rst found, $release_phases written"
+    }
+    set result [div::first_edge_summary $edges $n]
+    dict set result edges $edges
+    dict set result rst_fall_ps [div::release_fall_ps $table $vdd]
     return $result
 }
 
@@ -353,7 +541,8 @@ proc div::fcount_deck {dir freq_ghz vr window steps} {
     puts $fh "Ren sen en $source_ohm"
     puts $fh "Vclr sclr 0 pwl($clr_points)"
     puts $fh "Rclr sclr clr $source_ohm"
-    puts $fh "Xdiv vdd 0 inp inn m3 m2 m1 m0 sw en clr div divb cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 sairo_div"
+    div::driver $fh rst 0
+    puts $fh "Xdiv vdd 0 inp inn m3 m2 m1 m0 sw en clr rst div divb cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 sairo_div"
     puts $fh "Cdiv div 0 $load"
     puts $fh "Cdivb divb 0 $load"
     puts $fh ".control"
