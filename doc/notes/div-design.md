@@ -1,17 +1,17 @@
 # Divider
 
-The divider takes ph0 and ph4 through its own `sairo_phbuf`, whose full-swing output `ck` clocks a dual-modulus prescaler. The prescaler output `q` clocks the programmable counter and fcount. The counter counts M = 6 to 8 prescaler cycles, and in one of them the prescaler divides by three when `sw` is high, so N = 2M + sw covers 12 to 16.
+The divider takes ph0 and ph4 through its own `sairo_phbuf`, whose full-swing output `ck` clocks a dual-modulus prescaler. The prescaler output `q` clocks the programmable counter and fcount. The counter counts M = 6 to 8 prescaler cycles, and in one of them the prescaler divides by three when `sw` is high, so N = 2M + sw covers 12 to 16. A reset input `rst` holds the prescaler and the counter, so that the first `div` edge after release comes a whole count later (see the note on the divider reset).
 
 | block | devices | Vt | function |
 |---|---|---|---|
-| `sairo_prescaler` | 30 | slvt | TSPC divide by two, by three for one cycle when `mc` is high |
-| `sairo_counter` | 68 | lvt | four-stage Johnson counter, end of count `mc`, outputs `div` and `divb` |
+| `sairo_prescaler` | 43 | slvt, lvt inputs | TSPC divide by two, by three for one cycle when `mc` is high, retimed reset |
+| `sairo_counter` | 82 | lvt | four-stage Johnson counter, end of count `mc`, outputs `div` and `divb`, reset |
 | `sairo_fcount` | 112 | sram | ten-bit ripple counter with enable and clear |
-| `sairo_div` | 218 with `sairo_phbuf` | | instances only |
+| `sairo_div` | 245 with `sairo_phbuf` | | instances only |
 
 ## Prescaler
 
-Two TSPC flops hold the states A and B, with A+ = NOR(A, B) and B+ = A & mc. With `mc` low, A toggles every input cycle. With `mc` high when A is 1, the state passes through (0, 1) and A stays low for two cycles. The output `q` is the inverse of A through three inverters, so `q` rises as A falls, on the very edge at which the prescaler samples `mc`. The counter therefore changes `mc` just after a sampling edge and has a whole prescaler cycle, two or three input cycles, before the next one.
+Two TSPC flops hold the states A and B, with A+ = NOR(A, B) and B+ = A & mc. The retimed reset is a third input of A's NOR. With `mc` low, A toggles every input cycle. With `mc` high when A is 1, the state passes through (0, 1) and A stays low for two cycles. The output `q` is the inverse of A through three inverters, so `q` rises as A falls, on the very edge at which the prescaler samples `mc`. The counter therefore changes `mc` just after a sampling edge and has a whole prescaler cycle, two or three input cycles, before the next one.
 
 ## Counter
 
@@ -23,7 +23,7 @@ which gives the plain Johnson sequences of length 8 (M = 8), 7 and 6, and leads 
 
 ## Verification
 
-The div bench drives `sairo_div`'s buffer, prescaler and counter from two complementary 0 to `vr` trapezoids with 25 ps edges through 200 ohm, with `vr` taken from the phase buffer's swing table for each corner and frequency. Each run starts from zero node voltages, skips 16 input cycles and counts the input cycles in each of the next 8 output periods, for N = 12 to 16 at 4.4 and 3.0 GHz. `div` and `divb` are loaded with 0.3 fF each. A separate run of the whole `sairo_div` at 4.4 GHz counts, clears, counts 27 prescaler cycles and reads fcount.
+The div bench drives `sairo_div`'s buffer, prescaler and counter from two complementary 0 to `vr` trapezoids with 25 ps edges through 200 ohm, with `vr` taken from the phase buffer's swing table for each corner and frequency. `rst` is tied low through two inverters of kit devices. Each run starts from zero node voltages, skips 16 input cycles and counts the input cycles in each of the next 8 output periods, for N = 12 to 16 at 4.4 and 3.0 GHz. `div` and `divb` are loaded with 0.3 fF each. A separate run of the whole `sairo_div` at 4.4 GHz counts, clears, counts 27 prescaler cycles and reads fcount.
 
 ## Results
 
