@@ -77,10 +77,10 @@ Nd5 k8 y4 vss vss nmos_lvt l=20n nfin=1 ; one fin, drives two or three gates
 * node is pulled the way its own stage would pull it, with no fight. The count is held at 1111,
 * or at 0111 for M = 6 (m3 and m0 low), the state that raises div after exactly M cycles of ck.
 * Every y node forced high has its x node low, through r or through the flop before it.
-Nr1 y1 r j1 vss nmos_lvt l=20n nfin=1 ; one fin, y1 is static in reset; r next to y1 keeps j1 off the dynamic node
+Nr1 y1 r j1 vss nmos_lvt l=20n nfin=1 ; one fin, y1 is static in reset, and r next to y1 keeps j1 off the dynamic node
 Nr2 j1 m3 vss vss nmos_lvt l=20n nfin=1 ; one fin, static input, M = 8
 Nr3 j1 m0 vss vss nmos_lvt l=20n nfin=1 ; one fin, static input, M = 7
-Npr1 y1 rstb j2 vdd pmos_lvt l=20n nfin=1 ; one fin, y1 is static in reset; rstb next to y1 as Nr1
+Npr1 y1 rstb j2 vdd pmos_lvt l=20n nfin=1 ; one fin, y1 is static in reset, and rstb sits next to y1 as in Nr1
 Npr2 j2 m3 j3 vdd pmos_lvt l=20n nfin=1 ; one fin, static input, M = 6 only
 Npr3 j3 m0 vdd vdd pmos_lvt l=20n nfin=1 ; one fin, static input, M = 6 only
 Nr4 x2 r vss vss nmos_lvt l=20n nfin=1 ; one fin, s1 leaves x2 free when q1 is 0
