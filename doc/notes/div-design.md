@@ -27,12 +27,14 @@ The div bench drives `sairo_div`'s buffer, prescaler and counter from two comple
 
 ## Results
 
-Figures from the div bench (schematic). The input swing `vr` is 0.50 and 0.40 V at tt, 0.58 and 0.45 V at ss, and 0.45 and 0.35 V at ff, for 4.4 and 3.0 GHz.
+Figures from the div bench (schematic), with the reset in place and tied low. The input swing `vr` is 0.50 and 0.40 V at tt, 0.58 and 0.45 V at ss, and 0.45 and 0.35 V at ff, for 4.4 and 3.0 GHz.
 
 | corner | miscounts | duty at N = 16, 4.4 GHz | delay at N = 16, 4.4 GHz | fcount errors | bench time |
 |---|---|---|---|---|---|
-| tt | 0 | 50.2 % | 55.8 ps | 0 | 481 s |
-| ss | 0 | 50.3 % | 69.2 ps | 0 | 536 s |
-| ff | 0 | 50.2 % | 47.1 ps | 0 | 496 s |
+| tt | 0 | 50.2 % | 56.4 ps | 0 | 853 s |
+| ss | 0 | 50.3 % | 69.9 ps | 0 | 804 s |
+| ff | 0 | 50.2 % | 47.5 ps | 0 | 709 s |
 
-The delay runs from the input crossing to the rising edge of `div`. A scratch run of the same count deck at ss divided by 13 without a miscount with the input at 7.0 GHz, so the prescaler has about 60 % of margin over 4.4 GHz at the slow corner.
+Before the reset the delays were 55.8, 69.2 and 47.1 ps. The bench times were taken with other simulations sharing the machine. At tt under about the same load the ten count runs took 10.1 minutes without the reset devices and 12.9 minutes with them, since the 31 added devices (27 in the divider, 4 in the `rst` driver) raise the count deck from 108 to 139 devices.
+
+The delay runs from the input crossing to the rising edge of `div`. Scratch runs of the same count deck at ss with the input at 7.0 GHz divided by 13 without a miscount before the reset was added, and by 13 and by 16 after, so the prescaler keeps about 60 % of margin over 4.4 GHz at the slow corner.

@@ -31,7 +31,7 @@ The counter's reset devices release at once, while `q` is still high for at leas
 
 The reset adds 27 devices: 13 in the prescaler (input inverter, a nine-device retiming flop, one PMOS and one NMOS in stage one of A) and 14 in the counter (two inverters and twelve devices on the `x` and `y` nodes). The retiming flop adds four one-fin gates to `ck`. The PMOS in A's stage-one pull-up is the fourth in series, sized at four fins so that it adds about a sixth to the stack's resistance.
 
-In the div bench the delay from input crossing to `div` at N = 16 and 4.4 GHz went from 55.8 ps to 56.4 ps at tt. A scratch run of the count deck at ss divided by 13 and by 16 without a miscount with the input at 7.0 GHz, as the prescaler did before the reset was added (schematic).
+In the div bench the delay from input crossing to `div` at N = 16 and 4.4 GHz went from 55.8 to 56.4 ps at tt, from 69.2 to 69.9 ps at ss and from 47.1 to 47.5 ps at ff. Scratch runs of the count deck at ss with the input at 7.0 GHz divided by 13 and by 16 without a miscount, as the prescaler divided by 13 there before the reset was added (schematic).
 
 ## Verification
 
@@ -51,10 +51,14 @@ The div bench's count runs and fcount run tie `rst` low through the same driver.
 
 ## Results
 
-Figures from the divrst bench (schematic).
+Figures from the divrst bench (schematic). `vr` at 4.0 GHz is 0.471 V at tt, 0.543 V at ss and 0.421 V at ff.
 
 | corner | `first_edge_ns` | `first_edge_ns_n13` | spread | count errors | `rst` fall | bench time |
 |---|---|---|---|---|---|---|
 | tt | 4.038 | 3.288 | 218.7 ps | 0 | 26.0 ps | 211 s |
+| ss | 4.074 | 3.324 | 218.8 ps | 0 | 39.2 ps | 177 s |
+| ff | 4.035 | 3.285 | 218.7 ps | 0 | 17.8 ps | 163 s |
 
-At N = 13 four releases were followed by 13 input cycles and four by 14, as the release fell in the first or the second half of a cycle. Scratch sweeps of the release across the boundary at tt (N = 12) are described under the runt on `q` at a late release.
+The mean time to the first edge is N input periods plus 38 ps at tt, 74 ps at ss and 35 ps at ff. At tt five releases of each N were followed by N input cycles and three by N + 1, and at ss and ff four and four, as the release fell in the first or the second half of a cycle. No release lost a cycle. The driver's fall is slower than the logic's 20 to 30 ps at ss and faster at ff.
+
+Scratch sweeps of the release across the boundary between N and N + 1 cycles (N = 12, schematic) gave whole counts only. At tt the steps were 0.05 ps and then 2.5 fs (see the note on the runt on `q` at a late release), and at ss 2 ps and then 0.1 ps.
