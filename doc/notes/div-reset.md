@@ -4,7 +4,7 @@ The start-up sequencer holds the prescaler and the counter in reset through `div
 
 | pin | block | meaning |
 |---|---|---|
-| `rst` | `sairo_prescaler`, `sairo_counter`, `sairo_div` | 1 holds prescaler and counter; full-swing CMOS, asynchronous to `ck` |
+| `rst` | `sairo_prescaler`, `sairo_counter`, `sairo_div` | 1 holds prescaler and counter, a full-swing CMOS input asynchronous to `ck` |
 | `div_rst` | `sairo_top` | routed to `rst` of `sairo_div` |
 
 ## Reset state
@@ -21,7 +21,7 @@ The counter is clocked by `q`, which the prescaler holds high in reset. Every co
 
 ## Release
 
-The retiming flop samples the release on a falling edge of `ck`. A takes `r` at the next rising edge and goes to 1, and `q` rises one input cycle later and clocks the counter. The edge that causes the first `div` edge is therefore the N-th input crossing after the release when the release falls in the first half of an input cycle, and the (N+1)-th when it falls in the second half. As the release phase moves, the time from release to the first edge sweeps over one input period around N input periods plus the divider's delay.
+The retiming flop samples the release on a falling edge of `ck`. A takes `r` at the next rising edge and goes to 1, and `q` rises one input cycle later and clocks the counter. The edge that causes the first `div` edge is therefore the N-th input crossing after the release when the release falls in the high half of a cycle of `ck`, and the (N+1)-th when it falls in the low half. As the release phase moves, the time from release to the first edge sweeps over one input period around N input periods plus the divider's delay.
 
 These choices follow from the parity of the count. For even N every prescaler cycle is two input cycles, so the first rising `q` must come an even number of input cycles after the edge that samples the release. A flop in front of B gives an odd number, and a rising-edge flop in front of A gives an odd number too, so the release has to reach A within the same input cycle. With A taking the release, only 1111 gives a first count of exactly N for N = 16, and only 0111 for N = 13, so the counter's held state depends on M. From 1111, M = 6 would take one more cycle of `q`.
 
