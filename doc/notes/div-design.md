@@ -1,17 +1,17 @@
 # Divider
 
-The divider takes ph0 and ph4 through its own `sairo_phbuf`, whose full-swing output `ck` clocks a dual-modulus prescaler. The prescaler output `q` clocks the programmable counter and fcount. The counter counts M = 6 to 8 prescaler cycles, and in one of them the prescaler divides by three when `sw` is high, so N = 2M + sw covers 12 to 16.
+The divider takes ph0 and ph4 through its own `sairo_phbuf`, whose full-swing output `ck` clocks a dual-modulus prescaler. The prescaler output `q` clocks the programmable counter and fcount. The counter counts M = 6 to 8 prescaler cycles, and in one of them the prescaler divides by three when `sw` is high, so N = 2M + sw covers 12 to 16. A reset input `rst` holds the prescaler and the counter, so that the first `div` edge after release comes a whole count later (see the note on the divider reset).
 
 | block | devices | Vt | function |
 |---|---|---|---|
-| `sairo_prescaler` | 30 | slvt | TSPC divide by two, by three for one cycle when `mc` is high |
-| `sairo_counter` | 68 | lvt | four-stage Johnson counter, end of count `mc`, outputs `div` and `divb` |
+| `sairo_prescaler` | 43 | slvt, lvt inputs | TSPC divide by two, by three for one cycle when `mc` is high, retimed reset |
+| `sairo_counter` | 82 | lvt | four-stage Johnson counter, end of count `mc`, outputs `div` and `divb`, reset |
 | `sairo_fcount` | 112 | sram | ten-bit ripple counter with enable and clear |
-| `sairo_div` | 218 with `sairo_phbuf` | | instances only |
+| `sairo_div` | 245 with `sairo_phbuf` | | instances only |
 
 ## Prescaler
 
-Two TSPC flops hold the states A and B, with A+ = NOR(A, B) and B+ = A & mc. With `mc` low, A toggles every input cycle. With `mc` high when A is 1, the state passes through (0, 1) and A stays low for two cycles. The output `q` is the inverse of A through three inverters, so `q` rises as A falls, on the very edge at which the prescaler samples `mc`. The counter therefore changes `mc` just after a sampling edge and has a whole prescaler cycle, two or three input cycles, before the next one.
+Two TSPC flops hold the states A and B, with A+ = NOR(A, B) and B+ = A & mc. The retimed reset is a third input of A's NOR. With `mc` low, A toggles every input cycle. With `mc` high when A is 1, the state passes through (0, 1) and A stays low for two cycles. The output `q` is the inverse of A through three inverters, so `q` rises as A falls, on the very edge at which the prescaler samples `mc`. The counter therefore changes `mc` just after a sampling edge and has a whole prescaler cycle, two or three input cycles, before the next one.
 
 ## Counter
 
@@ -23,16 +23,18 @@ which gives the plain Johnson sequences of length 8 (M = 8), 7 and 6, and leads 
 
 ## Verification
 
-The div bench drives `sairo_div`'s buffer, prescaler and counter from two complementary 0 to `vr` trapezoids with 25 ps edges through 200 ohm, with `vr` taken from the phase buffer's swing table for each corner and frequency. Each run starts from zero node voltages, skips 16 input cycles and counts the input cycles in each of the next 8 output periods, for N = 12 to 16 at 4.4 and 3.0 GHz. `div` and `divb` are loaded with 0.3 fF each. A separate run of the whole `sairo_div` at 4.4 GHz counts, clears, counts 27 prescaler cycles and reads fcount.
+The div bench drives `sairo_div`'s buffer, prescaler and counter from two complementary 0 to `vr` trapezoids with 25 ps edges through 200 ohm, with `vr` taken from the phase buffer's swing table for each corner and frequency. `rst` is tied low through two inverters of kit devices. Each run starts from zero node voltages, skips 16 input cycles and counts the input cycles in each of the next 8 output periods, for N = 12 to 16 at 4.4 and 3.0 GHz. `div` and `divb` are loaded with 0.3 fF each. A separate run of the whole `sairo_div` at 4.4 GHz counts, clears, counts 27 prescaler cycles and reads fcount.
 
 ## Results
 
-Figures from the div bench (schematic). The input swing `vr` is 0.50 and 0.40 V at tt, 0.58 and 0.45 V at ss, and 0.45 and 0.35 V at ff, for 4.4 and 3.0 GHz.
+Figures from the div bench (schematic), with the reset in place and tied low. The input swing `vr` is 0.50 and 0.40 V at tt, 0.58 and 0.45 V at ss, and 0.45 and 0.35 V at ff, for 4.4 and 3.0 GHz.
 
 | corner | miscounts | duty at N = 16, 4.4 GHz | delay at N = 16, 4.4 GHz | fcount errors | bench time |
 |---|---|---|---|---|---|
-| tt | 0 | 50.2 % | 55.8 ps | 0 | 481 s |
-| ss | 0 | 50.3 % | 69.2 ps | 0 | 536 s |
-| ff | 0 | 50.2 % | 47.1 ps | 0 | 496 s |
+| tt | 0 | 50.2 % | 56.4 ps | 0 | 853 s |
+| ss | 0 | 50.3 % | 69.9 ps | 0 | 804 s |
+| ff | 0 | 50.2 % | 47.5 ps | 0 | 709 s |
 
-The delay runs from the input crossing to the rising edge of `div`. A scratch run of the same count deck at ss divided by 13 without a miscount with the input at 7.0 GHz, so the prescaler has about 60 % of margin over 4.4 GHz at the slow corner.
+Before the reset the delays were 55.8, 69.2 and 47.1 ps. The bench times were taken with other simulations sharing the machine. At tt under about the same load the ten count runs took 10.1 minutes without the reset devices and 12.9 minutes with them, since the 31 added devices (27 in the divider, 4 in the `rst` driver) raise the count deck from 108 to 139 devices.
+
+The delay runs from the input crossing to the rising edge of `div`. Scratch runs of the same count deck at ss with the input at 7.0 GHz divided by 13 without a miscount before the reset was added, and by 13 and by 16 after, so the prescaler keeps about 60 % of margin over 4.4 GHz at the slow corner.
