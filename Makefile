@@ -7,6 +7,7 @@ CONFIG  := signoff/sairo.toml
 all: loop
 
 include rtl/rtl.mk
+include tests/rtl/seq.mk
 include tests/tests.mk
 
 # MAIN JOB
@@ -15,7 +16,7 @@ loop: cosim
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 
 # TESTS
-unit: rtl-test rtl-synth cosim-smoke tcl-test
+unit: rtl-test seq-test rtl-synth cosim-smoke tcl-test
 
 signoff: cosim
 	$(SIGNOFF) run $(CONFIG)
