@@ -51,6 +51,8 @@ module sairo_seq (
   localparam logic [7:0] BAND_READ   = 8'd20;    // 16-cycle window
   localparam logic [7:0] INTEG_READ  = 8'd36;    // 32-cycle window
   localparam logic [7:0] ACQ_BLIND   = 8'd2;     // edges before gear is looked at
+  localparam logic [7:0] CHECK_READ  = 8'd36;    // 32-cycle window of the frequency check
+  localparam logic [9:0] CHECK_TOL   = 10'd1;    // counts either side of 32M taken as lock
 
   // Integer part of the word within 8 LSB of a rail (the word is clamped to 1..253)
   localparam logic [7:0] RAIL_LOW  = 8'd9;
@@ -76,6 +78,14 @@ module sairo_seq (
   logic       div_rst_q;
   logic       force_q;
   logic       sw_q;
+  logic [3:0] m_q;
+  logic [7:0] ftick_q, ftick_n;
+  logic       check_q, check_n;
+  logic       armed_q, armed_n;      // lock seen since the last start from the presets
+  logic       presets_q, presets_n;  // acquisition started from the presets in skip mode
+  logic       fpass_q, fpass_n;      // a check has passed in this lock window
+  logic       ffail_q, ffail_n;      // the last check of this gear failed
+  logic       fslow_q, fslow_n;      // and read slow
 
   // REFERENCE WATCHDOG
   logic       ref_toggle;
@@ -120,8 +130,9 @@ module sairo_seq (
   assign band_kept  = band_fast ? (band_q & ~band_mask) : band_q;
   assign integ_kept = integ_fast ? (integ_q & ~integ_mask) : integ_q;
 
-  // The result sits in the middle of the last step the search resolved.
-  assign integ_final = {integ_kept[7:4], 4'h8};
+  // A count of 16N + 1 or more reads fast, which on average puts the compare half a count
+  // (16 LSB) above the target, so the result is taken half a step below the last kept step.
+  assign integ_final = (integ_kept[7:4] == 4'd0) ? 8'h00 : {integ_kept[7:4] - 4'd1, 4'h8};
 
   assign dist_now  = (cnt > target_band) ? cnt - target_band : target_band - cnt;
   assign dist_last = (last_count_q > target_band) ? last_count_q - target_band
@@ -129,6 +140,23 @@ module sairo_seq (
 
   // The SAR result is the lower of the two candidates, and it wins a tie.
   assign sar_band = last_fast_q ? band_q : last_band_q;
+
+  // FREQUENCY CHECK
+  // After the hand-over the prescaler divides by three once a division, so a 32-cycle count
+  // in lock is exactly 32M, give or take one count of window phase.
+  logic [9:0] check_target;
+  logic [9:0] check_dist;
+  logic       check_read;
+  logic       freq_bad;
+  logic       freq_ok;
+  logic       freq_slow;
+
+  assign check_target = {1'b0, m_q, 5'b00000};
+  assign check_dist   = (cnt > check_target) ? cnt - check_target : check_target - cnt;
+  assign check_read   = check_q && (ftick_q == CHECK_READ);
+  assign freq_bad     = check_read && (check_dist > CHECK_TOL);
+  assign freq_ok      = check_read && (check_dist <= CHECK_TOL);
+  assign freq_slow    = (cnt < check_target);
 
   // LOCK RULES
   logic near_rail;
@@ -166,6 +194,11 @@ module sairo_seq (
     last_count_n = last_count_q;
     last_fast_n  = last_fast_q;
     lol_n        = lol_q;
+    armed_n      = armed_q;
+    presets_n    = presets_q;
+    fpass_n      = fpass_q || freq_ok;
+    ffail_n      = ffail_q;
+    fslow_n      = fslow_q;
     acquire_n    = 1'b0;
     want_acquire = 1'b0;
     want_search  = 1'b0;
@@ -238,6 +271,15 @@ module sairo_seq (
       end
 
       ACQUIRE: begin
+        // Two checks in a row that read off the same way mean the gear cannot pull in.
+        if (freq_bad && !hold) begin
+          if (ffail_q && fslow_q == freq_slow)
+            want_search = 1'b1;
+          ffail_n = 1'b1;
+          fslow_n = freq_slow;
+        end else if (freq_ok) begin
+          ffail_n = 1'b0;
+        end
         if (tick_q != ACQ_BLIND)
           tick_n = tick_q + 8'd1;
         else if (!gear) begin
@@ -254,20 +296,29 @@ module sairo_seq (
             want_search = 1'b1;
           else
             want_acquire = 1'b1;
+        end else if (freq_bad) begin
+          if (hold)
+            tick_n = 8'd0;
+          else
+            want_search = 1'b1;
         end else if ({1'b0, tick_q} + 9'd1 >= {1'b0, lock_window}) begin
-          state_n = LOCKED;
-          lol_n   = 1'b0;
+          // Lock waits for a passing check when the window is shorter than one.
+          if (fpass_n || !check_q) begin
+            state_n = LOCKED;
+            lol_n   = 1'b0;
+            armed_n = 1'b1;
+          end
         end else begin
           tick_n = tick_q + 8'd1;
         end
       end
 
       LOCKED: begin
-        if (loss) begin
+        if (loss || freq_bad) begin
           lol_n = 1'b1;
           if (hold)
             state_n = HELD;
-          else if (near_rail)
+          else if (near_rail || freq_bad)
             want_search = 1'b1;
           else
             want_acquire = 1'b1;
@@ -289,10 +340,13 @@ module sairo_seq (
     end
     if (hold_fall && state_q >= ACQUIRE)
       want_acquire = 1'b1;
-    if (restart && (state_q != SETTLE || skip))
+    if (restart && (state_q != SETTLE || skip)) begin
       want_search = 1'b1;
+      armed_n     = 1'b0;
+    end
 
     if (want_search) begin
+      presets_n = skip;
       if (skip) begin
         band_n    = band_preset;
         acquire_n = 1'b1;
@@ -309,6 +363,19 @@ module sairo_seq (
       state_n   = ACQUIRE;
       tick_n    = 8'd0;
     end
+
+    // Every check starts afresh with a new state or gear, and the gear's tally with it.
+    // Hold keeps the counter still, as it does the word.
+    check_n = (state_n == ACQUIRE || state_n == VERIFY || state_n == LOCKED) &&
+              (armed_n || !presets_n) && !hold;
+    if (!check_n || state_n != state_q || acquire_n || ftick_q == CHECK_READ)
+      ftick_n = 8'd0;
+    else
+      ftick_n = ftick_q + 8'd1;
+    if (state_n != state_q || acquire_n) begin
+      ffail_n = 1'b0;
+      fpass_n = 1'b0;
+    end
   end
 
   // REGISTERED OUTPUTS
@@ -316,9 +383,14 @@ module sairo_seq (
   // the counter's clock gate.
   logic trial_n;
   logic [7:0] read_n;
+  logic count_n;
+  logic clear_n;
 
   assign trial_n = (state_n == BAND || state_n == NEAREST || state_n == INTEG);
   assign read_n  = (state_n == INTEG) ? INTEG_READ : BAND_READ;
+  assign count_n = (trial_n && tick_n >= COUNT_START && tick_n < read_n) ||
+                   (check_n && ftick_n >= COUNT_START && ftick_n < CHECK_READ);
+  assign clear_n = !(trial_n && tick_n >= CLEAR_END) && !(check_n && ftick_n >= CLEAR_END);
 
   always_ff @(posedge clk) begin
     if (!rst_n) begin
@@ -341,6 +413,14 @@ module sairo_seq (
       div_rst_q    <= 1'b0;
       force_q      <= !skip;
       sw_q         <= n[0];
+      m_q          <= n[4:1];
+      ftick_q      <= 8'd0;
+      check_q      <= 1'b0;
+      armed_q      <= 1'b0;
+      presets_q    <= skip;
+      fpass_q      <= 1'b0;
+      ffail_q      <= 1'b0;
+      fslow_q      <= 1'b0;
     end else begin
       state_q      <= state_n;
       tick_q       <= tick_n;
@@ -356,11 +436,20 @@ module sairo_seq (
       lol_q        <= lol_n;
       lock_q       <= (state_n == LOCKED);
       acquire      <= acquire_n;
-      fc_en_q      <= trial_n && tick_n >= COUNT_START && tick_n < read_n;
-      fc_clr_q     <= !(trial_n && tick_n >= CLEAR_END);
+      fc_en_q      <= count_n;
+      fc_clr_q     <= clear_n;
       div_rst_q    <= (state_n == DIVRST);
       force_q      <= (state_n <= DIVRST);
+      // m and sw change together, at the edge that clears lock after a new N
       sw_q         <= n[0] && !trial_n;
+      m_q          <= n[4:1];
+      ftick_q      <= ftick_n;
+      check_q      <= check_n;
+      armed_q      <= armed_n;
+      presets_q    <= presets_n;
+      fpass_q      <= fpass_n;
+      ffail_q      <= ffail_n;
+      fslow_q      <= fslow_n;
     end
   end
 
@@ -387,12 +476,14 @@ module sairo_seq (
   assign still_n = (toggle_seen != toggle_last) ? 4'd0 :
                    (still_q == 4'd15) ? still_q : still_q + 4'd1;
 
-  always_ff @(posedge divclk) begin
+  // The divclk domain runs on the falling edge, half a reference period from the edge that
+  // toggles ref_toggle in lock, where a rising-edge sample would race it.
+  always_ff @(negedge divclk) begin
     divclk_rst_meta <= rst_n;
     divclk_rst_n    <= divclk_rst_meta;
   end
 
-  always_ff @(posedge divclk) begin
+  always_ff @(negedge divclk) begin
     if (!divclk_rst_n) begin
       toggle_meta <= 1'b0;
       toggle_seen <= 1'b0;
@@ -419,7 +510,7 @@ module sairo_seq (
 
   // OUTPUTS
   assign band        = band_q;
-  assign m           = n[4:1];
+  assign m           = m_q;
   assign sw          = sw_q;
   assign fc_en       = fc_en_q;
   assign fc_clr      = fc_clr_q;

@@ -113,7 +113,10 @@ module tb_logic;
     #0.1;
     edges++;
     if (monitor_on) begin
-      if (fc_en && sw) counting_with_sw++;
+      // The searches count with the prescaler dividing by two, and the lock check with the
+      // divider at N.
+      if (fc_en && state >= 4'd1 && state <= 4'd3 && sw) counting_with_sw++;
+      if (fc_en && state >= 4'd5 && 2 * int'(m) + int'(sw) != int'(strap_n_now)) counting_with_sw++;
       if (!gear && kpen != 7'd0 && kpen != kp && kpen != kp_last) kpen_errors++;
       if (!gear && int'(kp) > ceiling) kpen_errors++;
       if (!bias_en) bias_off++;
@@ -650,7 +653,7 @@ module tb_logic;
     reference_case;
 
     // rules at every edge
-    check(counting_with_sw == 0, $sformatf("sw low while the ripple counter counts (%0d edges)", counting_with_sw));
+    check(counting_with_sw == 0, $sformatf("sw low while a search counts, divider at N while the lock check counts (%0d edges)", counting_with_sw));
     check(kpen_errors == 0, $sformatf("kpen is 0, 0x7f in the gear or kp within the ceiling (%0d edges)", kpen_errors));
     check(bias_off == 0, $sformatf("bias on after reset (%0d edges off)", bias_off));
     check(divide_errors == 0, $sformatf("divider at the set N in lock (%0d edges)", divide_errors));

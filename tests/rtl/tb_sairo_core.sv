@@ -95,6 +95,18 @@ module tb_sairo_core;
   assign din = {strap_skip, divclk, strap_n, strap_mode, strap_ki, strap_kp, strap_integ,
                 strap_band, cnt, bb, rst_n, clk};
 
+  // RIPPLE COUNTER
+  // Garbage through the searches. After the hand-over the loop is taken to be in lock at N,
+  // so the prescaler gives M cycles a reference cycle while fc_en is high.
+  always @(negedge clk) begin
+    if (state < 4'd5)
+      cnt = 10'h2a5;
+    else if (fc_clr)
+      cnt = 10'd0;
+    else if (fc_en)
+      cnt = cnt + 10'(m);
+  end
+
   sairo_cosim wrap (.din, .dout);
 
   // A loop filter of its own, for the sequencer controls that the core's sequencer does not
@@ -1216,6 +1228,45 @@ module tb_sairo_core;
     step(1'b0);
     check(state == 4'd1 && dut.force_word && m == 4'd6 && !sw,
           $sformatf("a new N without skip starts band search (state %0d)", state));
+
+    // skip: no count before the first lock, the lock check after it
+    start(6'h10, 8'd100, 7'd30, 10'd40, 2'd0, 5'd14);
+    release_reset;
+    count = 0;
+    if (fc_en || div_rst || dut.force_word) count++;
+    leave_gear;
+    for (int i = 0; i < 100 && !lock; i++) begin
+      step(i[0]);
+      if (fc_en || div_rst || dut.force_word) count++;
+    end
+    check(lock && count == 0,
+          $sformatf("skip: no fc_en, div_rst or forced word up to the first lock (%0d edges)", count));
+    count = 0;
+    for (int i = 0; i < 200; i++) begin
+      step(i[0]);
+      if (fc_en) count++;
+    end
+    check(lock && count > 100, $sformatf("skip: lock kept with the lock check counting (%0d edges)", count));
+
+    // a new N changes m and sw at the edge that clears lock
+    for (int i = 0; i < 40 && !dut.u_seq.ftick_q[5]; i++)
+      step(i[0]);
+    @(negedge clk);
+    bb = ~bb;
+    reg_we    = 1'b1;
+    reg_addr  = CTRL;
+    reg_wdata = ctrl(2'd0, 1'b0, 5'd13, 1'b1);
+    written   = 1'b1;
+    @(posedge clk);
+    #0.5;
+    reg_we = 1'b0;
+    check(dut.n == 5'd13 && lock && m == 4'd7 && !sw,
+          $sformatf("N 14 -> 13: divider and lock kept at the write edge (m %0d, sw %0d, lock %0d)",
+                    m, sw, lock));
+    step(~bb);
+    check(!lock && m == 4'd6 && sw,
+          $sformatf("N 14 -> 13: m, sw and lock change at the next edge (m %0d, sw %0d, lock %0d)",
+                    m, sw, lock));
 
     // WHOLE RUN
     check(model_errors == 0, $sformatf("word and DAC code follow the model at every edge (%0d mismatches)",

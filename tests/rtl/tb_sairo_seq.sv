@@ -21,7 +21,7 @@ module tb_sairo_seq;
   // The reference stops low when clk_run falls. divclk runs a little faster than the
   // reference and asynchronous to it, and stops while div_rst is high.
   logic clk = 1'b0;
-  logic divclk = 1'b0;
+  logic divclk;
   bit   clk_run = 1'b1;
   bit   divclk_run = 1'b1;
   bit   divclk_fast = 1'b0;   // 455 MHz in place of 256 MHz
@@ -30,16 +30,22 @@ module tb_sairo_seq;
 
   logic div_rst;
 
+  logic divclk_free = 1'b0;
+  logic divclk_edge = 1'b0;
+  bit   divclk_locked = 1'b0;   // divclk rising 1 ps before or after each reference edge
+
   always begin
     if (divclk_fast)
       #1.1;
     else
       #1.95;
     if (div_rst === 1'b1 || !divclk_run)
-      divclk = 1'b0;
+      divclk_free = 1'b0;
     else
-      divclk = ~divclk;
+      divclk_free = ~divclk_free;
   end
+
+  assign divclk = divclk_locked ? divclk_edge : divclk_free;
 
   // STIMULUS
   logic       rst_n = 1'b0;
@@ -110,12 +116,36 @@ module tb_sairo_seq;
     return f_base + band_code * BAND_STEP + code * CODE_LSB;
   endfunction
 
+  // After the hand-over the loop is taken to be in lock, lock_offset away from N x 250 MHz.
+  real lock_offset = 0.0;
+
   function automatic real dco_now();
-    return dco_mhz({26'd0, band}, force_word ? force_int + 0.5 : word_int + 0.5);
+    if (force_word)
+      return dco_mhz({26'd0, band}, force_int + 0.5);
+    else
+      return 250.0 * n + lock_offset;
   endfunction
 
+  // Prescaler cycles a reference cycle: M of them every 2M + sw DCO cycles
+  function automatic real prescaler_now();
+    return dco_now() * 0.004 * m / (2.0 * m + sw);
+  endfunction
+
+  // divclk locked to the reference, its rising edge drawn 1 ps either side of each edge
+  always @(posedge clk) begin
+    if (divclk_locked) begin
+      if (random_unit() < 0.5) begin
+        divclk_edge <= #3.999 1'b1;
+        divclk_edge <= #5.999 1'b0;
+      end else begin
+        divclk_edge <= #4.001 1'b1;
+        divclk_edge <= #6.001 1'b0;
+      end
+    end
+  end
+
   // RIPPLE COUNTER
-  // Counts prescaler (DCO/2) edges from a phase drawn at each clear. A count left standing
+  // Counts prescaler edges from a phase drawn at each clear. A count left standing
   // for more than two cycles after its window is garbled, as the real counter loses its
   // charge; a sequencer that reads late then picks the wrong codes.
   real count_phase = -1.0;   // below 0: a new random phase for each window
@@ -131,7 +161,7 @@ module tb_sairo_seq;
       count_idle  = 0;
       cnt <= 10'd0;
     end else if (fc_en) begin
-      count_acc   = count_acc + dco_now() * 0.002;
+      count_acc   = count_acc + prescaler_now();
       count_valid = 1'b1;
       count_idle  = 0;
       count_whole = $rtoi(count_acc);
@@ -193,6 +223,10 @@ module tb_sairo_seq;
   int   lock_missing_errors = 0;
   int   windows = 0;
   int   windows_cut = 0;
+  int   checks = 0;                 // lock-check windows run to their end
+  int   checks_cut = 0;
+  bit   skip_armed = 1'b0;          // lock seen since the last start in skip mode
+  bit   window_check = 1'b0;        // the window running is a lock check
   int   acquire_count = 0;
   int   divrst_count = 0;
   int   integ_below = 0;
@@ -212,8 +246,11 @@ module tb_sairo_seq;
                       acquire, lock, lol, ref_missing, state}))
         x_errors++;
 
-      if (skip_mode && rst_n && (div_rst || force_word || fc_en))
+      // In skip mode nothing is forced, and the lock check waits for the first lock.
+      if (skip_mode && rst_n && (div_rst || force_word || (fc_en && !skip_armed)))
         skip_errors++;
+      if (lock)
+        skip_armed = 1'b1;
 
       // count windows: settle, length, clear, codes and read
       if (band != last_band || force_int != last_force_int)
@@ -222,11 +259,31 @@ module tb_sairo_seq;
         band_age++;
 
       if (fc_en) begin
-        if (!last_fc_en && band_age < 4)
-          settle_errors++;
-        if (sw || !force_word || div_rst || fc_clr)
+        if (!last_fc_en) begin
+          if (band_age < 4)
+            settle_errors++;
+          window_check = !force_word;
+        end
+        // A search counts with the word forced and the prescaler dividing by two, and the
+        // lock check after the hand-over with the divider at N.
+        if (div_rst || fc_clr || force_word == window_check)
+          count_errors++;
+        // The testbench sets a new N with the reset, while the last check is still open.
+        if (rst_n && (window_check ? (sw !== n[0] || m !== n[4:1] || state < ACQUIRE ||
+                                      state > LOCKED)
+                                   : sw))
           count_errors++;
         window_length++;
+      end else if (last_fc_en && window_check) begin
+        // A lock check starts afresh at a change of state, cut short.
+        if (fc_clr)
+          checks_cut++;
+        else if (window_length != 32)
+          window_errors++;
+        else
+          checks++;
+        window_length = 0;
+        read_due = 1'b1;
       end else if (last_fc_en) begin
         windows++;
         // A window cut short by a restart ends with the counter already cleared.
@@ -308,6 +365,7 @@ module tb_sairo_seq;
     rst_n = 1'b0;
     skip = skip_value;
     skip_mode = skip_value;
+    skip_armed = 1'b0;
     n = n_value;
     band_preset = preset;
     hold = 1'b0;
@@ -323,6 +381,7 @@ module tb_sairo_seq;
 
   task automatic pulse_restart;
     @(negedge clk);
+    skip_armed = 1'b0;
     restart = 1'b1;
     @(negedge clk);
     restart = 1'b0;
@@ -530,13 +589,15 @@ module tb_sairo_seq;
     edges_to_lock(edges, 400);
     check(lock && edges == 65, $sformatf("lock 64 cycles past the gear (%0d)", edges));
 
+    // A window shorter than one lock check ends at the first check's read, 37 cycles in.
     lock_window = 8'd20;
     fork
       bb_run(9);
       count_acquires(pulses, 11);
     join
     edges_to_lock(edges, 400);
-    check(lock && edges == 21, $sformatf("lock 20 cycles past the gear (%0d)", edges));
+    check(lock && edges == 38, $sformatf("lock at the first check with a 20-cycle window (%0d)",
+                                         edges));
     lock_window = 8'd64;
 
     // a long run before lock restarts the gear
@@ -700,6 +761,127 @@ module tb_sairo_seq;
     check(lock, "skip: relock after the stop");
     divclk_fast = 1'b0;
 
+    // LOCK CHECK at N = 16
+    place_target(16, 30, 128);
+    gear_length = 20;
+    do_reset(1'b0, 5'd16, 6'd5);
+    edges_to_acquire(edges, 2000);
+    edges_to_lock(edges, 400);
+    check(lock, "check: locked at N = 16");
+    lock_offset = 10.0;
+    cycles(300);
+    check(lock && !lol, "check: 10 MHz off, within a count, keeps lock");
+    lock_offset = -40.0;
+    for (edges = 0; edges < 80 && lock; edges++)
+      cycles(1);
+    check(!lock && lol && state == BAND && force_word,
+          $sformatf("check: 40 MHz slow loses lock at a check and starts band search (%0d edges)",
+                    edges));
+    lock_offset = 0.0;
+    edges_to_acquire(edges, 2000);
+    edges_to_lock(edges, 400);
+    check(lock, "check: relock after the band search");
+
+    // in the gear, two checks that read fast in a row start band search, a pass resets them
+    gear_length = 400;
+    fork
+      bb_run(9);
+      count_acquires(pulses, 11);
+    join
+    lock_offset = 40.0;
+    cycles(40);
+    check(state == ACQUIRE, "check: one check reading fast in the gear does not act");
+    lock_offset = 0.0;
+    cycles(37);
+    lock_offset = 40.0;
+    cycles(37);
+    check(state == ACQUIRE, "check: fast, pass, fast in the gear does not act");
+    lock_offset = -40.0;
+    cycles(37);
+    check(state == ACQUIRE, "check: fast then slow in the gear does not act");
+    cycles(37);
+    check(state == BAND, $sformatf("check: slow twice in the gear starts band search (state %0d)",
+                                   state));
+    lock_offset = 0.0;
+    gear_length = 20;
+    edges_to_acquire(edges, 2000);
+    edges_to_lock(edges, 400);
+    check(lock, "check: relock after the gear case");
+
+    // a check that fails in the lock window starts band search, lock never set
+    fork
+      bb_run(9);
+      count_acquires(pulses, 11);
+    join
+    lock_offset = 40.0;
+    edges = 0;
+    for (int i = 0; i < 80 && state != BAND; i++) begin
+      cycles(1);
+      if (lock) edges++;
+    end
+    check(state == BAND && edges == 0, "check: a fast check in the lock window withholds lock");
+    lock_offset = 0.0;
+
+    // hold stops the check
+    edges_to_acquire(edges, 2000);
+    edges_to_lock(edges, 400);
+    @(negedge clk);
+    hold = 1'b1;
+    lock_offset = 80.0;
+    edges = 0;
+    for (int i = 0; i < 100; i++) begin
+      cycles(1);
+      if (fc_en) edges++;
+    end
+    check(edges == 0 && lock, $sformatf("check: no count in hold (%0d edges)", edges));
+    lock_offset = 0.0;
+    @(negedge clk);
+    hold = 1'b0;
+    edges_to_lock(edges, 400);
+    check(lock, "check: relock after hold");
+
+    // a new N: m and sw change at the edge that clears lock
+    @(negedge clk);
+    n = 5'd13;
+    restart = 1'b1;
+    #0.5;
+    check(lock && m == 4'd8 && !sw, "new N: divider kept before the edge");
+    @(posedge clk);
+    #0.5;
+    check(!lock && m == 4'd6 && !sw && state == BAND,
+          "new N: m and lock change at one edge, sw 0 for band search");
+    @(negedge clk);
+    restart = 1'b0;
+
+    // skip: checks from the first lock on; a slow DCO reloads the band preset
+    do_reset(1'b1, 5'd16, 6'h1e);
+    edges_to_lock(edges, 400);
+    check(lock && edges == 65, $sformatf("skip check: first lock without a check (%0d)", edges));
+    cycles(100);
+    check(lock && checks_cut + checks > 0, "skip check: lock kept with checks running");
+    band_preset = 6'h1f;
+    lock_offset = -40.0;
+    for (edges = 0; edges < 80 && lock; edges++)
+      cycles(1);
+    check(!lock && lol && state == ACQUIRE && band == 6'h1f && !force_word,
+          $sformatf("skip check: a slow check reloads the band preset and acquires (%0d edges)",
+                    edges));
+    lock_offset = 0.0;
+    edges_to_lock(edges, 400);
+    check(lock && edges == 65, $sformatf("skip check: relock after the window with a check passed (%0d)",
+                                         edges));
+
+    // divclk rising 1 ps either side of each reference edge, as in lock
+    divclk_locked = 1'b1;
+    edges = 0;
+    for (int i = 0; i < 3000; i++) begin
+      cycles(1);
+      if (ref_missing || !lock) edges++;
+    end
+    check(edges == 0, $sformatf("divclk on the reference edge: no missing reference (%0d edges)",
+                                edges));
+    divclk_locked = 1'b0;
+
     // SUMMARY OF THE MONITORS
     check(x_errors == 0, $sformatf("no unknown output after reset (%0d)", x_errors));
     check(skip_errors == 0, $sformatf("skip mode never forced anything (%0d)", skip_errors));
@@ -710,8 +892,11 @@ module tb_sairo_seq;
           $sformatf("one window cut short, by the stopped reference (%0d)", windows_cut));
     check(settle_errors == 0, $sformatf("codes settled 4 cycles before each window (%0d)",
                                         settle_errors));
-    check(count_errors == 0, $sformatf("sw 0 and word forced while counting (%0d)",
-                                       count_errors));
+    check(count_errors == 0,
+          $sformatf("searches count with sw 0 and the word forced, lock checks at N (%0d)",
+                    count_errors));
+    check(checks > 10, $sformatf("lock checks of 32 cycles run (%0d, %0d cut)", checks,
+                                  checks_cut));
     check(read_errors == 0, $sformatf("count read one cycle after the window (%0d)",
                                       read_errors));
     check(pulse_errors == 0, $sformatf("acquire is a one-cycle pulse (%0d)", pulse_errors));
