@@ -100,7 +100,7 @@ Besides the ones in `dout`, `sairo_core` has `kp`, `code[7:0]`, the whole `word[
 | check | command | result |
 |---|---|---|
 | lint, both tops | `make rtl-lint` (Verilator `--lint-only -Wall`) | clean |
-| self-check | `make rtl-test` | 181 passed, 0 failed |
+| self-check | `make rtl-test` | 185 passed, 0 failed |
 | synthesis | `make rtl-synth` (Yosys `read_slang`, `synth -top sairo_core`, `check -assert`) | 3434 generic cells, 381 flip-flops, no latch |
 | co-simulation | `make cosim-smoke` | `cosim_smoke_failures = 0`, clock to `gear` 46 ps |
 
@@ -119,7 +119,9 @@ The testbench `tests/rtl/tb_sairo_core.sv` runs the core with the sequencer in s
 - calibration failure at the kp floor, the window dropped off the floor (3000 updates, 100 equal samples, 3000 more), noisy pushes into the kp floor, the ki floor and the ki top rail that must fail, `kp` and `ki` at their floors moving away that must not (`ki` at 1 with lag-2 correlation +0.6, and +0.2 over two windows), register gains kept on failure, a start after failure
 - `cal_done` at exactly 65536 updates and its clearing by a start
 - every register read after reset, written and read back, STATUS ignoring writes, N of 11 and 17 refused and flagged, a new N restarting once and the same N not at all, mode 3
-- with the sequencer: lock after the window, loss on a long run and the gear restarting, a start loading BAND and INTEG, a start without skip holding the word and gains through the searches, a new N starting band search
+- with the sequencer: lock after the window, loss on a long run and the gear restarting, a start loading BAND and INTEG, a start without skip holding the word and gains through the searches, a new N starting band search, no `fc_en`, `div_rst` or forced word up to the first lock of a skip start and lock kept with the lock check counting after it, and `m`, `sw` and lock changing at one edge after a write of N
+
+After the hand-over the testbench's ripple counter takes the loop to be in lock at N, counting M a reference cycle while `fc_en` is high, and it reads a fixed 0x2a5 through the searches.
 
 We made copies of `sairo_pico.sv` with each of these faults and ran the self-check on each. Every one failed the cases named:
 
@@ -133,12 +135,11 @@ We made copies of `sairo_pico.sv` with each of these faults and ran the self-che
 
 ### Planted faults
 
-Six faults are kept as patches, each applied with `patch -p1` to a copy of the project, and the self-check failed with each when we ran it so:
+Five faults are kept as patches, each applied with `patch -p1` to a copy of the project, and the self-check failed with each when we ran it so:
 
 | patch | fault | failed cases when run |
 |---|---|---|
 | `tests/faults/rtl_integral_sign.patch` | integral path moves the word the wrong way | 15, the gear step cases among them |
-| `tests/faults/rtl_kp_lms_sign.patch` | `kp` LMS sign swapped | 23 |
 | `tests/faults/rtl_dsm_latency.patch` | one more cycle before the modulator | 2, the latency case and the model |
 | `tests/faults/rtl_top_clamp.patch` | no clamp at the top rail | 4 |
 | `tests/faults/rtl_gear_one_change.patch` | gear ends at the first change | 11 |
