@@ -101,7 +101,7 @@ Besides the ones in `dout`, `sairo_core` has `kp`, `code[7:0]`, the whole `word[
 |---|---|---|
 | lint, both tops | `make rtl-lint` (Verilator `--lint-only -Wall`) | clean |
 | self-check | `make rtl-test` | 185 passed, 0 failed |
-| synthesis | `make rtl-synth` (Yosys `read_slang`, `synth -top sairo_core`, `check -assert`) | 3434 generic cells, 381 flip-flops, no latch |
+| synthesis | `make rtl-synth` (Yosys `read_slang`, `synth -top sairo_core`, `check -assert`) | 3638 generic cells, 399 flip-flops, no latch |
 | co-simulation | `make cosim-smoke` | `cosim_smoke_failures = 0`, clock to `gear` 46 ps |
 
 `make test` runs all four through its `unit` target. The lint waivers are two, each with its reason in the wrapper: the word's fraction bits, which leave no port there, and the wrapper's unconnected observation outputs.
@@ -137,13 +137,15 @@ We made copies of `sairo_pico.sv` with each of these faults and ran the self-che
 
 Five faults are kept as patches, each applied with `patch -p1` to a copy of the project, and the self-check failed with each when we ran it so:
 
-| patch | fault | failed cases when run |
-|---|---|---|
-| `tests/faults/rtl_integral_sign.patch` | integral path moves the word the wrong way | 15, the gear step cases among them |
-| `tests/faults/rtl_dsm_latency.patch` | one more cycle before the modulator | 2, the latency case and the model |
-| `tests/faults/rtl_top_clamp.patch` | no clamp at the top rail | 4 |
-| `tests/faults/rtl_gear_one_change.patch` | gear ends at the first change | 11 |
-| `tests/faults/rtl_pico_in_gear.patch` | PICO runs in the gear | 2, the 1001-edge gear case and the done count |
+| patch | fault | failed cases when run | `logic.failures` (`tclsh tb/logic.tcl` on the copy) |
+|---|---|---|---|
+| `tests/faults/rtl_integral_sign.patch` | integral path moves the word the wrong way | 15, the gear step cases among them | 77 |
+| `tests/faults/rtl_dsm_latency.patch` | one more cycle before the modulator | 2, the latency case and the model | 6 |
+| `tests/faults/rtl_top_clamp.patch` | no clamp at the top rail | 4 | 5 |
+| `tests/faults/rtl_gear_one_change.patch` | gear ends at the first change | 11 | 65 |
+| `tests/faults/rtl_pico_in_gear.patch` | PICO runs in the gear | 2, the 1001-edge gear case and the done count | 3 |
+
+The clean tree gives `logic.failures` = 1 in the same run. `tests/faults/pico_lag_inverted.patch` gave 37 (loop 14, core 23).
 
 The first loop's list had 14 faults. These eight of them are no longer claimed, because no file reruns them: the `ki` LMS sign, a first-order modulator, no clamp at the bottom rail, hold not parking `kpen`, `kp` and `ki` swapped in `dout` (`kp` has left `dout`), a ceiling of 65, the PICO limit one code above the ceiling, and a `ki` step half the set size.
 

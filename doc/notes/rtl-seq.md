@@ -125,8 +125,8 @@ Codes 9 to 15 are not used.
 | check | command | result |
 |---|---|---|
 | lint | `make -f tests/rtl/seq.mk seq-lint` (Verilator `--lint-only -Wall`, `iverilog -g2012`) | clean |
-| self-check | `make -f tests/rtl/seq.mk seq-test` | 110 passed, 0 failed in Verilator and in Icarus |
-| synthesis | `make -f tests/rtl/seq.mk seq-synth` (Yosys `read_slang`, `synth`, `check -assert`) | 860 generic cells, 80 flip-flops, no latch |
+| self-check | `make -f tests/rtl/seq.mk seq-test` | 130 passed, 0 failed in Verilator and in Icarus |
+| synthesis | `make -f tests/rtl/seq.mk seq-synth` (Yosys `read_slang`, `synth`, `check -assert`) | 1056 generic cells, 98 flip-flops, no latch |
 
 Verilator accepted a signal used above its declaration, which Icarus and Yosys rejected, so the lint target compiles the source with Icarus too.
 
