@@ -342,9 +342,12 @@ module tb_logic;
              jump_ghz * 1e3, took, band_before, band, obs_max_err_ps);
     check(obs_unlocked == 0 && obs_max_err_ps < 30.0,
           $sformatf("jump %.0f MHz: lock held after reacquisition (%.1f ps)", jump_ghz * 1e3, obs_max_err_ps));
+    // A jump too large for the gear sends the sequencer back to band search, which must land
+    // on the nearest band for the moved DCO. That band may be the old one.
     if (new_band)
-      check(int'(band) != band_before,
-            $sformatf("jump %.0f MHz: band moved from %0d to %0d", jump_ghz * 1e3, band_before, band));
+      check(band_fits(int'(band), 4.0 - analog.f_offset),
+            $sformatf("jump %.0f MHz: band %0d after the search (from %0d), nearest %0d", jump_ghz * 1e3,
+                      band, band_before, nearest_band(4.0 - analog.f_offset)));
     else
       check(int'(band) == band_before,
             $sformatf("jump %.0f MHz: band kept at %0d (%0d)", jump_ghz * 1e3, band_before, band));
