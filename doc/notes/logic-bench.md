@@ -20,7 +20,7 @@ The logic bench closes the loops of `sairo_core` around a behavioural model of t
 
 The frequency is linear in band and code, with enabled P units following that cycle's BBPD decision and disabled units parked at the centre. The BBPD samples the divider's phase, so its decision is the divider level at the reference edge (1 when the divider edge leads) with fixed-seed Gaussian noise added, and a large frequency error slips cycles as the real detector would. The divider divides by N = 2M + sw from the core's `m` and `sw`, and `divclk` toggles at its real edge times within the cycle. The ripple count counts prescaler cycles (M per N DCO cycles) while `fc_en` is set, clears on `fc_clr`, and is read by the logic at the coming edge. While `div_rst` is set the prescaler, counter and ripple count are held. The reference can be stopped, and the DCO and divider run on.
 
-RTL simulation gives the logic no clock-to-output delay. In lock the divider edge sits within a picosecond or two of the reference edge, so the missing-reference detector, which samples a reference-domain toggle on the rising edge of `divclk`, raced the toggle and reported a false missing reference after about 260 locked cycles. The model therefore delivers the logic's clock 30 ps after the BBPD samples, which keeps the divider edge ahead of every logic output by a flop's clock-to-output, as on silicon. The margin on silicon is this delay plus the BBPD offset, a few tens of ps.
+RTL simulation gives the logic no clock-to-output delay, so the model delivers the logic's clock 30 ps after the BBPD samples, which keeps the divider edge ahead of every logic output by a flop's clock-to-output, as on silicon. With the first missing-reference detector, which sampled on the rising edge of `divclk`, a zero delay gave a false missing reference after about 260 locked cycles.
 
 ## Cases
 
@@ -30,7 +30,7 @@ RTL simulation gives the logic no clock-to-output delay. In lock the divider edg
 |---|---|
 | Band search, N = 12 to 16 | lock within 750 cycles (3 µs), band within one count (31.25 MHz) of the nearest with the integral at mid-range, divider at N, lock held 300 cycles within 30 ps, DCO within 3 MHz of N × 250 MHz, BAND reads the band |
 | Skip | lock from the strap codes, band kept, `div_rst` never set |
-| Frequency jumps at N = 16 | +12 and -12 MHz, then -40 and -80 MHz each from a fresh lock: loss of lock flagged, lock cleared, lock regained and held, band kept or moved |
+| Frequency jumps at N = 16 | +12 and -12 MHz, then -40 and -80 MHz each from a fresh lock: loss of lock flagged, lock cleared, lock regained and held, band kept, or after the larger jumps the nearest band for the moved DCO |
 | Hold | word frozen, modulator still running, P bank parked, bb constant past the loss-of-lock run, loss of lock flagged, no reacquisition, leaving hold reacquires |
 | Track | `kp` and `ki` frozen over 20,000 cycles, then `kp` moves once calibrate is set |
 | PICO | from `kp` = 1 and `kp` = 64: `kp` settles within 8 to 40, lag-1 autocorrelation of bb within ±0.1 over 8192 cycles, lock held, no failure |
@@ -40,7 +40,7 @@ RTL simulation gives the logic no clock-to-output delay. In lock the divider edg
 | Registers | reset values from two strap sets, LOCKCFG and STEP in two patterns, KP, KI, BAND and INTEG written and read, CTRL fields, STATUS read-only and following the flags |
 | N out of range | 11, 17, 0 and 31 refused and flagged with lock kept, a legal write clears the flag, N from 14 to 13 relocks at the right band |
 | Reference stop | missing reference and lock cleared 100 cycles after the stop, lock regained and the flag cleared when it returns |
-| Every edge | `sw` low while counting, `kpen` at 0, 0x7f in the gear or `kp` within the ceiling, bias on, divider at N in lock, thermometer well formed |
+| Every edge | `sw` low while a search counts and the divider at N while the lock check counts, `kpen` at 0, 0x7f in the gear or `kp` within the ceiling, bias on, divider at N in lock, thermometer well formed |
 
 ## Bench script
 
@@ -52,7 +52,7 @@ RTL simulation gives the logic no clock-to-output delay. In lock the divider edg
 
 ## Planted fault
 
-`tests/faults/pico_lag_inverted.patch` inverts PICO's lag-1 product, so `kp` rises on unequal samples. Applied by hand to a copy of the tree, it took `logic.failures` from 11 to 46 (the PICO, track, ceiling and no-noise cases of the loop bench and 23 checks of the core's self-check).
+`tests/faults/pico_lag_inverted.patch` inverts PICO's lag-1 product, so `kp` rises on unequal samples. Applied by hand to a copy of the tree, it took `logic.failures` from 1 (the bench's one miss at that time) to 37. The five `tests/faults/rtl_*.patch` faults of the logic's own notes, applied the same way, gave 77 (`rtl_integral_sign`), 65 (`rtl_gear_one_change`), 6 (`rtl_dsm_latency`), 5 (`rtl_top_clamp`) and 3 (`rtl_pico_in_gear`). Each is a `[[fault]]` on this bench.
 
 ## Results
 
@@ -60,27 +60,32 @@ From `signoff sim signoff/sairo.toml logic --corner tt` and `... reset --corner 
 
 | Figure | Value |
 |---|---|
-| `logic.checks` | 421 (loop 130, core 181, sequencer 110) |
-| `logic.failures` | 11, all in the loop bench |
+| `logic.checks` | 445 (loop 130, core 185, sequencer 130) |
+| `logic.failures` | 0 |
 | `reset.unknown_outputs` | 0 of 1035 samples |
 
 | N | Lock from reset (cycles) | Band found | Nearest band |
 |---|---|---|---|
-| 12 | 784 | 12 | 12 |
-| 13 | 564 | 16 | 16 |
-| 14 | 723 | 20 | 21 |
-| 15 | 638 | 25 | 25 |
-| 16 | 555 | 30 | 30 |
+| 12 | 694 | 11 | 12 |
+| 13 | 658 | 16 | 16 |
+| 14 | 684 | 21 | 21 |
+| 15 | 513 | 25 | 25 |
+| 16 | 503 | 29 | 30 |
 
-A ±12 MHz jump at N = 16 relocks in 432 and 468 cycles. PICO took `kp` from 1 to 17 and from 64 to 19 in 30,000 cycles, with the lag-1 autocorrelation of bb at -0.005 and 0.000 over the next 8192.
+Jumps of +12 and -12 MHz at N = 16 relock in 457 and 454 cycles on the same band. Jumps of -40 and -80 MHz relock in 581 and 593 cycles through band search, at band 30 and 31. PICO took `kp` from 1 to 17 and from 64 to 19, with the lag-1 autocorrelation of bb at -0.004 and -0.001 over the next 8192 cycles. With the P path of the wrong sign lock stays clear on all 2000 observed edges.
 
-## Failures found
+## Failures found and mended
 
-These cases fail and stay in the bench as listed misses.
+The first runs of this bench failed 11 checks, each in the sequencer, and the logic was mended (notes `seq-lock-blind.md`, `seq-no-relock.md`, `seq-n-write.md`, `seq-refmissing-race.md`, `seq-integ-bias.md`):
 
-- N = 12 locks in 784 cycles, over 750. Of these, 392 are the gear's pull-in from the 9.4 MHz that the integral search left (its one count is 15.6 MHz). A gear step of 2 LSB a cycle, or a longer last integral window, would shorten it. The specification's row is the model's at ss, where the gain is lower, so the margin there is less.
-- Loss of lock is blind to a frequency error above about 62 MHz at N = 16 (less at lower N). The divider then slips half a period in fewer than the 28 cycles of the loss-of-lock run, so runs of equal bb never reach it, and lock stays flagged with the DCO 80 MHz off. The same happens with the P path of the wrong sign, where the DCO settles 85 MHz off with lock flagged and calibration not failed (`kp` at its ceiling counts as converged). A check of the ripple count against 8N while locked, or a limit on bb changes per window, would catch it.
-- After a -40 MHz jump loss of lock is flagged, but lock does not return within 1500 cycles. The word was not near a rail at the loss, so acquisition restarts from the current band, and the gear cannot pull in 40 MHz. It cycles slips, times out and starts again. In separate runs from a fresh lock, jumps of -20 and -25 MHz relocked in 317 and 349 cycles, and ±30 MHz did not relock within 1500. A band search after a gear that times out would end it.
-- On a write of N, `m` follows the register at once while `sw` and lock follow one cycle later, so for one cycle lock is set with the divider at 2M. Lock should drop at the edge where N changes.
+- N = 12 locked in 784 cycles, over 750, because the integral search handed over a result biased 16 LSB high.
+- Loss of lock was blind to a frequency error above about 62 MHz at N = 16, and with the P path of the wrong sign lock stayed flagged with the DCO 85 MHz off. The sequencer now checks the ripple count while acquiring and in lock.
+- After a -40 MHz jump lock never returned, because the gear retried from the same band. A failed count now sends it to band search.
+- On a write of N, `m` changed one cycle before `sw` and lock.
+- The missing-reference detector sampled on the rising edge of `divclk`, which in lock lands on the reference edge. It now samples on the falling edge.
 
-The missing-reference race described under the model is not counted here, because the model now carries the clock-to-output delay, but its margin on silicon is only that delay plus the BBPD offset. Sampling the toggle on the falling edge of `divclk` would put it half a cycle away.
+Two rules of the bench itself were wrong and were changed. The every-edge rule "`sw` low while the ripple counter counts" holds only during the searches, because the lock check counts with the divider at N. The -40 MHz jump expected the band to move, but band 30 is still the nearest band for the moved DCO, so the case now requires the nearest band for the DCO after the jump.
+
+The 30 ps clock-to-output delay of the model is kept, since it matches silicon, though the falling-edge detector no longer needs it.
+
+The lock time's margin is about 56 cycles at tt in this model. The specification's row is the loop model's at ss, where the gain is lower.
