@@ -133,3 +133,90 @@ Second review
        run's mean, and ``bb`` must take both values in the judged cycles.
      - ``loop`` bench, with ``measure::lock_error`` and ``measure::both_values`` and their
        tests.
+
+Review of the first loop
+------------------------
+
+The third review read the first whole loop on transistors, its benches, logic and one whole
+sign-off run, and then the changed plan. The rows below are the findings that the logic and the
+loop bench carry. F7 to F10, F13 and F14 (lane loads, phase-buffer sizes, the divider's swing,
+the divider bench's split, junction geometry and CI time) and F11, F12, P4 and P5 (drift, the
+P path with ``vr`` free, a band step while locked, and the two-run scheme) belong to the corner
+runs and the loop model, and are listed as pending until those exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The ff loop run stopped at 34 ns with a time step too small, 5 ps after a ``d_cosim``
+       event, with the logic delay at 1 ps under the 2.5 ps step and bridge edges straight on
+       transistor gates.
+     - high
+     - ``d_cosim`` delay of 30 ps, a two-inverter driver of kit devices (``sairo_drv``) with
+       its wire load on every IP pin driven by the logic, and a logic input gate on ``ref``,
+       ``bb`` and ``div``.
+     - ``loop`` bench at ff: FIGURE_F1
+   * - F2
+     - At ss the first cycle moved the edge 18.4 ps, more than the whole P bank can, because
+       the pre-run took a count before the ring had settled.
+     - medium
+     - The first whole count after the ring has settled sets the reference.
+     - ``loop`` bench prints ``first_move_ps`` beside ``start_err_ps``: FIGURE_F2
+   * - F3
+     - The loop run started within a fraction of a MHz of its target, so a reversed integral
+       sign passed.
+     - medium
+     - The integral strap starts 3 LSB off the trimmed code, and the gear has its own integral
+       step of one LSB a cycle.
+     - ``loop`` bench prints ``integ_first`` and ``integ_last`` and fails when the word moved
+       the wrong way or not at all: FIGURE_F3
+   * - F4
+     - The offset subtracted from the lock figures came from ideal complementary ramps, while
+       ``divb`` comes one inverter after ``div`` in the loop.
+     - medium
+     - The detector passes ``div`` and ``divb`` through two inverters each, as the reference,
+       and the offset is measured with the real counter driving the detector.
+     - ``loop`` bench prints ``bbpd_offset_ps`` and ``lock_raw_ps`` beside ``lock_err_ps``:
+       FIGURE_F4
+   * - F5
+     - Four faulty copies of the PICO logic passed the self-check, and a ``ki`` strap at 1
+       failed calibration while rising.
+     - high
+     - A rail fails calibration only when a signed count of the updates over 4096 ends
+       positive; cases for the ceiling stop, the ``ki`` rails, the top clamp and the cleared
+       count.
+     - RTL self-check (``make rtl-test``), each fault applied to a copy by hand.
+   * - F6
+     - CI ran neither synthesis nor the co-simulation smoke deck, and 14 claimed faults could
+       not be rerun.
+     - medium
+     - ``make test`` runs ``rtl-synth``, ``cosim-smoke`` and the sequencer self-check. The
+       faults kept are patches in ``tests/faults/`` entered as ``[[fault]]`` on the ``logic``
+       bench, and the claim for the rest is dropped.
+     - ``signoff run``, faults ``pico_lag_inverted`` and ``rtl_*``.
+   * - P1
+     - Lock from reset at ss could not meet 3 µs with either acquisition choice.
+     - high
+     - Prescaler and counter reset released on a reference edge after the searches, a gear
+       with its own integral step that ends when the spiral has closed, nearest-band search.
+     - ``divrst`` bench (first edge after release at eight phases), sequencer self-check and
+       the ``logic`` bench's lock-time cases. The lock-time row waits for the loop model.
+   * - P2
+     - A loop that slews away after one early crossing of the offset passed the both-values
+       test over the whole window.
+     - high
+     - ``bb`` must take both values in each ten-cycle half of the judged cycles, and the
+       least-squares slope is printed.
+     - ``loop`` bench, ``lock_slope_ps``, with tests of the measurement.
+   * - P3
+     - A ``ki`` rail judged on the clamped accumulator never fails under a noisy push.
+     - high
+     - The signed count of F5.
+     - RTL self-check: a strap at 1 rising with a lag-2 correlation of +0.6 does not fail, a
+       push with probability 0.8 does.
