@@ -6,9 +6,21 @@ Nrp1 refb ref vdd vdd pmos_slvt l=20n nfin=2 ; only load on the reference input
 Nrn2 ck refb vss vss nmos_slvt l=20n nfin=4 ; sampler tail and precharge plus the flop clocks
 Nrp2 ck refb vdd vdd pmos_slvt l=20n nfin=4 ; sampler tail and precharge plus the flop clocks
 
+* DIVIDER BUFFERS
+* Two inverters on each divider input, as on the reference, so that the inverter delay of
+* the reference path no longer adds to the offset.
+Ndn1 dpx div vss vss nmos_slvt l=20n nfin=1 ; two fins of gate on the counter output, as the sampler input had
+Ndp1 dpx div vdd vdd pmos_slvt l=20n nfin=1 ; two fins of gate on the counter output, as the sampler input had
+Ndn2 dp dpx vss vss nmos_slvt l=20n nfin=2 ; a sharp edge into the sampler gate
+Ndp2 dp dpx vdd vdd pmos_slvt l=20n nfin=2 ; a sharp edge into the sampler gate
+Ndn3 dnx divb vss vss nmos_slvt l=20n nfin=1 ; matched to Ndn1
+Ndp3 dnx divb vdd vdd pmos_slvt l=20n nfin=1 ; matched to Ndp1
+Ndn4 dn dnx vss vss nmos_slvt l=20n nfin=2 ; matched to Ndn2
+Ndp4 dn dnx vdd vdd pmos_slvt l=20n nfin=2 ; matched to Ndp2
+
 * SAMPLER
 * div above divb at the edge pulls sn low, which sets the latch (bbq = 1).
-Xsa vdd vss ck div divb sp sn sairo_sa
+Xsa vdd vss ck dp dn sp sn sairo_sa
 
 * SAMPLER OUTPUT INVERTERS
 * The sampler sees only these gates, whose load does not depend on the latch state. A
@@ -58,4 +70,8 @@ C11 m vss {cwire}
 C12 mb vss {cwire}
 C13 s vss {cwire}
 C14 bb vss {cwire}
+C15 dpx vss {cwire}
+C16 dp vss {cwire}
+C17 dnx vss {cwire}
+C18 dn vss {cwire}
 .ends sairo_bbpd

@@ -1,5 +1,11 @@
 source [file join [file dirname [info script]] lib bbpd.tcl]
 
+# Offset with ideal complementary ramps on div and divb, then with the counter's own output
+# stage, which is the one the loop figures use
+set bbpd::drive ramps
+puts [format "ramp_offset_ps = %.2f" [bbpd::offset_ps ramp_offset]]
+set bbpd::drive counter
+
 set offset [bbpd::offset_ps offset]
 set search $bbpd::last
 puts [format "offset_ps = %.2f" $offset]

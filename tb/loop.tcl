@@ -14,6 +14,7 @@ set spur_cycles 32
 set start_skew 36e-12
 
 # DCO CODES AND BBPD OFFSET AT THIS CORNER
+# The offset comes from runs with the counter's own output stage driving div and divb.
 set codes [dco::codes_for $target]
 if {![dict exists $codes vr]} {
     dict set codes vr [dict get [dco::measure_code [dict get $codes band] [dict get $codes integ]] vr]
@@ -37,22 +38,22 @@ foreach {code f} [dict get $trim trials] {
 
 # PRE-RUN
 # The first reference edge only loads the straps, and the run up to the second edge is free
-# of the reference, so the pre-run gives the divider edge that the second edge is set against.
+# of the reference. The second edge is set against the first divider edge that ends a whole
+# count after the ring has settled from its preset, so the first cycle's move is the loop's.
 set first 10e-12
 set dir [spice::workdir prerun]
 dict set settings ref_edges [list $first]
-dict set settings tstop 11e-9
+dict set settings tstop [expr {$loop::settle + 2.2 * $loop::period}]
 spice::run $dir loop.sp [loop::write_deck $dir $settings]
 set table [spice::read_table [file join $dir loop.dat]]
 set div_edges [measure::crossings [dict get $table time] [dict get $table v(xtop.div)] [expr {$vdd / 2}] rise]
 
-# The counter loads M at its first end of count, so the first edge after a whole count is used.
 set nearest {}
 set full [expr {0.8 * $n / $target}]
 foreach previous [lrange $div_edges 0 end-1] t [lrange $div_edges 1 end] {
-    if {$t - $previous > $full} { set nearest $t; break }
+    if {$t > $loop::settle && $t - $previous > $full} { set nearest $t; break }
 }
-if {$nearest eq ""} { error "loop: the divider gave no whole count in the pre-run" }
+if {$nearest eq ""} { error "loop: the divider gave no whole count after [expr {$loop::settle * 1e9}] ns in the pre-run" }
 
 # The reference crosses vdd/2 at the BBPD pin a little after its source starts to rise.
 set ref_lag [expr {[lindex [measure::crossings [dict get $table time] [dict get $table v(ref)] [expr {$vdd / 2}] rise] 0] - $first}]
@@ -64,6 +65,7 @@ for {set k 0} {$k <= $cycles} {incr k} { lappend edges [expr {$second + $k * $lo
 set dir [spice::workdir run]
 dict set settings ref_edges $edges
 dict set settings tstop [expr {$second + ($cycles + 0.8) * $loop::period}]
+dict set settings listing 1
 set log [spice::run $dir loop.sp [loop::write_deck $dir $settings]]
 set table [spice::read_table [file join $dir loop.dat]]
 set times [dict get $table time]
@@ -99,6 +101,7 @@ set thermometer [loop::bus_at $table [loop::bits ith 14] $t_codes $vdd]
 set ones 0
 for {set bits $thermometer} {$bits} {set bits [expr {$bits >> 1}]} { incr ones [expr {$bits & 1}] }
 puts "cpu_minutes = [format %.2f [expr {$seconds / 60.0}]]"
+puts "devices = [loop::device_count $log]"
 puts "bbpd_offset_ps = [format %.3f [expr {$offset * 1e12}]]"
 puts "ref_to_bbq_ps = [format %.2f $bbq_delay]"
 puts "strap_band = [dict get $settings band]"
@@ -109,11 +112,15 @@ puts "kp_end = [loop::bus_at $table [loop::bits okp 6] [lindex $times end] $vdd]
 puts "ki_end = [loop::bus_at $table [loop::bits oki 9] [lindex $times end] $vdd]"
 puts "bb_ones_judged = [tcl::mathop::+ {*}[lrange $decisions end-[expr {$judged - 1}] end]]"
 puts "start_err_ps = [format %.3f [expr {abs([measure::start_error $errors $offset]) * 1e12}]]"
+puts "first_move_ps = [format %.3f [expr {([lindex $errors 1] - [lindex $errors 0]) * 1e12}]]"
 
 # LOCK FIGURES
-# A loop whose bb holds one value over the judged cycles is drifting, whatever its error.
-if {![measure::both_values $decisions $judged]} {
-    error "loop: bb held one value over the last $judged cycles, so the loop is not locked"
+# A slew crosses the offset once, so bb must take both values in each half of the window.
+set raw [lrange $errors end-[expr {$judged - 1}] end]
+puts "lock_raw_ps = [format %.3f [expr {[measure::worst $raw] * 1e12}]]"
+puts "lock_slope_ps = [format %.3f [expr {[measure::slope $raw] * 1e12}]]"
+if {![measure::both_values $decisions $judged 2]} {
+    error "loop: bb held one value over a half of the last $judged cycles, so the loop is not locked"
 }
 puts "lock_err_ps = [format %.3f [expr {[measure::lock_error $errors $offset $judged] * 1e12}]]"
 

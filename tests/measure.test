@@ -273,6 +273,65 @@ test both_values-5 {garbled decision} -body {
     measure::both_values {0 1 x} 3
 } -returnCodes error -match glob -result {decision 'x' is not 0 or 1}
 
+# A loop that slews away after one early crossing of the offset: bb changes twice in the
+# first half and holds 1 over the second.
+set slew {0 0 1 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+test both_values-6 {a slew passes the whole window but fails its second half} -body {
+    list [measure::both_values $slew 20] [measure::both_values $slew 20 2]
+} -result {1 0}
+
+test both_values-7 {the same slew mirrored in time fails its first half} -body {
+    measure::both_values [lreverse $slew] 20 2
+} -result {0}
+
+test both_values-8 {a limit cycle passes in each half} -body {
+    list [measure::both_values {1 1 0 0 0 1 1 1 0 0 1 0 0 1 1 1 0 0 1 0} 20 2] \
+        [measure::both_values {0 1 1 1 1 1 1 1 1 1 0 1 1 1 1 1 1 1 1 1} 20 2]
+} -result {1 1}
+
+test both_values-9 {only the last n decisions are split} -body {
+    list [measure::both_values {0 1 1 1 0 1} 4 2] [measure::both_values {0 1 1 1 0 1} 6 2] \
+        [measure::both_values {1 1 1 0 1 0} 4 2] [measure::both_values {1 1 1 0 1 0} 6 2]
+} -result {0 1 1 0}
+
+test both_values-10 {a window that does not split evenly} -body {
+    measure::both_values $slew 20 3
+} -returnCodes error -match glob -result {a window of 20 does not split into 3 equal parts}
+
+test both_values-11 {garbled decision in a split window} -body {
+    measure::both_values [lreplace $slew 15 15 1.0] 20 2
+} -returnCodes error -match glob -result {decision '1.0' is not 0 or 1}
+
+test both_values-12 {zero parts} -body {
+    measure::both_values $slew 20 0
+} -returnCodes error -match glob -result {parts: '0' is not a count*}
+
+# SLOPE
+
+test slope-1 {known line, rising and falling} -body {
+    list [measure::slope {1.0 1.5 2.0 2.5 3.0}] [measure::slope {3.0 2.5 2.0 1.5 1.0}]
+} -match near -result {0.5 -0.5 1e-12}
+
+test slope-2 {a symmetric limit cycle about a level has no slope} -body {
+    measure::slope {5 -5 -5 5 5 -5 -5 5}
+} -match near -result {0 1e-12}
+
+test slope-3 {a slew under a limit cycle} -body {
+    # 0.4 a cycle under an alternating +-1, whose own fit over 20 points is -10/665
+    set values {}
+    for {set k 0} {$k < 20} {incr k} { lappend values [expr {0.4 * $k + ($k % 2 ? -1 : 1)}] }
+    measure::slope $values
+} -match near -result {0.38496 1e-5}
+
+test slope-4 {one value} -body {
+    measure::slope {2.0}
+} -returnCodes error -match glob -result {a slope needs 2 values or more, got 1}
+
+test slope-5 {garbled value} -body {
+    measure::slope {1 2 3x}
+} -returnCodes error -match glob -result {values: '3x' is not a finite number}
+
 # SPUR
 
 # 20*log10(pi * 4 GHz * 0.1 ps)

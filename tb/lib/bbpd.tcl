@@ -1,5 +1,7 @@
 source [file join [file dirname [info script]] spice.tcl]
 source [file join [file dirname [info script]] phbuf.tcl]
+source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] loop.tcl]
 
 namespace eval bbpd {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
@@ -7,6 +9,11 @@ namespace eval bbpd {
     variable first 0.5e-9
     variable edge 20e-12
     variable load 2e-15
+    # counter: div and divb from sairo_counter at M = 8; ramps: ideal complementary ramps
+    variable drive counter
+    variable counter_clock 500e-12
+    # first divider edge after a whole count, from the counter's own pre-run
+    variable counter_edge {}
     # details of the last offset search and delay run, for printing
     variable last {}
     variable last_delay {}
@@ -14,28 +21,78 @@ namespace eval bbpd {
 
 # DECK
 # One reference cycle for each skew (ps, divider edge minus reference edge, positive when
-# the divider lags). The divider is a 50 % square wave whose rising edge moves with the skew.
+# the divider lags). The reference, bb and div carry the logic input gates of the loop deck.
 proc bbpd::write_deck {dir skews} {
-    variable root
-    variable period
-    variable first
-    variable edge
-    variable load
-    set vdd [spice::env VDD]
-    set cycles [llength $skews]
-    set tstop [expr {$first + $cycles * $period}]
-
-    set ref_points "0 0"
-    set div_points "0 0"
-    set divb_points "0 $vdd"
-    set k 0
+    variable drive
     foreach skew $skews {
         if {![string is double -strict $skew] || abs($skew) > 1000} {
             error "bbpd: skew '$skew' ps is not a number within 1 ns"
         }
-        set rise [expr {$first + $k * $period}]
+    }
+    switch -- $drive {
+        counter { return [bbpd::write_counter_deck $dir $skews] }
+        ramps { return [bbpd::write_ramp_deck $dir $skews] }
+        default { error "bbpd: unknown drive '$drive'" }
+    }
+}
+
+# Reference edges as PWL points, from a list of start times (s)
+proc bbpd::reference_points {starts vdd} {
+    variable period
+    variable edge
+    set points "0 0"
+    foreach rise $starts {
         set fall [expr {$rise + $period / 2.0}]
-        append ref_points " $rise 0 [expr {$rise + $edge}] $vdd $fall $vdd [expr {$fall + $edge}] 0"
+        append points " $rise 0 [expr {$rise + $edge}] $vdd $fall $vdd [expr {$fall + $edge}] 0"
+    }
+    return $points
+}
+
+proc bbpd::common_lines {fh vdd} {
+    variable root
+    variable load
+    puts $fh ".include [spice::header]"
+    puts $fh ".include [spice::netlist]"
+    puts $fh ".include [file join $root ip sairo_bbpd.sp]"
+    puts $fh "Vdd vdd 0 $vdd"
+    puts $fh "Rref sref ref 200"
+    puts $fh "Xbbpd vdd 0 ref div divb bbq bbqb bb sairo_bbpd"
+    puts $fh "Cq bbq 0 $load"
+    puts $fh "Cqb bbqb 0 $load"
+    foreach net {ref bb div} {
+        puts $fh "Xgate_$net vdd 0 $net gate_$net sairo_drv"
+        puts $fh "Cgate_$net gate_$net 0 {cwire}"
+    }
+}
+
+proc bbpd::control_lines {fh tstop options} {
+    puts $fh ".control"
+    puts $fh "tran 0.5p $tstop 0 1p $options"
+    puts $fh "set wr_singlescale"
+    puts $fh "set wr_vecnames"
+    puts $fh "wrdata bbpd.dat v(ref) v(div) v(divb) v(bbq) v(bbqb) v(bb)"
+    puts $fh "let tend = time\[length(time)-1\]"
+    puts $fh "echo tran_end = \$&tend"
+    puts $fh ".endc"
+    puts $fh ".end"
+}
+
+# The divider is a 50 % square wave whose rising edge moves with the skew.
+proc bbpd::write_ramp_deck {dir skews} {
+    variable period
+    variable first
+    variable edge
+    set vdd [spice::env VDD]
+    set cycles [llength $skews]
+    set tstop [expr {$first + $cycles * $period}]
+
+    set starts {}
+    set div_points "0 0"
+    set divb_points "0 $vdd"
+    set k 0
+    foreach skew $skews {
+        set rise [expr {$first + $k * $period}]
+        lappend starts $rise
         set drise [expr {$rise + $skew * 1e-12}]
         set dfall [expr {$drise + $period / 2.0}]
         append div_points " $drise 0 [expr {$drise + $edge}] $vdd $dfall $vdd [expr {$dfall + $edge}] 0"
@@ -44,41 +101,94 @@ proc bbpd::write_deck {dir skews} {
     }
     # Edges are written as the 0-100 % points, with the crossing half an edge later.
     set fh [open [file join $dir bbpd.sp] w]
-    puts $fh "bbpd bench"
-    puts $fh ".include [spice::header]"
-    puts $fh ".include [spice::netlist]"
-    puts $fh ".include [file join $root ip sairo_bbpd.sp]"
-    puts $fh "Vdd vdd 0 $vdd"
-    puts $fh "Vref sref 0 pwl($ref_points)"
+    puts $fh "bbpd bench, ideal divider ramps"
+    bbpd::common_lines $fh $vdd
+    puts $fh "Vref sref 0 pwl([bbpd::reference_points $starts $vdd])"
     puts $fh "Vdiv sdiv 0 pwl($div_points)"
     puts $fh "Vdivb sdivb 0 pwl($divb_points)"
-    puts $fh "Rref sref ref 200"
     puts $fh "Rdiv sdiv div 200"
     puts $fh "Rdivb sdivb divb 200"
-    puts $fh "Xbbpd vdd 0 ref div divb bbq bbqb bb sairo_bbpd"
-    puts $fh "Cq bbq 0 $load"
-    puts $fh "Cqb bbqb 0 $load"
     puts $fh "Cbb bb 0 0.5f"
-    puts $fh ".control"
-    puts $fh "tran 0.5p $tstop 0 1p"
-    puts $fh "set wr_singlescale"
-    puts $fh "set wr_vecnames"
-    puts $fh "wrdata bbpd.dat v(ref) v(div) v(bbq) v(bbqb) v(bb)"
-    puts $fh "let tend = time\[length(time)-1\]"
-    puts $fh "echo tran_end = \$&tend"
-    puts $fh ".endc"
-    puts $fh ".end"
+    bbpd::control_lines $fh $tstop ""
     close $fh
     return $tstop
 }
 
+# The counter of the loop, at M = 8 from a 2 GHz clock through a kit-device driver, gives
+# div and divb. Each reference edge is placed against the divider edge that the pre-run
+# found, and the skew is then measured at the pins.
+proc bbpd::counter_lines {fh vdd} {
+    variable counter_clock
+    set high [expr {$counter_clock / 2.0 - 20e-12}]
+    puts $fh "Vck sck 0 pulse(0 $vdd 100p 20p 20p $high $counter_clock)"
+    puts $fh "Xck vdd 0 sck ck sairo_drv"
+    puts $fh "Cck ck 0 {cwire}"
+    set nets [dict create vdd vdd vss 0 ck ck m3 vdd m2 0 m1 0 m0 0 sw 0 rst 0 \
+        mc mc div div divb divb]
+    set ports [loop::ports [spice::netlist] sairo_counter]
+    puts $fh "Xcnt [join [loop::connect $ports $nets rst]] sairo_counter"
+}
+
+proc bbpd::write_counter_deck {dir skews} {
+    variable period
+    set vdd [spice::env VDD]
+    set first [bbpd::counter_edge]
+    set starts {}
+    set k 0
+    foreach skew $skews {
+        lappend starts [expr {$first + $k * $period - $skew * 1e-12}]
+        incr k
+    }
+    set tstop [expr {$first + ([llength $skews] - 1) * $period + 2.3e-9}]
+    set fh [open [file join $dir bbpd.sp] w]
+    puts $fh "bbpd bench, divider from sairo_counter"
+    bbpd::common_lines $fh $vdd
+    bbpd::counter_lines $fh $vdd
+    puts $fh "Vref sref 0 pwl([bbpd::reference_points $starts $vdd])"
+    # The TSPC stages have floating nodes, so the run starts from zero as at power-up.
+    bbpd::control_lines $fh $tstop uic
+    close $fh
+    return $tstop
+}
+
+# Start time (s) of the reference edge that lines up with the counter's first divider edge
+# after a whole count, less the reference's own lag to vdd/2, from a run without reference
+# edges. The counter has no reset, so its first periods are not whole counts.
+proc bbpd::counter_edge {} {
+    variable counter_edge
+    variable counter_clock
+    variable period
+    variable edge
+    if {$counter_edge ne ""} { return $counter_edge }
+    set vdd [spice::env VDD]
+    set dir [spice::workdir bbpd_counter]
+    set tstop 12e-9
+    set fh [open [file join $dir bbpd.sp] w]
+    puts $fh "bbpd bench, counter start"
+    bbpd::common_lines $fh $vdd
+    bbpd::counter_lines $fh $vdd
+    puts $fh "Vref sref 0 0"
+    bbpd::control_lines $fh $tstop uic
+    close $fh
+    spice::run $dir [file join $dir bbpd.sp] $tstop
+    set table [spice::read_table [file join $dir bbpd.dat]]
+    set rises [measure::crossings [dict get $table time] [dict get $table v(div)] [expr {$vdd / 2.0}] rise]
+    foreach previous [lrange $rises 0 end-1] t [lrange $rises 1 end] {
+        if {abs($t - $previous - $period) < 0.04 * $counter_clock && $t > 2e-9} {
+            set counter_edge [expr {$t - $edge / 2.0}]
+            return $counter_edge
+        }
+    }
+    error "bbpd: the counter gave no whole count of [expr {$period * 1e9}] ns in $tstop s ([llength $rises] edges)"
+}
+
 # ANALYSIS
-# For cycle k: the measured skew at the BBPD pins (ps), bbq and bb as logic values just
-# before the next reference edge (end of run for the last), and the time from the reference
-# edge to the first bbq crossing of vdd/2 in the cycle (ps, empty when bbq held).
+# For cycle k: the measured skew at the BBPD pins (ps) to the nearest rising divider edge,
+# bbq and bb as logic values just before the next reference edge (end of run for the last),
+# and the time from the reference edge to the first bbq crossing of vdd/2 in the cycle (ps,
+# empty when bbq held).
 proc bbpd::analyse {table vdd cycles} {
     variable period
-    variable first
     set times [dict get $table time]
     set half [expr {$vdd / 2.0}]
     set ref_edges {}
@@ -90,8 +200,8 @@ proc bbpd::analyse {table vdd cycles} {
         if {[lindex $e 1] > 0} { lappend div_edges [lindex $e 0] }
     }
     set bbq_edges [phbuf::crossings $times [dict get $table v(bbq)] $half]
-    if {[llength $ref_edges] != $cycles || [llength $div_edges] != $cycles} {
-        error "bbpd: [llength $ref_edges] reference and [llength $div_edges] divider edges for $cycles cycles"
+    if {[llength $ref_edges] != $cycles} {
+        error "bbpd: [llength $ref_edges] reference edges for $cycles cycles"
     }
 
     set results {}
@@ -100,8 +210,20 @@ proc bbpd::analyse {table vdd cycles} {
     set bb_wave [dict get $table v(bb)]
     for {set k 0} {$k < $cycles} {incr k} {
         set tref [lindex $ref_edges $k]
-        set tend [expr {$first + ($k + 1) * $period - 10e-12}]
-        if {$k == $cycles - 1} { set tend [lindex $times end] }
+        if {$k == $cycles - 1} {
+            set tend [lindex $times end]
+        } else {
+            set tend [expr {[lindex $ref_edges $k+1] - 25e-12}]
+        }
+
+        # nearest divider edge, within a quarter period
+        set tdiv {}
+        foreach t $div_edges {
+            if {abs($t - $tref) < $period / 4.0 && ($tdiv eq "" || abs($t - $tref) < abs($tdiv - $tref))} {
+                set tdiv $t
+            }
+        }
+        if {$tdiv eq ""} { error "bbpd: no divider edge near the reference edge of cycle $k" }
 
         # sample index just before tend
         set i [bbpd::index_before $times $tend]
@@ -121,7 +243,7 @@ proc bbpd::analyse {table vdd cycles} {
             if {$t > $tref && $t < $tend} { set delay [expr {($t - $tref) * 1e12}]; break }
         }
         lappend results [dict create \
-            skew_ps [expr {([lindex $div_edges $k] - $tref) * 1e12}] \
+            skew_ps [expr {($tdiv - $tref) * 1e12}] \
             bbq [expr {$q > $half}] bb [expr {$b > $half}] ref_to_bbq_ps $delay]
     }
     return $results
@@ -151,7 +273,8 @@ proc bbpd::run {name skews} {
 # Bisection of the skew for each previous decision: a clear lag (bb = 0) or a clear lead
 # (bb = 1) comes first, then the test cycle. Both searches share each transient. The offset
 # is the mean of the two switching skews, measured at the pins; positive when the divider
-# must lag the reference for a 50/50 decision.
+# must lag the reference for a 50/50 decision. A side that never saw both decisions has its
+# switch outside the span, or the detector's sign is reversed.
 proc bbpd::offset_ps {name {span 25.0} {resolution 0.2} {preset 200.0}} {
     variable last
     set lo [list [expr {-$span}] [expr {-$span}]]
@@ -161,15 +284,9 @@ proc bbpd::offset_ps {name {span 25.0} {resolution 0.2} {preset 200.0}} {
     set delays {}
     set pass 0
 
-    # ends first, then bisection
-    set points [list [list [expr {-$span}] [expr {-$span}]] [list $span $span]]
     while {1} {
-        if {$pass < 2} {
-            set test [lindex $points $pass]
-        } else {
-            set test {}
-            foreach l $lo h $hi { lappend test [expr {($l + $h) / 2.0}] }
-        }
+        set test {}
+        foreach l $lo h $hi { lappend test [expr {($l + $h) / 2.0}] }
         set cycles [bbpd::run ${name}_$pass \
             [list $preset [lindex $test 0] [expr {-$preset}] [lindex $test 1]]]
         foreach j {0 1} preset_bb {0 1} {
@@ -180,8 +297,6 @@ proc bbpd::offset_ps {name {span 25.0} {resolution 0.2} {preset 200.0}} {
             set c [lindex $cycles [expr {2 * $j + 1}]]
             set s [lindex $test $j]
             set b [dict get $c bb]
-            if {$pass == 0 && $b != 1} { error "bbpd: a $span ps divider lead gave bb = 0" }
-            if {$pass == 1 && $b != 0} { error "bbpd: a $span ps divider lag gave bb = 1" }
             # bb = 1 below the switching skew
             if {$b} {
                 lset lo $j $s
@@ -193,14 +308,17 @@ proc bbpd::offset_ps {name {span 25.0} {resolution 0.2} {preset 200.0}} {
             lappend delays [list $j [dict get $c skew_ps] $b [dict get $c ref_to_bbq_ps]]
         }
         incr pass
-        if {$pass >= 2} {
-            set done 1
-            foreach l $lo h $hi { if {$h - $l > $resolution} { set done 0 } }
-            if {$done} break
-        }
+        set done 1
+        foreach l $lo h $hi { if {$h - $l > $resolution} { set done 0 } }
+        if {$done} break
         if {$pass > 40} { error "bbpd: offset search did not converge" }
     }
 
+    foreach side {lag lead} l $lo_meas h $hi_meas {
+        if {$l eq "" || $h eq ""} {
+            error "bbpd: after a $side the decision did not change within $span ps of zero skew"
+        }
+    }
     set switch {}
     foreach l $lo_meas h $hi_meas { lappend switch [expr {($l + $h) / 2.0}] }
     set offset [expr {([lindex $switch 0] + [lindex $switch 1]) / 2.0}]

@@ -6,6 +6,8 @@ namespace eval loop {
     variable edge 20e-12
     variable step 2.5e-12
     variable csample 0.3e-15
+    variable cosim_delay 30e-12
+    variable settle 14e-9
 }
 
 proc loop::bits {prefix msb} {
@@ -26,20 +28,60 @@ proc loop::strap {value width} {
     return $nets
 }
 
+# SUBCIRCUIT PORTS
+# Port names of a subcircuit, in order, from the file that defines it
+proc loop::ports {path name} {
+    if {![file readable $path]} { error "loop: $path is missing" }
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    set ports {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {$inside} {
+            if {![regexp {^\+(.*)$} $line -> rest]} break
+            lappend ports {*}$rest
+        } elseif {[regexp -nocase "^\\.subckt\\s+$name\\s+(.*)$" $line -> rest]} {
+            set ports $rest
+            set inside 1
+        }
+    }
+    if {!$inside} { error "loop: $path defines no subcircuit $name" }
+    return $ports
+}
+
+# Nets in port order from a dict of port and net. Every port needs a net, and every port
+# named in the dict must exist unless it is listed as optional.
+proc loop::connect {ports nets {optional {}}} {
+    set result {}
+    foreach port $ports {
+        if {![dict exists $nets $port]} { error "loop: no net for port $port" }
+        lappend result [dict get $nets $port]
+    }
+    foreach port [dict keys $nets] {
+        if {$port ni $ports && $port ni $optional} { error "loop: the subcircuit has no port $port" }
+    }
+    return $result
+}
+
 # DECK
-# settings: dict with band integ kp ki mode n vr ref_edges (rising, s) tstop and an optional preset.
+# settings: dict with band integ kp ki mode n vr ref_edges (rising, s) tstop, an optional
+# preset and an optional listing (1 prints the expanded netlist into the log).
 proc loop::write_deck {dir settings} {
     variable root
     variable period
     variable edge
     variable step
     variable csample
+    variable cosim_delay
     set vdd [spice::env VDD]
+    set listing 0
     dict with settings {}
 
     # din, LSB first: clk rst_n bb cnt[9:0] straps
+    # The logic sees the reference and bb through input gates, as a logic input loads them.
     set din [list dclk drst dbb]
-    set ain [list ref rstn bb]
+    set ain [list gate_ref rstn gate_bb]
     foreach net [lreverse [loop::bits cnt 9]] {
         lappend din d$net
         lappend ain $net
@@ -53,24 +95,28 @@ proc loop::write_deck {dir settings} {
     if {[llength $din] != 51} { error "loop: din has [llength $din] bits, not 51" }
 
     # dout, LSB first: kpen band ith ibin m sw fc_en fc_clr bias_en kp ki gear
-    set aout {}
+    # IP pins are driven through sairo_drv from logic_<pin>, observation outputs directly.
+    set pins {}
     foreach {prefix msb} {kpen 6 band 5 ith 14 ibin 3 m 3} {
-        foreach net [lreverse [loop::bits $prefix $msb]] { lappend aout $net }
+        foreach net [lreverse [loop::bits $prefix $msb]] { lappend pins $net }
     }
-    lappend aout sw fc_en fc_clr bias_en
-    foreach net [lreverse [loop::bits okp 6]] { lappend aout $net }
-    foreach net [lreverse [loop::bits oki 9]] { lappend aout $net }
-    lappend aout ogear
+    lappend pins sw fc_en fc_clr bias_en
+    set observed {}
+    foreach net [lreverse [loop::bits okp 6]] { lappend observed $net }
+    foreach net [lreverse [loop::bits oki 9]] { lappend observed $net }
+    lappend observed ogear
+    set aout {}
+    foreach net $pins { lappend aout logic_$net }
+    lappend aout {*}$observed
     if {[llength $aout] != 58} { error "loop: dout has [llength $aout] bits, not 58" }
     set dout {}
-    foreach net $aout { lappend dout d$net }
+    foreach net [concat $pins $observed] { lappend dout d$net }
 
-    set top [list vdd 0 ref bias_en]
-    foreach {prefix msb} {kpen 6 band 5 ith 14 ibin 3 m 3} {
-        lappend top {*}[loop::bits $prefix $msb]
-    }
-    lappend top sw fc_en fc_clr bb {*}[loop::bits cnt 9]
-    for {set k 0} {$k < 8} {incr k} { lappend top lane$k }
+    # The divider reset, where the divider has one, stays released.
+    set nets [dict create vdd vdd vss 0 ref ref bb bb div_rst 0]
+    foreach net [concat $pins [loop::bits cnt 9]] { dict set nets $net $net }
+    for {set k 0} {$k < 8} {incr k} { dict set nets lane$k lane$k }
+    set top [loop::connect [loop::ports [file join $root ip sairo_top.sp] sairo_top] $nets div_rst]
 
     set fh [open [file join $dir loop.sp] w]
     puts $fh "SAIRO whole loop"
@@ -100,15 +146,31 @@ proc loop::write_deck {dir settings} {
         puts $fh "Clane$k lane$k 0 $csample"
     }
     puts $fh ""
+    puts $fh "* LOGIC INPUT GATES"
+    # sairo_top has no div port, so the gate on the divider output takes the inner net.
+    foreach {name net} {ref ref bb bb div xtop.div} {
+        puts $fh "Xgate_$name vdd 0 $net gate_$name sairo_drv"
+        puts $fh "Cgate_$name gate_$name 0 {cwire}"
+    }
+    puts $fh ""
+    puts $fh "* PIN DRIVERS"
+    foreach net $pins {
+        puts $fh "Xdrv_$net vdd 0 logic_$net $net sairo_drv"
+        puts $fh "C$net $net 0 {cwire}"
+    }
+    puts $fh ""
     puts $fh "* LOGIC"
+    # Every XSPICE delay is set here, since each defaults to 1 ns. The logic's outputs move a
+    # flop's clock-to-output after its clock, which also keeps them beyond the largest time
+    # step: at 1 ps the solver met "XSPICE time is behind vtime" at reference edges.
     puts $fh ".model logic_in adc_bridge(in_low=[expr {$vdd / 2}] in_high=[expr {$vdd / 2}] rise_delay=1p fall_delay=1p)"
     puts $fh ".model logic_out dac_bridge(out_low=0 out_high=$vdd out_undef=[expr {$vdd / 2}] input_load=1e-15 t_rise=20p t_fall=20p)"
-    puts $fh ".model logic d_cosim(simulation=\"[spice::cosim_library]\" delay=1p)"
+    puts $fh ".model logic d_cosim(simulation=\"[spice::cosim_library]\" delay=$cosim_delay)"
     puts $fh "Ain \[[join $ain]\] \[[join $din]\] logic_in"
     # d_cosim takes its vectors MSB first.
     puts $fh "Alogic \[[join [lreverse $din]]\] \[[join [lreverse $dout]]\] logic"
     puts $fh "Aout \[[join $dout]\] \[[join $aout]\] logic_out"
-    foreach net [concat [loop::bits okp 6] [loop::bits oki 9] ogear] {
+    foreach net $observed {
         puts $fh "C$net $net 0 1f"
     }
     puts $fh ""
@@ -120,6 +182,7 @@ proc loop::write_deck {dir settings} {
     puts $fh ".ic [join $ics]"
     puts $fh ""
     puts $fh ".control"
+    if {$listing} { puts $fh "listing e" }
     puts $fh "tran $step $tstop 0 $step uic"
     puts $fh "set wr_singlescale"
     puts $fh "set wr_vecnames"
@@ -135,6 +198,28 @@ proc loop::write_deck {dir settings} {
     puts $fh ".end"
     close $fh
     return $tstop
+}
+
+# BSIM-CMG instances in the expanded netlist that "listing e" printed into a log: element
+# lines whose model card is of type bsimcmg.
+proc loop::device_count {log} {
+    set models {}
+    set elements {}
+    foreach line [split $log \n] {
+        if {![regexp {^\s*\d+ : (.*)$} $line -> card]} continue
+        if {[regexp -nocase {^\.model\s+(\S+)\s+bsimcmg} $card -> name]} {
+            lappend models [string tolower $name]
+        } elseif {[regexp -nocase {^n\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)} $card -> model]} {
+            lappend elements [string tolower $model]
+        }
+    }
+    if {[llength $models] == 0} { error "loop: the log lists no BSIM-CMG model card" }
+    set count 0
+    foreach model $elements {
+        if {$model in $models} { incr count }
+    }
+    if {$count == 0} { error "loop: the log lists no BSIM-CMG instance" }
+    return $count
 }
 
 # ANALYSIS
@@ -214,17 +299,18 @@ proc loop::lane_frequency {table vdd t0} {
 
 # Integral strap that puts the parked loop on target: runs in hold (P bank at its centre)
 # at the given code and at a first correction, then corrects once more along their secant.
-# The ring takes over 10 ns to settle from its preset, so the frequency is read after 14 ns.
-# Returns a dict with integ and the trial list {code frequency ...}.
+# The ring takes over 10 ns to settle from its preset, so the frequency is read after loop::settle.
+# Returns a dict with integ, lsb (Hz) and the trial list {code frequency ...}.
 proc loop::trim {settings target {lsb 0.55e6}} {
+    variable settle
     set vdd [spice::env VDD]
     set integ [dict get $settings integ]
     set trials {}
     for {set k 0} {$k < 2} {incr k} {
         set dir [spice::workdir trim$k]
-        set deck [dict replace $settings integ $integ mode 2 ref_edges {10e-12} tstop 24e-9]
+        set deck [dict replace $settings integ $integ mode 2 ref_edges {10e-12} tstop [expr {$settle + 10e-9}]]
         spice::run $dir loop.sp [loop::write_deck $dir $deck]
-        set f [loop::lane_frequency [spice::read_table [file join $dir loop.dat]] $vdd 14e-9]
+        set f [loop::lane_frequency [spice::read_table [file join $dir loop.dat]] $vdd $settle]
         lappend trials $integ $f
         if {$k == 1 && [lindex $trials 0] != $integ} {
             set lsb [expr {($f - [lindex $trials 1]) / ($integ - [lindex $trials 0])}]
@@ -232,5 +318,5 @@ proc loop::trim {settings target {lsb 0.55e6}} {
         }
         set integ [expr {min(253, max(1, $integ + round(($target - $f) / $lsb)))}]
     }
-    return [dict create integ $integ trials $trials]
+    return [dict create integ $integ lsb $lsb trials $trials]
 }

@@ -133,16 +133,42 @@ proc measure::start_error {errors offset} {
     return [expr {[lindex $errors 0] - $offset}]
 }
 
-# 1 when the last n bb decisions hold both 0 and 1, else 0
-proc measure::both_values {bits n} {
+# 1 when each of parts equal, consecutive pieces of the last n bb decisions holds both 0
+# and 1, else 0
+proc measure::both_values {bits n {parts 1}} {
     check_count $n "window"
+    check_count $parts "parts"
+    if {$n % $parts} { error "a window of $n does not split into $parts equal parts" }
     if {[llength $bits] < $n} { error "[llength $bits] decisions for a window of $n" }
-    set seen {}
-    foreach bit [lrange $bits end-[expr {$n - 1}] end] {
+    set size [expr {$n / $parts}]
+    set window [lrange $bits end-[expr {$n - 1}] end]
+    foreach bit $window {
         if {$bit ni {0 1}} { error "decision '$bit' is not 0 or 1" }
-        if {$bit ni $seen} { lappend seen $bit }
     }
-    return [expr {[llength $seen] == 2}]
+    for {set start 0} {$start < $n} {incr start $size} {
+        set piece [lrange $window $start [expr {$start + $size - 1}]]
+        if {0 ni $piece || 1 ni $piece} { return 0 }
+    }
+    return 1
+}
+
+# Least-squares slope of values against their index (value units a step)
+proc measure::slope {values} {
+    check_numbers $values values
+    set count [llength $values]
+    if {$count < 2} { error "a slope needs 2 values or more, got $count" }
+    set index_mean [expr {($count - 1) / 2.0}]
+    set value_mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set covariance 0.0
+    set variance 0.0
+    set k 0
+    foreach v $values {
+        set dk [expr {$k - $index_mean}]
+        set covariance [expr {$covariance + $dk * ($v - $value_mean)}]
+        set variance [expr {$variance + $dk * $dk}]
+        incr k
+    }
+    return [expr {$covariance / $variance}]
 }
 
 # SPUR

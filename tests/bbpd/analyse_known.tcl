@@ -48,4 +48,12 @@ check cycle_count [catch {bbpd::analyse $table $vdd 3}] "no error for three cycl
 set mid [dict replace $table v(bbq) [wave $times {0 0 0.55e-9 0 0.57e-9 0.35 8.5e-9 0.35}]]
 check mid_level [catch {bbpd::analyse $mid $vdd 2}] "no error for bbq at vdd/2"
 
+# a divider edge from the counter's start-up is not paired, and a divider far from every
+# reference edge fails
+set early [wave $times {0 0 0.09e-9 0 0.11e-9 0.7 0.3e-9 0.7 0.32e-9 0 0.49e-9 0 0.51e-9 0.7 2.49e-9 0.7 2.51e-9 0 4.53e-9 0 4.55e-9 0.7 6.53e-9 0.7 6.55e-9 0 8.5e-9 0}]
+set cycles [bbpd::analyse [dict replace $table v(div) $early] $vdd 2]
+check startup_edge [expr {abs([dict get [lindex $cycles 0] skew_ps] + 10.0) < 0.05}] [lindex $cycles 0]
+set far [wave $times {0 0 1.49e-9 0 1.51e-9 0.7 3.49e-9 0.7 3.51e-9 0 5.53e-9 0 5.55e-9 0.7 7.53e-9 0.7 7.55e-9 0 8.5e-9 0}]
+check far_divider [catch {bbpd::analyse [dict replace $table v(div) $far] $vdd 2}] "no error for a divider 1 ns away"
+
 if {$failures} { exit 1 }

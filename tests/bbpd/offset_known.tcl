@@ -42,10 +42,14 @@ set v [offset_for 9.0 6.0]
 set d $bbpd::last
 check hysteresis_swapped [expr {abs($v - 8.0) <= 0.1 && abs([dict get $d after_lag_ps] - 9.5) <= 0.1}] $d
 
+# bisection alone, from a 50 ps span to 0.2 ps
+check passes [expr {[dict get $bbpd::last runs] == 8}] $bbpd::last
+
 # a detector of the wrong sign must fail
 check wrong_sign [catch {offset_for 3.0 3.0 1}] "no error for an inverted detector"
 
 # a switching skew outside the search span must fail
 check outside_span [catch {offset_for 30.0 30.0}] "no error for a switch at 30 ps"
+check outside_one_side [catch {offset_for 5.0 -28.0}] "no error for one side's switch at -28 ps"
 
 if {$failures} { exit 1 }
