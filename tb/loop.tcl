@@ -30,11 +30,17 @@ dict set settings preset [loop::preset [dict get $codes vr] [loop::bias_vbp]]
 # The loop's own loads move the DCO by a few MHz from the DCO bench, which the P path alone
 # cannot hold, so the integral strap is trimmed in the whole loop with the P bank parked.
 set trim [loop::trim $settings $target]
-dict set settings integ [dict get $trim integ]
+set trimmed [dict get $trim integ]
 puts "dco_bench_integ = [dict get $codes integ]"
 foreach {code f} [dict get $trim trials] {
     puts "trim_f_ghz_$code = [format %.5f [expr {$f / 1e9}]]"
 }
+
+# The run starts slow by integ_offset LSB with the divider lagging, so the frequency error
+# adds to the phase error and only the integral path can remove it. Started fast, the
+# divider would catch up by itself and a reversed integral sign could still pass.
+set integ_offset 3
+dict set settings integ [expr {$trimmed - $integ_offset}]
 
 # PRE-RUN
 # The first reference edge only loads the straps, and the run up to the second edge is free
@@ -105,11 +111,23 @@ puts "devices = [loop::device_count $log]"
 puts "bbpd_offset_ps = [format %.3f [expr {$offset * 1e12}]]"
 puts "ref_to_bbq_ps = [format %.2f $bbq_delay]"
 puts "strap_band = [dict get $settings band]"
+puts "trimmed_integ = $trimmed"
 puts "strap_integ = [dict get $settings integ]"
 puts "first_band = [loop::bus_at $table [loop::bits band 5] $t_codes $vdd]"
 puts "first_code = [expr {16 * $ones + [loop::bus_at $table [loop::bits ibin 3] $t_codes $vdd]}]"
-puts "kp_end = [loop::bus_at $table [loop::bits okp 6] [lindex $times end] $vdd]"
+# kp has no output of its own, and kpen equals kp once the gear has ended.
+set gear_cycles 0
+foreach t $ref_edges {
+    incr gear_cycles [expr {[lindex [dict get $table v(ogear)] [loop::index_at $times $t]] > $vdd / 2}]
+}
+puts "gear_cycles = $gear_cycles"
+puts "gear_end = [loop::bus_at $table ogear [lindex $times end] $vdd]"
+puts "kp_end = [loop::bus_at $table [loop::bits kpen 6] [lindex $times end] $vdd]"
 puts "ki_end = [loop::bus_at $table [loop::bits oki 9] [lindex $times end] $vdd]"
+set integ_first [loop::bus_at $table [loop::bits oword 7] $t_codes $vdd]
+set integ_last [loop::bus_at $table [loop::bits oword 7] [lindex $times end] $vdd]
+puts "integ_first = $integ_first"
+puts "integ_last = $integ_last"
 puts "bb_ones_judged = [tcl::mathop::+ {*}[lrange $decisions end-[expr {$judged - 1}] end]]"
 puts "start_err_ps = [format %.3f [expr {abs([measure::start_error $errors $offset]) * 1e12}]]"
 puts "first_move_ps = [format %.3f [expr {([lindex $errors 1] - [lindex $errors 0]) * 1e12}]]"
@@ -127,3 +145,11 @@ puts "lock_err_ps = [format %.3f [expr {[measure::lock_error $errors $offset $ju
 # Spur from the ph0 edges at the lane buffer over the last 32 reference cycles
 set lane_edges [measure::crossings $times [dict get $table v(lane0)] [expr {$vdd / 2}] rise]
 puts "spur_dbc = [format %.2f [measure::spur_dbc $lane_edges $target [expr {1.0 / $loop::period}] $spur_cycles]]"
+
+# INTEGRAL PATH
+if {$integ_last == $integ_first} {
+    error "loop: the integral word stayed at $integ_first, so the integral path removed no frequency error"
+}
+if {($integ_last - $integ_first) * ($trimmed - $integ_first) < 0} {
+    error "loop: the integral word moved from $integ_first to $integ_last, away from the trimmed code $trimmed"
+}

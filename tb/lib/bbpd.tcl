@@ -9,6 +9,8 @@ namespace eval bbpd {
     variable first 0.5e-9
     variable edge 20e-12
     variable load 2e-15
+    # largest time step, as in the loop run; 1 ps moved the offset by 0.1 ps at tt
+    variable step 2.5e-12
     # counter: div and divb from sairo_counter at M = 8; ramps: ideal complementary ramps
     variable drive counter
     variable counter_clock 500e-12
@@ -66,8 +68,9 @@ proc bbpd::common_lines {fh vdd} {
 }
 
 proc bbpd::control_lines {fh tstop options} {
+    variable step
     puts $fh ".control"
-    puts $fh "tran 0.5p $tstop 0 1p $options"
+    puts $fh "tran 0.5p $tstop 0 $step $options"
     puts $fh "set wr_singlescale"
     puts $fh "set wr_vecnames"
     puts $fh "wrdata bbpd.dat v(ref) v(div) v(divb) v(bbq) v(bbqb) v(bb)"

@@ -78,8 +78,9 @@ proc loop::write_deck {dir settings} {
     set listing 0
     dict with settings {}
 
-    # din, LSB first: clk rst_n bb cnt[9:0] straps
-    # The logic sees the reference and bb through input gates, as a logic input loads them.
+    # din, LSB first: clk rst_n bb cnt[9:0] straps divclk strap_skip
+    # The logic sees the reference, bb and the divider through input gates, as a logic input
+    # loads them. strap_skip starts acquisition from the straps at reset release.
     set din [list dclk drst dbb]
     set ain [list gate_ref rstn gate_bb]
     foreach net [lreverse [loop::bits cnt 9]] {
@@ -92,28 +93,37 @@ proc loop::write_deck {dir settings} {
             lappend ain $net
         }
     }
-    if {[llength $din] != 51} { error "loop: din has [llength $din] bits, not 51" }
+    lappend din ddivclk dskip
+    lappend ain gate_div vdd
+    if {[llength $din] != 53} { error "loop: din has [llength $din] bits, not 53" }
 
-    # dout, LSB first: kpen band ith ibin m sw fc_en fc_clr bias_en kp ki gear
+    # dout, LSB first: kpen band ith ibin m sw fc_en fc_clr bias_en ki gear div_rst lock word[19:12]
     # IP pins are driven through sairo_drv from logic_<pin>, observation outputs directly.
-    set pins {}
+    set outputs {}
     foreach {prefix msb} {kpen 6 band 5 ith 14 ibin 3 m 3} {
-        foreach net [lreverse [loop::bits $prefix $msb]] { lappend pins $net }
+        lappend outputs {*}[lreverse [loop::bits $prefix $msb]]
     }
-    lappend pins sw fc_en fc_clr bias_en
+    lappend outputs sw fc_en fc_clr bias_en {*}[lreverse [loop::bits oki 9]] ogear div_rst olock
+    lappend outputs {*}[lreverse [loop::bits oword 7]]
+    if {[llength $outputs] != 61} { error "loop: dout has [llength $outputs] bits, not 61" }
+    set pins {}
     set observed {}
-    foreach net [lreverse [loop::bits okp 6]] { lappend observed $net }
-    foreach net [lreverse [loop::bits oki 9]] { lappend observed $net }
-    lappend observed ogear
     set aout {}
-    foreach net $pins { lappend aout logic_$net }
-    lappend aout {*}$observed
-    if {[llength $aout] != 58} { error "loop: dout has [llength $aout] bits, not 58" }
     set dout {}
-    foreach net [concat $pins $observed] { lappend dout d$net }
+    foreach net $outputs {
+        if {[string match o* $net]} {
+            lappend observed $net
+            lappend aout $net
+        } else {
+            lappend pins $net
+            lappend aout logic_$net
+        }
+        lappend dout d$net
+    }
 
-    # The divider reset, where the divider has one, stays released.
-    set nets [dict create vdd vdd vss 0 ref ref bb bb div_rst 0]
+    # div_rst reaches the divider where sairo_top has the pin. Without it the driver ends on
+    # its wire load, and strap_skip keeps it low in either case.
+    set nets [dict create vdd vdd vss 0 ref ref bb bb]
     foreach net [concat $pins [loop::bits cnt 9]] { dict set nets $net $net }
     for {set k 0} {$k < 8} {incr k} { dict set nets lane$k lane$k }
     set top [loop::connect [loop::ports [file join $root ip sairo_top.sp] sairo_top] $nets div_rst]
@@ -186,8 +196,8 @@ proc loop::write_deck {dir settings} {
     puts $fh "tran $step $tstop 0 $step uic"
     puts $fh "set wr_singlescale"
     puts $fh "set wr_vecnames"
-    set probes {v(ref) v(xtop.div) v(xtop.bbq) v(bb) v(lane0) v(xtop.xdco.vr) v(ogear)}
-    foreach net [concat [loop::bits okp 6] [loop::bits oki 9] [loop::bits band 5] [loop::bits ith 14] [loop::bits ibin 3]] {
+    set probes {v(ref) v(xtop.div) v(xtop.bbq) v(bb) v(lane0) v(xtop.xdco.vr) v(ogear) v(olock) v(div_rst)}
+    foreach net [concat [loop::bits kpen 6] [loop::bits oki 9] [loop::bits oword 7] [loop::bits band 5] [loop::bits ith 14] [loop::bits ibin 3]] {
         lappend probes v($net)
     }
     puts $fh "wrdata loop.dat [join $probes]"
