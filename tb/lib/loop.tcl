@@ -145,7 +145,10 @@ proc loop::write_deck {dir settings} {
         append points [format " %.5e 0 %.5e %s %.5e %s %.5e 0" $rise [expr {$rise + $edge}] $vdd $fall $vdd [expr {$fall + $edge}]]
     }
     puts $fh "Vref sref 0 pwl($points)"
-    puts $fh "Rref sref ref 200"
+    # The reference reaches the detector through a kit-device driver. A source behind 200 ohm
+    # left ref with a sub-picosecond time constant, where the ff offset runs stopped.
+    puts $fh "Xref vdd 0 sref ref sairo_drv"
+    puts $fh "Cref ref 0 {cwire}"
     set release [expr {[lindex $ref_edges 0] + 1e-9}]
     puts $fh "Vrst srst 0 pwl(0 0 $release 0 [expr {$release + $edge}] $vdd)"
     puts $fh "Rrst srst rstn 200"

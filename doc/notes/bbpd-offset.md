@@ -1,7 +1,27 @@
-# BBPD offset and the 20 ps delay points
+# BBPD offset and its balance
 
-The BBPD decides 50/50 when the divider edge lags the reference edge by 14.8 ps at tt, 18.1 ps at ss and 12.2 ps at ff (`tclsh tb/bbpd.tcl`, schematic). The offset is the delay of the two reference inverters to the sampler clock (about 9 ps at tt) plus the time the StrongARM integrates its input after the clock edge. The divider inputs go straight to the sampler gates, so nothing in the divider path cancels it. The loop locks with the divider lagging by this amount, which only shifts the output phase against the reference.
+The BBPD decides 50/50 at a small divider lag, its static offset. The loop locks with the divider lagging by this amount, and the lock figures are taken against it.
 
-The ref-to-`bbq` delay is measured at a 20 ps divider lead and lag about zero skew. At ss the 20 ps lag is only 1.9 ps beyond the switching skew, so that figure includes some regeneration time. The bench also prints the delay at 20 ps about the offset, where the loop sits.
+## Balanced inputs
 
-`bbq` rises about 16 ps later than it falls (tt), because a rising `bbq` needs `bbqb` to fall first in the NOR latch. The ring buffers `bbq` only, so this sets the P-path timing of the two decisions.
+In the first detector the reference reached the sampler clock through two inverters while `div` and `divb` drove the sampler gates directly. The offset was the two inverter delays (about 9 ps at tt) plus the time the StrongARM integrates its input after the clock edge: 14.8 ps at tt, 18.1 ps at ss and 12.2 ps at ff (`tclsh tb/bbpd.tcl`, ideal complementary 20 ps ramps, schematic).
+
+Each divider input now passes two inverters of its own before the sampler (1 fin, then 2 fins), so the reference inverters no longer add to the offset. With the same ideal ramps the offset fell to 4.1 ps at tt, 5.3 ps at ss and 3.3 ps at ff, with 0.2 ps of hysteresis at every corner (schematic, 1 ps step). The divider inverters are lighter than the reference pair, which drives the sampler tail and the flop clocks, so about a third of the old inverter delay is left.
+
+## Offset with the counter's output stage
+
+In the loop `divb` follows `div` through one inverter of `sairo_counter`, where the ramp runs gave exact complements. The first loop locked 4.5 ps away from the ramp offset and never crossed it in 40 cycles. The offset for the lock figures is therefore measured on a deck that holds the real `sairo_counter` at M = 8, clocked at 2 GHz through a `sairo_drv`, with `div` and `divb` from the counter and the reference edge moved against the counter's edge. The reference, `bb` and `div` carry the same `sairo_drv` input gates as in the loop deck.
+
+The counter has no reset in this deck, so a run without reference edges first finds its first whole count (5.1 ns at tt), and every test run places its reference edges against that edge. The skew is then measured at the pins of each run. A bisection per side, after a clear lag and after a clear lead, takes 8 runs from a ±25 ps span to 0.2 ps.
+
+| corner | offset, 1 ps step (ps) | offset, 2.5 ps step (ps) |
+|---|---|---|
+| tt | 3.05 | 2.95 |
+| ss | 2.87 | |
+| ff | 2.84 | |
+
+These searches were run by hand with each corner's header (schematic). The counter-driven offset lies 1.0 to 2.4 ps below the ramp figures, and we have not separated the causes. The loop bench measures the offset itself at its corner, with the loop's own 2.5 ps largest step.
+
+## Delay to bbq
+
+`bbq` rises about 16 ps later than it falls (tt), because a rising `bbq` needs `bbqb` to fall first in the NOR latch. The ring buffers `bbq` only, so this sets the P-path timing of the two decisions. The BBPD bench prints the delay at 20 ps about zero skew and about the offset, where the loop sits.
