@@ -92,4 +92,77 @@ test devices-no-listing {a log without a listing fails} -body {
     loop::device_count $log
 } -returnCodes error -match glob -result {*no BSIM-CMG model card}
 
+# DECK
+# A deck written against stand-in header, netlist and logic library, read back for its
+# pins, delays, vectors and presets.
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] sairo-loop-test-[pid]]
+file mkdir $scratch
+foreach name {header.sp netlist.sp} { close [open [file join $scratch $name] w] }
+set env(SIGNOFF_VDD) 0.7
+set env(SIGNOFF_HEADER) [file join $scratch header.sp]
+set env(SIGNOFF_NETLIST) [file join $scratch netlist.sp]
+proc spice::cosim_library {} { return /stand/in/sairo_cosim.so }
+
+proc deck_text {} {
+    set settings [dict create band 24 integ 154 kp 64 ki 64 mode 0 n 16 vr 0.43 \
+        ref_edges {10e-12 15e-9} tstop 20e-9 listing 1]
+    loop::write_deck $::scratch $settings
+    set fh [open [file join $::scratch loop.sp]]
+    set text [read $fh]
+    close $fh
+    return $text
+}
+
+test deck-drivers {every logic output that is a pin of sairo_top has a driver and a wire load} -body {
+    set text [deck_text]
+    set missing {}
+    foreach pin [loop::ports [file join $root ip sairo_top.sp] sairo_top] {
+        if {![regexp "\nXdrv_$pin vdd 0 logic_$pin $pin sairo_drv\n" $text]} continue
+        if {![regexp "\nC$pin $pin 0 \\{cwire\\}\n" $text]} { lappend missing $pin }
+    }
+    list [regexp -all {\nXdrv_} $text] $missing
+} -result {41 {}}
+
+test deck-no-bare-pin {no bridge drives a pin of sairo_top directly} -body {
+    set text [deck_text]
+    regexp {\nAout \[[^]]*\] \[([^]]*)\]} $text -> analog
+    set pins [loop::ports [file join $root ip sairo_top.sp] sairo_top]
+    set bare {}
+    foreach net $analog { if {$net in $pins} { lappend bare $net } }
+    set bare
+} -result {}
+
+test deck-gates {the reference, bb and div reach the logic through input gates} -body {
+    set text [deck_text]
+    regexp {\nAin \[([^]]*)\]} $text -> analog
+    list [lrange $analog 0 2] [lindex $analog 51] [lindex $analog 52] [llength $analog] \
+        [regexp {\nXgate_div vdd 0 xtop.div gate_div sairo_drv\n} $text]
+} -result {{gate_ref rstn gate_bb} gate_div vdd 53 1}
+
+test deck-outputs {dout has 61 bits, with the word at the top} -body {
+    set text [deck_text]
+    regexp {\nAout \[[^]]*\] \[([^]]*)\]} $text -> analog
+    list [llength $analog] [lrange $analog 49 53] [lindex $analog end]
+} -result {61 {oki9 ogear logic_div_rst olock oword0} oword7}
+
+test deck-delays {every XSPICE delay is set, the logic's at 30 ps} -body {
+    set text [deck_text]
+    list [regexp {adc_bridge\([^)]*rise_delay=1p fall_delay=1p\)} $text] \
+        [regexp {dac_bridge\([^)]*t_rise=20p t_fall=20p\)} $text] \
+        [regexp {d_cosim\(simulation="/stand/in/sairo_cosim.so" delay=30e-12\)} $text]
+} -result {1 1 1}
+
+test deck-presets {every driver starts with its input low} -body {
+    set text [deck_text]
+    regexp {\n\.ic ([^\n]*)} $text -> ics
+    list [regexp -all {v\(x(drv_[a-z0-9_]+|gate_[a-z]+|ref)\.mid\)=0.7} $ics] \
+        [regexp -all {\nX(drv_[a-z0-9_]+|gate_[a-z]+|ref) } $text]
+} -result {45 45}
+
+test deck-listing {the expanded netlist is printed on request} -body {
+    regexp {\nlisting e\n} [deck_text]
+} -result 1
+
+file delete -force $scratch
+
 cleanupTests

@@ -69,8 +69,12 @@ proc bbpd::common_lines {fh vdd} {
     }
 }
 
-proc bbpd::control_lines {fh tstop options} {
+# drivers: instance names of the sairo_drv cells, whose inputs all start low
+proc bbpd::control_lines {fh tstop options drivers} {
     variable step
+    set ics {}
+    foreach name $drivers { lappend ics "v($name.mid)=[spice::env VDD]" }
+    puts $fh ".ic [join $ics]"
     puts $fh ".control"
     puts $fh "tran 0.5p $tstop 0 $step $options"
     puts $fh "set wr_singlescale"
@@ -116,7 +120,7 @@ proc bbpd::write_ramp_deck {dir skews} {
     puts $fh "Cdiv div 0 {cwire}"
     puts $fh "Cdivb divb 0 {cwire}"
     puts $fh "Cbb bb 0 0.5f"
-    bbpd::control_lines $fh $tstop ""
+    bbpd::control_lines $fh $tstop "" {xref xgate_ref xgate_bb xgate_div}
     close $fh
     return $tstop
 }
@@ -153,7 +157,7 @@ proc bbpd::write_counter_deck {dir skews} {
     bbpd::counter_lines $fh $vdd
     puts $fh "Vref sref 0 pwl([bbpd::reference_points $starts $vdd])"
     # The TSPC stages have floating nodes, so the run starts from zero as at power-up.
-    bbpd::control_lines $fh $tstop uic
+    bbpd::control_lines $fh $tstop uic {xref xgate_ref xgate_bb xgate_div xck}
     close $fh
     return $tstop
 }
@@ -175,7 +179,7 @@ proc bbpd::counter_edge {} {
     bbpd::common_lines $fh $vdd
     bbpd::counter_lines $fh $vdd
     puts $fh "Vref sref 0 0"
-    bbpd::control_lines $fh $tstop uic
+    bbpd::control_lines $fh $tstop uic {xref xgate_ref xgate_bb xgate_div xck}
     close $fh
     spice::run $dir [file join $dir bbpd.sp] $tstop
     set table [spice::read_table [file join $dir bbpd.dat]]

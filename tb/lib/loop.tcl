@@ -188,9 +188,15 @@ proc loop::write_deck {dir settings} {
     }
     puts $fh ""
     puts $fh "* PRESETS"
+    # Every driver input starts low, so each driver starts in that state. From all nodes at
+    # zero the drivers pulsed their outputs, gate_ref clocked the logic at 1 ps, and at ff the
+    # solver failed at the first real clock edge.
     set ics [list "v(xtop.xdco.vr)=$vr"]
     if {[dict exists $settings preset]} {
         foreach {net value} [dict get $settings preset] { lappend ics "v($net)=$value" }
+    }
+    foreach name [concat ref gate_ref gate_bb gate_div [lmap net $pins {string cat drv_ $net}]] {
+        lappend ics "v(x$name.mid)=$vdd"
     }
     puts $fh ".ic [join $ics]"
     puts $fh ""
