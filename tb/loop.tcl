@@ -11,7 +11,7 @@ set n 16
 set cycles 40
 set judged 20
 set spur_cycles 32
-set start_skew 36e-12
+set start_skew 36e-12          ;# divider lead in the first cycle, about the BBPD offset
 
 # DCO CODES AND BBPD OFFSET AT THIS CORNER
 # The offset comes from runs with the counter's own output stage driving div and divb.
@@ -36,11 +36,12 @@ foreach {code f} [dict get $trim trials] {
     puts "trim_f_ghz_$code = [format %.5f [expr {$f / 1e9}]]"
 }
 
-# The run starts slow by integ_offset LSB with the divider lagging, so the frequency error
-# adds to the phase error and only the integral path can remove it. Started fast, the
-# divider would catch up by itself and a reversed integral sign could still pass.
+# The divider starts leading, and the run starts fast by integ_offset LSB, so the frequency
+# error adds to the phase error and only the integral path can remove it. Started slow, the
+# divider would fall back by itself, and the first run ended its gear at the strap code with
+# the integral word unmoved.
 set integ_offset 3
-dict set settings integ [expr {$trimmed - $integ_offset}]
+dict set settings integ [expr {$trimmed + $integ_offset}]
 
 # PRE-RUN
 # The first reference edge only loads the straps, and the run up to the second edge is free
@@ -49,7 +50,7 @@ dict set settings integ [expr {$trimmed - $integ_offset}]
 set first 10e-12
 set dir [spice::workdir prerun]
 dict set settings ref_edges [list $first]
-dict set settings tstop [expr {$loop::settle + 2.2 * $loop::period}]
+dict set settings tstop [expr {$loop::settle + 1.25 * $loop::period}]
 spice::run $dir loop.sp [loop::write_deck $dir $settings]
 set table [spice::read_table [file join $dir loop.dat]]
 set div_edges [measure::crossings [dict get $table time] [dict get $table v(xtop.div)] [expr {$vdd / 2}] rise]
@@ -67,10 +68,10 @@ set ref_lag [expr {[lindex [measure::crossings [dict get $table time] [dict get 
 # LOOP RUN
 set second [expr {$nearest + $start_skew - $offset - $ref_lag}]
 set edges [list $first]
-for {set k 0} {$k <= $cycles} {incr k} { lappend edges [expr {$second + $k * $loop::period}] }
+for {set k 0} {$k < $cycles} {incr k} { lappend edges [expr {$second + $k * $loop::period}] }
 set dir [spice::workdir run]
 dict set settings ref_edges $edges
-dict set settings tstop [expr {$second + ($cycles + 0.8) * $loop::period}]
+dict set settings tstop [expr {[lindex $edges end] + 0.8 * $loop::period}]
 dict set settings listing 1
 set log [spice::run $dir loop.sp [loop::write_deck $dir $settings]]
 set table [spice::read_table [file join $dir loop.dat]]

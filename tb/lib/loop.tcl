@@ -318,16 +318,19 @@ proc loop::lane_frequency {table vdd t0} {
 
 # Integral strap that puts the parked loop on target: runs in hold (P bank at its centre)
 # at the given code and at a first correction, then corrects once more along their secant.
-# The ring takes over 10 ns to settle from its preset, so the frequency is read after loop::settle.
+# The ring takes over 10 ns to settle from its preset, so the frequency is read after
+# loop::settle, over one whole divider period, since the divider's load moves the ring's
+# frequency within the period by about 0.3 MHz.
 # Returns a dict with integ, lsb (Hz) and the trial list {code frequency ...}.
 proc loop::trim {settings target {lsb 0.55e6}} {
     variable settle
+    variable period
     set vdd [spice::env VDD]
     set integ [dict get $settings integ]
     set trials {}
     for {set k 0} {$k < 2} {incr k} {
         set dir [spice::workdir trim$k]
-        set deck [dict replace $settings integ $integ mode 2 ref_edges {10e-12} tstop [expr {$settle + 10e-9}]]
+        set deck [dict replace $settings integ $integ mode 2 ref_edges {10e-12} tstop [expr {$settle + $period}]]
         spice::run $dir loop.sp [loop::write_deck $dir $deck]
         set f [loop::lane_frequency [spice::read_table [file join $dir loop.dat]] $vdd $settle]
         lappend trials $integ $f
