@@ -82,20 +82,28 @@ set div_edges [measure::crossings $times [dict get $table v(xtop.div)] [expr {$v
 set ref_edges [lrange $ref_edges 1 end]
 set errors [measure::edge_errors $ref_edges $div_edges]
 
-# Decision of each reference edge, from bb after its retiming on the falling edge
+# Decision of each reference edge, from bb after its retiming on the falling edge, and the
+# integral word and gear that the logic put out after the edge
 set decisions {}
+set words {}
+set gears {}
 foreach t $ref_edges {
     set v [lindex [dict get $table v(bb)] [loop::index_at $times [expr {$t + 0.75 * $loop::period}]]]
     lappend decisions [expr {$v > $vdd / 2 ? 1 : 0}]
+    set after [expr {$t + 0.5e-9}]
+    lappend words [loop::bus_at $table [loop::bits oword 7] $after $vdd]
+    lappend gears [loop::bus_at $table ogear $after $vdd]
 }
 
 # TRACE
 # Edge differences less the BBPD offset, one a reference cycle, for the plot and the later
 # agreement rows. Written before any figure is judged, so a run that does not lock leaves it.
 set fh [open [file join $dir errors.txt] w]
-puts $fh "cycle error_ps bb"
-foreach e $errors b $decisions k [lsearch -all $errors *] {
-    puts $fh "$k [format %.3f [expr {($e - $offset) * 1e12}]] $b"
+puts $fh "cycle error_ps bb word gear"
+set k 0
+foreach e $errors {
+    puts $fh "$k [format %.3f [expr {($e - $offset) * 1e12}]] [lindex $decisions $k] [lindex $words $k] [lindex $gears $k]"
+    incr k
 }
 close $fh
 
@@ -117,11 +125,7 @@ puts "strap_integ = [dict get $settings integ]"
 puts "first_band = [loop::bus_at $table [loop::bits band 5] $t_codes $vdd]"
 puts "first_code = [expr {16 * $ones + [loop::bus_at $table [loop::bits ibin 3] $t_codes $vdd]}]"
 # kp has no output of its own, and kpen equals kp once the gear has ended.
-set gear_cycles 0
-foreach t $ref_edges {
-    incr gear_cycles [expr {[lindex [dict get $table v(ogear)] [loop::index_at $times $t]] > $vdd / 2}]
-}
-puts "gear_cycles = $gear_cycles"
+puts "gear_cycles = [tcl::mathop::+ {*}$gears]"
 puts "gear_end = [loop::bus_at $table ogear [lindex $times end] $vdd]"
 puts "kp_end = [loop::bus_at $table [loop::bits kpen 6] [lindex $times end] $vdd]"
 puts "ki_end = [loop::bus_at $table [loop::bits oki 9] [lindex $times end] $vdd]"

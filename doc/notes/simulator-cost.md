@@ -14,3 +14,16 @@ Nearly all of the time is device evaluation (44 of 49 s in the 2 ps run), so the
 After 14 output cycles the ph0 edge of the 2.5 ps run lies 0.36 ps from the 2 ps run, and the 3 ps run lies 4.7 ps away. The loop bench therefore uses a 2.5 ps maximum step, 100 points an output cycle. That costs about 32 s of CPU a reference cycle, so the 40-cycle run was expected to take about 22 minutes, inside the bench's 60-minute limit with its code search, BBPD offset search and integral trim. The two-run scheme is not needed at this size.
 
 In the whole sign-off run, with every bench and corner running at once on eight cores, the 40-cycle transistor run took 18.2 minutes of CPU at tt and 17.8 at ss, and the whole loop bench about 29 minutes of wall time at each of these corners (`signoff run signoff/sairo.toml`, 2026-12-20).
+
+## With drivers and input gates
+
+The loop deck now holds a `sairo_drv` on each of the 41 IP pins that the logic drives, one on the reference and three logic input gates, and the detector's four divider inverters: 767 BSIM-CMG devices, counted by the bench from ngspice's expanded netlist. Almost every step of a run sits at the 2.5 ps largest step (9653 points in 24 ns), at about 32 ms of CPU a step.
+
+| run | simulated | CPU |
+|---|---|---|
+| trim run in hold, tt | 24 ns | 5.2 min |
+| pre-run, tt | 22.8 ns | 4.3 min |
+| 41-edge loop run after a 14 ns settle, tt | 184 ns | 36.2 min |
+| 41-edge loop run after a 14 ns settle, ss | 184 ns | 35.3 min |
+
+These came from `signoff sim signoff/sairo.toml loop` with two or three corners running at once on the shared machine. At about 48 s of CPU a reference cycle the loop run passes the 30-minute aim, and the settle alone costs about 3 minutes. The ring needs the whole 14 ns at ss, where its frequency is still 0.9 MHz off at 12 ns. The trim runs and the pre-run were cut to what their readings need, and the loop run to 40 reference edges.
