@@ -13,22 +13,11 @@ The behavioural loop closes the real logic library (`build/cosim/sairo_cosim.so`
 | divider | `Ack` adc_bridge on ph0, `Anext` d_genlut and six d_dff | full-rate counter, N = 2M + sw from the logic's `m` and `sw` |
 | BBPD | `Abbq` d_dff on the rising `clk`, `Abb` d_dff on `~clk` | bbq reaches the DCO about 3 ps after the edge |
 
-Every XSPICE delay is 1 ps. A d_dff adds its `clk_delay` and its `rise_delay`, so a flop is 2 ps.
+Every XSPICE delay is 1 ps except the logic's own, which is 30 ps, a kit flop's clock-to-output, as in the transistor loop. A d_dff adds its `clk_delay` and its `rise_delay`, so a flop is 2 ps.
 
 ## Logic hook-up
 
-d_cosim hands its first input to `din[50]` and drives its first output from `dout[57]`, so both port lists must be written MSB first. These lines ran with the real library:
-
-```
-.model logic d_cosim simulation="<project>/build/cosim/sairo_cosim.so" delay=1p
-.model to_digital adc_bridge in_low=0.35 in_high=0.35 rise_delay=1p fall_delay=1p
-.model to_dco dac_bridge out_low=0 out_high=0.7 out_undef=0.35 t_rise=10p t_fall=10p
-Aref [ref rst] [clk rst_n] to_digital
-Alogic [ <strap_n[4:0]> <strap_mode[1:0]> <strap_ki[9:0]> <strap_kp[6:0]> <strap_integ[7:0]>
-+ <strap_band[5:0]> <cnt[9:0]> bb rst_n clk ] [
-+ gear ki9 ... ki0 kp6 ... kp0 bias_en fc_clr fc_en sw m3 ... m0 ibin3 ... ibin0
-+ ith14 ... ith0 band5 ... band0 kpen6 ... kpen0 ] logic
-```
+d_cosim hands its first input to the top bit of `din` and drives its first output from the top bit of `dout`, so both port lists are written MSB first. The layout of the two vectors (`din[52:0]`, `dout[60:0]`) is in `doc/notes/rtl-cosim.md`. `kp` is not in `dout`, so the deck reads it from `kpen` after the gear.
 
 Strap bits are the nodes `one` and `zero`, MSB first (N = 16 is `one zero zero zero zero`). With `in_low` equal to `in_high` the adc_bridge never gives an unknown state, which the Verilator shim would drop. At the end of every run `beh::loop` reads N and the band back from dout and fails when they differ from the straps, which catches a library built with the stock shim (see `rtl-shim.md`) or a port list in the wrong order.
 
