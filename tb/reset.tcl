@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] logic.tcl]
+
 namespace eval reset {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 }
@@ -57,23 +59,6 @@ proc reset::compare_outputs {core checked} {
     if {[llength $extra] > 0} { error "checked outputs that sairo_core does not have: $extra" }
 }
 
-# RUNS
-proc reset::execute {log args} {
-    if {[catch {exec {*}$args >& $log} message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} { error "[lindex $args 0] did not run: $message" }
-        return [lindex $code 2]
-    }
-    return 0
-}
-
-proc reset::read_log {path} {
-    set fh [open $path]
-    set text [read $fh]
-    close $fh
-    return $text
-}
-
 # BENCH
 proc reset::main {} {
     variable root
@@ -86,20 +71,20 @@ proc reset::main {} {
     file delete -force $dir
     file mkdir $dir
 
-    reset::compare_outputs [reset::core_outputs [reset::read_log rtl/sairo_core.sv]] \
-        [reset::checked_outputs [reset::read_log tests/logic/tb_reset.sv]]
+    reset::compare_outputs [reset::core_outputs [logic::read_log rtl/sairo_core.sv]] \
+        [reset::checked_outputs [logic::read_log tests/logic/tb_reset.sv]]
 
     set image [file join $dir tb_reset.vvp]
     set log [file join $dir compile.log]
     set sources [list tests/logic/tb_reset.sv {*}[lsort [glob rtl/*.sv]]]
-    if {[reset::execute $log iverilog -g2012 -o $image -s tb_reset {*}$sources] != 0 || ![file exists $image]} {
-        puts stderr [reset::read_log $log]
+    if {[logic::execute $log iverilog -g2012 -o $image -s tb_reset {*}$sources] != 0 || ![file exists $image]} {
+        puts stderr [logic::read_log $log]
         error "Icarus did not compile the logic (log $log)"
     }
 
     set log [file join $dir run.log]
-    set status [reset::execute $log vvp -n $image]
-    set text [reset::read_log $log]
+    set status [logic::execute $log vvp -n $image]
+    set text [logic::read_log $log]
     foreach line [split $text \n] {
         if {[string match "FAIL*" $line]} { puts stderr $line }
     }
