@@ -3,7 +3,8 @@ Design review
 
 The plan went through two reviews that read it against the specification and worked concrete
 cases by hand. The first found R1 to R11, and the plan carried their fixes before any block was
-drawn. The second found C1 to C5 while the first blocks were being drawn. The tables keep the
+drawn. The second found C1 to C5 while the first blocks were being drawn. A third read the
+first whole loop and the plan changed after it, and found F1 to F14 and P1 to P5. The tables keep the
 failing case, its severity, the fix, and the run that covers it now or the part still to come
 that will.
 
@@ -52,31 +53,34 @@ First review
      - high
      - End-of-count pulse gated by ``sw`` drives ``mc``, ``sw`` low while counting.
      - ``div`` bench over N = 12 to 16 at 4.4 and 3.0 GHz. The planted fault
-       ``counter_mc_ungated`` fails the divider row. Band search at odd N is still to come.
+       ``counter_mc_ungated`` fails the divider row. The ``logic`` bench runs band search at
+       N = 12 to 16.
    * - R6
      - An 8-bit counter wraps in 32-cycle windows at 4 GHz.
      - high
      - Ten-bit ripple counter compared in ten bits.
-     - ``sairo_fcount`` is ten bits and the ``div`` bench reads it back. The band-search cases
-       are still to come.
+     - ``sairo_fcount`` is ten bits and the ``div`` bench reads it back. The sequencer
+       self-check has counts either side of 256 in the 32-cycle windows.
    * - R7
      - After a large N change the integral word rails, the MASH output wraps from 255 to 0, and
        acquisition restarts without end.
      - high
-     - Integral word clamped so the MASH output stays in 0 to 255. Band search on a change of N
-       is still to come.
-     - Logic self-check clamps at both rails with no wrap.
+     - Integral word clamped so the MASH output stays in 0 to 255. A write of N restarts band
+       search, and so does a loss of lock near a rail or with a count off by more than one.
+     - Logic self-check clamps at both rails with no wrap. The ``logic`` bench writes N from 14
+       to 13 and relocks after jumps of up to 80 MHz.
    * - R8
      - Presets written after reset leave reset codes on the DAC, hold froze the DSM and P state,
        and lock stayed set without a reference.
      - medium
      - Straps as reset values, bias on through reset, hold keeps the DSM running with the P
-       path parked. The missing-reference detector is still to come.
-     - ``loop`` bench prints the DAC codes at its first cycle. Logic self-check covers hold.
+       path parked, a missing-reference detector clocked from the divider.
+     - ``loop`` bench prints the DAC codes at its first cycle. Logic self-check covers hold,
+       and the ``logic`` bench stops and restarts the reference.
    * - R9
      - ``d_cosim``'s default 1 ns delay added a quarter cycle of latency.
      - medium
-     - Every XSPICE delay set explicitly, 1 ps for ``d_cosim``.
+     - Every XSPICE delay set explicitly, 1 ps for ``d_cosim`` at first and 30 ps after F1.
      - The ``loop`` deck and the behavioural loop deck set every delay.
    * - R10
      - One P cap tied off could never fail the 5 ps jitter row.
@@ -114,18 +118,23 @@ Second review
      - high
      - Nearest-band search with the integral at mid-scale, integral range sized for the drift of
        one band.
-     - Not built yet, listed as pending.
+     - Nearest-band search is in the sequencer, checked by its self-check and the ``logic``
+       bench for N = 12 to 16. The drift through the temperature and supply ranges waits for the
+       loop model, listed as pending.
    * - C3
      - The lock-time budget omits up to half a reference period of start phase.
      - medium
      - Counter reset released on a reference edge after the searches, worst lock time over
        start phases.
-     - Not built yet, listed as pending.
+     - ``divrst`` bench (first divider edge after a release at eight phases, first count
+       exactly N) and the sequencer self-check. The worst lock time over start phases waits
+       for the loop model, listed as pending.
    * - C4
      - Hold is ended by the loss-of-lock detector.
      - medium
      - In hold the detector may flag but never restarts acquisition.
-     - Not built yet, listed as pending.
+     - Sequencer self-check and the ``logic`` bench's hold case, with ``bb`` constant past
+       the loss-of-lock run.
    * - C5
      - ``loop.lock_err_ps`` less the run's own mean passes a loop that never locks.
      - high

@@ -27,13 +27,14 @@ It is a pre-layout design on predictive models. The analog blocks are hand-writt
 | `sairo_idac` | `ip/sairo_idac.sp` | PMOS current DAC into `vr`: base, 6 band bits, 8 integral bits |
 | `sairo_dco` | `ip/sairo_dco.sp` | Ring, DAC and the 20 pF `vr` capacitor |
 | `sairo_phbuf` | `ip/sairo_phbuf.sp` | Level-restoring buffer comparing ph_k with ph_k+4, nine placed |
-| `sairo_prescaler` | `ip/sairo_prescaler.sp` | TSPC divide by two, by three for one cycle on `mc` |
-| `sairo_counter` | `ip/sairo_counter.sp` | Programmable counter, M = 6 to 8, `mc` gated by `sw`, retimed output |
+| `sairo_prescaler` | `ip/sairo_prescaler.sp` | TSPC divide by two, by three for one cycle on `mc`, with a reset whose release is retimed by the input |
+| `sairo_counter` | `ip/sairo_counter.sp` | Programmable counter, M = 6 to 8, `mc` gated by `sw`, retimed output, reset together with the prescaler |
 | `sairo_fcount` | `ip/sairo_fcount.sp` | Ten-bit ripple counter for band search |
 | `sairo_div` | `ip/sairo_div.sp` | Divider buffer, prescaler, counter and ripple counter, N = 2M + sw |
+| `sairo_drv` | `ip/sairo_drv.sp` | Two-inverter driver that stands for a logic output or input cell between the logic and the analog pins |
 | `sairo_bias` | `ip/sairo_bias.sp` | Replica-biased current reference with start-up |
 | `sairo_top` | `ip/sairo_top.sp` | The analog blocks wired together; the logic joins in the loop deck |
-| logic | `rtl/` | Loop filter with the acquisition gear, PICO, MASH 1-1, co-simulation wrapper |
+| logic | `rtl/` | Loop filter with the acquisition gear, PICO, MASH 1-1, start-up sequencer with band and integral search, lock and loss-of-lock detection, missing-reference detector, register block, co-simulation wrapper |
 
 ## Results
 
@@ -80,4 +81,4 @@ make test   # builds everything, runs the unit tests and the whole sign-off run
 
 The project needs ngspice 45 with XSPICE and `d_cosim`, Verilator, OpenVAF, Tcl with tcllib, Python 3 with matplotlib for the plots, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every figure against the specification's limits in `signoff/sairo.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The logic library is built with `ngspice vlnggen` and a corrected copy of ngspice's Verilator shim, because the installed one loses port bits above 31 (see `doc/notes/rtl-shim.md`).
+The logic's registers are described in `doc/notes/rtl-logic.md` and its sequencer in `doc/notes/rtl-seq.md`. The logic library is built with `ngspice vlnggen` and a corrected copy of ngspice's Verilator shim, because the installed one loses port bits above 31 (see `doc/notes/rtl-shim.md`).
