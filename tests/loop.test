@@ -147,7 +147,7 @@ test deck-outputs {dout has 61 bits, with the word at the top} -body {
 
 test deck-delays {every XSPICE delay is set, the logic's at 30 ps} -body {
     set text [deck_text]
-    list [regexp {adc_bridge\([^)]*rise_delay=1p fall_delay=1p\)} $text] \
+    list [regexp {adc_bridge\([^)]*rise_delay=1.37e-12 fall_delay=1.37e-12\)} $text] \
         [regexp {dac_bridge\([^)]*t_rise=20p t_fall=20p\)} $text] \
         [regexp {d_cosim\(simulation="/stand/in/sairo_cosim.so" delay=30e-12\)} $text]
 } -result {1 1 1}

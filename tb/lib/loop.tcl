@@ -7,6 +7,7 @@ namespace eval loop {
     variable step 2.5e-12
     variable csample 0.3e-15
     variable cosim_delay 30e-12
+    variable input_delay 1.37e-12
     variable settle 14e-9
 }
 
@@ -74,6 +75,7 @@ proc loop::write_deck {dir settings} {
     variable step
     variable csample
     variable cosim_delay
+    variable input_delay
     set vdd [spice::env VDD]
     set listing 0
     dict with settings {}
@@ -176,7 +178,10 @@ proc loop::write_deck {dir settings} {
     # Every XSPICE delay is set here, since each defaults to 1 ns. The logic's outputs move a
     # flop's clock-to-output after its clock, which also keeps them beyond the largest time
     # step: at 1 ps the solver met "XSPICE time is behind vtime" at reference edges.
-    puts $fh ".model logic_in adc_bridge(in_low=[expr {$vdd / 2}] in_high=[expr {$vdd / 2}] rise_delay=1p fall_delay=1p)"
+    # The input delay is kept off the 2.5 ps step grid, and no small multiple of it lies on
+    # the grid. At 5 ps an input event landed within rounding of a reference breakpoint at
+    # ff, where ngspice found no step, and 1 ps comes back to the grid after five delays.
+    puts $fh ".model logic_in adc_bridge(in_low=[expr {$vdd / 2}] in_high=[expr {$vdd / 2}] rise_delay=$input_delay fall_delay=$input_delay)"
     puts $fh ".model logic_out dac_bridge(out_low=0 out_high=$vdd out_undef=[expr {$vdd / 2}] input_load=1e-15 t_rise=20p t_fall=20p)"
     puts $fh ".model logic d_cosim(simulation=\"[spice::cosim_library]\" delay=$cosim_delay)"
     puts $fh "Ain \[[join $ain]\] \[[join $din]\] logic_in"
