@@ -1,7 +1,21 @@
 # Loop run stops at ff
 
-At ff the 40-cycle loop run stopped at 34 ns with "Timestep too small ... cause unrecorded" (ff, schematic, loop bench in the whole sign-off run), after the trim and pre-run had gone through. Each reference edge of the run, at every corner, also gives the `d_cosim` message "XSPICE time is behind vtime"; tt and ss ran through with 33 and 6 of them.
+At ff the 40-cycle loop run of the first loop stopped at 34 ns with "Timestep too small ... cause unrecorded" (ff, schematic, loop bench in the whole sign-off run), after the trim and pre-run had gone through. Each reference edge of that run, at every corner, also gave the `d_cosim` message "XSPICE time is behind vtime"; tt and ss ran through with 33 and 6 of them. A rerun with the `d_cosim` delay at 30 ps and nothing else changed ran to its end.
 
-Two reruns of the same ff deck were tried by hand. With a 2 ps maximum step it stopped earlier, at 20 ns, with "trouble with node aout#branch_1_0", the `dac_bridge` output that drives `kpen1`. With gear integration at 2.5 ps it ran to the end, but the loop did not lock: the divider drifted 4.5 ps a cycle with `bb` at 0 throughout, because gear's damping moves the ring's frequency away from the value the trap trim runs had set.
+## What the stops have in common
 
-This is not fixed yet. The next steps are a trim run with the same integration method as the loop run, and a real driver impedance between the logic's bridges and the blocks' input inverters so that no ideal source edge lands straight on a gate. The three ff loop rows stay on the pending list until then.
+`d_cosim` cannot go back in time. When its output lands inside a time step that is later rejected, the model prints "XSPICE time is behind vtime", so its delay must stay above the largest step (2.5 ps). The deck now uses a flop's clock-to-output, 30 ps.
+
+The later stops at ff came at an event or a breakpoint, with a step cut to about 3e-24 s and no node named, or with a different node named for each small change of the deck. We found their cause in the event times. A time step of 2.5 ps that starts on a breakpoint of the reference source lands on later breakpoints of the same source exactly, because the edges (20 ps) and the half period (2 ns) are multiples of the step. With the logic's input delay at 5 ps, an event from a time point 15 ps after a reference breakpoint landed within rounding of the next breakpoint (16.4094 ns), and ngspice found no step between the two. That deck and two variants of it (an RC filter on the source, trap damping with `xmu` at 0.495) stopped at exactly the same time, each naming another node. With the delay at 5.01234 ps the same deck ran past that point for 8 minutes of CPU, more than twice the time it had taken to get there, before we stopped it. A 1 ps delay comes back to the step grid after five chained delays, which fits the rarer stops at 34 ns and 42 ns.
+
+## Fixes tried
+
+- `d_cosim` delay 30 ps, every XSPICE delay set in the deck.
+- A `sairo_drv` between each bridge output and its IP pin, and logic input gates on the reference, `bb` and `div`, so that no ideal edge lands on a transistor gate.
+- The reference from its source through a `sairo_drv` (see the note on the reference node in the offset decks).
+- Each driver's middle node preset, so that no driver pulses at time zero (see the note on pin drivers at time zero).
+- Logic input delay 1.37 ps, which no small multiple brings back to the 2.5 ps grid.
+
+With the first four the ff loop run stopped at 42.436 ns, 27 ps after the reference source starts to rise at 42.409 ns (ff, schematic, loop bench by `signoff sim`). With the fifth it stopped at 42.436 ns again in the same bench, and at 43.939 ns in the whole sign-off run, again 27 ps after the source's edge at 43.912 ns. Every stop is on a reference edge about eight cycles into the run, with "cause unrecorded", and tt and ss run through on the same deck. The cause is not found yet, so the grid explanation above is at best part of it. The three ff loop rows stay on the pending list with these three attempts.
+
+A retry of the loop run at a finer step would double a 36-minute run, so the bench has none. The BBPD offset runs, which are short, are run once more at 1 ps after a stop.
