@@ -170,13 +170,16 @@ runs and the loop model, and are listed as pending until those exist.
      - ``d_cosim`` delay of 30 ps, a two-inverter driver of kit devices (``sairo_drv``) with
        its wire load on every IP pin driven by the logic, and a logic input gate on ``ref``,
        ``bb`` and ``div``.
-     - ``loop`` bench at ff: FIGURE_F1
+     - ``loop`` bench. The deck no longer meets the ``d_cosim`` message, but the ff run still
+       stops at a reference edge about eight cycles in, after three recorded attempts, so the
+       ff loop rows stay pending. tt and ss run through.
    * - F2
      - At ss the first cycle moved the edge 18.4 ps, more than the whole P bank can, because
        the pre-run took a count before the ring had settled.
      - medium
      - The first whole count after the ring has settled sets the reference.
-     - ``loop`` bench prints ``first_move_ps`` beside ``start_err_ps``: FIGURE_F2
+     - ``loop`` bench prints ``first_move_ps`` beside ``start_err_ps``: 3.3 ps at tt and 2.4 ps
+       at ss in the whole sign-off run.
    * - F3
      - The loop run started within a fraction of a MHz of its target, so a reversed integral
        sign passed.
@@ -184,7 +187,8 @@ runs and the loop model, and are listed as pending until those exist.
      - The integral strap starts 3 LSB off the trimmed code, and the gear has its own integral
        step of one LSB a cycle.
      - ``loop`` bench prints ``integ_first`` and ``integ_last`` and fails when the word moved
-       the wrong way or not at all: FIGURE_F3
+       the wrong way or not at all: 168 to 162 at tt (trimmed 165) and 166 to 157 at ss
+       (trimmed 163) in the whole sign-off run.
    * - F4
      - The offset subtracted from the lock figures came from ideal complementary ramps, while
        ``divb`` comes one inverter after ``div`` in the loop.
@@ -192,7 +196,7 @@ runs and the loop model, and are listed as pending until those exist.
      - The detector passes ``div`` and ``divb`` through two inverters each, as the reference,
        and the offset is measured with the real counter driving the detector.
      - ``loop`` bench prints ``bbpd_offset_ps`` and ``lock_raw_ps`` beside ``lock_err_ps``:
-       FIGURE_F4
+       offset 1.65 ps at tt and 1.49 ps at ss, raw difference within 4.6 ps.
    * - F5
      - Four faulty copies of the PICO logic passed the self-check, and a ``ki`` strap at 1
        failed calibration while rising.

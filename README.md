@@ -38,29 +38,43 @@ It is a pre-layout design on predictive models. The analog blocks are hand-writt
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists with estimated wire loads, no layout), from one whole `signoff run signoff/sairo.toml` on this machine on 2026-12-20, at the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, -40 °C).
+Every figure below is from the schematic (transistor netlists with estimated wire loads, no layout), from one whole `signoff run signoff/sairo.toml` by `.ci/run` in a fresh clone on this machine on 2026-12-20, at the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, -40 °C).
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | Lowest band frequency (GHz) | at most 3.0 | 2.288 | 2.230 | 2.279 | dco |
 | Highest band frequency (GHz) | at least 4.0 | 5.706 | 4.968 | 6.023 | dco |
 | Least band overlap (% of a step) | at least 25 | 122.4 | 116.6 | 124.0 | dco |
-| Band step near 4 GHz (MHz) | | 55.7 | 40.2 | 62.0 | dco |
-| Integral LSB and range near 4 GHz (MHz) | | 0.49, 124 | 0.34, 87 | 0.55, 140 | dco |
-| P unit (ppm), static | | 15.6 | 13.6 | 17.7 | dco |
-| Mean shift over kpen codes (ppm) | | 7.0 | 6.2 | 13.2 | dco |
-| Ring starts from the latched state and from cold | all | yes | yes | yes | dco |
-| `vr` and DCO current at 4 GHz | | 0.433 V, 6.1 mA | 0.455 V, 5.8 mA | 0.422 V, 7.1 mA | dco |
+| Band step near 4 GHz (MHz) |  | 55.6 | 40.2 | 62.0 | dco |
+| Integral LSB near 4 GHz (MHz) |  | 0.49 | 0.34 | 0.55 | dco |
+| Integral range near 4 GHz (MHz) |  | 124 | 87 | 140 | dco |
+| P unit (ppm), static |  | 15.6 | 13.6 | 17.7 | dco |
+| Mean shift over kpen codes (ppm) |  | 7.0 | 6.2 | 13.2 | dco |
+| Ring fails to start, latched or cold | 0 | 0 | 0 | 0 | dco |
+| `vr` at 4 GHz (V) |  | 0.433 | 0.455 | 0.422 | dco |
+| DCO current at 4 GHz (mA) |  | 6.1 | 5.8 | 7.1 | dco |
 | Divider miscounts, N = 12 to 16 at 4.4 and 3.0 GHz | 0 | 0 | 0 | 0 | div |
-| Lock error over the last 20 cycles, less the BBPD offset (ps) | at most 10 | 6.38 | 6.61 | no figure | loop |
+| Divider delay at N = 16 (ps) |  | 56.4 | 69.9 | 47.5 | div |
+| Lock error over the last 20 cycles, less the BBPD offset (ps) | at most 10 | 2.96 | 2.66 | no figure | loop |
+| Raw edge difference over the same cycles (ps) |  | 4.61 | 4.15 | no figure | loop |
+| Least-squares slope over the same cycles (ps a cycle) |  | -0.042 | -0.060 | no figure | loop |
 | Start error of the loop run (ps) | at least 30 | 36.0 | 36.0 | no figure | loop |
-| Reference spur at 4.0 GHz (dBc) | at most -35 | -66.3 | -70.0 | no figure | loop |
-| BBPD offset, from its own runs (ps) | | 14.8 | 18.1 | no figure | loop |
-| Reference edge to `bbq` (ps) | | 57.9 | 77.7 | no figure | loop |
-| `kp` and `ki` at the end of the loop run | | 64, 64 | 64, 64 | no figure | loop |
-| CPU of the 40-cycle transistor run (min) | | 18.2 | 17.8 | no figure | loop |
+| Move of the first cycle (ps) |  | 3.27 | 2.40 | no figure | loop |
+| Reference spur at 4.0 GHz (dBc) | at most -35 | -72.2 | -58.0 | no figure | loop |
+| BBPD offset with the counter driving it (ps) |  | 1.65 | 1.49 | no figure | loop |
+| Reference edge to `bbq` (ps) |  | 56.8 | 76.7 | no figure | loop |
+| Integral word at the first edge, and the trimmed code | | 168, 165 | 166, 163 | no figure | loop |
+| Integral word at the last edge |  | 162 | 157 | no figure | loop |
+| Gear cycles |  | 15 | 16 | no figure | loop |
+| `kp` (from `kpen`) and `ki` at the end | | 64, 64 | 64, 64 | no figure | loop |
+| Devices in the loop deck |  | 798 | 798 | no figure | loop |
+| CPU of the 40-cycle transistor run (min) |  | 34.1 | 33.4 | no figure | loop |
 
-The whole transistor loop locks at tt and ss from a 36 ps start error. It takes about ten cycles in the acquisition gear, then holds a bang-bang limit cycle whose mean sits about 4 ps ahead of the BBPD offset measured on its own. In the loop the detector's inputs come from the counter rather than from bench sources, which is the likely cause, not yet measured. `kp` starts at its ceiling of 64 and stays there, and `ki` does not move in 40 cycles. At ff the loop run stopped at 34 ns with a time step too small, so that corner has no loop figure yet.
+The whole transistor loop locks at tt and ss from a 36 ps start error with the DCO started 3 LSB fast. The acquisition gear runs 15 to 16 cycles, moves the integral word down past the trimmed code, and hands over to `kp` = 64, after which the edge difference stays within 4.6 ps of the reference edge with no measurable slope. The BBPD offset, now measured with the real counter driving the balanced detector, is under 2 ps. At ff the loop run stops with a time step too small at a reference edge about eight cycles in, so that corner has no loop figure (`doc/notes/loop-ff-timestep.md`).
+
+The logic's own benches have no corner. The `logic` bench (Verilator, the logic closed around a behavioural analog, plus the core's and the sequencer's self-checks) made 445 checks with 0 failures, and the `reset` bench (Icarus) found 0 unknown outputs in 1035 samples, in the same sign-off run. In that bench's model the loop locks from reset in 503 to 694 reference cycles for N = 12 to 16 at tt. Each of the six planted logic faults and the divider fault failed its row in the same run.
+
+The divider's reset was run by `signoff sim signoff/sairo.toml divrst` at each corner (schematic), since a whole sign-off run leaves out a bench with no row. Released at eight phases over one DCO period at 4.0 GHz, the first divider edge came 4.038 ns (tt), 4.074 ns (ss) and 4.035 ns (ff) after the release at N = 16, spread over 219 ps, and every first divider edge came N input cycles after the release, within one.
 
 ![Lock transient](doc/plots/lock_transient.png)
 
