@@ -72,7 +72,7 @@ Every figure below is from the schematic (transistor netlists with estimated wir
 
 The whole transistor loop locks at tt and ss from a 36 ps start error with the DCO started 3 LSB fast. The acquisition gear runs 15 to 16 cycles, moves the integral word down past the trimmed code, and hands over to `kp` = 64, after which the edge difference stays within 4.6 ps of the reference edge with no measurable slope. The BBPD offset, now measured with the real counter driving the balanced detector, is under 2 ps. At ff the loop run stops with a time step too small at a reference edge about eight cycles in, so that corner has no loop figure (`doc/notes/loop-ff-timestep.md`).
 
-The logic's own benches have no corner. The `logic` bench (Verilator, the logic closed around a behavioural analog, plus the core's and the sequencer's self-checks) made 445 checks with 0 failures, and the `reset` bench (Icarus) found 0 unknown outputs in 1035 samples, in the same sign-off run. In that bench's model the loop locks from reset in 503 to 694 reference cycles for N = 12 to 16 at tt. Each of the six planted logic faults and the divider fault failed its row in the same run.
+The logic's own benches have no corner. The `logic` bench (Verilator, the logic closed around a behavioural analog, plus the core's and the sequencer's self-checks) made 445 checks with 0 failures, and the `reset` bench (Icarus) found 0 unknown outputs in 1035 samples, in the same sign-off run. In that bench's model the loop locks from reset in 503 to 694 reference cycles for N = 12 to 16 at tt. Each of the six planted logic faults and the divider fault failed its row in the same run (faults 7 of 7), and the verdict was SIGNOFF OPEN, with every open item on the pending list.
 
 The divider's reset was run by `signoff sim signoff/sairo.toml divrst` at each corner (schematic), since a whole sign-off run leaves out a bench with no row. Released at eight phases over one DCO period at 4.0 GHz, the first divider edge came 4.038 ns (tt), 4.074 ns (ss) and 4.035 ns (ff) after the release at N = 16, spread over 219 ps, and every first divider edge came N input cycles after the release, within one.
 
