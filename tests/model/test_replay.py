@@ -1,0 +1,98 @@
+import copy
+import pathlib
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+import replay  # noqa: E402
+
+RECORD = None
+OFFSET = len(replay.INPUTS)
+
+
+def column(rows, name):
+    index = OFFSET + replay.OUTPUTS.index(name)
+    return [row[index] for row in rows]
+
+
+class Replay(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.straps, cls.rows = replay.read_record(RECORD)
+
+    def test_every_field_equal(self):
+        self.assertIsNone(replay.replay(self.straps, self.rows))
+
+    # PLANTED DIFFERENCES
+    def test_planted_output(self):
+        rows = copy.deepcopy(self.rows[:3000])
+        index = OFFSET + replay.OUTPUTS.index("kpen")
+        rows[2500][index] ^= 1
+        self.assertEqual(replay.replay(self.straps, rows)[:2], (2500, "kpen"))
+
+    def test_planted_input(self):
+        rows = copy.deepcopy(self.rows[:3000])
+        flipped = next(k for k in range(2000, 3000) if self.rows[k][5] == 0)
+        rows[flipped][1] ^= 1
+        difference = replay.replay(self.straps, rows)
+        self.assertIsNotNone(difference)
+        self.assertGreaterEqual(difference[0], flipped)
+
+    # BROKEN RECORDS
+    def write(self, text):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
+        handle.write(text)
+        handle.close()
+        self.addCleanup(pathlib.Path(handle.name).unlink)
+        return handle.name
+
+    def test_missing_record(self):
+        with self.assertRaises(OSError):
+            replay.read_record(pathlib.Path(RECORD).with_name("no_such_record.txt"))
+
+    def test_garbled_records(self):
+        lines = pathlib.Path(RECORD).read_text().splitlines(keepends=True)[:200]
+        cases = {
+            "no edges": lines[:2],
+            "field dropped": lines[:100] + [lines[100].rsplit(" ", 1)[0] + "\n"] + lines[101:],
+            "not a number": lines[:100] + [lines[100].replace(" ", " x", 1)] + lines[101:],
+            "edge missing": lines[:100] + lines[101:],
+            "straps missing": lines[1:],
+            "column renamed": lines[:1] + [lines[1].replace("kpen", "kp_en")] + lines[2:],
+        }
+        for name, text in cases.items():
+            with self.subTest(name), self.assertRaises(replay.RecordError):
+                replay.read_record(self.write("".join(text)))
+        self.assertEqual(len(replay.read_record(self.write("".join(lines)))[1]), 198)
+
+    # COVERAGE
+    # The record must hold every stretch it is meant to, or the equality proves less.
+    def test_coverage(self):
+        rows = self.rows
+        states = set(column(rows, "state"))
+        self.assertEqual(states, set(range(9)), "sequencer states visited")
+        for flag in ("lock", "lol", "ref_missing", "cal_failed", "cal_done", "div_rst", "fc_en"):
+            self.assertIn(1, column(rows, flag), flag)
+        self.assertIn(1, column(rows, "kp"), "kp at its floor")
+        self.assertIn(1, column(rows, "ki"), "ki at its floor")
+        written = {row[5] for row in rows if row[4]}
+        self.assertEqual(written, {0, 2, 3, 4, 5, 6, 7}, "registers written")
+        self.assertEqual({row[5] for row in rows if not row[4]}, set(range(8)), "registers read")
+        falls = {row[3] for row in rows}
+        self.assertTrue({0, 1, 2} <= falls and max(falls) > 8, f"divider edges a cycle {falls}")
+        modes = {row[6] & 3 for row in rows if row[4] and row[5] == 0}
+        self.assertEqual(modes, {0, 1, 2, 3}, "modes written")
+
+
+def load_tests(loader, tests, pattern):
+    return loader.loadTestsFromTestCase(Replay)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        print("usage: test_replay.py RECORD", file=sys.stderr)
+        sys.exit(2)
+    RECORD = sys.argv.pop()
+    sys.exit(0 if unittest.main(exit=False, verbosity=1).result.wasSuccessful() else 1)
