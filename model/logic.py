@@ -26,6 +26,7 @@ CTRL, STATUS, BAND_REG, INTEG_REG, KP_REG, KI_REG, STEP_REG, LOCKCFG_REG = range
 
 STEP_RESET = (2 << 14) | (64 << 7) | (1 << 5) | (0 << 3) | 6
 LOCKCFG_RESET = (7 << 13) | (4 << 10) | (7 << 4) | 4
+BAND_STEP_RESET = 115
 
 WORD_MIN = 1 << 12
 WORD_MAX = (253 << 12) | 0xFFF
@@ -42,8 +43,8 @@ def centred(whole):
 class Regs:
     """sairo_regs: register port, presets from the straps, fields."""
 
-    __slots__ = ("mode", "n", "skip", "n_refused", "band_q", "integ_q", "kp_q", "ki_q",
-                 "step_q", "lockcfg_q", "restart", "kp_load", "ki_load", "reg_rdata",
+    __slots__ = ("mode", "n", "skip", "n_refused", "band_q", "band_step", "integ_q", "kp_q",
+                 "ki_q", "step_q", "lockcfg_q", "restart", "kp_load", "ki_load", "reg_rdata",
                  "kp_rate", "ki_rate", "gear_step", "kp_ceiling", "ki_ratio",
                  "lock_window", "lol_run", "gear_changes", "gear_limit")
 
@@ -54,6 +55,7 @@ class Regs:
         self.skip = straps["skip"]
         self.n_refused = int(strap_n < 12 or strap_n > 16)
         self.band_q = straps["band"]
+        self.band_step = BAND_STEP_RESET
         self.integ_q = straps["integ"]
         self.kp_q = straps["kp"]
         self.ki_q = straps["ki"]
@@ -92,7 +94,7 @@ class Regs:
                     | (pico.cal_failed << 3) | (pico.cal_done << 2) | (seq.lol_q << 1)
                     | seq.lock())
         if addr == BAND_REG:
-            return core.seq.band_q
+            return (self.band_step << 8) | core.seq.band_q
         if addr == INTEG_REG:
             return core.dlf.word >> 12
         if addr == KP_REG:
@@ -124,6 +126,7 @@ class Regs:
                 self.n_refused = 1
         elif addr == BAND_REG:
             self.band_q = data & 0x3F
+            self.band_step = data >> 8
         elif addr == INTEG_REG:
             self.integ_q = data & 0xFF
         elif addr == KP_REG:
@@ -151,12 +154,16 @@ class Seq:
     CHECK_TOL = 1
     RAIL_LOW = 9
     RAIL_HIGH = 245
+    SHIFT_LOW = 24
+    SHIFT_HIGH = 230
+    SHIFT_CYCLES = 32
 
     __slots__ = ("state_q", "tick_q", "bit_q", "band_q", "integ_q", "last_band_q",
                  "last_count_q", "last_fast_q", "run_q", "bb_last_q", "hold_q", "lol_q",
                  "lock_q", "acquire", "fc_en_q", "fc_clr_q", "div_rst_q", "force_q", "sw_q",
                  "m_q", "ftick_q", "check_q", "armed_q", "presets_q", "fpass_q", "ffail_q",
-                 "fslow_q", "ref_toggle", "lost_meta", "lost_seen", "ref_ack",
+                 "fslow_q", "shift_up_q", "shift_down_q", "shift_left_q", "ref_toggle",
+                 "lost_meta", "lost_seen", "ref_ack",
                  "divclk_rst_meta", "divclk_rst_n", "toggle_meta", "toggle_seen",
                  "toggle_last", "ack_meta", "ack_seen", "still_q", "missing_q", "lost")
 
@@ -188,6 +195,9 @@ class Seq:
         self.fpass_q = 0
         self.ffail_q = 0
         self.fslow_q = 0
+        self.shift_up_q = 0
+        self.shift_down_q = 0
+        self.shift_left_q = 0
 
         # reference watchdog, both domains in reset
         self.ref_toggle = 0
@@ -253,7 +263,7 @@ class Seq:
 
     # REFERENCE EDGE
     def clock(self, bb, cnt, skip, n, restart, hold, band_preset, lock_window, lol_run, gear,
-              word_int):
+              word_int, shift_enable):
         state_q = self.state_q
         tick_q = self.tick_q
         bit_q = self.bit_q
@@ -265,8 +275,9 @@ class Seq:
         ref_event = self.lost_seen and not self.ref_ack
         near_rail = word_int <= self.RAIL_LOW or word_int >= self.RAIL_HIGH
         hold_fall = self.hold_q and not hold
+        shift_left_q = self.shift_left_q
         watching = state_q == VERIFY or state_q == LOCKED
-        if not watching:
+        if not watching or shift_left_q:
             run_n = 0
         elif bb == self.bb_last_q and self.run_q != 0:
             run_n = self.run_q if self.run_q == 255 else self.run_q + 1
@@ -303,6 +314,16 @@ class Seq:
         acquire_n = 0
         want_acquire = False
         want_search = False
+        shift_up_n = 0
+        shift_down_n = 0
+        shift_left_n = shift_left_q - 1 if shift_left_q else 0
+
+        # band step in lock, decided at one edge and made at the next
+        shift_made = self.shift_up_q or self.shift_down_q
+        if self.shift_up_q:
+            band_n = (band_q + 1) & 0x3F
+        elif self.shift_down_q:
+            band_n = (band_q - 1) & 0x3F
 
         if state_q == LOCKED:
             if loss or freq_bad:
@@ -452,15 +473,24 @@ class Seq:
             acquire_n = 1
             state_n = ACQUIRE
             tick_n = 0
+        elif state_q == LOCKED and not loss and not freq_bad and shift_enable and not hold \
+                and not gear and not shift_left_q:
+            shift_high = word_int >= self.SHIFT_HIGH and band_q != 0x3F
+            shift_low = word_int <= self.SHIFT_LOW and band_q != 0
+            if shift_high or shift_low:
+                acquire_n = 1
+                shift_up_n = int(shift_high)
+                shift_down_n = int(not shift_high)
+                shift_left_n = self.SHIFT_CYCLES
 
         # Every check starts afresh with a new state or gear. Hold keeps the counter still.
         check_n = (ACQUIRE <= state_n <= LOCKED) and (armed_n or not presets_n) and not hold
         new_state = state_n != state_q
-        if not check_n or new_state or acquire_n or ftick_q == self.CHECK_READ:
+        if not check_n or new_state or acquire_n or shift_made or ftick_q == self.CHECK_READ:
             ftick_n = 0
         else:
             ftick_n = ftick_q + 1
-        if new_state or acquire_n:
+        if new_state or acquire_n or shift_made:
             ffail_n = 0
             fpass_n = 0
 
@@ -500,6 +530,9 @@ class Seq:
         self.fpass_q = fpass_n
         self.ffail_q = ffail_n
         self.fslow_q = fslow_n
+        self.shift_up_q = shift_up_n
+        self.shift_down_q = shift_down_n
+        self.shift_left_q = shift_left_n
 
         # reference watchdog, clk domain
         self.ref_ack = self.lost_seen
@@ -521,8 +554,8 @@ class Dlf:
         self.gear = 1
         self.kpen = kpen
 
-    def clock(self, bb, hold, integ_preset, load, force_word, force_int, acquire, kp, ki,
-              gear_step, gear_changes, gear_limit):
+    def clock(self, bb, hold, integ_preset, load, force_word, force_int, acquire, shift_up,
+              shift_down, shifting, band_step, kp, ki, gear_step, gear_changes, gear_limit):
         word = self.word
         gear = self.gear
 
@@ -532,6 +565,11 @@ class Dlf:
             word_next = centred(integ_preset)
         elif force_word:
             word_next = centred(force_int)
+        elif shift_up:
+            band_word = band_step << 12
+            word_next = WORD_MIN if word < WORD_MIN + band_word else word - band_word
+        elif shift_down:
+            word_next = min(word + (band_step << 12), WORD_MAX)
         elif hold:
             word_next = word
         elif not bb:
@@ -558,7 +596,7 @@ class Dlf:
             changes += ((past ^ (past >> 1)) & (filled >> 1) & 0x3F).bit_count()
             closed = changes >= gear_changes
             timeout = self.cycles + 1 >= gear_limit
-            gear_next = int(not closed and not timeout)
+            gear_next = int(shifting or (not closed and not timeout))
         if gear and not acquire:
             self.past = ((self.past << 1) | bb) & 0x7F
             self.filled = ((self.filled << 1) | 1) & 0x7F
@@ -842,16 +880,19 @@ class Logic:
         force_word = seq.force_q
         force_int = seq.integ_q
         acquire = seq.acquire
+        shift_up = seq.shift_up_q
+        shift_down = seq.shift_down_q
+        shifting = seq.shift_left_q != 0
         kp = pico.kp_acc >> 7
         ki = pico.ki_acc >> 16
 
         rdata = regs.read_data(self.addr, self)
 
         seq.clock(bb, cnt, regs.skip, regs.n, restart, hold, regs.band_q, regs.lock_window,
-                  regs.lol_run, gear, dlf.word >> 12)
+                  regs.lol_run, gear, dlf.word >> 12, regs.band_step != 0)
         word_next = dlf.clock(bb, hold, regs.integ_q, restart and regs.skip, force_word,
-                              force_int, acquire, kp, ki, regs.gear_step, regs.gear_changes,
-                              regs.gear_limit)
+                              force_int, acquire, shift_up, shift_down, shifting, regs.band_step,
+                              kp, ki, regs.gear_step, regs.gear_changes, regs.gear_limit)
         pico.clock(bb, mode == 0 and not gear and not force_word, restart, regs.kp_load,
                    regs.ki_load, regs.kp_q, regs.ki_q, regs.kp_rate, regs.ki_rate,
                    regs.kp_ceiling, regs.ki_ratio)

@@ -46,6 +46,7 @@ module sairo_core (
   logic       skip;
   logic       restart;
   logic [5:0] band_preset;
+  logic [7:0] band_step;
   logic [7:0] integ_preset;
   logic [6:0] kp_preset;
   logic [9:0] ki_preset;
@@ -67,7 +68,7 @@ module sairo_core (
     .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
     .lock, .lol, .ref_missing, .cal_done, .cal_failed, .kp_at_ceiling, .gear, .state,
     .band, .word_int (word[19:12]), .kp, .ki,
-    .mode, .n, .skip, .restart, .band_preset, .integ_preset, .kp_preset, .ki_preset,
+    .mode, .n, .skip, .restart, .band_preset, .band_step, .integ_preset, .kp_preset, .ki_preset,
     .kp_load, .ki_load, .kp_rate, .ki_rate, .gear_step, .kp_ceiling, .ki_ratio,
     .lock_window, .lol_run, .gear_changes, .gear_limit
   );
@@ -83,12 +84,17 @@ module sairo_core (
   logic       force_word;
   logic [7:0] force_int;
   logic       acquire;
+  logic       shift_up;
+  logic       shift_down;
+  logic       shifting;
 
+  // A band step of 0 turns the band step in lock off.
   sairo_seq u_seq (
     .clk, .rst_n, .bb, .divclk, .cnt, .skip, .n, .restart, .hold, .band_preset,
     .lock_window, .lol_run, .gear, .word_int (word[19:12]),
+    .shift_enable (band_step != 8'd0),
     .band, .m, .sw, .fc_en, .fc_clr, .div_rst, .bias_en, .force_word, .force_int, .acquire,
-    .lock, .lol, .ref_missing, .state
+    .shift_up, .shift_down, .shifting, .lock, .lol, .ref_missing, .state
   );
 
   // LOOP FILTER
@@ -98,7 +104,8 @@ module sairo_core (
   sairo_dlf u_dlf (
     .clk, .rst_n, .bb, .hold, .integ_preset,
     .load (restart && skip),
-    .force_word, .force_int, .acquire, .kp, .ki, .gear_step, .gear_changes, .gear_limit,
+    .force_word, .force_int, .acquire, .shift_up, .shift_down, .shifting, .band_step,
+    .kp, .ki, .gear_step, .gear_changes, .gear_limit,
     .kpen, .gear, .word, .word_next
   );
 

@@ -9,6 +9,10 @@ module sairo_dlf (
   input  logic        force_word,
   input  logic [7:0]  force_int,
   input  logic        acquire,
+  input  logic        shift_up,       // band up at the coming edge: word down by band_step
+  input  logic        shift_down,     // band down at the coming edge: word up by band_step
+  input  logic        shifting,       // gear kept on after a band step
+  input  logic [7:0]  band_step,      // integral LSB a band
   input  logic [6:0]  kp,
   input  logic [9:0]  ki,
   input  logic [1:0]  gear_step,      // whole LSB a cycle
@@ -38,16 +42,26 @@ module sairo_dlf (
   logic [19:0] step;
   logic [20:0] word_up;
   logic [20:0] floor_down;
+  logic [20:0] band_word;
+  logic [20:0] band_up;
+  logic [20:0] band_floor;
 
   assign step       = gear ? {6'd0, gear_step, 12'd0} : {10'd0, ki};
   assign word_up    = {1'b0, word} + {1'b0, step};
   assign floor_down = {1'b0, WORD_MIN} + {1'b0, step};
+  assign band_word  = {1'b0, band_step, 12'd0};
+  assign band_up    = {1'b0, word} + band_word;
+  assign band_floor = {1'b0, WORD_MIN} + band_word;
 
   always_comb begin
     if (!rst_n || load)
       word_next = centred(integ_preset);
     else if (force_word)
       word_next = centred(force_int);
+    else if (shift_up)
+      word_next = ({1'b0, word} < band_floor) ? WORD_MIN : word - band_word[19:0];
+    else if (shift_down)
+      word_next = (band_up > {1'b0, WORD_MAX}) ? WORD_MAX : band_up[19:0];
     else if (hold)
       word_next = word;
     else if (!bb)
@@ -85,7 +99,7 @@ module sairo_dlf (
     else if (force_word)
       gear_next = 1'b0;
     else
-      gear_next = gear && !closed && !timeout;
+      gear_next = gear && (shifting || (!closed && !timeout));
   end
 
   always_ff @(posedge clk) begin

@@ -34,6 +34,7 @@ module sairo_regs (
   output logic        skip,
   output logic        restart,        // one cycle, after a start or a new N
   output logic [5:0]  band_preset,
+  output logic [7:0]  band_step,      // integral LSB a band, for the band step in lock
   output logic [7:0]  integ_preset,
   output logic [6:0]  kp_preset,
   output logic [9:0]  ki_preset,
@@ -61,6 +62,7 @@ module sairo_regs (
 
   localparam logic [15:0] STEP_RESET    = {2'd2, 7'd64, 2'd1, 2'd0, 3'd6};
   localparam logic [15:0] LOCKCFG_RESET = {3'd7, 3'd4, 6'd7, 4'd4};
+  localparam logic [7:0]  BAND_STEP_RESET = 8'd115;
 
   // STRAPPED N
   logic [4:0] strap_n_legal;
@@ -75,6 +77,7 @@ module sairo_regs (
   logic        skip_q;
   logic        n_refused;
   logic [5:0]  band_q;
+  logic [7:0]  band_step_q;
   logic [7:0]  integ_q;
   logic [6:0]  kp_q;
   logic [9:0]  ki_q;
@@ -89,19 +92,20 @@ module sairo_regs (
 
   always_ff @(posedge clk) begin
     if (!rst_n) begin
-      mode_q    <= strap_mode;
-      n_q       <= strap_n_legal;
-      skip_q    <= strap_skip;
-      n_refused <= strap_n_bad;
-      band_q    <= strap_band;
-      integ_q   <= strap_integ;
-      kp_q      <= strap_kp;
-      ki_q      <= strap_ki;
-      step_q    <= STEP_RESET;
-      lockcfg_q <= LOCKCFG_RESET;
-      restart   <= 1'b0;
-      kp_load   <= 1'b0;
-      ki_load   <= 1'b0;
+      mode_q      <= strap_mode;
+      n_q         <= strap_n_legal;
+      skip_q      <= strap_skip;
+      n_refused   <= strap_n_bad;
+      band_q      <= strap_band;
+      band_step_q <= BAND_STEP_RESET;
+      integ_q     <= strap_integ;
+      kp_q        <= strap_kp;
+      ki_q        <= strap_ki;
+      step_q      <= STEP_RESET;
+      lockcfg_q   <= LOCKCFG_RESET;
+      restart     <= 1'b0;
+      kp_load     <= 1'b0;
+      ki_load     <= 1'b0;
     end else begin
       restart <= 1'b0;
       kp_load <= 1'b0;
@@ -120,7 +124,10 @@ module sairo_regs (
               n_refused <= 1'b1;
             end
           end
-          BAND:    band_q    <= reg_wdata[5:0];
+          BAND: begin
+            band_q      <= reg_wdata[5:0];
+            band_step_q <= reg_wdata[15:8];
+          end
           INTEG:   integ_q   <= reg_wdata[7:0];
           KP: begin
             kp_q    <= reg_wdata[6:0];
@@ -148,6 +155,7 @@ module sairo_regs (
   assign n            = rst_n ? n_q       : strap_n_legal;
   assign skip         = rst_n ? skip_q    : strap_skip;
   assign band_preset  = rst_n ? band_q    : strap_band;
+  assign band_step    = rst_n ? band_step_q : BAND_STEP_RESET;
   assign integ_preset = rst_n ? integ_q   : strap_integ;
   assign kp_preset    = rst_n ? kp_q      : strap_kp;
   assign ki_preset    = rst_n ? ki_q      : strap_ki;
@@ -178,7 +186,7 @@ module sairo_regs (
     case (reg_addr)
       CTRL:    reg_rdata <= {7'd0, skip, n, 1'b0, mode};
       STATUS:  reg_rdata <= status;
-      BAND:    reg_rdata <= {10'd0, band};
+      BAND:    reg_rdata <= {band_step, 2'd0, band};
       INTEG:   reg_rdata <= {8'd0, word_int};
       KP:      reg_rdata <= {9'd0, kp};
       KI:      reg_rdata <= {6'd0, ki};

@@ -14,6 +14,7 @@ module sairo_seq (
   input  logic [7:0]  lol_run,       // LOCKCFG
   input  logic        gear,          // from the loop filter: acquisition gear running
   input  logic [7:0]  word_int,      // from the loop filter: integral word, integer part
+  input  logic        shift_enable,  // BAND band step nonzero: step the band near a rail in lock
   output logic [5:0]  band,
   output logic [3:0]  m,
   output logic        sw,
@@ -24,6 +25,9 @@ module sairo_seq (
   output logic        force_word,    // 1: loop filter word held at {force_int, 12'h800}
   output logic [7:0]  force_int,
   output logic        acquire,       // one-cycle pulse: loop filter starts the gear
+  output logic        shift_up,      // one-cycle pulse: band up and word down by a band step
+  output logic        shift_down,    // one-cycle pulse: band down and word up by a band step
+  output logic        shifting,      // gear kept on and run counter held after a band step
   output logic        lock,
   output logic        lol,
   output logic        ref_missing,
@@ -58,6 +62,12 @@ module sairo_seq (
   localparam logic [7:0] RAIL_LOW  = 8'd9;
   localparam logic [7:0] RAIL_HIGH = 8'd245;
 
+  // Integer part of the word at which a locked loop steps the band, and the cycles after
+  // the step with the gear kept on and the run counter held
+  localparam logic [7:0] SHIFT_LOW    = 8'd24;
+  localparam logic [7:0] SHIFT_HIGH   = 8'd230;
+  localparam logic [5:0] SHIFT_CYCLES = 6'd32;
+
   // REGISTERS
   logic [3:0] state_q, state_n;
   logic [7:0] tick_q, tick_n;
@@ -86,6 +96,9 @@ module sairo_seq (
   logic       fpass_q, fpass_n;      // a check has passed in this lock window
   logic       ffail_q, ffail_n;      // the last check of this gear failed
   logic       fslow_q, fslow_n;      // and read slow
+  logic       shift_up_q, shift_up_n;
+  logic       shift_down_q, shift_down_n;
+  logic [5:0] shift_left_q, shift_left_n;
 
   // REFERENCE WATCHDOG
   logic       ref_toggle;
@@ -168,8 +181,22 @@ module sairo_seq (
   assign near_rail = (word_int <= RAIL_LOW) || (word_int >= RAIL_HIGH);
   assign hold_fall = hold_q && !hold;
 
+  // BAND STEP IN LOCK
+  // The step is decided at one edge and made at the next, where the band, the word and
+  // the gear all change together.
+  logic shift_high;
+  logic shift_low;
+  logic shift_due;
+  logic shift_made;
+
+  assign shift_high = (word_int >= SHIFT_HIGH) && (band_q != 6'h3f);
+  assign shift_low  = (word_int <= SHIFT_LOW) && (band_q != 6'h00);
+  assign shift_due  = shift_enable && !hold && !gear && (shift_left_q == 6'd0) &&
+                      (shift_high || shift_low);
+  assign shift_made = shift_up_q || shift_down_q;
+
   always_comb begin
-    if (state_q != VERIFY && state_q != LOCKED)
+    if ((state_q != VERIFY && state_q != LOCKED) || shift_left_q != 6'd0)
       run_n = 8'd0;
     else if (bb == bb_last_q && run_q != 8'd0)
       run_n = (run_q == 8'hff) ? run_q : run_q + 8'd1;
@@ -202,6 +229,14 @@ module sairo_seq (
     acquire_n    = 1'b0;
     want_acquire = 1'b0;
     want_search  = 1'b0;
+    shift_up_n   = 1'b0;
+    shift_down_n = 1'b0;
+    shift_left_n = (shift_left_q != 6'd0) ? shift_left_q - 6'd1 : 6'd0;
+
+    if (shift_up_q)
+      band_n = band_q + 6'd1;
+    else if (shift_down_q)
+      band_n = band_q - 6'd1;
 
     case (state_q)
       SETTLE: begin
@@ -362,17 +397,23 @@ module sairo_seq (
       acquire_n = 1'b1;
       state_n   = ACQUIRE;
       tick_n    = 8'd0;
+    end else if (state_q == LOCKED && !loss && !freq_bad && shift_due) begin
+      acquire_n    = 1'b1;
+      shift_up_n   = shift_high;
+      shift_down_n = !shift_high;
+      shift_left_n = SHIFT_CYCLES;
     end
 
     // Every check starts afresh with a new state or gear, and the gear's tally with it.
     // Hold keeps the counter still, as it does the word.
     check_n = (state_n == ACQUIRE || state_n == VERIFY || state_n == LOCKED) &&
               (armed_n || !presets_n) && !hold;
-    if (!check_n || state_n != state_q || acquire_n || ftick_q == CHECK_READ)
+    // A band step starts it afresh once more, so the new codes settle before the window.
+    if (!check_n || state_n != state_q || acquire_n || shift_made || ftick_q == CHECK_READ)
       ftick_n = 8'd0;
     else
       ftick_n = ftick_q + 8'd1;
-    if (state_n != state_q || acquire_n) begin
+    if (state_n != state_q || acquire_n || shift_made) begin
       ffail_n = 1'b0;
       fpass_n = 1'b0;
     end
@@ -421,6 +462,9 @@ module sairo_seq (
       fpass_q      <= 1'b0;
       ffail_q      <= 1'b0;
       fslow_q      <= 1'b0;
+      shift_up_q   <= 1'b0;
+      shift_down_q <= 1'b0;
+      shift_left_q <= 6'd0;
     end else begin
       state_q      <= state_n;
       tick_q       <= tick_n;
@@ -450,6 +494,9 @@ module sairo_seq (
       fpass_q      <= fpass_n;
       ffail_q      <= ffail_n;
       fslow_q      <= fslow_n;
+      shift_up_q   <= shift_up_n;
+      shift_down_q <= shift_down_n;
+      shift_left_q <= shift_left_n;
     end
   end
 
@@ -518,6 +565,9 @@ module sairo_seq (
   assign bias_en     = 1'b1;
   assign force_word  = force_q;
   assign force_int   = integ_q;
+  assign shift_up    = shift_up_q;
+  assign shift_down  = shift_down_q;
+  assign shifting    = (shift_left_q != 6'd0);
   assign lock        = lock_q && !lost && !missing_q;
   assign lol         = lol_q;
   assign ref_missing = missing_q;

@@ -23,7 +23,8 @@ $(MODEL_TEST_DIR)/tb_record: tests/model/tb_record.sv tests/logic/logic_analog.s
 # The record is made afresh on every run, so a stale one never passes.
 model-test: $(MODEL_TEST_DIR)/tb_record
 	rm -f $(MODEL_TEST_DIR)/record.txt
-	$(MODEL_TEST_DIR)/tb_record +record=$(MODEL_TEST_DIR)/record.txt > $(MODEL_TEST_DIR)/record.log 2>&1 \
+	$(MODEL_TEST_DIR)/tb_record +record=$(MODEL_TEST_DIR)/record.txt \
+	  > $(MODEL_TEST_DIR)/record.log 2>&1 \
 	  || { tail -20 $(MODEL_TEST_DIR)/record.log; exit 1; }
 	grep '^record:' $(MODEL_TEST_DIR)/record.log
 	python3 tests/model/test_replay.py $(MODEL_TEST_DIR)/record.txt

@@ -180,6 +180,20 @@ module tb_record;
       $display("record: %s not reached in %0d cycles", what, took);
   endtask
 
+  // Ramps the DCO's frequency a cycle at a time until the band has moved by the given
+  // number of steps or lock is lost, and leaves it there.
+  task automatic drift(input real ghz_per_cycle, input int steps, input int limit);
+    int band_start = int'(band);
+    int took = 0;
+    while (int'(band) - band_start != steps && lock && took < limit) begin
+      analog.f_offset = analog.f_offset + ghz_per_cycle;
+      cycles(1);
+      took++;
+    end
+    $display("record: drift of %0.0f kHz a cycle, band %0d to %0d in %0d cycles, lock %0d",
+             ghz_per_cycle * 1e6, band_start, band, took, lock);
+  endtask
+
   // SEQUENCE
   initial begin
     string path;
@@ -192,7 +206,8 @@ module tb_record;
     $fwrite(fd, "# straps band=%0d integ=%0d kp=%0d ki=%0d mode=%0d n=%0d skip=%0d\n", strap_band,
             strap_integ, strap_kp, strap_ki, strap_mode, strap_n, strap_skip);
     $fwrite(fd, "# cycle bb cnt divclk we addr wdata kpen band ith ibin m sw fc_en fc_clr bias_en");
-    $fwrite(fd, " ki gear div_rst lock word kp code state lol ref_missing cal_done cal_failed rdata\n");
+    $fwrite(fd, " ki gear div_rst lock word kp code state lol ref_missing cal_done cal_failed");
+    $fwrite(fd, " rdata\n");
 
     wait (rst_n);
     if (falls < 3) begin
@@ -249,7 +264,7 @@ module tb_record;
     write_reg(STEP, STEP_RESET);
 
     // skip start from written presets
-    write_reg(BAND, 16'(band));
+    write_reg(BAND, 16'(band) | 16'(115 << 8));
     write_reg(INTEG, 16'(word[19:12]));
     write_reg(CTRL, ctrl_word(2'd0, 5'd14, 1'b1, 1'b1));
     wait_for("lock cleared by the start", 20, lock, 1'b0);
@@ -283,6 +298,18 @@ module tb_record;
     wait_for("lock after the reference came back", 1500, lock, 1'b1);
     cycles(300);
 
+    // drift in track: the band steps near each rail, and with a band step of 0 it cannot
+    write_reg(CTRL, ctrl_word(2'd1, 5'd16, 1'b0, 1'b0));
+    write_reg(KI, 16'd400);
+    drift(-20e-6, 2, 8000);
+    drift(20e-6, -2, 12000);
+    write_reg(BAND, 16'(band));
+    drift(20e-6, -1, 8000);
+    wait_for("lock after the drift", 2000, lock, 1'b1);
+    write_reg(BAND, 16'(band) | 16'(115 << 8));
+    write_reg(CTRL, ctrl_word(2'd0, 5'd16, 1'b0, 1'b0));
+    cycles(300);
+
     // PICO to calibration done
     wait_for("calibration done", 70000, cal_done, 1'b1);
     cycles(100);
@@ -293,7 +320,7 @@ module tb_record;
   end
 
   initial begin
-    #(T_REF * 300000);
+    #(T_REF * 400000);
     $display("record: time limit");
     $fatal(1);
   end

@@ -85,6 +85,18 @@ class Replay(unittest.TestCase):
         modes = {row[6] & 3 for row in rows if row[4] and row[5] == 0}
         self.assertEqual(modes, {0, 1, 2, 3}, "modes written")
 
+    def test_band_steps_in_lock(self):
+        band = column(self.rows, "band")
+        state = column(self.rows, "state")
+        lock = column(self.rows, "lock")
+        steps = {}
+        for k in range(1, len(band) - 40):
+            if band[k] != band[k - 1] and state[k - 1] == state[k] == 7:
+                steps.setdefault(band[k] - band[k - 1], []).append(k)
+                self.assertTrue(all(lock[k - 1:k + 40]), f"lock kept over the band step at {k}")
+        self.assertEqual(sorted(steps), [-1, 1], f"band steps in lock {steps}")
+        self.assertTrue(all(len(edges) >= 2 for edges in steps.values()), f"{steps}")
+
 
 def load_tests(loader, tests, pattern):
     return loader.loadTestsFromTestCase(Replay)
