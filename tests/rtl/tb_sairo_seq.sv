@@ -60,6 +60,7 @@ module tb_sairo_seq;
   logic [7:0] lol_run = 8'd8;
   logic       gear;
   logic [7:0] word_int = 8'd128;
+  logic       shift_enable = 1'b0;
 
   // DEVICE
   logic [5:0] band;
@@ -71,6 +72,9 @@ module tb_sairo_seq;
   logic       force_word;
   logic [7:0] force_int;
   logic       acquire;
+  logic       shift_up;
+  logic       shift_down;
+  logic       shifting;
   logic       lock;
   logic       lol;
   logic       ref_missing;
@@ -78,8 +82,9 @@ module tb_sairo_seq;
 
   sairo_seq dut (
     .clk, .rst_n, .bb, .divclk, .cnt, .skip, .n, .restart, .hold, .band_preset, .lock_window,
-    .lol_run, .gear, .word_int, .band, .m, .sw, .fc_en, .fc_clr, .div_rst, .bias_en,
-    .force_word, .force_int, .acquire, .lock, .lol, .ref_missing, .state
+    .lol_run, .gear, .word_int, .shift_enable, .band, .m, .sw, .fc_en, .fc_clr, .div_rst,
+    .bias_en, .force_word, .force_int, .acquire, .shift_up, .shift_down, .shifting, .lock, .lol,
+    .ref_missing, .state
   );
 
   // RESULTS
@@ -494,6 +499,105 @@ module tb_sairo_seq;
     end
   endtask
 
+  // BAND STEP IN LOCK
+  // The testbench plays the loop filter, moving word_int by a band step at the edge that
+  // moves the band.
+  int shift_pulses = 0;
+  int shift_errors = 0;
+  int unlocked = 0;
+
+  always @(negedge clk) begin
+    if (monitor_on && (shift_up || shift_down)) begin
+      shift_pulses++;
+      if (!acquire || (shift_up && shift_down) || !shifting)
+        shift_errors++;
+    end
+    if (monitor_on && !lock)
+      unlocked++;
+  end
+
+  task automatic step_at(input logic [7:0] level, input int span, output int steps,
+                         output int moved);
+    logic [5:0] band_start;
+    band_start = band;
+    steps = 0;
+    @(negedge clk);
+    word_int = level;
+    repeat (span) begin
+      @(posedge clk);
+      #0.5;
+      if (band != band_start) begin
+        steps++;
+        moved = int'(band) - int'(band_start);
+        band_start = band;
+        word_int = (moved > 0) ? word_int - 8'd115 : word_int + 8'd115;
+      end
+    end
+  endtask
+
+  task automatic band_step_case;
+    int steps;
+    int moved;
+    int pulses;
+    int edges;
+    logic [5:0] band_before;
+
+    check(lock && state == LOCKED, "band step: locked at the start");
+    shift_enable = 1'b1;
+    step_at(8'd229, 60, steps, moved);
+    check(steps == 0, $sformatf("band step: none at word 229 (%0d)", steps));
+    step_at(8'd25, 60, steps, moved);
+    check(steps == 0, $sformatf("band step: none at word 25 (%0d)", steps));
+
+    // up near the top rail, one step, lock kept and runs ignored while shifting
+    band_before = band;
+    shift_pulses = 0;
+    unlocked = 0;
+    fork
+      step_at(8'd230, 3, steps, moved);
+      count_acquires(pulses, 3);
+    join
+    check(steps == 1 && moved == 1 && pulses == 1 && shift_pulses == 1 && shifting &&
+          state == LOCKED && lock && unlocked == 0,
+          $sformatf("band step: word 230 steps the band up once (%0d steps, %0d acquires, %0d pulses)",
+                    steps, pulses, shift_pulses));
+    bb_run(20);
+    check(lock && !lol && shifting && unlocked == 0,
+          "band step: a run of 20 right after the step keeps lock");
+    while (shifting) cycles(1);
+    cycles(20);
+    check(lock && !lol && band == band_before + 6'd1 && shift_pulses == 1 && unlocked == 0,
+          $sformatf("band step: one step only, band %0d", band));
+    bb_run(9);
+    check(!lock && lol, "band step: the run counter counts again after the step");
+    edges_to_lock(edges, 400);
+    check(lock, "band step: relock");
+
+    // down near the bottom rail
+    shift_pulses = 0;
+    band_before = band;
+    step_at(8'd24, 80, steps, moved);
+    check(steps == 1 && moved == -1 && shift_pulses == 1 && band == band_before - 6'd1 && lock,
+          $sformatf("band step: word 24 steps the band down once (%0d steps, band %0d)", steps,
+                    band));
+
+    // none in hold, and none with the step turned off
+    @(negedge clk);
+    hold = 1'b1;
+    step_at(8'd240, 60, steps, moved);
+    check(steps == 0 && lock, $sformatf("band step: none in hold (%0d)", steps));
+    @(negedge clk);
+    hold = 1'b0;
+    word_int = 8'd128;
+    edges_to_lock(edges, 400);
+    shift_enable = 1'b0;
+    step_at(8'd240, 60, steps, moved);
+    check(steps == 0 && lock, $sformatf("band step: none when turned off (%0d)", steps));
+    word_int = 8'd128;
+    check(shift_errors == 0,
+          $sformatf("band step: each pulse with acquire and shifting (%0d errors)", shift_errors));
+  endtask
+
   // TESTS
   initial begin
     int edges;
@@ -684,6 +788,9 @@ module tb_sairo_seq;
     check(pulses == 1 && !lock, "hold: leaving hold while locked acquires");
     edges_to_lock(edges, 400);
     check(lock, "hold: relock");
+
+    // BAND STEP IN LOCK
+    band_step_case;
 
     // REFERENCE STOPPED while locked
     @(negedge clk);
