@@ -129,6 +129,10 @@ module tb_sairo_core;
     .force_word   (alone_force),
     .force_int    (alone_force_int),
     .acquire      (alone_acquire),
+    .shift_up     (1'b0),
+    .shift_down   (1'b0),
+    .shifting     (1'b0),
+    .band_step    (8'd115),
     .kp           (7'd33),
     .ki           (10'd100),
     .gear_step    (2'd1),
@@ -245,6 +249,12 @@ module tb_sairo_core;
         model_word = centred(int'(dut.integ_preset));
       end else if (dut.force_word) begin
         model_word = centred(int'(dut.force_int));
+      end else if (dut.shift_up) begin
+        model_word = model_word - (int'(dut.band_step) << 12);
+        if (model_word < WORD_MIN) model_word = WORD_MIN;
+      end else if (dut.shift_down) begin
+        model_word = model_word + (int'(dut.band_step) << 12);
+        if (model_word > WORD_MAX) model_word = WORD_MAX;
       end else if (!dut.hold) begin
         size = gear ? (int'(dut.gear_step) << 12) : int'(ki);
         if (!bb) model_word = model_word + size;
@@ -640,10 +650,11 @@ module tb_sairo_core;
     check(same == 64, $sformatf("code follows the model with one cycle of latency (%0d of 64)", same));
     check(late < 40, $sformatf("a one-cycle-late model does not fit (%0d of 64)", late));
 
-    // clamp at the high rail with no wrap of the DSM output
+    // clamp at the high rail with no wrap of the DSM output, with the band step off
     start(6'h10, 8'd250, 7'd20, 10'd1023, 2'd1, 5'd14);
     release_reset;
     no_slip;
+    write_reg(BAND, 16'h0010);
     leave_gear;
     low = 255;
     high = 0;
@@ -662,6 +673,7 @@ module tb_sairo_core;
     start(6'h10, 8'd4, 7'd20, 10'd1023, 2'd1, 5'd14);
     release_reset;
     no_slip;
+    write_reg(BAND, 16'h0010);
     leave_gear;
     low = 255;
     high = 0;
@@ -1053,7 +1065,7 @@ module tb_sairo_core;
     read_reg(CTRL, data);
     check(data == ctrl(2'd1, 1'b0, 5'd13, 1'b1), $sformatf("CTRL reset from straps (%h)", data));
     read_reg(BAND, data);
-    check(data == 16'h002a, $sformatf("BAND reset from strap (%h)", data));
+    check(data == 16'h732a, $sformatf("BAND reset from strap, band step 115 (%h)", data));
     read_reg(INTEG, data);
     check(data == 16'h0093, $sformatf("INTEG reset from strap (%h)", data));
     read_reg(KP, data);
@@ -1108,7 +1120,8 @@ module tb_sairo_core;
     write_reg(CTRL, ctrl(2'd2, 1'b1, 5'd13, 1'b1));
     step(1'b0);
     read_reg(BAND, data);
-    check(data == 16'h0011 && band == 6'h11, $sformatf("BAND preset after a start (%h)", data));
+    check(data == 16'h0011 && band == 6'h11 && dut.band_step == 8'd0,
+          $sformatf("BAND preset and band step after a start (%h)", data));
     read_reg(INTEG, data);
     check(data == 16'h00c4 && word == 20'hc4800, $sformatf("INTEG preset after a start (%h)", data));
     read_reg(CTRL, data);
@@ -1228,6 +1241,44 @@ module tb_sairo_core;
     step(1'b0);
     check(state == 4'd1 && dut.force_word && m == 4'd6 && !sw,
           $sformatf("a new N without skip starts band search (state %0d)", state));
+
+    // band step in lock: band, word and gear change at one edge
+    start(6'h10, 8'd231, 7'd30, 10'd40, 2'd1, 5'd14);
+    release_reset;
+    leave_gear;
+    count = 0;
+    for (int i = 0; i < 200 && !lock; i++)
+      step(i[0]);
+    check(lock && band == 6'h10 && word[19:12] >= 8'd230,
+          $sformatf("band step: locked at band %0d, word %0d", band, word[19:12]));
+    word_before = word;
+    for (int i = 0; i < 10 && band == 6'h10; i++) begin
+      word_before = word;
+      step(i[0]);
+    end
+    check(band == 6'h11 && word == word_before - 20'h73000 && gear && kpen == 7'h7f && lock,
+          $sformatf("band step: band %0d, word %h from %h, gear %0d, kpen %h", band, word,
+                    word_before, gear, kpen));
+    count = 0;
+    for (int i = 0; i < 31; i++) begin
+      step(i[0]);
+      if (!gear || !lock) count++;
+    end
+    check(count == 0, $sformatf("band step: gear kept 32 cycles with lock held (%0d edges off)",
+                                count));
+    for (int i = 0; i < 12 && gear; i++)
+      step(i[0]);
+    check(!gear && lock && band == 6'h11, "band step: gear closes after the hold");
+
+    // a BAND write with a step of 0 turns the band step off
+    start(6'h10, 8'd231, 7'd30, 10'd40, 2'd1, 5'd14);
+    release_reset;
+    write_reg(BAND, 16'h0010);
+    leave_gear;
+    for (int i = 0; i < 300; i++)
+      step(i[0]);
+    check(lock && band == 6'h10 && word[19:12] >= 8'd230,
+          $sformatf("band step 0: band kept at %0d in lock", band));
 
     // skip: no count before the first lock, the lock check after it
     start(6'h10, 8'd100, 7'd30, 10'd40, 2'd0, 5'd14);
