@@ -1,23 +1,3 @@
-"""Cycle model of the SAIRO loop logic, a bit-exact port of rtl/sairo_core.sv.
-
-Every class holds the flops of one RTL module under the RTL's names and has a clock()
-method that applies one rising reference edge. The wires between modules are read from
-the flops as they were before the edge, exactly as the RTL sees them, so the modules can
-be clocked in any order except that the modulator needs the loop filter's word_next.
-
-Reset is synchronous in the RTL. A new Logic is the state after a reset held for at least
-two reference edges and two falling divider edges, and every cycle() is an edge with
-rst_n high.
-
-The missing-reference detector runs on the falling edge of the divider output. The model
-takes divclk as the number of falling divider edges since the previous reference edge
-(True counts as one), and applies them all before that reference edge. This assumes that
-no falling divider edge coincides with a reference edge, so each one samples ref_toggle
-and ref_ack as the previous reference edge left them, and that rst_n was high at each of
-them. In lock there is exactly one, half a reference period after the rising edge. With
-the reference stopped, the falls of the whole gap are given at the edge that ends it.
-"""
-
 # CORE STATE CODES
 SETTLE, BAND, NEAREST, INTEG, DIVRST, ACQUIRE, VERIFY, LOCKED, HELD = range(9)
 
@@ -249,6 +229,13 @@ class Seq:
         self.still_q = still_n
         self.missing_q = int(still_n >= 8)
 
+    # The divclk domain is stepped at reference-cycle granularity: cycle() is given the
+    # number of falling divider edges since the previous reference edge and applies them
+    # all before that edge. This assumes that no falling divider edge coincides with a
+    # reference edge, so every one of them samples ref_toggle and ref_ack as the previous
+    # reference edge left them, and that rst_n was high at each. In lock there is exactly
+    # one, half a reference period after the rising edge. A stopped reference gives the
+    # falls of the whole gap at the edge that ends it.
     def divclk_falls(self, count):
         # With the reference stopped the domain soon sits still, so the rest are skipped.
         for _ in range(count):
@@ -824,8 +811,12 @@ DOUT_FIELDS = ("kpen", "band", "ith", "ibin", "m", "sw", "fc_en", "fc_clr", "bia
 
 
 class Logic:
-    """sairo_core: the logic stepped once a rising reference edge."""
+    """sairo_core, stepped once a rising reference edge with rst_n high."""
 
+    # A new Logic holds the state after a reset held for at least two reference edges and
+    # two falling divider edges. The wires between modules are read from the flops as they
+    # were before the edge, as the RTL sees them, so the modules may be clocked in any order
+    # except that the modulator takes the loop filter's word_next.
     def __init__(self, straps):
         missing = {"band", "integ", "kp", "ki", "mode", "n", "skip"} - set(straps)
         if missing:
@@ -855,11 +846,11 @@ class Logic:
         """Address for the next edge, whose rdata then shows this register."""
         self.addr = addr & 7
 
-    def cycle(self, bb, cnt=0, divclk=True):
+    def cycle(self, bb, cnt, divclk=True):
         self.cycle_fast(bb, cnt, divclk)
         return self.out
 
-    def cycle_fast(self, bb, cnt=0, divclk=True):
+    def cycle_fast(self, bb, cnt, divclk=True):
         """One reference edge; returns (kpen, code, band)."""
         regs = self.regs
         seq = self.seq

@@ -20,7 +20,11 @@ The logic runs on the buffered reference at 250 MHz with a synchronous active-lo
 
 The word has 8 integer and 12 fraction bits. After the gear it moves by `ki` per cycle, up when `bb` = 0. The MASH output spans the word's integer part -1 to +2, so the word is clamped to 1.0 at the bottom and 253 + 4095/4096 at the top, which keeps the code inside 0 to 255. Every value loaded into the word is `{code, 0x800}` clamped the same way, so codes of 0, 254 and 255 load a rail.
 
-The word is loaded from INTEG at reset and at a start with skip set. While the sequencer asserts `force_word` it is held at `{force_int, 0x800}`. Hold freezes the word while the modulator keeps running on it.
+The word is loaded from INTEG at reset and at a start with skip set. While the sequencer asserts `force_word` it is held at `{force_int, 0x800}`. At a band step in lock it moves by the band step (BAND bits 15:8, in whole LSB) against the band, clamped as usual, and this move wins over hold. Hold freezes the word while the modulator keeps running on it.
+
+## Band step in lock
+
+While locked and not in hold, a word at 230 or above steps the band up and one at 24 or below steps it down, with the word moved the other way by the band step and the gear started at the same edge. Lock stays set. A band step of 0 turns this off. The note "Band step in lock" gives the rule and its reasons.
 
 ## Acquisition gear
 
@@ -28,7 +32,7 @@ The gear runs from reset and starts again at the edge that samples an `acquire` 
 
 The gear keeps the `bb` samples taken since it started. The first gear edge only primes this history, so a restart never counts a change against a sample from before it. The gear ends at the edge whose sample brings the changes among the last 8 samples (7 adjacent pairs) to `gear_changes`, or at its `gear_limit`-th edge, counting the release or restart edge as the first. A `gear_changes` of 0 ends the gear at its first edge.
 
-`force_word` clears the gear, and `acquire` wins over it. `kpen` is 0 whenever hold or `force_word` is set, gear or not, which parks the bipolar bank at its centre. The gear still runs in hold.
+After a band step in lock the gear is kept on for 32 cycles whatever its closure rule says (`shifting` from the sequencer). `force_word` clears the gear, and `acquire` wins over it. `kpen` is 0 whenever hold or `force_word` is set, gear or not, which parks the bipolar bank at its centre. The gear still runs in hold.
 
 | mode (CTRL) | behaviour |
 |---|---|
@@ -71,6 +75,7 @@ The port is synchronous. A write takes `reg_addr` and `reg_wdata` at the edge wh
 | | | `gear` | 7 | 1 | R | |
 | | | `state` | 11:8 | | R | |
 | BAND | 0x2 | band | 5:0 | `strap_band` | R current, W preset | at a start with skip set |
+| | | `band_step` (integral LSB a band, 0 turns the band step in lock off) | 15:8 | 115 | RW | at the next edge |
 | INTEG | 0x3 | word integer part | 7:0 | `strap_integ` | R current, W preset | at a start with skip set |
 | KP | 0x4 | `kp` | 6:0 | `strap_kp` | R current, W preset | at the next edge |
 | KI | 0x5 | `ki` | 9:0 | `strap_ki` | R current, W preset | at the next edge |
@@ -100,8 +105,9 @@ Besides the ones in `dout`, `sairo_core` has `kp`, `code[7:0]`, the whole `word[
 | check | command | result |
 |---|---|---|
 | lint, both tops | `make rtl-lint` (Verilator `--lint-only -Wall`) | clean |
-| self-check | `make rtl-test` | 185 passed, 0 failed |
-| synthesis | `make rtl-synth` (Yosys `read_slang`, `synth -top sairo_core`, `check -assert`) | 3638 generic cells, 399 flip-flops, no latch |
+| self-check | `make rtl-test` | 190 passed, 0 failed |
+| synthesis | `make rtl-synth` (Yosys `read_slang`, `synth -top sairo_core`, `check -assert`) | 4017 generic cells, 415 flip-flops, no latch |
+| logic model against the RTL | `make -f tests/model/model.mk model-test` | every field equal at all 93639 recorded edges |
 | co-simulation | `make cosim-smoke` | `cosim_smoke_failures = 0`, clock to `gear` 46 ps |
 
 `make test` runs all four through its `unit` target. The lint waivers are two, each with its reason in the wrapper: the word's fraction bits, which leave no port there, and the wrapper's unconnected observation outputs.
@@ -119,6 +125,7 @@ The testbench `tests/rtl/tb_sairo_core.sv` runs the core with the sequencer in s
 - calibration failure at the kp floor, the window dropped off the floor (3000 updates, 100 equal samples, 3000 more), noisy pushes into the kp floor, the ki floor and the ki top rail that must fail, `kp` and `ki` at their floors moving away that must not (`ki` at 1 with lag-2 correlation +0.6, and +0.2 over two windows), register gains kept on failure, a start after failure
 - `cal_done` at exactly 65536 updates and its clearing by a start
 - every register read after reset, written and read back, STATUS ignoring writes, N of 11 and 17 refused and flagged, a new N restarting once and the same N not at all, mode 3
+- a band step in lock from word 231 (band, word less 0x73000 and gear at one edge, gear and lock kept for 32 cycles, gear closing after) and none after a BAND write with a step of 0; the two rail cases write a step of 0 first, since a locked word at a rail now steps the band
 - with the sequencer: lock after the window, loss on a long run and the gear restarting, a start loading BAND and INTEG, a start without skip holding the word and gains through the searches, a new N starting band search, no `fc_en`, `div_rst` or forced word up to the first lock of a skip start and lock kept with the lock check counting after it, and `m`, `sw` and lock changing at one edge after a write of N
 
 After the hand-over the testbench's ripple counter takes the loop to be in lock at N, counting M a reference cycle while `fc_en` is high, and it reads a fixed 0x2a5 through the searches.
