@@ -559,7 +559,7 @@ module tb_sairo_seq;
     join
     check(steps == 1 && moved == 1 && pulses == 1 && shift_pulses == 1 && shifting &&
           state == LOCKED && lock && unlocked == 0,
-          $sformatf("band step: word 230 steps the band up once (%0d steps, %0d acquires, %0d pulses)",
+          $sformatf("band step: word 230 steps the band up once (%0d, %0d acquires, %0d pulses)",
                     steps, pulses, shift_pulses));
     bb_run(20);
     check(lock && !lol && shifting && unlocked == 0,

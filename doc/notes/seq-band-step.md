@@ -33,4 +33,14 @@ The wrapper's `din` and `dout` are unchanged. The sequencer's port list grows by
 - `make rtl-test`: the core self-check starts locked at word 231 and sees the band, the word (less 0x73000) and the gear change at one edge, the gear on with lock held for 32 cycles and closing after, and no step after a BAND write with a step of 0. Its reference model of the word follows the step. The two rail cases write a band step of 0 first, because a locked word at the rail now steps the band. 190 passed, 0 failed.
 - `make -f tests/model/model.mk model-test`: the recorded closed loop around the logic bench's behavioural analog (band step 113.7 LSB against the stored 115) drifts at 20 kHz a cycle in track with `ki` = 400. It made two steps up and two down with lock held throughout, and the same drift with a band step of 0 lost lock and went to band search. The model replays every edge bit-exact.
 
+We also ran the self-checks on copies of the RTL with each of these faults, and each failed the cases named:
+
+| fault | failing cases |
+|---|---|
+| run counter not held after the step | the run of 20 after the step, one step only |
+| step only above 230, not at it | the step at 230 and the two after it |
+| no band move on a step down | the step at 24 |
+| gear not kept on after the step | gear kept 32 cycles with lock held |
+| word not moved at the step | the band step edge, the model of the word |
+
 Not run: the loop model's drift case over temperature and supply, and any transistor run of a band step.
