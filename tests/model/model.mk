@@ -2,8 +2,8 @@
 # The including Makefile keeps its own default goal.
 MODEL_SAVED_GOAL := $(.DEFAULT_GOAL)
 
-MODEL_RTL_SOURCES := rtl/sairo_core.sv rtl/sairo_regs.sv rtl/sairo_seq.sv rtl/sairo_dlf.sv \
-  rtl/sairo_pico.sv rtl/sairo_dsm.sv
+MODEL_RTL_SOURCES := rtl/sairo_cosim.v rtl/sairo_core.sv rtl/sairo_regs.sv rtl/sairo_seq.sv \
+  rtl/sairo_dlf.sv rtl/sairo_pico.sv rtl/sairo_dsm.sv
 MODEL_BUILD ?= build
 MODEL_TEST_DIR := $(MODEL_BUILD)/model-test
 

@@ -9,7 +9,12 @@ STRAPS = ("band", "integ", "kp", "ki", "mode", "n", "skip")
 INPUTS = ("cycle", "bb", "cnt", "divclk", "we", "addr", "wdata")
 OUTPUTS = ("kpen", "band", "ith", "ibin", "m", "sw", "fc_en", "fc_clr", "bias_en", "ki", "gear",
            "div_rst", "lock", "word", "kp", "code", "state", "lol", "ref_missing", "cal_done",
-           "cal_failed", "rdata")
+           "cal_failed", "rdata", "dout")
+
+# sairo_cosim dout fields, LSB first
+DOUT = (("kpen", 7), ("band", 6), ("ith", 15), ("ibin", 4), ("m", 4), ("sw", 1), ("fc_en", 1),
+        ("fc_clr", 1), ("bias_en", 1), ("ki", 10), ("gear", 1), ("div_rst", 1), ("lock", 1),
+        ("word", 8))
 
 
 class RecordError(Exception):
@@ -51,9 +56,22 @@ def read_record(path):
     return straps, rows
 
 
+def unpack(dout):
+    fields = {}
+    for name, width in DOUT:
+        fields[name] = dout & ((1 << width) - 1)
+        dout >>= width
+    return fields
+
+
 def replay(straps, rows):
-    """First (cycle, field, recorded, model) that differs, or None."""
+    """First (cycle, field, recorded, model) that differs, or None.
+
+    One model takes every input and is compared with the core. A second takes the same
+    inputs without the register writes, as the wrapper does, and is compared with dout.
+    """
     logic = Logic(straps)
+    wrapped = Logic(straps)
     offset = len(INPUTS)
     for row in rows:
         cycle, bb, cnt, falls, we, addr, wdata = row[:offset]
@@ -62,10 +80,15 @@ def replay(straps, rows):
         else:
             logic.read(addr)
         out = logic.cycle(bb=bb, cnt=cnt, divclk=falls)
-        for index, name in enumerate(OUTPUTS):
+        for index, name in enumerate(OUTPUTS[:-1]):
             model = int(getattr(out, name))
             if model != row[offset + index]:
                 return cycle, name, row[offset + index], model
+        out = wrapped.cycle(bb=bb, cnt=cnt, divclk=falls)
+        for name, value in unpack(row[-1]).items():
+            model = int(getattr(out, name))
+            if model != value:
+                return cycle, f"dout {name}", value, model
     return None
 
 

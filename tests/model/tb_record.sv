@@ -69,6 +69,15 @@ module tb_record;
     .code, .word, .kp_at_ceiling, .cal_failed, .cal_done, .lock, .lol, .ref_missing, .state
   );
 
+  // The wrapper runs beside the core on the same inputs, with its register port tied off.
+  logic [52:0] din;
+  logic [60:0] dout;
+
+  assign din = {strap_skip, divclk, strap_n, strap_mode, strap_ki, strap_kp, strap_integ,
+                strap_band, cnt, bb, rst_n, clk};
+
+  sairo_cosim wrap (.din, .dout);
+
   logic_analog analog (
     .clk, .bb (bb_analog), .divclk, .cnt, .kpen, .band, .ith, .ibin, .m, .sw, .fc_en, .fc_clr,
     .div_rst, .bias_en
@@ -135,8 +144,8 @@ module tb_record;
               falls_at_edge - falls_before, we_taken, addr_taken, data_taken);
       $fwrite(fd, " %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", kpen, band, ith,
               ibin, m, sw, fc_en, fc_clr, bias_en, ki, gear, div_rst, lock, word[19:12]);
-      $fwrite(fd, " %0d %0d %0d %0d %0d %0d %0d %0d\n", kp, code, state, lol, ref_missing,
-              cal_done, cal_failed, reg_rdata);
+      $fwrite(fd, " %0d %0d %0d %0d %0d %0d %0d %0d %0d\n", kp, code, state, lol, ref_missing,
+              cal_done, cal_failed, reg_rdata, dout);
       line++;
     end
     falls_before = falls_at_edge;
@@ -207,7 +216,7 @@ module tb_record;
             strap_integ, strap_kp, strap_ki, strap_mode, strap_n, strap_skip);
     $fwrite(fd, "# cycle bb cnt divclk we addr wdata kpen band ith ibin m sw fc_en fc_clr bias_en");
     $fwrite(fd, " ki gear div_rst lock word kp code state lol ref_missing cal_done cal_failed");
-    $fwrite(fd, " rdata\n");
+    $fwrite(fd, " rdata dout\n");
 
     wait (rst_n);
     if (falls < 3) begin

@@ -32,6 +32,11 @@ class Replay(unittest.TestCase):
         rows[2500][index] ^= 1
         self.assertEqual(replay.replay(self.straps, rows)[:2], (2500, "kpen"))
 
+    def test_planted_dout(self):
+        rows = copy.deepcopy(self.rows[:3000])
+        rows[2700][-1] ^= 1 << 52
+        self.assertEqual(replay.replay(self.straps, rows)[:2], (2700, "dout lock"))
+
     def test_planted_input(self):
         rows = copy.deepcopy(self.rows[:3000])
         flipped = next(k for k in range(2000, 3000) if self.rows[k][5] == 0)
@@ -84,6 +89,9 @@ class Replay(unittest.TestCase):
         self.assertTrue({0, 1, 2} <= falls and max(falls) > 8, f"divider edges a cycle {falls}")
         modes = {row[6] & 3 for row in rows if row[4] and row[5] == 0}
         self.assertEqual(modes, {0, 1, 2, 3}, "modes written")
+        wrapped = [replay.unpack(row[-1]) for row in rows]
+        for flag in ("lock", "gear", "div_rst", "fc_en"):
+            self.assertIn(1, [fields[flag] for fields in wrapped], f"dout {flag}")
 
     def test_band_steps_in_lock(self):
         band = column(self.rows, "band")
