@@ -23,7 +23,7 @@ def centred(whole):
 class Regs:
     """sairo_regs: register port, presets from the straps, fields."""
 
-    __slots__ = ("mode", "n", "skip", "n_refused", "band_q", "band_step", "integ_q", "kp_q",
+    __slots__ = ("mode", "n", "skip", "n_refused", "band_q", "band_step_q", "integ_q", "kp_q",
                  "ki_q", "step_q", "lockcfg_q", "restart", "kp_load", "ki_load", "reg_rdata",
                  "kp_rate", "ki_rate", "gear_step", "kp_ceiling", "ki_ratio",
                  "lock_window", "lol_run", "gear_changes", "gear_limit")
@@ -35,7 +35,7 @@ class Regs:
         self.skip = straps["skip"]
         self.n_refused = int(strap_n < 12 or strap_n > 16)
         self.band_q = straps["band"]
-        self.band_step = BAND_STEP_RESET
+        self.band_step_q = BAND_STEP_RESET
         self.integ_q = straps["integ"]
         self.kp_q = straps["kp"]
         self.ki_q = straps["ki"]
@@ -74,7 +74,7 @@ class Regs:
                     | (pico.cal_failed << 3) | (pico.cal_done << 2) | (seq.lol_q << 1)
                     | seq.lock())
         if addr == BAND_REG:
-            return (self.band_step << 8) | core.seq.band_q
+            return (self.band_step_q << 8) | core.seq.band_q
         if addr == INTEG_REG:
             return core.dlf.word >> 12
         if addr == KP_REG:
@@ -106,7 +106,7 @@ class Regs:
                 self.n_refused = 1
         elif addr == BAND_REG:
             self.band_q = data & 0x3F
-            self.band_step = data >> 8
+            self.band_step_q = data >> 8
         elif addr == INTEG_REG:
             self.integ_q = data & 0xFF
         elif addr == KP_REG:
@@ -821,7 +821,8 @@ class Logic:
         missing = {"band", "integ", "kp", "ki", "mode", "n", "skip"} - set(straps)
         if missing:
             raise KeyError(f"straps without {', '.join(sorted(missing))}")
-        straps = {key: int(value) for key, value in straps.items()}
+        widths = {"band": 6, "integ": 8, "kp": 7, "ki": 10, "mode": 2, "n": 5, "skip": 1}
+        straps = {key: int(straps[key]) & ((1 << width) - 1) for key, width in widths.items()}
         self.regs = regs = Regs(straps)
         self.seq = Seq(regs.skip, regs.n, regs.band_q)
 
@@ -880,9 +881,9 @@ class Logic:
         rdata = regs.read_data(self.addr, self)
 
         seq.clock(bb, cnt, regs.skip, regs.n, restart, hold, regs.band_q, regs.lock_window,
-                  regs.lol_run, gear, dlf.word >> 12, regs.band_step != 0)
+                  regs.lol_run, gear, dlf.word >> 12, regs.band_step_q != 0)
         word_next = dlf.clock(bb, hold, regs.integ_q, restart and regs.skip, force_word,
-                              force_int, acquire, shift_up, shift_down, shifting, regs.band_step,
+                              force_int, acquire, shift_up, shift_down, shifting, regs.band_step_q,
                               kp, ki, regs.gear_step, regs.gear_changes, regs.gear_limit)
         pico.clock(bb, mode == 0 and not gear and not force_word, restart, regs.kp_load,
                    regs.ki_load, regs.kp_q, regs.ki_q, regs.kp_rate, regs.ki_rate,
