@@ -38,10 +38,12 @@ The record runs from reset through band search, integral search, divider reset, 
 
 ## Cost
 
-Measured on this machine with Python 3.11, one thread, after 2000 cycles of settling in lock with random `bb`:
+Measured on this machine with Python 3.11, one thread, best of five runs of 60000 cycles after 2000 cycles of settling in lock with random `bb`, with a load average near 5 from other jobs:
 
 | mode | microseconds a cycle |
 |---|---|
-| track, `cycle()` | 7.3 |
-| calibrate, `cycle()` | 10.2 |
-| the recorded sequence, `cycle()` with a register address at every edge | 14.4 |
+| track, `cycle()` or `cycle_fast()` | 7.7 |
+| calibrate, `cycle()` | 8.4 |
+| the recorded sequence, `cycle()` with a register address at every edge | 12.0 |
+
+Earlier runs under a heavier load gave up to 14 microseconds a cycle in either mode.
