@@ -42,16 +42,16 @@ module sairo_dlf (
   logic [19:0] step;
   logic [20:0] word_up;
   logic [20:0] floor_down;
-  logic [20:0] band_word;
-  logic [20:0] band_up;
-  logic [20:0] band_floor;
+  logic [20:0] shift_size;
+  logic [20:0] shift_sum;
+  logic [20:0] shift_floor;
 
-  assign step       = gear ? {6'd0, gear_step, 12'd0} : {10'd0, ki};
-  assign word_up    = {1'b0, word} + {1'b0, step};
-  assign floor_down = {1'b0, WORD_MIN} + {1'b0, step};
-  assign band_word  = {1'b0, band_step, 12'd0};
-  assign band_up    = {1'b0, word} + band_word;
-  assign band_floor = {1'b0, WORD_MIN} + band_word;
+  assign step        = gear ? {6'd0, gear_step, 12'd0} : {10'd0, ki};
+  assign word_up     = {1'b0, word} + {1'b0, step};
+  assign floor_down  = {1'b0, WORD_MIN} + {1'b0, step};
+  assign shift_size  = {1'b0, band_step, 12'd0};
+  assign shift_sum   = {1'b0, word} + shift_size;
+  assign shift_floor = {1'b0, WORD_MIN} + shift_size;
 
   always_comb begin
     if (!rst_n || load)
@@ -59,9 +59,9 @@ module sairo_dlf (
     else if (force_word)
       word_next = centred(force_int);
     else if (shift_up)
-      word_next = ({1'b0, word} < band_floor) ? WORD_MIN : word - band_word[19:0];
+      word_next = ({1'b0, word} < shift_floor) ? WORD_MIN : word - shift_size[19:0];
     else if (shift_down)
-      word_next = (band_up > {1'b0, WORD_MAX}) ? WORD_MAX : band_up[19:0];
+      word_next = (shift_sum > {1'b0, WORD_MAX}) ? WORD_MAX : shift_sum[19:0];
     else if (hold)
       word_next = word;
     else if (!bb)

@@ -125,7 +125,7 @@ The testbench `tests/rtl/tb_sairo_core.sv` runs the core with the sequencer in s
 - calibration failure at the kp floor, the window dropped off the floor (3000 updates, 100 equal samples, 3000 more), noisy pushes into the kp floor, the ki floor and the ki top rail that must fail, `kp` and `ki` at their floors moving away that must not (`ki` at 1 with lag-2 correlation +0.6, and +0.2 over two windows), register gains kept on failure, a start after failure
 - `cal_done` at exactly 65536 updates and its clearing by a start
 - every register read after reset, written and read back, STATUS ignoring writes, N of 11 and 17 refused and flagged, a new N restarting once and the same N not at all, mode 3
-- a band step in lock from word 231 (band, word less 0x73000 and gear at one edge, gear and lock kept for 32 cycles, gear closing after) and none after a BAND write with a step of 0; the two rail cases write a step of 0 first, since a locked word at a rail now steps the band
+- a band step in lock from word 231 (band, word less 0x73000 and gear at one edge, gear and lock kept for 32 cycles, gear closing after) and none after a BAND write with a step of 0 (the two rail cases write a step of 0 first, since a locked word at a rail now steps the band)
 - with the sequencer: lock after the window, loss on a long run and the gear restarting, a start loading BAND and INTEG, a start without skip holding the word and gains through the searches, a new N starting band search, no `fc_en`, `div_rst` or forced word up to the first lock of a skip start and lock kept with the lock check counting after it, and `m`, `sw` and lock changing at one edge after a write of N
 
 After the hand-over the testbench's ripple counter takes the loop to be in lock at N, counting M a reference cycle while `fc_en` is high, and it reads a fixed 0x2a5 through the searches.
