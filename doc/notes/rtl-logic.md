@@ -146,13 +146,13 @@ Five faults are kept as patches, each applied with `patch -p1` to a copy of the 
 
 | patch | fault | failed cases when run | `logic.failures` (`tclsh tb/logic.tcl` on the copy) |
 |---|---|---|---|
-| `tests/faults/rtl_integral_sign.patch` | integral path moves the word the wrong way | 15, the gear step cases among them | 77 |
+| `tests/faults/rtl_integral_sign.patch` | integral path moves the word the wrong way | 16, the gear step cases among them | 77 |
 | `tests/faults/rtl_dsm_latency.patch` | one more cycle before the modulator | 2, the latency case and the model | 6 |
 | `tests/faults/rtl_top_clamp.patch` | no clamp at the top rail | 4 | 5 |
 | `tests/faults/rtl_gear_one_change.patch` | gear ends at the first change | 11 | 65 |
 | `tests/faults/rtl_pico_in_gear.patch` | PICO runs in the gear | 2, the 1001-edge gear case and the done count | 3 |
 
-The clean tree gives `logic.failures` = 1 in the same run. `tests/faults/pico_lag_inverted.patch` gave 37 (loop 14, core 23).
+The failed cases were counted again after the band step in lock was added (the band step case is the one more for the integral sign). The `logic.failures` column and what follows are from the earlier run. The clean tree gives `logic.failures` = 1 in that run. `tests/faults/pico_lag_inverted.patch` gave 37 (loop 14, core 23).
 
 The first loop's list had 14 faults. These eight of them are no longer claimed, because no file reruns them: the `ki` LMS sign, a first-order modulator, no clamp at the bottom rail, hold not parking `kpen`, `kp` and `ki` swapped in `dout` (`kp` has left `dout`), a ceiling of 65, the PICO limit one code above the ceiling, and a `ki` step half the set size.
 
