@@ -1,0 +1,169 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tb lib noise.tcl]
+set cases [file join $root tests cases]
+
+proc near {expected actual} {
+    set tolerance [lindex $expected end]
+    set values [lrange $expected 0 end-1]
+    if {[llength $values] != [llength $actual]} { return 0 }
+    foreach v $values a $actual {
+        if {![string is double -strict $a] || abs($a - $v) > $tolerance} { return 0 }
+    }
+    return 1
+}
+customMatch near near
+
+# Edges of a ring of period (s) over cycles, eight crossing classes with fixed offsets, steps
+# {time shift ...} added to every later edge, a slow quadratic drift and drive values (a ramp that
+# starts at a given time) weighted by gain.
+proc ring_list {period cycles steps {gain 0.0} {ramp_start 1e9}} {
+    set offsets {0 1.1e-12 -0.7e-12 0.4e-12 2.0e-12 -1.3e-12 0.2e-12 0.9e-12}
+    set edges {}
+    set drive {}
+    for {set m 0} {$m < 8 * $cycles} {incr m} {
+        set class [expr {($m * 3) % 8}]
+        set t [expr {1e-9 + $m * $period / 8.0 + [lindex $offsets $class] + 1e-26 * $m * $m}]
+        foreach {ts shift} $steps {
+            if {$t > $ts} { set t [expr {$t + $shift}] }
+        }
+        set u [expr {$t > $ramp_start ? ($t - $ramp_start) * 1e-3 : 0.0}]
+        set t [expr {$t + $gain * $u}]
+        lappend edges [list $t $class]
+        lappend drive $u
+    }
+    return [list $edges $drive]
+}
+
+# KICK SHIFTS
+test shifts-known {two kicks of opposite sign are read with their size and sign} -match near -body {
+    lassign [ring_list 250e-12 60 {4.01e-9 0.30e-12 9.03e-9 -0.20e-12}] edges
+    set fit [noise::kick_shifts $edges {4.01e-9 9.03e-9} 250e-12 250e-12]
+    set result {}
+    foreach s [dict get $fit shifts] { lappend result [expr {$s * 1e12}] }
+    set result
+} -result {0.30 -0.20 0.002}
+
+test shifts-period {the period is fitted, not taken from the estimate} -match near -body {
+    lassign [ring_list 251e-12 60 {4.01e-9 0.30e-12}] edges
+    expr {[dict get [noise::kick_shifts $edges {4.01e-9} 250e-12 250e-12] period] * 1e12}
+} -result {251.0 0.01}
+
+test shifts-drive {the part carried by the drive is split from the step} -match near -body {
+    lassign [ring_list 250e-12 80 {4.01e-9 0.30e-12} -2.0e-3 12.0e-9] edges drive
+    set fit [noise::kick_shifts $edges {4.01e-9} 250e-12 250e-12 $drive]
+    list [expr {[lindex [dict get $fit shifts] 0] * 1e12}] [expr {[dict get $fit drive_gain] * 1e3}]
+} -result {0.30 -2.0 0.005}
+
+test shifts-missing-edge {a missing crossing fails} -returnCodes error -match glob -body {
+    lassign [ring_list 250e-12 60 {4.01e-9 0.30e-12}] edges
+    noise::kick_shifts [lreplace $edges 100 100] {4.01e-9} 250e-12 250e-12
+} -result {*breaks the order*}
+
+test shifts-garbled {a garbled edge time fails} -returnCodes error -match glob -body {
+    lassign [ring_list 250e-12 60 {4.01e-9 0.30e-12}] edges
+    noise::kick_shifts [lreplace $edges 50 50 [list abc [lindex $edges 50 1]]] {4.01e-9} 250e-12 250e-12
+} -result {*not a finite number*}
+
+test shifts-late-kick {a kick with no settled cycles after it fails} -returnCodes error -match glob -body {
+    lassign [ring_list 250e-12 20 {}] edges
+    noise::kick_shifts $edges {5.9e-9} 250e-12 250e-12
+} -result {*no settled cycles after*}
+
+# RING EDGES
+test ring-edges {eight differential crossings a cycle in ring order, rise of ph_k first} -body {
+    set period 250e-12
+    set table [dict create time {}]
+    for {set i 0} {$i <= 600} {incr i} { dict lappend table time [expr {$i * 1e-12}] }
+    for {set k 0} {$k < 8} {incr k} {
+        set values {}
+        foreach t [dict get $table time] {
+            lappend values [expr {0.2 + 0.2 * sin(2 * acos(-1) * ($t / $period - $k / 8.0) - 1.0)}]
+        }
+        dict set table v(ph$k) $values
+    }
+    set steps {}
+    set edges [noise::ring_edges $table]
+    foreach a [lrange $edges 0 14] b [lrange $edges 1 15] {
+        lappend steps [expr {([lindex $b 1] - [lindex $a 1] + 8) % 8}]
+    }
+    lsort -unique $steps
+} -result 1
+
+# KICK PLAN
+test plan-spread {twenty kicks over the eight nodes leave no phase gap over 1.5/20 of a cycle} -body {
+    set phases [lsort -real [noise::folded [noise::spread 20] 20]]
+    set gap [expr {1.0 + [lindex $phases 0] - [lindex $phases end]}]
+    foreach a [lrange $phases 0 end-1] b [lrange $phases 1 end] { set gap [expr {max($gap, $b - $a)}] }
+    expr {$gap < 1.5 / 20}
+} -result 1
+
+test plan-double {the double kick is followed by a single kick on the same node a whole number of cycles later} -body {
+    lassign [noise::plan 250e-12] plan
+    set double {}
+    foreach {node t q} $plan {
+        if {$double ne ""} {
+            set cycles [expr {($t - [lindex $double 1]) / 250e-12}]
+            return [list $node [expr {abs($cycles - round($cycles)) < 1e-6}] [expr {[lindex $double 2] / $q}]]
+        }
+        if {$node ne "vr" && $q > $noise::charge} { set double [list $node $t $q] }
+    }
+} -result {ph0 1 2.0}
+
+# INTEGRALS
+test running-integral {integral of a ramp less its mean} -match near -body {
+    # values t over 0..2 s, mean 1: integral of t - 1 from 0 to T is T^2/2 - T
+    set times {0 0.5 1.0 1.5 2.0}
+    noise::running_integral $times $times {0.5 1.25 2.0}
+} -result {-0.375 -0.46875 0.0 1e-9}
+
+test cycle-jump {a step of a cycle-mean sequence, read in both directions} -match near -body {
+    set times {}
+    set up {}
+    set down {}
+    for {set i 0} {$i <= 100} {incr i} {
+        lappend times [expr {$i * 0.1}]
+        lappend up [expr {$i > 60 ? 1.0 : 0.0}]
+        lappend down [expr {$i > 60 ? 0.0 : 1.0}]
+    }
+    set marks {0.0 2.0 4.0 6.0 8.0 10.0}
+    list [noise::jump [noise::cycle_means $times $up $marks] 6.0] \
+        [noise::jump [noise::cycle_means $times $down $marks] 6.0]
+} -result {1.0 -1.0 0.03}
+
+# NETLIST AND NOISE TABLES
+test elements-ring {channel devices of a node with the net at their other end} -body {
+    set elements [noise::elements [file join $cases noise_ring.sp] sairo_ring]
+    list [noise::node_devices $elements ph0] [noise::node_devices $elements ph1]
+} -result {{npd0 vr nnd0 vss} {npd1 vr}}
+
+test elements-missing {a missing subcircuit fails} -returnCodes error -match glob -body {
+    noise::elements [file join $cases noise_ring.sp] sairo_dac
+} -result {no subcircuit sairo_dac*}
+
+test density-split {white density and flicker coefficient of a device and a resistor} -match near -body {
+    set table [noise::read_noise [file join $cases noise_table_good.dat]]
+    concat [noise::split_density $table n.x.m1] [noise::split_density $table r.x.r1]
+} -result {1.5e-15 1e-8 4e-18 0.0 1e-20}
+
+test density-flicker-scale {the flicker coefficient is density times frequency, not the density} -match near -body {
+    set table [noise::read_noise [file join $cases noise_table_good.dat]]
+    expr {[lindex [noise::split_density $table n.x.m1] 1] * 1e8}
+} -result {1.0 1e-6}
+
+test density-garbled {a garbled noise table fails} -returnCodes error -match glob -body {
+    noise::read_noise [file join $cases noise_table_garbled.dat]
+} -result {*}
+
+test density-missing {a missing noise table fails} -returnCodes error -match glob -body {
+    noise::read_noise [file join $cases noise_table_none.dat]
+} -result {*is missing}
+
+test density-no-device {a device absent from the table fails} -returnCodes error -match glob -body {
+    noise::split_density [noise::read_noise [file join $cases noise_table_good.dat]] n.x.m2
+} -result {no noise of n.x.m2*}
+
+cleanupTests
