@@ -1,16 +1,3 @@
-"""Phase-noise budget of the DCO from simulated kick sensitivities and device noise.
-
-The kick run gives the timing shift of the ring's edges per unit charge injected into a node at a
-phase of the cycle (the impulse sensitivity, here in seconds per coulomb). The .noise runs give each
-device's white density and flicker coefficient at bias points along the cycle. Each device's
-noise is cyclostationary, so its effective sensitivity is the node's sensitivity at that phase
-less that of the net at the device's other end. White noise then adds a random walk of timing
-(white FM) set by the cycle mean of g^2 S, and flicker adds 1/f^3 phase noise set by the square of
-the cycle mean of g sqrt(K), the time-variant phase-noise formulation ("A general theory of phase
-noise in electrical oscillators", sections on the ISF and on 1/f^3 corners). It is an estimate:
-ngspice has no periodic noise analysis.
-"""
-
 import json
 import math
 import sys
@@ -102,6 +89,14 @@ def isf_at(samples, phase):
 
 
 # BUDGET
+# The kick run gives the timing shift of the edges per charge injected into a node at a phase of
+# the cycle (the impulse sensitivity, in s/C). Each device's noise is cyclostationary, so at each
+# bias point its sensitivity is that of its node at that phase less that of the net at its other
+# end. White noise adds a random walk of timing whose rate c is half the cycle mean of g^2 S, so
+# L(f) = f0^2 c / f^2. Flicker, as K/f modulated along the cycle, gives a timing rate whose density
+# is the square of the cycle mean of g sqrt(K) over f, so L(f) = f0^2 A / (2 f^3). This is the
+# time-variant formulation of "A general theory of phase noise in electrical oscillators"
+# (sections on the impulse sensitivity function and on 1/f^3 noise), with g = Gamma / (q_max w0).
 
 def sources(measured):
     """Per group: white-FM coefficient (s^2/s) and flicker coefficient (s^2, frequency noise

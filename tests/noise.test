@@ -166,4 +166,33 @@ test density-no-device {a device absent from the table fails} -returnCodes error
     noise::split_density [noise::read_noise [file join $cases noise_table_good.dat]] n.x.m2
 } -result {no noise of n.x.m2*}
 
+
+# VR STEPS
+# Cycle means of vr with a decay from the preset and two steps of 1.0 and -0.5 mV, tau 0.5 ns
+proc vr_means {tau} {
+    set means {}
+    for {set i 0} {$i < 60} {incr i} {
+        set ta [expr {$i * 250e-12}]
+        set tb [expr {$ta + 250e-12}]
+        set sum 0.0
+        for {set s 0} {$s < 50} {incr s} {
+            set t [expr {$ta + ($s + 0.5) * 5e-12}]
+            set v [expr {0.43 + 2e-3 * exp(-$t / $tau)}]
+            if {$t > 5.1e-9} { set v [expr {$v + 1.0e-3 * exp(-($t - 5.1e-9) / $tau)}] }
+            if {$t > 10.2e-9} { set v [expr {$v - 0.5e-3 * exp(-($t - 10.2e-9) / $tau)}] }
+            set sum [expr {$sum + $v}]
+        }
+        lappend means $ta $tb [expr {$sum / 50}]
+    }
+    return $means
+}
+
+test vr-steps {time constant and both steps with their signs} -match near -body {
+    lassign [noise::vr_steps [vr_means 0.5e-9] {5.1e-9 10.2e-9}] tau steps
+    list [expr {$tau * 1e9}] [expr {[lindex $steps 0] * 1e3}] [expr {[lindex $steps 1] * 1e3}]
+} -result {0.5 1.0 -0.5 0.02}
+
+test vr-steps-too-few {too few cycles for the kicks fails} -returnCodes error -match glob -body {
+    noise::vr_fit [lrange [vr_means 0.5e-9] 0 14] {0.2e-9 0.4e-9 0.6e-9} 0.5e-9
+} -result {*cycles of vr for*}
 cleanupTests

@@ -283,7 +283,7 @@ proc noise::running_integral {times values at} {
     return $result
 }
 
-# Mean of values over each whole cycle between successive times in marks: {t_mid mean ...}
+# Mean of values over each whole cycle between successive times in marks: {start end mean ...}
 proc noise::cycle_means {times values marks} {
     measure::check_edges $marks "cycle marks"
     set mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
@@ -291,37 +291,108 @@ proc noise::cycle_means {times values marks} {
     set result {}
     foreach ta [lrange $marks 0 end-1] tb [lrange $marks 1 end] \
             ia [lrange $areas 0 end-1] ib [lrange $areas 1 end] {
-        lappend result [expr {0.5 * ($ta + $tb)}] [expr {($ib - $ia) / ($tb - $ta) + $mean}]
+        lappend result $ta $tb [expr {($ib - $ia) / ($tb - $ta) + $mean}]
     }
     return $result
 }
 
-# Step of a cycle-mean sequence {t mean ...} at time t: the first whole cycle after t less the
-# last whole cycle before it
-proc noise::jump {means t} {
+# Mean of the last whole cycle that ends by t
+proc noise::mean_before {means t} {
     set before {}
-    set after {}
-    foreach {tm m} $means {
-        if {$tm < $t} { set before $m } elseif {$after eq ""} { set after $m }
-    }
-    if {$before eq "" || $after eq ""} { error "no whole cycle on both sides of $t s" }
-    return [expr {$after - $before}]
-}
-
-# Integral of a cycle-mean sequence less its value before t, from t over span (s)
-proc noise::excess_area {means t span} {
-    set before {}
-    set area 0.0
-    set previous {}
-    foreach {tm m} $means {
-        if {$tm < $t} { set before $m; set previous $tm; continue }
-        if {$before eq ""} { error "no whole cycle before $t s" }
-        if {$tm > $t + $span} break
-        set area [expr {$area + ($m - $before) * ($tm - $previous)}]
-        set previous $tm
+    foreach {ta tb m} $means {
+        if {$tb <= $t} { set before $m }
     }
     if {$before eq ""} { error "no whole cycle before $t s" }
+    return $before
+}
+
+# Step of a cycle-mean sequence {start end mean ...} at t: the first whole cycle after t less the
+# last whole cycle before it
+proc noise::jump {means t} {
+    set before [noise::mean_before $means $t]
+    foreach {ta tb m} $means {
+        if {$ta >= $t} { return [expr {$m - $before}] }
+    }
+    error "no whole cycle after $t s"
+}
+
+# Integral of a cycle-mean sequence less its last whole cycle before t, over the cycles that
+# start within span (s) after t
+proc noise::excess_area {means t span} {
+    set before [noise::mean_before $means $t]
+    set area 0.0
+    set cycles 0
+    foreach {ta tb m} $means {
+        if {$ta >= $t && $ta < $t + $span} {
+            set area [expr {$area + ($m - $before) * ($tb - $ta)}]
+            incr cycles
+        }
+    }
+    if {$cycles == 0} { error "no whole cycle after $t s" }
     return $area
+}
+
+# VR STEPS
+# The cycle means of vr are fitted as a constant, the decay from the preset and, for each kick, a
+# step a_j, all decaying with one time constant tau and averaged over each cycle. A line in place
+# of the decay from the preset trades off against the sum of the kick steps. tau is chosen by golden-section search for the least
+# residual. Means {start end mean ...}, centres {time ...}. Returns {tau {a_j ...} residual}.
+proc noise::vr_steps {means centres} {
+    set low 0.05e-9
+    set high 5e-9
+    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    set a [expr {$high - $ratio * ($high - $low)}]
+    set b [expr {$low + $ratio * ($high - $low)}]
+    set fa [lindex [noise::vr_fit $means $centres $a] 1]
+    set fb [lindex [noise::vr_fit $means $centres $b] 1]
+    for {set k 0} {$k < 40} {incr k} {
+        if {$fa < $fb} {
+            set high $b
+            set b $a
+            set fb $fa
+            set a [expr {$high - $ratio * ($high - $low)}]
+            set fa [lindex [noise::vr_fit $means $centres $a] 1]
+        } else {
+            set low $a
+            set a $b
+            set fa $fb
+            set b [expr {$low + $ratio * ($high - $low)}]
+            set fb [lindex [noise::vr_fit $means $centres $b] 1]
+        }
+    }
+    set tau [expr {0.5 * ($low + $high)}]
+    if {$tau < 0.06e-9 || $tau > 4.9e-9} { error "vr time constant [expr {$tau * 1e9}] ns lies at the search limit" }
+    lassign [noise::vr_fit $means $centres $tau] steps residual
+    return [list $tau $steps $residual]
+}
+
+# Least-squares steps of vr for a time constant tau: {steps rms}
+proc noise::vr_fit {means centres tau} {
+    set rows {}
+    set values {}
+    set t0 [lindex $means 0]
+    foreach {ta tb m} $means {
+        set row [list 1.0 [expr {exp(-(0.5 * ($ta + $tb) - $t0) / $tau)}]]
+        foreach tj $centres {
+            if {$tb <= $tj} {
+                lappend row 0.0
+            } else {
+                set start [expr {max($ta, $tj)}]
+                lappend row [expr {$tau * (exp(-($start - $tj) / $tau) - exp(-($tb - $tj) / $tau)) / ($tb - $ta)}]
+            }
+        }
+        lappend rows $row
+        lappend values $m
+    }
+    if {[llength $rows] < 2 * [llength [lindex $rows 0]]} { error "[llength $rows] cycles of vr for [llength [lindex $rows 0]] unknowns" }
+    set solution [noise::least_squares $rows $values]
+    set sum 0.0
+    foreach row $rows v $values {
+        set fit 0.0
+        foreach x $row c $solution { set fit [expr {$fit + $x * $c}] }
+        set sum [expr {$sum + ($v - $fit) ** 2}]
+    }
+    return [list [lrange $solution 2 end] [expr {sqrt($sum / [llength $rows])}]]
 }
 
 # Kick results from the kick run's table and plan {node time charge ...}: for each kick its
@@ -347,19 +418,14 @@ proc noise::analyse_kicks {table plan period} {
         if {[lindex $item 1] == 0} { lappend marks [lindex $item 0] }
     }
     set means [noise::cycle_means $times $vr $marks]
-    set tau {}
-    foreach {node t q} $plan centre $centres {
-        if {$node ne "vr"} continue
-        set a [noise::jump $means $centre]
-        if {$a <= 0} { error "vr kick at $centre s gave no vr step" }
-        lappend tau [expr {[noise::excess_area $means $centre [expr {10 * $period}]] / $a}]
+    lassign [noise::vr_steps $means $centres] tau steps
+    foreach {node t q} $plan step $steps {
+        if {$node eq "vr" && $step <= 0} { error "the vr kick at $t s gave no vr step" }
     }
-    if {$tau eq ""} { error "no vr kick to read the slow part from" }
-    set tau [expr {[tcl::mathop::+ {*}$tau] / [llength $tau]}]
 
     set result {}
-    foreach {node t q} $plan centre $centres step [dict get $fit shifts] {
-        set slow [expr {$gain * [noise::jump $means $centre] * $tau}]
+    foreach {node t q} $plan centre $centres step [dict get $fit shifts] a $steps {
+        set slow [expr {$gain * $a * $tau}]
         if {$node eq "vr"} {
             set phase 0.0
         } else {

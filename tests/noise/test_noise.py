@@ -156,6 +156,17 @@ class Checks(unittest.TestCase):
             self.assertNotEqual(run.returncode, 0)
             self.assertIn("dac", run.stderr)
 
+    def test_cli_plot(self):
+        with tempfile.TemporaryDirectory() as tmp:
+            source = os.path.join(tmp, "m.json")
+            with open(source, "w") as fh:
+                json.dump(measurement(flat, devices={"nnd0": ("vss", 1e-22, 1e-16)}, dac=(1e-20, 1e-15)), fh)
+            png = os.path.join(tmp, "pn.png")
+            run = self.run_cli("plot", source, png)
+            self.assertEqual(run.returncode, 0, run.stderr)
+            with open(png, "rb") as fh:
+                self.assertEqual(fh.read(4), b"\x89PNG")
+
     def test_cli_missing_file_fails(self):
         run = self.run_cli("budget", os.path.join(CASES, "noise_measured_none.json"), "/dev/null")
         self.assertNotEqual(run.returncode, 0)
