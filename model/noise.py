@@ -200,13 +200,14 @@ def plot(measured, path, title=None):
     offsets = [10 ** (4 + 0.05 * i) for i in range(81)]
     fig, ax = plt.subplots(figsize=(6.4, 4.2))
     total = [0.0] * len(offsets)
-    for group, (c, a) in sorted(groups.items()):
-        for kind, index in (("thermal", 0), ("flicker", 1)):
+    for number, (group, (c, a)) in enumerate(sorted(groups.items())):
+        for kind, index, style in (("thermal", 0, "-"), ("flicker", 1, "--")):
             values = [phase_noise(f0, c, a, f)[index] for f in offsets]
             if max(values) <= 0:
                 continue
             total = [t + v for t, v in zip(total, values)]
-            ax.semilogx(offsets, [dbc(v) for v in values], lw=1.0, label=f"{group} {kind}")
+            ax.semilogx(offsets, [dbc(v) for v in values], style, color=f"C{number}", lw=1.0,
+                        label=f"{group} {kind}")
     ax.semilogx(offsets, [dbc(v) for v in total], "k", lw=2.0, label="total")
     ax.set_xlabel("offset (Hz)")
     ax.set_ylabel("L (dBc/Hz)")

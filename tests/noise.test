@@ -195,4 +195,19 @@ test vr-steps {time constant and both steps with their signs} -match near -body 
 test vr-steps-too-few {too few cycles for the kicks fails} -returnCodes error -match glob -body {
     noise::vr_fit [lrange [vr_means 0.5e-9] 0 14] {0.2e-9 0.4e-9 0.6e-9} 0.5e-9
 } -result {*cycles of vr for*}
+
+# KICK PULSE AND NODES
+test pulse-charge {the triangular pulse carries exactly its charge} -match near -body {
+    lassign [noise::pulse 1e-9 2e-15 4e-12] t0 i0 t1 i1 t2 i2
+    list [expr {0.5 * ($t2 - $t0) * $i1 * 1e15}] [expr {($t1 - $t0) * 1e12}]
+} -result {2.0 2.0 1e-9}
+
+test rise-class {the rise of ph5 is the fall of ph1 over ph5} -body {
+    list [noise::rise_class ph1] [noise::rise_class ph5]
+} -result {1 5}
+
+test rise-class-garbled {a node outside the ring fails} -returnCodes error -match glob -body {
+    noise::rise_class vr
+} -result {*is not ph0..ph7}
+
 cleanupTests
