@@ -1,4 +1,7 @@
-source [file join [file dirname [info script]] dco.tcl]
+# dco.tcl is sourced once only, because sourcing it again clears the tables of the codes search.
+if {![llength [info commands dco::codes_for]]} {
+    source [file join [file dirname [info script]] dco.tcl]
+}
 package require json
 package require json::write
 
@@ -11,7 +14,7 @@ namespace eval noise {
     variable charge 2e-15        ;# ring kick (C), near 1 % of a node's swing charge
     variable vr_charge 20e-15    ;# vr kick (C), about 1 mV on the 20 pF capacitor
     variable vr_kicks 1
-    variable vr_spacing 12       ;# cycles after a vr kick, about five vr time constants
+    variable vr_spacing 10       ;# cycles after the vr kick, about five vr time constants at tt
     variable width 4e-12         ;# base of the triangular kick pulse (s)
     variable phases 12           ;# bias points of the noise runs over one cycle
     variable sampler_cap 0.3e-15 ;# lane sampler input, the load of the dco bench's frequency runs
@@ -825,7 +828,7 @@ proc noise::bbpd_width {dir} {
 # MEASUREMENT
 # Kick run, noise runs along the cycle and the detector estimate at band and integ (the 4.0 GHz
 # codes), written to noise_measured.json in the bench folder, then model/noise.py turns them into
-# noise.json. vr is preset from the dco tables when they exist, else from the preset argument.
+# noise.json. vr is preset from the preset argument when given, else from the dco tables.
 # Returns the dict of noise.json.
 proc noise::measure {band integ {preset {}} {f_hz 4.0e9}} {
     variable root
@@ -834,13 +837,12 @@ proc noise::measure {band integ {preset {}} {f_hz 4.0e9}} {
     set started [clock milliseconds]
     set cpu_start [noise::cpu_seconds]
     set dir [spice::workdir noise]
-    if {$dco::presets ne ""} {
-        lassign [dco::predict $band $integ] vr
-        if {$dco::offset ne ""} { set vr [expr {$vr + $dco::offset}] }
-    } elseif {$preset ne ""} {
+    if {$preset ne ""} {
+        measure::check_numbers [list $preset] "vr preset"
         set vr $preset
     } else {
-        error "no vr preset: run dco::codes_for first or give one"
+        lassign [dco::predict $band $integ] vr
+        if {$dco::offset ne ""} { set vr [expr {$vr + $dco::offset}] }
     }
     set period [expr {1.0 / $f_hz}]
 
