@@ -120,7 +120,7 @@ test running-integral {integral of a ramp less its mean} -match near -body {
     noise::running_integral $times $times {0.5 1.25 2.0}
 } -result {-0.375 -0.46875 0.0 1e-9}
 
-test cycle-jump {a step of a cycle-mean sequence, read in both directions} -match near -body {
+test cycle-means {means over whole cycles of a step, rising and falling} -match near -body {
     set times {}
     set up {}
     set down {}
@@ -130,9 +130,10 @@ test cycle-jump {a step of a cycle-mean sequence, read in both directions} -matc
         lappend down [expr {$i > 60 ? 0.0 : 1.0}]
     }
     set marks {0.0 2.0 4.0 6.0 8.0 10.0}
-    list [noise::jump [noise::cycle_means $times $up $marks] 6.0] \
-        [noise::jump [noise::cycle_means $times $down $marks] 6.0]
-} -result {1.0 -1.0 0.03}
+    set rise [noise::cycle_means $times $up $marks]
+    set fall [noise::cycle_means $times $down $marks]
+    list [lindex $rise 8] [lindex $rise 11] [lindex $fall 8] [lindex $fall 11]
+} -result {0.0 0.975 1.0 0.025 1e-9}
 
 # NETLIST AND NOISE TABLES
 test elements-ring {channel devices of a node with the net at their other end} -body {

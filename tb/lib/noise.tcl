@@ -51,8 +51,8 @@ proc noise::spread {count} {
 }
 
 # Kick list {node time charge ...} for a ring of period (s): ring kicks cycling through the
-# nodes, one ring kick repeated at twice the charge, then the vr kicks. Returns the list and the
-# time at which the last kick has settled.
+# nodes, a kick of twice the charge and a single one whole cycles later at the same phase, then
+# the vr kicks. Returns the list and the end time of the run.
 proc noise::plan {period} {
     variable settle
     variable kicks
@@ -88,7 +88,8 @@ proc noise::pulse {t q width} {
 }
 
 # Kick deck: sairo_dco with the bias, the lane and divider buffers with the sampler input load of
-# the frequency runs that set the codes, the P bank parked and one ideal current source a kicked node
+# the frequency runs that set the codes, the P bank parked and one ideal current source on each
+# kicked node
 proc noise::kick_deck {dir band integ vr plan tstop} {
     variable root
     variable step
@@ -299,42 +300,6 @@ proc noise::cycle_means {times values marks} {
     return $result
 }
 
-# Mean of the last whole cycle that ends by t
-proc noise::mean_before {means t} {
-    set before {}
-    foreach {ta tb m} $means {
-        if {$tb <= $t} { set before $m }
-    }
-    if {$before eq ""} { error "no whole cycle before $t s" }
-    return $before
-}
-
-# Step of a cycle-mean sequence {start end mean ...} at t: the first whole cycle after t less the
-# last whole cycle before it
-proc noise::jump {means t} {
-    set before [noise::mean_before $means $t]
-    foreach {ta tb m} $means {
-        if {$ta >= $t} { return [expr {$m - $before}] }
-    }
-    error "no whole cycle after $t s"
-}
-
-# Integral of a cycle-mean sequence less its last whole cycle before t, over the cycles that
-# start within span (s) after t
-proc noise::excess_area {means t span} {
-    set before [noise::mean_before $means $t]
-    set area 0.0
-    set cycles 0
-    foreach {ta tb m} $means {
-        if {$ta >= $t && $ta < $t + $span} {
-            set area [expr {$area + ($m - $before) * ($tb - $ta)}]
-            incr cycles
-        }
-    }
-    if {$cycles == 0} { error "no whole cycle after $t s" }
-    return $area
-}
-
 # VR STEPS
 # The cycle means of vr are fitted as a constant, the decay from the preset and, for each kick, a
 # step a_j, all decaying with one time constant tau and averaged over each cycle. A line in place
@@ -415,7 +380,7 @@ proc noise::analyse_kicks {table plan period} {
     set period [dict get $fit period]
     set gain [dict get $fit drive_gain]
 
-    # vr jumps over whole ph0 cycles
+    # vr steps over whole ph0 cycles
     set marks {}
     foreach item $edges {
         if {[lindex $item 1] == 0} { lappend marks [lindex $item 0] }
