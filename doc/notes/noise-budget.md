@@ -61,7 +61,7 @@ The figures come from `signoff sim signoff/sairo.toml noise --corner tt` (and `s
 | `bbpd_noise_s` (ps) | 0.19 | 0.27 | 0.15 |
 | CPU of `noise::measure` (s) | 144 | 146 | 178 |
 
-The latch flicker terms lie 12 to 20 dB under the stage terms, and the ring's total ISF has a large mean, because a kick into a high node returns its charge to `vr` and the raised `vr` speeds the ring. A device between a node and `vr` loses most of that mean, since its noise current leaves `vr` as it enters the node.
+At tt the node sensitivity has a cycle mean of -43 s/C against an rms of 96 s/C, and nearly all of the mean (-39 s/C) is the slow part, because a kick into a high node returns its charge to `vr` and the raised `vr` speeds the ring. A device between a node and `vr` loses most of that mean, since its noise current leaves `vr` as it enters the node. The latch flicker terms lie 8 to 15 dB under the stage terms.
 
 The DAC and its bias set the DCO's white noise at every corner (see the note on the DAC bias noise). The ring's own devices give about 16 to 20 dB less, which is about 0.2 ps rms a reference cycle.
 
