@@ -211,4 +211,59 @@ test rise-class-garbled {a node outside the ring fails} -returnCodes error -matc
     noise::rise_class vr
 } -result {*is not ph0..ph7}
 
+
+# DETECTOR EDGES
+# A 0.7 V ramp over 20 ps from 100 ps, sampled every 0.5 ps
+proc ramp {start rise} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 600} {incr i} {
+        set t [expr {$i * 0.5e-12}]
+        lappend times $t
+        lappend values [expr {min(0.7, max(0.0, 0.7 * ($t - $start) / $rise))}]
+    }
+    return [list $times $values]
+}
+
+test edge-slope {slope of a 20 ps edge, not of a 40 ps one} -match near -body {
+    lassign [ramp 100e-12 20e-12] times fast
+    lassign [ramp 100e-12 40e-12] times slow
+    list [expr {[noise::edge_slope $times $fast 0.35] / 1e9}] [expr {[noise::edge_slope $times $slow 0.35] / 1e9}]
+} -result {35.0 17.5 0.01}
+
+test decision-time {outputs parting after the clock, whichever output falls} -match near -body {
+    lassign [ramp 100e-12 20e-12] times clock
+    lassign [ramp 150e-12 20e-12] times late
+    set high [lrepeat [llength $times] 0.7]
+    set low {}
+    foreach v $late { lappend low [expr {0.7 - $v}] }
+    list [expr {[noise::decision_time $times $clock $high $low 0.35] * 1e12}] \
+        [expr {[noise::decision_time $times $clock $low $high 0.35] * 1e12}]
+} -result {50.0 50.0 0.01}
+
+test decision-none {a sampler that never decides fails} -returnCodes error -match glob -body {
+    lassign [ramp 100e-12 20e-12] times clock
+    set high [lrepeat [llength $times] 0.7]
+    noise::decision_time $times $clock $high $high 0.35
+} -result {*made no decision*}
+
+# BIAS POINTS
+test bias-points {node voltages at quarter phases after the last whole cycle's rise of ph0} -match near -body {
+    set period 100e-12
+    set table [dict create time {}]
+    for {set i 0} {$i <= 1000} {incr i} { dict lappend table time [expr {$i * 1e-12}] }
+    foreach net {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 xdco.vr} k {0 1 2 3 4 5 6 7 0} {
+        set values {}
+        foreach t [dict get $table time] {
+            lappend values [expr {$net eq "xdco.vr" ? 0.43 : 0.2 + 0.2 * sin(2 * acos(-1) * ($t / $period - $k / 8.0))}]
+        }
+        dict set table v($net) $values
+    }
+    set edges {{200e-12 0} {300e-12 0} {400e-12 0} {500e-12 0}}
+    set points [noise::bias_points $table $edges $period 450e-12 4]
+    set result {}
+    foreach {phase point} $points { lappend result $phase [dict get $point ph0] }
+    lappend result [dict get [lindex $points 1] vr] [dict get [lindex $points 3] ph2]
+} -result {0.0 0.2 0.25 0.4 0.5 0.2 0.75 0.0 0.43 0.2 0.002}
+
 cleanupTests

@@ -729,6 +729,28 @@ proc noise::dac_sources {dir band integ vr} {
 }
 
 # DETECTOR NOISE
+
+# Slope (V/s) of the first rise of a waveform through level, over 2 ps either side
+proc noise::edge_slope {times values level} {
+    set cross [lindex [measure::crossings $times $values $level rise] 0]
+    if {$cross eq ""} { error "no rise through $level V" }
+    set dt 2e-12
+    return [expr {([noise::sample $times $values [expr {$cross + $dt}]] \
+        - [noise::sample $times $values [expr {$cross - $dt}]]) / (2 * $dt)}]
+}
+
+# Time from the first rise of the clock through level to the outputs parting by level (s)
+proc noise::decision_time {times clock outp outn level} {
+    set ck [lindex [measure::crossings $times $clock $level rise] 0]
+    if {$ck eq ""} { error "the sampler clock never rose" }
+    set split {}
+    foreach a $outp b $outn { lappend split [expr {abs($a - $b)}] }
+    foreach t [measure::crossings $times $split $level rise] {
+        if {$t > $ck} { return [expr {$t - $ck}] }
+    }
+    error "the sampler made no decision after its clock"
+}
+
 # The sense amplifier's input-referred white density comes from .noise at its balanced point
 # (clock high, both inputs at vdd/2). It is integrated over 1/(2 t_int), with t_int half the time
 # from the clock's mid-level to the outputs parting by vdd/2, since the input pair integrates only
@@ -758,20 +780,9 @@ proc noise::bbpd_width {dir} {
     incr runs
     set table [spice::read_table [file join $dir edges.dat]]
     set times [dict get $table time]
-    set dp [dict get $table v(xbbpd.dp)]
-    set cross [lindex [measure::crossings $times $dp $half rise] 0]
-    if {$cross eq ""} { error "the divider edge never reached the sampler input" }
-    set dt 2e-12
-    set slope [expr {([noise::sample $times $dp [expr {$cross + $dt}]] - [noise::sample $times $dp [expr {$cross - $dt}]]) / (2 * $dt)}]
-    set ck [lindex [measure::crossings $times [dict get $table v(xbbpd.ck)] $half rise] 0]
-    set split {}
-    foreach a [dict get $table v(xbbpd.sp)] b [dict get $table v(xbbpd.sn)] { lappend split [expr {abs($a - $b)}] }
-    set part {}
-    foreach t [measure::crossings $times $split $half rise] {
-        if {$t > $ck} { set part $t; break }
-    }
-    if {$ck eq "" || $part eq ""} { error "the sampler made no decision in the edge run" }
-    set t_int [expr {0.5 * ($part - $ck)}]
+    set slope [noise::edge_slope $times [dict get $table v(xbbpd.dp)] $half]
+    set t_int [expr {0.5 * [noise::decision_time $times [dict get $table v(xbbpd.ck)] \
+        [dict get $table v(xbbpd.sp)] [dict get $table v(xbbpd.sn)] $half]}]
 
     # input-referred density at the balanced point
     set lines [list "noise bbpd sampler" ".include [spice::header]" ".include [spice::netlist]" \
