@@ -266,4 +266,76 @@ test bias-points {node voltages at quarter phases after the last whole cycle's r
     lappend result [dict get [lindex $points 1] vr] [dict get [lindex $points 3] ph2]
 } -result {0.0 0.2 0.25 0.4 0.5 0.2 0.75 0.0 0.43 0.2 0.002}
 
+
+# WHOLE KICK READING
+# A ring of 250 ps whose timing error holds a fast step for each kick and a slow part of
+# gain times the integral of vr, where vr takes a decaying step at some kicks (tau 0.5 ns).
+proc kick_table {plan fast steps gain} {
+    set period 250e-12
+    set tau 0.5e-9
+    set tstop [expr {[lindex $plan end-1] + 10 * $period}]
+    set table [dict create time {}]
+    foreach net {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 xdco.vr} { dict set table v($net) {} }
+    for {set t 0.0} {$t <= $tstop} {set t [expr {$t + 1e-12}]} {
+        set x 0.0
+        set vr 0.43
+        foreach {node tk q} $plan f $fast a $steps {
+            set centre [expr {$tk + 2e-12}]
+            if {$t <= $centre} continue
+            set decay [expr {exp(-($t - $centre) / $tau)}]
+            set x [expr {$x + $f + $gain * $a * $tau * (1.0 - $decay)}]
+            set vr [expr {$vr + $a * $decay}]
+        }
+        set phi [expr {($t - $x) / $period}]
+        dict lappend table time $t
+        for {set k 0} {$k < 8} {incr k} {
+            dict lappend table v(ph$k) [expr {0.2 + 0.2 * sin(2 * acos(-1) * ($phi - $k / 8.0))}]
+        }
+        dict lappend table v(xdco.vr) $vr
+    }
+    return $table
+}
+
+test analyse-kicks {fast and slow parts of ring kicks and the vr kick, with their signs} -match near -body {
+    lassign [noise::plan 250e-12] plan
+    set fast {}
+    set steps {}
+    set j 0
+    foreach {node t q} $plan {
+        if {$node eq "vr"} {
+            lappend fast 0.0
+            lappend steps 1e-3
+        } else {
+            lappend fast [expr {$j % 2 ? -0.2e-12 : 0.3e-12}]
+            lappend steps [expr {$j % 3 ? 0.0 : 5e-5}]
+        }
+        incr j
+    }
+    set result [noise::analyse_kicks [kick_table $plan $fast $steps -3.0] $plan 250e-12]
+    set kicks [dict get $result kicks]
+    set values [list [expr {[dict get $result tau] * 1e9}]]
+    foreach index {0 1 3 end} {
+        set k [lindex $kicks $index]
+        lappend values [expr {[dict get $k fast] * 1e12}] [expr {[dict get $k slow] * 1e12}]
+    }
+    set values
+} -result {0.5 0.3 -0.075 -0.2 0.0 -0.2 -0.075 0.0 -1.5 0.01}
+
+test analyse-kicks-phase {the phase of a kick is read after its own node's rise} -match near -body {
+    lassign [noise::plan 250e-12] plan
+    set fast [lrepeat [expr {[llength $plan] / 3}] 0.0]
+    set steps [lreplace $fast end end 1e-3]
+    set kicks [dict get [noise::analyse_kicks [kick_table $plan $fast $steps -3.0] $plan 250e-12] kicks]
+    set result {}
+    foreach index {0 1 5} {
+        set k [lindex $kicks $index]
+        set node [dict get $k node]
+        set t [expr {[lindex $plan [expr {3 * $index + 1}]] + 2e-12}]
+        set expected [expr {$t / 250e-12 - [string index $node 2] / 8.0}]
+        set expected [expr {$expected - floor($expected)}]
+        lappend result [expr {[dict get $k phase] - $expected}]
+    }
+    set result
+} -result {0.0 0.0 0.0 0.002}
+
 cleanupTests
