@@ -59,7 +59,7 @@ The figures come from `signoff sim signoff/sairo.toml noise --corner tt` (and `s
 | 1/f^3 corner, whole DCO (kHz) | 66 | 80 | 54 |
 | 1/f^3 corner, ring devices alone (kHz) | 141 | 145 | 132 |
 | `bbpd_noise_s` (ps) | 0.19 | 0.27 | 0.15 |
-| CPU of `noise::measure` (s) | 144 | 146 | 178 |
+| CPU of `noise::measure` (s) | 144, 163 (two runs) | 146 | 178 |
 
 At tt the node sensitivity has a cycle mean of -43 s/C against an rms of 96 s/C, and nearly all of the mean (-39 s/C) is the slow part, because a kick into a high node returns its charge to `vr` and the raised `vr` speeds the ring. A device between a node and `vr` loses most of that mean, since its noise current leaves `vr` as it enters the node. The latch flicker terms lie 8 to 15 dB under the stage terms.
 
