@@ -1,0 +1,466 @@
+import json
+import math
+import pathlib
+
+import numpy as np
+
+# PARAMETER FILES
+BLOCK_KEYS = (
+    "fref_hz", "n", "f_target_hz", "band", "integ", "band_step_hz", "integ_lsb_hz", "integ_codes",
+    "band_step_lsb", "tuning", "p_unit_s", "vr_tau_s", "bbpd_offset_s", "div_delay_s",
+    "dfdt_hz_per_k", "dfdvdd_hz_per_v", "vdd", "temp",
+)
+NOISE_KEYS = ("ring_white_s2_per_s", "ring_flicker_corner_hz", "bbpd_noise_s", "ref_floor_dbc")
+
+
+class ParameterError(ValueError):
+    pass
+
+
+def _number(data, key, path):
+    value = data.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ParameterError(f"{path}: {key} is missing or not a finite number")
+    return float(value)
+
+
+def read_json(path, keys):
+    path = pathlib.Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except OSError as error:
+        raise ParameterError(f"{path}: {error.strerror}") from error
+    except json.JSONDecodeError as error:
+        raise ParameterError(f"{path}: not JSON ({error.msg}, line {error.lineno})") from error
+    if not isinstance(data, dict):
+        raise ParameterError(f"{path}: not a JSON object")
+    values = dict(data)
+    for key in keys:
+        if key == "tuning":
+            continue
+        values[key] = _number(data, key, path)
+    return values
+
+
+def read_blocks(path):
+    blocks = read_json(path, BLOCK_KEYS)
+    rows = blocks.get("tuning")
+    if not isinstance(rows, list) or len(rows) < 2:
+        raise ParameterError(f"{path}: tuning must list at least two bands")
+    table = {}
+    for row in rows:
+        if (not isinstance(row, list) or len(row) != 3
+                or not all(isinstance(v, (int, float)) and math.isfinite(v) for v in row)):
+            raise ParameterError(f"{path}: tuning row {row!r} is not [band, f0, f255]")
+        table[int(row[0])] = (float(row[1]), float(row[2]))
+    blocks["tuning"] = table
+    if int(blocks["band"]) not in table:
+        raise ParameterError(f"{path}: band {int(blocks['band'])} has no tuning row")
+    if blocks["p_unit_s"] == 0.0 or blocks["fref_hz"] <= 0 or blocks["integ_codes"] != 256:
+        raise ParameterError(f"{path}: p_unit_s is zero, fref_hz not positive or integ_codes not 256")
+    return blocks
+
+
+def read_noise(path):
+    noise = read_json(path, NOISE_KEYS)
+    if noise["ring_white_s2_per_s"] < 0 or noise["bbpd_noise_s"] < 0 or noise["ring_flicker_corner_hz"] < 0:
+        raise ParameterError(f"{path}: a noise figure is negative")
+    return noise
+
+
+# REGISTER RESET VALUES
+# The STEP and LOCKCFG fields as sairo_regs resets them.
+RESET_STEP = {
+    "kp_rate": 6, "ki_rate": 0, "gear_step": 1, "kp_ceiling": 64, "ki_ratio": 2,
+    "gear_changes": 4, "gear_limit": 1023,
+}
+RESET_KP = 64
+RESET_KI = 64
+
+
+# DCO
+class Dco:
+    """Frequency from band and integral code, linear in the code between the measured ends."""
+
+    def __init__(self, blocks):
+        bands = sorted(blocks["tuning"])
+        self.low = np.full(64, np.nan)
+        self.high = np.full(64, np.nan)
+        for band in bands:
+            self.low[band], self.high[band] = blocks["tuning"][band]
+        self.bands = bands
+
+    def frequency(self, band, code):
+        low = self.low[band]
+        if np.any(np.isnan(low)):
+            raise ParameterError(f"band {band} has no tuning row")
+        return low + (self.high[band] - low) * (np.asarray(code) / 255.0)
+
+
+# NOISE SOURCES
+def ring_increments(rng, count, white_s2_per_s, corner_hz, fref):
+    """Ring timing increments a reference cycle, white FM plus 1/f FM below the corner.
+
+    The sequence is shaped in one FFT, so flicker below fref/count is left out; the loop's
+    integral path removes that part anyway.
+    """
+    sigma = math.sqrt(white_s2_per_s / fref)
+    white = rng.standard_normal(count)
+    if corner_hz <= 0.0:
+        return sigma * white
+    spectrum = np.fft.rfft(white)
+    frequency = np.fft.rfftfreq(count, 1.0 / fref)
+    frequency[0] = frequency[1]
+    spectrum *= np.sqrt(1.0 + corner_hz / frequency)
+    return sigma * np.fft.irfft(spectrum, count)
+
+
+def ref_sigma(floor_dbc, fref):
+    """Reference edge jitter from a white floor taken out to half the reference frequency."""
+    phase = math.sqrt(2.0 * 10.0 ** (floor_dbc / 10.0) * fref / 2.0)
+    return phase / (2.0 * math.pi * fref)
+
+
+SEEDS = {"ring": 1, "reference": 2, "detector": 3}
+
+
+class Noise:
+    """Fixed-seed noise streams of one run; runs given the same seed see the same noise."""
+
+    def __init__(self, noise, fref, count, seed, corner_hz=None):
+        corner = noise["ring_flicker_corner_hz"] if corner_hz is None else corner_hz
+        ring_rng = np.random.default_rng([seed, SEEDS["ring"]])
+        ref_rng = np.random.default_rng([seed, SEEDS["reference"]])
+        detector_rng = np.random.default_rng([seed, SEEDS["detector"]])
+        self.ring = ring_increments(ring_rng, count, noise["ring_white_s2_per_s"], corner, fref)
+        self.ref = ref_sigma(noise["ref_floor_dbc"], fref) * ref_rng.standard_normal(count)
+        self.detector = noise["bbpd_noise_s"] * detector_rng.standard_normal(count)
+
+
+class Quiet:
+    """No noise, for the step response and the scripted tests."""
+
+    def __init__(self, count):
+        self.ring = np.zeros(count)
+        self.ref = self.ring
+        self.detector = self.ring
+
+
+# LOOP FILTER, PICO AND DSM
+WORD_MIN = 1 << 12
+WORD_MAX = (253 << 12) | 0xFFF
+KP_FRAC = 7
+KI_FRAC = 16
+WINDOW = 4096
+
+
+def kernel(integ, kp, ki, calibrate, step=None, ki_frozen=False):
+    """Track and calibrate modes of sairo_dlf, sairo_pico and sairo_dsm, one edge a send.
+
+    A generator: the first next() gives the outputs held from reset, and each send(bb) the
+    outputs registered at the next reference edge, as (code, kpen, word, kp, ki, gear). The
+    sequencer is not part of it, so force_word, load, hold and restart never occur here.
+    ki_frozen keeps ki at its preset for the Kp-only cases; the logic has no such mode.
+    """
+    step = dict(RESET_STEP, **(step or {}))
+    kp_rate = step["kp_rate"]
+    ki_rate = step["ki_rate"]
+    gear_step = step["gear_step"] << 12
+    ki_ratio = step["ki_ratio"]
+    ceiling = step["kp_ceiling"] or 1
+    gear_changes = step["gear_changes"]
+    gear_limit = step["gear_limit"]
+    kp_increment = 1 << (KP_FRAC - kp_rate)
+    ki_increment = 1 << (KI_FRAC - (6 + kp_rate + ki_rate))
+    kp_high = (ceiling << KP_FRAC) | 0x7F
+
+    # Reset state
+    kp_default = min(max(int(kp), 1), ceiling)
+    ki_default = min(max(int(ki), 1), min(kp_default << (ki_ratio + 2), 1023))
+    kp_start = (kp_default << KP_FRAC) | (1 << (KP_FRAC - 1))
+    ki_start = (ki_default << KI_FRAC) | (1 << (KI_FRAC - 1))
+    kp_acc = kp_start
+    ki_acc = ki_start
+    word = (min(max(int(integ), 1), 253) << 12) | 0x800
+    code = word >> 12
+    acc1 = acc2 = carry2_last = 0
+    gear = True
+    history = []                   # gear samples, newest last, at most 7
+    cycles = 0
+    kpen = 127
+    bb_1 = bb_2 = False
+    kp_updates = ki_updates = kp_tally = ki_tally = 0
+    failed = False
+
+    while True:
+        kp = kp_acc >> KP_FRAC
+        ki = ki_acc >> KI_FRAC
+        bb = yield code, kpen, word, kp, ki, gear
+        bb = bool(bb)
+
+        # Integral word
+        move = gear_step if gear else ki
+        if bb:
+            word_next = word - move
+            if word_next < WORD_MIN:
+                word_next = WORD_MIN
+        else:
+            word_next = word + move
+            if word_next > WORD_MAX:
+                word_next = WORD_MAX
+
+        # Gear closure
+        gear_next = gear
+        if gear:
+            samples = history + [bb]
+            changes = sum(1 for a, b in zip(samples, samples[1:]) if a != b)
+            if changes >= gear_changes or cycles + 1 >= gear_limit:
+                gear_next = False
+            history = samples[-7:]
+            cycles = (cycles + 1) & 0x3FF
+        elif history:
+            history = []
+            cycles = 0
+
+        # PICO
+        kp_up = bb == bb_1
+        ki_up = bb == bb_2
+        active = calibrate and not gear and not failed
+        kp_move = kp_acc
+        ki_move = ki_acc
+        if active:
+            if kp_up:
+                kp_move = kp_acc + kp_increment
+            else:
+                kp_move = kp_acc - kp_increment if kp_acc > kp_increment else 0
+            if not ki_frozen:
+                if ki_up:
+                    ki_move = ki_acc + ki_increment
+                else:
+                    ki_move = ki_acc - ki_increment if ki_acc > ki_increment else 0
+        ki_top = kp << (ki_ratio + 2)
+        if ki_top > 1023:
+            ki_top = 1023
+        ki_high = (ki_top << KI_FRAC) | 0xFFFF
+        kp_next = 1 << KP_FRAC if kp_move < 1 << KP_FRAC else kp_high if kp_move > kp_high else kp_move
+        ki_next = 1 << KI_FRAC if ki_move < 1 << KI_FRAC else ki_high if ki_move > ki_high else ki_move
+
+        # Calibration failure, judged on a signed tally while a code sits at its rail
+        if active:
+            kp_rail = kp == 1
+            ki_rail = ki == 1 or ki == 1023
+            fail_now = False
+            if kp_rail:
+                tally = kp_tally + (-1 if kp_up else 1)
+                if kp_updates == WINDOW - 1:
+                    fail_now = tally > 0
+                    kp_updates = kp_tally = 0
+                else:
+                    kp_updates += 1
+                    kp_tally = tally
+            else:
+                kp_updates = kp_tally = 0
+            if ki_rail:
+                toward = (not ki_up) if ki == 1 else ki_up
+                tally = ki_tally + (1 if toward else -1)
+                if ki_updates == WINDOW - 1:
+                    fail_now = fail_now or tally > 0
+                    ki_updates = ki_tally = 0
+                else:
+                    ki_updates += 1
+                    ki_tally = tally
+            else:
+                ki_updates = ki_tally = 0
+            if fail_now:
+                failed = True
+                kp_next = kp_start
+                ki_next = ki_start
+
+        # MASH 1-1 on the word taken at this edge
+        sum1 = acc1 + (word_next & 0xFFF)
+        sum2 = acc2 + (sum1 & 0xFFF)
+        carry2 = sum2 >> 12
+        code = ((word_next >> 12) + (sum1 >> 12) + carry2 - carry2_last) & 0xFF
+        acc1 = sum1 & 0xFFF
+        acc2 = sum2 & 0xFFF
+        carry2_last = carry2
+
+        # Registers
+        kpen = 127 if gear_next else kp
+        gear = gear_next
+        word = word_next
+        kp_acc = kp_next
+        ki_acc = ki_next
+        bb_2 = bb_1
+        bb_1 = bb
+
+
+# LOOP PHYSICS
+class Loop:
+    """Divider edge against the reference, once a reference cycle, at one band and N.
+
+    error is the divider edge less the ideal reference edge at the BBPD inputs (s), so it
+    is also the output phase in time. The detector sees it less the reference's own jitter,
+    plus its own noise, against its static offset.
+    """
+
+    def __init__(self, blocks, error=0.0, tau=None, band=None):
+        self.fref = blocks["fref_hz"]
+        self.period = 1.0 / self.fref
+        self.p_unit = blocks["p_unit_s"]
+        self.offset = blocks["bbpd_offset_s"]
+        self.divide = blocks["n"]
+        dco = Dco(blocks)
+        band = int(blocks["band"]) if band is None else band
+        self.low = dco.low[band]
+        self.slope = (dco.high[band] - self.low) / 255.0
+        if math.isnan(self.low):
+            raise ParameterError(f"band {band} has no tuning row")
+        tau = blocks["vr_tau_s"] if tau is None else tau
+        self.beta = math.exp(-self.period / tau) if tau > 0.0 else 0.0
+        self.alpha = tau / self.period * (1.0 - self.beta) if tau > 0.0 else 0.0
+        self.error = error
+        self.lagged = None
+
+    def seen(self, ref, detector):
+        seen = self.error - ref + detector - self.offset
+        half = self.period / 2.0
+        if seen >= half or seen < -half:
+            seen = (seen + half) % self.period - half
+        return seen
+
+    def advance(self, frequency, kpen, bbq, ring):
+        """One reference cycle; the enabled P units follow bbq, the parked ones sit at centre."""
+        if self.lagged is None:
+            self.lagged = frequency
+        mean = frequency + (self.lagged - frequency) * self.alpha
+        self.lagged = frequency + (self.lagged - frequency) * self.beta
+        move = kpen * self.p_unit
+        self.error += self.divide / mean - self.period + (move if bbq else -move) + ring
+        return mean
+
+
+def run(blocks, filter_, noise, cycles, record_from=0, error=0.0, drift=None, trace=None):
+    """Closed loop with a kernel generator. Returns the output timing and the detector input
+    from record_from on, and the kernel's last outputs."""
+    loop = Loop(blocks, error)
+    outputs = next(filter_)
+    recorded = []
+    seen_list = []
+    chunk = 1 << 16
+    for base in range(0, cycles, chunk):
+        stop = min(base + chunk, cycles)
+        ring = noise.ring[base:stop].tolist()
+        ref = noise.ref[base:stop].tolist()
+        detector = noise.detector[base:stop].tolist()
+        extra = drift[base:stop].tolist() if drift is not None else None
+        for index in range(stop - base):
+            cycle = base + index
+            seen = loop.seen(ref[index], detector[index])
+            bbq = seen < 0.0
+            if cycle >= record_from:
+                recorded.append(loop.error)
+                seen_list.append(seen)
+            code, kpen = outputs[0], outputs[1]
+            frequency = loop.low + loop.slope * code
+            if extra is not None:
+                frequency += extra[index]
+            loop.advance(frequency, kpen, bbq, ring[index])
+            outputs = filter_.send(bbq)
+            if trace is not None:
+                trace.append((cycle, loop.error, bbq) + tuple(outputs))
+    return np.array(recorded), np.array(seen_list), outputs
+
+
+# SPECTRUM
+def timing_psd(series, fref, segment=1 << 16):
+    """One-sided PSD of a timing sequence (s^2/Hz), Welch with Hann windows and half overlap."""
+    series = np.asarray(series, float)
+    if series.ndim == 1:
+        series = series[:, None]
+    count = series.shape[0]
+    if count < segment:
+        raise ValueError(f"{count} samples is less than one segment of {segment}")
+    window = np.hanning(segment)
+    scale = 2.0 / (fref * np.sum(window ** 2))
+    starts = range(0, count - segment + 1, segment // 2)
+    total = 0.0
+    pieces = 0
+    for start in starts:
+        piece = series[start:start + segment]
+        piece = piece - piece.mean(axis=0)
+        total = total + np.abs(np.fft.rfft(piece * window[:, None], axis=0)) ** 2
+        pieces += 1
+    psd = total * scale / pieces
+    psd[0] *= 0.5
+    if segment % 2 == 0:
+        psd[-1] *= 0.5
+    return np.fft.rfftfreq(segment, 1.0 / fref), psd
+
+
+def integrated_jitter(series, fref, low=10e3, high=100e6, segment=1 << 16):
+    """rms timing jitter (s) from the PSD integrated over [low, high], one figure a column."""
+    frequency, psd = timing_psd(series, fref, segment)
+    band = (frequency >= low) & (frequency <= high)
+    step = frequency[1] - frequency[0]
+    return np.sqrt(np.sum(psd[band], axis=0) * step)
+
+
+def phase_noise_dbc(frequency, psd, carrier):
+    """Single-sideband phase noise of the carrier from a one-sided timing PSD."""
+    return 10.0 * np.log10(psd * (2.0 * math.pi * carrier) ** 2 / 2.0)
+
+
+# LINEARISED LOOP
+def bbpd_gain(seen):
+    """Bussgang gain of a sign detector, E[x sgn x] / E[x^2], per second of edge time."""
+    seen = np.asarray(seen, float)
+    return np.mean(np.abs(seen), axis=0) / np.mean(seen ** 2, axis=0)
+
+
+def closed_loop(frequency, fref, gain, proportional, integral, alpha=0.0, beta=0.0):
+    """Sampled transfer from reference phase to output phase.
+
+    proportional is the P path's move per cycle (s) for one decision, within the cycle;
+    integral the integral word's move per cycle (s a cycle) for one decision, taken at the
+    next edge and passed through the DAC's first-order lag.
+    """
+    z = np.exp(2j * math.pi * np.asarray(frequency, float) / fref)
+    lag = (1.0 - alpha) + alpha * (1.0 - beta) / (z - beta)
+    path = proportional + integral * lag / (z - 1.0)
+    return gain * path / (z - 1.0 + gain * path)
+
+
+def bandwidth_and_peaking(fref, gain, proportional, integral, alpha=0.0, beta=0.0, points=20000):
+    frequency = np.linspace(fref / 2.0 / points, fref / 2.0, points)
+    magnitude = np.abs(closed_loop(frequency, fref, gain, proportional, integral, alpha, beta))
+    below = np.nonzero(magnitude < 1.0 / math.sqrt(2.0))[0]
+    if below.size == 0:
+        bandwidth = fref / 2.0
+    else:
+        index = below[0]
+        if index == 0:
+            bandwidth = frequency[0]
+        else:
+            f0, f1 = frequency[index - 1], frequency[index]
+            m0, m1 = magnitude[index - 1], magnitude[index]
+            bandwidth = f0 + (f1 - f0) * (m0 - 1.0 / math.sqrt(2.0)) / (m0 - m1)
+    peaking = 20.0 * math.log10(max(magnitude.max(), 1.0))
+    return bandwidth, peaking
+
+
+# WORST CASES
+def worst(values, keys=None):
+    """Largest value and its key, NaN counted as worst."""
+    values = list(values)
+    if not values:
+        raise ValueError("no values to pick a worst from")
+    keys = list(range(len(values))) if keys is None else list(keys)
+    best_index = 0
+    for index, value in enumerate(values):
+        current = values[best_index]
+        if math.isnan(value) or (not math.isnan(current) and value > current):
+            best_index = index
+            if math.isnan(value):
+                break
+    return values[best_index], keys[best_index]
