@@ -154,13 +154,14 @@ KI_FRAC = 16
 WINDOW = 4096
 
 
-def kernel(integ, kp, ki, calibrate, step=None, ki_frozen=False):
+def kernel(integ, kp, ki, calibrate, step=None, ki_frozen=False, gear=True, code=None):
     """Track and calibrate modes of sairo_dlf, sairo_pico and sairo_dsm, one edge a send.
 
     A generator: the first next() gives the outputs held from reset, and each send(bb) the
     outputs registered at the next reference edge, as (code, kpen, word, kp, ki, gear). The
     sequencer is not part of it, so force_word, load, hold and restart never occur here.
     ki_frozen keeps ki at its preset for the Kp-only cases; the logic has no such mode.
+    gear and code replace the reset's for a start from a recorded state.
     """
     step = dict(RESET_STEP, **(step or {}))
     kp_rate = step["kp_rate"]
@@ -182,12 +183,12 @@ def kernel(integ, kp, ki, calibrate, step=None, ki_frozen=False):
     kp_acc = kp_start
     ki_acc = ki_start
     word = (min(max(int(integ), 1), 253) << 12) | 0x800
-    code = word >> 12
+    code = word >> 12 if code is None else int(code)
     acc1 = acc2 = carry2_last = 0
-    gear = True
+    gear = bool(gear)
     history = []                   # gear samples, newest last, at most 7
     cycles = 0
-    kpen = 127
+    kpen = 127 if gear else kp_default
     bb_1 = bb_2 = False
     kp_updates = ki_updates = kp_tally = ki_tally = 0
     failed = False
@@ -340,36 +341,184 @@ class Loop:
         return mean
 
 
-def run(blocks, filter_, noise, cycles, record_from=0, error=0.0, drift=None, trace=None):
-    """Closed loop with a kernel generator. Returns the output timing and the detector input
-    from record_from on, and the kernel's last outputs."""
-    loop = Loop(blocks, error)
-    outputs = next(filter_)
-    recorded = []
-    seen_list = []
-    chunk = 1 << 16
-    for base in range(0, cycles, chunk):
-        stop = min(base + chunk, cycles)
-        ring = noise.ring[base:stop].tolist()
-        ref = noise.ref[base:stop].tolist()
-        detector = noise.detector[base:stop].tolist()
-        extra = drift[base:stop].tolist() if drift is not None else None
-        for index in range(stop - base):
-            cycle = base + index
-            seen = loop.seen(ref[index], detector[index])
+class Closed:
+    """Closed loop around a kernel generator at the blocks' band and N, resumable in pieces."""
+
+    def __init__(self, blocks, filter_, error=0.0):
+        self.loop = Loop(blocks, error)
+        self.filter = filter_
+        self.outputs = next(filter_)
+        self.lagged = self.loop.low + self.loop.slope * self.outputs[0]
+        self.cycle = 0
+
+    def run(self, noise, cycles, record_from=0, drift=None, trace=None, every=0, samples=None):
+        """Runs the next cycles on noise streams that start with them. Returns the output
+        timing and the detector input from record_from (counted in this piece) on. With
+        every set, the kernel's outputs are added to samples once every that many cycles.
+        A trace gets, for each cycle, its start edge's error and decision and the kernel
+        outputs in effect over the cycle."""
+        loop = self.loop
+        outputs = self.outputs
+        send = self.filter.send
+        recorded = []
+        seen_list = []
+        period = loop.period
+        half = period / 2.0
+        offset = loop.offset
+        low = loop.low
+        slope = loop.slope
+        divide = loop.divide
+        p_unit = loop.p_unit
+        alpha = loop.alpha
+        beta = loop.beta
+        lagged = self.lagged
+        error = loop.error
+        first = self.cycle
+
+        # The loop's equations are Loop.seen and Loop.advance, inlined here for speed.
+        chunk = 1 << 16
+        for base in range(0, cycles, chunk):
+            stop = min(base + chunk, cycles)
+            ring = noise.ring[base:stop].tolist()
+            ref = noise.ref[base:stop].tolist()
+            detector = noise.detector[base:stop].tolist()
+            extra = drift[base:stop].tolist() if drift is not None else None
+            for index in range(stop - base):
+                cycle = base + index
+                seen = error - ref[index] + detector[index] - offset
+                if seen >= half or seen < -half:
+                    seen = (seen + half) % period - half
+                bbq = seen < 0.0
+                if cycle >= record_from:
+                    recorded.append(error)
+                    seen_list.append(seen)
+                if trace is not None:
+                    trace.append((first + cycle, error, bbq) + tuple(outputs))
+                frequency = low + slope * outputs[0]
+                if extra is not None:
+                    frequency += extra[index]
+                mean = frequency + (lagged - frequency) * alpha
+                lagged = frequency + (lagged - frequency) * beta
+                move = outputs[1] * p_unit
+                error += divide / mean - period + (move if bbq else -move) + ring[index]
+                outputs = send(bbq)
+                if every and (first + cycle + 1) % every == 0:
+                    samples.append((first + cycle + 1,) + tuple(outputs))
+        loop.error = error
+        self.lagged = lagged
+        self.outputs = outputs
+        self.cycle = first + cycles
+        return np.array(recorded), np.array(seen_list)
+
+
+def run(blocks, filter_, noise, cycles, record_from=0, error=0.0, **options):
+    """One closed-loop run from the kernel's reset; see Closed.run."""
+    closed = Closed(blocks, filter_, error)
+    output, seen = closed.run(noise, cycles, record_from, **options)
+    return output, seen, closed.outputs
+
+
+# LOCK FROM RESET
+class Acquisition:
+    """The whole loop from reset around the logic port: DAC, P bank, divider with its reset,
+    ripple counter and detector, once a reference cycle."""
+
+    def __init__(self, blocks, logic, noise, start_phase=0.0, drift=None):
+        self.blocks = blocks
+        self.logic = logic
+        self.noise = noise
+        self.dco = Dco(blocks)
+        self.period = 1.0 / blocks["fref_hz"]
+        self.p_unit = blocks["p_unit_s"]
+        self.offset = blocks["bbpd_offset_s"]
+        self.div_delay = blocks["div_delay_s"]
+        tau = blocks["vr_tau_s"]
+        self.beta = math.exp(-self.period / tau) if tau > 0.0 else 0.0
+        self.alpha = tau / self.period * (1.0 - self.beta) if tau > 0.0 else 0.0
+        self.start_phase = start_phase
+        self.drift = drift
+        self.error = 0.0           # divider edge less ideal reference edge, s
+        self.phase = 0.0           # divider phase, divider cycles, rising edges at integers
+        self.prescale = 0.0        # prescaler phase, its own cycles
+        self.count = 0
+        self.held = False
+        self.lagged = None
+        self.cycle = 0
+        self.out = logic.out
+        self.band_searches = 0
+        self.last_state = self.out.state
+
+    def frequency(self, band, code):
+        low = self.dco.low[band]
+        if math.isnan(low):
+            raise ParameterError(f"band {band} has no tuning row")
+        frequency = low + (self.dco.high[band] - low) * code / 255.0
+        if self.drift is not None:
+            frequency += self.drift(self.cycle)
+        return frequency
+
+    def step(self):
+        """Reference cycle after the logic's last edge, then the next edge. Returns bbq of
+        the edge that starts the cycle, which the logic is given at the next edge."""
+        out = self.out
+        noise = self.noise
+        cycle = self.cycle
+        target = self.frequency(out.band, out.code)
+        if self.lagged is None:
+            self.lagged = target
+        mean = target + (self.lagged - target) * self.alpha
+        self.lagged = target + (self.lagged - target) * self.beta
+        divide = 2 * out.m + out.sw
+        modulus = out.m
+
+        # Detector at the edge that starts this cycle; a held divider reads low
+        if self.held:
+            bbq = False
+        else:
+            seen = self.error - noise.ref[cycle] + noise.detector[cycle] - self.offset
+            half = self.period / 2.0
+            seen = (seen + half) % self.period - half
             bbq = seen < 0.0
-            if cycle >= record_from:
-                recorded.append(loop.error)
-                seen_list.append(seen)
-            code, kpen = outputs[0], outputs[1]
-            frequency = loop.low + loop.slope * code
-            if extra is not None:
-                frequency += extra[index]
-            loop.advance(frequency, kpen, bbq, ring[index])
-            outputs = filter_.send(bbq)
-            if trace is not None:
-                trace.append((cycle, loop.error, bbq) + tuple(outputs))
-    return np.array(recorded), np.array(seen_list), outputs
+
+        # Divider and counter over the cycle
+        start = self.phase
+        if out.div_rst:
+            self.held = True
+            self.phase = 0.0
+            self.prescale = 0.0
+            falls = 0
+        else:
+            if self.held:
+                # First DCO edge after the release, then N cycles and the divider delay
+                first = (self.start_phase + divide) / mean + self.div_delay
+                self.error = first - self.period
+                self.phase = -first * mean / divide
+                start = self.phase
+                self.held = False
+            else:
+                move = out.kpen * self.p_unit
+                self.error += divide / mean - self.period + (move if bbq else -move) + noise.ring[cycle]
+            self.phase = start + self.period * mean / divide
+            falls = math.floor(max(self.phase, 0.0) - 0.5) - math.floor(max(start, 0.0) - 0.5)
+        before = self.prescale
+        self.prescale = self.prescale + (self.phase - start) * modulus if not out.div_rst else 0.0
+        if out.fc_clr:
+            self.count = 0
+        elif out.fc_en:
+            self.count += math.floor(self.prescale) - math.floor(before)
+
+        # Next edge, which takes this cycle's decision through the retiming flop
+        self.logic.cycle_fast(bbq, self.count & 0x3FF, falls)
+        self.cycle = cycle + 1
+        state = out.state
+        if state == 1 and self.last_state != 1:
+            self.band_searches += 1
+        self.last_state = state
+        return bbq
+
+    def wrapped_error(self):
+        half = self.period / 2.0
+        return (self.error + half) % self.period - half
 
 
 # SPECTRUM

@@ -1,0 +1,378 @@
+import argparse
+import json
+import math
+import pathlib
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+import loop  # noqa: E402
+
+# RUN LENGTHS
+# Jitter records are 2^17 cycles after 2^13 of settling, read in 2^16-cycle segments
+# (3.8 kHz bins), so the 10 kHz lower limit falls on the third bin.
+SETTLE = 1 << 13
+RECORD = 1 << 17
+PICO_PIECE = 1_000_000
+PICO_MIN = 2_000_000
+PICO_MAX = 16_000_000
+KPONLY_CYCLES = 400_000
+LOCK_CYCLES = 1500
+LOCK_HOLD = 200
+LOCK_BAND_S = 10e-12
+LOCK_PHASES = 8
+LOCK_DIVIDES = (12, 13, 14, 15, 16)
+RAMP_CYCLES = 200_000
+DRIFT_HOLD = 20_000
+SUPPLY_STEP = 0.05
+TEMPERATURES = (-40.0, 125.0)
+
+# NAMED SEEDS
+SEED_JITTER = 1001
+SEED_PICO = 1002
+SEED_LOCK = 1003
+SEED_DRIFT = 1004
+
+# GAIN GRID
+# Coarse codes first, then two finer rings of codes around the least jitter found.
+GRID_KP = (2, 4, 8, 16, 32, 64)
+GRID_KI = (1, 4, 16, 64, 256, 1023)
+CASES = {"corner": None, "fc20m": 20e6, "fc1k": 1e3}
+
+
+class RunFailure(RuntimeError):
+    pass
+
+
+def settable(kp, ki, step):
+    ceiling = step["kp_ceiling"] or 1
+    return 1 <= kp <= ceiling and 1 <= ki <= min(kp << (step["ki_ratio"] + 2), 1023)
+
+
+# JITTER AT FIXED GAINS
+def track(blocks, noise, corner, kp, ki, step):
+    """Track mode at fixed gains on the jitter seed. Returns jitter (s), BBPD gain (1/s)."""
+    streams = loop.Noise(noise, blocks["fref_hz"], SETTLE + RECORD, SEED_JITTER, corner)
+    filter_ = loop.kernel(blocks["integ"], kp, ki, calibrate=False, step=step)
+    output, seen, last = loop.run(blocks, filter_, streams, SETTLE + RECORD, record_from=SETTLE)
+    if last[3] != kp or last[4] != ki:
+        raise RunFailure(f"track run moved its gains from {kp}, {ki} to {last[3]}, {last[4]}")
+    return float(loop.integrated_jitter(output, blocks["fref_hz"])[0]), float(loop.bbpd_gain(seen)[()])
+
+
+def grid(blocks, noise, corner, step):
+    """Jitter over the settable gain grid, refined twice around its least value."""
+    table = {}
+
+    def visit(points):
+        for kp, ki in points:
+            if (kp, ki) not in table and settable(kp, ki, step):
+                table[(kp, ki)] = track(blocks, noise, corner, kp, ki, step)[0]
+
+    visit((kp, ki) for kp in GRID_KP for ki in GRID_KI)
+    for kp_ratio, ki_ratio in ((2 ** 0.5, 2.0), (2 ** 0.25, 2 ** 0.5)):
+        (kp0, ki0), _ = min(table.items(), key=lambda item: item[1])
+        visit((min(max(round(kp0 * kp_ratio ** a), 1), 127), min(max(round(ki0 * ki_ratio ** b), 1), 1023))
+              for a in (-1, 0, 1) for b in (-1, 0, 1))
+    return table
+
+
+# CALIBRATION
+def calibrate(blocks, noise, corner, step, ki_frozen=False, samples=None, minimum=None, maximum=None):
+    """PICO from the reset gains in pieces of a million cycles, each with its own noise seed.
+
+    It has converged when the median codes of two pieces in a row differ by at most one kp
+    code and two ki codes. Returns kp, ki (medians of the last piece) and the cycles run.
+    """
+    minimum = PICO_MIN if minimum is None else minimum
+    maximum = PICO_MAX if maximum is None else maximum
+    filter_ = loop.kernel(blocks["integ"], loop.RESET_KP, loop.RESET_KI, calibrate=True,
+                          step=step, ki_frozen=ki_frozen)
+    closed = loop.Closed(blocks, filter_)
+    samples = [] if samples is None else samples
+    last = None
+    piece = 0
+    while closed.cycle < maximum:
+        length = min(PICO_PIECE, maximum - closed.cycle)
+        streams = loop.Noise(noise, blocks["fref_hz"], length, SEED_PICO + 7919 * piece, corner)
+        mark = len(samples)
+        closed.run(streams, length, record_from=length, every=1 << 12, samples=samples)
+        codes = (int(np.median([row[4] for row in samples[mark:]])),
+                 int(np.median([row[5] for row in samples[mark:]])))
+        piece += 1
+        if (last is not None and closed.cycle >= minimum
+                and abs(codes[0] - last[0]) <= 1 and abs(codes[1] - last[1]) <= 2):
+            return codes[0], codes[1], closed.cycle, True
+        last = codes
+    return last[0], last[1], closed.cycle, False
+
+
+# LINEAR LOOP
+def linear_gains(blocks, kp, ki):
+    """P move and integral move per decision, both in seconds of edge time."""
+    proportional = kp * blocks["p_unit_s"]
+    integral = ki / 4096.0 * blocks["integ_lsb_hz"] / blocks["f_target_hz"] / blocks["fref_hz"]
+    return proportional, integral
+
+
+def lag(blocks):
+    tau = blocks["vr_tau_s"]
+    if tau <= 0.0:
+        return 0.0, 0.0
+    period = 1.0 / blocks["fref_hz"]
+    beta = math.exp(-period / tau)
+    return tau / period * (1.0 - beta), beta
+
+
+def transfer(blocks, gain, kp, ki):
+    proportional, integral = linear_gains(blocks, kp, ki)
+    return loop.bandwidth_and_peaking(blocks["fref_hz"], gain, proportional, integral, *lag(blocks))
+
+
+# LOCK FROM RESET
+def lock_run(blocks, noise, divide, phase, logic_module, straps=None, step_writes=None):
+    """One start from reset; returns the lock time in cycles (None when not locked) and the trace."""
+    straps = dict(dict(band=int(blocks["band"]), integ=int(blocks["integ"]), kp=loop.RESET_KP,
+                       ki=loop.RESET_KI, mode=0, n=divide, skip=0), **(straps or {}))
+    logic = logic_module.Logic(straps)
+    for address, data in (step_writes or {}).items():
+        logic.write(address, data)
+    streams = loop.Noise(noise, blocks["fref_hz"], LOCK_CYCLES, SEED_LOCK + divide)
+    acquisition = loop.Acquisition(blocks, logic, streams, phase)
+    errors = []
+    locks = []
+    states = []
+    for _ in range(LOCK_CYCLES):
+        acquisition.step()
+        errors.append(math.nan if acquisition.held else acquisition.wrapped_error())
+        locks.append(bool(logic.out.lock))
+        states.append(logic.out.state)
+    return lock_time(errors, locks), (errors, locks, states)
+
+
+def lock_time(errors, locks):
+    """First cycle from which lock stays flagged to the end and the edge difference stays
+    within 10 ps of its settled mean (the mean of the last 200 cycles) for 200 cycles."""
+    errors = np.asarray(errors, float)
+    locks = np.asarray(locks, bool)
+    count = errors.size
+    if count < 2 * LOCK_HOLD or not locks[-1]:
+        return None
+    settled = np.mean(errors[-LOCK_HOLD:])
+    inside = np.abs(errors - settled) <= LOCK_BAND_S
+    flagged = count - int(np.argmin(locks[::-1])) if not locks.all() else 0
+    for first in range(flagged, count - LOCK_HOLD + 1):
+        if inside[first:first + LOCK_HOLD].all():
+            return first
+    return None
+
+
+def lock_figures(blocks, noise, logic_module):
+    """Worst lock time over N and divider start phases; runs not locked count as the run length."""
+    times = []
+    keys = []
+    unlocked = 0
+    for divide in LOCK_DIVIDES:
+        for index in range(LOCK_PHASES):
+            cycles, _ = lock_run(blocks, noise, divide, index / LOCK_PHASES, logic_module)
+            if cycles is None:
+                unlocked += 1
+                cycles = LOCK_CYCLES
+            times.append(float(cycles))
+            keys.append((divide, index))
+    worst, key = loop.worst(times, keys)
+    return worst / blocks["fref_hz"], key, unlocked, float(np.median(times)) / blocks["fref_hz"]
+
+
+# DRIFT
+def drift_run(blocks, noise, logic_module, offset, cycles, seed):
+    """Lock from reset with offset(cycle) added to the DCO; returns lock losses and band
+    searches after the first lock, the worst edge error less the offset (s) while locked
+    after it, and whether lock was held at the end."""
+    straps = dict(band=int(blocks["band"]), integ=int(blocks["integ"]), kp=loop.RESET_KP,
+                  ki=loop.RESET_KI, mode=0, n=int(blocks["n"]), skip=0)
+    logic = logic_module.Logic(straps)
+    streams = loop.Noise(noise, blocks["fref_hz"], cycles, seed)
+    acquisition = loop.Acquisition(blocks, logic, streams, 0.0, drift=offset)
+    locked_once = False
+    losses = 0
+    searches_before = 0
+    was_locked = False
+    worst_error = 0.0
+    for _ in range(cycles):
+        acquisition.step()
+        locked = bool(logic.out.lock)
+        if locked and not locked_once:
+            locked_once = True
+            searches_before = acquisition.band_searches
+        if was_locked and not locked:
+            losses += 1
+        if locked and not acquisition.held:
+            worst_error = max(worst_error, abs(acquisition.wrapped_error() - blocks["bbpd_offset_s"]))
+        was_locked = locked
+    if not locked_once:
+        raise RunFailure("drift run never locked")
+    return losses, acquisition.band_searches - searches_before, worst_error, was_locked
+
+
+def drift_figures(blocks, noise, logic_module):
+    dfdt = blocks["dfdt_hz_per_k"]
+    dfdv = blocks["dfdvdd_hz_per_v"]
+    temp = blocks["temp"]
+    lock_settle = LOCK_CYCLES
+    runs = []
+    for index, (begin, end) in enumerate((TEMPERATURES, TEMPERATURES[::-1])):
+        def ramp(cycle, begin=begin, end=end):
+            share = min(max((cycle - lock_settle) / RAMP_CYCLES, 0.0), 1.0)
+            return dfdt * (begin + (end - begin) * share - temp)
+        runs.append(drift_run(blocks, noise, logic_module, ramp, lock_settle + RAMP_CYCLES + DRIFT_HOLD,
+                              SEED_DRIFT + index))
+    for index, sign in enumerate((1.0, -1.0)):
+        def supply(cycle, sign=sign):
+            return dfdv * blocks["vdd"] * SUPPLY_STEP * sign if cycle >= lock_settle else 0.0
+        runs.append(drift_run(blocks, noise, logic_module, supply, lock_settle + DRIFT_HOLD,
+                              SEED_DRIFT + 2 + index))
+    return {
+        "drift_lock_lost": sum(run[0] for run in runs),
+        "drift_band_searches": sum(run[1] for run in runs),
+        "drift_edge_err_ps": max(run[2] for run in runs) * 1e12,
+        "drift_unlocked_at_end": sum(0 if run[3] else 1 for run in runs),
+        "drift_temp_span_mhz": abs(dfdt) * (TEMPERATURES[1] - TEMPERATURES[0]) / 1e6,
+        "drift_supply_step_mhz": abs(dfdv) * blocks["vdd"] * SUPPLY_STEP / 1e6,
+    }
+
+
+# FIGURES
+def figures(blocks_path, noise_path, step=None, out=sys.stdout):
+    started = time.process_time()
+    blocks = loop.read_blocks(blocks_path)
+    noise = loop.read_noise(noise_path)
+    step = dict(loop.RESET_STEP, **(step or {}))
+    import logic as logic_module
+
+    values = {}
+    failures = []
+
+    # PICO at the corner's own noise
+    kp, ki, cycles, converged = calibrate(blocks, noise, None, step)
+    if not converged:
+        failures.append(f"PICO not converged after {cycles} cycles")
+    jitter, gain = track(blocks, noise, None, kp, ki, step)
+    bandwidth, peaking = transfer(blocks, gain, kp, ki)
+    values.update(jitter_ps=jitter * 1e12, kp=kp, ki=ki, pico_cycles=cycles, pico_converged=int(converged),
+                  bw_mhz=bandwidth / 1e6, peaking_db=peaking, bbpd_gain_per_ps=gain * 1e-12,
+                  loop_gain=gain * kp * blocks["p_unit_s"])
+
+    # Grids and the Kp-only cases
+    least = {}
+    for case, corner in CASES.items():
+        table = grid(blocks, noise, corner, step)
+        (kp0, ki0), least[case] = min(table.items(), key=lambda item: item[1])
+        values[f"grid_{case}_min_ps"] = least[case] * 1e12
+        values[f"grid_{case}_kp"] = kp0
+        values[f"grid_{case}_ki"] = ki0
+        values[f"grid_{case}_points"] = len(table)
+    values["pico_excess_pct"] = 100.0 * (jitter - least["corner"]) / least["corner"]
+    for case in ("fc20m", "fc1k"):
+        kp_only, _, _, _ = calibrate(blocks, noise, CASES[case], step, ki_frozen=True,
+                                     minimum=KPONLY_CYCLES, maximum=KPONLY_CYCLES)
+        ki_default = min(loop.RESET_KI, min(kp_only << (step["ki_ratio"] + 2), 1023))
+        jitter_only, _ = track(blocks, noise, CASES[case], kp_only, ki_default, step)
+        values[f"kponly_{case}_excess_pct"] = 100.0 * (jitter_only - least[case]) / least[case]
+        values[f"kponly_{case}_kp"] = kp_only
+
+    # Lock from reset
+    lock_s, (divide, phase), unlocked, median_s = lock_figures(blocks, noise, logic_module)
+    values.update(lock_time_us=lock_s * 1e6, lock_worst_n=divide, lock_worst_phase_eighths=phase,
+                  lock_unlocked_runs=unlocked, lock_median_us=median_s * 1e6)
+
+    # Drift
+    values.update(drift_figures(blocks, noise, logic_module))
+
+    values["cpu_s"] = time.process_time() - started
+    for name, value in values.items():
+        if isinstance(value, float):
+            print(f"{name} = {value:.4g}", file=out)
+        else:
+            print(f"{name} = {value}", file=out)
+    return failures
+
+
+# STEP RESPONSE
+START_KEYS = ("error_s", "freq_error_hz", "word", "code", "kp", "ki", "gear", "step_s", "step_after", "cycles")
+
+
+def step_response(blocks_path, start_path, out=sys.stdout):
+    """Noiseless model from a transistor run's starting state, one line a cycle.
+
+    The word's fraction starts centred, as a strap load leaves it. The DCO is freq_error_hz
+    off N fref at the start code and follows the tuning slope from there. The reference
+    edge moves step_s later after step_after cycles.
+    """
+    blocks = loop.read_blocks(blocks_path)
+    start = loop.read_json(start_path, START_KEYS)
+    cycles = int(start["cycles"])
+    if cycles < 1 or int(start["step_after"]) < 0:
+        raise loop.ParameterError(f"{start_path}: cycles or step_after out of range")
+    word = int(start["word"])
+    code = int(start["code"])
+    if not (0 <= code <= 255 and 1 <= word <= 253):
+        raise loop.ParameterError(f"{start_path}: word or code out of range")
+    band = int(blocks["band"])
+    dco = loop.Dco(blocks)
+    slope = (dco.high[band] - dco.low[band]) / 255.0
+    base = blocks["n"] * blocks["fref_hz"] + start["freq_error_hz"] - slope * code
+    local = dict(blocks, tuning={band: (base, base + 255.0 * slope)})
+
+    filter_ = loop.kernel(word, int(start["kp"]), int(start["ki"]), calibrate=False,
+                          gear=bool(start["gear"]), code=code)
+    closed = loop.Closed(local, filter_, start["error_s"])
+    quiet = loop.Quiet(cycles)
+    shift = np.zeros(cycles)
+    shift[int(start["step_after"]):] = start["step_s"]
+    quiet.ref = shift
+    trace = []
+    closed.run(quiet, cycles, record_from=cycles, trace=trace)
+    for (cycle, error, bbq, _, kpen, word_now, _, _, _), moved in zip(trace, shift):
+        print(f"{cycle} {(error - moved) * 1e12:.3f} {int(bbq)} {word_now >> 12} {kpen}", file=out)
+
+
+# COMMAND LINE
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="SAIRO loop model")
+    commands = parser.add_subparsers(dest="command", required=True)
+    figures_parser = commands.add_parser("figures", help="model figures at one corner")
+    figures_parser.add_argument("blocks", type=pathlib.Path)
+    figures_parser.add_argument("noise", type=pathlib.Path)
+    figures_parser.add_argument("--step", action="append", default=[], metavar="FIELD=VALUE",
+                                help="STEP or LOCKCFG field other than its reset value (studies only)")
+    step_parser = commands.add_parser("step", help="phase-step response from a start state")
+    step_parser.add_argument("blocks", type=pathlib.Path)
+    step_parser.add_argument("start", type=pathlib.Path)
+    args = parser.parse_args(argv)
+
+    try:
+        if args.command == "figures":
+            fields = {}
+            for item in args.step:
+                name, _, value = item.partition("=")
+                if name not in loop.RESET_STEP or not value.isdigit():
+                    raise loop.ParameterError(f"--step {item}: unknown field or value")
+                fields[name] = int(value)
+            failures = figures(args.blocks, args.noise, fields)
+        else:
+            step_response(args.blocks, args.start)
+            failures = []
+    except (loop.ParameterError, RunFailure, KeyError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for failure in failures:
+        print(f"model: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
