@@ -1,0 +1,75 @@
+import unittest
+
+import numpy as np
+
+import helpers  # noqa: F401
+import logic
+import loop
+
+
+def compare(test, straps, bits, step_word=None):
+    """Drives the logic port and the kernel with the same bb bits; returns the edges compared."""
+    port = logic.Logic(straps)
+    if step_word is not None:
+        # As if STEP had these fields at reset, which the register port cannot do
+        port.regs.set_step(step_word)
+    step = None
+    if step_word is not None:
+        step = {"kp_rate": step_word & 7, "ki_rate": (step_word >> 3) & 3, "gear_step": (step_word >> 5) & 3,
+                "kp_ceiling": (step_word >> 7) & 0x7F, "ki_ratio": step_word >> 14}
+    filter_ = loop.kernel(straps["integ"], straps["kp"], straps["ki"], calibrate=straps["mode"] == 0, step=step)
+    outputs = next(filter_)
+    for edge, bb in enumerate(bits):
+        out = port.out
+        expected = (out.code, out.kpen, out.word_full, out.kp, out.ki, bool(out.gear))
+        got = (outputs[0], outputs[1], outputs[2], outputs[3], outputs[4], bool(outputs[5]))
+        if expected != got:
+            test.fail(f"edge {edge}: logic {expected}, kernel {got}")
+        port.cycle(int(bb), 32 * out.m, True)
+        outputs = filter_.send(bool(bb))
+    return len(bits)
+
+
+class KernelAgainstLogic(unittest.TestCase):
+    """The kernel and the logic port give the same codes on the same bb sequence."""
+
+    def straps(self, mode, kp=64, ki=64, integ=120):
+        return {"band": 32, "integ": integ, "kp": kp, "ki": ki, "mode": mode, "n": 16, "skip": 1}
+
+    def bits(self, count, seed, bias=0.5):
+        rng = np.random.default_rng(seed)
+        return rng.random(count) < bias
+
+    def test_track_random(self):
+        self.assertEqual(compare(self, self.straps(1), self.bits(20000, 11)), 20000)
+
+    def test_calibrate_random(self):
+        self.assertEqual(compare(self, self.straps(0, kp=20, ki=300), self.bits(40000, 12)), 40000)
+
+    def test_calibrate_correlated(self):
+        # Runs of two raise kp and lower ki's lag-2 product, so both gains move far
+        rng = np.random.default_rng(13)
+        bits = np.repeat(rng.random(30000) < 0.5, 2)
+        self.assertEqual(compare(self, self.straps(0, kp=10, ki=100), bits), 60000)
+
+    def test_calibrate_kp_floor_fails(self):
+        # Alternating bits push kp into its floor until calibration fails and reloads
+        rng = np.random.default_rng(14)
+        bits = (np.arange(30000) % 2 == 0) ^ (rng.random(30000) < 0.05)
+        compare(self, self.straps(0, kp=3, ki=8), bits)
+
+    def test_calibrate_faster_steps(self):
+        # kp_rate 2, ki_rate 1, gear step 3, ceiling 40, ratio 0
+        word = (0 << 14) | (40 << 7) | (3 << 5) | (1 << 3) | 2
+        compare(self, self.straps(0, kp=30, ki=100), self.bits(30000, 15, 0.45), step_word=word)
+
+    def test_word_rails(self):
+        # Three of four decisions one way take the word into each clamp within the first
+        # 60 edges, before lock, since a band step in lock belongs to the sequencer
+        up = np.tile([False, False, False, True], 15)
+        compare(self, self.straps(1, kp=64, ki=1023, integ=252), up)
+        compare(self, self.straps(1, kp=64, ki=1023, integ=2), ~up)
+
+
+if __name__ == "__main__":
+    unittest.main()
