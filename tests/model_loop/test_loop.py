@@ -1,0 +1,120 @@
+import io
+import json
+import math
+import tempfile
+import unittest
+
+import numpy as np
+
+import helpers
+import logic
+import loop
+import run
+
+
+def blocks():
+    return loop.read_blocks(helpers.STUB_BLOCKS)
+
+
+class Sign(unittest.TestCase):
+    def settle(self, parameters, error):
+        filter_ = loop.kernel(parameters["integ"], 32, 64, calibrate=False)
+        output, _, _ = loop.run(parameters, filter_, loop.Quiet(200), 200, error=error)
+        return output
+
+    def test_pulls_in(self):
+        parameters = blocks()
+        output = self.settle(parameters, 30e-12)
+        self.assertLess(np.max(np.abs(output[-50:] - parameters["bbpd_offset_s"])), 5e-12)
+        self.assertLess(output[1], output[0])
+
+    def test_swapped_p_sign_does_not(self):
+        parameters = dict(blocks(), p_unit_s=-blocks()["p_unit_s"])
+        output = self.settle(parameters, 30e-12)
+        self.assertGreater(output[1], output[0])
+        self.assertGreater(np.max(np.abs(output[-50:])), 20e-12)
+
+
+class Step(unittest.TestCase):
+    def test_sequence(self):
+        text = io.StringIO()
+        run.step_response(helpers.STUB_BLOCKS, helpers.CASES / "model_step_start.json", out=text)
+        rows = [line.split() for line in text.getvalue().splitlines()]
+        self.assertEqual(len(rows), 16)
+        self.assertEqual([int(row[0]) for row in rows], list(range(16)))
+        errors = [float(row[1]) for row in rows]
+        self.assertAlmostEqual(errors[0], 10.0, places=3)
+        # Lagging divider: bb 0, the P path pulls it in by kp units in the first cycle
+        self.assertEqual(rows[0][2], "0")
+        p_move = 32 * blocks()["p_unit_s"] * 1e12
+        self.assertAlmostEqual(errors[0] - errors[1], p_move, delta=0.01)
+        # The 10 ps later reference edge at cycle 4 takes 10 ps off the edge difference
+        self.assertLess(errors[4], errors[3] - 8.0)
+
+
+class LockFromReset(unittest.TestCase):
+    def test_stub_lock(self):
+        parameters = blocks()
+        noise = loop.read_noise(helpers.STUB_NOISE)
+        cycles, (errors, locks, states) = run.lock_run(parameters, noise, 16, 0.5, logic)
+        self.assertIsNotNone(cycles)
+        # Bias settle, band and integral searches and divider reset take 329 cycles before
+        # the pull-in, and lock needs 64 more after the gear
+        self.assertGreater(cycles, 329 + 64)
+        self.assertLess(cycles, 750)
+        self.assertEqual(states[-1], logic.LOCKED)
+
+    def test_counter_reads_target(self):
+        # At exactly 4 GHz a 16-cycle window of the divide-by-two prescaler holds 8N counts
+        parameters = blocks()
+        port = logic.Logic({"band": 32, "integ": 128, "kp": 64, "ki": 64, "mode": 0, "n": 16, "skip": 0})
+        acquisition = loop.Acquisition(parameters, port, loop.Quiet(200))
+        windows = []
+        counted = 0
+        for _ in range(200):
+            enabled = port.out.fc_en
+            band = port.out.band
+            acquisition.step()
+            counted = counted + 1 if enabled else counted
+            if enabled and not port.out.fc_en:
+                windows.append((band, counted, acquisition.count))
+                counted = 0
+        self.assertEqual(windows[0][:2], (32, 16))
+        self.assertIn(windows[0][2], (127, 128, 129))
+
+
+class Parameters(unittest.TestCase):
+    def test_missing_file(self):
+        with self.assertRaises(loop.ParameterError):
+            loop.read_blocks(helpers.CASES / "model_no_such_file.json")
+
+    def test_garbled(self):
+        with self.assertRaises(loop.ParameterError):
+            loop.read_blocks(helpers.CASES / "model_blocks_garbled.json")
+
+    def test_missing_key(self):
+        with self.assertRaises(loop.ParameterError):
+            loop.read_blocks(helpers.CASES / "model_blocks_nokey.json")
+
+    def test_noise_not_number(self):
+        with tempfile.NamedTemporaryFile("w", suffix=".json") as handle:
+            data = json.loads(helpers.STUB_NOISE.read_text())
+            data["bbpd_noise_s"] = "0.1 ps"
+            json.dump(data, handle)
+            handle.flush()
+            with self.assertRaises(loop.ParameterError):
+                loop.read_noise(handle.name)
+
+    def test_command_fails(self):
+        errors = io.StringIO()
+        import contextlib
+        with contextlib.redirect_stderr(errors):
+            self.assertEqual(run.main(["figures", str(helpers.CASES / "model_blocks_nokey.json"),
+                                       str(helpers.STUB_NOISE)]), 1)
+            self.assertEqual(run.main(["step", str(helpers.STUB_BLOCKS),
+                                       str(helpers.CASES / "model_blocks_garbled.json")]), 1)
+        self.assertIn("p_unit_s", errors.getvalue())
+
+
+if __name__ == "__main__":
+    unittest.main()
