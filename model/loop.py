@@ -375,35 +375,41 @@ class Closed:
         error = loop.error
         first = self.cycle
 
-        # The loop's equations are Loop.seen and Loop.advance, inlined here for speed.
+        # The loop's equations are Loop.seen and Loop.advance, inlined here for speed. With
+        # no DAC lag and no drift, the period error of each DAC code comes from a table.
+        table = None
+        if alpha == 0.0 and drift is None:
+            table = [divide / (low + slope * code) - period for code in range(256)]
         chunk = 1 << 16
         for base in range(0, cycles, chunk):
             stop = min(base + chunk, cycles)
             ring = noise.ring[base:stop].tolist()
-            ref = noise.ref[base:stop].tolist()
-            detector = noise.detector[base:stop].tolist()
+            ref = noise.ref[base:stop]
+            threshold = (noise.detector[base:stop] - ref - offset).tolist()
             extra = drift[base:stop].tolist() if drift is not None else None
             for index in range(stop - base):
-                cycle = base + index
-                seen = error - ref[index] + detector[index] - offset
+                seen = error + threshold[index]
                 if seen >= half or seen < -half:
                     seen = (seen + half) % period - half
                 bbq = seen < 0.0
-                if cycle >= record_from:
+                if trace is not None:
+                    trace.append((first + base + index, error, bbq) + tuple(outputs))
+                if base + index >= record_from:
                     recorded.append(error)
                     seen_list.append(seen)
-                if trace is not None:
-                    trace.append((first + cycle, error, bbq) + tuple(outputs))
-                frequency = low + slope * outputs[0]
-                if extra is not None:
-                    frequency += extra[index]
-                mean = frequency + (lagged - frequency) * alpha
-                lagged = frequency + (lagged - frequency) * beta
                 move = outputs[1] * p_unit
-                error += divide / mean - period + (move if bbq else -move) + ring[index]
+                if table is not None:
+                    error += table[outputs[0]] + (move if bbq else -move) + ring[index]
+                else:
+                    frequency = low + slope * outputs[0]
+                    if extra is not None:
+                        frequency += extra[index]
+                    mean = frequency + (lagged - frequency) * alpha
+                    lagged = frequency + (lagged - frequency) * beta
+                    error += divide / mean - period + (move if bbq else -move) + ring[index]
                 outputs = send(bbq)
-                if every and (first + cycle + 1) % every == 0:
-                    samples.append((first + cycle + 1,) + tuple(outputs))
+                if every and (first + base + index + 1) % every == 0:
+                    samples.append((first + base + index + 1,) + tuple(outputs))
         loop.error = error
         self.lagged = lagged
         self.outputs = outputs
@@ -443,6 +449,7 @@ class Acquisition:
         self.count = 0
         self.held = False
         self.lagged = None
+        self.mean = math.nan
         self.cycle = 0
         self.out = logic.out
         self.band_searches = 0
@@ -468,6 +475,7 @@ class Acquisition:
             self.lagged = target
         mean = target + (self.lagged - target) * self.alpha
         self.lagged = target + (self.lagged - target) * self.beta
+        self.mean = mean
         divide = 2 * out.m + out.sw
         modulus = out.m
 

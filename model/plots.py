@@ -62,6 +62,39 @@ def lock(table, png, title):
     fig.savefig(png)
 
 
+def model_lock(states, frequency_mhz, error_ps, png, title):
+    """Loop model's lock from reset: DCO frequency error and edge difference by cycle."""
+    phases = {0: ("bias settle", "#eeeeee"), 1: ("band search", "#d7e6f5"), 2: ("band search", "#d7e6f5"),
+              3: ("integral search", "#f5e6d7"), 4: ("divider reset", "#eeeeee"),
+              5: ("pull-in", "#e0f0dc"), 6: ("lock check", "#f0f0c8"), 7: ("locked", "#ffffff")}
+    cycles = range(len(states))
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(5.6, 3.8), dpi=100, sharex=True)
+    start = 0
+    shown = set()
+    for cycle in range(1, len(states) + 1):
+        if cycle == len(states) or states[cycle] != states[start]:
+            name, colour = phases.get(states[start], ("other", "#ffffff"))
+            for axis in (top, bottom):
+                axis.axvspan(start, cycle, color=colour, lw=0,
+                             label=name if axis is top and name not in shown else None)
+            shown.add(name)
+            start = cycle
+    top.plot(cycles, frequency_mhz, color="#1e50aa", lw=1)
+    top.set_ylim(-60, 60)
+    top.set_ylabel("DCO - N fref\n(MHz)")
+    top.set_title(title, fontsize=8)
+    top.legend(loc="upper right", fontsize=6, ncol=3)
+    bottom.plot(cycles, error_ps, color="#c82828", lw=1)
+    bottom.set_ylim(-300, 300)
+    bottom.set_ylabel("divider - reference\n(ps)")
+    bottom.set_xlabel("reference cycle from reset")
+    for axis in (top, bottom):
+        axis.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(png)
+    plt.close(fig)
+
+
 def main():
     parser = argparse.ArgumentParser(description="DCO tuning curves or the loop's lock transient")
     parser.add_argument("kind", choices=["tuning", "lock"])

@@ -18,7 +18,7 @@ SETTLE = 1 << 13
 RECORD = 1 << 17
 PICO_PIECE = 1_000_000
 PICO_MIN = 2_000_000
-PICO_MAX = 16_000_000
+PICO_MAX = 24_000_000
 KPONLY_CYCLES = 400_000
 LOCK_CYCLES = 1500
 LOCK_HOLD = 200
@@ -145,12 +145,15 @@ def lock_run(blocks, noise, divide, phase, logic_module, straps=None, step_write
     errors = []
     locks = []
     states = []
+    frequencies = []
     for _ in range(LOCK_CYCLES):
+        state = logic.out.state
         acquisition.step()
         errors.append(math.nan if acquisition.held else acquisition.wrapped_error())
         locks.append(bool(logic.out.lock))
-        states.append(logic.out.state)
-    return lock_time(errors, locks), (errors, locks, states)
+        states.append(state)
+        frequencies.append(acquisition.mean)
+    return lock_time(errors, locks), (errors, locks, states, frequencies)
 
 
 def lock_time(errors, locks):
@@ -301,6 +304,29 @@ def figures(blocks_path, noise_path, step=None, out=sys.stdout):
     return failures
 
 
+# PLOT
+def plot_lock(blocks_path, noise_path, png):
+    """Lock from reset at N = 16 and the slowest of the divider start phases."""
+    import logic as logic_module
+    import plots
+
+    blocks = loop.read_blocks(blocks_path)
+    noise = loop.read_noise(noise_path)
+    runs = [lock_run(blocks, noise, int(blocks["n"]), index / LOCK_PHASES, logic_module)
+            for index in range(LOCK_PHASES)]
+    times = [LOCK_CYCLES if cycles is None else cycles for cycles, _ in runs]
+    _, index = loop.worst([float(value) for value in times])
+    cycles, (errors, _, states, frequencies) = runs[index]
+    target = blocks["n"] * blocks["fref_hz"]
+    title = (f"Model lock from reset, {blocks.get('corner', '?')}, N = {int(blocks['n'])}, "
+             f"start phase {index}/{LOCK_PHASES}: "
+             + ("not locked" if cycles is None else f"{cycles / blocks['fref_hz'] * 1e6:.2f} us"))
+    released = states.index(logic_module.DIVRST) if logic_module.DIVRST in states else len(states)
+    shown = [math.nan if cycle < released else value * 1e12 for cycle, value in enumerate(errors)]
+    plots.model_lock(states, [(value - target) / 1e6 for value in frequencies], shown, png, title)
+    return [] if cycles is not None else ["lock not reached in the plotted run"]
+
+
 # STEP RESPONSE
 START_KEYS = ("error_s", "freq_error_hz", "word", "code", "kp", "ki", "gear", "step_s", "step_after", "cycles")
 
@@ -349,6 +375,10 @@ def main(argv=None):
     figures_parser.add_argument("noise", type=pathlib.Path)
     figures_parser.add_argument("--step", action="append", default=[], metavar="FIELD=VALUE",
                                 help="STEP or LOCKCFG field other than its reset value (studies only)")
+    plots_parser = commands.add_parser("plots", help="lock from reset at the worst start, as a PNG")
+    plots_parser.add_argument("blocks", type=pathlib.Path)
+    plots_parser.add_argument("noise", type=pathlib.Path)
+    plots_parser.add_argument("png", type=pathlib.Path)
     step_parser = commands.add_parser("step", help="phase-step response from a start state")
     step_parser.add_argument("blocks", type=pathlib.Path)
     step_parser.add_argument("start", type=pathlib.Path)
@@ -363,6 +393,8 @@ def main(argv=None):
                     raise loop.ParameterError(f"--step {item}: unknown field or value")
                 fields[name] = int(value)
             failures = figures(args.blocks, args.noise, fields)
+        elif args.command == "plots":
+            failures = plot_lock(args.blocks, args.noise, args.png)
         else:
             step_response(args.blocks, args.start)
             failures = []
