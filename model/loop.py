@@ -453,7 +453,9 @@ class Acquisition:
         self.cycle = 0
         self.out = logic.out
         self.band_searches = 0
+        self.band_steps = 0                 # band changes in acquisition or lock, not in a search
         self.last_state = self.out.state
+        self.last_band = self.out.band
 
     def frequency(self, band, code):
         low = self.dco.low[band]
@@ -521,7 +523,10 @@ class Acquisition:
         state = out.state
         if state == 1 and self.last_state != 1:
             self.band_searches += 1
+        if out.band != self.last_band and self.last_state >= 5 and state >= 5:
+            self.band_steps += 1
         self.last_state = state
+        self.last_band = out.band
         return bbq
 
     def wrapped_error(self):

@@ -17,7 +17,8 @@ import loop  # noqa: E402
 SETTLE = 1 << 13
 RECORD = 1 << 17
 PICO_PIECE = 1_000_000
-PICO_MIN = 2_000_000
+PICO_MIN = 4_000_000
+PICO_SPAN = 4
 PICO_MAX = 24_000_000
 KPONLY_CYCLES = 400_000
 LOCK_CYCLES = 1500
@@ -29,6 +30,7 @@ RAMP_CYCLES = 200_000
 DRIFT_HOLD = 20_000
 SUPPLY_STEP = 0.05
 TEMPERATURES = (-40.0, 125.0)
+BW_LIMIT_HZ = 25e6
 
 # NAMED SEEDS
 SEED_JITTER = 1001
@@ -84,8 +86,10 @@ def grid(blocks, noise, corner, step):
 def calibrate(blocks, noise, corner, step, ki_frozen=False, samples=None, minimum=None, maximum=None):
     """PICO from the reset gains in pieces of a million cycles, each with its own noise seed.
 
-    It has converged when the median codes of two pieces in a row differ by at most one kp
-    code and two ki codes. Returns kp, ki (medians of the last piece) and the cycles run.
+    It has converged when the median codes of the last four pieces span at most two kp
+    codes and six ki codes; ki still climbing at its usual rate far from its zero moves
+    15 or more codes over four pieces. Returns kp, ki (medians of the last piece), the
+    cycles run and whether it converged.
     """
     minimum = PICO_MIN if minimum is None else minimum
     maximum = PICO_MAX if maximum is None else maximum
@@ -93,21 +97,22 @@ def calibrate(blocks, noise, corner, step, ki_frozen=False, samples=None, minimu
                           step=step, ki_frozen=ki_frozen)
     closed = loop.Closed(blocks, filter_)
     samples = [] if samples is None else samples
-    last = None
+    medians = []
     piece = 0
     while closed.cycle < maximum:
         length = min(PICO_PIECE, maximum - closed.cycle)
         streams = loop.Noise(noise, blocks["fref_hz"], length, SEED_PICO + 7919 * piece, corner)
         mark = len(samples)
         closed.run(streams, length, record_from=length, every=1 << 12, samples=samples)
-        codes = (int(np.median([row[4] for row in samples[mark:]])),
-                 int(np.median([row[5] for row in samples[mark:]])))
+        medians.append((int(np.median([row[4] for row in samples[mark:]])),
+                        int(np.median([row[5] for row in samples[mark:]]))))
         piece += 1
-        if (last is not None and closed.cycle >= minimum
-                and abs(codes[0] - last[0]) <= 1 and abs(codes[1] - last[1]) <= 2):
-            return codes[0], codes[1], closed.cycle, True
-        last = codes
-    return last[0], last[1], closed.cycle, False
+        last = medians[-PICO_SPAN:]
+        if (closed.cycle >= minimum and len(last) == PICO_SPAN
+                and max(m[0] for m in last) - min(m[0] for m in last) <= 2
+                and max(m[1] for m in last) - min(m[1] for m in last) <= 6):
+            return medians[-1][0], medians[-1][1], closed.cycle, True
+    return medians[-1][0], medians[-1][1], closed.cycle, False
 
 
 # LINEAR LOOP
@@ -194,7 +199,7 @@ def lock_figures(blocks, noise, logic_module):
 def drift_run(blocks, noise, logic_module, offset, cycles, seed):
     """Lock from reset with offset(cycle) added to the DCO; returns lock losses and band
     searches after the first lock, the worst edge error less the offset (s) while locked
-    after it, and whether lock was held at the end."""
+    after it, whether lock was held at the end, and the band steps made in lock."""
     straps = dict(band=int(blocks["band"]), integ=int(blocks["integ"]), kp=loop.RESET_KP,
                   ki=loop.RESET_KI, mode=0, n=int(blocks["n"]), skip=0)
     logic = logic_module.Logic(straps)
@@ -218,7 +223,8 @@ def drift_run(blocks, noise, logic_module, offset, cycles, seed):
         was_locked = locked
     if not locked_once:
         raise RunFailure("drift run never locked")
-    return losses, acquisition.band_searches - searches_before, worst_error, was_locked
+    return (losses, acquisition.band_searches - searches_before, worst_error, was_locked,
+            acquisition.band_steps)
 
 
 def drift_figures(blocks, noise, logic_module):
@@ -243,6 +249,7 @@ def drift_figures(blocks, noise, logic_module):
         "drift_band_searches": sum(run[1] for run in runs),
         "drift_edge_err_ps": max(run[2] for run in runs) * 1e12,
         "drift_unlocked_at_end": sum(0 if run[3] else 1 for run in runs),
+        "drift_band_steps": sum(run[4] for run in runs),
         "drift_temp_span_mhz": abs(dfdt) * (TEMPERATURES[1] - TEMPERATURES[0]) / 1e6,
         "drift_supply_step_mhz": abs(dfdv) * blocks["vdd"] * SUPPLY_STEP / 1e6,
     }
@@ -269,6 +276,12 @@ def figures(blocks_path, noise_path, step=None, out=sys.stdout):
                   bw_mhz=bandwidth / 1e6, peaking_db=peaking, bbpd_gain_per_ps=gain * 1e-12,
                   loop_gain=gain * kp * blocks["p_unit_s"])
 
+    # Limits of the linear loop at this run's detector gain
+    ki_top = min(kp << (step["ki_ratio"] + 2), 1023)
+    values["peaking_at_ki_top_db"] = transfer(blocks, gain, kp, ki_top)[1]
+    values["kp_bw_limit"] = max([code for code in range(1, 128) if transfer(blocks, gain, code, 0)[0] <= BW_LIMIT_HZ],
+                                default=0)
+
     # Grids and the Kp-only cases
     least = {}
     for case, corner in CASES.items():
@@ -281,7 +294,7 @@ def figures(blocks_path, noise_path, step=None, out=sys.stdout):
     values["pico_excess_pct"] = 100.0 * (jitter - least["corner"]) / least["corner"]
     for case in ("fc20m", "fc1k"):
         kp_only, _, _, _ = calibrate(blocks, noise, CASES[case], step, ki_frozen=True,
-                                     minimum=KPONLY_CYCLES, maximum=KPONLY_CYCLES)
+                                     minimum=0, maximum=KPONLY_CYCLES)
         ki_default = min(loop.RESET_KI, min(kp_only << (step["ki_ratio"] + 2), 1023))
         jitter_only, _ = track(blocks, noise, CASES[case], kp_only, ki_default, step)
         values[f"kponly_{case}_excess_pct"] = 100.0 * (jitter_only - least[case]) / least[case]
