@@ -154,14 +154,17 @@ KI_FRAC = 16
 WINDOW = 4096
 
 
-def kernel(integ, kp, ki, calibrate, step=None, ki_frozen=False, gear=True, code=None):
+def kernel(integ, kp, ki, calibrate, step=None, ki_frozen=False, gear=True, code=None, guard=0):
     """Track and calibrate modes of sairo_dlf, sairo_pico and sairo_dsm, one edge a send.
 
     A generator: the first next() gives the outputs held from reset, and each send(bb) the
     outputs registered at the next reference edge, as (code, kpen, word, kp, ki, gear). The
     sequencer is not part of it, so force_word, load, hold and restart never occur here.
     ki_frozen keeps ki at its preset for the Kp-only cases; the logic has no such mode.
-    gear and code replace the reset's for a start from a recorded state.
+    gear and code replace the reset's for a start from a recorded state. guard, in eighths,
+    is a study of a kp rule that the logic does not have: kp steps up by 1 - guard/8 of its
+    step and down by 1 + guard/8, so it settles where the lag-1 autocorrelation of bb is
+    guard/8 rather than zero.
     """
     step = dict(RESET_STEP, **(step or {}))
     kp_rate = step["kp_rate"]
@@ -172,6 +175,10 @@ def kernel(integ, kp, ki, calibrate, step=None, ki_frozen=False, gear=True, code
     gear_changes = step["gear_changes"]
     gear_limit = step["gear_limit"]
     kp_increment = 1 << (KP_FRAC - kp_rate)
+    if guard and kp_increment % 8:
+        raise ValueError("a kp guard needs kp_rate 4 or less")
+    kp_increment_up = kp_increment - kp_increment * guard // 8
+    kp_increment_down = kp_increment + kp_increment * guard // 8
     ki_increment = 1 << (KI_FRAC - (6 + kp_rate + ki_rate))
     kp_high = (ceiling << KP_FRAC) | 0x7F
 
@@ -231,9 +238,9 @@ def kernel(integ, kp, ki, calibrate, step=None, ki_frozen=False, gear=True, code
         ki_move = ki_acc
         if active:
             if kp_up:
-                kp_move = kp_acc + kp_increment
+                kp_move = kp_acc + kp_increment_up
             else:
-                kp_move = kp_acc - kp_increment if kp_acc > kp_increment else 0
+                kp_move = kp_acc - kp_increment_down if kp_acc > kp_increment_down else 0
             if not ki_frozen:
                 if ki_up:
                     ki_move = ki_acc + ki_increment

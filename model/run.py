@@ -55,6 +55,9 @@ def settable(kp, ki, step):
 
 
 # JITTER AT FIXED GAINS
+GUARD = 0          # kp guard in eighths, a study; the logic has none
+
+
 def track(blocks, noise, corner, kp, ki, step):
     """Track mode at fixed gains on the jitter seed. Returns jitter (s), BBPD gain (1/s)."""
     streams = loop.Noise(noise, blocks["fref_hz"], SETTLE + RECORD, SEED_JITTER, corner)
@@ -94,7 +97,7 @@ def calibrate(blocks, noise, corner, step, ki_frozen=False, samples=None, minimu
     minimum = PICO_MIN if minimum is None else minimum
     maximum = PICO_MAX if maximum is None else maximum
     filter_ = loop.kernel(blocks["integ"], loop.RESET_KP, loop.RESET_KI, calibrate=True,
-                          step=step, ki_frozen=ki_frozen)
+                          step=step, ki_frozen=ki_frozen, guard=GUARD)
     closed = loop.Closed(blocks, filter_)
     samples = [] if samples is None else samples
     medians = []
@@ -138,13 +141,25 @@ def transfer(blocks, gain, kp, ki):
 
 
 # LOCK FROM RESET
-def lock_run(blocks, noise, divide, phase, logic_module, straps=None, step_writes=None):
+def step_word(step):
+    return ((step["ki_ratio"] << 14) | (step["kp_ceiling"] << 7) | (step["gear_step"] << 5)
+            | (step["ki_rate"] << 3) | step["kp_rate"])
+
+
+def new_logic(logic_module, straps, step):
+    """The logic from reset; STEP fields other than the reset's are written at the first edge,
+    during the bias settle."""
+    logic = logic_module.Logic(straps)
+    if step is not None and step_word(step) != step_word(loop.RESET_STEP):
+        logic.write(logic_module.STEP_REG, step_word(step))
+    return logic
+
+
+def lock_run(blocks, noise, divide, phase, logic_module, straps=None, step=None):
     """One start from reset; returns the lock time in cycles (None when not locked) and the trace."""
     straps = dict(dict(band=int(blocks["band"]), integ=int(blocks["integ"]), kp=loop.RESET_KP,
                        ki=loop.RESET_KI, mode=0, n=divide, skip=0), **(straps or {}))
-    logic = logic_module.Logic(straps)
-    for address, data in (step_writes or {}).items():
-        logic.write(address, data)
+    logic = new_logic(logic_module, straps, step)
     streams = loop.Noise(noise, blocks["fref_hz"], LOCK_CYCLES, SEED_LOCK + divide)
     acquisition = loop.Acquisition(blocks, logic, streams, phase)
     errors = []
@@ -178,14 +193,14 @@ def lock_time(errors, locks):
     return None
 
 
-def lock_figures(blocks, noise, logic_module):
+def lock_figures(blocks, noise, logic_module, straps=None, step=None):
     """Worst lock time over N and divider start phases; runs not locked count as the run length."""
     times = []
     keys = []
     unlocked = 0
     for divide in LOCK_DIVIDES:
         for index in range(LOCK_PHASES):
-            cycles, _ = lock_run(blocks, noise, divide, index / LOCK_PHASES, logic_module)
+            cycles, _ = lock_run(blocks, noise, divide, index / LOCK_PHASES, logic_module, straps, step)
             if cycles is None:
                 unlocked += 1
                 cycles = LOCK_CYCLES
@@ -196,13 +211,13 @@ def lock_figures(blocks, noise, logic_module):
 
 
 # DRIFT
-def drift_run(blocks, noise, logic_module, offset, cycles, seed):
+def drift_run(blocks, noise, logic_module, offset, cycles, seed, step=None):
     """Lock from reset with offset(cycle) added to the DCO; returns lock losses and band
     searches after the first lock, the worst edge error less the offset (s) while locked
     after it, whether lock was held at the end, and the band steps made in lock."""
     straps = dict(band=int(blocks["band"]), integ=int(blocks["integ"]), kp=loop.RESET_KP,
                   ki=loop.RESET_KI, mode=0, n=int(blocks["n"]), skip=0)
-    logic = logic_module.Logic(straps)
+    logic = new_logic(logic_module, straps, step)
     streams = loop.Noise(noise, blocks["fref_hz"], cycles, seed)
     acquisition = loop.Acquisition(blocks, logic, streams, 0.0, drift=offset)
     locked_once = False
@@ -227,7 +242,7 @@ def drift_run(blocks, noise, logic_module, offset, cycles, seed):
             acquisition.band_steps)
 
 
-def drift_figures(blocks, noise, logic_module):
+def drift_figures(blocks, noise, logic_module, step=None):
     dfdt = blocks["dfdt_hz_per_k"]
     dfdv = blocks["dfdvdd_hz_per_v"]
     temp = blocks["temp"]
@@ -238,12 +253,12 @@ def drift_figures(blocks, noise, logic_module):
             share = min(max((cycle - lock_settle) / RAMP_CYCLES, 0.0), 1.0)
             return dfdt * (begin + (end - begin) * share - temp)
         runs.append(drift_run(blocks, noise, logic_module, ramp, lock_settle + RAMP_CYCLES + DRIFT_HOLD,
-                              SEED_DRIFT + index))
+                              SEED_DRIFT + index, step))
     for index, sign in enumerate((1.0, -1.0)):
         def supply(cycle, sign=sign):
             return dfdv * blocks["vdd"] * SUPPLY_STEP * sign if cycle >= lock_settle else 0.0
         runs.append(drift_run(blocks, noise, logic_module, supply, lock_settle + DRIFT_HOLD,
-                              SEED_DRIFT + 2 + index))
+                              SEED_DRIFT + 2 + index, step))
     return {
         "drift_lock_lost": sum(run[0] for run in runs),
         "drift_band_searches": sum(run[1] for run in runs),
@@ -301,12 +316,12 @@ def figures(blocks_path, noise_path, step=None, out=sys.stdout):
         values[f"kponly_{case}_kp"] = kp_only
 
     # Lock from reset
-    lock_s, (divide, phase), unlocked, median_s = lock_figures(blocks, noise, logic_module)
+    lock_s, (divide, phase), unlocked, median_s = lock_figures(blocks, noise, logic_module, step=step)
     values.update(lock_time_us=lock_s * 1e6, lock_worst_n=divide, lock_worst_phase_eighths=phase,
                   lock_unlocked_runs=unlocked, lock_median_us=median_s * 1e6)
 
     # Drift
-    values.update(drift_figures(blocks, noise, logic_module))
+    values.update(drift_figures(blocks, noise, logic_module, step))
 
     values["cpu_s"] = time.process_time() - started
     for name, value in values.items():
@@ -387,7 +402,9 @@ def main(argv=None):
     figures_parser.add_argument("blocks", type=pathlib.Path)
     figures_parser.add_argument("noise", type=pathlib.Path)
     figures_parser.add_argument("--step", action="append", default=[], metavar="FIELD=VALUE",
-                                help="STEP or LOCKCFG field other than its reset value (studies only)")
+                                help="STEP field other than its reset value (studies only)")
+    figures_parser.add_argument("--guard", type=int, default=0, metavar="EIGHTHS",
+                                help="kp guard of PICO in eighths, a rule the logic lacks (studies only)")
     plots_parser = commands.add_parser("plots", help="lock from reset at the worst start, as a PNG")
     plots_parser.add_argument("blocks", type=pathlib.Path)
     plots_parser.add_argument("noise", type=pathlib.Path)
@@ -405,6 +422,8 @@ def main(argv=None):
                 if name not in loop.RESET_STEP or not value.isdigit():
                     raise loop.ParameterError(f"--step {item}: unknown field or value")
                 fields[name] = int(value)
+            global GUARD
+            GUARD = args.guard
             failures = figures(args.blocks, args.noise, fields)
         elif args.command == "plots":
             failures = plot_lock(args.blocks, args.noise, args.png)

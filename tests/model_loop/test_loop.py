@@ -56,7 +56,7 @@ class LockFromReset(unittest.TestCase):
     def test_stub_lock(self):
         parameters = blocks()
         noise = loop.read_noise(helpers.STUB_NOISE)
-        cycles, (errors, locks, states) = run.lock_run(parameters, noise, 16, 0.5, logic)
+        cycles, (errors, locks, states, _) = run.lock_run(parameters, noise, 16, 0.5, logic)
         self.assertIsNotNone(cycles)
         # Bias settle, band and integral searches and divider reset take 329 cycles before
         # the pull-in, and lock needs 64 more after the gear
