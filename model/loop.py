@@ -80,21 +80,35 @@ RESET_KI = 64
 
 # DCO
 class Dco:
-    """Frequency from band and integral code, linear in the code between the measured ends."""
+    """Frequency from band and integral code, linear in the code between the measured ends.
+
+    Bands without a measured row (the band search visits bands far from the target) are
+    interpolated, or extrapolated along the two nearest measured bands, so that the search
+    reads them fast or slow.
+    """
 
     def __init__(self, blocks):
         bands = sorted(blocks["tuning"])
-        self.low = np.full(64, np.nan)
-        self.high = np.full(64, np.nan)
-        for band in bands:
-            self.low[band], self.high[band] = blocks["tuning"][band]
-        self.bands = bands
+        low = np.array([blocks["tuning"][band][0] for band in bands])
+        high = np.array([blocks["tuning"][band][1] for band in bands])
+        every = np.arange(64)
+        self.low = self._fill(every, bands, low)
+        self.high = self._fill(every, bands, high)
+        self.measured = set(bands)
+
+    @staticmethod
+    def _fill(every, bands, values):
+        if len(bands) == 1:
+            return np.full(every.size, values[0])
+        filled = np.interp(every, bands, values)
+        below = every < bands[0]
+        above = every > bands[-1]
+        filled[below] = values[0] + (every[below] - bands[0]) * (values[1] - values[0]) / (bands[1] - bands[0])
+        filled[above] = values[-1] + (every[above] - bands[-1]) * (values[-1] - values[-2]) / (bands[-1] - bands[-2])
+        return filled
 
     def frequency(self, band, code):
-        low = self.low[band]
-        if np.any(np.isnan(low)):
-            raise ParameterError(f"band {band} has no tuning row")
-        return low + (self.high[band] - low) * (np.asarray(code) / 255.0)
+        return self.low[band] + (self.high[band] - self.low[band]) * (np.asarray(code) / 255.0)
 
 
 # NOISE SOURCES
@@ -322,7 +336,7 @@ class Loop:
         band = int(blocks["band"]) if band is None else band
         self.low = dco.low[band]
         self.slope = (dco.high[band] - self.low) / 255.0
-        if math.isnan(self.low):
+        if band not in dco.measured:
             raise ParameterError(f"band {band} has no tuning row")
         tau = blocks["vr_tau_s"] if tau is None else tau
         self.beta = math.exp(-self.period / tau) if tau > 0.0 else 0.0
@@ -466,8 +480,6 @@ class Acquisition:
 
     def frequency(self, band, code):
         low = self.dco.low[band]
-        if math.isnan(low):
-            raise ParameterError(f"band {band} has no tuning row")
         frequency = low + (self.dco.high[band] - low) * code / 255.0
         if self.drift is not None:
             frequency += self.drift(self.cycle)

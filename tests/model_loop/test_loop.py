@@ -83,6 +83,16 @@ class LockFromReset(unittest.TestCase):
         self.assertIn(windows[0][2], (127, 128, 129))
 
 
+class Tuning(unittest.TestCase):
+    def test_between_and_beyond_measured_bands(self):
+        dco = loop.Dco({"tuning": {5: (3.0e9, 3.1e9), 7: (3.2e9, 3.3e9), 8: (3.35e9, 3.45e9)}})
+        self.assertAlmostEqual(dco.frequency(5, 255), 3.1e9)
+        self.assertAlmostEqual(dco.frequency(6, 0), 3.1e9)
+        self.assertAlmostEqual(dco.frequency(4, 0), 2.9e9)
+        self.assertAlmostEqual(dco.frequency(10, 0), 3.65e9)
+        self.assertAlmostEqual(dco.frequency(8, 127.5), 3.4e9)
+
+
 class Parameters(unittest.TestCase):
     def test_missing_file(self):
         with self.assertRaises(loop.ParameterError):
