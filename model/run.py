@@ -360,38 +360,42 @@ START_KEYS = ("error_s", "freq_error_hz", "word", "code", "kp", "ki", "gear", "s
 
 
 def step_response(blocks_path, start_path, out=sys.stdout):
-    """Noiseless model from a transistor run's starting state, one line a cycle.
+    """Noiseless model from a transistor run's state at its cycle 0, one line a cycle.
 
-    The word's fraction starts centred, as a strap load leaves it. The DCO is freq_error_hz
-    off N fref at the start code and follows the tuning slope from there. The reference
-    edge moves step_s later after step_after cycles.
+    error_s is the edge difference less the BBPD offset, and so is every printed error. The
+    DCO is freq_error_hz off N fref with the DAC at word + 1/2 (a word whose fraction is one
+    half, as the trim holds it) and follows the band's tuning slope from there. code, kpen
+    (kp, or 127 in the gear) and the word hold over cycle 0, the word's fraction centred. The
+    reference edge is step_s later in every cycle after step_after.
     """
     blocks = loop.read_blocks(blocks_path)
     start = loop.read_json(start_path, START_KEYS)
     cycles = int(start["cycles"])
-    if cycles < 1 or int(start["step_after"]) < 0:
+    after = int(start["step_after"])
+    if cycles < 1 or after < 0:
         raise loop.ParameterError(f"{start_path}: cycles or step_after out of range")
     word = int(start["word"])
     code = int(start["code"])
     if not (0 <= code <= 255 and 1 <= word <= 253):
         raise loop.ParameterError(f"{start_path}: word or code out of range")
-    band = int(blocks["band"])
+    band = int(start.get("band", blocks["band"]))
     dco = loop.Dco(blocks)
     slope = (dco.high[band] - dco.low[band]) / 255.0
-    base = blocks["n"] * blocks["fref_hz"] + start["freq_error_hz"] - slope * code
-    local = dict(blocks, tuning={band: (base, base + 255.0 * slope)})
+    base = blocks["n"] * blocks["fref_hz"] + start["freq_error_hz"] - slope * (word + 0.5)
+    local = dict(blocks, band=band, tuning={band: (base, base + 255.0 * slope)})
 
+    offset = blocks["bbpd_offset_s"]
     filter_ = loop.kernel(word, int(start["kp"]), int(start["ki"]), calibrate=False,
                           gear=bool(start["gear"]), code=code)
-    closed = loop.Closed(local, filter_, start["error_s"])
+    closed = loop.Closed(local, filter_, start["error_s"] + offset)
     quiet = loop.Quiet(cycles)
     shift = np.zeros(cycles)
-    shift[int(start["step_after"]):] = start["step_s"]
+    shift[after + 1:] = start["step_s"]
     quiet.ref = shift
     trace = []
     closed.run(quiet, cycles, record_from=cycles, trace=trace)
     for (cycle, error, bbq, _, kpen, word_now, _, _, _), moved in zip(trace, shift):
-        print(f"{cycle} {(error - moved) * 1e12:.3f} {int(bbq)} {word_now >> 12} {kpen}", file=out)
+        print(f"{cycle} {(error - moved - offset) * 1e12:.3f} {int(bbq)} {word_now >> 12} {kpen}", file=out)
 
 
 # COMMAND LINE
