@@ -65,3 +65,37 @@ The `step` command runs the model noiseless from a transistor run's state (edge 
 | ff | 62.0 MHz | 0.55 MHz | 0.036 ps | 1.6 ps | 47.5 ps |
 
 The P unit is the architecture's 0.032 ps a cycle (vr free), scaled by the static P unit of each corner. The bands are evenly spaced around band 32 at code 128 for 4.0 GHz, so the band step is 113 to 118 LSB as measured. Ring white FM is 0.31 ps a cycle, the flicker corner 1 MHz (a guess), the detector noise 0.1 ps, the DAC lag 0, df/dT -0.2 MHz/K (a guess) and df/dvdd 1.57 GHz/V (11 MHz per 1 % of supply, from the review of the first loop).
+
+## What was run
+
+Every figure below is from the loop model, with the logic port of the RTL that steps the band in lock (band step 115 LSB). The stub columns are `python3 model/run.py figures tests/cases/model_stub_blocks_<corner>.json tests/cases/model_stub_noise.json`. The last column used the first `blocks.json` of the block measurement bench at tt (schematic, one development run) with the stub noise, since no measured `noise.json` existed yet.
+
+| Figure | Limit | stub tt | stub ss | stub ff | tt blocks, stub noise |
+|---|---|---|---|---|---|
+| `jitter_ps` | 5 (ss) | 0.544 | 0.516 | 0.556 | 0.533 |
+| `pico_excess_pct` | 10 | 2.6 | 1.9 | 2.2 | 2.9 |
+| `kponly_fc20m_excess_pct` | at least 10 | 13.8 | 21.0 | 12.6 | 14.0 |
+| `kponly_fc1k_excess_pct` | 10 | 2.5 | 1.4 | 2.6 | 2.2 |
+| `lock_time_us` | 3 (ss) | 2.10 | 2.31 | 2.05 | 2.14 |
+| `bw_mhz` | 25 | 21.3 | 23.7 | 21.0 | 22.1 |
+| `peaking_db` | 3 | 0.85 | 0.65 | 0.82 | 0.91 |
+| PICO's kp, ki | | 10, 130 | 12, 161 | 9, 113 | 11, 146 |
+| PICO cycles to converge | | 11 M | 20 M | 8 M | 20 M |
+| `kp_bw_limit` | | 11 | 12 | 10 | 12 |
+| drift: lock lost, band searches, band steps | | 2, 2, 0 | 2, 2, 1 | 2, 2, 0 | 6, 0, 15 |
+| CPU of the run (s, one core) | 300 | 133 | 160 | 109 | 217 |
+
+Each stub drift run lost lock at both supply steps and searched again (see the note on the supply step). With the measured tt blocks the temperature ramp made 15 band steps and lost lock four times, and each supply step lost lock and pulled in again from the same band.
+
+Studies on the same files, with fields other than the reset values (`--step`, `--guard`, straps and LOCKCFG in scripts around `lock_figures` and `drift_figures`):
+
+| Change | Result |
+|---|---|
+| kp_rate 4 (stub ss) | PICO converged in 6 M cycles, 1.6 % above the grid, 23.5 MHz |
+| kp guard 1/8 with kp_rate 4 | gain 0.31 (ss) and 0.24 (ff); PICO 7.3 % and 11.7 % above the grid, Kp-only at 1 kHz 7.1 % and 17 % |
+| kp ceiling 10 with kp_rate 4 (stub ss) | PICO 0.9 % above the grid, 18.4 MHz; lock from reset up to 6.0 µs, because the ceiling clamps the preset |
+| preset kp 12, 24 (stub ss) | lock from reset 4.56 µs, 2.48 µs |
+| gear step 2 LSB (stub ss, tt) | lock from reset 2.24 µs, 2.15 µs |
+| gear closure 6 of 8 (tt blocks; stub ss) | no loss of lock in the ramps (four before); lock from reset 2.19 µs; 2.34 µs |
+
+The lock-time worst case was N = 12 or 13 with the divider starting 7/8 of a DCO period late in every run; the median start locked in 1.8 to 1.9 µs.
