@@ -50,14 +50,18 @@ def read_blocks(path):
     table = {}
     for row in rows:
         if (not isinstance(row, list) or len(row) != 3
-                or not all(isinstance(v, (int, float)) and math.isfinite(v) for v in row)):
-            raise ParameterError(f"{path}: tuning row {row!r} is not [band, f0, f255]")
+                or not all(isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
+                           for v in row)
+                or row[0] != int(row[0]) or not 0 <= row[0] <= 63 or row[2] <= row[1]):
+            raise ParameterError(f"{path}: tuning row {row!r} is not [band 0..63, f0, f255 above f0]")
         table[int(row[0])] = (float(row[1]), float(row[2]))
     blocks["tuning"] = table
     if int(blocks["band"]) not in table:
         raise ParameterError(f"{path}: band {int(blocks['band'])} has no tuning row")
     if blocks["p_unit_s"] == 0.0 or blocks["fref_hz"] <= 0 or blocks["integ_codes"] != 256:
         raise ParameterError(f"{path}: p_unit_s is zero, fref_hz not positive or integ_codes not 256")
+    if blocks["n"] not in range(12, 17) or not 0 <= blocks["integ"] <= 255 or blocks["vr_tau_s"] < 0:
+        raise ParameterError(f"{path}: n outside 12..16, integ outside 0..255 or vr_tau_s negative")
     return blocks
 
 

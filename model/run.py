@@ -237,7 +237,8 @@ def drift_run(blocks, noise, logic_module, offset, cycles, seed, step=None):
             worst_error = max(worst_error, abs(acquisition.wrapped_error() - blocks["bbpd_offset_s"]))
         was_locked = locked
     if not locked_once:
-        raise RunFailure("drift run never locked")
+        # Counted as one loss with half a period of edge error, so the case shows as failed
+        return 1, acquisition.band_searches, acquisition.period / 2.0, False, acquisition.band_steps
     return (losses, acquisition.band_searches - searches_before, worst_error, was_locked,
             acquisition.band_steps)
 
@@ -272,14 +273,19 @@ def drift_figures(blocks, noise, logic_module, step=None):
 
 # FIGURES
 def figures(blocks_path, noise_path, step=None, out=sys.stdout):
+    """Prints the figures as they are found, so a later failure keeps the earlier ones."""
     started = time.process_time()
     blocks = loop.read_blocks(blocks_path)
     noise = loop.read_noise(noise_path)
     step = dict(loop.RESET_STEP, **(step or {}))
     import logic as logic_module
 
-    values = {}
     failures = []
+
+    def emit(**values):
+        for name, value in values.items():
+            text = f"{value:.4g}" if isinstance(value, float) else f"{value}"
+            print(f"{name} = {text}", file=out, flush=True)
 
     # PICO at the corner's own noise
     kp, ki, cycles, converged = calibrate(blocks, noise, None, step)
@@ -287,48 +293,40 @@ def figures(blocks_path, noise_path, step=None, out=sys.stdout):
         failures.append(f"PICO not converged after {cycles} cycles")
     jitter, gain = track(blocks, noise, None, kp, ki, step)
     bandwidth, peaking = transfer(blocks, gain, kp, ki)
-    values.update(jitter_ps=jitter * 1e12, kp=kp, ki=ki, pico_cycles=cycles, pico_converged=int(converged),
-                  bw_mhz=bandwidth / 1e6, peaking_db=peaking, bbpd_gain_per_ps=gain * 1e-12,
-                  loop_gain=gain * kp * blocks["p_unit_s"])
+    emit(jitter_ps=jitter * 1e12, kp=kp, ki=ki, pico_cycles=cycles, pico_converged=int(converged),
+         bw_mhz=bandwidth / 1e6, peaking_db=peaking, bbpd_gain_per_ps=gain * 1e-12,
+         loop_gain=gain * kp * blocks["p_unit_s"])
 
     # Limits of the linear loop at this run's detector gain
     ki_top = min(kp << (step["ki_ratio"] + 2), 1023)
-    values["peaking_at_ki_top_db"] = transfer(blocks, gain, kp, ki_top)[1]
-    values["kp_bw_limit"] = max([code for code in range(1, 128) if transfer(blocks, gain, code, 0)[0] <= BW_LIMIT_HZ],
-                                default=0)
+    emit(peaking_at_ki_top_db=transfer(blocks, gain, kp, ki_top)[1],
+         kp_bw_limit=max([code for code in range(1, 128) if transfer(blocks, gain, code, 0)[0] <= BW_LIMIT_HZ],
+                         default=0))
 
     # Grids and the Kp-only cases
     least = {}
     for case, corner in CASES.items():
         table = grid(blocks, noise, corner, step)
         (kp0, ki0), least[case] = min(table.items(), key=lambda item: item[1])
-        values[f"grid_{case}_min_ps"] = least[case] * 1e12
-        values[f"grid_{case}_kp"] = kp0
-        values[f"grid_{case}_ki"] = ki0
-        values[f"grid_{case}_points"] = len(table)
-    values["pico_excess_pct"] = 100.0 * (jitter - least["corner"]) / least["corner"]
+        emit(**{f"grid_{case}_min_ps": least[case] * 1e12, f"grid_{case}_kp": kp0, f"grid_{case}_ki": ki0,
+                f"grid_{case}_points": len(table)})
+    emit(pico_excess_pct=100.0 * (jitter - least["corner"]) / least["corner"])
     for case in ("fc20m", "fc1k"):
         kp_only, _, _, _ = calibrate(blocks, noise, CASES[case], step, ki_frozen=True,
                                      minimum=0, maximum=KPONLY_CYCLES)
         ki_default = min(loop.RESET_KI, min(kp_only << (step["ki_ratio"] + 2), 1023))
         jitter_only, _ = track(blocks, noise, CASES[case], kp_only, ki_default, step)
-        values[f"kponly_{case}_excess_pct"] = 100.0 * (jitter_only - least[case]) / least[case]
-        values[f"kponly_{case}_kp"] = kp_only
+        emit(**{f"kponly_{case}_excess_pct": 100.0 * (jitter_only - least[case]) / least[case],
+                f"kponly_{case}_kp": kp_only})
 
     # Lock from reset
     lock_s, (divide, phase), unlocked, median_s = lock_figures(blocks, noise, logic_module, step=step)
-    values.update(lock_time_us=lock_s * 1e6, lock_worst_n=divide, lock_worst_phase_eighths=phase,
-                  lock_unlocked_runs=unlocked, lock_median_us=median_s * 1e6)
+    emit(lock_time_us=lock_s * 1e6, lock_worst_n=divide, lock_worst_phase_eighths=phase,
+         lock_unlocked_runs=unlocked, lock_median_us=median_s * 1e6)
 
     # Drift
-    values.update(drift_figures(blocks, noise, logic_module, step))
-
-    values["cpu_s"] = time.process_time() - started
-    for name, value in values.items():
-        if isinstance(value, float):
-            print(f"{name} = {value:.4g}", file=out)
-        else:
-            print(f"{name} = {value}", file=out)
+    emit(**drift_figures(blocks, noise, logic_module, step))
+    emit(cpu_s=time.process_time() - started)
     return failures
 
 
