@@ -119,6 +119,24 @@ class Parameters(unittest.TestCase):
             with self.assertRaises(loop.ParameterError):
                 loop.read_noise(handle.name)
 
+    def broken(self, **changes):
+        data = json.loads(helpers.STUB_BLOCKS.read_text())
+        data.update(changes)
+        with tempfile.NamedTemporaryFile("w", suffix=".json") as handle:
+            json.dump(data, handle)
+            handle.flush()
+            with self.assertRaises(loop.ParameterError):
+                loop.read_blocks(handle.name)
+
+    def test_bad_values(self):
+        rows = json.loads(helpers.STUB_BLOCKS.read_text())["tuning"]
+        self.broken(n=17)
+        self.broken(integ=256)
+        self.broken(tuning=rows + [[64, 4.0e9, 4.1e9]])
+        self.broken(tuning=[[5, 3.1e9, 3.0e9]] + rows[6:])
+        self.broken(tuning=rows[:1])
+        self.broken(band=70)
+
     def test_command_fails(self):
         errors = io.StringIO()
         import contextlib
