@@ -76,7 +76,7 @@ def read_noise(path):
 # The STEP and LOCKCFG fields as sairo_regs resets them.
 RESET_STEP = {
     "kp_rate": 6, "ki_rate": 0, "gear_step": 1, "kp_ceiling": 64, "ki_ratio": 2,
-    "gear_changes": 4, "gear_limit": 1023,
+    "gear_changes": 4, "gear_limit": 1023, "lol_run": 31, "lock_window": 64,
 }
 RESET_KP = 64
 RESET_KI = 64
@@ -454,7 +454,7 @@ class Acquisition:
     """The whole loop from reset around the logic port: DAC, P bank, divider with its reset,
     ripple counter and detector, once a reference cycle."""
 
-    def __init__(self, blocks, logic, noise, start_phase=0.0, drift=None):
+    def __init__(self, blocks, logic, noise, start_phase=0.0, drift=None, writes=()):
         self.blocks = blocks
         self.logic = logic
         self.noise = noise
@@ -468,6 +468,7 @@ class Acquisition:
         self.alpha = tau / self.period * (1.0 - self.beta) if tau > 0.0 else 0.0
         self.start_phase = start_phase
         self.drift = drift
+        self.writes = list(writes)          # register writes, one at each of the first edges
         self.error = 0.0           # divider edge less ideal reference edge, s
         self.phase = 0.0           # divider phase, divider cycles, rising edges at integers
         self.prescale = 0.0        # prescaler phase, its own cycles
@@ -541,6 +542,8 @@ class Acquisition:
             self.count += math.floor(self.prescale) - math.floor(before)
 
         # Next edge, which takes this cycle's decision through the retiming flop
+        if self.writes:
+            self.logic.write(*self.writes.pop(0))
         self.logic.cycle_fast(bbq, self.count & 0x3FF, falls)
         self.cycle = cycle + 1
         state = out.state

@@ -146,22 +146,30 @@ def step_word(step):
             | (step["ki_rate"] << 3) | step["kp_rate"])
 
 
+def lockcfg_word(step):
+    return (((step["gear_limit"] >> 7) << 13) | (step["gear_changes"] << 10) | ((step["lol_run"] >> 2) << 4)
+            | (step["lock_window"] >> 4))
+
+
 def new_logic(logic_module, straps, step):
-    """The logic from reset; STEP fields other than the reset's are written at the first edge,
-    during the bias settle."""
+    """The logic from reset. STEP and LOCKCFG fields other than the reset's are written at
+    the first two edges, during the bias settle, through the register port."""
     logic = logic_module.Logic(straps)
+    writes = []
     if step is not None and step_word(step) != step_word(loop.RESET_STEP):
-        logic.write(logic_module.STEP_REG, step_word(step))
-    return logic
+        writes.append((logic_module.STEP_REG, step_word(step)))
+    if step is not None and lockcfg_word(step) != lockcfg_word(loop.RESET_STEP):
+        writes.append((logic_module.LOCKCFG_REG, lockcfg_word(step)))
+    return logic, writes
 
 
 def lock_run(blocks, noise, divide, phase, logic_module, straps=None, step=None):
     """One start from reset; returns the lock time in cycles (None when not locked) and the trace."""
     straps = dict(dict(band=int(blocks["band"]), integ=int(blocks["integ"]), kp=loop.RESET_KP,
                        ki=loop.RESET_KI, mode=0, n=divide, skip=0), **(straps or {}))
-    logic = new_logic(logic_module, straps, step)
+    logic, writes = new_logic(logic_module, straps, step)
     streams = loop.Noise(noise, blocks["fref_hz"], LOCK_CYCLES, SEED_LOCK + divide)
-    acquisition = loop.Acquisition(blocks, logic, streams, phase)
+    acquisition = loop.Acquisition(blocks, logic, streams, phase, writes=writes)
     errors = []
     locks = []
     states = []
@@ -217,9 +225,9 @@ def drift_run(blocks, noise, logic_module, offset, cycles, seed, step=None):
     after it, whether lock was held at the end, and the band steps made in lock."""
     straps = dict(band=int(blocks["band"]), integ=int(blocks["integ"]), kp=loop.RESET_KP,
                   ki=loop.RESET_KI, mode=0, n=int(blocks["n"]), skip=0)
-    logic = new_logic(logic_module, straps, step)
+    logic, writes = new_logic(logic_module, straps, step)
     streams = loop.Noise(noise, blocks["fref_hz"], cycles, seed)
-    acquisition = loop.Acquisition(blocks, logic, streams, 0.0, drift=offset)
+    acquisition = loop.Acquisition(blocks, logic, streams, 0.0, drift=offset, writes=writes)
     locked_once = False
     losses = 0
     searches_before = 0
@@ -404,7 +412,7 @@ def main(argv=None):
     figures_parser.add_argument("blocks", type=pathlib.Path)
     figures_parser.add_argument("noise", type=pathlib.Path)
     figures_parser.add_argument("--step", action="append", default=[], metavar="FIELD=VALUE",
-                                help="STEP field other than its reset value (studies only)")
+                                help="STEP or LOCKCFG field other than its reset value (studies only)")
     figures_parser.add_argument("--guard", type=int, default=0, metavar="EIGHTHS",
                                 help="kp guard of PICO in eighths, a rule the logic lacks (studies only)")
     plots_parser = commands.add_parser("plots", help="lock from reset at the worst start, as a PNG")
