@@ -1,9 +1,11 @@
-# A kp ceiling code slows lock from reset
+# The bandwidth row needs a kp ceiling, and the ceiling clamps the pull-in's kp
 
-PICO's converged kp sits one or two codes under the code where the linear loop reaches 25 MHz (`kp_bw_limit`) at every corner of the stub runs, so the bandwidth row needs a rule that also holds with less noise than the stub's. A ceiling code of 10, which holds the row at the stub ff corner, also clamps the preset kp that the loop uses after the gear. Lock from reset at ss then took up to 6.0 µs, and 5 of the 40 starts were not locked after 1500 cycles (stub parameters, ceiling and preset 10). With a preset of 12 and the reset ceiling of 64 the worst start took 4.6 µs, and with 24 it took 2.5 µs.
+With the ring white FM of the noise budget at tt (4.4e-16 s^2/s, 1.3 ps a reference cycle) and the first tt block measurement, PICO took kp to 46 at the reset ceiling of 64 (loop gain 0.58) and the sampled loop to 37 MHz, against the 25 MHz row. With the stub white FM of 0.31 ps a cycle the reference floor held the gain near 0.4 and the row held, one or two codes under `kp_bw_limit`.
 
-Cause: after the gear the frequency left over is 1 to 2 MHz, and only a large P step (±1.8 MHz at kp = 64) holds the phase while ki = 64 removes it.
+A ceiling code that holds the row also clamps the preset kp, which the loop uses for the pull-in after the gear, because `sairo_pico` clamps its preset into the limits. At the stub ss corner a ceiling (and preset) of 10 made lock from reset take up to 6.0 µs, with 5 of 40 starts not locked in 1500 cycles; a preset of 12 took 4.6 µs and one of 24 took 2.5 µs. With the budget's white FM at the stub ss corner, a ceiling of 34 held the bandwidth (19 MHz) and lock from reset took 2.87 µs, close to the 3 µs row.
 
-We also ran the other rule of the architecture, a guard that lets kp rise only while the lag-1 autocorrelation of bb is above 1/8 (kp steps up by 7/8 and down by 9/8, kp_rate 4). With the stub noise, where the reference floor already holds PICO's loop gain near 0.4, the guard took the gain to 0.24 at ff, and PICO ended 11.7 % above the grid's least jitter there (Kp-only at 1 kHz 17 %), which fails both rows.
+Cause: after the gear 1 to 2 MHz of frequency error is left, and only a large P step (±1.8 MHz at kp = 64) holds the phase while ki = 64 removes it.
 
-Fix: a ceiling that bounds PICO's rises only. The preset is not clamped by it, and PICO's downward steps are free, so the loop keeps kp = 64 through the pull-in and PICO walks kp down to its zero, never above the ceiling. In the model, a ceiling of 10 with kp_rate 4 at the stub ss corner gave PICO 0.9 % above the grid's least and 18.4 MHz. The logic port cannot run that rule yet, so lock from reset under it was not run; PICO moves kp by at most 25 codes in the first 400 cycles after the gear at kp_rate 4, and a preset of 24 already locked in 2.5 µs.
+We also ran the other rule of the architecture, a guard that lets kp rise only while the lag-1 autocorrelation of bb is above 1/8 (up by 7/8 of a step, down by 9/8, kp_rate 4). With the budget's white FM it gave 25.5 MHz and PICO 10.6 % above the grid, and with the stub noise it took the gain down to 0.24 at ff (PICO 11.7 % above the grid). It fails the rows either way.
+
+Fix: a ceiling code set from the model at the quietest corner with its measured noise (34 from tt for now), and a change to `sairo_pico` so the ceiling bounds PICO's rises only: the preset is clamped to 1..127 alone and PICO's downward steps are free, so the pull-in keeps kp = 64 and PICO walks kp down to the ceiling. The logic port cannot run that rule yet, so lock from reset under it was not run; PICO moves kp at most 25 codes in the first 400 cycles after the gear at kp_rate 4.
