@@ -68,34 +68,53 @@ The P unit is the architecture's 0.032 ps a cycle (vr free), scaled by the stati
 
 ## What was run
 
-Every figure below is from the loop model, with the logic port of the RTL that steps the band in lock (band step 115 LSB). The stub columns are `python3 model/run.py figures tests/cases/model_stub_blocks_<corner>.json tests/cases/model_stub_noise.json`. The last column used the first `blocks.json` of the block measurement bench at tt (schematic, one development run) with the stub noise, since no measured `noise.json` existed yet.
+Every figure below is from the loop model, with the logic port of the RTL that steps the band in lock (band step 115 LSB), one run each. The stub columns used `tests/cases/model_stub_blocks_<corner>.json` and `model_stub_noise.json`. The measured columns used the first `blocks.json` of the block measurement bench at tt and at ss and the first `noise.json` of the noise budget at tt (development runs, schematic); no ss noise existed, so the ss column has the tt noise.
 
-| Figure | Limit | stub tt | stub ss | stub ff | tt blocks, stub noise |
-|---|---|---|---|---|---|
-| `jitter_ps` | 5 (ss) | 0.544 | 0.516 | 0.556 | 0.533 |
-| `pico_excess_pct` | 10 | 2.6 | 1.9 | 2.2 | 2.9 |
-| `kponly_fc20m_excess_pct` | at least 10 | 13.8 | 21.0 | 12.6 | 14.0 |
-| `kponly_fc1k_excess_pct` | 10 | 2.5 | 1.4 | 2.6 | 2.2 |
-| `lock_time_us` | 3 (ss) | 2.10 | 2.31 | 2.05 | 2.14 |
-| `bw_mhz` | 25 | 21.3 | 23.7 | 21.0 | 22.1 |
-| `peaking_db` | 3 | 0.85 | 0.65 | 0.82 | 0.91 |
-| PICO's kp, ki | | 10, 130 | 12, 161 | 9, 113 | 11, 146 |
-| PICO cycles to converge | | 11 M | 20 M | 8 M | 20 M |
-| `kp_bw_limit` | | 11 | 12 | 10 | 12 |
-| drift: lock lost, band searches, band steps | | 2, 2, 0 | 2, 2, 1 | 2, 2, 0 | 6, 0, 15 |
-| CPU of the run (s, one core) | 300 | 133 | 160 | 109 | 217 |
+| Figure | Limit | stub tt | stub ss | stub ff | tt | ss blocks, tt noise |
+|---|---|---|---|---|---|---|
+| `jitter_ps` | 5 (ss) | 0.544 | 0.516 | 0.556 | 1.675 | 1.663 |
+| `pico_excess_pct` | 10 | 2.6 | 1.9 | 2.2 | 2.2 | 2.2 |
+| `kponly_fc20m_excess_pct` | at least 10 | 13.8 | 21.0 | 12.6 | 276 | 479 |
+| `kponly_fc1k_excess_pct` | 10 | 2.5 | 1.4 | 2.6 | 2.0 | 2.0 |
+| `lock_time_us` | 3 (ss) | 2.10 | 2.31 | 2.05 | 2.20 | 2.40 |
+| `bw_mhz` | 25 | 21.3 | 23.7 | 21.0 | 36.2 | 36.9 |
+| `peaking_db` | 3 | 0.85 | 0.65 | 0.82 | 0.22 | 0.16 |
+| PICO's kp, ki | | 10, 130 | 12, 161 | 9, 113 | 44, 181 | 52, 183 |
+| PICO converged after | | 11 M | 20 M | 8 M | not in 24 M | not in 24 M |
+| `kp_bw_limit` | | 11 | 12 | 10 | 35 | 40 |
+| drift: lock lost, searches, band steps | | 2, 2, 0 | 2, 2, 1 | 2, 2, 0 | 2, 0, 15 | 3, 0, 18 |
+| CPU of the run (s, one core) | 300 | 133 | 160 | 109 | 227 | 165 |
 
-Each stub drift run lost lock at both supply steps and searched again (see the note on the supply step). With the measured tt blocks the temperature ramp made 15 band steps and lost lock four times, and each supply step lost lock and pulled in again from the same band.
+With the measured noise the ring's white FM (1.3 ps a cycle) rules the detector, PICO's lag-1 zero sits at a loop gain near 0.58, and the bandwidth row fails. PICO had not converged after 24 million cycles, so both measured runs exited non-zero. The ss and tt block measurements disagree in the sign of df/dvdd (+0.23 and -0.52 GHz/V).
 
-Studies on the same files, with fields other than the reset values (`--step`, `--guard`, straps and LOCKCFG in scripts around `lock_figures` and `drift_figures`):
+The same measured files with kp_rate 4, a kp ceiling of 34, `lol_run` 63 and `gear_changes` 6 (`--step kp_rate=4 --step kp_ceiling=34 --step lol_run=63 --step gear_changes=6`) gave:
+
+| Figure | tt | ss blocks, tt noise |
+|---|---|---|
+| `jitter_ps` | 1.88 | 2.01 |
+| `pico_excess_pct` | 2.7 | 1.2 |
+| `kponly_fc20m_excess_pct`, `kponly_fc1k_excess_pct` | 376, -2.0 | 525, -2.4 |
+| `lock_time_us` | 2.17 | 2.94 |
+| `bw_mhz`, `peaking_db` | 22.3, 1.05 | 16.9, 1.05 |
+| PICO's kp, ki, and cycles | 34, 529, 9 M | 34, 529, 7 M |
+| drift: lock lost, searches, band steps | 2, 1, 15 | 3, 0, 18 |
+| CPU (s) | 134 | 112 |
+
+The ceiling also clamps the preset kp used for the pull-in. With the ceiling at 64 during lock from reset and the other three fields as above, the worst start took 2.15 µs at tt and 2.44 µs at ss.
+
+Other studies, stub files unless named:
 
 | Change | Result |
 |---|---|
 | kp_rate 4 (stub ss) | PICO converged in 6 M cycles, 1.6 % above the grid, 23.5 MHz |
-| kp guard 1/8 with kp_rate 4 | gain 0.31 (ss) and 0.24 (ff); PICO 7.3 % and 11.7 % above the grid, Kp-only at 1 kHz 7.1 % and 17 % |
-| kp ceiling 10 with kp_rate 4 (stub ss) | PICO 0.9 % above the grid, 18.4 MHz; lock from reset up to 6.0 µs, because the ceiling clamps the preset |
+| kp guard 1/8 with kp_rate 4 | stub: gain 0.31 (ss) and 0.24 (ff), PICO 7.3 % and 11.7 % above the grid; budget white FM at tt: 25.5 MHz, 10.6 % |
+| kp ceiling 10 with kp_rate 4 (stub ss) | PICO 0.9 % above the grid, 18.4 MHz; lock from reset up to 6.0 µs, 5 of 40 starts not locked |
 | preset kp 12, 24 (stub ss) | lock from reset 4.56 µs, 2.48 µs |
 | gear step 2 LSB (stub ss, tt) | lock from reset 2.24 µs, 2.15 µs |
-| gear closure 6 of 8 (tt blocks; stub ss) | no loss of lock in the ramps (four before); lock from reset 2.19 µs; 2.34 µs |
+| gear closure 6 of 8 (tt blocks, stub noise; stub ss) | no loss of lock in the ramps (four before); lock from reset 2.19 µs; 2.34 µs |
+| `lol_run` 63 at kp 34 (tt blocks, budget white FM, no drift) | no loss of lock in 100,000 cycles (six at 31) |
+| P unit negated (stub ss, as the planted P fault) | jitter 24 ns, lock never flagged; the command ends normally |
 
-The lock-time worst case was N = 12 or 13 with the divider starting 7/8 of a DCO period late in every run; the median start locked in 1.8 to 1.9 µs.
+The lock-time worst case was N = 12, 13 or 15 with a late divider start in every run; the median start locked in 1.8 to 2.0 µs.
+
+`python3 model/run.py plots BLOCKS NOISE PNG` draws the slowest start at N = 16 from reset (frequency error and edge difference, with the sequencer's states shaded). No plot from these development files is kept.
