@@ -106,7 +106,8 @@ def calibrate(blocks, noise, corner, step, ki_frozen=False, samples=None, minimu
         length = min(PICO_PIECE, maximum - closed.cycle)
         streams = loop.Noise(noise, blocks["fref_hz"], length, SEED_PICO + 7919 * piece, corner)
         mark = len(samples)
-        closed.run(streams, length, record_from=length, every=1 << 12, samples=samples)
+        closed.run(streams, length, record_from=length, every=min(1 << 12, max(length // 16, 1)),
+                   samples=samples)
         medians.append((int(np.median([row[4] for row in samples[mark:]])),
                         int(np.median([row[5] for row in samples[mark:]]))))
         piece += 1

@@ -87,6 +87,38 @@ class LockFromReset(unittest.TestCase):
         self.assertIn(windows[0][2], (127, 128, 129))
 
 
+class Calibration(unittest.TestCase):
+    def test_short_run_is_not_converged(self):
+        parameters = blocks()
+        noise = loop.read_noise(helpers.STUB_NOISE)
+        saved = run.PICO_PIECE
+        run.PICO_PIECE = 2000
+        try:
+            kp, ki, cycles, converged = run.calibrate(parameters, noise, None, dict(loop.RESET_STEP),
+                                                      minimum=16000, maximum=8000)
+        finally:
+            run.PICO_PIECE = saved
+        self.assertFalse(converged)
+        self.assertEqual(cycles, 8000)
+        self.assertLess(kp, loop.RESET_KP)
+
+    def test_stable_codes_converge(self):
+        parameters = blocks()
+        noise = loop.read_noise(helpers.STUB_NOISE)
+        saved = run.PICO_PIECE
+        run.PICO_PIECE = 20000
+        try:
+            # ki's step of one code per 4096 net updates cannot move it in 80,000 cycles,
+            # and kp settles well inside the first piece
+            _, ki, cycles, converged = run.calibrate(parameters, noise, None, dict(loop.RESET_STEP),
+                                                     minimum=0, maximum=200000)
+        finally:
+            run.PICO_PIECE = saved
+        self.assertTrue(converged)
+        self.assertLessEqual(cycles, 200000)
+        self.assertLessEqual(abs(ki - loop.RESET_KI), 6)
+
+
 class Tuning(unittest.TestCase):
     def test_between_and_beyond_measured_bands(self):
         dco = loop.Dco({"tuning": {5: (3.0e9, 3.1e9), 7: (3.2e9, 3.3e9), 8: (3.35e9, 3.45e9)}})
