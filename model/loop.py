@@ -323,7 +323,7 @@ def kernel(integ, kp, ki, calibrate, step=None, ki_frozen=False, gear=True, code
 
 # LOOP PHYSICS
 class Loop:
-    """Divider edge against the reference, once a reference cycle, at one band and N.
+    """Constants of the loop at one band and N, and the edge difference.
 
     error is the divider edge less the ideal reference edge at the BBPD inputs (s), so it
     is also the output phase in time. The detector sees it less the reference's own jitter,
@@ -346,24 +346,6 @@ class Loop:
         self.beta = math.exp(-self.period / tau) if tau > 0.0 else 0.0
         self.alpha = tau / self.period * (1.0 - self.beta) if tau > 0.0 else 0.0
         self.error = error
-        self.lagged = None
-
-    def seen(self, ref, detector):
-        seen = self.error - ref + detector - self.offset
-        half = self.period / 2.0
-        if seen >= half or seen < -half:
-            seen = (seen + half) % self.period - half
-        return seen
-
-    def advance(self, frequency, kpen, bbq, ring):
-        """One reference cycle; the enabled P units follow bbq, the parked ones sit at centre."""
-        if self.lagged is None:
-            self.lagged = frequency
-        mean = frequency + (self.lagged - frequency) * self.alpha
-        self.lagged = frequency + (self.lagged - frequency) * self.beta
-        move = kpen * self.p_unit
-        self.error += self.divide / mean - self.period + (move if bbq else -move) + ring
-        return mean
 
 
 class Closed:
@@ -400,8 +382,7 @@ class Closed:
         error = loop.error
         first = self.cycle
 
-        # The loop's equations are Loop.seen and Loop.advance, inlined here for speed. With
-        # no DAC lag and no drift, the period error of each DAC code comes from a table.
+        # With no DAC lag and no drift, the period error of each DAC code comes from a table.
         table = None
         if alpha == 0.0 and drift is None:
             table = [divide / (low + slope * code) - period for code in range(256)]
@@ -592,11 +573,6 @@ def integrated_jitter(series, fref, low=10e3, high=100e6, segment=1 << 16):
     band = (frequency >= low) & (frequency <= high)
     step = frequency[1] - frequency[0]
     return np.sqrt(np.sum(psd[band], axis=0) * step)
-
-
-def phase_noise_dbc(frequency, psd, carrier):
-    """Single-sideband phase noise of the carrier from a one-sided timing PSD."""
-    return 10.0 * np.log10(psd * (2.0 * math.pi * carrier) ** 2 / 2.0)
 
 
 # LINEARISED LOOP

@@ -1,6 +1,6 @@
+import contextlib
 import io
 import json
-import math
 import tempfile
 import unittest
 
@@ -171,7 +171,6 @@ class Parameters(unittest.TestCase):
 
     def test_command_fails(self):
         errors = io.StringIO()
-        import contextlib
         with contextlib.redirect_stderr(errors):
             self.assertEqual(run.main(["figures", str(helpers.CASES / "model_blocks_nokey.json"),
                                        str(helpers.STUB_NOISE)]), 1)
