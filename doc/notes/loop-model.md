@@ -100,7 +100,9 @@ The same measured files with kp_rate 4, a kp ceiling of 34, `lol_run` 63 and `ge
 | drift: lock lost, searches, band steps | 2, 1, 15 | 3, 0, 18 |
 | CPU (s) | 134 | 112 |
 
-The ceiling also clamps the preset kp used for the pull-in. With the ceiling at 64 during lock from reset and the other three fields as above, the worst start took 2.15 µs at tt and 2.44 µs at ss.
+The ceiling also clamps the preset kp used for the pull-in. With the ceiling at 64 during lock from reset and the other three fields as above, the worst start took 2.15 µs at tt and 2.44 µs at ss; with it at 28, 2.98 µs at ss.
+
+At ff only the noise was measured. The ff noise with the stub ff blocks (a P unit of 0.036 ps, typed, not measured) and the same four fields gave 32.6 MHz at the ceiling of 34, with `kp_bw_limit` 29, so the ceiling code for the quietest corner lies near 28 until the ff blocks are measured.
 
 Other studies, stub files unless named:
 

@@ -8,4 +8,6 @@ Cause: after the gear 1 to 2 MHz of frequency error is left, and only a large P 
 
 We also ran the other rule of the architecture, a guard that lets kp rise only while the lag-1 autocorrelation of bb is above 1/8 (up by 7/8 of a step, down by 9/8, kp_rate 4). With the budget's white FM it gave 25.5 MHz and PICO 10.6 % above the grid, and with the stub noise it took the gain down to 0.24 at ff (PICO 11.7 % above the grid). It fails the rows either way.
 
-Fix: a ceiling code set from the model at the quietest corner with its measured noise (34 from tt for now), and a change to `sairo_pico` so the ceiling bounds PICO's rises only: the preset is clamped to 1..127 alone and PICO's downward steps are free, so the pull-in keeps kp = 64 and PICO walks kp down to the ceiling. The logic port cannot run that rule yet, so lock from reset under it was not run; PICO moves kp at most 25 codes in the first 400 cycles after the gear at kp_rate 4.
+The ff noise with the stub ff blocks put the code for 25 MHz at 29, and a ceiling of 28, clamping the preset as the RTL does, made the worst lock from reset at ss 2.98 µs, against 2.44 µs with the ceiling at 64.
+
+Fix: a ceiling code set from the model at the quietest corner with its measured noise and blocks (near 28 for now), and a change to `sairo_pico` so the ceiling bounds PICO's rises only: the preset is clamped to 1..127 alone and PICO's downward steps are free, so the pull-in keeps kp = 64 and PICO walks kp down to the ceiling. The logic port cannot run that rule yet, so lock from reset under it was not run; PICO moves kp at most 25 codes in the first 400 cycles after the gear at kp_rate 4.
