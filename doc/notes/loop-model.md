@@ -52,7 +52,7 @@ The kernel is pure Python because NumPy over an ensemble cost more per cycle tha
 
 Per-cycle sampling sees the output phase up to 125 MHz, so the 100 MHz limit is inside it. Ring noise above 125 MHz folds into the record, which overstates the jitter slightly.
 
-The `step` command runs the model noiseless from a transistor run's state (edge difference, frequency error, word, code, gains, gear), with the measured offset, in track mode, the word's fraction centred as a strap load leaves it. It prints the edge difference to the moved reference edge.
+The `step` command runs the model noiseless from a transistor run's state at its cycle 0 (edge difference less the BBPD offset, frequency error, word, code, gains, gear), with the measured offset, in track mode, the word's fraction centred as a strap load leaves it. The DCO is `freq_error_hz` off N fref with the DAC at the word plus one half, as the trim holds it, and the reference edge moves `step_s` later in every cycle after `step_after`. It prints one `cycle error_ps bb word kp` line a cycle, the edge difference measured to the moved reference edge and less the offset, as the loop bench records it.
 
 ## Parameters
 
