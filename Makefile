@@ -9,6 +9,9 @@ all: loop
 include rtl/rtl.mk
 include tests/rtl/seq.mk
 include tests/tests.mk
+include tests/model/model.mk
+include tests/model_loop/model_loop.mk
+include tests/noise/noise.mk
 
 # MAIN JOB
 # The whole transistor loop at the typical corner, with its lock figures.
@@ -16,7 +19,7 @@ loop: cosim
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 
 # TESTS
-unit: rtl-test seq-test rtl-synth cosim-smoke tcl-test
+unit: rtl-test seq-test rtl-synth cosim-smoke tcl-test model-test model-loop-test noise-test
 
 signoff: cosim
 	$(SIGNOFF) run $(CONFIG)
