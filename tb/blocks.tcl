@@ -1,0 +1,11 @@
+source [file join [file dirname [info script]] lib blocks.tcl]
+
+set data [blocks::measure]
+foreach key [blocks::keys] {
+    if {$key ni {corner tuning}} { puts "$key = [dict get $data $key]" }
+}
+puts "tuning_bands = [llength [dict get $data tuning]]"
+puts [format "blocks_cpu_s = %.1f" [dict get $blocks::last cpu_s]]
+foreach {stage seconds} [dict get $blocks::last stages] {
+    puts [format "cpu_%s_s = %.1f" $stage $seconds]
+}

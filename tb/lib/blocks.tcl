@@ -1,0 +1,735 @@
+source [file join [file dirname [info script]] spice.tcl]
+source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] dco.tcl]
+source [file join [file dirname [info script]] bbpd.tcl]
+source [file join [file dirname [info script]] div.tcl]
+
+namespace eval blocks {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable fref 250e6
+    variable n 16
+    variable target 4.0e9
+    variable integ_codes 256
+    variable step 2e-12              ;# largest time step, as the DCO bench
+    # P step run
+    variable kpen 127
+    variable levels {1 0 1 0}        ;# bbq in the reference cycles after the settle
+    variable settle 2e-9
+    variable skip 0.15e-9            ;# start of a static window after the bbq edge
+    # integral step after the P cycles: ibin bit 3, 8 LSB
+    variable step_bit 3
+    variable step_hold 2.4e-9
+    # drift runs
+    variable drift_settle 2.5e-9
+    variable drift_window 0.6e-9
+    variable temp_step 20.0
+    variable temp_range {-40.0 125.0}
+    variable vdd_step 0.05
+    # tuning table: bands reaching into this range, and one more at either end
+    variable tuning_range {2.9e9 4.1e9}
+    variable last {}                  ;# details of the last blocks::measure, for printing
+}
+
+# CPU
+# Seconds of CPU of this process and of every child it has waited for, from /proc
+proc blocks::cpu_seconds {} {
+    set fh [open /proc/[pid]/stat]
+    set text [read $fh]
+    close $fh
+    set fields [regexp -all -inline {\S+} [string range $text [string last ")" $text]+1 end]]
+    lassign [lrange $fields 11 14] utime stime cutime cstime
+    return [expr {($utime + $stime + $cutime + $cstime) / double([exec getconf CLK_TCK])}]
+}
+
+# JSON
+# The keys of blocks.json, in the order written. corner is a string, tuning a list of
+# {band f0 f255}, every other value a finite number.
+proc blocks::keys {} {
+    return {corner vdd temp fref_hz n f_target_hz band integ band_step_hz integ_lsb_hz integ_codes
+        band_step_lsb tuning p_unit_ppm_static p_unit_s vr_tau_s bbpd_offset_s ref_to_bbq_s
+        div_delay_s dfdt_hz_per_k dfdvdd_hz_per_v}
+}
+
+proc blocks::json_number {value what} {
+    measure::check_numbers [list $value] $what
+    if {[string is wide -strict $value]} { return [format %lld $value] }
+    return [format %.10g $value]
+}
+
+proc blocks::json_text {data} {
+    set lines {}
+    foreach key [blocks::keys] {
+        if {![dict exists $data $key]} { error "blocks.json: no value for $key" }
+        set value [dict get $data $key]
+        switch -- $key {
+            corner {
+                if {![regexp {^[A-Za-z0-9_]+$} $value]} { error "blocks.json: corner '$value' is not a name" }
+                set text "\"$value\""
+            }
+            tuning {
+                if {[llength $value] == 0} { error "blocks.json: the tuning table is empty" }
+                set rows {}
+                foreach row $value {
+                    if {[llength $row] != 3} { error "blocks.json: tuning row '$row' is not {band f0 f255}" }
+                    set items {}
+                    foreach item $row { lappend items [blocks::json_number $item "tuning row '$row'"] }
+                    lappend rows "\[[join $items {, }]\]"
+                }
+                set text "\[[join $rows {, }]\]"
+            }
+            default { set text [blocks::json_number $value $key] }
+        }
+        lappend lines "  \"$key\": $text"
+    }
+    foreach key [dict keys $data] {
+        if {$key ni [blocks::keys]} { error "blocks.json: unknown key $key" }
+    }
+    return "\{\n[join $lines ,\n]\n\}\n"
+}
+
+proc blocks::write_json {path data} {
+    set text [blocks::json_text $data]
+    set fh [open $path w]
+    puts -nonewline $fh $text
+    close $fh
+    return $path
+}
+
+# PHASE FROM EDGES
+
+# Cycles completed at time t, from rising edges: the index of the last edge at or before t
+# plus the fraction of the period that follows it
+proc blocks::phase_at {edges t} {
+    set count [llength $edges]
+    if {$count < 2} { error "phase: $count edges" }
+    if {$t < [lindex $edges 0] || $t >= [lindex $edges end]} {
+        error "phase: $t s lies outside the edges from [lindex $edges 0] to [lindex $edges end] s"
+    }
+    set lo 0
+    set hi [expr {$count - 1}]
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[lindex $edges $mid] <= $t} { set lo $mid } else { set hi $mid }
+    }
+    set a [lindex $edges $lo]
+    set b [lindex $edges $lo+1]
+    return [expr {$lo + ($t - $a) / ($b - $a)}]
+}
+
+# Cycles advanced between consecutive boundaries, averaged over every edge list in lanes
+proc blocks::advances {lanes boundaries} {
+    if {[llength $lanes] == 0} { error "advances: no edge lists" }
+    if {[llength $boundaries] < 2} { error "advances: [llength $boundaries] boundaries" }
+    measure::check_edges $boundaries boundaries
+    set result {}
+    foreach a [lrange $boundaries 0 end-1] b [lrange $boundaries 1 end] {
+        set sum 0.0
+        foreach edges $lanes {
+            measure::check_edges $edges "lane edges"
+            set sum [expr {$sum + [blocks::phase_at $edges $b] - [blocks::phase_at $edges $a]}]
+        }
+        lappend result [expr {$sum / [llength $lanes]}]
+    }
+    return $result
+}
+
+# Least-squares fit of values = a + b*k + c*level over the cycles k, which leaves out a
+# steady drift of the ring; returns c
+proc blocks::level_effect {values levels} {
+    set count [llength $values]
+    if {$count != [llength $levels]} { error "level effect: $count values for [llength $levels] levels" }
+    measure::check_numbers $values "cycle values"
+    set ones 0
+    foreach level $levels {
+        if {$level ni {0 1}} { error "level effect: bbq level '$level' is not 0 or 1" }
+        incr ones $level
+    }
+    if {$ones == 0 || $ones == $count} { error "level effect: bbq takes one value only" }
+    if {$count < 4} { error "level effect: $count cycles, at least 4 needed" }
+    # normal equations of the basis {1, k, level}
+    set rows {}
+    set k 0
+    foreach v $values level $levels {
+        lappend rows [list 1.0 [expr {double($k)}] [expr {double($level)}] $v]
+        incr k
+    }
+    for {set i 0} {$i < 3} {incr i} {
+        set line {}
+        for {set j 0} {$j < 4} {incr j} {
+            set sum 0.0
+            foreach row $rows { set sum [expr {$sum + [lindex $row $i] * [lindex $row $j]}] }
+            lappend line $sum
+        }
+        lappend matrix $line
+    }
+    set solution [blocks::solve $matrix]
+    return [lindex $solution 2]
+}
+
+# Gaussian elimination with partial pivoting of an augmented n x (n+1) matrix
+proc blocks::solve {matrix} {
+    set size [llength $matrix]
+    for {set col 0} {$col < $size} {incr col} {
+        set pivot $col
+        for {set row $col} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $col]) > abs([lindex $matrix $pivot $col])} { set pivot $row }
+        }
+        if {abs([lindex $matrix $pivot $col]) < 1e-12} { error "solve: singular system" }
+        set swap [lindex $matrix $col]
+        lset matrix $col [lindex $matrix $pivot]
+        lset matrix $pivot $swap
+        for {set row 0} {$row < $size} {incr row} {
+            if {$row == $col} continue
+            set factor [expr {[lindex $matrix $row $col] / [lindex $matrix $col $col]}]
+            for {set j $col} {$j <= $size} {incr j} {
+                lset matrix $row $j [expr {[lindex $matrix $row $j] - $factor * [lindex $matrix $col $j]}]
+            }
+        }
+    }
+    set result {}
+    for {set i 0} {$i < $size} {incr i} {
+        lappend result [expr {[lindex $matrix $i $size] / [lindex $matrix $i $i]}]
+    }
+    return $result
+}
+
+# Signed P step (s) per enabled unit from the cycles advanced in each reference cycle, the
+# bbq level of each cycle, the ring's mean period and the enabled units. The step is the
+# delay that bbq = 1 adds to the next divider edge against the bank's parked centre, half
+# the difference between the two levels, and it is positive when bbq = 1 slows the ring.
+proc blocks::p_step_s {advances levels period units} {
+    measure::check_numbers [list $period] "ring period"
+    measure::check_count $units "enabled P units"
+    if {$period <= 0} { error "ring period '$period' is not positive" }
+    set effect [blocks::level_effect $advances $levels]
+    return [expr {-$effect * $period / 2.0 / $units}]
+}
+
+# Static P unit (ppm) from window frequencies referred to one vr: {level f_hz} pairs
+proc blocks::static_unit_ppm {windows units} {
+    measure::check_count $units "enabled P units"
+    set sums {0 0.0 0 0.0}
+    foreach item $windows {
+        if {[llength $item] != 2} { error "static window '$item' is not {bbq f}" }
+        lassign $item level f
+        measure::check_numbers [list $f] "static window frequency"
+        if {$level ni {0 1}} { error "static window: bbq level '$level' is not 0 or 1" }
+        set i [expr {2 * $level}]
+        lset sums $i [expr {[lindex $sums $i] + 1}]
+        lset sums $i+1 [expr {[lindex $sums $i+1] + $f}]
+    }
+    lassign $sums n0 s0 n1 s1
+    if {$n0 == 0 || $n1 == 0} { error "static windows: bbq takes one value only" }
+    set f0 [expr {$s0 / $n0}]
+    set f1 [expr {$s1 / $n1}]
+    return [expr {($f0 - $f1) / (0.5 * ($f0 + $f1)) / $units * 1e6}]
+}
+
+# TIME CONSTANT
+
+# Mean of vector over each period of edges (rising edges of one lane), as {t_mid mean} pairs
+proc blocks::period_means {table vector edges} {
+    measure::check_edges $edges "period edges"
+    set result {}
+    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
+        lappend result [list [expr {0.5 * ($a + $b)}] [dco::average $table $vector $a $b]]
+    }
+    return $result
+}
+
+# Residual sum of squares of v = a + b*exp(-(t - t0)/tau) with a and b fitted
+proc blocks::exp_residual {points t0 tau} {
+    set n 0
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach point $points {
+        lassign $point t v
+        set x [expr {exp(-($t - $t0) / $tau)}]
+        incr n
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $v}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $v}]
+    }
+    set det [expr {$n * $sxx - $sx * $sx}]
+    if {$det <= 0} { return Inf }
+    set b [expr {($n * $sxy - $sx * $sy) / $det}]
+    set a [expr {($sy - $b * $sx) / $n}]
+    set sum 0.0
+    foreach point $points {
+        lassign $point t v
+        set r [expr {$v - $a - $b * exp(-($t - $t0) / $tau)}]
+        set sum [expr {$sum + $r * $r}]
+    }
+    return $sum
+}
+
+# Time constant (s) of an exponential settling through {t v} points after t0: a log-spaced
+# search from 10 ps to 20 ns, refined by golden sections. A best fit at either end of the
+# search means the points do not settle like one exponential within their span.
+proc blocks::time_constant {points t0} {
+    if {[llength $points] < 6} { error "time constant: [llength $points] points, at least 6 needed" }
+    foreach point $points {
+        if {[llength $point] != 2} { error "time constant: point '$point' is not {t v}" }
+        measure::check_numbers $point "time constant point"
+    }
+    measure::check_numbers [list $t0] "step time"
+    set low [expr {log(10e-12)}]
+    set high [expr {log(20e-9)}]
+    set count 120
+    set best {}
+    for {set i 0} {$i <= $count} {incr i} {
+        set tau [expr {exp($low + ($high - $low) * $i / $count)}]
+        set r [blocks::exp_residual $points $t0 $tau]
+        if {$best eq "" || $r < [lindex $best 1]} { set best [list $i $r] }
+    }
+    set i [lindex $best 0]
+    if {$i == 0 || $i == $count} {
+        error "time constant: the best fit lies at the end of the search ([format %.3g [expr {exp($low + ($high - $low) * $i / $count)}]] s)"
+    }
+    set a [expr {$low + ($high - $low) * ($i - 1) / $count}]
+    set b [expr {$low + ($high - $low) * ($i + 1) / $count}]
+    set golden [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    for {set k 0} {$k < 40} {incr k} {
+        set c [expr {$b - $golden * ($b - $a)}]
+        set d [expr {$a + $golden * ($b - $a)}]
+        if {[blocks::exp_residual $points $t0 [expr {exp($c)}]] < [blocks::exp_residual $points $t0 [expr {exp($d)}]]} {
+            set b $d
+        } else {
+            set a $c
+        }
+    }
+    return [expr {exp(0.5 * ($a + $b))}]
+}
+
+# DECK
+# The DCO of the DCO bench (sairo_bias and sairo_dco, nine buffers with sampler capacitance),
+# with bbq, bbqb and the stepped integral bit driven through sairo_drv as the detector and the
+# logic drive them. Settings: band integ vr tstop tsave, optional kpen (static code), bbq
+# (events {time level ...}), step (events of ibin bit step_bit), temp and vdd (the run's own,
+# set after the header's).
+proc blocks::deck {dir name settings} {
+    variable root
+    variable step
+    variable step_bit
+    set s [dict merge [dict create kpen 0 bbq {0 0} step {} tsave 0] $settings]
+    foreach key {band integ vr tstop} {
+        if {![dict exists $s $key]} { error "blocks deck $name: no $key" }
+    }
+    set vdd [expr {[dict exists $s vdd] ? [dict get $s vdd] : [spice::env VDD]}]
+    measure::check_numbers [list $vdd [dict get $s vr] [dict get $s tstop]] "blocks deck $name"
+    set kpen [dict get $s kpen]
+    if {![string is integer -strict $kpen] || $kpen < 0 || $kpen > 127} { error "blocks deck $name: kpen '$kpen' is not 0..127" }
+    set vr [dict get $s vr]
+
+    set lines {}
+    lappend lines "blocks bench $name"
+    lappend lines ".include [spice::header]"
+    lappend lines ".include [spice::netlist]"
+    lappend lines ".include [file join $root ip sairo_dco.sp]"
+    if {[dict exists $s temp]} {
+        measure::check_numbers [list [dict get $s temp]] "blocks deck $name temperature"
+        lappend lines ".temp [dict get $s temp]"
+    }
+    if {[dict exists $s vdd]} { lappend lines ".param vdd=$vdd" }
+    lappend lines ""
+    lappend lines "* SUPPLIES AND STATIC CODES"
+    lappend lines "Vdd vdd 0 $vdd"
+    lappend lines "Vdco vdd_dco 0 $vdd"
+    lappend lines "Vhi src_hi 0 $vdd"
+    lappend lines "Rhi src_hi hi 200"
+    lappend lines "Vlo src_lo 0 0"
+    lappend lines "Rlo src_lo lo 200"
+    lappend lines "Ven src_en 0 $vdd"
+    lappend lines "Ren src_en en 200"
+    set kpen_nets {}
+    for {set k 6} {$k >= 0} {incr k -1} { lappend kpen_nets [expr {($kpen >> $k) & 1 ? "hi" : "lo"}] }
+    lappend lines "Btemp tsense 0 v = temper"
+    lappend lines "Rtemp tsense 0 1meg"
+    lappend lines ""
+    lappend lines "* DRIVEN INPUTS"
+    set ics {}
+    foreach {net events invert} [list bbq [dict get $s bbq] 0 bbqb [dict get $s bbq] 1] {
+        lappend lines "V$net src_$net 0 [dco::pwl $events $vdd $invert]"
+        lappend lines "Xdrv_$net vdd 0 src_$net $net sairo_drv"
+        lappend lines "C$net $net 0 {cwire}"
+        set start [expr {[lindex $events 1] != $invert}]
+        lappend ics "v(xdrv_$net.mid)=[expr {$start ? 0 : $vdd}]"
+    }
+    set nets {}
+    foreach bit [dco::code_bits [dict get $s band] [dict get $s integ]] { lappend nets [expr {$bit ? "hi" : "lo"}] }
+    if {[dict get $s step] ne ""} {
+        # ibin bits close the list, MSB first
+        set index [expr {[llength $nets] - 1 - $step_bit}]
+        set events [dict get $s step]
+        if {[lindex $events 1] != [lindex [dco::code_bits [dict get $s band] [dict get $s integ]] $index]} {
+            error "blocks deck $name: the stepped bit starts away from the integral code"
+        }
+        lset nets $index istep
+        lappend lines "Vistep src_istep 0 [dco::pwl $events $vdd]"
+        lappend lines "Xdrv_istep vdd 0 src_istep istep sairo_drv"
+        lappend lines "Cistep istep 0 {cwire}"
+        lappend ics "v(xdrv_istep.mid)=[expr {[lindex $events 1] ? 0 : $vdd}]"
+    }
+    lappend lines ""
+    lappend lines "* DCO AND BIAS"
+    lappend lines "xbias vdd_dco 0 en vbp sairo_bias"
+    lappend lines "xdco vdd_dco 0 vbp [join $nets { }] bbq bbqb [join $kpen_nets { }]"
+    lappend lines "+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sairo_dco"
+    lappend lines ""
+    lappend lines "* LANE AND DIVIDER BUFFERS WITH SAMPLER CAPACITANCE"
+    for {set k 0} {$k < 8} {incr k} {
+        lappend lines "xlane$k vdd 0 ph$k ph[expr {($k + 4) % 8}] lane$k sairo_phbuf"
+        lappend lines "Csa_lane$k lane$k 0 $dco::sampler_cap"
+    }
+    lappend lines "xdivbuf vdd 0 ph0 ph4 divck sairo_phbuf"
+    lappend lines "Csa_divck divck 0 $dco::sampler_cap"
+    lappend lines ""
+    lappend lines "* PRESET"
+    lappend lines ".ic v(xdco.vr)=$vr v(ph0)=$vr v(ph5)=$vr v(ph6)=$vr v(ph7)=$vr v(ph1)=0 v(ph2)=0 v(ph3)=0 v(ph4)=0"
+    lappend lines ".ic [join $ics]"
+    set tstop [dict get $s tstop]
+    set save {v(lane0) v(lane1) v(lane2) v(lane3) v(lane4) v(lane5) v(lane6) v(lane7) v(xdco.vr) v(bbq)}
+    if {[dict get $s step] ne ""} { lappend save v(istep) }
+    lappend lines ""
+    lappend lines ".control"
+    lappend lines "tran $step $tstop [dict get $s tsave] $step"
+    lappend lines "set wr_singlescale"
+    lappend lines "set wr_vecnames"
+    lappend lines "wrdata $name.dat [join $save { }]"
+    lappend lines "meas tran run_temp avg v(tsense) from=0 to=$tstop"
+    lappend lines "meas tran run_vdd avg v(vdd) from=0 to=$tstop"
+    lappend lines "echo run_temp = \$&run_temp"
+    lappend lines "echo run_vdd = \$&run_vdd"
+    lappend lines "let tend = time\[length(time)-1\]"
+    lappend lines "echo tran_end = \$&tend"
+    lappend lines ".endc"
+    lappend lines ".end"
+    set path [file join $dir $name.sp]
+    set fh [open $path w]
+    puts $fh [join $lines \n]
+    close $fh
+    return $path
+}
+
+# Runs a deck and returns its table. The log must show the temperature and supply that the
+# settings ask for (the corner's own where they ask for none).
+proc blocks::simulate {name settings} {
+    set dir [spice::workdir blocks]
+    set deck [blocks::deck $dir $name $settings]
+    set text [spice::run $dir $deck [dict get $settings tstop]]
+    set temp [expr {[dict exists $settings temp] ? [dict get $settings temp] : [spice::env TEMP]}]
+    set vdd [expr {[dict exists $settings vdd] ? [dict get $settings vdd] : [spice::env VDD]}]
+    blocks::check_run $name [spice::value $text run_temp] $temp [spice::value $text run_vdd] $vdd
+    return [spice::read_table [file join $dir $name.dat]]
+}
+
+# Error unless a run's logged temperature and supply are the ones asked for
+proc blocks::check_run {name temp_run temp vdd_run vdd} {
+    measure::check_numbers [list $temp_run $temp $vdd_run $vdd] "run $name conditions"
+    if {abs($temp_run - $temp) > 0.01} { error "run $name: ngspice ran at $temp_run C, not $temp C" }
+    if {abs($vdd_run - $vdd) > 1e-4} { error "run $name: the supply was $vdd_run V, not $vdd V" }
+}
+
+# Rising lane edges (eight lists) within t0..t1
+proc blocks::lane_edges {table level t0 t1} {
+    set lanes {}
+    for {set k 0} {$k < 8} {incr k} {
+        lassign [dco::slice $table v(lane$k) $t0 $t1] times values
+        if {[llength $times] < 2} { error "lane $k: no samples within $t0 to $t1 s" }
+        lappend lanes [measure::crossings $times $values $level rise]
+    }
+    return $lanes
+}
+
+# vr preset (V) for a code: the tables' crossing plus the last settled run's offset
+proc blocks::preset {band integ} {
+    lassign [dco::predict $band $integ] vr
+    if {$dco::offset ne ""} { set vr [expr {$vr + $dco::offset}] }
+    return $vr
+}
+
+# P STEP AND DAC LAG
+# One run at the 4 GHz codes with kpen at blocks::kpen: a settle with bbq low, then bbq at
+# blocks::levels for one reference cycle each, then bbq held low and ibin bit step_bit
+# flipped, which steps the integral code by 8 LSB.
+proc blocks::p_step {band integ} {
+    variable fref
+    variable kpen
+    variable levels
+    variable settle
+    variable skip
+    variable step_bit
+    variable step_hold
+    set vdd [spice::env VDD]
+    set half [expr {$vdd / 2.0}]
+    set period [expr {1.0 / $fref}]
+    set bbq {0 0}
+    set t $settle
+    set previous 0
+    foreach level $levels {
+        if {$level == $previous} { error "P step: bbq levels $levels do not change every cycle from 0" }
+        set previous $level
+        lappend bbq $t $level
+        set t [expr {$t + $period}]
+    }
+    set t_step $t
+    set bit [expr {($integ >> $step_bit) & 1}]
+    set tstop [expr {$t_step + $step_hold}]
+    set table [blocks::simulate p_step [dict create band $band integ $integ vr [blocks::preset $band $integ] \
+        kpen $kpen bbq $bbq step [list 0 $bit $t_step [expr {1 - $bit}]] tstop $tstop \
+        tsave [expr {$settle - 0.5e-9}]]]
+    set times [dict get $table time]
+
+    # reference cycles from the bbq edges at the ring's pin
+    set edges [measure::crossings $times [dict get $table v(bbq)] $half both]
+    if {[llength $edges] != [llength $levels]} {
+        error "P step: [llength $edges] bbq edges for the levels $levels"
+    }
+    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
+        if {abs($b - $a - $period) > 10e-12} { error "P step: bbq edges at $a and $b s are off the reference grid" }
+    }
+    set boundaries [concat $edges [expr {[lindex $edges end] + $period}]]
+    set lanes [blocks::lane_edges $table $half [expr {$settle - 0.5e-9}] [expr {$t_step + 0.2e-9}]]
+    set advances [blocks::advances $lanes $boundaries]
+    set ring_period [expr {([lindex $boundaries end] - [lindex $boundaries 0]) / [tcl::mathop::+ {*}$advances]}]
+    set p_unit [blocks::p_step_s $advances $levels $ring_period $kpen]
+
+    # static unit: frequency late in each cycle, referred to the run's mean vr
+    set vr_ref [dco::period_average $table v(xdco.vr) $half [lindex $boundaries 0] [lindex $boundaries end]]
+    set slope [dco::slope $vr_ref]
+    set windows {}
+    foreach a [lrange $boundaries 0 end-1] b [lrange $boundaries 1 end] level $levels {
+        set f [dco::frequency $table $half [expr {$a + $skip}] $b]
+        set v [dco::period_average $table v(xdco.vr) $half [expr {$a + $skip}] $b]
+        lappend windows [list $level [expr {$f - $slope * ($v - $vr_ref)}]]
+    }
+    set static [blocks::static_unit_ppm $windows $kpen]
+
+    # vr after the integral step, one point a ring period from the driver's edge on
+    set t_switch [lindex [measure::crossings $times [dict get $table v(istep)] $half both] 0]
+    if {$t_switch eq ""} { error "P step: the integral bit did not switch" }
+    lassign [dco::slice $table v(lane0) $t_switch [lindex $times end]] lane_t lane_v
+    set points [blocks::period_means $table v(xdco.vr) [measure::crossings $lane_t $lane_v $half rise]]
+    set tau [blocks::time_constant $points $t_switch]
+    set dynamic_ppm [expr {2.0 * $p_unit * $kpen / $period * 1e6}]
+    puts stderr [format "P step: advances %s, %.2f fs a unit (%.0f ppm for %d units, static %.0f ppm), vr %.4f V, tau %.3f ns" \
+        [join [lmap a $advances {format %.4f $a}] { }] [expr {$p_unit * 1e15}] $dynamic_ppm $kpen \
+        [expr {$static * $kpen}] $vr_ref [expr {$tau * 1e9}]]
+    return [dict create p_unit_s $p_unit p_unit_ppm_static $static vr_tau_s $tau vr $vr_ref \
+        ring_period $ring_period advances $advances dynamic_ppm $dynamic_ppm]
+}
+
+# DRIFT
+# Frequency (Hz) at band and integ, P bank parked, at temp (C) and supply (V). A run whose vr
+# still moves by more than 2 MHz worth across its window is run once more from where it ended.
+proc blocks::frequency_at {name band integ temp vdd} {
+    variable drift_settle
+    variable drift_window
+    set vr [blocks::preset $band $integ]
+    set settle $drift_settle
+    set half [expr {$vdd / 2.0}]
+    for {set attempt 0} {$attempt < 2} {incr attempt} {
+        set tstop [expr {$settle + $drift_window}]
+        set table [blocks::simulate ${name}_$attempt [dict create band $band integ $integ vr $vr \
+            temp $temp vdd $vdd tstop $tstop tsave [expr {$settle - 0.1e-9}]]]
+        set f [dco::frequency $table $half $settle $tstop]
+        set middle [expr {$settle + $drift_window / 2.0}]
+        set early [dco::period_average $table v(xdco.vr) $half $settle $middle]
+        set late [dco::period_average $table v(xdco.vr) $half $middle $tstop]
+        set drift [expr {2.0 * abs($late - $early) * [dco::slope $late]}]
+        if {$drift < 2e6} break
+        set vr [expr {$late + 2.0 * ($late - $early)}]
+        set settle [expr {2.0 * $settle}]
+    }
+    if {$drift >= 2e6} { error "drift run $name: vr still moves by [format %.1f [expr {$drift / 1e6}]] MHz worth" }
+    puts stderr [format "%s: %.1f C, %.4f V: %.4f GHz, vr %.4f V, drift %.2f MHz" $name $temp $vdd \
+        [expr {$f / 1e9}] $late [expr {$drift / 1e6}]]
+    return $f
+}
+
+# Second temperature: temp_step above the corner's, or below where that leaves the range
+proc blocks::other_temp {temp} {
+    variable temp_step
+    variable temp_range
+    measure::check_numbers [list $temp] "corner temperature"
+    if {$temp < [lindex $temp_range 0] || $temp > [lindex $temp_range 1]} {
+        error "corner temperature $temp C is outside $temp_range"
+    }
+    if {$temp + $temp_step <= [lindex $temp_range 1]} { return [expr {$temp + $temp_step}] }
+    return [expr {$temp - $temp_step}]
+}
+
+# df/dT (Hz/K) and df/dvdd (Hz/V) at fixed codes
+proc blocks::drift {band integ} {
+    variable vdd_step
+    set temp [spice::env TEMP]
+    set vdd [spice::env VDD]
+    set other [blocks::other_temp $temp]
+    set f_base [blocks::frequency_at drift_base $band $integ $temp $vdd]
+    set f_temp [blocks::frequency_at drift_temp $band $integ $other $vdd]
+    set low [expr {$vdd * (1.0 - $vdd_step)}]
+    set high [expr {$vdd * (1.0 + $vdd_step)}]
+    set f_low [blocks::frequency_at drift_vlow $band $integ $temp $low]
+    set f_high [blocks::frequency_at drift_vhigh $band $integ $temp $high]
+    return [dict create dfdt_hz_per_k [expr {($f_temp - $f_base) / ($other - $temp)}] \
+        dfdvdd_hz_per_v [expr {($f_high - $f_low) / ($high - $low)}] \
+        f_base $f_base f_temp $f_temp temp_other $other f_vlow $f_low f_vhigh $f_high]
+}
+
+# TUNING
+# Ratio of measured to predicted frequency at f_pred, linear between anchors {f_pred ratio}
+# and held beyond the outer ones
+proc blocks::correction {anchors f_pred} {
+    if {[llength $anchors] < 2} { error "correction: [llength $anchors] anchors, at least 2 needed" }
+    foreach anchor $anchors { measure::check_numbers $anchor "correction anchor" }
+    set anchors [lsort -real -index 0 $anchors]
+    if {$f_pred <= [lindex $anchors 0 0]} { return [lindex $anchors 0 1] }
+    if {$f_pred >= [lindex $anchors end 0]} { return [lindex $anchors end 1] }
+    foreach a [lrange $anchors 0 end-1] b [lrange $anchors 1 end] {
+        lassign $a fa ra
+        lassign $b fb rb
+        if {$f_pred <= $fb} {
+            if {$fb == $fa} { return $rb }
+            return [expr {$ra + ($rb - $ra) * ($f_pred - $fa) / ($fb - $fa)}]
+        }
+    }
+}
+
+# Bands whose predicted range reaches into the tuning range, with one more at either end
+proc blocks::tuning_bands {} {
+    variable tuning_range
+    lassign $tuning_range lo hi
+    set first {}
+    set last {}
+    for {set band 0} {$band < 64} {incr band} {
+        set f0 [lindex [dco::predict $band 0] 1]
+        set f1 [lindex [dco::predict $band 255] 1]
+        if {$f0 <= $hi && $f1 >= $lo} {
+            if {$first eq ""} { set first $band }
+            set last $band
+        }
+    }
+    if {$first eq ""} { error "no band reaches into [expr {$lo / 1e9}] to [expr {$hi / 1e9}] GHz" }
+    set bands {}
+    for {set band [expr {max(0, $first - 1)}]} {$band <= min(63, $last + 1)} {incr band} { lappend bands $band }
+    return $bands
+}
+
+# Measured frequency of a code through dco::measure_code, kept with its prediction
+proc blocks::anchor {band integ} {
+    set f [dict get [dco::measure_code $band $integ] f]
+    set f_pred [lindex [dco::predict $band $integ] 1]
+    return [list $band $integ $f $f_pred]
+}
+
+# Tuning rows {band f0 f255} from the tables' predictions scaled by the measured anchors
+proc blocks::tuning_rows {bands anchors} {
+    set ratios {}
+    foreach anchor $anchors {
+        lassign $anchor band integ f f_pred
+        lappend ratios [list $f_pred [expr {$f / $f_pred}]]
+    }
+    set rows {}
+    foreach band $bands {
+        set row [list $band]
+        foreach integ {0 255} {
+            set f_pred [lindex [dco::predict $band $integ] 1]
+            lappend row [expr {$f_pred * [blocks::correction $ratios $f_pred]}]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# DIVIDER
+# Divider delay (s) at N = 16 from a count run of two output periods at 4 GHz, with the ring
+# swing vr (V) of this corner
+proc blocks::div_delay {vr} {
+    variable n
+    variable target
+    set periods $div::periods
+    set div::periods 2
+    set failed [catch {div::count_run blocks_n$n [expr {$target / 1e9}] [format %.4f $vr] $n} result options]
+    set div::periods $periods
+    if {$failed} { return -options $options $result }
+    if {[dict get $result miscounts] != 0} {
+        error "divider: counts [dict get $result counts] for N = $n"
+    }
+    return [expr {[dict get $result delay_ps] * 1e-12}]
+}
+
+# MEASURE
+# Every block figure of blocks.json at this corner; writes blocks.json into the bench's folder
+# and returns the same dict
+proc blocks::measure {} {
+    variable fref
+    variable n
+    variable target
+    variable integ_codes
+    variable last
+    set cpu_start [blocks::cpu_seconds]
+    set cpu {}
+
+    # DCO codes at 4 GHz
+    dco::characterize
+    set codes [dco::codes_for $target]
+    set band [dict get $codes band]
+    set integ [dict get $codes integ]
+    lappend cpu codes [blocks::cpu_seconds]
+
+    # band step and LSB near 4 GHz, and the anchors of the tuning table
+    if {$band >= 63} { error "the 4 GHz band $band has no band above it" }
+    set anchors {}
+    foreach {b i} [list $band 0 $band 255 [expr {$band + 1}] 0] { lappend anchors [blocks::anchor $b $i] }
+    lassign [lindex $anchors 0] - - f0
+    lassign [lindex $anchors 1] - - f1
+    lassign [lindex $anchors 2] - - f_next
+    set lsb [expr {($f1 - $f0) / 255.0}]
+    set band_step [expr {$f_next - $f0}]
+    set bands [blocks::tuning_bands]
+    set bottom [lindex $bands 0]
+    set middle [lindex $bands [expr {[llength $bands] / 2}]]
+    lappend anchors [blocks::anchor $bottom 0] [blocks::anchor $middle 128]
+    set tuning [blocks::tuning_rows $bands $anchors]
+    foreach anchor $anchors {
+        lassign $anchor b i f f_pred
+        puts stderr [format "anchor band %d integral %d: %.4f GHz measured, %.4f GHz predicted" $b $i \
+            [expr {$f / 1e9}] [expr {$f_pred / 1e9}]]
+    }
+    lappend cpu tuning [blocks::cpu_seconds]
+
+    # P step, static unit and vr time constant
+    set step [blocks::p_step $band $integ]
+    lappend cpu p_step [blocks::cpu_seconds]
+
+    # drift
+    set drift [blocks::drift $band $integ]
+    lappend cpu drift [blocks::cpu_seconds]
+
+    # divider and detector
+    set div_delay [blocks::div_delay [dict get $step vr]]
+    lappend cpu divider [blocks::cpu_seconds]
+    set offset [expr {[bbpd::offset_ps blocks_offset 25.0 0.4] * 1e-12}]
+    set bbq_delay [expr {[bbpd::ref_to_bbq_ps blocks_bbq] * 1e-12}]
+    lappend cpu detector [blocks::cpu_seconds]
+
+    set data [dict create corner [spice::env CORNER] vdd [spice::env VDD] temp [spice::env TEMP] \
+        fref_hz $fref n $n f_target_hz $target band $band integ $integ \
+        band_step_hz $band_step integ_lsb_hz $lsb integ_codes $integ_codes \
+        band_step_lsb [expr {$band_step / $lsb}] tuning $tuning \
+        p_unit_ppm_static [dict get $step p_unit_ppm_static] p_unit_s [dict get $step p_unit_s] \
+        vr_tau_s [dict get $step vr_tau_s] bbpd_offset_s $offset ref_to_bbq_s $bbq_delay \
+        div_delay_s $div_delay dfdt_hz_per_k [dict get $drift dfdt_hz_per_k] \
+        dfdvdd_hz_per_v [dict get $drift dfdvdd_hz_per_v]]
+    blocks::write_json [file join [spice::env DIR] blocks.json] $data
+
+    set stages {}
+    set previous $cpu_start
+    foreach {stage seconds} $cpu {
+        lappend stages $stage [expr {$seconds - $previous}]
+        set previous $seconds
+    }
+    set last [dict create cpu_s [expr {$previous - $cpu_start}] stages $stages step $step drift $drift \
+        anchors $anchors]
+    return $data
+}
