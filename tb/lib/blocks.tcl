@@ -116,19 +116,29 @@ proc blocks::phase_at {edges t} {
     return [expr {$lo + ($t - $a) / ($b - $a)}]
 }
 
-# Cycles advanced between consecutive boundaries, averaged over every edge list in lanes
+# Cycles advanced between consecutive boundaries, from the rising edges of lanes that
+# interleave evenly (the eight phases). The phase is interpolated between the merged edges,
+# an eighth of a period apart. Between the edges of one lane, a frequency step inside the
+# period moved each boundary by up to a sixth of the step's share of the period, which
+# took 4 % off a P step of 0.2 % per cycle in a known-answer test.
 proc blocks::advances {lanes boundaries} {
-    if {[llength $lanes] == 0} { error "advances: no edge lists" }
+    set count [llength $lanes]
+    if {$count == 0} { error "advances: no edge lists" }
     if {[llength $boundaries] < 2} { error "advances: [llength $boundaries] boundaries" }
     measure::check_edges $boundaries boundaries
+    foreach edges $lanes { measure::check_edges $edges "lane edges" }
+    set merged [lsort -real [concat {*}$lanes]]
+    set steps {}
+    foreach a [lrange $merged 0 end-1] b [lrange $merged 1 end] { lappend steps [expr {$b - $a}] }
+    set median [lindex [lsort -real $steps] [expr {[llength $steps] / 2}]]
+    foreach step $steps {
+        if {$step < 0.5 * $median || $step > 1.5 * $median} {
+            error "advances: the lanes do not interleave evenly (edges [format %.3g $step] s apart, median [format %.3g $median] s)"
+        }
+    }
     set result {}
     foreach a [lrange $boundaries 0 end-1] b [lrange $boundaries 1 end] {
-        set sum 0.0
-        foreach edges $lanes {
-            measure::check_edges $edges "lane edges"
-            set sum [expr {$sum + [blocks::phase_at $edges $b] - [blocks::phase_at $edges $a]}]
-        }
-        lappend result [expr {$sum / [llength $lanes]}]
+        lappend result [expr {([blocks::phase_at $merged $b] - [blocks::phase_at $merged $a]) / double($count)}]
     }
     return $result
 }
@@ -273,6 +283,10 @@ proc blocks::time_constant {points t0} {
         measure::check_numbers $point "time constant point"
     }
     measure::check_numbers [list $t0] "step time"
+    set values [lmap point $points {lindex $point 1}]
+    if {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values] <= 0} {
+        error "time constant: the points do not move"
+    }
     set low [expr {log(10e-12)}]
     set high [expr {log(20e-9)}]
     set count 120
@@ -419,15 +433,17 @@ proc blocks::simulate {name settings} {
     set text [spice::run $dir $deck [dict get $settings tstop]]
     set temp [expr {[dict exists $settings temp] ? [dict get $settings temp] : [spice::env TEMP]}]
     set vdd [expr {[dict exists $settings vdd] ? [dict get $settings vdd] : [spice::env VDD]}]
-    blocks::check_run $name [spice::value $text run_temp] $temp [spice::value $text run_vdd] $vdd
+    blocks::check_log $name $text $temp $vdd
     return [spice::read_table [file join $dir $name.dat]]
 }
 
-# Error unless a run's logged temperature and supply are the ones asked for
-proc blocks::check_run {name temp_run temp vdd_run vdd} {
+# Error unless a run's log shows the temperature and supply asked for
+proc blocks::check_log {name text temp vdd} {
+    set temp_run [spice::value $text run_temp]
+    set vdd_run [spice::value $text run_vdd]
     measure::check_numbers [list $temp_run $temp $vdd_run $vdd] "run $name conditions"
-    if {abs($temp_run - $temp) > 0.01} { error "run $name: ngspice ran at $temp_run C, not $temp C" }
-    if {abs($vdd_run - $vdd) > 1e-4} { error "run $name: the supply was $vdd_run V, not $vdd V" }
+    if {abs($temp_run - $temp) > 0.01} { error "run $name: ngspice ran at [format %g $temp_run] C, not $temp C" }
+    if {abs($vdd_run - $vdd) > 1e-4} { error "run $name: the supply was [format %g $vdd_run] V, not $vdd V" }
 }
 
 # Rising lane edges (eight lists) within t0..t1
@@ -457,11 +473,9 @@ proc blocks::p_step {band integ} {
     variable kpen
     variable levels
     variable settle
-    variable skip
     variable step_bit
     variable step_hold
     set vdd [spice::env VDD]
-    set half [expr {$vdd / 2.0}]
     set period [expr {1.0 / $fref}]
     set bbq {0 0}
     set t $settle
@@ -478,6 +492,23 @@ proc blocks::p_step {band integ} {
     set table [blocks::simulate p_step [dict create band $band integ $integ vr [blocks::preset $band $integ] \
         kpen $kpen bbq $bbq step [list 0 $bit $t_step [expr {1 - $bit}]] tstop $tstop \
         tsave [expr {$settle - 0.5e-9}]]]
+    set figures [blocks::p_step_figures $table $levels $kpen $period $vdd]
+    puts stderr [format "P step: advances %s, %.2f fs a unit (%.0f ppm for %d units, static %.0f ppm), vr %.4f V, tau %.3f ns" \
+        [join [lmap a [dict get $figures advances] {format %.4f $a}] { }] [expr {[dict get $figures p_unit_s] * 1e15}] \
+        [dict get $figures dynamic_ppm] $kpen [expr {[dict get $figures p_unit_ppm_static] * $kpen}] \
+        [dict get $figures vr] [expr {[dict get $figures vr_tau_s] * 1e9}]]
+    return $figures
+}
+
+# Figures of a P step table (time, v(lane0..7), v(xdco.vr), v(bbq), v(istep)): bbq takes the
+# levels for a reference period each from its first edge, and the integral bit steps after
+# the last cycle.
+proc blocks::p_step_figures {table levels kpen period vdd} {
+    variable skip
+    foreach vector {time v(xdco.vr) v(bbq) v(istep)} {
+        if {![dict exists $table $vector]} { error "P step: no $vector in the table" }
+    }
+    set half [expr {$vdd / 2.0}]
     set times [dict get $table time]
 
     # reference cycles from the bbq edges at the ring's pin
@@ -485,11 +516,22 @@ proc blocks::p_step {band integ} {
     if {[llength $edges] != [llength $levels]} {
         error "P step: [llength $edges] bbq edges for the levels $levels"
     }
-    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
-        if {abs($b - $a - $period) > 10e-12} { error "P step: bbq edges at $a and $b s are off the reference grid" }
+    # The cycles are counted over exactly one reference period each, on the grid that fits
+    # the edges best, because an error of 1 ps in a cycle's length moves its count by 0.004,
+    # a quarter of the P bank's effect.
+    set offset 0.0
+    set k 0
+    foreach e $edges {
+        set offset [expr {$offset + $e - $k * $period}]
+        incr k
     }
-    set boundaries [concat $edges [expr {[lindex $edges end] + $period}]]
-    set lanes [blocks::lane_edges $table $half [expr {$settle - 0.5e-9}] [expr {$t_step + 0.2e-9}]]
+    set offset [expr {$offset / [llength $edges]}]
+    set boundaries {}
+    for {set k 0} {$k <= [llength $edges]} {incr k} { lappend boundaries [expr {$offset + $k * $period}] }
+    foreach e $edges b [lrange $boundaries 0 end-1] {
+        if {abs($e - $b) > 5e-12} { error "P step: the bbq edge at $e s is off the reference grid" }
+    }
+    set lanes [blocks::lane_edges $table $half [expr {[lindex $boundaries 0] - 0.5e-9}] [expr {[lindex $boundaries end] + 0.5e-9}]]
     set advances [blocks::advances $lanes $boundaries]
     set ring_period [expr {([lindex $boundaries end] - [lindex $boundaries 0]) / [tcl::mathop::+ {*}$advances]}]
     set p_unit [blocks::p_step_s $advances $levels $ring_period $kpen]
@@ -512,9 +554,6 @@ proc blocks::p_step {band integ} {
     set points [blocks::period_means $table v(xdco.vr) [measure::crossings $lane_t $lane_v $half rise]]
     set tau [blocks::time_constant $points $t_switch]
     set dynamic_ppm [expr {2.0 * $p_unit * $kpen / $period * 1e6}]
-    puts stderr [format "P step: advances %s, %.2f fs a unit (%.0f ppm for %d units, static %.0f ppm), vr %.4f V, tau %.3f ns" \
-        [join [lmap a $advances {format %.4f $a}] { }] [expr {$p_unit * 1e15}] $dynamic_ppm $kpen \
-        [expr {$static * $kpen}] $vr_ref [expr {$tau * 1e9}]]
     return [dict create p_unit_s $p_unit p_unit_ppm_static $static vr_tau_s $tau vr $vr_ref \
         ring_period $ring_period advances $advances dynamic_ppm $dynamic_ppm]
 }

@@ -1,0 +1,357 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set cases [file join $root tests cases]
+source [file join $root tb lib blocks.tcl]
+
+proc near {expected actual} {
+    set tolerance [lindex $expected end]
+    set values [lrange $expected 0 end-1]
+    if {[llength $values] != [llength $actual]} { return 0 }
+    foreach v $values a $actual {
+        if {![string is double -strict $a] || abs($a - $v) > $tolerance} { return 0 }
+    }
+    return 1
+}
+customMatch near near
+
+proc read_case {name} {
+    set fh [open [file join $::cases $name]]
+    set text [read $fh]
+    close $fh
+    return $text
+}
+
+# Rising edges of a ring whose period is period0 while bbq is low and period1 while it is
+# high, with bbq switching at the boundaries to the levels given. The phase grows linearly
+# within each stretch, so the cycles in a stretch are exactly its length over its period.
+proc ring_edges {start boundaries levels period0 period1 stop {offset 0.0}} {
+    set edges {}
+    set t [expr {$start + $offset}]
+    while {$t < $stop} {
+        lappend edges $t
+        set remaining 1.0
+        while {$remaining > 0} {
+            set period $period0
+            set end Inf
+            foreach a [lrange $boundaries 0 end-1] b [lrange $boundaries 1 end] level $levels {
+                if {$t >= $a && $t < $b && $level} { set period $period1 }
+            }
+            foreach a $boundaries {
+                if {$a > $t} { set end $a; break }
+            }
+            set cycles [expr {($end - $t) / $period}]
+            if {$cycles >= $remaining} {
+                set t [expr {$t + $remaining * $period}]
+                set remaining 0
+            } else {
+                set remaining [expr {$remaining - $cycles}]
+                set t $end
+            }
+        }
+    }
+    return $edges
+}
+
+proc eight_lanes {period0 period1} {
+    set lanes {}
+    foreach k {0 1 2 3 4 5 6 7} {
+        lappend lanes [ring_edges 0.5e-9 $::boundaries $::levels $period0 $period1 18e-9 [expr {$k * $period0 / 8.0}]]
+    }
+    return $lanes
+}
+
+# Cycles a ring of periods period0 and period1 makes in 4 ns of each level
+set reference 4e-9
+set boundaries {1e-9 5e-9 9e-9 13e-9 17e-9}
+set levels {1 0 1 0}
+
+# PHASE AND P STEP
+test phase-fraction {phase halfway through the third period} -match near -body {
+    blocks::phase_at {0 1e-9 2e-9 3e-9} 2.5e-9
+} -result {2.5 1e-12}
+
+test phase-outside {a time beyond the edges fails} -body {
+    blocks::phase_at {0 1e-9 2e-9} 2.5e-9
+} -returnCodes error -match glob -result {*outside the edges*}
+
+test advances-known {4 ns at 250 ps and at 250.5 ps periods} -match near -body {
+    blocks::advances [eight_lanes 250e-12 250.5e-12] $boundaries
+} -result [list [expr {4e-9 / 250.5e-12}] 16.0 [expr {4e-9 / 250.5e-12}] 16.0 0.0005]
+
+# The slower bbq = 1 cycles make 0.0319 cycles fewer, so bbq = 1 adds half of that, 4.0 ps
+# at the mean period of 250.25 ps, against the centre: 31.46 fs for each of 127 units
+test p-step-known {a slower ring at bbq = 1 gives a positive step of the known size} -match near -body {
+    set advances [blocks::advances [eight_lanes 250e-12 250.5e-12] $boundaries]
+    set period [expr {16e-9 / [tcl::mathop::+ {*}$advances]}]
+    expr {[blocks::p_step_s $advances $levels $period 127] * 1e15}
+} -result {31.46 0.3}
+
+test p-step-swapped {a faster ring at bbq = 1 gives a negative step} -match near -body {
+    set advances [blocks::advances [eight_lanes 250e-12 249.5e-12] $boundaries]
+    set period [expr {16e-9 / [tcl::mathop::+ {*}$advances]}]
+    expr {[blocks::p_step_s $advances $levels $period 127] * 1e15}
+} -result {-31.52 0.3}
+
+test p-step-drift {a steady drift of the ring leaves the level effect unchanged} -match near -body {
+    blocks::level_effect {15.9 16.1 15.92 16.12} {1 0 1 0}
+} -result {-0.19 1e-9}
+
+test p-step-drift-rising {the same effect with the other drift sign and bbq starting high} -match near -body {
+    blocks::level_effect {16.5 16.0 16.3 15.8 16.1} {0 1 0 1 0}
+} -result {-0.4 1e-9}
+
+test p-step-one-level {bbq held at one level fails} -body {
+    blocks::level_effect {16 16 16 16} {1 1 1 1}
+} -returnCodes error -match glob -result {*one value only*}
+
+test p-step-garbled {a garbled cycle count fails} -body {
+    blocks::level_effect {16 abc 16 16} {1 0 1 0}
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test p-step-short {three cycles cannot hold level and drift apart} -body {
+    blocks::level_effect {16 16.1 16} {1 0 1}
+} -returnCodes error -match glob -result {*at least 4*}
+
+test p-step-level {a bbq level other than 0 or 1 fails} -body {
+    blocks::level_effect {16 16 16 16} {1 0 2 0}
+} -returnCodes error -match glob -result {*not 0 or 1*}
+
+# STATIC UNIT
+test static-known {8 MHz between the levels at 4 GHz with 127 units} -match near -body {
+    blocks::static_unit_ppm {{0 4.0040e9} {1 3.9960e9} {0 4.0040e9} {1 3.9960e9}} 127
+} -result {15.748 0.002}
+
+test static-swapped {bbq = 1 faster gives a negative unit} -match near -body {
+    blocks::static_unit_ppm {{0 3.9960e9} {1 4.0040e9}} 127
+} -result {-15.748 0.002}
+
+test static-one-level {windows at one level fail} -body {
+    blocks::static_unit_ppm {{0 4e9} {0 4e9}} 127
+} -returnCodes error -match glob -result {*one value only*}
+
+test static-garbled {a garbled frequency fails} -body {
+    blocks::static_unit_ppm {{0 4e9} {1 NaN}} 127
+} -returnCodes error -match glob -result {*not a finite number*}
+
+# TIME CONSTANT
+proc settling {tau {ripple 0.0}} {
+    set points {}
+    for {set i 0} {$i < 10} {incr i} {
+        set t [expr {($i + 0.5) * 250e-12}]
+        lappend points [list $t [expr {0.43 + 2.5e-4 * (1.0 - exp(-$t / $tau)) + $ripple * (($i % 2) - 0.5)}]]
+    }
+    return $points
+}
+
+test tau-known {0.6 ns settling} -match near -body {
+    expr {[blocks::time_constant [settling 0.6e-9] 0.0] * 1e9}
+} -result {0.6 0.001}
+
+test tau-double {1.2 ns settling is not read as 0.6 ns} -match near -body {
+    expr {[blocks::time_constant [settling 1.2e-9] 0.0] * 1e9}
+} -result {1.2 0.001}
+
+test tau-ripple {a 5 uV residue of the ripple moves 0.6 ns by under 10 %} -match near -body {
+    expr {[blocks::time_constant [settling 0.6e-9 5e-6] 0.0] * 1e9}
+} -result {0.6 0.06}
+
+test tau-flat {a vr that does not move fails} -body {
+    set points {}
+    for {set i 0} {$i < 10} {incr i} { lappend points [list [expr {$i * 250e-12}] 0.43] }
+    blocks::time_constant $points 0.0
+} -returnCodes error -match glob -result {*do not move*}
+
+test tau-few {five points fail} -body {
+    blocks::time_constant [lrange [settling 0.6e-9] 0 4] 0.0
+} -returnCodes error -match glob -result {*at least 6*}
+
+test tau-garbled {a garbled point fails} -body {
+    blocks::time_constant [lreplace [settling 0.6e-9] 3 3 {1e-9 x}] 0.0
+} -returnCodes error -match glob -result {*not a finite number*}
+
+# P STEP TABLE
+# Eight lanes at periods period0 (bbq low) and period1 (bbq high) from the bbq edges at 1.03 ns
+# and every 4 ns, vr flat at 0.433 V until the integral bit switches at 17.03 ns and then
+# settling by 0.25 mV with 0.6 ns. Table ring: 16 GHz/V about 0.433 V.
+proc pstep_table {period0 period1} {
+    set dt 2e-12
+    set stop 19.4e-9
+    set first 1.03e-9
+    set bounds {}
+    foreach k {0 1 2 3 4} { lappend bounds [expr {$first + $k * 4e-9}] }
+    set levels {1 0 1 0}
+    set table [dict create time {}]
+    for {set t 0.0} {$t <= $stop} {set t [expr {$t + $dt}]} { dict lappend table time $t }
+    set times [dict get $table time]
+    for {set k 0} {$k < 8} {incr k} {
+        set edges [ring_edges 0.1e-9 $bounds $levels $period0 $period1 [expr {$stop + 1e-9}] [expr {$k * $period0 / 8.0}]]
+        set values {}
+        set j 0
+        foreach t $times {
+            while {$j < [llength $edges] - 1 && [lindex $edges $j+1] <= $t} { incr j }
+            set e [lindex $edges $j]
+            set p [expr {[lindex $edges $j+1] - $e}]
+            # 10 ps linear edges, so that crossings interpolate exactly
+            set into [expr {$t - $e}]
+            if {$into < 0} {
+                lappend values 0.0
+            } elseif {$into < $p / 2.0} {
+                lappend values [expr {0.7 * min(1.0, $into / 10e-12)}]
+            } else {
+                lappend values [expr {0.7 * max(0.0, 1.0 - ($into - $p / 2.0) / 10e-12)}]
+            }
+        }
+        dict set table v(lane$k) $values
+    }
+    foreach t $times {
+        set q 0.0
+        foreach a [lrange $bounds 0 end-1] b [lrange $bounds 1 end] level $levels {
+            if {$t >= $a && $t < $b} { set q [expr {$level ? 0.7 : 0.0}] }
+        }
+        dict lappend table v(bbq) $q
+        dict lappend table v(istep) [expr {$t >= [lindex $bounds end] ? 0.7 : 0.0}]
+        set settle [expr {$t < [lindex $bounds end] ? 0.0 : 1.0 - exp(-($t - [lindex $bounds end]) / 0.6e-9)}]
+        dict lappend table v(xdco.vr) [expr {0.433 + 2.5e-4 * $settle}]
+    }
+    return $table
+}
+set dco::presets [dict create ring_v {0.40 0.42 0.44 0.46} ring_f {3.472e9 3.792e9 4.112e9 4.432e9}]
+
+test pstep-table {steps, static unit and time constant of a known table} -match near -body {
+    set figures [blocks::p_step_figures [pstep_table 250e-12 250.5e-12] {1 0 1 0} 127 4e-9 0.7]
+    list [expr {[dict get $figures p_unit_s] * 1e15}] [dict get $figures p_unit_ppm_static] \
+        [expr {[dict get $figures vr_tau_s] * 1e9}]
+} -result {31.46 15.73 0.6 0.3}
+
+test pstep-table-swapped {a ring that speeds up at bbq = 1 gives negative figures} -match near -body {
+    set figures [blocks::p_step_figures [pstep_table 250e-12 249.5e-12] {1 0 1 0} 127 4e-9 0.7]
+    list [expr {[dict get $figures p_unit_s] * 1e15}] [dict get $figures p_unit_ppm_static]
+} -result {-31.52 -15.76 0.3}
+
+test pstep-table-levels {bbq edges that do not match the levels fail} -body {
+    blocks::p_step_figures [pstep_table 250e-12 250.5e-12] {1 0 1 0 1} 127 4e-9 0.7
+} -returnCodes error -match glob -result {*bbq edges for the levels*}
+
+test pstep-table-missing {a table without vr fails} -body {
+    blocks::p_step_figures [dict remove [pstep_table 250e-12 250.5e-12] v(xdco.vr)] {1 0 1 0} 127 4e-9 0.7
+} -returnCodes error -match glob -result {*no v(xdco.vr)*}
+
+# TUNING CORRECTION
+test correction-between {ratio halfway between two anchors, given in either order} -match near -body {
+    list [blocks::correction {{3.0e9 0.99} {4.0e9 0.97}} 3.5e9] [blocks::correction {{4.0e9 0.97} {3.0e9 0.99}} 3.5e9]
+} -result {0.98 0.98 1e-12}
+
+test correction-held {the outer anchors hold beyond them, in either order} -match near -body {
+    list [blocks::correction {{3.0e9 0.99} {4.0e9 0.97}} 2.5e9] [blocks::correction {{4.0e9 0.97} {3.0e9 0.99}} 4.5e9]
+} -result {0.99 0.97 1e-12}
+
+test correction-one {a single anchor fails} -body {
+    blocks::correction {{3.0e9 0.99}} 3.5e9
+} -returnCodes error -match glob -result {*at least 2*}
+
+test correction-garbled {a garbled anchor fails} -body {
+    blocks::correction {{3.0e9 0.99} {4.0e9 nan}} 3.5e9
+} -returnCodes error -match glob -result {*not a finite number*}
+
+# TEMPERATURES AND RUN CONDITIONS
+test temp-typical {20 K above 25 C} -body { blocks::other_temp 25 } -result 45.0
+test temp-hot {20 K below 125 C} -body { blocks::other_temp 125 } -result 105.0
+test temp-cold {20 K above -40 C} -body { blocks::other_temp -40 } -result -20.0
+test temp-outside {a corner outside the range fails} -body {
+    blocks::other_temp 150
+} -returnCodes error -match glob -result {*outside*}
+
+test log-good {a log at 45 C and 0.735 V} -body {
+    blocks::check_log good [read_case blocks_log_good.txt] 45.0 0.735
+} -result {}
+
+test log-temp-ignored {a run left at the header's 25 C fails} -body {
+    blocks::check_log good [read_case blocks_log_good.txt] 25.0 0.735
+} -returnCodes error -match glob -result {*ran at 45*}
+
+test log-vdd-ignored {a run at another supply fails} -body {
+    blocks::check_log good [read_case blocks_log_good.txt] 45.0 0.7
+} -returnCodes error -match glob -result {*supply was*}
+
+test log-missing {a log without the temperature line fails} -body {
+    blocks::check_log cut [read_case blocks_log_notemp.txt] 45.0 0.735
+} -returnCodes error -match glob -result {*no value for run_temp*}
+
+# DECK
+set env(SIGNOFF_HEADER) [file join $cases blocks_header.spice]
+set env(SIGNOFF_NETLIST) [file join $cases blocks_header.spice]
+set env(SIGNOFF_VDD) 0.7
+
+test deck-order {the run's temperature and supply follow the header} -body {
+    set dir [makeDirectory blocks_deck]
+    set path [blocks::deck $dir order [dict create band 24 integ 157 vr 0.433 tstop 1e-9 temp 45.0 vdd 0.735]]
+    set fh [open $path]
+    set lines [split [read $fh] \n]
+    close $fh
+    list [expr {[lsearch $lines ".temp 45.0"] > [lsearch -glob $lines ".include*blocks_header.spice"]}] \
+        [expr {[lsearch $lines ".param vdd=0.735"] > [lsearch -glob $lines ".include*blocks_header.spice"]}] \
+        [lsearch -inline -glob $lines "Vdd vdd 0 *"]
+} -result {1 1 {Vdd vdd 0 0.735}}
+
+test deck-drivers {bbq, bbqb and the stepped bit come through sairo_drv, ibin3 in its place} -body {
+    set dir [makeDirectory blocks_deck]
+    set path [blocks::deck $dir drivers [dict create band 24 integ 157 vr 0.433 tstop 1e-9 \
+        kpen 127 bbq {0 0 1e-9 1} step {0 1 2e-9 0}]]
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    regexp {xdco vdd_dco 0 vbp (.*?) bbq bbqb} $text -> nets
+    list [regexp {Xdrv_bbq vdd 0 src_bbq bbq sairo_drv} $text] [regexp {Xdrv_bbqb vdd 0 src_bbqb bbqb sairo_drv} $text] \
+        [lindex $nets end-3] [regexp {bbq bbqb hi hi hi hi hi hi hi} $text]
+} -result {1 1 istep 1}
+
+test deck-step-level {a stepped bit that starts away from the code fails} -body {
+    set dir [makeDirectory blocks_deck]
+    blocks::deck $dir bad [dict create band 24 integ 157 vr 0.433 tstop 1e-9 step {0 0 2e-9 1}]
+} -returnCodes error -match glob -result {*starts away from the integral code*}
+
+# JSON
+proc good_data {} {
+    return [dict create corner tt vdd 0.7 temp 25 fref_hz 250e6 n 16 f_target_hz 4e9 band 24 integ 157 \
+        band_step_hz 5.53e7 integ_lsb_hz 4.84e5 integ_codes 256 band_step_lsb 114.3 \
+        tuning {{23 3.869e9 3.994e9} {24 3.924e9 4.048e9}} p_unit_ppm_static 15.6 p_unit_s 1.6e-14 \
+        vr_tau_s 6.1e-10 bbpd_offset_s 2.5e-12 ref_to_bbq_s 9.1e-11 div_delay_s 1.05e-10 \
+        dfdt_hz_per_k -2.1e6 dfdvdd_hz_per_v 4.2e9]
+}
+
+test json-known {the text of a known set} -body {
+    blocks::json_text [good_data]
+} -result [read_case blocks_json_good.json]
+
+test json-nan {a value that is not finite fails} -body {
+    blocks::json_text [dict replace [good_data] p_unit_s NaN]
+} -returnCodes error -match glob -result {*p_unit_s*not a finite number*}
+
+test json-garbled {a garbled value fails} -body {
+    blocks::json_text [dict replace [good_data] vr_tau_s 0.6ns]
+} -returnCodes error -match glob -result {*vr_tau_s*not a finite number*}
+
+test json-missing {a missing key fails} -body {
+    blocks::json_text [dict remove [good_data] div_delay_s]
+} -returnCodes error -match glob -result {*no value for div_delay_s*}
+
+test json-unknown {a key outside the interface fails} -body {
+    blocks::json_text [dict replace [good_data] p_unit 1.0]
+} -returnCodes error -match glob -result {*unknown key p_unit*}
+
+test json-tuning-row {a tuning row without its top frequency fails} -body {
+    blocks::json_text [dict replace [good_data] tuning {{23 3.869e9}}]
+} -returnCodes error -match glob -result {*not {band f0 f255}*}
+
+test json-tuning-inf {an infinite tuning frequency fails} -body {
+    blocks::json_text [dict replace [good_data] tuning {{23 3.869e9 Inf}}]
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test json-hex {an integer in another base is written in decimal} -body {
+    blocks::json_number 0x10 n
+} -result 16
+
+cleanupTests
