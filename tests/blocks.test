@@ -111,9 +111,13 @@ test p-step-garbled {a garbled cycle count fails} -body {
     blocks::level_effect {16 abc 16 16} {1 0 1 0}
 } -returnCodes error -match glob -result {*not a finite number*}
 
-test p-step-short {three cycles cannot hold level and drift apart} -body {
-    blocks::level_effect {16 16.1 16} {1 0 1}
-} -returnCodes error -match glob -result {*at least 4*}
+test p-step-three {three cycles give the level effect less a steady drift} -match near -body {
+    blocks::level_effect {15.97 16.01 15.99} {1 0 1}
+} -result {-0.03 1e-9}
+
+test p-step-short {two cycles cannot hold level and drift apart} -body {
+    blocks::level_effect {16 16.1} {1 0}
+} -returnCodes error -match glob -result {*at least 3*}
 
 test p-step-level {a bbq level other than 0 or 1 fails} -body {
     blocks::level_effect {16 16 16 16} {1 0 2 0}

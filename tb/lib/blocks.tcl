@@ -13,12 +13,12 @@ namespace eval blocks {
     variable step 2e-12              ;# largest time step, as the DCO bench
     # P step run
     variable kpen 127
-    variable levels {1 0 1 0}        ;# bbq in the reference cycles after the settle
-    variable settle 2e-9
+    variable levels {1 0 1}          ;# bbq in the reference cycles after the settle
+    variable settle 1.5e-9
     variable skip 0.15e-9            ;# start of a static window after the bbq edge
     # integral step after the P cycles: ibin bit 3, 8 LSB
     variable step_bit 3
-    variable step_hold 2.4e-9
+    variable step_hold 1.6e-9
     # drift runs
     variable drift_settle 2.5e-9
     variable drift_window 0.6e-9
@@ -155,7 +155,7 @@ proc blocks::level_effect {values levels} {
         incr ones $level
     }
     if {$ones == 0 || $ones == $count} { error "level effect: bbq takes one value only" }
-    if {$count < 4} { error "level effect: $count cycles, at least 4 needed" }
+    if {$count < 3} { error "level effect: $count cycles, at least 3 needed" }
     # normal equations of the basis {1, k, level}
     set rows {}
     set k 0
@@ -518,7 +518,7 @@ proc blocks::p_step_figures {table levels kpen period vdd} {
     }
     # The cycles are counted over exactly one reference period each, on the grid that fits
     # the edges best, because an error of 1 ps in a cycle's length moves its count by 0.004,
-    # a quarter of the P bank's effect.
+    # an eighth of what the whole bank moves it between the two levels.
     set offset 0.0
     set k 0
     foreach e $edges {
@@ -681,13 +681,13 @@ proc blocks::tuning_rows {bands anchors} {
 }
 
 # DIVIDER
-# Divider delay (s) at N = 16 from a count run of two output periods at 4 GHz, with the ring
+# Divider delay (s) at N = 16 from a count run of one output period at 4 GHz, with the ring
 # swing vr (V) of this corner
 proc blocks::div_delay {vr} {
     variable n
     variable target
     set periods $div::periods
-    set div::periods 2
+    set div::periods 1
     set failed [catch {div::count_run blocks_n$n [expr {$target / 1e9}] [format %.4f $vr] $n} result options]
     set div::periods $periods
     if {$failed} { return -options $options $result }
@@ -748,7 +748,7 @@ proc blocks::measure {} {
     # divider and detector
     set div_delay [blocks::div_delay [dict get $step vr]]
     lappend cpu divider [blocks::cpu_seconds]
-    set offset [expr {[bbpd::offset_ps blocks_offset 25.0 0.4] * 1e-12}]
+    set offset [expr {[bbpd::offset_ps blocks_offset 10.0 0.7] * 1e-12}]
     set bbq_delay [expr {[bbpd::ref_to_bbq_ps blocks_bbq] * 1e-12}]
     lappend cpu detector [blocks::cpu_seconds]
 
