@@ -237,7 +237,7 @@ proc blocks::static_unit_ppm {windows units} {
 
 # TIME CONSTANT
 
-# Mean of vector over each period of edges (rising edges of one lane), as {t_mid mean} pairs
+# Mean of vector between consecutive edges, as {t_mid mean} pairs
 proc blocks::period_means {table vector edges} {
     measure::check_edges $edges "period edges"
     set result {}
@@ -547,11 +547,12 @@ proc blocks::p_step_figures {table levels kpen period vdd} {
     }
     set static [blocks::static_unit_ppm $windows $kpen]
 
-    # vr after the integral step, one point a ring period from the driver's edge on
+    # vr after the integral step, one point an eighth of a ring period from the driver's edge
+    # on, which is one period of vr's ripple
     set t_switch [lindex [measure::crossings $times [dict get $table v(istep)] $half both] 0]
     if {$t_switch eq ""} { error "P step: the integral bit did not switch" }
-    lassign [dco::slice $table v(lane0) $t_switch [lindex $times end]] lane_t lane_v
-    set points [blocks::period_means $table v(xdco.vr) [measure::crossings $lane_t $lane_v $half rise]]
+    set eighths [lsort -real [concat {*}[blocks::lane_edges $table $half $t_switch [lindex $times end]]]]
+    set points [blocks::period_means $table v(xdco.vr) $eighths]
     set tau [blocks::time_constant $points $t_switch]
     set dynamic_ppm [expr {2.0 * $p_unit * $kpen / $period * 1e6}]
     return [dict create p_unit_s $p_unit p_unit_ppm_static $static vr_tau_s $tau vr $vr_ref \
