@@ -749,7 +749,7 @@ proc blocks::measure {} {
     # divider and detector
     set div_delay [blocks::div_delay [dict get $step vr]]
     lappend cpu divider [blocks::cpu_seconds]
-    set offset [expr {[bbpd::offset_ps blocks_offset 10.0 0.7] * 1e-12}]
+    set offset [expr {[bbpd::offset_ps blocks_offset 20.0 1.3] * 1e-12}]
     set bbq_delay [expr {[bbpd::ref_to_bbq_ps blocks_bbq] * 1e-12}]
     lappend cpu detector [blocks::cpu_seconds]
 
