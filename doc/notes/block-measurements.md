@@ -6,7 +6,7 @@ The Python loop model steps once a reference cycle and takes every block figure 
 
 The 4 GHz codes come from the DCO bench's method: the preset tables of a bare ring and of the DAC pick the band, and up to three runs of `sairo_dco` set the integral code. The lane buffers carry the sampler's input capacitance. Three more runs give the band step and the integral LSB near 4 GHz: the 4 GHz band at integral codes 0 and 255, and the band above at 0. `band_step_lsb` is their ratio.
 
-The tuning table covers every band whose predicted range reaches into 2.9 to 4.1 GHz, and one band more at either end. Measuring each band at both ends would take about 44 runs, so the table is the preset tables' prediction scaled by the ratio of measured to predicted frequency. The ratio is taken at five measured points (the three above, the bottom band at code 0 and a middle band at code 128) and interpolated linearly in the predicted frequency. At tt the points lie 0.2 to 0.4 % below the prediction. Against the DCO bench's fully measured table at tt the scaled table differs by 3.6 MHz at most, about 7 LSB, which is the size of that bench's own settling error.
+The tuning table covers every band whose predicted range reaches into 2.9 to 4.1 GHz, and one band more at either end. Measuring each band at both ends would take about 50 runs, so the table is the preset tables' prediction scaled by the ratio of measured to predicted frequency. The ratio is taken at five measured points (the three above, the bottom band at code 0 and a middle band at code 128) and interpolated linearly in the predicted frequency. At tt the points lie 0.26 to 0.38 % below the prediction. Against the DCO bench's fully measured table at tt the scaled table differs by 3.6 MHz at most, about 7 LSB, which is the size of that bench's own settling error.
 
 ## P step with vr free
 
@@ -19,7 +19,7 @@ The tuning table covers every band whose predicted range reaches into 2.9 to 4.1
 
 One run at the 4 GHz codes with all 127 units enabled. `bbq` and `bbqb` come through `sairo_drv` drivers, as the detector's latch drives them, with `vr` on its capacitor and the DAC. After 1.5 ns of settling with `bbq` low, `bbq` is high, low and high for one reference cycle (4 ns) each. The rising edges of the eight lanes, an eighth of a period apart, give the ring's phase, and the cycles it advances in each reference cycle are counted over exactly one reference period from the `bbq` edge. A least-squares fit of the counts to a constant, a steady drift and the `bbq` level gives the level's effect. `p_unit_s` is half the difference between the two levels in time, divided by the enabled units. It is the delay that `bbq` = 1 adds to the next divider edge against the parked centre of the bank, positive when `bbq` = 1 slows the ring.
 
-With `bbq` and `bbqb` swapped at the ports of `sairo_ring` in a copy of the netlist, the same run gave -29.2 fs a unit at tt (and -15.65 ppm static), against +29.5 fs with the ring as drawn.
+With `bbq` and `bbqb` swapped at the ports of `sairo_ring` in a copy of the netlist, the four-cycle version of this run gave -29.2 fs a unit at tt (and -15.65 ppm static), against +29.5 fs with the ring as drawn.
 
 The static unit `p_unit_ppm_static` comes from the same run, as in the DCO bench's P gain run. The frequency of each reference cycle from 0.15 ns after its `bbq` edge is referred to the run's mean `vr` through the slope of the ring table, and the unit is the difference between the levels in ppm of their mean, divided by 127.
 
@@ -39,10 +39,43 @@ Four runs at the 4 GHz codes with the P bank parked: the corner's temperature an
 
 Schematic, from the blocks bench (`signoff sim signoff/sairo.toml blocks --corner C`), one corner a run.
 
-RESULTS_TABLE
+| figure | tt | ss | ff |
+|---|---|---|---|
+| band, integral code at 4 GHz | 24, 157 | 32, 149 | 22, 141 |
+| band step (MHz) | 55.34 | 39.70 | 62.39 |
+| integral LSB (MHz) | 0.4835 | 0.3403 | 0.5501 |
+| band step (LSB) | 114.5 | 116.6 | 113.4 |
+| tuning table bands | 5 to 28 | 7 to 36 | 4 to 25 |
+| static P unit (ppm) | 15.68 | 13.70 | 17.84 |
+| P step a unit, `p_unit_s` (fs) | 29.47 | 25.14 | 33.71 |
+| P step of 127 units with vr free (ppm, level to level) | 1872 | 1596 | 2140 |
+| the same, static (ppm) | 1991 | 1740 | 2266 |
+| vr time constant (ns) | 0.468 | 0.689 | 0.280 |
+| df/dT (MHz/K) | -2.38 | -2.43 | -2.04 |
+| df/dvdd (MHz/V) | -516 | +227 | -789 |
+| frequency at vdd -5 %, nominal, +5 % (GHz) | 4.0128, 3.9971, 3.9767 | 3.9805, 3.9970, 3.9956 | 4.0303, 3.9977, 3.9724 |
+| divider delay (ps) | 58.9 | 73.4 | 48.9 |
+| BBPD offset (ps) | 1.50 | 1.67 | 1.94 |
+| reference to bbq (ps) | 56.8 | 76.6 | 43.6 |
+
+With `vr` free the P step is 92 to 94 % of the static figure at every corner, not half of it (see the note on the P step with `vr` free). The scaled tuning table lies within 3.6 MHz (tt) and 4.0 MHz (ss) of the DCO bench's measured table of the same corner.
+
+At ss the frequency does not move monotonically with the supply: both a 5 % drop and a 5 % rise lower it, by 16.5 and 1.4 MHz. The DAC's headroom shrinks at the low supply and `vr` falls, while at the high supply `vr` rises but the node loads, whose gates sit at `vdd`, grow. `dfdvdd_hz_per_v` is the slope between the two ends, +227 MHz/V, which gives a step to the low side the wrong sign. The supply-step case of the model should be judged at ss with the measured frequencies rather than the slope.
 
 ## Cost
 
-CPU_TABLE
+CPU of `blocks::measure` (ngspice and Tcl, one thread), from the same runs:
 
-We cut the measurement from about 10.5 CPU minutes at tt to the figures above. The tuning table is scaled from five runs instead of measured band by band. The static P unit comes from the P step run instead of the DCO bench's 14 ns P gain run. The P step uses three reference cycles and a 1.6 ns integral step (four cycles gave the same unit within 0.1 %). The divider run counts one output period, and the offset search spans ±10 ps to 0.7 ps (five passes), where the offsets found so far are 1.5 to 1.7 ps and a switch outside the span fails the search.
+| step | tt | ss | ff |
+|---|---|---|---|
+| preset tables and 4 GHz codes | 66 s | 67 s | 63 s |
+| band step, LSB and tuning anchors (5 runs) | 32 s | 40 s | 36 s |
+| P step, static unit and vr time constant (15.1 ns) | 89 s | 91 s | 105 s |
+| drift (4 runs) | 65 s | 97 s | 60 s |
+| divider | 22 s | 25 s | 19 s |
+| BBPD offset (5 passes) and reference to bbq | 203 s | 210 s | 230 s |
+| total | 477 s | 531 s | 512 s |
+
+At ff the second offset pass stopped on its time step at 2.5 ps and was run again at 1 ps, as the detector bench does.
+
+We cut the measurement from about 10.5 CPU minutes at tt to the figures above. The tuning table is scaled from five runs instead of measured band by band. The static P unit comes from the P step run instead of the DCO bench's 14 ns P gain run, and it lies within 0.7 % of that bench's figure at each corner (15.59, 13.62 and 17.72 ppm). The P step uses three reference cycles and a 1.6 ns integral step (four cycles gave the same unit within 0.1 %). The divider run counts one output period, and the offset search spans ±20 ps of requested skew to 1.3 ps (five passes against eight). A switch outside the span fails the search.
