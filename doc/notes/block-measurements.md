@@ -19,7 +19,7 @@ The tuning table covers every band whose predicted range reaches into 2.9 to 4.1
 
 One run at the 4 GHz codes with all 127 units enabled. `bbq` and `bbqb` come through `sairo_drv` drivers, as the detector's latch drives them, with `vr` on its capacitor and the DAC. After 1.5 ns of settling with `bbq` low, `bbq` is high, low and high for one reference cycle (4 ns) each. The rising edges of the eight lanes, an eighth of a period apart, give the ring's phase, and the cycles it advances in each reference cycle are counted over exactly one reference period from the `bbq` edge. A least-squares fit of the counts to a constant, a steady drift and the `bbq` level gives the level's effect. `p_unit_s` is half the difference between the two levels in time, divided by the enabled units. It is the delay that `bbq` = 1 adds to the next divider edge against the parked centre of the bank, positive when `bbq` = 1 slows the ring.
 
-With `bbq` and `bbqb` swapped at the ports of `sairo_ring` in a copy of the netlist, the four-cycle version of this run gave -29.2 fs a unit at tt (and -15.65 ppm static), against +29.5 fs with the ring as drawn.
+With `bbq` and `bbqb` swapped at the ports of `sairo_ring` in a copy of the tt netlist, the same run gave -30.6 fs a unit and -15.64 ppm static, against +29.5 fs and +15.68 ppm with the ring as drawn (tt, schematic, run by hand with the blocks library on the copy).
 
 The static unit `p_unit_ppm_static` comes from the same run, as in the DCO bench's P gain run. The frequency of each reference cycle from 0.15 ns after its `bbq` edge is referred to the run's mean `vr` through the slope of the ring table, and the unit is the difference between the levels in ppm of their mean, divided by 127.
 
