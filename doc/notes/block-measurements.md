@@ -1,6 +1,6 @@
 # Block measurements for the loop model
 
-The Python loop model steps once a reference cycle and takes every block figure it needs from transistor runs at its corner. The model bench measures them through the corner's header and netlist and writes them to `blocks.json` (SI units, keys as in the model interface). Every run is a schematic run of the leaf cells listed in the bench, with one ngspice thread and trap at a largest step of 2 ps, as in the DCO bench.
+The Python loop model steps once a reference cycle and takes every block figure it needs from transistor runs at its corner. The model bench measures them through the corner's header and netlist and writes them to `blocks.json` (SI units, keys as in the model interface). Every run is a schematic run of the leaf cells listed in the bench, with one ngspice thread. The DCO runs use trap at a largest step of 2 ps, as in the DCO bench, and the divider and detector runs keep their own benches' steps.
 
 ## DCO codes and tuning
 
@@ -33,7 +33,7 @@ Four runs at the 4 GHz codes with the P bank parked: the corner's temperature an
 
 ## Divider and detector
 
-`div_delay_s` is the divider bench's delay from the buffer's input crossing to the rising divider output, from one count period at N = 16 driven at 4 GHz with the ring swing of the P step run. `bbpd_offset_s` is the offset search with the counter's own output stage, over ±10 ps to 0.7 ps, and `ref_to_bbq_s` the detector bench's reference-to-`bbq` delay at a 20 ps lead and lag.
+`div_delay_s` is the divider bench's delay from the buffer's input crossing to the rising divider output, from one count period at N = 16 driven at 4 GHz with the ring swing of the P step run. `bbpd_offset_s` is the offset search with the counter's own output stage, over ±20 ps of requested skew to 1.3 ps, and `ref_to_bbq_s` the detector bench's reference-to-`bbq` delay at a 20 ps lead and lag.
 
 ## Results
 
@@ -60,7 +60,7 @@ Schematic, from the blocks bench (`signoff sim signoff/sairo.toml blocks --corne
 
 With `vr` free the P step is 92 to 94 % of the static figure at every corner, not half of it (see the note on the P step with `vr` free). The scaled tuning table lies within 3.6 MHz (tt) and 4.0 MHz (ss) of the DCO bench's measured table of the same corner.
 
-At ss the frequency does not move monotonically with the supply: both a 5 % drop and a 5 % rise lower it, by 16.5 and 1.4 MHz. The DAC's headroom shrinks at the low supply and `vr` falls, while at the high supply `vr` rises but the node loads, whose gates sit at `vdd`, grow. `dfdvdd_hz_per_v` is the slope between the two ends, +227 MHz/V, which gives a step to the low side the wrong sign. The supply-step case of the model should be judged at ss with the measured frequencies rather than the slope.
+At ss the frequency does not move monotonically with the supply: both a 5 % drop and a 5 % rise lower it, by 16.5 and 1.4 MHz. `vr` falls by 8 mV at the low supply, where the DAC has the least headroom, and at the high supply `vr` rises by 6 mV while the node loads, whose gates sit at `vdd`, probably grow. We have not separated the two. `dfdvdd_hz_per_v` is the slope between the two ends, +227 MHz/V, which gives a step to the low side the wrong sign. The supply-step case of the model should be judged at ss with the measured frequencies rather than the slope.
 
 ## Cost
 
