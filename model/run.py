@@ -270,6 +270,9 @@ def drift_figures(blocks, noise, logic_module, step=None):
                               SEED_DRIFT + 2 + index, step))
     return {
         "drift_lock_lost": sum(run[0] for run in runs),
+        "drift_temp_lock_lost": sum(run[0] for run in runs[:2]),
+        "drift_supply_lock_lost": sum(run[0] for run in runs[2:]),
+        "drift_temp_band_searches": sum(run[1] for run in runs[:2]),
         "drift_band_searches": sum(run[1] for run in runs),
         "drift_edge_err_ps": max(run[2] for run in runs) * 1e12,
         "drift_unlocked_at_end": sum(0 if run[3] else 1 for run in runs),
