@@ -4,8 +4,8 @@ SETTLE, BAND, NEAREST, INTEG, DIVRST, ACQUIRE, VERIFY, LOCKED, HELD = range(9)
 # REGISTER ADDRESSES
 CTRL, STATUS, BAND_REG, INTEG_REG, KP_REG, KI_REG, STEP_REG, LOCKCFG_REG = range(8)
 
-STEP_RESET = (2 << 14) | (64 << 7) | (1 << 5) | (0 << 3) | 6
-LOCKCFG_RESET = (7 << 13) | (4 << 10) | (7 << 4) | 4
+STEP_RESET = (2 << 14) | (29 << 7) | (1 << 5) | (0 << 3) | 4
+LOCKCFG_RESET = (7 << 13) | (6 << 10) | (15 << 4) | 4
 BAND_STEP_RESET = 115
 
 WORD_MIN = 1 << 12
@@ -616,8 +616,8 @@ class Pico:
     __slots__ = ("kp_acc", "ki_acc", "bb_1", "bb_2", "kp_updates", "ki_updates", "kp_tally",
                  "ki_tally", "cal_failed", "done_count", "cal_done")
 
-    def __init__(self, kp_preset, ki_preset, kp_ceiling, ki_ratio):
-        self.kp_acc, self.ki_acc = self.starts(kp_preset, ki_preset, kp_ceiling, ki_ratio)
+    def __init__(self, kp_preset, ki_preset, ki_ratio):
+        self.kp_acc, self.ki_acc = self.starts(kp_preset, ki_preset, ki_ratio)
         self.bb_1 = 0
         self.bb_2 = 0
         self.kp_updates = 0
@@ -632,17 +632,17 @@ class Pico:
         return int(self.kp_acc >> 7 == (kp_ceiling or 1))
 
     # PRESET GAINS
-    # Clamped into the limits and half a code above, so the first step either way is half.
+    # kp clamped to its floor alone, ki into its limits, each half a code above.
     @staticmethod
-    def kp_default(kp_preset, ceiling):
-        return 1 if kp_preset < 1 else ceiling if kp_preset > ceiling else kp_preset
+    def kp_default(kp_preset):
+        return 1 if kp_preset < 1 else kp_preset
 
     @staticmethod
     def ki_top(kp_basis, ki_ratio):
         return min(kp_basis << (ki_ratio + 2), Pico.KI_MAX)
 
-    def starts(self, kp_preset, ki_preset, kp_ceiling, ki_ratio):
-        kp_default = self.kp_default(kp_preset, kp_ceiling or 1)
+    def starts(self, kp_preset, ki_preset, ki_ratio):
+        kp_default = self.kp_default(kp_preset)
         ki_top = self.ki_top(kp_default, ki_ratio)
         ki_default = 1 if ki_preset < 1 else ki_top if ki_preset > ki_top else ki_preset
         return (kp_default << 7) | 0x40, (ki_default << 16) | 0x8000
@@ -704,7 +704,7 @@ class Pico:
 
         # limits, the ki ceiling taken from the kp code after this edge
         kp_reload = restart or fail_now or kp_load
-        kp_default = self.kp_default(kp_preset, ceiling)
+        kp_default = self.kp_default(kp_preset)
         ki_top = self.ki_top(kp_default if kp_reload else kp, ki_ratio)
 
         # accumulators
@@ -719,8 +719,8 @@ class Pico:
                 ki_acc += ki_increment
             else:
                 ki_acc = ki_acc - ki_increment if ki_acc > ki_increment else 0
-        # The limits also apply while frozen, so a lowered ceiling takes effect at once.
-        kp_high = (ceiling << 7) | 0x7F
+        # The ceiling bounds rises only, so a kp above it may step down but never up.
+        kp_high = (max(kp, ceiling) << 7) | 0x7F
         if kp_acc < 0x80:
             kp_acc = 0x80
         elif kp_acc > kp_high:
@@ -829,7 +829,7 @@ class Logic:
         # At the last reset edge the mask saw the forced word of the edge before.
         parked = regs.mode == 2 or not regs.skip
         self.dlf = Dlf(regs.integ_q, 0 if parked else 0x7F)
-        self.pico = Pico(regs.kp_q, regs.ki_q, regs.kp_ceiling, regs.ki_ratio)
+        self.pico = Pico(regs.kp_q, regs.ki_q, regs.ki_ratio)
         self.dsm = Dsm()
         self.code = self.dlf.word >> 12
         self.we = 0

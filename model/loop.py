@@ -75,8 +75,8 @@ def read_noise(path):
 # REGISTER RESET VALUES
 # The STEP and LOCKCFG fields as sairo_regs resets them.
 RESET_STEP = {
-    "kp_rate": 6, "ki_rate": 0, "gear_step": 1, "kp_ceiling": 64, "ki_ratio": 2,
-    "gear_changes": 4, "gear_limit": 1023, "lol_run": 31, "lock_window": 64,
+    "kp_rate": 4, "ki_rate": 0, "gear_step": 1, "kp_ceiling": 29, "ki_ratio": 2,
+    "gear_changes": 6, "gear_limit": 1023, "lol_run": 63, "lock_window": 64,
 }
 RESET_KP = 64
 RESET_KI = 64
@@ -198,10 +198,9 @@ def kernel(integ, kp, ki, calibrate, step=None, ki_frozen=False, gear=True, code
     kp_increment_up = kp_increment - kp_increment * guard // 8
     kp_increment_down = kp_increment + kp_increment * guard // 8
     ki_increment = 1 << (KI_FRAC - (6 + kp_rate + ki_rate))
-    kp_high = (ceiling << KP_FRAC) | 0x7F
 
     # Reset state
-    kp_default = min(max(int(kp), 1), ceiling)
+    kp_default = min(max(int(kp), 1), 127)
     ki_default = min(max(int(ki), 1), min(kp_default << (ki_ratio + 2), 1023))
     kp_start = (kp_default << KP_FRAC) | (1 << (KP_FRAC - 1))
     ki_start = (ki_default << KI_FRAC) | (1 << (KI_FRAC - 1))
@@ -268,6 +267,7 @@ def kernel(integ, kp, ki, calibrate, step=None, ki_frozen=False, gear=True, code
         if ki_top > 1023:
             ki_top = 1023
         ki_high = (ki_top << KI_FRAC) | 0xFFFF
+        kp_high = (max(kp, ceiling) << KP_FRAC) | 0x7F
         kp_next = 1 << KP_FRAC if kp_move < 1 << KP_FRAC else kp_high if kp_move > kp_high else kp_move
         ki_next = 1 << KI_FRAC if ki_move < 1 << KI_FRAC else ki_high if ki_move > ki_high else ki_move
 

@@ -45,9 +45,12 @@ module sairo_pico #(
   // LIMITS
   // A kp ceiling of 0 is read as 1, so the floor never sits above the ceiling. The ki
   // ceiling follows the kp code that holds after the coming edge.
+  // The ceiling bounds rises only. A kp above it, from a preset, may step down but never
+  // up, so the pull-in after the gear keeps a large preset and PICO walks it down.
   logic               fail_now;
   logic               kp_reload;
   logic [6:0]         ceiling;
+  logic [6:0]         kp_top;
   logic [6:0]         kp_default;
   logic [6:0]         kp_basis;
   logic [11:0]        ki_relative;
@@ -60,25 +63,24 @@ module sairo_pico #(
 
   assign kp_reload   = !rst_n || restart || fail_now || kp_load;
   assign ceiling     = (kp_ceiling == 7'd0) ? 7'd1 : kp_ceiling;
+  assign kp_top      = (kp > ceiling) ? kp : ceiling;
   assign kp_basis    = kp_reload ? kp_default : kp;
   assign ki_relative = {5'd0, kp_basis} << ({1'b0, ki_ratio} + 3'd2);
   assign ki_top      = (ki_relative > {2'd0, KI_MAX}) ? KI_MAX : ki_relative[9:0];
   assign kp_low      = {7'd1, {KP_FRAC{1'b0}}};
-  assign kp_high     = {ceiling, {KP_FRAC{1'b1}}};
+  assign kp_high     = {kp_top, {KP_FRAC{1'b1}}};
   assign ki_low      = {KI_MIN, {KI_FRAC{1'b0}}};
   assign ki_high     = {ki_top, {KI_FRAC{1'b1}}};
 
   // PRESET GAINS
-  // Clamped into the limits, and half a code above, so the first step either way is a
-  // half code.
+  // kp is clamped to its floor alone and ki into its limits, each half a code above, so
+  // the first step either way is a half code.
   logic [KP_BITS-1:0] kp_start;
   logic [KI_BITS-1:0] ki_start;
 
   always_comb begin
     if (kp_preset < 7'd1)
       kp_default = 7'd1;
-    else if (kp_preset > ceiling)
-      kp_default = ceiling;
     else
       kp_default = kp_preset;
 
@@ -140,7 +142,7 @@ module sairo_pico #(
         ki_move = (ki_acc > ki_increment) ? {1'b0, ki_acc - ki_increment} : '0;
     end
 
-    // The limits also apply while frozen, so a lowered ceiling takes effect at once.
+    // The limits also apply while frozen, so a lowered ki ratio takes effect at once.
     if (kp_move < {1'b0, kp_low})
       kp_step = kp_low;
     else if (kp_move > {1'b0, kp_high})

@@ -34,8 +34,8 @@ module tb_sairo_core;
   localparam logic [2:0] STEP    = 3'h6;
   localparam logic [2:0] LOCKCFG = 3'h7;
 
-  localparam logic [15:0] STEP_RESET    = 16'ha026;   // ratio 16, ceiling 64, gear 1, rates 6/+0
-  localparam logic [15:0] LOCKCFG_RESET = 16'hf074;   // limit 1023, 4 changes, run 31, window 64
+  localparam logic [15:0] STEP_RESET    = 16'h8ea4;   // ratio 16, ceiling 29, gear 1, rates 4/+0
+  localparam logic [15:0] LOCKCFG_RESET = 16'hf8f4;   // limit 1023, 6 changes, run 63, window 64
 
   function automatic logic [15:0] ctrl(input logic [1:0] mode, input logic start,
                                        input logic [4:0] n, input logic skip);
@@ -175,6 +175,7 @@ module tb_sairo_core;
   int kp_last = 1;
   int ceiling_last = 1;
   int ratio_last = 0;
+  bit reload_last = 1'b1;
 
   function automatic int centred(input int whole);
     int w = (whole << 12) | 'h800;
@@ -227,15 +228,18 @@ module tb_sairo_core;
     end
 
     // gain limits; the ki ceiling follows kp one edge late
+    // Only a preset load may take kp up past the ceiling.
     ceiling = (dut.kp_ceiling == 0) ? 1 : int'(dut.kp_ceiling);
     ratio = int'(dut.ki_ratio);
-    if (rst_n && (int'(kp) > (ceiling > ceiling_last ? ceiling : ceiling_last) || kp < 7'd1 ||
+    if (rst_n && ((int'(kp) > (ceiling > ceiling_last ? ceiling : ceiling_last) && int'(kp) > kp_last &&
+                   !reload_last && !dut.u_pico.kp_reload) || kp < 7'd1 ||
         ki < 10'd1 || int'(ki) > ki_top(kp_last > int'(kp) ? kp_last : int'(kp),
                                          ratio > ratio_last ? ratio : ratio_last)))
       limit_errors++;
     kp_last = int'(kp);
     ceiling_last = ceiling;
     ratio_last = ratio;
+    reload_last = dut.u_pico.kp_reload;
 
     // prediction for this edge
     if (!rst_n) begin
@@ -344,11 +348,19 @@ module tb_sairo_core;
   endtask
 
   // Long runs of equal bb are the point of many cases, so loss of lock is kept off there.
+  // The gear closes on four changes.
   task automatic no_slip;
     write_reg(LOCKCFG, lockcfg(4'd4, 6'd63, 3'd4, 3'd7));
   endtask
 
-  // From the release edge (bb = 0), four changes on 1, 0, 1, 0 close the gear at the last.
+  // The slower kp rate and the higher ceiling that the direction and limit cases were
+  // counted for; written in the gear, where PICO does not update.
+  task automatic slow_pico;
+    write_reg(STEP, step_value(3'd6, 2'd0, 2'd1, 7'd64, 2'd2));
+  endtask
+
+  // From the release edge (bb = 0), four changes on 1, 0, 1, 0 close the gear at the last
+  // under no_slip.
   task automatic leave_gear;
     step(1'b1);
     step(1'b0);
@@ -416,7 +428,7 @@ module tb_sairo_core;
 
     start(6'h00, 8'h00, 7'd100, 10'd0, 2'd0, 5'd12);
     check(word == 20'h01000 && code == 8'd1, "strap_integ 0 starts at the low rail");
-    check(kp == 7'd64 && kp_at_ceiling, "strap_kp above the ceiling starts at the ceiling");
+    check(kp == 7'd100 && !kp_at_ceiling, "strap_kp above the ceiling is kept");
     check(ki == 10'd1, "strap_ki 0 starts at the ki floor");
 
     start(6'h00, 8'hff, 7'd0, 10'd5, 2'd0, 5'd12);
@@ -434,7 +446,7 @@ module tb_sairo_core;
     @(posedge clk);
     #0.5;
     release_reset;
-    check(kp == 7'd40 && ki == 10'd600 && dut.kp_ceiling == 7'd64,
+    check(kp == 7'd40 && ki == 10'd600 && dut.kp_ceiling == 7'd29,
           $sformatf("one reset edge loads kp %0d and ki %0d under the reset ceilings", kp, ki));
 
     start(6'h00, 8'd100, 7'd10, 10'd1000, 2'd0, 5'd12);
@@ -448,7 +460,7 @@ module tb_sairo_core;
     check(m == 4'd8 && sw == 1'b0, "strap N 20 is read as 16");
 
     // GEAR CLOSURE
-    // four changes on consecutive samples close it at the fourth
+    // six changes on consecutive samples close it at the sixth
     start(6'h10, 8'h80, 7'd37, 10'd0, 2'd1, 5'd14);
     release_reset;
     step(1'b0);
@@ -456,9 +468,11 @@ module tb_sairo_core;
     step(1'b1);
     step(1'b0);
     step(1'b1);
-    check(kpen == 7'h7f && gear, "gear still on after three changes");
     step(1'b0);
-    check(kpen == 7'd37 && !gear, "shift down to kp at the edge of the fourth change");
+    step(1'b1);
+    check(kpen == 7'h7f && gear, "gear still on after five changes");
+    step(1'b0);
+    check(kpen == 7'd37 && !gear, "shift down to kp at the edge of the sixth change");
     step(1'b1);
     check(kpen == 7'd37 && !gear, "gear stays off");
 
@@ -472,9 +486,11 @@ module tb_sairo_core;
     end
     check(count == 300, $sformatf("changes three samples apart keep the gear on (%0d of 300)", count));
 
-    // changes two samples apart: the fourth change is the eighth sample after the release edge
+    // changes two samples apart, closure on four: the fourth change is the eighth sample
+    // after the release edge, and the LOCKCFG write edge falls out of the window
     start(6'h10, 8'h80, 7'd37, 10'd0, 2'd1, 5'd14);
     release_reset;
+    no_slip;
     count = 0;
     for (int i = 0; i < 20 && gear; i++) begin
       step(((i + 1) / 2) % 2 == 1);
@@ -796,6 +812,7 @@ module tb_sairo_core;
     start(6'h10, 8'd100, 7'd20, 10'd40, 2'd0, 5'd14);
     release_reset;
     no_slip;
+    slow_pico;
     leave_gear;
     check(kp == 7'd20, "kp untouched until the gear ends");
     repeat (640) step(1'b0);
@@ -805,6 +822,7 @@ module tb_sairo_core;
     start(6'h10, 8'd100, 7'd40, 10'd40, 2'd0, 5'd14);
     release_reset;
     no_slip;
+    slow_pico;
     leave_gear;
     for (int i = 0; i < 640; i++) step(i[0]);
     check(kp == 7'd30 && kpen == 7'd30,
@@ -814,6 +832,7 @@ module tb_sairo_core;
     start(6'h10, 8'd100, 7'd30, 10'd40, 2'd0, 5'd14);
     release_reset;
     no_slip;
+    slow_pico;
     leave_gear;
     ki_before = ki;
     for (int i = 0; i < 8192; i++) step(i[1]);
@@ -823,6 +842,7 @@ module tb_sairo_core;
     start(6'h10, 8'd100, 7'd30, 10'd40, 2'd0, 5'd14);
     release_reset;
     no_slip;
+    slow_pico;
     leave_gear;
     repeat (4096) step(1'b1);
     check(ki == 10'd41, $sformatf("constant bb raises ki by 1 in 4096 updates (%0d)", ki));
@@ -849,6 +869,7 @@ module tb_sairo_core;
     start(6'h10, 8'd100, 7'd60, 10'd40, 2'd0, 5'd14);
     release_reset;
     no_slip;
+    slow_pico;
     leave_gear;
     peak = 0;
     for (int i = 0; i < 5000; i++) begin
@@ -866,15 +887,83 @@ module tb_sairo_core;
     read_reg(STATUS, data);
     check(!data[4], "STATUS kp at ceiling clear below it");
 
-    // a lowered ceiling pulls kp down at once
+    // a lowered ceiling stops rises at once and leaves the walk down to PICO
     write_reg(STEP, step_value(3'd6, 2'd0, 2'd1, 7'd40, 2'd2));
-    step(1'b0);
-    check(kp == 7'd40 && kp_at_ceiling, $sformatf("ceiling written to 40 pulls kp down (%0d)", kp));
+    kp_before = kp;
+    repeat (200) step(1'b1);
+    check(kp == kp_before && kp > 7'd40 && !kp_at_ceiling,
+          $sformatf("ceiling written to 40 holds kp at %0d (%0d)", kp_before, kp));
+    count = 0;
+    for (int i = 0; i < 1600 && kp > 7'd40; i++) begin
+      step(i[0]);
+      count++;
+    end
+    check(kp == 7'd40 && kp_at_ceiling, $sformatf("alternating samples take kp down to 40 (%0d edges)", count));
+    repeat (300) step(1'b1);
+    check(kp == 7'd40 && kp_at_ceiling, $sformatf("equal samples keep kp at the ceiling of 40 (%0d)", kp));
     read_reg(STATUS, data);
     check(data[4], "STATUS kp at ceiling");
-    write_reg(STEP, step_value(3'd6, 2'd0, 2'd1, 7'd0, 2'd2));
-    step(1'b0);
-    check(kp == 7'd1, "a ceiling of 0 is read as 1");
+    write_reg(STEP, step_value(3'd4, 2'd0, 2'd1, 7'd0, 2'd2));
+    for (int i = 0; i < 640; i++) step(i[0]);
+    repeat (100) step(1'b1);
+    check(kp == 7'd1 && kp_at_ceiling && !cal_failed, $sformatf("a ceiling of 0 is read as 1 (%0d)", kp));
+
+    // CEILING AND PRESETS
+    // At the reset STEP a preset of 64 is kept through the pull-in, PICO walks it down to
+    // the ceiling of 29 and never above, and a preset of 10 rises to the ceiling and stops.
+    start(6'h10, 8'd100, 7'd64, 10'd64, 2'd0, 5'd14);
+    release_reset;
+    write_reg(LOCKCFG, lockcfg(4'd4, 6'd63, 3'd6, 3'd7));
+    for (int i = 0; i < 6; i++) step(~i[0]);
+    check(!gear && kp == 7'd64 && kpen == 7'd64 && !kp_at_ceiling,
+          $sformatf("preset 64 kept above the ceiling after the gear (kp %0d, kpen %0d)", kp, kpen));
+    peak = 0;
+    repeat (200) begin
+      step(1'b1);
+      if (int'(kp) > peak) peak = int'(kp);
+    end
+    check(peak == 64 && kp == 7'd64, $sformatf("equal samples never raise kp above its preset (peak %0d)", peak));
+    seed = 32'h7c0ffee1;
+    b = 1'b0;
+    count = 0;
+    late = 0;
+    for (int i = 0; i < 8000; i++) begin
+      kp_before = kp;
+      b = b ^ chance(60);
+      step(b);
+      if (kp > kp_before && kp > 7'd29) count++;
+      if (late == 0 && kp <= 7'd29) late = i + 1;
+    end
+    check(count == 0 && late > 0 && kp <= 7'd29 && !cal_failed,
+          $sformatf("PICO walks kp down to the ceiling (at update %0d, %0d rises above it, kp %0d)",
+                    late, count, kp));
+    peak = 0;
+    repeat (3) begin
+      repeat (200) begin
+        step(b);
+        if (int'(kp) > peak) peak = int'(kp);
+      end
+      b = ~b;
+    end
+    check(peak == 29 && kp == 7'd29 && kp_at_ceiling,
+          $sformatf("runs of equal samples then stop kp at the ceiling of 29 (peak %0d)", peak));
+
+    start(6'h10, 8'd100, 7'd10, 10'd64, 2'd0, 5'd14);
+    release_reset;
+    write_reg(LOCKCFG, lockcfg(4'd4, 6'd63, 3'd6, 3'd7));
+    for (int i = 0; i < 6; i++) step(~i[0]);
+    check(!gear && kp == 7'd10, $sformatf("preset 10 after the gear (%0d)", kp));
+    peak = 0;
+    b = 1'b1;
+    repeat (3) begin
+      repeat (200) begin
+        step(b);
+        if (int'(kp) > peak) peak = int'(kp);
+      end
+      b = ~b;
+    end
+    check(peak == 29 && kp == 7'd29 && kp_at_ceiling,
+          $sformatf("a preset under the ceiling rises no higher than it (peak %0d)", peak));
 
     // KI CEILING RELATIVE TO KP
     start(6'h10, 8'd100, 7'd20, 10'd300, 2'd1, 5'd14);
@@ -891,12 +980,14 @@ module tb_sairo_core;
     write_reg(STEP, step_value(3'd6, 2'd0, 2'd1, 7'd5, 2'd0));
     step(1'b0);
     step(1'b0);
-    check(kp == 7'd5 && ki == 10'd20, $sformatf("kp ceiling 5 with ratio 4 gives ki 20 (%0d)", ki));
+    check(kp == 7'd20 && ki == 10'd80,
+          $sformatf("ratio 4 takes ki to 80, a ceiling of 5 leaves kp 20 in track (%0d, %0d)", kp, ki));
 
     // in calibrate mode PICO raises ki against a falling kp
     start(6'h10, 8'd100, 7'd12, 10'd180, 2'd0, 5'd14);
     release_reset;
     no_slip;
+    slow_pico;
     leave_gear;
     for (int i = 0; i < 448; i++) step(i[0]);
     check(kp == 7'd5 && ki == 10'd80, $sformatf("ki follows 16 kp down (kp %0d, ki %0d)", kp, ki));
@@ -982,6 +1073,7 @@ module tb_sairo_core;
     start(6'h10, 8'd100, 7'd30, 10'd1, 2'd0, 5'd14);
     release_reset;
     no_slip;
+    slow_pico;
     leave_gear;
     seed = 32'h1f123bb5;
     ok = 1'b1;
@@ -1076,10 +1168,10 @@ module tb_sairo_core;
     check(data == STEP_RESET, $sformatf("STEP reset value (%h)", data));
     read_reg(LOCKCFG, data);
     check(data == LOCKCFG_RESET, $sformatf("LOCKCFG reset value (%h)", data));
-    check(dut.lock_window == 8'd64 && dut.lol_run == 8'd31 && dut.gear_changes == 3'd4 &&
+    check(dut.lock_window == 8'd64 && dut.lol_run == 8'd63 && dut.gear_changes == 3'd6 &&
           dut.gear_limit == 10'd1023, "LOCKCFG reset fields");
-    check(dut.kp_rate == 3'd6 && dut.ki_rate == 2'd0 && dut.gear_step == 2'd1 &&
-          dut.kp_ceiling == 7'd64 && dut.ki_ratio == 2'd2, "STEP reset fields");
+    check(dut.kp_rate == 3'd4 && dut.ki_rate == 2'd0 && dut.gear_step == 2'd1 &&
+          dut.kp_ceiling == 7'd29 && dut.ki_ratio == 2'd2, "STEP reset fields");
     release_reset;
 
     write_reg(STEP, 16'h5a3c);
@@ -1106,7 +1198,9 @@ module tb_sairo_core;
     write_reg(KP, 16'd90);
     step(1'b0);
     read_reg(KP, data);
-    check(data == 16'd64, $sformatf("KP write above the ceiling reads the ceiling (%0d)", data));
+    check(data == 16'd90 && !kp_at_ceiling, $sformatf("KP write above the ceiling is kept (%0d)", data));
+    write_reg(KP, 16'd29);
+    step(1'b0);
 
     read_reg(STATUS, word_before[15:0]);
     write_reg(STATUS, 16'hffff);
@@ -1187,7 +1281,7 @@ module tb_sairo_core;
     read_reg(STATUS, data);
     check(data[0] && !data[1] && data[11:8] == 4'd7, $sformatf("STATUS lock and state (%h)", data));
     count = 0;
-    for (int i = 0; i < 40 && !gear; i++) begin
+    for (int i = 0; i < 80 && !gear; i++) begin
       step(1'b1);
       count++;
     end

@@ -632,6 +632,19 @@ module tb_sairo_seq;
     edges_to_lock(edges, 400);
     check(lock && !lol, "skip: relock clears lol");
 
+    // the same at the LOCKCFG reset run of 63
+    lol_run = 8'd63;
+    bb_run(63);
+    check(lock && !lol, "skip: run of 63 keeps lock at the reset lol_run");
+    fork
+      bb_run(64);
+      count_acquires(pulses, 66);
+    join
+    check(!lock && lol && pulses == 1, "skip: run of 64 drops lock at the reset lol_run");
+    lol_run = 8'd8;
+    edges_to_lock(edges, 400);
+    check(lock && !lol, "skip: relock after the run of 64");
+
     // near a rail in skip mode: presets again, nothing forced
     word_int = 8'd9;
     band_preset = 6'h11;
