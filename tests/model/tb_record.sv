@@ -13,7 +13,7 @@ module tb_record;
   localparam logic [2:0] STEP    = 3'h6;
   localparam logic [2:0] LOCKCFG = 3'h7;
 
-  localparam logic [15:0] STEP_RESET = {2'd2, 7'd64, 2'd1, 2'd0, 3'd6};
+  localparam logic [15:0] STEP_RESET = {2'd2, 7'd29, 2'd1, 2'd0, 3'd4};
   localparam int RESET_EDGES = 8;
 
   function automatic logic [15:0] ctrl_word(input logic [1:0] mode, input logic [4:0] n,
@@ -227,6 +227,15 @@ module tb_record;
     // band search, integral search, divider reset, gear, lock and PICO
     wait_for("lock from reset", 1500, lock, 1'b1);
     cycles(2000);
+
+    // a kp preset above the ceiling, kept through the searches, gear and pull-in after a
+    // start, then walked down to the ceiling by PICO
+    write_reg(KP, 16'd64);
+    write_reg(CTRL, ctrl_word(2'd0, 5'd16, 1'b0, 1'b1));
+    wait_for("lock cleared by the start", 20, lock, 1'b0);
+    wait_for("lock with kp above the ceiling", 1500, lock, 1'b1);
+    cycles(4000);
+    $display("record: kp %0d after a preset of 64 under the reset ceiling", kp);
 
     // a new N restarts band search
     write_reg(STEP, STEP_RESET | 16'd2);

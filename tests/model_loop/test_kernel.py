@@ -7,7 +7,7 @@ import logic
 import loop
 
 
-def compare(test, straps, bits, step_word=None):
+def compare(test, straps, bits, step_word=None, kp_trace=None):
     """Drives the logic port and the kernel with the same bb bits; returns the edges compared."""
     port = logic.Logic(straps)
     if step_word is not None:
@@ -25,6 +25,8 @@ def compare(test, straps, bits, step_word=None):
         got = (outputs[0], outputs[1], outputs[2], outputs[3], outputs[4], bool(outputs[5]))
         if expected != got:
             test.fail(f"edge {edge}: logic {expected}, kernel {got}")
+        if kp_trace is not None:
+            kp_trace.append(out.kp)
         port.cycle(int(bb), 32 * out.m, True)
         outputs = filter_.send(bool(bb))
     return len(bits)
@@ -62,6 +64,22 @@ class KernelAgainstLogic(unittest.TestCase):
         # kp_rate 2, ki_rate 1, gear step 3, ceiling 40, ratio 0
         word = (0 << 14) | (40 << 7) | (3 << 5) | (1 << 3) | 2
         compare(self, self.straps(0, kp=30, ki=100), self.bits(30000, 15, 0.45), step_word=word)
+
+    def test_calibrate_preset_above_ceiling(self):
+        # Decisions that change 65 % of the time walk kp down from its preset of 64 past the
+        # reset ceiling, short of the floor's failure window, and 30 % then push it up
+        # against the ceiling
+        rng = np.random.default_rng(16)
+        changes = np.concatenate([rng.random(3000) < 0.65, rng.random(20000) < 0.3])
+        bits = np.cumsum(changes) % 2 == 1
+        trace = []
+        compare(self, self.straps(0, kp=64, ki=64), bits, kp_trace=trace)
+        ceiling = loop.RESET_STEP["kp_ceiling"]
+        self.assertEqual(max(trace), 64)
+        first = next(edge for edge, kp in enumerate(trace) if kp <= ceiling)
+        self.assertLessEqual(max(trace[first:]), ceiling)
+        self.assertEqual(trace[-1], ceiling)
+        self.assertTrue(all(b <= a for a, b in zip(trace[:first], trace[1:first + 1])))
 
     def test_word_rails(self):
         # Three of four decisions one way take the word into each clamp within the first
