@@ -45,11 +45,20 @@ After a band step in lock the gear is kept on for 32 cycles whatever its closure
 
 Each accumulator carries fraction bits below its gain, and a gain loaded from a preset starts half a code above it. `kp` moves one code per 2^`kp_rate` net updates and `ki` one code per 2^(`kp_rate` + 6 + `ki_rate`), so the `ki` step is at least 64 times smaller than the `kp` step for every value the STEP register can hold. Equal `bb` samples one cycle apart raise `kp`, and equal samples two cycles apart raise `ki`. PICO updates only in calibrate mode with the gear off and no forced word.
 
-`kp` stays between 1 and the ceiling (a ceiling of 0 is read as 1). `ki` stays between 1 and the smaller of 1023 and `kp` x 2^(`ki_ratio` + 2), taken from the `kp` code that holds after the edge. The limits apply in every mode, so a lowered ceiling or ratio pulls the gains down at the next edge, and presets are clamped into them when loaded.
+`ki` stays between 1 and the smaller of 1023 and `kp` x 2^(`ki_ratio` + 2), taken from the `kp` code that holds after the edge. The `ki` limits apply in every mode, so a lowered ratio pulls `ki` down at the next edge, and the `ki` preset is clamped into them when loaded.
+
+The `kp` ceiling (a ceiling of 0 is read as 1) bounds PICO's rises only:
+
+- The `kp` preset (strap or KP) is clamped to its floor of 1 alone, so a preset above the ceiling is loaded as it is and holds through the gear and the pull-in after it.
+- PICO's downward steps are free down to the floor.
+- An upward step never takes `kp` above the larger of the ceiling and its present code. A `kp` above the ceiling can therefore only fall, and once at or under the ceiling it stays there.
+- A ceiling written below the present `kp` stops its rises at once but does not pull it down. In track and hold `kp` stays where it is.
+
+A strap `kp` of 64 gives a fast pull-in after the gear, and PICO then walks `kp` down to the ceiling, which the loop model sets at the quietest corner to hold the bandwidth row. The note "PICO's kp ceiling bounds rises only" gives the reasons and the model runs.
 
 ### Calibration failure
 
-While `kp` is at 1, or `ki` at 1 or 1023, PICO tallies that gain's updates, plus one toward the rail and minus one away from it. A tally runs over a window of 4096 updates that starts when the code reaches the rail and is dropped when the code leaves it. A window that ends above zero fails calibration: the preset gains (straps or KP and KI as written) are loaded, `cal_failed` is set and PICO stops until a start or reset. A noisy push into the rail with probability 0.8 ends a window near +2458 and fails, and a gain at its rail that drifts away at 0.2 an update ends near -819 and does not. `kp` at its ceiling is converged, not failed, and `kp_at_ceiling` reports it. The ki limit relative to `kp` is not a failure rail either.
+While `kp` is at 1, or `ki` at 1 or 1023, PICO tallies that gain's updates, plus one toward the rail and minus one away from it. A tally runs over a window of 4096 updates that starts when the code reaches the rail and is dropped when the code leaves it. A window that ends above zero fails calibration: the preset gains (straps or KP and KI as written) are loaded, `cal_failed` is set and PICO stops until a start or reset. A noisy push into the rail with probability 0.8 ends a window near +2458 and fails, and a gain at its rail that drifts away at 0.2 an update ends near -819 and does not. `kp` at its ceiling is converged, not failed, and `kp_at_ceiling` reports it. The flag is set only while `kp` equals the ceiling, so it reads 0 while a preset holds `kp` above it. The ki limit relative to `kp` is not a failure rail either.
 
 ### Calibration done
 
@@ -79,21 +88,21 @@ The port is synchronous. A write takes `reg_addr` and `reg_wdata` at the edge wh
 | INTEG | 0x3 | word integer part | 7:0 | `strap_integ` | R current, W preset | at a start with skip set |
 | KP | 0x4 | `kp` | 6:0 | `strap_kp` | R current, W preset | at the next edge |
 | KI | 0x5 | `ki` | 9:0 | `strap_ki` | R current, W preset | at the next edge |
-| STEP | 0x6 | `kp_rate` | 2:0 | 6 | RW | at the next edge |
+| STEP | 0x6 | `kp_rate` | 2:0 | 4 | RW | at the next edge |
 | | | `ki_rate` | 4:3 | 0 | RW | at the next edge |
 | | | `gear_step` | 6:5 | 1 | RW | at the next edge |
-| | | `kp_ceiling` | 13:7 | 64 | RW | at the next edge |
+| | | `kp_ceiling` | 13:7 | 29 | RW | at the next edge |
 | | | `ki_ratio` | 15:14 | 2 (`ki` <= 16 `kp`) | RW | at the next edge |
 | LOCKCFG | 0x7 | lock window / 16 | 3:0 | 4 (64 cycles) | RW | at the next edge |
-| | | (loss-of-lock run - 3) / 4 | 9:4 | 7 (31) | RW | at the next edge |
-| | | `gear_changes` | 12:10 | 4 | RW | at the next edge |
+| | | (loss-of-lock run - 3) / 4 | 9:4 | 15 (63) | RW | at the next edge |
+| | | `gear_changes` | 12:10 | 6 | RW | at the next edge |
 | | | `gear_limit` / 128 | 15:13 | 7 (1023) | RW | at the next edge |
 
 - A CTRL write with N outside 12 to 16 is refused whole (mode, start and skip included), and `n_refused` is set. The next accepted CTRL write clears it. A strap N outside the range is read as 12 or 16 and sets the flag in reset.
 - A restart (a start, or an accepted write of a new N) starts band search, or with skip set loads BAND into the band and INTEG into the word and runs the gear. It also loads the KP and KI presets into PICO and clears `cal_failed` and `cal_done`.
-- A KP or KI write loads the gain at the next edge in every mode, and the written value is also the gain kept on a failure. A write outside the limits reads back clamped.
+- A KP or KI write loads the gain at the next edge in every mode, and the written value is also the gain kept on a failure. A KP write of 0 reads back as 1, and a KI write outside its limits reads back clamped. A KP write above the ceiling is kept.
 - The lock window is the field times 16, and the loss-of-lock run is the field times 4 plus 3, so the run can be set to 255, which never slips. The gear limit is the field times 128 plus 127.
-- The ki ratio of 16 is provisional until the loop model sets it from the peaking row, and so are the lock window and run.
+- The `kp_rate` of 4, the ceiling of 29, the loss-of-lock run of 63 and the gear closure on 6 changes come from the loop model with the first measured blocks and noise (notes "PICO's kp ceiling bounds rises only", "Loss of lock from noise alone at a lower kp" and "PICO's ki converges in tens of millions of cycles"). The ki ratio of 16 and the lock window are provisional until the model sets them from the peaking and lock rows.
 - Track freezes `kp` and `ki`. Hold freezes the word and parks `kpen` at 0, and the sequencer reacquires when hold ends.
 
 ## Observation outputs
@@ -105,23 +114,26 @@ Besides the ones in `dout`, `sairo_core` has `kp`, `code[7:0]`, the whole `word[
 | check | command | result |
 |---|---|---|
 | lint, both tops | `make rtl-lint` (Verilator `--lint-only -Wall`) | clean |
-| self-check | `make rtl-test` | 190 passed, 0 failed |
-| synthesis | `make rtl-synth` (Yosys `read_slang`, `synth -top sairo_core`, `check -assert`) | 4017 generic cells, 415 flip-flops, no latch |
-| logic model against the RTL | `make -f tests/model/model.mk model-test` | every field equal at all 93639 recorded edges |
+| self-check | `make rtl-test` | 198 passed, 0 failed |
+| sequencer self-check | `make seq-test` | 145 passed, 0 failed (Verilator and Icarus) |
+| synthesis | `make rtl-synth` (Yosys `read_slang`, `synth -top sairo_core`, `check -assert`) | 4026 generic cells, 415 flip-flops, no latch |
+| logic model against the RTL | `make -f tests/model/model.mk model-test` | every field equal at all 97791 recorded edges |
+| loop model kernel against the logic model | `make -f tests/model_loop/model_loop.mk model-loop-test` | 41 tests pass |
 | co-simulation | `make cosim-smoke` | `cosim_smoke_failures = 0`, clock to `gear` 46 ps |
 
 `make test` runs all four through its `unit` target. The lint waivers are two, each with its reason in the wrapper: the word's fraction bits, which leave no port there, and the wrapper's unconnected observation outputs.
 
-The testbench `tests/rtl/tb_sairo_core.sv` runs the core with the sequencer in skip mode unless a case says otherwise. A reference model of the word and the modulator, written from the interface rules, is compared at every edge, and so are the wrapper's `dout` fields with the core until the first register write after a reset. `kp` and `ki` are checked against their limits at every edge. The cases cover:
+The testbench `tests/rtl/tb_sairo_core.sv` runs the core with the sequencer in skip mode unless a case says otherwise. A reference model of the word and the modulator, written from the interface rules, is compared at every edge, and so are the wrapper's `dout` fields with the core until the first register write after a reset. `kp` and `ki` are checked against their limits at every edge, where `kp` may pass the ceiling upward only at a preset load. The direction, rate and ceiling cases were counted for a `kp_rate` of 6 and a ceiling of 64, so they write those into STEP during the gear. The cases cover:
 
-- reset values from two strap sets, strap clamps, N out of range, and a reset of one edge after STEP was written
-- gear closure on four changes, no closure with changes three samples apart, closure at the eighth sample with changes two apart, the timeout at 1023 edges and at 127, `gear_changes` of 2
+- reset values from two strap sets, strap clamps (a `kp` strap of 100 kept above the ceiling), N out of range, and a reset of one edge after STEP was written
+- gear closure on six changes at the reset value, no closure with changes three samples apart, closure at the eighth sample with changes two apart under four, the timeout at 1023 edges and at 127, `gear_changes` of 2
 - the gear step at 1, 3 and 0, its sign, the rail during the gear, and `ki` after the gear
 - `kp` and `ki` untouched over 1001 gear edges of constant `bb`, which would raise `kp` by 15 codes if PICO ran
 - `force_word`, `force_int` at 0 and 255, `acquire` from a forced word and during a gear, `load` and hold, on a loop filter of its own driven by the testbench
 - the one-cycle latency, both rails without wrap, the DSM mean over 4096 cycles at seven words
 - hold from reset and by CTRL, leaving hold, track from reset and by CTRL
-- PICO's directions, its rates from STEP, the kp ceiling (4700 updates at it without failure, leaving it, a lowered ceiling, a ceiling of 0), the ki limit relative to `kp`
+- PICO's directions, its rates from STEP, the kp ceiling (4700 updates at it without failure, leaving it, a lowered ceiling that stops rises and leaves the walk down to PICO, a ceiling of 0), the ki limit relative to `kp`, and in track a ceiling of 5 leaving `kp` at 20
+- the ceiling rule at the reset STEP: a preset of 64 kept through the gear, held at 64 by 200 equal samples, walked down to 29 by noisy samples that change 60 % of the time with no rise above the ceiling, then held at 29 by runs of equal samples, and a preset of 10 rising to 29 and no further
 - calibration failure at the kp floor, the window dropped off the floor (3000 updates, 100 equal samples, 3000 more), noisy pushes into the kp floor, the ki floor and the ki top rail that must fail, `kp` and `ki` at their floors moving away that must not (`ki` at 1 with lag-2 correlation +0.6, and +0.2 over two windows), register gains kept on failure, a start after failure
 - `cal_done` at exactly 65536 updates and its clearing by a start
 - every register read after reset, written and read back, STATUS ignoring writes, N of 11 and 17 refused and flagged, a new N restarting once and the same N not at all, mode 3
@@ -142,17 +154,17 @@ We made copies of `sairo_pico.sv` with each of these faults and ran the self-che
 
 ### Planted faults
 
-Five faults are kept as patches, each applied with `patch -p1` to a copy of the project, and the self-check failed with each when we ran it so:
+Five faults are kept as patches, each applied with `patch -p1` to a copy of the project, and the self-check failed with each when we ran it so (the lint step skipped, since the faults leave unused signals):
 
-| patch | fault | failed cases when run | `logic.failures` (`tclsh tb/logic.tcl` on the copy) |
+| patch | fault | failed cases when run | `logic.failures` (`tclsh tb/logic.tcl` on the copy, earlier run) |
 |---|---|---|---|
-| `tests/faults/rtl_integral_sign.patch` | integral path moves the word the wrong way | 16, the gear step cases among them | 77 |
+| `tests/faults/rtl_integral_sign.patch` | integral path moves the word the wrong way | 20, the gear step cases among them | 77 |
 | `tests/faults/rtl_dsm_latency.patch` | one more cycle before the modulator | 2, the latency case and the model | 6 |
 | `tests/faults/rtl_top_clamp.patch` | no clamp at the top rail | 4 | 5 |
 | `tests/faults/rtl_gear_one_change.patch` | gear ends at the first change | 11 | 65 |
 | `tests/faults/rtl_pico_in_gear.patch` | PICO runs in the gear | 2, the 1001-edge gear case and the done count | 3 |
 
-The failed cases were counted again after the band step in lock was added (the band step case is the one more for the integral sign). The `logic.failures` column and what follows are from the earlier run. The clean tree gives `logic.failures` = 1 in that run. `tests/faults/pico_lag_inverted.patch` gave 37 (loop 14, core 23).
+The failed cases were counted again with the present reset values and ceiling rule, after the hunks' context was brought up to date. The `logic.failures` column is from the earlier run, in which the clean tree gave `logic.failures` = 1. `tests/faults/pico_lag_inverted.patch` makes 29 cases of the self-check fail, and `signoff sim signoff/sairo.toml logic --corner tt` on the patched copy gave `failures` = 44 (loop 15, core 29), against 1 on the clean tree, where the loop testbench still expects a STEP reset ceiling of 64.
 
 The first loop's list had 14 faults. These eight of them are no longer claimed, because no file reruns them: the `ki` LMS sign, a first-order modulator, no clamp at the bottom rail, hold not parking `kpen`, `kp` and `ki` swapped in `dout` (`kp` has left `dout`), a ceiling of 65, the PICO limit one code above the ceiling, and a `ki` step half the set size.
 
