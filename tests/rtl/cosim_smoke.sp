@@ -5,7 +5,7 @@ SAIRO logic through d_cosim: smoke test of the Verilator library
 
 * SUPPLY AND STIMULUS
 * Clock rises at 1 ns + 4k ns. Reset and bb change on falling edges (3 ns + 4k ns).
-* bb alternates every cycle from the release, so the gear closes at its fourth change.
+* bb alternates every cycle from the release, so the gear closes at its sixth change.
 vsupply vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)
 vrst rst_n 0 pwl(0 0 10.99n 0 11.01n {vdd})
@@ -79,7 +79,7 @@ let b_ith7 = v(ith7) gt 0.35
 let b_bias = v(bias_en) gt 0.35
 let b_fc = 2*(v(fc_clr) gt 0.35) + (v(fc_en) gt 0.35)
 
-* RESET CODES (10 ns), GEAR STEPS (15 and 19 ns), GEAR (27 ns) AND SHIFT-DOWN (31 ns)
+* RESET CODES (10 ns), GEAR STEPS (15 and 19 ns), GEAR (27 and 35 ns) AND SHIFT-DOWN (39 ns)
 * A failed meas keeps the old value, so every result starts out of range.
 foreach name ibin_reset ith8_reset ith7_reset word_reset word_down word_up band_value m_value
   let $name = -1
@@ -87,7 +87,7 @@ end
 foreach name sw_value bias_value fc_value div_rst_value lock_value ki_value gear_on kpen_gear
   let $name = -1
 end
-foreach name gear_off kpen_down gear_delay
+foreach name gear_late kpen_late gear_off kpen_down gear_delay
   let $name = -1
 end
 meas tran ibin_reset find b_ibin at=10n
@@ -106,11 +106,13 @@ meas tran lock_value find b_lock at=27n
 meas tran ki_value find b_ki at=27n
 meas tran gear_on find b_gear at=27n
 meas tran kpen_gear find b_kpen at=27n
-meas tran gear_off find b_gear at=31n
-meas tran kpen_down find b_kpen at=31n
+meas tran gear_late find b_gear at=35n
+meas tran kpen_late find b_kpen at=35n
+meas tran gear_off find b_gear at=39n
+meas tran kpen_down find b_kpen at=39n
 
-* Clock edge 8 is at 29 ns, where the fourth bb change shifts the gear down.
-meas tran gear_delay trig v(clk) val=0.35 rise=8 targ v(gear) val=0.35 fall=1
+* Clock edge 10 is at 37 ns, where the sixth bb change shifts the gear down.
+meas tran gear_delay trig v(clk) val=0.35 rise=10 targ v(gear) val=0.35 fall=1
 
 let failures = 0
 if ibin_reset ne 3 | ith8_reset ne 1 | ith7_reset ne 1
@@ -133,7 +135,7 @@ if ki_value ne 300
   let failures = failures + 1
   echo FAIL ki
 end
-if gear_on ne 1 | kpen_gear ne 127 | gear_off ne 0 | kpen_down ne 21
+if gear_on ne 1 | kpen_gear ne 127 | gear_late ne 1 | kpen_late ne 127 | gear_off ne 0 | kpen_down ne 21
   let failures = failures + 1
   echo FAIL gear or kpen
 end
