@@ -121,7 +121,7 @@ Besides the ones in `dout`, `sairo_core` has `kp`, `code[7:0]`, the whole `word[
 | loop model kernel against the logic model | `make -f tests/model_loop/model_loop.mk model-loop-test` | 41 tests pass |
 | co-simulation | `make cosim-smoke` | `cosim_smoke_failures = 0`, clock to `gear` 46 ps |
 
-`make test` runs all four through its `unit` target. The lint waivers are two, each with its reason in the wrapper: the word's fraction bits, which leave no port there, and the wrapper's unconnected observation outputs.
+`make test` runs the self-checks, the synthesis check and the co-simulation through its `unit` target, and the two model tests are run on their own. With the present reset values `signoff sim signoff/sairo.toml logic --corner tt` gave 473 checks with 1 failure, the loop testbench's check that STEP resets with a ceiling of 64, and lock from reset in 477 to 702 cycles over N = 12 to 16. `signoff sim signoff/sairo.toml reset --corner tt` gave no unknown output in 1035 samples. The lint waivers are two, each with its reason in the wrapper: the word's fraction bits, which leave no port there, and the wrapper's unconnected observation outputs.
 
 The testbench `tests/rtl/tb_sairo_core.sv` runs the core with the sequencer in skip mode unless a case says otherwise. A reference model of the word and the modulator, written from the interface rules, is compared at every edge, and so are the wrapper's `dout` fields with the core until the first register write after a reset. `kp` and `ki` are checked against their limits at every edge, where `kp` may pass the ceiling upward only at a preset load. The direction, rate and ceiling cases were counted for a `kp_rate` of 6 and a ceiling of 64, so they write those into STEP during the gear. The cases cover:
 
