@@ -19,7 +19,6 @@ PICO_PIECE = 1_000_000
 PICO_MIN = 4_000_000
 PICO_SPAN = 4
 PICO_MAX = 24_000_000
-KPONLY_CYCLES = 400_000
 LOCK_CYCLES = 1500
 LOCK_HOLD = 200
 LOCK_BAND_S = 10e-12
@@ -39,7 +38,7 @@ SEED_DRIFT = 1004
 
 # GAIN GRID
 # Coarse codes first, then two finer rings of codes around the least jitter found.
-GRID_KP = (2, 4, 8, 16, 32, 64)
+GRID_KP = (2, 4, 8, 16, 32, 64, 127)
 GRID_KI = (1, 4, 16, 64, 256, 1023)
 CASES = {"corner": None, "fc20m": 20e6, "fc1k": 1e3}
 
@@ -49,8 +48,9 @@ class RunFailure(RuntimeError):
 
 
 def settable(kp, ki, step):
-    ceiling = step["kp_ceiling"] or 1
-    return 1 <= kp <= ceiling and 1 <= ki <= min(kp << (step["ki_ratio"] + 2), 1023)
+    """Codes that the logic holds in track mode: kp from its preset, which the ceiling does
+    not clamp, and ki under its ceiling relative to kp."""
+    return 1 <= kp <= 127 and 1 <= ki <= min(kp << (step["ki_ratio"] + 2), 1023)
 
 
 # JITTER AT FIXED GAINS
@@ -323,8 +323,9 @@ def figures(blocks_path, noise_path, step=None, out=sys.stdout):
                 f"grid_{case}_points": len(table)})
     emit(pico_excess_pct=100.0 * (jitter - least["corner"]) / least["corner"])
     for case in ("fc20m", "fc1k"):
-        kp_only, _, _, _ = calibrate(blocks, noise, CASES[case], step, ki_frozen=True,
-                                     minimum=0, maximum=KPONLY_CYCLES)
+        kp_only, _, _, converged = calibrate(blocks, noise, CASES[case], step, ki_frozen=True)
+        if not converged:
+            failures.append(f"Kp-only calibration ({case}) not converged")
         ki_default = min(loop.RESET_KI, min(kp_only << (step["ki_ratio"] + 2), 1023))
         jitter_only, _ = track(blocks, noise, CASES[case], kp_only, ki_default, step)
         emit(**{f"kponly_{case}_excess_pct": 100.0 * (jitter_only - least[case]) / least[case],
