@@ -99,7 +99,7 @@ module tb_logic;
 
   // MONITOR
   // Rules that hold at every edge are counted here and judged once at the end.
-  int  ceiling = 64;
+  int  ceiling = 29;                  // STEP reset value of the kp ceiling
   bit  monitor_on = 1'b0;
   int  counting_with_sw = 0;
   int  kpen_errors = 0;
@@ -118,7 +118,8 @@ module tb_logic;
       if (fc_en && state >= 4'd1 && state <= 4'd3 && sw) counting_with_sw++;
       if (fc_en && state >= 4'd5 && 2 * int'(m) + int'(sw) != int'(strap_n_now)) counting_with_sw++;
       if (!gear && kpen != 7'd0 && kpen != kp && kpen != kp_last) kpen_errors++;
-      if (!gear && int'(kp) > ceiling) kpen_errors++;
+      // A preset may sit above the ceiling, but PICO never raises kp past it.
+      if (!gear && int'(kp) > ceiling && kp > kp_last) kpen_errors++;
       if (!bias_en) bias_off++;
       if (lock && analog.divide != int'(strap_n_now)) divide_errors++;
     end
@@ -199,7 +200,7 @@ module tb_logic;
     strap_n = n;
     strap_skip = skip;
     strap_n_now = n;
-    ceiling = 64;
+    ceiling = 29;
     analog.ref_run = 1'b1;
     analog.ring_sigma = RING_SIGMA;
     analog.det_sigma = DET_SIGMA;
@@ -505,7 +506,7 @@ module tb_logic;
     read_reg(KI, data);
     check(data[9:0] == 10'd517, $sformatf("KI resets to the strap (%0d)", data[9:0]));
     read_reg(STEP, step_reset);
-    check(step_reset[STEP_CEILING+:7] == 7'd64, $sformatf("STEP resets with the kp ceiling at 64 (%h)", step_reset));
+    check(step_reset[STEP_CEILING+:7] == 7'd29, $sformatf("STEP resets with the kp ceiling at 29 (%h)", step_reset));
     write_reg(CTRL, ctrl_word(2'd1, 5'd15, 1'b1, 1'b0));
 
     // each writable field both ways
