@@ -40,7 +40,7 @@ RTL simulation gives the logic no clock-to-output delay, so the model delivers t
 | Registers | reset values from two strap sets, LOCKCFG and STEP in two patterns, KP, KI, BAND and INTEG written and read, CTRL fields, STATUS read-only and following the flags |
 | N out of range | 11, 17, 0 and 31 refused and flagged with lock kept, a legal write clears the flag, N from 14 to 13 relocks at the right band |
 | Reference stop | missing reference and lock cleared 100 cycles after the stop, lock regained and the flag cleared when it returns |
-| Every edge | `sw` low while a search counts and the divider at N while the lock check counts, `kpen` at 0, 0x7f in the gear or `kp` within the ceiling, bias on, divider at N in lock, thermometer well formed |
+| Every edge | `sw` low while a search counts and the divider at N while the lock check counts, `kpen` at 0, 0x7f in the gear or `kp` never raised past the ceiling by PICO, bias on, divider at N in lock, thermometer well formed |
 
 ## Bench script
 

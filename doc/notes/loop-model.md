@@ -43,8 +43,8 @@ The kernel is pure Python because NumPy over an ensemble cost more per cycle tha
 |---|---|
 | `jitter_ps` | PICO's converged codes held in track mode, 2^13 cycles to settle and 2^17 recorded; Welch PSD of e(k) in 2^16-cycle Hann segments with half overlap, integrated from 10 kHz to 100 MHz |
 | `pico_excess_pct` | that jitter against the least of the gain grid, same seed and length |
-| `kponly_fc20m_excess_pct`, `kponly_fc1k_excess_pct` | kp calibrated for 400,000 cycles with ki held at its reset value 64, then held in track mode, against the grid at that corner |
-| grid | kp 2 to 64 and ki 1 to 1023 by factors of 2 and 4, only codes the logic can set (ki at most kp · 2^(ratio+2), kp at most its ceiling), then two rings of finer codes around the least jitter |
+| `kponly_fc20m_excess_pct`, `kponly_fc1k_excess_pct` | kp calibrated to convergence (the PICO rule of convergence) with ki held at its reset value 64, then held in track mode, against the grid at that corner |
+| grid | kp 2 to 127 and ki 1 to 1023 by factors of 2 and 4, only codes the logic can hold in track mode (any kp from its preset, which the ceiling does not clamp, and ki at most kp · 2^(ratio+2)), then two rings of finer codes around the least jitter |
 | PICO convergence | million-cycle pieces from kp = ki = 64; converged when the median codes of the last four pieces span at most 2 kp and 6 ki codes, at least 4 and at most 24 million cycles; a run that does not converge makes the command fail |
 | `bw_mhz`, `peaking_db` | H(z) = K G / (z - 1 + K G), G = kp p + gi D(z) / (z - 1), with gi = ki / 4096 · LSB / f0 · T, D(z) the DAC lag, and K = mean(abs(u)) / mean(u²) measured in the same jitter run |
 | `lock_time_us` | lock from reset through the logic, N = 12 to 16 and eight start phases φ; the first cycle from which lock stays flagged and e stays within 10 ps of its mean over the last 200 cycles for 200 cycles; the worst run, a run not locked in 1500 cycles counting as 1500 |

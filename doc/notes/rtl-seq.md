@@ -72,7 +72,7 @@ A run is a sequence of equal `bb` samples. The run counter starts afresh when th
 
 ### Frequency check
 
-After the hand-over the prescaler divides by three once a division, so it gives exactly M cycles per reference cycle in lock, and a 32-cycle count is 32M give or take one count of window phase. In acquisition, the lock window and lock, the sequencer runs count trials back to back with the tick pattern of the searches (clear over ticks 0 to 2, count over ticks 4 to 35, read at the edge that ends tick 36), with `sw` at `n[0]`. A count more than one away from 32M fails the check. One count is 15.6 MHz at even N and 16.9 MHz at N = 13 and 15, so every error above about 31 MHz fails every check and an error of 16 to 31 MHz fails some. Run lengths catch errors up to about 62 MHz at N = 16, where the divider starts slipping half a period within `lol_run`, so the two overlap.
+After the hand-over the prescaler divides by three once a division, so it gives exactly M cycles per reference cycle in lock, and a 32-cycle count is 32M give or take one count of window phase. In acquisition, the lock window and lock, the sequencer runs count trials back to back with the tick pattern of the searches (clear over ticks 0 to 2, count over ticks 4 to 35, read at the edge that ends tick 36), with `sw` at `n[0]`. A count more than one away from 32M fails the check. One count is 15.6 MHz at even N and 16.9 MHz at N = 13 and 15, so every error above about 31 MHz fails every check and an error of 16 to 31 MHz fails some. Run lengths catch errors up to about 31 MHz at N = 16 with `lol_run` at its reset value of 63, where the divider starts slipping half a period within the run, so the two checks meet with no overlap.
 
 A check starts afresh at every change of state and at every `acquire` pulse. It does not run in hold, where the counter is kept still as the word is, nor in the searches, nor with skip set from reset or a restart until lock has been set once, so the first acquisition and lock window of a skip start never set `fc_en`.
 
