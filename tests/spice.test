@@ -201,6 +201,53 @@ test run-9 {no ngspice on the path} -body {
     }
 } -returnCodes error -match glob -result {*couldn't execute "ngspice"*}
 
+# RUN SIDE BY SIDE, CANNED LOGS
+
+# Run spice::run_all on the fake ngspice, one folder a canned log
+proc fake_run_all {logs tstop} {
+    global env scratch cases
+    set runs {}
+    set k 0
+    foreach log $logs {
+        set dir [file join $scratch all[incr k]]
+        file mkdir $dir
+        file copy -force [file join $cases $log] [file join $dir deck.cir]
+        lappend runs [list $dir [file join $dir deck.cir] $tstop]
+    }
+    set path $env(PATH)
+    set env(PATH) [file join $scratch bin]:$path
+    try {
+        return [spice::run_all $runs]
+    } finally {
+        set env(PATH) $path
+    }
+}
+
+test run_all-1 {two good runs: each log in the order given} -body {
+    set logs [fake_run_all {spice_log_good.txt spice_log_short.txt} 1e-9]
+    list [llength $logs] [spice::value [lindex $logs 0] t_rise] \
+        [regexp {tran_end = 1.25E-09} [lindex $logs 1]]
+} -result {2 1.1075E-10 1}
+
+test run_all-2 {the second run fails} -body {
+    fake_run_all {spice_log_good.txt spice_log_timestep.txt} 2e-9
+} -returnCodes error -match glob -result {ngspice failed in *all2/deck.log: doAnalyses: TRAN:  Timestep too small*}
+
+test run_all-3 {the first run fails, and the second is still waited for} -body {
+    set before [llength [file channels]]
+    catch {fake_run_all {spice_log_noend.txt spice_log_good.txt} 2e-9} message
+    list $message [expr {[llength [file channels]] - $before}]
+} -match glob -result {{ngspice run in *all1/deck.log did not report its end} 0}
+
+test run_all-4 {both runs fail: both are named} -body {
+    fake_run_all {spice_log_short.txt spice_log_meas.txt} 2e-9
+} -returnCodes error -match glob -result {ngspice run in *all1/deck.log stopped at 1.25E-09 s of 2e-9 s
+ngspice failed in *all2/deck.log: Error: measure  t_bad*}
+
+test run_all-5 {a run that is not dir, deck and stop time} -body {
+    spice::run_all {{a b}}
+} -returnCodes error -result {spice: run 'a b' is not {dir deck tstop}}
+
 # RUN, NGSPICE
 
 test ngspice-1 {resistor divider: 3/4 of the input, edge at mid-swing} -body {

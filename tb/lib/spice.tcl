@@ -54,12 +54,28 @@ proc spice::workdir {{sub ""}} {
 # A deck's control block must end with "echo tran_end = $&tend", where tend is the last time
 # point, because ngspice exits 0 after an aborted transient.
 proc spice::run {dir deck tstop} {
+    return [spice::finish [spice::start $dir $deck $tstop]]
+}
+
+# Start ngspice on a deck in the background. Returns a handle for spice::finish.
+proc spice::start {dir deck tstop} {
     set dir [file normalize $dir]
     set log [file join $dir [file rootname [file tail $deck]].log]
     set here [pwd]
     cd $dir
-    set status [catch {exec ngspice -b [file tail $deck] >& $log} message]
-    cd $here
+    try {
+        set channel [open |[list ngspice -b [file tail $deck] >& $log] w]
+    } finally {
+        cd $here
+    }
+    return [dict create channel $channel log $log tstop $tstop]
+}
+
+# Wait for a run from spice::start and check its log. Returns the log's text.
+proc spice::finish {handle} {
+    set log [dict get $handle log]
+    set tstop [dict get $handle tstop]
+    set status [catch {close [dict get $handle channel]} message]
     if {![file readable $log]} { error "ngspice wrote no log $log: $message" }
     set fh [open $log]
     set text [read $fh]
@@ -89,6 +105,35 @@ proc spice::run {dir deck tstop} {
         error "ngspice run in $log stopped at $tend s of $tstop s"
     }
     return $text
+}
+
+# Runs side by side, each a list {dir deck tstop}. Every run is waited for before any
+# failure is raised, so no ngspice is left running. Returns the logs in the order given.
+proc spice::run_all {runs} {
+    set handles {}
+    set failures {}
+    foreach run $runs {
+        if {[llength $run] != 3} { error "spice: run '$run' is not {dir deck tstop}" }
+        if {[catch {spice::start {*}$run} handle]} {
+            lappend failures $handle
+            lappend handles {}
+        } else {
+            lappend handles $handle
+        }
+    }
+    set logs {}
+    foreach handle $handles {
+        if {$handle eq ""} {
+            lappend logs {}
+        } elseif {[catch {spice::finish $handle} text]} {
+            lappend failures $text
+            lappend logs {}
+        } else {
+            lappend logs $text
+        }
+    }
+    if {[llength $failures]} { error [join $failures \n] }
+    return $logs
 }
 
 # Values printed by a deck as "name = number"
