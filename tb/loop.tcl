@@ -4,6 +4,17 @@ source [file join $here lib measure.tcl]
 source [file join $here lib dco.tcl]
 source [file join $here lib bbpd.tcl]
 source [file join $here lib loop.tcl]
+source [file join $here lib beh.tcl]
+
+# Figures reach the log as each part ends, since a run takes most of an hour.
+fconfigure stdout -buffering line
+
+# A failed check is kept until every run has printed its figures.
+set failures {}
+proc fail {message} {
+    lappend ::failures $message
+    puts stderr "failed: $message"
+}
 
 set vdd [spice::env VDD]
 set target 4.0e9
@@ -12,6 +23,9 @@ set cycles 40
 set judged 20
 set spur_cycles 32
 set start_skew 36e-12          ;# divider lead in the first cycle, about the BBPD offset
+set step_cycles 16
+set step_after 8               ;# the reference moves after this cycle of the step run
+set step_ps 10
 
 # DCO CODES AND BBPD OFFSET AT THIS CORNER
 # The offset comes from runs with the counter's own output stage driving div and divb.
@@ -21,6 +35,7 @@ if {![dict exists $codes vr]} {
 }
 set offset [expr {[bbpd::offset_ps loop_offset] * 1e-12}]
 set bbq_delay [bbpd::ref_to_bbq_ps loop_bbq]
+set p_static [dco::kp_unit_ppm [dict get $codes band] [dict get $codes integ]]
 
 set settings [dict create band [dict get $codes band] integ [dict get $codes integ] \
     kp 64 ki 64 mode 0 n $n vr [dict get $codes vr]]
@@ -65,7 +80,9 @@ if {$nearest eq ""} { error "loop: the divider gave no whole count after [expr {
 # The reference crosses vdd/2 at the BBPD pin a little after its source starts to rise.
 set ref_lag [expr {[lindex [measure::crossings [dict get $table time] [dict get $table v(ref)] [expr {$vdd / 2}] rise] 0] - $first}]
 
-# LOOP RUN
+# LOCK RUN AND STEP RUN
+# The step run starts in lock at the trimmed code, with the divider at the BBPD offset, and
+# the reference moves step_ps later after cycle step_after. Both run side by side.
 set second [expr {$nearest + $start_skew - $offset - $ref_lag}]
 set edges [list $first]
 for {set k 0} {$k < $cycles} {incr k} { lappend edges [expr {$second + $k * $loop::period}] }
@@ -73,7 +90,19 @@ set dir [spice::workdir run]
 dict set settings ref_edges $edges
 dict set settings tstop [expr {[lindex $edges end] + 0.8 * $loop::period}]
 dict set settings listing 1
-set log [spice::run $dir loop.sp [loop::write_deck $dir $settings]]
+set lock_deck [list $dir loop.sp [loop::write_deck $dir $settings]]
+
+set step_second [expr {$nearest - $offset - $ref_lag}]
+set step_edges [list $first]
+for {set k 0} {$k < $step_cycles} {incr k} {
+    lappend step_edges [expr {$step_second + $k * $loop::period + ($k > $step_after ? $step_ps * 1e-12 : 0.0)}]
+}
+set step_dir [spice::workdir step]
+set step_settings [dict replace $settings integ $trimmed ref_edges $step_edges listing 0 \
+    tstop [expr {[lindex $step_edges end] + 0.8 * $loop::period}]]
+set step_deck [list $step_dir loop.sp [loop::write_deck $step_dir $step_settings]]
+
+lassign [spice::run_all [list $lock_deck $step_deck]] log step_log
 set table [spice::read_table [file join $dir loop.dat]]
 set times [dict get $table time]
 
@@ -143,9 +172,10 @@ set raw [lrange $errors end-[expr {$judged - 1}] end]
 puts "lock_raw_ps = [format %.3f [expr {[measure::worst $raw] * 1e12}]]"
 puts "lock_slope_ps = [format %.3f [expr {[measure::slope $raw] * 1e12}]]"
 if {![measure::both_values $decisions $judged 2]} {
-    error "loop: bb held one value over a half of the last $judged cycles, so the loop is not locked"
+    fail "loop: bb held one value over a half of the last $judged cycles, so the loop is not locked"
+} else {
+    puts "lock_err_ps = [format %.3f [expr {[measure::lock_error $errors $offset $judged] * 1e12}]]"
 }
-puts "lock_err_ps = [format %.3f [expr {[measure::lock_error $errors $offset $judged] * 1e12}]]"
 
 # Spur from the ph0 edges at the lane buffer over the last 32 reference cycles
 set lane_edges [measure::crossings $times [dict get $table v(lane0)] [expr {$vdd / 2}] rise]
@@ -153,8 +183,109 @@ puts "spur_dbc = [format %.2f [measure::spur_dbc $lane_edges $target [expr {1.0 
 
 # INTEGRAL PATH
 if {$integ_last == $integ_first} {
-    error "loop: the integral word stayed at $integ_first, so the integral path removed no frequency error"
+    fail "loop: the integral word stayed at $integ_first, so the integral path removed no frequency error"
 }
 if {($integ_last - $integ_first) * ($trimmed - $integ_first) < 0} {
-    error "loop: the integral word moved from $integ_first to $integ_last, away from the trimmed code $trimmed"
+    fail "loop: the integral word moved from $integ_first to $integ_last, away from the trimmed code $trimmed"
+}
+
+
+# STEP RUN
+# The trace is written first and read back, so the comparison takes its start from the file.
+set step_table [spice::read_table [file join $step_dir loop.dat]]
+set step_trace_path [file join $step_dir steps.txt]
+loop::write_trace $step_trace_path [loop::trace $step_table $vdd] $offset
+unset step_table
+set trace [loop::read_trace $step_trace_path]
+set start [loop::start_state $trace $step_after]
+if {![regexp {Transient analysis time\s*=\s*([0-9.eE+-]+)} $step_log -> step_seconds]} {
+    error "loop: the step run's ngspice log gives no transient analysis time"
+}
+set step_errors [lrange [dict get $trace error_ps] $step_after end]
+set step_start [lindex $step_errors 1]
+puts "step_cpu_minutes = [format %.2f [expr {$step_seconds / 60.0}]]"
+puts "step_strap_integ = $trimmed"
+puts "step_first_err_ps = [format %.3f [lindex [dict get $trace error_ps] 0]]"
+puts "step_gear_cycles = [tcl::mathop::+ {*}[dict get $trace gear]]"
+puts "step_before_err_ps = [format %.3f [lindex $step_errors 0]]"
+puts "step_start_err_ps = [format %.3f $step_start]"
+puts "step_kp = [dict get $start kp]"
+puts "step_word = [dict get $start word]"
+puts "step_end_err_ps = [format %.3f [lindex $step_errors end]]"
+puts stderr "step run trace: $step_trace_path"
+puts stderr "step run, cycles $step_after to [expr {$step_cycles - 1}] (ps): [join $step_errors]"
+
+# BLOCKS FOR THE BEHAVIOURAL LOOP AND THE MODEL
+# Stand-in for blocks::measure, from this bench's own runs. The band step comes from the
+# DCO tables, the integral LSB from the trim runs in the whole loop, and the P unit with vr
+# free is taken as half the static figure.
+set fref [expr {1.0 / $loop::period}]
+set band [dict get $codes band]
+set tuning {}
+foreach b [list [expr {$band - 1}] $band [expr {$band + 1}]] {
+    lappend tuning [list $b [lindex [dco::predict $b 0] 1] [lindex [dco::predict $b 255] 1]]
+}
+set band_step [expr {[lindex [dco::predict [expr {$band + 1}] [dict get $codes integ]] 1] \
+    - [lindex [dco::predict $band [dict get $codes integ]] 1]}]
+set lsb [dict get $trim lsb]
+set blocks [dict create corner [spice::env CORNER] vdd $vdd temp [spice::env TEMP] \
+    fref_hz $fref n $n f_target_hz $target band $band integ [dict get $codes integ] \
+    band_step_hz $band_step integ_lsb_hz $lsb integ_codes 256 band_step_lsb [expr {$band_step / $lsb}] \
+    tuning $tuning p_unit_ppm_static $p_static p_unit_s [expr {0.5 * $p_static * 1e-6 / $fref}] \
+    vr_tau_s 0 bbpd_offset_s $offset ref_to_bbq_s [expr {$bbq_delay * 1e-12}]]
+set blocks_path [file join [spice::env DIR] blocks.json]
+set fh [open $blocks_path w]
+puts -nonewline $fh [loop::json $blocks corner tuning]
+close $fh
+puts "p_unit_ppm_static = [format %.3f $p_static]"
+puts "band_step_mhz = [format %.3f [expr {$band_step / 1e6}]]"
+puts "integ_lsb_mhz = [format %.4f [expr {$lsb / 1e6}]]"
+
+# The loop's frequency at a word with its fraction at one half, from the last trim run
+# (held at that fraction) and the trim's LSB
+lassign [lrange [dict get $trim trials] end-1 end] trim_code trim_f
+proc loop_frequency {word} {
+    return [expr {$::trim_f + ($word - $::trim_code) * $::lsb}]
+}
+
+# BEHAVIOURAL LOOP FROM THE STEP RUN'S START
+set beh_dir [file join [spice::env DIR] beh]
+if {[catch {
+    set fit [beh::fit $blocks]
+    lassign [beh::follow $beh_dir $fit [dict create band $band integ $trimmed kp 64 ki 64 n $n \
+        f_start [loop_frequency $trimmed] error_s [expr {[lindex [dict get $trace error_ps] 0] * 1e-12}] \
+        cycles $step_cycles step_ps $step_ps step_after $step_after]] beh_errors beh_run
+    set beh_errors [lmap e [lrange $beh_errors $step_after end] { expr {$e * 1e12} }]
+    puts stderr "behavioural loop, cycles $step_after to [expr {$step_cycles - 1}] (ps): [join [lmap e $beh_errors {format %.3f $e}]]"
+    puts "beh_cpu_s = [format %.2f [dict get $beh_run cpu_s]]"
+    puts "beh_step_err_pct = [format %.2f [loop::step_share $step_errors $beh_errors $step_start]]"
+} message]} {
+    fail "loop: behavioural loop: $message"
+}
+
+# MODEL FROM THE STEP RUN'S START
+# The model starts at the cycle before the step, which is its cycle 0.
+set state [dict merge $start [dict create freq_error_hz [expr {[loop_frequency [dict get $start word]] - $target}] \
+    band $band step_s [expr {$step_ps * 1e-12}] step_after 0 cycles [llength $step_errors]]]
+set start_path [file join [spice::env DIR] start.json]
+set fh [open $start_path w]
+puts -nonewline $fh [loop::json $state]
+close $fh
+set entry [file join $loop::root model run.py]
+if {![file readable $entry]} {
+    fail "loop: the model's entry point $entry is missing, so model_step_err_pct cannot be measured"
+} elseif {[catch {
+    set text [exec python3 $entry step $blocks_path $start_path 2>@ stderr]
+    set model_errors [lrange [loop::model_errors $text] 0 [expr {[llength $step_errors] - 1}]]
+    if {[llength $model_errors] < [llength $step_errors]} {
+        error "the model printed [llength $model_errors] cycles for [llength $step_errors]"
+    }
+    puts stderr "model, cycles $step_after to [expr {$step_cycles - 1}] (ps): [join $model_errors]"
+    puts "model_step_err_pct = [format %.2f [loop::step_share $step_errors $model_errors $step_start]]"
+} message]} {
+    fail "loop: model: $message"
+}
+
+if {[llength $failures]} {
+    error [join $failures \n]
 }

@@ -6,6 +6,17 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tb lib loop.tcl]
 set cases [file join $root tests cases]
 
+proc near {expected actual} {
+    set tolerance [lindex $expected end]
+    set values [lrange $expected 0 end-1]
+    if {[llength $values] != [llength $actual]} { return 0 }
+    foreach v $values a $actual {
+        if {![string is double -strict $a] || abs($a - $v) > $tolerance} { return 0 }
+    }
+    return 1
+}
+customMatch near near
+
 # STRAPS
 test strap-lsb-first {a strap value is tied LSB first} -body {
     loop::strap 6 4
@@ -164,5 +175,199 @@ test deck-listing {the expanded netlist is printed on request} -body {
 } -result 1
 
 file delete -force $scratch
+
+# STEP RUN TRACE
+# A wrdata table as a dict: square waves from rise and fall times, each edge a 2 ps ramp, and
+# buses that take each cycle's value 0.2 ns after its reference edge.
+proc square {times rises falls} {
+    set values {}
+    foreach t $times {
+        set v 0.0
+        foreach r $rises f $falls {
+            if {$f eq ""} { set f 1.0 }
+            if {$t >= $r + 1e-12 && $t <= $f - 1e-12} { set v 0.7 }
+            if {abs($t - $r) < 1e-12} { set v [expr {0.7 * ($t - $r + 1e-12) / 2e-12}] }
+            if {abs($t - $f) < 1e-12} { set v [expr {0.7 * ($f + 1e-12 - $t) / 2e-12}] }
+        }
+        lappend values $v
+    }
+    return $values
+}
+
+proc trace_table {ref_rises div_rises bb_values buses} {
+    set grid {0.0 16e-9}
+    foreach t [concat $ref_rises $div_rises] {
+        lappend grid [expr {$t - 1e-12}] $t [expr {$t + 1e-12}] [expr {$t + 2e-9 - 1e-12}] \
+            [expr {$t + 2e-9}] [expr {$t + 2e-9 + 1e-12}] [expr {$t + 0.2e-9}] [expr {$t + 0.6e-9}] \
+            [expr {$t + 3e-9}]
+    }
+    set times [lsort -real -unique $grid]
+    set table [dict create time $times]
+    dict set table v(ref) [square $times $ref_rises [lmap t $ref_rises { expr {$t + 2e-9} }]]
+    dict set table v(xtop.div) [square $times $div_rises [lmap t $div_rises { expr {$t + 2e-9} }]]
+    # Bus value of cycle k from its reference edge (the strap-loading edge is cycle -1)
+    set starts [lrange $ref_rises 1 end]
+    set bb {}
+    foreach t $times {
+        set k -1
+        foreach r $starts { if {$t >= $r + 0.2e-9} { incr k } }
+        lappend bb [expr {$k >= 0 && [lindex $bb_values $k] ? 0.7 : 0.0}]
+        foreach {name msb values} $buses {
+            set value [expr {$k >= 0 ? [lindex $values $k] : 0}]
+            if {$msb eq ""} {
+                dict lappend table v($name) [expr {$value ? 0.7 : 0.0}]
+                continue
+            }
+            for {set i $msb} {$i >= 0} {incr i -1} {
+                dict lappend table v($name$i) [expr {($value >> $i) & 1 ? 0.7 : 0.0}]
+            }
+        }
+    }
+    dict set table v(bb) $bb
+    return $table
+}
+
+proc trace_case {{div_shift 0.0}} {
+    set ref {0.01e-9 4e-9 8e-9 12e-9}
+    set div [lmap t {3.99e-9 8.003e-9 12.0005e-9} { expr {$t + $div_shift} }]
+    # ith holds 10 ones in cycle 0 and 11 in cycle 1, ibin 5 and 2: codes 165 and 178
+    trace_table $ref $div {1 0 1} [list oword 7 {165 166 170} ith 14 {1023 2047 255} \
+        ibin 3 {5 2 9} kpen 6 {127 64 3} oki 9 {64 512 1} ogear {} {1 0 0}]
+}
+
+test trace-known {edge differences keep their sign, the buses their cycle} -body {
+    set trace [loop::trace [trace_case] 0.7]
+    list [lmap e [dict get $trace errors] { expr {round($e * 1e13) / 10.0} }] \
+        {*}[lmap name {bb word code kpen ki gear} { dict get $trace $name }]
+} -result {{-10.0 3.0 0.5} {1 0 1} {165 166 170} {165 178 137} {127 64 3} {64 512 1} {1 0 0}}
+
+test trace-lag {a divider 2 ps later adds 2 ps to every difference} -body {
+    set trace [loop::trace [trace_case 2e-12] 0.7]
+    lmap e [dict get $trace errors] { expr {round($e * 1e13) / 10.0} }
+} -result {-8.0 5.0 2.5}
+
+test trace-missing-probe {a table without the word fails} -body {
+    loop::trace [dict remove [trace_case] v(oword3)] 0.7
+} -returnCodes error -match glob -result {*oword3*}
+
+test trace-write-read {a written trace reads back less the offset, in ps} -setup {
+    set dir [makeDirectory loop_trace]
+} -body {
+    set path [file join $dir steps.txt]
+    loop::write_trace $path [loop::trace [trace_case] 0.7] 1.5e-12
+    set trace [loop::read_trace $path]
+    list [dict get $trace cycle] [dict get $trace error_ps] [dict get $trace code]
+} -cleanup {
+    removeDirectory loop_trace
+} -result {{0 1 2} {-11.500 1.500 -1.000} {165 178 137}}
+
+test read_trace-known {columns by name} -body {
+    set trace [loop::read_trace [file join $cases loop_steps_good.txt]]
+    list [dict get $trace error_ps] [dict get $trace kpen]
+} -result {{0.250 -3.100 0.800 -9.400 -7.600} {127 127 64 64 64}}
+
+test read_trace-garbled {a garbled number fails} -body {
+    loop::read_trace [file join $cases loop_steps_garbled.txt]
+} -returnCodes error -match glob -result {*cycle 2: '0.8OO' is not a finite number}
+
+test read_trace-gap {a missing cycle fails} -body {
+    loop::read_trace [file join $cases loop_steps_gap.txt]
+} -returnCodes error -match glob -result {*cycle 4 where 3 was due}
+
+test read_trace-column {a trace without the gear fails} -body {
+    loop::read_trace [file join $cases loop_steps_nogear.txt]
+} -returnCodes error -match glob -result {*does not start with the line*}
+
+test read_trace-missing {a missing trace fails} -body {
+    loop::read_trace [file join $cases loop_steps_none.txt]
+} -returnCodes error -match glob -result {*loop_steps_none.txt is missing}
+
+# STEP AGREEMENT
+test start-known {the state at the cycle before the step, the error in seconds} -body {
+    set state [loop::start_state [loop::read_trace [file join $cases loop_steps_good.txt]] 2]
+    list [expr {[dict get $state error_s] * 1e12}] {*}[lmap key {word code kp ki gear} { dict get $state $key }]
+} -match near -result {0.8 165 166 64 64 0 1e-9}
+
+test start-earlier {another cycle gives its own state} -body {
+    set state [loop::start_state [loop::read_trace [file join $cases loop_steps_good.txt]] 1]
+    list [expr {[dict get $state error_s] * 1e12}] [dict get $state word] [dict get $state kp] [dict get $state gear]
+} -match near -result {-3.1 166 127 1 1e-9}
+
+test start-no-cycle-after {a step after the last cycle fails} -body {
+    loop::start_state [loop::read_trace [file join $cases loop_steps_good.txt]] 4
+} -returnCodes error -match glob -result {*needs cycles up to 5, the trace has 5}
+
+test share-known {1 ps at most of a 10 ps start is 10 %} -body {
+    loop::step_share {0.8 -9.4 -7.6 -5.0} {0.8 -9.0 -7.1 -6.0} -9.4
+} -match near -result {10.638 0.001}
+
+test share-first {the worst difference at the first cycle} -body {
+    loop::step_share {0.8 -9.4 -7.6 -5.0} {-1.2 -9.0 -7.1 -5.0} -9.4
+} -match near -result {21.277 0.001}
+
+test share-swapped {the sequences the other way give the same share} -body {
+    loop::step_share {-1.2 -9.0 -7.1 -5.0} {0.8 -9.4 -7.6 -5.0} -9.4
+} -match near -result {21.277 0.001}
+
+test share-sign {a response of the wrong sign is far off} -body {
+    loop::step_share {0.0 -10.0 -8.0} {0.0 10.0 8.0} -10.0
+} -match near -result {200.0 0.001}
+
+test share-length {sequences of unequal length fail} -body {
+    loop::step_share {0.8 -9.4 -7.6} {0.8 -9.0} -9.4
+} -returnCodes error -result {loop: 2 cycles to compare with 3}
+
+test share-garbled {a garbled value fails} -body {
+    loop::step_share {0.8 -9.4} {0.8 nan} -9.4
+} -returnCodes error -match glob -result {compared sequence: 'nan' is not a finite number}
+
+test share-zero {a start error of zero fails} -body {
+    loop::step_share {0.8 -9.4} {0.8 -9.0} 0.0
+} -returnCodes error -result {loop: a start error of zero gives no share}
+
+test model-known {the model's errors from cycle 0, after its header} -body {
+    set fh [open [file join $cases loop_model_good.txt]]
+    set text [read $fh]
+    close $fh
+    loop::model_errors $text
+} -result {0.800 -9.000 -7.000}
+
+test model-short {a line without kp fails} -body {
+    set fh [open [file join $cases loop_model_short.txt]]
+    set text [read $fh]
+    close $fh
+    loop::model_errors $text
+} -returnCodes error -match glob -result {loop: model line '1 -9.000 1 165' is not*}
+
+test model-garbled {a garbled error fails} -body {
+    set fh [open [file join $cases loop_model_garbled.txt]]
+    set text [read $fh]
+    close $fh
+    loop::model_errors $text
+} -returnCodes error -match glob -result {*'nan' is not a finite number}
+
+test model-gap {a missing cycle fails} -body {
+    set fh [open [file join $cases loop_model_gap.txt]]
+    set text [read $fh]
+    close $fh
+    loop::model_errors $text
+} -returnCodes error -result {loop: model cycle 2 where 1 was due}
+
+test model-empty {no output fails} -body {
+    loop::model_errors ""
+} -returnCodes error -result {loop: the model printed no cycle}
+
+# JSON
+test json-known {numbers, a string and a table} -body {
+    loop::json {corner tt n 16 offset_s 1.65e-12 tuning {{23 3.9e9 4.0e9}}} corner tuning
+} -result "{\n  \"corner\": \"tt\",\n  \"n\": 16,\n  \"offset_s\": 1.65e-12,\n  \"tuning\": \[\[23, 3.9e9, 4.0e9\]\]\n}\n"
+
+test json-not-number {a value that is not a number fails} -body {
+    loop::json {n sixteen}
+} -returnCodes error -match glob -result {*'sixteen' is not a finite number}
+
+test json-list {a list where one number is due fails} -body {
+    loop::json {n {16 17}}
+} -returnCodes error -match glob -result {*is not one number}
 
 cleanupTests

@@ -7,12 +7,14 @@ namespace eval beh {
     variable edge 20e-12
     variable vlogic 0.7
 
-    # DCO tuning, to be fitted per corner
-    variable dco {f0 2.2e9 fband 55e6 flsb 0.5e6 punit 13}
+    # DCO tuning and detector of the plan, in place of a fit (beh::fit)
+    variable dco {f0 2.2e9 fband 55e6 flsb 0.5e6 punit 13 offset_s 0 bbq_delay_s 2e-12}
 
+    # The transistor loop's gains. With kp 16 the P path moves the edge 0.42 ps a cycle, less
+    # than one integral LSB (0.5 ps a cycle) that the gear can leave behind.
     variable defaults {
-        n 16 kp 16 ki 4 mode 0 f_target 4.0e9
-        cycles 40 start_ps 50 step_ps 0 step_after 20 maxstep 2e-12 library {}
+        n 16 kp 64 ki 64 mode 0 f_target 4.0e9 band {} integ {} f_start {}
+        cycles 40 start_ps 50 lag_s 0 step_ps 0 step_after 20 maxstep 2e-12 library {}
     }
 }
 
@@ -116,12 +118,14 @@ proc beh::divider_table {} {
     return [join $columns ""]
 }
 
-# Reference edges: rise starts at k * period, shifted by step_ps after edge step_after
-proc beh::reference_starts {cycles step_ps step_after} {
+# Reference edges: rise starts at k * period, every edge after the first moved by lag_s,
+# and by step_ps more after edge step_after
+proc beh::reference_starts {cycles step_ps step_after {lag_s 0.0}} {
     variable period
     set starts {}
     for {set k 0} {$k < $cycles} {incr k} {
         set shift [expr {$k > $step_after ? $step_ps * 1e-12 : 0.0}]
+        if {$k > 0} { set shift [expr {$shift + $lag_s}] }
         lappend starts [expr {$k * $period + $shift}]
     }
     return $starts
@@ -141,12 +145,22 @@ proc beh::write_deck {dir options} {
     dict with options {}
 
     if {$n < 12 || $n > 16} { error "beh: N = $n is outside 12 to 16" }
-    set straps [beh::straps $f_target $options]
-    set band [dict get $straps band]
-    set integ [dict get $straps integ]
-    set f_start [dict get $straps frequency]
-    set starts [beh::reference_starts $cycles $step_ps $step_after]
-    set tstop [expr {$cycles * $period}]
+    if {$band eq ""} {
+        set straps [beh::straps $f_target $options]
+        set band [dict get $straps band]
+        set integ [dict get $straps integ]
+        set f_start [dict get $straps frequency]
+    } elseif {$f_start eq ""} {
+        set f_start [expr {$f0 + $fband * $band + $flsb * ($integ + 0.5)}]
+    } else {
+        # Straps given with their frequency: the DCO is moved to meet it
+        set f0 [expr {$f_start - $fband * $band - $flsb * ($integ + 0.5)}]
+    }
+    if {$integ < 0 || $integ > 255 || $band < 0 || $band > 63} {
+        error "beh: straps band $band, integral $integ are out of range"
+    }
+    set starts [beh::reference_starts $cycles $step_ps $step_after $lag_s]
+    set tstop [expr {$cycles * $period + max(0.0, $lag_s + $step_ps * 1e-12)}]
 
     # Start phase and counter preset
     # Until the first reference edge loads the straps, dout is zero and the DCO runs at f0.
@@ -210,6 +224,15 @@ proc beh::write_deck {dir options} {
     puts $fh ".model to_probe dac_bridge out_low=0 out_high=$vlogic out_undef=[expr {$vlogic / 2}]"
     puts $fh "+ t_rise=1p t_fall=1p"
     puts $fh ".model flop0 d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0"
+    # Detector offset: the reference or the divider is delayed on its way to the bbq flop,
+    # and bbq reaches the DCO the transistor detector's delay after the reference edge.
+    set ref_delay [expr {1e-12 + max(0.0, $offset_s)}]
+    set div_delay [expr {1e-12 + max(0.0, -$offset_s)}]
+    set q_delay [expr {max(1e-12, $bbq_delay_s - 1e-12 - $ref_delay)}]
+    puts $fh ".model detector_ref adc_bridge in_low=[expr {$vlogic / 2}] in_high=[expr {$vlogic / 2}]"
+    puts $fh "+ rise_delay=$ref_delay fall_delay=$ref_delay"
+    puts $fh ".model detector_div d_buffer rise_delay=$div_delay fall_delay=$div_delay input_load=0"
+    puts $fh ".model detector_q d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=$q_delay fall_delay=$q_delay ic=0"
     puts $fh ".model flop1 d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=1"
     puts $fh ".model high d_pullup load=0"
     puts $fh ".model low d_pulldown load=0"
@@ -253,7 +276,9 @@ proc beh::write_deck {dir options} {
     puts $fh "Adiv div_next ck zero zero div divb flop0"
     puts $fh ""
     puts $fh "* BBPD"
-    puts $fh "Abbq div clk zero zero bbq bbqb flop0"
+    puts $fh "Aref_bbpd \[ref\] \[ref_bbpd\] detector_ref"
+    puts $fh "Adiv_bbpd div div_bbpd detector_div"
+    puts $fh "Abbq div_bbpd ref_bbpd zero zero bbq bbqb detector_q"
     puts $fh "Abb bbq ~clk zero zero bb nbb flop0"
     puts $fh ""
     puts $fh "* PROBES"
@@ -446,4 +471,58 @@ proc beh::slew {bit kp f_start n {options {}}} {
     set punit [dict get [dict merge $dco $options] punit]
     set offset [expr {$f_start * $period / $n - 1}]
     return [expr {-$period * ($offset - $punit * 1e-6 * $kp * ($bit - 0.5))}]
+}
+
+# FIT
+# DCO and detector of the behavioural loop from the block measurements of one corner (the
+# keys of blocks.json). The band and integral codes for f_target_hz set f0. An enabled P
+# unit moves the frequency by punit ppm from one bbq level to the other, so with bbq held a
+# cycle it delays the divider edge by period * punit / 2.
+proc beh::fit {blocks} {
+    foreach key {f_target_hz fref_hz band integ band_step_hz integ_lsb_hz p_unit_s bbpd_offset_s ref_to_bbq_s} {
+        if {![dict exists $blocks $key]} { error "beh: block measurement $key is missing" }
+        measure::check_numbers [list [dict get $blocks $key]] "beh: $key"
+    }
+    dict with blocks {}
+    if {$band_step_hz <= 0 || $integ_lsb_hz <= 0} {
+        error "beh: band step $band_step_hz Hz and integral LSB $integ_lsb_hz Hz must both raise the frequency"
+    }
+    if {$p_unit_s <= 0} { error "beh: the P unit of $p_unit_s s slows the loop the wrong way" }
+    return [dict create \
+        f0 [expr {$f_target_hz - $band_step_hz * $band - $integ_lsb_hz * $integ}] \
+        fband $band_step_hz flsb $integ_lsb_hz punit [expr {2e6 * $p_unit_s * $fref_hz}] \
+        offset_s $bbpd_offset_s bbq_delay_s $ref_to_bbq_s]
+}
+
+# FOLLOWING A TRANSISTOR RUN
+# The logic cannot be loaded with its gear ended, so the behavioural loop starts where the
+# transistor run started, from reset with the same straps, and its first edge after reset is
+# set at the run's first edge difference. options: the straps (band integ kp ki n), f_start
+# (the DCO at the straps, fraction one half), error_s (cycle 0, less the offset), cycles,
+# step_ps and step_after in the run's cycles. Returns the edge differences less the offset
+# (s), one for each of the run's cycles, and the run dict.
+proc beh::follow {dir fit options} {
+    foreach key {band integ kp ki n f_start error_s cycles step_ps step_after} {
+        if {![dict exists $options $key]} { error "beh: $key is missing from the start" }
+    }
+    set offset [dict get $fit offset_s]
+    set aim [expr {[dict get $options error_s] + $offset}]
+    set settings [dict merge $fit [dict remove $options error_s] [dict create mode 0 maxstep 0.5e-12 \
+        start_ps 50 cycles [expr {[dict get $options cycles] + 1}] \
+        step_after [expr {[dict get $options step_after] + 1}]]]
+
+    # The reference edges after the strap-loading one are moved until the first edge after
+    # reset meets the run's start.
+    set lag 0.0
+    for {set attempt 0} {$attempt < 3} {incr attempt} {
+        set run [beh::loop [file join $dir follow$attempt] [dict replace $settings lag_s $lag]]
+        set first [lindex [dict get $run errors] 1]
+        if {abs($first - $aim) < 0.3e-12} break
+        set lag [expr {$lag + $first - $aim}]
+    }
+    if {abs($first - $aim) >= 0.3e-12} {
+        error "beh: the first edge difference stayed at [expr {$first * 1e12}] ps against [expr {$aim * 1e12}] ps"
+    }
+    set errors [lmap e [lrange [dict get $run errors] 1 end] { expr {$e - $offset} }]
+    return [list $errors $run]
 }

@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] spice.tcl]
+source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval loop {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
@@ -346,4 +347,158 @@ proc loop::trim {settings target {lsb 0.55e6}} {
         set integ [expr {min(253, max(1, $integ + round(($target - $f) / $lsb)))}]
     }
     return [dict create integ $integ lsb $lsb trials $trials]
+}
+
+# STEP RUN TRACE
+# Edge differences (s) and the logic's state after each reference edge of a run, from its
+# wrdata table. The first reference edge only loads the straps and is left out. bb is read
+# after its retiming on the falling edge, and the outputs 0.5 ns after the edge, when the
+# logic's new values have reached the pins.
+proc loop::trace {table vdd} {
+    variable period
+    set times [dict get $table time]
+    set level [expr {$vdd / 2}]
+    set ref_edges [lrange [measure::crossings $times [dict get $table v(ref)] $level rise] 1 end]
+    set div_edges [measure::crossings $times [dict get $table v(xtop.div)] $level rise]
+    set trace [dict create ref_edges $ref_edges errors [measure::edge_errors $ref_edges $div_edges]]
+    foreach name {bb word code kpen ki gear} { dict set trace $name {} }
+    foreach t $ref_edges {
+        set v [lindex [dict get $table v(bb)] [loop::index_at $times [expr {$t + 0.75 * $period}]]]
+        dict lappend trace bb [expr {$v > $level ? 1 : 0}]
+        set after [expr {$t + 0.5e-9}]
+        set thermometer [loop::bus_at $table [loop::bits ith 14] $after $vdd]
+        set ones 0
+        for {set bits $thermometer} {$bits} {set bits [expr {$bits >> 1}]} { incr ones [expr {$bits & 1}] }
+        dict lappend trace word [loop::bus_at $table [loop::bits oword 7] $after $vdd]
+        dict lappend trace code [expr {16 * $ones + [loop::bus_at $table [loop::bits ibin 3] $after $vdd]}]
+        dict lappend trace kpen [loop::bus_at $table [loop::bits kpen 6] $after $vdd]
+        dict lappend trace ki [loop::bus_at $table [loop::bits oki 9] $after $vdd]
+        dict lappend trace gear [loop::bus_at $table ogear $after $vdd]
+    }
+    if {[llength [dict get $trace errors]] != [llength $ref_edges]} {
+        error "loop: [llength [dict get $trace errors]] divider edges paired for [llength $ref_edges] reference edges"
+    }
+    return $trace
+}
+
+variable loop::trace_columns {cycle error_ps bb word code kpen ki gear}
+
+# One line a cycle, the edge difference less the BBPD offset in ps
+proc loop::write_trace {path trace offset} {
+    variable trace_columns
+    set fh [open $path w]
+    puts $fh $trace_columns
+    set k 0
+    foreach e [dict get $trace errors] b [dict get $trace bb] w [dict get $trace word] \
+            c [dict get $trace code] p [dict get $trace kpen] i [dict get $trace ki] g [dict get $trace gear] {
+        puts $fh [format "%d %.3f %d %d %d %d %d %d" $k [expr {($e - $offset) * 1e12}] $b $w $c $p $i $g]
+        incr k
+    }
+    close $fh
+}
+
+# A trace file back as a dict of columns. Cycles must run 0, 1, 2 and so on.
+proc loop::read_trace {path} {
+    variable trace_columns
+    if {![file readable $path]} { error "loop: trace $path is missing" }
+    set fh [open $path]
+    set lines [split [string trim [read $fh]] \n]
+    close $fh
+    if {[lindex $lines 0] ne $trace_columns} {
+        error "loop: trace $path does not start with the line '$trace_columns'"
+    }
+    set trace [dict create]
+    set row 0
+    foreach line [lrange $lines 1 end] {
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != [llength $trace_columns]} {
+            error "loop: trace $path, cycle $row: [llength $values] values for [llength $trace_columns] columns"
+        }
+        measure::check_numbers $values "loop: trace $path, cycle $row"
+        if {[lindex $values 0] != $row} { error "loop: trace $path: cycle [lindex $values 0] where $row was due" }
+        foreach name $trace_columns v $values { dict lappend trace $name $v }
+        incr row
+    }
+    if {$row == 0} { error "loop: trace $path holds no cycle" }
+    return $trace
+}
+
+# STEP AGREEMENT
+# State at the cycle before the step from a trace read back: edge difference less the offset
+# (s), integral word, DAC code, kp (kpen, which equals kp once the gear has ended), ki, gear.
+# At least one cycle must follow the step.
+proc loop::start_state {trace step_after} {
+    set cycles [llength [dict get $trace cycle]]
+    if {![string is integer -strict $step_after] || $step_after < 0 || $step_after + 1 >= $cycles} {
+        error "loop: a step after cycle $step_after needs cycles up to [expr {$step_after + 1}], the trace has $cycles"
+    }
+    set state [dict create error_s [expr {[lindex [dict get $trace error_ps] $step_after] * 1e-12}]]
+    foreach {key column} {word word code code kp kpen ki ki gear gear} {
+        dict set state $key [expr {int([lindex [dict get $trace $column] $step_after])}]
+    }
+    return $state
+}
+
+# Largest difference between two edge-difference sequences (ps, the same cycles in the same
+# order) as a share of the start error (ps), in percent
+proc loop::step_share {reference other start} {
+    measure::check_numbers $reference "reference sequence"
+    measure::check_numbers $other "compared sequence"
+    measure::check_numbers [list $start] "start error"
+    if {[llength $reference] == 0} { error "loop: no cycles to compare" }
+    if {[llength $reference] != [llength $other]} {
+        error "loop: [llength $other] cycles to compare with [llength $reference]"
+    }
+    if {$start == 0} { error "loop: a start error of zero gives no share" }
+    set worst 0.0
+    foreach a $reference b $other {
+        set worst [expr {max($worst, abs($b - $a))}]
+    }
+    return [expr {100.0 * $worst / abs($start)}]
+}
+
+# Edge differences (ps) from the model's step output, one "cycle error_ps bb word kp" line a
+# cycle from cycle 0, after an optional header line with those names
+proc loop::model_errors {text} {
+    set errors {}
+    set lines [split [string trim $text] \n]
+    if {[regexp -all -inline {\S+} [lindex $lines 0]] eq {cycle error_ps bb word kp}} {
+        set lines [lrange $lines 1 end]
+    }
+    foreach line $lines {
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != 5} { error "loop: model line '$line' is not 'cycle error_ps bb word kp'" }
+        measure::check_numbers $values "loop: model line '$line'"
+        if {[lindex $values 0] != [llength $errors]} {
+            error "loop: model cycle [lindex $values 0] where [llength $errors] was due"
+        }
+        lappend errors [lindex $values 1]
+    }
+    if {[llength $errors] == 0} { error "loop: the model printed no cycle" }
+    return $errors
+}
+
+# JSON
+# A flat object from a dict. Every value is a number, except the keys named in strings
+# (written as strings) and in tables (a list of rows of numbers).
+proc loop::json {values {strings {}} {tables {}}} {
+    set items {}
+    dict for {key value} $values {
+        if {$key in $strings} {
+            if {[regexp {["\\]} $value]} { error "loop: JSON string '$value' holds a quote or backslash" }
+            lappend items "\"$key\": \"$value\""
+        } elseif {$key in $tables} {
+            set rows {}
+            foreach row $value {
+                measure::check_numbers $row "loop: JSON table $key"
+                lappend rows "\[[join $row ", "]\]"
+            }
+            lappend items "\"$key\": \[[join $rows ", "]\]"
+        } else {
+            if {[llength $value] != 1} { error "loop: JSON value of $key, '$value', is not one number" }
+            measure::check_numbers [list $value] "loop: JSON value of $key"
+            lappend items "\"$key\": $value"
+        }
+    }
+    return "{\n  [join $items ",\n  "]\n}\n"
 }
