@@ -8,20 +8,31 @@ if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
 if {[info exists env(SIGNOFF_VDD)] && $env(SIGNOFF_VDD) ne ""} {
     set beh::vlogic $env(SIGNOFF_VDD)
 }
-set options {n 16 kp 16 ki 4 mode 0}
-foreach {name value} $argv { dict set options $name $value }
+set options {n 16 kp 64 ki 64 mode 0}
+foreach {name value} $argv {
+    if {$name eq "blocks"} {
+        # DCO and detector fitted to a corner's block measurements
+        package require json
+        set fh [open $value]
+        set blocks [json::json2dict [read $fh]]
+        close $fh
+        set beh::dco [beh::fit $blocks]
+        puts "beh fit: $beh::dco"
+    } else {
+        dict set options $name $value
+    }
+}
 
 # LOCK
 set lock [beh::loop [file join $dir lock] [dict merge $options {cycles 40}]]
 beh::write_errors [file join $dir lock edges.txt] $lock
 set errors [dict get $lock errors]
-set offset 0.0
-foreach e [lrange $errors end-19 end] { set offset [expr {$offset + $e / 20.0}] }
+set offset [dict get $beh::dco offset_s]
 set bb [dict get $lock bb]
 puts [format "beh.start_err_ps = %.2f" [expr {1e12 * [measure::start_error $errors $offset]}]]
 puts [format "beh.lock_err_ps = %.2f" [expr {1e12 * [measure::lock_error $errors $offset 20]}]]
 puts [format "beh.lock_offset_ps = %.2f" [expr {1e12 * $offset}]]
-puts "beh.lock_bb_both = [measure::both_values $bb 20]"
+puts "beh.lock_bb_both = [measure::both_values $bb 20 2]"
 puts "beh bb, edges 0 to [expr {[llength $bb] - 1}]: [join $bb {}]"
 puts "beh.lock_kp_end = [dict get $lock kp]"
 puts "beh.lock_ki_end = [dict get $lock ki]"

@@ -194,4 +194,78 @@ test slew-offset {a slow DCO adds its drift to the slowing decision} -body {
     expr {1e12 * [beh::slew 1 16 3.99975e9 16]}
 } -match near -result {0.666 1e-9}
 
+# FIT
+set blocks {f_target_hz 4e9 fref_hz 250e6 band 24 integ 157 band_step_hz 60e6 integ_lsb_hz 0.5e6
+    p_unit_s 0.031e-12 bbpd_offset_s 1.65e-12 ref_to_bbq_s 56.8e-12}
+
+test fit-known {f0 from the 4 GHz codes, punit twice the P unit over the period} -body {
+    set fit [beh::fit $blocks]
+    list [dict get $fit f0] [dict get $fit fband] [dict get $fit flsb] [dict get $fit punit] \
+        [expr {[dict get $fit offset_s] * 1e12}] [expr {[dict get $fit bbq_delay_s] * 1e12}]
+} -match near -result {2481500000.0 60e6 0.5e6 15.5 1.65 56.8 1e-6}
+
+test fit-codes {another code moves f0 by its LSB} -body {
+    dict get [beh::fit [dict replace $blocks integ 159]] f0
+} -match near -result {2480500000.0 1e-3}
+
+test fit-p-sign {a P unit that speeds the slowing decision up fails} -body {
+    beh::fit [dict replace $blocks p_unit_s -0.031e-12]
+} -returnCodes error -match glob -result {*slows the loop the wrong way}
+
+test fit-missing {a missing measurement fails} -body {
+    beh::fit [dict remove $blocks integ_lsb_hz]
+} -returnCodes error -result {beh: block measurement integ_lsb_hz is missing}
+
+test fit-garbled {a garbled measurement fails} -body {
+    beh::fit [dict replace $blocks band_step_hz 60MHz]
+} -returnCodes error -match glob -result {*'60MHz' is not a finite number}
+
+# DETECTOR AND START IN THE DECK
+proc deck_text {options} {
+    set dir [makeDirectory beh_detector]
+    beh::write_deck $dir [dict merge {library /nowhere/sairo_cosim.so} $options]
+    set fh [open [file join $dir loop_beh.sp]]
+    set text [read $fh]
+    close $fh
+    removeDirectory beh_detector
+    return $text
+}
+
+proc delays {text} {
+    regexp {\n\+ rise_delay=(\S+) fall_delay=\S+\n\.model detector_div} $text -> ref
+    regexp {detector_div d_buffer rise_delay=(\S+) fall} $text -> div
+    regexp {detector_q d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=(\S+) fall} $text -> q
+    return [lmap v [list $ref $div $q] { expr {$v * 1e12} }]
+}
+
+test detector-late-divider {a positive offset delays the reference, and bbq comes at its delay} -body {
+    delays [deck_text {offset_s 2e-12 bbq_delay_s 56e-12}]
+} -match near -result {3 1.5 52 1e-6}
+
+test detector-early-divider {a negative offset delays the divider} -body {
+    delays [deck_text {offset_s -2e-12 bbq_delay_s 56e-12}]
+} -match near -result {1 3.5 54 1e-6}
+
+test detector-wiring {the bbq flop takes the delayed divider and reference} -body {
+    regexp -line {^Abbq div_bbpd ref_bbpd zero zero bbq bbqb detector_q$} [deck_text {}]
+} -result 1
+
+test straps-given {given straps and their frequency set f0 and the deck's straps} -setup {
+    set dir [makeDirectory beh_straps]
+} -body {
+    set run [beh::write_deck $dir {library /nowhere/sairo_cosim.so band 24 integ 165 f_start 4.0e9
+        fband 60e6 flsb 0.5e6}]
+    set fh [open [dict get $run deck]]
+    set text [read $fh]
+    close $fh
+    regexp {f0=(\S+)} $text -> f0
+    list [dict get $run band] [dict get $run integ] $f0
+} -cleanup {
+    removeDirectory beh_straps
+} -match near -result {24 165 2477250000.0 1e-3}
+
+test starts-lag {every edge after the first moves by the lag, the step on top after its edge} -body {
+    lmap t [beh::reference_starts 4 10 1 -3e-12] { expr {$t * 1e12} }
+} -match near -result {0 3997 8007 12007 1e-6}
+
 cleanupTests

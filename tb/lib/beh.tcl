@@ -225,9 +225,11 @@ proc beh::write_deck {dir options} {
     puts $fh "+ t_rise=1p t_fall=1p"
     puts $fh ".model flop0 d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0"
     # Detector offset: the reference or the divider is delayed on its way to the bbq flop,
-    # and bbq reaches the DCO the transistor detector's delay after the reference edge.
+    # and bbq reaches the DCO the transistor detector's delay after the reference edge. The
+    # divider's 1.5 ps is the reference bridge's 1 ps and the probe bridge's half ramp, which
+    # puts the decision at offset_s in the probed edge difference.
     set ref_delay [expr {1e-12 + max(0.0, $offset_s)}]
-    set div_delay [expr {1e-12 + max(0.0, -$offset_s)}]
+    set div_delay [expr {1.5e-12 + max(0.0, -$offset_s)}]
     set q_delay [expr {max(1e-12, $bbq_delay_s - 1e-12 - $ref_delay)}]
     puts $fh ".model detector_ref adc_bridge in_low=[expr {$vlogic / 2}] in_high=[expr {$vlogic / 2}]"
     puts $fh "+ rise_delay=$ref_delay fall_delay=$ref_delay"
