@@ -192,6 +192,7 @@ if {($integ_last - $integ_first) * ($trimmed - $integ_first) < 0} {
 
 # STEP RUN
 # The trace is written first and read back, so the comparison takes its start from the file.
+unset table times
 set step_table [spice::read_table [file join $step_dir loop.dat]]
 set step_trace_path [file join $step_dir steps.txt]
 loop::write_trace $step_trace_path [loop::trace $step_table $vdd] $offset
