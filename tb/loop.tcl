@@ -62,23 +62,35 @@ dict set settings integ [expr {$trimmed + $integ_offset}]
 # The first reference edge only loads the straps, and the run up to the second edge is free
 # of the reference. The second edge is set against the first divider edge that ends a whole
 # count after the ring has settled from its preset, so the first cycle's move is the loop's.
+# The step run starts at the trimmed code, which moves the ring's phase by several ps over
+# the settling time, so it has a pre-run of its own beside the lock run's.
 set first 10e-12
 set dir [spice::workdir prerun]
 dict set settings ref_edges [list $first]
 dict set settings tstop [expr {$loop::settle + 1.25 * $loop::period}]
-spice::run $dir loop.sp [loop::write_deck $dir $settings]
-set table [spice::read_table [file join $dir loop.dat]]
-set div_edges [measure::crossings [dict get $table time] [dict get $table v(xtop.div)] [expr {$vdd / 2}] rise]
+set step_prerun [spice::workdir prerun_step]
+spice::run_all [list [list $dir loop.sp [loop::write_deck $dir $settings]] \
+    [list $step_prerun loop.sp [loop::write_deck $step_prerun [dict replace $settings integ $trimmed]]]]
 
-set nearest {}
-set full [expr {0.8 * $n / $target}]
-foreach previous [lrange $div_edges 0 end-1] t [lrange $div_edges 1 end] {
-    if {$t > $loop::settle && $t - $previous > $full} { set nearest $t; break }
+# First divider edge that ends a whole count after loop::settle, and the reference source's
+# lag to the BBPD pin, from a pre-run's table
+proc prerun_start {path} {
+    global vdd n target
+    set table [spice::read_table $path]
+    set div_edges [measure::crossings [dict get $table time] [dict get $table v(xtop.div)] [expr {$vdd / 2}] rise]
+    set nearest {}
+    set full [expr {0.8 * $n / $target}]
+    foreach previous [lrange $div_edges 0 end-1] t [lrange $div_edges 1 end] {
+        if {$t > $loop::settle && $t - $previous > $full} { set nearest $t; break }
+    }
+    if {$nearest eq ""} { error "loop: the divider gave no whole count after [expr {$loop::settle * 1e9}] ns in the pre-run $path" }
+
+    # The reference crosses vdd/2 at the BBPD pin a little after its source starts to rise.
+    set ref_lag [expr {[lindex [measure::crossings [dict get $table time] [dict get $table v(ref)] [expr {$vdd / 2}] rise] 0] - $::first}]
+    return [list $nearest $ref_lag]
 }
-if {$nearest eq ""} { error "loop: the divider gave no whole count after [expr {$loop::settle * 1e9}] ns in the pre-run" }
-
-# The reference crosses vdd/2 at the BBPD pin a little after its source starts to rise.
-set ref_lag [expr {[lindex [measure::crossings [dict get $table time] [dict get $table v(ref)] [expr {$vdd / 2}] rise] 0] - $first}]
+lassign [prerun_start [file join $dir loop.dat]] nearest ref_lag
+lassign [prerun_start [file join $step_prerun loop.dat]] step_nearest step_ref_lag
 
 # LOCK RUN AND STEP RUN
 # The step run starts in lock at the trimmed code, with the divider at the BBPD offset, and
@@ -92,7 +104,7 @@ dict set settings tstop [expr {[lindex $edges end] + 0.8 * $loop::period}]
 dict set settings listing 1
 set lock_deck [list $dir loop.sp [loop::write_deck $dir $settings]]
 
-set step_second [expr {$nearest - $offset - $ref_lag}]
+set step_second [expr {$step_nearest - $offset - $step_ref_lag}]
 set step_edges [list $first]
 for {set k 0} {$k < $step_cycles} {incr k} {
     lappend step_edges [expr {$step_second + $k * $loop::period + ($k > $step_after ? $step_ps * 1e-12 : 0.0)}]
@@ -220,7 +232,7 @@ puts stderr "step run, cycles $step_after to [expr {$step_cycles - 1}] (ps): [jo
 # Stand-in for blocks::measure, from this bench's own runs. The band step comes from the
 # DCO tables, the integral LSB from the trim runs in the whole loop, and the P unit with vr
 # free is taken as half the static figure.
-set fref [expr {1.0 / $loop::period}]
+set fref [expr {double(round(1.0 / $loop::period))}]
 set band [dict get $codes band]
 set tuning {}
 foreach b [list [expr {$band - 1}] $band [expr {$band + 1}]] {
