@@ -276,6 +276,21 @@ if {[catch {
     fail "loop: behavioural loop: $message"
 }
 
+# BEHAVIOURAL LOCK RUN
+# The settling run of the fitted loop from its own straps for 4.0 GHz, judged against the
+# detector offset that the fit gives it
+if {[info exists fit] && [catch {
+    set beh_lock [beh::loop [file join $beh_dir lock] [dict merge $fit \
+        {n 16 kp 64 ki 64 mode 0 cycles 40 start_ps 50 maxstep 0.5e-12}]]
+    beh::write_errors [file join $beh_dir lock edges.txt] $beh_lock
+    set beh_lock_errors [dict get $beh_lock errors]
+    puts "beh_lock_start_err_ps = [format %.3f [expr {1e12 * [measure::start_error $beh_lock_errors $offset]}]]"
+    puts "beh_lock_err_ps = [format %.3f [expr {1e12 * [measure::lock_error $beh_lock_errors $offset $judged]}]]"
+    puts "beh_lock_bb_both = [measure::both_values [dict get $beh_lock bb] $judged 2]"
+} message]} {
+    fail "loop: behavioural lock run: $message"
+}
+
 # MODEL FROM THE STEP RUN'S START
 # The model starts at the cycle before the step, which is its cycle 0.
 set state [dict merge $start [dict create freq_error_hz [expr {[loop_frequency [dict get $start word]] - $target}] \
