@@ -1,0 +1,49 @@
+# Phase-step agreement
+
+The rows `loop.beh_step_err_pct` and `loop.model_step_err_pct` compare the transistor loop's response to a 10 ps reference phase step with the behavioural loop's and the Python model's from the same start. The loop bench makes all three runs at its corner.
+
+## Transistor step run
+
+The step run is a second run of the corner's whole loop deck, beside the 40-cycle lock run. Each is one ngspice process with one thread, started and waited for by `spice::run_all`, which fails when either run fails. The step run has its own pre-run at the trimmed integral code (see the note on the step run's start).
+
+| setting | value |
+|---|---|
+| straps | band from the DCO bench, integral at the trimmed code, kp 64, ki 64, mode 0, N 16 |
+| start | divider edge at the BBPD offset in cycle 0 |
+| cycles | 16 after the strap-loading edge |
+| step | reference 10 ps later from cycle 9 on (`step_after` = 8) |
+
+The gear starts at reset release, as in every run, and ends within the first cycles since the start error is near zero. The trace `step/steps.txt` has one line a cycle:
+
+| column | meaning |
+|---|---|
+| `cycle` | reference edge after the strap-loading one, from 0 |
+| `error_ps` | divider edge less reference edge at the BBPD pins, less the BBPD offset |
+| `bb` | decision of the edge, after its retiming |
+| `word` | integral word, integer part (dout word[19:12]), 0.5 ns after the edge |
+| `code` | DAC code at the pins, 16 times the ones of `ith` plus `ibin` |
+| `kpen`, `ki`, `gear` | P-bank mask, ki and gear after the edge |
+
+## Start state and comparison
+
+The start is the state at cycle 8, the last before the step, read back from the trace (`loop::start_state`). The compared sequences run from cycle 8 to cycle 15. The figure is the largest difference between the transistor's edge differences and the other loop's over those cycles, as a share of the start error, and the start error is the transistor's edge difference at cycle 9, the first after the step (`loop::step_share`).
+
+The model is called as `python3 model/run.py step blocks.json start.json`. Its cycle 0 is cycle 8 of the run, and `step_after` is 0. The frequency error at the start word is taken from the last trim run of the whole loop, which holds the word's fraction at one half, and the trim's LSB.
+
+The logic in `d_cosim` cannot be loaded with its gear ended, so the behavioural loop starts where the transistor run starts, from reset with the same straps. Its reference edges after the strap-loading one are moved until its first edge difference after reset is within 0.3 ps of the run's cycle 0 (up to three runs of 17 cycles, 0.5 ps largest step). The difference at cycle 8 therefore counts against the behavioural loop.
+
+## Behavioural loop fit
+
+`beh::fit` takes the block measurements of the corner, under the keys of blocks.json:
+
+| parameter of the deck | from |
+|---|---|
+| `fband`, `flsb` | `band_step_hz`, `integ_lsb_hz` |
+| `f0` | 4.0 GHz at the codes `band` and `integ`, or the trim's frequency at the straps when it follows a run |
+| `punit` (ppm from one bbq level to the other) | 2 `p_unit_s` · `fref_hz` |
+| detector offset | `bbpd_offset_s`, as a delay of the reference (or of the divider, when negative) into the bbq flop |
+| bbq delay | `ref_to_bbq_s`, as the bbq flop's delay |
+
+The divider path into the bbq flop has 1.5 ps more delay than the reference's, which is the reference bridge's 1 ps and half the probe bridge's ramp, so the decision lies at the offset in the probed edge difference. The fitted loop's settling run (`beh_lock_err_ps`) is judged against that offset, not its own mean.
+
+Until `blocks::measure` is in the loop bench, the bench builds the dictionary from its own runs: the codes from `dco::codes_for`, the band step from the DCO tables, the integral LSB from the trim runs in the whole loop, the offset and bbq delay from the BBPD runs, and the P unit with `vr` free as half the static `dco::kp_unit_ppm` figure. It writes it as `blocks.json` in the bench's folder.
