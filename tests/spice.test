@@ -263,5 +263,16 @@ test ngspice-2 {failed meas} -body {
     real_run spice_divider_badmeas.cir 2e-9
 } -returnCodes error -match glob -result {ngspice failed in *spice_divider_badmeas.log: Error: measure  t_rise*}
 
+test ngspice-3 {two real runs side by side, each in its own folder} -body {
+    set env(SIGNOFF_DIR) [file join $scratch signoff]
+    set runs {}
+    foreach name {left right} {
+        set dir [spice::workdir $name]
+        file copy -force [file join $cases spice_divider.cir] $dir
+        lappend runs [list $dir [file join $dir spice_divider.cir] 2e-9]
+    }
+    lmap text [spice::run_all $runs] { expr {[spice::value $text t_rise] * 1e12} }
+} -match near -result {110.75 110.75 0.01}
+
 file delete -force $scratch
 cleanupTests
