@@ -14,7 +14,8 @@ namespace eval beh {
     # than one integral LSB (0.5 ps a cycle) that the gear can leave behind.
     variable defaults {
         n 16 kp 64 ki 64 mode 0 f_target 4.0e9 band {} integ {} f_start {}
-        cycles 40 start_ps 50 lag_s 0 step_ps 0 step_after 20 maxstep 2e-12 library {}
+        cycles 40 start_ps 50 lag_s 0 align_s 0 align_after 0 step_ps 0 step_after 20 maxstep 2e-12
+        library {}
     }
 }
 
@@ -119,13 +120,14 @@ proc beh::divider_table {} {
 }
 
 # Reference edges: rise starts at k * period, every edge after the first moved by lag_s,
-# and by step_ps more after edge step_after
-proc beh::reference_starts {cycles step_ps step_after {lag_s 0.0}} {
+# from edge align_after on by align_s more, and by step_ps more after edge step_after
+proc beh::reference_starts {cycles step_ps step_after {lag_s 0.0} {align_s 0.0} {align_after 0}} {
     variable period
     set starts {}
     for {set k 0} {$k < $cycles} {incr k} {
         set shift [expr {$k > $step_after ? $step_ps * 1e-12 : 0.0}]
         if {$k > 0} { set shift [expr {$shift + $lag_s}] }
+        if {$align_after > 0 && $k >= $align_after} { set shift [expr {$shift + $align_s}] }
         lappend starts [expr {$k * $period + $shift}]
     }
     return $starts
@@ -159,8 +161,8 @@ proc beh::write_deck {dir options} {
     if {$integ < 0 || $integ > 255 || $band < 0 || $band > 63} {
         error "beh: straps band $band, integral $integ are out of range"
     }
-    set starts [beh::reference_starts $cycles $step_ps $step_after $lag_s]
-    set tstop [expr {$cycles * $period + max(0.0, $lag_s + $step_ps * 1e-12)}]
+    set starts [beh::reference_starts $cycles $step_ps $step_after $lag_s $align_s $align_after]
+    set tstop [expr {$cycles * $period + max(0.0, $lag_s + $align_s + $step_ps * 1e-12)}]
 
     # Start phase and counter preset
     # Until the first reference edge loads the straps, dout is zero and the DCO runs at f0.
@@ -201,7 +203,7 @@ proc beh::write_deck {dir options} {
     # kp leaves the logic only as the P-bank mask, which equals it after the gear, so the
     # mask is probed under the name kp.
     set observed [concat [beh::bits kpen 7] [beh::bits ki 10] [beh::bits m 4] sw \
-        [beh::bits band 6] div bb bbq gear]
+        [beh::bits band 6] div bb bbq gear [beh::bits word 8]]
     set observed_out {}
     foreach name $observed { lappend observed_out o_[string map {kpen kp} $name] }
 
@@ -294,7 +296,7 @@ proc beh::write_deck {dir options} {
     puts $fh "set wr_singlescale"
     puts $fh "set wr_vecnames"
     set probes {v(ref) v(o_div) v(o_bb) v(o_bbq) v(o_gear)}
-    foreach name [beh::bits kp 7] { lappend probes v(o_$name) }
+    foreach name [concat [beh::bits kp 7] [beh::bits word 8]] { lappend probes v(o_$name) }
     puts $fh "wrdata loop_beh.dat [join $probes]"
     puts $fh "let last = length(time) - 1"
     foreach {name width} {kp 7 ki 10 m 4 band 6} {
@@ -373,6 +375,21 @@ proc beh::analyse {run text} {
     }
 
     set result [dict create ref_edges $ref_edges errors $errors bb $decisions kp_trace $gains]
+
+    # Integral word after each edge, where the table has it
+    if {[dict exists $table v(o_word7)]} {
+        set words {}
+        foreach t $ref_edges {
+            set value 0
+            for {set i 7} {$i >= 0} {incr i -1} {
+                if {![dict exists $table v(o_word$i)]} { error "beh: column v(o_word$i) missing from the table" }
+                set v [beh::sample $times [dict get $table v(o_word$i)] [expr {$t + 0.5e-9}]]
+                set value [expr {2 * $value + ($v > $level)}]
+            }
+            lappend words $value
+        }
+        dict set result word_trace $words
+    }
     foreach name {kp ki m sw band} {
         dict set result $name [spice::value $text end_$name]
     }
@@ -497,34 +514,71 @@ proc beh::fit {blocks} {
 }
 
 # FOLLOWING A TRANSISTOR RUN
-# The logic cannot be loaded with its gear ended, so the behavioural loop starts where the
-# transistor run started, from reset with the same straps, and its first edge after reset is
-# set at the run's first edge difference. options: the straps (band integ kp ki n), f_start
-# (the DCO at the straps, fraction one half), error_s (cycle 0, less the offset), cycles,
-# step_ps and step_after in the run's cycles. Returns the edge differences less the offset
-# (s), one for each of the run's cycles, and the run dict.
+# The logic cannot be loaded with its gear ended, so the behavioural loop starts from reset
+# with the run's straps and is brought to the run's state at cycle step_after, the last
+# before the step. Its reference edges after the strap-loading one are moved until its first
+# edge difference is within 0.3 ps of the run's, so that its gear runs as the run's did. Its
+# DCO is then moved so that its frequency at its own word at step_after equals the run's at
+# the run's word, which needs the word to stay where it was. Last, the reference edges from
+# step_after on are moved by what is left of the edge difference there, which leaves every
+# decision before it as it was.
+# options: the straps (band integ kp ki n), error0_s (the run's cycle 0), error_s and word
+# (the run at step_after), f_word (the run's frequency at that word, fraction one half),
+# cycles, step_ps and step_after in the run's cycles, all errors less the offset. Returns
+# the edge differences less the offset (s) for each of the run's cycles, and the last run.
 proc beh::follow {dir fit options} {
-    foreach key {band integ kp ki n f_start error_s cycles step_ps step_after} {
+    foreach key {band integ kp ki n error0_s error_s word f_word cycles step_ps step_after} {
         if {![dict exists $options $key]} { error "beh: $key is missing from the start" }
     }
     set offset [dict get $fit offset_s]
-    set aim [expr {[dict get $options error_s] + $offset}]
-    set settings [dict merge $fit [dict remove $options error_s] [dict create mode 0 maxstep 0.5e-12 \
-        start_ps 50 cycles [expr {[dict get $options cycles] + 1}] \
-        step_after [expr {[dict get $options step_after] + 1}]]]
+    set start [expr {[dict get $options step_after] + 1}]
+    set word [dict get $options word]
+    set integ [dict get $options integ]
+    set flsb [dict get $fit flsb]
+    set settings [dict merge $fit [dict remove $options error0_s error_s word f_word] [dict create \
+        mode 0 maxstep 0.25e-12 start_ps 50 cycles [expr {[dict get $options cycles] + 1}] \
+        step_after $start]]
+    dict set settings f_start [expr {[dict get $options f_word] - ($word - $integ) * $flsb}]
+    set count 0
 
-    # The reference edges after the strap-loading one are moved until the first edge after
-    # reset meets the run's start.
-    set lag 0.0
+    # First edge
+    set aim [expr {[dict get $options error0_s] + $offset}]
+    dict set settings lag_s 0.0
     for {set attempt 0} {$attempt < 3} {incr attempt} {
-        set run [beh::loop [file join $dir follow$attempt] [dict replace $settings lag_s $lag]]
+        set run [beh::loop [file join $dir follow[incr count]] $settings]
         set first [lindex [dict get $run errors] 1]
         if {abs($first - $aim) < 0.3e-12} break
-        set lag [expr {$lag + $first - $aim}]
+        dict set settings lag_s [expr {[dict get $settings lag_s] + $first - $aim}]
     }
     if {abs($first - $aim) >= 0.3e-12} {
-        error "beh: the first edge difference stayed at [expr {$first * 1e12}] ps against [expr {$aim * 1e12}] ps"
+        error "beh: the first edge difference stayed at [expr {($first - $offset) * 1e12}] ps against [expr {($aim - $offset) * 1e12}] ps"
+    }
+
+    # Frequency at the start
+    for {set attempt 0} {$attempt < 3} {incr attempt} {
+        if {![dict exists $run word_trace]} { error "beh: the run gave no integral word" }
+        set reached [lindex [dict get $run word_trace] $start]
+        set f_start [expr {[dict get $options f_word] - ($reached - $integ) * $flsb}]
+        if {abs($f_start - [dict get $settings f_start]) < 1.0} break
+        dict set settings f_start $f_start
+        set run [beh::loop [file join $dir follow[incr count]] $settings]
+    }
+    if {abs($f_start - [dict get $settings f_start]) >= 1.0} {
+        error "beh: the integral word at cycle [dict get $options step_after] moved with each DCO fit"
+    }
+
+    # Phase at the start
+    set aim [expr {[dict get $options error_s] + $offset}]
+    dict set settings align_after $start
+    dict set settings align_s [expr {[lindex [dict get $run errors] $start] - $aim}]
+    set run [beh::loop [file join $dir follow[incr count]] $settings]
+    set error [lindex [dict get $run errors] $start]
+    if {abs($error - $aim) >= 0.3e-12 || [lindex [dict get $run word_trace] $start] != $reached} {
+        error "beh: the aligned run is at [expr {($error - $offset) * 1e12}] ps and word\
+            [lindex [dict get $run word_trace] $start] at its start, against [expr {($aim - $offset) * 1e12}] ps and $reached"
     }
     set errors [lmap e [lrange [dict get $run errors] 1 end] { expr {$e - $offset} }]
+    dict set run attempts $count
+    dict set run beh_word $reached
     return [list $errors $run]
 }
