@@ -264,6 +264,10 @@ test straps-given {given straps and their frequency set f0 and the deck's straps
     removeDirectory beh_straps
 } -match near -result {24 165 2477250000.0 1e-3}
 
+test starts-align {edges from the aligned one on move by the alignment, the earlier ones stay} -body {
+    lmap t [beh::reference_starts 5 10 2 0 2e-12 2] { expr {$t * 1e12} }
+} -match near -result {0 4000 8002 12012 16012 1e-6}
+
 test starts-lag {every edge after the first moves by the lag, the step on top after its edge} -body {
     lmap t [beh::reference_starts 4 10 1 -3e-12] { expr {$t * 1e12} }
 } -match near -result {0 3997 8007 12007 1e-6}
