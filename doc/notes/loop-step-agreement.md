@@ -30,7 +30,13 @@ The start is the state at cycle 8, the last before the step, read back from the 
 
 The model is called as `python3 model/run.py step blocks.json start.json`. Its cycle 0 is cycle 8 of the run, and `step_after` is 0. The frequency error at the start word is taken from the last trim run of the whole loop, which holds the word's fraction at one half, and the trim's LSB.
 
-The logic in `d_cosim` cannot be loaded with its gear ended, so the behavioural loop starts where the transistor run starts, from reset with the same straps. Its reference edges after the strap-loading one are moved until its first edge difference after reset is within 0.3 ps of the run's cycle 0 (up to three runs of 17 cycles, 0.5 ps largest step). The difference at cycle 8 therefore counts against the behavioural loop.
+The logic in `d_cosim` cannot be loaded with its gear ended, so the behavioural loop starts from reset with the run's straps and is brought to the run's state at cycle 8 in three stages (`beh::follow`, 0.25 ps largest step, 17 cycles a run):
+
+- The reference edges after the strap-loading one are moved until the first edge difference after reset is within 0.3 ps of the run's cycle 0, so that the gear sees what the run's gear saw.
+- The DCO is moved so that its frequency at its own integral word at cycle 8 equals the run's frequency at the run's word. The gear leaves the word where the spiral closes, so each move is followed by a run that must leave the word where it was.
+- The reference edges from cycle 8 on are moved by what is left of the edge difference there. The decisions before cycle 8 do not change, so the word and the gear stay as they were.
+
+The integral words at cycle 8 can differ by a few LSB, since the gear ends at a different cycle in each loop. The bench prints the behavioural loop's word as `beh_start_word` beside the run's `step_word`.
 
 ## Behavioural loop fit
 
