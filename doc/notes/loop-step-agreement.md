@@ -53,3 +53,22 @@ The integral words at cycle 8 can differ by a few LSB, since the gear ends at a 
 The divider path into the bbq flop has 1.5 ps more delay than the reference's, which is the reference bridge's 1 ps and half the probe bridge's ramp, so the decision lies at the offset in the probed edge difference. The fitted loop's settling run (`beh_lock_err_ps`) is judged against that offset, not its own mean.
 
 Until `blocks::measure` is in the loop bench, the bench builds the dictionary from its own runs: the codes from `dco::codes_for`, the band step from the DCO tables, the integral LSB from the trim runs in the whole loop, the offset and bbq delay from the BBPD runs, and the P unit with `vr` free as half the static `dco::kp_unit_ppm` figure. It writes it as `blocks.json` in the bench's folder.
+## Results at tt
+
+From `signoff sim signoff/sairo.toml loop --corner tt` (schematic), which ran 53 minutes of wall time with the lock run and the step run side by side. The lock run's figures are those of the earlier whole sign-off run, to the last digit.
+
+| figure | value |
+|---|---|
+| `cpu_minutes` (lock run, 40 cycles) | 31.51 |
+| `step_cpu_minutes` (step run, 16 cycles) | 15.70 |
+| `lock_err_ps`, `start_err_ps`, `spur_dbc` | 2.963, 36.018, -72.17 |
+| `step_first_err_ps` (cycle 0) | -0.098 |
+| `step_gear_cycles` | 6 |
+| `step_before_err_ps` (cycle 8), `step_start_err_ps` (cycle 9) | -0.975, -8.443 |
+| `step_word`, `step_kp` at cycle 8 | 164, 64 |
+
+The run's edge differences over cycles 8 to 15 were -0.975, -8.443, -6.299, -4.203, -1.670, 1.070, -0.410 and 1.578 ps. The edge came back at 2.1 to 2.7 ps a cycle, of which about 0.66 ps a cycle is the drift of word 164, so the P path gave about 1.7 ps a cycle, or 0.027 ps a unit at kp 64. The stand-in P unit, half the static figure, is 0.031 ps.
+
+The bench's own `beh_step_err_pct` was 52.95, from the first way of starting the behavioural loop (see the note on the behavioural loop started at cycle 0). With the behavioural loop brought to the run's state at cycle 8, the same trace gave 33.71, run outside the bench with the procs of the bench and that run's block measurements. The behavioural loop came back one cycle sooner (cycle 12 against 13), and the largest difference (2.85 ps) lies in the limit cycle after the return, where the two loops dither out of phase by about one P step. Both figures are over the 20 % row.
+
+`model_step_err_pct` was not measured, since `model/run.py` does not exist yet. The bench then exits with an error, and signoff counts none of its rows, the lock rows included.
