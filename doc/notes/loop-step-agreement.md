@@ -71,4 +71,6 @@ The run's edge differences over cycles 8 to 15 were -0.975, -8.443, -6.299, -4.2
 
 The bench's own `beh_step_err_pct` was 52.95, from the first way of starting the behavioural loop (see the note on the behavioural loop started at cycle 0). With the behavioural loop brought to the run's state at cycle 8, the same trace gave 33.71, run outside the bench with the procs of the bench and that run's block measurements. The behavioural loop came back one cycle sooner (cycle 12 against 13), and the largest difference (2.85 ps) lies in the limit cycle after the return, where the two loops dither out of phase by about one P step. Both figures are over the 20 % row.
 
+The P unit sets most of it. With `p_unit_s` at 0.0269 ps, the value the step run's own slew gives, and nothing else changed, the same outside run gave 4.69 (the behavioural loop at -1.026, -8.276, -6.276, -4.026, -1.526, 1.224, -0.026 and 1.974 ps). That value comes from the run being judged, so it only shows where the difference lies. The row needs the P unit with `vr` free from `blocks::measure`, measured apart from the loop.
+
 `model_step_err_pct` was not measured, since `model/run.py` does not exist yet. The bench then exits with an error, and signoff counts none of its rows, the lock rows included.
