@@ -266,6 +266,7 @@ set beh_dir [file join [spice::env DIR] beh]
 if {[catch {
     set fit [beh::fit $blocks]
     lassign [beh::follow $beh_dir $fit [dict create band $band integ $trimmed kp 64 ki 64 n $n \
+        error0_s [expr {[lindex [dict get $trace error_ps] 0] * 1e-12}] \
         error_s [dict get $start error_s] word [dict get $start word] \
         f_word [loop_frequency [dict get $start word]] \
         cycles $step_cycles step_ps $step_ps step_after $step_after]] beh_errors beh_run
