@@ -74,3 +74,18 @@ The bench's own `beh_step_err_pct` was 52.95, from the first way of starting the
 The P unit sets most of it. With `p_unit_s` at 0.0269 ps, the value the step run's own slew gives, and nothing else changed, the same outside run gave 4.69 (the behavioural loop at -1.026, -8.276, -6.276, -4.026, -1.526, 1.224, -0.026 and 1.974 ps). That value comes from the run being judged, so it only shows where the difference lies. The row needs the P unit with `vr` free from `blocks::measure`, measured apart from the loop.
 
 `model_step_err_pct` was not measured, since `model/run.py` does not exist yet. The bench then exits with an error, and signoff counts none of its rows, the lock rows included.
+
+## Results at ss
+
+From `signoff sim signoff/sairo.toml loop --corner ss` (schematic) with the bench before its last repair, so the behavioural comparison stopped on a missing start key. The behavioural settling run and both transistor runs went through.
+
+| figure | value |
+|---|---|
+| `cpu_minutes` (lock run), `step_cpu_minutes` (step run) | 37.31, 17.44 |
+| `lock_err_ps`, `start_err_ps`, `spur_dbc` | 2.662, 36.039, -57.97 |
+| `step_first_err_ps`, `step_gear_cycles` | -0.026, 7 |
+| `step_before_err_ps`, `step_start_err_ps` | 0.279, -11.210 |
+| `step_word`, `step_kp` | 161, 64 |
+| `beh_lock_err_ps` against the 1.485 ps offset, `beh_lock_bb_both` | 3.235, 1 |
+
+The run's edge differences over cycles 8 to 15 were 0.279, -11.210, -9.730, -8.074, -6.234, -4.270, -2.571 and -0.920 ps, so at ss the edge had not come back by the end of the run.
