@@ -89,3 +89,5 @@ From `signoff sim signoff/sairo.toml loop --corner ss` (schematic) with the benc
 | `beh_lock_err_ps` against the 1.485 ps offset, `beh_lock_bb_both` | 3.235, 1 |
 
 The run's edge differences over cycles 8 to 15 were 0.279, -11.210, -9.730, -8.074, -6.234, -4.270, -2.571 and -0.920 ps, so at ss the edge had not come back by the end of the run.
+
+With the repaired bench code from the block measurements on, run outside the bench on that trace and those measurements, the ss comparison gave `beh_step_err_pct` = 37.57, again over the row, with the P unit at half the static 13.72 ppm.
