@@ -16,6 +16,7 @@ include tests/noise/noise.mk
 # MAIN JOB
 # The whole transistor loop at the typical corner, with its lock figures.
 loop: cosim
+	@echo "loop bench at tt: about an hour; its figures grow in build/signoff/sairo.sim.loop/spec/loop/tt/command.log"
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 
 # TESTS

@@ -5,6 +5,7 @@ source [file join $here lib dco.tcl]
 source [file join $here lib bbpd.tcl]
 source [file join $here lib loop.tcl]
 source [file join $here lib beh.tcl]
+source [file join $here lib blocks.tcl]
 
 # Figures reach the log as each part ends, since a run takes most of an hour.
 fconfigure stdout -buffering line
@@ -14,6 +15,14 @@ set failures {}
 proc fail {message} {
     lappend ::failures $message
     puts stderr "failed: $message"
+}
+
+# A comparison that cannot finish leaves its figure out, so its row fails as not measured,
+# while the figures of the finished transistor runs still reach the report.
+set missing {}
+proc miss {message} {
+    lappend ::missing $message
+    puts stderr "figure left out: $message"
 }
 
 set vdd [spice::env VDD]
@@ -27,15 +36,16 @@ set step_cycles 16
 set step_after 8               ;# the reference moves after this cycle of the step run
 set step_ps 10
 
-# DCO CODES AND BBPD OFFSET AT THIS CORNER
-# The offset comes from runs with the counter's own output stage driving div and divb.
-set codes [dco::codes_for $target]
-if {![dict exists $codes vr]} {
-    dict set codes vr [dict get [dco::measure_code [dict get $codes band] [dict get $codes integ]] vr]
-}
-set offset [expr {[bbpd::offset_ps loop_offset] * 1e-12}]
-set bbq_delay [bbpd::ref_to_bbq_ps loop_bbq]
-set p_static [dco::kp_unit_ppm [dict get $codes band] [dict get $codes integ]]
+# BLOCKS AT THIS CORNER
+# The same block measurements as the model bench, made again here because benches share no
+# results. The BBPD offset comes from runs with the counter's own output stage driving div and divb.
+set blocks [blocks::measure]
+set blocks_path [file join [spice::env DIR] blocks.json]
+set codes [dict create band [dict get $blocks band] integ [dict get $blocks integ]]
+dict set codes vr [dict get [dco::measure_code [dict get $codes band] [dict get $codes integ]] vr]
+set offset [dict get $blocks bbpd_offset_s]
+set bbq_delay [expr {[dict get $blocks ref_to_bbq_s] * 1e12}]
+set p_static [dict get $blocks p_unit_ppm_static]
 
 set settings [dict create band [dict get $codes band] integ [dict get $codes integ] \
     kp 64 ki 64 mode 0 n $n vr [dict get $codes vr]]
@@ -229,30 +239,13 @@ puts stderr "step run trace: $step_trace_path"
 puts stderr "step run, cycles $step_after to [expr {$step_cycles - 1}] (ps): [join $step_errors]"
 
 # BLOCKS FOR THE BEHAVIOURAL LOOP AND THE MODEL
-# Stand-in for blocks::measure, from this bench's own runs. The band step comes from the
-# DCO tables, the integral LSB from the trim runs in the whole loop, and the P unit with vr
-# free is taken as half the static figure.
-set fref [expr {double(round(1.0 / $loop::period))}]
 set band [dict get $codes band]
-set tuning {}
-foreach b [list [expr {$band - 1}] $band [expr {$band + 1}]] {
-    lappend tuning [list $b [lindex [dco::predict $b 0] 1] [lindex [dco::predict $b 255] 1]]
-}
-set band_step [expr {[lindex [dco::predict [expr {$band + 1}] [dict get $codes integ]] 1] \
-    - [lindex [dco::predict $band [dict get $codes integ]] 1]}]
 set lsb [dict get $trim lsb]
-set blocks [dict create corner [spice::env CORNER] vdd $vdd temp [spice::env TEMP] \
-    fref_hz $fref n $n f_target_hz $target band $band integ [dict get $codes integ] \
-    band_step_hz $band_step integ_lsb_hz $lsb integ_codes 256 band_step_lsb [expr {$band_step / $lsb}] \
-    tuning $tuning p_unit_ppm_static $p_static p_unit_s [expr {0.5 * $p_static * 1e-6 / $fref}] \
-    vr_tau_s 0 bbpd_offset_s $offset ref_to_bbq_s [expr {$bbq_delay * 1e-12}]]
-set blocks_path [file join [spice::env DIR] blocks.json]
-set fh [open $blocks_path w]
-puts -nonewline $fh [loop::json $blocks corner tuning]
-close $fh
 puts "p_unit_ppm_static = [format %.3f $p_static]"
-puts "band_step_mhz = [format %.3f [expr {$band_step / 1e6}]]"
-puts "integ_lsb_mhz = [format %.4f [expr {$lsb / 1e6}]]"
+puts "p_unit_fs = [format %.3f [expr {[dict get $blocks p_unit_s] * 1e15}]]"
+puts "band_step_mhz = [format %.3f [expr {[dict get $blocks band_step_hz] / 1e6}]]"
+puts "integ_lsb_mhz = [format %.4f [expr {[dict get $blocks integ_lsb_hz] / 1e6}]]"
+puts "trim_lsb_mhz = [format %.4f [expr {$lsb / 1e6}]]"
 
 # The loop's frequency at a word with its fraction at one half, from the last trim run
 # (held at that fraction) and the trim's LSB
@@ -277,7 +270,7 @@ if {[catch {
     puts "beh_start_word = [dict get $beh_run beh_word]"
     puts "beh_step_err_pct = [format %.2f [loop::step_share $step_errors $beh_errors $step_start]]"
 } message]} {
-    fail "loop: behavioural loop: $message"
+    miss "loop: behavioural loop: $message"
 }
 
 # BEHAVIOURAL LOCK RUN
@@ -292,7 +285,7 @@ if {[info exists fit] && [catch {
     puts "beh_lock_err_ps = [format %.3f [expr {1e12 * [measure::lock_error $beh_lock_errors $offset $judged]}]]"
     puts "beh_lock_bb_both = [measure::both_values [dict get $beh_lock bb] $judged 2]"
 } message]} {
-    fail "loop: behavioural lock run: $message"
+    miss "loop: behavioural lock run: $message"
 }
 
 # MODEL FROM THE STEP RUN'S START
@@ -305,7 +298,7 @@ puts -nonewline $fh [loop::json $state]
 close $fh
 set entry [file join $loop::root model run.py]
 if {![file readable $entry]} {
-    fail "loop: the model's entry point $entry is missing, so model_step_err_pct cannot be measured"
+    miss "loop: the model's entry point $entry is missing, so model_step_err_pct cannot be measured"
 } elseif {[catch {
     set text [exec python3 $entry step $blocks_path $start_path 2>@ stderr]
     set model_errors [lrange [loop::model_errors $text] 0 [expr {[llength $step_errors] - 1}]]
@@ -315,9 +308,12 @@ if {![file readable $entry]} {
     puts stderr "model, cycles $step_after to [expr {$step_cycles - 1}] (ps): [join $model_errors]"
     puts "model_step_err_pct = [format %.2f [loop::step_share $step_errors $model_errors $step_start]]"
 } message]} {
-    fail "loop: model: $message"
+    miss "loop: model: $message"
 }
 
+if {[llength $missing]} {
+    puts "figures_left_out = [llength $missing]"
+}
 if {[llength $failures]} {
     error [join $failures \n]
 }

@@ -91,8 +91,10 @@ make        # builds the logic library and runs the whole transistor loop at typ
 make test   # builds everything, runs the unit tests and the whole sign-off run
 ```
 
+`make` runs the `loop` bench at tt through `signoff sim`: the block measurements, then the 40-cycle lock run and the 16-cycle phase-step run side by side, then the behavioural loop and the model from the step run's start. It takes about an hour with two ngspice processes of one thread each. `signoff sim` prints its table only when it ends, and while it runs the bench's figures grow in `build/signoff/sairo.sim.loop/spec/loop/tt/command.log`.
+
 `make beh` runs the behavioural loop (Verilog-A oscillator, XSPICE divider and detector, the real logic), and `make plots` redraws the PNGs in `doc/plots/` from the last runs.
 
-The project needs ngspice 45 with XSPICE and `d_cosim`, Verilator, OpenVAF, Tcl with tcllib, Python 3 with matplotlib for the plots, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every figure against the specification's limits in `signoff/sairo.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45 with XSPICE and `d_cosim`, Verilator, OpenVAF, Tcl with tcllib, Python 3 with NumPy for the loop model and the noise budget (and matplotlib for the plots), the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every figure against the specification's limits in `signoff/sairo.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 The logic's registers are described in `doc/notes/rtl-logic.md` and its sequencer in `doc/notes/rtl-seq.md`. The logic library is built with `ngspice vlnggen` and a corrected copy of ngspice's Verilator shim, because the installed one loses port bits above 31 (see `doc/notes/rtl-shim.md`).
