@@ -148,10 +148,9 @@ Review of the first loop
 
 The third review read the first whole loop on transistors, its benches, logic and one whole
 sign-off run, and then the changed plan. The rows below are the findings that the logic and the
-loop bench carry. F7 to F10, F13 and F14 (lane loads, phase-buffer sizes, the divider's swing,
-the divider bench's split, junction geometry and CI time) and F11, F12, P4 and P5 (drift, the
-P path with ``vr`` free, a band step while locked, and the two-run scheme) belong to the corner
-runs and the loop model, and are listed as pending until those exist.
+loop bench and the loop model carry. F7 to F10, F13 and F14 (lane loads, phase-buffer sizes,
+the divider's swing, the divider bench's split, junction geometry and CI time) belong to the
+corner runs and are listed as pending until those exist.
 
 .. list-table::
    :header-rows: 1
@@ -218,8 +217,9 @@ runs and the loop model, and are listed as pending until those exist.
      - high
      - Prescaler and counter reset released on a reference edge after the searches, a gear
        with its own integral step that ends when the spiral has closed, nearest-band search.
-     - ``divrst`` bench (first edge after release at eight phases), sequencer self-check and
-       the ``logic`` bench's lock-time cases. The lock-time row waits for the loop model.
+     - ``divrst`` bench (first edge after release at eight phases), sequencer self-check, the
+       ``logic`` bench's lock-time cases, and the ``model`` bench's ``lock_time_us``, the worst
+       over eight divider start phases and N = 12 to 16 through the bit-exact logic port.
    * - P2
      - A loop that slews away after one early crossing of the offset passed the both-values
        test over the whole window.
@@ -233,3 +233,33 @@ runs and the loop model, and are listed as pending until those exist.
      - The signed count of F5.
      - RTL self-check: a strap at 1 rising with a lag-2 correlation of +0.6 does not fail, a
        push with probability 0.8 does.
+   * - F11
+     - A supply or temperature drift after lock can use up the integral range left beside the
+       word after band search.
+     - high
+     - The ``model`` bench measures df/dT and df/dvdd at the 4 GHz codes. Near a rail in lock
+       the logic steps the band by one, moves the word by a stored band step (BAND[15:8], 115
+       LSB) and runs the gear for 32 cycles with loss of lock held.
+     - ``model`` bench drift rows and the sequencer and core self-checks. The temperature ramps
+       keep the band (no band search) but lost lock once at tt and twice at ss, and a 5 %
+       supply step (18 MHz at tt) loses lock at every corner, so both rows are pending.
+   * - F12
+     - With ``vr`` free the P path was thought to hold only half its static step, so a 10 MHz
+       leftover after the searches would take about 1900 cycles.
+     - high
+     - The gear has its own integral step (one LSB a cycle), ends when the spiral has closed,
+       and the pull-in keeps the preset ``kp`` of 64, which the ceiling no longer clamps.
+     - ``model`` bench, ``p_unit_s`` with ``vr`` free (92 to 94 % of the static figure, not
+       half) and ``lock_time_us``.
+   * - P4
+     - A band step while locked misses by up to 4.6 LSB, and loss of lock fires.
+     - medium
+     - The gear runs for a set count after the step with the loss-of-lock counter held, and the
+       model moves the word by the stored 115 LSB against each corner's own measured step.
+     - ``model`` bench drift rows (band steps counted, 15 at tt), core self-check.
+   * - P5
+     - The transistor loop run passes 30 CPU minutes a corner with the new devices and the step.
+     - medium
+     - The phase step is a separate 16-cycle run started in lock, beside the lock run.
+     - ``loop`` bench prints ``cpu_minutes`` and ``step_cpu_minutes``. The lock run still takes
+       more than 30 CPU minutes and the two-run scheme is not built, so the item is pending.

@@ -37,7 +37,7 @@ The straps are band 32 and integer code 79, so with the fraction at one half the
 
 ## Results
 
-Both runs are `tclsh tb/loop_beh.tcl` at N = 16, kp = 16, ki = 4, mode 0, 2 ps maximum step, with the real logic library.
+The runs below predate the acquisition gear's present rules and were judged against the run's own mean. `make beh` now runs kp 64 and ki 64 and judges its lock figure against the detector offset, for the reason in `beh-loop-gains.md`. Both runs are `tclsh tb/loop_beh.tcl` at N = 16, kp = 16, ki = 4, mode 0, 2 ps maximum step, with the real logic library.
 
 | figure | value | run |
 |---|---|---|
