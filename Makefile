@@ -43,7 +43,7 @@ plots:
 	python3 model/plots.py lock $(RUNS)/loop/tt/run/errors.txt doc/plots/lock_transient.png \
 	  --title "Whole transistor loop at tt, N = 16 (schematic, loop bench)"
 	python3 model/noise.py plot $(RUNS)/model/ss/noise_measured.json doc/plots/phase_noise_ss.png \
-	  "DCO phase noise by source at ss, 4.0 GHz (estimate from the noise budget, schematic, model bench)"
+	  "DCO phase noise by source, ss, 4.0 GHz (estimate, schematic)"
 	python3 model/run.py plots $(RUNS)/model/ss/blocks.json $(RUNS)/model/ss/noise.json doc/plots/model_lock_ss.png
 
 clean:

@@ -38,7 +38,7 @@ It is a pre-layout design on predictive models. The analog blocks are hand-writt
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists with estimated wire loads, no layout), from one whole `signoff run signoff/sairo.toml` by `.ci/run` in a fresh clone on this machine on 2026-12-20, at the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, -40 °C).
+Every figure below is from the schematic (transistor netlists with estimated wire loads, no layout), from one whole `signoff run signoff/sairo.toml` by `.ci/run` in a fresh clone on this machine on 2026-12-21, at the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, -40 °C). Figures of the `model` bench come from the Python loop model with that corner's own block and noise measurements, and the jitter is an estimate from simulated impulse sensitivity and device noise, with the reference floor assumed at -150 dBc/Hz.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -55,30 +55,55 @@ Every figure below is from the schematic (transistor netlists with estimated wir
 | DCO current at 4 GHz (mA) |  | 6.1 | 5.8 | 7.1 | dco |
 | Divider miscounts, N = 12 to 16 at 4.4 and 3.0 GHz | 0 | 0 | 0 | 0 | div |
 | Divider delay at N = 16 (ps) |  | 56.4 | 69.9 | 47.5 | div |
-| Lock error over the last 20 cycles, less the BBPD offset (ps) | at most 10 | 2.96 | 2.66 | no figure | loop |
-| Raw edge difference over the same cycles (ps) |  | 4.61 | 4.15 | no figure | loop |
-| Least-squares slope over the same cycles (ps a cycle) |  | -0.042 | -0.060 | no figure | loop |
+| P unit with `vr` free (fs a reference cycle) |  | 29.5 | 25.1 | 33.7 | model |
+| df/dT at the 4 GHz codes (MHz/K) |  | -2.38 | -2.43 | -2.04 | model |
+| df/dvdd at the 4 GHz codes (MHz/V) |  | -516 | 227 | -789 | model |
+| DCO phase noise at 1 MHz, free running (dBc/Hz) |  | -81.2 | -82.3 | -81.4 | model |
+| DCO white FM (ps rms a reference cycle) |  | 1.34 | 1.17 | 1.32 | model |
+| DCO flicker corner (kHz) |  | 66 | 80 | 54 | model |
+| BBPD noise width (ps rms) |  | 0.19 | 0.27 | 0.15 | model |
+| Random jitter, 10 kHz to 100 MHz, PICO's gains (ps rms) | at most 5 (ss) | 2.03 | 1.79 | 1.86 | model |
+| PICO's converged `kp`, `ki` |  | 29, 449 | 29, 449 | 29, 449 | model |
+| Jitter above the grid's least at PICO's gains (%) | at most 10 | 23.3 | 23.1 | 14.8 | model |
+| Kp-only, 20 MHz flicker corner, above the grid (%) | at least 10 | 2921 | 4748 | 1609 | model |
+| Kp-only, 1 kHz flicker corner, above the grid (%) | at most 10 | 17.0 | 17.5 | 9.3 | model |
+| Closed-loop bandwidth (MHz) | at most 25 | 17.0 | 15.9 | 21.9 | model |
+| Closed-loop peaking (dB) | at most 3 | 1.25 | 1.09 | 1.05 | model |
+| Lock from reset, worst over N and start phase (µs) | at most 3 (ss) | 2.15 | 2.40 | 2.02 | model |
+| Losses of lock in the temperature ramps, and band searches | 0, 0 | 1, 0 | 2, 0 | 0, 0 | model |
+| Losses of lock after a 5 % supply step either way | 0 | 2 | 2 | 2 | model |
+| Lock error over the last 20 cycles, less the BBPD offset (ps) | at most 10 | 3.34 | 3.08 | no figure | loop |
+| Raw edge difference over the same cycles (ps) |  | 4.83 | 4.74 | no figure | loop |
+| Least-squares slope over the same cycles (ps a cycle) |  | -0.070 | -0.039 | no figure | loop |
 | Start error of the loop run (ps) | at least 30 | 36.0 | 36.0 | no figure | loop |
-| Move of the first cycle (ps) |  | 3.27 | 2.40 | no figure | loop |
-| Reference spur at 4.0 GHz (dBc) | at most -35 | -72.2 | -58.0 | no figure | loop |
-| BBPD offset with the counter driving it (ps) |  | 1.65 | 1.49 | no figure | loop |
+| Move of the first cycle (ps) |  | 3.30 | 2.42 | no figure | loop |
+| Reference spur at 4.0 GHz (dBc) | at most -35 | -62.4 | -58.8 | no figure | loop |
+| BBPD offset with the counter driving it (ps) |  | 1.50 | 1.67 | no figure | loop |
 | Reference edge to `bbq` (ps) |  | 56.8 | 76.7 | no figure | loop |
 | Integral word at the first edge, and the trimmed code | | 168, 165 | 166, 163 | no figure | loop |
-| Integral word at the last edge |  | 162 | 157 | no figure | loop |
-| Gear cycles |  | 15 | 16 | no figure | loop |
-| `kp` (from `kpen`) and `ki` at the end | | 64, 64 | 64, 64 | no figure | loop |
+| Integral word at the last edge |  | 164 | 160 | no figure | loop |
+| Gear cycles |  | 21 | 25 | no figure | loop |
+| `kp` (from `kpen`) and `ki` at the end | | 63, 64 | 64, 64 | no figure | loop |
+| Step response against the transistors, behavioural loop (% of the start error) | at most 20 | 53.1 | 77.8 | no figure | loop |
+| Step response against the transistors, loop model (% of the start error) | at most 20 | 25.2 | 54.3 | no figure | loop |
 | Devices in the loop deck |  | 798 | 798 | no figure | loop |
-| CPU of the 40-cycle transistor run (min) |  | 34.1 | 33.4 | no figure | loop |
+| CPU of the 40-cycle lock run and the 16-cycle step run (min) |  | 39.4, 20.1 | 38.6, 19.5 | no figure | loop |
 
-The whole transistor loop locks at tt and ss from a 36 ps start error with the DCO started 3 LSB fast. The acquisition gear runs 15 to 16 cycles, moves the integral word down past the trimmed code, and hands over to `kp` = 64, after which the edge difference stays within 4.6 ps of the reference edge with no measurable slope. The BBPD offset, now measured with the real counter driving the balanced detector, is under 2 ps. At ff the loop run stops with a time step too small at a reference edge about eight cycles in, so that corner has no loop figure (`doc/notes/loop-ff-timestep.md`).
+The whole transistor loop locks at tt and ss from a 36 ps start error with the DCO started 3 LSB fast. The acquisition gear runs 21 to 25 cycles, moves the integral word down past the trimmed code, and hands over to `kp` = 64, after which the edge difference stays within 4.8 ps of the reference edge with no measurable slope. At ff both transistor runs stop with a time step too small at a reference edge, so that corner has no loop figure (`doc/notes/loop-ff-timestep.md`).
 
-The logic's own benches have no corner. The `logic` bench (Verilator, the logic closed around a behavioural analog, plus the core's and the sequencer's self-checks) made 445 checks with 0 failures, and the `reset` bench (Icarus) found 0 unknown outputs in 1035 samples, in the same sign-off run. In that bench's model the loop locks from reset in 503 to 694 reference cycles for N = 12 to 16 at tt. Each of the six planted logic faults and the divider fault failed its row in the same run (faults 7 of 7), and the verdict was SIGNOFF OPEN, with every open item on the pending list.
+In the model, PICO converges within 6 to 8 million cycles to the `kp` ceiling of 29, which holds the bandwidth under 25 MHz at every corner, and the jitter at ss is 1.79 ps. The DCO's white noise is set by the DAC's bias mirror, about 40 times the ring's own devices, and with that much white FM the least jitter of the gain grid sits near `kp` = 54 (about 35 MHz), so the ceiling costs 15 to 23 % of jitter, more than the PICO row allows (`doc/notes/model-pico-grid.md`). Lock from reset, through bias start, band and integral search, divider release and pull-in, takes at most 2.40 µs at ss. The temperature ramps keep the band with band steps in lock, but lost lock once at tt and twice at ss, and a 5 % supply step loses lock at every corner. The 10 ps phase step on transistors returns within four cycles; the model follows it to within 25 % of the step at tt and the behavioural loop to within 53 %, against 20 % (`doc/notes/loop-step-agreement.md`).
+
+The logic's own benches have no corner. The `logic` bench (Verilator, the logic closed around a behavioural analog, plus the core's and the sequencer's self-checks) made 473 checks with 0 failures, and the `reset` bench (Icarus) found 0 unknown outputs in 1035 samples, in the same sign-off run. `make test` also replays a recorded Verilator run of the logic, about 98,000 reference edges, into the model's port of the logic and finds every output code equal.
 
 The divider's reset was run by `signoff sim signoff/sairo.toml divrst` at each corner (schematic), since a whole sign-off run leaves out a bench with no row. Released at eight phases over one DCO period at 4.0 GHz, the first divider edge came 4.038 ns (tt), 4.074 ns (ss) and 4.035 ns (ff) after the release at N = 16, spread over 219 ps, and every first divider edge came N input cycles after the release, within one.
 
 ![Lock transient](doc/plots/lock_transient.png)
 
 ![Tuning curves](doc/plots/tuning_curves.png)
+
+![Phase noise by source at ss](doc/plots/phase_noise_ss.png)
+
+![Model lock from reset at ss](doc/plots/model_lock_ss.png)
 
 The open items, with their reasons, are in `signoff/pending`, which `make test` prints.
 
