@@ -91,3 +91,18 @@ From `signoff sim signoff/sairo.toml loop --corner ss` (schematic) with the benc
 The run's edge differences over cycles 8 to 15 were 0.279, -11.210, -9.730, -8.074, -6.234, -4.270, -2.571 and -0.920 ps, so at ss the edge had not come back by the end of the run.
 
 With the repaired bench code from the block measurements on, run outside the bench on that trace and those measurements, the ss comparison gave `beh_step_err_pct` = 37.57, again over the row, with the P unit at half the static 13.72 ppm.
+
+## Whole sign-off run
+
+In the whole sign-off run (schematic, the loop bench with the block measurements of `tb/lib/blocks.tcl`, P unit with `vr` free 29.5 fs at tt and 25.1 fs at ss) the step runs and the two comparisons gave the sequences below over cycles 8 to 15, in ps less the offset.
+
+| corner | run | sequence | largest difference, % of the start error |
+|---|---|---|---|
+| tt | transistors | 2.521 -8.809 -6.784 -4.557 -2.051 0.582 -0.861 1.544 | |
+| tt | loop model | 2.521 -8.464 -5.676 -3.316 -1.011 1.720 0.735 -0.677 | 25.2 |
+| tt | behavioural loop | 2.625 -10.125 -6.625 -2.375 2.625 0.875 -1.875 2.125 | 53.1 |
+| ss | transistors | -1.398 -8.282 -4.964 -1.331 2.902 0.960 -1.837 1.675 | |
+| ss | loop model | -1.398 -7.661 -3.643 0.434 -1.591 2.827 1.142 -1.049 | 54.3 |
+| ss | behavioural loop | -1.543 -9.543 -7.543 -5.543 -3.543 -1.793 0.707 -1.043 | 77.8 |
+
+The model follows the return within about 1.2 ps a cycle, and its largest differences come once the edge is back, where each loop dithers by a P step either way and a one-cycle shift of the dither gives twice the step. The behavioural loop returns too fast at tt and too slowly at ss, so its P path is not yet fitted to the transistors. With a start error of about 9 ps, 20 % is under 2 ps, about one P step at `kp` = 64, so the row also asks that the dither after the return lines up cycle by cycle.
