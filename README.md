@@ -93,7 +93,7 @@ The whole transistor loop locks at tt and ss from a 36 ps start error with the D
 
 In the model, PICO converges within 6 to 8 million cycles to the `kp` ceiling of 29, which holds the bandwidth under 25 MHz at every corner, and the jitter at ss is 1.79 ps. The DCO's white noise is set by the DAC's bias mirror, about 40 times the ring's own devices, and with that much white FM the least jitter of the gain grid sits near `kp` = 54 (about 35 MHz), so the ceiling costs 15 to 23 % of jitter, more than the PICO row allows (`doc/notes/model-pico-grid.md`). Lock from reset, through bias start, band and integral search, divider release and pull-in, takes at most 2.40 µs at ss. The temperature ramps keep the band with band steps in lock, but lost lock once at tt and twice at ss, and a 5 % supply step loses lock at every corner. The 10 ps phase step on transistors returns within four cycles; the model follows it to within 25 % of the step at tt and the behavioural loop to within 53 %, against 20 % (`doc/notes/loop-step-agreement.md`).
 
-The logic's own benches have no corner. The `logic` bench (Verilator, the logic closed around a behavioural analog, plus the core's and the sequencer's self-checks) made 473 checks with 0 failures, and the `reset` bench (Icarus) found 0 unknown outputs in 1035 samples, in the same sign-off run. `make test` also replays a recorded Verilator run of the logic, about 98,000 reference edges, into the model's port of the logic and finds every output code equal.
+The logic's own benches have no corner. The `logic` bench (Verilator, the logic closed around a behavioural analog, plus the core's and the sequencer's self-checks) made 473 checks with 0 failures, and the `reset` bench (Icarus) found 0 unknown outputs in 1035 samples, in the same sign-off run. Each of the six planted logic faults, the divider fault and the P-gating fault (`bbq` and `bbqb` swapped in the ring, which took the model's jitter at ss to 27.6 ns) failed its row in the same run (faults 8 of 8), and the verdict was SIGNOFF OPEN after 108 minutes, with every open item on the pending list. `make test` also replays a recorded Verilator run of the logic, about 98,000 reference edges, into the model's port of the logic and finds every output code equal.
 
 The divider's reset was run by `signoff sim signoff/sairo.toml divrst` at each corner (schematic), since a whole sign-off run leaves out a bench with no row. Released at eight phases over one DCO period at 4.0 GHz, the first divider edge came 4.038 ns (tt), 4.074 ns (ss) and 4.035 ns (ff) after the release at N = 16, spread over 219 ps, and every first divider edge came N input cycles after the release, within one.
 
