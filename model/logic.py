@@ -8,6 +8,28 @@ STEP_RESET = (2 << 14) | (29 << 7) | (1 << 5) | (0 << 3) | 4
 LOCKCFG_RESET = (7 << 13) | (6 << 10) | (15 << 4) | 4
 BAND_STEP_RESET = 115
 
+
+# STEP AND LOCKCFG FIELDS
+def step_fields(value):
+    return {"kp_rate": value & 7, "ki_rate": (value >> 3) & 3, "gear_step": (value >> 5) & 3,
+            "kp_ceiling": (value >> 7) & 0x7F, "ki_ratio": (value >> 14) & 3}
+
+
+def lockcfg_fields(value):
+    return {"lock_window": (value & 0xF) << 4, "lol_run": (((value >> 4) & 0x3F) << 2) | 3,
+            "gear_changes": (value >> 10) & 7, "gear_limit": (((value >> 13) & 7) << 7) | 0x7F}
+
+
+def step_word(fields):
+    return ((fields["ki_ratio"] << 14) | (fields["kp_ceiling"] << 7) | (fields["gear_step"] << 5)
+            | (fields["ki_rate"] << 3) | fields["kp_rate"])
+
+
+def lockcfg_word(fields):
+    return (((fields["gear_limit"] >> 7) << 13) | (fields["gear_changes"] << 10)
+            | ((fields["lol_run"] >> 2) << 4) | (fields["lock_window"] >> 4))
+
+
 WORD_MIN = 1 << 12
 WORD_MAX = (253 << 12) | 0xFFF
 
@@ -49,18 +71,13 @@ class Regs:
     # FIELDS
     def set_step(self, value):
         self.step_q = value
-        self.kp_rate = value & 7
-        self.ki_rate = (value >> 3) & 3
-        self.gear_step = (value >> 5) & 3
-        self.kp_ceiling = (value >> 7) & 0x7F
-        self.ki_ratio = (value >> 14) & 3
+        for name, field in step_fields(value).items():
+            setattr(self, name, field)
 
     def set_lockcfg(self, value):
         self.lockcfg_q = value
-        self.lock_window = (value & 0xF) << 4
-        self.lol_run = (((value >> 4) & 0x3F) << 2) | 3
-        self.gear_changes = (value >> 10) & 7
-        self.gear_limit = (((value >> 13) & 7) << 7) | 0x7F
+        for name, field in lockcfg_fields(value).items():
+            setattr(self, name, field)
 
     # READS
     def read_data(self, addr, core):

@@ -4,6 +4,8 @@ import pathlib
 
 import numpy as np
 
+import logic
+
 # PARAMETER FILES
 BLOCK_KEYS = (
     "fref_hz", "n", "f_target_hz", "band", "integ", "band_step_hz", "integ_lsb_hz", "integ_codes",
@@ -73,11 +75,8 @@ def read_noise(path):
 
 
 # REGISTER RESET VALUES
-# The STEP and LOCKCFG fields as sairo_regs resets them.
-RESET_STEP = {
-    "kp_rate": 4, "ki_rate": 0, "gear_step": 1, "kp_ceiling": 29, "ki_ratio": 2,
-    "gear_changes": 6, "gear_limit": 1023, "lol_run": 63, "lock_window": 64,
-}
+# The STEP and LOCKCFG fields as sairo_regs resets them, from the logic port
+RESET_STEP = {**logic.step_fields(logic.STEP_RESET), **logic.lockcfg_fields(logic.LOCKCFG_RESET)}
 RESET_KP = 64
 RESET_KI = 64
 

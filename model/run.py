@@ -141,25 +141,15 @@ def transfer(blocks, gain, kp, ki):
 
 
 # LOCK FROM RESET
-def step_word(step):
-    return ((step["ki_ratio"] << 14) | (step["kp_ceiling"] << 7) | (step["gear_step"] << 5)
-            | (step["ki_rate"] << 3) | step["kp_rate"])
-
-
-def lockcfg_word(step):
-    return (((step["gear_limit"] >> 7) << 13) | (step["gear_changes"] << 10) | ((step["lol_run"] >> 2) << 4)
-            | (step["lock_window"] >> 4))
-
-
 def new_logic(logic_module, straps, step):
     """The logic from reset. STEP and LOCKCFG fields other than the reset's are written at
     the first two edges, during the bias settle, through the register port."""
     logic = logic_module.Logic(straps)
     writes = []
-    if step is not None and step_word(step) != step_word(loop.RESET_STEP):
-        writes.append((logic_module.STEP_REG, step_word(step)))
-    if step is not None and lockcfg_word(step) != lockcfg_word(loop.RESET_STEP):
-        writes.append((logic_module.LOCKCFG_REG, lockcfg_word(step)))
+    if step is not None and logic_module.step_word(step) != logic_module.step_word(loop.RESET_STEP):
+        writes.append((logic_module.STEP_REG, logic_module.step_word(step)))
+    if step is not None and logic_module.lockcfg_word(step) != logic_module.lockcfg_word(loop.RESET_STEP):
+        writes.append((logic_module.LOCKCFG_REG, logic_module.lockcfg_word(step)))
     return logic, writes
 
 

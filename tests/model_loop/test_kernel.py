@@ -13,10 +13,7 @@ def compare(test, straps, bits, step_word=None, kp_trace=None):
     if step_word is not None:
         # As if STEP had these fields at reset, which the register port cannot do
         port.regs.set_step(step_word)
-    step = None
-    if step_word is not None:
-        step = {"kp_rate": step_word & 7, "ki_rate": (step_word >> 3) & 3, "gear_step": (step_word >> 5) & 3,
-                "kp_ceiling": (step_word >> 7) & 0x7F, "ki_ratio": step_word >> 14}
+    step = None if step_word is None else logic.step_fields(step_word)
     filter_ = loop.kernel(straps["integ"], straps["kp"], straps["ki"], calibrate=straps["mode"] == 0, step=step)
     outputs = next(filter_)
     for edge, bb in enumerate(bits):
@@ -30,6 +27,18 @@ def compare(test, straps, bits, step_word=None, kp_trace=None):
         port.cycle(int(bb), 32 * out.m, True)
         outputs = filter_.send(bool(bb))
     return len(bits)
+
+
+class StepFields(unittest.TestCase):
+    def test_reset_fields(self):
+        self.assertEqual(loop.RESET_STEP, {"kp_rate": 4, "ki_rate": 0, "gear_step": 1, "kp_ceiling": 29,
+                                           "ki_ratio": 2, "lock_window": 64, "lol_run": 63,
+                                           "gear_changes": 6, "gear_limit": 1023})
+
+    def test_words_round_trip(self):
+        for step, lockcfg in ((logic.STEP_RESET, logic.LOCKCFG_RESET), (0x4123, 0x2a5c), (0xffff, 0xffff)):
+            self.assertEqual(logic.step_word(logic.step_fields(step)), step)
+            self.assertEqual(logic.lockcfg_word(logic.lockcfg_fields(lockcfg)), lockcfg)
 
 
 class KernelAgainstLogic(unittest.TestCase):
