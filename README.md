@@ -116,7 +116,7 @@ make        # builds the logic library and runs the whole transistor loop at typ
 make test   # builds everything, runs the unit tests and the whole sign-off run
 ```
 
-`make` runs the `loop` bench at tt through `signoff sim`: the block measurements, then the 40-cycle lock run and the 16-cycle phase-step run side by side, then the behavioural loop and the model from the step run's start. It takes about an hour with two ngspice processes of one thread each. `signoff sim` prints its table only when it ends, and while it runs the bench's figures grow in `build/signoff/sairo.sim.loop/spec/loop/tt/command.log`.
+`make` runs the `loop` bench at tt through `signoff sim`: the block measurements, then the 40-cycle lock run and the 16-cycle phase-step run side by side, then the behavioural loop and the model from the step run's start. It takes about an hour with two ngspice processes of one thread each. `signoff sim` prints its table only when it ends, and while it runs the bench's figures grow in `build/signoff/sairo.sim.loop/spec/loop/tt/command.log`. `make` then ends with `make: *** Error 1`, because `signoff sim` exits with 1 whenever a row is missed, and at tt the two agreement rows of the phase step (`agree_behavioural` and `agree_model`, both on the pending list) are missed with their figures printed; every other loop row met at tt in the whole sign-off run.
 
 `make beh` runs the behavioural loop (Verilog-A oscillator, XSPICE divider and detector, the real logic), and `make plots` redraws the PNGs in `doc/plots/` from the last runs.
 
