@@ -258,16 +258,16 @@ proc loop_frequency {word} {
 set beh_dir [file join [spice::env DIR] beh]
 if {[catch {
     set fit [beh::fit $blocks]
-    lassign [beh::follow $beh_dir $fit [dict create band $band integ $trimmed kp 64 ki 64 n $n \
-        error0_s [expr {[lindex [dict get $trace error_ps] 0] * 1e-12}] \
-        error_s [dict get $start error_s] word [dict get $start word] \
+    lassign [beh::follow $beh_dir $fit [dict merge [beh::trace_start $trace $step_after] \
+        [dict create band $band integ $trimmed kp 64 ki 64 n $n \
         f_word [loop_frequency [dict get $start word]] \
-        cycles $step_cycles step_ps $step_ps step_after $step_after]] beh_errors beh_run
+        cycles $step_cycles step_ps $step_ps step_after $step_after]]] beh_errors beh_run
     set beh_errors [lmap e [lrange $beh_errors $step_after end] { expr {$e * 1e12} }]
     puts stderr "behavioural loop, cycles $step_after to [expr {$step_cycles - 1}] (ps): [join [lmap e $beh_errors {format %.3f $e}]]"
     puts "beh_cpu_s = [format %.2f [dict get $beh_run cpu_s]]"
     puts "beh_follow_runs = [dict get $beh_run attempts]"
     puts "beh_start_word = [dict get $beh_run beh_word]"
+    puts "beh_f_shift_mhz = [format %.3f [expr {[dict get $beh_run f_shift_hz] * 1e-6}]]"
     puts "beh_step_err_pct = [format %.2f [loop::step_share $step_errors $beh_errors $step_start]]"
 } message]} {
     miss "loop: behavioural loop: $message"

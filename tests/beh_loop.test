@@ -272,4 +272,133 @@ test starts-lag {every edge after the first moves by the lag, the step on top af
     lmap t [beh::reference_starts 4 10 1 -3e-12] { expr {$t * 1e12} }
 } -match near -result {0 3997 8007 12007 1e-6}
 
+# DIVIDER EDGES ON THE DCO'S TIME SCALE
+test dco-edges-known {each divider edge is the last DCO edge before it plus the delay} -body {
+    lmap t [beh::dco_edges {0 250e-12 500e-12} {253.6e-12 503.5e-12} 3.5e-12 0.3e-12] { expr {$t * 1e12} }
+} -match near -result {253.5 503.5 1e-9}
+
+test dco-edges-late {a divider edge further from its DCO edge than the limit fails} -body {
+    beh::dco_edges {0 250e-12} {254.0e-12} 3.5e-12 0.3e-12
+} -returnCodes error -match glob -result {*follows no DCO edge*}
+
+test dco-edges-early {a divider edge before any DCO edge plus the delay fails} -body {
+    beh::dco_edges {250e-12 500e-12} {252e-12} 3.5e-12 0.3e-12
+} -returnCodes error -match glob -result {*follows no DCO edge*}
+
+test dco-edges-garbled {a garbled DCO edge fails} -body {
+    beh::dco_edges {0 oops} {253.6e-12} 3.5e-12 0.3e-12
+} -returnCodes error -match glob -result {*not a finite number*}
+
+proc analyse_ph0 {table maxstep} {
+    set fh [open [file join $::cases beh_log_good.txt]]
+    set text [read $fh]
+    close $fh
+    beh::analyse [dict create table [file join $::cases $table] cycles 3 div_delay_s 3.5e-12 \
+        maxstep $maxstep] $text
+}
+
+test analyse-dco-edges {with the divider delay given, errors come from the ph0 crossings} -body {
+    lmap e [dict get [analyse_ph0 beh_table_ph0.txt 0.5e-12] errors] { expr {$e * 1e12} }
+} -match near -result {29.8 19.7 -10.5 1e-6}
+
+test analyse-dco-step {a divider edge later than one time step after its ph0 crossing fails} -body {
+    analyse_ph0 beh_table_ph0.txt 0.2e-12
+} -returnCodes error -match glob -result {*edge at 4.03e-9 s follows no DCO edge by 3.5 to 3.75 ps}
+
+test analyse-no-ph0 {with the divider delay given, a table without ph0 fails} -body {
+    analyse_ph0 beh_table_good.txt 0.5e-12
+} -returnCodes error -match glob -result {*v(ph0) missing*}
+
+# REPLAYED DECISIONS
+proc select_output {table detected replay replaying} {
+    string index $table [expr {$detected + 2 * $replay + 4 * $replaying}]
+}
+
+test deck-replay {bbq takes the replayed decisions up to their last edge, the detector's after} -body {
+    set text [deck_text {replay {1 0 1} cycles 6 offset_s 2e-12 bbq_delay_s 56e-12}]
+    regexp {table_values="([01]+)"\nVreplay} $text -> table
+    regexp {Vreplay replay 0 pwl\(\n\+ ([^)]*) \)} $text -> replay
+    regexp {Vreplaying replaying 0 pwl\(([^)]*)\)} $text -> replaying
+    set outputs {}
+    foreach combination {{0 1 0} {1 0 0} {0 0 1} {1 0 1} {0 1 1} {1 1 1}} {
+        lappend outputs [select_output $table {*}$combination]
+    }
+    list $outputs [join $replay] [join $replaying] \
+        [regexp -line {^Abbq div_bbpd ref_bbpd zero zero detected detectedb detector_q$} $text] \
+        [regexp -line {^Aselect \[detected replay_q replaying_q\] \[bbq\] select$} $text] \
+        [format %.3f [lindex [delays $text] 2]]
+} -result {{0 1 0 0 1 1} {0 0.7 3e-09 0.7 3.02e-09 0 7e-09 0 7.02e-09 0.7} {0 0.7 1.1e-08 0.7 1.102e-08 0} 1 1 51.000}
+
+test deck-replay-level {a replayed decision other than 0 or 1 fails} -body {
+    deck_text {replay {1 2 0} cycles 6}
+} -returnCodes error -match glob -result {*decision '2' is not 0 or 1}
+
+test deck-replay-long {more decisions than edges fails} -body {
+    deck_text {replay {1 0 1 0} cycles 4}
+} -returnCodes error -match glob -result {*4 decisions to replay in a run of 4 edges}
+
+test replay-strap-decision {the strap-loading decision comes from the word at cycle 0} -body {
+    list [beh::replay_decisions 164 165 {0 0 1}] [beh::replay_decisions 166 165 {1 1 0}]
+} -result {{1 0 0 1} {0 1 1 0}}
+
+test replay-word-unmoved {a word at cycle 0 that is not one LSB from the strap fails} -body {
+    beh::replay_decisions 165 165 {0 1}
+} -returnCodes error -match glob -result {*not one LSB from the strap 165}
+
+test retune-known {1 ps late over 8 cycles at 4 GHz asks for 125 kHz more} -body {
+    list [expr {[beh::retune 4e9 1e-12 8] - 4e9}] [expr {[beh::retune 4e9 -2e-12 4] - 4e9}]
+} -match near -result {125000 -500000 1e-3}
+
+test retune-garbled {a garbled lag fails} -body {
+    beh::retune 4e9 late 8
+} -returnCodes error -match glob -result {*not a finite number*}
+
+# START FROM A TRANSISTOR TRACE
+set trace {cycle {0 1 2 3 4} error_ps {-0.035 4.817 1.818 2.521 -8.809} bb {1 0 0 0 1}
+    word {164 163 164 165 170} code {164 164 165 165 166} kpen {127 127 127 64 32} ki {64 64 64 64 64}
+    gear {1 1 1 0 0}}
+
+test trace-start-known {cycle 0, the decisions before the start and the start itself} -body {
+    set start [beh::trace_start $trace 3]
+    list [expr {[dict get $start error0_s] * 1e12}] [dict get $start word0] {*}[dict get $start bb] \
+        [expr {[dict get $start error_s] * 1e12}] [dict get $start word] [dict get $start kpen]
+} -match near -result {-0.035 164 1 0 0 2.521 165 64 1e-9}
+
+test trace-start-later {cycles after the start are not read} -body {
+    set later [dict replace $trace error_ps {-0.035 4.817 1.818 2.521 oops} bb {1 0 0 0 x}]
+    expr {[beh::trace_start $later 3] eq [beh::trace_start $trace 3]}
+} -result 1
+
+test trace-start-missing {a trace without the P-bank mask fails} -body {
+    beh::trace_start [dict remove $trace kpen] 3
+} -returnCodes error -result {beh: the trace has no column kpen}
+
+test trace-start-short {a start past the trace's end fails} -body {
+    beh::trace_start $trace 5
+} -returnCodes error -match glob -result {*no cycle 5*}
+
+test trace-start-garbled {a garbled decision before the start fails} -body {
+    beh::trace_start [dict replace $trace bb {1 0 x 0 1}] 3
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test trace-start-column-short {a column that ends before the start fails} -body {
+    beh::trace_start [dict replace $trace word {164 163}] 3
+} -returnCodes error -match glob -result {*column word ends before cycle 3}
+
+# FOLLOW START CHECKS
+set follow_options {band 24 integ 165 kp 64 ki 64 n 16 error0_s 0 word0 164 bb {1 0 0} error_s 2e-12
+    word 164 kpen 64 f_word 4e9 cycles 16 step_ps 10 step_after 3}
+
+test follow-missing {a start without the run's decisions fails before any run} -body {
+    beh::follow /nowhere $fit [dict remove $follow_options bb]
+} -returnCodes error -result {beh: bb is missing from the start}
+
+test follow-decisions {decisions that do not cover the cycles before the start fail} -body {
+    beh::follow /nowhere $fit [dict replace $follow_options bb {1 0}]
+} -returnCodes error -match glob -result {*2 decisions of the run for the 3 cycles*}
+
+test follow-word0 {a word at cycle 0 that the gear did not move fails} -body {
+    beh::follow /nowhere $fit [dict replace $follow_options word0 167]
+} -returnCodes error -match glob -result {*word at cycle 0 is 167*}
+
 cleanupTests

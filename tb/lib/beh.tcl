@@ -15,7 +15,7 @@ namespace eval beh {
     variable defaults {
         n 16 kp 64 ki 64 mode 0 f_target 4.0e9 band {} integ {} f_start {}
         cycles 40 start_ps 50 lag_s 0 align_s 0 align_after 0 step_ps 0 step_after 20 maxstep 2e-12
-        library {}
+        replay {} library {}
     }
 }
 
@@ -133,6 +133,41 @@ proc beh::reference_starts {cycles step_ps step_after {lag_s 0.0} {align_s 0.0} 
     return $starts
 }
 
+# Decisions replayed in place of the detector's. Each is set a quarter period ahead of its
+# reference edge (the first from the start) and taken by a flop like the detector's. The
+# selector's inputs, LSB first, are the detector's bbq, the replayed one and replaying.
+proc beh::write_replay {fh decisions starts} {
+    variable period
+    variable edge
+    variable vlogic
+    if {[llength $decisions] >= [llength $starts]} {
+        error "beh: [llength $decisions] decisions to replay in a run of [llength $starts] edges"
+    }
+    foreach decision $decisions {
+        if {$decision ni {0 1}} { error "beh: replayed decision '$decision' is not 0 or 1" }
+    }
+    set previous [lindex $decisions 0]
+    set replay_points [list 0 [expr {$previous ? $vlogic : 0}]]
+    foreach decision [lrange $decisions 1 end] t [lrange $starts 1 [expr {[llength $decisions] - 1}]] {
+        if {$decision != $previous} {
+            set t_change [expr {$t - $period / 4}]
+            lappend replay_points [format %.9g $t_change] [expr {$previous ? $vlogic : 0}] \
+                [format %.9g [expr {$t_change + $edge}]] [expr {$decision ? $vlogic : 0}]
+            set previous $decision
+        }
+    }
+    set t_end [expr {[lindex $starts [llength $decisions]] - $period / 4}]
+    set replaying_points [list 0 $vlogic [format %.9g $t_end] $vlogic \
+        [format %.9g [expr {$t_end + $edge}]] 0]
+    puts $fh "* Decisions of a transistor run in place of the detector's up to edge [llength $decisions]"
+    puts $fh ".model select d_genlut rise_delay=\[1p\] fall_delay=\[1p\] input_load=\[0\]"
+    puts $fh "+ table_values=\"01010011\""
+    puts $fh "Vreplay replay 0 pwl("
+    puts $fh "[beh::wrap $replay_points] )"
+    puts $fh "Vreplaying replaying 0 pwl([join $replaying_points])"
+    puts $fh "Areplay \[replay replaying\] \[replay_d replaying_d\] to_digital"
+}
+
 # DECK
 # Returns a dict of what the analysis needs. The divider's first rising edge is placed
 # start_ps after the first reference crossing by the DCO's start phase and the
@@ -179,10 +214,11 @@ proc beh::write_deck {dir options} {
     set preset [expr {(($n - 1 - $before) % $n + $n) % $n}]
 
     set ref_points {}
+    # Edges are written to 1 fs, because six digits round them to 0.1 ps after 10 ns.
     foreach t $starts {
-        lappend ref_points [format %.6g $t] 0 [format %.6g [expr {$t + $edge}]] $vlogic
-        lappend ref_points [format %.6g [expr {$t + $period / 2}]] $vlogic
-        lappend ref_points [format %.6g [expr {$t + $period / 2 + $edge}]] 0
+        lappend ref_points [format %.9g $t] 0 [format %.9g [expr {$t + $edge}]] $vlogic
+        lappend ref_points [format %.9g [expr {$t + $period / 2}]] $vlogic
+        lappend ref_points [format %.9g [expr {$t + $period / 2 + $edge}]] 0
     }
 
     # The divider here has no reset and no ripple count, so the logic starts from the straps
@@ -230,9 +266,11 @@ proc beh::write_deck {dir options} {
     # and bbq reaches the DCO the transistor detector's delay after the reference edge. The
     # divider's 1.5 ps is the reference bridge's 1 ps and the probe bridge's half ramp, which
     # puts the decision at offset_s in the probed edge difference.
+    # A replay adds its selector's 1 ps to the detector's.
     set ref_delay [expr {1e-12 + max(0.0, $offset_s)}]
     set div_delay [expr {1.5e-12 + max(0.0, -$offset_s)}]
-    set q_delay [expr {max(1e-12, $bbq_delay_s - 1e-12 - $ref_delay)}]
+    set select_delay [expr {[llength $replay] ? 1e-12 : 0.0}]
+    set q_delay [expr {max(1e-12, $bbq_delay_s - 1e-12 - $ref_delay - $select_delay)}]
     puts $fh ".model detector_ref adc_bridge in_low=[expr {$vlogic / 2}] in_high=[expr {$vlogic / 2}]"
     puts $fh "+ rise_delay=$ref_delay fall_delay=$ref_delay"
     puts $fh ".model detector_div d_buffer rise_delay=$div_delay fall_delay=$div_delay input_load=0"
@@ -282,7 +320,15 @@ proc beh::write_deck {dir options} {
     puts $fh "* BBPD"
     puts $fh "Aref_bbpd \[ref\] \[ref_bbpd\] detector_ref"
     puts $fh "Adiv_bbpd div div_bbpd detector_div"
-    puts $fh "Abbq div_bbpd ref_bbpd zero zero bbq bbqb detector_q"
+    if {[llength $replay] == 0} {
+        puts $fh "Abbq div_bbpd ref_bbpd zero zero bbq bbqb detector_q"
+    } else {
+        beh::write_replay $fh $replay $starts
+        puts $fh "Abbq div_bbpd ref_bbpd zero zero detected detectedb detector_q"
+        puts $fh "Areplay_q replay_d ref_bbpd zero zero replay_q replay_qb detector_q"
+        puts $fh "Areplaying_q replaying_d ref_bbpd zero zero replaying_q replaying_qb detector_q"
+        puts $fh "Aselect \[detected replay_q replaying_q\] \[bbq\] select"
+    }
     puts $fh "Abb bbq ~clk zero zero bb nbb flop0"
     puts $fh ""
     puts $fh "* PROBES"
@@ -295,7 +341,7 @@ proc beh::write_deck {dir options} {
     puts $fh "rusage trantime"
     puts $fh "set wr_singlescale"
     puts $fh "set wr_vecnames"
-    set probes {v(ref) v(o_div) v(o_bb) v(o_bbq) v(o_gear)}
+    set probes {v(ref) v(o_div) v(o_bb) v(o_bbq) v(o_gear) v(ph0)}
     foreach name [concat [beh::bits kp 7] [beh::bits word 8]] { lappend probes v(o_$name) }
     puts $fh "wrdata loop_beh.dat [join $probes]"
     puts $fh "let last = length(time) - 1"
@@ -315,9 +361,11 @@ proc beh::write_deck {dir options} {
     puts $fh ".end"
     close $fh
 
+    # The probed divider edge follows the ph0 crossing that clocks it by the clock bridge, the
+    # flop's two delays and half the probe's ramp.
     return [dict create deck [file join $dir loop_beh.sp] table [file join $dir loop_beh.dat] \
         tstop $tstop starts $starts band $band integ $integ f_start $f_start \
-        n $n cycles $cycles]
+        n $n cycles $cycles div_delay_s 3.5e-12 maxstep $maxstep]
 }
 
 # ANALYSIS
@@ -336,6 +384,28 @@ proc beh::sample {times values t} {
     return [lindex $values $low]
 }
 
+# Divider edges on the DCO's own time scale. The clock bridge acts at the first time point
+# past a ph0 crossing, so the probed edges lie on the grid of the time step. Each is replaced
+# by the interpolated ph0 crossing before it plus the fixed delay, and it must follow that
+# crossing by the delay and at most limit more.
+proc beh::dco_edges {crossings div_edges delay limit} {
+    measure::check_numbers $crossings "DCO edges"
+    measure::check_numbers $div_edges "divider edges"
+    set result {}
+    set j 0
+    set count [llength $crossings]
+    foreach t $div_edges {
+        set due [expr {$t - $delay}]
+        while {$j + 1 < $count && [lindex $crossings $j+1] <= $due + 1e-15} { incr j }
+        if {$count == 0 || [lindex $crossings $j] > $due + 1e-15 || $due - [lindex $crossings $j] > $limit} {
+            error "beh: the divider edge at $t s follows no DCO edge by [expr {$delay * 1e12}] to\
+                [expr {($delay + $limit) * 1e12}] ps"
+        }
+        lappend result [expr {[lindex $crossings $j] + $delay}]
+    }
+    return $result
+}
+
 # Edge errors, BBPD decisions and end values from a finished run
 proc beh::analyse {run text} {
     variable period
@@ -349,6 +419,11 @@ proc beh::analyse {run text} {
     set level [expr {$vlogic / 2}]
     set ref_edges [measure::crossings $times [dict get $table v(ref)] $level rise]
     set div_edges [measure::crossings $times [dict get $table v(o_div)] $level rise]
+    if {[dict exists $run div_delay_s]} {
+        if {![dict exists $table v(ph0)]} { error "beh: column v(ph0) missing from the table" }
+        set div_edges [beh::dco_edges [measure::crossings $times [dict get $table v(ph0)] $level rise] \
+            $div_edges [dict get $run div_delay_s] [expr {[dict get $run maxstep] + 0.05e-12}]]
+    }
     set cycles [dict get $run cycles]
     if {[llength $ref_edges] != $cycles} {
         error "beh: [llength $ref_edges] reference edges for $cycles cycles"
@@ -513,58 +588,117 @@ proc beh::fit {blocks} {
         offset_s $bbpd_offset_s bbq_delay_s $ref_to_bbq_s]
 }
 
+# Start of beh::follow from a transistor run's trace (columns error_ps, bb, word and kpen, one
+# entry a cycle from cycle 0, errors in ps less the offset): cycle 0, the decisions before
+# step_after and the state at step_after. Nothing after step_after is read.
+proc beh::trace_start {trace step_after} {
+    foreach column {error_ps bb word kpen} {
+        if {![dict exists $trace $column]} { error "beh: the trace has no column $column" }
+    }
+    if {![string is integer -strict $step_after] || $step_after < 1
+            || $step_after >= [llength [dict get $trace error_ps]]} {
+        error "beh: the trace has no cycle $step_after to start from"
+    }
+    foreach column {error_ps bb word kpen} {
+        set $column [lrange [dict get $trace $column] 0 $step_after]
+        if {[llength [set $column]] != $step_after + 1} {
+            error "beh: the trace's column $column ends before cycle $step_after"
+        }
+        measure::check_numbers [set $column] "beh: trace column $column"
+    }
+    return [dict create error0_s [expr {[lindex $error_ps 0] * 1e-12}] word0 [lindex $word 0] \
+        bb [lrange $bb 0 end-1] error_s [expr {[lindex $error_ps end] * 1e-12}] \
+        word [lindex $word end] kpen [lindex $kpen end]]
+}
+
+# Decisions to replay from a run's start: the one at the strap-loading edge, read from the
+# word at cycle 0 (one LSB down for a leading divider), then the run's own.
+proc beh::replay_decisions {word0 integ decisions} {
+    measure::check_numbers [list $word0 $integ] "beh: word at cycle 0 and strap"
+    if {abs($word0 - $integ) != 1} {
+        error "beh: the run's word at cycle 0 is $word0, not one LSB from the strap $integ"
+    }
+    return [linsert $decisions 0 [expr {$word0 < $integ ? 1 : 0}]]
+}
+
+# DCO frequency that removes late_s of edge difference gathered over cycles reference cycles.
+# A DCO slow by df lags by period * df / f a cycle.
+proc beh::retune {f late_s cycles} {
+    variable period
+    measure::check_numbers [list $f $late_s] "beh: frequency and lag"
+    measure::check_count $cycles "cycles"
+    return [expr {$f * (1 + $late_s / ($cycles * $period))}]
+}
+
 # FOLLOWING A TRANSISTOR RUN
 # The logic cannot be loaded with its gear ended, so the behavioural loop starts from reset
 # with the run's straps and is brought to the run's state at cycle step_after, the last
-# before the step. Its reference edges after the strap-loading one are moved until its first
-# edge difference is within 0.3 ps of the run's, so that its gear runs as the run's did. Its
-# DCO is then moved so that its frequency at its own word at step_after equals the run's at
-# the run's word, which needs the word to stay where it was. Last, the reference edges from
-# step_after on are moved by what is left of the edge difference there, which leaves every
-# decision before it as it was.
-# options: the straps (band integ kp ki n), error0_s (the run's cycle 0), error_s and word
-# (the run at step_after), f_word (the run's frequency at that word, fraction one half),
-# cycles, step_ps and step_after in the run's cycles, all errors less the offset. Returns
-# the edge differences less the offset (s) for each of the run's cycles, and the last run.
+# before the step. Its detector is replaced by the run's decisions up to that cycle, so its
+# logic goes through the same words, gear and P-bank mask as the run's. The decision at the
+# strap-loading edge is not in the run's trace, and it is read from the word at cycle 0, which
+# the gear has moved one LSB by it.
+# With the decisions replayed, the edge difference moves by the P steps and the DCO's offset
+# alone. The reference edges after the strap-loading one are moved until the first edge
+# difference is within 0.3 ps of the run's, and the DCO's frequency until the edge difference
+# moves from cycle 0 to step_after by the run's own move within 0.1 ps. The frequency at the
+# run's word from the trim (f_word) is the first guess. Last, the reference edges from
+# step_after on are moved by what is left of the edge difference there.
+# options: the straps (band integ kp ki n), error0_s and word0 (the run's cycle 0), bb (the
+# run's decisions over the cycles before step_after), error_s, word and kpen (the run at
+# step_after), f_word, cycles, step_ps and step_after in the run's cycles, all errors less the
+# offset. Returns the edge differences less the offset (s) for each of the run's cycles, and
+# the last run.
 proc beh::follow {dir fit options} {
-    foreach key {band integ kp ki n error0_s error_s word f_word cycles step_ps step_after} {
+    foreach key {band integ kp ki n error0_s word0 bb error_s word kpen f_word cycles step_ps step_after} {
         if {![dict exists $options $key]} { error "beh: $key is missing from the start" }
     }
     set offset [dict get $fit offset_s]
-    set start [expr {[dict get $options step_after] + 1}]
+    set step_after [dict get $options step_after]
+    set start [expr {$step_after + 1}]
     set word [dict get $options word]
     set integ [dict get $options integ]
-    set flsb [dict get $fit flsb]
-    set settings [dict merge $fit [dict remove $options error0_s error_s word f_word] [dict create \
-        mode 0 maxstep 0.25e-12 start_ps 50 cycles [expr {[dict get $options cycles] + 1}] \
-        step_after $start]]
-    dict set settings f_start [expr {[dict get $options f_word] - ($word - $integ) * $flsb}]
+    set decisions [dict get $options bb]
+    if {![string is integer -strict $step_after] || $step_after < 1} {
+        error "beh: a start at cycle '$step_after' leaves no cycles to follow"
+    }
+    if {[llength $decisions] != $step_after} {
+        error "beh: [llength $decisions] decisions of the run for the $step_after cycles before its start"
+    }
+    set settings [dict merge $fit [dict remove $options error0_s word0 bb error_s word kpen f_word] \
+        [dict create mode 0 maxstep 0.25e-12 start_ps 50 cycles [expr {[dict get $options cycles] + 1}] \
+        step_after $start replay [beh::replay_decisions [dict get $options word0] $integ $decisions]]]
+    set f_guess [expr {[dict get $options f_word] - ($word - $integ) * [dict get $fit flsb]}]
+    dict set settings f_start $f_guess
     set count 0
 
-    # First edge
+    # First edge and frequency
     set aim [expr {[dict get $options error0_s] + $offset}]
+    set move [expr {[dict get $options error_s] - [dict get $options error0_s]}]
     dict set settings lag_s 0.0
-    for {set attempt 0} {$attempt < 3} {incr attempt} {
+    for {set attempt 0} {$attempt < 4} {incr attempt} {
         set run [beh::loop [file join $dir follow[incr count]] $settings]
         set first [lindex [dict get $run errors] 1]
-        if {abs($first - $aim) < 0.3e-12} break
+        set late [expr {[lindex [dict get $run errors] $start] - $first - $move}]
+        if {abs($first - $aim) < 0.3e-12 && abs($late) < 0.1e-12} break
+        set f_start [dict get $settings f_start]
         dict set settings lag_s [expr {[dict get $settings lag_s] + $first - $aim}]
+        dict set settings f_start [beh::retune $f_start $late $step_after]
     }
-    if {abs($first - $aim) >= 0.3e-12} {
-        error "beh: the first edge difference stayed at [expr {($first - $offset) * 1e12}] ps against [expr {($aim - $offset) * 1e12}] ps"
+    if {abs($first - $aim) >= 0.3e-12 || abs($late) >= 0.1e-12} {
+        error "beh: after $count runs the first edge difference is [expr {($first - $offset) * 1e12}] ps\
+            against [expr {($aim - $offset) * 1e12}] ps, and the move to cycle $step_after is\
+            [expr {($late + $move) * 1e12}] ps against [expr {$move * 1e12}] ps"
     }
 
-    # Frequency at the start
-    for {set attempt 0} {$attempt < 3} {incr attempt} {
-        if {![dict exists $run word_trace]} { error "beh: the run gave no integral word" }
-        set reached [lindex [dict get $run word_trace] $start]
-        set f_start [expr {[dict get $options f_word] - ($reached - $integ) * $flsb}]
-        if {abs($f_start - [dict get $settings f_start]) < 1.0} break
-        dict set settings f_start $f_start
-        set run [beh::loop [file join $dir follow[incr count]] $settings]
+    # Logic at the start
+    if {![dict exists $run word_trace]} { error "beh: the run gave no integral word" }
+    set reached [lindex [dict get $run word_trace] $start]
+    if {$reached != $word} {
+        error "beh: the replayed decisions left the word at $reached at cycle $step_after, against the run's $word"
     }
-    if {abs($f_start - [dict get $settings f_start]) >= 1.0} {
-        error "beh: the integral word at cycle [dict get $options step_after] moved with each DCO fit"
+    set mask [lindex [dict get $run kp_trace] [expr {$start + 1}]]
+    if {$mask != [dict get $options kpen]} {
+        error "beh: the P-bank mask after cycle $step_after is $mask, against the run's [dict get $options kpen]"
     }
 
     # Phase at the start
@@ -573,12 +707,13 @@ proc beh::follow {dir fit options} {
     dict set settings align_s [expr {[lindex [dict get $run errors] $start] - $aim}]
     set run [beh::loop [file join $dir follow[incr count]] $settings]
     set error [lindex [dict get $run errors] $start]
-    if {abs($error - $aim) >= 0.3e-12 || [lindex [dict get $run word_trace] $start] != $reached} {
+    if {abs($error - $aim) >= 0.3e-12 || [lindex [dict get $run word_trace] $start] != $word} {
         error "beh: the aligned run is at [expr {($error - $offset) * 1e12}] ps and word\
-            [lindex [dict get $run word_trace] $start] at its start, against [expr {($aim - $offset) * 1e12}] ps and $reached"
+            [lindex [dict get $run word_trace] $start] at its start, against [expr {($aim - $offset) * 1e12}] ps and $word"
     }
     set errors [lmap e [lrange [dict get $run errors] 1 end] { expr {$e - $offset} }]
     dict set run attempts $count
     dict set run beh_word $reached
+    dict set run f_shift_hz [expr {[dict get $settings f_start] - $f_guess}]
     return [list $errors $run]
 }

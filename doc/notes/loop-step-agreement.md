@@ -30,13 +30,13 @@ The start is the state at cycle 8, the last before the step, read back from the 
 
 The model is called as `python3 model/run.py step blocks.json start.json`. Its cycle 0 is cycle 8 of the run, and `step_after` is 0. The frequency error at the start word is taken from the last trim run of the whole loop, which holds the word's fraction at one half, and the trim's LSB.
 
-The logic in `d_cosim` cannot be loaded with its gear ended, so the behavioural loop starts from reset with the run's straps and is brought to the run's state at cycle 8 in three stages (`beh::follow`, 0.25 ps largest step, 17 cycles a run):
+The logic in `d_cosim` cannot be loaded with its gear ended, so the behavioural loop starts from reset with the run's straps and is brought to the run's state at cycle 8 (`beh::follow`, 0.25 ps largest step, 17 cycles a run):
 
-- The reference edges after the strap-loading one are moved until the first edge difference after reset is within 0.3 ps of the run's cycle 0, so that the gear sees what the run's gear saw.
-- The DCO is moved so that its frequency at its own integral word at cycle 8 equals the run's frequency at the run's word. The gear leaves the word where the spiral closes, so each move is followed by a run that must leave the word where it was.
-- The reference edges from cycle 8 on are moved by what is left of the edge difference there. The decisions before cycle 8 do not change, so the word and the gear stay as they were.
+- Up to cycle 7 its bbq is not its detector's but the run's own decision of each cycle, replayed from the trace, so the logic goes through the run's words, gear history and P-bank mask. The decision at the strap-loading edge is not in the trace, and it is read from the word at cycle 0, which the gear moves one LSB down for a leading divider. From cycle 8 on the detector decides.
+- With the decisions given, the edge difference moves by the P steps and the DCO's offset alone. The reference edges after the strap-loading one are moved until the first edge difference is within 0.3 ps of the run's cycle 0, and the DCO's frequency until the edge difference moves from cycle 0 to cycle 8 as the run's did, within 0.1 ps. The trim's frequency at the run's word is the first guess.
+- The reference edges from cycle 8 on are moved by what is left of the edge difference there.
 
-The integral words at cycle 8 can differ by a few LSB, since the gear ends at a different cycle in each loop. The bench prints the behavioural loop's word as `beh_start_word` beside the run's `step_word`.
+The follow fails when the word at cycle 8 differs from the run's, or when the P-bank mask after cycle 8 does. The bench prints the frequency found, less the trim's, as `beh_f_shift_mhz`. Nothing after cycle 8 of the run is read.
 
 ## Behavioural loop fit
 
@@ -45,14 +45,15 @@ The integral words at cycle 8 can differ by a few LSB, since the gear ends at a 
 | parameter of the deck | from |
 |---|---|
 | `fband`, `flsb` | `band_step_hz`, `integ_lsb_hz` |
-| `f0` | 4.0 GHz at the codes `band` and `integ`, or the trim's frequency at the straps when it follows a run |
+| `f0` | 4.0 GHz at the codes `band` and `integ`, or, when it follows a run, the frequency that moves the edge as the run did over cycles 0 to 8 |
 | `punit` (ppm from one bbq level to the other) | 2 `p_unit_s` · `fref_hz` |
 | detector offset | `bbpd_offset_s`, as a delay of the reference (or of the divider, when negative) into the bbq flop |
 | bbq delay | `ref_to_bbq_s`, as the bbq flop's delay |
 
-The divider path into the bbq flop has 1.5 ps more delay than the reference's, which is the reference bridge's 1 ps and half the probe bridge's ramp, so the decision lies at the offset in the probed edge difference. The fitted loop's settling run (`beh_lock_err_ps`) is judged against that offset, not its own mean.
+The divider path into the bbq flop has 1.5 ps more delay than the reference's, which is the reference bridge's 1 ps and half the probe bridge's ramp, so the decision lies at the offset in the edge difference. The fitted loop's settling run (`beh_lock_err_ps`) is judged against that offset, not its own mean.
 
-Until `blocks::measure` is in the loop bench, the bench builds the dictionary from its own runs: the codes from `dco::codes_for`, the band step from the DCO tables, the integral LSB from the trim runs in the whole loop, the offset and bbq delay from the BBPD runs, and the P unit with `vr` free as half the static `dco::kp_unit_ppm` figure. It writes it as `blocks.json` in the bench's folder.
+The clock bridge acts at the first time point past a ph0 crossing, so the probed divider edges lie on the time step's grid (0.125 ps steps were seen at a 0.25 ps largest step). `beh::analyse` therefore takes each divider edge as the interpolated ph0 crossing that clocked it plus the chain's 3.5 ps (bridge 1 ps, flop 2 ps, half the probe's ramp), and fails when a probed edge lies further than one time step from that.
+
 ## Results at tt
 
 From `signoff sim signoff/sairo.toml loop --corner tt` (schematic), which ran 53 minutes of wall time with the lock run and the step run side by side. The lock run's figures are those of the earlier whole sign-off run, to the last digit.
@@ -106,3 +107,10 @@ In the whole sign-off run (schematic, the loop bench with the block measurements
 | ss | behavioural loop | -1.543 -9.543 -7.543 -5.543 -3.543 -1.793 0.707 -1.043 | 77.8 |
 
 The model follows the return within about 1.2 ps a cycle, and its largest differences come once the edge is back, where each loop dithers by a P step either way and a one-cycle shift of the dither gives twice the step. The behavioural loop returns too fast at tt and too slowly at ss, so its P path is not yet fitted to the transistors. With a start error of about 9 ps, 20 % is under 2 ps, about one P step at `kp` = 64, so the row also asks that the dither after the return lines up cycle by cycle.
+
+The behavioural loop met the step in the wrong gear state in both runs (see the note on the behavioural loop's gear at the step). With the run's decisions replayed up to cycle 8, the frequency fitted over cycles 0 to 8 and the divider edges from the ph0 crossings, the same two traces and block measurements gave the sequences below, run outside the bench with its procs (`tclsh tb/loop_beh.tcl follow FOLDER INTEG` on the whole run's loop folders, INTEG 165 at tt and 163 at ss). The loop bench itself has not been run with this code.
+
+| corner | behavioural loop | `beh_f_shift_mhz` | largest difference, % of the start error |
+|---|---|---|---|
+| tt | 2.521 -8.612 -6.588 -4.502 -1.936 0.634 -0.988 1.516 | 0.218 | 2.24 |
+| ss | -1.398 -8.428 -5.325 -1.885 2.233 0.438 -2.157 1.153 | 0.636 | 8.08 |
