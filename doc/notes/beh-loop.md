@@ -57,6 +57,6 @@ The slew is the P path alone: kp = 16 units move the edge 0.416 ps a cycle while
 
 ## Limits
 
-- The adc_bridge acts at the first time point past a crossing. The time points sit on the 2 ps grid of the maximum step, so the divider's edges and the edge errors are quantized to 2 ps, and this sets the limit cycle seen in `lock_err_ps`. With a 0.5 ps step the same step run gave a slew of 0.666 ps a cycle, back in 14 edges, at 36 s of CPU for 240 ns.
+- The adc_bridge acts at the first time point past a crossing, so the bridged divider edges sit on the grid of the maximum step. Where a run is given the divider's delay, as the fitted runs of the loop bench are, the divider edges are taken from the interpolated ph0 crossings instead (see the note on the behavioural loop's gear at the step). With a 0.5 ps step the same step run gave a slew of 0.666 ps a cycle, back in 14 edges, at 36 s of CPU for 240 ns.
 - bbq switches the P term about 3 ps after the reference edge, where the transistor BBPD takes about 100 ps.
 - The divider is a full-rate counter, not the prescaler and counter.
