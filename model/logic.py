@@ -265,6 +265,20 @@ class Seq:
         return (self.divclk_rst_meta, self.divclk_rst_n, self.toggle_meta, self.toggle_seen,
                 self.toggle_last, self.ack_meta, self.ack_seen, self.still_q, self.lost)
 
+    # RUN OF EQUAL DECISIONS
+    def run_next(self, bb):
+        if (self.state_q != VERIFY and self.state_q != LOCKED) or self.shift_left_q:
+            return 0
+        if bb == self.bb_last_q and self.run_q != 0:
+            return self.run_q if self.run_q == 255 else self.run_q + 1
+        return 1
+
+    # Whole P bank for the coming cycle once a run in lock passes half the loss-of-lock
+    # length, unless a length of 255 has turned the run rule off
+    def long_run(self, bb, hold, lol_run):
+        return int(self.state_q == LOCKED and not hold and lol_run != 255
+                   and self.run_next(bb) > lol_run >> 1)
+
     # REFERENCE EDGE
     def clock(self, bb, cnt, skip, n, restart, hold, band_preset, lock_window, lol_run, gear,
               word_int, shift_enable):
@@ -281,12 +295,7 @@ class Seq:
         hold_fall = self.hold_q and not hold
         shift_left_q = self.shift_left_q
         watching = state_q == VERIFY or state_q == LOCKED
-        if not watching or shift_left_q:
-            run_n = 0
-        elif bb == self.bb_last_q and self.run_q != 0:
-            run_n = self.run_q if self.run_q == 255 else self.run_q + 1
-        else:
-            run_n = 1
+        run_n = self.run_next(bb)
         slip = watching and run_n > lol_run
         loss = slip or ref_event
 
@@ -559,7 +568,8 @@ class Dlf:
         self.kpen = kpen
 
     def clock(self, bb, hold, integ_preset, load, force_word, force_int, acquire, shift_up,
-              shift_down, shifting, band_step, kp, ki, gear_step, gear_changes, gear_limit):
+              shift_down, shifting, band_step, long_run, kp, ki, gear_step, gear_changes,
+              gear_limit):
         word = self.word
         gear = self.gear
 
@@ -613,7 +623,7 @@ class Dlf:
         # P-bank mask, parked at the bank centre in hold and with a forced word
         if hold or force_word:
             self.kpen = 0
-        elif gear_next:
+        elif gear_next or long_run:
             self.kpen = 0x7F
         else:
             self.kpen = kp
@@ -892,6 +902,7 @@ class Logic:
         shift_up = seq.shift_up_q
         shift_down = seq.shift_down_q
         shifting = seq.shift_left_q != 0
+        long_run = seq.long_run(bb, hold, regs.lol_run)
         kp = pico.kp_acc >> 7
         ki = pico.ki_acc >> 16
 
@@ -901,7 +912,7 @@ class Logic:
                   regs.lol_run, gear, dlf.word >> 12, regs.band_step_q != 0)
         word_next = dlf.clock(bb, hold, regs.integ_q, restart and regs.skip, force_word,
                               force_int, acquire, shift_up, shift_down, shifting, regs.band_step_q,
-                              kp, ki, regs.gear_step, regs.gear_changes, regs.gear_limit)
+                              long_run, kp, ki, regs.gear_step, regs.gear_changes, regs.gear_limit)
         pico.clock(bb, mode == 0 and not gear and not force_word, restart, regs.kp_load,
                    regs.ki_load, regs.kp_q, regs.ki_q, regs.kp_rate, regs.ki_rate,
                    regs.kp_ceiling, regs.ki_ratio)

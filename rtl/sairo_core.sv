@@ -87,6 +87,7 @@ module sairo_core (
   logic       shift_up;
   logic       shift_down;
   logic       shifting;
+  logic       long_run;
 
   // A band step of 0 turns the band step in lock off.
   sairo_seq u_seq (
@@ -94,7 +95,7 @@ module sairo_core (
     .lock_window, .lol_run, .gear, .word_int (word[19:12]),
     .shift_enable (band_step != 8'd0),
     .band, .m, .sw, .fc_en, .fc_clr, .div_rst, .bias_en, .force_word, .force_int, .acquire,
-    .shift_up, .shift_down, .shifting, .lock, .lol, .ref_missing, .state
+    .shift_up, .shift_down, .shifting, .long_run, .lock, .lol, .ref_missing, .state
   );
 
   // LOOP FILTER
@@ -105,7 +106,7 @@ module sairo_core (
     .clk, .rst_n, .bb, .hold, .integ_preset,
     .load (restart && skip),
     .force_word, .force_int, .acquire, .shift_up, .shift_down, .shifting, .band_step,
-    .kp, .ki, .gear_step, .gear_changes, .gear_limit,
+    .long_run, .kp, .ki, .gear_step, .gear_changes, .gear_limit,
     .kpen, .gear, .word, .word_next
   );
 

@@ -13,6 +13,7 @@ module sairo_dlf (
   input  logic        shift_down,     // band down at the coming edge: word up by band_step
   input  logic        shifting,       // gear kept on after a band step
   input  logic [7:0]  band_step,      // integral LSB a band
+  input  logic        long_run,       // whole P bank for the coming cycle, in lock
   input  logic [6:0]  kp,
   input  logic [9:0]  ki,
   input  logic [1:0]  gear_step,      // whole LSB a cycle
@@ -126,7 +127,7 @@ module sairo_dlf (
   always_ff @(posedge clk) begin
     if (hold || force_word)
       kpen <= 7'h00;
-    else if (!rst_n || gear_next)
+    else if (!rst_n || gear_next || long_run)
       kpen <= 7'h7f;
     else
       kpen <= kp;

@@ -28,6 +28,7 @@ module sairo_seq (
   output logic        shift_up,      // one-cycle pulse: band up and word down by a band step
   output logic        shift_down,    // one-cycle pulse: band down and word up by a band step
   output logic        shifting,      // gear kept on and run counter held after a band step
+  output logic        long_run,      // P bank at full scale for the coming cycle
   output logic        lock,
   output logic        lol,
   output logic        ref_missing,
@@ -206,6 +207,13 @@ module sairo_seq (
 
   assign slip = (state_q == VERIFY || state_q == LOCKED) && (run_n > lol_run);
   assign loss = slip || ref_event;
+
+  // LONG RUN IN LOCK
+  // Past half the loss-of-lock length the whole P bank is switched in until the decision
+  // changes, so an error just beyond kp's reach, which a low ki removes slowly, turns back
+  // within the run. A length of 255, where the counter stops, turns this off with the run rule.
+  assign long_run = (state_q == LOCKED) && !hold && (lol_run != 8'hff) &&
+                    (run_n > {1'b0, lol_run[7:1]});
 
   // NEXT STATE
   logic want_acquire;

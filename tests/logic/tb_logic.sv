@@ -108,22 +108,32 @@ module tb_logic;
   int  divide_errors = 0;
   int  edges = 0;
   logic [4:0] strap_n_now = 5'd16;   // N set by the straps or the last accepted write
+  logic       bb_last = 1'b0;
+  int         bb_run = 0;             // equal decisions up to this edge
+  logic [3:0] state_last = 4'd0;
 
   always @(posedge clk) begin
     #0.1;
     edges++;
+    bb_run = (bb == bb_last) ? bb_run + 1 : 1;
     if (monitor_on) begin
       // The searches count with the prescaler dividing by two, and the lock check with the
       // divider at N.
       if (fc_en && state >= 4'd1 && state <= 4'd3 && sw) counting_with_sw++;
       if (fc_en && state >= 4'd5 && 2 * int'(m) + int'(sw) != int'(strap_n_now)) counting_with_sw++;
-      if (!gear && kpen != 7'd0 && kpen != kp && kpen != kp_last) kpen_errors++;
+      // The whole bank outside the gear only once a run in lock has passed half the
+      // loss-of-lock length.
+      if (!gear && kpen != 7'd0 && kpen != kp && kpen != kp_last &&
+          !(kpen == 7'h7f && state_last == 4'd7 && bb_run >= 32))
+        kpen_errors++;
       // A preset may sit above the ceiling, but PICO never raises kp past it.
       if (!gear && int'(kp) > ceiling && kp > kp_last) kpen_errors++;
       if (!bias_en) bias_off++;
       if (lock && analog.divide != int'(strap_n_now)) divide_errors++;
     end
     kp_last = kp;
+    bb_last = bb;
+    state_last = state;
   end
 
   // LOOP RECORD
@@ -352,6 +362,39 @@ module tb_logic;
     else
       check(int'(band) == band_before,
             $sformatf("jump %.0f MHz: band kept at %0d (%0d)", jump_ghz * 1e3, band_before, band));
+  endtask
+
+  // A frequency step beyond kp's reach but well inside the whole P bank, with ki too low to
+  // remove it within the loss-of-lock run. Track mode keeps the gains at their straps.
+  task automatic long_run_case;
+    int          took;
+    int          boosted;
+    logic [13:0] codes;
+    codes = skip_codes(16);
+    start_core(codes[13:8], codes[7:0], 7'd20, 10'd64, 2'd1, 5'd16, 1'b1);
+    wait_lock(600, took);
+    check(took > 0, "long run: locked at kp 20, ki 64");
+    cycles(500);
+    analog.f_offset = 0.0008;
+    boosted = 0;
+    fork
+      observe(2000);
+      for (int i = 0; i < 2000; i++) begin
+        @(posedge clk);
+        #0.1;
+        if (kpen == 7'h7f && !gear) boosted++;
+      end
+    join
+    $display("long run: 0.8 MHz step at kp 20, ki 64: longest run %0d, %0d edges with the whole bank, edge error within %.1f ps",
+             obs_longest_run, boosted, obs_max_err_ps);
+    check(obs_unlocked == 0 && obs_lol_edges == 0,
+          $sformatf("long run: lock held through 0.8 MHz (%0d edges unlocked)", obs_unlocked));
+    check(boosted > 0 && obs_longest_run < 64,
+          $sformatf("long run: whole bank on %0d edges, longest run %0d", boosted, obs_longest_run));
+    check(obs_max_err_ps < 30.0, $sformatf("long run: edge error within %.1f ps", obs_max_err_ps));
+    analog.f_offset = 0.0038;
+    wait_lol(300, took);
+    check(took > 0, $sformatf("long run: 3 MHz more, beyond the whole bank, flags loss of lock (%0d cycles)", took));
   endtask
 
   task automatic hold_case;
@@ -645,6 +688,7 @@ module tb_logic;
     wait_lock(1500, took);
     frequency_jump(-0.08, 1'b1);
 
+    long_run_case;
     hold_case;
     track_case;
     pico_case(7'd1);

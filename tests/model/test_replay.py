@@ -93,6 +93,13 @@ class Replay(unittest.TestCase):
         for flag in ("lock", "gear", "div_rst", "fc_en"):
             self.assertIn(1, [fields[flag] for fields in wrapped], f"dout {flag}")
 
+    def test_long_run_in_lock(self):
+        kpen = column(self.rows, "kpen")
+        gear = column(self.rows, "gear")
+        state = column(self.rows, "state")
+        boosted = [k for k in range(len(kpen)) if kpen[k] == 127 and not gear[k] and state[k] == 7]
+        self.assertTrue(boosted, "whole P bank in lock with the gear off")
+
     def test_band_steps_in_lock(self):
         band = column(self.rows, "band")
         state = column(self.rows, "state")

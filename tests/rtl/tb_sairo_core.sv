@@ -133,6 +133,7 @@ module tb_sairo_core;
     .shift_down   (1'b0),
     .shifting     (1'b0),
     .band_step    (8'd115),
+    .long_run     (1'b0),
     .kp           (7'd33),
     .ki           (10'd100),
     .gear_step    (2'd1),

@@ -75,6 +75,7 @@ module tb_sairo_seq;
   logic       shift_up;
   logic       shift_down;
   logic       shifting;
+  logic       long_run;
   logic       lock;
   logic       lol;
   logic       ref_missing;
@@ -83,7 +84,7 @@ module tb_sairo_seq;
   sairo_seq dut (
     .clk, .rst_n, .bb, .divclk, .cnt, .skip, .n, .restart, .hold, .band_preset, .lock_window,
     .lol_run, .gear, .word_int, .shift_enable, .band, .m, .sw, .fc_en, .fc_clr, .div_rst,
-    .bias_en, .force_word, .force_int, .acquire, .shift_up, .shift_down, .shifting, .lock, .lol,
+    .bias_en, .force_word, .force_int, .acquire, .shift_up, .shift_down, .shifting, .long_run, .lock, .lol,
     .ref_missing, .state
   );
 
