@@ -31,6 +31,7 @@ RTL simulation gives the logic no clock-to-output delay, so the model delivers t
 | Band search, N = 12 to 16 | lock within 750 cycles (3 µs), band within one count (31.25 MHz) of the nearest with the integral at mid-range, divider at N, lock held 300 cycles within 30 ps, DCO within 3 MHz of N × 250 MHz, BAND reads the band |
 | Skip | lock from the strap codes, band kept, `div_rst` never set |
 | Frequency jumps at N = 16 | +12 and -12 MHz, then -40 and -80 MHz each from a fresh lock: loss of lock flagged, lock cleared, lock regained and held, band kept, or after the larger jumps the nearest band for the moved DCO |
+| Long run | in track at `kp` = 20 and `ki` = 64, a 0.8 MHz step holds lock with the whole P bank on a long run, no run reaching 64 and the edge within 30 ps, and 3 MHz more, beyond the whole bank, sets loss of lock |
 | Hold | word frozen, modulator still running, P bank parked, bb constant past the loss-of-lock run, loss of lock flagged, no reacquisition, leaving hold reacquires |
 | Track | `kp` and `ki` frozen over 20,000 cycles, then `kp` moves once calibrate is set |
 | PICO | from `kp` = 1 and `kp` = 64: `kp` settles within 8 to 40, lag-1 autocorrelation of bb within ±0.1 over 8192 cycles, lock held, no failure |
@@ -40,7 +41,7 @@ RTL simulation gives the logic no clock-to-output delay, so the model delivers t
 | Registers | reset values from two strap sets, LOCKCFG and STEP in two patterns, KP, KI, BAND and INTEG written and read, CTRL fields, STATUS read-only and following the flags |
 | N out of range | 11, 17, 0 and 31 refused and flagged with lock kept, a legal write clears the flag, N from 14 to 13 relocks at the right band |
 | Reference stop | missing reference and lock cleared 100 cycles after the stop, lock regained and the flag cleared when it returns |
-| Every edge | `sw` low while a search counts and the divider at N while the lock check counts, `kpen` at 0, 0x7f in the gear or `kp` never raised past the ceiling by PICO, bias on, divider at N in lock, thermometer well formed |
+| Every edge | `sw` low while a search counts and the divider at N while the lock check counts, `kpen` at 0, 0x7f in the gear or after 32 equal decisions in lock, or `kp` never raised past the ceiling by PICO, bias on, divider at N in lock, thermometer well formed |
 
 ## Bench script
 

@@ -1,7 +1,50 @@
 # Lock lost in the model's temperature ramps
 
-In the model bench's drift case the loop locks at the corner's temperature and the DCO is then moved by the measured df/dT (about -2.4 MHz/K) over -40 to 125 °C and back in 200,000 cycles each way. The band is stepped by one near a rail of the integral word (15 steps at tt, 18 at ss) and no band search follows, but lock was lost once at tt and twice at ss, and never at ff, in the whole sign-off run.
+In the model bench's drift case the loop locks from reset at the corner's temperature and the DCO is then moved by the measured df/dT (about -2.4 MHz/K) over -40 to 125 °C and back, 200,000 cycles each way. The band is stepped by one near a rail of the integral word (15 steps at tt, 18 at ss) and no band search follows. With the block and noise files of the last whole sign-off run, lock was lost once at tt and twice at ss, and never at ff.
 
-A rerun of the tt ramp from 125 to -40 °C with the sign-off run's block and noise files showed the loss about 100 cycles after a band step down (word 24 to 139). The gear had ended, the edge error moved to -24 ps and back to -9 ps, and the sequencer then left the locked state for acquisition. The edge error stayed far inside the run length that sets loss of lock, so the loss most likely came from the count check of the lock state, but that was not traced.
+## Cause
 
-Cause: not found yet. Fix: none yet. Next step: record which check clears lock in that run (run length or count) and compare the count window with the band step's timing, then decide between holding the count check for a set count after a band step and a change to the step itself. The row stays on the pending list.
+We reran the ramps with those files and followed the logic edge by edge. Every loss came from the run-length rule, a run of 64 equal decisions against `lol_run` = 63. The frequency check passed around each loss (counts of 256 and 257 against 256), the missing-reference detector stayed clear, and the edge error stayed within 25 ps.
+
+- At tt (125 to -40 °C) the band stepped down at cycle 24,469 and the word moved from 25.0 to 140.0. The gear, held on for 32 cycles, took the word to 132 to 134 within 10 cycles and then dithered by 1 LSB. It ended at cycle 24,501 at the top of its dither, about 1.9 LSB (0.9 MHz) above the word that had held lock before the step. The P path at kp = 32 holds 0.94 MHz, and ki = 67 moves the word by only 7.9 kHz a cycle, so the edge walked from -5 to -24 ps and was back at only -10 ps when the run reached 64 (cycle 24,565). The band step's own error (114.5 LSB measured against 115 stored) had gone within the first 10 cycles of the gear.
+- At ss both losses (cycles 148,553 and 94,572) came in plain tracking, with no band step within 3,000 cycles. kp sat at its ceiling of 29, where the P step (0.73 ps) is below the ring's white FM (1.2 ps a cycle), and ki was 84 to 95. The ramp takes a quarter of ki's slew, so runs of 50 to 63 came up several times a ramp, and one went past 63.
+
+ki was still far from PICO's converged 449 because it climbs from its preset of 64 by one code in 1024 updates. The same ramps with ki preset to 449 gave no run of 32 or more, and without the ramp the longest run was 47. The losses therefore need the kp ceiling, an unconverged ki and a ramp about a thousand times faster than a thermal one, all at once.
+
+## Fix
+
+A run in lock that passes half the loss-of-lock length now switches in the whole P bank (`kpen` = 0x7f) until the decision changes. An error that the slow integral path leaves then turns back within the run. A run still passes `lol_run` when the error lies more than about half way from kp's reach to the whole bank's (±3.7 MHz at tt), so a true slip sets loss of lock as before. Nothing changes in hold, out of lock, or with `lol_run` at 255, where the counter stops and the run rule is off.
+
+| file | change |
+|---|---|
+| `rtl/sairo_seq.sv` | `long_run` out: locked, not in hold, `lol_run` below 255 and the run past `lol_run`/2 (32 at the reset value) |
+| `rtl/sairo_dlf.sv` | `long_run` in, `kpen` at 0x7f with it |
+| `rtl/sairo_core.sv` | wiring |
+| `model/logic.py` | the same rule in `Seq.run_next`, `Seq.long_run` and `Dlf.clock` |
+
+We also tried two other rules in a copy of the logic port. A gear that ends half a step back removed the tt loss but not those at ss, and four times ki on a long run lost lock once more at tt. Holding the run counter longer after a band step, or a longer `lol_run`, would only hide the error, so neither was tried.
+
+## Figures
+
+Drift figures of the loop model from the `blocks.json` and `noise.json` of the sign-off run (schematic block measurements), from `drift_figures` in `model/run.py` run alone, before and after the rule:
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| `drift_temp_lock_lost` | 1 | 0 | 2 | 0 | 0 | 0 |
+| `drift_temp_band_searches` | 0 | 0 | 0 | 0 | 0 | 0 |
+| `drift_band_steps` | 15 | 15 | 18 | 18 | 10 | 10 |
+| worst edge error in lock, ramps, ps | 25.9 | 16.6 | 15.8 | 17.7 | 15.0 | 14.5 |
+| `drift_supply_lock_lost` | 2 | 2 | 2 | 2 | 2 | 2 |
+| `drift_edge_err_ps` (supply runs included) | 1007 | 940 | 399 | 341 | 1682 | 1600 |
+
+The before column matches the sign-off run. With three more seed pairs for the ramps the logic as it was lost lock 2 times at tt, 5 at ss and none at ff, and with the rule none. With the sign-off seeds and the kp ceiling at 24 or 34 it lost lock 3 or 1 times at tt and 2 or 0 at ss, and with the rule none. Lock from reset (`lock_time_us` 2.152, 2.404 and 2.024 µs) did not change.
+
+The rule acts only in lock, so the track kernel of `model/loop.py`, which runs the jitter and PICO figures, does not carry it. At the converged gains on the jitter seed the runs reach 32 once in 131,072 cycles at ss and never at tt or ff, so those figures are not moved by it.
+
+## Checks run
+
+- `make rtl-test`, `make seq-test` (Verilator and Icarus), `make rtl-synth` and `make model-loop-test` pass.
+- `make model-test` passes on a new record of 97,976 edges, which has 86 edges with the whole bank in lock and a check that it does. The analog's noise seed of the recording bench was changed, because with the new rule the old seed put a divider edge on a reference edge, which the replay cannot place.
+- The logic bench (`signoff sim signoff/sairo.toml logic --corner tt`) has a new case: a 0.8 MHz step at kp = 20 and ki = 64 in track mode holds lock with a longest run of 41 and the edge within 14 ps, and 3 MHz more, beyond the whole bank, sets loss of lock. It passes with 478 checks, and with the rule taken out of `sairo_seq` the case fails twice (longest run 71, lock lost).
+
+Not run: the whole model bench, and any transistor run with the rule.

@@ -4,4 +4,12 @@ A ±5 % supply step, applied at once to a loop locked at 4.0 GHz, lost lock in t
 
 Cause: at the moment of the step the P path holds about ±1.6 MHz (kp near 54, still on its way down from the preset) and ±0.3 MHz once PICO has settled, and ki = 64 slews the word 7.5 kHz a cycle. The edge difference walks several hundred picoseconds and the run-length rule sets loss of lock after `lol_run` equal decisions (31 in these runs; the reset value is now 63). A step wider than the integral range left beside the word (about ±43 MHz at ss) also forces a search.
 
-Fix: the DCO's supply sensitivity has to come down, because no setting of the logic holds a step of this size. Below about half the integral range the loop reacquires from its own band, as at tt. Holding lock through the step needs it within roughly 1 MHz, about 30 MHz/V, which asks for a DAC (and bias) with far better supply rejection than the measured cells. The model reports the case as `drift_lock_lost` and `drift_band_searches`.
+Fix: the DCO's supply sensitivity has to come down, because no setting of the logic holds a step of this size. Below about half the integral range the loop reacquires from its own band, as at tt. Holding lock through the step needed it within roughly 1 MHz (about 30 MHz/V), and with the long-run rule of the logic about 60 MHz/V (below), which asks for a DAC (and bias) with far better supply rejection than the measured cells. The model reports the case as `drift_lock_lost` and `drift_band_searches`.
+
+## Limit for the logic
+
+We repeated the step with the sign-off run's block and noise files (loop model, schematic block measurements), with the long-run rule of the note "Lock lost in the model's temperature ramps" in the logic. The steps are 18.1 MHz at tt, 7.6 MHz at ss and 29.0 MHz at ff, and lock was lost in both directions at every corner, as before.
+
+Scaled steps show what the logic can hold. With the rule in, lock held through steps of up to 2.0 MHz at ss, 2.5 MHz at tt and 3.0 MHz at ff in both directions, with the edge within 32, 26 and 37 ps. Lock was lost at 2.5 MHz at ss and once at 3.0 MHz at tt. A 5 % step within those sizes needs |df/dvdd| below about 60 MHz/V at ss, 70 at tt and 80 at ff, against 230, 520 and 790 MHz/V measured.
+
+We also tried, in a copy of the logic port, the fastest response the loop filter allows: the gear restarted in lock after 8 equal decisions with `gear_step` at 3 LSB a cycle. The flag then stayed set through the full steps, but the edge moved by 208 ps at tt, 70 ps at ss and 440 ps at ff, up to 1.7 periods of the 4 GHz output, and a gear at 8 equal decisions would also start on noise in normal tracking. No logic rule holds the phase through these steps, so the DAC and bias need better supply rejection.

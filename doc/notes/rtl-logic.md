@@ -32,7 +32,7 @@ The gear runs from reset and starts again at the edge that samples an `acquire` 
 
 The gear keeps the `bb` samples taken since it started. The first gear edge only primes this history, so a restart never counts a change against a sample from before it. The gear ends at the edge whose sample brings the changes among the last 8 samples (7 adjacent pairs) to `gear_changes`, or at its `gear_limit`-th edge, counting the release or restart edge as the first. A `gear_changes` of 0 ends the gear at its first edge.
 
-After a band step in lock the gear is kept on for 32 cycles whatever its closure rule says (`shifting` from the sequencer). `force_word` clears the gear, and `acquire` wins over it. `kpen` is 0 whenever hold or `force_word` is set, gear or not, which parks the bipolar bank at its centre. The gear still runs in hold.
+After a band step in lock the gear is kept on for 32 cycles whatever its closure rule says (`shifting` from the sequencer). `force_word` clears the gear, and `acquire` wins over it. `kpen` is 0 whenever hold or `force_word` is set, gear or not, which parks the bipolar bank at its centre. The gear still runs in hold. Outside the gear `kpen` is also 0x7f while the sequencer's `long_run` is set, on a long run of equal `bb` in lock.
 
 | mode (CTRL) | behaviour |
 |---|---|
@@ -107,7 +107,7 @@ The port is synchronous. A write takes `reg_addr` and `reg_wdata` at the edge wh
 
 ## Observation outputs
 
-Besides the ones in `dout`, `sairo_core` has `kp`, `code[7:0]`, the whole `word[19:0]`, `kp_at_ceiling`, `cal_failed`, `cal_done`, `lol`, `ref_missing` and `state[3:0]`. Outside the wrapper `kp` can be read from KP. In calibrate and track mode after the gear `kpen` equals `kp`.
+Besides the ones in `dout`, `sairo_core` has `kp`, `code[7:0]`, the whole `word[19:0]`, `kp_at_ceiling`, `cal_failed`, `cal_done`, `lol`, `ref_missing` and `state[3:0]`. Outside the wrapper `kp` can be read from KP. In calibrate and track mode after the gear `kpen` equals `kp`, except on a long run in lock, where it is 0x7f.
 
 ## Checks
 

@@ -70,6 +70,10 @@ With the plan's pull-in of 250 to 350 cycles as G and a 64-cycle window, lock co
 
 A run is a sequence of equal `bb` samples. The run counter starts afresh when the gear is seen to end.
 
+### Long run in lock
+
+In lock, and not in hold, a run longer than half of `lol_run` (32 at the reset value of 63) sets `long_run`, and the loop filter then puts the whole P bank on (`kpen` = 0x7f) from the next edge until `bb` changes. A frequency error just beyond `kp`'s reach, which a low `ki` removes only over a hundred cycles or more, then turns back within the run, while an error beyond about half way to the whole bank's reach still runs past `lol_run`. With `lol_run` at 255 the counter stops below it, the run rule is off and `long_run` is never set. The note "Lock lost in the model's temperature ramps" has the runs behind the rule.
+
 ### Frequency check
 
 After the hand-over the prescaler divides by three once a division, so it gives exactly M cycles per reference cycle in lock, and a 32-cycle count is 32M give or take one count of window phase. In acquisition, the lock window and lock, the sequencer runs count trials back to back with the tick pattern of the searches (clear over ticks 0 to 2, count over ticks 4 to 35, read at the edge that ends tick 36), with `sw` at `n[0]`. A count more than one away from 32M fails the check. One count is 15.6 MHz at even N and 16.9 MHz at N = 13 and 15, so every error above about 31 MHz fails every check and an error of 16 to 31 MHz fails some. Run lengths catch errors up to about 31 MHz at N = 16 with `lol_run` at its reset value of 63, where the divider starts slipping half a period within the run, so the two checks meet with no overlap.
