@@ -181,7 +181,9 @@ def kernel(integ, kp, ki, calibrate, step=None, ki_frozen=False, gear=True, code
     gear and code replace the reset's for a start from a recorded state. guard, in eighths,
     is a study of a kp rule that the logic does not have: kp steps up by 1 - guard/8 of its
     step and down by 1 + guard/8, so it settles where the lag-1 autocorrelation of bb is
-    guard/8 rather than zero.
+    guard/8 rather than zero. The whole P bank on a long run, which the sequencer asks for
+    in lock, is applied from the end of the gear, so the kernel differs from the logic only
+    on a long run inside the sequencer's verify window.
     """
     step = dict(RESET_STEP, **(step or {}))
     kp_rate = step["kp_rate"]
@@ -191,6 +193,7 @@ def kernel(integ, kp, ki, calibrate, step=None, ki_frozen=False, gear=True, code
     ceiling = step["kp_ceiling"] or 1
     gear_changes = step["gear_changes"]
     gear_limit = step["gear_limit"]
+    lol_run = step["lol_run"]
     kp_increment = 1 << (KP_FRAC - kp_rate)
     if guard and kp_increment % 8:
         raise ValueError("a kp guard needs kp_rate 4 or less")
@@ -213,6 +216,7 @@ def kernel(integ, kp, ki, calibrate, step=None, ki_frozen=False, gear=True, code
     cycles = 0
     kpen = 127 if gear else kp_default
     bb_1 = bb_2 = False
+    run = 0                        # equal decisions in a row since the gear ended
     kp_updates = ki_updates = kp_tally = ki_tally = 0
     failed = False
 
@@ -245,6 +249,15 @@ def kernel(integ, kp, ki, calibrate, step=None, ki_frozen=False, gear=True, code
         elif history:
             history = []
             cycles = 0
+
+        # Run of equal decisions
+        if gear:
+            run = 0
+        elif run and bb == bb_1:
+            run = min(run + 1, 255)
+        else:
+            run = 1
+        long_run = not gear and lol_run != 255 and run > lol_run >> 1
 
         # PICO
         kp_up = bb == bb_1
@@ -311,7 +324,7 @@ def kernel(integ, kp, ki, calibrate, step=None, ki_frozen=False, gear=True, code
         carry2_last = carry2
 
         # Registers
-        kpen = 127 if gear_next else kp
+        kpen = 127 if gear_next or long_run else kp
         gear = gear_next
         word = word_next
         kp_acc = kp_next

@@ -90,6 +90,18 @@ class KernelAgainstLogic(unittest.TestCase):
         self.assertEqual(trace[-1], ceiling)
         self.assertTrue(all(b <= a for a, b in zip(trace[:first], trace[1:first + 1])))
 
+    def test_track_long_run_in_lock(self):
+        # Alternating decisions end the gear and lock; 40 equal ones, long after lock, take
+        # the whole P bank from the 32nd on, and it returns to kp on the next change
+        bits = np.concatenate([np.arange(3000) % 2 == 0, np.ones(40, bool), np.arange(200) % 2 == 1])
+        compare(self, self.straps(1, kp=20, ki=64), bits)
+        filter_ = loop.kernel(120, 20, 64, calibrate=False)
+        masks = [next(filter_)[1]] + [filter_.send(bool(bb))[1] for bb in bits]
+        self.assertEqual(masks[3000 + 31], 20)
+        self.assertEqual(masks[3000 + 32], 127)
+        self.assertEqual(masks[3000 + 40], 127)
+        self.assertEqual(masks[3000 + 41], 20)
+
     def test_word_rails(self):
         # Three of four decisions one way take the word into each clamp within the first
         # 60 edges, before lock, since a band step in lock belongs to the sequencer
