@@ -357,45 +357,119 @@ def plot_lock(blocks_path, noise_path, png):
 
 # STEP RESPONSE
 START_KEYS = ("error_s", "freq_error_hz", "word", "code", "kp", "ki", "gear", "step_s", "step_after", "cycles")
+STRAPS = ("band", "integ", "kp", "ki", "mode", "n", "skip")
+REPLAY_COLUMNS = ("bb_in", "falls", "word", "code", "kpen", "ki", "gear")
+COUNTS = (0, 0x3FF)
 
 
-def step_response(blocks_path, start_path, out=sys.stdout):
-    """Noiseless model from a transistor run's state at its cycle 0, one line a cycle.
+def replay_rows(start, path):
+    rows = start.get("replay")
+    if not isinstance(rows, list) or not rows:
+        raise loop.ParameterError(f"{path}: replay must list the run's cycles up to the start")
+    checked = []
+    for cycle, row in enumerate(rows):
+        if (not isinstance(row, list) or len(row) != len(REPLAY_COLUMNS)
+                or not all(isinstance(v, (int, float)) and not isinstance(v, bool) and v == int(v) for v in row)
+                or row[0] not in (0, 1) or row[1] < 0):
+            raise loop.ParameterError(f"{path}: replay row {cycle} {row!r} is not {' '.join(REPLAY_COLUMNS)}")
+        checked.append(tuple(int(v) for v in row))
+    return checked
 
-    error_s is the edge difference less the BBPD offset, and so is every printed error. The
-    DCO is freq_error_hz off N fref with the DAC at word + 1/2 (a word whose fraction is one
-    half, as the trim holds it) and follows the band's tuning slope from there. code, kpen
-    (kp, or 127 in the gear) and the word hold over cycle 0, the word's fraction centred. The
-    reference edge is step_s later in every cycle after step_after.
-    """
-    blocks = loop.read_blocks(blocks_path)
-    start = loop.read_json(start_path, START_KEYS)
+
+def port_state(port):
+    parts = (port.regs, port.seq, port.dlf, port.pico, port.dsm)
+    return tuple(tuple(getattr(part, name) for name in type(part).__slots__) for part in parts) + (port.code,)
+
+
+def replay(straps, rows, count):
+    """The logic port from reset through the run's cycles, each edge given the decision and
+    the divider's falling edges that the run's logic took there. The port's outputs after
+    every edge must equal the run's."""
+    import logic as logic_module
+
+    port = logic_module.Logic(straps)
+    for cycle, (bb_in, falls, *run) in enumerate(rows):
+        out = port.cycle(bb_in, count, falls)
+        got = (out.word, out.code, out.kpen, out.ki, out.gear)
+        if got != tuple(run):
+            names = REPLAY_COLUMNS[2:]
+            raise RunFailure(f"replay, cycle {cycle}: the logic port gives "
+                             + ", ".join(f"{name} {value}" for name, value in zip(names, got))
+                             + " where the run has "
+                             + ", ".join(f"{name} {value}" for name, value in zip(names, run)))
+    return port
+
+
+def follow(port, count):
+    """The port as a kernel for loop.Closed, one edge a send."""
+    out = port.out
+    while True:
+        bb = yield out.code, out.kpen, out.word_full, out.kp, out.ki, out.gear
+        port.cycle_fast(bb, count, True)
+
+
+def step_sequence(blocks, start, rows, count):
     cycles = int(start["cycles"])
     after = int(start["step_after"])
-    if cycles < 1 or after < 0:
-        raise loop.ParameterError(f"{start_path}: cycles or step_after out of range")
-    word = int(start["word"])
-    code = int(start["code"])
-    if not (0 <= code <= 255 and 1 <= word <= 253):
-        raise loop.ParameterError(f"{start_path}: word or code out of range")
+    straps = {key: int(start["strap_" + key]) for key in STRAPS}
+    port = replay(straps, rows, count)
+    out = port.out
+    at_start = {"word": out.word, "code": out.code, "kp": out.kpen, "ki": out.ki, "gear": out.gear}
+    for key, value in at_start.items():
+        if int(start[key]) != value:
+            raise RunFailure(f"the replayed logic has {key} {value} at the start, the start file {int(start[key])}")
+
+    # DCO at the start band, freq_error_hz off N fref at the code equal to the start word
     band = int(start.get("band", blocks["band"]))
     dco = loop.Dco(blocks)
     slope = (dco.high[band] - dco.low[band]) / 255.0
-    base = blocks["n"] * blocks["fref_hz"] + start["freq_error_hz"] - slope * (word + 0.5)
+    base = blocks["n"] * blocks["fref_hz"] + start["freq_error_hz"] - slope * int(start["word"])
     local = dict(blocks, band=band, tuning={band: (base, base + 255.0 * slope)})
 
+    # DAC lag carried through the replayed codes from the strap code
     offset = blocks["bbpd_offset_s"]
-    filter_ = loop.kernel(word, int(start["kp"]), int(start["ki"]), calibrate=False,
-                          gear=bool(start["gear"]), code=code)
-    closed = loop.Closed(local, filter_, start["error_s"] + offset)
+    closed = loop.Closed(local, follow(port, count), start["error_s"] + offset)
+    low, slope, beta = closed.loop.low, closed.loop.slope, closed.loop.beta
+    lagged = low + slope * straps["integ"]
+    for row in rows[:-1]:
+        target = low + slope * row[REPLAY_COLUMNS.index("code")]
+        lagged = target + (lagged - target) * beta
+    closed.lagged = lagged
+
     quiet = loop.Quiet(cycles)
     shift = np.zeros(cycles)
     shift[after + 1:] = start["step_s"]
     quiet.ref = shift
     trace = []
     closed.run(quiet, cycles, record_from=cycles, trace=trace)
-    for (cycle, error, bbq, _, kpen, word_now, _, _, _), moved in zip(trace, shift):
-        print(f"{cycle} {(error - moved - offset) * 1e12:.3f} {int(bbq)} {word_now >> 12} {kpen}", file=out)
+    lines = [(cycle, (error - moved - offset) * 1e12, int(bbq), word_now >> 12, kpen)
+             for (cycle, error, bbq, _, kpen, word_now, _, _, _), moved in zip(trace, shift)]
+    return lines, port_state(port)
+
+
+def step_response(blocks_path, start_path, out=sys.stdout):
+    """Noiseless model from a transistor run's state at its cycle step_after, one line a cycle.
+
+    The logic port is replayed from reset with the run's straps on the run's own decisions up
+    to the start, so it starts with the run's word and fraction, modulator, gear, kp and ki.
+    From there the port takes the model's decisions. error_s is the edge difference less the
+    BBPD offset, and so is every printed error. The DCO is freq_error_hz off N fref at the DAC
+    code equal to word and follows the band's tuning slope from there, behind the DAC lag. The
+    reference edge is step_s later in every cycle after step_after. The trace holds no ripple
+    count, so the run is made with two counts and fails when they differ.
+    """
+    blocks = loop.read_blocks(blocks_path)
+    start = loop.read_json(start_path, START_KEYS + tuple("strap_" + key for key in STRAPS))
+    if int(start["cycles"]) < 1 or int(start["step_after"]) < 0:
+        raise loop.ParameterError(f"{start_path}: cycles or step_after out of range")
+    if not (0 <= int(start["code"]) <= 255 and 1 <= int(start["word"]) <= 253):
+        raise loop.ParameterError(f"{start_path}: word or code out of range")
+    rows = replay_rows(start, start_path)
+    runs = [step_sequence(blocks, start, rows, count) for count in COUNTS]
+    if any(run != runs[0] for run in runs[1:]):
+        raise RunFailure("the logic read the ripple count, which the trace does not hold")
+    for cycle, error, bbq, word, kpen in runs[0][0]:
+        print(f"{cycle} {error:.3f} {bbq} {word} {kpen}", file=out)
 
 
 # COMMAND LINE

@@ -289,22 +289,22 @@ if {[info exists fit] && [catch {
 }
 
 # MODEL FROM THE STEP RUN'S START
-# The model starts at the cycle before the step, which is its cycle 0.
-set state [dict merge $start [dict create freq_error_hz [expr {[loop_frequency [dict get $start word]] - $target}] \
-    band $band step_s [expr {$step_ps * 1e-12}] step_after 0 cycles [llength $step_errors]]]
-set start_path [file join [spice::env DIR] start.json]
-set fh [open $start_path w]
-puts -nonewline $fh [loop::json $state]
-close $fh
-set entry [file join $loop::root model run.py]
-if {![file readable $entry]} {
-    miss "loop: the model's entry point $entry is missing, so model_step_err_pct cannot be measured"
-} elseif {[catch {
-    set text [exec python3 $entry step $blocks_path $start_path 2>@ stderr]
-    set model_errors [lrange [loop::model_errors $text] 0 [expr {[llength $step_errors] - 1}]]
-    if {[llength $model_errors] < [llength $step_errors]} {
-        error "the model printed [llength $model_errors] cycles for [llength $step_errors]"
+# The model starts at the cycle before the step, which is its cycle 0, with the logic
+# replayed from reset on the run's own decisions. Its DCO frequency comes from the trim runs,
+# taken to where the ring settles, since at ss it was still rising when they were read.
+if {[catch {
+    set trims {}
+    set k 0
+    foreach {code f} [dict get $trim trials] {
+        set f_settled [loop::settled_frequency [spice::read_table [file join [spice::env DIR] trim$k loop.dat]] $vdd $n]
+        puts "trim_settled_f_ghz_$code = [format %.5f [expr {$f_settled / 1e9}]]"
+        lappend trims [list $code $f_settled]
+        incr k
     }
+    set straps [dict merge [dict filter $step_settings key band integ kp ki mode n] [dict create skip $loop::skip]]
+    set state [loop::model_start $trace $step_after $straps \
+        [loop::code_frequency $trims [dict get $start word] $lsb] $target [expr {$step_ps * 1e-12}]]
+    set model_errors [loop::model_step $blocks_path $state [file join [spice::env DIR] start.json] [llength $step_errors]]
     puts stderr "model, cycles $step_after to [expr {$step_cycles - 1}] (ps): [join $model_errors]"
     puts "model_step_err_pct = [format %.2f [loop::step_share $step_errors $model_errors $step_start]]"
 } message]} {

@@ -194,24 +194,27 @@ proc square {times rises falls} {
     return $values
 }
 
-proc trace_table {ref_rises div_rises bb_values buses} {
+proc trace_table {ref_rises div_rises bb_values buses {bb_before 0} {div_falls {}}} {
+    if {$div_falls eq ""} { set div_falls [lmap t $div_rises { expr {$t + 2e-9} }] }
     set grid {0.0 16e-9}
     foreach t [concat $ref_rises $div_rises] {
         lappend grid [expr {$t - 1e-12}] $t [expr {$t + 1e-12}] [expr {$t + 2e-9 - 1e-12}] \
             [expr {$t + 2e-9}] [expr {$t + 2e-9 + 1e-12}] [expr {$t + 0.2e-9}] [expr {$t + 0.6e-9}] \
             [expr {$t + 3e-9}]
     }
+    foreach t $div_falls { lappend grid [expr {$t - 1e-12}] $t [expr {$t + 1e-12}] }
     set times [lsort -real -unique $grid]
     set table [dict create time $times]
     dict set table v(ref) [square $times $ref_rises [lmap t $ref_rises { expr {$t + 2e-9} }]]
-    dict set table v(xtop.div) [square $times $div_rises [lmap t $div_rises { expr {$t + 2e-9} }]]
-    # Bus value of cycle k from its reference edge (the strap-loading edge is cycle -1)
+    dict set table v(xtop.div) [square $times $div_rises $div_falls]
+    # Bus value of cycle k from its reference edge (the strap-loading edge is cycle -1, with
+    # bb at bb_before)
     set starts [lrange $ref_rises 1 end]
     set bb {}
     foreach t $times {
         set k -1
         foreach r $starts { if {$t >= $r + 0.2e-9} { incr k } }
-        lappend bb [expr {$k >= 0 && [lindex $bb_values $k] ? 0.7 : 0.0}]
+        lappend bb [expr {($k >= 0 ? [lindex $bb_values $k] : $bb_before) ? 0.7 : 0.0}]
         foreach {name msb values} $buses {
             set value [expr {$k >= 0 ? [lindex $values $k] : 0}]
             if {$msb eq ""} {
@@ -235,11 +238,38 @@ proc trace_case {{div_shift 0.0}} {
         ibin 3 {5 2 9} kpen 6 {127 64 3} oki 9 {64 512 1} ogear {} {1 0 0}]
 }
 
+# The divider falls once in reset, before the release 1 ns after the strap-loading edge,
+# once more before cycle 0, and twice in cycle 2. The strap-loading edge decided bb = 1.
+proc replay_case {} {
+    set ref {0.01e-9 4e-9 8e-9 12e-9}
+    set div_rises {0.3e-9 1.5e-9 3.99e-9 8.003e-9 10.5e-9 12.0005e-9}
+    set div_falls {0.6e-9 2.3e-9 5.99e-9 9.5e-9 11.5e-9 14.0005e-9}
+    trace_table $ref $div_rises {0 0 1} [list oword 7 {165 166 170} ith 14 {1023 2047 255} \
+        ibin 3 {5 2 9} kpen 6 {127 64 3} oki 9 {64 512 1} ogear {} {1 0 0}] 1 $div_falls
+}
+
 test trace-known {edge differences keep their sign, the buses their cycle} -body {
     set trace [loop::trace [trace_case] 0.7]
     list [lmap e [dict get $trace errors] { expr {round($e * 1e13) / 10.0} }] \
         {*}[lmap name {bb word code kpen ki gear} { dict get $trace $name }]
 } -result {{-10.0 3.0 0.5} {1 0 1} {165 166 170} {165 178 137} {127 64 3} {64 512 1} {1 0 0}}
+
+test trace-replay {the decision taken at each edge and the divider falls since the edge before} -body {
+    set trace [loop::trace [replay_case] 0.7]
+    list [dict get $trace bb] [dict get $trace bb_in] [dict get $trace falls] \
+        [lmap e [dict get $trace errors] { expr {round($e * 1e13) / 10.0} }]
+} -result {{0 0 1} {1 0 0} {1 1 2} {-10.0 3.0 0.5}}
+
+test trace-replay-write-read {bb_in and falls read back by name} -setup {
+    set dir [makeDirectory loop_replay]
+} -body {
+    set path [file join $dir steps.txt]
+    loop::write_trace $path [loop::trace [replay_case] 0.7] 1.5e-12
+    set trace [loop::read_trace $path]
+    list [dict get $trace bb_in] [dict get $trace falls] [dict get $trace word]
+} -cleanup {
+    removeDirectory loop_replay
+} -result {{1 0 0} {1 1 2} {165 166 170}}
 
 test trace-lag {a divider 2 ps later adds 2 ps to every difference} -body {
     set trace [loop::trace [trace_case 2e-12] 0.7]
@@ -296,6 +326,133 @@ test start-earlier {another cycle gives its own state} -body {
 test start-no-cycle-after {a step after the last cycle fails} -body {
     loop::start_state [loop::read_trace [file join $cases loop_steps_good.txt]] 4
 } -returnCodes error -match glob -result {*needs cycles up to 5, the trace has 5}
+
+test replay-known {rows to the start from a trace with bb_in and falls} -body {
+    loop::replay_rows [loop::read_trace [file join $cases loop_trace_replay.txt]] 3
+} -result {{1 4 127 127 127 64 1} {1 1 126 127 127 64 1} {0 1 127 128 127 64 1} {0 1 128 128 127 64 1}}
+
+test replay-short-trace {a trace without bb_in gives no replay} -body {
+    loop::replay_rows [loop::read_trace [file join $cases loop_steps_good.txt]] 2
+} -returnCodes error -result {loop: the trace has no bb_in column, so the logic cannot be replayed to cycle 2}
+
+test replay-decision {bb_in that is not the decision of the cycle before fails} -body {
+    loop::replay_rows [loop::read_trace [file join $cases loop_trace_replay_bbin.txt]] 3
+} -returnCodes error -result {loop: the trace's bb_in of cycle 2 is not the decision of cycle 1}
+
+test replay-too-far {a replay past the trace fails} -body {
+    loop::replay_rows [loop::read_trace [file join $cases loop_trace_replay.txt]] 5
+} -returnCodes error -match glob -result {*needs 6 cycles, the trace has 5}
+
+# Lane 0 of a ring whose frequency settles as f_end - step exp(-t/tau), from t = 0 to t_stop
+proc lane_table {f_end step tau t_stop} {
+    set times {0.0}
+    set values {0.0}
+    set k 1
+    set t [expr {1.0 / $f_end}]
+    while 1 {
+        # Newton on the phase for its k-th whole cycle
+        for {set i 0} {$i < 6} {incr i} {
+            set phase [expr {$f_end * $t - $step * $tau * (1.0 - exp(-$t / $tau))}]
+            set t [expr {$t - ($phase - $k) / ($f_end - $step * exp(-$t / $tau))}]
+        }
+        set half [expr {0.5 / $f_end}]
+        if {$t + $half + 1e-12 > $t_stop} break
+        lappend times [expr {$t - 1e-12}] [expr {$t + 1e-12}] [expr {$t + $half - 1e-12}] [expr {$t + $half + 1e-12}]
+        lappend values 0.0 0.7 0.7 0.0
+        incr k
+        set t [expr {$t + 1.0 / $f_end}]
+    }
+    lappend times $t_stop
+    lappend values 0.0
+    return [dict create time $times v(lane0) $values]
+}
+
+test settled-rising {a ring 265 kHz under its settled frequency in the last window is taken there} -body {
+    set table [lane_table 4.0e9 50e6 3e-9 18e-9]
+    list [expr {([loop::settled_frequency $table 0.7 16] - 4.0e9) / 1e3}] \
+        [expr {([loop::settled_frequency $table 0.7 16] - [loop::lane_frequency $table 0.7 14e-9]) / 1e3}]
+} -match near -result {0.0 265.0 12.0}
+
+test settled-falling {a ring settling from above is taken down} -body {
+    expr {([loop::settled_frequency [lane_table 4.0e9 -50e6 3e-9 18e-9] 0.7 16] - 4.0e9) / 1e3}
+} -match near -result {0.0 12.0}
+
+test settled-still {a settled ring keeps its last window} -body {
+    expr {([loop::settled_frequency [lane_table 4.0e9 0.0 3e-9 18e-9] 0.7 16] - 4.0e9) / 1e3}
+} -match near -result {0.0 0.001}
+
+test settled-slow {a ring settling too slowly to extrapolate fails} -body {
+    loop::settled_frequency [lane_table 4.0e9 50e6 20e-9 18e-9] 0.7 16
+} -returnCodes error -match glob -result {loop: the ring has not settled*}
+
+test settled-short {a run shorter than three windows fails} -body {
+    loop::settled_frequency [lane_table 4.0e9 50e6 3e-9 10e-9] 0.7 16
+} -returnCodes error -match glob -result {*fewer than three windows of 16 periods}
+
+test settled-missing {a table without lane 0 fails} -body {
+    loop::settled_frequency [dict create time {0 1e-9}] 0.7 16
+} -returnCodes error -result {loop: the table has no v(lane0)}
+
+test settled-garbled {a garbled sample fails} -body {
+    set table [lane_table 4.0e9 50e6 3e-9 18e-9]
+    dict set table v(lane0) [lreplace [dict get $table v(lane0)] 5 5 nan]
+    loop::settled_frequency $table 0.7 16
+} -returnCodes error -match glob -result {*'nan' is not a finite number}
+
+test code-frequency-known {the secant of the last two trims, 0.5 MHz an LSB} -body {
+    loop::code_frequency {{157 3.9958e9} {165 3.9998e9}} 164 0.55e6
+} -match near -result {3.9993e9 1.0}
+
+test code-frequency-order {the trims in the other order give the same line} -body {
+    loop::code_frequency {{165 3.9998e9} {157 3.9958e9}} 160 0.55e6
+} -match near -result {3.9973e9 1.0}
+
+test code-frequency-one-code {trims at one code take the last one and the given LSB} -body {
+    loop::code_frequency {{165 3.9998e9} {165 3.9999e9}} 163 0.55e6
+} -match near -result {3.9988e9 1.0}
+
+test code-frequency-falling {a secant that lowers the frequency fails} -body {
+    loop::code_frequency {{157 3.9998e9} {165 3.9958e9}} 164 0.55e6
+} -returnCodes error -match glob -result {*does not raise the frequency}
+
+test code-frequency-garbled {a garbled trim fails} -body {
+    loop::code_frequency {{157 fast} {165 3.9998e9}} 164 0.55e6
+} -returnCodes error -match glob -result {*'fast' is not a finite number}
+
+set replay_straps {band 32 integ 128 kp 32 ki 64 mode 0 n 16 skip 1}
+
+test model-start-known {state, straps, replay rows and the frequency error at the word} -body {
+    set start [loop::model_start [loop::read_trace [file join $cases loop_trace_replay.txt]] 3 \
+        $replay_straps 3.9995e9 4.0e9 10e-12]
+    list [dict get $start word] [dict get $start strap_integ] [dict get $start strap_skip] \
+        [llength [dict get $start replay]] [dict get $start freq_error_hz] [dict get $start cycles] \
+        [dict get $start step_after] [dict get $start band]
+} -result {128 128 1 4 -500000.0 2 0 32}
+
+test model-start-strap {straps without skip fail} -body {
+    loop::model_start [loop::read_trace [file join $cases loop_trace_replay.txt]] 3 \
+        [dict remove $replay_straps skip] 3.9995e9 4.0e9 10e-12
+} -returnCodes error -result {loop: straps without skip}
+
+test model-step-known {the model from the replayed start, pulled in by the gear's whole bank} -setup {
+    set dir [makeDirectory loop_model]
+} -body {
+    set start [loop::model_start [loop::read_trace [file join $cases loop_trace_replay.txt]] 3 \
+        $replay_straps 4.0e9 4.0e9 10e-12]
+    loop::model_step [file join $cases model_stub_blocks_ss.json] $start [file join $dir start.json] 2
+} -cleanup {
+    removeDirectory loop_model
+} -result {10.000 -3.556}
+
+test model-step-replay-fails {straps that the run did not have fail in the replay} -setup {
+    set dir [makeDirectory loop_model]
+} -body {
+    set start [loop::model_start [loop::read_trace [file join $cases loop_trace_replay.txt]] 3 \
+        [dict replace $replay_straps integ 130] 4.0e9 4.0e9 10e-12]
+    loop::model_step [file join $cases model_stub_blocks_ss.json] $start [file join $dir start.json] 2
+} -cleanup {
+    removeDirectory loop_model
+} -returnCodes error -match glob -result {*replay, cycle 0: the logic port gives word 129*}
 
 test share-known {1 ps at most of a 10 ps start is 10 %} -body {
     loop::step_share {0.8 -9.4 -7.6 -5.0} {0.8 -9.0 -7.1 -6.0} -9.4

@@ -10,6 +10,8 @@ namespace eval loop {
     variable cosim_delay 30e-12
     variable input_delay 1.37e-12
     variable settle 14e-9
+    variable release 1e-9       ;# reset release after the strap-loading edge
+    variable skip 1             ;# strap_skip, tied in every deck
 }
 
 proc loop::bits {prefix msb} {
@@ -77,6 +79,8 @@ proc loop::write_deck {dir settings} {
     variable csample
     variable cosim_delay
     variable input_delay
+    variable release
+    variable skip
     set vdd [spice::env VDD]
     set listing 0
     dict with settings {}
@@ -97,7 +101,7 @@ proc loop::write_deck {dir settings} {
         }
     }
     lappend din ddivclk dskip
-    lappend ain gate_div vdd
+    lappend ain gate_div [expr {$skip ? "vdd" : "0"}]
     if {[llength $din] != 53} { error "loop: din has [llength $din] bits, not 53" }
 
     # dout, LSB first: kpen band ith ibin m sw fc_en fc_clr bias_en ki gear div_rst lock word[19:12]
@@ -152,8 +156,8 @@ proc loop::write_deck {dir settings} {
     # left ref with a sub-picosecond time constant, where the ff offset runs stopped.
     puts $fh "Xref vdd 0 sref ref sairo_drv"
     puts $fh "Cref ref 0 {cwire}"
-    set release [expr {[lindex $ref_edges 0] + 1e-9}]
-    puts $fh "Vrst srst 0 pwl(0 0 $release 0 [expr {$release + $edge}] $vdd)"
+    set rise [expr {[lindex $ref_edges 0] + $release}]
+    puts $fh "Vrst srst 0 pwl(0 0 $rise 0 [expr {$rise + $edge}] $vdd)"
     puts $fh "Rrst srst rstn 200"
     puts $fh ""
     puts $fh "* ANALOG"
@@ -353,18 +357,33 @@ proc loop::trim {settings target {lsb 0.55e6}} {
 # Edge differences (s) and the logic's state after each reference edge of a run, from its
 # wrdata table. The first reference edge only loads the straps and is left out. bb is read
 # after its retiming on the falling edge, and the outputs 0.5 ns after the edge, when the
-# logic's new values have reached the pins.
+# logic's new values have reached the pins. bb_in is the level that the logic takes at the
+# edge, which for cycle 0 is the decision of the strap-loading edge, and falls counts the
+# divider's falling edges since the edge before (for cycle 0, since the reset release).
 proc loop::trace {table vdd} {
     variable period
+    variable release
     set times [dict get $table time]
     set level [expr {$vdd / 2}]
-    set ref_edges [lrange [measure::crossings $times [dict get $table v(ref)] $level rise] 1 end]
+    set ref_edges [measure::crossings $times [dict get $table v(ref)] $level rise]
+    set strap_edge [lindex $ref_edges 0]
+    set ref_edges [lrange $ref_edges 1 end]
     set div_edges [measure::crossings $times [dict get $table v(xtop.div)] $level rise]
+    set div_falls [measure::crossings $times [dict get $table v(xtop.div)] $level fall]
     set trace [dict create ref_edges $ref_edges errors [measure::edge_errors $ref_edges $div_edges]]
-    foreach name {bb word code kpen ki gear} { dict set trace $name {} }
+    foreach name {bb word code kpen ki gear bb_in falls} { dict set trace $name {} }
+    set previous [expr {$strap_edge + $release}]
     foreach t $ref_edges {
         set v [lindex [dict get $table v(bb)] [loop::index_at $times [expr {$t + 0.75 * $period}]]]
         dict lappend trace bb [expr {$v > $level ? 1 : 0}]
+        set v [lindex [dict get $table v(bb)] [loop::index_at $times [expr {$t - 0.25 * $period}]]]
+        dict lappend trace bb_in [expr {$v > $level ? 1 : 0}]
+        set falls 0
+        foreach f $div_falls {
+            if {$f > $previous && $f <= $t} { incr falls }
+        }
+        dict lappend trace falls $falls
+        set previous $t
         set after [expr {$t + 0.5e-9}]
         set thermometer [loop::bus_at $table [loop::bits ith 14] $after $vdd]
         set ones 0
@@ -381,7 +400,9 @@ proc loop::trace {table vdd} {
     return $trace
 }
 
-variable loop::trace_columns {cycle error_ps bb word code kpen ki gear}
+# A trace written before bb_in and falls were recorded still reads, but gives no replay.
+variable loop::trace_columns {cycle error_ps bb word code kpen ki gear bb_in falls}
+variable loop::trace_columns_short {cycle error_ps bb word code kpen ki gear}
 
 # One line a cycle, the edge difference less the BBPD offset in ps
 proc loop::write_trace {path trace offset} {
@@ -390,8 +411,9 @@ proc loop::write_trace {path trace offset} {
     puts $fh $trace_columns
     set k 0
     foreach e [dict get $trace errors] b [dict get $trace bb] w [dict get $trace word] \
-            c [dict get $trace code] p [dict get $trace kpen] i [dict get $trace ki] g [dict get $trace gear] {
-        puts $fh [format "%d %.3f %d %d %d %d %d %d" $k [expr {($e - $offset) * 1e12}] $b $w $c $p $i $g]
+            c [dict get $trace code] p [dict get $trace kpen] i [dict get $trace ki] g [dict get $trace gear] \
+            bi [dict get $trace bb_in] f [dict get $trace falls] {
+        puts $fh [format "%d %.3f %d %d %d %d %d %d %d %d" $k [expr {($e - $offset) * 1e12}] $b $w $c $p $i $g $bi $f]
         incr k
     }
     close $fh
@@ -400,23 +422,25 @@ proc loop::write_trace {path trace offset} {
 # A trace file back as a dict of columns. Cycles must run 0, 1, 2 and so on.
 proc loop::read_trace {path} {
     variable trace_columns
+    variable trace_columns_short
     if {![file readable $path]} { error "loop: trace $path is missing" }
     set fh [open $path]
     set lines [split [string trim [read $fh]] \n]
     close $fh
-    if {[lindex $lines 0] ne $trace_columns} {
+    set columns [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {$columns ne $trace_columns && $columns ne $trace_columns_short} {
         error "loop: trace $path does not start with the line '$trace_columns'"
     }
     set trace [dict create]
     set row 0
     foreach line [lrange $lines 1 end] {
         set values [regexp -all -inline {\S+} $line]
-        if {[llength $values] != [llength $trace_columns]} {
-            error "loop: trace $path, cycle $row: [llength $values] values for [llength $trace_columns] columns"
+        if {[llength $values] != [llength $columns]} {
+            error "loop: trace $path, cycle $row: [llength $values] values for [llength $columns] columns"
         }
         measure::check_numbers $values "loop: trace $path, cycle $row"
         if {[lindex $values 0] != $row} { error "loop: trace $path: cycle [lindex $values 0] where $row was due" }
-        foreach name $trace_columns v $values { dict lappend trace $name $v }
+        foreach name $columns v $values { dict lappend trace $name $v }
         incr row
     }
     if {$row == 0} { error "loop: trace $path holds no cycle" }
@@ -437,6 +461,98 @@ proc loop::start_state {trace step_after} {
         dict set state $key [expr {int([lindex [dict get $trace $column] $step_after])}]
     }
     return $state
+}
+
+# Rows {bb_in falls word code kpen ki gear} of cycles 0 to step_after, from which the model
+# replays the logic from reset. bb_in must repeat the decision of the cycle before, since the
+# logic takes each decision at the next edge.
+proc loop::replay_rows {trace step_after} {
+    foreach column {bb_in falls} {
+        if {![dict exists $trace $column]} {
+            error "loop: the trace has no $column column, so the logic cannot be replayed to cycle $step_after"
+        }
+    }
+    if {$step_after + 1 > [llength [dict get $trace cycle]]} {
+        error "loop: a replay to cycle $step_after needs [expr {$step_after + 1}] cycles, the trace has [llength [dict get $trace cycle]]"
+    }
+    set rows {}
+    for {set k 0} {$k <= $step_after} {incr k} {
+        if {$k > 0 && [lindex [dict get $trace bb_in] $k] != [lindex [dict get $trace bb] $k-1]} {
+            error "loop: the trace's bb_in of cycle $k is not the decision of cycle [expr {$k - 1}]"
+        }
+        lappend rows [lmap column {bb_in falls word code kpen ki gear} {
+            expr {int([lindex [dict get $trace $column] $k])}
+        }]
+    }
+    return $rows
+}
+
+# Frequency (Hz) that a settling ring at lane 0 tends to, from the last three windows of
+# `cycles` ring periods each, one divider period when cycles is N, so the divider's load
+# ripple drops out. The steps between the windows are taken as geometric. A last step
+# against the one before is noise on a settled ring, and the last window stands; a ratio of
+# one half or more is too slow a settling to extrapolate, and fails.
+proc loop::settled_frequency {table vdd cycles} {
+    measure::check_count $cycles "ring periods a window"
+    if {![dict exists $table v(lane0)]} { error "loop: the table has no v(lane0)" }
+    set edges [measure::crossings [dict get $table time] [dict get $table v(lane0)] [expr {$vdd / 2}] rise]
+    set last [expr {[llength $edges] - 1}]
+    if {$last < 3 * $cycles} {
+        error "loop: [llength $edges] lane edges, fewer than three windows of $cycles periods"
+    }
+    set f {}
+    foreach k {3 2 1} {
+        set begin [lindex $edges [expr {$last - $k * $cycles}]]
+        set end [lindex $edges [expr {$last - ($k - 1) * $cycles}]]
+        lappend f [expr {$cycles / ($end - $begin)}]
+    }
+    lassign $f f1 f2 f3
+    set before [expr {$f2 - $f1}]
+    set step [expr {$f3 - $f2}]
+    if {$before == 0.0 || $step / $before <= 0.0} { return $f3 }
+    set ratio [expr {$step / $before}]
+    if {$ratio >= 0.5} {
+        error "loop: the ring has not settled: frequency steps of [format %.0f $before] and [format %.0f $step] Hz"
+    }
+    return [expr {$f3 + $step * $ratio / (1.0 - $ratio)}]
+}
+
+# DCO frequency (Hz) at an integral code from trim runs, a list of {code frequency} in the
+# order they were made: the last trim's frequency, moved along the secant of the last two,
+# or along lsb (Hz) when both had one code. The trims hold the DAC at the strap code itself,
+# since their logic takes no edge after the reset.
+proc loop::code_frequency {trims code lsb} {
+    if {[llength $trims] == 0} { error "loop: no trim run to take the frequency from" }
+    foreach row $trims {
+        if {[llength $row] != 2} { error "loop: trim '$row' is not a code and a frequency" }
+        measure::check_numbers $row "loop: trim"
+    }
+    lassign [lindex $trims end] anchor f
+    if {[llength $trims] > 1} {
+        lassign [lindex $trims end-1] other f_other
+        if {$other != $anchor} { set lsb [expr {($f - $f_other) / ($anchor - $other)}] }
+    }
+    if {$lsb <= 0} { error "loop: an integral LSB of $lsb Hz does not raise the frequency" }
+    return [expr {$f + ($code - $anchor) * $lsb}]
+}
+
+# Start of the model (run.py step) from a trace read back: the state at cycle step_after,
+# the straps of the run (dict band integ kp ki mode n skip), the rows that replay the logic
+# to that cycle, and the frequency less the target at the DAC code equal to the start word.
+# The model's cycle 0 is cycle step_after of the run.
+proc loop::model_start {trace step_after straps f_word target step_s} {
+    set start [loop::start_state $trace $step_after]
+    foreach key {band integ kp ki mode n skip} {
+        if {![dict exists $straps $key]} { error "loop: straps without $key" }
+        dict set start strap_$key [dict get $straps $key]
+    }
+    dict set start replay [loop::replay_rows $trace $step_after]
+    dict set start freq_error_hz [expr {$f_word - $target}]
+    dict set start band [dict get $straps band]
+    dict set start step_s $step_s
+    dict set start step_after 0
+    dict set start cycles [expr {[llength [dict get $trace cycle]] - $step_after}]
+    return $start
 }
 
 # Largest difference between two edge-difference sequences (ps, the same cycles in the same
@@ -475,6 +591,27 @@ proc loop::model_errors {text} {
         lappend errors [lindex $values 1]
     }
     if {[llength $errors] == 0} { error "loop: the model printed no cycle" }
+    return $errors
+}
+
+# The model's step response (ps, one a cycle from its cycle 0) from a start dict, written as
+# JSON to start_path. Fails when the model fails or gives fewer than `cycles` cycles.
+proc loop::model_step {blocks_path start start_path cycles} {
+    variable root
+    set entry [file join $root model run.py]
+    if {![file readable $entry]} { error "loop: the model's entry point $entry is missing" }
+    set fh [open $start_path w]
+    puts -nonewline $fh [loop::json $start {} replay]
+    close $fh
+    set log [file rootname $start_path].err
+    if {[catch {exec python3 $entry step $blocks_path $start_path 2> $log} text]} {
+        set fh [open $log]
+        set message [string trim [read $fh]]
+        close $fh
+        error "loop: the model failed: [expr {$message eq "" ? $text : $message}]"
+    }
+    set errors [lrange [loop::model_errors $text] 0 [expr {$cycles - 1}]]
+    if {[llength $errors] < $cycles} { error "loop: the model printed [llength $errors] cycles for $cycles" }
     return $errors
 }
 

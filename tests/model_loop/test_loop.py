@@ -35,27 +35,6 @@ class Sign(unittest.TestCase):
         self.assertGreater(np.max(np.abs(output[-50:])), 20e-12)
 
 
-class Step(unittest.TestCase):
-    def test_sequence(self):
-        text = io.StringIO()
-        run.step_response(helpers.STUB_BLOCKS, helpers.CASES / "model_step_start.json", out=text)
-        rows = [line.split() for line in text.getvalue().splitlines()]
-        self.assertEqual(len(rows), 16)
-        self.assertEqual([int(row[0]) for row in rows], list(range(16)))
-        errors = [float(row[1]) for row in rows]
-        self.assertAlmostEqual(errors[0], 10.0, places=3)
-        # Lagging divider: bb 0, the P path pulls it in by kp units in the first cycle, less
-        # the half LSB by which code 128 sits under the word's 128.5
-        self.assertEqual(rows[0][2], "0")
-        parameters = blocks()
-        p_move = 32 * parameters["p_unit_s"] * 1e12
-        half_lsb = 0.5 * parameters["integ_lsb_hz"] / parameters["f_target_hz"] / parameters["fref_hz"] * 1e12
-        self.assertAlmostEqual(errors[0] - errors[1], p_move - half_lsb, delta=0.002)
-        # The reference edge 10 ps later from cycle 5 on takes 10 ps off the edge difference
-        self.assertLess(errors[5], errors[4] - 8.0)
-        self.assertGreater(errors[4], errors[3] - 2.0)
-
-
 class LockFromReset(unittest.TestCase):
     def test_stub_lock(self):
         parameters = blocks()
