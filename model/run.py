@@ -388,15 +388,15 @@ def replay(straps, rows, count):
     import logic as logic_module
 
     port = logic_module.Logic(straps)
-    for cycle, (bb_in, falls, *run) in enumerate(rows):
+    for cycle, (bb_in, falls, *recorded) in enumerate(rows):
         out = port.cycle(bb_in, count, falls)
         got = (out.word, out.code, out.kpen, out.ki, out.gear)
-        if got != tuple(run):
+        if got != tuple(recorded):
             names = REPLAY_COLUMNS[2:]
             raise RunFailure(f"replay, cycle {cycle}: the logic port gives "
                              + ", ".join(f"{name} {value}" for name, value in zip(names, got))
                              + " where the run has "
-                             + ", ".join(f"{name} {value}" for name, value in zip(names, run)))
+                             + ", ".join(f"{name} {value}" for name, value in zip(names, recorded)))
     return port
 
 

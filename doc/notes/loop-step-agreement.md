@@ -23,12 +23,54 @@ The gear starts at reset release, as in every run, and ends within the first cyc
 | `word` | integral word, integer part (dout word[19:12]), 0.5 ns after the edge |
 | `code` | DAC code at the pins, 16 times the ones of `ith` plus `ibin` |
 | `kpen`, `ki`, `gear` | P-bank mask, ki and gear after the edge |
+| `bb_in` | decision that the logic takes at the edge, which is `bb` of the cycle before, and for cycle 0 the decision of the strap-loading edge |
+| `falls` | falling divider edges since the edge before, and for cycle 0 since the reset release 1 ns after the strap-loading edge |
+
+A trace without the last two columns (as written before they were added) still reads, but gives no start for the model.
 
 ## Start state and comparison
 
 The start is the state at cycle 8, the last before the step, read back from the trace (`loop::start_state`). The compared sequences run from cycle 8 to cycle 15. The figure is the largest difference between the transistor's edge differences and the other loop's over those cycles, as a share of the start error, and the start error is the transistor's edge difference at cycle 9, the first after the step (`loop::step_share`).
 
-The model is called as `python3 model/run.py step blocks.json start.json`. Its cycle 0 is cycle 8 of the run, and `step_after` is 0. The frequency error at the start word is taken from the last trim run of the whole loop, which holds the word's fraction at one half, and the trim's LSB.
+The model is called as `python3 model/run.py step blocks.json start.json`. Its cycle 0 is cycle 8 of the run, and `step_after` is 0. It starts from the logic's exact state, described in the next section.
+
+## Model start from the replayed logic
+
+The step run loads its straps at the first reference edge, with reset held, and releases reset 1 ns later. Its logic then sees no edge until cycle 0, except the divider's falling edges (four in the runs below), and at cycle 0 it takes the decision of the strap-loading edge, which the retiming flop caught on that edge's falling half. From there every edge takes the decision of the edge before.
+
+The model replays this in the logic port (`model/logic.py`). `start.json` holds the run's straps (`strap_band` to `strap_skip`) and one row a cycle from 0 to 8 (`replay`: `bb_in`, `falls`, `word`, `code`, `kpen`, `ki`, `gear`). The port starts from reset with those straps, takes each row's decision and falling edges, and must put out the row's word, code, mask, ki and gear after every edge, so it reaches cycle 8 with the run's integral word and fraction, modulator accumulators, gear history, kp and ki. A row that differs stops the comparison with the cycle and both sets of values. The trace holds no ripple count, so the model runs twice, with counts 0 and 1023, and fails when the two runs differ in any flop.
+
+From cycle 8 the port takes the model's own decisions, and the physics is the model's noiseless loop with the DAC lag carried through the replayed codes. Nothing is taken from the run after cycle 8. The DCO's frequency at a code comes from the two trim runs of the whole loop:
+
+- The trims hold the DAC at the strap code itself, since their logic takes no edge after the reset. `freq_error_hz` is therefore the frequency less 4.0 GHz at the code equal to the start word, and the model follows the band's tuning slope from there.
+- The ring is still settling when a trim reads it (14 to 18 ns after the start). `loop::settled_frequency` reads the trim's lane 0 over its last three divider periods (16 ring periods each, so the divider's load ripple drops out), takes the steps between them as geometric and extrapolates. A ratio of one half or more fails. At ss the steps were 19.2 and 2.3 MHz (ratio 0.12), which moves both trims up by 0.32 MHz; at tt they were settled within 0.1 MHz.
+- The word's frequency lies on the secant of the two settled trims (`loop::code_frequency`).
+
+### Attempts
+
+Computed outside the bench on the traces, trim tables and block measurements of the whole sign-off run (schematic), with the bench's own procs and its model section (the step run's `loop.dat` read again by `loop::trace`). Each row adds one change to the row above it.
+
+| start of the model | tt, % | ss, % |
+|---|---|---|
+| before: fraction centred, modulator from zero, trim taken at word + 1/2 | 25.21 | 54.25 |
+| logic replayed from reset, trim still at word + 1/2 | 26.50 | 54.25 |
+| trim at the strap code | 3.85 | 42.45 |
+| trims extrapolated to where the ring settles | 4.44 | 5.06 |
+
+The replay alone changed little, because at cycle 8 the gear had just ended with whole-LSB steps, so the fraction was one half in fact, and the modulator's state moves the code by one LSB in single cycles only. The largest cause at tt was the trim's code. Taken at word + 1/2, the model's DCO sat half an LSB slow (0.26 ps a cycle at 0.51 MHz an LSB), which made its up moves too large and its down moves too small, so it came back ahead of the transistors and dithered out of phase with them. At ss, where the gear ran through all 16 cycles, the run's moves in cycles 0 to 7, before the start, lay 0.2 to 0.8 ps a cycle below what the model's DCO and P unit give for the same codes and decisions, with either decision, which pointed at the frequency rather than the P unit. The trims' own tables showed the ring still rising when they were read.
+
+With both changes the sequences over cycles 8 to 15 were:
+
+| corner | run | sequence (ps) |
+|---|---|---|
+| tt | transistors | 2.521 -8.809 -6.784 -4.557 -2.051 0.582 -0.861 1.544 |
+| tt | loop model | 2.521 -8.771 -6.661 -4.607 -2.127 0.410 -1.252 1.228 |
+| ss | transistors | -1.398 -8.282 -4.964 -1.331 2.902 0.960 -1.837 1.675 |
+| ss | loop model | -1.398 -8.123 -4.906 -1.408 2.713 0.849 -1.522 2.094 |
+
+The largest differences (0.39 ps at tt, 0.42 ps at ss) lie in the dither after the return, now in phase at both corners. The bench itself has not been run with these changes, and the step run's deck is the same as before.
+
+The behavioural loop still takes the trim's frequency as at word + 1/2 and unsettled (`loop_frequency` in the bench), so its start carries the same half LSB and, at ss, the same 0.3 MHz. `loop::trim` itself reads the ss ring before it has settled, which leaves the trimmed strap about one LSB high there.
 
 The logic in `d_cosim` cannot be loaded with its gear ended, so the behavioural loop starts from reset with the run's straps and is brought to the run's state at cycle 8 in three stages (`beh::follow`, 0.25 ps largest step, 17 cycles a run):
 
