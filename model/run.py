@@ -465,7 +465,12 @@ def step_response(blocks_path, start_path, out=sys.stdout):
     if not (0 <= int(start["code"]) <= 255 and 1 <= int(start["word"]) <= 253):
         raise loop.ParameterError(f"{start_path}: word or code out of range")
     rows = replay_rows(start, start_path)
-    runs = [step_sequence(blocks, start, rows, count) for count in COUNTS]
+    runs = [step_sequence(blocks, start, rows, COUNTS[0])]
+    for count in COUNTS[1:]:
+        try:
+            runs.append(step_sequence(blocks, start, rows, count))
+        except RunFailure as error:
+            raise RunFailure(f"the logic read the ripple count, which the trace does not hold ({error})") from error
     if any(run != runs[0] for run in runs[1:]):
         raise RunFailure("the logic read the ripple count, which the trace does not hold")
     for cycle, error, bbq, word, kpen in runs[0][0]:
