@@ -68,7 +68,9 @@ With both changes the sequences over cycles 8 to 15 were:
 | ss | transistors | -1.398 -8.282 -4.964 -1.331 2.902 0.960 -1.837 1.675 |
 | ss | loop model | -1.398 -8.123 -4.906 -1.408 2.713 0.849 -1.522 2.094 |
 
-The largest differences (0.39 ps at tt, 0.42 ps at ss) lie in the dither after the return, now in phase at both corners. The bench itself has not been run with these changes, and the step run's deck is the same as before.
+The largest differences (0.39 ps at tt, 0.42 ps at ss) lie in the dither after the return, now in phase at both corners.
+
+The loop bench with these changes (`signoff sim signoff/sairo.toml loop --corner tt`, and the same at ss side by side, schematic, 67 minutes of wall time each) gave `model_step_err_pct` = 4.44 at tt and 5.06 at ss, the same as outside it. Its step runs repeated the whole sign-off run's sequences to the last digit, since the deck is unchanged, and the new trace columns gave a decision of 1 at the strap-loading edge and four divider falls before cycle 0 at both corners. `beh_step_err_pct` stayed at 53.08 and 77.82.
 
 The behavioural loop still takes the trim's frequency as at word + 1/2 and unsettled (`loop_frequency` in the bench), so its start carries the same half LSB and, at ss, the same 0.3 MHz. `loop::trim` itself reads the ss ring before it has settled, which leaves the trimmed strap about one LSB high there.
 
