@@ -10,24 +10,26 @@ Nbase vr vbp vdd vdd pmos_slvt l=40n nfin=1940 ; band 0 at integral zero near 2.
 
 * BANDS
 * Band cells switch their gate between vdd and vbp. They only move during band search, so the
-* charge their gates return to vbp is allowed for.
+* charge their gates return to vbp is allowed for. The channel noise of a selected NMOS pass device
+* appears on the cell gate as 4kT times its on-resistance, which the cell turns into current
+* noise on vr, so the pass devices are sized with the cell and far above what speed needs.
 Npg5 gate5 band5 vdd vdd pmos_lvt l=20n nfin=4 ; turns the cell off within a few ns, lvt keeps leakage out of vbp
-Nng5 gate5 band5 vbp vss nmos_slvt l=20n nfin=32 ; only 0.2 V of drive at ss, sized so the cell gate follows vbp within 1 ns
+Nng5 gate5 band5 vbp vss nmos_slvt l=20n nfin=1024 ; one fin for every 3.4 cell fins keeps its on-resistance noise under the bias
 Nband5 vr gate5 vdd vdd pmos_slvt l=40n nfin=3520 ; 32 band steps of 110 LSB, about 55 MHz each at 4 GHz
 Npg4 gate4 band4 vdd vdd pmos_lvt l=20n nfin=4 ; turns the cell off within a few ns, lvt keeps leakage out of vbp
-Nng4 gate4 band4 vbp vss nmos_slvt l=20n nfin=16 ; only 0.2 V of drive at ss, sized so the cell gate follows vbp within 1 ns
+Nng4 gate4 band4 vbp vss nmos_slvt l=20n nfin=512 ; one fin for every 3.4 cell fins keeps its on-resistance noise under the bias
 Nband4 vr gate4 vdd vdd pmos_slvt l=40n nfin=1760 ; 16 band steps of 110 LSB, about 55 MHz each at 4 GHz
 Npg3 gate3 band3 vdd vdd pmos_lvt l=20n nfin=4 ; turns the cell off within a few ns, lvt keeps leakage out of vbp
-Nng3 gate3 band3 vbp vss nmos_slvt l=20n nfin=8 ; only 0.2 V of drive at ss, sized so the cell gate follows vbp within 1 ns
+Nng3 gate3 band3 vbp vss nmos_slvt l=20n nfin=256 ; one fin for every 3.4 cell fins keeps its on-resistance noise under the bias
 Nband3 vr gate3 vdd vdd pmos_slvt l=40n nfin=880 ; 8 band steps of 110 LSB, about 55 MHz each at 4 GHz
 Npg2 gate2 band2 vdd vdd pmos_lvt l=20n nfin=2 ; turns the cell off within a few ns, lvt keeps leakage out of vbp
-Nng2 gate2 band2 vbp vss nmos_slvt l=20n nfin=4 ; only 0.2 V of drive at ss, sized so the cell gate follows vbp within 1 ns
+Nng2 gate2 band2 vbp vss nmos_slvt l=20n nfin=128 ; one fin for every 3.4 cell fins keeps its on-resistance noise under the bias
 Nband2 vr gate2 vdd vdd pmos_slvt l=40n nfin=440 ; 4 band steps of 110 LSB, about 55 MHz each at 4 GHz
 Npg1 gate1 band1 vdd vdd pmos_lvt l=20n nfin=2 ; turns the cell off within a few ns, lvt keeps leakage out of vbp
-Nng1 gate1 band1 vbp vss nmos_slvt l=20n nfin=4 ; only 0.2 V of drive at ss, sized so the cell gate follows vbp within 1 ns
+Nng1 gate1 band1 vbp vss nmos_slvt l=20n nfin=64 ; one fin for every 3.4 cell fins keeps its on-resistance noise under the bias
 Nband1 vr gate1 vdd vdd pmos_slvt l=40n nfin=220 ; 2 band steps of 110 LSB, about 55 MHz each at 4 GHz
 Npg0 gate0 band0 vdd vdd pmos_lvt l=20n nfin=2 ; turns the cell off within a few ns, lvt keeps leakage out of vbp
-Nng0 gate0 band0 vbp vss nmos_slvt l=20n nfin=4 ; only 0.2 V of drive at ss, sized so the cell gate follows vbp within 1 ns
+Nng0 gate0 band0 vbp vss nmos_slvt l=20n nfin=32 ; one fin for every 3.4 cell fins keeps its on-resistance noise under the bias
 Nband0 vr gate0 vdd vdd pmos_slvt l=40n nfin=110 ; 1 band steps of 110 LSB, about 55 MHz each at 4 GHz
 
 * INTEGRAL
