@@ -16,6 +16,7 @@ include tests/noise/noise.mk
 # MAIN JOB
 # The whole transistor loop at the typical corner, with its lock figures.
 loop: cosim
+	@echo "loop bench at tt: about an hour; its figures grow in build/signoff/sairo.sim.loop/spec/loop/tt/command.log"
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 
 # TESTS
@@ -41,6 +42,9 @@ plots:
 	  --title "DCO bands at tt through the lane buffers (schematic, dco bench)"
 	python3 model/plots.py lock $(RUNS)/loop/tt/run/errors.txt doc/plots/lock_transient.png \
 	  --title "Whole transistor loop at tt, N = 16 (schematic, loop bench)"
+	python3 model/noise.py plot $(RUNS)/model/ss/noise_measured.json doc/plots/phase_noise_ss.png \
+	  "DCO phase noise by source, ss, 4.0 GHz (estimate, schematic)"
+	python3 model/run.py plots $(RUNS)/model/ss/blocks.json $(RUNS)/model/ss/noise.json doc/plots/model_lock_ss.png
 
 clean:
 	rm -rf build
