@@ -99,15 +99,19 @@ module tb_logic;
 
   // MONITOR
   // Rules that hold at every edge are counted here and judged once at the end.
-  int  ceiling = 29;                  // STEP reset value of the kp ceiling
+  int  ceiling = 13;                  // STEP reset value of the kp ceiling
   bit  monitor_on = 1'b0;
   int  counting_with_sw = 0;
   int  kpen_errors = 0;
   logic [6:0] kp_last = 7'd0;
+  logic       kp_loaded = 1'b0;       // a preset load (reset, start, KP write, failure) at this edge
   int  bias_off = 0;
   int  divide_errors = 0;
   int  edges = 0;
   logic [4:0] strap_n_now = 5'd16;   // N set by the straps or the last accepted write
+
+  // Taken before the edge's updates, as the load that the edge makes
+  always @(posedge clk) kp_loaded = dut.u_pico.kp_reload;
 
   always @(posedge clk) begin
     #0.1;
@@ -119,7 +123,7 @@ module tb_logic;
       if (fc_en && state >= 4'd5 && 2 * int'(m) + int'(sw) != int'(strap_n_now)) counting_with_sw++;
       if (!gear && kpen != 7'd0 && kpen != kp && kpen != kp_last) kpen_errors++;
       // A preset may sit above the ceiling, but PICO never raises kp past it.
-      if (!gear && int'(kp) > ceiling && kp > kp_last) kpen_errors++;
+      if (!gear && int'(kp) > ceiling && kp > kp_last && !kp_loaded) kpen_errors++;
       if (!bias_en) bias_off++;
       if (lock && analog.divide != int'(strap_n_now)) divide_errors++;
     end
@@ -200,7 +204,7 @@ module tb_logic;
     strap_n = n;
     strap_skip = skip;
     strap_n_now = n;
-    ceiling = 29;
+    ceiling = 13;
     analog.ref_run = 1'b1;
     analog.ring_sigma = RING_SIGMA;
     analog.det_sigma = DET_SIGMA;
@@ -413,8 +417,15 @@ module tb_logic;
   task automatic pico_case(input logic [6:0] start_kp);
     int          took;
     logic [13:0] codes;
+    logic [15:0] data;
     codes = skip_codes(16);
     start_core(codes[13:8], codes[7:0], start_kp, 10'd64, 2'd0, 5'd16, 1'b1);
+
+    // The lag-1 zero of this analog lies above the reset ceiling, so the ceiling is lifted
+    // to let PICO reach it. The stop at a ceiling has its own case.
+    read_reg(STEP, data);
+    write_reg(STEP, data | (16'h7f << STEP_CEILING));
+    ceiling = 127;
     cycles(30000);
     check(kp >= 7'd8 && kp <= 7'd40, $sformatf("PICO from kp %0d: kp settles at %0d", start_kp, kp));
     observe(8192);
@@ -506,7 +517,7 @@ module tb_logic;
     read_reg(KI, data);
     check(data[9:0] == 10'd517, $sformatf("KI resets to the strap (%0d)", data[9:0]));
     read_reg(STEP, step_reset);
-    check(step_reset[STEP_CEILING+:7] == 7'd29, $sformatf("STEP resets with the kp ceiling at 29 (%h)", step_reset));
+    check(step_reset[STEP_CEILING+:7] == 7'd13, $sformatf("STEP resets with the kp ceiling at 13 (%h)", step_reset));
     write_reg(CTRL, ctrl_word(2'd1, 5'd15, 1'b1, 1'b0));
 
     // each writable field both ways

@@ -13,7 +13,7 @@ module tb_record;
   localparam logic [2:0] STEP    = 3'h6;
   localparam logic [2:0] LOCKCFG = 3'h7;
 
-  localparam logic [15:0] STEP_RESET = {2'd2, 7'd29, 2'd1, 2'd0, 3'd4};
+  localparam logic [15:0] STEP_RESET = {2'd2, 7'd13, 2'd1, 2'd0, 3'd4};
   localparam int RESET_EDGES = 8;
 
   function automatic logic [15:0] ctrl_word(input logic [1:0] mode, input logic [4:0] n,
