@@ -155,7 +155,7 @@ module tb_record;
   // The replay cannot place a divider edge that falls on a reference edge, so the run stops
   // at one. This seed gives a run without one, and a change to the loop's course can call
   // for another.
-  initial analog.seed = 64'h5a17_0c0f_fee1_2028;
+  initial analog.seed = 64'h5a17_0c0f_fee1_2029;
 
   // RESET
   // Released by the last edge that samples it low, so every divider edge after that edge

@@ -34,7 +34,7 @@ module tb_sairo_core;
   localparam logic [2:0] STEP    = 3'h6;
   localparam logic [2:0] LOCKCFG = 3'h7;
 
-  localparam logic [15:0] STEP_RESET    = 16'h8ea4;   // ratio 16, ceiling 29, gear 1, rates 4/+0
+  localparam logic [15:0] STEP_RESET    = 16'h86a4;   // ratio 16, ceiling 13, gear 1, rates 4/+0
   localparam logic [15:0] LOCKCFG_RESET = 16'hf8f4;   // limit 1023, 6 changes, run 63, window 64
 
   function automatic logic [15:0] ctrl(input logic [1:0] mode, input logic start,
@@ -447,7 +447,7 @@ module tb_sairo_core;
     @(posedge clk);
     #0.5;
     release_reset;
-    check(kp == 7'd40 && ki == 10'd600 && dut.kp_ceiling == 7'd29,
+    check(kp == 7'd40 && ki == 10'd600 && dut.kp_ceiling == 7'd13,
           $sformatf("one reset edge loads kp %0d and ki %0d under the reset ceilings", kp, ki));
 
     start(6'h00, 8'd100, 7'd10, 10'd1000, 2'd0, 5'd12);
@@ -796,7 +796,7 @@ module tb_sairo_core;
     repeat (2000) step(1'b0);
     check(kp == 7'd20 && ki == 10'd40 && kpen == 7'd20, "track strap keeps kp and ki");
 
-    start(6'h10, 8'd100, 7'd20, 10'd40, 2'd0, 5'd14);
+    start(6'h10, 8'd100, 7'd8, 10'd40, 2'd0, 5'd14);
     release_reset;
     no_slip;
     leave_gear;
@@ -805,7 +805,7 @@ module tb_sairo_core;
     kp_before = kp;
     ki_before = ki;
     repeat (5000) step(1'b0);
-    check(kp_before > 7'd20 && kp == kp_before && ki == ki_before && kpen == kp,
+    check(kp_before > 7'd8 && kp == kp_before && ki == ki_before && kpen == kp,
           $sformatf("track by CTRL freezes kp at %0d and ki at %0d", kp, ki));
 
     // PICO DIRECTIONS
@@ -911,7 +911,7 @@ module tb_sairo_core;
 
     // CEILING AND PRESETS
     // At the reset STEP a preset of 64 is kept through the pull-in, PICO walks it down to
-    // the ceiling of 29 and never above, and a preset of 10 rises to the ceiling and stops.
+    // the ceiling of 13 and never above, and a preset of 10 rises to the ceiling and stops.
     start(6'h10, 8'd100, 7'd64, 10'd64, 2'd0, 5'd14);
     release_reset;
     write_reg(LOCKCFG, lockcfg(4'd4, 6'd63, 3'd6, 3'd7));
@@ -932,10 +932,10 @@ module tb_sairo_core;
       kp_before = kp;
       b = b ^ chance(60);
       step(b);
-      if (kp > kp_before && kp > 7'd29) count++;
-      if (late == 0 && kp <= 7'd29) late = i + 1;
+      if (kp > kp_before && kp > 7'd13) count++;
+      if (late == 0 && kp <= 7'd13) late = i + 1;
     end
-    check(count == 0 && late > 0 && kp <= 7'd29 && !cal_failed,
+    check(count == 0 && late > 0 && kp <= 7'd13 && !cal_failed,
           $sformatf("PICO walks kp down to the ceiling (at update %0d, %0d rises above it, kp %0d)",
                     late, count, kp));
     peak = 0;
@@ -946,8 +946,8 @@ module tb_sairo_core;
       end
       b = ~b;
     end
-    check(peak == 29 && kp == 7'd29 && kp_at_ceiling,
-          $sformatf("runs of equal samples then stop kp at the ceiling of 29 (peak %0d)", peak));
+    check(peak == 13 && kp == 7'd13 && kp_at_ceiling,
+          $sformatf("runs of equal samples then stop kp at the ceiling of 13 (peak %0d)", peak));
 
     start(6'h10, 8'd100, 7'd10, 10'd64, 2'd0, 5'd14);
     release_reset;
@@ -963,7 +963,7 @@ module tb_sairo_core;
       end
       b = ~b;
     end
-    check(peak == 29 && kp == 7'd29 && kp_at_ceiling,
+    check(peak == 13 && kp == 7'd13 && kp_at_ceiling,
           $sformatf("a preset under the ceiling rises no higher than it (peak %0d)", peak));
 
     // KI CEILING RELATIVE TO KP
@@ -1172,7 +1172,7 @@ module tb_sairo_core;
     check(dut.lock_window == 8'd64 && dut.lol_run == 8'd63 && dut.gear_changes == 3'd6 &&
           dut.gear_limit == 10'd1023, "LOCKCFG reset fields");
     check(dut.kp_rate == 3'd4 && dut.ki_rate == 2'd0 && dut.gear_step == 2'd1 &&
-          dut.kp_ceiling == 7'd29 && dut.ki_ratio == 2'd2, "STEP reset fields");
+          dut.kp_ceiling == 7'd13 && dut.ki_ratio == 2'd2, "STEP reset fields");
     release_reset;
 
     write_reg(STEP, 16'h5a3c);
@@ -1200,7 +1200,7 @@ module tb_sairo_core;
     step(1'b0);
     read_reg(KP, data);
     check(data == 16'd90 && !kp_at_ceiling, $sformatf("KP write above the ceiling is kept (%0d)", data));
-    write_reg(KP, 16'd29);
+    write_reg(KP, 16'd13);
     step(1'b0);
 
     read_reg(STATUS, word_before[15:0]);
