@@ -33,14 +33,14 @@ RTL simulation gives the logic no clock-to-output delay, so the model delivers t
 | Frequency jumps at N = 16 | +12 and -12 MHz, then -40 and -80 MHz each from a fresh lock: loss of lock flagged, lock cleared, lock regained and held, band kept, or after the larger jumps the nearest band for the moved DCO |
 | Hold | word frozen, modulator still running, P bank parked, bb constant past the loss-of-lock run, loss of lock flagged, no reacquisition, leaving hold reacquires |
 | Track | `kp` and `ki` frozen over 20,000 cycles, then `kp` moves once calibrate is set |
-| PICO | from `kp` = 1 and `kp` = 64: `kp` settles within 8 to 40, lag-1 autocorrelation of bb within ±0.1 over 8192 cycles, lock held, no failure |
+| PICO | from `kp` = 1 and `kp` = 64 with the ceiling lifted to 127, since this analog's lag-1 zero lies above the reset ceiling: `kp` settles within 8 to 40, lag-1 autocorrelation of bb within ±0.1 over 8192 cycles, lock held, no failure |
 | Ceiling | ceiling written to 10 from a start at 4: `kp` stops there, flagged, not failed |
 | No noise | calibration fails (`kp` pushed into its floor), strap gains restored, STATUS shows it, lock held |
 | Wrong P sign | calibration fails or lock is withheld |
 | Registers | reset values from two strap sets, LOCKCFG and STEP in two patterns, KP, KI, BAND and INTEG written and read, CTRL fields, STATUS read-only and following the flags |
 | N out of range | 11, 17, 0 and 31 refused and flagged with lock kept, a legal write clears the flag, N from 14 to 13 relocks at the right band |
 | Reference stop | missing reference and lock cleared 100 cycles after the stop, lock regained and the flag cleared when it returns |
-| Every edge | `sw` low while a search counts and the divider at N while the lock check counts, `kpen` at 0, 0x7f in the gear or `kp` never raised past the ceiling by PICO, bias on, divider at N in lock, thermometer well formed |
+| Every edge | `sw` low while a search counts and the divider at N while the lock check counts, `kpen` at 0, 0x7f in the gear or `kp` never raised past the ceiling except by a preset load (reset, start, KP write or failed calibration), bias on, divider at N in lock, thermometer well formed |
 
 ## Bench script
 
@@ -73,6 +73,8 @@ From `signoff sim signoff/sairo.toml logic --corner tt` and `... reset --corner 
 | 16 | 503 | 29 | 30 |
 
 Jumps of +12 and -12 MHz at N = 16 relock in 457 and 454 cycles on the same band. Jumps of -40 and -80 MHz relock in 581 and 593 cycles through band search, at band 30 and 31. PICO took `kp` from 1 to 17 and from 64 to 19, with the lag-1 autocorrelation of bb at -0.004 and -0.001 over the next 8192 cycles. With the P path of the wrong sign lock stays clear on all 2000 observed edges.
+
+With the reset ceiling at 13 the same bench gave `logic.checks` 473 and `logic.failures` 6 (loop 130 and 0, core 198 and 6, sequencer 145 and 0). The six are checks of the core self-check written for the ceiling of 29 (note "PICO's kp ceiling bounds rises only", section Checks). Before the loop testbench lifted the ceiling in its PICO case, PICO stopped at 13 with the lag-1 autocorrelation of bb at 0.17, and the every-edge rule counted the reload of a preset of 24 after a failed calibration and of 20 after a new N as rises past the ceiling. With the ceiling lifted PICO took `kp` from 1 to 17 and from 64 to 18, with the lag-1 autocorrelation at -0.003 and -0.001. With the ceiling rule removed from a copy of `sairo_pico`, the every-edge rule counted 1401 rises and the ceiling case failed.
 
 ## Failures found and mended
 

@@ -91,7 +91,7 @@ The port is synchronous. A write takes `reg_addr` and `reg_wdata` at the edge wh
 | STEP | 0x6 | `kp_rate` | 2:0 | 4 | RW | at the next edge |
 | | | `ki_rate` | 4:3 | 0 | RW | at the next edge |
 | | | `gear_step` | 6:5 | 1 | RW | at the next edge |
-| | | `kp_ceiling` | 13:7 | 29 | RW | at the next edge |
+| | | `kp_ceiling` | 13:7 | 13 | RW | at the next edge |
 | | | `ki_ratio` | 15:14 | 2 (`ki` <= 16 `kp`) | RW | at the next edge |
 | LOCKCFG | 0x7 | lock window / 16 | 3:0 | 4 (64 cycles) | RW | at the next edge |
 | | | (loss-of-lock run - 3) / 4 | 9:4 | 15 (63) | RW | at the next edge |
@@ -102,7 +102,7 @@ The port is synchronous. A write takes `reg_addr` and `reg_wdata` at the edge wh
 - A restart (a start, or an accepted write of a new N) starts band search, or with skip set loads BAND into the band and INTEG into the word and runs the gear. It also loads the KP and KI presets into PICO and clears `cal_failed` and `cal_done`.
 - A KP or KI write loads the gain at the next edge in every mode, and the written value is also the gain kept on a failure. A KP write of 0 reads back as 1, and a KI write outside its limits reads back clamped. A KP write above the ceiling is kept.
 - The lock window is the field times 16, and the loss-of-lock run is the field times 4 plus 3, so the run can be set to 255, which never slips. The gear limit is the field times 128 plus 127.
-- The `kp_rate` of 4, the ceiling of 29, the loss-of-lock run of 63 and the gear closure on 6 changes come from the loop model with the first measured blocks and noise (notes "PICO's kp ceiling bounds rises only", "Loss of lock from noise alone at a lower kp" and "PICO's ki converges in tens of millions of cycles"). The ki ratio of 16 and the lock window are provisional until the model sets them from the peaking and lock rows.
+- The `kp_rate` of 4, the loss-of-lock run of 63 and the gear closure on 6 changes come from the loop model with the first measured blocks and noise, and the ceiling of 13 from the loop model with the blocks and noise of the lower-noise bias (notes "PICO's kp ceiling bounds rises only", "Loss of lock from noise alone at a lower kp" and "PICO's ki converges in tens of millions of cycles"). The ki ratio of 16 and the lock window are provisional until the model sets them from the peaking and lock rows.
 - Track freezes `kp` and `ki`. Hold freezes the word and parks `kpen` at 0, and the sequencer reacquires when hold ends.
 
 ## Observation outputs
@@ -133,7 +133,7 @@ The testbench `tests/rtl/tb_sairo_core.sv` runs the core with the sequencer in s
 - the one-cycle latency, both rails without wrap, the DSM mean over 4096 cycles at seven words
 - hold from reset and by CTRL, leaving hold, track from reset and by CTRL
 - PICO's directions, its rates from STEP, the kp ceiling (4700 updates at it without failure, leaving it, a lowered ceiling that stops rises and leaves the walk down to PICO, a ceiling of 0), the ki limit relative to `kp`, and in track a ceiling of 5 leaving `kp` at 20
-- the ceiling rule at the reset STEP: a preset of 64 kept through the gear, held at 64 by 200 equal samples, walked down to 29 by noisy samples that change 60 % of the time with no rise above the ceiling, then held at 29 by runs of equal samples, and a preset of 10 rising to 29 and no further
+- the ceiling rule at the reset STEP: a preset of 64 kept through the gear, held at 64 by 200 equal samples, walked down to 29 by noisy samples that change 60 % of the time with no rise above the ceiling, then held at 29 by runs of equal samples, and a preset of 10 rising to 29 and no further (written for the former reset ceiling of 29, and failing at 13 until it is brought up to date)
 - calibration failure at the kp floor, the window dropped off the floor (3000 updates, 100 equal samples, 3000 more), noisy pushes into the kp floor, the ki floor and the ki top rail that must fail, `kp` and `ki` at their floors moving away that must not (`ki` at 1 with lag-2 correlation +0.6, and +0.2 over two windows), register gains kept on failure, a start after failure
 - `cal_done` at exactly 65536 updates and its clearing by a start
 - every register read after reset, written and read back, STATUS ignoring writes, N of 11 and 17 refused and flagged, a new N restarting once and the same N not at all, mode 3
