@@ -76,6 +76,19 @@ All with the ceiling at 13, same files and command with `--step ki_ratio=N`. We 
 
 The Kp-only case with a 20 MHz flicker corner now walks `kp` down from 64 to the ceiling, since its own zero lies above it, and ends far above the grid's least, as the `kp_only_flicker` row asks. The temperature ramps lost lock once at each corner with the ceiling of 13, against none at tt and ss with 29 (and one at ff). The count moved between 0 and 1 from one ceiling code to the next without a trend (tt 0 at 12, 1 at 13, 0 at 14), and its cause is still open.
 
+These runs came before the logic switched in the whole P bank on a long run in lock (note "Lock lost in the model's temperature ramps"). With that rule in the logic and in the kernel, the same block and noise files and `--step kp_ceiling=13` gave no loss of lock in the temperature ramps at any corner, and moved the other figures a little:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| `jitter_ps` | 0.6445 | 0.7062 | 0.6021 |
+| `pico_excess_pct` | 4.70 | 9.60 | 2.60 |
+| `kponly_fc20m_excess_pct` | 163.5 | 254.6 | 91.1 |
+| `kponly_fc1k_excess_pct` | 2.17 | 6.68 | 1.26 |
+| `lock_time_us` | 2.43 | 2.36 | 2.05 |
+| `bw_mhz` | 22.07 | 16.47 | 22.71 |
+| temperature ramps: lock lost, band searches | 0, 0 | 0, 0 | 0, 0 |
+| supply steps: lock lost | 2 | 2 | 2 |
+
 ## Checks
 
 The core self-check has a case for the rule at the reset STEP: a preset of 64 is kept through the gear and held by equal samples, noisy samples walk it down to the ceiling with no rise above it, and a preset of 10 rises to the ceiling and no further. It was written for the ceiling of 29 and has not been brought to 13, so the logic bench fails six of its checks (STEP reset value and fields, the two ceiling checks, a reset edge that loads `kp` 40 under the reset ceiling, and track by CTRL, which needs `kp` to rise past 20). The record of the logic port test holds a KP write of 64 and a start in calibrate mode, after which `kp` fell to 15 in 4000 cycles, and the kernel test walks a preset of 64 down to the ceiling and then pushes it against it.
