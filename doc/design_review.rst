@@ -241,8 +241,9 @@ corner runs and are listed as pending until those exist.
        the logic steps the band by one, moves the word by a stored band step (BAND[15:8], 115
        LSB) and runs the gear for 32 cycles with loss of lock held.
      - ``model`` bench drift rows and the sequencer and core self-checks. The temperature ramps
-       keep the band (no band search) but lost lock once at tt and twice at ss, and a 5 %
-       supply step (18 MHz at tt) loses lock at every corner, so both rows are pending.
+       keep the band and lock at every corner, since a long run of equal decisions in lock
+       switches in the whole P bank (``logic`` bench case). A 5 % supply step (17 MHz at tt)
+       still loses lock at every corner, so that row is pending.
    * - F12
      - With ``vr`` free the P path was thought to hold only half its static step, so a 10 MHz
        leftover after the searches would take about 1900 cycles.
@@ -261,5 +262,6 @@ corner runs and are listed as pending until those exist.
      - The transistor loop run passes 30 CPU minutes a corner with the new devices and the step.
      - medium
      - The phase step is a separate 16-cycle run started in lock, beside the lock run.
-     - ``loop`` bench prints ``cpu_minutes`` and ``step_cpu_minutes``. The lock run still takes
-       more than 30 CPU minutes and the two-run scheme is not built, so the item is pending.
+     - ``loop`` bench prints ``cpu_minutes`` and ``step_cpu_minutes``. The lock run and the step
+       run together still take more than 30 CPU minutes a corner and the two-run scheme is not
+       built, so the item is pending.

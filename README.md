@@ -43,57 +43,57 @@ Every figure below is from the schematic (transistor netlists with estimated wir
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | Lowest band frequency (GHz) | at most 3.0 | 2.288 | 2.230 | 2.279 | dco |
-| Highest band frequency (GHz) | at least 4.0 | 5.706 | 4.968 | 6.023 | dco |
-| Least band overlap (% of a step) | at least 25 | 122.4 | 116.6 | 124.0 | dco |
-| Band step near 4 GHz (MHz) |  | 55.6 | 40.2 | 62.0 | dco |
+| Highest band frequency (GHz) | at least 4.0 | 5.706 | 4.969 | 6.023 | dco |
+| Least band overlap (% of a step) | at least 25 | 122.8 | 118.2 | 123.8 | dco |
+| Band step near 4 GHz (MHz) |  | 55.6 | 39.9 | 61.8 | dco |
 | Integral LSB near 4 GHz (MHz) |  | 0.49 | 0.34 | 0.55 | dco |
 | Integral range near 4 GHz (MHz) |  | 124 | 87 | 140 | dco |
-| P unit (ppm), static |  | 15.6 | 13.6 | 17.7 | dco |
-| Mean shift over kpen codes (ppm) |  | 7.0 | 6.2 | 13.2 | dco |
+| P unit (ppm), static |  | 15.5 | 13.7 | 18.1 | dco |
+| Mean shift over kpen codes (ppm) |  | 14.4 | 8.6 | 26.0 | dco |
 | Ring fails to start, latched or cold | 0 | 0 | 0 | 0 | dco |
 | `vr` at 4 GHz (V) |  | 0.433 | 0.455 | 0.422 | dco |
-| DCO current at 4 GHz (mA) |  | 6.1 | 5.8 | 7.1 | dco |
+| DCO and bias current at 4 GHz (mA) |  | 9.5 | 8.5 | 11.2 | dco |
 | Divider miscounts, N = 12 to 16 at 4.4 and 3.0 GHz | 0 | 0 | 0 | 0 | div |
 | Divider delay at N = 16 (ps) |  | 56.4 | 69.9 | 47.5 | div |
-| P unit with `vr` free (fs a reference cycle) |  | 29.5 | 25.1 | 33.7 | model |
-| df/dT at the 4 GHz codes (MHz/K) |  | -2.38 | -2.43 | -2.04 | model |
-| df/dvdd at the 4 GHz codes (MHz/V) |  | -516 | 227 | -789 | model |
-| DCO phase noise at 1 MHz, free running (dBc/Hz) |  | -81.2 | -82.3 | -81.4 | model |
-| DCO white FM (ps rms a reference cycle) |  | 1.34 | 1.17 | 1.32 | model |
-| DCO flicker corner (kHz) |  | 66 | 80 | 54 | model |
+| P unit with `vr` free (fs a reference cycle) |  | 29.6 | 25.3 | 33.9 | model |
+| df/dT at the 4 GHz codes (MHz/K) |  | -2.42 | -2.50 | -2.06 | model |
+| df/dvdd at the 4 GHz codes (MHz/V) |  | -486 | 225 | -788 | model |
+| DCO phase noise at 1 MHz, free running (dBc/Hz) |  | -91.3 | -90.8 | -92.1 | model |
+| DCO white FM (ps rms a reference cycle) |  | 0.41 | 0.44 | 0.38 | model |
+| DCO flicker corner (kHz) |  | 89 | 89 | 79 | model |
 | BBPD noise width (ps rms) |  | 0.19 | 0.27 | 0.15 | model |
-| Random jitter, 10 kHz to 100 MHz, PICO's gains (ps rms) | at most 5 (ss) | 2.03 | 1.79 | 1.86 | model |
-| PICO's converged `kp`, `ki` |  | 29, 449 | 29, 449 | 29, 449 | model |
-| Jitter above the grid's least at PICO's gains (%) | at most 10 | 23.3 | 23.1 | 14.8 | model |
-| Kp-only, 20 MHz flicker corner, above the grid (%) | at least 10 | 2921 | 4748 | 1609 | model |
-| Kp-only, 1 kHz flicker corner, above the grid (%) | at most 10 | 17.0 | 17.5 | 9.3 | model |
-| Closed-loop bandwidth (MHz) | at most 25 | 17.0 | 15.9 | 21.9 | model |
-| Closed-loop peaking (dB) | at most 3 | 1.25 | 1.09 | 1.05 | model |
-| Lock from reset, worst over N and start phase (µs) | at most 3 (ss) | 2.15 | 2.40 | 2.02 | model |
-| Losses of lock in the temperature ramps, and band searches | 0, 0 | 1, 0 | 2, 0 | 0, 0 | model |
+| Random jitter, 10 kHz to 100 MHz, PICO's gains (ps rms) | at most 5 (ss) | 0.64 | 0.71 | 0.60 | model |
+| PICO's converged `kp`, `ki` |  | 13, 162 | 13, 181 | 11, 116 | model |
+| Jitter above the grid's least at PICO's gains (%) | at most 10 | 4.7 | 9.6 | 2.6 | model |
+| Kp-only, 20 MHz flicker corner, above the grid (%) | at least 10 | 164 | 255 | 91 | model |
+| Kp-only, 1 kHz flicker corner, above the grid (%) | at most 10 | 2.2 | 6.7 | 1.3 | model |
+| Closed-loop bandwidth (MHz) | at most 25 | 22.1 | 16.5 | 22.7 | model |
+| Closed-loop peaking (dB) | at most 3 | 0.85 | 0.95 | 0.70 | model |
+| Lock from reset, worst over N and start phase (µs) | at most 3 (ss) | 2.43 | 2.36 | 2.05 | model |
+| Losses of lock in the temperature ramps, and band searches | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model |
 | Losses of lock after a 5 % supply step either way | 0 | 2 | 2 | 2 | model |
-| Lock error over the last 20 cycles, less the BBPD offset (ps) | at most 10 | 3.34 | 3.08 | no figure | loop |
-| Raw edge difference over the same cycles (ps) |  | 4.83 | 4.74 | no figure | loop |
-| Least-squares slope over the same cycles (ps a cycle) |  | -0.070 | -0.039 | no figure | loop |
+| Lock error over the last 20 cycles, less the BBPD offset (ps) | at most 10 | 2.85 | 2.98 | no figure | loop |
+| Raw edge difference over the same cycles (ps) |  | 4.35 | 4.46 | no figure | loop |
+| Least-squares slope over the same cycles (ps a cycle) |  | -0.063 | -0.008 | no figure | loop |
 | Start error of the loop run (ps) | at least 30 | 36.0 | 36.0 | no figure | loop |
-| Move of the first cycle (ps) |  | 3.30 | 2.42 | no figure | loop |
-| Reference spur at 4.0 GHz (dBc) | at most -35 | -62.4 | -58.8 | no figure | loop |
+| Move of the first cycle (ps) |  | 3.02 | 2.78 | no figure | loop |
+| Reference spur at 4.0 GHz (dBc) | at most -35 | -61.7 | -57.9 | no figure | loop |
 | BBPD offset with the counter driving it (ps) |  | 1.50 | 1.67 | no figure | loop |
 | Reference edge to `bbq` (ps) |  | 56.8 | 76.7 | no figure | loop |
-| Integral word at the first edge, and the trimmed code | | 168, 165 | 166, 163 | no figure | loop |
-| Integral word at the last edge |  | 164 | 160 | no figure | loop |
-| Gear cycles |  | 21 | 25 | no figure | loop |
+| Integral word at the first edge, and the trimmed code | | 168, 165 | 163, 160 | no figure | loop |
+| Integral word at the last edge |  | 164 | 159 | no figure | loop |
+| Gear cycles |  | 23 | 25 | no figure | loop |
 | `kp` (from `kpen`) and `ki` at the end | | 63, 64 | 64, 64 | no figure | loop |
-| Step response against the transistors, behavioural loop (% of the start error) | at most 20 | 53.1 | 77.8 | no figure | loop |
-| Step response against the transistors, loop model (% of the start error) | at most 20 | 25.2 | 54.3 | no figure | loop |
+| Step response against the transistors, behavioural loop (% of the start error) | at most 20 | 7.6 | 5.4 | no figure | loop |
+| Step response against the transistors, loop model (% of the start error) | at most 20 | 3.2 | no figure | no figure | loop |
 | Devices in the loop deck |  | 798 | 798 | no figure | loop |
-| CPU of the 40-cycle lock run and the 16-cycle step run (min) |  | 39.4, 20.1 | 38.6, 19.5 | no figure | loop |
+| CPU of the 40-cycle lock run and the 16-cycle step run (min) |  | 28.6, 13.1 | 27.7, 13.1 | no figure | loop |
 
-The whole transistor loop locks at tt and ss from a 36 ps start error with the DCO started 3 LSB fast. The acquisition gear runs 21 to 25 cycles, moves the integral word down past the trimmed code, and hands over to `kp` = 64, after which the edge difference stays within 4.8 ps of the reference edge with no measurable slope. At ff both transistor runs stop with a time step too small at a reference edge, so that corner has no loop figure (`doc/notes/loop-ff-timestep.md`).
+The whole transistor loop locks at tt and ss from a 36 ps start error with the DCO started 3 LSB fast. The acquisition gear runs 23 to 25 cycles, moves the integral word down past the trimmed code, and hands over to `kp` = 64, after which the edge difference stays within 4.5 ps of the reference edge with no measurable slope. At ff both transistor runs stop with a time step too small at a reference edge, so that corner has no loop figure (`doc/notes/loop-ff-timestep.md`).
 
-In the model, PICO converges within 6 to 8 million cycles to the `kp` ceiling of 29, which holds the bandwidth under 25 MHz at every corner, and the jitter at ss is 1.79 ps. The DCO's white noise is set by the DAC's bias mirror, about 40 times the ring's own devices, and with that much white FM the least jitter of the gain grid sits near `kp` = 54 (about 35 MHz), so the ceiling costs 15 to 23 % of jitter, more than the PICO row allows (`doc/notes/model-pico-grid.md`). Lock from reset, through bias start, band and integral search, divider release and pull-in, takes at most 2.40 µs at ss. The temperature ramps keep the band with band steps in lock, but lost lock once at tt and twice at ss, and a 5 % supply step loses lock at every corner. The 10 ps phase step on transistors returns within four cycles; the model follows it to within 25 % of the step at tt and the behavioural loop to within 53 %, against 20 % (`doc/notes/loop-step-agreement.md`).
+The DAC's bias was reworked so that its mirrored noise no longer sets the DCO's white FM (`doc/notes/dac-bias-noise-fix.md`), which fell from about 1.3 to 0.4 ps a reference cycle for 2.4 mW more at tt. In the model, PICO now converges within 7 to 10 million cycles to `kp` 13 at tt and ss, the reset ceiling that holds the bandwidth under 23 MHz at every corner, and to its own optimum of 11 at ff, and the jitter at ss is 0.71 ps, 9.6 % above the least of the gain grid (`doc/notes/pico-ceiling-rule.md`). Lock from reset, through bias start, band and integral search, divider release and pull-in, takes at most 2.43 µs. The temperature ramps keep lock and the band, with band steps in lock, because a run of equal decisions in lock past half the loss-of-lock length now switches in the whole P bank (`doc/notes/model-drift-temperature.md`). A 5 % supply step still loses lock at every corner, since the DCO moves 7.5 to 29 MHz with it (`doc/notes/model-supply-step.md`). The 10 ps phase step on transistors returns within six cycles. Started from the run's own state at the step, the behavioural loop follows it within 7.6 % (tt) and 5.4 % (ss) of the step and the model within 3.2 % at tt (`doc/notes/loop-step-agreement.md`). At ss the model's start stopped, because the trim runs' frequency steps grew where the start expects them to settle, so that corner has no model figure.
 
-The logic's own benches have no corner. The `logic` bench (Verilator, the logic closed around a behavioural analog, plus the core's and the sequencer's self-checks) made 473 checks with 0 failures, and the `reset` bench (Icarus) found 0 unknown outputs in 1035 samples, in the same sign-off run. Each of the six planted logic faults, the divider fault and the P-gating fault (`bbq` and `bbqb` swapped in the ring, which took the model's jitter at ss to 27.6 ns) failed its row in the same run (faults 8 of 8), and the verdict was SIGNOFF OPEN after 108 minutes, with every open item on the pending list. `make test` also replays a recorded Verilator run of the logic, about 98,000 reference edges, into the model's port of the logic and finds every output code equal.
+The logic's own benches have no corner. The `logic` bench (Verilator, the logic closed around a behavioural analog, plus the core's and the sequencer's self-checks) made 478 checks with 0 failures, and the `reset` bench (Icarus) found 0 unknown outputs in 1035 samples, in the same sign-off run. Each of the six planted logic faults, the divider fault and the P-gating fault (`bbq` and `bbqb` swapped in the ring, which took the model's jitter at ss to 27.1 ns) failed its row in the same run (faults 8 of 8), and the verdict was SIGNOFF OPEN after 93 minutes, with every open item on the pending list. `make test` also replays a recorded Verilator run of the logic, about 98,000 reference edges, into the model's port of the logic and finds every output code equal.
 
 The divider's reset was run by `signoff sim signoff/sairo.toml divrst` at each corner (schematic), since a whole sign-off run leaves out a bench with no row. Released at eight phases over one DCO period at 4.0 GHz, the first divider edge came 4.038 ns (tt), 4.074 ns (ss) and 4.035 ns (ff) after the release at N = 16, spread over 219 ps, and every first divider edge came N input cycles after the release, within one.
 
@@ -116,7 +116,7 @@ make        # builds the logic library and runs the whole transistor loop at typ
 make test   # builds everything, runs the unit tests and the whole sign-off run
 ```
 
-`make` runs the `loop` bench at tt through `signoff sim`: the block measurements, then the 40-cycle lock run and the 16-cycle phase-step run side by side, then the behavioural loop and the model from the step run's start. It takes about an hour with two ngspice processes of one thread each. `signoff sim` prints its table only when it ends, and while it runs the bench's figures grow in `build/signoff/sairo.sim.loop/spec/loop/tt/command.log`. `make` then ends with `make: *** Error 1`, because `signoff sim` exits with 1 whenever a row is missed, and at tt the two agreement rows of the phase step (`agree_behavioural` and `agree_model`, both on the pending list) are missed with their figures printed; every other loop row met at tt in the whole sign-off run.
+`make` runs the `loop` bench at tt through `signoff sim`: the block measurements, then the 40-cycle lock run and the 16-cycle phase-step run side by side, then the behavioural loop and the model from the step run's start. It took 50 minutes in the whole sign-off run, with two ngspice processes of one thread each. `signoff sim` prints its table only when it ends, and while it runs the bench's figures grow in `build/signoff/sairo.sim.loop/spec/loop/tt/command.log`. In the whole sign-off run every loop row was met at tt, so `signoff sim` should exit with 0 and `make` end without an error. `make` itself was not run again after the bias and the comparisons changed.
 
 `make beh` runs the behavioural loop (Verilog-A oscillator, XSPICE divider and detector, the real logic), and `make plots` redraws the PNGs in `doc/plots/` from the last runs.
 

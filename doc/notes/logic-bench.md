@@ -75,7 +75,7 @@ From `signoff sim signoff/sairo.toml logic --corner tt` and `... reset --corner 
 
 Jumps of +12 and -12 MHz at N = 16 relock in 457 and 454 cycles on the same band. Jumps of -40 and -80 MHz relock in 581 and 593 cycles through band search, at band 30 and 31. PICO took `kp` from 1 to 17 and from 64 to 19, with the lag-1 autocorrelation of bb at -0.004 and -0.001 over the next 8192 cycles. With the P path of the wrong sign lock stays clear on all 2000 observed edges.
 
-With the reset ceiling at 13 the same bench gave `logic.checks` 473 and `logic.failures` 6 (loop 130 and 0, core 198 and 6, sequencer 145 and 0). The six are checks of the core self-check written for the ceiling of 29 (note "PICO's kp ceiling bounds rises only", section Checks). Before the loop testbench lifted the ceiling in its PICO case, PICO stopped at 13 with the lag-1 autocorrelation of bb at 0.17, and the every-edge rule counted the reload of a preset of 24 after a failed calibration and of 20 after a new N as rises past the ceiling. With the ceiling lifted PICO took `kp` from 1 to 17 and from 64 to 18, with the lag-1 autocorrelation at -0.003 and -0.001. With the ceiling rule removed from a copy of `sairo_pico`, the every-edge rule counted 1401 rises and the ceiling case failed.
+With the reset ceiling at 13 the same bench first gave `logic.checks` 473 and `logic.failures` 6 (loop 130 and 0, core 198 and 6, sequencer 145 and 0). The six were checks of the core self-check written for the ceiling of 29, which now use 13, and with the long-run case added the bench gave 478 checks and no failure (`signoff sim signoff/sairo.toml logic --corner tt`, and the whole sign-off run). Before the loop testbench lifted the ceiling in its PICO case, PICO stopped at 13 with the lag-1 autocorrelation of bb at 0.17, and the every-edge rule counted the reload of a preset of 24 after a failed calibration and of 20 after a new N as rises past the ceiling. With the ceiling lifted PICO took `kp` from 1 to 17 and from 64 to 18, with the lag-1 autocorrelation at -0.003 and -0.001. With the ceiling rule removed from a copy of `sairo_pico`, the every-edge rule counted 1401 rises and the ceiling case failed.
 
 ## Failures found and mended
 

@@ -158,3 +158,18 @@ The behavioural loop met the step in the wrong gear state in both runs (see the 
 |---|---|---|---|
 | tt | 2.521 -8.612 -6.588 -4.502 -1.936 0.634 -0.988 1.516 | 0.218 | 2.24 |
 | ss | -1.398 -8.428 -5.325 -1.885 2.233 0.438 -2.157 1.153 | 0.636 | 8.08 |
+
+## Whole sign-off run with the lower-noise bias
+
+The next whole sign-off run (schematic, fresh clone, with the lower-noise bias, the replayed starts of both loops and the settled trims) gave the sequences below over cycles 8 to 15, in ps less the offset.
+
+| corner | run | sequence | largest difference, % of the start error |
+|---|---|---|---|
+| tt | transistors | 0.650 -10.438 -8.748 -6.813 -4.412 -2.012 0.125 2.588 | |
+| tt | behavioural loop | 0.650 -10.722 -8.931 -7.075 -4.741 -2.401 -0.540 1.795 | 7.60 |
+| tt | loop model | 0.650 -10.769 -8.760 -6.814 -4.449 -2.020 -0.010 2.354 | 3.17 |
+| ss | transistors | 0.575 -10.547 -9.006 -7.242 -5.224 -3.157 -1.347 0.616 | |
+| ss | behavioural loop | 0.575 -10.623 -9.074 -7.452 -5.494 -3.532 -1.908 0.051 | 5.36 |
+| ss | loop model | no figure (start stopped) | |
+
+At ss the model's start stopped with "the ring has not settled: frequency steps of 71484 and 157900 Hz". The last two steps between the trim run's frequency windows grew instead of shrinking, so `loop::settled_frequency` refused to extrapolate, and the bench left the figure out. Both steps are under half an integral LSB (0.34 MHz at ss), and the earlier bias settled in the same windows, so the trim run of the new bias has a slower mode or more noise in its windows that we have not traced. At ff both transistor runs stopped as before.

@@ -133,7 +133,7 @@ The testbench `tests/rtl/tb_sairo_core.sv` runs the core with the sequencer in s
 - the one-cycle latency, both rails without wrap, the DSM mean over 4096 cycles at seven words
 - hold from reset and by CTRL, leaving hold, track from reset and by CTRL
 - PICO's directions, its rates from STEP, the kp ceiling (4700 updates at it without failure, leaving it, a lowered ceiling that stops rises and leaves the walk down to PICO, a ceiling of 0), the ki limit relative to `kp`, and in track a ceiling of 5 leaving `kp` at 20
-- the ceiling rule at the reset STEP: a preset of 64 kept through the gear, held at 64 by 200 equal samples, walked down to 29 by noisy samples that change 60 % of the time with no rise above the ceiling, then held at 29 by runs of equal samples, and a preset of 10 rising to 29 and no further (written for the former reset ceiling of 29, and failing at 13 until it is brought up to date)
+- the ceiling rule at the reset STEP: a preset of 64 kept through the gear, held at 64 by 200 equal samples, walked down to 13 by noisy samples that change 60 % of the time with no rise above the ceiling, then held at 13 by runs of equal samples, and a preset of 10 rising to 13 and no further
 - calibration failure at the kp floor, the window dropped off the floor (3000 updates, 100 equal samples, 3000 more), noisy pushes into the kp floor, the ki floor and the ki top rail that must fail, `kp` and `ki` at their floors moving away that must not (`ki` at 1 with lag-2 correlation +0.6, and +0.2 over two windows), register gains kept on failure, a start after failure
 - `cal_done` at exactly 65536 updates and its clearing by a start
 - every register read after reset, written and read back, STATUS ignoring writes, N of 11 and 17 refused and flagged, a new N restarting once and the same N not at all, mode 3
