@@ -1,5 +1,6 @@
 source [file join [file dirname [info script]] lib spice.tcl]
 source [file join [file dirname [info script]] lib measure.tcl]
+source [file join [file dirname [info script]] lib dco.tcl]
 
 namespace eval bias {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -73,15 +74,6 @@ proc bias::settle {times values t_event t_end tolerance span} {
 
 # DECK
 
-proc bias::bits {band integ} {
-    set bits {}
-    for {set k 5} {$k >= 0} {incr k -1} { lappend bits [expr {($band >> $k) & 1}] }
-    set top [expr {$integ >> 4}]
-    for {set k 14} {$k >= 0} {incr k -1} { lappend bits [expr {$top > $k}] }
-    for {set k 3} {$k >= 0} {incr k -1} { lappend bits [expr {($integ >> $k) & 1}] }
-    return $bits
-}
-
 # PWL of one band bit from the start band and the events, 20 ps edges
 proc bias::band_pwl {bit vdd} {
     variable start_band
@@ -119,7 +111,7 @@ proc bias::deck {dir} {
         lappend lines "xdrv$k vdd 0 in_b$k band$k sairo_drv"
     }
     set nets {band5 band4 band3 band2 band1 band0}
-    foreach bit [lrange [bias::bits $start_band $integ] 6 end] { lappend nets [expr {$bit ? "hi" : "lo"}] }
+    foreach bit [lrange [dco::code_bits $start_band $integ] 6 end] { lappend nets [expr {$bit ? "hi" : "lo"}] }
     lappend lines "" "* BIAS AND DAC"
     lappend lines "xbias vdd 0 en vbp sairo_bias"
     lappend lines "xidac vdd 0 vbp [join $nets { }] vr sairo_idac"
