@@ -201,6 +201,40 @@ test run-9 {no ngspice on the path} -body {
     }
 } -returnCodes error -match glob -result {*couldn't execute "ngspice"*}
 
+test run-10 {each run leaves its own CPU record} -body {
+    fake_run spice_log_good.txt 2e-9
+    set cpu [spice::cpu_seconds [file join $scratch fake deck.log]]
+    expr {$cpu >= 0.0 && $cpu < 5.0}
+} -result 1
+
+# CPU RECORDS
+
+proc cpu_record {name text} {
+    global scratch
+    set path [file join $scratch cpu $name.cpu]
+    file mkdir [file dirname $path]
+    set fh [open $path w]
+    puts -nonewline $fh $text
+    close $fh
+    return [file join $scratch cpu $name.log]
+}
+
+test cpu-1 {user and system seconds add} -body {
+    spice::cpu_seconds [cpu_record good "1712.41 3.59\n"]
+} -result 1716.0
+
+test cpu-2 {notice of a failed command before the figures} -body {
+    spice::cpu_seconds [cpu_record failed "Command exited with non-zero status 1\n12.50 0.25\n"]
+} -result 12.75
+
+test cpu-3 {garbled record} -body {
+    spice::cpu_seconds [cpu_record garbled "12.5s\n"]
+} -returnCodes error -match glob -result {spice: CPU record *garbled.cpu reads '12.5s'}
+
+test cpu-4 {missing record} -body {
+    spice::cpu_seconds [file join $scratch cpu none.log]
+} -returnCodes error -match glob -result {spice: no CPU record *none.cpu}
+
 # RUN SIDE BY SIDE, CANNED LOGS
 
 # Run spice::run_all on the fake ngspice, one folder a canned log

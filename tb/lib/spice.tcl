@@ -60,15 +60,50 @@ proc spice::run {dir deck tstop} {
 # Start ngspice on a deck in the background. Returns a handle for spice::finish.
 proc spice::start {dir deck tstop} {
     set dir [file normalize $dir]
+    spice::on_path ngspice
     set log [file join $dir [file rootname [file tail $deck]].log]
+    set times [file join $dir [file rootname [file tail $deck]].cpu]
+    file delete $times
     set here [pwd]
     cd $dir
     try {
-        set channel [open |[list ngspice -b [file tail $deck] >& $log] w]
+        set channel [open |[list [spice::time_command] -o $times -f "%U %S" ngspice -b [file tail $deck] >& $log] w]
     } finally {
         cd $here
     }
-    return [dict create channel $channel log $log tstop $tstop]
+    return [dict create channel $channel log $log tstop $tstop cpu $times]
+}
+
+proc spice::on_path {program} {
+    foreach folder [split $::env(PATH) :] {
+        if {$folder ne "" && [file executable [file join $folder $program]]} { return }
+    }
+    error "spice: couldn't execute \"$program\": it is not on the path"
+}
+
+# GNU time (package time) records each run's own CPU. ngspice's "Transient analysis time" is
+# wall-clock in the installed build and counts a failed run twice, so it is never used.
+proc spice::time_command {} {
+    foreach path {/usr/bin/time /bin/time} {
+        if {[file executable $path]} { return $path }
+    }
+    error "spice: GNU time is missing (install the package time)"
+}
+
+# User and system CPU seconds of a finished run, from the file that GNU time wrote beside its
+# log. Takes the log's path or the deck's.
+proc spice::cpu_seconds {path} {
+    set times [file rootname $path].cpu
+    if {![file readable $times]} { error "spice: no CPU record $times" }
+    set fh [open $times]
+    set text [string trim [read $fh]]
+    close $fh
+    # GNU time puts a notice line before its figures when the command exits non-zero.
+    set line [lindex [split $text \n] end]
+    if {![regexp {^([0-9.]+) ([0-9.]+)$} $line -> user system]} {
+        error "spice: CPU record $times reads '$text'"
+    }
+    return [expr {$user + $system}]
 }
 
 # Wait for a run from spice::start and check its log. Returns the log's text.
