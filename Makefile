@@ -12,6 +12,7 @@ include tests/tests.mk
 include tests/model/model.mk
 include tests/model_loop/model_loop.mk
 include tests/noise/noise.mk
+include tests/div/div.mk
 
 # MAIN JOB
 # The whole transistor loop at the typical corner, with its lock figures.

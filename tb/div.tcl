@@ -1,11 +1,14 @@
 source [file join [file dirname [info script]] lib div.tcl]
 
-# With the argument reset, the script runs only the reset run (bench divrst).
+# With the argument reset, the script runs only the reset run (bench divrst), and with low the
+# 3.0 GHz counts and the ripple counter (bench divlow).
 set run [expr {[llength $argv] ? [lindex $argv 0] : "count"}]
-if {$run ni {count reset}} { error "div: unknown run '$run', use count or reset" }
+if {$run ni {count low reset}} { error "div: unknown run '$run', use count, low or reset" }
 
 set corner [spice::env CORNER]
 set started [clock seconds]
+# Count runs side by side, each ngspice on one thread
+set parallel 5
 
 if {$run eq "reset"} {
     # RESET RELEASE
@@ -41,34 +44,51 @@ if {$run eq "reset"} {
 }
 
 # DIVISION COUNTS
-set total 0
-foreach freq {4.4 3.0} {
-    set vr [phbuf::vr $corner $freq]
-    set name [string map {. g} $freq]
-    set missed($name) 0
-    for {set n 12} {$n <= 16} {incr n} {
-        set result [div::count_run n${n}_$name $freq $vr $n]
-        puts stderr "N = $n at $freq GHz, vr = $vr V: [dict get $result counts]"
-        incr missed($name) [dict get $result miscounts]
-        if {$n == 16 && $freq == 4.4 && [dict exists $result duty_pct]} {
-            set duty [dict get $result duty_pct]
-            set delay [dict get $result delay_ps]
-        }
-    }
-    incr total $missed($name)
+set freq [expr {$run eq "count" ? 4.4 : 3.0}]
+set name [string map {. g} $freq]
+set vr [phbuf::vr $corner $freq]
+set jobs {}
+for {set n 12} {$n <= 16} {incr n} {
+    lappend jobs [div::count_job n${n}_$name $freq $vr $n]
 }
-puts "miscounts = $total"
-puts "miscounts_4g4 = $missed(4g4)"
-puts "miscounts_3g0 = $missed(3g0)"
-if {[info exists duty]} {
-    puts [format "div_duty_pct = %.1f" $duty]
-    puts [format "div_delay_ps = %.1f" $delay]
+if {$run eq "low"} {
+    set fcount_vr [phbuf::vr $corner 4.4]
+    lappend jobs [div::fcount_job fcount 4.4 $fcount_vr]
+}
+set runs [div::run_jobs $jobs $parallel]
+
+set missed 0
+set cpu 0.0
+foreach info $runs {
+    set cpu [expr {$cpu + [dict get $info cpu_s]}]
+}
+foreach job [lrange $jobs 0 4] info [lrange $runs 0 4] n {12 13 14 15 16} {
+    set result [div::count_result [lindex $job 0] $freq $n]
+    puts stderr [format "N = %d at %s GHz, vr = %s V, %d steps a cycle, %.0f s CPU: %s" $n $freq $vr \
+        [dict get $info steps] [dict get $info cpu_s] [dict get $result counts]]
+    incr missed [dict get $result miscounts]
+    if {$n == 16 && [dict exists $result duty_pct]} {
+        set duty [dict get $result duty_pct]
+        set delay [dict get $result delay_ps]
+    }
 }
 
-# FCOUNT
-set vr [phbuf::vr $corner 4.4]
-set result [div::fcount_run fcount 4.4 $vr]
-puts stderr "fcount: [dict get $result first] before the clear, [dict get $result cleared] after it,\
-    [dict get $result count] after the window, [dict get $result expected] expected"
-puts "fcount_errors = [dict get $result errors]"
+if {$run eq "count"} {
+    puts "miscounts = $missed"
+    puts "miscounts_4g4 = $missed"
+    if {[info exists duty]} {
+        puts [format "div_duty_pct = %.1f" $duty]
+        puts [format "div_delay_ps = %.1f" $delay]
+    }
+} else {
+    # FCOUNT
+    set result [div::fcount_result [lindex $jobs end 0] 4.4]
+    puts stderr "fcount at 4.4 GHz, vr = $fcount_vr V, [dict get [lindex $runs end] steps] steps a cycle:\
+        [dict get $result first] before the clear, [dict get $result cleared] after it,\
+        [dict get $result count] after the window, [dict get $result expected] expected"
+    puts "miscounts_3g0 = $missed"
+    puts "fcount_errors = [dict get $result errors]"
+}
+puts "div_parallel = $parallel"
+puts [format "div_cpu_s = %.1f" $cpu]
 puts "bench_s = [expr {[clock seconds] - $started}]"

@@ -292,5 +292,132 @@ test steps-2 {other failures are not run again} -body {
     fake_steps "Error: unknown subckt: sairo_div"
 } -returnCodes error -match glob -result {ngspice failed in *unknown subckt*}
 
+# RUNS SIDE BY SIDE
+# Each job's deck is the log of its run. The fake ngspice notes its start and end by folder
+# in a trace file, so the order of the runs can be read back.
+
+file mkdir [file join $scratch trace-bin]
+file copy [file join $cases div_fake_ngspice.sh] [file join $scratch trace-bin ngspice]
+file attributes [file join $scratch trace-bin ngspice] -permissions 0755
+
+# A job whose run takes wait seconds and ends at 1 ns, or at the first step prints first_line
+proc trace_deck {dir wait first_line steps} {
+    set fh [open [file join $dir deck.sp] w]
+    puts $fh "wait $wait"
+    if {$steps == 115 && $first_line ne ""} {
+        puts $fh $first_line
+    } else {
+        puts $fh "tran_end = 1e-9"
+    }
+    close $fh
+    return 1e-9
+}
+
+# jobs: {folder wait first_line} each. Returns the results and the trace.
+proc trace_jobs {jobs parallel} {
+    global env scratch
+    set trace [file join $scratch trace.txt]
+    file delete $trace
+    close [open $trace w]
+    set list {}
+    foreach job $jobs {
+        lassign $job folder wait first_line
+        set dir [file join $scratch $folder]
+        file delete -force $dir
+        file mkdir $dir
+        lappend list [list $dir deck.sp [list trace_deck $dir $wait $first_line]]
+    }
+    set path $env(PATH)
+    set env(PATH) [file join $scratch trace-bin]:$path
+    set env(DIV_FAKE_TRACE) $trace
+    set poll $div::poll_ms
+    set div::poll_ms 20
+    try {
+        set failed [catch {div::run_jobs $list $parallel} result]
+    } finally {
+        set env(PATH) $path
+        set div::poll_ms $poll
+    }
+    set fh [open $trace]
+    set lines [regexp -all -inline {\S+} [read $fh]]
+    close $fh
+    return [list $failed $result $lines]
+}
+
+# Most runs at once in a trace
+proc most_at_once {lines} {
+    set now 0
+    set most 0
+    foreach {event folder} $lines {
+        if {$event eq "start"} { incr now } else { incr now -1 }
+        set most [expr {max($most, $now)}]
+    }
+    return $most
+}
+
+set stop "doAnalyses: TRAN:  Timestep too small; time = 1e-10, timestep = 1e-23"
+
+test jobs-1 {never more runs at once than allowed, and every job is run} -body {
+    lassign [trace_jobs {{a 0.3 {}} {b 0.3 {}} {c 0.3 {}}} 2] failed result lines
+    list $failed [most_at_once $lines] [llength $lines] [lsort -unique [lmap {event folder} $lines {set folder}]]
+} -result {0 2 12 {a b c}}
+
+test jobs-2 {runs are side by side when allowed} -body {
+    lassign [trace_jobs {{a 0.3 {}} {b 0.3 {}} {c 0.3 {}}} 3] failed result lines
+    list $failed [most_at_once $lines]
+} -result {0 3}
+
+test jobs-3 {a retry starts while the other run still goes on} -body {
+    lassign [trace_jobs [list {slow 1.5 {}} [list stops 0 $stop]] 2] failed result lines
+    list $failed [lmap r $result {dict get $r steps}] $lines
+} -errorOutput {*stops/deck.sp stopped on its time step; run again at 200 steps a cycle*} -match glob \
+    -result {0 {115 200} {start * start * end stops start stops end stops end slow}}
+
+test jobs-4 {results in the order of the jobs, with CPU seconds} -body {
+    lassign [trace_jobs {{a 0.4 {}} {b 0 {}}} 2] failed result lines
+    list $failed [lmap r $result {dict get $r tstop}] \
+        [lmap r $result {expr {[dict get $r cpu_s] >= 0 && [dict get $r cpu_s] < 1}}] [lrange $lines end-1 end]
+} -result {0 {1e-9 1e-9} {1 1} {end a}}
+
+test jobs-5 {a failure waits for the other run and starts no new one} -body {
+    lassign [trace_jobs {{a 0 {Error: unknown subckt: sairo_div}} {b 0.5 {}} {c 0 {}}} 2] failed result lines
+    list $failed $lines
+} -match glob -result {1 {start * start * end a end b}}
+
+test jobs-6 {the failure is raised with its log line} -body {
+    lindex [trace_jobs {{a 0 {Error: unknown subckt: sairo_div}} {b 0.2 {}}} 2] 1
+} -match glob -result {ngspice failed in */a/deck.log: Error: unknown subckt: sairo_div}
+
+test jobs-7 {a second stop fails} -body {
+    set div::steps_per_cycle {115 115}
+    try {
+        trace_jobs [list [list a 0 $stop]] 1
+    } finally {
+        set div::steps_per_cycle {115 200}
+    }
+} -match glob -errorOutput * -result {1 {ngspice failed in *Timestep too small*} {start a end a start a end a}}
+
+test jobs-8 {a run that ends early fails} -body {
+    lindex [trace_jobs {{a 0 {tran_end = 0.5e-9}}} 1] 1
+} -match glob -result {ngspice run in */a/deck.log stopped at 0.5e-9 s of 1e-9 s}
+
+test jobs-9 {no count of runs at once} -body {
+    div::run_jobs {} 0
+} -returnCodes error -result {parallel: '0' is not a count of at least 1}
+
+test jobs-10 {garbled job} -body {
+    div::run_jobs {{dir deck.sp}} 1
+} -returnCodes error -result {div: job 'dir deck.sp' is not {dir deck command}}
+
+test exited-1 {a running process, then an ended one} -body {
+    set channel [open |[list sleep 0.3] w]
+    set handle [dict create channel $channel]
+    set before [div::exited $handle]
+    after 600
+    set after [div::exited $handle]
+    close $channel
+    list $before $after
+} -result {0 1}
+
 cleanupTests
 file delete -force $scratch

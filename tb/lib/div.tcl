@@ -15,6 +15,8 @@ namespace eval div {
     # Largest time step as a share of the input period, under 2 ps at 4.4 GHz. A run that
     # stops with a step too small is run once more with the second, finer step.
     variable steps_per_cycle {115 200}
+    # Check of running jobs, in ms
+    variable poll_ms 500
     # Reset run: releases spread evenly over one input period, each after the reset has
     # been held for a few cycles and with the first edge due within N + 1 cycles
     variable release_phases 8
@@ -241,31 +243,111 @@ proc div::count_deck {dir freq_ghz vr n steps} {
     return $tstop
 }
 
-# Writes a deck with the command and the first time step and runs it, and once more with the
-# second step if ngspice stopped with a step too small. At ff a few step sizes meet a point
-# where no step converges, with trap or gear alike.
-proc div::run_steps {dir deck command} {
+# RUNS
+# A job is {dir deck command}, where command takes the steps a cycle, writes the deck and
+# returns its stop time. Each job is run at the first step, and once more at the second if
+# ngspice stopped with a step too small. At ff a few step sizes meet a point where no step
+# converges, with trap or gear alike.
+
+# At most parallel ngspice at once. A retry takes its own slot again at once, so it holds no
+# other run. Every started run is waited for before a failure is raised, and no new run is
+# started after one. Returns for each job its stop time, steps a cycle and CPU seconds of all
+# its attempts.
+proc div::run_jobs {jobs {parallel 1}} {
     variable steps_per_cycle
-    lassign $steps_per_cycle coarse fine
-    set tstop [{*}$command $coarse]
-    if {[catch {spice::run $dir [file join $dir $deck] $tstop} message options]} {
-        if {![string match -nocase "*timestep too small*" $message]} {
-            return -options $options $message
-        }
-        # The notice must not repeat ngspice's text, which signoff reads as a failed run.
-        puts stderr "$deck stopped on its time step; run again at $fine steps a cycle"
-        set tstop [{*}$command $fine]
-        spice::run $dir [file join $dir $deck] $tstop
+    variable poll_ms
+    measure::check_count $parallel parallel
+    foreach job $jobs {
+        if {[llength $job] != 3} { error "div: job '$job' is not {dir deck command}" }
     }
-    return $tstop
+    set queue {}
+    for {set i 0} {$i < [llength $jobs]} {incr i} {
+        lappend queue $i
+        set attempt($i) 0
+        set cpu($i) 0.0
+    }
+    set running [dict create]
+    set failures {}
+
+    while {[llength $queue] || [dict size $running]} {
+        # START
+        while {[llength $queue] && [dict size $running] < $parallel && ![llength $failures]} {
+            set i [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            lassign [lindex $jobs $i] dir deck command
+            set steps [lindex $steps_per_cycle $attempt($i)]
+            if {[catch {
+                set tstop($i) [{*}$command $steps]
+                dict set running $i [spice::start $dir [file join $dir $deck] $tstop($i)]
+            } message]} {
+                lappend failures $message
+            }
+        }
+        if {[llength $failures]} { set queue {} }
+
+        # COLLECT
+        set done 0
+        dict for {i handle} $running {
+            if {![div::exited $handle]} continue
+            incr done
+            dict unset running $i
+            set failed [catch {spice::finish $handle} message]
+            if {[catch {spice::cpu_seconds [dict get $handle log]} seconds]} {
+                lappend failures $seconds
+            } else {
+                set cpu($i) [expr {$cpu($i) + $seconds}]
+            }
+            if {!$failed} continue
+            lassign [lindex $jobs $i] dir deck
+            if {$attempt($i) == 0 && [string match -nocase "*timestep too small*" $message]} {
+                # The notice must not repeat ngspice's text, which signoff reads as a failed run.
+                incr attempt($i)
+                puts stderr "[file tail $dir]/$deck stopped on its time step;\
+                    run again at [lindex $steps_per_cycle 1] steps a cycle"
+                set queue [linsert $queue 0 $i]
+            } else {
+                lappend failures $message
+            }
+        }
+        if {!$done && [dict size $running]} { after $poll_ms }
+    }
+
+    if {[llength $failures]} { error [join $failures \n] }
+    set results {}
+    for {set i 0} {$i < [llength $jobs]} {incr i} {
+        lappend results [dict create tstop $tstop($i) \
+            steps [lindex $steps_per_cycle $attempt($i)] cpu_s $cpu($i)]
+    }
+    return $results
+}
+
+# True once the process of a run from spice::start has ended. Its channel keeps it as a
+# zombie until spice::finish closes the channel, so the state is read from /proc.
+proc div::exited {handle} {
+    foreach id [pid [dict get $handle channel]] {
+        if {[catch {open /proc/$id/stat} fh]} continue
+        set stat [read $fh]
+        close $fh
+        set state [lindex [string range $stat [string last ")" $stat]+1 end] 0]
+        if {$state ni {Z X}} { return 0 }
+    }
+    return 1
+}
+
+# One job alone. Returns its stop time.
+proc div::run_steps {dir deck command} {
+    return [dict get [lindex [div::run_jobs [list [list $dir $deck $command]]] 0] tstop]
 }
 
 # Counts, duty and delay for one N at one frequency
-proc div::count_run {name freq_ghz vr n} {
+proc div::count_job {name freq_ghz vr n} {
+    set dir [spice::workdir div_$name]
+    return [list $dir div.sp [list div::count_deck $dir $freq_ghz $vr $n]]
+}
+
+proc div::count_result {dir freq_ghz n} {
     variable startup_cycles
     variable periods
-    set dir [spice::workdir div_$name]
-    div::run_steps $dir div.sp [list div::count_deck $dir $freq_ghz $vr $n]
     set vdd [spice::env VDD]
     set start [expr {$startup_cycles * 1e-9 / $freq_ghz}]
     set table [spice::read_table [file join $dir div.dat]]
@@ -275,6 +357,12 @@ proc div::count_run {name freq_ghz vr n} {
         dict set result delay_ps [div::delay_ps $table $vdd $start]
     }
     return $result
+}
+
+proc div::count_run {name freq_ghz vr n} {
+    lassign [div::count_job $name $freq_ghz $vr $n] dir deck command
+    div::run_steps $dir $deck $command
+    return [div::count_result $dir $freq_ghz $n]
 }
 
 # RESET
@@ -560,11 +648,14 @@ proc div::fcount_deck {dir freq_ghz vr window steps} {
     return $tstop
 }
 
-# A first count is cleared, then the window is counted and read. Returns the wrong bits
-# after clear and after the window.
-proc div::fcount_run {name freq_ghz vr {window 27}} {
+# A first count is cleared, then the window is counted and read. The result holds the wrong
+# bits after clear and after the window.
+proc div::fcount_job {name freq_ghz vr {window 27}} {
     set dir [spice::workdir div_$name]
-    div::run_steps $dir fcount.sp [list div::fcount_deck $dir $freq_ghz $vr $window]
+    return [list $dir fcount.sp [list div::fcount_deck $dir $freq_ghz $vr $window]]
+}
+
+proc div::fcount_result {dir freq_ghz {window 27}} {
     set table [spice::read_table [file join $dir fcount.dat]]
     set times [div::fcount_times $freq_ghz $window]
     lassign [div::read_count $table [spice::env VDD] [dict get $times clear_on]] first
@@ -573,6 +664,12 @@ proc div::fcount_run {name freq_ghz vr {window 27}} {
         [dict get $times en_rise] [dict get $times en_fall] [dict get $times tstop] $window]
     dict set result first $first
     return $result
+}
+
+proc div::fcount_run {name freq_ghz vr {window 27}} {
+    lassign [div::fcount_job $name $freq_ghz $vr $window] dir deck command
+    div::run_steps $dir $deck $command
+    return [div::fcount_result $dir $freq_ghz $window]
 }
 
 # Wrong bits at the end of clear and at the end of the run, against the count of q

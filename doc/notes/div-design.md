@@ -23,7 +23,9 @@ which gives the plain Johnson sequences of length 8 (M = 8), 7 and 6, and leads 
 
 ## Verification
 
-The div bench drives `sairo_div`'s buffer, prescaler and counter from two complementary 0 to `vr` trapezoids with 25 ps edges through 200 ohm, with `vr` taken from the phase buffer's swing table for each corner and frequency. `rst` is tied low through two inverters of kit devices. Each run starts from zero node voltages, skips 16 input cycles and counts the input cycles in each of the next 8 output periods, for N = 12 to 16 at 4.4 and 3.0 GHz. `div` and `divb` are loaded with 0.3 fF each. A separate run of the whole `sairo_div` at 4.4 GHz counts, clears, counts 27 prescaler cycles and reads fcount.
+The div bench drives `sairo_div`'s buffer, prescaler and counter from two complementary 0 to `vr` trapezoids with 25 ps edges through 200 ohm, with `vr` taken from the phase buffer's swing table for each corner and frequency. `rst` is tied low through two inverters of kit devices. Each run starts from zero node voltages, skips 16 input cycles and counts the input cycles in each of the next 8 output periods. `div` and `divb` are loaded with 0.3 fF each. A separate run of the whole `sairo_div` at 4.4 GHz counts, clears, counts 27 prescaler cycles and reads fcount.
+
+The runs are split over two benches, and each bench starts its runs side by side, at most five ngspice at once with one thread each. The div bench holds the five count runs at 4.4 GHz (N = 12 to 16), which the divider row reads, so a planted divider fault reruns only these. The divlow bench holds the five count runs at 3.0 GHz and the fcount run. No row reads divlow, so a whole sign-off run leaves it out and `make divlow` runs it at the three corners. A run that stops on its time step is run again at the finer step in its own slot while the others go on.
 
 ## Results
 
@@ -34,6 +36,8 @@ Figures from the div bench (schematic), with the reset in place and tied low. Th
 | tt | 0 | 50.2 % | 56.4 ps | 0 | 853 s |
 | ss | 0 | 50.3 % | 69.9 ps | 0 | 804 s |
 | ff | 0 | 50.2 % | 47.5 ps | 0 | 709 s |
+
+The table above is from the single bench that ran all eleven runs in turn. Split into div and divlow with the runs side by side, the div bench gave the same miscounts, duty and delay at every corner in 68 s (tt), 66 s (ss) and 57 s (ff), for 262, 281 and 242 s of ngspice CPU. The divlow results are in the note on the divider at 3.0 GHz. With the fault `counter_mc_ungated` planted, the div bench at tt counted N + 1 for every even N and printed 24 miscounts in 86 s.
 
 Before the reset the delays were 55.8, 69.2 and 47.1 ps. The bench times were taken with other simulations sharing the machine. At tt under about the same load the ten count runs took 10.1 minutes without the reset devices and 12.9 minutes with them, since the 31 added devices (27 in the divider, 4 in the `rst` driver) raise the count deck from 108 to 139 devices.
 

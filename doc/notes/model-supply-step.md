@@ -4,7 +4,23 @@ A ±5 % supply step, applied at once to a loop locked at 4.0 GHz, lost lock in t
 
 Cause: at the moment of the step the P path holds about ±1.6 MHz (kp near 54, still on its way down from the preset) and ±0.3 MHz once PICO has settled, and ki = 64 slews the word 7.5 kHz a cycle. The edge difference walks several hundred picoseconds and the run-length rule sets loss of lock after `lol_run` equal decisions (31 in these runs; the reset value is now 63). A step wider than the integral range left beside the word (about ±43 MHz at ss) also forces a search.
 
-Fix: the DCO's supply sensitivity has to come down, because no setting of the logic holds a step of this size. Below about half the integral range the loop reacquires from its own band, as at tt. Holding lock through the step needed it within roughly 1 MHz (about 30 MHz/V), and with the long-run rule of the logic about 60 MHz/V (below), which asks for a DAC (and bias) with far better supply rejection than the measured cells. The model reports the case as `drift_lock_lost` and `drift_band_searches`.
+Fix: the DCO's supply sensitivity has to come down, because no setting of the logic holds a step of this size. Below about half the integral range the loop reacquires from its own band, as at tt. Holding lock through the step needed it within roughly 1 MHz (about 30 MHz/V), and with the long-run rule of the logic about 60 MHz/V (below). The pushing is the sum of two large terms of opposite sign (next section). Taking the node-load gates off `vdd` alone would leave the DAC's term of 1.1 to 2.6 GHz/V, so the DAC cells also need more output resistance, enough to bring that term down about 14 times at ff, 23 at tt and 43 at ss. Both changes wait for the margins work. The model reports the case as `drift_lock_lost` and `drift_band_searches`.
+
+## Split between the node loads and the DAC
+
+Two terms move the DCO with the supply. The DAC cells and the bias give more current as `vdd` rises, which lifts vr and speeds the ring. The ring's node loads `Ncl0` to `Ncl7` (4000 fins each) have their gates on `vdd` and their channel on the phase node, so their charge grows with `vdd` and the ring slows.
+
+The supply bench (`tb/supply.tcl`, bench `supply`) splits them on the schematic. It finds the 4 GHz codes as the block measurements do and runs the same fixed-code frequency runs (P bank parked, `vdd` at nominal and ±5 %) twice: once as designed, and once from a diagnostic copy of the bench's netlist in which the load gates sit on a net held at the nominal supply while `vdd` steps. The slope is the secant over the two steps, as in the block measurements. The results below are from `signoff sim signoff/sairo.toml supply --corner <corner>` (schematic, one run a corner, about 2 CPU minutes each).
+
+| Corner | Codes (band, integral) | df/dvdd as designed | Load gates held | Node loads' share |
+|---|---|---|---|---|
+| tt | 24, 157 | -486.6 MHz/V | +1640.1 MHz/V | -2126.8 MHz/V |
+| ss | 32, 148 | +225.4 MHz/V | +2594.0 MHz/V | -2368.6 MHz/V |
+| ff | 22, 141 | -788.2 MHz/V | +1092.6 MHz/V | -1880.7 MHz/V |
+
+The nominal runs of the two netlists agree within 0.2 kHz, and vr takes the same value in both at every supply (0.4292, 0.4333 and 0.4362 V at tt). The held figure is therefore the DAC and bias acting through vr (0.10 V/V at tt, 0.21 at ss and 0.05 at ff), and the loads' share acts at a fixed vr. The P bank's parked gates also sit on `vdd` and stay in the held figure, but they hold 63 fins against the loads' 32000.
+
+The two terms nearly cancel at tt and ff, and the DAC's wins at ss, where its cells have the least drain-source voltage. The pushing is not linear over the step at ss: as designed, the 5 % drop moves the DCO by -14.4 MHz and the rise by +0.6 MHz, so the model's secant step of 7.6 MHz understates the drop by half. At tt the two steps are +14.7 and -19.4 MHz, and at ff +32.7 and -25.2 MHz. The ss runs ended with up to 1.8 MHz worth of vr settling left in their windows, about ±15 MHz/V on the slopes there.
 
 ## Limit for the logic
 
@@ -12,4 +28,4 @@ We repeated the step with the sign-off run's block and noise files (loop model, 
 
 Scaled steps show what the logic can hold. With the rule in, lock held through steps of up to 2.0 MHz at ss, 2.5 MHz at tt and 3.0 MHz at ff in both directions, with the edge within 32, 26 and 37 ps. Lock was lost at 2.5 MHz at ss and once at 3.0 MHz at tt. A 5 % step within those sizes needs |df/dvdd| below about 60 MHz/V at ss, 70 at tt and 80 at ff, against 230, 520 and 790 MHz/V measured.
 
-We also tried, in a copy of the logic port, the fastest response the loop filter allows: the gear restarted in lock after 8 equal decisions with `gear_step` at 3 LSB a cycle. The flag then stayed set through the full steps, but the edge moved by 208 ps at tt, 70 ps at ss and 440 ps at ff, up to 1.7 periods of the 4 GHz output, and a gear at 8 equal decisions would also start on noise in normal tracking. No logic rule holds the phase through these steps, so the DAC and bias need better supply rejection.
+We also tried, in a copy of the logic port, the fastest response the loop filter allows: the gear restarted in lock after 8 equal decisions with `gear_step` at 3 LSB a cycle. The flag then stayed set through the full steps, but the edge moved by 208 ps at tt, 70 ps at ss and 440 ps at ff, up to 1.7 periods of the 4 GHz output, and a gear at 8 equal decisions would also start on noise in normal tracking. No logic rule holds the phase through these steps, so the DCO's supply pushing has to come down in the design.
