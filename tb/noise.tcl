@@ -33,4 +33,5 @@ foreach {name value} [dict get $budget sources] {
     puts [format "pn_1mhz_%s_dbc = %.2f" $name $value]
 }
 puts [format "noise_measure_cpu_s = %.1f" $cpu]
+puts "noise_parallel = [schedule::peak]"
 puts stderr [format "noise bench: codes in %.0f s, budget in %.0f s CPU" $search $cpu]

@@ -358,4 +358,68 @@ test json-hex {an integer in another base is written in decimal} -body {
     blocks::json_number 0x10 n
 } -result 16
 
+# SIDE BY SIDE
+# The code search, the runs after it and the detector with every run replaced. The anchors
+# end in the reverse order of the sequence, the first one last.
+set env(SIGNOFF_TEMP) 25
+set env(SIGNOFF_VDD) 0.7
+set anchor_seconds {24,0 0.5 24,255 0.4 25,0 0.3 22,0 0.2 24,128 0.1}
+proc spice::start {dir deck tstop} {
+    return [dict create channel [open |[list sleep $deck] w] log $deck tstop $tstop cpu {}]
+}
+proc spice::finish {handle} { close [dict get $handle channel]; return "" }
+proc spice::cpu_seconds {path} { return 1.0 }
+proc dco::characterize {} {}
+proc dco::codes_for {f_hz} { return {band 24 integ 157} }
+proc dco::predict {band integ} { return [list 0.43 [expr {3e9 + $band * 50e6 + $integ * 0.5e6}]] }
+proc blocks::tuning_bands {} { return {22 23 24 25 26} }
+proc dco::measure_code {band integ args} {
+    spice::run . [dict get $::anchor_seconds $band,$integ] 1
+    set dco::offset [expr {($band * 1000 + $integ) * 1e-9}]
+    dict set dco::offsets $integ $dco::offset
+    return [dict create f [expr {0.99 * [lindex [dco::predict $band $integ] 1]}]]
+}
+proc blocks::p_step {band integ} { spice::run . 0.2 1; return {vr 0.43 p_unit_s 3e-14} }
+proc blocks::div_delay {vr} { return [expr {$vr * 1e-10}] }
+proc blocks::frequency_at {name band integ temp vdd} {
+    spice::run . 0.1 1
+    return [expr {4e9 - 2e6 * ($temp - 25) - 500e6 * ($vdd - 0.7)}]
+}
+proc beside_lane {band integ} { spice::run . 0.3 1; return [list beside $band $integ] }
+
+test side-anchors {the anchors in the order of the sequence} -body {
+    set result [blocks::from_codes {}]
+    lmap anchor [dict get $result anchors] {lrange $anchor 0 1}
+} -result {{24 0} {24 255} {25 0} {22 0} {24 128}}
+
+test side-codes {the figures after the code search, and the offsets as the anchors in turn left them} -match near -body {
+    set dco::offset {}
+    set dco::offsets {}
+    set result [blocks::from_codes beside_lane]
+    list [expr {[dict get $result lsb] / 0.495e6}] [expr {[dict get $result band_step] / 49.5e6}] \
+        [expr {$dco::offset * 1e9}] [expr {[dict get $dco::offsets 0] * 1e9}] \
+        [expr {[dict get $result div_delay] * 1e12}] [expr {[dict get $result drift dfdt_hz_per_k] / 1e6}] \
+        [expr {[dict get $result drift dfdvdd_hz_per_v] / 1e6}]
+} -result {1.0 1.0 24128 22000 43 -2.0 -500.0 1e-9}
+
+test side-beside {the lane beside gets the codes and its result is kept} -body {
+    dict get [blocks::from_codes beside_lane] beside_result
+} -result {beside 24 157}
+
+test side-no-beside {without a lane beside there is no result of one} -body {
+    dict get [blocks::from_codes {}] beside_result
+} -result {}
+
+test side-failure {a failed drift run fails the measurement} -body {
+    rename blocks::frequency_at frequency_good
+    proc blocks::frequency_at {name band integ temp vdd} {
+        if {$name eq "drift_vhigh"} { error "drift run $name: vr still moves" }
+        return [frequency_good $name $band $integ $temp $vdd]
+    }
+    blocks::from_codes {}
+} -cleanup {
+    rename blocks::frequency_at ""
+    rename frequency_good blocks::frequency_at
+} -returnCodes error -result {drift run drift_vhigh: vr still moves}
+
 cleanupTests

@@ -11,6 +11,8 @@ namespace eval bbpd {
     variable load 2e-15
     # largest time step, as in the loop run; 1 ps moved the offset by 0.1 ps at tt
     variable step 2.5e-12
+    variable flat_spacing 2.5e-12    ;# flat vertices after each sampling edge
+    variable flat_count 6
     # counter: div and divb from sairo_counter at M = 8; ramps: ideal complementary ramps
     variable drive counter
     variable counter_clock 500e-12
@@ -40,13 +42,25 @@ proc bbpd::write_deck {dir skews} {
 }
 
 # Reference edges as PWL points, from a list of start times (s)
+# The flat vertices after each rising edge are breakpoints, which hold the time step at 1 ps
+# or less while the sampler's clock edge passes. At ff a whole 2.5 ps step that landed on that
+# edge made Newton diverge in the StrongARM, and ngspice's shorter retries all started from
+# the diverged point, so the run stopped with a step too small. The falling edge clocks only
+# the retiming flop and has none.
 proc bbpd::reference_points {starts vdd} {
     variable period
     variable edge
+    variable flat_spacing
+    variable flat_count
     set points "0 0"
     foreach rise $starts {
+        set top [expr {$rise + $edge}]
         set fall [expr {$rise + $period / 2.0}]
-        append points " $rise 0 [expr {$rise + $edge}] $vdd $fall $vdd [expr {$fall + $edge}] 0"
+        append points " $rise 0 $top $vdd"
+        for {set k 1} {$k <= $flat_count} {incr k} {
+            append points " [expr {$top + $k * $flat_spacing}] $vdd"
+        }
+        append points " $fall $vdd [expr {$fall + $edge}] 0"
     }
     return $points
 }
@@ -272,26 +286,10 @@ proc bbpd::index_before {times t} {
 }
 
 # RUN
-# A run that stops with a step too small is run once more at 1 ps. The notice leaves out
-# ngspice's own words, which the sign-off scan would take for a failed run.
 proc bbpd::run {name skews} {
-    variable step
     set dir [spice::workdir bbpd_$name]
     set tstop [bbpd::write_deck $dir $skews]
-    if {[catch {spice::run $dir [file join $dir bbpd.sp] $tstop} message options]} {
-        if {![string match -nocase "*timestep too small*" $message] || $step <= 1e-12} {
-            return -options $options $message
-        }
-        puts stderr "bbpd: run $name stopped early at a [expr {$step * 1e12}] ps step, run again at 1 ps"
-        set coarse $step
-        set step 1e-12
-        set failed [catch {
-            set tstop [bbpd::write_deck $dir $skews]
-            spice::run $dir [file join $dir bbpd.sp] $tstop
-        } message options]
-        set step $coarse
-        if {$failed} { return -options $options $message }
-    }
+    spice::run $dir [file join $dir bbpd.sp] $tstop
     set table [spice::read_table [file join $dir bbpd.dat]]
     return [bbpd::analyse $table [spice::env VDD] [llength $skews]]
 }

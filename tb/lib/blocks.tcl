@@ -3,6 +3,7 @@ source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] dco.tcl]
 source [file join [file dirname [info script]] bbpd.tcl]
 source [file join [file dirname [info script]] div.tcl]
+source [file join [file dirname [info script]] schedule.tcl]
 
 namespace eval blocks {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
@@ -599,18 +600,19 @@ proc blocks::other_temp {temp} {
     return [expr {$temp - $temp_step}]
 }
 
-# df/dT (Hz/K) and df/dvdd (Hz/V) at fixed codes
+# df/dT (Hz/K) and df/dvdd (Hz/V) at fixed codes, from four runs side by side
 proc blocks::drift {band integ} {
     variable vdd_step
     set temp [spice::env TEMP]
     set vdd [spice::env VDD]
     set other [blocks::other_temp $temp]
-    set f_base [blocks::frequency_at drift_base $band $integ $temp $vdd]
-    set f_temp [blocks::frequency_at drift_temp $band $integ $other $vdd]
     set low [expr {$vdd * (1.0 - $vdd_step)}]
     set high [expr {$vdd * (1.0 + $vdd_step)}]
-    set f_low [blocks::frequency_at drift_vlow $band $integ $temp $low]
-    set f_high [blocks::frequency_at drift_vhigh $band $integ $temp $high]
+    set tasks {}
+    foreach {name t v} [list drift_base $temp $vdd drift_temp $other $vdd drift_vlow $temp $low drift_vhigh $temp $high] {
+        lappend tasks [list "" [list blocks::frequency_at $name $band $integ $t $v]]
+    }
+    lassign [schedule::all $tasks] f_base f_temp f_low f_high
     return [dict create dfdt_hz_per_k [expr {($f_temp - $f_base) / ($other - $temp)}] \
         dfdvdd_hz_per_v [expr {($f_high - $f_low) / ($high - $low)}] \
         f_base $f_base f_temp $f_temp temp_other $other f_vlow $f_low f_vhigh $f_high]
@@ -683,13 +685,16 @@ proc blocks::tuning_rows {bands anchors} {
 
 # DIVIDER
 # Divider delay (s) at N = 16 from a count run of one output period at 4 GHz, with the ring
-# swing vr (V) of this corner
+# swing vr (V) of this corner. The divider library may run its ngspice itself, so the run
+# holds a slot of the schedule.
 proc blocks::div_delay {vr} {
     variable n
     variable target
     set periods $div::periods
     set div::periods 1
-    set failed [catch {div::count_run blocks_n$n [expr {$target / 1e9}] [format %.4f $vr] $n} result options]
+    set failed [catch {
+        schedule::hold [list div::count_run blocks_n$n [expr {$target / 1e9}] [format %.4f $vr] $n]
+    } result options]
     set div::periods $periods
     if {$failed} { return -options $options $result }
     if {[dict get $result miscounts] != 0} {
@@ -700,58 +705,29 @@ proc blocks::div_delay {vr} {
 
 # MEASURE
 # Every block figure of blocks.json at this corner; writes blocks.json into the bench's folder
-# and returns the same dict
-proc blocks::measure {} {
+# and returns the same dict. The BBPD runs need no codes and start beside the code search.
+# Once the 4 GHz codes are known, the anchors, the P step with the divider after it, and the
+# drift runs go side by side, schedule::limit ngspice runs at once in all. beside, when given,
+# is a command that is called with the band and the integral code in a lane of its own, and
+# its result is kept in blocks::last.
+proc blocks::measure {{beside {}}} {
     variable fref
     variable n
     variable target
     variable integ_codes
     variable last
+    set wall_start [clock milliseconds]
     set cpu_start [blocks::cpu_seconds]
-    set cpu {}
-
-    # DCO codes at 4 GHz
-    dco::characterize
-    set codes [dco::codes_for $target]
-    set band [dict get $codes band]
-    set integ [dict get $codes integ]
-    lappend cpu codes [blocks::cpu_seconds]
-
-    # band step and LSB near 4 GHz, and the anchors of the tuning table
-    if {$band >= 63} { error "the 4 GHz band $band has no band above it" }
-    set anchors {}
-    foreach {b i} [list $band 0 $band 255 [expr {$band + 1}] 0] { lappend anchors [blocks::anchor $b $i] }
-    lassign [lindex $anchors 0] - - f0
-    lassign [lindex $anchors 1] - - f1
-    lassign [lindex $anchors 2] - - f_next
-    set lsb [expr {($f1 - $f0) / 255.0}]
-    set band_step [expr {$f_next - $f0}]
-    set bands [blocks::tuning_bands]
-    set bottom [lindex $bands 0]
-    set middle [lindex $bands [expr {[llength $bands] / 2}]]
-    lappend anchors [blocks::anchor $bottom 0] [blocks::anchor $middle 128]
-    set tuning [blocks::tuning_rows $bands $anchors]
+    lassign [schedule::all [list [list detector blocks::detector] [list codes [list blocks::from_codes $beside]]]] \
+        detector measured
+    dict with measured {}
+    set offset [dict get $detector offset]
+    set bbq_delay [dict get $detector delay]
     foreach anchor $anchors {
         lassign $anchor b i f f_pred
         puts stderr [format "anchor band %d integral %d: %.4f GHz measured, %.4f GHz predicted" $b $i \
             [expr {$f / 1e9}] [expr {$f_pred / 1e9}]]
     }
-    lappend cpu tuning [blocks::cpu_seconds]
-
-    # P step, static unit and vr time constant
-    set step [blocks::p_step $band $integ]
-    lappend cpu p_step [blocks::cpu_seconds]
-
-    # drift
-    set drift [blocks::drift $band $integ]
-    lappend cpu drift [blocks::cpu_seconds]
-
-    # divider and detector
-    set div_delay [blocks::div_delay [dict get $step vr]]
-    lappend cpu divider [blocks::cpu_seconds]
-    set offset [expr {[bbpd::offset_ps blocks_offset 20.0 1.3] * 1e-12}]
-    set bbq_delay [expr {[bbpd::ref_to_bbq_ps blocks_bbq] * 1e-12}]
-    lappend cpu detector [blocks::cpu_seconds]
 
     set data [dict create corner [spice::env CORNER] vdd [spice::env VDD] temp [spice::env TEMP] \
         fref_hz $fref n $n f_target_hz $target band $band integ $integ \
@@ -763,13 +739,86 @@ proc blocks::measure {} {
         dfdvdd_hz_per_v [dict get $drift dfdvdd_hz_per_v]]
     blocks::write_json [file join [spice::env DIR] blocks.json] $data
 
+    # Stage figures are the ngspice CPU of each stage's runs and the wall time from its first
+    # start to its last end. The total CPU also holds this process and the model's noise budget.
     set stages {}
-    set previous $cpu_start
-    foreach {stage seconds} $cpu {
-        lappend stages $stage [expr {$seconds - $previous}]
-        set previous $seconds
+    set walls {}
+    set names {codes tuning p_step drift divider detector}
+    if {$beside ne ""} { lappend names beside }
+    foreach stage $names {
+        lappend stages $stage [schedule::cpu_seconds $stage]
+        lappend walls $stage [schedule::wall_seconds $stage]
     }
-    set last [dict create cpu_s [expr {$previous - $cpu_start}] stages $stages step $step drift $drift \
-        anchors $anchors]
+    set last [dict create cpu_s [expr {[blocks::cpu_seconds] - $cpu_start}] \
+        wall_s [expr {([clock milliseconds] - $wall_start) / 1000.0}] parallel [schedule::peak] \
+        stages $stages walls $walls step $step drift $drift anchors $anchors beside $beside_result]
     return $data
+}
+
+# BBPD offset and reference to bbq (s), side by side after the counter's own pre-run
+proc blocks::detector {} {
+    bbpd::counter_edge
+    lassign [schedule::all {{detector {bbpd::offset_ps blocks_offset 20.0 1.3}} {detector {bbpd::ref_to_bbq_ps blocks_bbq}}}] \
+        offset delay
+    return [dict create offset [expr {$offset * 1e-12}] delay [expr {$delay * 1e-12}]]
+}
+
+# The 4 GHz codes, then every DCO figure and the divider side by side
+proc blocks::from_codes {beside} {
+    dco::characterize
+    set codes [dco::codes_for $blocks::target]
+    set band [dict get $codes band]
+    set integ [dict get $codes integ]
+
+    # band step and LSB near 4 GHz, and the anchors of the tuning table
+    if {$band >= 63} { error "the 4 GHz band $band has no band above it" }
+    set bands [blocks::tuning_bands]
+    set bottom [lindex $bands 0]
+    set middle [lindex $bands [expr {[llength $bands] / 2}]]
+    set tasks [list [list p_step [list blocks::step_and_divider $band $integ]]]
+    if {$beside ne ""} { lappend tasks [list beside [concat $beside [list $band $integ]]] }
+    lappend tasks [list drift [list blocks::drift $band $integ]]
+    set points [list $band 0 $band 255 [expr {$band + 1}] 0 $bottom 0 $middle 128]
+    foreach {b i} $points { lappend tasks [list tuning [list blocks::anchor_run $b $i]] }
+    set results [schedule::all $tasks]
+    lassign [lindex $results 0] step div_delay
+    if {$beside ne ""} {
+        set beside_result [lindex $results 1]
+        set results [lrange $results 2 end]
+    } else {
+        set beside_result {}
+        set results [lrange $results 1 end]
+    }
+    set drift [lindex $results 0]
+
+    # The code search presets vr from the last run's offset. The anchors ran side by side, so
+    # the offsets are set as the anchors in turn would have left them.
+    set anchors {}
+    foreach result [lrange $results 1 end] {
+        lassign $result anchor offset
+        lappend anchors $anchor
+        dict set dco::offsets [lindex $anchor 1] $offset
+        set dco::offset $offset
+    }
+    lassign [lindex $anchors 0] - - f0
+    lassign [lindex $anchors 1] - - f1
+    lassign [lindex $anchors 2] - - f_next
+    set lsb [expr {($f1 - $f0) / 255.0}]
+    set band_step [expr {$f_next - $f0}]
+    set tuning [blocks::tuning_rows $bands $anchors]
+    return [dict create band $band integ $integ anchors $anchors lsb $lsb band_step $band_step \
+        tuning $tuning step $step div_delay $div_delay drift $drift beside_result $beside_result]
+}
+
+# An anchor with the vr offset that its run left for the next preset
+proc blocks::anchor_run {band integ} {
+    set anchor [blocks::anchor $band $integ]
+    return [list $anchor $dco::offset]
+}
+
+# The divider is driven with the ring swing of the P step, so it follows that run.
+proc blocks::step_and_divider {band integ} {
+    set step [blocks::p_step $band $integ]
+    set div_delay [lindex [schedule::all [list [list divider [list blocks::div_delay [dict get $step vr]]]]] 0]
+    return [list $step $div_delay]
 }

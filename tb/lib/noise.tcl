@@ -2,6 +2,7 @@
 if {![llength [info commands dco::codes_for]]} {
     source [file join [file dirname [info script]] dco.tcl]
 }
+source [file join [file dirname [info script]] schedule.tcl]
 package require json
 package require json::write
 
@@ -20,6 +21,7 @@ namespace eval noise {
     variable sampler_cap 0.3e-15 ;# lane sampler input, the load of the dco bench's frequency runs
     variable clamp 0.01          ;# clamp resistor of the noise runs (ohm)
     variable runs 0
+    variable spice_cpu 0.0       ;# ngspice CPU of the runs of the last measurement (s)
 }
 
 # KICK PLAN
@@ -568,6 +570,16 @@ proc noise::sample {times values t} {
     return [expr {$va + ($vb - $va) * ($t - $ta) / ($tb - $ta)}]
 }
 
+# A run of this measurement, with its CPU added to the measurement's
+proc noise::simulate {dir deck tstop} {
+    variable spice_cpu
+    variable runs
+    set text [spice::run $dir $deck $tstop]
+    incr runs
+    set spice_cpu [expr {$spice_cpu + [spice::cpu_seconds $deck]}]
+    return $text
+}
+
 # Writes and runs a deck that holds the nets of bias {net v ...} through clamp resistors and
 # runs .noise at each output net. Returns {output {element {total_v2 flicker_coeff} ...} ...}:
 # the white density (V^2/Hz) and the flicker coefficient (V^2, density times frequency) at the
@@ -606,8 +618,7 @@ proc noise::noise_run {dir name body bias input elements} {
     set fh [open $deck w]
     puts $fh [join $lines \n]
     close $fh
-    spice::run $dir $deck 1
-    incr runs
+    noise::simulate $dir $deck 1
     set result {}
     set k 0
     foreach {output names} $elements {
@@ -686,10 +697,14 @@ proc noise::ring_sources {dir points} {
         if {$names eq ""} { error "no ring device joins $node" }
         lappend outputs $node $names
     }
-    set result {}
+    set tasks {}
     set k 0
     foreach {phase bias} $points {
-        set run [noise::noise_run $dir bias$k $body $bias vr $outputs]
+        lappend tasks [list "" [list noise::noise_run $dir bias$k $body $bias vr $outputs]]
+        incr k
+    }
+    set result {}
+    foreach {phase bias} $points run [schedule::all $tasks] {
         set nodes {}
         foreach {node densities} $run {
             foreach {element pair} $densities {
@@ -699,7 +714,6 @@ proc noise::ring_sources {dir points} {
             }
         }
         lappend result $phase $nodes
-        incr k
     }
     return $result
 }
@@ -776,8 +790,7 @@ proc noise::bbpd_width {dir} {
     set fh [open [file join $dir edges.sp] w]
     puts $fh [join $lines \n]
     close $fh
-    spice::run $dir [file join $dir edges.sp] 0.6e-9
-    incr runs
+    noise::simulate $dir [file join $dir edges.sp] 0.6e-9
     set table [spice::read_table [file join $dir edges.dat]]
     set times [dict get $table time]
     set slope [noise::edge_slope $times [dict get $table v(xbbpd.dp)] $half]
@@ -793,8 +806,7 @@ proc noise::bbpd_width {dir} {
     set fh [open [file join $dir sampler.sp] w]
     puts $fh [join $lines \n]
     close $fh
-    spice::run $dir [file join $dir sampler.sp] 1
-    incr runs
+    noise::simulate $dir [file join $dir sampler.sp] 1
     set density [lindex [dict get [noise::read_noise [file join $dir sampler.dat] 3] inoise_spectrum] 1]
     set sigma_v [expr {$density * sqrt(1.0 / (2.0 * $t_int))}]
     return [dict create slope_v_per_s $slope t_int_s $t_int density_v_per_rthz $density \
@@ -805,13 +817,14 @@ proc noise::bbpd_width {dir} {
 # Kick run, noise runs along the cycle and the detector estimate at band and integ (the 4.0 GHz
 # codes), written to noise_measured.json in the bench folder, then model/noise.py turns them into
 # noise.json. vr is preset from the preset argument when given, else from the dco tables.
+# The runs go side by side where they can, and cpu_s is their ngspice CPU.
 # Returns the dict of noise.json.
 proc noise::measure {band integ {preset {}} {f_hz 4.0e9}} {
     variable root
     variable phases
     variable settle
     set started [clock milliseconds]
-    set cpu_start [noise::cpu_seconds]
+    set noise::spice_cpu 0.0
     set dir [spice::workdir noise]
     if {$preset ne ""} {
         measure::check_numbers [list $preset] "vr preset"
@@ -822,11 +835,11 @@ proc noise::measure {band integ {preset {}} {f_hz 4.0e9}} {
     }
     set period [expr {1.0 / $f_hz}]
 
-    # kicks
+    # kicks, with the detector's runs beside them
     lassign [noise::plan $period] plan tstop
     set deck [noise::kick_deck $dir $band $integ $vr $plan $tstop]
-    spice::run $dir $deck $tstop
-    incr noise::runs
+    lassign [schedule::all [list [list "" [list noise::simulate $dir $deck $tstop]] \
+        [list "" [list noise::bbpd_width $dir]]]] - bbpd
     set table [spice::read_table [file join $dir kick.dat]]
     set kicks [noise::analyse_kicks $table $plan $period]
     set period [dict get $kicks period]
@@ -851,10 +864,9 @@ proc noise::measure {band integ {preset {}} {f_hz 4.0e9}} {
 
     # sources
     set points [noise::bias_points $table $edges $period $first $phases]
-    set ring [noise::ring_sources $dir $points]
     set vr_mean [dict get [lindex $points 1] vr]
-    set dac [noise::dac_sources $dir $band $integ $vr_mean]
-    set bbpd [noise::bbpd_width $dir]
+    lassign [schedule::all [list [list "" [list noise::ring_sources $dir $points]] \
+        [list "" [list noise::dac_sources $dir $band $integ $vr_mean]]]] ring dac
 
     # record
     set kick_objects {}
@@ -879,7 +891,7 @@ proc noise::measure {band integ {preset {}} {f_hz 4.0e9}} {
     }
     set offset_objects {}
     foreach {node x} $offsets { lappend offset_objects $node $x }
-    set cpu [expr {[noise::cpu_seconds] - $cpu_start}]
+    set cpu $noise::spice_cpu
     set text [json::write object \
         corner [json::write string [spice::env CORNER]] vdd [spice::env VDD] temp [spice::env TEMP] \
         band $band integ $integ f_hz [expr {1.0 / $period}] period_s $period vr_v $vr_mean \

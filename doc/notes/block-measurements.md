@@ -33,7 +33,17 @@ Four runs at the 4 GHz codes with the P bank parked: the corner's temperature an
 
 ## Divider and detector
 
-`div_delay_s` is the divider bench's delay from the buffer's input crossing to the rising divider output, from one count period at N = 16 driven at 4 GHz with the ring swing of the P step run. `bbpd_offset_s` is the offset search with the counter's own output stage, over ±20 ps of requested skew to 1.3 ps, and `ref_to_bbq_s` the detector bench's reference-to-`bbq` delay at a 20 ps lead and lag.
+`div_delay_s` is the divider bench's delay from the buffer's input crossing to the rising divider output, from one count period at N = 16 driven at 4 GHz with the ring swing of the P step run. `bbpd_offset_s` is the offset search with the counter's own output stage, over ±20 ps of requested skew to 1.3 ps, and `ref_to_bbq_s` the detector bench's reference-to-`bbq` delay at a 20 ps lead and lag. The reference source of these decks carries flat vertices after each rising edge, and a run that stops fails the measurement (see the note on the BBPD runs at ff).
+
+## Runs side by side
+
+Only the code search has to come first. The BBPD runs need no codes, so the counter's pre-run starts beside the preset tables, and then the offset bisection and the reference-to-`bbq` run go on as two lanes of their own. Once the codes are known, the five anchors, the four drift runs and the P step each take a lane, and the divider run follows the P step because it takes its ring swing. The model bench adds `noise::measure` as one more lane, whose kick run, detector runs and `.noise` runs again go side by side where they can.
+
+`schedule::all` in `tb/lib/schedule.tcl` runs the lanes. Every `spice::run` inside a lane waits for one of `schedule::limit` slots (4) and hands the slot back when its ngspice ends, and a lane given earlier gets a free slot first, which keeps the bisection, the longest chain, moving. A library that starts its own ngspice (the divider's job runner) holds a slot through `schedule::hold` while the schedule waits. The anchors preset `vr` from the offset that the code search left, and afterwards the offsets are set as the anchors in turn would have left them, so a later `dco::measure_code` starts from the same preset as before. After a failed run no new run starts, every running one is waited for, and the first real failure is raised.
+
+Run one after another, each anchor and the P step took its preset from the run before it. Now they take the code search's, which moved the scaled tuning table by up to 1.75 MHz, within the runs' settling error. At tt the middle anchor (band 17, integral code 128) gave 3.5883 GHz against 3.5899 GHz, and the model's worst lock from reset at tt fell from 2.43 to 2.22 µs with that table alone (the model of the previous commit run on both sets of block figures). At ss PICO's excess went from 9.60 to 9.68 %.
+
+The benches print `blocks_parallel`, the most ngspice runs at once. Sign-off counts a command bench as one core, so the cost of a whole run must count these.
 
 ## Results
 
@@ -58,24 +68,28 @@ Schematic, from the blocks bench (`signoff sim signoff/sairo.toml blocks --corne
 | BBPD offset (ps) | 1.50 | 1.67 | 1.94 |
 | reference to bbq (ps) | 56.8 | 76.6 | 43.6 |
 
+The BBPD rows above come from the decks before their reference got its flat vertices. With the vertices the bench gave 1.46, 1.70 and 1.31 ps of offset and 56.5, 76.5 and 43.3 ps to `bbq` (see the note on the BBPD runs at ff).
+
 With `vr` free the P step is 92 to 94 % of the static figure at every corner, not half of it (see the note on the P step with `vr` free). The scaled tuning table lies within 3.6 MHz (tt) and 4.0 MHz (ss) of the DCO bench's measured table of the same corner.
 
 At ss the frequency does not move monotonically with the supply: both a 5 % drop and a 5 % rise lower it, by 16.5 and 1.4 MHz. `vr` falls by 8 mV at the low supply, where the DAC has the least headroom, and at the high supply `vr` rises by 6 mV while the node loads, whose gates sit at `vdd`, probably grow. We have not separated the two. `dfdvdd_hz_per_v` is the slope between the two ends, +227 MHz/V, which gives a step to the low side the wrong sign. The supply-step case of the model should be judged at ss with the measured frequencies rather than the slope.
 
 ## Cost
 
-CPU of `blocks::measure` (ngspice and Tcl, one thread), from the same runs:
+Each stage's CPU is the GNU time figure of its own ngspice runs, and its wall time runs from its first start to its last end. The total CPU also holds the bench's Tcl and, in the model bench, the noise budget's Python. From `signoff sim signoff/sairo.toml model --corner C` (tt, ss) and `blocks --corner ff`, on the shared machine with four ngspice of this bench at once:
 
-| step | tt | ss | ff |
-|---|---|---|---|
-| preset tables and 4 GHz codes | 66 s | 67 s | 63 s |
-| band step, LSB and tuning anchors (5 runs) | 32 s | 40 s | 36 s |
-| P step, static unit and vr time constant (15.1 ns) | 89 s | 91 s | 105 s |
-| drift (4 runs) | 65 s | 97 s | 60 s |
-| divider | 22 s | 25 s | 19 s |
-| BBPD offset (5 passes) and reference to bbq | 203 s | 210 s | 230 s |
-| total | 477 s | 531 s | 512 s |
+| stage | tt CPU | ss CPU | ff CPU | ff wall |
+|---|---|---|---|---|
+| preset tables and 4 GHz codes | 40 s | 37 s | 45 s | 49 s |
+| band step, LSB and tuning anchors (5 runs) | 23 s | 25 s | 26 s | 22 s |
+| P step, static unit and vr time constant | 63 s | 70 s | 66 s | 76 s |
+| drift (4 runs) | 55 s | 57 s | 58 s | 34 s |
+| divider | 16 s | 17 s | 14 s | 14 s |
+| BBPD counter pre-run, offset (5 passes) and reference to bbq | 146 s | 141 s | 157 s | 147 s |
+| noise measurement (16 runs) | 112 s | 111 s | | |
+| `blocks::measure`, CPU and wall | 461 s, 222 s | 464 s, 154 s | 368 s, 147 s | |
+| model bench, CPU and wall | 608 s, 369 s | 604 s, 294 s | | |
 
-At ff the second offset pass stopped on its time step at 2.5 ps and was run again at 1 ps, as the detector bench does.
+Run one after another, the same runs took 477 to 531 s of CPU, and the noise measurement 146 to 178 s more, before the model ran. The model bench of the previous commit took 635 s of wall time and 635 s of CPU at ss on the same machine within the same hour, against 294 s and 604 s side by side. In the ff blocks run the offset bisection (147 s) set the wall time of `blocks::measure`. In the model bench the noise lane, which starts after the code search, took 159 s of wall time at tt.
 
 We cut the measurement from about 10.5 CPU minutes at tt to the figures above. The tuning table is scaled from five runs instead of measured band by band. The static P unit comes from the P step run instead of the DCO bench's 14 ns P gain run, and it lies within 0.7 % of that bench's figure at each corner (15.59, 13.62 and 17.72 ppm). The P step uses three reference cycles and a 1.6 ns integral step (four cycles gave the same unit within 0.1 %). The divider run counts one output period, and the offset search spans ±20 ps of requested skew to 1.3 ps (five passes against eight). A switch outside the span fails the search.

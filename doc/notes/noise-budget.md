@@ -67,4 +67,4 @@ The DAC and its bias set the DCO's white noise at every corner (see the note on 
 
 ## Running it
 
-`noise::measure` in `tb/lib/noise.tcl` takes the band and integral codes, runs the transient, 12 ngspice runs of eight `.noise` analyses each, the DAC run and the two detector runs, writes `noise_measured.json` and calls `python3 model/noise.py budget`, which writes `noise.json`. `python3 model/noise.py plot noise_measured.json FILE.png` draws the phase noise by source. The bench `noise` (`tclsh tb/noise.tcl`) runs it after `dco::codes_for`.
+`noise::measure` in `tb/lib/noise.tcl` takes the band and integral codes, runs the transient, 12 ngspice runs of eight `.noise` analyses each, the DAC run and the two detector runs, writes `noise_measured.json` and calls `python3 model/noise.py budget`, which writes `noise.json`. The detector runs go beside the transient, and the `.noise` runs and the DAC run side by side after it, up to four ngspice at once (`schedule::all`). `cpu_s` in `noise_measured.json` is the ngspice CPU of these runs. The model bench runs the whole measurement as one lane beside its block runs. `python3 model/noise.py plot noise_measured.json FILE.png` draws the phase noise by source. The bench `noise` (`tclsh tb/noise.tcl`) runs it after `dco::codes_for`.
