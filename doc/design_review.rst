@@ -4,7 +4,8 @@ Design review
 The plan went through two reviews that read it against the specification and worked concrete
 cases by hand. The first found R1 to R11, and the plan carried their fixes before any block was
 drawn. The second found C1 to C5 while the first blocks were being drawn. A third read the
-first whole loop and the plan changed after it, and found F1 to F14 and P1 to P5. The tables keep the
+first whole loop and the plan changed after it, and found F1 to F14 and P1 to P5. A fourth
+read the second landing and found S1 to S8. The tables keep the
 failing case, its severity, the fix, and the run that covers it now or the part still to come
 that will.
 
@@ -265,3 +266,77 @@ corner runs and are listed as pending until those exist.
      - ``loop`` bench prints ``cpu_minutes`` and ``step_cpu_minutes``. The lock run and the step
        run together still take more than 30 CPU minutes a corner and the two-run scheme is not
        built, so the item is pending.
+
+Review of the second landing
+----------------------------
+
+The fourth review read the second landing (the logic, the loop model, the noise budget and the
+behavioural loop) with one whole sign-off run in a clean clone, and traced the ff stop on a copy
+of the loop deck. S1 to S4 are carried by the loop bench and CI, S5 in part. The design fix of
+S5 and the whole of S6 to S8 belong to the margins work and stay listed until it lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The ff lock run stopped with a time step too small 26 ps after a reference edge, in
+       cycle 7. Newton diverges in the detector's sense amplifier when the first full 2.5 ps
+       step after the edge lands on its clock edge, and every retry starts from NaN.
+     - high
+     - Six flat vertices on the reference PWL, 2.5 ps apart for 15 ps after every sampling
+       edge, in the loop deck and the BBPD offset decks, which keep the step at 1 ps or less
+       across the clock edge. Edge times written to 0.01 ps, CPU taken from the process.
+     - S1_COVER
+   * - S2
+     - ``.ci/run`` stopped on a fresh machine after 2.5 minutes, because the noise tests import
+       matplotlib and nothing installed it.
+     - high
+     - ``.ci/run`` installs matplotlib, and GNU time for the CPU records.
+     - ``.ci/run`` in a clean clone with an empty HOME.
+   * - S3
+     - The whole sign-off run took 93 minutes in CI and 128 on a shared machine, past CI's 120,
+       before the phases, power and flow benches exist.
+     - high
+     - One transistor run a corner, both trims side by side and no pre-run, the block
+       measurements and the noise runs side by side, and a short divider bench for the row with
+       its five count runs side by side.
+     - S3_COVER
+   * - S4
+     - The agreement rows compared a phase step that the P path returns almost alone, so a
+       model with a reversed integral sign passed, and the behavioural loop took its frequency
+       from the run it was judged on.
+     - medium
+     - Both loops are compared with the lock run itself, started 36 ps early and 6 LSB fast,
+       from its first cycle to the cycle before its first change of ``bb``, and take their
+       start frequency from the trims by one estimate.
+     - S4_COVER
+   * - S5
+     - A 5 % supply step loses lock at every corner, and the reason blamed the DAC, though the
+       sign of df/dvdd at tt and ff points at the ring's node loads.
+     - medium
+     - The split measured on the dco bench's runs with the load gates held (S5_SPLIT). The
+       design fix waits for the margins work.
+     - ``supply`` bench (diagnostic, no row); ``drift_supply`` stays pending.
+   * - S6
+     - PICO's row at ss had 0.4 points of margin on one seed, with ``kp`` bounded by one code
+       set at tt and ``ki`` ending at its limit.
+     - medium
+     - A bound on the loop gain, the lag-2 study and five seeds.
+     - Still to come, with the margins work.
+   * - S7
+     - A band step in lock at the major carry is off by about 20 LSB sigma under mismatch, which
+       the model never sees.
+     - medium
+     - Band-step error over the mismatch seeds, and segmented upper band bits if lock is lost.
+     - Still to come, with the margins work.
+   * - S8
+     - The temperature ramps run on block figures extrapolated over 165 K.
+     - low
+     - Block figures at the far temperature inside the model bench.
+     - Still to come, with the margins work.

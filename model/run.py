@@ -356,7 +356,8 @@ def plot_lock(blocks_path, noise_path, png):
 
 
 # STEP RESPONSE
-START_KEYS = ("error_s", "freq_error_hz", "word", "code", "kp", "ki", "gear", "step_s", "step_after", "cycles")
+START_KEYS = ("error_s", "freq_error_hz", "step_s", "step_after", "cycles")
+STATE_KEYS = ("word", "code", "kp", "ki", "gear")       # checked against the replay when given
 STRAPS = ("band", "integ", "kp", "ki", "mode", "n", "skip")
 REPLAY_COLUMNS = ("bb_in", "falls", "word", "code", "kpen", "ki", "gear")
 COUNTS = (0, 0x3FF)
@@ -366,12 +367,16 @@ def replay_rows(start, path):
     rows = start.get("replay")
     if not isinstance(rows, list) or not rows:
         raise loop.ParameterError(f"{path}: replay must list the run's cycles up to the start")
+    # Rows hold the run's outputs to check, or only bb_in and falls for a start from reset
+    # that is not checked against the run.
+    width = len(rows[0]) if isinstance(rows[0], list) and len(rows[0]) == 2 else len(REPLAY_COLUMNS)
     checked = []
     for cycle, row in enumerate(rows):
-        if (not isinstance(row, list) or len(row) != len(REPLAY_COLUMNS)
+        if (not isinstance(row, list) or len(row) != width
                 or not all(isinstance(v, (int, float)) and not isinstance(v, bool) and v == int(v) for v in row)
                 or row[0] not in (0, 1) or row[1] < 0):
-            raise loop.ParameterError(f"{path}: replay row {cycle} {row!r} is not {' '.join(REPLAY_COLUMNS)}")
+            raise loop.ParameterError(f"{path}: replay row {cycle} {row!r} is not "
+                                      + " ".join(REPLAY_COLUMNS[:width]))
         checked.append(tuple(int(v) for v in row))
     return checked
 
@@ -381,17 +386,20 @@ def port_state(port):
     return tuple(tuple(getattr(part, name) for name in type(part).__slots__) for part in parts) + (port.code,)
 
 
-def replay(straps, rows, count):
+def replay(straps, rows, count, codes=None):
     """The logic port from reset through the run's cycles, each edge given the decision and
     the divider's falling edges that the run's logic took there. The port's outputs after
-    every edge must equal the run's."""
+    every edge must equal the run's where the rows hold them. codes, when given, gets the
+    port's DAC code after every edge."""
     import logic as logic_module
 
     port = logic_module.Logic(straps)
     for cycle, (bb_in, falls, *recorded) in enumerate(rows):
         out = port.cycle(bb_in, count, falls)
+        if codes is not None:
+            codes.append(out.code)
         got = (out.word, out.code, out.kpen, out.ki, out.gear)
-        if got != tuple(recorded):
+        if recorded and got != tuple(recorded):
             names = REPLAY_COLUMNS[2:]
             raise RunFailure(f"replay, cycle {cycle}: the logic port gives "
                              + ", ".join(f"{name} {value}" for name, value in zip(names, got))
@@ -412,18 +420,20 @@ def step_sequence(blocks, start, rows, count):
     cycles = int(start["cycles"])
     after = int(start["step_after"])
     straps = {key: int(start["strap_" + key]) for key in STRAPS}
-    port = replay(straps, rows, count)
+    codes = []
+    port = replay(straps, rows, count, codes)
     out = port.out
     at_start = {"word": out.word, "code": out.code, "kp": out.kpen, "ki": out.ki, "gear": out.gear}
     for key, value in at_start.items():
-        if int(start[key]) != value:
+        if key in start and int(start[key]) != value:
             raise RunFailure(f"the replayed logic has {key} {value} at the start, the start file {int(start[key])}")
 
-    # DCO at the start band, freq_error_hz off N fref at the code equal to the start word
+    # DCO at the start band, freq_error_hz off N fref at DAC code freq_code (the start word
+    # when not given)
     band = int(start.get("band", blocks["band"]))
     dco = loop.Dco(blocks)
     slope = (dco.high[band] - dco.low[band]) / 255.0
-    base = blocks["n"] * blocks["fref_hz"] + start["freq_error_hz"] - slope * int(start["word"])
+    base = blocks["n"] * blocks["fref_hz"] + start["freq_error_hz"] - slope * frequency_code(start)
     local = dict(blocks, band=band, tuning={band: (base, base + 255.0 * slope)})
 
     # DAC lag carried through the replayed codes from the strap code
@@ -431,8 +441,8 @@ def step_sequence(blocks, start, rows, count):
     closed = loop.Closed(local, follow(port, count), start["error_s"] + offset)
     low, slope, beta = closed.loop.low, closed.loop.slope, closed.loop.beta
     lagged = low + slope * straps["integ"]
-    for row in rows[:-1]:
-        target = low + slope * row[REPLAY_COLUMNS.index("code")]
+    for code in codes[:-1]:
+        target = low + slope * code
         lagged = target + (lagged - target) * beta
     closed.lagged = lagged
 
@@ -447,23 +457,38 @@ def step_sequence(blocks, start, rows, count):
     return lines, port_state(port)
 
 
+def frequency_code(start):
+    return float(start["freq_code"] if "freq_code" in start else start["word"])
+
+
 def step_response(blocks_path, start_path, out=sys.stdout):
     """Noiseless model from a transistor run's state at its cycle step_after, one line a cycle.
 
     The logic port is replayed from reset with the run's straps on the run's own decisions up
     to the start, so it starts with the run's word and fraction, modulator, gear, kp and ki.
     From there the port takes the model's decisions. error_s is the edge difference less the
-    BBPD offset, and so is every printed error. The DCO is freq_error_hz off N fref at the DAC
-    code equal to word and follows the band's tuning slope from there, behind the DAC lag. The
-    reference edge is step_s later in every cycle after step_after. The trace holds no ripple
-    count, so the run is made with two counts and fails when they differ.
+    BBPD offset, and so is every printed error. The DCO is freq_error_hz off N fref at DAC
+    code freq_code, or at the code equal to word, and follows the band's tuning slope from
+    there, behind the DAC lag. The reference edge is step_s later in every cycle after
+    step_after. The trace holds no ripple count, so the run is made with two counts and fails
+    when they differ.
+
+    A start from reset (a lock run's cycle 0) replays only the strap-loading decision and the
+    divider's falls, as rows of bb_in and falls, and may leave out the state keys, which are
+    checked against the replayed logic where given.
     """
     blocks = loop.read_blocks(blocks_path)
     start = loop.read_json(start_path, START_KEYS + tuple("strap_" + key for key in STRAPS))
     if int(start["cycles"]) < 1 or int(start["step_after"]) < 0:
         raise loop.ParameterError(f"{start_path}: cycles or step_after out of range")
-    if not (0 <= int(start["code"]) <= 255 and 1 <= int(start["word"]) <= 253):
-        raise loop.ParameterError(f"{start_path}: word or code out of range")
+    for key in STATE_KEYS + ("freq_code",):
+        if key in start:
+            loop._number(start, key, start_path)
+    if "freq_code" not in start and "word" not in start:
+        raise loop.ParameterError(f"{start_path}: neither freq_code nor word gives the code of freq_error_hz")
+    if not (0 <= int(start.get("code", 0)) <= 255 and 1 <= int(start.get("word", 1)) <= 253
+            and 0.0 <= frequency_code(start) <= 255.0):
+        raise loop.ParameterError(f"{start_path}: word, code or freq_code out of range")
     rows = replay_rows(start, start_path)
     runs = [step_sequence(blocks, start, rows, COUNTS[0])]
     for count in COUNTS[1:]:

@@ -10,44 +10,21 @@ if {[info exists env(SIGNOFF_VDD)] && $env(SIGNOFF_VDD) ne ""} {
 }
 set options {n 16 kp 64 ki 64 mode 0}
 
-# STEP AGREEMENT FROM A LOOP BENCH FOLDER
-# tclsh tb/loop_beh.tcl follow FOLDER INTEG: the bench's behavioural comparison, run again on
-# the block measurements, start and step trace that the loop bench left in FOLDER, with the
-# step run's integral strap INTEG (the bench's step_strap_integ).
-if {[lindex $argv 0] eq "follow"} {
-    source [file join [file dirname [info script]] lib loop.tcl]
-    package require json
-    if {[llength $argv] != 3} { error "usage: tclsh tb/loop_beh.tcl follow FOLDER INTEG" }
-    lassign $argv - folder integ
-    set step_after 8
-    set read_json {{path} {
-        if {![file readable $path]} { error "beh: $path is missing" }
-        set fh [open $path]
-        set text [read $fh]
-        close $fh
-        return [json::json2dict $text]
-    }}
-    set blocks [apply $read_json [file join $folder blocks.json]]
-    set start [apply $read_json [file join $folder start.json]]
-    set trace [loop::read_trace [file join $folder step steps.txt]]
-    foreach key {freq_error_hz} {
-        if {![dict exists $start $key]} { error "beh: start.json has no $key" }
+# LOCK-RUN AGREEMENT AGAIN
+# tclsh tb/loop_beh.tcl agree INPUTS TRACE: both comparisons of the loop bench, made again from
+# the inputs that agree::launch wrote (agree/inputs.txt in the bench folder) and a lock trace.
+if {[lindex $argv 0] eq "agree"} {
+    source [file join [file dirname [info script]] lib agree.tcl]
+    if {[llength $argv] != 3} { error "usage: tclsh tb/loop_beh.tcl agree INPUTS TRACE" }
+    lassign $argv - inputs_path trace_path
+    set inputs [agree::read_inputs $inputs_path]
+    set handle [dict create dir [file join $dir agree] inputs $inputs run {} missed {}]
+    set result [agree::finish $handle $trace_path]
+    dict for {name value} $result {
+        if {$name ne "missed"} { puts "$name = $value" }
     }
-    set fit [beh::fit $blocks]
-    puts "beh fit: $fit"
-    lassign [beh::follow [file join $dir follow [dict get $blocks corner]] $fit [dict merge \
-        [beh::trace_start $trace $step_after] \
-        [dict create band [dict get $blocks band] integ $integ kp 64 ki 64 n [dict get $blocks n] \
-        f_word [expr {[dict get $blocks f_target_hz] + [dict get $start freq_error_hz]}] \
-        cycles [llength [dict get $trace cycle]] step_ps 10 step_after $step_after]]] errors run
-    set reference [lrange [dict get $trace error_ps] $step_after end]
-    set compared [lmap e [lrange $errors $step_after end] { expr {$e * 1e12} }]
-    puts "transistor loop, cycles $step_after on (ps): [join $reference]"
-    puts "behavioural loop, cycles $step_after on (ps): [join [lmap e $compared {format %.3f $e}]]"
-    puts "beh_follow_runs = [dict get $run attempts]"
-    puts "beh_f_shift_mhz = [format %.3f [expr {[dict get $run f_shift_hz] * 1e-6}]]"
-    puts "beh_step_err_pct = [format %.2f [loop::step_share $reference $compared [lindex $reference 1]]]"
-    exit 0
+    foreach message [dict get $result missed] { puts stderr "figure left out: $message" }
+    exit [expr {[llength [dict get $result missed]] > 0}]
 }
 foreach {name value} $argv {
     if {$name eq "blocks"} {

@@ -113,9 +113,9 @@ test analyse-known {edge errors keep their sign, bb is the decision of its own e
     close $fh
     set run [dict create table [file join $cases beh_table_good.txt] cycles 3]
     set r [beh::analyse $run $text]
-    list {*}[dict get $r bb] {*}[dict get $r kp_trace] [dict get $r kp] [dict get $r cpu_s] \
+    list {*}[dict get $r bb] {*}[dict get $r kp_trace] [dict get $r kp] \
         {*}[lmap e [dict get $r errors] { expr {$e * 1e12} }]
-} -match near -result {0 0 1 0 16 17 17 6.5 30 20 -10 1e-6}
+} -match near -result {0 0 1 0 16 17 17 30 20 -10 1e-6}
 
 test analyse-cycles {a run with another count of reference edges fails} -body {
     set fh [open [file join $cases beh_log_good.txt]]
@@ -130,13 +130,6 @@ test analyse-missing-column {a table without a kp probe fails} -body {
     close $fh
     beh::analyse [dict create table [file join $cases beh_table_nokp.txt] cycles 3] $text
 } -returnCodes error -match glob -result {*v(o_kp0) missing*}
-
-test analyse-no-time {a log without the analysis time fails} -body {
-    set fh [open [file join $cases beh_log_notime.txt]]
-    set text [read $fh]
-    close $fh
-    beh::analyse [dict create table [file join $cases beh_table_good.txt] cycles 3] $text
-} -returnCodes error -match glob -result {*no transient analysis time*}
 
 # SAMPLE
 test sample-before {the last sample at or before t is taken} -body {
@@ -337,68 +330,48 @@ test deck-replay-long {more decisions than edges fails} -body {
     deck_text {replay {1 0 1 0} cycles 4}
 } -returnCodes error -match glob -result {*4 decisions to replay in a run of 4 edges}
 
-test replay-strap-decision {the strap-loading decision comes from the word at cycle 0} -body {
-    list [beh::replay_decisions 164 165 {0 0 1}] [beh::replay_decisions 166 165 {1 1 0}]
-} -result {{1 0 0 1} {0 1 1 0}}
+# FOLLOWING A LOCK RUN
+set straps {band 32 integ 134 kp 64 ki 64 mode 0 n 16 skip 1}
 
-test replay-word-unmoved {a word at cycle 0 that is not one LSB from the strap fails} -body {
-    beh::replay_decisions 165 165 {0 1}
-} -returnCodes error -match glob -result {*not one LSB from the strap 165}
+test lock-options-known {straps, f_start half an LSB above the strap code, one replayed decision} -body {
+    set options [beh::lock_options $fit $straps 4.00293e9 1 14 90e-12]
+    list [dict get $options band] [dict get $options integ] [dict get $options mode] [dict get $options n] \
+        [dict get $options f_start] [dict get $options cycles] [dict get $options replay] \
+        [expr {[dict get $options lag_s] * 1e12}] [dict get $options punit] [dict exists $options skip]
+} -result {32 134 0 16 4003180000.0 15 1 90.0 15.5 0}
 
-test retune-known {1 ps late over 8 cycles at 4 GHz asks for 125 kHz more} -body {
-    list [expr {[beh::retune 4e9 1e-12 8] - 4e9}] [expr {[beh::retune 4e9 -2e-12 4] - 4e9}]
-} -match near -result {125000 -500000 1e-3}
+test lock-options-deck {the deck's DCO runs at the given frequency at the strap code} -setup {
+    set dir [makeDirectory beh_lock]
+} -body {
+    set run [beh::write_deck $dir [dict merge [beh::lock_options $fit $straps 4.00293e9 0 14 0.0] \
+        {library /nowhere/sairo_cosim.so}]]
+    set fh [open [dict get $run deck]]
+    set text [read $fh]
+    close $fh
+    regexp {f0=(\S+) fband=(\S+) flsb=(\S+)} $text -> f0 fband flsb
+    list [expr {$f0 + 32 * $fband + 134 * $flsb}] [regexp {Vreplaying replaying 0 pwl\(0 0.7 3e-09 0.7} $text]
+} -cleanup {
+    removeDirectory beh_lock
+} -match near -result {4.00293e9 1 1e-3}
 
-test retune-garbled {a garbled lag fails} -body {
-    beh::retune 4e9 late 8
+test lock-options-decision {a strap-loading decision other than 0 or 1 fails} -body {
+    beh::lock_options $fit $straps 4.0e9 x 14 0.0
+} -returnCodes error -match glob -result {*decision 'x' is not 0 or 1}
+
+test lock-options-straps {straps without N fail} -body {
+    beh::lock_options $fit [dict remove $straps n] 4.0e9 1 14 0.0
+} -returnCodes error -result {beh: the straps have no n}
+
+test lock-options-garbled {a garbled frequency fails} -body {
+    beh::lock_options $fit $straps 4GHz 1 14 0.0
+} -returnCodes error -match glob -result {*'4GHz' is not a finite number}
+
+test relag-known {a first edge 2 ps late asks for the reference 2 ps later, and the other way} -body {
+    list [expr {[beh::relag 90e-12 -32e-12 -34e-12] * 1e12}] [expr {[beh::relag 90e-12 -36e-12 -34e-12] * 1e12}]
+} -match near -result {92 88 1e-9}
+
+test relag-garbled {a garbled edge difference fails} -body {
+    beh::relag 90e-12 late -34e-12
 } -returnCodes error -match glob -result {*not a finite number*}
-
-# START FROM A TRANSISTOR TRACE
-set trace {cycle {0 1 2 3 4} error_ps {-0.035 4.817 1.818 2.521 -8.809} bb {1 0 0 0 1}
-    word {164 163 164 165 170} code {164 164 165 165 166} kpen {127 127 127 64 32} ki {64 64 64 64 64}
-    gear {1 1 1 0 0}}
-
-test trace-start-known {cycle 0, the decisions before the start and the start itself} -body {
-    set start [beh::trace_start $trace 3]
-    list [expr {[dict get $start error0_s] * 1e12}] [dict get $start word0] {*}[dict get $start bb] \
-        [expr {[dict get $start error_s] * 1e12}] [dict get $start word] [dict get $start kpen]
-} -match near -result {-0.035 164 1 0 0 2.521 165 64 1e-9}
-
-test trace-start-later {cycles after the start are not read} -body {
-    set later [dict replace $trace error_ps {-0.035 4.817 1.818 2.521 oops} bb {1 0 0 0 x}]
-    expr {[beh::trace_start $later 3] eq [beh::trace_start $trace 3]}
-} -result 1
-
-test trace-start-missing {a trace without the P-bank mask fails} -body {
-    beh::trace_start [dict remove $trace kpen] 3
-} -returnCodes error -result {beh: the trace has no column kpen}
-
-test trace-start-short {a start past the trace's end fails} -body {
-    beh::trace_start $trace 5
-} -returnCodes error -match glob -result {*no cycle 5*}
-
-test trace-start-garbled {a garbled decision before the start fails} -body {
-    beh::trace_start [dict replace $trace bb {1 0 x 0 1}] 3
-} -returnCodes error -match glob -result {*not a finite number*}
-
-test trace-start-column-short {a column that ends before the start fails} -body {
-    beh::trace_start [dict replace $trace word {164 163}] 3
-} -returnCodes error -match glob -result {*column word ends before cycle 3}
-
-# FOLLOW START CHECKS
-set follow_options {band 24 integ 165 kp 64 ki 64 n 16 error0_s 0 word0 164 bb {1 0 0} error_s 2e-12
-    word 164 kpen 64 f_word 4e9 cycles 16 step_ps 10 step_after 3}
-
-test follow-missing {a start without the run's decisions fails before any run} -body {
-    beh::follow /nowhere $fit [dict remove $follow_options bb]
-} -returnCodes error -result {beh: bb is missing from the start}
-
-test follow-decisions {decisions that do not cover the cycles before the start fail} -body {
-    beh::follow /nowhere $fit [dict replace $follow_options bb {1 0}]
-} -returnCodes error -match glob -result {*2 decisions of the run for the 3 cycles*}
-
-test follow-word0 {a word at cycle 0 that the gear did not move fails} -body {
-    beh::follow /nowhere $fit [dict replace $follow_options word0 167]
-} -returnCodes error -match glob -result {*word at cycle 0 is 167*}
 
 cleanupTests

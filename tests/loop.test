@@ -174,7 +174,103 @@ test deck-listing {the expanded netlist is printed on request} -body {
     regexp {\nlisting e\n} [deck_text]
 } -result 1
 
+# Flat vertices of the reference PWL after each rise, as the count and the gaps in ps from
+# the end of the rise, one list a reference edge
+proc flat_vertices {text} {
+    regexp {\nVref sref 0 pwl\(([^)]*)\)} $text -> points
+    set result {}
+    for {set i 2} {$i < [llength $points] - 2} {incr i 2} {
+        if {[lindex $points $i+1] != 0 || [lindex $points $i+3] != 0.7} continue
+        set previous [lindex $points $i+2]
+        set gaps {}
+        for {set j [expr {$i + 4}]} {[lindex $points $j+3] == 0.7} {incr j 2} {
+            lappend gaps [format %.2f [expr {([lindex $points $j] - $previous) * 1e12}]]
+            set previous [lindex $points $j]
+        }
+        lappend result [list [llength $gaps] $gaps]
+    }
+    return $result
+}
+
+proc flat_deck {edges} {
+    loop::write_deck $::scratch [dict create band 24 integ 154 kp 64 ki 64 mode 0 n 16 vr 0.43 \
+        ref_edges $edges tstop 160e-9]
+    set fh [open [file join $::scratch loop.sp]]
+    set text [read $fh]
+    close $fh
+    return $text
+}
+
+test deck-flat-vertices {six flat vertices 2.5 ps apart after each sampling rise, none after the strap edge} -body {
+    flat_vertices [flat_deck {10e-12 15e-9 19e-9}]
+} -result {{0 {}} {6 {2.50 2.50 2.50 2.50 2.50 2.50}} {6 {2.50 2.50 2.50 2.50 2.50 2.50}}}
+
+test deck-flat-strap-only {a deck with the strap edge alone has no flat vertex} -body {
+    flat_vertices [flat_deck {10e-12}]
+} -result {{0 {}}}
+
+test deck-edge-digits {an edge past 100 ns keeps its hundredths of a ps} -body {
+    set text [flat_deck {10e-12 150.0123456e-9}]
+    list [regexp {pwl\([^)]* 150012.35e-12 0 150032.35e-12 0.7 150034.85e-12 0.7 } $text] \
+        [regexp {150047.35e-12 0.7 152012.35e-12 0.7 } $text]
+} -result {1 1}
+
+test time-text {hundredths of a ps at any time} -body {
+    list [loop::time_text 10e-12] [loop::time_text 184.567891e-9] [loop::time_text 0.0]
+} -result {10.00e-12 184567.89e-12 0.00e-12}
+
 file delete -force $scratch
+
+# TRIM AND START
+test secant-known {a trim 2 MHz slow at 0.5 MHz an LSB moves 4 codes up} -body {
+    loop::secant {150 3.998e9 156 4.001e9} 4.0e9
+} -result {integ 154 lsb 500000.0}
+
+test secant-order {the trials in the other order give the same code} -body {
+    loop::secant {156 4.001e9 150 3.998e9} 4.0e9
+} -result {integ 154 lsb 500000.0}
+
+test secant-nearer {the trial nearer the target anchors the code} -body {
+    dict get [loop::secant {150 3.990e9 160 3.9955e9} 4.0e9] integ
+} -result 168
+
+test secant-falling {a code that lowers the frequency fails} -body {
+    loop::secant {150 4.001e9 156 3.998e9} 4.0e9
+} -returnCodes error -match glob -result {*does not raise the frequency*}
+
+test secant-one-code {two trials at one code fail} -body {
+    loop::secant {150 4.001e9 150 3.998e9} 4.0e9
+} -returnCodes error -result {loop: both trims ran at code 150}
+
+test secant-garbled {a garbled frequency fails} -body {
+    loop::secant {150 4.001e9 156 nan} 4.0e9
+} -returnCodes error -match glob -result {*'nan' is not a finite number}
+
+test secant-missing {one trial fails} -body {
+    loop::secant {150 4.001e9} 4.0e9
+} -returnCodes error -match glob -result {*needs two trials*}
+
+test shift-faster {a ring 3 LSB (1.65 MHz) faster moves an edge at 16 ns about 6.6 ps earlier} -body {
+    expr {[loop::edge_shift 16e-9 4.0e9 4.00165e9] * 1e12}
+} -match near -result {-6.597 0.001}
+
+test shift-slower {a slower ring moves it later} -body {
+    expr {[loop::edge_shift 16e-9 4.0e9 3.99835e9] * 1e12}
+} -match near -result {6.603 0.001}
+
+test shift-garbled {a zero frequency fails} -body {
+    loop::edge_shift 16e-9 4.0e9 0
+} -returnCodes error -match glob -result {*must be positive*}
+
+# Divider rising at 1.5, 4.0 and 12 ns, then every 4 ns: the edge at 16 ns is the first that
+# ends a whole count after the 14 ns settle
+proc count_table {rises} {
+    set grid {0.0 40e-9}
+    foreach t $rises { lappend grid [expr {$t - 1e-12}] $t [expr {$t + 1e-12}] [expr {$t + 1e-9 - 1e-12}] \
+        [expr {$t + 1e-9}] [expr {$t + 1e-9 + 1e-12}] }
+    set times [lsort -real -unique $grid]
+    return [dict create time $times v(xtop.div) [square $times $rises [lmap t $rises { expr {$t + 1e-9} }]]]
+}
 
 # STEP RUN TRACE
 # A wrdata table as a dict: square waves from rise and fall times, each edge a 2 ps ramp, and
@@ -311,6 +407,34 @@ test read_trace-column {a trace without the gear fails} -body {
 test read_trace-missing {a missing trace fails} -body {
     loop::read_trace [file join $cases loop_steps_none.txt]
 } -returnCodes error -match glob -result {*loop_steps_none.txt is missing}
+
+test count-edge-known {the first divider edge after the settle that ends a whole count} -body {
+    expr {[loop::count_edge [count_table {1.5e-9 4e-9 12e-9 14.5e-9 20e-9 24e-9}] 0.7 16 4.0e9] * 1e9}
+} -match near -result {20.0 1e-6}
+
+test count-edge-whole {an edge right after the settle that ends a whole count is taken} -body {
+    expr {[loop::count_edge [count_table {1.5e-9 4e-9 11e-9 15e-9 19e-9}] 0.7 16 4.0e9] * 1e9}
+} -match near -result {15.0 1e-6}
+
+test count-edge-none {a divider with no whole count after the settle fails} -body {
+    loop::count_edge [count_table {1.5e-9 4e-9 12e-9}] 0.7 16 4.0e9
+} -returnCodes error -match glob -result {*no whole count after 14.0 ns*}
+
+test gear-end-known {the gear ends where it goes off for good} -body {
+    list [loop::gear_end {1 1 1 0 0 0}] [loop::gear_end {1 0 1 1 0 0}] [loop::gear_end {0 0}]
+} -result {3 4 0}
+
+test gear-end-on {a gear still on at the last cycle gives no end} -body {
+    loop::gear_end {1 1 0 0 1}
+} -result {}
+
+test gear-end-garbled {a gear state that is not a bit fails} -body {
+    loop::gear_end {1 0.5 0}
+} -returnCodes error -match glob -result {*'0.5' is not 0 or 1}
+
+test gear-end-empty {no cycles fail} -body {
+    loop::gear_end {}
+} -returnCodes error -result {loop: no gear states}
 
 # STEP AGREEMENT
 test start-known {the state at the cycle before the step, the error in seconds} -body {

@@ -21,7 +21,8 @@ namespace eval beh {
 
 # BUILD
 
-# Compile the DCO with OpenVAF when the .osdi is missing or older than its source.
+# Compile the DCO with OpenVAF when the .osdi is missing or older than its source. Benches
+# of several corners can compile at once, so each writes its own file and renames it.
 proc beh::osdi {} {
     variable root
     set source [file join $root va sairo_dco_beh.va]
@@ -29,9 +30,12 @@ proc beh::osdi {} {
     if {![file readable $source]} { error "beh: $source is missing" }
     if {![file exists $target] || [file mtime $target] < [file mtime $source]} {
         file mkdir [file dirname $target]
-        if {[catch {exec openvaf $source -o $target 2>@1} message]} {
+        set own $target.[pid]
+        if {[catch {exec openvaf $source -o $own 2>@1} message]} {
+            file delete $own
             error "beh: openvaf failed on $source: $message"
         }
+        file rename -force $own $target
     }
     if {![file readable $target]} { error "beh: openvaf gave no $target" }
     return $target
@@ -468,22 +472,30 @@ proc beh::analyse {run text} {
     foreach name {kp ki m sw band} {
         dict set result $name [spice::value $text end_$name]
     }
-    if {[regexp {Transient analysis time = ([0-9.eE+-]+)} $text -> cpu]} {
-        dict set result cpu_s $cpu
-    } else {
-        error "beh: no transient analysis time in the log"
-    }
     return $result
 }
 
 # RUN
 
-# Write, run and analyse one loop run in dir. The logic's N read back from dout must
-# equal the strap, which catches a library whose upper bits are lost.
+# Write, run and analyse one loop run in dir.
 proc beh::loop {dir options} {
+    return [beh::collect [beh::start $dir $options]]
+}
+
+# Write one loop run in dir and start it in the background. Returns the run for beh::collect.
+proc beh::start {dir options} {
     beh::workdir $dir
     set run [beh::write_deck $dir $options]
-    set text [spice::run $dir [dict get $run deck] [dict get $run tstop]]
+    dict set run handle [spice::start $dir [dict get $run deck] [dict get $run tstop]]
+    return $run
+}
+
+# Wait for a run from beh::start and analyse it. The logic's N read back from dout must
+# equal the strap, which catches a library whose upper bits are lost.
+proc beh::collect {run} {
+    set text [spice::finish [dict get $run handle]]
+    set run [dict remove $run handle]
+    dict set run cpu_s [spice::cpu_seconds [dict get $run deck]]
 
     # A d_cosim that could not load its library only warns, and the run goes on without logic.
     if {[regexp {(?m)^.*(failed to load|Cannot open shared library).*$} $text line]} {
@@ -588,132 +600,29 @@ proc beh::fit {blocks} {
         offset_s $bbpd_offset_s bbq_delay_s $ref_to_bbq_s]
 }
 
-# Start of beh::follow from a transistor run's trace (columns error_ps, bb, word and kpen, one
-# entry a cycle from cycle 0, errors in ps less the offset): cycle 0, the decisions before
-# step_after and the state at step_after. Nothing after step_after is read.
-proc beh::trace_start {trace step_after} {
-    foreach column {error_ps bb word kpen} {
-        if {![dict exists $trace $column]} { error "beh: the trace has no column $column" }
+# FOLLOWING A TRANSISTOR LOCK RUN
+# Deck options that start the behavioural loop as a transistor lock run starts: from reset on
+# the run's straps (band integ kp ki mode n), with the decision of the strap-loading edge
+# replayed into bbq, since the detector takes that edge in reset with the divider anywhere.
+# f_code is the DCO frequency at the strap's integral code. cycles counts the run's cycles
+# after the strap-loading edge, which are edges 1 on in the deck, and lag_s moves those edges.
+proc beh::lock_options {fit straps f_code decision cycles lag_s} {
+    foreach key {band integ kp ki mode n} {
+        if {![dict exists $straps $key]} { error "beh: the straps have no $key" }
     }
-    if {![string is integer -strict $step_after] || $step_after < 1
-            || $step_after >= [llength [dict get $trace error_ps]]} {
-        error "beh: the trace has no cycle $step_after to start from"
-    }
-    foreach column {error_ps bb word kpen} {
-        set $column [lrange [dict get $trace $column] 0 $step_after]
-        if {[llength [set $column]] != $step_after + 1} {
-            error "beh: the trace's column $column ends before cycle $step_after"
-        }
-        measure::check_numbers [set $column] "beh: trace column $column"
-    }
-    return [dict create error0_s [expr {[lindex $error_ps 0] * 1e-12}] word0 [lindex $word 0] \
-        bb [lrange $bb 0 end-1] error_s [expr {[lindex $error_ps end] * 1e-12}] \
-        word [lindex $word end] kpen [lindex $kpen end]]
+    measure::check_numbers [list $f_code $lag_s] "beh: start frequency and lag"
+    measure::check_count $cycles "beh: cycles to follow"
+    if {$decision ni {0 1}} { error "beh: strap-loading decision '$decision' is not 0 or 1" }
+    return [dict merge $fit [dict filter $straps key band integ kp ki mode n] [dict create \
+        f_start [expr {$f_code + 0.5 * [dict get $fit flsb]}] cycles [expr {$cycles + 1}] \
+        start_ps 50 lag_s $lag_s maxstep 0.25e-12 step_ps 0 step_after [expr {$cycles + 1}] \
+        replay [list $decision]]]
 }
 
-# Decisions to replay from a run's start: the one at the strap-loading edge, read from the
-# word at cycle 0 (one LSB down for a leading divider), then the run's own.
-proc beh::replay_decisions {word0 integ decisions} {
-    measure::check_numbers [list $word0 $integ] "beh: word at cycle 0 and strap"
-    if {abs($word0 - $integ) != 1} {
-        error "beh: the run's word at cycle 0 is $word0, not one LSB from the strap $integ"
-    }
-    return [linsert $decisions 0 [expr {$word0 < $integ ? 1 : 0}]]
-}
-
-# DCO frequency that removes late_s of edge difference gathered over cycles reference cycles.
-# A DCO slow by df lags by period * df / f a cycle.
-proc beh::retune {f late_s cycles} {
-    variable period
-    measure::check_numbers [list $f $late_s] "beh: frequency and lag"
-    measure::check_count $cycles "cycles"
-    return [expr {$f * (1 + $late_s / ($cycles * $period))}]
-}
-
-# FOLLOWING A TRANSISTOR RUN
-# The logic cannot be loaded with its gear ended, so the behavioural loop starts from reset
-# with the run's straps and is brought to the run's state at cycle step_after, the last
-# before the step. Its detector is replaced by the run's decisions up to that cycle, so its
-# logic goes through the same words, gear and P-bank mask as the run's. The decision at the
-# strap-loading edge is not in the run's trace, and it is read from the word at cycle 0, which
-# the gear has moved one LSB by it.
-# With the decisions replayed, the edge difference moves by the P steps and the DCO's offset
-# alone. The reference edges after the strap-loading one are moved until the first edge
-# difference is within 0.3 ps of the run's, and the DCO's frequency until the edge difference
-# moves from cycle 0 to step_after by the run's own move within 0.1 ps. The frequency at the
-# run's word from the trim (f_word) is the first guess. Last, the reference edges from
-# step_after on are moved by what is left of the edge difference there.
-# options: the straps (band integ kp ki n), error0_s and word0 (the run's cycle 0), bb (the
-# run's decisions over the cycles before step_after), error_s, word and kpen (the run at
-# step_after), f_word, cycles, step_ps and step_after in the run's cycles, all errors less the
-# offset. Returns the edge differences less the offset (s) for each of the run's cycles, and
-# the last run.
-proc beh::follow {dir fit options} {
-    foreach key {band integ kp ki n error0_s word0 bb error_s word kpen f_word cycles step_ps step_after} {
-        if {![dict exists $options $key]} { error "beh: $key is missing from the start" }
-    }
-    set offset [dict get $fit offset_s]
-    set step_after [dict get $options step_after]
-    set start [expr {$step_after + 1}]
-    set word [dict get $options word]
-    set integ [dict get $options integ]
-    set decisions [dict get $options bb]
-    if {![string is integer -strict $step_after] || $step_after < 1} {
-        error "beh: a start at cycle '$step_after' leaves no cycles to follow"
-    }
-    if {[llength $decisions] != $step_after} {
-        error "beh: [llength $decisions] decisions of the run for the $step_after cycles before its start"
-    }
-    set settings [dict merge $fit [dict remove $options error0_s word0 bb error_s word kpen f_word] \
-        [dict create mode 0 maxstep 0.25e-12 start_ps 50 cycles [expr {[dict get $options cycles] + 1}] \
-        step_after $start replay [beh::replay_decisions [dict get $options word0] $integ $decisions]]]
-    set f_guess [expr {[dict get $options f_word] - ($word - $integ) * [dict get $fit flsb]}]
-    dict set settings f_start $f_guess
-    set count 0
-
-    # First edge and frequency
-    set aim [expr {[dict get $options error0_s] + $offset}]
-    set move [expr {[dict get $options error_s] - [dict get $options error0_s]}]
-    dict set settings lag_s 0.0
-    for {set attempt 0} {$attempt < 4} {incr attempt} {
-        set run [beh::loop [file join $dir follow[incr count]] $settings]
-        set first [lindex [dict get $run errors] 1]
-        set late [expr {[lindex [dict get $run errors] $start] - $first - $move}]
-        if {abs($first - $aim) < 0.3e-12 && abs($late) < 0.1e-12} break
-        set f_start [dict get $settings f_start]
-        dict set settings lag_s [expr {[dict get $settings lag_s] + $first - $aim}]
-        dict set settings f_start [beh::retune $f_start $late $step_after]
-    }
-    if {abs($first - $aim) >= 0.3e-12 || abs($late) >= 0.1e-12} {
-        error "beh: after $count runs the first edge difference is [expr {($first - $offset) * 1e12}] ps\
-            against [expr {($aim - $offset) * 1e12}] ps, and the move to cycle $step_after is\
-            [expr {($late + $move) * 1e12}] ps against [expr {$move * 1e12}] ps"
-    }
-
-    # Logic at the start
-    if {![dict exists $run word_trace]} { error "beh: the run gave no integral word" }
-    set reached [lindex [dict get $run word_trace] $start]
-    if {$reached != $word} {
-        error "beh: the replayed decisions left the word at $reached at cycle $step_after, against the run's $word"
-    }
-    set mask [lindex [dict get $run kp_trace] [expr {$start + 1}]]
-    if {$mask != [dict get $options kpen]} {
-        error "beh: the P-bank mask after cycle $step_after is $mask, against the run's [dict get $options kpen]"
-    }
-
-    # Phase at the start
-    set aim [expr {[dict get $options error_s] + $offset}]
-    dict set settings align_after $start
-    dict set settings align_s [expr {[lindex [dict get $run errors] $start] - $aim}]
-    set run [beh::loop [file join $dir follow[incr count]] $settings]
-    set error [lindex [dict get $run errors] $start]
-    if {abs($error - $aim) >= 0.3e-12 || [lindex [dict get $run word_trace] $start] != $word} {
-        error "beh: the aligned run is at [expr {($error - $offset) * 1e12}] ps and word\
-            [lindex [dict get $run word_trace] $start] at its start, against [expr {($aim - $offset) * 1e12}] ps and $word"
-    }
-    set errors [lmap e [lrange [dict get $run errors] 1 end] { expr {$e - $offset} }]
-    dict set run attempts $count
-    dict set run beh_word $reached
-    dict set run f_shift_hz [expr {[dict get $settings f_start] - $f_guess}]
-    return [list $errors $run]
+# Reference lag that puts the edge difference at the deck's edge 1 at aim_s (with the offset),
+# from a run made at lag_s that gave first_s there. Until edge 1 the detector is replayed, so
+# moving the reference edges moves that difference one for one.
+proc beh::relag {lag_s first_s aim_s} {
+    measure::check_numbers [list $lag_s $first_s $aim_s] "beh: lag and edge differences"
+    return [expr {$lag_s + $first_s - $aim_s}]
 }

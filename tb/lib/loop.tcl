@@ -12,6 +12,12 @@ namespace eval loop {
     variable settle 14e-9
     variable release 1e-9       ;# reset release after the strap-loading edge
     variable skip 1             ;# strap_skip, tied in every deck
+    variable flats 6            ;# flat reference vertices after each sampling edge
+}
+
+# A time in seconds as PWL text, to 0.01 ps at any length of run
+proc loop::time_text {t} {
+    return [format %.2fe-12 [expr {$t * 1e12}]]
 }
 
 proc loop::bits {prefix msb} {
@@ -146,10 +152,23 @@ proc loop::write_deck {dir settings} {
     puts $fh "* SUPPLY AND REFERENCE"
     puts $fh "Vdd vdd 0 $vdd"
     # The first edge loads the straps, so the DAC sees its codes from the start.
+    # Every later edge is a sampling edge, and gets flat vertices after its rise. They are
+    # breakpoints that hold the step to 1 ps or less across the sampler's clock edge, where a
+    # whole 2.5 ps step sent Newton in the StrongARM to NaN at ff.
+    variable flats
     set points "0 0"
+    set first 1
     foreach rise $ref_edges {
+        set high [expr {$rise + $edge}]
         set fall [expr {$rise + $period / 2}]
-        append points [format " %.5e 0 %.5e %s %.5e %s %.5e 0" $rise [expr {$rise + $edge}] $vdd $fall $vdd [expr {$fall + $edge}]]
+        append points " [loop::time_text $rise] 0 [loop::time_text $high] $vdd"
+        if {!$first} {
+            for {set k 1} {$k <= $flats} {incr k} {
+                append points " [loop::time_text [expr {$high + $k * $step}]] $vdd"
+            }
+        }
+        append points " [loop::time_text $fall] $vdd [loop::time_text [expr {$fall + $edge}]] 0"
+        set first 0
     }
     puts $fh "Vref sref 0 pwl($points)"
     # The reference reaches the detector through a kit-device driver. A source behind 200 ohm
@@ -326,31 +345,84 @@ proc loop::lane_frequency {table vdd t0} {
     return [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
 }
 
-# Integral strap that puts the parked loop on target: runs in hold (P bank at its centre)
-# at the given code and at a first correction, then corrects once more along their secant.
-# The ring takes over 10 ns to settle from its preset, so the frequency is read after
-# loop::settle, over one whole divider period, since the divider's load moves the ring's
-# frequency within the period by about 0.3 MHz.
-# Returns a dict with integ, lsb (Hz) and the trial list {code frequency ...}.
-proc loop::trim {settings target {lsb 0.55e6}} {
+# Integral strap that puts the parked loop on target, from two runs side by side in hold
+# (P bank at its centre) at two codes, along their secant. The ring takes over 10 ns to
+# settle from its preset, so the frequency is read after loop::settle, over one whole
+# divider period, since the divider's load moves the ring's frequency within the period by
+# about 0.3 MHz. Each run goes on a quarter period more, so that a divider edge that ends a
+# whole count after the settle lies inside it.
+# Returns a dict with integ, lsb (Hz), trials {code frequency ...} and dirs {code folder ...}.
+proc loop::trim {settings target codes} {
     variable settle
     variable period
     set vdd [spice::env VDD]
-    set integ [dict get $settings integ]
-    set trials {}
-    for {set k 0} {$k < 2} {incr k} {
-        set dir [spice::workdir trim$k]
-        set deck [dict replace $settings integ $integ mode 2 ref_edges {10e-12} tstop [expr {$settle + $period}]]
-        spice::run $dir loop.sp [loop::write_deck $dir $deck]
-        set f [loop::lane_frequency [spice::read_table [file join $dir loop.dat]] $vdd $settle]
-        lappend trials $integ $f
-        if {$k == 1 && [lindex $trials 0] != $integ} {
-            set lsb [expr {($f - [lindex $trials 1]) / ($integ - [lindex $trials 0])}]
-            if {$lsb <= 0} { error "loop: the integral code does not raise the frequency ($trials)" }
-        }
-        set integ [expr {min(253, max(1, $integ + round(($target - $f) / $lsb)))}]
+    if {[llength $codes] != 2 || [lindex $codes 0] == [lindex $codes 1]} {
+        error "loop: the trim needs two different codes, not '$codes'"
     }
-    return [dict create integ $integ lsb $lsb trials $trials]
+    set runs {}
+    set dirs {}
+    set k 0
+    foreach code $codes {
+        set dir [spice::workdir trim$k]
+        set deck [dict replace $settings integ $code mode 2 ref_edges {10e-12} \
+            tstop [expr {$settle + 1.25 * $period}]]
+        lappend runs [list $dir loop.sp [loop::write_deck $dir $deck]]
+        lappend dirs $code $dir
+        incr k
+    }
+    spice::run_all $runs
+    set trials {}
+    foreach {code dir} $dirs {
+        lappend trials $code [loop::lane_frequency [spice::read_table [file join $dir loop.dat]] $vdd $settle]
+    }
+    return [dict merge [loop::secant $trials $target] [dict create trials $trials dirs $dirs]]
+}
+
+# Code on target along the secant of two trials {code frequency code frequency}, from the
+# trial nearer the target. Returns a dict with integ and lsb (Hz).
+proc loop::secant {trials target} {
+    measure::check_numbers $trials "loop: trim"
+    if {[llength $trials] != 4} { error "loop: the trim needs two trials, not '$trials'" }
+    lassign $trials c0 f0 c1 f1
+    if {$c0 == $c1} { error "loop: both trims ran at code $c0" }
+    set lsb [expr {($f1 - $f0) / double($c1 - $c0)}]
+    if {$lsb <= 0} { error "loop: the integral code does not raise the frequency ($trials)" }
+    if {abs($f1 - $target) < abs($f0 - $target)} { set c0 $c1; set f0 $f1 }
+    set integ [expr {min(249, max(1, $c0 + round(($target - $f0) / $lsb)))}]
+    return [dict create integ $integ lsb $lsb]
+}
+
+# LOCK RUN START
+# First divider edge that ends a whole count (at least 0.8 n / target after the one before)
+# after loop::settle, from a trim or pre-run table
+proc loop::count_edge {table vdd n target} {
+    variable settle
+    set edges [measure::crossings [dict get $table time] [dict get $table v(xtop.div)] [expr {$vdd / 2}] rise]
+    set full [expr {0.8 * $n / $target}]
+    foreach previous [lrange $edges 0 end-1] t [lrange $edges 1 end] {
+        if {$t > $settle && $t - $previous > $full} { return $t }
+    }
+    error "loop: the divider gave no whole count after [expr {$settle * 1e9}] ns"
+}
+
+# Move (s) of an edge at time t, counted from the ring's preset at time zero, when the ring
+# runs at f instead of f_run: later for a slower ring
+proc loop::edge_shift {t f_run f} {
+    measure::check_numbers [list $t $f_run $f] "loop: edge shift"
+    if {$f_run <= 0 || $f <= 0} { error "loop: frequencies must be positive: $f_run, $f" }
+    return [expr {$t * ($f_run / $f - 1.0)}]
+}
+
+# Cycle from which the gear stayed off to the end of a run, from the gear column of a trace
+# (one 0 or 1 a cycle). Empty when the gear was on at the last cycle.
+proc loop::gear_end {gears} {
+    if {[llength $gears] == 0} { error "loop: no gear states" }
+    foreach g $gears {
+        if {$g ni {0 1}} { error "loop: gear state '$g' is not 0 or 1" }
+    }
+    set end ""
+    for {set k [expr {[llength $gears] - 1}]} {$k >= 0 && [lindex $gears $k] == 0} {incr k -1} { set end $k }
+    return $end
 }
 
 # STEP RUN TRACE

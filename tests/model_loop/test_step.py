@@ -107,5 +107,57 @@ class Step(unittest.TestCase):
         self.assertIn("strap_band", errors.getvalue())
 
 
+class LockStart(unittest.TestCase):
+    """A lock run's start: from reset on the straps, only the strap-loading decision and the
+    divider's falls replayed, the frequency given at the strap code."""
+
+    start = dict(error_s=-36e-12, freq_error_hz=2.0e6, freq_code=134, step_s=0.0, step_after=0, cycles=12,
+                 strap_band=32, strap_integ=134, strap_kp=64, strap_ki=64, strap_mode=0, strap_n=16,
+                 strap_skip=1, band=32, replay=[[1, 4]])
+
+    def test_first_move(self):
+        # Divider 36 ps early: bb 1, the gear's whole bank slows the ring, and the DCO runs at
+        # the code the logic put out after the strap-loading decision.
+        rows = respond(self.start)
+        self.assertEqual([int(row[0]) for row in rows], list(range(12)))
+        self.assertEqual(rows[0][1:4], ["-36.000", "1", "133"])
+        blocks = loop.read_blocks(helpers.STUB_BLOCKS)
+        port = run.replay({key: int(self.start["strap_" + key]) for key in run.STRAPS}, [(1, 4)], 0)
+        slope = (blocks["tuning"][32][1] - blocks["tuning"][32][0]) / 255.0
+        frequency = 4e9 + 2.0e6 + slope * (port.out.code - 134)
+        move = 127 * blocks["p_unit_s"] + 16 / frequency - 4e-9
+        self.assertAlmostEqual(float(rows[1][1]) - float(rows[0][1]), move * 1e12, delta=0.002)
+
+    def test_integral_walks_down(self):
+        # While the divider leads, the gear takes one LSB off the word every cycle.
+        words = [int(row[3]) for row in respond(self.start)]
+        self.assertEqual(words[:5], [133, 132, 131, 130, 129])
+
+    def test_frequency_code(self):
+        # The same frequency error given one code higher is one LSB slower at every code.
+        base = [float(row[1]) for row in respond(self.start)]
+        higher = [float(row[1]) for row in respond(dict(self.start, freq_code=135))]
+        blocks = loop.read_blocks(helpers.STUB_BLOCKS)
+        slope = (blocks["tuning"][32][1] - blocks["tuning"][32][0]) / 255.0
+        self.assertAlmostEqual((higher[1] - higher[0]) - (base[1] - base[0]), 16 * slope / 4e9 ** 2 * 1e12,
+                               delta=0.002)
+
+    def test_state_checked_where_given(self):
+        respond(dict(self.start, word=133))
+        with self.assertRaisesRegex(run.RunFailure, "word 133 at the start, the start file 134"):
+            respond(dict(self.start, word=134))
+
+    def test_no_frequency_code(self):
+        start = {key: value for key, value in self.start.items() if key != "freq_code"}
+        with self.assertRaisesRegex(loop.ParameterError, "freq_code nor word"):
+            respond(start)
+
+    def test_mixed_rows(self):
+        with self.assertRaises(loop.ParameterError):
+            respond(dict(self.start, replay=[[1, 4], [1, 1, 133, 133, 127, 64, 1]]))
+        with self.assertRaises(loop.ParameterError):
+            respond(dict(self.start, replay=[[1]]))
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -26,3 +26,5 @@ All figures below are from the whole sign-off run's tt and ss loop folders (bloc
 What is left at ss is a return 0.1 to 0.2 ps a cycle slower than the run's, which fits a P step about 3 % under the run's at the mask of 127. The P unit is still the block measurement.
 
 The behavioural settling run with the fitted blocks (outside the bench, as `beh_lock_err_ps`) gave 4.10 ps at tt and 3.18 ps at ss, against 3.75 and 3.08 in the whole run, with bb taking both values in each half of the window. The change is in the divider edges' grid.
+
+The step run and `beh::follow` were later dropped, when both agreement rows moved to the transistor lock run (see the note on loop agreement on the lock run).

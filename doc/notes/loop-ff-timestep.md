@@ -16,6 +16,14 @@ The later stops at ff came at an event or a breakpoint, with a step cut to about
 - Each driver's middle node preset, so that no driver pulses at time zero (see the note on pin drivers at time zero).
 - Logic input delay 1.37 ps, which no small multiple brings back to the 2.5 ps grid.
 
-With the first four the ff loop run stopped at 42.436 ns, 27 ps after the reference source starts to rise at 42.409 ns (ff, schematic, loop bench by `signoff sim`). With the fifth it stopped at 42.436 ns again in the same bench, and at 43.939 ns in the whole sign-off run, again 27 ps after the source's edge at 43.912 ns. Every stop is on a reference edge about eight cycles into the run, with "cause unrecorded", and tt and ss run through on the same deck. The cause is not found yet, so the grid explanation above is at best part of it. The three ff loop rows stay on the pending list with these three attempts.
+With the first four the ff loop run stopped at 42.436 ns, 27 ps after the reference source starts to rise at 42.409 ns (ff, schematic, loop bench by `signoff sim`). With the fifth it stopped at 42.436 ns again in the same bench, and at 43.939 ns in the whole sign-off run, again 27 ps after the source's edge at 43.912 ns. Every stop is on a reference edge about eight cycles into the run, with "cause unrecorded", and tt and ss run through on the same deck.
 
-A retry of the loop run at a finer step would double a 36-minute run, so the bench has none. The BBPD offset runs, which are short, are run once more at 1 ps after a stop.
+## Cause and fix
+
+Newton diverges inside the BBPD's StrongARM when the first whole 2.5 ps step after a reference rising edge lands on the sampler's clock edge while the divider edge is passing. The tail node swings by volts from one iteration to the next, and ngspice retries the cut step from the diverged iterate, so no smaller step recovers. The grid explanation above only decided where the steps fell.
+
+The deck writer now puts six flat vertices on the reference PWL after every sampling edge (every rising edge but the strap-loading one), at the high level, 2.5 ps apart, for 15 ps after the end of the rise. They are breakpoints, so the solver crosses the clock edge in steps of 1 ps or less. Edge times are written to 0.01 ps, since `%.5e` rounded them to 1 ps above 100 ns.
+
+With the flat vertices the ff lock run went through all 44 reference cycles (191.7 ns, 78269 time points, 35.5 minutes of CPU) with no timestep or XSPICE warning in its log (ff, schematic, loop bench by `signoff sim`, 2026-12-21). The tt run on the same deck took 78257 time points for the same length.
+
+A retry of the loop run at a finer step would double a 36-minute run, so the bench has none. The BBPD offset decks need no rerun, since flat vertices on their reference hold the step at the sampler's clock edge (`bbpd-ff-timestep.md`). The lane samplers are StrongARMs clocked by the ring's phases and get no breakpoints from the reference. At ff a lane sampler stopped the lanes bench at its clock edge and the run went through at 1 ps (`lane-sampler-step.md`).
