@@ -412,9 +412,9 @@ test jobs-10 {garbled job} -body {
 test exited-1 {a running process, then an ended one} -body {
     set channel [open |[list sleep 0.3] w]
     set handle [dict create channel $channel]
-    set before [div::exited $handle]
+    set before [spice::ended $handle]
     after 600
-    set after [div::exited $handle]
+    set after [spice::ended $handle]
     close $channel
     list $before $after
 } -result {0 1}

@@ -437,36 +437,6 @@ test gear-end-empty {no cycles fail} -body {
 } -returnCodes error -result {loop: no gear states}
 
 # STEP AGREEMENT
-test start-known {the state at the cycle before the step, the error in seconds} -body {
-    set state [loop::start_state [loop::read_trace [file join $cases loop_steps_good.txt]] 2]
-    list [expr {[dict get $state error_s] * 1e12}] {*}[lmap key {word code kp ki gear} { dict get $state $key }]
-} -match near -result {0.8 165 166 64 64 0 1e-9}
-
-test start-earlier {another cycle gives its own state} -body {
-    set state [loop::start_state [loop::read_trace [file join $cases loop_steps_good.txt]] 1]
-    list [expr {[dict get $state error_s] * 1e12}] [dict get $state word] [dict get $state kp] [dict get $state gear]
-} -match near -result {-3.1 166 127 1 1e-9}
-
-test start-no-cycle-after {a step after the last cycle fails} -body {
-    loop::start_state [loop::read_trace [file join $cases loop_steps_good.txt]] 4
-} -returnCodes error -match glob -result {*needs cycles up to 5, the trace has 5}
-
-test replay-known {rows to the start from a trace with bb_in and falls} -body {
-    loop::replay_rows [loop::read_trace [file join $cases loop_trace_replay.txt]] 3
-} -result {{1 4 127 127 127 64 1} {1 1 126 127 127 64 1} {0 1 127 128 127 64 1} {0 1 128 128 127 64 1}}
-
-test replay-short-trace {a trace without bb_in gives no replay} -body {
-    loop::replay_rows [loop::read_trace [file join $cases loop_steps_good.txt]] 2
-} -returnCodes error -result {loop: the trace has no bb_in column, so the logic cannot be replayed to cycle 2}
-
-test replay-decision {bb_in that is not the decision of the cycle before fails} -body {
-    loop::replay_rows [loop::read_trace [file join $cases loop_trace_replay_bbin.txt]] 3
-} -returnCodes error -result {loop: the trace's bb_in of cycle 2 is not the decision of cycle 1}
-
-test replay-too-far {a replay past the trace fails} -body {
-    loop::replay_rows [loop::read_trace [file join $cases loop_trace_replay.txt]] 5
-} -returnCodes error -match glob -result {*needs 6 cycles, the trace has 5}
-
 # Lane 0 of a ring whose frequency settles as f_end - step exp(-t/tau), from t = 0 to t_stop
 proc lane_table {f_end step tau t_stop} {
     set times {0.0}
@@ -523,60 +493,7 @@ test settled-garbled {a garbled sample fails} -body {
     loop::settled_frequency $table 0.7 16
 } -returnCodes error -match glob -result {*'nan' is not a finite number}
 
-test code-frequency-known {the secant of the last two trims, 0.5 MHz an LSB} -body {
-    loop::code_frequency {{157 3.9958e9} {165 3.9998e9}} 164 0.55e6
-} -match near -result {3.9993e9 1.0}
-
-test code-frequency-order {the trims in the other order give the same line} -body {
-    loop::code_frequency {{165 3.9998e9} {157 3.9958e9}} 160 0.55e6
-} -match near -result {3.9973e9 1.0}
-
-test code-frequency-one-code {trims at one code take the last one and the given LSB} -body {
-    loop::code_frequency {{165 3.9998e9} {165 3.9999e9}} 163 0.55e6
-} -match near -result {3.9988e9 1.0}
-
-test code-frequency-falling {a secant that lowers the frequency fails} -body {
-    loop::code_frequency {{157 3.9998e9} {165 3.9958e9}} 164 0.55e6
-} -returnCodes error -match glob -result {*does not raise the frequency}
-
-test code-frequency-garbled {a garbled trim fails} -body {
-    loop::code_frequency {{157 fast} {165 3.9998e9}} 164 0.55e6
-} -returnCodes error -match glob -result {*'fast' is not a finite number}
-
 set replay_straps {band 32 integ 128 kp 32 ki 64 mode 0 n 16 skip 1}
-
-test model-start-known {state, straps, replay rows and the frequency error at the word} -body {
-    set start [loop::model_start [loop::read_trace [file join $cases loop_trace_replay.txt]] 3 \
-        $replay_straps 3.9995e9 4.0e9 10e-12]
-    list [dict get $start word] [dict get $start strap_integ] [dict get $start strap_skip] \
-        [llength [dict get $start replay]] [dict get $start freq_error_hz] [dict get $start cycles] \
-        [dict get $start step_after] [dict get $start band]
-} -result {128 128 1 4 -500000.0 2 0 32}
-
-test model-start-strap {straps without skip fail} -body {
-    loop::model_start [loop::read_trace [file join $cases loop_trace_replay.txt]] 3 \
-        [dict remove $replay_straps skip] 3.9995e9 4.0e9 10e-12
-} -returnCodes error -result {loop: straps without skip}
-
-test model-step-known {the model from the replayed start, pulled in by the gear's whole bank} -setup {
-    set dir [makeDirectory loop_model]
-} -body {
-    set start [loop::model_start [loop::read_trace [file join $cases loop_trace_replay.txt]] 3 \
-        $replay_straps 4.0e9 4.0e9 10e-12]
-    loop::model_step [file join $cases model_stub_blocks_ss.json] $start [file join $dir start.json] 2
-} -cleanup {
-    removeDirectory loop_model
-} -result {10.000 -3.556}
-
-test model-step-replay-fails {straps that the run did not have fail in the replay} -setup {
-    set dir [makeDirectory loop_model]
-} -body {
-    set start [loop::model_start [loop::read_trace [file join $cases loop_trace_replay.txt]] 3 \
-        [dict replace $replay_straps integ 130] 4.0e9 4.0e9 10e-12]
-    loop::model_step [file join $cases model_stub_blocks_ss.json] $start [file join $dir start.json] 2
-} -cleanup {
-    removeDirectory loop_model
-} -returnCodes error -match glob -result {*replay, cycle 0: the logic port gives word 129*}
 
 test share-known {1 ps at most of a 10 ps start is 10 %} -body {
     loop::step_share {0.8 -9.4 -7.6 -5.0} {0.8 -9.0 -7.1 -6.0} -9.4
@@ -605,38 +522,6 @@ test share-garbled {a garbled value fails} -body {
 test share-zero {a start error of zero fails} -body {
     loop::step_share {0.8 -9.4} {0.8 -9.0} 0.0
 } -returnCodes error -result {loop: a start error of zero gives no share}
-
-test model-known {the model's errors from cycle 0, after its header} -body {
-    set fh [open [file join $cases loop_model_good.txt]]
-    set text [read $fh]
-    close $fh
-    loop::model_errors $text
-} -result {0.800 -9.000 -7.000}
-
-test model-short {a line without kp fails} -body {
-    set fh [open [file join $cases loop_model_short.txt]]
-    set text [read $fh]
-    close $fh
-    loop::model_errors $text
-} -returnCodes error -match glob -result {loop: model line '1 -9.000 1 165' is not*}
-
-test model-garbled {a garbled error fails} -body {
-    set fh [open [file join $cases loop_model_garbled.txt]]
-    set text [read $fh]
-    close $fh
-    loop::model_errors $text
-} -returnCodes error -match glob -result {*'nan' is not a finite number}
-
-test model-gap {a missing cycle fails} -body {
-    set fh [open [file join $cases loop_model_gap.txt]]
-    set text [read $fh]
-    close $fh
-    loop::model_errors $text
-} -returnCodes error -result {loop: model cycle 2 where 1 was due}
-
-test model-empty {no output fails} -body {
-    loop::model_errors ""
-} -returnCodes error -result {loop: the model printed no cycle}
 
 # JSON
 test json-known {numbers, a string and a table} -body {

@@ -288,7 +288,7 @@ proc div::run_jobs {jobs {parallel 1}} {
         # COLLECT
         set done 0
         dict for {i handle} $running {
-            if {![div::exited $handle]} continue
+            if {![spice::ended $handle]} continue
             incr done
             dict unset running $i
             set failed [catch {spice::finish $handle} message]
@@ -319,19 +319,6 @@ proc div::run_jobs {jobs {parallel 1}} {
             steps [lindex $steps_per_cycle $attempt($i)] cpu_s $cpu($i)]
     }
     return $results
-}
-
-# True once the process of a run from spice::start has ended. Its channel keeps it as a
-# zombie until spice::finish closes the channel, so the state is read from /proc.
-proc div::exited {handle} {
-    foreach id [pid [dict get $handle channel]] {
-        if {[catch {open /proc/$id/stat} fh]} continue
-        set stat [read $fh]
-        close $fh
-        set state [lindex [string range $stat [string last ")" $stat]+1 end] 0]
-        if {$state ni {Z X}} { return 0 }
-    }
-    return 1
 }
 
 # One job alone. Returns its stop time.

@@ -519,46 +519,7 @@ proc loop::read_trace {path} {
     return $trace
 }
 
-# STEP AGREEMENT
-# State at the cycle before the step from a trace read back: edge difference less the offset
-# (s), integral word, DAC code, kp (kpen, which equals kp once the gear has ended), ki, gear.
-# At least one cycle must follow the step.
-proc loop::start_state {trace step_after} {
-    set cycles [llength [dict get $trace cycle]]
-    if {![string is integer -strict $step_after] || $step_after < 0 || $step_after + 1 >= $cycles} {
-        error "loop: a step after cycle $step_after needs cycles up to [expr {$step_after + 1}], the trace has $cycles"
-    }
-    set state [dict create error_s [expr {[lindex [dict get $trace error_ps] $step_after] * 1e-12}]]
-    foreach {key column} {word word code code kp kpen ki ki gear gear} {
-        dict set state $key [expr {int([lindex [dict get $trace $column] $step_after])}]
-    }
-    return $state
-}
-
-# Rows {bb_in falls word code kpen ki gear} of cycles 0 to step_after, from which the model
-# replays the logic from reset. bb_in must repeat the decision of the cycle before, since the
-# logic takes each decision at the next edge.
-proc loop::replay_rows {trace step_after} {
-    foreach column {bb_in falls} {
-        if {![dict exists $trace $column]} {
-            error "loop: the trace has no $column column, so the logic cannot be replayed to cycle $step_after"
-        }
-    }
-    if {$step_after + 1 > [llength [dict get $trace cycle]]} {
-        error "loop: a replay to cycle $step_after needs [expr {$step_after + 1}] cycles, the trace has [llength [dict get $trace cycle]]"
-    }
-    set rows {}
-    for {set k 0} {$k <= $step_after} {incr k} {
-        if {$k > 0 && [lindex [dict get $trace bb_in] $k] != [lindex [dict get $trace bb] $k-1]} {
-            error "loop: the trace's bb_in of cycle $k is not the decision of cycle [expr {$k - 1}]"
-        }
-        lappend rows [lmap column {bb_in falls word code kpen ki gear} {
-            expr {int([lindex [dict get $trace $column] $k])}
-        }]
-    }
-    return $rows
-}
-
+# AGREEMENT
 # Frequency (Hz) that a settling ring at lane 0 tends to, from the last three windows of
 # `cycles` ring periods each, one divider period when cycles is N, so the divider's load
 # ripple drops out. The steps between the windows are taken as geometric. A last step
@@ -589,44 +550,6 @@ proc loop::settled_frequency {table vdd cycles} {
     return [expr {$f3 + $step * $ratio / (1.0 - $ratio)}]
 }
 
-# DCO frequency (Hz) at an integral code from trim runs, a list of {code frequency} in the
-# order they were made: the last trim's frequency, moved along the secant of the last two,
-# or along lsb (Hz) when both had one code. The trims hold the DAC at the strap code itself,
-# since their logic takes no edge after the reset.
-proc loop::code_frequency {trims code lsb} {
-    if {[llength $trims] == 0} { error "loop: no trim run to take the frequency from" }
-    foreach row $trims {
-        if {[llength $row] != 2} { error "loop: trim '$row' is not a code and a frequency" }
-        measure::check_numbers $row "loop: trim"
-    }
-    lassign [lindex $trims end] anchor f
-    if {[llength $trims] > 1} {
-        lassign [lindex $trims end-1] other f_other
-        if {$other != $anchor} { set lsb [expr {($f - $f_other) / ($anchor - $other)}] }
-    }
-    if {$lsb <= 0} { error "loop: an integral LSB of $lsb Hz does not raise the frequency" }
-    return [expr {$f + ($code - $anchor) * $lsb}]
-}
-
-# Start of the model (run.py step) from a trace read back: the state at cycle step_after,
-# the straps of the run (dict band integ kp ki mode n skip), the rows that replay the logic
-# to that cycle, and the frequency less the target at the DAC code equal to the start word.
-# The model's cycle 0 is cycle step_after of the run.
-proc loop::model_start {trace step_after straps f_word target step_s} {
-    set start [loop::start_state $trace $step_after]
-    foreach key {band integ kp ki mode n skip} {
-        if {![dict exists $straps $key]} { error "loop: straps without $key" }
-        dict set start strap_$key [dict get $straps $key]
-    }
-    dict set start replay [loop::replay_rows $trace $step_after]
-    dict set start freq_error_hz [expr {$f_word - $target}]
-    dict set start band [dict get $straps band]
-    dict set start step_s $step_s
-    dict set start step_after 0
-    dict set start cycles [expr {[llength [dict get $trace cycle]] - $step_after}]
-    return $start
-}
-
 # Largest difference between two edge-difference sequences (ps, the same cycles in the same
 # order) as a share of the start error (ps), in percent
 proc loop::step_share {reference other start} {
@@ -643,48 +566,6 @@ proc loop::step_share {reference other start} {
         set worst [expr {max($worst, abs($b - $a))}]
     }
     return [expr {100.0 * $worst / abs($start)}]
-}
-
-# Edge differences (ps) from the model's step output, one "cycle error_ps bb word kp" line a
-# cycle from cycle 0, after an optional header line with those names
-proc loop::model_errors {text} {
-    set errors {}
-    set lines [split [string trim $text] \n]
-    if {[regexp -all -inline {\S+} [lindex $lines 0]] eq {cycle error_ps bb word kp}} {
-        set lines [lrange $lines 1 end]
-    }
-    foreach line $lines {
-        set values [regexp -all -inline {\S+} $line]
-        if {[llength $values] != 5} { error "loop: model line '$line' is not 'cycle error_ps bb word kp'" }
-        measure::check_numbers $values "loop: model line '$line'"
-        if {[lindex $values 0] != [llength $errors]} {
-            error "loop: model cycle [lindex $values 0] where [llength $errors] was due"
-        }
-        lappend errors [lindex $values 1]
-    }
-    if {[llength $errors] == 0} { error "loop: the model printed no cycle" }
-    return $errors
-}
-
-# The model's step response (ps, one a cycle from its cycle 0) from a start dict, written as
-# JSON to start_path. Fails when the model fails or gives fewer than `cycles` cycles.
-proc loop::model_step {blocks_path start start_path cycles} {
-    variable root
-    set entry [file join $root model run.py]
-    if {![file readable $entry]} { error "loop: the model's entry point $entry is missing" }
-    set fh [open $start_path w]
-    puts -nonewline $fh [loop::json $start {} replay]
-    close $fh
-    set log [file rootname $start_path].err
-    if {[catch {exec python3 $entry step $blocks_path $start_path 2> $log} text]} {
-        set fh [open $log]
-        set message [string trim [read $fh]]
-        close $fh
-        error "loop: the model failed: [expr {$message eq "" ? $text : $message}]"
-    }
-    set errors [lrange [loop::model_errors $text] 0 [expr {$cycles - 1}]]
-    if {[llength $errors] < $cycles} { error "loop: the model printed [llength $errors] cycles for $cycles" }
-    return $errors
 }
 
 # JSON

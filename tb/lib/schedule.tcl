@@ -162,7 +162,7 @@ proc schedule::loop {} {
         dict for {id lane} $lanes {
             if {[dict get $lane state] ne "wait"} continue
             set busy 1
-            if {[schedule::ended [dict get $lane handle]]} {
+            if {[spice::ended [dict get $lane handle]]} {
                 incr running -1
                 schedule::answer $id done
                 set ended 1
@@ -246,19 +246,6 @@ proc schedule::try_join {id} {
         if {[dict get $lanes $child state] ne "done"} return
     }
     schedule::answer $id joined
-}
-
-# A run has ended when GNU time, which waits for ngspice, has exited. It stays a zombie until
-# spice::finish closes the channel.
-proc schedule::ended {handle} {
-    foreach process [pid [dict get $handle channel]] {
-        if {[catch {open /proc/$process/stat} channel]} continue
-        set text [read $channel]
-        close $channel
-        set state [lindex [string range $text [string last ")" $text]+1 end] 0]
-        if {$state ni {Z X}} { return 0 }
-    }
-    return 1
 }
 
 # Waits for every run still going after a failure inside the loop itself, and drops the

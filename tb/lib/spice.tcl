@@ -81,6 +81,19 @@ proc spice::on_path {program} {
     error "spice: couldn't execute \"$program\": it is not on the path"
 }
 
+# True once a run from spice::start has ended. GNU time, which waits for ngspice, stays a
+# zombie until spice::finish closes the channel, so the state is read from /proc.
+proc spice::ended {handle} {
+    foreach process [pid [dict get $handle channel]] {
+        if {[catch {open /proc/$process/stat} channel]} continue
+        set text [read $channel]
+        close $channel
+        set state [lindex [string range $text [string last ")" $text]+1 end] 0]
+        if {$state ni {Z X}} { return 0 }
+    }
+    return 1
+}
+
 # GNU time (package time) records each run's own CPU. ngspice's "Transient analysis time" is
 # wall-clock in the installed build and counts a failed run twice, so it is never used.
 proc spice::time_command {} {
