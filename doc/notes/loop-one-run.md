@@ -28,6 +28,10 @@ At ff the gear stayed on through all 44 cycles (`gear_cycles` 44, `kp_end` 127),
 
 The edge difference stayed within 4.8 ps of the offset over the last 20 cycles at ff, so the loop is held by the gear, not by its own lock. The closing rule lives in the logic (sairo_dlf), and a period-4 limit cycle of the whole bank with one-LSB integral steps is not caught by it.
 
+The model, started from the same straps, start error and trims (`python3 model/run.py step` on the run's own `agree/model_start.json`, 44 cycles), alternates from cycle 7 on and closes its gear at cycle 12, so the cycle is the transistors' own. In the run's trace from cycle 10 on, a decision that repeated the one before moved the next edge difference by 4.6 to 4.7 ps, and one that changed it by 3.5 to 3.7 ps. The gear's integral step of one LSB a cycle explains about 0.55 ps of that difference at ff, and the rest is not traced. The orbit visits about -4.7, -1.0, +3.5 and 0.0 ps, and the 0 decisions near zero came at edge differences down to -0.47 ps, so the detector's threshold in the loop sat about half a picosecond below the offset of the static search.
+
+Two fixes are open. The gear could close on a period-4 cycle as well (a history with exactly two runs of two), or drop to half the bank after its first change of `bb`, as a spiral closure usually does. Either changes the loop filter, its Python port, the model's kernel and the logic bench together, so it is left for the margins work with this run as its failing case.
+
 ## Acquisition at tt
 
 With the full 36 ps start the tt run (42 cycles) crossed the offset at cycle 11 and the gear ended at cycle 24, inside the last 20 cycles, so that run failed its gear check although its judged cycles gave a lock error of 1.93 ps, a spur of -60.6 dBc and bb in both values in each half. The first tt run, which started at 20.4 ps, ended its gear at cycle 15. The bench now runs 48 cycles, 24 of acquisition at tt and four spare, since the gear ran two cycles longer at ss than at tt in the earlier runs from a 3 LSB start.
