@@ -24,13 +24,15 @@ Both runs without the correction fell short by the bank's delay to within 0.5 ps
 
 ## Gear at ff
 
+In the whole sign-off run, started 35.5 ps early as planned, the ff gear ended at cycle 22 and every loop row was met at ff. The run below started 18 ps early, before the P bank's delay was added to the start, and shows a hazard that the closing rule leaves open.
+
 At ff the gear stayed on through all 44 cycles (`gear_cycles` 44, `kp_end` 127), so the bench failed the run. From cycle 8 on, bb repeats 1, 1, 0, 0 with the word moving between 145 and 147. That gives at most four changes in the gear's seven-sample history, and the reset configuration closes the gear at six (`gear_changes`), with the timeout at 1023 cycles. At tt bb alternated cycle by cycle and the gear ended at cycle 15 (first run).
 
 The edge difference stayed within 4.8 ps of the offset over the last 20 cycles at ff, so the loop is held by the gear, not by its own lock. The closing rule lives in the logic (sairo_dlf), and a period-4 limit cycle of the whole bank with one-LSB integral steps is not caught by it.
 
 The model, started from the same straps, start error and trims (`python3 model/run.py step` on the run's own `agree/model_start.json`, 44 cycles), alternates from cycle 7 on and closes its gear at cycle 12, so the cycle is the transistors' own. In the run's trace from cycle 10 on, a decision that repeated the one before moved the next edge difference by 4.6 to 4.7 ps, and one that changed it by 3.5 to 3.7 ps. The gear's integral step of one LSB a cycle explains about 0.55 ps of that difference at ff, and the rest is not traced. The orbit visits about -4.7, -1.0, +3.5 and 0.0 ps, and the 0 decisions near zero came at edge differences down to -0.47 ps, so the detector's threshold in the loop sat about half a picosecond below the offset of the static search.
 
-Two fixes are open. The gear could close on a period-4 cycle as well (a history with exactly two runs of two), or drop to half the bank after its first change of `bb`, as a spiral closure usually does. Either changes the loop filter, its Python port, the model's kernel and the logic bench together, so it is left for the margins work with this run as its failing case.
+Two fixes are open. The gear could close on a period-4 cycle as well (a history with exactly two runs of two), or drop to half the bank after its first change of `bb`, as a spiral closure usually does. Either changes the loop filter, its Python port, the model's kernel and the logic bench together, so it is left for the margins work with this run as its failing case. The sequencer's gear limit of 1023 cycles would end such a gear after about 4 µs, past the lock-time row.
 
 ## Acquisition at tt
 
