@@ -292,7 +292,9 @@ S5 and the whole of S6 to S8 belong to the margins work and stay listed until it
      - Six flat vertices on the reference PWL, 2.5 ps apart for 15 ps after every sampling
        edge, in the loop deck and the BBPD offset decks, which keep the step at 1 ps or less
        across the clock edge. Edge times written to 0.01 ps, CPU taken from the process.
-     - S1_COVER
+     - ``loop`` bench. The whole sign-off run went through at every corner with no time-step
+       stop, and every loop row was met at ff. A lane sampler clocked by its buffer still stops
+       the ff ``lanes`` bench at 2.5 ps, so the phases and power benches must retry at 1 ps.
    * - S2
      - ``.ci/run`` stopped on a fresh machine after 2.5 minutes, because the noise tests import
        matplotlib and nothing installed it.
@@ -306,7 +308,9 @@ S5 and the whole of S6 to S8 belong to the margins work and stay listed until it
      - One transistor run a corner, both trims side by side and no pre-run, the block
        measurements and the noise runs side by side, and a short divider bench for the row with
        its five count runs side by side.
-     - S3_COVER
+     - ``.ci/run`` in a clean clone: 54 minutes, of which the sign-off run took 52 (rows 46.6,
+       faults 5.1). The lock run still takes 30.3 to 31.3 CPU minutes a corner, just over the
+       30-minute aim, so that item stays pending.
    * - S4
      - The agreement rows compared a phase step that the P path returns almost alone, so a
        model with a reversed integral sign passed, and the behavioural loop took its frequency
@@ -315,13 +319,16 @@ S5 and the whole of S6 to S8 belong to the margins work and stay listed until it
      - Both loops are compared with the lock run itself, started 36 ps early and 6 LSB fast,
        from its first cycle to the cycle before its first change of ``bb``, and take their
        start frequency from the trims by one estimate.
-     - S4_COVER
+     - ``loop`` bench, rows met at every corner (behavioural 4.9, 3.4 and 6.3 %, model 3.8, 4.9
+       and 7.4 % at tt, ss and ff). Tests run the model with a reversed integral sign and a
+       doubled gear step on the recorded tt and ff lock traces, and both fail the limit.
    * - S5
      - A 5 % supply step loses lock at every corner, and the reason blamed the DAC, though the
        sign of df/dvdd at tt and ff points at the ring's node loads.
      - medium
-     - The split measured on the dco bench's runs with the load gates held (S5_SPLIT). The
-       design fix waits for the margins work.
+     - The split, measured with the load gates held at the nominal supply, gives the DAC and bias
+       +1640, +2594 and +1093 MHz/V and the node loads -2127, -2369 and -1881 MHz/V at tt, ss
+       and ff, so both parts need the design fix, which waits for the margins work.
      - ``supply`` bench (diagnostic, no row); ``drift_supply`` stays pending.
    * - S6
      - PICO's row at ss had 0.4 points of margin on one seed, with ``kp`` bounded by one code

@@ -38,7 +38,7 @@ It is a pre-layout design on predictive models. The analog blocks are hand-writt
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists with estimated wire loads, no layout), from one whole `signoff run signoff/sairo.toml` by `.ci/run` in a fresh clone on this machine on 2026-12-21, at the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, -40 °C). Figures of the `model` bench come from the Python loop model with that corner's own block and noise measurements, and the jitter is an estimate from simulated impulse sensitivity and device noise, with the reference floor assumed at -150 dBc/Hz.
+Every figure below is from the schematic (transistor netlists with estimated wire loads, no layout), from one whole `signoff run signoff/sairo.toml` by `.ci/run` in a fresh clone of main at CIREF with an empty HOME on this machine on 2026-12-21, at the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, -40 °C). Figures of the `model` bench come from the Python loop model with that corner's own block and noise measurements, and the jitter is an estimate from simulated impulse sensitivity and device noise, with the reference floor assumed at -150 dBc/Hz.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -53,49 +53,54 @@ Every figure below is from the schematic (transistor netlists with estimated wir
 | Ring fails to start, latched or cold | 0 | 0 | 0 | 0 | dco |
 | `vr` at 4 GHz (V) |  | 0.433 | 0.455 | 0.422 | dco |
 | DCO and bias current at 4 GHz (mA) |  | 9.5 | 8.5 | 11.2 | dco |
-| Divider miscounts, N = 12 to 16 at 4.4 and 3.0 GHz | 0 | 0 | 0 | 0 | div |
+| Divider miscounts, N = 12 to 16 at 4.4 GHz | 0 | 0 | 0 | 0 | div |
 | Divider delay at N = 16 (ps) |  | 56.4 | 69.9 | 47.5 | div |
-| P unit with `vr` free (fs a reference cycle) |  | 29.6 | 25.3 | 33.9 | model |
+| P unit with `vr` free (fs a reference cycle) |  | 29.6 | 25.3 | 33.8 | model |
 | df/dT at the 4 GHz codes (MHz/K) |  | -2.42 | -2.50 | -2.06 | model |
-| df/dvdd at the 4 GHz codes (MHz/V) |  | -486 | 225 | -788 | model |
+| df/dvdd at the 4 GHz codes (MHz/V) |  | -487 | 225 | -788 | model |
 | DCO phase noise at 1 MHz, free running (dBc/Hz) |  | -91.3 | -90.8 | -92.1 | model |
 | DCO white FM (ps rms a reference cycle) |  | 0.41 | 0.44 | 0.38 | model |
 | DCO flicker corner (kHz) |  | 89 | 89 | 79 | model |
 | BBPD noise width (ps rms) |  | 0.19 | 0.27 | 0.15 | model |
-| Random jitter, 10 kHz to 100 MHz, PICO's gains (ps rms) | at most 5 (ss) | 0.64 | 0.71 | 0.60 | model |
-| PICO's converged `kp`, `ki` |  | 13, 162 | 13, 181 | 11, 116 | model |
-| Jitter above the grid's least at PICO's gains (%) | at most 10 | 4.7 | 9.6 | 2.6 | model |
-| Kp-only, 20 MHz flicker corner, above the grid (%) | at least 10 | 164 | 255 | 91 | model |
-| Kp-only, 1 kHz flicker corner, above the grid (%) | at most 10 | 2.2 | 6.7 | 1.3 | model |
-| Closed-loop bandwidth (MHz) | at most 25 | 22.1 | 16.5 | 22.7 | model |
-| Closed-loop peaking (dB) | at most 3 | 0.85 | 0.95 | 0.70 | model |
-| Lock from reset, worst over N and start phase (µs) | at most 3 (ss) | 2.43 | 2.36 | 2.05 | model |
+| Random jitter, 10 kHz to 100 MHz, PICO's gains (ps rms) | at most 5 (ss) | 0.64 | 0.71 | 0.61 | model |
+| PICO's converged `kp`, `ki` |  | 13, 162 | 13, 180 | 11, 114 | model |
+| Jitter above the grid's least at PICO's gains (%) | at most 10 | 4.7 | 9.7 | 3.1 | model |
+| Kp-only, 20 MHz flicker corner, above the grid (%) | at least 10 | 163 | 254 | 92 | model |
+| Kp-only, 1 kHz flicker corner, above the grid (%) | at most 10 | 1.8 | 6.9 | 2.0 | model |
+| Closed-loop bandwidth (MHz) | at most 25 | 22.1 | 16.4 | 22.6 | model |
+| Closed-loop peaking (dB) | at most 3 | 0.85 | 0.95 | 0.69 | model |
+| Lock from reset, worst over N and start phase (µs) | at most 3 (ss) | 2.22 | 2.36 | 2.00 | model |
 | Losses of lock in the temperature ramps, and band searches | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model |
 | Losses of lock after a 5 % supply step either way | 0 | 2 | 2 | 2 | model |
-| Lock error over the last 20 cycles, less the BBPD offset (ps) | at most 10 | 2.85 | 2.98 | no figure | loop |
-| Raw edge difference over the same cycles (ps) |  | 4.35 | 4.46 | no figure | loop |
-| Least-squares slope over the same cycles (ps a cycle) |  | -0.063 | -0.008 | no figure | loop |
-| Start error of the loop run (ps) | at least 30 | 36.0 | 36.0 | no figure | loop |
-| Move of the first cycle (ps) |  | 3.02 | 2.78 | no figure | loop |
-| Reference spur at 4.0 GHz (dBc) | at most -35 | -61.7 | -57.9 | no figure | loop |
-| BBPD offset with the counter driving it (ps) |  | 1.50 | 1.67 | no figure | loop |
-| Reference edge to `bbq` (ps) |  | 56.8 | 76.7 | no figure | loop |
-| Integral word at the first edge, and the trimmed code | | 168, 165 | 163, 160 | no figure | loop |
-| Integral word at the last edge |  | 164 | 159 | no figure | loop |
-| Gear cycles |  | 23 | 25 | no figure | loop |
-| `kp` (from `kpen`) and `ki` at the end | | 63, 64 | 64, 64 | no figure | loop |
-| Step response against the transistors, behavioural loop (% of the start error) | at most 20 | 7.6 | 5.4 | no figure | loop |
-| Step response against the transistors, loop model (% of the start error) | at most 20 | 3.2 | no figure | no figure | loop |
-| Devices in the loop deck |  | 798 | 798 | no figure | loop |
-| CPU of the 40-cycle lock run and the 16-cycle step run (min) |  | 28.6, 13.1 | 27.7, 13.1 | no figure | loop |
+| Lock error over the last 20 cycles, less the BBPD offset (ps) | at most 10 | 1.91 | 2.01 | 1.76 | loop |
+| Raw edge difference over the same cycles (ps) |  | 3.35 | 3.48 | 3.07 | loop |
+| Least-squares slope over the same cycles (ps a cycle) |  | 0.022 | -0.011 | 0.078 | loop |
+| Start error of the loop run (ps) | at least 30 | 35.9 | 35.2 | 35.5 | loop |
+| Move of the first cycle (ps) |  | 1.31 | 1.74 | 1.53 | loop |
+| Reference spur at 4.0 GHz, over the judged cycles (dBc) | at most -35 | -74.8 | -62.4 | -104.1 | loop |
+| BBPD offset with the counter driving it (ps) |  | 1.46 | 1.70 | 1.31 | loop |
+| Reference edge to `bbq` (ps) |  | 56.5 | 76.5 | 43.3 | loop |
+| Integral word at the first edge, and the trimmed code | | 171, 165 | 166, 160 | 153, 147 | loop |
+| Integral word at the last edge |  | 164 | 159 | 146 | loop |
+| Cycle where the gear ended, of 48 |  | 24 | 26 | 22 | loop |
+| `kp` (from `kpen`) and `ki` at the end | | 63, 64 | 63, 64 | 63, 64 | loop |
+| Behavioural loop against the transistors' first slew (% of the start error) | at most 20 | 4.9 | 3.4 | 6.3 | loop |
+| Loop model against the transistors' first slew (% of the start error) | at most 20 | 3.8 | 4.9 | 7.4 | loop |
+| Cycles compared, and the integral word at the last one (transistors, behavioural, model) |  | 11; 160, 160, 160 | 11; 155, 155, 155 | 10; 143, 143, 143 | loop |
+| Devices in the loop deck |  | 798 | 798 | 798 | loop |
+| CPU of the 48-cycle lock run (min) |  | 30.9 | 31.3 | 30.3 | loop |
 
-The whole transistor loop locks at tt and ss from a 36 ps start error with the DCO started 3 LSB fast. The acquisition gear runs 23 to 25 cycles, moves the integral word down past the trimmed code, and hands over to `kp` = 64, after which the edge difference stays within 4.5 ps of the reference edge with no measurable slope. At ff both transistor runs stop with a time step too small at a reference edge, so that corner has no loop figure (`doc/notes/loop-ff-timestep.md`).
+The whole transistor loop locks at every corner in one run a corner. The run starts with the divider 36 ps early and the DCO 6 LSB fast of the trimmed code, so the divider slews back over about ten cycles with the gear's whole P bank and its one-LSB integral steps both acting. The gear ends after 22 to 26 cycles and hands over to `kp` = 64, after which the edge difference stays within 3.5 ps of the reference edge with no measurable slope over the last 20 cycles. The ff run, which used to stop with a time step too small, runs through since flat vertices on the reference hold the step at the detector's clock edge (`doc/notes/loop-ff-timestep.md`). The ff spur of -104 dBc lies about 30 dB below the other corners and below an earlier 44-cycle ff run (-73.8 dBc, from a shorter start), and the reason is not traced.
 
-The DAC's bias was reworked so that its mirrored noise no longer sets the DCO's white FM (`doc/notes/dac-bias-noise-fix.md`), which fell from about 1.3 to 0.4 ps a reference cycle for 2.4 mW more at tt. In the model, PICO now converges within 7 to 10 million cycles to `kp` 13 at tt and ss, the reset ceiling that holds the bandwidth under 23 MHz at every corner, and to its own optimum of 11 at ff, and the jitter at ss is 0.71 ps, 9.6 % above the least of the gain grid (`doc/notes/pico-ceiling-rule.md`). Lock from reset, through bias start, band and integral search, divider release and pull-in, takes at most 2.43 µs. The temperature ramps keep lock and the band, with band steps in lock, because a run of equal decisions in lock past half the loss-of-lock length now switches in the whole P bank (`doc/notes/model-drift-temperature.md`). A 5 % supply step still loses lock at every corner, since the DCO moves 7.5 to 29 MHz with it (`doc/notes/model-supply-step.md`). The 10 ps phase step on transistors returns within six cycles. Started from the run's own state at the step, the behavioural loop follows it within 7.6 % (tt) and 5.4 % (ss) of the step and the model within 3.2 % at tt (`doc/notes/loop-step-agreement.md`). At ss the model's start stopped, because the trim runs' frequency steps grew where the start expects them to settle, so that corner has no model figure.
+The behavioural loop and the model are judged on the same lock run, from its first cycle to the cycle before its first change of `bb` (cycles 0 to 10 at tt and ss, 0 to 9 at ff). Both take their start frequency from the two trims by one estimate, start from the run's straps and its measured first edge difference, and read nothing else of the run. The largest difference in the edge error stays within 3.4 to 7.4 % of the start error, and both loops end the window on the transistors' integral word. In the tests, the model with its integral sign reversed, or with the gear's integral step doubled, misses the 20 % limit on the recorded lock traces (`doc/notes/loop-step-agreement.md`). Past the first change of `bb` the decisions sit within 2 ps of the detector's threshold, where two noiseless loops need not decide alike, so those cycles are not compared.
 
-The logic's own benches have no corner. The `logic` bench (Verilator, the logic closed around a behavioural analog, plus the core's and the sequencer's self-checks) made 478 checks with 0 failures, and the `reset` bench (Icarus) found 0 unknown outputs in 1035 samples, in the same sign-off run. Each of the six planted logic faults, the divider fault and the P-gating fault (`bbq` and `bbqb` swapped in the ring, which took the model's jitter at ss to 27.1 ns) failed its row in the same run (faults 8 of 8), and the verdict was SIGNOFF OPEN after 93 minutes, with every open item on the pending list. `make test` also replays a recorded Verilator run of the logic, about 98,000 reference edges, into the model's port of the logic and finds every output code equal.
+In the model, PICO converges to `kp` 13 at tt and ss, the reset ceiling that holds the bandwidth under 23 MHz at every corner, and to 11 at ff, and the jitter at ss is 0.71 ps, 9.7 % above the least of the gain grid (`doc/notes/pico-ceiling-rule.md`). Lock from reset, through bias start, band and integral search, divider release and pull-in, takes at most 2.36 µs. The temperature ramps keep lock and the band (`doc/notes/model-drift-temperature.md`). A 5 % supply step still loses lock at every corner. The `supply` bench (a diagnostic with no row, schematic, run at each corner by `signoff sim`) splits df/dvdd into the DAC and bias, which lift `vr` (+1640, +2594 and +1093 MHz/V at tt, ss and ff), and the ring's node loads, whose gates sit on `vdd` (-2127, -2369 and -1881 MHz/V), so both need the design fix (`doc/notes/model-supply-step.md`).
 
-The divider's reset was run by `signoff sim signoff/sairo.toml divrst` at each corner (schematic), since a whole sign-off run leaves out a bench with no row. Released at eight phases over one DCO period at 4.0 GHz, the first divider edge came 4.038 ns (tt), 4.074 ns (ss) and 4.035 ns (ff) after the release at N = 16, spread over 219 ps, and every first divider edge came N input cycles after the release, within one.
+The logic's own benches have no corner. The `logic` bench (Verilator, the logic closed around a behavioural analog, plus the core's and the sequencer's self-checks) made 478 checks with 0 failures, and the `reset` bench (Icarus) found 0 unknown outputs, in the same sign-off run. Each of the six planted logic faults, the divider fault (24 miscounts at every corner) and the P-gating fault (`bbq` and `bbqb` swapped in the ring, which took the model's jitter at ss to 27.2 ns) failed its row in the same run (faults 8 of 8). `make test` also replays a recorded Verilator run of the logic, about 98,000 reference edges, into the model's port of the logic and finds every output code equal.
+
+The whole `.ci/run` took 54 minutes of wall time and 226 minutes of CPU on 8 cores, of which the sign-off run took 52 (rows 46.6, faults 5.1). Each bench's time is in `doc/notes/simulator-cost.md`.
+
+Benches with no row, which a whole sign-off run leaves out, were run by `signoff sim` at each corner (schematic). `divrst` released the divider at eight phases over one DCO period at 4.0 GHz: the first divider edge came 4.038 ns (tt), 4.074 ns (ss) and 4.035 ns (ff) after the release at N = 16, spread over 219 ps, and N input cycles after it, within one. `divlow` (`make divlow`) found no miscount at 3.0 GHz for N = 12 to 16 and no ripple-counter error at any corner (`doc/notes/div-low.md`). `lanes` ran the ring, nine buffers and eight lane samplers clocked by their buffers for 160 ns: tt and ss ran through at a 2.5 ps largest step, and ff stopped at a lane sampler's clock edge and ran through at 1 ps for 2.5 times the CPU (`doc/notes/lane-sampler-step.md`).
 
 ![Lock transient](doc/plots/lock_transient.png)
 
@@ -116,10 +121,10 @@ make        # builds the logic library and runs the whole transistor loop at typ
 make test   # builds everything, runs the unit tests and the whole sign-off run
 ```
 
-`make` runs the `loop` bench at tt through `signoff sim`: the block measurements, then the 40-cycle lock run and the 16-cycle phase-step run side by side, then the behavioural loop and the model from the step run's start. It took 50 minutes in the whole sign-off run, with two ngspice processes of one thread each. `signoff sim` prints its table only when it ends, and while it runs the bench's figures grow in `build/signoff/sairo.sim.loop/spec/loop/tt/command.log`. In the whole sign-off run every loop row was met at tt, so `signoff sim` should exit with 0 and `make` end without an error. `make` itself was not run again after the bias and the comparisons changed.
+`make` runs the `loop` bench at tt through `signoff sim`: the block measurements (up to four ngspice at once), the two integral trims side by side, then the 48-cycle lock run with the behavioural loop started beside it, and last the comparisons with the behavioural loop and the model. It took 40 minutes in the whole sign-off run. `signoff sim` prints its table only when it ends, and while it runs the bench's figures grow in `build/signoff/sairo.sim.loop/spec/loop/tt/command.log`. In the whole sign-off run every loop row was met at tt, so `signoff sim` should exit with 0 and `make` end without an error. `make` itself was not run after the one-run bench replaced the step run.
 
-`make beh` runs the behavioural loop (Verilog-A oscillator, XSPICE divider and detector, the real logic), and `make plots` redraws the PNGs in `doc/plots/` from the last runs.
+`make beh` runs the behavioural loop (Verilog-A oscillator, XSPICE divider and detector, the real logic), `make divlow` the divider's 3.0 GHz and ripple-counter bench at every corner, and `make plots` redraws the PNGs in `doc/plots/` from the last runs.
 
-The project needs ngspice 45 with XSPICE and `d_cosim`, Verilator, OpenVAF, Tcl with tcllib, Python 3 with NumPy for the loop model and the noise budget (and matplotlib for the plots), the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every figure against the specification's limits in `signoff/sairo.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45 with XSPICE and `d_cosim`, Verilator, OpenVAF, Tcl with tcllib, Python 3 with NumPy and matplotlib for the loop model, the noise budget and its plots, GNU time (package `time`) for each ngspice run's CPU, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every figure against the specification's limits in `signoff/sairo.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 The logic's registers are described in `doc/notes/rtl-logic.md` and its sequencer in `doc/notes/rtl-seq.md`. The logic library is built with `ngspice vlnggen` and a corrected copy of ngspice's Verilator shim, because the installed one loses port bits above 31 (see `doc/notes/rtl-shim.md`).

@@ -27,3 +27,30 @@ The loop deck now holds a `sairo_drv` on each of the 41 IP pins that the logic d
 | 41-edge loop run after a 14 ns settle, ss | 184 ns | 35.3 min |
 
 These came from `signoff sim signoff/sairo.toml loop` with two or three corners running at once on the shared machine. At about 48 s of CPU a reference cycle the loop run passes the 30-minute aim, and the settle alone costs about 3 minutes. The ring needs the whole 14 ns at ss, where its frequency is still 0.9 MHz off at 12 ns. The trim runs and the pre-run were cut to what their readings need, and the loop run to 40 reference edges.
+
+## One run a corner, in one whole sign-off run
+
+We took the times below from one whole `.ci/run` in a fresh clone of main at e6539c8 with an empty HOME, on this machine with 8 cores (2026-12-21). Wall times are the benches' own, or the times of their logs where a bench prints none, and CPU is GNU time's user and system time of each ngspice run, or the bench process and its children for a whole bench. Figures are schematic.
+
+| bench | ngspice at once | tt wall, CPU (min) | ss wall, CPU (min) | ff wall, CPU (min) |
+|---|---|---|---|---|
+| loop | up to 4 in the blocks, 2 in the trims, 2 beside the lock run | 40.4, 43.0 | 41.2, 43.7 | 38.0, 43.0 |
+| of it: blocks | 4 | 4.8, 5.6 | 4.4, 5.7 | 3.2, 5.9 |
+| of it: trims | 2 | 4.1, 5.9 | 4.0, 5.9 | 3.1, 6.1 |
+| of it: 48-cycle lock run | 1 | 30.9, 30.9 | 31.4, 31.3 | 30.3, 30.3 |
+| model | up to 4 | 8.7, 9.6 | 8.8, 9.4 | 8.0, 9.6 |
+| dco | 1 | 11.4, not recorded | 11.9, not recorded | 11.1, not recorded |
+| div | 5 | 2.8, 4.3 | 2.8, 4.2 | 2.7, 4.2 |
+| logic (no corner) | | 2.3, not recorded | | |
+
+The whole `.ci/run` took 54.3 minutes of wall time and 226 minutes of CPU (user 222.9, system 3.0), against 93 minutes and 434 CPU minutes before. Its sign-off run took 46.6 minutes for the rows and 5.1 for the faults, and the set-up, build and unit tests 2.6.
+
+`signoff` started the dco, div and model benches first and the loop bench only as slots came free, the tt and ss loop runs after 2.8 minutes and the ff one after 8.7, so the ff loop bench ended the rows at 46.6 minutes. Every bench shares the 8 cores with up to about 30 ngspice runs in the first ten minutes, which is why the loop's block measurements take 3 to 5 minutes of wall time here against 2.8 alone.
+
+| fault | row and corners | wall (min) |
+|---|---|---|
+| `ring_p_gating_swapped` | jitter, model bench at ss | 5.0 |
+| `counter_mc_ungated` | divider, div bench at tt, ss and ff in turn | 3.8 |
+| `pico_lag_inverted` and the five `rtl_*` | logic bench | 2.2 to 2.4 each |
+
+The faults ran side by side. The lock run costs about 38 s of CPU a reference cycle with 798 devices, and the 14 ns settle before the first judged edge about 2.4 minutes of it, so the run stays about 1 minute over the 30-minute aim at every corner. On a machine 40 % slower it would take about 43 minutes a corner.
