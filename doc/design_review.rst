@@ -308,8 +308,8 @@ S5 and the whole of S6 to S8 belong to the margins work and stay listed until it
      - One transistor run a corner, both trims side by side and no pre-run, the block
        measurements and the noise runs side by side, and a short divider bench for the row with
        its five count runs side by side.
-     - ``.ci/run`` in a clean clone: 54 minutes, of which the sign-off run took 52 (rows 46.6,
-       faults 5.1). The lock run still takes 30.3 to 31.3 CPU minutes a corner, just over the
+     - ``.ci/run`` in a clean clone: 54 and 58 minutes in two runs, of which the sign-off run took
+       52 and 55.5. The lock run still takes 30.3 to 32.9 CPU minutes a corner, over the
        30-minute aim, so that item stays pending.
    * - S4
      - The agreement rows compared a phase step that the P path returns almost alone, so a

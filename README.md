@@ -38,7 +38,7 @@ It is a pre-layout design on predictive models. The analog blocks are hand-writt
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists with estimated wire loads, no layout), from one whole `signoff run signoff/sairo.toml` by `.ci/run` in a fresh clone of main at CIREF with an empty HOME on this machine on 2026-12-21, at the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, -40 °C). Figures of the `model` bench come from the Python loop model with that corner's own block and noise measurements, and the jitter is an estimate from simulated impulse sensitivity and device noise, with the reference floor assumed at -150 dBc/Hz.
+Every figure below is from the schematic (transistor netlists with estimated wire loads, no layout), from one whole `signoff run signoff/sairo.toml` by `.ci/run` in a fresh clone of main at 0d2eee2 with an empty HOME on this machine on 2026-12-21 (an earlier whole run at e6539c8 gave the same figures), at the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, -40 °C). Figures of the `model` bench come from the Python loop model with that corner's own block and noise measurements, and the jitter is an estimate from simulated impulse sensitivity and device noise, with the reference floor assumed at -150 dBc/Hz.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -88,7 +88,7 @@ Every figure below is from the schematic (transistor netlists with estimated wir
 | Loop model against the transistors' first slew (% of the start error) | at most 20 | 3.8 | 4.9 | 7.4 | loop |
 | Cycles compared, and the integral word at the last one (transistors, behavioural, model) |  | 11; 160, 160, 160 | 11; 155, 155, 155 | 10; 143, 143, 143 | loop |
 | Devices in the loop deck |  | 798 | 798 | 798 | loop |
-| CPU of the 48-cycle lock run (min) |  | 30.9 | 31.3 | 30.3 | loop |
+| CPU of the 48-cycle lock run (min) |  | 32.7 | 32.9 | 32.5 | loop |
 
 The whole transistor loop locks at every corner in one run a corner. The run starts with the divider 36 ps early and the DCO 6 LSB fast of the trimmed code, so the divider slews back over about ten cycles with the gear's whole P bank and its one-LSB integral steps both acting. The gear ends after 22 to 26 cycles and hands over to `kp` = 64, after which the edge difference stays within 3.5 ps of the reference edge with no measurable slope over the last 20 cycles. The ff run, which used to stop with a time step too small, runs through since flat vertices on the reference hold the step at the detector's clock edge (`doc/notes/loop-ff-timestep.md`). The ff spur of -104 dBc lies about 30 dB below the other corners and below an earlier 44-cycle ff run (-73.8 dBc, from a shorter start), and the reason is not traced.
 
@@ -98,7 +98,7 @@ In the model, PICO converges to `kp` 13 at tt and ss, the reset ceiling that hol
 
 The logic's own benches have no corner. The `logic` bench (Verilator, the logic closed around a behavioural analog, plus the core's and the sequencer's self-checks) made 478 checks with 0 failures, and the `reset` bench (Icarus) found 0 unknown outputs, in the same sign-off run. Each of the six planted logic faults, the divider fault (24 miscounts at every corner) and the P-gating fault (`bbq` and `bbqb` swapped in the ring, which took the model's jitter at ss to 27.2 ns) failed its row in the same run (faults 8 of 8). `make test` also replays a recorded Verilator run of the logic, about 98,000 reference edges, into the model's port of the logic and finds every output code equal.
 
-The whole `.ci/run` took 54 minutes of wall time and 226 minutes of CPU on 8 cores, of which the sign-off run took 52 (rows 46.6, faults 5.1). Each bench's time is in `doc/notes/simulator-cost.md`.
+The whole `.ci/run` took 58 minutes of wall time and 241 minutes of CPU on 8 cores, of which the sign-off run took 55.5 (rows 50.0, faults 5.5), and the earlier run 54 minutes and 226 minutes of CPU. Each bench's time is in `doc/notes/simulator-cost.md`.
 
 Benches with no row, which a whole sign-off run leaves out, were run by `signoff sim` at each corner (schematic). `divrst` released the divider at eight phases over one DCO period at 4.0 GHz: the first divider edge came 4.038 ns (tt), 4.074 ns (ss) and 4.035 ns (ff) after the release at N = 16, spread over 219 ps, and N input cycles after it, within one. `divlow` (`make divlow`) found no miscount at 3.0 GHz for N = 12 to 16 and no ripple-counter error at any corner (`doc/notes/div-low.md`). `lanes` ran the ring, nine buffers and eight lane samplers clocked by their buffers for 160 ns: tt and ss ran through at a 2.5 ps largest step, and ff stopped at a lane sampler's clock edge and ran through at 1 ps for 2.5 times the CPU (`doc/notes/lane-sampler-step.md`).
 

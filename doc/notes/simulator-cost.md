@@ -53,4 +53,6 @@ The whole `.ci/run` took 54.3 minutes of wall time and 226 minutes of CPU (user 
 | `counter_mc_ungated` | divider, div bench at tt, ss and ff in turn | 3.8 |
 | `pico_lag_inverted` and the five `rtl_*` | logic bench | 2.2 to 2.4 each |
 
-The faults ran side by side. The lock run costs about 38 s of CPU a reference cycle with 798 devices, and the 14 ns settle before the first judged edge about 2.4 minutes of it, so the run stays about 1 minute over the 30-minute aim at every corner. On a machine 40 % slower it would take about 43 minutes a corner.
+A second whole `.ci/run`, in a fresh clone at 0d2eee2 with the same figures, took 58.1 minutes of wall time and 241 minutes of CPU (user 238.0, system 3.0). Its rows took 50.0 minutes and its faults 5.5, the lock runs 32.7, 32.9 and 32.5 CPU minutes at tt, ss and ff against 30.9, 31.3 and 30.3 in the first, and the loop benches 40.7 to 44.3 minutes of wall time. The same work took about 6 % more CPU in the second run, so a whole run here can vary by a few minutes.
+
+The faults ran side by side. The lock run costs about 38 to 41 s of CPU a reference cycle with 798 devices, and the 14 ns settle before the first judged edge about 2.4 minutes of it, so the run stays about 1 minute over the 30-minute aim at every corner. On a machine 40 % slower it would take about 43 minutes a corner.
