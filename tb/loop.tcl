@@ -41,9 +41,9 @@ set first 10e-12               ;# strap-loading reference edge
 # The same block measurements as the model bench, made again here because benches share no
 # results. The BBPD offset comes from runs with the counter's own output stage driving div and divb.
 set stage_start [clock milliseconds]
-set cpu_start [blocks::cpu_seconds]
+set cpu_start [spice::process_cpu_seconds]
 set blocks [blocks::measure]
-puts "blocks_cpu_minutes = [minutes [expr {[blocks::cpu_seconds] - $cpu_start}]]"
+puts "blocks_cpu_minutes = [minutes [expr {[spice::process_cpu_seconds] - $cpu_start}]]"
 puts "blocks_wall_minutes = [minutes [wall_since $stage_start]]"
 puts "blocks_parallel = [dict get $blocks::last parallel]"
 set blocks_path [file join [spice::env DIR] blocks.json]

@@ -33,4 +33,4 @@ puts [exec python3 [file join $root model run.py] figures \
 # The bench counts as one core in sign-off, though its ngspice runs go up to blocks_parallel
 # at once.
 puts [format "bench_wall_s = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]
-puts [format "bench_cpu_s = %.1f" [blocks::cpu_seconds]]
+puts [format "bench_cpu_s = %.1f" [spice::process_cpu_seconds]]

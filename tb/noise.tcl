@@ -17,9 +17,9 @@ if {[llength $argv] == 3} {
 set search [expr {([clock milliseconds] - $started) / 1000.0}]
 
 # BUDGET
-set cpu0 [noise::cpu_seconds]
+set cpu0 [spice::process_cpu_seconds]
 set budget [noise::measure $band $integ $preset]
-set cpu [expr {[noise::cpu_seconds] - $cpu0}]
+set cpu [expr {[spice::process_cpu_seconds] - $cpu0}]
 
 # FIGURES
 puts [format "band = %d" $band]

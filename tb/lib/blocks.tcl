@@ -31,17 +31,6 @@ namespace eval blocks {
     variable last {}                  ;# details of the last blocks::measure, for printing
 }
 
-# CPU
-# Seconds of CPU of this process and of every child it has waited for, from /proc
-proc blocks::cpu_seconds {} {
-    set fh [open /proc/[pid]/stat]
-    set text [read $fh]
-    close $fh
-    set fields [regexp -all -inline {\S+} [string range $text [string last ")" $text]+1 end]]
-    lassign [lrange $fields 11 14] utime stime cutime cstime
-    return [expr {($utime + $stime + $cutime + $cstime) / double([exec getconf CLK_TCK])}]
-}
-
 # JSON
 # The keys of blocks.json, in the order written. corner is a string, tuning a list of
 # {band f0 f255}, every other value a finite number.
@@ -717,7 +706,7 @@ proc blocks::measure {{beside {}}} {
     variable integ_codes
     variable last
     set wall_start [clock milliseconds]
-    set cpu_start [blocks::cpu_seconds]
+    set cpu_start [spice::process_cpu_seconds]
     lassign [schedule::all [list [list detector blocks::detector] [list codes [list blocks::from_codes $beside]]]] \
         detector measured
     dict with measured {}
@@ -749,7 +738,7 @@ proc blocks::measure {{beside {}}} {
         lappend stages $stage [schedule::cpu_seconds $stage]
         lappend walls $stage [schedule::wall_seconds $stage]
     }
-    set last [dict create cpu_s [expr {[blocks::cpu_seconds] - $cpu_start}] \
+    set last [dict create cpu_s [expr {[spice::process_cpu_seconds] - $cpu_start}] \
         wall_s [expr {([clock milliseconds] - $wall_start) / 1000.0}] parallel [schedule::peak] \
         stages $stages walls $walls step $step drift $drift anchors $anchors beside $beside_result]
     return $data

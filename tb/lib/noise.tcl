@@ -924,12 +924,3 @@ proc noise::json_numbers {values} {
     return $result
 }
 
-# CPU of this process and its finished children (s), from /proc
-proc noise::cpu_seconds {} {
-    set fh [open /proc/self/stat]
-    set text [read $fh]
-    close $fh
-    set fields [regexp -all -inline {\S+} [string range $text [expr {[string last ")" $text] + 1}] end]]
-    set ticks [exec getconf CLK_TCK]
-    return [expr {([lindex $fields 11] + [lindex $fields 12] + [lindex $fields 13] + [lindex $fields 14]) / double($ticks)}]
-}

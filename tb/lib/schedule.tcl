@@ -296,7 +296,7 @@ proc schedule::hold {script} {
         error "schedule: cancelled a held run, since another run failed"
     }
     set started [clock milliseconds]
-    set cpu_start [schedule::process_cpu]
+    set cpu_start [spice::process_cpu_seconds]
     dict set lanes $id holding 1
     set code [catch {uplevel 1 $script} result options]
     dict set lanes $id holding 0
@@ -304,19 +304,9 @@ proc schedule::hold {script} {
     dict incr runs $tag
     schedule::span $tag $started
     dict set cpu $tag [expr {([dict exists $cpu $tag] ? [dict get $cpu $tag] : 0.0) \
-        + [schedule::process_cpu] - $cpu_start}]
+        + [spice::process_cpu_seconds] - $cpu_start}]
     yield [list release]
     return -options $options $result
-}
-
-# CPU seconds of this process and of every child it has waited for
-proc schedule::process_cpu {} {
-    set channel [open /proc/self/stat]
-    set text [read $channel]
-    close $channel
-    set fields [regexp -all -inline {\S+} [string range $text [string last ")" $text]+1 end]]
-    lassign [lrange $fields 11 14] utime stime cutime cstime
-    return [expr {($utime + $stime + $cutime + $cstime) / double([exec getconf CLK_TCK])}]
 }
 
 proc schedule::span {tag started} {

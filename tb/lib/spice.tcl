@@ -94,6 +94,16 @@ proc spice::ended {handle} {
     return 1
 }
 
+# CPU seconds of this process and of every child it has waited for, from /proc
+proc spice::process_cpu_seconds {} {
+    set channel [open /proc/self/stat]
+    set text [read $channel]
+    close $channel
+    set fields [regexp -all -inline {\S+} [string range $text [string last ")" $text]+1 end]]
+    lassign [lrange $fields 11 14] utime stime cutime cstime
+    return [expr {($utime + $stime + $cutime + $cstime) / double([exec getconf CLK_TCK])}]
+}
+
 # GNU time (package time) records each run's own CPU. ngspice's "Transient analysis time" is
 # wall-clock in the installed build and counts a failed run twice, so it is never used.
 proc spice::time_command {} {
