@@ -121,7 +121,7 @@ make        # builds the logic library and runs the whole transistor loop at typ
 make test   # builds everything, runs the unit tests and the whole sign-off run
 ```
 
-`make` runs the `loop` bench at tt through `signoff sim`: the block measurements (up to four ngspice at once), the two integral trims side by side, then the 48-cycle lock run with the behavioural loop started beside it, and last the comparisons with the behavioural loop and the model. It took 40 minutes in the whole sign-off run. `signoff sim` prints its table only when it ends, and while it runs the bench's figures grow in `build/signoff/sairo.sim.loop/spec/loop/tt/command.log`. In the whole sign-off run every loop row was met at tt, so `signoff sim` should exit with 0 and `make` end without an error. `make` itself was not run after the one-run bench replaced the step run.
+`make` runs the `loop` bench at tt through `signoff sim`: the block measurements (up to four ngspice at once), the two integral trims side by side, then the 48-cycle lock run with the behavioural loop started beside it, and last the comparisons with the behavioural loop and the model. It took 40 minutes in the whole sign-off run. `signoff sim` prints its table only when it ends, and while it runs the bench's figures grow in `build/signoff/sairo.sim.loop/spec/loop/tt/command.log`. `make` was run in a fresh clone of main at 4464213 with an empty HOME: it printed the loop's figures (lock error 1.913 ps, spur -74.77 dBc, behavioural agreement 4.89 %, model 3.75 %, the same as the whole run), met every loop row at tt and ended with exit 0 after 38 minutes.
 
 `make beh` runs the behavioural loop (Verilog-A oscillator, XSPICE divider and detector, the real logic), `make divlow` the divider's 3.0 GHz and ripple-counter bench at every corner, and `make plots` redraws the PNGs in `doc/plots/` from the last runs.
 
