@@ -308,5 +308,71 @@ test ngspice-3 {two real runs side by side, each in its own folder} -body {
     lmap text [spice::run_all $runs] { expr {[spice::value $text t_rise] * 1e12} }
 } -match near -result {110.75 110.75 0.01}
 
+# PLAIN DECKS
+
+proc plain_setup {params} {
+    global env scratch cases
+    set env(SIGNOFF_DIR) [file join $scratch signoff]
+    set env(SIGNOFF_HEADER) [file join $cases spice_plain_header.sp]
+    set env(SIGNOFF_NETLIST) [file join $cases spice_plain_cells.sp]
+    set dir [spice::workdir plain]
+    spice::setup $dir $params
+    return $dir
+}
+
+test setup-1 {header, netlist and parameters in order} -body {
+    set dir [plain_setup {vin 0.7 rtop 1000}]
+    set fh [open [file join $dir setup.inc]]
+    set lines [split [string trim [read $fh]] \n]
+    close $fh
+    list [llength $lines] [string match {.include *spice_plain_header.sp} [lindex $lines 0]] \
+        [string match {.include *spice_plain_cells.sp} [lindex $lines 1]] [lrange $lines 2 end]
+} -cleanup {
+    unset env(SIGNOFF_DIR) env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
+} -result {4 1 1 {{.param vin=0.7} {.param rtop=1000}}}
+
+test setup-2 {a value that is not a number} -body {
+    plain_setup {vin 0.7V}
+} -cleanup {
+    unset env(SIGNOFF_DIR) env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
+} -returnCodes error -result {spice: parameter vin = '0.7V' is not a number}
+
+test setup-3 {odd list} -body {
+    plain_setup {vin}
+} -cleanup {
+    unset env(SIGNOFF_DIR) env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
+} -returnCodes error -result {spice: parameters 'vin' are not name value pairs}
+
+test setup-4 {missing netlist copy} -body {
+    set env(SIGNOFF_DIR) [file join $scratch signoff]
+    set env(SIGNOFF_HEADER) [file join $cases spice_plain_header.sp]
+    spice::setup [spice::workdir plain] {vin 0.7} [file join $cases spice_none.sp]
+} -cleanup {
+    unset env(SIGNOFF_DIR) env(SIGNOFF_HEADER)
+} -returnCodes error -match glob -result {spice: netlist *spice_none.sp is missing}
+
+test plain-1 {plain deck from the cases, parameters from the run folder} -body {
+    set dir [plain_setup {vin 0.7 rtop 1000 tstop 2e-9}]
+    set text [spice::run $dir [file join $cases spice_plain.sp] 2e-9]
+    list [file exists [file join $dir spice_plain.log]] [expr {[spice::value $text t_rise] * 1e12}]
+} -cleanup {
+    unset env(SIGNOFF_DIR) env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
+} -match near -result {1 110.75 0.01}
+
+test plain-2 {the run's own value moves the edge: a 3k top resistor halves the input} -body {
+    set dir [plain_setup {vin 0.7 rtop 3000 tstop 2e-9}]
+    set text [spice::run $dir [file join $cases spice_plain.sp] 2e-9]
+    expr {[spice::value $text t_rise] * 1e12}
+} -cleanup {
+    unset env(SIGNOFF_DIR) env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
+} -match near -result {116.5 0.1}
+
+test plain-3 {missing deck} -body {
+    set dir [plain_setup {vin 0.7 rtop 1000 tstop 2e-9}]
+    spice::start $dir [file join $cases spice_plain_none.sp] 2e-9
+} -cleanup {
+    unset env(SIGNOFF_DIR) env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
+} -returnCodes error -match glob -result {spice: deck *spice_plain_none.sp is missing}
+
 file delete -force $scratch
 cleanupTests

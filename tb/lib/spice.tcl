@@ -50,6 +50,28 @@ proc spice::workdir {{sub ""}} {
     return $dir
 }
 
+# RUN SETUP
+# A plain deck under tb/ starts with ".include setup.inc", which ngspice finds in the run folder.
+# It holds the corner's header, the netlist (or a copy of it, such as a mismatch sample) and
+# one .param line for each value that the run sets. The deck's control block reads a value
+# through ".csparam name={name}" as $&name.
+proc spice::setup {dir params {netlist ""}} {
+    if {$netlist eq ""} { set netlist [spice::netlist] }
+    if {![file readable $netlist]} { error "spice: netlist $netlist is missing" }
+    if {[llength $params] % 2} { error "spice: parameters '$params' are not name value pairs" }
+    set lines [list ".include [spice::header]" ".include [file normalize $netlist]"]
+    foreach {name value} $params {
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} { error "spice: '$name' is not a parameter name" }
+        if {![string is double -strict $value]} { error "spice: parameter $name = '$value' is not a number" }
+        lappend lines ".param $name=$value"
+    }
+    set path [file join $dir setup.inc]
+    set fh [open $path w]
+    puts $fh [join $lines \n]
+    close $fh
+    return $path
+}
+
 # RUN
 # A deck's control block must end with "echo tran_end = $&tend", where tend is the last time
 # point, because ngspice exits 0 after an aborted transient.
@@ -57,17 +79,21 @@ proc spice::run {dir deck tstop} {
     return [spice::finish [spice::start $dir $deck $tstop]]
 }
 
-# Start ngspice on a deck in the background. Returns a handle for spice::finish.
+# Start ngspice on a deck in the background. Returns a handle for spice::finish. ngspice runs in
+# dir, where a plain deck from tb/ finds the files that its run writes (see spice::setup).
 proc spice::start {dir deck tstop} {
     set dir [file normalize $dir]
+    set deck [file normalize $deck]
     spice::on_path ngspice
+    if {![file readable $deck]} { error "spice: deck $deck is missing" }
     set log [file join $dir [file rootname [file tail $deck]].log]
     set times [file join $dir [file rootname [file tail $deck]].cpu]
     file delete $times
+    set argument [expr {[file dirname $deck] eq $dir ? [file tail $deck] : $deck}]
     set here [pwd]
     cd $dir
     try {
-        set channel [open |[list [spice::time_command] -o $times -f "%U %S" ngspice -b [file tail $deck] >& $log] w]
+        set channel [open |[list [spice::time_command] -o $times -f "%U %S" ngspice -b $argument >& $log] w]
     } finally {
         cd $here
     }

@@ -1,0 +1,1 @@
+.temp 25
