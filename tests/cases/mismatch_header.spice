@@ -1,0 +1,6 @@
+* tt
+.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.option seed=1 
+.temp 25
+.param vdd=0.7
+.param sigvt_1fin=0.01

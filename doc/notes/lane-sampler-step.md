@@ -1,10 +1,10 @@
 # Lane samplers clocked by the phase buffers
 
-Every StrongARM latch in a transient can stop ngspice when a full time step lands on its clock edge. The lane samplers are clocked by `sairo_phbuf` outputs, where no source vertex can hold the step, so we ran the ring, the buffers and clocked samplers alone before they go into the phases, power and loop decks.
+Every StrongARM latch in a transient can stop ngspice when a full time step lands on its clock edge. The lane samplers are clocked by `sairo_phbuf` outputs, where no source vertex can hold the step, so we ran the ring, the buffers and clocked samplers alone before they went into the phases, power and loop decks. The `lanes` bench that made these runs has since been replaced by the phases bench, which places the same blocks and retries a stopped run.
 
 ## The deck
 
-The `lanes` bench (`tb/lanes.tcl`) contains:
+The `lanes` bench contained:
 
 - `sairo_dco` and `sairo_bias` at the codes for 4.0 GHz that the DCO bench's procedures find at the corner, with the P bank parked and `bbq` low;
 - the nine phase buffers as `sairo_top` and `sairo_div` place them, with the divider's buffer driving `sairo_prescaler` held in reset, so that it sees its real clock gates;
@@ -31,8 +31,10 @@ At ff the 2.5 ps run stopped with "timestep too small" 1.78 ps after the start o
 
 The divider buffer switches with lane 0, so we checked which block failed on copies of the ff deck, run to 60 ns outside the bench. With lane 0's sampler taken out, the lane 0 and divider clock edges passed at 21.5216 ns and the run went to 60 ns with no warning (384 s CPU). With all eight samplers taken out and the prescaler kept, the run also went to 60 ns with no warning (308 s CPU). With the prescaler taken out instead, the operating point itself failed, so that copy told us nothing. This points to the lane 0 sampler, which meets its clock edge in one step as the detector's sampler did in the ff loop run.
 
+In the phases bench at ff, 40 runs of 2.5 to 7.5 ns (200 ns in all, with 2-fin and 8-fin buffers and mismatch) went through at the 2.5 ps step with none stopped. Its samplers see static data, unlike the lanes deck's, and each run starts from a new state.
+
 ## Consequences
 
-- The phases and power benches must retry a stopped seed at a 1 ps largest step, with a notice of their own in place of ngspice's message.
+- The phases and power benches must retry a stopped seed at a 1 ps largest step, with a notice of their own in place of ngspice's message. The phases bench does so (see Phase spacing and the phase buffers).
 - In the loop deck, if a whole lane sampler stops the ff run, only the sampler's clock-input devices (tail, hold foot and the four precharge devices) stay on lane 0, with the reason written beside them.
 - A stopped seed costs its stopped run plus about 2.5 times a whole run at 2.5 ps. At ff the 1 ps run took 13.2 s of CPU a simulated ns against 5.3 s for the 2.5 ps run up to its stop, and 2105 s in all against 958 to 1019 s for the whole 2.5 ps runs at tt and ss.
