@@ -1,7 +1,11 @@
 source [file join [file dirname [info script]] lib dco.tcl]
+source [file join [file dirname [info script]] lib schedule.tcl]
 
-# Frequency runs use trap with a 2 ps max step (dco::step). The buffer outputs are loaded with the
-# input capacitance of a lane sampler, except in the alternating start, which instantiates sairo_sa.
+# Every run of this bench clocks a whole sairo_sa from each lane buffer. The two ends of a band
+# run side by side. Each presets vr from the last run at its own integral code, so the pair
+# starts from the same presets as one after the other.
+set dco::loads sampler
+set schedule::limit 2
 set vdd [spice::env VDD]
 set lo 3.0e9
 set hi 4.0e9
@@ -35,8 +39,8 @@ set first [expr {max(0, $first - 1)}]
 set last [expr {min(63, $last + 1)}]
 
 proc measure_band {band} {
-    set bottom [dco::measure_code $band 0]
-    set top [dco::measure_code $band 255]
+    lassign [schedule::all [list [list band [list dco::measure_code $band 0]] \
+        [list band [list dco::measure_code $band 255]]]] bottom top
     set ::measured($band) [list [dict get $bottom f] [dict get $top f] [dict get $bottom vr] [dict get $top vr]]
 }
 for {set band $first} {$band <= $last} {incr band} { measure_band $band }
@@ -89,8 +93,12 @@ set kp [dco::kp_run [dict get $codes band] [dict get $codes integ]]
 
 # COLD START
 set fails 0
+set tasks {}
 foreach kind {alternating cold} {
-    if {![dco::start $kind [dict get $codes band] [dict get $codes integ]]} { incr fails }
+    lappend tasks [list start [list dco::start $kind [dict get $codes band] [dict get $codes integ]]]
+}
+foreach oscillates [schedule::all $tasks] {
+    if {!$oscillates} { incr fails }
 }
 
 # TUNING TABLE
@@ -117,7 +125,7 @@ puts [format "cold_start_fails = %d" $fails]
 puts [format "p_switch_ps = %.1f" [expr {[dict get $kp switch_s] * 1e12}]]
 puts [format "vr_4ghz_v = %.4f" [dict get $kp vr]]
 puts [format "ring_4ghz_ma = %.3f" [expr {[dict get $kp idco] * 1e3}]]
-puts stderr [format "dco bench: %d ngspice runs, %.0f s, 4 GHz at band %d integral %d" \
-    $dco::runs [expr {([clock milliseconds] - $started) / 1000.0}] [dict get $codes band] [dict get $codes integ]]
+puts stderr [format "dco bench: %d ngspice runs, %.0f s CPU, %.0f s wall, 4 GHz at band %d integral %d" \
+    $dco::runs $dco::cpu [expr {([clock milliseconds] - $started) / 1000.0}] [dict get $codes band] [dict get $codes integ]]
 
 if {$fails > 0} { error "the DCO failed $fails of 2 cold starts" }

@@ -289,33 +289,85 @@ set env(SIGNOFF_HEADER) [file join $cases blocks_header.spice]
 set env(SIGNOFF_NETLIST) [file join $cases blocks_header.spice]
 set env(SIGNOFF_VDD) 0.7
 
+set env(SIGNOFF_TEMP) 25
+
+proc setup_lines {dir} {
+    set fh [open [file join $dir setup.inc]]
+    set lines [split [string trim [read $fh]] \n]
+    close $fh
+    return $lines
+}
+
+proc drive_lines {dir} {
+    set fh [open [file join $dir drive.inc]]
+    set lines [split [string trim [read $fh]] \n]
+    close $fh
+    return $lines
+}
+
 test deck-order {the run's temperature and supply follow the header} -body {
     set dir [makeDirectory blocks_deck]
-    set path [blocks::deck $dir order [dict create band 24 integ 157 vr 0.433 tstop 1e-9 temp 45.0 vdd 0.735]]
-    set fh [open $path]
-    set lines [split [read $fh] \n]
-    close $fh
-    list [expr {[lsearch $lines ".temp 45.0"] > [lsearch -glob $lines ".include*blocks_header.spice"]}] \
-        [expr {[lsearch $lines ".param vdd=0.735"] > [lsearch -glob $lines ".include*blocks_header.spice"]}] \
-        [lsearch -inline -glob $lines "Vdd vdd 0 *"]
-} -result {1 1 {Vdd vdd 0 0.735}}
+    set path [blocks::deck $dir [dict create band 24 integ 157 vr 0.433 tstop 1e-9 temp 45.0 vdd 0.735]]
+    set lines [setup_lines $dir]
+    set header [lsearch -glob $lines ".include*blocks_header.spice"]
+    list [file tail $path] [expr {[lsearch $lines ".param celsius=45.0"] > $header}] \
+        [expr {[lsearch $lines ".param vdd=0.735"] > $header}] [lindex [drive_lines $dir] 2]
+} -result {blocks_dco.sp 1 1 {Vistep src_istep 0 pwl(0 0.735)}}
 
-test deck-drivers {bbq, bbqb and the stepped bit come through sairo_drv, ibin3 in its place} -body {
+test deck-corner {without its own, a run takes the corner's temperature and keeps the header's supply} -body {
     set dir [makeDirectory blocks_deck]
-    set path [blocks::deck $dir drivers [dict create band 24 integ 157 vr 0.433 tstop 1e-9 \
-        kpen 127 bbq {0 0 1e-9 1} step {0 1 2e-9 0}]]
-    set fh [open $path]
-    set text [read $fh]
-    close $fh
-    regexp {xdco vdd_dco 0 vbp (.*?) bbq bbqb} $text -> nets
-    list [regexp {Xdrv_bbq vdd 0 src_bbq bbq sairo_drv} $text] [regexp {Xdrv_bbqb vdd 0 src_bbqb bbqb sairo_drv} $text] \
-        [lindex $nets end-3] [regexp {bbq bbqb hi hi hi hi hi hi hi} $text]
-} -result {1 1 istep 1}
+    blocks::deck $dir [dict create band 24 integ 157 vr 0.433 tstop 1e-9]
+    set lines [setup_lines $dir]
+    list [lsearch -inline -glob $lines ".param celsius=*"] [lsearch -inline -glob $lines ".param vdd=*"]
+} -result {{.param celsius=25} {}}
+
+test deck-drivers {bbq, bbqb and the stepped bit come from the run's events, kpen as its code} -body {
+    set dir [makeDirectory blocks_deck]
+    blocks::deck $dir [dict create band 24 integ 157 vr 0.433 tstop 1e-9 kpen 127 bbq {0 0 1e-9 1} step {0 1 2e-9 0}]
+    set lines [setup_lines $dir]
+    list {*}[drive_lines $dir] [lsearch -inline -glob $lines ".param kpen=*"] [lsearch -inline -glob $lines ".param bbq0=*"]
+} -result {{Vbbq src_bbq 0 pwl(0 0.0 1e-9 0.0 1.02e-9 0.7)} {Vbbqb src_bbqb 0 pwl(0 0.7 1e-9 0.7 1.02e-9 0.0)} {Vistep src_istep 0 pwl(0 0.7 2e-9 0.7 2.02e-9 0.0)} {.param kpen=127} {.param bbq0=0}}
 
 test deck-step-level {a stepped bit that starts away from the code fails} -body {
     set dir [makeDirectory blocks_deck]
-    blocks::deck $dir bad [dict create band 24 integ 157 vr 0.433 tstop 1e-9 step {0 0 2e-9 1}]
+    blocks::deck $dir [dict create band 24 integ 157 vr 0.433 tstop 1e-9 step {0 0 2e-9 1}]
 } -returnCodes error -match glob -result {*starts away from the integral code*}
+
+test deck-step-low {integral 149 has ibin3 low, so its step starts low} -body {
+    set dir [makeDirectory blocks_deck]
+    blocks::deck $dir [dict create band 24 integ 149 vr 0.433 tstop 1e-9 step {0 0 2e-9 1}]
+    lindex [drive_lines $dir] 2
+} -result {Vistep src_istep 0 pwl(0 0.0 2e-9 0.0 2.02e-9 0.7)}
+
+test deck-kpen {kpen 128 fails} -body {
+    blocks::deck [makeDirectory blocks_deck] [dict create band 24 integ 157 vr 0.433 tstop 1e-9 kpen 128]
+} -returnCodes error -result {blocks deck: kpen '128' is not 0..127}
+
+test deck-missing {settings without vr fail} -body {
+    blocks::deck [makeDirectory blocks_deck] [dict create band 24 integ 157 tstop 1e-9]
+} -returnCodes error -result {blocks deck: no vr}
+
+# Pin levels of a deck's code pins from its own expressions, in the order of sairo_dco's pins
+proc deck_pins {deck nets values} {
+    set fh [open [file join $::root tb $deck]]
+    set text [read $fh]
+    close $fh
+    set bits {}
+    foreach net $nets {
+        if {![regexp -line "^x\\w+ $net code_pin on=\\{(.*)\\}$" $text -> formula]} { error "no code pin for $net" }
+        lappend bits [expr {int([expr [string map $values $formula]])}]
+    }
+    return $bits
+}
+
+test deck-pins {kpen 77 on the deck's P bank pins, and istep in the place of ibin3} -body {
+    set fh [open [file join $root tb blocks_dco.sp]]
+    set text [read $fh]
+    close $fh
+    regexp {\nxdco vdd_dco 0 vbp ([^\n]*)\n\+ ([^\n]*)\n\+ ([^\n]*)\n} $text -> first second third
+    list [deck_pins blocks_dco.sp {kpen6 kpen5 kpen4 kpen3 kpen2 kpen1 kpen0} {kpen 77.0}] \
+        [lindex [concat $first $second $third] 21] [llength [concat $first $second $third]]
+} -result {{1 0 0 1 1 0 1} istep 34}
 
 # JSON
 proc good_data {} {

@@ -189,8 +189,142 @@ test follow-delay {the longest of the two delays} -match near -body {
     expr {[dco::follow_delay {1e-9 2e-9} {0.5e-9 1.03e-9 2.05e-9 3e-9}] * 1e12}
 } -result {50.0 1e-6}
 
+test follow-delay-first {the longer delay first} -match near -body {
+    expr {[dco::follow_delay {1e-9 2e-9} {0.5e-9 1.05e-9 2.03e-9 3e-9}] * 1e12}
+} -result {50.0 1e-6}
+
 test follow-never {an edge never followed fails} -body {
     dco::follow_delay {1e-9 2e-9} {1.03e-9}
 } -returnCodes error -match glob -result {no edge follows*}
+
+# DECK
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] sairo-dco-test-[pid]]
+file delete -force $scratch
+file mkdir [file join $scratch bin]
+file copy [file join $root tests cases dco_fake_ngspice.sh] [file join $scratch bin ngspice]
+file attributes [file join $scratch bin ngspice] -permissions 0755
+set env(SIGNOFF_HEADER) [file join $root tests cases blocks_header.spice]
+set env(SIGNOFF_NETLIST) [file join $root tests cases blocks_header.spice]
+set env(SIGNOFF_VDD) 0.7
+set env(SIGNOFF_DIR) $scratch
+
+proc params {dir} {
+    set fh [open [file join $dir setup.inc]]
+    set result {}
+    foreach line [split [read $fh] \n] {
+        if {[regexp {^\.param (\w+)=(\S+)$} $line -> name value]} { dict set result $name $value }
+    }
+    close $fh
+    return $result
+}
+
+# Pin levels of the code pins of the DCO decks (tb/code_pins.sp), from their own expressions, in the order of sairo_dco's pins
+proc deck_bits {band integ} {
+    set fh [open [file join $::root tb code_pins.sp]]
+    set text [read $fh]
+    close $fh
+    set bits {}
+    foreach net {band5 band4 band3 band2 band1 band0 ith14 ith13 ith12 ith11 ith10 ith9 ith8 ith7
+            ith6 ith5 ith4 ith3 ith2 ith1 ith0 ibin3 ibin2 ibin1 ibin0} {
+        if {![regexp -line "^x\\w+ $net code_pin on=\\{(.*)\\}$" $text -> formula]} { error "no code pin for $net" }
+        set formula [string map [list band $band.0 integ $integ.0] $formula]
+        lappend bits [expr {int([expr $formula])}]
+    }
+    return $bits
+}
+
+test deck-code-pins {the deck's pins give the bits of code_bits} -body {
+    list [expr {[deck_bits 37 155] eq [dco::code_bits 37 155]}] [expr {[deck_bits 26 96] eq [dco::code_bits 26 96]}] \
+        [expr {[deck_bits 63 255] eq [dco::code_bits 63 255]}] [expr {[deck_bits 0 15] eq [dco::code_bits 0 15]}]
+} -result {1 1 1 1}
+
+test deck-code-pins-known {band 37 and integral 155 on the deck's pins} -body {
+    deck_bits 37 155
+} -result {1 0 0 1 0 1 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 0 1 1}
+
+test deck-setup {a sampler run and a loop run, normal and cold} -body {
+    set dir [file join $scratch deck]
+    file mkdir $dir
+    dco::deck $dir {band 24 integ 157 vr 0.433 tstop 2e-9 tsave 3e-10 loads sampler}
+    set a [params $dir]
+    dco::deck $dir {band 24 integ 157 tstop 1e-8 start cold loads loop}
+    set b [params $dir]
+    list [dict get $a whole] [dict get $a start] [dict get $a band] [dict get $a integ] [dict get $a tstop] \
+        [dict get $b whole] [dict get $b start]
+} -result {1 0 24 157 2e-9 0 2}
+
+test deck-drive {kpen 64 then 1, bbq rising, enable late} -body {
+    set dir [file join $scratch deck]
+    file mkdir $dir
+    dco::deck $dir {tstop 2e-9 kpen {0 64 1e-9 1} bbq {0 0 1e-9 1} enable {0 0 1e-9 1}}
+    set fh [open [file join $dir drive.inc]]
+    set lines [split [string trim [read $fh]] \n]
+    close $fh
+    list [llength $lines] [lindex $lines 0] [lindex $lines 6] [lindex $lines 8] [lindex $lines 9]
+} -result {10 {Vk6 src_k6 0 pwl(0 0.7 1e-9 0.7 1.02e-9 0.0)} {Vk0 src_k0 0 pwl(0 0.0 1e-9 0.0 1.02e-9 0.7)} {Vqb src_qb 0 pwl(0 0.7 1e-9 0.7 1.02e-9 0.0)} {Ven src_en 0 pwl(0 0.0 1e-9 0.0 1.02e-9 0.7)}}
+
+test deck-loads {unknown loads fail} -body {
+    dco::deck [file join $scratch deck] {tstop 1e-9 loads cap}
+} -returnCodes error -result {dco deck: unknown loads 'cap'}
+
+test deck-start {an unknown start fails} -body {
+    dco::deck [file join $scratch deck] {tstop 1e-9 start warm}
+} -returnCodes error -result {dco deck: unknown start 'warm'}
+
+test deck-code {a band out of range fails} -body {
+    dco::deck [file join $scratch deck] {tstop 1e-9 band 64}
+} -returnCodes error -result {band '64' is not 0..63}
+
+test deck-no-stop {settings without tstop fail} -body {
+    dco::deck [file join $scratch deck] {band 24}
+} -returnCodes error -result {dco deck: no tstop}
+
+# RETRY
+# stderr is caught while a run is faked, so that its notice can be read.
+namespace eval caught { variable text "" }
+proc caught::handler {command channel args} {
+    switch -- $command {
+        initialize { return {initialize finalize write} }
+        write {
+            append caught::text [lindex $args 0]
+            return ""
+        }
+    }
+}
+
+proc fake_simulate {name stop {settings {band 24 integ 157 tstop 1e-9}}} {
+    global env scratch
+    set path $env(PATH)
+    set env(PATH) [file join $scratch bin]:$path
+    set env(DCO_FAKE_STOP) $stop
+    set caught::text ""
+    chan push stderr caught::handler
+    try {
+        return [dco::simulate $name $settings]
+    } finally {
+        chan pop stderr
+        set env(PATH) $path
+    }
+}
+
+test retry-stop {a run stopped at 2 ps is run again at 1 ps, with a notice of our own} -body {
+    set runs $dco::runs
+    set table [fake_simulate retry_once step]
+    list [dict get $table idco] [expr {$dco::runs - $runs}] [regexp -nocase {timestep too small} $caught::text] \
+        [string match "dco run retry_once: ended early at a 2.0 ps largest step, running it again at 1.0 ps*" $caught::text] \
+        [dict get [params [file join $scratch dco retry_once_retry]] step]
+} -result {9.5e-03 2 0 1 1e-12}
+
+test retry-none {a run that goes through is run once, with no notice} -body {
+    set runs $dco::runs
+    set table [fake_simulate retry_none step {band 24 integ 157 tstop 1e-9 step 1.5e-12}]
+    list [dict get $table idco] [expr {$dco::runs - $runs}] $caught::text [file exists [file join $scratch dco retry_none_retry]]
+} -result {9.5e-03 1 {} 0}
+
+test retry-twice {a retry that stops as well fails} -body {
+    fake_simulate retry_twice always
+} -returnCodes error -match glob -result {dco run retry_twice: the retry ended early as well*}
+
+file delete -force $scratch
 
 cleanupTests

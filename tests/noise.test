@@ -338,4 +338,42 @@ test analyse-kicks-phase {the phase of a kick is read after its own node's rise}
     set result
 } -result {0.0 0.0 0.0 0.002}
 
+# KICK DECK
+set env(SIGNOFF_HEADER) [file join $cases blocks_header.spice]
+set env(SIGNOFF_NETLIST) [file join $cases blocks_header.spice]
+set env(SIGNOFF_VDD) 0.7
+
+proc read_lines {path} {
+    set fh [open $path]
+    set lines [split [string trim [read $fh]] \n]
+    close $fh
+    return $lines
+}
+
+test kick-deck {two kicks on ph3 and one on vr, each a triangle of its charge over 4 ps} -body {
+    set dir [makeDirectory noise_kick]
+    set deck [noise::kick_deck $dir 24 157 0.433 {ph3 1e-9 2e-15 vr 2e-9 20e-15 ph3 3e-9 4e-15} 4e-9]
+    set setup [read_lines [file join $dir setup.inc]]
+    set sources {}
+    foreach line [read_lines [file join $dir kicks.inc]] {
+        regexp {^(\S+) 0 (\S+) pwl\((.*)\)$} $line -> name net points
+        set scaled {}
+        foreach {t i} $points { lappend scaled [format "%.1f ps %.1f mA" [expr {$t * 1e12}] [expr {$i * 1e3}]] }
+        lappend sources $name $net $scaled
+    }
+    list [file tail $deck] $sources [lsearch -inline -glob $setup ".param integ=*"] [lsearch -inline -glob $setup ".param tstop=*"]
+} -result {noise_kick.sp {Ik_ph3 ph3 {{0.0 ps 0.0 mA} {1000.0 ps 0.0 mA} {1002.0 ps 1.0 mA} {1004.0 ps 0.0 mA} {3000.0 ps 0.0 mA} {3002.0 ps 2.0 mA} {3004.0 ps 0.0 mA}} Ik_xdco_vr xdco.vr {{0.0 ps 0.0 mA} {2000.0 ps 0.0 mA} {2002.0 ps 10.0 mA} {2004.0 ps 0.0 mA}}} {.param integ=157} {.param tstop=4e-9}}
+
+test kick-deck-node {a kick on a node outside the ring fails} -body {
+    noise::kick_deck [makeDirectory noise_kick] 24 157 0.433 {ph8 1e-9 2e-15} 4e-9
+} -returnCodes error -result {kick node 'ph8' is not ph0..ph7 or vr}
+
+test kick-deck-empty {a plan without kicks fails} -body {
+    noise::kick_deck [makeDirectory noise_kick] 24 157 0.433 {} 4e-9
+} -returnCodes error -result {no kicks in the plan}
+
+test kick-deck-code {an integral code of 256 fails} -body {
+    noise::kick_deck [makeDirectory noise_kick] 24 256 0.433 {ph3 1e-9 2e-15} 4e-9
+} -returnCodes error -result {integral code '256' is not 0..255}
+
 cleanupTests

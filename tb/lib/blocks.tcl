@@ -306,125 +306,59 @@ proc blocks::time_constant {points t0} {
 }
 
 # DECK
-# The DCO of the DCO bench (sairo_bias and sairo_dco, nine buffers with sampler capacitance),
-# with bbq, bbqb and the stepped integral bit driven through sairo_drv as the detector and the
-# logic drive them. Settings: band integ vr tstop tsave, optional kpen (static code), bbq
-# (events {time level ...}), step (events of ibin bit step_bit), temp and vdd (the run's own,
-# set after the header's).
-proc blocks::deck {dir name settings} {
+# tb/blocks_dco.sp runs from a folder of its own, where setup.inc carries the run's values and
+# drive.inc the sources of bbq, bbqb and ibin3. Settings: band integ vr tstop tsave, optional
+# kpen (static code), bbq (events {time level ...}), step (events of ibin bit step_bit), temp and
+# vdd (the run's own, set after the header's). Returns the deck.
+proc blocks::deck {dir settings} {
     variable root
     variable step
     variable step_bit
     set s [dict merge [dict create kpen 0 bbq {0 0} step {} tsave 0] $settings]
     foreach key {band integ vr tstop} {
-        if {![dict exists $s $key]} { error "blocks deck $name: no $key" }
+        if {![dict exists $s $key]} { error "blocks deck: no $key" }
     }
+    if {$step_bit != 3} { error "blocks deck: tb/blocks_dco.sp steps ibin bit 3, not $step_bit" }
     set vdd [expr {[dict exists $s vdd] ? [dict get $s vdd] : [spice::env VDD]}]
-    measure::check_numbers [list $vdd [dict get $s vr] [dict get $s tstop]] "blocks deck $name"
+    set temp [expr {[dict exists $s temp] ? [dict get $s temp] : [spice::env TEMP]}]
+    measure::check_numbers [list $vdd $temp [dict get $s vr] [dict get $s tstop]] "blocks deck"
     set kpen [dict get $s kpen]
-    if {![string is integer -strict $kpen] || $kpen < 0 || $kpen > 127} { error "blocks deck $name: kpen '$kpen' is not 0..127" }
-    set vr [dict get $s vr]
+    if {![string is integer -strict $kpen] || $kpen < 0 || $kpen > 127} { error "blocks deck: kpen '$kpen' is not 0..127" }
+    set bits [dco::code_bits [dict get $s band] [dict get $s integ]]
+    set level [lindex $bits end-$step_bit]
+    set events [dict get $s step]
+    if {$events eq ""} {
+        set events [list 0 $level]
+    } elseif {[lindex $events 1] != $level} {
+        error "blocks deck: the stepped bit starts away from the integral code"
+    }
+    set bbq [dict get $s bbq]
 
     set lines {}
-    lappend lines "blocks bench $name"
-    lappend lines ".include [spice::header]"
-    lappend lines ".include [spice::netlist]"
-    lappend lines ".include [file join $root ip sairo_dco.sp]"
-    if {[dict exists $s temp]} {
-        measure::check_numbers [list [dict get $s temp]] "blocks deck $name temperature"
-        lappend lines ".temp [dict get $s temp]"
-    }
-    if {[dict exists $s vdd]} { lappend lines ".param vdd=$vdd" }
-    lappend lines ""
-    lappend lines "* SUPPLIES AND STATIC CODES"
-    lappend lines "Vdd vdd 0 $vdd"
-    lappend lines "Vdco vdd_dco 0 $vdd"
-    lappend lines "Vhi src_hi 0 $vdd"
-    lappend lines "Rhi src_hi hi 200"
-    lappend lines "Vlo src_lo 0 0"
-    lappend lines "Rlo src_lo lo 200"
-    lappend lines "Ven src_en 0 $vdd"
-    lappend lines "Ren src_en en 200"
-    set kpen_nets {}
-    for {set k 6} {$k >= 0} {incr k -1} { lappend kpen_nets [expr {($kpen >> $k) & 1 ? "hi" : "lo"}] }
-    lappend lines "Btemp tsense 0 v = temper"
-    lappend lines "Rtemp tsense 0 1meg"
-    lappend lines ""
-    lappend lines "* DRIVEN INPUTS"
-    set ics {}
-    foreach {net events invert} [list bbq [dict get $s bbq] 0 bbqb [dict get $s bbq] 1] {
-        lappend lines "V$net src_$net 0 [dco::pwl $events $vdd $invert]"
-        lappend lines "Xdrv_$net vdd 0 src_$net $net sairo_drv"
-        lappend lines "C$net $net 0 {cwire}"
-        set start [expr {[lindex $events 1] != $invert}]
-        lappend ics "v(xdrv_$net.mid)=[expr {$start ? 0 : $vdd}]"
-    }
-    set nets {}
-    foreach bit [dco::code_bits [dict get $s band] [dict get $s integ]] { lappend nets [expr {$bit ? "hi" : "lo"}] }
-    if {[dict get $s step] ne ""} {
-        # ibin bits close the list, MSB first
-        set index [expr {[llength $nets] - 1 - $step_bit}]
-        set events [dict get $s step]
-        if {[lindex $events 1] != [lindex [dco::code_bits [dict get $s band] [dict get $s integ]] $index]} {
-            error "blocks deck $name: the stepped bit starts away from the integral code"
-        }
-        lset nets $index istep
-        lappend lines "Vistep src_istep 0 [dco::pwl $events $vdd]"
-        lappend lines "Xdrv_istep vdd 0 src_istep istep sairo_drv"
-        lappend lines "Cistep istep 0 {cwire}"
-        lappend ics "v(xdrv_istep.mid)=[expr {[lindex $events 1] ? 0 : $vdd}]"
-    }
-    lappend lines ""
-    lappend lines "* DCO AND BIAS"
-    lappend lines "xbias vdd_dco 0 en vbp sairo_bias"
-    lappend lines "xdco vdd_dco 0 vbp [join $nets { }] bbq bbqb [join $kpen_nets { }]"
-    lappend lines "+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sairo_dco"
-    lappend lines ""
-    lappend lines "* LANE AND DIVIDER BUFFERS WITH SAMPLER CAPACITANCE"
-    for {set k 0} {$k < 8} {incr k} {
-        lappend lines "xlane$k vdd 0 ph$k ph[expr {($k + 4) % 8}] lane$k sairo_phbuf"
-        lappend lines "Csa_lane$k lane$k 0 $dco::sampler_cap"
-    }
-    lappend lines "xdivbuf vdd 0 ph0 ph4 divck sairo_phbuf"
-    lappend lines "Csa_divck divck 0 $dco::sampler_cap"
-    lappend lines ""
-    lappend lines "* PRESET"
-    lappend lines ".ic v(xdco.vr)=$vr v(ph0)=$vr v(ph5)=$vr v(ph6)=$vr v(ph7)=$vr v(ph1)=0 v(ph2)=0 v(ph3)=0 v(ph4)=0"
-    lappend lines ".ic [join $ics]"
-    set tstop [dict get $s tstop]
-    set save {v(lane0) v(lane1) v(lane2) v(lane3) v(lane4) v(lane5) v(lane6) v(lane7) v(xdco.vr) v(bbq)}
-    if {[dict get $s step] ne ""} { lappend save v(istep) }
-    lappend lines ""
-    lappend lines ".control"
-    lappend lines "tran $step $tstop [dict get $s tsave] $step"
-    lappend lines "set wr_singlescale"
-    lappend lines "set wr_vecnames"
-    lappend lines "wrdata $name.dat [join $save { }]"
-    lappend lines "meas tran run_temp avg v(tsense) from=0 to=$tstop"
-    lappend lines "meas tran run_vdd avg v(vdd) from=0 to=$tstop"
-    lappend lines "echo run_temp = \$&run_temp"
-    lappend lines "echo run_vdd = \$&run_vdd"
-    lappend lines "let tend = time\[length(time)-1\]"
-    lappend lines "echo tran_end = \$&tend"
-    lappend lines ".endc"
-    lappend lines ".end"
-    set path [file join $dir $name.sp]
-    set fh [open $path w]
+    lappend lines "Vbbq src_bbq 0 [dco::pwl $bbq $vdd]"
+    lappend lines "Vbbqb src_bbqb 0 [dco::pwl $bbq $vdd 1]"
+    lappend lines "Vistep src_istep 0 [dco::pwl $events $vdd]"
+    set fh [open [file join $dir drive.inc] w]
     puts $fh [join $lines \n]
     close $fh
-    return $path
+
+    set params [list band [dict get $s band] integ [dict get $s integ] kpen $kpen vr [dict get $s vr] \
+        bbq0 [lindex $bbq 1] step $step tstop [dict get $s tstop] tsave [dict get $s tsave] celsius $temp]
+    if {[dict exists $s vdd]} { lappend params vdd $vdd }
+    spice::setup $dir $params
+    return [file join $root tb blocks_dco.sp]
 }
 
-# Runs a deck and returns its table. The log must show the temperature and supply that the
-# settings ask for (the corner's own where they ask for none).
+# Runs a deck in the folder blocks/name and returns its table. The log must show the
+# temperature and supply that the settings ask for (the corner's own where they ask for none).
 proc blocks::simulate {name settings} {
-    set dir [spice::workdir blocks]
-    set deck [blocks::deck $dir $name $settings]
+    set dir [spice::workdir blocks/$name]
+    set deck [blocks::deck $dir $settings]
     set text [spice::run $dir $deck [dict get $settings tstop]]
     set temp [expr {[dict exists $settings temp] ? [dict get $settings temp] : [spice::env TEMP]}]
     set vdd [expr {[dict exists $settings vdd] ? [dict get $settings vdd] : [spice::env VDD]}]
     blocks::check_log $name $text $temp $vdd
-    return [spice::read_table [file join $dir $name.dat]]
+    return [spice::read_table [file join $dir blocks.dat]]
 }
 
 # Error unless a run's log shows the temperature and supply asked for

@@ -9,8 +9,10 @@ namespace eval dco {
     variable offset {}           ;# settled vr less the table's, learned from the last run (V)
     variable offsets {}          ;# the same for each integral code run so far
     variable presets {}          ;# ring and DAC tables of this corner, filled by dco::characterize
+    variable retry_step 1e-12    ;# max step of a run that stopped on its step (s)
+    variable loads loop          ;# sampler: a whole sairo_sa on every lane; loop: on lane 0 only
     variable runs 0
-    variable sampler_cap 0.3e-15  ;# input of a lane sampler, stands in for sairo_sa in sweep runs
+    variable cpu 0.0             ;# ngspice CPU of the runs so far (s)
 }
 
 # CODES
@@ -47,121 +49,87 @@ proc dco::pwl {events vdd {invert 0}} {
 }
 
 # DECK
-# Settings (dict): band, integ, vr (preset, V), tstop, tsave, start (normal, alternating or cold),
-# kpen and bbq (event lists {time value ...}), enable (events of the bias enable), save (vectors).
-proc dco::deck {dir name settings} {
+# tb/dco.sp runs from a folder of its own, where setup.inc carries the run's values and
+# drive.inc the sources of kpen, bbq and the bias enable. Settings (dict): band, integ, vr
+# (preset, V), tstop, tsave, step, start (normal, alternating or cold), loads (sampler or loop),
+# kpen and bbq (events {time value ...}) and enable (events of the bias enable). Returns the deck.
+proc dco::deck {dir settings} {
     variable root
     variable step
     set vdd [spice::env VDD]
     set s [dict merge [dict create start normal kpen {0 0} bbq {0 0} enable {0 1} \
-        tsave 0 save {} band 0 integ 0 vr 0.45 loads sampler options {}] $settings]
-    foreach key {tstop} {
-        if {![dict exists $s $key]} { error "deck $name: no $key" }
-    }
-    set vr [dict get $s vr]
+        tsave 0 step $step band 0 integ 0 vr 0.45 loads $dco::loads] $settings]
+    if {![dict exists $s tstop]} { error "dco deck: no tstop" }
+    dco::code_bits [dict get $s band] [dict get $s integ]
+    set starts {normal 0 alternating 1 cold 2}
+    if {![dict exists $starts [dict get $s start]]} { error "dco deck: unknown start '[dict get $s start]'" }
+    set whole [dict create sampler 1 loop 0]
+    if {![dict exists $whole [dict get $s loads]]} { error "dco deck: unknown loads '[dict get $s loads]'" }
+
     set lines {}
-    lappend lines "dco bench $name"
-    lappend lines ".include [spice::header]"
-    lappend lines ".include [spice::netlist]"
-    lappend lines ".include [file join $root ip sairo_dco.sp]"
-    lappend lines ""
-    lappend lines "* SUPPLIES AND STATIC CODES"
-    lappend lines "Vdd vdd 0 $vdd"
-    lappend lines "Vdco vdd_dco 0 $vdd"
-    lappend lines "Vhi src_hi 0 $vdd"
-    lappend lines "Rhi src_hi hi 200"
-    lappend lines "Vlo src_lo 0 0"
-    lappend lines "Rlo src_lo lo 200"
-    lappend lines "Vmid src_mid 0 [expr {$vdd / 2.0}]"
-    lappend lines "Rmid src_mid mid 200"
-    lappend lines ""
-    lappend lines "* DYNAMIC INPUTS"
-    set kpen_events [dict get $s kpen]
     for {set k 6} {$k >= 0} {incr k -1} {
         set events {}
-        foreach {t code} $kpen_events { lappend events $t [expr {($code >> $k) & 1}] }
+        foreach {t code} [dict get $s kpen] { lappend events $t [expr {($code >> $k) & 1}] }
         lappend lines "Vk$k src_k$k 0 [dco::pwl $events $vdd]"
-        lappend lines "Rk$k src_k$k kpen$k 200"
     }
     lappend lines "Vq src_q 0 [dco::pwl [dict get $s bbq] $vdd]"
-    lappend lines "Rq src_q bbq 200"
     lappend lines "Vqb src_qb 0 [dco::pwl [dict get $s bbq] $vdd 1]"
-    lappend lines "Rqb src_qb bbqb 200"
     lappend lines "Ven src_en 0 [dco::pwl [dict get $s enable] $vdd]"
-    lappend lines "Ren src_en en 200"
-    lappend lines ""
-    lappend lines "* DCO AND BIAS"
-    set nets {}
-    foreach bit [dco::code_bits [dict get $s band] [dict get $s integ]] {
-        lappend nets [expr {$bit ? "hi" : "lo"}]
-    }
-    lappend lines "xbias vdd_dco 0 en vbp sairo_bias"
-    lappend lines "xdco vdd_dco 0 vbp [join $nets { }] bbq bbqb kpen6 kpen5 kpen4 kpen3 kpen2 kpen1 kpen0"
-    lappend lines "+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sairo_dco"
-    lappend lines ""
-    lappend lines "* LANE AND DIVIDER BUFFERS WITH SAMPLER LOADS"
-    set outputs {}
-    for {set k 0} {$k < 8} {incr k} {
-        lappend lines "xlane$k vdd 0 ph$k ph[expr {($k + 4) % 8}] lane$k sairo_phbuf"
-        lappend outputs lane$k
-    }
-    lappend lines "xdivbuf vdd 0 ph0 ph4 divck sairo_phbuf"
-    lappend outputs divck
-    foreach out $outputs {
-        switch -- [dict get $s loads] {
-            sampler { lappend lines "xsa_$out vdd 0 vdd $out mid sa_p_$out sa_n_$out sairo_sa" }
-            cap { lappend lines "Csa_$out $out 0 $dco::sampler_cap" }
-            default { error "deck $name: unknown loads '[dict get $s loads]'" }
-        }
-    }
-    lappend lines ""
-    lappend lines "* PRESET"
-    switch -- [dict get $s start] {
-        normal {
-            lappend lines ".ic v(xdco.vr)=$vr v(ph0)=$vr v(ph5)=$vr v(ph6)=$vr v(ph7)=$vr v(ph1)=0 v(ph2)=0 v(ph3)=0 v(ph4)=0"
-        }
-        alternating {
-            lappend lines ".ic v(xdco.vr)=$vr v(ph0)=$vr v(ph4)=$vr v(ph2)=$vr v(ph6)=$vr v(ph1)=0 v(ph5)=0 v(ph3)=0 v(ph7)=0"
-        }
-        cold {
-            lappend lines ".ic v(vbp)=$vdd v(xbias.follow)=0 v(xbias.res)=0"
-            lappend lines ".ic v(xdco.vr)=0 v(ph0)=0 v(ph1)=0 v(ph2)=0 v(ph3)=0 v(ph4)=0 v(ph5)=0 v(ph6)=0 v(ph7)=0"
-        }
-        default { error "deck $name: unknown start '[dict get $s start]'" }
-    }
-    set tstop [dict get $s tstop]
-    set save [concat {v(lane0) v(lane1) v(lane2) v(lane3) v(lane4) v(lane5) v(lane6) v(lane7) v(divck) v(xdco.vr)} [dict get $s save]]
-    lappend lines ""
-    if {[dict get $s options] ne ""} { lappend lines ".options [dict get $s options]" }
-    lappend lines ".control"
-    lappend lines "tran $step $tstop [dict get $s tsave] $step"
-    lappend lines "set wr_singlescale"
-    lappend lines "set wr_vecnames"
-    lappend lines "wrdata $name.dat [join $save { }]"
-    lappend lines "let idco = -i(Vdco)"
-    lappend lines "meas tran idco_avg avg idco from=[expr {$tstop / 2.0}] to=$tstop"
-    lappend lines "echo idco_avg = \$&idco_avg"
-    lappend lines "let tend = time\[length(time)-1\]"
-    lappend lines "echo tran_end = \$&tend"
-    lappend lines ".endc"
-    lappend lines ".end"
-    set path [file join $dir $name.sp]
-    set fh [open $path w]
+    set fh [open [file join $dir drive.inc] w]
     puts $fh [join $lines \n]
     close $fh
-    return $path
+
+    spice::setup $dir [list band [dict get $s band] integ [dict get $s integ] vr [dict get $s vr] \
+        start [dict get $starts [dict get $s start]] whole [dict get $whole [dict get $s loads]] \
+        step [dict get $s step] tstop [dict get $s tstop] tsave [dict get $s tsave]]
+    return [file join $root tb dco.sp]
 }
 
-# Runs the deck of settings under name and returns its table, with the DCO supply current as idco
+# Runs tb/dco.sp with settings in the folder dco/name and returns its table, with the DCO supply
+# current as idco. A run that stops on its time step is run once more at retry_step. The stop
+# is reported in words of our own, because signoff reads ngspice's message as a failed bench.
 proc dco::simulate {name settings} {
-    variable runs
-    set dir [spice::workdir dco]
-    set deck [dco::deck $dir $name $settings]
-    set text [spice::run $dir $deck [dict get $settings tstop]]
-    incr runs
-    set table [spice::read_table [file join $dir $name.dat]]
+    variable retry_step
+    set tstop [dict get $settings tstop]
+    set dir [spice::workdir dco/$name]
+    set deck [dco::deck $dir $settings]
+    if {[catch {spice::run $dir $deck $tstop} text options]} {
+        set log [file join $dir dco.log]
+        if {![dco::step_stop $log]} { return -options $options $text }
+        dco::count $log
+        set first [expr {[dict exists $settings step] ? [dict get $settings step] : $dco::step}]
+        puts stderr [format "dco run %s: ended early at a %.1f ps largest step, running it again at %.1f ps" \
+            $name [expr {$first * 1e12}] [expr {$retry_step * 1e12}]]
+        dict set settings step $retry_step
+        set dir [spice::workdir dco/${name}_retry]
+        set deck [dco::deck $dir $settings]
+        if {[catch {spice::run $dir $deck $tstop} text options]} {
+            set log [file join $dir dco.log]
+            if {[dco::step_stop $log]} { error "dco run $name: the retry ended early as well, see $log" }
+            return -options $options $text
+        }
+    }
+    dco::count [file join $dir dco.log]
+    set table [spice::read_table [file join $dir dco.dat]]
     dict set table idco [spice::value $text idco_avg]
     return $table
+}
+
+# Adds a finished run to the count and its CPU to the total
+proc dco::count {log} {
+    variable runs
+    variable cpu
+    incr runs
+    set cpu [expr {$cpu + [spice::cpu_seconds $log]}]
+}
+
+# 1 when a log shows a transient that stopped on its time step
+proc dco::step_stop {log} {
+    if {![file readable $log]} { return 0 }
+    set fh [open $log]
+    set text [read $fh]
+    close $fh
+    return [regexp -nocase {timestep too small} $text]
 }
 
 # EDGES
@@ -276,8 +244,6 @@ proc dco::interpolate {xs ys x} {
 proc dco::characterize {} {
     variable presets
     variable root
-    set vdd [spice::env VDD]
-    set dir [spice::workdir dco_presets]
     set levels {}
     set holds {}
     for {set v 0.26} {$v < 0.645} {set v [expr {$v + 0.04}]} {
@@ -298,27 +264,12 @@ proc dco::characterize {} {
     set first [lindex $levels 0]
 
     # ring levels
-    set fh [open [file join $dir ring.sp] w]
-    puts $fh "ring preset table"
-    puts $fh ".include [spice::header]"
-    puts $fh ".include [spice::netlist]"
-    puts $fh "Vdd vdd 0 $vdd"
-    puts $fh "Vlo lo 0 0"
+    set dir [spice::workdir dco_presets/ring]
+    set fh [open [file join $dir levels.inc] w]
     puts $fh "Vvr vr 0 pwl([join $points { }])"
-    puts $fh "xring vdd 0 vr lo vdd lo lo lo lo lo lo lo ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sairo_ring"
-    puts $fh ".ic v(ph0)=$first v(ph5)=$first v(ph6)=$first v(ph7)=$first v(ph1)=0 v(ph2)=0 v(ph3)=0 v(ph4)=0"
-    puts $fh ".control"
-    puts $fh "tran 2p $tstop 0 2p"
-    puts $fh "set wr_singlescale"
-    puts $fh "set wr_vecnames"
-    puts $fh "let iring = -i(Vvr)"
-    puts $fh "wrdata ring.dat v(ph0) v(ph4) iring"
-    puts $fh "let tend = time\[length(time)-1\]"
-    puts $fh "echo tran_end = \$&tend"
-    puts $fh ".endc"
-    puts $fh ".end"
     close $fh
-    spice::run $dir [file join $dir ring.sp] $tstop
+    spice::setup $dir [list vr0 $first tstop $tstop]
+    spice::run $dir [file join $root tb dco_ring.sp] $tstop
     set table [spice::read_table [file join $dir ring.dat]]
     set times [dict get $table time]
     set diff {}
@@ -356,31 +307,9 @@ proc dco::characterize {} {
     if {[llength $ring_v] < 4} { error "ring oscillated at only [llength $ring_v] vr levels: $ring_v" }
 
     # DAC currents of the base, of all bands and of the full integral code, against vr
-    set fh [open [file join $dir dac.sp] w]
-    puts $fh "dac preset table"
-    puts $fh ".include [spice::header]"
-    puts $fh ".include [spice::netlist]"
-    puts $fh "Vdd vdd 0 $vdd"
-    puts $fh "Vlo lo 0 0"
-    puts $fh "xbias vdd 0 vdd vbp sairo_bias"
-    set cases {base {0 0} band {63 0} integ {0 255}}
-    foreach {label codes} $cases {
-        set nets {}
-        foreach bit [dco::code_bits {*}$codes] { lappend nets [expr {$bit ? "vdd" : "lo"}] }
-        puts $fh "xdac_$label vdd 0 vbp [join $nets { }] out_$label sairo_idac"
-        puts $fh "V$label out_$label vr 0"
-    }
-    puts $fh "Vvr vr 0 0.45"
-    puts $fh ".control"
-    puts $fh "dc Vvr 0.2 0.7 0.01"
-    puts $fh "set wr_singlescale"
-    puts $fh "set wr_vecnames"
-    puts $fh "wrdata dac.dat i(Vbase) i(Vband) i(Vinteg)"
-    puts $fh "echo tran_end = 1"
-    puts $fh ".endc"
-    puts $fh ".end"
-    close $fh
-    spice::run $dir [file join $dir dac.sp] 1
+    set dir [spice::workdir dco_presets/dac]
+    spice::setup $dir {}
+    spice::run $dir [file join $root tb dco_dac.sp] 1
     set dac [spice::read_table [file join $dir dac.dat]]
     set dac_v [dict get $dac v-sweep]
     set presets [dict create ring_v $ring_v ring_i $ring_i ring_f $ring_f dac_v $dac_v \
@@ -433,14 +362,16 @@ proc dco::slope {vr} {
 }
 
 # Frequency (Hz), mean vr (V) and DCO supply current (A) at band and integral code, with the P bank
-# parked, buffer loads (cap or sampler) and settling time (s) after the preset. The preset is the table's vr plus the offset of the last run at the same integral code,
+# parked, buffer loads (sampler or loop, dco::loads when empty) and settling time (s) after the
+# preset. The preset is the table's vr plus the offset of the last run at the same integral code,
 # or of the last run. A run whose vr still moves by more than 10 MHz worth across its window is run
 # once more from where it ended.
-proc dco::measure_code {band integ {loads cap} {settle {}}} {
+proc dco::measure_code {band integ {loads {}} {settle {}}} {
     variable offset
     variable offsets
     variable window
     if {$settle eq ""} { set settle $dco::settle }
+    if {$loads eq ""} { set loads $dco::loads }
     lassign [dco::predict $band $integ] vr_table f_table
     if {$offset eq ""} {
         set offset 0.0
@@ -508,14 +439,16 @@ proc dco::codes_for {f_hz} {
 }
 
 # P GAIN
-# One run at band and integ, with segments of segment (s) and buffer loads (cap or sampler): kpen 127 with bbq low and high, then kpen 0, 1, 16 and 64 with bbq low
+# One run at band and integ, with segments of segment (s) and buffer loads (sampler or loop,
+# dco::loads when empty): kpen 127 with bbq low and high, then kpen 0, 1, 16 and 64 with bbq low
 # and high, then kpen 127 again with bbq high and low. Each window's frequency is referred to the
 # mean vr of the run through the table's slope, which removes what is left of the settling.
 # Returns the figures of dco::kp_figures, the delay from bbq to the bit 6 half B gates (s), the
 # mean vr (V) and the DCO supply current (A).
-proc dco::kp_run {band integ {segment 1.0e-9} {loads cap}} {
+proc dco::kp_run {band integ {segment 1.0e-9} {loads {}}} {
     variable offset
     set settle 2e-9
+    if {$loads eq ""} { set loads $dco::loads }
     set vdd [spice::env VDD]
     lassign [dco::predict $band $integ] vr
     if {$offset ne ""} { set vr [expr {$vr + $offset}] }
@@ -533,8 +466,7 @@ proc dco::kp_run {band integ {segment 1.0e-9} {loads cap}} {
         lappend windows [list $code $level [expr {$start + 0.15e-9}] $t]
     }
     set table [dco::simulate "kp_${band}_$integ" [dict create band $band integ $integ vr $vr \
-        kpen $kpen bbq $bbq tstop $t tsave [expr {$settle - 0.1e-9}] loads $loads \
-        save {v(xdco.xring.half_b6) v(bbq)}]]
+        kpen $kpen bbq $bbq tstop $t tsave [expr {$settle - 0.1e-9}] loads $loads]]
     set vr_ref [dco::period_average $table v(xdco.vr) [expr {$vdd / 2.0}] $settle $t]
     set slope [dco::slope $vr_ref]
     foreach w $windows {
@@ -626,10 +558,10 @@ proc dco::start {kind band integ} {
     if {$offset ne ""} { set vr [expr {$vr + $offset}] }
     switch -- $kind {
         alternating {
-            set settings [dict create start alternating vr $vr tstop 4e-9 loads sampler]
+            set settings [dict create start alternating vr $vr tstop 4e-9]
         }
         cold {
-            set settings [dict create start cold enable {0 0 0.5e-9 1} tstop 10e-9 loads cap]
+            set settings [dict create start cold enable {0 0 0.5e-9 1} tstop 10e-9]
         }
         default { error "unknown start '$kind'" }
     }

@@ -18,7 +18,6 @@ namespace eval noise {
     variable vr_spacing 10       ;# cycles after the vr kick, about five vr time constants at tt
     variable width 4e-12         ;# base of the triangular kick pulse (s)
     variable phases 12           ;# bias points of the noise runs over one cycle
-    variable sampler_cap 0.3e-15 ;# lane sampler input, the load of the dco bench's frequency runs
     variable clamp 0.01          ;# clamp resistor of the noise runs (ohm)
     variable runs 0
     variable spice_cpu 0.0       ;# ngspice CPU of the runs of the last measurement (s)
@@ -89,74 +88,31 @@ proc noise::pulse {t q width} {
     return [list $t 0.0 [expr {$t + 0.5 * $width}] $peak [expr {$t + $width}] 0.0]
 }
 
-# Kick deck: sairo_dco with the bias, the lane and divider buffers with the sampler input load of
-# the frequency runs that set the codes, the P bank parked and one ideal current source on each
-# kicked node
+# Kick run setup: tb/noise_kick.sp runs in dir, with the codes, the vr preset, the run's length
+# and its step in setup.inc and one ideal current source on each kicked node in kicks.inc.
+# Returns the deck.
 proc noise::kick_deck {dir band integ vr plan tstop} {
     variable root
     variable step
     variable width
-    set vdd [spice::env VDD]
-    set lines {}
-    lappend lines "noise kick run"
-    lappend lines ".include [spice::header]"
-    lappend lines ".include [spice::netlist]"
-    lappend lines ".include [file join $root ip sairo_dco.sp]"
-    lappend lines ""
-    lappend lines "* SUPPLIES AND STATIC CODES"
-    lappend lines "Vdd vdd 0 $vdd"
-    lappend lines "Vdco vdd_dco 0 $vdd"
-    lappend lines "Vhi src_hi 0 $vdd"
-    lappend lines "Rhi src_hi hi 200"
-    lappend lines "Vlo src_lo 0 0"
-    lappend lines "Rlo src_lo lo 200"
-    set nets {}
-    foreach bit [dco::code_bits $band $integ] { lappend nets [expr {$bit ? "hi" : "lo"}] }
-    lappend lines ""
-    lappend lines "* DCO AND BIAS"
-    lappend lines "xbias vdd_dco 0 hi vbp sairo_bias"
-    lappend lines "xdco vdd_dco 0 vbp [join $nets { }] lo hi lo lo lo lo lo lo lo"
-    lappend lines "+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sairo_dco"
-    lappend lines ""
-    lappend lines "* LANE AND DIVIDER BUFFERS WITH SAMPLER INPUT LOADS"
-    set outputs {}
-    for {set k 0} {$k < 8} {incr k} {
-        lappend lines "xlane$k vdd 0 ph$k ph[expr {($k + 4) % 8}] lane$k sairo_phbuf"
-        lappend outputs lane$k
-    }
-    lappend lines "xdivbuf vdd 0 ph0 ph4 divck sairo_phbuf"
-    lappend outputs divck
-    foreach out $outputs {
-        lappend lines "Csa_$out $out 0 $noise::sampler_cap"
-    }
-    lappend lines ""
-    lappend lines "* KICKS"
+    dco::code_bits $band $integ
     set points {}
     foreach {node t q} $plan {
+        if {$node ni {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vr}} { error "kick node '$node' is not ph0..ph7 or vr" }
         set net [expr {$node eq "vr" ? "xdco.vr" : $node}]
         dict lappend points $net {*}[noise::pulse $t $q $width]
     }
+    if {[dict size $points] == 0} { error "no kicks in the plan" }
+    set lines {}
     foreach net [dict keys $points] {
         set name [string map {. _} $net]
         lappend lines "Ik_$name 0 $net pwl(0 0 [join [dict get $points $net] { }])"
     }
-    lappend lines ""
-    lappend lines "* PRESET"
-    lappend lines ".ic v(xdco.vr)=$vr v(ph0)=$vr v(ph5)=$vr v(ph6)=$vr v(ph7)=$vr v(ph1)=0 v(ph2)=0 v(ph3)=0 v(ph4)=0"
-    lappend lines ".control"
-    lappend lines "tran $step $tstop 0 $step"
-    lappend lines "set wr_singlescale"
-    lappend lines "set wr_vecnames"
-    lappend lines "wrdata kick.dat v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(xdco.vr)"
-    lappend lines "let tend = time\[length(time)-1\]"
-    lappend lines "echo tran_end = \$&tend"
-    lappend lines ".endc"
-    lappend lines ".end"
-    set path [file join $dir kick.sp]
-    set fh [open $path w]
+    set fh [open [file join $dir kicks.inc] w]
     puts $fh [join $lines \n]
     close $fh
-    return $path
+    spice::setup $dir [list band $band integ $integ vr $vr tstop $tstop step $step]
+    return [file join $root tb noise_kick.sp]
 }
 
 # EDGES OF THE RING
@@ -576,7 +532,7 @@ proc noise::simulate {dir deck tstop} {
     variable runs
     set text [spice::run $dir $deck $tstop]
     incr runs
-    set spice_cpu [expr {$spice_cpu + [spice::cpu_seconds $deck]}]
+    set spice_cpu [expr {$spice_cpu + [spice::cpu_seconds [file join $dir [file tail $deck]]]}]
     return $text
 }
 
@@ -837,10 +793,11 @@ proc noise::measure {band integ {preset {}} {f_hz 4.0e9}} {
 
     # kicks, with the detector's runs beside them
     lassign [noise::plan $period] plan tstop
-    set deck [noise::kick_deck $dir $band $integ $vr $plan $tstop]
-    lassign [schedule::all [list [list "" [list noise::simulate $dir $deck $tstop]] \
+    set kick_dir [spice::workdir noise/kick]
+    set deck [noise::kick_deck $kick_dir $band $integ $vr $plan $tstop]
+    lassign [schedule::all [list [list "" [list noise::simulate $kick_dir $deck $tstop]] \
         [list "" [list noise::bbpd_width $dir]]]] - bbpd
-    set table [spice::read_table [file join $dir kick.dat]]
+    set table [spice::read_table [file join $kick_dir kick.dat]]
     set kicks [noise::analyse_kicks $table $plan $period]
     set period [dict get $kicks period]
     set edges [dict get $kicks edges]

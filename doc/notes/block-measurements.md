@@ -4,7 +4,7 @@ The Python loop model steps once a reference cycle and takes every block figure 
 
 ## DCO codes and tuning
 
-The 4 GHz codes come from the DCO bench's method: the preset tables of a bare ring and of the DAC pick the band, and up to three runs of `sairo_dco` set the integral code. The lane buffers carry the sampler's input capacitance. Three more runs give the band step and the integral LSB near 4 GHz: the 4 GHz band at integral codes 0 and 255, and the band above at 0. `band_step_lsb` is their ratio.
+The 4 GHz codes come from the DCO bench's method: the preset tables of a bare ring and of the DAC pick the band, and up to three runs of `sairo_dco` set the integral code. These runs and the anchors below use `tb/dco.sp` with the loop deck's lane loads (`whole` = 0): a whole `sairo_sa` clocked by lane 0, the clock-input devices of a sampler (`lane_clock`) on lanes 1 to 7, and the divider buffer clocking `sairo_prescaler` held in reset. Three more runs give the band step and the integral LSB near 4 GHz: the 4 GHz band at integral codes 0 and 255, and the band above at 0. `band_step_lsb` is their ratio.
 
 The tuning table covers every band whose predicted range reaches into 2.9 to 4.1 GHz, and one band more at either end. Measuring each band at both ends would take about 50 runs, so the table is the preset tables' prediction scaled by the ratio of measured to predicted frequency. The ratio is taken at five measured points (the three above, the bottom band at code 0 and a middle band at code 128) and interpolated linearly in the predicted frequency. At tt the points lie 0.26 to 0.38 % below the prediction. Against the DCO bench's fully measured table at tt the scaled table differs by 3.6 MHz at most, about 7 LSB, which is the size of that bench's own settling error.
 
@@ -12,10 +12,12 @@ The tuning table covers every band whose predicted range reaches into 2.9 to 4.1
 
 ```
  pwl --[sairo_drv]-- bbq  --+
- pwl --[sairo_drv]-- bbqb --+--> sairo_dco (ring, DAC, 20 pF on vr) --ph0..7--> 9 x sairo_phbuf --> 0.3 fF
- pwl --[sairo_drv]-- ibin3 -+        ^ band, ith, ibin, kpen = 127 through 200 ohm     ^
-                                      sairo_bias                                          lane0..7, divck
+ pwl --[sairo_drv]-- bbqb --+--> sairo_dco (ring, DAC, 20 pF on vr) --ph0..7--> 9 x sairo_phbuf --> lane0: sairo_sa
+ pwl --[sairo_drv]-- ibin3 -+        ^ band, ith, ibin, kpen = 127 through 200 ohm     |            lane1..7: lane_clock
+                                      sairo_bias                                        +--> divck: sairo_prescaler
 ```
+
+The P step and drift runs use the plain deck `tb/blocks_dco.sp` with the same lane loads, each in a folder of its own. The Tcl writes the run's values into `setup.inc` and the PWL sources of `bbq`, `bbqb` and `ibin3` into `drive.inc`.
 
 One run at the 4 GHz codes with all 127 units enabled. `bbq` and `bbqb` come through `sairo_drv` drivers, as the detector's latch drives them, with `vr` on its capacitor and the DAC. After 1.5 ns of settling with `bbq` low, `bbq` is high, low and high for one reference cycle (4 ns) each. The rising edges of the eight lanes, an eighth of a period apart, give the ring's phase, and the cycles it advances in each reference cycle are counted over exactly one reference period from the `bbq` edge. A least-squares fit of the counts to a constant, a steady drift and the `bbq` level gives the level's effect. `p_unit_s` is half the difference between the two levels in time, divided by the enabled units. It is the delay that `bbq` = 1 adds to the next divider edge against the parked centre of the bank, positive when `bbq` = 1 slows the ring.
 
@@ -29,7 +31,7 @@ In the same run `bbq` stays low after the third cycle and the driver on `ibin3` 
 
 ## Drift
 
-Four runs at the 4 GHz codes with the P bank parked: the corner's temperature and supply, 20 K above (below at ss, where 125 C is the top of the range), and the supply 5 % low and high. Each deck sets `.temp` and `.param vdd` after the header and every source at the run's supply, and the bench reads back the temperature (from a `temper` source) and the supply from the log and fails a run where they did not take. The runs settle for 2.5 ns from the table's `vr` and measure over 0.6 ns, and a run whose `vr` still moves by more than 2 MHz worth is run once more from where it ended. `dfdt_hz_per_k` and `dfdvdd_hz_per_v` are the differences over the step.
+Four runs at the 4 GHz codes with the P bank parked: the corner's temperature and supply, 20 K above (below at ss, where 125 C is the top of the range), and the supply 5 % low and high. Each run's `setup.inc` sets `.param vdd` after the header, which every source of the deck follows, and the control block sets the run's temperature (`option temp`) before the transient, and the bench reads back the temperature (from a `temper` source) and the supply from the log and fails a run where they did not take. The runs settle for 2.5 ns from the table's `vr` and measure over 0.6 ns, and a run whose `vr` still moves by more than 2 MHz worth is run once more from where it ended. `dfdt_hz_per_k` and `dfdvdd_hz_per_v` are the differences over the step.
 
 ## Divider and detector
 
@@ -73,6 +75,26 @@ The BBPD rows above come from the decks before their reference got its flat vert
 With `vr` free the P step is 92 to 94 % of the static figure at every corner, not half of it (see the note on the P step with `vr` free). The scaled tuning table lies within 3.6 MHz (tt) and 4.0 MHz (ss) of the DCO bench's measured table of the same corner.
 
 At ss the frequency does not move monotonically with the supply: both a 5 % drop and a 5 % rise lower it, by 16.5 and 1.4 MHz. `vr` falls by 8 mV at the low supply, where the DAC has the least headroom, and at the high supply `vr` rises by 6 mV while the node loads, whose gates sit at `vdd`, probably grow. We have not separated the two. `dfdvdd_hz_per_v` is the slope between the two ends, +227 MHz/V, which gives a step to the low side the wrong sign. The supply-step case of the model should be judged at ss with the measured frequencies rather than the slope.
+
+### With the loop's lane loads and the larger buffer
+
+The lane loads then changed to the loop deck's, and the comparator of `sairo_phbuf` grew from 2 to 8 fins a device. The blocks bench at tt (`signoff sim` of the `blocks` bench with `sairo_prescaler` among its cells, schematic) gave:
+
+| figure | tt |
+|---|---|
+| band, integral code at 4 GHz | 24, 175 |
+| band step (MHz) | 53.86 |
+| integral LSB (MHz) | 0.4790 |
+| band step (LSB) | 112.4 |
+| static P unit (ppm) | 15.66 |
+| P step a unit, `p_unit_s` (fs) | 29.61 |
+| vr time constant (ns) | 0.512 |
+| df/dT (MHz/K) | -2.44 |
+| df/dvdd (MHz/V) | -490 |
+| divider delay (ps) | 53.5 |
+| BBPD offset, reference to bbq (ps) | 1.46, 56.5 |
+
+The anchors now lie 0.46 to 0.63 % below the bare-ring tables' prediction, against 0.25 to 0.38 % before, because the larger buffer inputs load the ring nodes and the preset tables do not carry them. At the same code and `vr` (0.4364 V), band 24 at integral code 255 ran at 4.0394 GHz against 4.0480 GHz with the 2-fin buffers. The bench took 3.2 minutes of wall time and 380 s of CPU with four ngspice at once on the shared machine.
 
 ## Cost
 

@@ -4,7 +4,7 @@ ngspice has no periodic noise analysis, and its devices are silent in a transien
 
 ## Sensitivity
 
-One transient of `sairo_dco` with its bias, at the 4.0 GHz codes of the corner, holds the kicks. The lane and divider buffers are loaded by the 0.3 fF sampler input, as in the frequency runs that set the codes, and the P bank is parked. Ideal current sources on the bench side inject triangular pulses of 4 ps:
+One transient of `sairo_dco` with its bias, at the 4.0 GHz codes of the corner, holds the kicks. The deck is `tb/noise_kick.sp`, and the lane and divider buffers carry the loop deck's loads, as in the frequency runs that set the codes: a whole `sairo_sa` on lane 0, `lane_clock` on lanes 1 to 7 and `sairo_prescaler` in reset on the divider buffer. The P bank is parked. Ideal current sources on the bench side, written into the run's `kicks.inc`, inject triangular pulses of 4 ps:
 
 - 20 kicks of 2 fC (about 1 % of a node's swing charge), three cycles apart, cycling through the eight nodes with a fractional advance that spreads them evenly over the cycle,
 - one kick of 4 fC followed three cycles later by a kick of 2 fC on the same node at the same phase, to show that the kicks stay linear,
@@ -64,6 +64,8 @@ The figures come from `signoff sim signoff/sairo.toml noise --corner tt` (and `s
 At tt the node sensitivity has a cycle mean of -43 s/C against an rms of 96 s/C, and nearly all of the mean (-39 s/C) is the slow part, because a kick into a high node returns its charge to `vr` and the raised `vr` speeds the ring. A device between a node and `vr` loses most of that mean, since its noise current leaves `vr` as it enters the node. The latch flicker terms lie 8 to 15 dB under the stage terms.
 
 The DAC and its bias set the DCO's white noise at every corner (see the note on the DAC bias noise). The ring's own devices give about 16 to 20 dB less, which is about 0.2 ps rms a reference cycle.
+
+With the loop deck's lane loads in the kick run and the comparator of `sairo_phbuf` at 8 fins, the noise bench at tt (schematic, band 24, integral code 175, `vr` at 0.434 V with a time constant of 0.52 ns) gave -91.35 dBc/Hz at 1 MHz in all, 4.21e-17 s^2/s of white FM (0.41 ps rms a reference cycle), a 1/f^3 corner of 88.8 kHz and a fit residual of 3.9 fs. By source at 1 MHz the DAC and bias gave -92.93 (thermal) and -104.14 dBc/Hz (flicker), the latch NMOS and PMOS -101.67 and -103.31 (thermal), and the stage NMOS and PMOS -106.38 and -105.99 (thermal) and -110.62 and -110.10 dBc/Hz (flicker). `bbpd_noise_s` was 0.19 ps. The 16 runs took 132 s of ngspice CPU with two at once.
 
 ## Running it
 
