@@ -1,6 +1,5 @@
 source [file join [file dirname [info script]] lib spice.tcl]
 source [file join [file dirname [info script]] lib measure.tcl]
-source [file join [file dirname [info script]] lib dco.tcl]
 
 namespace eval bias {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -72,63 +71,27 @@ proc bias::settle {times values t_event t_end tolerance span} {
     return [list [expr {$last - $t_event}] $final $peak]
 }
 
-# DECK
-
-# PWL of one band bit from the start band and the events, 20 ps edges
-proc bias::band_pwl {bit vdd} {
-    variable start_band
-    variable band_events
-    set level [expr {($start_band >> $bit) & 1}]
-    set points [list 0 [expr {$level * $vdd}]]
-    foreach {t band} $band_events {
-        set next [expr {($band >> $bit) & 1}]
-        if {$next == $level} continue
-        lappend points $t [expr {$level * $vdd}] [expr {$t + 20e-12}] [expr {$next * $vdd}]
-        set level $next
-    }
-    return "pwl([join $points { }])"
-}
-
-proc bias::deck {dir} {
+# RUN SETUP
+# The plain deck tb/bias.sp takes the bands, the integral code, the held DAC output and the
+# enable times from setup.inc. Returns the deck.
+proc bias::setup {dir} {
+    variable root
     variable enable_at
     variable start_band
     variable integ
     variable vr
+    variable band_events
     variable disable_at
     variable tstop
-    set vdd [spice::env VDD]
-    set lines [list "bias settling" ".include [spice::header]" ".include [spice::netlist]" ""]
-    lappend lines "* SUPPLY, ENABLE AND STATIC CODES"
-    lappend lines "Vdd vdd 0 $vdd"
-    lappend lines "Vhi src_hi 0 $vdd" "Rhi src_hi hi 200"
-    lappend lines "Vlo src_lo 0 0" "Rlo src_lo lo 200"
-    lappend lines "Ven src_en 0 pwl(0 0 $enable_at 0 [expr {$enable_at + 20e-12}] $vdd $disable_at $vdd [expr {$disable_at + 20e-12}] 0)"
-    lappend lines "Ren src_en en 200"
-    lappend lines "Vvr vr 0 $vr"
-    lappend lines "" "* BAND BITS THROUGH THE LOGIC'S DRIVERS"
-    for {set k 5} {$k >= 0} {incr k -1} {
-        lappend lines "Vb$k src_b$k 0 [bias::band_pwl $k $vdd]" "Rb$k src_b$k in_b$k 200"
-        lappend lines "xdrv$k vdd 0 in_b$k band$k sairo_drv"
+    if {[llength $band_events] != 8} { error "bias: the deck holds 4 band changes, not [expr {[llength $band_events] / 2}]" }
+    set params [list band0 $start_band integ $integ vr $vr enable_at $enable_at disable_at $disable_at tstop $tstop]
+    set k 1
+    foreach {t band} $band_events {
+        lappend params event$k $t band$k $band
+        incr k
     }
-    set nets {band5 band4 band3 band2 band1 band0}
-    foreach bit [lrange [dco::code_bits $start_band $integ] 6 end] { lappend nets [expr {$bit ? "hi" : "lo"}] }
-    lappend lines "" "* BIAS AND DAC"
-    lappend lines "xbias vdd 0 en vbp sairo_bias"
-    lappend lines "xidac vdd 0 vbp [join $nets { }] vr sairo_idac"
-    lappend lines ".ic v(vbp)=$vdd v(xbias.follow)=0 v(xbias.res)=0"
-    lappend lines "" ".control"
-    lappend lines "tran 5p $tstop 0 20p"
-    lappend lines "set wr_singlescale" "set wr_vecnames"
-    lappend lines "let idac = i(Vvr)"
-    lappend lines "wrdata settle.dat v(vbp) v(en) idac"
-    lappend lines "let tend = time\[length(time)-1\]"
-    lappend lines "echo tran_end = \$&tend"
-    lappend lines ".endc" ".end"
-    set path [file join $dir settle.sp]
-    set fh [open $path w]
-    puts $fh [join $lines \n]
-    close $fh
-    return $path
+    spice::setup $dir $params
+    return [file join $root tb bias.sp]
 }
 
 # BENCH
@@ -142,7 +105,7 @@ proc bias::main {} {
     variable final_span
     set vdd [spice::env VDD]
     set dir [spice::workdir bias]
-    spice::run $dir [bias::deck $dir] $tstop
+    spice::run $dir [bias::setup $dir] $tstop
     set table [spice::read_table [file join $dir settle.dat]]
     set times [dict get $table time]
     set vbp [dict get $table v(vbp)]

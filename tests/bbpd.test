@@ -6,7 +6,7 @@ configure {*}$argv
 # script replaces bbpd::run.
 set here [file join [file dirname [file normalize [info script]]] bbpd]
 
-foreach script {offset_known delay_known analyse_known stop_known reference_known} {
+foreach script {offset_known delay_known analyse_known stop_known deck_known} {
     test bbpd-$script "known answers of $script" -body {
         set status [catch {exec [info nameofexecutable] [file join $here $script.tcl]} output]
         list $status [regexp -all {(?m)^FAIL} $output]

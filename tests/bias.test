@@ -98,13 +98,44 @@ test mean-short {samples that cover too little of the span are an error} -body {
     bias::mean {0 1 2} {0 1 2} 1.0 5.0
 } -returnCodes error -match glob -result {the samples cover only*}
 
-# BAND INPUTS
-test band-pwl {a bit moves only at the events that change it} -body {
-    bias::band_pwl 5 0.7
-} -result {pwl(0 0.0 205e-9 0.0 2.0502e-7 0.7 255e-9 0.7 2.5502e-7 0.0)}
+# RUN SETUP
+# Every value that the plain deck reads is written, apart from the header's and the deck's own.
 
-test band-pwl-low-bits {a change from 24 to 23 moves bits 3 to 0} -body {
-    list [bias::band_pwl 4 0.7] [bias::band_pwl 0 0.7]
-} -result {{pwl(0 0.7)} {pwl(0 0.0 305e-9 0.0 3.0502e-7 0.7 355e-9 0.7 3.5502e-7 0.0)}}
+test setup-values {bands at their events and the integral code} -setup {
+    set dir [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] sairo-bias-[pid]]
+    file mkdir $dir
+    set env(SIGNOFF_HEADER) [file join $root tests cases spice_plain_header.sp]
+    set env(SIGNOFF_NETLIST) [file join $root tests cases spice_plain_cells.sp]
+} -body {
+    set deck [bias::setup $dir]
+    set fh [open [file join $dir setup.inc]]
+    set params [dict create]
+    foreach line [split [read $fh] \n] {
+        if {[regexp {^\.param (\w+)=(\S+)$} $line -> name value]} { dict set params $name $value }
+    }
+    close $fh
+    set fh [open $deck]
+    set text [read $fh]
+    close $fh
+    set reads {}
+    foreach {-> expression} [regexp -all -inline {\{([^\}]*)\}} $text] {
+        foreach token [regexp -all -inline {[A-Za-z_]\w*|[0-9.]+(?:[eE][-+]?[0-9]+)?[A-Za-z]*} $expression] {
+            if {[string is alpha [string index $token 0]] && $token ni $reads} { lappend reads $token }
+        }
+    }
+    set own {vdd code k bit level thermometer floor min max}
+    set reads [lsort [lmap name $reads {expr {$name in $own ? [continue] : $name}}]]
+    list [expr {$reads eq [lsort [dict keys $params]]}] [dict get $params band0] [dict get $params band1] \
+        [dict get $params event2] [dict get $params band4] [dict get $params integ]
+} -cleanup {
+    unset env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
+    file delete -force $dir
+} -result {1 24 56 255e-9 24 157}
+
+test setup-events {a fifth band change has no place in the deck} -body {
+    set kept $bias::band_events
+    lappend bias::band_events 400e-9 25
+    try { bias::setup /nonexistent } finally { set bias::band_events $kept }
+} -returnCodes error -result {bias: the deck holds 4 band changes, not 5}
 
 cleanupTests

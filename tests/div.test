@@ -229,13 +229,212 @@ test reset-11 {release times spread over one period} -body {
     concat [llength $steps] [lsort -unique [lmap s $steps {format %.3f $s}]]
 } -result {7 5781.250}
 
-test vr-1 {swing between the table's frequencies} -body {
-    list [div::vr tt 4.0] [div::vr ss 3.0] [div::vr ff 4.4]
-} -result {0.471 0.450 0.450}
+# RING SWING
+# Sine phases at 4 GHz sampled every 1 ps: ph0 from 0.05 to 0.45 V and ph4 its complement, or
+# with ph4 from 0.03 to 0.37 V.
+proc sine_ring {{high4 0.45} {low4 0.05}} {
+    set times {}
+    set ph0 {}
+    set ph4 {}
+    for {set k 0} {$k <= 2000} {incr k} {
+        set t [expr {$k * 1e-12}]
+        set s [expr {sin(2 * 3.14159265358979 * 4e9 * $t)}]
+        lappend times $t
+        lappend ph0 [expr {0.25 + 0.2 * $s}]
+        lappend ph4 [expr {0.5 * ($high4 + $low4) - 0.5 * ($high4 - $low4) * $s}]
+    }
+    return [dict create time $times v(ph0) $ph0 v(ph4) $ph4]
+}
 
-test vr-2 {swing outside the table} -body {
-    div::vr tt 5.0
-} -returnCodes error -result {div: no ring swing at '5.0' GHz, only from 3.0 to 4.4}
+test swing-1 {known answer: frequency and levels of the phases} -body {
+    set levels [div::ring_levels [sine_ring] 0.1e-9 1.9e-9]
+    list [expr {[dict get $levels f_hz] / 1e9}] [dict get $levels vhi] [dict get $levels vlo]
+} -match near -result {4.0 0.45 0.05 0.001}
+
+test swing-2 {levels are the mean of both phases} -body {
+    set levels [div::ring_levels [sine_ring 0.37 0.03] 0.1e-9 1.9e-9]
+    list [dict get $levels vhi] [dict get $levels vlo]
+} -match near -result {0.41 0.04 0.001}
+
+test swing-3 {only the window counts} -body {
+    set table [sine_ring]
+    dict set table v(ph0) [lmap t [dict get $table time] v [dict get $table v(ph0)] {
+        expr {$t < 1e-9 ? 2 * $v : $v}
+    }]
+    dict get [div::ring_levels $table 1.0e-9 2.0e-9] vhi
+} -match near -result {0.45 0.001}
+
+test swing-4 {a ring that does not run} -body {
+    set table [dict create time {0 1e-9 2e-9} v(ph0) {0.4 0.4 0.4} v(ph4) {0 0 0}]
+    div::ring_levels $table 0 2e-9
+} -returnCodes error -result {div: the ring made 0 rising crossings within 0 to 2e-9 s}
+
+test swing-5 {table without ph4} -body {
+    div::ring_levels [dict create time {0 1} v(ph0) {0 1}] 0 1
+} -returnCodes error -result {div: ring table has no column v(ph4)}
+
+test judge-1 {short of the frequency at the top code fails} -body {
+    dict get [div::swing_entry 4.4e9 top {f_hz 4.3e9 vhi 0.53 vlo 0 band 63 integ 255} 2e10] error
+} -result {the ring reaches only 4.3000 GHz at its top code (band 63 integral 255)}
+
+test judge-2 {above the frequency at the bottom code fails, below it passes} -body {
+    list [dict exists [div::swing_entry 3.0e9 bottom {f_hz 3.01e9 vhi 0.3 vlo 0 band 0 integ 0} 2e10] error] \
+        [dict exists [div::swing_entry 3.0e9 bottom {f_hz 2.99e9 vhi 0.3 vlo 0 band 0 integ 0} 2e10] error]
+} -result {1 0}
+
+test judge-3 {vhi moved along the slope to the frequency, both ways} -body {
+    list [dict get [div::swing_entry 4.4e9 inside {f_hz 4.38e9 vhi 0.46 vlo 0} 1e10] vhi] \
+        [dict get [div::swing_entry 4.4e9 inside {f_hz 4.42e9 vhi 0.46 vlo 0} 1e10] vhi]
+} -match near -result {0.462 0.458 1e-9}
+
+test judge-4 {a run far off is asked again with the error taken out} -body {
+    set entry [div::swing_entry 4.4e9 inside {f_hz 4.0e9 vhi 0.46 vlo 0} 1e10]
+    list [expr {[dict get $entry again] / 1e9}] [dict get $entry vhi]
+} -match near -result {4.84 0.46 1e-9}
+
+test judge-5 {no frequency from the run} -body {
+    div::swing_entry 4.4e9 inside {f_hz {} vhi 0.46 vlo 0} 1e10
+} -returnCodes error -match glob -result {*ring run*}
+
+# Preset tables in which band b runs from 3.0 + 0.02 b GHz over 76.5 MHz of integral code,
+# and band 63 settles outside the tables
+rename dco::predict dco::predict_kept
+proc dco::predict {band integ} {
+    if {$band == 63} { error "band 63 integral $integ settles outside the ring table" }
+    return [list 0.45 [expr {3.0e9 + $band * 20e6 + $integ * 0.3e6}]]
+}
+
+test codes-1 {the band nearest its middle} -body {
+    div::ring_codes 3.5e9
+} -result {band 23 integ 133 reach inside}
+
+test codes-2 {above every band, the top code of the tables} -body {
+    div::ring_codes 4.4e9
+} -result {band 62 integ 255 reach top}
+
+test codes-3 {below every band} -body {
+    div::ring_codes 2.9e9
+} -result {band 0 integ 0 reach bottom}
+
+test codes-4 {no frequency} -body {
+    div::ring_codes {}
+} -returnCodes error -match glob -result {*ring frequency*}
+
+rename dco::predict {}
+rename dco::predict_kept dco::predict
+
+test levels-1 {levels of a swing} -body {
+    div::levels {vlo 0.01 vhi 0.46 f_hz 4.4e9}
+} -result {vlo 0.01 vhi 0.46}
+
+test levels-4 {a bare number is the high level over zero} -body {
+    div::levels 0.4512
+} -result {vlo 0.0 vhi 0.4512}
+
+test levels-2 {a failed frequency has no levels} -body {
+    div::levels {f_hz 4.1e9 error {the ring reaches only 4.1 GHz}}
+} -returnCodes error -match glob -result {div: swing * has no vlo}
+
+test levels-3 {levels upside down} -body {
+    div::levels {vlo 0.46 vhi 0.01}
+} -returnCodes error -result {div: ring swing from 0.46 to 0.01 V}
+
+# RUN SETUP
+# Every parameter that a plain deck reads is written by its writer, apart from the header's
+# and the deck's own.
+
+set temp [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
+set setup_dir [file join $temp sairo-div-setup-[pid]]
+file delete -force $setup_dir
+file mkdir $setup_dir
+set env(SIGNOFF_HEADER) [file join $cases spice_plain_header.sp]
+set env(SIGNOFF_NETLIST) [file join $cases spice_plain_cells.sp]
+
+proc setup_params {} {
+    set fh [open [file join $::setup_dir setup.inc]]
+    set params [dict create]
+    foreach line [split [read $fh] \n] {
+        if {[regexp {^\.param (\w+)=(\S+)$} $line -> name value]} { dict set params $name $value }
+    }
+    close $fh
+    return $params
+}
+
+# Names in braces that the deck reads and does not define itself
+proc deck_reads {deck} {
+    set fh [open [file join $::root tb $deck]]
+    set text [read $fh]
+    close $fh
+    set defined {vdd cwire cscale}
+    foreach {-> name} [regexp -all -inline -line {^\.param (\w+)=} $text] { lappend defined $name }
+    set expressions [lmap {-> e} [regexp -all -inline {\{([^\}]*)\}} $text] {set e}]
+    foreach {-> e} [regexp -all -inline -line {^B\S+ \S+ \S+ v = (.*)$} $text] {
+        lappend expressions [regsub -all {v\(\w+\)} $e {}]
+    }
+    set names {}
+    foreach expression $expressions {
+        foreach token [regexp -all -inline {[A-Za-z_]\w*|[0-9.]+(?:[eE][-+]?[0-9]+)?[A-Za-z]*} $expression] {
+            if {[string is alpha [string index $token 0]] && $token ni $defined && $token ni $names} {
+                lappend names $token
+            }
+        }
+    }
+    return [lsort $names]
+}
+
+test setup-1 {count run: values and stop time} -body {
+    set tstop [div::count_setup $setup_dir 4.4 {vlo 0.01 vhi 0.46} 13 115]
+    set params [setup_params]
+    list [expr {$tstop * 4.4e9}] [dict get $params freq] [dict get $params vhi] [dict get $params sw] \
+        [dict get $params m1] [expr {[dict get $params tmax] * 4.4e9 * 115}]
+} -match near -result {135.0 4.4e9 0.46 1 1 1.0 1e-6}
+
+test setup-2 {count deck reads exactly what the writer gives} -body {
+    div::count_setup $setup_dir 4.4 {vlo 0.01 vhi 0.46} 13 115
+    expr {[deck_reads div_count.sp] eq [lsort [dict keys [setup_params]]]}
+} -result 1
+
+test setup-3 {reset deck reads exactly what the writer gives} -body {
+    div::reset_setup $setup_dir 4.0 {vlo 0.01 vhi 0.46} 16 115
+    expr {[deck_reads div_reset.sp] eq [lsort [dict keys [setup_params]]]}
+} -result 1
+
+test setup-4 {reset releases as the reset times} -body {
+    set tstop [div::reset_setup $setup_dir 4.0 {vlo 0.01 vhi 0.46} 16 115]
+    set times [div::reset_times 4.0 16]
+    set params [setup_params]
+    list [expr {[dict get $params rel3] == [lindex [dict get $times releases] 3]}] \
+        [expr {[dict get $params ast7] == [lindex [dict get $times asserts] 7]}] \
+        [expr {$tstop == [dict get $times tstop]}]
+} -result {1 1 1}
+
+test setup-5 {fcount deck reads exactly what the writer gives} -body {
+    div::fcount_setup $setup_dir 4.4 {vlo 0.01 vhi 0.46} 27 115
+    expr {[deck_reads div_fcount.sp] eq [lsort [dict keys [setup_params]]]}
+} -result 1
+
+test setup-6 {ring deck reads exactly what the writer gives} -body {
+    rename dco::predict dco::predict_kept
+    proc dco::predict {band integ} { return {0.45 4.0e9} }
+    try {
+        spice::setup $setup_dir [div::ring_params 32 116]
+    } finally {
+        rename dco::predict {}
+        rename dco::predict_kept dco::predict
+    }
+    set params [setup_params]
+    list [expr {[deck_reads div_ring.sp] eq [lsort [dict keys $params]]}] \
+        [dict get $params b5] [dict get $params t6] [dict get $params t7] [dict get $params u2] [dict get $params vr0]
+} -result {1 1 1 0 1 0.45}
+
+test setup-7 {a swing without levels writes no setup} -body {
+    file delete [file join $setup_dir setup.inc]
+    catch {div::count_setup $setup_dir 4.4 {f_hz 4.1e9} 13 115}
+    file exists [file join $setup_dir setup.inc]
+} -result 0
+
+unset env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
+file delete -force $setup_dir
 
 # RETRY WITH A FINER STEP
 # The fake ngspice prints the deck as its log, so each deck below is the log of a run.
@@ -380,7 +579,7 @@ test jobs-4 {results in the order of the jobs, with CPU seconds} -body {
 } -result {0 {1e-9 1e-9} {1 1} {end a}}
 
 test jobs-5 {a failure waits for the other run and starts no new one} -body {
-    lassign [trace_jobs {{a 0 {Error: unknown subckt: sairo_div}} {b 0.5 {}} {c 0 {}}} 2] failed result lines
+    lassign [trace_jobs {{a 0 {Error: unknown subckt: sairo_div}} {b 1.5 {}} {c 0 {}}} 2] failed result lines
     list $failed $lines
 } -match glob -result {1 {start * start * end a end b}}
 

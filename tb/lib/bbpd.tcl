@@ -1,5 +1,4 @@
 source [file join [file dirname [info script]] spice.tcl]
-source [file join [file dirname [info script]] phbuf.tcl]
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] loop.tcl]
 
@@ -7,15 +6,12 @@ namespace eval bbpd {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable period 4e-9
     variable first 0.5e-9
-    variable edge 20e-12
-    variable load 2e-15
+    variable edge 20e-12             ;# reference edge, as in the decks
     # largest time step, as in the loop run; 1 ps moved the offset by 0.1 ps at tt
     variable step 2.5e-12
-    variable flat_spacing 2.5e-12    ;# flat vertices after each sampling edge
-    variable flat_count 6
     # counter: div and divb from sairo_counter at M = 8; ramps: ideal complementary ramps
     variable drive counter
-    variable counter_clock 500e-12
+    variable counter_clock 500e-12   ;# as in tb/bbpd_counter.sp
     # first divider edge after a whole count, from the counter's own pre-run
     variable counter_edge {}
     # details of the last offset search and delay run, for printing
@@ -23,163 +19,69 @@ namespace eval bbpd {
     variable last_delay {}
 }
 
-# DECK
+# DECKS
+# The plain decks tb/bbpd_counter.sp and tb/bbpd_ramps.sp hold four reference cycles each,
+# with the edges and step as run values in setup.inc.
+
 # One reference cycle for each skew (ps, divider edge minus reference edge, positive when
-# the divider lags). The reference comes through a kit-device driver, and the reference, bb
-# and div carry the logic input gates, as in the loop deck.
+# the divider lags). Writes the run's setup and returns the deck and its stop time.
 proc bbpd::write_deck {dir skews} {
     variable drive
+    if {[llength $skews] != 4} { error "bbpd: [llength $skews] skews, the decks hold 4 cycles" }
     foreach skew $skews {
         if {![string is double -strict $skew] || abs($skew) > 1000} {
             error "bbpd: skew '$skew' ps is not a number within 1 ns"
         }
     }
     switch -- $drive {
-        counter { return [bbpd::write_counter_deck $dir $skews] }
-        ramps { return [bbpd::write_ramp_deck $dir $skews] }
+        counter { return [bbpd::counter_setup $dir $skews] }
+        ramps { return [bbpd::ramp_setup $dir $skews] }
         default { error "bbpd: unknown drive '$drive'" }
     }
 }
 
-# Reference edges as PWL points, from a list of start times (s)
-# The flat vertices after each rising edge are breakpoints, which hold the time step at 1 ps
-# or less while the sampler's clock edge passes. At ff a whole 2.5 ps step that landed on that
-# edge made Newton diverge in the StrongARM, and ngspice's shorter retries all started from
-# the diverged point, so the run stopped with a step too small. The falling edge clocks only
-# the retiming flop and has none.
-proc bbpd::reference_points {starts vdd} {
-    variable period
-    variable edge
-    variable flat_spacing
-    variable flat_count
-    set points "0 0"
-    foreach rise $starts {
-        set top [expr {$rise + $edge}]
-        set fall [expr {$rise + $period / 2.0}]
-        append points " $rise 0 $top $vdd"
-        for {set k 1} {$k <= $flat_count} {incr k} {
-            append points " [expr {$top + $k * $flat_spacing}] $vdd"
-        }
-        append points " $fall $vdd [expr {$fall + $edge}] 0"
-    }
-    return $points
-}
-
-proc bbpd::common_lines {fh vdd} {
+# The divider is a 50 % square wave whose rising edge moves with the skew. Edges are written
+# as the 0-100 % points, with the crossing half an edge later.
+proc bbpd::ramp_setup {dir skews} {
     variable root
-    variable load
-    puts $fh ".include [spice::header]"
-    puts $fh ".include [spice::netlist]"
-    puts $fh ".include [file join $root ip sairo_bbpd.sp]"
-    puts $fh "Vdd vdd 0 $vdd"
-    puts $fh "Xref vdd 0 sref ref sairo_drv"
-    puts $fh "Cref ref 0 {cwire}"
-    puts $fh "Xbbpd vdd 0 ref div divb bbq bbqb bb sairo_bbpd"
-    puts $fh "Cq bbq 0 $load"
-    puts $fh "Cqb bbqb 0 $load"
-    foreach net {ref bb div} {
-        puts $fh "Xgate_$net vdd 0 $net gate_$net sairo_drv"
-        puts $fh "Cgate_$net gate_$net 0 {cwire}"
-    }
-}
-
-# drivers: instance names of the sairo_drv cells, whose inputs all start low
-proc bbpd::control_lines {fh tstop options drivers} {
-    variable step
-    set ics {}
-    foreach name $drivers { lappend ics "v($name.mid)=[spice::env VDD]" }
-    puts $fh ".ic [join $ics]"
-    puts $fh ".control"
-    puts $fh "tran 0.5p $tstop 0 $step $options"
-    puts $fh "set wr_singlescale"
-    puts $fh "set wr_vecnames"
-    puts $fh "wrdata bbpd.dat v(ref) v(div) v(divb) v(bbq) v(bbqb) v(bb)"
-    puts $fh "let tend = time\[length(time)-1\]"
-    puts $fh "echo tran_end = \$&tend"
-    puts $fh ".endc"
-    puts $fh ".end"
-}
-
-# The divider is a 50 % square wave whose rising edge moves with the skew.
-proc bbpd::write_ramp_deck {dir skews} {
     variable period
     variable first
-    variable edge
-    set vdd [spice::env VDD]
-    set cycles [llength $skews]
-    set tstop [expr {$first + $cycles * $period}]
-
-    set starts {}
-    set div_points "0 0"
-    set divb_points "0 $vdd"
+    variable step
+    set params {}
     set k 0
     foreach skew $skews {
         set rise [expr {$first + $k * $period}]
-        lappend starts $rise
-        set drise [expr {$rise + $skew * 1e-12}]
-        set dfall [expr {$drise + $period / 2.0}]
-        append div_points " $drise 0 [expr {$drise + $edge}] $vdd $dfall $vdd [expr {$dfall + $edge}] 0"
-        append divb_points " $drise $vdd [expr {$drise + $edge}] 0 $dfall 0 [expr {$dfall + $edge}] $vdd"
+        lappend params ref$k $rise div$k [expr {$rise + $skew * 1e-12}]
         incr k
     }
-    # Edges are written as the 0-100 % points, with the crossing half an edge later.
-    set fh [open [file join $dir bbpd.sp] w]
-    puts $fh "bbpd bench, ideal divider ramps"
-    bbpd::common_lines $fh $vdd
-    puts $fh "Vref sref 0 pwl([bbpd::reference_points $starts $vdd])"
-    puts $fh "Vdiv sdiv 0 pwl($div_points)"
-    puts $fh "Vdivb sdivb 0 pwl($divb_points)"
-    puts $fh "Rdiv sdiv div 200"
-    puts $fh "Rdivb sdivb divb 200"
-    puts $fh "Cdiv div 0 {cwire}"
-    puts $fh "Cdivb divb 0 {cwire}"
-    puts $fh "Cbb bb 0 0.5f"
-    bbpd::control_lines $fh $tstop "" {xref xgate_ref xgate_bb xgate_div}
-    close $fh
-    return $tstop
+    set tstop [expr {$first + [llength $skews] * $period}]
+    spice::setup $dir [concat $params [list tstop $tstop tmax $step]]
+    return [list [file join $root tb bbpd_ramps.sp] $tstop]
 }
 
-# The counter of the loop, at M = 8 from a 2 GHz clock through a kit-device driver, gives
-# div and divb. Each reference edge is placed against the divider edge that the pre-run
-# found, and the skew is then measured at the pins.
-proc bbpd::counter_lines {fh vdd} {
-    variable counter_clock
-    set high [expr {$counter_clock / 2.0 - 20e-12}]
-    puts $fh "Vck sck 0 pulse(0 $vdd 100p 20p 20p $high $counter_clock)"
-    puts $fh "Xck vdd 0 sck ck sairo_drv"
-    puts $fh "Cck ck 0 {cwire}"
-    set nets [dict create vdd vdd vss 0 ck ck m3 vdd m2 0 m1 0 m0 0 sw 0 rst 0 \
-        mc mc div div divb divb]
-    set ports [loop::ports [spice::netlist] sairo_counter]
-    puts $fh "Xcnt [join [loop::connect $ports $nets rst]] sairo_counter"
-}
-
-proc bbpd::write_counter_deck {dir skews} {
+# The counter of the loop gives div and divb. Each reference edge is placed against the
+# divider edge that the pre-run found, and the skew is then measured at the pins.
+proc bbpd::counter_setup {dir skews} {
+    variable root
     variable period
-    set vdd [spice::env VDD]
+    variable step
     set first [bbpd::counter_edge]
-    set starts {}
+    set params {}
     set k 0
     foreach skew $skews {
-        lappend starts [expr {$first + $k * $period - $skew * 1e-12}]
+        lappend params ref$k [expr {$first + $k * $period - $skew * 1e-12}]
         incr k
     }
     set tstop [expr {$first + ([llength $skews] - 1) * $period + 2.3e-9}]
-    set fh [open [file join $dir bbpd.sp] w]
-    puts $fh "bbpd bench, divider from sairo_counter"
-    bbpd::common_lines $fh $vdd
-    bbpd::counter_lines $fh $vdd
-    puts $fh "Vref sref 0 pwl([bbpd::reference_points $starts $vdd])"
-    # The TSPC stages have floating nodes, so the run starts from zero as at power-up.
-    bbpd::control_lines $fh $tstop uic {xref xgate_ref xgate_bb xgate_div xck}
-    close $fh
-    return $tstop
+    spice::setup $dir [concat $params [list tstop $tstop tmax $step]]
+    return [list [file join $root tb bbpd_counter.sp] $tstop]
 }
 
 # Start time (s) of the reference edge that lines up with the counter's first divider edge
 # after a whole count, less the reference's own lag to vdd/2, from a run without reference
 # edges. The counter has no reset, so its first periods are not whole counts.
 proc bbpd::counter_edge {} {
+    variable root
     variable counter_edge
     variable counter_clock
     variable period
@@ -188,14 +90,11 @@ proc bbpd::counter_edge {} {
     set vdd [spice::env VDD]
     set dir [spice::workdir bbpd_counter]
     set tstop 12e-9
-    set fh [open [file join $dir bbpd.sp] w]
-    puts $fh "bbpd bench, counter start"
-    bbpd::common_lines $fh $vdd
-    bbpd::counter_lines $fh $vdd
-    puts $fh "Vref sref 0 0"
-    bbpd::control_lines $fh $tstop uic {xref xgate_ref xgate_bb xgate_div xck}
-    close $fh
-    spice::run $dir [file join $dir bbpd.sp] $tstop
+    # reference edges after the stop
+    set params {}
+    for {set k 0} {$k < 4} {incr k} { lappend params ref$k [expr {$tstop + (1 + $k) * $period}] }
+    spice::setup $dir [concat $params [list tstop $tstop tmax $bbpd::step]]
+    spice::run $dir [file join $root tb bbpd_counter.sp] $tstop
     set table [spice::read_table [file join $dir bbpd.dat]]
     set rises [measure::crossings [dict get $table time] [dict get $table v(div)] [expr {$vdd / 2.0}] rise]
     foreach previous [lrange $rises 0 end-1] t [lrange $rises 1 end] {
@@ -216,15 +115,9 @@ proc bbpd::analyse {table vdd cycles} {
     variable period
     set times [dict get $table time]
     set half [expr {$vdd / 2.0}]
-    set ref_edges {}
-    foreach e [phbuf::crossings $times [dict get $table v(ref)] $half] {
-        if {[lindex $e 1] > 0} { lappend ref_edges [lindex $e 0] }
-    }
-    set div_edges {}
-    foreach e [phbuf::crossings $times [dict get $table v(div)] $half] {
-        if {[lindex $e 1] > 0} { lappend div_edges [lindex $e 0] }
-    }
-    set bbq_edges [phbuf::crossings $times [dict get $table v(bbq)] $half]
+    set ref_edges [measure::crossings $times [dict get $table v(ref)] $half rise]
+    set div_edges [measure::crossings $times [dict get $table v(div)] $half rise]
+    set bbq_edges [measure::crossings $times [dict get $table v(bbq)] $half both]
     if {[llength $ref_edges] != $cycles} {
         error "bbpd: [llength $ref_edges] reference edges for $cycles cycles"
     }
@@ -263,8 +156,7 @@ proc bbpd::analyse {table vdd cycles} {
         if {($q > $half) == ($qb > $half)} { error "bbpd: bbq and bbqb equal at the end of cycle $k" }
 
         set delay {}
-        foreach e $bbq_edges {
-            set t [lindex $e 0]
+        foreach t $bbq_edges {
             if {$t > $tref && $t < $tend} { set delay [expr {($t - $tref) * 1e12}]; break }
         }
         lappend results [dict create \
@@ -288,8 +180,8 @@ proc bbpd::index_before {times t} {
 # RUN
 proc bbpd::run {name skews} {
     set dir [spice::workdir bbpd_$name]
-    set tstop [bbpd::write_deck $dir $skews]
-    spice::run $dir [file join $dir bbpd.sp] $tstop
+    lassign [bbpd::write_deck $dir $skews] deck tstop
+    spice::run $dir $deck $tstop
     set table [spice::read_table [file join $dir bbpd.dat]]
     return [bbpd::analyse $table [spice::env VDD] [llength $skews]]
 }

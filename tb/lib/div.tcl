@@ -1,13 +1,10 @@
 source [file join [file dirname [info script]] spice.tcl]
 source [file join [file dirname [info script]] measure.tcl]
-source [file join [file dirname [info script]] phbuf.tcl]
+source [file join [file dirname [info script]] dco.tcl]
 
 namespace eval div {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
-    variable edge 25e-12
-    variable source_ohm 200
-    # sampler input of the BBPD on div and divb
-    variable load 0.3e-15
+    variable edge 25e-12         ;# input edges, as in the decks
     # From any power-up state the prescaler and the Johnson counter reach their sequences
     # within 13 input cycles
     variable startup_cycles 16
@@ -21,9 +18,12 @@ namespace eval div {
     # been held for a few cycles and with the first edge due within N + 1 cycles
     variable release_phases 8
     variable reset_hold_cycles 4
-    # Route from a driver of the logic to the divider, which gives a 26 ps fall and a 32 ps rise
-    # (10 to 90 percent) at tt
-    variable route 1.0e-15
+    # Ring run: settling after the preset, window and largest step (s), and the share of the
+    # frequency by which a run may miss it before it is run again at moved codes
+    variable ring_settle 1.5e-9
+    variable ring_window 1.0e-9
+    variable ring_step 2e-12
+    variable ring_tolerance 0.02
 }
 
 # EDGE COUNTING
@@ -142,52 +142,179 @@ proc div::delay_ps {table vdd start} {
     return [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
 }
 
+# RING SWING
+# The divider sees ph0 and ph4 of the ring. Its inputs take the levels that the ring gives at
+# the corner and at the run's frequency, from one short run of sairo_dco with sairo_bias at the
+# codes that the DCO's preset tables give for that frequency.
+
+# Band and integral code for f_hz: the band that holds f_hz nearest its middle, as in
+# dco::codes_for, with reach inside. Outside every band the code of the highest (lowest)
+# frequency, with reach top (bottom).
+proc div::ring_codes {f_hz} {
+    measure::check_numbers [list $f_hz] "ring frequency"
+    set best {}
+    set top {}
+    set bottom {}
+    for {set band 0} {$band < 64} {incr band} {
+        # A code that settles outside the preset tables is no candidate.
+        if {[catch {list [lindex [dco::predict $band 0] 1] [lindex [dco::predict $band 255] 1]} range]} continue
+        lassign $range f0 f1
+        if {$top eq "" || $f1 > [lindex $top 2]} { set top [list $band 255 $f1] }
+        if {$bottom eq "" || $f0 < [lindex $bottom 2]} { set bottom [list $band 0 $f0] }
+        if {$f_hz < $f0 || $f_hz > $f1} continue
+        set integ [expr {255.0 * ($f_hz - $f0) / ($f1 - $f0)}]
+        if {$best eq "" || abs($integ - 127.5) < abs([lindex $best 1] - 127.5)} {
+            set best [list $band $integ]
+        }
+    }
+    if {$top eq ""} { error "div: the preset tables give no ring code" }
+    if {$best ne ""} {
+        return [dict create band [lindex $best 0] integ [expr {round([lindex $best 1])}] reach inside]
+    }
+    if {$f_hz > [lindex $top 2]} {
+        return [dict create band [lindex $top 0] integ 255 reach top]
+    }
+    return [dict create band [lindex $bottom 0] integ 0 reach bottom]
+}
+
+# Parameters of the ring deck for a code, with the preset of the ring supply
+proc div::ring_params {band integ} {
+    variable ring_settle
+    variable ring_window
+    variable ring_step
+    set params {}
+    set names {b5 b4 b3 b2 b1 b0 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 u3 u2 u1 u0}
+    foreach name $names bit [dco::code_bits $band $integ] { lappend params $name $bit }
+    set vr0 [lindex [dco::predict $band $integ] 0]
+    set tstop [expr {$ring_settle + $ring_window}]
+    lappend params vr0 $vr0 tstart [expr {$ring_settle - 0.1e-9}] tstop $tstop tmax $ring_step
+    return $params
+}
+
+# Frequency (Hz) and levels (V) of the ring phases ph0 and ph4 within t0..t1. The frequency comes
+# from the rising crossings of ph0 - ph4 over whole periods, and vhi and vlo are the means of
+# each phase's highest and lowest sample in every whole period.
+proc div::ring_levels {table t0 t1} {
+    foreach column {time v(ph0) v(ph4)} {
+        if {![dict exists $table $column]} { error "div: ring table has no column $column" }
+    }
+    set times {}
+    set ph0 {}
+    set ph4 {}
+    foreach t [dict get $table time] a [dict get $table v(ph0)] b [dict get $table v(ph4)] {
+        if {$t < $t0 || $t > $t1} continue
+        lappend times $t
+        lappend ph0 $a
+        lappend ph4 $b
+    }
+    if {[llength $times] < 2} { error "div: no ring samples within $t0 to $t1 s" }
+    set diff [lmap a $ph0 b $ph4 {expr {$a - $b}}]
+    set edges [measure::crossings $times $diff 0.0 rise]
+    if {[llength $edges] < 3} {
+        error "div: the ring made [llength $edges] rising crossings within $t0 to $t1 s"
+    }
+    set highs {}
+    set lows {}
+    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
+        foreach phase [list $ph0 $ph4] {
+            set inside {}
+            foreach t $times v $phase {
+                if {$t >= $a && $t < $b} { lappend inside $v }
+            }
+            lappend highs [tcl::mathfunc::max {*}$inside]
+            lappend lows [tcl::mathfunc::min {*}$inside]
+        }
+    }
+    set f [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+    return [dict create f_hz $f vhi [expr {[tcl::mathop::+ {*}$highs] / [llength $highs]}] \
+        vlo [expr {[tcl::mathop::+ {*}$lows] / [llength $lows]}]]
+}
+
+# Ring swing at each frequency (GHz) of the list, from runs side by side. Returns a dict from
+# each frequency to its swing: vlo and vhi (V) at that frequency, the measured run's f_hz, band,
+# integ, vr (mean ring supply, V) and cpu_s (of its runs). See div::swing_entry for how a run
+# is judged. A frequency that the ring does not reach gets an entry error in place of levels.
+proc div::swing {freqs_ghz} {
+    variable root
+    variable ring_settle
+    dco::characterize
+    set deck [file join $root tb div_ring.sp]
+    set result [dict create]
+    set asked [dict create]
+    foreach freq $freqs_ghz { dict set asked $freq [expr {$freq * 1e9}] }
+
+    for {set round 0} {$round < 2 && [dict size $asked]} {incr round} {
+        set runs {}
+        set items {}
+        dict for {freq f_ask} $asked {
+            set codes [div::ring_codes $f_ask]
+            set dir [spice::workdir div_ring_[string map {. g} $freq]_$round]
+            set params [div::ring_params [dict get $codes band] [dict get $codes integ]]
+            spice::setup $dir $params
+            lappend runs [list $dir $deck [dict get $params tstop]]
+            lappend items [list $freq $codes $dir [dict get $params tstop]]
+        }
+        spice::run_all $runs
+        set asked [dict create]
+        foreach item $items {
+            lassign $item freq codes dir tstop
+            set f_hz [expr {$freq * 1e9}]
+            set table [spice::read_table [file join $dir ring.dat]]
+            set levels [div::ring_levels $table $ring_settle $tstop]
+            set f_run [dict get $levels f_hz]
+            set vr [dco::average $table v(xdco.vr) $ring_settle $tstop]
+            set cpu [expr {[spice::cpu_seconds [file join $dir div_ring.log]] + ($round ? $spent($freq) : 0.0)}]
+            set spent($freq) $cpu
+            set entry [dict merge $levels [dict create band [dict get $codes band] integ [dict get $codes integ] \
+                vr $vr cpu_s $cpu]]
+            set entry [div::swing_entry $f_hz [dict get $codes reach] $entry [dco::slope $vr]]
+            if {![dict exists $entry again]} {
+                dict set result $freq $entry
+            } elseif {$round == 1} {
+                error [format "div: the ring ran at %.4f GHz for %s GHz twice" [expr {[dict get $entry f_hz] / 1e9}] $freq]
+            } else {
+                # Ask again with the table's error at this code taken out.
+                dict set asked $freq [dict get $entry again]
+            }
+        }
+    }
+    return $result
+}
+
+# Judges one ring run for f_hz (Hz) at a code of the given reach. entry holds the run's f_hz,
+# vhi and vlo, and slope is the table's df/dvr there (Hz/V). A run past f_hz at an end code
+# gets error. One within ring_tolerance of f_hz has vhi moved along the slope to f_hz, and one
+# further off gets again, the frequency to ask the tables for in its place.
+proc div::swing_entry {f_hz reach entry slope} {
+    variable ring_tolerance
+    set f_run [dict get $entry f_hz]
+    measure::check_numbers [list $f_hz $f_run $slope] "ring run"
+    if {($reach eq "top" && $f_run < $f_hz) || ($reach eq "bottom" && $f_run > $f_hz)} {
+        dict set entry error [format "the ring reaches only %.4f GHz at its %s code (band %s integral %s)" \
+            [expr {$f_run / 1e9}] $reach [dict get $entry band] [dict get $entry integ]]
+    } elseif {abs($f_run / $f_hz - 1.0) > $ring_tolerance} {
+        dict set entry again [expr {$f_hz * $f_hz / $f_run}]
+    } else {
+        dict set entry vhi [expr {[dict get $entry vhi] + ($f_hz - $f_run) / $slope}]
+    }
+    return $entry
+}
+
+# Input levels of a deck from a swing entry, or from a bare number as the high level over a
+# low level of zero (the model's block measurements pass the ring supply of their own run)
+proc div::levels {swing} {
+    if {[string is double -strict $swing]} { set swing [dict create vlo 0.0 vhi $swing] }
+    foreach key {vlo vhi} {
+        if {![dict exists $swing $key]} { error "div: swing '$swing' has no $key" }
+        measure::check_numbers [list [dict get $swing $key]] $key
+    }
+    if {[dict get $swing vhi] <= [dict get $swing vlo]} { error "div: ring swing from [dict get $swing vlo] to [dict get $swing vhi] V" }
+    return [list vlo [dict get $swing vlo] vhi [dict get $swing vhi]]
+}
+
 # DECKS
-
-# Complementary ring-like phases from 0 to vr through the source resistors
-proc div::input_sources {fh freq_ghz vr} {
-    variable edge
-    variable source_ohm
-    set period [expr {1e-9 / $freq_ghz}]
-    set width [expr {$period / 2.0 - $edge}]
-    puts $fh "Vp sp 0 pulse(0 $vr [expr {$period / 4.0}] $edge $edge $width $period)"
-    # inn is the exact complement of inp, so the two cross in the middle of every edge
-    puts $fh "Bn sn 0 v = $vr - v(sp)"
-    puts $fh "Rp sp inp $source_ohm"
-    puts $fh "Rn sn inn $source_ohm"
-}
-
-# Logic inputs held at a level through the source resistors
-proc div::logic_inputs {fh vdd levels} {
-    variable source_ohm
-    foreach {name level} $levels {
-        puts $fh "V$name s$name 0 [expr {$level ? $vdd : 0}]"
-        puts $fh "R$name s$name $name $source_ohm"
-    }
-}
-
-# Two inverters of kit devices from a source to a full-swing logic input, as the logic's
-# output drivers are. source is the source's value, a level or a pwl(...).
-proc div::driver {fh net source} {
-    variable route
-    puts $fh "V$net s$net 0 $source"
-    puts $fh "N${net}n1 ${net}d s$net 0 0 nmos_lvt l=20n nfin=1"
-    puts $fh "N${net}p1 ${net}d s$net vdd vdd pmos_lvt l=20n nfin=1"
-    puts $fh "N${net}n2 $net ${net}d 0 0 nmos_lvt l=20n nfin=1"
-    puts $fh "N${net}p2 $net ${net}d vdd vdd pmos_lvt l=20n nfin=1"
-    puts $fh "C${net}d ${net}d 0 {cwire}"
-    puts $fh "C$net $net 0 {cwire + $route * cscale}"
-}
-
-# Ring swing at freq_ghz, linear between the two frequencies of the phase buffer's table
-proc div::vr {corner freq_ghz} {
-    set low [phbuf::vr $corner 3.0]
-    set high [phbuf::vr $corner 4.4]
-    if {![string is double -strict $freq_ghz] || $freq_ghz < 3.0 || $freq_ghz > 4.4} {
-        error "div: no ring swing at '$freq_ghz' GHz, only from 3.0 to 4.4"
-    }
-    return [format %.3f [expr {$low + ($high - $low) * ($freq_ghz - 3.0) / 1.4}]]
-}
+# The plain decks tb/div_count.sp, tb/div_reset.sp and tb/div_fcount.sp take their run values
+# from setup.inc. Each writer returns the stop time.
 
 # Modulus control bits for N
 proc div::modulus {n} {
@@ -197,55 +324,19 @@ proc div::modulus {n} {
         m0 [expr {$m & 1}] sw [expr {$n & 1}]]
 }
 
-# The division and reset runs drive the buffer, prescaler and counter of sairo_div. fcount
-# sits in clear there and only loads q, so it is left out and replaced by the two gates of
-# its clock input, because it would more than double the cost of every time step.
-proc div::core {fh} {
-    variable load
-    puts $fh "Xbuf vdd 0 inp inn ck sairo_phbuf"
-    puts $fh "Xpre vdd 0 ck mc rst q qb sairo_prescaler"
-    puts $fh "Xcnt vdd 0 q m3 m2 m1 m0 sw rst mc div divb sairo_counter"
-    puts $fh "Nfcn fct q 0 0 nmos_lvt l=20n nfin=1"
-    puts $fh "Nfcp fct q vdd vdd pmos_lvt l=20n nfin=1"
-    puts $fh "Cfct fct 0 {cwire}"
-    foreach net {ck mc q qb} { puts $fh "C$net $net 0 {cwire}" }
-    puts $fh "Cdiv div 0 $load"
-    puts $fh "Cdivb divb 0 $load"
-}
-
-proc div::count_deck {dir freq_ghz vr n steps} {
+proc div::count_setup {dir freq_ghz swing n steps} {
     variable startup_cycles
     variable periods
-    set vdd [spice::env VDD]
     set period [expr {1e-9 / $freq_ghz}]
     set tstop [expr {$period * ($startup_cycles + ($periods + 1) * $n + 2)}]
-    set fh [open [file join $dir div.sp] w]
-    puts $fh "divider count bench"
-    puts $fh ".include [spice::header]"
-    puts $fh ".include [spice::netlist]"
-    puts $fh "Vdd vdd 0 $vdd"
-    div::input_sources $fh $freq_ghz $vr
-    div::logic_inputs $fh $vdd [div::modulus $n]
-    div::driver $fh rst 0
-    div::core $fh
-    # The floating nodes of the TSPC stages defeat the operating point, so the run starts
-    # from zero node voltages as at power-up.
-    puts $fh ".control"
-    puts $fh "tran 0.5p $tstop 0 [expr {$period / $steps}] uic"
-    puts $fh "set wr_singlescale"
-    puts $fh "set wr_vecnames"
-    puts $fh "wrdata div.dat v(inp) v(inn) v(ck) v(q) v(div) v(divb)"
-    puts $fh "let tend = time\[length(time)-1\]"
-    puts $fh "echo tran_end = \$&tend"
-    puts $fh ".endc"
-    puts $fh ".end"
-    close $fh
+    spice::setup $dir [concat [list freq [expr {$freq_ghz * 1e9}]] [div::levels $swing] [div::modulus $n] \
+        [list tstop $tstop tmax [expr {$period / $steps}]]]
     return $tstop
 }
 
 # RUNS
-# A job is {dir deck command}, where command takes the steps a cycle, writes the deck and
-# returns its stop time. Each job is run at the first step, and once more at the second if
+# A job is {dir deck command}, where command takes the steps a cycle, writes the run's setup
+# and returns its stop time. Each job is run at the first step, and once more at the second if
 # ngspice stopped with a step too small. At ff a few step sizes meet a point where no step
 # converges, with trap or gear alike.
 
@@ -302,7 +393,7 @@ proc div::run_jobs {jobs {parallel 1}} {
             if {$attempt($i) == 0 && [string match -nocase "*timestep too small*" $message]} {
                 # The notice must not repeat ngspice's text, which signoff reads as a failed run.
                 incr attempt($i)
-                puts stderr "[file tail $dir]/$deck stopped on its time step;\
+                puts stderr "[file tail $dir]/[file tail $deck] stopped on its time step;\
                     run again at [lindex $steps_per_cycle 1] steps a cycle"
                 set queue [linsert $queue 0 $i]
             } else {
@@ -327,9 +418,10 @@ proc div::run_steps {dir deck command} {
 }
 
 # Counts, duty and delay for one N at one frequency
-proc div::count_job {name freq_ghz vr n} {
+proc div::count_job {name freq_ghz swing n} {
+    variable root
     set dir [spice::workdir div_$name]
-    return [list $dir div.sp [list div::count_deck $dir $freq_ghz $vr $n]]
+    return [list $dir [file join $root tb div_count.sp] [list div::count_setup $dir $freq_ghz $swing $n]]
 }
 
 proc div::count_result {dir freq_ghz n} {
@@ -346,8 +438,8 @@ proc div::count_result {dir freq_ghz n} {
     return $result
 }
 
-proc div::count_run {name freq_ghz vr n} {
-    lassign [div::count_job $name $freq_ghz $vr $n] dir deck command
+proc div::count_run {name freq_ghz swing n} {
+    lassign [div::count_job $name $freq_ghz $swing $n] dir deck command
     div::run_steps $dir $deck $command
     return [div::count_result $dir $freq_ghz $n]
 }
@@ -454,44 +546,31 @@ proc div::reset_times {freq_ghz n} {
     return [dict create releases $releases asserts $asserts tstop [expr {[lindex $asserts end] + $period}]]
 }
 
-proc div::reset_deck {dir freq_ghz vr n steps} {
-    variable edge
-    set vdd [spice::env VDD]
+proc div::reset_setup {dir freq_ghz swing n steps} {
+    variable release_phases
+    if {$release_phases != 8} { error "div: the reset deck holds 8 releases, not $release_phases" }
     set period [expr {1e-9 / $freq_ghz}]
     set times [div::reset_times $freq_ghz $n]
-    set points "0 $vdd"
+    set params [concat [list freq [expr {$freq_ghz * 1e9}]] [div::levels $swing] [div::modulus $n]]
+    set k 0
     foreach release [dict get $times releases] assert [dict get $times asserts] {
-        append points [format " %.6e %s %.6e 0" $release $vdd [expr {$release + $edge}]]
-        append points [format " %.6e 0 %.6e %s" $assert [expr {$assert + $edge}] $vdd]
+        lappend params rel$k $release ast$k $assert
+        incr k
     }
     set tstop [dict get $times tstop]
-    set fh [open [file join $dir reset.sp] w]
-    puts $fh "divider reset bench"
-    puts $fh ".include [spice::header]"
-    puts $fh ".include [spice::netlist]"
-    puts $fh "Vdd vdd 0 $vdd"
-    div::input_sources $fh $freq_ghz $vr
-    div::logic_inputs $fh $vdd [div::modulus $n]
-    div::driver $fh rst "pwl($points)"
-    div::core $fh
-    puts $fh ".control"
-    puts $fh "tran 0.5p $tstop 0 [expr {$period / $steps}] uic"
-    puts $fh "set wr_singlescale"
-    puts $fh "set wr_vecnames"
-    puts $fh "wrdata reset.dat v(inp) v(inn) v(ck) v(q) v(div) v(rst)"
-    puts $fh "let tend = time\[length(time)-1\]"
-    puts $fh "echo tran_end = \$&tend"
-    puts $fh ".endc"
-    puts $fh ".end"
-    close $fh
+    spice::setup $dir [concat $params [list tstop $tstop tmax [expr {$period / $steps}]]]
     return $tstop
 }
 
 # Time to the first div edge after releases at release_phases phases of one input period
-proc div::reset_run {name freq_ghz vr n} {
-    variable release_phases
+proc div::reset_job {name freq_ghz swing n} {
+    variable root
     set dir [spice::workdir div_$name]
-    div::run_steps $dir reset.sp [list div::reset_deck $dir $freq_ghz $vr $n]
+    return [list $dir [file join $root tb div_reset.sp] [list div::reset_setup $dir $freq_ghz $swing $n]]
+}
+
+proc div::reset_result {dir n} {
+    variable release_phases
     set vdd [spice::env VDD]
     set table [spice::read_table [file join $dir reset.dat]]
     set edges [div::first_edges $table $vdd]
@@ -591,55 +670,21 @@ proc div::fcount_times {freq_ghz window} {
 }
 
 # Whole sairo_div with N = 16, so q is a plain half of the input
-proc div::fcount_deck {dir freq_ghz vr window steps} {
-    variable root
-    variable edge
-    variable source_ohm
-    variable load
-    set vdd [spice::env VDD]
+proc div::fcount_setup {dir freq_ghz swing window steps} {
     set period [expr {1e-9 / $freq_ghz}]
     set times [div::fcount_times $freq_ghz $window]
-    dict with times {}
-    set en_points "0 $vdd $first_fall $vdd [expr {$first_fall + $edge}] 0"
-    append en_points " $en_rise 0 [expr {$en_rise + $edge}] $vdd $en_fall $vdd [expr {$en_fall + $edge}] 0"
-    set clr_points "0 0 $clear_on 0 [expr {$clear_on + $edge}] $vdd $clear_off $vdd [expr {$clear_off + $edge}] 0"
-
-    set fh [open [file join $dir fcount.sp] w]
-    puts $fh "fcount bench"
-    puts $fh ".include [spice::header]"
-    puts $fh ".include [spice::netlist]"
-    puts $fh ".include [file join $root ip sairo_div.sp]"
-    puts $fh "Vdd vdd 0 $vdd"
-    div::input_sources $fh $freq_ghz $vr
-    div::logic_inputs $fh $vdd [div::modulus 16]
-    puts $fh "Ven sen 0 pwl($en_points)"
-    puts $fh "Ren sen en $source_ohm"
-    puts $fh "Vclr sclr 0 pwl($clr_points)"
-    puts $fh "Rclr sclr clr $source_ohm"
-    div::driver $fh rst 0
-    puts $fh "Xdiv vdd 0 inp inn m3 m2 m1 m0 sw en clr rst div divb cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 sairo_div"
-    puts $fh "Cdiv div 0 $load"
-    puts $fh "Cdivb divb 0 $load"
-    puts $fh ".control"
-    puts $fh "tran 0.5p $tstop 0 [expr {$period / $steps}] uic"
-    puts $fh "set wr_singlescale"
-    puts $fh "set wr_vecnames"
-    set bits {}
-    for {set k 9} {$k >= 0} {incr k -1} { lappend bits v(cnt$k) }
-    puts $fh "wrdata fcount.dat v(xdiv.q) v(en) v(clr) $bits"
-    puts $fh "let tend = time\[length(time)-1\]"
-    puts $fh "echo tran_end = \$&tend"
-    puts $fh ".endc"
-    puts $fh ".end"
-    close $fh
-    return $tstop
+    set params [concat [list freq [expr {$freq_ghz * 1e9}]] [div::levels $swing]]
+    foreach key {first_fall clear_on clear_off en_rise en_fall tstop} { lappend params $key [dict get $times $key] }
+    spice::setup $dir [concat $params [list tmax [expr {$period / $steps}]]]
+    return [dict get $times tstop]
 }
 
 # A first count is cleared, then the window is counted and read. The result holds the wrong
 # bits after clear and after the window.
-proc div::fcount_job {name freq_ghz vr {window 27}} {
+proc div::fcount_job {name freq_ghz swing {window 27}} {
+    variable root
     set dir [spice::workdir div_$name]
-    return [list $dir fcount.sp [list div::fcount_deck $dir $freq_ghz $vr $window]]
+    return [list $dir [file join $root tb div_fcount.sp] [list div::fcount_setup $dir $freq_ghz $swing $window]]
 }
 
 proc div::fcount_result {dir freq_ghz {window 27}} {
@@ -653,8 +698,8 @@ proc div::fcount_result {dir freq_ghz {window 27}} {
     return $result
 }
 
-proc div::fcount_run {name freq_ghz vr {window 27}} {
-    lassign [div::fcount_job $name $freq_ghz $vr $window] dir deck command
+proc div::fcount_run {name freq_ghz swing {window 27}} {
+    lassign [div::fcount_job $name $freq_ghz $swing $window] dir deck command
     div::run_steps $dir $deck $command
     return [div::fcount_result $dir $freq_ghz $window]
 }

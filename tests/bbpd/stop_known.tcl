@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] check.tcl]
 set env(SIGNOFF_VDD) 0.7
 
 set calls 0
-proc bbpd::write_deck {dir skews} { return 1e-9 }
+proc bbpd::write_deck {dir skews} { return {bbpd.sp 1e-9} }
 proc spice::run {dir deck tstop} {
     incr ::calls
     error "ngspice failed in bbpd.log: doAnalyses: TRAN:  Timestep too small; time = 9.1e-09"

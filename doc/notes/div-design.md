@@ -23,22 +23,22 @@ which gives the plain Johnson sequences of length 8 (M = 8), 7 and 6, and leads 
 
 ## Verification
 
-The div bench drives `sairo_div`'s buffer, prescaler and counter from two complementary 0 to `vr` trapezoids with 25 ps edges through 200 ohm, with `vr` taken from the phase buffer's swing table for each corner and frequency. `rst` is tied low through two inverters of kit devices. Each run starts from zero node voltages, skips 16 input cycles and counts the input cycles in each of the next 8 output periods. `div` and `divb` are loaded with 0.3 fF each. A separate run of the whole `sairo_div` at 4.4 GHz counts, clears, counts 27 prescaler cycles and reads fcount.
+The div bench drives `sairo_div`'s buffer, prescaler and counter from two complementary trapezoids with 25 ps edges through 200 ohm. Their levels are those of ph0 and ph4 in a short run of the ring at the corner and at the run's frequency (see the note on the divider input swing). `rst` is tied low through two inverters of kit devices. Each run starts from zero node voltages, skips 16 input cycles and counts the input cycles in each of the next 8 output periods. `div` and `divb` are loaded with 0.3 fF each. A separate run of the whole `sairo_div` at 4.4 GHz counts, clears, counts 27 prescaler cycles and reads fcount.
 
-The runs are split over two benches, and each bench starts its runs side by side, at most five ngspice at once with one thread each. The div bench holds the five count runs at 4.4 GHz (N = 12 to 16), which the divider row reads, so a planted divider fault reruns only these. The divlow bench holds the five count runs at 3.0 GHz and the fcount run. No row reads divlow, so a whole sign-off run leaves it out and `make divlow` runs it at the three corners. A run that stops on its time step is run again at the finer step in its own slot while the others go on.
+The runs are split over two benches, and each bench starts its runs side by side, at most five ngspice at once with one thread each. The div bench holds the five count runs at 4.4 GHz (N = 12 to 16), which the divider row reads, so a planted divider fault reruns only these. The divlow bench holds the five count runs at 3.0 GHz and the fcount run. No row reads divlow, so a whole sign-off run leaves it out and `make divlow` runs it at the three corners. A run that stops on its time step is run again at the finer step in its own slot while the others go on. The decks are plain ngspice files (`tb/div_count.sp`, `tb/div_reset.sp`, `tb/div_fcount.sp` and the ring's `tb/div_ring.sp`), and the bench writes each run's values into the `setup.inc` of its run folder.
 
 ## Results
 
-Figures from the div bench (schematic), with the reset in place and tied low. The input swing `vr` is 0.50 and 0.40 V at tt, 0.58 and 0.45 V at ss, and 0.45 and 0.35 V at ff, for 4.4 and 3.0 GHz.
+Figures from the div bench (schematic), with the reset in place and tied low and the input levels from the ring's own run at 4.4 GHz (high level 0.461 V at tt, 0.490 V at ss and 0.445 V at ff, low level within 2 mV of zero).
 
-| corner | miscounts | duty at N = 16, 4.4 GHz | delay at N = 16, 4.4 GHz | fcount errors | bench time |
+| corner | miscounts | duty at N = 16, 4.4 GHz | delay at N = 16, 4.4 GHz | bench time | ngspice CPU of the counts |
 |---|---|---|---|---|---|
-| tt | 0 | 50.2 % | 56.4 ps | 0 | 853 s |
-| ss | 0 | 50.3 % | 69.9 ps | 0 | 804 s |
-| ff | 0 | 50.2 % | 47.5 ps | 0 | 709 s |
+| tt | 0 | 50.2 % | 52.6 ps | 96 s | 250 s |
+| ss | 0 | 50.3 % | 66.1 ps | 76 s | 198 s |
+| ff | 0 | 50.2 % | 43.3 ps | 73 s | 176 s |
 
-The table above is from the single bench that ran all eleven runs in turn. Split into div and divlow with the runs side by side, the div bench gave the same miscounts, duty and delay at every corner in 68 s (tt), 66 s (ss) and 57 s (ff), for 262, 281 and 242 s of ngspice CPU. The divlow results are in the note on the divider at 3.0 GHz. With the fault `counter_mc_ungated` planted, the div bench at tt counted N + 1 for every even N and printed 24 miscounts in 86 s.
+These are with the phase buffer's comparator at 8 fins. The bench times include 25 to 36 s for the ring run and its preset tables, and were taken with other simulations sharing the machine. With the 2-fin comparator the delays were 57.8, 72.2 and 47.8 ps. With the typed swing of the first bench (0.50, 0.58 and 0.45 V) the delays were 56.4, 69.9 and 47.5 ps, and the div bench took 68, 66 and 57 s. The divlow results are in the note on the divider at 3.0 GHz. With the fault `counter_mc_ungated` planted, the div bench at tt (typed swing) counted N + 1 for every even N and printed 24 miscounts in 86 s.
 
-Before the reset the delays were 55.8, 69.2 and 47.1 ps. The bench times were taken with other simulations sharing the machine. At tt under about the same load the ten count runs took 10.1 minutes without the reset devices and 12.9 minutes with them, since the 31 added devices (27 in the divider, 4 in the `rst` driver) raise the count deck from 108 to 139 devices.
+At tt under about the same load the ten count runs took 10.1 minutes without the reset devices and 12.9 minutes with them, when they still ran one after another, since the 31 added devices (27 in the divider, 4 in the `rst` driver) raise the count deck from 108 to 139 devices.
 
 The delay runs from the input crossing to the rising edge of `div`. Scratch runs of the same count deck at ss with the input at 7.0 GHz divided by 13 without a miscount before the reset was added, and by 13 and by 16 after, so the prescaler keeps about 60 % of margin over 4.4 GHz at the slow corner.

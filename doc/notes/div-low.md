@@ -6,15 +6,17 @@ We ran it with `make divlow`, which calls `signoff sim signoff/sairo.toml divlow
 
 ## Results
 
-Schematic of `sairo_phbuf`, `sairo_prescaler`, `sairo_counter` and `sairo_fcount`. The input swing `vr` is taken from the phase buffer's table. CPU is the sum over the six ngspice runs.
+Schematic of `sairo_phbuf`, `sairo_prescaler`, `sairo_counter` and `sairo_fcount`, with the input levels from the ring's own runs at 3.0 and 4.4 GHz (see the note on the divider input swing). The high level is given, the low level lies within 2 mV of zero. CPU is the sum over the six divider runs, and the bench time includes the two ring runs.
 
-| corner | `vr` at 3.0 / 4.4 GHz | miscounts at 3.0 GHz | fcount errors | fcount read | bench time | ngspice CPU |
-|---|---|---|---|---|---|---|
-| tt | 0.40 / 0.50 V | 0 | 0 | 28 of 28 | 139 s | 352 s |
-| ss | 0.45 / 0.58 V | 0 | 0 | 28 of 28 | 197 s | 312 s |
-| ff | 0.35 / 0.45 V | 0 | 0 | 28 of 28 | 128 s | 324 s |
+| corner | high level at 3.0 / 4.4 GHz | old table | miscounts at 3.0 GHz | fcount errors | fcount read | bench time | ngspice CPU |
+|---|---|---|---|---|---|---|---|
+| tt | 0.375 / 0.461 V | 0.40 / 0.50 V | 0 | 0 | 28 of 28 | 125 s | 213 s |
+| ss | 0.376 / 0.490 V | 0.45 / 0.58 V | 0 | 0 | 28 of 28 | 173 s | 271 s |
+| ff | 0.374 / 0.445 V | 0.35 / 0.45 V | 0 | 0 | 28 of 28 | 160 s | 273 s |
 
-Every output period held exactly N input cycles, and every run went through at the first step (115 steps a cycle). The count before the clear is whatever the ripple counter powered up into (1004, 28 and 940), and it read 0 after the clear at every corner.
+Every output period held exactly N input cycles, and every run went through at the first step (115 steps a cycle). At 3.0 GHz the ring ran at band 8 (tt), 11 (ss) and 7 (ff). The count before the clear is whatever the ripple counter powered up into (1004, 28 and 940), and it read 0 after the clear at every corner. Runs `build/signoff/div-divlow-tt-phbuf`, `div-divlow-ss` and `div-divlow-ff`, one corner at a time with other simulations sharing the machine, all with the phase buffer's comparator at its final 8 fins. With the 2-fin comparator the tt run (`build/signoff/div-divlow-tt`) gave the same counts and read with a high level of 0.374 V at 3.0 GHz.
+
+The first divlow runs, with the typed swing of the phase buffer's table, gave the same counts and fcount reads in 139, 197 and 128 s.
 
 ## Failed runs
 

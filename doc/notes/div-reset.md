@@ -35,7 +35,7 @@ In the div bench the delay from input crossing to `div` at N = 16 and 4.4 GHz we
 
 ## Verification
 
-Bench `divrst` is the reset run of the div bench (`tclsh tb/div.tcl reset`). It drives the buffer, prescaler and counter at 4.0 GHz, with the ring swing interpolated between the 3.0 and 4.4 GHz entries of the phase buffer's swing table. `rst` comes from two one-fin inverters of kit devices through 1 fF of route, which gives a 26 ps fall and a 32 ps rise (10 to 90 percent) at tt. One transient for each of N = 16 and N = 13 holds the reset from power-up, then releases it eight times at phases one eighth of an input period apart, and asserts it again N + 2.5 input cycles after each release.
+Bench `divrst` is the reset run of the div bench (`tclsh tb/div.tcl reset`). It drives the buffer, prescaler and counter at 4.0 GHz, with the levels of ph0 and ph4 from a short run of the ring at 4.0 GHz at the same corner (see the note on the divider input swing). `rst` comes from two one-fin inverters of kit devices through 1 fF of route, which gives a 26 ps fall and a 32 ps rise (10 to 90 percent) at tt. One transient for each of N = 16 and N = 13 holds the reset from power-up, then releases it eight times at phases one eighth of an input period apart, and asserts it again N + 2.5 input cycles after each release.
 
 For each release the bench measures the time from the `rst` crossing at the divider pin to the first rising `div` edge, and counts the input crossings from the release to the crossing that caused that edge, traced back through `q` and `ck`.
 
@@ -51,14 +51,16 @@ The div bench's count runs and fcount run tie `rst` low through the same driver.
 
 ## Results
 
-Figures from the divrst bench (schematic). `vr` at 4.0 GHz is 0.471 V at tt, 0.543 V at ss and 0.421 V at ff.
+Figures from the divrst bench (schematic), with the levels of the ring's own run at 4.0 GHz: a high level of 0.435 V at tt, 0.457 V at ss and 0.425 V at ff, and a low level within 2 mV of zero. The two transients (N = 16 and 13) run side by side. The phase buffer's comparator had its final 8 fins in these runs.
 
 | corner | `first_edge_ns` | `first_edge_ns_n13` | spread | count errors | `rst` fall | bench time |
 |---|---|---|---|---|---|---|
-| tt | 4.038 | 3.288 | 218.7 ps | 0 | 26.0 ps | 211 s |
-| ss | 4.074 | 3.324 | 218.8 ps | 0 | 39.2 ps | 177 s |
-| ff | 4.035 | 3.285 | 218.7 ps | 0 | 17.8 ps | 163 s |
+| tt | 4.065 | 3.315 | 218.8 ps | 0 | 26.0 ps | 90 s |
+| ss | 4.070 | 3.320 | 218.8 ps | 0 | 39.2 ps | 93 s |
+| ff | 4.031 | 3.281 | 218.7 ps | 0 | 17.8 ps | 97 s |
 
-The mean time to the first edge is N input periods plus 38 ps at tt, 74 ps at ss and 35 ps at ff. At tt five releases of each N were followed by N input cycles and three by N + 1, and at ss and ff four and four, as the release fell in the first or the second half of a cycle. No release lost a cycle. The driver's fall is slower than the logic's 20 to 30 ps at ss and faster at ff.
+With the interpolated table swing (0.471, 0.543 and 0.421 V) the first runs gave 4.038, 4.074 and 4.035 ns for N = 16 with the same spreads, count errors and `rst` fall times, in 211, 177 and 163 s with the two transients one after the other.
+
+The mean time to the first edge is N input periods plus 65 ps at tt, 70 ps at ss and 31 ps at ff. At every corner four releases of each N were followed by N input cycles and four by N + 1, as the release fell in the first or the second half of a cycle. An earlier run at tt, with the ring's high level 0.5 mV lower, gave 4.040 ns, 26 ps less, which is about what one release moving from N + 1 to N cycles gives (31 ps). Its per-release lines were not kept, and the first table runs had five and three at tt. No release lost a cycle. The driver's fall is slower than the logic's 20 to 30 ps at ss and faster at ff.
 
 Scratch sweeps of the release across the boundary between N and N + 1 cycles (N = 12, schematic) gave whole counts only. At tt the steps were 0.05 ps and then 2.5 fs (see the note on the runt on `q` at a late release), and at ss 2 ps and then 0.1 ps.
