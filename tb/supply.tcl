@@ -30,7 +30,7 @@ foreach label {vlow vnom vhigh} volts $supplies {
 # FIGURES
 set split [supply::shares $supplies $designed $held]
 set cpu 0.0
-foreach path [glob -nocomplain -directory [spice::env DIR] -- */*.cpu] {
+foreach path [concat [glob -nocomplain -directory [spice::env DIR] -- */*.cpu] [glob -nocomplain -directory [spice::env DIR] -- */*/*.cpu]] {
     set cpu [expr {$cpu + [spice::cpu_seconds $path]}]
 }
 puts "band = $band"

@@ -100,7 +100,7 @@ The P-path mean shift doubled, from 7.0 to 14.35 ppm at tt and from 13.2 to 26.0
 
 ## Settling
 
-The settling bench (`tclsh tb/bias.tcl`, run as a command bench with the cells `sairo_bias`, `sairo_idac` and `sairo_drv`) starts from the disabled state (`vbp` at `vdd`), raises `en` through 200 ohm at 5 ns, then moves the band through the logic's drivers from 24 to 56 (band 5 on), back to 24, to 23 (bits 3 to 0) and back to 24, 50 ns apart, and finally lowers `en`. The DAC feeds a held `vr` of 0.45 V with integral code 157. A settling time is the time after the event after which `vbp` stays within 1 mV of its mean over the last 10 ns of the window, and the band times count from the driver input. The before columns are the same bench on the previous netlist.
+The settling bench (bench `bias`, `signoff sim signoff/sairo.toml bias --corner tt,ss,ff -j 1`, with the cells `sairo_bias`, `sairo_idac` and `sairo_drv`) starts from the disabled state (`vbp` at `vdd`), raises `en` through 200 ohm at 5 ns, then moves the band through the logic's drivers from 24 to 56 (band 5 on), back to 24, to 23 (bits 3 to 0) and back to 24, 50 ns apart, and finally lowers `en`. The DAC feeds a held `vr` of 0.45 V with integral code 157. A settling time is the time after the event after which `vbp` stays within 1 mV of its mean over the last 10 ns of the window, and the band times count from the driver input. The before columns are the same bench on the previous netlist.
 
 | Figure | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|

@@ -1,6 +1,6 @@
 # Sampler output left floating by a moving divider
 
-The first `sairo_sa` was a plain StrongARM latch of 11 devices. In the BBPD bench (`tclsh tb/bbpd.tcl` with a lead preset and then the divider 20 ps late, tt, schematic), `sp` fell to 0.30 V and stopped there, while `sn` was pulled down to 0.63 V. The SR latch then flipped only about 100 ps after the reference edge, and the decision depended on the state the latch was in.
+The first `sairo_sa` was a plain StrongARM latch of 11 devices. In the BBPD bench (bench `bbpd`, `signoff sim signoff/sairo.toml bbpd --corner tt`, with a lead preset and then the divider 20 ps late, tt, schematic), `sp` fell to 0.30 V and stopped there, while `sn` was pulled down to 0.63 V. The SR latch then flipped only about 100 ps after the reference edge, and the decision depended on the state the latch was in.
 
 The divider input is full swing and, in lock, moves through the sampling aperture. In a StrongARM the low output is held only through the latch NMOS and the input device on its side. When `divb` fell after the decision, that input device turned off, so `sp` floated, and the cross-coupled NMOS on the other side, still partly on at 0.3 V, let the rising `div` pull `sn` down.
 
