@@ -54,7 +54,7 @@ set bbq_delay [expr {[dict get $blocks ref_to_bbq_s] * 1e12}]
 
 set settings [dict create band [dict get $codes band] integ [dict get $codes integ] \
     kp 64 ki 64 mode 0 n $n vr [dict get $codes vr]]
-dict set settings preset [loop::preset [dict get $codes vr] [loop::bias_vbp]]
+dict set settings vbp [loop::bias_vbp]
 
 # INTEGRAL STRAP IN THE LOOP
 # The loop's own loads move the DCO by a few MHz from the DCO bench, which the P path alone
@@ -128,7 +128,6 @@ set dir [spice::workdir run]
 dict set settings ref_edges $edges
 # The run goes a whole period past its last edge, so the spur window spans the judged cycles.
 dict set settings tstop [expr {[lindex $edges end] + $loop::period + 0.1e-9}]
-dict set settings listing 1
 set tstop [loop::write_deck $dir $settings]
 set trace_path [file join $dir trace.txt]
 
@@ -149,7 +148,7 @@ if {[catch {
 # The agreement is waited for even when the lock run fails, so nothing it started is left
 # running.
 set stage_start [clock milliseconds]
-if {[catch {spice::run $dir loop.sp $tstop} log options]} {
+if {[catch {spice::run $dir $loop::deck $tstop} log options]} {
     if {$agree_handle ne ""} { catch {agree::finish $agree_handle $trace_path} }
     error $log [dict get $options -errorinfo]
 }

@@ -18,20 +18,20 @@ proc near {expected actual} {
 customMatch near near
 
 # STRAPS
-test strap-lsb-first {a strap value is tied LSB first} -body {
-    loop::strap 6 4
-} -result {0 vdd vdd 0}
-
-test strap-swapped {a different value gives its own ties} -body {
-    loop::strap 3 4
-} -result {vdd vdd 0 0}
+test strap-fits {a value that fits its width passes unchanged} -body {
+    list [loop::check_strap band 63 6] [loop::check_strap mode 0 2]
+} -result {63 0}
 
 test strap-too-wide {a value that does not fit fails} -body {
-    loop::strap 16 4
-} -returnCodes error -match glob -result {*does not fit 4 bits*}
+    loop::check_strap band 64 6
+} -returnCodes error -match glob -result {*band value '64' does not fit 6 bits*}
+
+test strap-negative {a negative value fails} -body {
+    loop::check_strap ki -1 10
+} -returnCodes error -match glob -result {*does not fit*}
 
 test strap-garbled {a non-integer value fails} -body {
-    loop::strap 1.5 4
+    loop::check_strap kp 1.5 7
 } -returnCodes error -match glob -result {*does not fit*}
 
 # BUS READ-BACK
@@ -104,8 +104,8 @@ test devices-no-listing {a log without a listing fails} -body {
 } -returnCodes error -match glob -result {*no BSIM-CMG model card}
 
 # DECK
-# A deck written against stand-in header, netlist and logic library, read back for its
-# pins, delays, vectors and presets.
+# The plain deck, read with its continuation lines joined, and the files that write_deck puts
+# beside it, written against stand-in header, netlist and logic library.
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] sairo-loop-test-[pid]]
 file mkdir $scratch
 foreach name {header.sp netlist.sp} { close [open [file join $scratch $name] w] }
@@ -114,15 +114,43 @@ set env(SIGNOFF_HEADER) [file join $scratch header.sp]
 set env(SIGNOFF_NETLIST) [file join $scratch netlist.sp]
 proc spice::cosim_library {} { return /stand/in/sairo_cosim.so }
 
-proc deck_text {} {
-    set settings [dict create band 24 integ 154 kp 64 ki 64 mode 0 n 16 vr 0.43 \
-        ref_edges {10e-12 15e-9} tstop 20e-9 listing 1]
-    loop::write_deck $::scratch $settings
-    set fh [open [file join $::scratch loop.sp]]
+proc joined {path} {
+    set fh [open $path]
     set text [read $fh]
     close $fh
-    return $text
+    return [string map {"\n+" ""} "\n$text"]
 }
+
+proc deck_text {} { return [joined $loop::deck] }
+
+set settings [dict create band 24 integ 171 kp 64 ki 300 mode 2 n 13 vr 0.43 vbp 0.35 \
+    ref_edges {10e-12 15e-9} tstop 20e-9]
+
+proc run_file {name {changes {}}} {
+    loop::write_deck $::scratch [dict merge $::settings $changes]
+    return [joined [file join $::scratch $name]]
+}
+
+# Run values from setup.inc as a dict
+proc run_params {{changes {}}} {
+    set params [dict create]
+    foreach {-> name value} [regexp -all -inline {\n\.param (\w+)=(\S+)} [run_file setup.inc $changes]] {
+        dict set params $name $value
+    }
+    return $params
+}
+
+# A vector of an A device: 0 for its first, 1 for its second
+proc vector {text device index} {
+    regexp "\n$device \\\[(\[^\]\]*)\\\] \\\[(\[^\]\]*)\\\]" $text -> first second
+    return [lindex [list $first $second] $index]
+}
+
+test deck-top-ports {sairo_top gets a net of its own name on every port, in order} -body {
+    regexp {\nXtop vdd 0 ([^\n]*) sairo_top\n} [deck_text] -> nets
+    set ports [loop::ports [file join $root ip sairo_top.sp] sairo_top]
+    expr {[concat vdd 0 $nets] eq [concat vdd 0 [lrange $ports 2 end]]}
+} -result 1
 
 test deck-drivers {every logic output that is a pin of sairo_top has a driver and a wire load} -body {
     set text [deck_text]
@@ -135,44 +163,132 @@ test deck-drivers {every logic output that is a pin of sairo_top has a driver an
 } -result {41 {}}
 
 test deck-no-bare-pin {no bridge drives a pin of sairo_top directly} -body {
-    set text [deck_text]
-    regexp {\nAout \[[^]]*\] \[([^]]*)\]} $text -> analog
     set pins [loop::ports [file join $root ip sairo_top.sp] sairo_top]
     set bare {}
-    foreach net $analog { if {$net in $pins} { lappend bare $net } }
+    foreach net [vector [deck_text] Aout 1] { if {$net in $pins} { lappend bare $net } }
     set bare
 } -result {}
 
 test deck-gates {the reference, bb and div reach the logic through input gates} -body {
     set text [deck_text]
-    regexp {\nAin \[([^]]*)\]} $text -> analog
+    set analog [vector $text Ain 0]
     list [lrange $analog 0 2] [lindex $analog 51] [lindex $analog 52] [llength $analog] \
         [regexp {\nXgate_div vdd 0 xtop.div gate_div sairo_drv\n} $text]
-} -result {{gate_ref rstn gate_bb} gate_div vdd 53 1}
+} -result {{gate_ref rstn gate_bb} gate_div sskip 53 1}
+
+test deck-logic-order {d_cosim takes both vectors MSB first, the bridges LSB first} -body {
+    set text [deck_text]
+    list [expr {[vector $text Alogic 0] eq [lreverse [vector $text Ain 1]]}] \
+        [expr {[vector $text Alogic 1] eq [lreverse [vector $text Aout 0]]}]
+} -result {1 1}
 
 test deck-outputs {dout has 61 bits, with the word at the top} -body {
-    set text [deck_text]
-    regexp {\nAout \[[^]]*\] \[([^]]*)\]} $text -> analog
+    set analog [vector [deck_text] Aout 1]
     list [llength $analog] [lrange $analog 49 53] [lindex $analog end]
 } -result {61 {oki9 ogear logic_div_rst olock oword0} oword7}
+
+# Strap values that the Ain vector hands the logic, from the strap sources' expressions
+# evaluated at the run's values. strap_skip comes after the divider's gate.
+proc strap_values {params} {
+    set text [deck_text]
+    set analog [vector $text Ain 0]
+    set values {}
+    set k 13
+    foreach {name width} {band 6 integ 8 kp 7 ki 10 mode 2 n 5 skip 1} {
+        if {$name eq "skip"} { set k 52 }
+        set value 0
+        for {set bit 0} {$bit < $width} {incr bit} {
+            set net [lindex $analog $k]
+            if {![regexp "\nV\\S+ $net 0 \\{(\[^\}\]*)\\}\n" $text -> expression]} { error "no source on $net" }
+            set expression [regsub -all {\m[a-z_]\w*\M(?!\()} $expression {[dict get $params &]}]
+            set level [expr [subst $expression]]
+            if {$level != 0.0 && $level != 0.7} { error "$net at $level V" }
+            incr value [expr {$level > 0.35 ? 1 << $bit : 0}]
+            incr k
+        }
+        lappend values $name $value
+    }
+    return $values
+}
+
+test deck-straps {each strap reaches the logic LSB first at its own value} -body {
+    strap_values [dict merge [run_params] {vdd 0.7}]
+} -result {band 24 integ 171 kp 64 ki 300 mode 2 n 13 skip 1}
+
+test deck-straps-other {other values give their own bits} -body {
+    strap_values [dict merge [run_params {band 37 integ 1 kp 127 ki 2 mode 1 n 16}] {vdd 0.7}]
+} -result {band 37 integ 1 kp 127 ki 2 mode 1 n 16 skip 1}
+
+test deck-params {every parameter the deck uses comes from the run or the corner's header} -body {
+    set used {}
+    foreach {-> expression} [regexp -all -inline {\{([^\}]*)\}} [deck_text]] {
+        foreach name [regexp -all -inline {\m[A-Za-z_]\w*\M(?!\()} $expression] {
+            if {$name ni $used} { lappend used $name }
+        }
+    }
+    set given [concat [dict keys [run_params]] vdd cwire]
+    lmap name $used { if {$name in $given} continue; set name }
+} -result {}
+
+test deck-run-values {presets, reset release 1 ns after the strap edge, step and stop} -body {
+    dict values [dict filter [run_params] key vr vbp reset_time tstep tstop]
+} -match near -result {0.43 0.35 1.01e-9 2.5e-12 20e-9 1e-15}
+
+test deck-lanes {lane 0 clocks a whole sampler, every other lane the clock input alone} -body {
+    set text [deck_text]
+    set loads {}
+    for {set k 0} {$k < 8} {incr k} {
+        lappend loads [llength [regexp -all -inline "\nXsa0 vdd 0 lane$k \[^\n\]* sairo_sa\n" $text]] \
+            [llength [regexp -all -inline "\nXsa$k vdd 0 lane$k lane_clock\n" $text]]
+    }
+    set loads
+} -result {1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1}
+
+test deck-sampler-data {the lane 0 sampler's data pins are held apart through 200 ohm} -body {
+    set text [deck_text]
+    regexp {\nXsa0 vdd 0 lane0 (\S+) (\S+) } $text -> inp inn
+    list [regexp "\nR\\S+ (\\S+) $inp 200\n" $text -> high] [regexp "\nV\\S+ $high 0 \\{vdd\\}\n" $text] \
+        [regexp "\nR\\S+ (\\S+) $inn 200\n" $text -> low] [regexp "\nV\\S+ $low 0 0\n" $text]
+} -result {1 1 1 1}
 
 test deck-delays {every XSPICE delay is set, the logic's at 30 ps} -body {
     set text [deck_text]
     list [regexp {adc_bridge\([^)]*rise_delay=1.37e-12 fall_delay=1.37e-12\)} $text] \
         [regexp {dac_bridge\([^)]*t_rise=20p t_fall=20p\)} $text] \
-        [regexp {d_cosim\(simulation="/stand/in/sairo_cosim.so" delay=30e-12\)} $text]
+        [regexp {\n\.model logic d_cosim\(simulation="/stand/in/sairo_cosim.so" delay=30e-12\)\n} [run_file logic.inc]]
 } -result {1 1 1}
 
 test deck-presets {every driver starts with its input low} -body {
     set text [deck_text]
     regexp {\n\.ic ([^\n]*)} $text -> ics
-    list [regexp -all {v\(x(drv_[a-z0-9_]+|gate_[a-z]+|ref)\.mid\)=0.7} $ics] \
+    list [regexp -all {v\(x(drv_[a-z0-9_]+|gate_[a-z]+|ref)\.mid\)=\{vdd\}} $ics] \
         [regexp -all {\nX(drv_[a-z0-9_]+|gate_[a-z]+|ref) } $text]
 } -result {45 45}
 
-test deck-listing {the expanded netlist is printed on request} -body {
-    regexp {\nlisting e\n} [deck_text]
-} -result 1
+test deck-ending {listing, the run's step and stop, and the end of the run reported} -body {
+    set text [deck_text]
+    list [regexp {\nlisting e\n} $text] [regexp {\ntran \$&tstep \$&tstop 0 \$&tstep uic\n} $text] \
+        [regexp {\necho tran_end = \$&tend\n} $text]
+} -result {1 1 1}
+
+test deck-includes {the deck includes the run's own files} -body {
+    regexp -all -inline {\n\.include (setup|reference|logic)\.inc} [deck_text]
+} -result {{
+.include setup.inc} setup {
+.include reference.inc} reference {
+.include logic.inc} logic}
+
+test deck-no-vbp {a deck without the bias preset fails} -body {
+    loop::write_deck $scratch [dict remove $settings vbp]
+} -returnCodes error -match glob -result {*needs vbp*}
+
+test deck-wide-strap {a strap that does not fit fails} -body {
+    run_file setup.inc {ki 1024}
+} -returnCodes error -match glob -result {*ki value '1024' does not fit 10 bits*}
+
+test deck-no-edge {a deck without a reference edge fails} -body {
+    run_file setup.inc {ref_edges {}}
+} -returnCodes error -match glob -result {*needs a reference edge*}
 
 # Flat vertices of the reference PWL after each rise, as the count and the gaps in ps from
 # the end of the rise, one list a reference edge
@@ -193,12 +309,7 @@ proc flat_vertices {text} {
 }
 
 proc flat_deck {edges} {
-    loop::write_deck $::scratch [dict create band 24 integ 154 kp 64 ki 64 mode 0 n 16 vr 0.43 \
-        ref_edges $edges tstop 160e-9]
-    set fh [open [file join $::scratch loop.sp]]
-    set text [read $fh]
-    close $fh
-    return $text
+    return [run_file reference.inc [dict create ref_edges $edges tstop 160e-9]]
 }
 
 test deck-flat-vertices {six flat vertices 2.5 ps apart after each sampling rise, none after the strap edge} -body {
@@ -214,6 +325,30 @@ test deck-edge-digits {an edge past 100 ns keeps its hundredths of a ps} -body {
     list [regexp {pwl\([^)]* 150012.35e-12 0 150032.35e-12 0.7 150034.85e-12 0.7 } $text] \
         [regexp {150047.35e-12 0.7 152012.35e-12 0.7 } $text]
 } -result {1 1}
+
+test lattice-on {an edge on the solver's lattice, half a step off the strap edge's grid, moves 0.1 ps} -body {
+    list [expr {[loop::off_lattice 15621.25e-12 10e-12] * 1e12}] [expr {[loop::off_lattice 15622.5e-12 11.25e-12] * 1e12}]
+} -match near -result {15621.35 15622.6 1e-6}
+
+test lattice-near {an edge just before or after a lattice point moves away from it} -body {
+    list [expr {[loop::off_lattice 15621.2e-12 10e-12] * 1e12}] [expr {[loop::off_lattice 15623.7e-12 10e-12] * 1e12}] \
+        [expr {[loop::off_lattice 15623.8e-12 10e-12] * 1e12}]
+} -match near -result {15621.15 15623.65 15623.85 1e-6}
+
+test lattice-clear {an edge on the strap edge's own grid or clear of the lattice stays} -body {
+    list [expr {[loop::off_lattice 15620e-12 10e-12] * 1e12}] [expr {[loop::off_lattice 15621.1e-12 10e-12] * 1e12}] \
+        [expr {[loop::off_lattice 15622.4e-12 10e-12] * 1e12}]
+} -match near -result {15620 15621.1 15622.4 1e-6}
+
+test lattice-garbled {a garbled edge fails} -body {
+    loop::off_lattice 15.6e-9x 10e-12
+} -returnCodes error -match glob -result {*loop: edge*}
+
+test deck-lattice-edges {every sampling edge of a deck is moved off the lattice, the strap edge stays} -body {
+    set text [flat_deck {10e-12 15621.25e-12 19621.25e-12}]
+    list [regexp {pwl\(0 0 10.00e-12 0 30.00e-12 0.7 } $text] [regexp { 15621.35e-12 0 15641.35e-12 0.7 } $text] \
+        [regexp { 19621.35e-12 0 19641.35e-12 0.7 } $text]
+} -result {1 1 1}
 
 test time-text {hundredths of a ps at any time} -body {
     list [loop::time_text 10e-12] [loop::time_text 184.567891e-9] [loop::time_text 0.0]

@@ -3,12 +3,11 @@ source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval loop {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable deck [file join $root tb loop.sp]
     variable period 4e-9
     variable edge 20e-12
     variable step 2.5e-12
-    variable csample 0.3e-15
     variable cosim_delay 30e-12
-    variable input_delay 1.37e-12
     variable settle 14e-9
     variable release 1e-9       ;# reset release after the strap-loading edge
     variable skip 1             ;# strap_skip, tied in every deck
@@ -26,16 +25,25 @@ proc loop::bits {prefix msb} {
     return $names
 }
 
-# Strap bits of a value, LSB first, as the nets that tie them.
-proc loop::strap {value width} {
+# A strap value that fits its width, as the deck's strap sources take it bit by bit
+proc loop::check_strap {name value width} {
     if {![string is integer -strict $value] || $value < 0 || $value >= (1 << $width)} {
-        error "loop: strap value '$value' does not fit $width bits"
+        error "loop: strap $name value '$value' does not fit $width bits"
     }
-    set nets {}
-    for {set i 0} {$i < $width} {incr i} {
-        lappend nets [expr {($value >> $i) & 1 ? "vdd" : "0"}]
-    }
-    return $nets
+    return $value
+}
+
+# A sampling edge moved off the solver's time points
+# After a reference breakpoint the solver climbs back to the largest step in 0.25, 0.5, 1 and
+# 2 ps, so until an event moves them its time points lie half a step off the strap edge's grid.
+# A vertex within rounding of one stopped the ff lock run with "timestep too small".
+proc loop::off_lattice {rise first {clear 0.1e-12}} {
+    variable step
+    measure::check_numbers [list $rise $first] "loop: edge"
+    set lattice [expr {$first + $step / 2 + round(($rise - $first - $step / 2) / $step) * $step}]
+    set distance [expr {$rise - $lattice}]
+    if {abs($distance) >= $clear} { return $rise }
+    return [expr {$distance < 0 ? $lattice - $clear : $lattice + $clear}]
 }
 
 # SUBCIRCUIT PORTS
@@ -75,175 +83,62 @@ proc loop::connect {ports nets {optional {}}} {
 }
 
 # DECK
-# settings: dict with band integ kp ki mode n vr ref_edges (rising, s) tstop, an optional
-# preset and an optional listing (1 prints the expanded netlist into the log).
+# tb/loop.sp takes the run's values from setup.inc, its reference source from reference.inc
+# and the logic model from logic.inc, all three written into the run folder here.
+# settings: dict with band integ kp ki mode n (straps), vr and vbp (presets), ref_edges
+# (rising, s) and tstop.
 proc loop::write_deck {dir settings} {
-    variable root
     variable period
     variable edge
     variable step
-    variable csample
     variable cosim_delay
-    variable input_delay
     variable release
     variable skip
+    variable flats
     set vdd [spice::env VDD]
-    set listing 0
+    foreach key {band integ kp ki mode n vr vbp ref_edges tstop} {
+        if {![dict exists $settings $key]} { error "loop: the deck needs $key" }
+    }
     dict with settings {}
+    if {[llength $ref_edges] == 0} { error "loop: the deck needs a reference edge" }
 
-    # din, LSB first: clk rst_n bb cnt[9:0] straps divclk strap_skip
-    # The logic sees the reference, bb and the divider through input gates, as a logic input
-    # loads them. strap_skip starts acquisition from the straps at reset release.
-    set din [list dclk drst dbb]
-    set ain [list gate_ref rstn gate_bb]
-    foreach net [lreverse [loop::bits cnt 9]] {
-        lappend din d$net
-        lappend ain $net
+    set params {}
+    foreach {name width} {band 6 integ 8 kp 7 ki 10 mode 2 n 5} {
+        lappend params strap_$name [loop::check_strap $name [set $name] $width]
     }
-    foreach {value width} [list $band 6 $integ 8 $kp 7 $ki 10 $mode 2 $n 5] {
-        foreach net [loop::strap $value $width] {
-            lappend din ds[llength $din]
-            lappend ain $net
-        }
-    }
-    lappend din ddivclk dskip
-    lappend ain gate_div [expr {$skip ? "vdd" : "0"}]
-    if {[llength $din] != 53} { error "loop: din has [llength $din] bits, not 53" }
+    lappend params strap_skip $skip
+    measure::check_numbers [list $vr $vbp $tstop {*}$ref_edges] "loop: deck"
+    lappend params vr $vr vbp $vbp reset_time [expr {[lindex $ref_edges 0] + $release}]
+    lappend params tstep $step tstop $tstop
+    spice::setup $dir $params
 
-    # dout, LSB first: kpen band ith ibin m sw fc_en fc_clr bias_en ki gear div_rst lock word[19:12]
-    # IP pins are driven through sairo_drv from logic_<pin>, observation outputs directly.
-    set outputs {}
-    foreach {prefix msb} {kpen 6 band 5 ith 14 ibin 3 m 3} {
-        lappend outputs {*}[lreverse [loop::bits $prefix $msb]]
-    }
-    lappend outputs sw fc_en fc_clr bias_en {*}[lreverse [loop::bits oki 9]] ogear div_rst olock
-    lappend outputs {*}[lreverse [loop::bits oword 7]]
-    if {[llength $outputs] != 61} { error "loop: dout has [llength $outputs] bits, not 61" }
-    set pins {}
-    set observed {}
-    set aout {}
-    set dout {}
-    foreach net $outputs {
-        if {[string match o* $net]} {
-            lappend observed $net
-            lappend aout $net
-        } else {
-            lappend pins $net
-            lappend aout logic_$net
-        }
-        lappend dout d$net
-    }
-
-    # div_rst reaches the divider where sairo_top has the pin. Without it the driver ends on
-    # its wire load, and strap_skip keeps it low in either case.
-    set nets [dict create vdd vdd vss 0 ref ref bb bb]
-    foreach net [concat $pins [loop::bits cnt 9]] { dict set nets $net $net }
-    for {set k 0} {$k < 8} {incr k} { dict set nets lane$k lane$k }
-    set top [loop::connect [loop::ports [file join $root ip sairo_top.sp] sairo_top] $nets div_rst]
-
-    set fh [open [file join $dir loop.sp] w]
-    puts $fh "SAIRO whole loop"
-    puts $fh ".include [spice::header]"
-    puts $fh ".include [spice::netlist]"
-    foreach parent {sairo_dco sairo_bbpd sairo_div sairo_top} {
-        puts $fh ".include [file join $root ip $parent.sp]"
-    }
-    puts $fh ""
-    puts $fh "* SUPPLY AND REFERENCE"
-    puts $fh "Vdd vdd 0 $vdd"
     # The first edge loads the straps, so the DAC sees its codes from the start.
     # Every later edge is a sampling edge, and gets flat vertices after its rise. They are
     # breakpoints that hold the step to 1 ps or less across the sampler's clock edge, where a
     # whole 2.5 ps step sent Newton in the StrongARM to NaN at ff.
-    variable flats
-    set points "0 0"
+    set lines [list "Vref sref 0 pwl(0 0"]
     set first 1
     foreach rise $ref_edges {
+        if {!$first} { set rise [loop::off_lattice $rise [lindex $ref_edges 0]] }
         set high [expr {$rise + $edge}]
         set fall [expr {$rise + $period / 2}]
-        append points " [loop::time_text $rise] 0 [loop::time_text $high] $vdd"
+        set points "+ [loop::time_text $rise] 0 [loop::time_text $high] $vdd"
         if {!$first} {
             for {set k 1} {$k <= $flats} {incr k} {
                 append points " [loop::time_text [expr {$high + $k * $step}]] $vdd"
             }
         }
         append points " [loop::time_text $fall] $vdd [loop::time_text [expr {$fall + $edge}]] 0"
+        lappend lines $points
         set first 0
     }
-    puts $fh "Vref sref 0 pwl($points)"
-    # The reference reaches the detector through a kit-device driver. A source behind 200 ohm
-    # left ref with a sub-picosecond time constant, where the ff offset runs stopped.
-    puts $fh "Xref vdd 0 sref ref sairo_drv"
-    puts $fh "Cref ref 0 {cwire}"
-    set rise [expr {[lindex $ref_edges 0] + $release}]
-    puts $fh "Vrst srst 0 pwl(0 0 $rise 0 [expr {$rise + $edge}] $vdd)"
-    puts $fh "Rrst srst rstn 200"
-    puts $fh ""
-    puts $fh "* ANALOG"
-    puts $fh "Xtop [join $top] sairo_top"
-    for {set k 0} {$k < 8} {incr k} {
-        puts $fh "Clane$k lane$k 0 $csample"
-    }
-    puts $fh ""
-    puts $fh "* LOGIC INPUT GATES"
-    # sairo_top has no div port, so the gate on the divider output takes the inner net.
-    foreach {name net} {ref ref bb bb div xtop.div} {
-        puts $fh "Xgate_$name vdd 0 $net gate_$name sairo_drv"
-        puts $fh "Cgate_$name gate_$name 0 {cwire}"
-    }
-    puts $fh ""
-    puts $fh "* PIN DRIVERS"
-    foreach net $pins {
-        puts $fh "Xdrv_$net vdd 0 logic_$net $net sairo_drv"
-        puts $fh "C$net $net 0 {cwire}"
-    }
-    puts $fh ""
-    puts $fh "* LOGIC"
-    # Every XSPICE delay is set here, since each defaults to 1 ns. The logic's outputs move a
-    # flop's clock-to-output after its clock, which also keeps them beyond the largest time
-    # step: at 1 ps the solver met "XSPICE time is behind vtime" at reference edges.
-    # The input delay is kept off the 2.5 ps step grid, and no small multiple of it lies on
-    # the grid. At 5 ps an input event landed within rounding of a reference breakpoint at
-    # ff, where ngspice found no step, and 1 ps comes back to the grid after five delays.
-    puts $fh ".model logic_in adc_bridge(in_low=[expr {$vdd / 2}] in_high=[expr {$vdd / 2}] rise_delay=$input_delay fall_delay=$input_delay)"
-    puts $fh ".model logic_out dac_bridge(out_low=0 out_high=$vdd out_undef=[expr {$vdd / 2}] input_load=1e-15 t_rise=20p t_fall=20p)"
+    lset lines end "[lindex $lines end])"
+    set fh [open [file join $dir reference.inc] w]
+    puts $fh [join $lines \n]
+    close $fh
+
+    set fh [open [file join $dir logic.inc] w]
     puts $fh ".model logic d_cosim(simulation=\"[spice::cosim_library]\" delay=$cosim_delay)"
-    puts $fh "Ain \[[join $ain]\] \[[join $din]\] logic_in"
-    # d_cosim takes its vectors MSB first.
-    puts $fh "Alogic \[[join [lreverse $din]]\] \[[join [lreverse $dout]]\] logic"
-    puts $fh "Aout \[[join $dout]\] \[[join $aout]\] logic_out"
-    foreach net $observed {
-        puts $fh "C$net $net 0 1f"
-    }
-    puts $fh ""
-    puts $fh "* PRESETS"
-    # Every driver input starts low, so each driver starts in that state. From all nodes at
-    # zero the drivers pulsed their outputs, gate_ref clocked the logic at 1 ps, and at ff the
-    # solver failed at the first real clock edge.
-    set ics [list "v(xtop.xdco.vr)=$vr"]
-    if {[dict exists $settings preset]} {
-        foreach {net value} [dict get $settings preset] { lappend ics "v($net)=$value" }
-    }
-    foreach name [concat ref gate_ref gate_bb gate_div [lmap net $pins {string cat drv_ $net}]] {
-        lappend ics "v(x$name.mid)=$vdd"
-    }
-    puts $fh ".ic [join $ics]"
-    puts $fh ""
-    puts $fh ".control"
-    if {$listing} { puts $fh "listing e" }
-    puts $fh "tran $step $tstop 0 $step uic"
-    puts $fh "set wr_singlescale"
-    puts $fh "set wr_vecnames"
-    set probes {v(ref) v(xtop.div) v(xtop.bbq) v(bb) v(lane0) v(xtop.xdco.vr) v(ogear) v(olock) v(div_rst)}
-    foreach net [concat [loop::bits kpen 6] [loop::bits oki 9] [loop::bits oword 7] [loop::bits band 5] [loop::bits ith 14] [loop::bits ibin 3]] {
-        lappend probes v($net)
-    }
-    puts $fh "wrdata loop.dat [join $probes]"
-    puts $fh "rusage trantime"
-    puts $fh "let tend = time\[length(time)-1\]"
-    puts $fh "echo tran_end = \$&tend"
-    puts $fh ".endc"
-    puts $fh ".end"
     close $fh
     return $tstop
 }
@@ -318,20 +213,12 @@ proc loop::bias_vbp {} {
     puts $fh ".endc"
     puts $fh ".end"
     close $fh
-    set log [spice::run $dir bias.sp 0]
+    set log [spice::run $dir [file join $dir bias.sp] 0]
     if {![regexp {v\(vbp\)\s*=\s*([-+0-9.eE]+)} $log -> vbp]} {
         error "loop: the bias operating point gave no vbp"
     }
     if {$vbp <= 0 || $vbp >= $vdd} { error "loop: vbp of $vbp V is outside the supply" }
     return $vbp
-}
-
-# Ring nodes of a running ring, half of them at vr, and the bias, as .ic pairs
-proc loop::preset {vr vbp} {
-    set pairs [list xtop.vbp $vbp]
-    foreach k {0 5 6 7} { lappend pairs xtop.ph$k $vr }
-    foreach k {1 2 3 4} { lappend pairs xtop.ph$k 0 }
-    return $pairs
 }
 
 # Mean output frequency (Hz) at lane 0 over the rising edges after t0
@@ -353,6 +240,7 @@ proc loop::lane_frequency {table vdd t0} {
 # whole count after the settle lies inside it.
 # Returns a dict with integ, lsb (Hz), trials {code frequency ...} and dirs {code folder ...}.
 proc loop::trim {settings target codes} {
+    variable deck
     variable settle
     variable period
     set vdd [spice::env VDD]
@@ -364,9 +252,9 @@ proc loop::trim {settings target codes} {
     set k 0
     foreach code $codes {
         set dir [spice::workdir trim$k]
-        set deck [dict replace $settings integ $code mode 2 ref_edges {10e-12} \
+        set run_settings [dict replace $settings integ $code mode 2 ref_edges {10e-12} \
             tstop [expr {$settle + 1.25 * $period}]]
-        lappend runs [list $dir loop.sp [loop::write_deck $dir $deck]]
+        lappend runs [list $dir $deck [loop::write_deck $dir $run_settings]]
         lappend dirs $code $dir
         incr k
     }

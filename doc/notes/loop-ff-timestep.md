@@ -27,3 +27,13 @@ The deck writer now puts six flat vertices on the reference PWL after every samp
 With the flat vertices the ff lock run went through all 44 reference cycles (191.7 ns, 78269 time points, 35.5 minutes of CPU) with no timestep or XSPICE warning in its log (ff, schematic, loop bench by `signoff sim`, 2026-12-21). The tt run on the same deck took 78257 time points for the same length.
 
 A retry of the loop run at a finer step would double a 36-minute run, so the bench has none. The BBPD offset decks need no rerun, since flat vertices on their reference hold the step at the sampler's clock edge (`bbpd-ff-timestep.md`). The lane samplers are StrongARMs clocked by the ring's phases and get no breakpoints from the reference. At ff a lane sampler stopped the lanes bench at its clock edge and the run went through at 1 ps (`lane-sampler-step.md`).
+
+## A sampling edge on the solver's own time points
+
+The first ff lock run on the plain deck with lane-sampler loads (`tb/loop.sp`, ff, schematic, loop bench by `signoff sim`) stopped at 15.6212 ns with "Timestep too small ... trouble with node vdd#branch", exactly where the first sampling edge of the reference began to rise (15621.25 ps). Nothing else switched there. Lane 0 had risen 45 ps earlier and the divider edge had passed.
+
+We reran the run's own deck, setup and reference outside the bench to 15.75 ns in three forms: as written, with the lane loads taken back to the old 0.3 fF capacitors, and with the lane 0 sampler cut to its clock-input devices. All three stopped at 15.6212 ns (150 to 156 s of CPU each), so the lane loads were not the cause.
+
+The cause is where the solver's time points lie. After each breakpoint of the reference it climbs back to the 2.5 ps largest step in steps of 0.25, 0.5, 1 and 2 ps, and from then on its time points lie 1.25 ps off the grid of that breakpoint. From the strap edge's last breakpoint at 2030 ps to the first sampling edge every step of the run was exactly 2.5 ps, since no event came in between. The first sampling edge, planned from the trim's divider edge and written to 0.01 ps, lay at 15621.25 ps, on one of those time points within rounding, and the solver found no step to it. Later edges follow a logic event each, which moves the time points by an amount that no written edge can meet.
+
+With every sampling edge moved by +0.1 ps or by -1.25 ps, the same deck ran to 16.5 ns with no warning (164 and 162 s of CPU). The deck writer now moves a sampling edge that lies within 0.1 ps of a time point of that lattice (half a step off the strap edge's grid) by 0.1 ps away from it. The start error that the bench plans moves by 0.1 ps at most, and the figures read the edges from the run.

@@ -32,6 +32,8 @@ The edge difference stayed within 4.8 ps of the offset over the last 20 cycles a
 
 The model, started from the same straps, start error and trims (`python3 model/run.py step` on the run's own `agree/model_start.json`, 44 cycles), alternates from cycle 7 on and closes its gear at cycle 12, so the cycle is the transistors' own. In the run's trace from cycle 10 on, a decision that repeated the one before moved the next edge difference by 4.6 to 4.7 ps, and one that changed it by 3.5 to 3.7 ps. The gear's integral step of one LSB a cycle explains about 0.55 ps of that difference at ff, and the rest is not traced. The orbit visits about -4.7, -1.0, +3.5 and 0.0 ps, and the 0 decisions near zero came at edge differences down to -0.47 ps, so the detector's threshold in the loop sat about half a picosecond below the offset of the static search.
 
+The ff lock run on the plain deck with lane-sampler loads (`tb/loop.sp`, 854 devices, `sairo_phbuf` with its 2-fin mirror, loop bench by `signoff sim`) started 35.05 ps early as planned and fell into the same cycle. From cycle 27 to 39 bb repeats 1, 1, 0, 0 with the word between 145 and 147, and the gear stayed on through all 48 cycles (`kp_end` 127), so the bench failed the corner. Every figure of the run was inside its row all the same: lock error 4.49 ps, start error 35.05 ps, spur -62.08 dBc, and 8.39 % and 9.48 % for the behavioural loop and the model over cycles 0 to 9. The ff corner that passed had started 35.5 ps early with 0.3 fF on the lanes, so which side of the cycle a run lands on is decided by small changes, and ff cannot be relied on until the closing rule catches the cycle. The next ff run, with the 8-fin mirror in `sairo_phbuf` and nothing else changed, started 35.34 ps early, ended its gear at cycle 20 and met every row.
+
 Two fixes are open. The gear could close on a period-4 cycle as well (a history with exactly two runs of two), or drop to half the bank after its first change of `bb`, as a spiral closure usually does. Either changes the loop filter, its Python port, the model's kernel and the logic bench together, so it is left for the margins work with this run as its failing case. The sequencer's gear limit of 1023 cycles would end such a gear after about 4 µs, past the lock-time row.
 
 ## Acquisition at tt

@@ -56,3 +56,21 @@ The whole `.ci/run` took 54.3 minutes of wall time and 226 minutes of CPU (user 
 A second whole `.ci/run`, in a fresh clone at 0d2eee2 with the same figures, took 58.1 minutes of wall time and 241 minutes of CPU (user 238.0, system 3.0). Its rows took 50.0 minutes and its faults 5.5, the lock runs 32.7, 32.9 and 32.5 CPU minutes at tt, ss and ff against 30.9, 31.3 and 30.3 in the first, and the loop benches 40.7 to 44.3 minutes of wall time. The same work took about 6 % more CPU in the second run, so a whole run here can vary by a few minutes.
 
 The faults ran side by side. The lock run costs about 38 to 41 s of CPU a reference cycle with 798 devices, and the 14 ns settle before the first judged edge about 2.4 minutes of it, so the run stays about 1 minute over the 30-minute aim at every corner. On a machine 40 % slower it would take about 43 minutes a corner.
+
+## Lane-sampler loads
+
+The loop deck now clocks a whole `sairo_sa` from lane 0 and the sampler's clock-input devices (`lane_clock`) from lanes 1 to 7, where each lane had a 0.3 fF capacitor. That makes 854 BSIM-CMG devices against 798.
+
+We ran copies of the ff lock run's own deck to 6 ns outside the bench, one at a time beside other workers' runs. Every copy took 2447 time points.
+
+| deck | devices | CPU for 6 ns |
+|---|---|---|
+| lane-sampler loads | 854 | 58.9 s, 56.2 s |
+| 0.3 fF on each lane | 798 | 54.6 s |
+| lane-sampler loads, band-search counter taken out of `sairo_div` | 742 | 53.4 s |
+
+The loads cost about 5 % of the run's CPU, in line with their 7 % of the devices, and the same deck run twice differed by 5 %.
+
+In the loop bench (`signoff sim`, one corner at a time) the 48-cycle lock run took 29.50 CPU minutes at ff (with the 2-fin mirror in `sairo_phbuf`) and 20.95 and 21.10 at tt and ss (with the 8-fin one), against 30.3, 30.9 and 31.3 with 798 devices in the whole sign-off run. The tt and ss benches ran while the machine's load average was 1 to 3, and their block measurements and trims also took 40 to 50 % less CPU than at ff. The CPU of a run here thus moves with the machine's load by more than the loads cost, and the lock run's CPU should be compared within one whole run.
+
+The band-search counter (`sairo_fcount`, 112 devices) serves only the band search, which the lock run skips, yet its devices are evaluated at every step. Taking it out saved about 7 % in the copy above. The loop deck can't drop it on its own, because `sairo_div` places it, and a lock-run variant would have to keep its clock-input load on the prescaler output the way `lane_clock` keeps a sampler's.
