@@ -65,22 +65,6 @@ test ports-missing {a subcircuit that the file does not define} -body {
     loop::ports [file join $cases loop_ports.sp] outer
 } -returnCodes error -match glob -result {*defines no subcircuit outer}
 
-test connect-order {nets follow the port order, whatever the dict order} -body {
-    loop::connect {a b c} {c n3 a n1 b n2}
-} -result {n1 n2 n3}
-
-test connect-optional {an optional net for a port that is not there is dropped} -body {
-    list [loop::connect {a b} {a n1 b n2 rst 0} rst] [loop::connect {a rst b} {a n1 b n2 rst 0} rst]
-} -result {{n1 n2} {n1 0 n2}}
-
-test connect-unconnected {a port without a net fails} -body {
-    loop::connect {a b c} {a n1 b n2}
-} -returnCodes error -match glob -result {*no net for port c}
-
-test connect-unknown {a net for a port that is not there fails unless optional} -body {
-    loop::connect {a b} {a n1 b n2 rst 0}
-} -returnCodes error -match glob -result {*has no port rst}
-
 # DEVICE COUNT
 test devices-known {BSIM-CMG instances only, top level and inside subcircuits, any case} -body {
     set fh [open [file join $cases loop_listing.txt]]

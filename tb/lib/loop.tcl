@@ -68,20 +68,6 @@ proc loop::ports {path name} {
     return $ports
 }
 
-# Nets in port order from a dict of port and net. Every port needs a net, and every port
-# named in the dict must exist unless it is listed as optional.
-proc loop::connect {ports nets {optional {}}} {
-    set result {}
-    foreach port $ports {
-        if {![dict exists $nets $port]} { error "loop: no net for port $port" }
-        lappend result [dict get $nets $port]
-    }
-    foreach port [dict keys $nets] {
-        if {$port ni $ports && $port ni $optional} { error "loop: the subcircuit has no port $port" }
-    }
-    return $result
-}
-
 # DECK
 # tb/loop.sp takes the run's values from setup.inc, its reference source from reference.inc
 # and the logic model from logic.inc, all three written into the run folder here.
