@@ -7,6 +7,8 @@ bbpd bench, ideal divider ramps
 .param period=4n
 .param edge=20p
 .param flat=2.5p
+.param ref_shift=1.37p
+.param div_shift=0.83p
 
 * SUPPLY
 Vdd vdd 0 {vdd}
@@ -18,19 +20,23 @@ Vdd vdd 0 {vdd}
 * diverge in the StrongARM, and every shorter retry of ngspice started from the diverged point.
 * The falling edge, which clocks the retiming flop, has the same vertices, because a tt run at
 * 2.5 ps stopped on it in the same way.
+* The falling edges start a little after the half period (ref_shift, div_shift), where no run of
+* equal 2.5 ps steps from another vertex can end. A time point reached by adding steps can land a
+* rounding unit short of a vertex, and ngspice then drops that vertex and every later one of the
+* source as breakpoints (ss_cold, falling edge of the fourth cycle).
 Vref sref 0 pwl(0 0
 + {ref0} 0 {ref0+edge} {vdd} {ref0+edge+1*flat} {vdd} {ref0+edge+2*flat} {vdd} {ref0+edge+3*flat} {vdd}
-+ {ref0+edge+4*flat} {vdd} {ref0+edge+5*flat} {vdd} {ref0+edge+6*flat} {vdd} {ref0+period/2} {vdd} {ref0+period/2+edge} 0
-+ {ref0+period/2+edge+1*flat} 0 {ref0+period/2+edge+2*flat} 0 {ref0+period/2+edge+3*flat} 0 {ref0+period/2+edge+4*flat} 0 {ref0+period/2+edge+5*flat} 0 {ref0+period/2+edge+6*flat} 0
++ {ref0+edge+4*flat} {vdd} {ref0+edge+5*flat} {vdd} {ref0+edge+6*flat} {vdd} {ref0+period/2+ref_shift} {vdd} {ref0+period/2+ref_shift+edge} 0
++ {ref0+period/2+ref_shift+edge+1*flat} 0 {ref0+period/2+ref_shift+edge+2*flat} 0 {ref0+period/2+ref_shift+edge+3*flat} 0 {ref0+period/2+ref_shift+edge+4*flat} 0 {ref0+period/2+ref_shift+edge+5*flat} 0 {ref0+period/2+ref_shift+edge+6*flat} 0
 + {ref1} 0 {ref1+edge} {vdd} {ref1+edge+1*flat} {vdd} {ref1+edge+2*flat} {vdd} {ref1+edge+3*flat} {vdd}
-+ {ref1+edge+4*flat} {vdd} {ref1+edge+5*flat} {vdd} {ref1+edge+6*flat} {vdd} {ref1+period/2} {vdd} {ref1+period/2+edge} 0
-+ {ref1+period/2+edge+1*flat} 0 {ref1+period/2+edge+2*flat} 0 {ref1+period/2+edge+3*flat} 0 {ref1+period/2+edge+4*flat} 0 {ref1+period/2+edge+5*flat} 0 {ref1+period/2+edge+6*flat} 0
++ {ref1+edge+4*flat} {vdd} {ref1+edge+5*flat} {vdd} {ref1+edge+6*flat} {vdd} {ref1+period/2+ref_shift} {vdd} {ref1+period/2+ref_shift+edge} 0
++ {ref1+period/2+ref_shift+edge+1*flat} 0 {ref1+period/2+ref_shift+edge+2*flat} 0 {ref1+period/2+ref_shift+edge+3*flat} 0 {ref1+period/2+ref_shift+edge+4*flat} 0 {ref1+period/2+ref_shift+edge+5*flat} 0 {ref1+period/2+ref_shift+edge+6*flat} 0
 + {ref2} 0 {ref2+edge} {vdd} {ref2+edge+1*flat} {vdd} {ref2+edge+2*flat} {vdd} {ref2+edge+3*flat} {vdd}
-+ {ref2+edge+4*flat} {vdd} {ref2+edge+5*flat} {vdd} {ref2+edge+6*flat} {vdd} {ref2+period/2} {vdd} {ref2+period/2+edge} 0
-+ {ref2+period/2+edge+1*flat} 0 {ref2+period/2+edge+2*flat} 0 {ref2+period/2+edge+3*flat} 0 {ref2+period/2+edge+4*flat} 0 {ref2+period/2+edge+5*flat} 0 {ref2+period/2+edge+6*flat} 0
++ {ref2+edge+4*flat} {vdd} {ref2+edge+5*flat} {vdd} {ref2+edge+6*flat} {vdd} {ref2+period/2+ref_shift} {vdd} {ref2+period/2+ref_shift+edge} 0
++ {ref2+period/2+ref_shift+edge+1*flat} 0 {ref2+period/2+ref_shift+edge+2*flat} 0 {ref2+period/2+ref_shift+edge+3*flat} 0 {ref2+period/2+ref_shift+edge+4*flat} 0 {ref2+period/2+ref_shift+edge+5*flat} 0 {ref2+period/2+ref_shift+edge+6*flat} 0
 + {ref3} 0 {ref3+edge} {vdd} {ref3+edge+1*flat} {vdd} {ref3+edge+2*flat} {vdd} {ref3+edge+3*flat} {vdd}
-+ {ref3+edge+4*flat} {vdd} {ref3+edge+5*flat} {vdd} {ref3+edge+6*flat} {vdd} {ref3+period/2} {vdd} {ref3+period/2+edge} 0
-+ {ref3+period/2+edge+1*flat} 0 {ref3+period/2+edge+2*flat} 0 {ref3+period/2+edge+3*flat} 0 {ref3+period/2+edge+4*flat} 0 {ref3+period/2+edge+5*flat} 0 {ref3+period/2+edge+6*flat} 0)
++ {ref3+edge+4*flat} {vdd} {ref3+edge+5*flat} {vdd} {ref3+edge+6*flat} {vdd} {ref3+period/2+ref_shift} {vdd} {ref3+period/2+ref_shift+edge} 0
++ {ref3+period/2+ref_shift+edge+1*flat} 0 {ref3+period/2+ref_shift+edge+2*flat} 0 {ref3+period/2+ref_shift+edge+3*flat} 0 {ref3+period/2+ref_shift+edge+4*flat} 0 {ref3+period/2+ref_shift+edge+5*flat} 0 {ref3+period/2+ref_shift+edge+6*flat} 0)
 Xref vdd 0 sref ref sairo_drv
 Cref ref 0 {cwire}
 
@@ -50,15 +56,15 @@ Cgate_div gate_div 0 {cwire}
 * DIVIDER
 * Complementary 50 % square waves whose rising edges start at div0 to div3
 Vdiv sdiv 0 pwl(0 0
-+ {div0} 0 {div0+edge} {vdd} {div0+period/2} {vdd} {div0+period/2+edge} 0
-+ {div1} 0 {div1+edge} {vdd} {div1+period/2} {vdd} {div1+period/2+edge} 0
-+ {div2} 0 {div2+edge} {vdd} {div2+period/2} {vdd} {div2+period/2+edge} 0
-+ {div3} 0 {div3+edge} {vdd} {div3+period/2} {vdd} {div3+period/2+edge} 0)
++ {div0} 0 {div0+edge} {vdd} {div0+period/2+div_shift} {vdd} {div0+period/2+div_shift+edge} 0
++ {div1} 0 {div1+edge} {vdd} {div1+period/2+div_shift} {vdd} {div1+period/2+div_shift+edge} 0
++ {div2} 0 {div2+edge} {vdd} {div2+period/2+div_shift} {vdd} {div2+period/2+div_shift+edge} 0
++ {div3} 0 {div3+edge} {vdd} {div3+period/2+div_shift} {vdd} {div3+period/2+div_shift+edge} 0)
 Vdivb sdivb 0 pwl(0 {vdd}
-+ {div0} {vdd} {div0+edge} 0 {div0+period/2} 0 {div0+period/2+edge} {vdd}
-+ {div1} {vdd} {div1+edge} 0 {div1+period/2} 0 {div1+period/2+edge} {vdd}
-+ {div2} {vdd} {div2+edge} 0 {div2+period/2} 0 {div2+period/2+edge} {vdd}
-+ {div3} {vdd} {div3+edge} 0 {div3+period/2} 0 {div3+period/2+edge} {vdd})
++ {div0} {vdd} {div0+edge} 0 {div0+period/2+div_shift} 0 {div0+period/2+div_shift+edge} {vdd}
++ {div1} {vdd} {div1+edge} 0 {div1+period/2+div_shift} 0 {div1+period/2+div_shift+edge} {vdd}
++ {div2} {vdd} {div2+edge} 0 {div2+period/2+div_shift} 0 {div2+period/2+div_shift+edge} {vdd}
++ {div3} {vdd} {div3+edge} 0 {div3+period/2+div_shift} 0 {div3+period/2+div_shift+edge} {vdd})
 Rdiv sdiv div 200
 Rdivb sdivb divb 200
 Cdiv div 0 {cwire}

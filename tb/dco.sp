@@ -35,7 +35,10 @@ xdco vdd_dco 0 vbp band5 band4 band3 band2 band1 band0
 .include lane_loads.sp
 
 * PRESET
-* A cold start begins with the bias disabled and every node of the ring at zero.
+* A cold start begins with the bias disabled and every node of the ring at zero, and an
+* alternating start latched (ph_k = ph_k+4) with vr preset. Both starts skip the operating
+* point (uic), which failed in the latched state at ss, 0.665 V and -40 C, so every node
+* outside the list starts at zero.
 .if (start == 2)
 .ic v(vbp)={vdd} v(xbias.follow)=0 v(xbias.res)=0
 .ic v(xdco.vr)=0 v(ph0)=0 v(ph1)=0 v(ph2)=0 v(ph3)=0 v(ph4)=0 v(ph5)=0 v(ph6)=0 v(ph7)=0
@@ -49,11 +52,29 @@ xdco vdd_dco 0 vbp band5 band4 band3 band2 band1 band0
 .csparam tstop={tstop}
 .csparam tsave={tsave}
 .csparam thalf={tstop/2}
+.csparam skip_op={min(start, 1)}
+.csparam start_kind={start}
 .control
-tran $&step $&tstop $&tsave $&step
+if skip_op
+  tran $&step $&tstop $&tsave $&step uic
+else
+  tran $&step $&tstop $&tsave $&step
+end
 set wr_singlescale
 set wr_vecnames
 wrdata dco.dat v(lane0) v(lane1) v(lane2) v(lane3) v(lane4) v(lane5) v(lane6) v(lane7) v(divck) v(xdco.vr) v(xdco.xring.half_b6) v(bbq)
+* Latched pairs over the first 20 ps, to show the ring left the state by itself
+if start_kind = 1
+  let split0 = abs(v(ph0) - v(ph4))
+  let split1 = abs(v(ph1) - v(ph5))
+  let split2 = abs(v(ph2) - v(ph6))
+  let split3 = abs(v(ph3) - v(ph7))
+  meas tran split0_max max split0 from=0 to=20p
+  meas tran split1_max max split1 from=0 to=20p
+  meas tran split2_max max split2 from=0 to=20p
+  meas tran split3_max max split3 from=0 to=20p
+  echo latched_split = $&split0_max $&split1_max $&split2_max $&split3_max
+end
 let idco = -i(Vdco)
 meas tran idco_avg avg idco from=$&thalf to=$&tstop
 echo idco_avg = $&idco_avg

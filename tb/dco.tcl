@@ -97,8 +97,9 @@ set tasks {}
 foreach kind {alternating cold} {
     lappend tasks [list start [list dco::start $kind [dict get $codes band] [dict get $codes integ]]]
 }
-foreach oscillates [schedule::all $tasks] {
-    if {!$oscillates} { incr fails }
+foreach start [schedule::all $tasks] {
+    if {![dict get $start oscillates]} { incr fails }
+    if {[dict exists $start split]} { set split [dict get $start split] }
 }
 
 # TUNING TABLE
@@ -122,6 +123,7 @@ puts [format "int_lsb_mhz = %.4f" [expr {$int_lsb / 1e6}]]
 puts [format "int_range_mhz = %.2f" [expr {$int_range / 1e6}]]
 puts [format "band_step_mhz = %.2f" [expr {$band_step / 1e6}]]
 puts [format "cold_start_fails = %d" $fails]
+puts [format "latched_split_mv = %.1f" [expr {$split * 1e3}]]
 puts [format "p_switch_ps = %.1f" [expr {[dict get $kp switch_s] * 1e12}]]
 puts [format "vr_4ghz_v = %.4f" [dict get $kp vr]]
 puts [format "ring_4ghz_ma = %.3f" [expr {[dict get $kp idco] * 1e3}]]

@@ -8,6 +8,11 @@ if {$run ni {count low reset}} { error "div: unknown run '$run', use count, low 
 set started [clock seconds]
 # Count runs side by side, each ngspice on one thread
 set parallel 5
+# A shared machine can hold the bench to fewer ngspice at once
+if {[info exists ::env(DIV_PARALLEL)]} {
+    set parallel $::env(DIV_PARALLEL)
+    if {![string is integer -strict $parallel] || $parallel < 1} { error "div: DIV_PARALLEL '$parallel' is not a count" }
+}
 
 # RING SWING
 set freqs [dict get {count {4.4} low {3.0 4.4} reset {4.0}} $run]
@@ -115,8 +120,9 @@ if {$run eq "count"} {
         # FCOUNT
         set result [div::fcount_result [lindex $jobs end 0] 4.4]
         puts stderr "fcount at 4.4 GHz, [dict get [lindex $runs end] steps] steps a cycle:\
-            [dict get $result first] before the clear, [dict get $result cleared] after it,\
-            [dict get $result count] after the window, [dict get $result expected] expected"
+            first count [dict get $result first] ([dict get $result first_expected] expected),\
+            [dict get $result cleared] after the clear,\
+            [dict get $result count] after the window ([dict get $result expected] expected)"
         puts "fcount_errors = [dict get $result errors]"
     }
 }

@@ -2,8 +2,9 @@ fcount bench
 .include setup.inc
 .include ../ip/sairo_div.sp
 
-* Run values from setup.inc: freq (Hz), vlo and vhi (ring swing, V), first_fall, clear_on,
-* clear_off, en_rise and en_fall (source edges of en and clr, s), tstop and tmax (largest step, s).
+* Run values from setup.inc: freq (Hz), vlo and vhi (ring swing, V), start_clear_off, first_rise,
+* first_fall, clear_on, clear_off, en_rise and en_fall (source edges of en and clr, s), tstop and
+* tmax (largest step, s).
 .param period={1/freq}
 .param edge=25p
 
@@ -29,12 +30,14 @@ Rm0 sm0 m0 200
 Vsw ssw 0 0
 Rsw ssw sw 200
 
-* COUNT, CLEAR, WINDOW
+* CLEAR, FIRST COUNT, CLEAR, WINDOW
+* The counter has no reset, so clr is held from the start as the sequencer holds fc_clr.
 * en and clr change at falling input crossings, away from the rising ones that move q.
-Ven sen 0 pwl(0 {vdd} {first_fall} {vdd} {first_fall+edge} 0
+Ven sen 0 pwl(0 0 {first_rise} 0 {first_rise+edge} {vdd} {first_fall} {vdd} {first_fall+edge} 0
 + {en_rise} 0 {en_rise+edge} {vdd} {en_fall} {vdd} {en_fall+edge} 0)
 Ren sen en 200
-Vclr sclr 0 pwl(0 0 {clear_on} 0 {clear_on+edge} {vdd} {clear_off} {vdd} {clear_off+edge} 0)
+Vclr sclr 0 pwl(0 {vdd} {start_clear_off} {vdd} {start_clear_off+edge} 0
++ {clear_on} 0 {clear_on+edge} {vdd} {clear_off} {vdd} {clear_off+edge} 0)
 Rclr sclr clr 200
 
 * RESET LOW THROUGH TWO KIT INVERTERS

@@ -279,6 +279,25 @@ test deck-no-stop {settings without tstop fail} -body {
     dco::deck [file join $scratch deck] {band 24}
 } -returnCodes error -result {dco deck: no tstop}
 
+# LATCHED START
+
+test latched-split {largest pair difference, wherever it lies} -body {
+    list [dco::latched_split "x\nlatched_split = 0.002 0.031 0.0005 0.004\ntran_end = 4e-9"] \
+        [dco::latched_split "latched_split = 0.031 0.002 0.004 0.0005"]
+} -result {0.031 0.031}
+
+test latched-split-missing {a log without the line fails} -body {
+    dco::latched_split "idco_avg = 9.5e-03\ntran_end = 4e-9"
+} -returnCodes error -result {no latched_split of four pairs in the ngspice log}
+
+test latched-split-garbled {a pair that is not a number fails} -body {
+    dco::latched_split "latched_split = 0.002 nan 0.0005 0.004"
+} -returnCodes error -result {latched_split '0.002 nan 0.0005 0.004' is not four numbers}
+
+test latched-split-short {three pairs fail} -body {
+    dco::latched_split "latched_split = 0.002 0.0005 0.004"
+} -returnCodes error -result {no latched_split of four pairs in the ngspice log}
+
 # RETRY
 # stderr is caught while a run is faked, so that its notice can be read.
 namespace eval caught { variable text "" }

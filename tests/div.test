@@ -101,6 +101,60 @@ test fcount-5 {read before the first sample} -body {
     div::read_count $table 0.7 0.5e-9
 } -returnCodes error -result {div: no sample before 0.5e-9 s}
 
+# The synthetic fcount run has q high from k + 0.25 to k + 0.75 ns, a first count from 1 to
+# 4 ns and a window from 7 to 10 ns, so three q falls in each. A lambda of t gives the ten bits.
+set fcount_events {first_rise 1e-9 first_fall 4e-9 clear_on 5e-9 clear_off 6e-9 \
+    en_rise 7e-9 en_fall 10e-9 tstop 11e-9}
+proc fcount_table {count} {
+    set table [dict create time {} v(xdiv.q) {}]
+    for {set k 0} {$k < 10} {incr k} { dict set table v(cnt$k) {} }
+    for {set i 0} {$i <= 220} {incr i} {
+        set t [expr {$i * 0.05e-9}]
+        dict lappend table time $t
+        set phase [expr {fmod($t * 1e9, 1.0)}]
+        dict lappend table v(xdiv.q) [expr {$phase > 0.25 && $phase < 0.75 ? 0.7 : 0.0}]
+        set value [apply $count $t]
+        for {set k 0} {$k < 10} {incr k} { dict lappend table v(cnt$k) [expr {($value >> $k) & 1 ? 0.7 : 0.0}] }
+    }
+    return $table
+}
+set fcount_good {t { expr {$t < 4.05e-9 ? 1023 : $t < 5.05e-9 ? 3 : $t < 7.5e-9 ? 0 : $t < 10.05e-9 ? 2 : 3} }}
+
+test fcount-6 {first count, clear and window counted right} -body {
+    set result [div::fcount_errors [fcount_table $fcount_good] 0.7 $fcount_events 3]
+    list [dict get $result errors] [dict get $result first] [dict get $result first_expected] \
+        [dict get $result cleared] [dict get $result count] [dict get $result expected]
+} -result {0 3 3 0 3 3}
+
+test fcount-7 {a bit left by the clear and a wrong first count add up} -body {
+    set count {t { expr {$t < 5.05e-9 ? 7 : $t < 7.5e-9 ? 2 : 3} }}
+    dict get [div::fcount_errors [fcount_table $count] 0.7 $fcount_events 3] errors
+} -result 2
+
+test fcount-8 {a first count that reads zero leaves the clear untested} -body {
+    set count {t { expr {$t < 7.5e-9 ? 0 : 3} }}
+    div::fcount_errors [fcount_table $count] 0.7 $fcount_events 3
+} -returnCodes error -result {fcount: nothing counted before the clear, so the clear is not tested}
+
+test fcount-9 {a window far from the given one fails} -body {
+    div::fcount_errors [fcount_table $fcount_good] 0.7 $fcount_events 27
+} -returnCodes error -result {fcount: q gives 3 cycles for a window of 27}
+
+test fcount-10 {fewest wrong bits over the accepted counts, in both orders} -body {
+    list [div::fewest_errors 12 {13 15}] [div::fewest_errors 12 {15 13}] [div::fewest_errors 12 {3 15}]
+} -result {1 1 2}
+
+test fcount-11 {clr is held from the start, and every count follows a clear} -body {
+    set times [div::fcount_times 4.4 27]
+    set order {start_clear_off first_rise first_fall clear_on clear_off en_rise en_fall tstop}
+    set rising 1
+    foreach a [lrange $order 0 end-1] b [lrange $order 1 end] {
+        if {[dict get $times $a] >= [dict get $times $b]} { set rising 0 }
+    }
+    list $rising [expr {round(([dict get $times en_fall] - [dict get $times en_rise]) * 2.2e9)}] \
+        [expr {round(([dict get $times first_fall] - [dict get $times first_rise]) * 2.2e9)}]
+} -result {1 27 3}
+
 test modulus-1 {m and sw for N} -body {
     list [div::modulus 13] [div::modulus 16]
 } -result {{m3 0 m2 1 m1 1 m0 0 sw 1} {m3 1 m2 0 m1 0 m0 0 sw 0}}

@@ -9,6 +9,7 @@ namespace eval bbpd {
     variable edge 20e-12             ;# reference edge, as in the decks
     # largest time step, as in the loop run; 1 ps moved the offset by 0.1 ps at tt
     variable step 2.5e-12
+    variable retry_step 1e-12        ;# largest step of a run that stopped on its step
     # counter: div and divb from sairo_counter at M = 8; ramps: ideal complementary ramps
     variable drive counter
     variable counter_clock 500e-12   ;# as in tb/bbpd_counter.sp
@@ -25,8 +26,10 @@ namespace eval bbpd {
 
 # One reference cycle for each skew (ps, divider edge minus reference edge, positive when
 # the divider lags). Writes the run's setup and returns the deck and its stop time.
-proc bbpd::write_deck {dir skews} {
+proc bbpd::write_deck {dir skews {tmax ""}} {
     variable drive
+    variable step
+    if {$tmax eq ""} { set tmax $step }
     if {[llength $skews] != 4} { error "bbpd: [llength $skews] skews, the decks hold 4 cycles" }
     foreach skew $skews {
         if {![string is double -strict $skew] || abs($skew) > 1000} {
@@ -34,19 +37,18 @@ proc bbpd::write_deck {dir skews} {
         }
     }
     switch -- $drive {
-        counter { return [bbpd::counter_setup $dir $skews] }
-        ramps { return [bbpd::ramp_setup $dir $skews] }
+        counter { return [bbpd::counter_setup $dir $skews $tmax] }
+        ramps { return [bbpd::ramp_setup $dir $skews $tmax] }
         default { error "bbpd: unknown drive '$drive'" }
     }
 }
 
 # The divider is a 50 % square wave whose rising edge moves with the skew. Edges are written
 # as the 0-100 % points, with the crossing half an edge later.
-proc bbpd::ramp_setup {dir skews} {
+proc bbpd::ramp_setup {dir skews tmax} {
     variable root
     variable period
     variable first
-    variable step
     set params {}
     set k 0
     foreach skew $skews {
@@ -55,16 +57,15 @@ proc bbpd::ramp_setup {dir skews} {
         incr k
     }
     set tstop [expr {$first + [llength $skews] * $period}]
-    spice::setup $dir [concat $params [list tstop $tstop tmax $step]]
+    spice::setup $dir [concat $params [list tstop $tstop tmax $tmax]]
     return [list [file join $root tb bbpd_ramps.sp] $tstop]
 }
 
 # The counter of the loop gives div and divb. Each reference edge is placed against the
 # divider edge that the pre-run found, and the skew is then measured at the pins.
-proc bbpd::counter_setup {dir skews} {
+proc bbpd::counter_setup {dir skews tmax} {
     variable root
     variable period
-    variable step
     set first [bbpd::counter_edge]
     set params {}
     set k 0
@@ -73,7 +74,7 @@ proc bbpd::counter_setup {dir skews} {
         incr k
     }
     set tstop [expr {$first + ([llength $skews] - 1) * $period + 2.3e-9}]
-    spice::setup $dir [concat $params [list tstop $tstop tmax $step]]
+    spice::setup $dir [concat $params [list tstop $tstop tmax $tmax]]
     return [list [file join $root tb bbpd_counter.sp] $tstop]
 }
 
@@ -178,12 +179,34 @@ proc bbpd::index_before {times t} {
 }
 
 # RUN
+# A run that stops on its time step is run once more at retry_step. The stop is reported in
+# words of our own, because signoff reads ngspice's message as a failed bench.
 proc bbpd::run {name skews} {
+    variable step
+    variable retry_step
     set dir [spice::workdir bbpd_$name]
     lassign [bbpd::write_deck $dir $skews] deck tstop
-    spice::run $dir $deck $tstop
+    if {[catch {spice::run $dir $deck $tstop} message options]} {
+        if {![bbpd::step_stop $message]} { return -options $options $message }
+        puts stderr [format "bbpd run %s: ended early at a %.1f ps largest step, running it again at %.1f ps" \
+            $name [expr {$step * 1e12}] [expr {$retry_step * 1e12}]]
+        set dir [spice::workdir bbpd_${name}_retry]
+        lassign [bbpd::write_deck $dir $skews $retry_step] deck tstop
+        if {[catch {spice::run $dir $deck $tstop} message options]} {
+            if {[bbpd::step_stop $message]} {
+                error [format "bbpd run %s: the retry at %.1f ps ended early as well, see %s" \
+                    $name [expr {$retry_step * 1e12}] $dir]
+            }
+            return -options $options $message
+        }
+    }
     set table [spice::read_table [file join $dir bbpd.dat]]
     return [bbpd::analyse $table [spice::env VDD] [llength $skews]]
+}
+
+# 1 when a failure of spice::run is a transient that ended early
+proc bbpd::step_stop {message} {
+    return [regexp -nocase {timestep too small|stopped at [-+0-9.eE]+ s of} $message]
 }
 
 # OFFSET

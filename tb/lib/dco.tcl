@@ -112,7 +112,26 @@ proc dco::simulate {name settings} {
     dco::count [file join $dir dco.log]
     set table [spice::read_table [file join $dir dco.dat]]
     dict set table idco [spice::value $text idco_avg]
+    if {[dict exists $settings start] && [dict get $settings start] eq "alternating"} {
+        dict set table split [dco::latched_split $text]
+    }
     return $table
+}
+
+# Largest difference of a latched pair (ph_k, ph_k+4) over the first 20 ps, from the deck's
+# latched_split line (V)
+proc dco::latched_split {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*latched_split\s*=(.*)$} $line -> values]} { set found [string trim $values] }
+    }
+    if {[llength $found] != 4} { error "no latched_split of four pairs in the ngspice log" }
+    foreach v $found {
+        if {![regexp {^[-+0-9.eE]+$} $v] || ![string is double -strict $v]} {
+            error "latched_split '$found' is not four numbers"
+        }
+    }
+    return [tcl::mathfunc::max {*}$found]
 }
 
 # Adds a finished run to the count and its CPU to the total
@@ -549,8 +568,9 @@ proc dco::kp_unit_ppm {band integ} {
 }
 
 # COLD START
-# Returns 1 when the DCO oscillates after starting from kind alternating (ph_k = ph_(k+4), vr
-# preset) or cold (vr at zero with the bias disabled, enabled at 0.5 ns).
+# Starts the DCO from kind alternating (ph_k = ph_k+4, vr preset) or cold (vr at zero with the
+# bias disabled, enabled at 0.5 ns). Returns oscillates (1 or 0) and, for the alternating
+# start, split, the largest difference of a latched pair over the first 20 ps (V).
 proc dco::start {kind band integ} {
     variable offset
     set vdd [spice::env VDD]
@@ -569,5 +589,7 @@ proc dco::start {kind band integ} {
     dict set settings integ $integ
     set tstop [dict get $settings tstop]
     set table [dco::simulate "start_$kind" $settings]
-    return [dco::oscillates $table [expr {$vdd / 2.0}] [expr {$tstop - 1.5e-9}] $tstop]
+    set result [dict create oscillates [dco::oscillates $table [expr {$vdd / 2.0}] [expr {$tstop - 1.5e-9}] $tstop]]
+    if {[dict exists $table split]} { dict set result split [dict get $table split] }
+    return $result
 }

@@ -653,19 +653,23 @@ proc div::latest {edges t} {
     return $found
 }
 
-# Event times of the fcount run: a first count, clear, en high for window prescaler cycles,
-# and hold for four cycles. en and clr change at input falling crossings, away from the
+# Event times of the fcount run. As the sequencer does, clr is held from the start and every
+# count follows a clear: a first count of three prescaler cycles, clear, en high for window
+# cycles, and hold for four cycles. en and clr change at input falling crossings, away from the
 # rising ones that move q.
 proc div::fcount_times {freq_ghz window} {
     variable edge
     set period [expr {1e-9 / $freq_ghz}]
     set cycle [expr {2 * $period}]
-    set first_fall [expr {$period * 3.0 / 4.0 + $edge / 2.0 + 6 * $cycle}]
+    set start_clear_off [expr {$period * 3.0 / 4.0 + $edge / 2.0 + 2 * $cycle}]
+    set first_rise [expr {$start_clear_off + $cycle}]
+    set first_fall [expr {$first_rise + 3 * $cycle}]
     set clear_on [expr {$first_fall + $cycle}]
     set clear_off [expr {$clear_on + 2 * $cycle}]
     set en_rise [expr {$clear_off + $cycle}]
     set en_fall [expr {$en_rise + $window * $cycle}]
-    return [dict create first_fall $first_fall clear_on $clear_on clear_off $clear_off \
+    return [dict create start_clear_off $start_clear_off first_rise $first_rise \
+        first_fall $first_fall clear_on $clear_on clear_off $clear_off \
         en_rise $en_rise en_fall $en_fall tstop [expr {$en_fall + 4 * $cycle}]]
 }
 
@@ -674,13 +678,15 @@ proc div::fcount_setup {dir freq_ghz swing window steps} {
     set period [expr {1e-9 / $freq_ghz}]
     set times [div::fcount_times $freq_ghz $window]
     set params [concat [list freq [expr {$freq_ghz * 1e9}]] [div::levels $swing]]
-    foreach key {first_fall clear_on clear_off en_rise en_fall tstop} { lappend params $key [dict get $times $key] }
+    foreach key {start_clear_off first_rise first_fall clear_on clear_off en_rise en_fall tstop} {
+        lappend params $key [dict get $times $key]
+    }
     spice::setup $dir [concat $params [list tmax [expr {$period / $steps}]]]
     return [dict get $times tstop]
 }
 
-# A first count is cleared, then the window is counted and read. The result holds the wrong
-# bits after clear and after the window.
+# A first count from the starting clear is read, cleared, and the window is counted and read.
+# The result holds the wrong bits of both counts and after the clear.
 proc div::fcount_job {name freq_ghz swing {window 27}} {
     variable root
     set dir [spice::workdir div_$name]
@@ -689,13 +695,7 @@ proc div::fcount_job {name freq_ghz swing {window 27}} {
 
 proc div::fcount_result {dir freq_ghz {window 27}} {
     set table [spice::read_table [file join $dir fcount.dat]]
-    set times [div::fcount_times $freq_ghz $window]
-    lassign [div::read_count $table [spice::env VDD] [dict get $times clear_on]] first
-    if {$first == 0} { error "fcount: nothing counted before the clear, so the clear is not tested" }
-    set result [div::fcount_errors $table [spice::env VDD] [dict get $times clear_off] \
-        [dict get $times en_rise] [dict get $times en_fall] [dict get $times tstop] $window]
-    dict set result first $first
-    return $result
+    return [div::fcount_errors $table [spice::env VDD] [div::fcount_times $freq_ghz $window] $window]
 }
 
 proc div::fcount_run {name freq_ghz swing {window 27}} {
@@ -704,21 +704,37 @@ proc div::fcount_run {name freq_ghz swing {window 27}} {
     return [div::fcount_result $dir $freq_ghz $window]
 }
 
-# Wrong bits at the end of clear and at the end of the run, against the count of q
-proc div::fcount_errors {table vdd clear_off en_rise en_fall tstop window {guard 50e-12}} {
-    set times [dict get $table time]
+# Wrong bits of the first count, at the end of clear and at the end of the run, against the
+# counts of q
+proc div::fcount_errors {table vdd times window {guard 50e-12}} {
     set half [expr {$vdd / 2.0}]
-    set q_rises [measure::crossings $times [dict get $table v(xdiv.q)] $half rise]
-    set q_falls [measure::crossings $times [dict get $table v(xdiv.q)] $half fall]
-    set accepted [div::expected_counts $q_rises $q_falls $en_rise $en_fall $guard]
+    set q_rises [measure::crossings [dict get $table time] [dict get $table v(xdiv.q)] $half rise]
+    set q_falls [measure::crossings [dict get $table time] [dict get $table v(xdiv.q)] $half fall]
+
+    # first count
+    set first_accepted [div::expected_counts $q_rises $q_falls \
+        [dict get $times first_rise] [dict get $times first_fall] $guard]
+    lassign [div::read_count $table $vdd [dict get $times clear_on]] first undefined_first
+    if {$first == 0} { error "fcount: nothing counted before the clear, so the clear is not tested" }
+    set first_wrong [div::fewest_errors $first $first_accepted]
+
+    # window
+    set accepted [div::expected_counts $q_rises $q_falls \
+        [dict get $times en_rise] [dict get $times en_fall] $guard]
     if {abs([lindex $accepted 0] - $window) > 1} {
         error "fcount: q gives [lindex $accepted 0] cycles for a window of $window"
     }
-    lassign [div::read_count $table $vdd $clear_off] cleared undefined_clear
-    lassign [div::read_count $table $vdd $tstop] value undefined_end
+    lassign [div::read_count $table $vdd [dict get $times clear_off]] cleared undefined_clear
+    lassign [div::read_count $table $vdd [dict get $times tstop]] value undefined_end
+
+    set errors [expr {$first_wrong + $undefined_first + [div::bit_errors $cleared 0] \
+        + $undefined_clear + $undefined_end + [div::fewest_errors $value $accepted]}]
+    return [dict create errors $errors first $first first_expected $first_accepted \
+        cleared $cleared count $value expected $accepted]
+}
+
+proc div::fewest_errors {value accepted} {
     set wrong {}
     foreach expected $accepted { lappend wrong [div::bit_errors $value $expected] }
-    set errors [expr {[div::bit_errors $cleared 0] + $undefined_clear + $undefined_end \
-        + [tcl::mathfunc::min {*}$wrong]}]
-    return [dict create errors $errors count $value expected $accepted cleared $cleared]
+    return [tcl::mathfunc::min {*}$wrong]
 }

@@ -8,7 +8,7 @@ The stop is the one that ends the ff loop run. Newton diverges in the StrongARM 
 
 ## Fix
 
-The reference PWL now has six vertices at the high level, 2.5 ps apart, over the 15 ps after each rising edge ends. They are breakpoints, so the step stays at 1 ps or less while the sampler's clock edge passes. The falling edge, which clocks only the retiming flop, has none. The rerun at 1 ps is gone, and a run that stops now fails the measurement.
+The reference PWL now has six vertices at the high level, 2.5 ps apart, over the 15 ps after each rising edge ends. They are breakpoints, so the step stays at 1 ps or less while the sampler's clock edge passes. The falling edge, which clocks only the retiming flop, has none. The rerun at 1 ps was removed then. It has since come back as a fallback with a notice of the bench's own, after a stop at the `ss_cold` crossing (see the note on the reference vertex lost to rounding).
 
 ## Runs
 

@@ -26,7 +26,7 @@ A run ends in one of four states:
 
 A run that `signoff sim` failed for a reason of its own is marked error, and a run without a record is listed as not run. Neither occurred in these runs.
 
-The dco, div and divlow entries of `signoff/sairo.toml` do not list every cell that their decks place (the prescaler in the DCO deck, and the ring, DAC, bias and sampler in the divider's ring deck). The dco bench first stopped at once at every crossing with "unknown subckt" on the prescaler, and the divider's ring deck places the same kind of unlisted cells. We ran them with `make crossings CROSS_CONFIG=build/crossings/crossings.toml`, a copy of the crossing configuration that includes a copy of `signoff/sairo.toml` with those cells added, as the dco and div benches' own runs did. Once the entries list those cells, `make crossings` needs no such copy. The CSV names the configuration of every run.
+When the crossings were first run, the dco, div and divlow entries of `signoff/sairo.toml` did not list every cell that their decks place (the prescaler in the DCO deck, and the ring, DAC, bias and sampler in the divider's ring deck). The dco bench first stopped at once at every crossing with "unknown subckt" on the prescaler, and the divider's ring deck places the same kind of unlisted cells. We ran them with `make crossings CROSS_CONFIG=build/crossings/crossings.toml`, a copy of the crossing configuration that includes a copy of `signoff/sairo.toml` with those cells added, as the dco and div benches' own runs did. The entries list those cells now, and the bbpd, dco and divlow runs of the table, made after the three stops were mended (see below), used `tb/crossings.toml` itself. The CSV names the configuration of every run.
 
 ## Results
 
@@ -35,14 +35,14 @@ All figures come from the schematic (transistors, BSIM-CMG through OSDI in ngspi
 | Bench | Crossing | State | Row figures | CPU (s) | Wall (s) |
 |---|---|---|---|---|---|
 | bias | all four | ran | no row | 44 to 46 | 47 to 51 |
-| bbpd | `ss_cold` | stopped | no row | 15 | 17 |
-| bbpd | `ff_hot_low` | ran | no row | 232 | 252 |
-| bbpd | `ss_passives_low` | ran | no row | 232 | 253 |
-| bbpd | `ff_passives_high` | ran | no row | 213 | 217 |
-| dco | `ss_cold` | stopped | not printed | 411 | 279 |
-| dco | `ff_hot_low` | pass | 2.280 GHz, 5.393 GHz, 122.7 % | 397 | 269 |
-| dco | `ss_passives_low` | pass | 2.665 GHz, 5.381 GHz, 108.4 % | 471 | 319 |
-| dco | `ff_passives_high` | pass | 1.783 GHz, 4.987 GHz, 122.9 % | 469 | 319 |
+| bbpd | `ss_cold` | ran | no row | 188 | 192 |
+| bbpd | `ff_hot_low` | ran | no row | 178 | 182 |
+| bbpd | `ss_passives_low` | ran | no row | 179 | 183 |
+| bbpd | `ff_passives_high` | ran | no row | 168 | 171 |
+| dco | `ss_cold` | pass | 2.239 GHz, 5.842 GHz, 122.8 % | 397 | 278 |
+| dco | `ff_hot_low` | pass | 2.280 GHz, 5.393 GHz, 122.7 % | 360 | 246 |
+| dco | `ss_passives_low` | pass | 2.665 GHz, 5.381 GHz, 108.4 % | 424 | 287 |
+| dco | `ff_passives_high` | pass | 1.783 GHz, 4.987 GHz, 122.9 % | 415 | 277 |
 | phases | `ss_cold` | pass | 1.083 ps | 326 | 109 |
 | phases | `ff_hot_low` | pass | 1.168 ps | 344 | 113 |
 | phases | `ss_passives_low` | pass | 1.058 ps | 354 | 116 |
@@ -51,12 +51,14 @@ All figures come from the schematic (transistors, BSIM-CMG through OSDI in ngspi
 | div | `ff_hot_low` | pass | 0 miscounts | 194 | 62 |
 | div | `ss_passives_low` | pass | 0 miscounts | 184 | 62 |
 | div | `ff_passives_high` | pass | 0 miscounts | 197 | 66 |
-| divlow | `ss_cold` | ran | no row | 224 | 89 |
-| divlow | `ff_hot_low` | stopped | no row | 222 | 86 |
-| divlow | `ss_passives_low` | ran | no row | 227 | 87 |
-| divlow | `ff_passives_high` | ran | no row | 229 | 89 |
+| divlow | `ss_cold` | ran | no row | 217 | 122 |
+| divlow | `ff_hot_low` | ran | no row | 205 | 116 |
+| divlow | `ss_passives_low` | ran | no row | 215 | 119 |
+| divlow | `ff_passives_high` | ran | no row | 214 | 120 |
 
 The dco rows are the lowest band (`f_low_ghz`, at most 3.0 GHz), the highest band (`f_high_ghz`, at least 4.0 GHz) and the overlap (`overlap_pct`, at least 25 %). The phase spacing row is at most 3.0 ps and the divider row at most 0 miscounts. Every figure of every run is in `doc/crossings.csv`.
+
+The bbpd, dco and divlow rows come from the mended benches, run again at all four crossings, and the bias, phases and div rows from the first round. At the crossings where they had run through before, the dco rows and the bbpd and divlow figures did not change, except the bbpd ramp offset at `ff_passives_high` (see below). The divlow runs held the bench to two ngspice at once, so their wall time is longer than in the first round.
 
 ### Bias
 
@@ -64,7 +66,7 @@ The bias settles at every crossing. Start-up is slowest at `ss_cold` (1.68 ns ag
 
 ### DCO and temperature inversion
 
-Slow and cold is not slower than slow. At `ss_cold` the highest band reaches 5.842 GHz against 4.957 GHz at ss, and 4 GHz falls at band 23. Only at the bottom of the range, where `vr` is 0.35 V, does the cold ring run no faster than at ss (2.239 GHz against 2.225 GHz at band 0). The `ss_cold` figures are from the bench's band log, printed before it stopped, and the ss figures from the dco bench's own ss run with the 8-fin buffers. The passives matter more than the crossing of process and temperature. With `Rref` 15 % low the bias current rises and the lowest band moves up to 2.665 GHz at `ss_passives_low`, which leaves 0.33 GHz to the 3.0 GHz row. With `Rref` 15 % high it falls to 1.783 GHz at `ff_passives_high`.
+Slow and cold is not slower than slow. At `ss_cold` the highest band reaches 5.842 GHz against 4.957 GHz at ss, and 4 GHz falls at band 23. Only at the bottom of the range, where `vr` is 0.35 V, does the cold ring run no faster than at ss (2.239 GHz against 2.225 GHz at band 0). The ss figures are from the dco bench's own ss run with the 8-fin buffers. The passives matter more than the crossing of process and temperature. With `Rref` 15 % low the bias current rises and the lowest band moves up to 2.665 GHz at `ss_passives_low`, which leaves 0.33 GHz to the 3.0 GHz row. With `Rref` 15 % high it falls to 1.783 GHz at `ff_passives_high`.
 
 ### Phases
 
@@ -72,31 +74,30 @@ The worst spacing error over the ten seeds stays between 1.06 and 1.17 ps at eve
 
 ### Divider
 
-The divider counts N = 12 to 16 at 4.4 GHz without a miss at every crossing, with a duty cycle of 50.2 to 50.3 % and a delay of 43.3 ps (`ff_passives_high`) to 66.1 ps (`ss_passives_low`). At 3.0 GHz the divlow bench found no miscount at any crossing, and the ripple counter counted its window without a wrong bit at the three crossings where the bench ran through.
+The divider counts N = 12 to 16 at 4.4 GHz without a miss at every crossing, with a duty cycle of 50.2 to 50.3 % and a delay of 43.3 ps (`ff_passives_high`) to 66.1 ps (`ss_passives_low`). At 3.0 GHz the divlow bench found no miscount at any crossing, and the ripple counter counted its window without a wrong bit at every crossing.
 
-## Failures
+## Stops and their fixes
+
+Three benches first stopped at a crossing. Each is mended, and its case is kept in the table above.
 
 ### Ripple counter check at ff_hot_low
 
-The divlow bench stops at `ff_hot_low` with "fcount: nothing counted before the clear, so the clear is not tested" (run `build/signoff/crossings-divlow-ff_hot_low`). The counter has no reset, and at this crossing its bits came out of power-up as ones (some at 0.39 to 0.54 V). The bench's first `en` falls at 2.92 ns while `q` is high, at every crossing, so the gated bit-0 clock falls and counts one more edge. Just before that edge the ten bits read 1023, and the carry then rippled through all ten bits from 2.97 to 3.36 ns and left 0 at the clear. The block counted, and the check mistook a wrap to exactly zero for no count. The 3.0 GHz counts of the same run had no miscount. A first count taken from a known state, or a check that looks for bit changes before the clear, would mend the bench.
+The divlow bench stopped at `ff_hot_low` with "fcount: nothing counted before the clear, so the clear is not tested". The counter has no reset, and at this crossing its bits came out of power-up as ones (some at 0.39 to 0.54 V). The bench's first `en` fell at 2.92 ns while `q` was high, so the gated bit-0 clock fell and counted one more edge. Just before that edge the ten bits read 1023, and the carry rippled through all ten bits from 2.97 to 3.36 ns and left 0 at the clear. The block counted, and the check mistook a wrap to exactly zero for no count.
+
+The fcount run now does what the sequencer does with `fc_clr`. It holds `clr` from the start, counts three prescaler cycles, reads that count against the cycles of `q`, clears and counts the window. The run at `ff_hot_low` (`build/signoff/crossings-divlow-ff_hot_low`) read 4 of 4 in the first count, 0 after the clear and 28 of 28 after the window, with no miscount at 3.0 GHz, and the tt run (`build/signoff/mend-divlow-tt`) and the other three crossings read the same. The note on the divider at 3.0 GHz has the details.
 
 ### Detector at ss_cold
 
-The bbpd bench stops at `ss_cold` in its ideal-ramp offset search. Pass 2 ends with "Timestep too small; time = 1.45e-08, timestep = 3.125e-24: trouble with node vref#branch", at the start of the reference's falling edge in the fourth cycle, and no figure is printed (run `build/signoff/crossings-bbpd-ss_cold`). The deck form matters. With the decks written by the Tcl before the plain decks, the whole bench ran at `ss_cold` (offset 1.14 ps, hysteresis 0.00 ps, reference to `bbq` 65.2 ps) and the same stop came at `ss_passives_low` instead. The plain decks without vertices after the falling edge stopped at ss, `ss_cold`, `ff_hot_low` and `ss_passives_low`. With those vertices, the decks run at every crossing but `ss_cold`.
+The bbpd bench stopped at `ss_cold` in pass 2 of its ideal-ramp offset search with "Timestep too small; time = 1.45e-08, timestep = 3.125e-24: trouble with node vref#branch", at the start of the falling reference edge of the fourth cycle. The flat vertices after each reference edge are 2.5 ps apart, the same as the largest step, and every later vertex of the reference lay a whole number of 2.5 ps steps after them. A time point reached by adding those steps can land a rounding unit short of a vertex, and ngspice then drops that vertex and every later one of the source as breakpoints, so a whole step crosses the flop's clock edge. A copy of the stopped deck ran through with a 2.4 ps largest step, or with the falling edges 1.25 ps later, and it stopped again with `ref3` at exactly 12.5 ns.
 
-We ran the stopped deck again outside the project, on copies of its run folder:
-
-- with a 1 ps largest step it ran through at `ss_cold` and `ff_hot_low` (13.3 s CPU against 5 to 7 s);
-- with the edge times rounded to whole picoseconds it stopped at the run's end (16.5 ns) instead, with the same tiny step, and with the end moved to 16.6 ns it ran through.
-
-The step of 3 × 10⁻²⁴ s at a breakpoint points to a time point that lands a few rounding units short of a PWL vertex, not to the sampler itself. A retry of a stopped run at 1 ps, as the phases bench does, would mend the bench. The detector's own figures at the three crossings that ran agree with the ss and ff figures of the detector notes (reference to `bbq` 76.50 ps at `ss_passives_low` and 43.28 ps at `ff_passives_high`).
+Both detector decks now start the falling reference edge 1.37 ps after the half period, and the ramp deck starts the divider's falling edge 0.83 ps after it, offsets that no run of 2.5 ps steps from a rising-edge vertex can reach. A run that still stops on its step is run once more at 1 ps with a notice of the bench's own. At `ss_cold` the bench ran through with no retry (`build/signoff/crossings-bbpd-ss_cold`, offset 1.14 ps, hysteresis 0.00 ps, reference to `bbq` 65.20 ps), as did the tt run (`build/signoff/mend-bbpd-tt`, the same figures as before the change) and the other three crossings, run again with the new decks. Their figures equal the first round's but for the ramp offset at `ff_passives_high` (1.57 ps against 1.53 ps). The note on the reference vertex lost to rounding has the details.
 
 ### DCO at ss_cold
 
-The dco bench stops at `ss_cold` in the cold-start run from the latched state (ph0, ph2, ph4 and ph6 at `vr`, the rest at zero). The initial operating point with those `.ic` values fails ("Transient op failed, timestep too small", trouble with node `band5`), and the bench's retry at 1 ps fails the same way, so the bench exits before it prints its figures (run `build/signoff/crossings-dco-ss_cold`). Raising `itl1`, `gminsteps` and `srcsteps` did not help. The same deck with `uic`, which skips the operating point and starts every node outside the `.ic` list at zero, oscillated at 4.0 GHz by the end of its 4 ns with `vr` at 0.450 V (outside the project, 15.6 s CPU). The ring therefore leaves the latched state at `ss_cold`, and the stop lies in how the bench finds its starting point. The band sweep before the stop gave 2.239 GHz at band 0 and 5.842 GHz at band 63, both within the rows.
+The dco bench stopped at `ss_cold` in the start run from the latched state (ph0, ph2, ph4 and ph6 at `vr`, the rest at zero). The initial operating point with those `.ic` values failed ("Transient op failed, timestep too small", trouble with node `band5`), and the bench's retry at 1 ps failed the same way. More `itl1`, `gminsteps` and `srcsteps` did not help, while the same deck with `uic` oscillated at 4.0 GHz.
+
+Both start runs now skip the operating point (`uic`), as the phases bench does, so every node outside the `.ic` list starts at zero. To show that the ring still leaves the latched state by itself, the latched run prints `latched_split_mv`, the largest difference of a latched pair over the first 20 ps. At `ss_cold` (`build/signoff/crossings-dco-ss_cold`) it read 0.2 mV, both starts oscillated, and every row was met (2.239 GHz at band 0, 5.842 GHz at band 63, 122.8 % overlap). The tt run (`build/signoff/mend-dco-tt`) read 0.3 mV and gave the figures of the dco bench's own tt run, and the other three crossings read 0.2 to 0.3 mV with both starts oscillating.
 
 ## Open
 
-- The detector and DCO benches must run through at `ss_cold`, and the divlow bench at `ff_hot_low`, before the crossings count as closed.
-- The ripple counter check of the divlow bench must not depend on the power-up state.
-- The dco, div and divlow entries of `signoff/sairo.toml` need the cells their decks place.
+Nothing is open from these runs. The bias, phases and div benches did not change and were not run again.

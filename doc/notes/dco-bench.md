@@ -15,7 +15,7 @@ The dco bench (`tclsh tb/dco.tcl`) measures `sairo_dco` with its bias: the lowes
 |---|---|
 | `band`, `integ` | 0 to 63, 0 to 255 |
 | `vr` | preset of `vr` and of the high ring nodes (V) |
-| `start` | 0 normal (ph0, ph5, ph6 and ph7 high), 1 alternating (ph_k = ph_k+4), 2 cold (ring and `vr` at 0, bias disabled at first) |
+| `start` | 0 normal (ph0, ph5, ph6 and ph7 high), 1 alternating (ph_k = ph_k+4), 2 cold (ring and `vr` at 0, bias disabled at first); 1 and 2 skip the operating point |
 | `whole` | 1 for a whole sampler on every lane, 0 for lane 0 only and `lane_clock` on lanes 1 to 7 |
 | `step`, `tstop`, `tsave` | largest step, end and start of saving (s) |
 
@@ -34,6 +34,21 @@ A point still carries a settling error of 1 to 3 MHz, because the ring starts fr
 ## Lane loads
 
 Until this change the frequency and P gain runs loaded each buffer with an ideal 0.3 fF, and the other runs placed a `sairo_sa` whose data pin the buffer drove with its clock tied to `vdd`. The ring sees only the buffer inputs, so the load behind a buffer moves its frequency by 0.1 MHz or less (see the note on the ring load).
+
+## Starts
+
+The two start runs, at the 4 GHz code, must oscillate on every lane and on the divider clock over their last 1.5 ns. The alternating run starts latched, with ph_k = ph_k+4 and `vr` preset, and the ring has to leave that state by itself. The cold run starts with `vr`, the ring and the bias at zero and enables the bias at 0.5 ns.
+
+Both runs skip the operating point (`uic`), so every node outside the `.ic` list starts at zero and the supplies step at t = 0, as in the phases bench. At the `ss_cold` crossing (ss, 0.665 V, -40 °C) the operating point of the latched state did not converge ("Transient op failed", trouble with node `band5`), at a 2 ps and at a 1 ps largest step, and more `itl1`, `gminsteps` and `srcsteps` did not help. The frequency and P gain runs keep their operating point, which has always converged.
+
+Because the supply step could kick the ring out of the latched state, the alternating run also prints `latched_split_mv`, the largest difference of a latched pair (ph_k against ph_k+4) over the first 20 ps. The pairs stay within 0.3 mV of each other there. Lane 0 oscillates from about 0.12 ns on, and its periods are 250 ps at the end of the 4 ns run.
+
+| Run | `latched_split_mv` | Cold start fails | Alternating, cold run CPU (s) |
+|---|---|---|---|
+| `ss_cold`, `build/signoff/crossings-dco-ss_cold` | 0.2 | 0 | 17, 41 |
+| tt, `build/signoff/mend-dco-tt` | 0.3 | 0 | 17, 40 |
+
+The other figures of the tt run equal those of the tt run with the 8-fin buffers below. The whole `ss_cold` run gave 2.2393 GHz at band 0, 5.8415 GHz at band 63, 122.8 % overlap and 4 GHz at band 23, integral code 198 (48 runs, 384 s ngspice CPU, 278 s wall).
 
 ## Results
 

@@ -23,7 +23,7 @@ which gives the plain Johnson sequences of length 8 (M = 8), 7 and 6, and leads 
 
 ## Verification
 
-The div bench drives `sairo_div`'s buffer, prescaler and counter from two complementary trapezoids with 25 ps edges through 200 ohm. Their levels are those of ph0 and ph4 in a short run of the ring at the corner and at the run's frequency (see the note on the divider input swing). `rst` is tied low through two inverters of kit devices. Each run starts from zero node voltages, skips 16 input cycles and counts the input cycles in each of the next 8 output periods. `div` and `divb` are loaded with 0.3 fF each. A separate run of the whole `sairo_div` at 4.4 GHz counts, clears, counts 27 prescaler cycles and reads fcount.
+The div bench drives `sairo_div`'s buffer, prescaler and counter from two complementary trapezoids with 25 ps edges through 200 ohm. Their levels are those of ph0 and ph4 in a short run of the ring at the corner and at the run's frequency (see the note on the divider input swing). `rst` is tied low through two inverters of kit devices. Each run starts from zero node voltages, skips 16 input cycles and counts the input cycles in each of the next 8 output periods. `div` and `divb` are loaded with 0.3 fF each. A separate run of the whole `sairo_div` at 4.4 GHz clears, counts three prescaler cycles and reads them, clears again, counts 27 prescaler cycles and reads fcount.
 
 The runs are split over two benches, and each bench starts its runs side by side, at most five ngspice at once with one thread each. The div bench holds the five count runs at 4.4 GHz (N = 12 to 16), which the divider row reads, so a planted divider fault reruns only these. The divlow bench holds the five count runs at 3.0 GHz and the fcount run. No row reads divlow, so a whole sign-off run leaves it out and `make divlow` runs it at the three corners. A run that stops on its time step is run again at the finer step in its own slot while the others go on. The decks are plain ngspice files (`tb/div_count.sp`, `tb/div_reset.sp`, `tb/div_fcount.sp` and the ring's `tb/div_ring.sp`), and the bench writes each run's values into the `setup.inc` of its run folder.
 
