@@ -608,7 +608,9 @@ class Dlf:
             filled = self.filled
             changes = int(bool(filled & 1) and bb != (past & 1))
             changes += ((past ^ (past >> 1)) & (filled >> 1) & 0x3F).bit_count()
-            closed = changes >= gear_changes
+            recent = (past << 1) | bb
+            period_four = bool(filled & 0x40) and ((recent ^ (recent >> 2)) & 0x3F) == 0x3F
+            closed = changes >= gear_changes or period_four
             timeout = self.cycles + 1 >= gear_limit
             gear_next = int(shifting or (not closed and not timeout))
         if gear and not acquire:

@@ -242,7 +242,8 @@ def kernel(integ, kp, ki, calibrate, step=None, ki_frozen=False, gear=True, code
         if gear:
             samples = history + [bb]
             changes = sum(1 for a, b in zip(samples, samples[1:]) if a != b)
-            if changes >= gear_changes or cycles + 1 >= gear_limit:
+            period_four = len(samples) == 8 and all(a != b for a, b in zip(samples, samples[2:]))
+            if changes >= gear_changes or period_four or cycles + 1 >= gear_limit:
                 gear_next = False
             history = samples[-7:]
             cycles = (cycles + 1) & 0x3FF

@@ -81,9 +81,17 @@ module sairo_dlf (
   logic [6:0] filled;
   logic [9:0] cycles;
   logic [3:0] changes;
+  logic [7:0] recent;           // bb and past, newest in bit 0
+  logic       period_four;
   logic       closed;
   logic       timeout;
   logic       gear_next;
+
+  // A 1, 1, 0, 0 limit cycle gives at most four changes among the eight samples and never
+  // reaches gear_changes at its reset value. It ends the gear as well, once every sample
+  // differs from the one two before it (the pattern in any rotation).
+  assign recent      = {past, bb};
+  assign period_four = filled[6] && ((recent[5:0] ^ recent[7:2]) == 6'h3f);
 
   always_comb begin
     changes = {3'd0, filled[0] && (bb != past[0])};
@@ -100,7 +108,7 @@ module sairo_dlf (
     else if (force_word)
       gear_next = 1'b0;
     else
-      gear_next = gear && (shifting || (!closed && !timeout));
+      gear_next = gear && (shifting || (!closed && !period_four && !timeout));
   end
 
   always_ff @(posedge clk) begin

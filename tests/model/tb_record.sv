@@ -83,6 +83,9 @@ module tb_record;
     .div_rst, .bias_en
   );
 
+  logic        acquire;
+  assign acquire = dut.acquire;
+
   // BB PATTERN
   // A fixed pattern replaces the detector while pattern_length is nonzero. It changes on
   // the falling edge, as the retimed detector output does.
@@ -275,6 +278,20 @@ module tb_record;
     analog.f_offset = analog.f_offset - 0.08;
     wait_for("loss of lock after -80 MHz", 600, lol, 1'b1);
     wait_for("lock after -80 MHz", 2000, lock, 1'b1);
+    cycles(200);
+
+    // a 1, 1, 0, 0 limit cycle closes the gear at its eighth sample after a start
+    write_reg(CTRL, ctrl_word(2'd0, 5'd14, 1'b0, 1'b1));
+    wait_for("lock cleared by the start", 20, lock, 1'b0);
+    wait_for("acquire after the searches", 1500, acquire, 1'b1);
+    wait_for("gear on", 4, gear, 1'b1);
+    pattern = 8'b0011_0011;
+    pattern_index = 0;
+    pattern_length = 4;
+    wait_for("gear closed by the 1, 1, 0, 0 cycle", 40, gear, 1'b0);
+    cycles(8);
+    pattern_length = 0;
+    wait_for("lock after the 1, 1, 0, 0 cycle", 1500, lock, 1'b1);
     cycles(200);
 
     // PICO pushed into the kp floor by alternating bb, fast rates

@@ -100,6 +100,13 @@ class Replay(unittest.TestCase):
         boosted = [k for k in range(len(kpen)) if kpen[k] == 127 and not gear[k] and state[k] == 7]
         self.assertTrue(boosted, "whole P bank in lock with the gear off")
 
+    def test_gear_closed_on_period_four(self):
+        bb = [row[1] for row in self.rows]
+        gear = column(self.rows, "gear")
+        closures = [k for k in range(8, len(gear)) if not gear[k] and all(gear[k - 8:k])
+                    and all(bb[j] != bb[j + 2] for j in range(k - 7, k - 1))]
+        self.assertTrue(closures, "gear closed on a 1, 1, 0, 0 cycle")
+
     def test_band_steps_in_lock(self):
         band = column(self.rows, "band")
         state = column(self.rows, "state")

@@ -41,6 +41,43 @@ class StepFields(unittest.TestCase):
             self.assertEqual(logic.lockcfg_word(logic.lockcfg_fields(lockcfg)), lockcfg)
 
 
+class GearClosure(unittest.TestCase):
+    """Edges until the kernel's gear ends at the reset closure of six changes."""
+
+    def gear_edges(self, bits):
+        filter_ = loop.kernel(120, 20, 64, calibrate=False)
+        next(filter_)
+        for edge, bb in enumerate(bits, 1):
+            if not filter_.send(bool(bb))[5]:
+                return edge
+        return None
+
+    def test_period_four_closes_at_eighth_sample(self):
+        for rotation in range(4):
+            with self.subTest(rotation=rotation):
+                bits = np.roll(np.tile([1, 1, 0, 0], 10), rotation)
+                self.assertEqual(self.gear_edges(bits), 8)
+
+    def test_alternating_closes_at_seventh_sample(self):
+        self.assertEqual(self.gear_edges(np.arange(40) % 2), 7)
+
+    def test_no_closure(self):
+        cases = {
+            "1, 1, 1, 0, 0, 0": np.tile([1, 1, 1, 0, 0, 0], 20),
+            "1, 0, 0, 0": np.tile([1, 0, 0, 0], 30),
+            "1, 1, 1, 0": np.tile([1, 1, 1, 0], 30),
+            "cycle broken at the eighth sample": np.array([1, 1, 0, 0, 1, 1, 0, 1] + [1] * 40),
+        }
+        for name, bits in cases.items():
+            with self.subTest(name):
+                self.assertIsNone(self.gear_edges(bits))
+
+    def test_period_four_against_logic(self):
+        straps = {"band": 32, "integ": 120, "kp": 20, "ki": 64, "mode": 0, "n": 16, "skip": 1}
+        bits = np.concatenate([np.ones(30, bool), np.tile([True, True, False, False], 50)])
+        self.assertEqual(compare(self, straps, bits), 230)
+
+
 class KernelAgainstLogic(unittest.TestCase):
     """The kernel and the logic port give the same codes on the same bb sequence."""
 

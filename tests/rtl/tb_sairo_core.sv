@@ -487,18 +487,69 @@ module tb_sairo_core;
     end
     check(count == 300, $sformatf("changes three samples apart keep the gear on (%0d of 300)", count));
 
-    // changes two samples apart, closure on four: the fourth change is the eighth sample
-    // after the release edge, and the LOCKCFG write edge falls out of the window
+    // A 1, 1, 0, 0 cycle reaches four changes at most and closes the gear at its eighth
+    // sample, the release edge (bb = 0) being the first, in two rotations.
     start(6'h10, 8'h80, 7'd37, 10'd0, 2'd1, 5'd14);
     release_reset;
-    no_slip;
     count = 0;
     for (int i = 0; i < 20 && gear; i++) begin
       step(((i + 1) / 2) % 2 == 1);
       count++;
     end
-    check(count == 8 && !gear,
-          $sformatf("changes two samples apart close the gear at the fourth change (edge %0d)", count));
+    check(count == 7 && !gear && kpen == 7'd37,
+          $sformatf("0, 0, 1, 1 repeated closes the gear at the eighth sample (edge %0d)", count));
+
+    start(6'h10, 8'h80, 7'd37, 10'd0, 2'd1, 5'd14);
+    release_reset;
+    count = 0;
+    for (int i = 0; i < 20 && gear; i++) begin
+      step((i / 2) % 2 == 0);
+      count++;
+    end
+    check(count == 7 && !gear && kpen == 7'd37,
+          $sformatf("0, 1, 1, 0 repeated closes the gear at the eighth sample (edge %0d)", count));
+
+    // seven samples of the cycle, then one that breaks it and a constant bb
+    start(6'h10, 8'h80, 7'd37, 10'd0, 2'd1, 5'd14);
+    release_reset;
+    count = 0;
+    for (int i = 0; i < 6; i++) begin
+      step(((i + 1) / 2) % 2 == 1);
+      if (gear) count++;
+    end
+    for (int i = 0; i < 30; i++) begin
+      step(1'b0);
+      if (gear) count++;
+    end
+    check(count == 36, $sformatf("a cycle broken at its eighth sample keeps the gear on (%0d of 36)", count));
+
+    // period 4 with one or three ones a period is no limit cycle of the bank
+    start(6'h10, 8'h80, 7'd37, 10'd0, 2'd1, 5'd14);
+    release_reset;
+    count = 0;
+    for (int i = 0; i < 100; i++) begin
+      step(i % 4 == 3);
+      if (gear) count++;
+    end
+    for (int i = 0; i < 100; i++) begin
+      step(i % 4 != 3);
+      if (gear) count++;
+    end
+    check(count == 200, $sformatf("1, 0, 0, 0 and 1, 1, 1, 0 keep the gear on (%0d of 200)", count));
+
+    // closure on four: bb of 1, 0, 0, 0, 0, 1, 0 after the LOCKCFG write edge (bb = 0)
+    // makes the fourth change at the eighth sample, counted from the write edge, whose own
+    // change is still in the window. The pattern is not a 1, 1, 0, 0 cycle.
+    start(6'h10, 8'h80, 7'd37, 10'd0, 2'd1, 5'd14);
+    release_reset;
+    no_slip;
+    count = 0;
+    for (int i = 0; i < 20 && gear; i++) begin
+      step(i == 0 || i == 5);
+      count++;
+    end
+    check(count == 7 && !gear,
+          $sformatf("four changes among eight samples close the gear at the fourth (edge %0d)", count));
 
     // timeout at gear_limit edges, release edge included
     start(6'h10, 8'h80, 7'd37, 10'd0, 2'd1, 5'd14);

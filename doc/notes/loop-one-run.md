@@ -34,7 +34,7 @@ The model, started from the same straps, start error and trims (`python3 model/r
 
 The ff lock run on the plain deck with lane-sampler loads (`tb/loop.sp`, 854 devices, `sairo_phbuf` with its 2-fin mirror, loop bench by `signoff sim`) started 35.05 ps early as planned and fell into the same cycle. From cycle 27 to 39 bb repeats 1, 1, 0, 0 with the word between 145 and 147, and the gear stayed on through all 48 cycles (`kp_end` 127), so the bench failed the corner. Every figure of the run was inside its row all the same: lock error 4.49 ps, start error 35.05 ps, spur -62.08 dBc, and 8.39 % and 9.48 % for the behavioural loop and the model over cycles 0 to 9. The ff corner that passed had started 35.5 ps early with 0.3 fF on the lanes, so which side of the cycle a run lands on is decided by small changes, and ff cannot be relied on until the closing rule catches the cycle. The next ff run, with the 8-fin mirror in `sairo_phbuf` and nothing else changed, started 35.34 ps early, ended its gear at cycle 20 and met every row.
 
-Two fixes are open. The gear could close on a period-4 cycle as well (a history with exactly two runs of two), or drop to half the bank after its first change of `bb`, as a spiral closure usually does. Either changes the loop filter, its Python port, the model's kernel and the logic bench together, so it is left for the margins work with this run as its failing case. The sequencer's gear limit of 1023 cycles would end such a gear after about 4 µs, past the lock-time row.
+The gear now also closes on a steady 1, 1, 0, 0 cycle (note "Gear closure on a period-4 limit cycle"). Replayed through the model's kernel, this run's decisions end the gear with the sample of cycle 22, before the judged cycles.
 
 ## Acquisition at tt
 

@@ -24,16 +24,17 @@ The detector runs on the falling edge of `divclk`, which the model cannot see. `
 
 `make -f tests/model/model.mk model-test` builds `tests/model/tb_record.sv` in Verilator, which closes `sairo_core` around the logic bench's behavioural analog (`tests/logic/logic_analog.sv`, included unchanged) and writes one line per reference edge: the `bb`, `cnt`, divider falls and register port that the edge took, then every output field after it. A `sairo_cosim` wrapper runs beside the core on the same `din`, and its `dout` vector ends each line. `tests/model/test_replay.py` replays the inputs into one `Logic` compared with the core's fields, and into a second without the register writes, as the wrapper ties its register port off, compared with `dout` unpacked by the interface table. It names the first cycle and field that differ. The record is made afresh on every run.
 
-The record runs from reset through band search, integral search, divider reset, gear, lock and PICO, then a new N, an N of 11 refused, track and hold with a frequency error and back, mode 3, frequency jumps of 12 MHz and -80 MHz, PICO pushed into the `kp` floor and the `ki` floor by fixed `bb` patterns until calibration fails, a start with skip from written presets, a stopped reference, a drift in track with four band steps in lock and then with the band step at 0, and PICO until calibration is done. The read address steps through the map at every edge without a write. The replay cannot place a divider edge that falls on a reference edge, so the recording stops at one, and the analog's noise seed in the recording bench is chosen so that none occurs. A change to the loop's course may call for another seed.
+The record runs from reset through band search, integral search, divider reset, gear, lock and PICO, then a new N, an N of 11 refused, track and hold with a frequency error and back, mode 3, frequency jumps of 12 MHz and -80 MHz, a start whose gear is fed 1, 1, 0, 0 until it closes, PICO pushed into the `kp` floor and the `ki` floor by fixed `bb` patterns until calibration fails, a start with skip from written presets, a stopped reference, a drift in track with four band steps in lock and then with the band step at 0, and PICO until calibration is done. The read address steps through the map at every edge without a write. The replay cannot place a divider edge that falls on a reference edge, so the recording stops at one, and the analog's noise seed in the recording bench is chosen so that none occurs. A change to the loop's course may call for another seed.
 
 | check | result (run here) |
 |---|---|
-| edges recorded | 97976 |
+| edges recorded | 101436 |
 | fields differing, core and `dout` | none |
 | planted change of `kpen` at edge 2500 | caught at edge 2500, `kpen` |
 | planted change of `dout` bit 52 at edge 2700 | caught at edge 2700, `dout` `lock` |
 | planted change of one `bb` input | caught at or after that edge |
 | missing record, no edges, a field dropped, a non-number, an edge missing, straps missing, a renamed column | each refused |
+| a gear closed on a 1, 1, 0, 0 cycle at the reset `gear_changes` | present (3 closures, one of them in the first lock from reset) |
 | coverage: every sequencer state, lock, loss of lock, missing reference, calibration failed and done, both gain floors, every register written and read, 0, 1, 2 and more than 8 divider falls in a cycle, all four modes, band steps both ways in lock, the whole P bank on a long run in lock, and lock, gear, divider reset and `fc_en` in `dout` | present |
 
 ## Cost

@@ -30,7 +30,13 @@ While locked and not in hold, a word at 230 or above steps the band up and one a
 
 The gear runs from reset and starts again at the edge that samples an `acquire` pulse, so it is on from the cycle after the pulse. In the gear `kpen` is 0x7f and the word moves by `gear_step` whole LSB a cycle (0 to 3) in place of `ki`.
 
-The gear keeps the `bb` samples taken since it started. The first gear edge only primes this history, so a restart never counts a change against a sample from before it. The gear ends at the edge whose sample brings the changes among the last 8 samples (7 adjacent pairs) to `gear_changes`, or at its `gear_limit`-th edge, counting the release or restart edge as the first. A `gear_changes` of 0 ends the gear at its first edge.
+The gear keeps the `bb` samples taken since it started. The first gear edge only primes this history, so a restart never counts a change against a sample from before it. The gear ends at the first edge that meets one of three rules, counting the release or restart edge as the first:
+
+- its sample brings the changes among the last 8 samples (7 adjacent pairs) to `gear_changes`
+- 8 samples have been taken and each of the last 8 differs from the one two before it, which is a 1, 1, 0, 0 limit cycle in any rotation
+- it is the `gear_limit`-th edge
+
+A `gear_changes` of 0 ends the gear at its first edge. The second rule has no field. A 1, 1, 0, 0 cycle gives 3 or 4 changes among 8 samples, so at the reset value of 6 it would hold the gear until the limit (note "Gear closure on a period-4 limit cycle"), while 1, 1, 1, 0, 0, 0 and the period-4 patterns with one or three ones a period never meet it.
 
 After a band step in lock the gear is kept on for 32 cycles whatever its closure rule says (`shifting` from the sequencer). `force_word` clears the gear, and `acquire` wins over it. `kpen` is 0 whenever hold or `force_word` is set, gear or not, which parks the bipolar bank at its centre. The gear still runs in hold. Outside the gear `kpen` is also 0x7f while the sequencer's `long_run` is set, on a long run of equal `bb` in lock.
 
@@ -114,19 +120,19 @@ Besides the ones in `dout`, `sairo_core` has `kp`, `code[7:0]`, the whole `word[
 | check | command | result |
 |---|---|---|
 | lint, both tops | `make rtl-lint` (Verilator `--lint-only -Wall`) | clean |
-| self-check | `make rtl-test` | 198 passed, 0 failed |
+| self-check | `make rtl-test` | 202 passed, 0 failed |
 | sequencer self-check | `make seq-test` | 145 passed, 0 failed (Verilator and Icarus) |
-| synthesis | `make rtl-synth` (Yosys `read_slang`, `synth -top sairo_core`, `check -assert`) | 4026 generic cells, 415 flip-flops, no latch |
-| logic model against the RTL | `make -f tests/model/model.mk model-test` | every field equal at all 97791 recorded edges |
-| loop model kernel against the logic model | `make -f tests/model_loop/model_loop.mk model-loop-test` | 41 tests pass |
+| synthesis | `make rtl-synth` (Yosys `read_slang`, `synth -top sairo_core`, `check -assert`) | 4087 generic cells, no latch |
+| logic model against the RTL | `make -f tests/model/model.mk model-test` | every field equal at all 101436 recorded edges, three gear closures on 1, 1, 0, 0 among them |
+| loop model kernel against the logic model | `make -f tests/model_loop/model_loop.mk model-loop-test` | 62 tests pass |
 | co-simulation | `make cosim-smoke` | `cosim_smoke_failures = 0`, clock to `gear` 46 ps |
 
-`make test` runs the self-checks, the synthesis check and the co-simulation through its `unit` target, and the two model tests are run on their own. With the present reset values `signoff sim signoff/sairo.toml logic --corner tt` gave 473 checks with 1 failure, the loop testbench's check that STEP resets with a ceiling of 64, and lock from reset in 477 to 702 cycles over N = 12 to 16. `signoff sim signoff/sairo.toml reset --corner tt` gave no unknown output in 1035 samples. The lint waivers are two, each with its reason in the wrapper: the word's fraction bits, which leave no port there, and the wrapper's unconnected observation outputs.
+`make test` runs the self-checks, the synthesis check and the co-simulation through its `unit` target, and the two model tests are run on their own. With the present reset values and the period-4 closure, `signoff sim signoff/sairo.toml logic` gave 482 checks with 0 failures (loop 135, core 202, sequencer 145), and `signoff sim signoff/sairo.toml reset` gave no unknown output in 1035 samples. The lint waivers are two, each with its reason in the wrapper: the word's fraction bits, which leave no port there, and the wrapper's unconnected observation outputs.
 
 The testbench `tests/rtl/tb_sairo_core.sv` runs the core with the sequencer in skip mode unless a case says otherwise. A reference model of the word and the modulator, written from the interface rules, is compared at every edge, and so are the wrapper's `dout` fields with the core until the first register write after a reset. `kp` and `ki` are checked against their limits at every edge, where `kp` may pass the ceiling upward only at a preset load. The direction, rate and ceiling cases were counted for a `kp_rate` of 6 and a ceiling of 64, so they write those into STEP during the gear. The cases cover:
 
 - reset values from two strap sets, strap clamps (a `kp` strap of 100 kept above the ceiling), N out of range, and a reset of one edge after STEP was written
-- gear closure on six changes at the reset value, no closure with changes three samples apart, closure at the eighth sample with changes two apart under four, the timeout at 1023 edges and at 127, `gear_changes` of 2
+- gear closure on six changes at the reset value, no closure with changes three samples apart (1, 1, 1, 0, 0, 0), closure at the eighth sample on 1, 1, 0, 0 at the reset value in two rotations, no closure on a 1, 1, 0, 0 cycle broken at its eighth sample or on 1, 0, 0, 0 and 1, 1, 1, 0, closure on four changes among eight samples under four with a pattern that is no 1, 1, 0, 0 cycle, the timeout at 1023 edges and at 127, `gear_changes` of 2
 - the gear step at 1, 3 and 0, its sign, the rail during the gear, and `ki` after the gear
 - `kp` and `ki` untouched over 1001 gear edges of constant `bb`, which would raise `kp` by 15 codes if PICO ran
 - `force_word`, `force_int` at 0 and 255, `acquire` from a forced word and during a gear, `load` and hold, on a loop filter of its own driven by the testbench
@@ -161,10 +167,10 @@ Five faults are kept as patches, each applied with `patch -p1` to a copy of the 
 | `tests/faults/rtl_integral_sign.patch` | integral path moves the word the wrong way | 20, the gear step cases among them | 77 |
 | `tests/faults/rtl_dsm_latency.patch` | one more cycle before the modulator | 2, the latency case and the model | 6 |
 | `tests/faults/rtl_top_clamp.patch` | no clamp at the top rail | 4 | 5 |
-| `tests/faults/rtl_gear_one_change.patch` | gear ends at the first change | 11 | 65 |
+| `tests/faults/rtl_gear_one_change.patch` | gear ends at the first change | 15 | 65 |
 | `tests/faults/rtl_pico_in_gear.patch` | PICO runs in the gear | 2, the 1001-edge gear case and the done count | 3 |
 
-The failed cases were counted again with the present reset values and ceiling rule, after the hunks' context was brought up to date. The `logic.failures` column is from the earlier run, in which the clean tree gave `logic.failures` = 1. `tests/faults/pico_lag_inverted.patch` makes 29 cases of the self-check fail, and `signoff sim signoff/sairo.toml logic --corner tt` on the patched copy gave `failures` = 44 (loop 15, core 29), against 1 on the clean tree, where the loop testbench still expects a STEP reset ceiling of 64.
+The failed cases were counted again with the present reset values and ceiling rule, after the hunks' context was brought up to date, and once more with the period-4 closure, which took the gear fault from 11 to 15 failed cases and left the others as they were. The `logic.failures` column is from the earlier run, in which the clean tree gave `logic.failures` = 1. `tests/faults/pico_lag_inverted.patch` makes 29 cases of the self-check fail, and `signoff sim signoff/sairo.toml logic --corner tt` on the patched copy gave `failures` = 44 (loop 15, core 29), against 1 on the clean tree, where the loop testbench still expects a STEP reset ceiling of 64.
 
 The first loop's list had 14 faults. These eight of them are no longer claimed, because no file reruns them: the `ki` LMS sign, a first-order modulator, no clamp at the bottom rail, hold not parking `kpen`, `kp` and `ki` swapped in `dout` (`kp` has left `dout`), a ceiling of 65, the PICO limit one code above the ceiling, and a `ki` step half the set size.
 
