@@ -149,9 +149,7 @@ Review of the first loop
 
 The third review read the first whole loop on transistors, its benches, logic and one whole
 sign-off run, and then the changed plan. The rows below are the findings that the logic and the
-loop bench and the loop model carry. F7 to F10, F13 and F14 (lane loads, phase-buffer sizes,
-the divider's swing, the divider bench's split, junction geometry and CI time) belong to the
-corner runs and are listed as pending until those exist.
+loop bench and the loop model carry, and F7 to F10, F13 and F14 the corner runs.
 
 .. list-table::
    :header-rows: 1
@@ -170,9 +168,8 @@ corner runs and are listed as pending until those exist.
      - ``d_cosim`` delay of 30 ps, a two-inverter driver of kit devices (``sairo_drv``) with
        its wire load on every IP pin driven by the logic, and a logic input gate on ``ref``,
        ``bb`` and ``div``.
-     - ``loop`` bench. The deck no longer meets the ``d_cosim`` message, but the ff run still
-       stops at a reference edge about eight cycles in, after three recorded attempts, so the
-       ff loop rows stay pending. tt and ss run through.
+     - ``loop`` bench. The deck no longer meets the ``d_cosim`` message, and the ff run goes
+       through since flat reference vertices hold the step at the detector's clock edge (S1).
    * - F2
      - At ss the first cycle moved the edge 18.4 ps, more than the whole P bank can, because
        the pre-run took a count before the ring had settled.
@@ -262,10 +259,58 @@ corner runs and are listed as pending until those exist.
    * - P5
      - The transistor loop run passes 30 CPU minutes a corner with the new devices and the step.
      - medium
-     - The phase step is a separate 16-cycle run started in lock, beside the lock run.
-     - ``loop`` bench prints ``cpu_minutes`` and ``step_cpu_minutes``. The lock run and the step
-       run together still take more than 30 CPU minutes a corner and the two-run scheme is not
-       built, so the item is pending.
+     - One lock run a corner with no step run or pre-run, the behavioural loop and the model
+       judged on its first slew.
+     - ``loop`` bench prints ``cpu_minutes`` and ``devices``. With the lane-sampler loads (854
+       devices) the 48-cycle lock run takes 21 to 22 CPU minutes on a quiet machine and about
+       30 on a busy one, so ``loop_cpu`` stays pending.
+   * - F7
+     - The lane buffers were loaded by a sampler's data pin or an ideal 0.3 fF, not by the
+       sampler's clock input of about 9 fins.
+     - medium
+     - Every lane buffer drives a sampler's clock: whole ``sairo_sa`` samplers in the dco, phases
+       and power benches, and in the loop, block and noise decks a whole sampler on lane 0 and
+       its clock-input devices (``tb/lane_clock.sp``) on lanes 1 to 7.
+     - ``dco``, ``phases``, ``power`` and ``loop`` benches. The loads cost the loop about 5 % of
+       its CPU and move the ring by under 0.1 MHz at the same codes.
+   * - F8
+     - Two-fin comparator devices in the phase buffers gave 2.2 to 3.8 ps of worst spacing
+       error by hand estimate.
+     - high
+     - The mirror comparator of ``sairo_phbuf`` grows to 8 fins. The 2-fin buffer gave 2.44 to
+       2.67 ps over ten seeds, the 8-fin one 1.06 to 1.13 ps, for 9 to 11 MHz of ring slowdown
+       and about 0.3 mW.
+     - ``phases`` bench, ten mismatch seeds at every corner with a cold and a latched start
+       each.
+   * - F9
+     - The divider benches drove a typed swing 20 % above the ring's at ss.
+     - medium
+     - Each divider bench takes the swing from a run of the ring at its corner and frequency,
+       and fails a frequency that the ring does not reach.
+     - ``div``, ``divlow`` and ``divrst`` benches: 0.460, 0.489 and 0.445 V at 4.4 GHz at tt,
+       ss and ff against 0.50, 0.58 and 0.45 V typed.
+   * - F10
+     - A finer retry echoed ngspice's failure text, and the ripple-counter check could void the
+       divider row.
+     - medium
+     - A plain notice of the bench's own, and the 3.0 GHz counts and the ripple counter in
+       the ``divlow`` bench.
+     - ``div`` and ``divlow`` benches with their tests.
+   * - F13
+     - No netlist gives junction geometry, so junction capacitance and leakage are zero.
+     - low
+     - None. The kit's cards give no junction data, so BSIM-CMG's defaults apply. A fin's
+       footprint adds under 0.1 aF a fin and no leakage, and a perimeter would add the
+       model's planar sidewall default of 34 aF a fin, which no fin has. The wire load on
+       every net stands for layout capacitance.
+     - Runs of a 4-fin device and a five-stage ring at tt, ss and ff in the note "Junction
+       areas on the kit's devices".
+   * - F14
+     - CI took 47 minutes against an aim of 30, and was growing.
+     - medium
+     - Faults aimed at short benches, the divider row on a short bench, side-by-side runs
+       inside the benches, one loop run a corner.
+     - ``.ci/run`` in a fresh clone, with each bench's time in the simulator-cost note.
 
 Review of the second landing
 ----------------------------
