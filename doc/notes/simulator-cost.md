@@ -74,3 +74,21 @@ The loads cost about 5 % of the run's CPU, in line with their 7 % of the devices
 In the loop bench (`signoff sim`, one corner at a time) the 48-cycle lock run took 29.50 CPU minutes at ff (with the 2-fin mirror in `sairo_phbuf`) and 20.95 and 21.10 at tt and ss (with the 8-fin one), against 30.3, 30.9 and 31.3 with 798 devices in the whole sign-off run. The tt and ss benches ran while the machine's load average was 1 to 3, and their block measurements and trims also took 40 to 50 % less CPU than at ff. The CPU of a run here thus moves with the machine's load by more than the loads cost, and the lock run's CPU should be compared within one whole run.
 
 The band-search counter (`sairo_fcount`, 112 devices) serves only the band search, which the lock run skips, yet its devices are evaluated at every step. Taking it out saved about 7 % in the copy above. The loop deck can't drop it on its own, because `sairo_div` places it, and a lock-run variant would have to keep its clock-input load on the prescaler output the way `lane_clock` keeps a sampler's.
+
+## The whole run with the phases and power benches
+
+We took these times from one whole `.ci/run` in a fresh clone of main at 78bffb2 with an empty HOME, on this machine with 8 cores (2026-12-21). Wall times come from the benches' own figures or their logs, and CPU is GNU time's user and system time of the ngspice runs.
+
+| bench | ngspice at once | tt wall, CPU (min) | ss wall, CPU (min) | ff wall, CPU (min) |
+|---|---|---|---|---|
+| dco | 2 | 10.2, 6.3 | 11.9, 8.6 | 10.1, 6.2 |
+| phases | 4 | 4.8, 6.3 | 4.7, 6.2 | 4.8, 6.5 |
+| power (tt only) | 1 | 3.9, 1.7 | | |
+| div | 5 | 2.2, 2.8 | 2.8, 2.8 | 2.6, 2.8 |
+| model | up to 4 | 6.9, 7.4 | 6.8, 7.6 | 7.3, 8.0 |
+| loop | up to 4, then 2 | 28.9 | 27.1 | 25.7 |
+| of it: 48-cycle lock run | 1 | 20.8, 20.8 | 20.0, 20.0 | 20.8, 20.8 |
+
+The rows took 35.8 minutes and the faults 3.9, and the whole `.ci/run` 41.7 minutes of wall time and 191 minutes of CPU, against 58 and 241 in the run before the lane loads. `signoff` starts the benches in the order of the rows, so the dco, phases, power and divider benches take the first eight slots, and the loop benches started 5.0, 6.5 and 10.1 minutes in. The dco bench now runs the two ends of each band side by side.
+
+The lock run took 20.0 to 20.8 CPU minutes with 854 devices, where the same work took 32.5 to 32.9 with 798 devices in the run before, and 29.5 at ff beside other workers' runs. The lock runs ran here with little else on the machine after the first ten minutes, so the CPU of a run moves by about a third with the machine's load, on cores that share no threads. The 30-minute aim is met in this whole run.
