@@ -18,7 +18,7 @@ include tests/crossings/crossings.mk
 # MAIN JOB
 # The whole transistor loop at the typical corner, with its lock figures.
 loop: cosim
-	@echo "loop bench at tt: about 40 minutes; its figures grow in build/signoff/sairo.sim.loop/spec/loop/tt/command.log"
+	@echo "loop bench at tt: about 30 minutes; its figures grow in build/signoff/sairo.sim.loop/spec/loop/tt/command.log"
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 
 # TESTS
