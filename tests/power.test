@@ -160,27 +160,27 @@ test shares-9 "a table read from a file without the divider's branch fails" -bod
 
 # OUTCOME
 test outcome-1 "a run that reached its end" -body {
-    power::outcome [read_case power_log_good.txt] 11e-9
+    spice::outcome [read_case power_log_good.txt] 11e-9 power
 } -result {stopped 0 tend 1.1E-08}
 
 test outcome-2 "a run that stopped on its step" -body {
-    dict get [power::outcome [read_case power_log_stopped.txt] 11e-9] stopped
+    dict get [spice::outcome [read_case power_log_stopped.txt] 11e-9 power] stopped
 } -result 1
 
 test outcome-3 "a run that ended early counts as stopped" -body {
-    dict get [power::outcome [read_case power_log_short.txt] 11e-9] stopped
+    dict get [spice::outcome [read_case power_log_short.txt] 11e-9 power] stopped
 } -result 1
 
 test outcome-4 "a log with no end fails" -body {
-    power::outcome [read_case power_log_noend.txt] 11e-9
+    spice::outcome [read_case power_log_noend.txt] 11e-9 power
 } -returnCodes error -match glob -result "*does not report the end*"
 
 test outcome-5 "an unknown subcircuit fails" -body {
-    power::outcome [read_case power_log_unknown.txt] 11e-9
+    spice::outcome [read_case power_log_unknown.txt] 11e-9 power
 } -returnCodes error -match glob -result "*failed before its transient*"
 
 test outcome-6 "a garbled end time fails" -body {
-    power::outcome [read_case power_log_garbled.txt] 11e-9
+    spice::outcome [read_case power_log_garbled.txt] 11e-9 power
 } -returnCodes error -match glob -result "*not a finite number*"
 
 # RUN

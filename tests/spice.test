@@ -331,6 +331,26 @@ test setup-1 {header, netlist and parameters in order} -body {
     unset env(SIGNOFF_DIR) env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
 } -result {4 1 1 {{.param vin=0.7} {.param rtop=1000}}}
 
+test setup-5 {a header of the run's own, such as a seeded copy} -body {
+    set dir [plain_setup {vin 0.7}]
+    set copy [file join $dir seeded_header.sp]
+    file copy -force [file join $cases spice_plain_header.sp] $copy
+    spice::setup $dir {vin 0.7} "" $copy
+    set fh [open [file join $dir setup.inc]]
+    set first [lindex [split [read $fh] \n] 0]
+    close $fh
+    string match {.include *seeded_header.sp} $first
+} -cleanup {
+    unset env(SIGNOFF_DIR) env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
+} -result 1
+
+test setup-6 {missing header copy} -body {
+    set dir [plain_setup {vin 0.7}]
+    spice::setup $dir {vin 0.7} "" [file join $cases spice_none.sp]
+} -cleanup {
+    unset env(SIGNOFF_DIR) env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
+} -returnCodes error -match glob -result {spice: header *spice_none.sp is missing}
+
 test setup-2 {a value that is not a number} -body {
     plain_setup {vin 0.7V}
 } -cleanup {

@@ -68,14 +68,7 @@ proc mismatch::setup {dir params seed} {
     set header [file join $dir mismatch_header.spice]
     mismatch::save $netlist [mismatch::annotate [mismatch::file_text [spice::netlist]]]
     mismatch::save $header [mismatch::seed_header [mismatch::file_text [spice::header]] $seed]
-    set path [spice::setup $dir $params $netlist]
-
-    set lines [split [mismatch::file_text $path] \n]
-    set first ".include [spice::header]"
-    if {[lindex $lines 0] ne $first} { error "mismatch: $path does not begin with '$first'" }
-    lset lines 0 ".include [file normalize $header]"
-    mismatch::save $path [join $lines \n]
-    return $path
+    return [spice::setup $dir $params $netlist $header]
 }
 
 proc mismatch::file_text {path} {

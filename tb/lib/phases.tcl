@@ -114,32 +114,15 @@ proc phases::figures {table vdd} {
 }
 
 # OUTCOME
-# Reads a finished run's log. Returns a dict with stopped (0 or 1) and tend (s). A run that
-# ended early counts as stopped. An aborted transient is followed by an error line about the
-# netlist, so error lines count only in a run that did not fail on its step, and a log with no
-# end line is raised.
+# spice::outcome, with a failed operating point raised first, since a mismatch sample that
+# meets one must not be retried as a stopped step.
 proc phases::outcome {text tstop} {
-    measure::check_numbers [list $tstop] "stop time"
-    set failed 0
-    set errors {}
     foreach line [split $text \n] {
         if {[regexp -nocase {operating point could not be simulated|transient op failed} $line]} {
             error "phases: the operating point did not converge"
         }
-        if {[regexp -nocase {timestep too small} $line]} {
-            set failed 1
-        } elseif {[regexp {^\s*Error[: ]} $line] || [regexp -nocase {could not find|unknown subckt} $line]} {
-            lappend errors [string trim $line]
-        }
     }
-    if {!$failed && [llength $errors]} {
-        error "phases: the run failed before its transient: [lindex $errors 0]"
-    }
-    if {![regexp {tran_end = ([-+0-9.eE]+)} $text -> tend]} {
-        error "phases: the log does not report the end of the run"
-    }
-    measure::check_numbers [list $tend] "end of the run"
-    return [dict create stopped [expr {$failed || $tend < 0.999 * $tstop}] tend $tend]
+    return [spice::outcome $text $tstop phases]
 }
 
 # RUNS

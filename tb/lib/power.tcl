@@ -99,31 +99,6 @@ proc power::shares {table vdd t0 t1 period blocks apart} {
     return $result
 }
 
-# OUTCOME
-# Reads a finished run's log: a dict with stopped (0 or 1) and tend (s). A run that ended early
-# counts as stopped. Error lines count only in a run that did not fail on its step, since an
-# aborted transient is followed by errors about the missing vectors.
-proc power::outcome {text tstop} {
-    measure::check_numbers [list $tstop] "stop time"
-    set failed 0
-    set errors {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {timestep too small} $line]} {
-            set failed 1
-        } elseif {[regexp {^\s*Error[: ]} $line] || [regexp -nocase {could not find|unknown subckt} $line]} {
-            lappend errors [string trim $line]
-        }
-    }
-    if {!$failed && [llength $errors]} {
-        error "power: the run failed before its transient: [lindex $errors 0]"
-    }
-    if {![regexp {tran_end = (\S*)} $text -> tend]} {
-        error "power: the log does not report the end of the run"
-    }
-    measure::check_numbers [list $tend] "end of the run"
-    return [dict create stopped [expr {$failed || $tend < 0.999 * $tstop}] tend $tend]
-}
-
 # RUN
 # Runs tb/power.sp once at the largest step given. Returns a dict with stopped, tend, cpu (s),
 # table and log. ngspice's own message on a stop must not reach the bench's output, so
@@ -139,7 +114,7 @@ proc power::simulate {name params tstop} {
     set fh [open $log]
     set text [read $fh]
     close $fh
-    set result [power::outcome $text $tstop]
+    set result [spice::outcome $text $tstop power]
     dict set result cpu [spice::cpu_seconds $log]
     dict set result log $log
     if {![dict get $result stopped]} {

@@ -1,4 +1,5 @@
 namespace eval spice {}
+source [file join [file dirname [info script]] measure.tcl]
 
 # SIGNOFF ENVIRONMENT
 proc spice::env {name} {
@@ -53,13 +54,15 @@ proc spice::workdir {{sub ""}} {
 # RUN SETUP
 # A plain deck under tb/ starts with ".include setup.inc", which ngspice finds in the run folder.
 # It holds the corner's header, the netlist (or a copy of it, such as a mismatch sample) and
-# one .param line for each value that the run sets. The deck's control block reads a value
+# one .param line for each value that the run sets. A mismatch sample passes its own header. The deck's control block reads a value
 # through ".csparam name={name}" as $&name.
-proc spice::setup {dir params {netlist ""}} {
+proc spice::setup {dir params {netlist ""} {header ""}} {
     if {$netlist eq ""} { set netlist [spice::netlist] }
+    if {$header eq ""} { set header [spice::header] }
     if {![file readable $netlist]} { error "spice: netlist $netlist is missing" }
+    if {![file readable $header]} { error "spice: header $header is missing" }
     if {[llength $params] % 2} { error "spice: parameters '$params' are not name value pairs" }
-    set lines [list ".include [spice::header]" ".include [file normalize $netlist]"]
+    set lines [list ".include [file normalize $header]" ".include [file normalize $netlist]"]
     foreach {name value} $params {
         if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} { error "spice: '$name' is not a parameter name" }
         if {![string is double -strict $value]} { error "spice: parameter $name = '$value' is not a number" }
@@ -70,6 +73,33 @@ proc spice::setup {dir params {netlist ""}} {
     puts $fh [join $lines \n]
     close $fh
     return $path
+}
+
+# OUTCOME
+# A finished run's log, read without raising on a stopped step, for benches that retry such a
+# run: a dict with stopped (0 or 1) and tend (s). A run that ended early counts as stopped. An
+# aborted transient is followed by error lines about the missing vectors, so error lines count
+# only in a run that did not fail on its step, and a log with no end line is raised. who
+# names the bench in the errors.
+proc spice::outcome {text tstop who} {
+    measure::check_numbers [list $tstop] "stop time"
+    set failed 0
+    set errors {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {timestep too small} $line]} {
+            set failed 1
+        } elseif {[regexp {^\s*Error[: ]} $line] || [regexp -nocase {could not find|unknown subckt} $line]} {
+            lappend errors [string trim $line]
+        }
+    }
+    if {!$failed && [llength $errors]} {
+        error "$who: the run failed before its transient: [lindex $errors 0]"
+    }
+    if {![regexp {tran_end = (\S*)} $text -> tend]} {
+        error "$who: the log does not report the end of the run"
+    }
+    measure::check_numbers [list $tend] "end of the run"
+    return [dict create stopped [expr {$failed || $tend < 0.999 * $tstop}] tend $tend]
 }
 
 # RUN
