@@ -14,6 +14,7 @@ include tests/model_loop/model_loop.mk
 include tests/noise/noise.mk
 include tests/div/div.mk
 include tests/crossings/crossings.mk
+include tests/wire_loads/wire_loads.mk
 
 # MAIN JOB
 # The whole transistor loop at the typical corner, with its lock figures.

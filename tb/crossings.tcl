@@ -12,8 +12,9 @@ namespace eval crossings {
 
 # ROWS
 # The [[spec]] tables of a TOML file as dicts, keeping only plain keys with numbers, strings,
-# booleans and lists of strings. A row that its spec keeps to named corners is not read here.
-proc crossings::read_rows {path} {
+# booleans and lists of strings. A row that its spec keeps to named corners is left out unless
+# named is 1.
+proc crossings::read_rows {path {named 0}} {
     set fh [open $path]
     set text [read $fh]
     close $fh
@@ -52,7 +53,7 @@ proc crossings::read_rows {path} {
     foreach row $rows {
         if {![dict exists $row name] || ![dict exists $row figure]} { error "$path: a spec row without name or figure" }
         if {![dict exists $row min] && ![dict exists $row max]} { error "$path: row [dict get $row name] has no limit" }
-        if {[dict exists $row corners]} continue
+        if {[dict exists $row corners] && !$named} continue
         lappend kept $row
     }
     return $kept

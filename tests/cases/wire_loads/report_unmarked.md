@@ -1,0 +1,3 @@
+# Report
+
+No generated part.
