@@ -2,7 +2,7 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/sairo.toml
 
-.PHONY: all loop beh test unit signoff pending plots clean
+.PHONY: all loop beh flow test unit signoff pending plots clean
 
 all: loop
 
@@ -51,6 +51,11 @@ plots:
 
 clean:
 	rm -rf build
+
+# LOGIC FLOW
+# The kit's stock OpenROAD flow of the logic, with its own timing and power reports, into build/flow
+flow:
+	tclsh flow/run.tcl build/flow
 
 # BEHAVIOURAL LOOP
 beh: cosim

@@ -1,9 +1,15 @@
 source [file join [file dirname [info script]] lib power.tcl]
+source [file join [file dirname [info script]] lib flow.tcl]
 
 fconfigure stdout -buffering line
 set began [clock milliseconds]
 set vdd [spice::env VDD]
 set corner [spice::env CORNER]
+
+# LOGIC
+# The flow runs beside the transistor runs and is stopped if the bench ends early.
+set flow_run [flow::start [file join [spice::env DIR] flow]]
+trace add execution exit enter [list apply {{run args} { flow::stop $run }} $flow_run]
 
 # CODES FOR 4.0 GHz
 dco::characterize
@@ -49,10 +55,17 @@ foreach name [concat $power::blocks $power::apart] {
 foreach name $power::blocks {
     puts [format "%s_pct = %.2f" $name [dict get $shares ${name}_pct]]
 }
-puts [format "total_mw = %.4f" [dict get $shares total_mw]]
+set analog [dict get $shares total_mw]
+puts [format "analog_mw = %.4f" $analog]
 puts [format "supply_mw = %.4f" [dict get $shares supply_mw]]
-puts "logic_included = 0"
-puts stderr "power $corner: the logic is not included; its power comes from the flow's power report"
+
+# LOGIC POWER
+# Typical Liberty corner of the routed logic, from the flow's own run
+flow::finish $flow_run
+set logic [flow::total_power_mw [file join [spice::env DIR] flow power_typical.rpt]]
+puts [format "logic_mw = %.4f" $logic]
+puts [format "total_mw = %.4f" [expr {$analog + $logic}]]
+puts "logic_included = 1"
 
 # CONDITIONS IN THE WINDOW
 # The frequency of lane 0, the drift of vr over the window and the detector's decisions

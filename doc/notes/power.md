@@ -1,6 +1,6 @@
 # Power at 4.0 GHz
 
-The `power` bench (`tb/power.tcl`, deck `tb/power.sp`) runs every analog block of the IP at 4.0 GHz and reads each block's supply current. `power.total_mw` is the mean current of the IP blocks times `vdd` over two whole reference cycles, which are 32 DCO cycles. The locked row allows at most 30 mW at tt. The logic's power comes from the flow's power report and is not in the figure, which the bench states with `logic_included = 0`.
+The `power` bench (`tb/power.tcl`, deck `tb/power.sp`) runs every analog block of the IP at 4.0 GHz and reads each block's supply current. `power.total_mw` is the mean current of the IP blocks times `vdd` over two whole reference cycles, which are 32 DCO cycles. The locked row allows at most 30 mW at tt. The logic's power comes from the flow's power report at the typical Liberty corner. The bench runs the flow beside its transistor run and prints `analog_mw`, `logic_mw` and their sum as `total_mw`, with `logic_included = 1` (see the note on the logic's flow).
 
 ## The deck
 
@@ -38,7 +38,6 @@ The run uses a 2.5 ps largest step. A run that stops on its step is run again at
 
 ## Not in the figure
 
-- The logic, until the flow's power report exists.
 - The lane samplers and the bench's drivers, printed apart.
 - The static pin sources, which stand for the logic's outputs.
 - The P-bank gating's switching. The divider runs free of the reference (in the tt trial its edges lay about 1.5 ns from the reference's), so at every corner the detector decided the same way each cycle (`bbq_changes` = 0). The gating inputs and the enabled half gates that `bbq` switches are about 110 fins, which by hand estimate (0.1 fF a fin, `bbq` changing every cycle) add about 1 µW, 0.01 % of the total.
@@ -54,7 +53,7 @@ Schematic, `signoff sim signoff/sairo.toml power --corner C`, 2.5 ps largest ste
 | ss | 32, 176 | 3.9950 | 1.972 mW | 3.721 mW | 0.296 mW | 0.047 mW | 0.001 mW | 6.037 mW | 0.018 mW |
 | ff | 22, 155 | 3.9962 | 3.303 mW | 4.967 mW | 0.498 mW | 0.075 mW | 0.001 mW | 8.845 mW | 0.023 mW |
 
-At tt the DCO takes 58 % of the IP's power and the bias 36 %. The bias is five times the 0.5 mW that the plan's budget gives the detector, P-path gating and bias together, because its diode carries 3.1 mA to cut the noise that it mirrors into the DAC. The buffers, divider and detector are under their budgets. The total stays under a third of the limit at every corner, and adding the plan's 2.0 mW for the logic gives about 9.1 mW at tt.
+At tt the DCO takes 58 % of the IP's power and the bias 36 %. The bias is five times the 0.5 mW that the plan's budget gives the detector, P-path gating and bias together, because its diode carries 3.1 mA to cut the noise that it mirrors into the DAC. The buffers, divider and detector are under their budgets. The analog total stays under a third of the limit at every corner. The routed logic adds 0.49 mW at tt (typical Liberty, 4147 cells), a quarter of the 2.0 mW that the plan gave it, for 7.58 mW in all (flow and power benches by `signoff sim`, schematic and routed logic).
 
 With the earlier 2-fin comparator devices the same bench gave a total of 6.782 mW at tt, 5.798 at ss and 8.447 at ff. The 8-fin buffers add 0.25 mW to the lane buffers and 0.03 mW to the divider, which holds the ninth buffer, at tt, The 4.0 GHz integral code that the DCO bench's procedures found at tt moved from 157 to 175 between the two sets of runs.
 
