@@ -111,6 +111,8 @@ Benches with no row, which a whole sign-off run leaves out, were run by `signoff
 
 `make crossings` runs each block's shortest bench once, outside CI, at four crossings of the specification's ranges (`tb/crossings.toml`): slow and cold (ss, 0.665 V, -40 °C), fast and hot at low supply (ff, 0.665 V, 125 °C), and passives against transistors (ss devices with passives 15 % low, ff devices with passives 15 % high). Every row was met, and the three benches that first stopped there (the detector's ramp search at slow and cold, the DCO's latched start at slow and cold, the ripple-counter check at fast and hot) were mended and run again (`doc/notes/crossings.md`, table in `doc/crossings.csv`).
 
+`make wire-loads` runs every bench with a row again at tt, ss and ff with the estimated wire load on every local net at its nominal 0.15 fF and doubled, as a stand-in for layout, in one `signoff sim` outside CI (50 minutes on 6 slots). Every row kept a margin at twice the load except `drift_supply`, which misses at both. The least margin is PICO against the gain grid at ss, 9.40 % at 1x and 9.99 % at 2x against 10 %, and the detector and divider nets move the most (`doc/wire_loads.md`).
+
 ![Lock transient](doc/plots/lock_transient.png)
 
 ![Tuning curves](doc/plots/tuning_curves.png)
@@ -132,7 +134,7 @@ make test   # builds everything, runs the unit tests and the whole sign-off run
 
 `make` runs the `loop` bench at tt through `signoff sim`: the block measurements (up to four ngspice at once), the two integral trims side by side, then the 48-cycle lock run with the behavioural loop started beside it, and last the comparisons with the behavioural loop and the model. It took 29 minutes in the whole sign-off run and 24 minutes alone. `signoff sim` prints its table only when it ends, and while it runs the bench's figures grow in `build/signoff/sairo.sim.loop/spec/loop/tt/command.log`. `make` was run in a fresh clone of main at 78bffb2 with an empty HOME: it printed the loop's figures (lock error 2.155 ps, spur -61.08 dBc, behavioural agreement 7.36 %, model 8.80 %, the same as the whole run), met every loop row at tt and ended with exit 0 after 24 minutes.
 
-`make beh` runs the behavioural loop (Verilog-A oscillator, XSPICE divider and detector, the real logic), `make divlow` the divider's 3.0 GHz and ripple-counter bench at every corner, `make crossings` the crossing runs, and `make plots` redraws the PNGs in `doc/plots/` from the last runs.
+`make beh` runs the behavioural loop (Verilog-A oscillator, XSPICE divider and detector, the real logic), `make divlow` the divider's 3.0 GHz and ripple-counter bench at every corner, `make crossings` the crossing runs, `make wire-loads` the sweep with doubled wire loads, and `make plots` redraws the PNGs in `doc/plots/` from the last runs.
 
 The project needs ngspice 45 with XSPICE and `d_cosim`, Verilator, OpenVAF, Tcl with tcllib, Python 3 with NumPy and matplotlib for the loop model, the noise budget and its plots, GNU time (package `time`) for each ngspice run's CPU, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every figure against the specification's limits in `signoff/sairo.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
