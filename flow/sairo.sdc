@@ -12,6 +12,11 @@ create_clock -name divclk -period 4000 [get_ports divclk]
 set_false_path -from [get_clocks clk] \
   -to [get_cells {u_seq.toggle_meta* u_seq.ack_meta* u_seq.divclk_rst_meta*}]
 set_false_path -from [get_clocks divclk] -to [get_cells u_seq.lost_meta*]
+set_false_path -from [get_clocks divclk] -to [get_cells {u_regs.lock_meta* u_regs.missing_meta*}]
+
+# The lock and ref_missing pins combine the divclk flags lost and missing_q without a
+# synchroniser, because lock must fall when the reference stops, and clk with it.
+set_false_path -from [get_clocks divclk] -to [get_ports {lock ref_missing}]
 
 # DETECTOR OUTPUT
 # bb comes from the detector's retiming flop on the falling reference edge, so it has

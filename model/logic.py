@@ -48,7 +48,8 @@ class Regs:
     __slots__ = ("mode", "n", "skip", "n_refused", "band_q", "band_step_q", "integ_q", "kp_q",
                  "ki_q", "step_q", "lockcfg_q", "restart", "kp_load", "ki_load", "reg_rdata",
                  "kp_rate", "ki_rate", "gear_step", "kp_ceiling", "ki_ratio",
-                 "lock_window", "lol_run", "gear_changes", "gear_limit")
+                 "lock_window", "lol_run", "gear_changes", "gear_limit",
+                 "lock_meta", "lock_sync", "missing_meta", "missing_sync")
 
     def __init__(self, straps):
         strap_n = straps["n"]
@@ -65,6 +66,10 @@ class Regs:
         self.kp_load = 0
         self.ki_load = 0
         self.reg_rdata = 0
+        self.lock_meta = 0
+        self.lock_sync = 0
+        self.missing_meta = 0
+        self.missing_sync = 0
         self.set_step(STEP_RESET)
         self.set_lockcfg(LOCKCFG_RESET)
 
@@ -86,10 +91,10 @@ class Regs:
         if addr == STATUS:
             seq = core.seq
             pico = core.pico
-            return ((seq.state_q << 8) | (core.dlf.gear << 7) | (seq.missing_q << 6)
+            return ((seq.state_q << 8) | (core.dlf.gear << 7) | (self.missing_sync << 6)
                     | (self.n_refused << 5) | (pico.kp_at_ceiling(self.kp_ceiling) << 4)
                     | (pico.cal_failed << 3) | (pico.cal_done << 2) | (seq.lol_q << 1)
-                    | seq.lock())
+                    | self.lock_sync)
         if addr == BAND_REG:
             return (self.band_step_q << 8) | core.seq.band_q
         if addr == INTEG_REG:
@@ -101,6 +106,13 @@ class Regs:
         if addr == STEP_REG:
             return self.step_q
         return self.lockcfg_q
+
+    # STATUS SYNCHRONISERS, every edge, from the pins as the edge sees them
+    def synchronise(self, lock, ref_missing):
+        self.lock_sync = self.lock_meta
+        self.lock_meta = lock
+        self.missing_sync = self.missing_meta
+        self.missing_meta = ref_missing
 
     # WRITES
     def clock(self, we, addr, data):
@@ -909,6 +921,8 @@ class Logic:
         ki = pico.ki_acc >> 16
 
         rdata = regs.read_data(self.addr, self)
+        lock = seq.lock()
+        ref_missing = seq.missing_q
 
         seq.clock(bb, cnt, regs.skip, regs.n, restart, hold, regs.band_q, regs.lock_window,
                   regs.lol_run, gear, dlf.word >> 12, regs.band_step_q != 0)
@@ -921,6 +935,7 @@ class Logic:
         self.code = self.dsm.clock(word_next)
 
         regs.reg_rdata = rdata
+        regs.synchronise(lock, ref_missing)
         if self.we or restart or regs.kp_load or regs.ki_load:
             regs.clock(self.we, self.addr, self.wdata)
             self.we = 0

@@ -16,39 +16,39 @@ module sairo_regs (
   input  logic [15:0] reg_wdata,
   output logic [15:0] reg_rdata,
 
-  input  logic        lock,
-  input  logic        lol,
-  input  logic        ref_missing,
-  input  logic        cal_done,
-  input  logic        cal_failed,
-  input  logic        kp_at_ceiling,
-  input  logic        gear,
-  input  logic [3:0]  state,
-  input  logic [5:0]  band,
-  input  logic [7:0]  word_int,
-  input  logic [6:0]  kp,
-  input  logic [9:0]  ki,
+  input  logic        lock,           // loop locked, as on the lock pin
+  input  logic        lol,            // lock lost and not regained
+  input  logic        ref_missing,    // reference stopped, as on the ref_missing pin
+  input  logic        cal_done,       // PICO made 65536 updates without failing
+  input  logic        cal_failed,     // PICO failed and went back to the preset gains
+  input  logic        kp_at_ceiling,  // kp equals the STEP ceiling
+  input  logic        gear,           // acquisition gear running
+  input  logic [3:0]  state,          // sequencer state
+  input  logic [5:0]  band,           // band in use; a write sets the preset
+  input  logic [7:0]  word_int,       // integral word, integer part; a write sets the preset
+  input  logic [6:0]  kp,             // proportional gain in use; a write sets the preset
+  input  logic [9:0]  ki,             // integral gain in use; a write sets the preset
 
-  output logic [1:0]  mode,
-  output logic [4:0]  n,
-  output logic        skip,
+  output logic [1:0]  mode,           // 0 calibrate, 1 track, 2 hold, 3 acts as track
+  output logic [4:0]  n,              // divide ratio, 12 to 16; a new N restarts
+  output logic        skip,           // start from the BAND and INTEG presets
   output logic        restart,        // one cycle, after a start or a new N
   output logic [5:0]  band_preset,
-  output logic [7:0]  band_step,      // integral LSB a band, for the band step in lock
+  output logic [7:0]  band_step,      // integral LSB a band in the band step in lock, 0 for none
   output logic [7:0]  integ_preset,
   output logic [6:0]  kp_preset,
   output logic [9:0]  ki_preset,
   output logic        kp_load,        // one cycle, after a write of KP
   output logic        ki_load,
-  output logic [2:0]  kp_rate,
-  output logic [1:0]  ki_rate,
-  output logic [1:0]  gear_step,
-  output logic [6:0]  kp_ceiling,
-  output logic [1:0]  ki_ratio,
-  output logic [7:0]  lock_window,
-  output logic [7:0]  lol_run,
-  output logic [2:0]  gear_changes,
-  output logic [9:0]  gear_limit
+  output logic [2:0]  kp_rate,        // kp moves one code per 2^kp_rate net PICO updates
+  output logic [1:0]  ki_rate,        // ki moves one code per 2^(kp_rate + 6 + ki_rate) net updates
+  output logic [1:0]  gear_step,      // integral LSB a cycle in the gear
+  output logic [6:0]  kp_ceiling,     // highest kp that PICO rises to, 0 read as 1
+  output logic [1:0]  ki_ratio,       // ki kept at or below kp x 2^(ki_ratio + 2)
+  output logic [7:0]  lock_window,    // cycles in VERIFY before lock
+  output logic [7:0]  lol_run,        // equal decisions in a row that lose lock, 255 never
+  output logic [2:0]  gear_changes,   // changes among the last 8 samples that end the gear
+  output logic [9:0]  gear_limit      // gear edges after which the gear ends
 );
 
   localparam logic [2:0] CTRL    = 3'h0;
@@ -65,17 +65,20 @@ module sairo_regs (
   localparam logic [7:0]  BAND_STEP_RESET = 8'd115;
 
   // STRAPPED N
-  logic [4:0] strap_n_legal;
-  logic       strap_n_bad;
+  logic [4:0] strap_n_legal;  // strap_n clamped to 12..16
+  logic       strap_n_bad;    // strap_n outside 12..16
 
   assign strap_n_bad   = (strap_n < 5'd12) || (strap_n > 5'd16);
   assign strap_n_legal = (strap_n < 5'd12) ? 5'd12 : (strap_n > 5'd16) ? 5'd16 : strap_n;
 
   // WRITES
+  // The band and word presets are loaded at reset and at a restart with skip set, and the
+  // gain presets at reset, at every restart and at the edge after a write of KP or KI. A
+  // written skip takes effect at the next restart.
   logic [1:0]  mode_q;
   logic [4:0]  n_q;
   logic        skip_q;
-  logic        n_refused;
+  logic        n_refused;     // last CTRL write refused, or strap N outside 12..16
   logic [5:0]  band_q;
   logic [7:0]  band_step_q;
   logic [7:0]  integ_q;
@@ -113,13 +116,14 @@ module sairo_regs (
       if (reg_we) begin
         case (reg_addr)
           CTRL: begin
-            // A write with N out of range is refused whole.
+            // A CTRL write with N outside 12..16 is refused whole and sets n_refused, which the
+            // next accepted CTRL write clears.
             if (n_legal) begin
               mode_q    <= reg_wdata[1:0];
               n_q       <= n_written;
               skip_q    <= reg_wdata[8];
               n_refused <= 1'b0;
-              restart   <= reg_wdata[2] || (n_written != n_q);
+              restart   <= reg_wdata[2] || (n_written != n_q);  // start: 1 restarts
             end else begin
               n_refused <= 1'b1;
             end
@@ -175,12 +179,35 @@ module sairo_regs (
   assign gear_changes = lockcfg[12:10];
   assign gear_limit   = {lockcfg[15:13], 7'h7f};
 
+  // STATUS SYNCHRONISERS
+  // lock and ref_missing carry the divclk flags lost and missing_q, so STATUS reads two-flop
+  // copies on clk, two edges behind the pins. The pins themselves stay direct, since lock
+  // must fall when the reference stops, and clk with it.
+  logic lock_meta;
+  logic lock_sync;
+  logic missing_meta;
+  logic missing_sync;
+
+  always_ff @(posedge clk) begin
+    if (!rst_n) begin
+      lock_meta    <= 1'b0;
+      lock_sync    <= 1'b0;
+      missing_meta <= 1'b0;
+      missing_sync <= 1'b0;
+    end else begin
+      lock_meta    <= lock;
+      lock_sync    <= lock_meta;
+      missing_meta <= ref_missing;
+      missing_sync <= missing_meta;
+    end
+  end
+
   // READS
   // Read data is registered, so it shows the register addressed at the previous edge.
   logic [15:0] status;
 
-  assign status = {4'd0, state, gear, ref_missing, n_refused, kp_at_ceiling, cal_failed,
-                   cal_done, lol, lock};
+  assign status = {4'd0, state, gear, missing_sync, n_refused, kp_at_ceiling, cal_failed,
+                   cal_done, lol, lock_sync};
 
   always_ff @(posedge clk) begin
     case (reg_addr)

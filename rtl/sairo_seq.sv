@@ -36,14 +36,14 @@ module sairo_seq (
 );
 
   // STATE CODES
-  localparam logic [3:0] SETTLE  = 4'd0;
-  localparam logic [3:0] BAND    = 4'd1;
-  localparam logic [3:0] NEAREST = 4'd2;
-  localparam logic [3:0] INTEG   = 4'd3;
-  localparam logic [3:0] DIVRST  = 4'd4;
-  localparam logic [3:0] ACQUIRE = 4'd5;
-  localparam logic [3:0] VERIFY  = 4'd6;
-  localparam logic [3:0] LOCKED  = 4'd7;
+  localparam logic [3:0] SETTLE  = 4'd0;   // bias settling after reset
+  localparam logic [3:0] BAND    = 4'd1;   // band search, 16-cycle counts
+  localparam logic [3:0] NEAREST = 4'd2;   // count of the neighbouring band
+  localparam logic [3:0] INTEG   = 4'd3;   // integral search, 32-cycle counts
+  localparam logic [3:0] DIVRST  = 4'd4;   // divider held in reset before the gear
+  localparam logic [3:0] ACQUIRE = 4'd5;   // acquisition gear
+  localparam logic [3:0] VERIFY  = 4'd6;   // lock window
+  localparam logic [3:0] LOCKED  = 4'd7;   // locked
   localparam logic [3:0] HELD    = 4'd8;   // lock lost in hold, waiting for hold to end
 
   // TIMING

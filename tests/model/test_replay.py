@@ -93,6 +93,16 @@ class Replay(unittest.TestCase):
         for flag in ("lock", "gear", "div_rst", "fc_en"):
             self.assertIn(1, [fields[flag] for fields in wrapped], f"dout {flag}")
 
+    # STATUS reads lock and ref_missing through two flops on clk, so the record must hold
+    # reads in which the bits still differ from the pins, or the replay proves no latency.
+    def test_status_behind_pins(self):
+        rdata = column(self.rows, "rdata")
+        for name, bit in (("lock", 0), ("ref_missing", 6)):
+            pin = column(self.rows, name)
+            behind = [k for k, row in enumerate(self.rows)
+                      if row[5] == 1 and not row[4] and (rdata[k] >> bit) & 1 != pin[k]]
+            self.assertTrue(behind, f"STATUS {name} read while behind the pin")
+
     def test_long_run_in_lock(self):
         kpen = column(self.rows, "kpen")
         gear = column(self.rows, "gear")

@@ -1330,6 +1330,11 @@ module tb_sairo_core;
       count++;
     end
     check(lock && state == 4'd7, $sformatf("lock %0d edges after the gear (window 64)", count));
+    // STATUS takes lock through two flops on clk, so it reads 1 at the third edge.
+    read_reg(STATUS, data);
+    check(!data[0] && data[11:8] == 4'd7, $sformatf("STATUS state at once, lock not yet (%h)", data));
+    read_reg(STATUS, data);
+    check(!data[0], $sformatf("STATUS lock not yet at the second edge (%h)", data));
     read_reg(STATUS, data);
     check(data[0] && !data[1] && data[11:8] == 4'd7, $sformatf("STATUS lock and state (%h)", data));
     count = 0;
@@ -1338,6 +1343,7 @@ module tb_sairo_core;
       count++;
     end
     check(!lock && lol && gear, $sformatf("a run of %0d equal samples loses lock and restarts the gear", count));
+    repeat (2) read_reg(STATUS, data);
     read_reg(STATUS, data);
     check(!data[0] && data[1], $sformatf("STATUS loss of lock (%h)", data));
 

@@ -20,7 +20,7 @@ The logic (`sairo_core` and the sources of `RTL_CORE_SOURCES` in `rtl/rtl.mk`) g
 The SDC is in ps and fF, as the kit's libraries are.
 
 - `clk` is the buffered reference at 250 MHz (4000 ps).
-- `divclk`, the divider's output, is a second 4000 ps clock. Its phase to `clk` is free until lock and lost when the reference stops, so it is asynchronous. The detector's handshake crosses through two-flop synchronisers (`ref_toggle`, `ref_ack` and `rst_n` into the `divclk` domain, `lost` back into `clk`), and only the paths into their first stages are cut. The status flags are the exception (see the open point at the end).
+- `divclk`, the divider's output, is a second 4000 ps clock. Its phase to `clk` is free until lock and lost when the reference stops, so it is asynchronous. The detector's handshake crosses through two-flop synchronisers (`ref_toggle`, `ref_ack` and `rst_n` into the `divclk` domain, `lost` back into `clk`), and only the paths into their first stages are cut. The STATUS copies of `lock` and `ref_missing` are cut the same way, and the paths from `divclk` to those two pins are false paths (see "Status read across the clock domains").
 - `bb` is launched by the detector's retiming flop on the falling reference edge, so it has half a cycle to the logic's rising-edge registers. It is given an input delay of 150 ps after the falling edge of `clk`. That covers the flop's clock-to-output (about 30 ps, the figure the loop bench uses for the `d_cosim` delay), its driver of kit devices and the wire, with about 100 ps to spare. No detector note gives a measured figure for the retiming flop alone.
 - `cnt` is the ripple count, read one cycle after `fc_en` falls. It is given 2000 ps, which leaves half a cycle for the counter's gate to close and its ripple to settle.
 - The register bus (`reg_we`, `reg_addr`, `reg_wdata`, and `reg_rdata` out) and `rst_n` are taken as driven from and read by registers on `clk` elsewhere in the chip, with 1600 ps (40 %) spent outside.
@@ -73,6 +73,25 @@ The power bench starts the same flow into `flow/` under its own folder before it
 - A Tcl pipeline opened for reading with its output redirected fails at once, but its command has already started and runs on. The flow is opened for writing. A bench that stops early ends the flow script and every process below it, found from the parent links in `/proc`.
 - Loading the kit's slow and fast libraries together prints STA-1111 for the half adder, XOR and XNOR cells, whose timing arcs differ between the two library versions. With one corner loaded at a time the sign-off step does not meet it.
 
-## Open point: status read across the clock domains
+## Status read across the clock domains
 
-`lock` (`lock_q && !lost && !missing_q`) and `ref_missing` (`missing_q`) take the `divclk` registers `lost` and `missing_q` straight to the output pins and into the STATUS read (`reg_rdata` bits 0 and 6) on `clk`, with no synchroniser. The SDC leaves these paths timed as if the clocks were related (they meet timing with about 700 ps to spare), which they are not. The pins must stay as they are, because `lock` has to fall when the reference stops, and `clk` stops with it. The register read is the fault: a read of STATUS at the moment `lost` or `missing_q` changes can capture a metastable bit. The fix is a two-flop copy of both flags on `clk` for the STATUS bits alone, with the paths to the pins declared asynchronous in the SDC. It is listed in `signoff/pending` (`status_crossing`) until the register block is changed.
+`lock` (`lock_q && !lost && !missing_q`) and `ref_missing` (`missing_q`) are made from the `divclk` registers `lost` and `missing_q`. The STATUS read took both straight into `reg_rdata` bits 0 and 6 on `clk`, so a read at the moment a flag changed could capture a metastable bit, and the SDC timed the paths as if the clocks were related. The pins stay as they are, because `lock` has to fall when the reference stops, and `clk` with it.
+
+`sairo_regs` now reads two-flop copies of both pins on `clk` (`lock_meta`, `lock_sync`, `missing_meta`, `missing_sync`), two edges behind the pins, and the register map gives these bits a read latency of 3. The copy of `lock` is taken after its gate, which is safe because `lost` and `missing_q` never move in opposite directions at one `divclk` edge and `lock_q` is launched by `clk` itself. The SDC cuts the paths from `divclk` into the two first stages, as for the other crossings, and declares the paths from `divclk` to the `lock` and `ref_missing` ports false. `model/logic.py` carries the same copies, and the replay of `make -f tests/model/model.mk model-test` found every field equal at all 101436 edges, with STATUS reads among them that lag the pins.
+
+The flow bench with the change (`build/signoff/regmap-flow`, routed design with extracted parasitics, NLDM Liberty) passed all six rows:
+
+| Figure | Value |
+|---|---|
+| Setup slack, slow (WC) | 121.11 ps |
+| Hold slack, slow | 82.32 ps |
+| Setup slack, fast (BC) | 1013.26 ps |
+| Hold slack, fast | 37.08 ps |
+| Route violations | 0 |
+| Derate carried | 5.000 % |
+| Cells (without fill and tap) | 4131, of which 419 registers |
+| Standard-cell area | 525 µm² |
+| Power, typical corner | 0.498 mW |
+| Bench CPU and wall | 848 s and 341 s with four threads |
+
+The routed design's SDC names the cells `u_regs.lock_meta` and `u_regs.missing_meta` and both ports in the false paths, so every new pattern matched.

@@ -72,44 +72,14 @@ While `kp` is at 1, or `ki` at 1 or 1023, PICO tallies that gain's updates, plus
 
 ## Registers
 
-The port is synchronous. A write takes `reg_addr` and `reg_wdata` at the edge where `reg_we` is 1. Read data is registered, so `reg_rdata` shows the register addressed at the previous edge. While reset is held every field shows its strap or reset value, so a reset of a single edge already loads the word and the gains from the straps. Unlisted bits read 0 and ignore writes.
+The register map is in the document "SAIRO registers", which `rtl/regmap.tcl` generates from the end-of-line comments, localparams and decodes of `sairo_regs` (`make registers`). It gives every field's bits, reset, access and read latency. The STATUS bits `lock` and `ref_missing` are read through two flops on `clk`, two edges behind the pins. This section keeps what the map does not say.
 
-| register | address | field | bits | reset | access | a write takes effect |
-|---|---|---|---|---|---|---|
-| CTRL | 0x0 | `mode` | 1:0 | `strap_mode` | RW | at the next edge |
-| | | `start` | 2 | 0 | W, reads 0 | restart one cycle after the write |
-| | | `n` | 7:3 | `strap_n` | RW | at the next edge; a new N restarts |
-| | | `skip` | 8 | `strap_skip` | RW | at the next restart |
-| STATUS | 0x1 | `lock` | 0 | 0 | R | |
-| | | `lol` | 1 | 0 | R | |
-| | | `cal_done` | 2 | 0 | R | |
-| | | `cal_failed` | 3 | 0 | R | |
-| | | `kp_at_ceiling` | 4 | | R | |
-| | | `n_refused` | 5 | strap N outside 12..16 | R | |
-| | | `ref_missing` | 6 | 0 | R | |
-| | | `gear` | 7 | 1 | R | |
-| | | `state` | 11:8 | | R | |
-| BAND | 0x2 | band | 5:0 | `strap_band` | R current, W preset | at a start with skip set |
-| | | `band_step` (integral LSB a band, 0 turns the band step in lock off) | 15:8 | 115 | RW | at the next edge |
-| INTEG | 0x3 | word integer part | 7:0 | `strap_integ` | R current, W preset | at a start with skip set |
-| KP | 0x4 | `kp` | 6:0 | `strap_kp` | R current, W preset | at the next edge |
-| KI | 0x5 | `ki` | 9:0 | `strap_ki` | R current, W preset | at the next edge |
-| STEP | 0x6 | `kp_rate` | 2:0 | 4 | RW | at the next edge |
-| | | `ki_rate` | 4:3 | 0 | RW | at the next edge |
-| | | `gear_step` | 6:5 | 1 | RW | at the next edge |
-| | | `kp_ceiling` | 13:7 | 13 | RW | at the next edge |
-| | | `ki_ratio` | 15:14 | 2 (`ki` <= 16 `kp`) | RW | at the next edge |
-| LOCKCFG | 0x7 | lock window / 16 | 3:0 | 4 (64 cycles) | RW | at the next edge |
-| | | (loss-of-lock run - 3) / 4 | 9:4 | 15 (63) | RW | at the next edge |
-| | | `gear_changes` | 12:10 | 6 | RW | at the next edge |
-| | | `gear_limit` / 128 | 15:13 | 7 (1023) | RW | at the next edge |
-
-- A CTRL write with N outside 12 to 16 is refused whole (mode, start and skip included), and `n_refused` is set. The next accepted CTRL write clears it. A strap N outside the range is read as 12 or 16 and sets the flag in reset.
 - A restart (a start, or an accepted write of a new N) starts band search, or with skip set loads BAND into the band and INTEG into the word and runs the gear. It also loads the KP and KI presets into PICO and clears `cal_failed` and `cal_done`.
 - A KP or KI write loads the gain at the next edge in every mode, and the written value is also the gain kept on a failure. A KP write of 0 reads back as 1, and a KI write outside its limits reads back clamped. A KP write above the ceiling is kept.
-- The lock window is the field times 16, and the loss-of-lock run is the field times 4 plus 3, so the run can be set to 255, which never slips. The gear limit is the field times 128 plus 127.
 - The `kp_rate` of 4, the loss-of-lock run of 63 and the gear closure on 6 changes come from the loop model with the first measured blocks and noise, and the ceiling of 13 from the loop model with the blocks and noise of the lower-noise bias (notes "PICO's kp ceiling bounds rises only", "Loss of lock from noise alone at a lower kp" and "PICO's ki converges in tens of millions of cycles"). The ki ratio of 16 and the lock window are provisional until the model sets them from the peaking and lock rows.
 - Track freezes `kp` and `ki`. Hold freezes the word and parks `kpen` at 0, and the sequencer reacquires when hold ends.
+
+`make registers-test` holds the RTL to the map. It generates the field table as an include, and an Icarus testbench (`tests/rtl/tb_sairo_regs.sv`) drives `sairo_regs` through its port with two strap sets. It checks every field's value while reset is held and after it, the read latency of the address and of every read-only field, the CTRL refusal and the restart pulse, and walking ones, walking zeros and a legal CTRL word with one bit flipped at every address, with all eight registers read back after each write.
 
 ## Observation outputs
 
@@ -120,14 +90,15 @@ Besides the ones in `dout`, `sairo_core` has `kp`, `code[7:0]`, the whole `word[
 | check | command | result |
 |---|---|---|
 | lint, both tops | `make rtl-lint` (Verilator `--lint-only -Wall`) | clean |
-| self-check | `make rtl-test` | 202 passed, 0 failed |
+| self-check | `make rtl-test` | 204 passed, 0 failed |
 | sequencer self-check | `make seq-test` | 145 passed, 0 failed (Verilator and Icarus) |
-| synthesis | `make rtl-synth` (Yosys `read_slang`, `synth -top sairo_core`, `check -assert`) | 4087 generic cells, no latch |
+| synthesis | `make rtl-synth` (Yosys `read_slang`, `synth -top sairo_core`, `check -assert`) | 4085 generic cells, no latch |
 | logic model against the RTL | `make -f tests/model/model.mk model-test` | every field equal at all 101436 recorded edges, three gear closures on 1, 1, 0, 0 among them |
-| loop model kernel against the logic model | `make -f tests/model_loop/model_loop.mk model-loop-test` | 62 tests pass |
+| loop model kernel against the logic model | `make -f tests/model_loop/model_loop.mk model-loop-test` | 76 tests pass |
 | co-simulation | `make cosim-smoke` | `cosim_smoke_failures = 0`, clock to `gear` 46 ps |
+| register map against the RTL | `make registers-test` (Icarus, field table generated from the RTL) | 10089 passed, 0 failed |
 
-`make test` runs the self-checks, the synthesis check and the co-simulation through its `unit` target, and the two model tests are run on their own. With the present reset values and the period-4 closure, `signoff sim signoff/sairo.toml logic` gave 482 checks with 0 failures (loop 135, core 202, sequencer 145), and `signoff sim signoff/sairo.toml reset` gave no unknown output in 1035 samples. The lint waivers are two, each with its reason in the wrapper: the word's fraction bits, which leave no port there, and the wrapper's unconnected observation outputs.
+`make test` runs the self-checks, the synthesis check and the co-simulation through its `unit` target, and the two model tests are run on their own. With the present reset values and the period-4 closure, `signoff sim signoff/sairo.toml logic` gave 484 checks with 0 failures (loop 135, core 204, sequencer 145), and `signoff sim signoff/sairo.toml reset` gave no unknown output in 1035 samples. The lint waivers are two, each with its reason in the wrapper: the word's fraction bits, which leave no port there, and the wrapper's unconnected observation outputs.
 
 The testbench `tests/rtl/tb_sairo_core.sv` runs the core with the sequencer in skip mode unless a case says otherwise. A reference model of the word and the modulator, written from the interface rules, is compared at every edge, and so are the wrapper's `dout` fields with the core until the first register write after a reset. `kp` and `ki` are checked against their limits at every edge, where `kp` may pass the ceiling upward only at a preset load. The direction, rate and ceiling cases were counted for a `kp_rate` of 6 and a ceiling of 64, so they write those into STEP during the gear. The cases cover:
 
