@@ -95,6 +95,67 @@ def model_lock(states, frequency_mhz, error_ps, png, title):
     plt.close(fig)
 
 
+def startup(trace, error_ps, fref_hz, png, title, steps=None, limit_us=3.0, source=""):
+    """Start-up from reset: band, integral word, edge difference and lock flag by cycle, the
+    steps shaded. steps are the (name, cycles) of the run, and without them nothing is shaded.
+    source goes into the PNG's Description text."""
+    colours = {"bias settle": "#e4e4e4", "band search": "#d7e6f5", "nearest band": "#b4cdeb",
+               "integral search": "#f5e6d7", "pull-in": "#e0f0dc", "lock window": "#f0f0c8"}
+    marks = {"divider release": "#7a3c96", "gear shift": "#2a7a2a"}
+    cycles = range(len(trace))
+    limit = limit_us * 1e-6 * fref_hz
+    end = len(trace)
+    if steps:
+        end = min(len(trace), max(sum(length for _, length in steps) + 150, limit + 50))
+    fig, axes = plt.subplots(4, 1, figsize=(6.0, 5.0), dpi=100, sharex=True,
+                             gridspec_kw={"height_ratios": [2, 2, 2, 1]})
+    band, word, edge, flag = axes
+
+    # steps
+    start = 0
+    for name, length in steps or ():
+        for axis in axes:
+            if name in colours:
+                axis.axvspan(start, start + length, color=colours[name], lw=0,
+                             label=name if axis is band else None)
+            elif name in marks:
+                axis.axvline(start + length, color=marks[name], lw=0.9, ls="--",
+                             label=name if axis is band else None)
+        start += length
+    for axis in axes:
+        axis.axvline(limit, color="#c82828", lw=1.2, label=f"{limit_us:g} \u00b5s limit" if axis is band else None)
+
+    # traces
+    band.step(cycles, [row[3] for row in trace], where="post", color="#1e50aa", lw=1)
+    band.set_ylabel("band")
+    word.plot(cycles, [row[4] for row in trace], color="#1e50aa", lw=1)
+    word.set_ylabel("integral\nword (LSB)")
+    word.set_ylim(0, 256)
+    edge.plot(cycles, error_ps, color="#c82828", lw=1)
+    edge.set_ylim(-400, 400)
+    edge.set_ylabel("divider -\nreference (ps)")
+    flag.step(cycles, [row[2] for row in trace], where="post", color="#000000", lw=1)
+    flag.set_ylim(-0.2, 1.2)
+    flag.set_yticks([0, 1])
+    flag.set_ylabel("lock")
+    flag.set_xlabel("reference cycle from reset", fontsize=8)
+    flag.set_xlim(0, end)
+    top = band.secondary_xaxis("top", functions=(lambda c: c / fref_hz * 1e6, lambda t: t * 1e-6 * fref_hz))
+    top.set_xlabel("time from reset (\u00b5s)", fontsize=8, labelpad=2)
+    top.tick_params(labelsize=7)
+    band.set_title(title, fontsize=8)
+    for axis in axes:
+        axis.grid(alpha=0.3)
+        axis.tick_params(labelsize=7)
+        axis.yaxis.label.set_size(8)
+    handles, labels = band.get_legend_handles_labels()
+    fig.legend(handles, labels, loc="lower center", fontsize=7, ncol=5, frameon=False,
+               handlelength=1.5, columnspacing=1.0)
+    fig.tight_layout(h_pad=0.3, rect=(0, 0.08, 1, 1))
+    fig.savefig(png, metadata={"Description": source} if source else None)
+    plt.close(fig)
+
+
 def main():
     parser = argparse.ArgumentParser(description="DCO tuning curves or the loop's lock transient")
     parser.add_argument("kind", choices=["tuning", "lock"])

@@ -153,8 +153,10 @@ def new_logic(logic_module, straps, step):
     return logic, writes
 
 
-def lock_run(blocks, noise, divide, phase, logic_module, straps=None, step=None):
-    """One start from reset; returns the lock time in cycles (None when not locked) and the trace."""
+def lock_run(blocks, noise, divide, phase, logic_module, straps=None, step=None, trace=None):
+    """One start from reset; returns the lock time in cycles (None when not locked) and the trace.
+    trace, when given, gets the state, gear, lock flag, band and integral word (in LSB) of
+    every cycle, as the flops hold them through it."""
     straps = dict(dict(band=int(blocks["band"]), integ=int(blocks["integ"]), kp=loop.RESET_KP,
                        ki=loop.RESET_KI, mode=0, n=divide, skip=0), **(straps or {}))
     logic, writes = new_logic(logic_module, straps, step)
@@ -164,8 +166,11 @@ def lock_run(blocks, noise, divide, phase, logic_module, straps=None, step=None)
     locks = []
     states = []
     frequencies = []
+    out = logic.out
     for _ in range(LOCK_CYCLES):
-        state = logic.out.state
+        state = out.state
+        if trace is not None:
+            trace.append((state, out.gear, out.lock, out.band, out.word_full / 4096.0))
         acquisition.step()
         errors.append(math.nan if acquisition.held else acquisition.wrapped_error())
         locks.append(bool(logic.out.lock))
@@ -355,6 +360,126 @@ def plot_lock(blocks_path, noise_path, png):
     return [] if cycles is not None else ["lock not reached in the plotted run"]
 
 
+# START-UP STEPS
+STEPS = ("bias settle", "band search", "nearest band", "integral search", "divider release",
+         "pull-in", "gear shift", "lock window")
+STEP_OF_STATE = {0: "bias settle", 1: "band search", 2: "nearest band", 3: "integral search",
+                 4: "divider release", 6: "lock window", 7: "locked", 8: "held"}
+
+
+class TraceError(ValueError):
+    pass
+
+
+def startup_steps(trace):
+    """Lengths in reference cycles of the steps from reset to the lock flag, read from a lock
+    run's trace (state, gear and lock flag of every cycle, further fields ignored). The pull-in
+    is the acquisition state up to the last cycle with the gear on, and the gear shift is the
+    rest of that state. A step missing, repeated or out of order, a trace that does not end
+    locked or a lock flag that disagrees with the state fails."""
+    labels = []
+    gear_seen = False
+    for cycle, row in enumerate(trace):
+        try:
+            state, gear, lock = row[:3]
+        except (TypeError, ValueError):
+            raise TraceError(f"cycle {cycle}: {row!r} is not a state, gear and lock flag") from None
+        if not all(isinstance(value, int) for value in (state, gear, lock)) \
+                or not 0 <= state <= 8 or gear not in (0, 1) or lock not in (0, 1):
+            raise TraceError(f"cycle {cycle}: state {state!r}, gear {gear!r}, lock {lock!r} out of range")
+        if lock != (state == 7):
+            raise TraceError(f"cycle {cycle}: lock flag {lock} in state {state}")
+        if state == 5:
+            gear_seen = gear_seen or bool(gear)
+            labels.append("gear shift" if gear_seen and not gear else "pull-in")
+        else:
+            gear_seen = False
+            labels.append(STEP_OF_STATE[state])
+    if not labels:
+        raise TraceError("empty trace")
+
+    steps = []
+    for label in labels:
+        if steps and steps[-1][0] == label:
+            steps[-1][1] += 1
+        else:
+            steps.append([label, 1])
+    order = [name for name, _ in steps]
+    if order != list(STEPS) + ["locked"]:
+        raise TraceError("steps " + ", ".join(f"{name} ({length})" for name, length in steps)
+                         + " are not the sequence from reset to a lock held to the end")
+    return [(name, length) for name, length in steps[:-1]]
+
+
+def startup_runs(blocks, noise, logic_module):
+    """The lock_time row's starts, each with its trace."""
+    runs = []
+    for divide in LOCK_DIVIDES:
+        for index in range(LOCK_PHASES):
+            trace = []
+            cycles, (errors, _, _, _) = lock_run(blocks, noise, divide, index / LOCK_PHASES,
+                                                 logic_module, trace=trace)
+            runs.append(((divide, index), cycles, trace, errors))
+    return runs
+
+
+def startup(blocks_path, noise_path, png, out=sys.stdout):
+    """Step lengths of every start of the lock_time row, the slowest start's and the
+    medians, and the slowest start drawn."""
+    import logic as logic_module
+    import plots
+
+    blocks = loop.read_blocks(blocks_path)
+    noise = loop.read_noise(noise_path)
+    fref = blocks["fref_hz"]
+    runs = startup_runs(blocks, noise, logic_module)
+
+    failures = []
+    lengths = {}
+    for key, cycles, trace, _ in runs:
+        try:
+            lengths[key] = startup_steps(trace)
+        except TraceError as error:
+            failures.append(f"N = {key[0]}, start phase {key[1]}/{LOCK_PHASES}: {error}")
+        if cycles is None:
+            failures.append(f"N = {key[0]}, start phase {key[1]}/{LOCK_PHASES}: not settled in lock")
+    times = [float(LOCK_CYCLES if cycles is None else cycles) for _, cycles, _, _ in runs]
+    worst, key = loop.worst(times, [run_key for run_key, _, _, _ in runs])
+
+    # TABLE
+    print(f"start-up from reset, loop model, corner {blocks.get('corner', '?')}, {blocks_path}, "
+          f"{noise_path}", file=out)
+    print(f"{len(runs)} starts: N {LOCK_DIVIDES[0]} to {LOCK_DIVIDES[-1]}, {LOCK_PHASES} divider "
+          f"start phases each; slowest N = {key[0]}, start phase {key[1]}/{LOCK_PHASES}", file=out)
+    print(f"{'step':<18}{'slowest':>9}{'median':>9}{'least':>9}{'most':>9}", file=out)
+    table = {run_key: [length for _, length in steps] + [sum(length for _, length in steps)]
+             for run_key, steps in lengths.items()}
+    for index, name in enumerate(STEPS + ("lock flag edge",)):
+        values = [row[index] for row in table.values()]
+        if values:
+            at_slowest = table[key][index] if key in table else "-"
+            print(f"{name:<18}{at_slowest:>9}{np.median(values):>9g}{min(values):>9}{max(values):>9}", file=out)
+    print(f"{'lock_time cycles':<18}{worst:>9g}{np.median(times):>9g}{min(times):>9g}{max(times):>9g}",
+          file=out)
+    # The row counts from edge 1, so a start settled when lock is flagged has a lock_time
+    # one cycle less than its lock flag edge.
+    settled = sum(1 for run_key, cycles, _, _ in runs if run_key in table and cycles == table[run_key][-1] - 1)
+    print(f"starts settled at the lock flag: {settled} of {len(runs)}", file=out)
+    print(f"lock_time_us = {worst / fref * 1e6:.4g}", file=out)
+    print(f"lock_median_us = {np.median(times) / fref * 1e6:.4g}", file=out)
+
+    # PLOT
+    _, cycles, trace, errors = runs[[run_key for run_key, _, _, _ in runs].index(key)]
+    released = next((cycle for cycle, row in enumerate(trace) if row[0] == 5), len(trace))
+    shown = [math.nan if cycle < released else value * 1e12 for cycle, value in enumerate(errors)]
+    title = (f"Model start-up, {blocks.get('corner', '?')}, N = {key[0]}, start phase "
+             f"{key[1]}/{LOCK_PHASES}: lock_time "
+             + ("not reached" if cycles is None else f"{cycles / fref * 1e6:.2f} \u00b5s"))
+    plots.startup(trace, shown, fref, png, title, lengths.get(key),
+                  source=f"Generated by python3 model/run.py startup {blocks_path} {noise_path} {png}")
+    return failures
+
+
 # STEP RESPONSE
 START_KEYS = ("error_s", "freq_error_hz", "step_s", "step_after", "cycles")
 STATE_KEYS = ("word", "code", "kp", "ki", "gear")       # checked against the replay when given
@@ -517,6 +642,10 @@ def main(argv=None):
     plots_parser.add_argument("blocks", type=pathlib.Path)
     plots_parser.add_argument("noise", type=pathlib.Path)
     plots_parser.add_argument("png", type=pathlib.Path)
+    startup_parser = commands.add_parser("startup", help="start-up step lengths and the slowest start as a PNG")
+    startup_parser.add_argument("blocks", type=pathlib.Path)
+    startup_parser.add_argument("noise", type=pathlib.Path)
+    startup_parser.add_argument("png", type=pathlib.Path)
     step_parser = commands.add_parser("step", help="phase-step response from a start state")
     step_parser.add_argument("blocks", type=pathlib.Path)
     step_parser.add_argument("start", type=pathlib.Path)
@@ -535,6 +664,8 @@ def main(argv=None):
             failures = figures(args.blocks, args.noise, fields)
         elif args.command == "plots":
             failures = plot_lock(args.blocks, args.noise, args.png)
+        elif args.command == "startup":
+            failures = startup(args.blocks, args.noise, args.png)
         else:
             step_response(args.blocks, args.start)
             failures = []
