@@ -2,7 +2,7 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/sairo.toml
 
-.PHONY: all loop beh flow test unit signoff pending plots clean
+.PHONY: all loop beh flow datasheet registers test unit signoff pending plots clean
 
 all: loop
 
@@ -15,6 +15,8 @@ include tests/noise/noise.mk
 include tests/div/div.mk
 include tests/crossings/crossings.mk
 include tests/wire_loads/wire_loads.mk
+include tests/packaged/packaged.mk
+include tests/rtl/registers.mk
 
 # MAIN JOB
 # The whole transistor loop at the typical corner, with its lock figures.
@@ -23,7 +25,7 @@ loop: cosim
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 
 # TESTS
-unit: rtl-test seq-test rtl-synth cosim-smoke tcl-test model-test model-loop-test noise-test
+unit: rtl-test seq-test rtl-synth cosim-smoke tcl-test model-test model-loop-test noise-test packaged-test registers-test
 
 signoff: cosim
 	$(SIGNOFF) run $(CONFIG)
@@ -48,9 +50,22 @@ plots:
 	python3 model/noise.py plot $(RUNS)/model/ss/noise_measured.json doc/plots/phase_noise_ss.png \
 	  "DCO phase noise by source, ss, 4.0 GHz (estimate, schematic)"
 	python3 model/run.py plots $(RUNS)/model/ss/blocks.json $(RUNS)/model/ss/noise.json doc/plots/model_lock_ss.png
+	python3 model/run.py startup $(RUNS)/model/ss/blocks.json $(RUNS)/model/ss/noise.json doc/plots/startup_ss.png
 
 clean:
 	rm -rf build
+
+# REGISTER MAP
+# doc/registers.md is generated from the register block's RTL
+registers:
+	tclsh rtl/regmap.tcl -states rtl/sairo_seq.sv rtl/sairo_regs.sv doc/registers.md
+
+# DATASHEET
+# The electrical table of doc/datasheet.md from the whole sign-off run in build/, which
+# DATASHEET_RUN names in the text (for example "the whole CI run at 79009ef")
+DATASHEET_RUN ?= the last whole sign-off run
+datasheet:
+	tclsh tb/datasheet.tcl -run "$(DATASHEET_RUN)"
 
 # LOGIC FLOW
 # The kit's stock OpenROAD flow of the logic, with its own timing and power reports, into build/flow

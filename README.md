@@ -151,4 +151,4 @@ make test   # builds everything, runs the unit tests and the whole sign-off run
 
 The project needs ngspice 45 with XSPICE and `d_cosim`, Verilator, Icarus Verilog, OpenVAF, Yosys with `read_slang`, OpenROAD with OpenROAD-flow-scripts at `$FLOW_HOME`, Tcl with tcllib, Python 3 with NumPy and matplotlib for the loop model, the noise budget and its plots, GNU time (package `time`) for each ngspice run's CPU, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every figure against the specification's limits in `signoff/sairo.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The logic's registers are described in `doc/notes/rtl-logic.md` and its sequencer in `doc/notes/rtl-seq.md`. The logic library is built with `ngspice vlnggen` and a corrected copy of ngspice's Verilator shim, because the installed one loses port bits above 31 (see `doc/notes/rtl-shim.md`).
+The register map is generated from the RTL into `doc/registers.md` by `make registers`, the rest of the logic is described in `doc/notes/rtl-logic.md`, and its sequencer in `doc/notes/rtl-seq.md`. The start-up sequence is in `doc/startup.md`, the datasheet in `doc/datasheet.md`, and the packaged model for chip simulation in `model/sv/` (`doc/notes/packaged-model.md`). The logic library is built with `ngspice vlnggen` and a corrected copy of ngspice's Verilator shim, because the installed one loses port bits above 31 (see `doc/notes/rtl-shim.md`).

@@ -1,0 +1,3 @@
+# Sheet
+
+<!-- end of the generated table -->
