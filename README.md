@@ -38,7 +38,7 @@ It is a pre-layout design on predictive models. The analog blocks are hand-writt
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists with estimated wire loads, no layout) or, for the flow rows and the logic's power, from the routed logic, from one whole `signoff run signoff/sairo.toml` by `.ci/run` in a fresh clone of main at 79009ef with an empty HOME on this machine on 2026-12-22, at the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, -40 °C). Figures of the `model` bench come from the Python loop model with that corner's own block and noise measurements, and the jitter is an estimate from simulated impulse sensitivity and device noise, with the reference floor assumed at -150 dBc/Hz.
+Every figure below is from the schematic (transistor netlists with estimated wire loads, no layout) or, for the flow rows and the logic's power, from the routed logic, from one whole `signoff run signoff/sairo.toml` by `.ci/run` in a fresh clone of main at 2679258 with an empty HOME on this machine on 2026-12-22, at the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, -40 °C). Figures of the `model` bench come from the Python loop model with that corner's own block and noise measurements, and the jitter is an estimate from simulated impulse sensitivity and device noise, with the reference floor assumed at -150 dBc/Hz.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -57,7 +57,7 @@ Every figure below is from the schematic (transistor netlists with estimated wir
 | Worst duty-cycle error of a lane clock (%) |  | 0.60 | 0.68 | 0.68 | phases |
 | Ring fails to start over the seeds, latched or cold |  | 0 | 0 | 0 | phases |
 | Power at 4.0 GHz, analog blocks and routed logic (mW) | at most 30 (tt) | 7.58 |  |  | power |
-| of it: DCO, bias, lane buffers, divider, logic (mW) |  | 4.08, 2.57, 0.38, 0.06, 0.49 |  |  | power, flow |
+| of it: DCO, bias, lane buffers, divider, logic (mW) |  | 4.08, 2.57, 0.38, 0.06, 0.50 |  |  | power, flow |
 | Divider miscounts, N = 12 to 16 at 4.4 GHz | 0 | 0 | 0 | 0 | div |
 | Ring's high level at 4.4 GHz, the divider's input swing (V) |  | 0.461 | 0.490 | 0.445 | div |
 | Divider delay at N = 16 (ps) |  | 52.6 | 66.1 | 43.3 | div |
@@ -97,14 +97,14 @@ Every figure below is from the schematic (transistor netlists with estimated wir
 
 | Logic through the OpenROAD flow | Limit | Figure |
 |---|---|---|
-| Setup slack at the slow Liberty corner, 5 % derate (ps) | at least 0 | 130.0 |
-| Hold slack at the slow corner (ps) | at least 0 | 82.0 |
-| Setup slack at the fast corner (ps) | at least 0 | 857.2 |
-| Hold slack at the fast corner (ps) | at least 0 | 37.3 |
+| Setup slack at the slow Liberty corner, 5 % derate (ps) | at least 0 | 121.1 |
+| Hold slack at the slow corner (ps) | at least 0 | 82.3 |
+| Setup slack at the fast corner (ps) | at least 0 | 1013.3 |
+| Hold slack at the fast corner (ps) | at least 0 | 37.1 |
 | Detailed-route violations | 0 | 0 |
 | Derate carried by the timing (%) | at least 5 | 5.0 |
-| Cells without fill and tap, and their area |  | 4147, 527 µm² |
-| Power at the typical Liberty corner (mW) |  | 0.49 |
+| Cells without fill and tap, and their area |  | 4131, 525 µm² |
+| Power at the typical Liberty corner (mW) |  | 0.50 |
 
 The whole transistor loop locks at every corner in one run a corner. The run starts with the divider 36 ps early and the DCO 6 LSB fast of the trimmed code, so the divider slews back over about ten cycles with the gear's whole P bank and its one-LSB integral steps both acting. The gear ends after 20 to 23 cycles and hands over to `kp` = 64, after which the edge difference stays within 4.1 ps of the reference edge with no measurable slope over the last 20 cycles. The ff run, which used to stop with a time step too small, runs through since flat vertices on the reference hold the step at the detector's clock edge and the sampling edges are kept off the solver's step lattice (`doc/notes/loop-ff-timestep.md`). Every lane buffer drives a lane sampler's clock: lane 0, where the spur is measured, a whole `sairo_sa`, and lanes 1 to 7 the sampler's clock-input devices (`tb/lane_clock.sp`). The deck is the plain ngspice file `tb/loop.sp` (`doc/notes/loop-deck.md`). In one ff run with the earlier 2-fin phase buffers `bb` fell into a 1, 1, 0, 0 limit cycle that the gear's closing rule did not catch, so the gear now also closes on a steady period-4 cycle (`doc/notes/gear-period-four.md`).
 
@@ -112,11 +112,11 @@ The behavioural loop and the model are judged on the same lock run, from its fir
 
 In the model, PICO converges to `kp` 13 at tt and ss, the reset ceiling that holds the bandwidth under 23 MHz at every corner, and to 11 at ff, and the jitter at ss is 0.70 ps, 9.4 % above the least of the gain grid (`doc/notes/pico-ceiling-rule.md`). Lock from reset, through bias start, band and integral search, divider release and pull-in, takes at most 2.38 µs. The temperature ramps keep lock and the band (`doc/notes/model-drift-temperature.md`). A 5 % supply step still loses lock at every corner. The `supply` bench (a diagnostic with no row, schematic, run at each corner by `signoff sim`) splits df/dvdd into the DAC and bias, which lift `vr` (+1640, +2594 and +1093 MHz/V at tt, ss and ff), and the ring's node loads, whose gates sit on `vdd` (-2127, -2369 and -1881 MHz/V), so both need the design fix (`doc/notes/model-supply-step.md`).
 
-The logic goes through the kit's stock OpenROAD flow for ASAP7 by one script (`flow/run.tcl`), with a 250 MHz clock, `bb` as the half-cycle path that it is from the detector's falling-edge flop, the straps as false paths, the divider clock's crossings cut at their synchronisers and a 5 % derate. The script then times the routed design with its extracted parasitics at the slow and the fast Liberty corner, one at a time, and reads the typical power. The `flow` bench runs it in 7 minutes with four threads, and the power bench runs it beside its transistor run for the logic's share (`doc/notes/flow.md`). The flow's `make lvs` fails as installed and is not run. The STATUS read of `lock` and `ref_missing` crosses from the divider's clock without a synchroniser, which is open in `signoff/pending`.
+The logic goes through the kit's stock OpenROAD flow for ASAP7 by one script (`flow/run.tcl`), with a 250 MHz clock, `bb` as the half-cycle path that it is from the detector's falling-edge flop, the straps as false paths, the divider clock's crossings cut at their synchronisers and a 5 % derate. The script then times the routed design with its extracted parasitics at the slow and the fast Liberty corner, one at a time, and reads the typical power. The `flow` bench runs it in 6.3 minutes with four threads, and the power bench runs it beside its transistor run for the logic's share (`doc/notes/flow.md`). The flow's `make lvs` fails as installed and is not run. The STATUS copies of `lock` and `ref_missing`, which come from the divider's clock, are read through two-flop synchronisers, while the pins themselves stay asynchronous so that `lock` falls when the reference stops.
 
-The logic's own benches have no corner. The `logic` bench (Verilator, the logic closed around a behavioural analog, plus the core's and the sequencer's self-checks) made 482 checks with 0 failures, and the `reset` bench (Icarus) found 0 unknown outputs, in the same sign-off run. Each of the six planted logic faults, the divider fault (24 miscounts at every corner), the P-gating fault (`bbq` and `bbqb` swapped in the ring, which took the model's jitter at ss to 29.1 ns) and the flow with its derate dropped (0 %) failed its row in the same run (faults 9 of 9). `make test` also replays a recorded Verilator run of the logic, about 101,000 reference edges, into the model's port of the logic and finds every output code equal.
+The logic's own benches have no corner. The `logic` bench (Verilator, the logic closed around a behavioural analog, plus the core's and the sequencer's self-checks) made 484 checks with 0 failures, and the `reset` bench (Icarus) found 0 unknown outputs, in the same sign-off run. Each of the six planted logic faults, the divider fault (24 miscounts at every corner), the P-gating fault (`bbq` and `bbqb` swapped in the ring, which took the model's jitter at ss to 29.1 ns) and the flow with its derate dropped (0 %) failed its row in the same run (faults 9 of 9). `make test` also replays a recorded Verilator run of the logic, about 101,000 reference edges, into the model's port of the logic and finds every output code equal.
 
-The whole `.ci/run` took 47 minutes of wall time and 235 minutes of CPU on 8 cores, of which the sign-off run took 45 (rows 37.6, faults 7.2). Every row but `drift_supply` was met (30 of 31). Each bench's time is in `doc/notes/simulator-cost.md`.
+The whole `.ci/run` took 44 minutes of wall time and 224 minutes of CPU on 8 cores, of which the sign-off run took 42.4 (rows 34.9, faults 7.5). Every row but `drift_supply` was met (30 of 31). Each bench's time is in `doc/notes/simulator-cost.md`.
 
 The phase buffers, the lane loads and the mismatch are in the `phases` bench: the ring, the nine buffers and a whole lane sampler clocked by each lane buffer at the 4.0 GHz codes, over ten fixed seeds of threshold mismatch on every device (`delvtrand` with sigma 10 mV over the root of the fin count), each seed with a cold start from `vr` at zero and a start from the latched state. The buffer's comparator devices went from 2 to 8 fins for it: the 2-fin buffer gave 2.44 to 2.67 ps of worst spacing error (`doc/notes/phase-spacing.md`). The `power` bench gives each analog block its own supply branch and adds the routed logic's power from the flow (`doc/notes/power.md`). The decks of the loop, dco, phases, power, divider, detector, bias and block benches are plain ngspice files under `tb/` that take the run's values from an include written into the run folder, while the noise budget's `.noise` decks, the behavioural loop's decks and the bias operating-point deck of the loop bench are still written line by line from Tcl.
 

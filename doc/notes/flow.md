@@ -57,6 +57,8 @@ From the flow bench, `signoff sim` with the bench entry added to a copy of the c
 
 The same flow with four threads, run alone by `tclsh flow/run.tcl` outside signoff, took 350 s of wall time and 860 s of CPU, and gave every figure above to the last digit.
 
+After the STATUS synchronisers were added, the whole CI run at 2679258 gave, from the same bench with four threads: setup slack 121.11 ps and hold slack 82.32 ps at slow, 1013.26 ps and 37.08 ps at fast, no route violations, a derate of 5.000 %, 4131 cells in 525 µm², 0.498 mW at the typical corner, in 379 s of wall time and 859 s of CPU. The planted fault read 0 % in the same run.
+
 The worst setup path at the slow corner runs from `bb` through the loop filter to the PICO accumulator (`u_pico.ki_acc[23]`), which is the half-cycle path. The worst register-to-register path runs from `u_dlf.gear` through the integral path and the modulator into `ith[14]` (2911 ps without the derate, 3056 ps with it).
 
 With the planted fault `flow_derate_dropped` applied to a copy of the project, the bench printed `derate_pct = 0.000`, a setup slack of 198.45 ps at the slow corner and no route violations (`build/flow-fault`, 808 s CPU).
