@@ -134,6 +134,8 @@ Benches with no row, which a whole sign-off run leaves out, were run by `signoff
 
 ![Model lock from reset at ss](doc/plots/model_lock_ss.png)
 
+A release run, `signoff run signoff/sairo.toml --release`, in the same clone at 2679258 right after its CI run, ended SIGNOFF FAIL (exit 1) after 44 minutes: every row but `drift_supply` was met (30 of 31), and faults 9 of 9. `drift_supply` still loses lock twice at every corner after a 5 % supply step, so SAIRO is not signed off.
+
 The open items, with their reasons, are in `signoff/pending`, which `make test` prints.
 
 ## Set-up and use
