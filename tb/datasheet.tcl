@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] crossings.tcl]
+source [file join [file dirname [info script]] lib generated.tcl]
 
 namespace eval sheet {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -14,20 +15,10 @@ namespace eval sheet {
 # RUN VALUES
 # signoff's values.csv as a dict: row name, then corner, to the value
 proc sheet::read_values {path} {
-    if {![file readable $path]} { error "datasheet: $path is missing" }
-    set fh [open $path]
-    set lines [split [string trim [read $fh]] \n]
-    close $fh
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "datasheet: $path starts with '[lindex $lines 0]'"
-    }
     set values [dict create]
-    foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
-        if {[llength $fields] != 5} { error "datasheet: $path: unread line '$line'" }
-        lassign $fields row where value
+    foreach item [generated::values $path datasheet] {
+        lassign $item row where value
         if {![regexp {^[a-z]+$} $where]} { error "datasheet: $path: unread place '$where'" }
-        if {![string is double -strict $value]} { error "datasheet: $path: $row at $where reads '$value'" }
         dict set values $row $where $value
     }
     return $values
@@ -91,21 +82,10 @@ proc sheet::table {rows values status corners} {
     return [join $lines \n]
 }
 
-# The datasheet keeps its written parts and replaces the text between the markers
 proc sheet::write_report {path generated} {
     variable begin
     variable end
-    if {![file readable $path]} { error "datasheet: $path is missing" }
-    set fh [open $path]
-    set text [read $fh]
-    close $fh
-    set first [string first $begin $text]
-    set last [string first $end $text]
-    if {$first < 0 || $last < $first} { error "datasheet: $path has no generated part" }
-    set text "[string range $text 0 [expr {$first - 1}]]$begin\n\n$generated\n\n[string range $text $last end]"
-    set fh [open $path w]
-    puts -nonewline $fh $text
-    close $fh
+    generated::replace $path $begin $end $generated datasheet
 }
 
 # MAIN

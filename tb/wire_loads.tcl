@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] crossings.tcl]
+source [file join [file dirname [info script]] lib generated.tcl]
 
 namespace eval wire {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -39,25 +40,15 @@ namespace eval wire {
 }
 
 # SWEEP VALUES
-# signoff sim's values.csv as a dict: row name, then "corner load", to the value. Each line is
-# row,where,value,unit,netlist with where "tt cwire=3e-16" for a swept parameter.
+# signoff sim's values.csv as a dict: row name, then "corner load", to the value. A swept
+# place reads "tt cwire=3e-16".
 proc wire::read_values {path} {
-    if {![file readable $path]} { error "wire loads: $path is missing" }
-    set fh [open $path]
-    set lines [split [string trim [read $fh]] \n]
-    close $fh
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "wire loads: $path starts with '[lindex $lines 0]'"
-    }
     set values [dict create]
-    foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
-        if {[llength $fields] != 5} { error "wire loads: $path: unread line '$line'" }
-        lassign $fields row where value
+    foreach item [generated::values $path "wire loads"] {
+        lassign $item row where value
         if {![regexp {^(\S+) cwire=(\S+)$} $where -> corner load] || ![string is double -strict $load]} {
             error "wire loads: $path: unread place '$where'"
         }
-        if {![string is double -strict $value]} { error "wire loads: $path: $row at $where reads '$value'" }
         dict set values $row [list $corner [expr {double($load)}]] $value
     }
     return $values
@@ -184,20 +175,11 @@ proc wire::summary {lines} {
     return $text
 }
 
-# The report keeps its written part and replaces everything from the begin marker on
+# The report keeps its written part and replaces the text between the markers
 proc wire::write_report {path generated} {
     variable begin
     variable end
-    if {![file readable $path]} { error "wire loads: $path is missing" }
-    set fh [open $path]
-    set text [read $fh]
-    close $fh
-    set at [string first $begin $text]
-    if {$at < 0} { error "wire loads: $path has no generated part" }
-    set text "[string range $text 0 [expr {$at - 1}]]$begin\n\n$generated\n\n$end\n"
-    set fh [open $path w]
-    puts -nonewline $fh $text
-    close $fh
+    generated::replace $path $begin $end $generated "wire loads"
 }
 
 # MAIN

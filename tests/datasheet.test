@@ -24,6 +24,10 @@ test values-unit {a value with its unit is an error} -body {
     sheet::read_values [file join $cases values_unit.csv]
 } -returnCodes error -match glob -result {*range_low at tt reads '2.28 GHz'}
 
+test values-short {a line with fields missing is an error} -body {
+    sheet::read_values [file join $cases values_short.csv]
+} -returnCodes error -match glob -result {*unread line 'range_low,tt,2.28'}
+
 test values-missing {a missing file is an error} -body {
     sheet::read_values [file join $cases nothing.csv]
 } -returnCodes error -match glob -result {*nothing.csv is missing}
