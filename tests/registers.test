@@ -15,6 +15,69 @@ proc slurp {path} {
     return $text
 }
 
+# MUTANTS
+# Each failing case is good.sv with the lines below changed, written to a scratch file. A change
+# whose old text does not stand exactly once in good.sv is an error of the test itself.
+set mutants {
+    address_twice {
+        {  localparam logic [1:0] TIMING = 2'h3;} {  localparam logic [1:0] TIMING = 2'h2;}
+    }
+    garbled_param {
+        {{2'd1, 3'd0, 3'd5};} {{2'd1, 3'd0, 3d5};}
+    }
+    moved {
+        {fast_q <= reg_wdata[4];} {fast_q <= reg_wdata[5];}
+    }
+    moved_read {
+        {CFG:     reg_rdata <= {3'd0, fast, gain};} {CFG:     reg_rdata <= {2'd0, fast, 1'b0, gain};}
+    }
+    nomeaning {
+        {  output logic        fast,           // fast mode} {  output logic        fast,}
+    }
+    nostart {
+        {go     <= reg_wdata[7];  // start: 1 starts a conversion} {go     <= reg_wdata[7];}
+    }
+    overlap {
+        {  assign hold         = timing[5:3];} {  assign hold         = timing[6:4];}
+    }
+    overlap_write {
+        {fast_q <= reg_wdata[4];} {fast_q <= reg_wdata[3];}
+        {CFG:     reg_rdata <= {3'd0, fast, gain};} {CFG:     reg_rdata <= {3'd0, 1'b0, gain};}
+    }
+    param_width {
+        {{2'd1, 3'd0, 3'd5};} {{2'd1, 3'd0, 4'd5};}
+    }
+    reset_view {
+        {  assign gain         = rst_n ? gain_q : strap_gain;} {  assign gain         = rst_n ? gain_q : 4'd0;}
+    }
+    shifted {
+        {fast_q <= reg_wdata[4];} {fast_q <= reg_wdata[5];}
+        {CFG:     reg_rdata <= {3'd0, fast, gain};} {CFG:     reg_rdata <= {2'd0, fast, 1'b0, gain};}
+    }
+    unlisted {
+        "  output logic \[2:0\]  hold,           // cycles held after a conversion\n" ""
+        "  assign hold         = timing\[5:3\];\n" ""
+    }
+    unread {
+        {          LEVEL:  level_q  <= reg_wdata[3:0];} {          LEVEL:  level_q[3:0] <= reg_wdata[3:0];}
+    }
+    unread_read {
+        "      LEVEL:   reg_rdata <= {4'd0, level};\n" "      LEVEL:   reg_rdata <= {4'd0, level};\n      reg_rdata\[7\] <= busy;\n"
+    }
+}
+
+proc mutant {name} {
+    set text [slurp [case good.sv]]
+    foreach {old new} [dict get $::mutants $name] {
+        set at [string first $old $text]
+        if {$at < 0 || [string first $old $text [expr {$at + 1}]] >= 0} {
+            error "mutant $name: '$old' does not stand exactly once in good.sv"
+        }
+        set text [string replace $text $at [expr {$at + [string length $old] - 1}] $new]
+    }
+    return [makeFile $text $name.sv]
+}
+
 proc map_of {path} { regmap::parse [slurp $path] }
 
 # One field of a parsed map as {bits access reset latency}
@@ -64,62 +127,62 @@ test good-rules {paragraph comments become the rules, section labels do not} -bo
 } -result {{Read data is registered.}}
 
 test shifted-shows {a field moved by one bit in read and write shows at its new bit} -body {
-    set map [map_of [case shifted.sv]]
+    set map [map_of [mutant shifted]]
     list [field $map CFG fast] [string equal [regmap::markdown $map x] \
                                     [regmap::markdown [map_of [case good.sv]] x]]
 } -result {{5 RW {number 0} 1} 0}
 
 # FAILURES
 test moved-write {a write moved by one bit off its field fails} -body {
-    map_of [case moved.sv]
+    map_of [mutant moved]
 } -returnCodes error -result {line 48: bit 5 of CFG is written to fast_q but reads 0 and is in no field}
 
 test moved-read {a read moved by one bit off its write fails} -body {
-    map_of [case moved_read.sv]
+    map_of [mutant moved_read]
 } -returnCodes error -result {line 48: bit 4 of CFG is written to fast_q but reads 0 and is in no field}
 
 test no-meaning {a field without a comment fails} -body {
-    map_of [case nomeaning.sv]
+    map_of [mutant nomeaning]
 } -returnCodes error -result {line 88: field fast has no meaning}
 
 test no-start-meaning {a write-only bit without "name: meaning" fails} -body {
-    map_of [case nostart.sv]
+    map_of [mutant nostart]
 } -returnCodes error -result {line 49: write-only bit 7 of CFG has no comment "name: meaning"}
 
 test overlap-fields {two fields on one bit of a word fail} -body {
-    map_of [case overlap.sv]
+    map_of [mutant overlap]
 } -returnCodes error -result {line 91: bit 6 of timing is in both hold and slope}
 
 test overlap-writes {two registers written from one bit fail} -body {
-    map_of [case overlap_write.sv]
+    map_of [mutant overlap_write]
 } -returnCodes error -result {line 48: bit 3 of CFG is written to gain_q and fast_q}
 
 test unlisted-bit {a written bit of a word in no field fails} -body {
-    map_of [case unlisted.sv]
+    map_of [mutant unlisted]
 } -returnCodes error -result {line 89: bit 3 of timing is in no field}
 
 test garbled-param {a localparam that is no sized literal fails} -body {
-    map_of [case garbled_param.sv]
+    map_of [mutant garbled_param]
 } -returnCodes error -result {line 27: localparam value not understood: {2'd1, 3'd0, 3d5}}
 
 test param-width {a localparam value wider than declared fails} -body {
-    map_of [case param_width.sv]
+    map_of [mutant param_width]
 } -returnCodes error -result {line 27: localparam value is 9 bits wide, declared 8}
 
 test unread-write {a write decode line not understood fails} -body {
-    map_of [case unread.sv]
+    map_of [mutant unread]
 } -returnCodes error -result {line 51: case item not understood: LEVEL:  level_q[3:0] <= reg_wdata[3:0];}
 
 test unread-read {a read decode line not understood fails} -body {
-    map_of [case unread_read.sv]
+    map_of [mutant unread_read]
 } -returnCodes error -result {line 91: read decode line not understood: reg_rdata[7] <= busy;}
 
 test reset-view {a field showing another value in reset than its register fails} -body {
-    map_of [case reset_view.sv]
+    map_of [mutant reset_view]
 } -returnCodes error -result {line 88: gain shows 4'd0 in reset, but gain_q resets to strap_gain}
 
 test address-twice {two registers at one address fail} -body {
-    map_of [case address_twice.sv]
+    map_of [mutant address_twice]
 } -returnCodes error -result {line 91: no single register name for the default address 3}
 
 test empty-source {an empty file fails} -body {
