@@ -356,6 +356,9 @@ S5 and the whole of S6 to S8 belong to the margins work and stay listed until it
      - ``.ci/run`` in a clean clone: 54 and 58 minutes in two runs, of which the sign-off run took
        52 and 55.5. The lock run still takes 30.3 to 32.9 CPU minutes a corner, over the
        30-minute aim, so that item stays pending.
+       With the phases, power and flow benches and the flow fault in, ``.ci/run`` at 2679258
+       took 44.3 minutes (rows 34.9, faults 7.5): the flow runs with four threads (6 minutes
+       in place of 13) and the lock run took 18.3 to 19.1 CPU minutes a corner.
    * - S4
      - The agreement rows compared a phase step that the P path returns almost alone, so a
        model with a reversed integral sign passed, and the behavioural loop took its frequency
