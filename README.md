@@ -124,7 +124,7 @@ Benches with no row, which a whole sign-off run leaves out, were run by `signoff
 
 `make crossings` runs each block's shortest bench once, outside CI, at four crossings of the specification's ranges (`tb/crossings.toml`): slow and cold (ss, 0.665 V, -40 °C), fast and hot at low supply (ff, 0.665 V, 125 °C), and passives against transistors (ss devices with passives 15 % low, ff devices with passives 15 % high). Every row was met, and the three benches that first stopped there (the detector's ramp search at slow and cold, the DCO's latched start at slow and cold, the ripple-counter check at fast and hot) were mended and run again (`doc/notes/crossings.md`, table in `doc/crossings.csv`).
 
-`make wire-loads` runs every bench with a row again at tt, ss and ff with the estimated wire load on every local net at its nominal 0.15 fF and doubled, as a stand-in for layout, in one `signoff sim` outside CI (50 minutes on 6 slots). Every row kept a margin at twice the load except `drift_supply`, which misses at both. The least margin is PICO against the gain grid at ss, 9.40 % at 1x and 9.99 % at 2x against 10 %, and the detector and divider nets move the most (`doc/wire_loads.md`).
+`make wire-loads` runs every bench with a row again at tt, ss and ff with the estimated wire load on every local net at its nominal 0.15 fF and doubled, as a stand-in for layout, in one `signoff sim` outside CI (50 minutes on 6 slots). In that sweep (schematic, at e71a4df) every row kept a margin at twice the load except `drift_supply`, which misses at both. The least margin is PICO against the gain grid at ss, 9.40 % at 1x and 9.99 % at 2x against 10 %, and the detector and divider nets move the most (`doc/wire_loads.md`).
 
 ![Lock transient](doc/plots/lock_transient.png)
 

@@ -155,4 +155,4 @@ ngspice has no periodic noise analysis, and its devices are silent in a transien
 
 ## Open items
 
-The one row that is not met is the supply step: a 5 % step of `vdd` in lock loses lock twice at every corner in the model, because the step moves the DCO by 7.7 to 29 MHz, several times the 2 to 3 MHz that the loop follows without losing lock (about 60 to 80 MHz/V of supply sensitivity). A release run of the sign-off command at 2679258 therefore ended SIGNOFF FAIL with 30 of 31 rows met. The items that are not met or not built are listed with their reasons in `signoff/pending`.
+The one row that is not met is the supply step: a 5 % step of `vdd` in lock loses lock twice at every corner in the loop model (with the blocks of the whole CI run at 2679258, schematic), because the step moves the DCO by 7.7 to 29 MHz, several times the 2 to 3 MHz that the loop follows without losing lock (about 60 to 80 MHz/V of supply sensitivity). A release run of the sign-off command at 2679258 therefore ended SIGNOFF FAIL with 30 of 31 rows met. The items that are not met or not built are listed with their reasons in `signoff/pending`.
