@@ -14,11 +14,13 @@ Nnoff follow en_b vss vss nmos_slvt l=20n nfin=16 ; cuts the follower while disa
 * The diode's channel noise reaches vr scaled by the DAC-to-diode fin ratio, so the diode is made
 * large against the DAC at the cost of bias current. The copy branch adds less noise and stays
 * smaller, which keeps Nref at the same current density and res at the same voltage.
-Npdiode vbp vbp vdd vdd pmos_slvt l=40n nfin=2560 ; 3.1 mA, 1/1.9 of the DAC at the tt codes, cuts the mirrored noise 20 times
-Npcopy follow vbp vdd vdd pmos_slvt l=40n nfin=512 ; 1/5 of the diode, replica of a DAC cell with its drain near the ring's vr
+Npdiode vbp vbp vdd vdd pmos_slvt l=40n nfin=2560 ; load of the loop, holds vbp a gate-source voltage under vdd
+Npset set vbp vdd vdd pmos_slvt l=40n nfin=2560 ; 3.1 mA, 1/1.9 of the DAC at the tt codes, cuts the mirrored noise 20 times
+Rtop set res {25*rscale} ; puts the drain of Npset near the ring's vr at 4 GHz
+Npcopy follow vbp vdd vdd pmos_slvt l=40n nfin=512 ; 1/5 of Npset, load of Nref
 Nref follow res vss vss nmos_lvt l=40n nfin=368 ; sets 0.30 V across the resistor at 1.7 uA a fin
-Nfollow vbp follow res vss nmos_slvt l=20n nfin=640 ; closes the loop around Nref and carries the resistor's 3.1 mA
-Rref res vss {95*rscale} ; 0.30 V over 95 ohm gives 3.1 mA, 1.22 uA for each diode fin
+Nfollow vbp follow vss vss nmos_slvt l=20n nfin=640 ; closes the loop around Nref and sinks the diode's 3.1 mA
+Rref res vss {95*rscale} ; 0.30 V over 95 ohm gives 3.1 mA, 1.22 uA for each fin of Npset
 
 * START-UP
 * The inverter trips near 0.15 V, far under the 0.30 V on res, so it only pulls vbp down while no

@@ -6,7 +6,7 @@
 * the integral LSB is one fin.
 
 * BASE
-Nbase vr vbp vdd vdd pmos_slvt l=40n nfin=1940 ; band 0 at integral zero near 2.2 GHz at tt
+Nbase vr vbp vdd vdd pmos_slvt l=40n nfin=1200 ; band 0 at integral zero under 3.0 GHz at every corner
 
 * BANDS
 * Band cells switch their gate between vdd and vbp. They only move during band search, so the

@@ -38,14 +38,16 @@ Npl7 ph7 ph3 vr vr pmos_slvt l=20n nfin=192 ; three quarters of the stage, so th
 Nnl7 ph7 ph3 vss vss nmos_slvt l=20n nfin=192 ; three quarters of the stage, so the state with ph_k = ph_(k+4) is unstable
 
 * NODE LOAD
-Ncl0 ph0 vdd ph0 vss nmos_slvt l=20n nfin=4000 ; gate held high, channel on over the whole swing, tracks the P bank over corners
-Ncl1 ph1 vdd ph1 vss nmos_slvt l=20n nfin=4000 ; gate held high, channel on over the whole swing, tracks the P bank over corners
-Ncl2 ph2 vdd ph2 vss nmos_slvt l=20n nfin=4000 ; gate held high, channel on over the whole swing, tracks the P bank over corners
-Ncl3 ph3 vdd ph3 vss nmos_slvt l=20n nfin=4000 ; gate held high, channel on over the whole swing, tracks the P bank over corners
-Ncl4 ph4 vdd ph4 vss nmos_slvt l=20n nfin=4000 ; gate held high, channel on over the whole swing, tracks the P bank over corners
-Ncl5 ph5 vdd ph5 vss nmos_slvt l=20n nfin=4000 ; gate held high, channel on over the whole swing, tracks the P bank over corners
-Ncl6 ph6 vdd ph6 vss nmos_slvt l=20n nfin=4000 ; gate held high, channel on over the whole swing, tracks the P bank over corners
-Ncl7 ph7 vdd ph7 vss nmos_slvt l=20n nfin=4000 ; gate held high, channel on over the whole swing, tracks the P bank over corners
+* The loads are MOS capacitors from the phase node to vss. With the gate on vdd the load's charge
+* grew with the supply and the ring slowed by about 2 GHz/V.
+Ncl0 vss ph0 vss vss nmos_slvt l=20n nfin=4500 ; 4 GHz near vr = 0.37 V at tt, gate on the phase so its charge never sees vdd
+Ncl1 vss ph1 vss vss nmos_slvt l=20n nfin=4500 ; 4 GHz near vr = 0.37 V at tt, gate on the phase so its charge never sees vdd
+Ncl2 vss ph2 vss vss nmos_slvt l=20n nfin=4500 ; 4 GHz near vr = 0.37 V at tt, gate on the phase so its charge never sees vdd
+Ncl3 vss ph3 vss vss nmos_slvt l=20n nfin=4500 ; 4 GHz near vr = 0.37 V at tt, gate on the phase so its charge never sees vdd
+Ncl4 vss ph4 vss vss nmos_slvt l=20n nfin=4500 ; 4 GHz near vr = 0.37 V at tt, gate on the phase so its charge never sees vdd
+Ncl5 vss ph5 vss vss nmos_slvt l=20n nfin=4500 ; 4 GHz near vr = 0.37 V at tt, gate on the phase so its charge never sees vdd
+Ncl6 vss ph6 vss vss nmos_slvt l=20n nfin=4500 ; 4 GHz near vr = 0.37 V at tt, gate on the phase so its charge never sees vdd
+Ncl7 vss ph7 vss vss nmos_slvt l=20n nfin=4500 ; 4 GHz near vr = 0.37 V at tt, gate on the phase so its charge never sees vdd
 
 * P BANK GATING
 Npq bbq_b bbq vdd vdd pmos_slvt l=20n nfin=4 ; drives the thirteen gating inputs within 20 ps

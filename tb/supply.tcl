@@ -18,9 +18,10 @@ foreach label {vlow vnom vhigh} volts $supplies {
     lappend designed [blocks::frequency_at designed_$label $band $integ $temp $volts]
 }
 
-# NODE-LOAD GATES HELD
-# The held runs read a diagnostic copy of the bench's netlist, never a design change: the gates
-# of Ncl0 to Ncl7 sit on vload at the nominal supply while vdd steps, so what moves is the rest.
+# RING SUPPLY HELD
+# The held runs read a diagnostic copy of the bench's netlist, never a design change. Every ring
+# device on vdd sits on vload at the nominal supply while vdd steps, so what moves is the DAC and
+# the bias acting through vr.
 set ::env(SIGNOFF_NETLIST) [supply::held_netlist [spice::netlist] [spice::workdir held] $vdd]
 set held {}
 foreach label {vlow vnom vhigh} volts $supplies {
@@ -37,11 +38,11 @@ puts "band = $band"
 puts "integ = $integ"
 foreach label {vlow vnom vhigh} f $designed f_held $held {
     puts [format "f_%s_ghz = %.5f" $label [expr {$f / 1e9}]]
-    puts [format "f_%s_loads_held_ghz = %.5f" $label [expr {$f_held / 1e9}]]
+    puts [format "f_%s_ring_held_ghz = %.5f" $label [expr {$f_held / 1e9}]]
 }
 puts [format "dfdvdd_mhz_per_v = %.1f" [expr {[dict get $split dfdvdd] / 1e6}]]
-puts [format "dfdvdd_loads_held_mhz_per_v = %.1f" [expr {[dict get $split dfdvdd_held] / 1e6}]]
-puts [format "dfdvdd_loads_mhz_per_v = %.1f" [expr {[dict get $split dfdvdd_loads] / 1e6}]]
+puts [format "dfdvdd_ring_held_mhz_per_v = %.1f" [expr {[dict get $split dfdvdd_held] / 1e6}]]
+puts [format "dfdvdd_ring_mhz_per_v = %.1f" [expr {[dict get $split dfdvdd_ring] / 1e6}]]
 puts [format "nominal_gap_khz = %.1f" [expr {[dict get $split nominal_gap] / 1e3}]]
 puts [format "ngspice_cpu_s = %.1f" $cpu]
 puts [format "wall_s = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]

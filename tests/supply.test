@@ -23,77 +23,89 @@ proc ring_text {} {
     return $text
 }
 
-# A small ring with its loads in order, and another cell whose device of the same name stays
-proc small_ring {{loads {0 1 2 3 4 5 6 7}}} {
-    set lines [list ".subckt sairo_ring vdd vss vr ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7"]
-    foreach k $loads { lappend lines "Ncl$k ph$k vdd ph$k vss nmos_slvt l=20n nfin=4000 ; load" }
-    lappend lines "Nother ph0 vdd vss vss nmos_slvt l=20n nfin=1" ".ends sairo_ring"
-    return [join $lines \n]
+# A small ring with devices and a capacitor on vdd, and another cell whose vdd stays
+proc small_ring {} {
+    return [join [list ".subckt sairo_ring vdd vss vr ph0 ph1" \
+        "Ncl0 vss ph0 vss vss nmos_slvt l=20n nfin=4500 ; load" \
+        "Npq q_b bbq vdd vdd pmos_slvt l=20n nfin=4 ; buffer" \
+        "Npa half_a en vdd vdd pmos_slvt l=20n nfin=2" \
+        "Cdd vdd vss 1f" \
+        "Cw0 ph0 vss {cwire}" \
+        ".ends sairo_ring" \
+        ".subckt other vdd vss" \
+        "Npx x y vdd vdd pmos_slvt l=20n nfin=1" \
+        ".ends other"] \n]
 }
 
-proc gates {text} {
+# Devices whose terminals changed, with their changed lines
+proc changed {before after} {
     set result {}
-    foreach line [split $text \n] {
-        if {[regexp {^Ncl(\d) \S+ (\S+)} $line -> k gate]} { lappend result $k $gate }
+    foreach a [split $before \n] b [lrange [split $after \n] 3 end] {
+        if {$a ne $b} { lappend result $b }
     }
     return $result
 }
 
-# HELD NODE LOADS
-test hold-ring {every load of the ring's own netlist moves to vload, nothing else changes} -body {
+# HELD RING SUPPLY
+test hold-ring {every vdd terminal of the ring's own netlist moves to vload} -body {
     set text [ring_text]
-    set held [supply::hold_loads $text 0.7]
-    set before [split $text \n]
-    set after [lrange [split $held \n] 3 end]
-    set changed {}
-    foreach a $before b $after {
-        if {$a ne $b} { lappend changed [lindex $b 0] [lindex $b 2] }
+    set held [supply::hold_ring $text 0.7]
+    set moved 0
+    set names {}
+    foreach line [changed $text $held] {
+        incr moved [regexp -all {\mvload\M} $line]
+        if {[regexp -all {\mvdd\M} [join [lrange $line 1 4]]]} { lappend names [lindex $line 0] }
     }
-    list [lrange [split $held \n] 1 2] $changed
-} -result {{{.global vload} {Vvload vload 0 0.7}} {Ncl0 vload Ncl1 vload Ncl2 vload Ncl3 vload Ncl4 vload Ncl5 vload Ncl6 vload Ncl7 vload}}
+    set expected 0
+    set inside 0
+    foreach line [split $text \n] {
+        if {[string match .subckt* $line]} { set inside 1; continue }
+        if {$inside && [regexp {^[NC]} $line]} {
+            set count [expr {[string index $line 0] eq "N" ? 4 : 2}]
+            foreach node [lrange $line 1 $count] { if {$node eq "vdd"} { incr expected } }
+        }
+    }
+    list [lrange [split $held \n] 1 2] [expr {$moved == $expected && $expected > 0}] $names
+} -result {{{.global vload} {Vvload vload 0 0.7}} 1 {}}
 
-test hold-comment {the rest of a load's line is kept} -body {
-    lindex [split [supply::hold_loads [small_ring] 0.7] \n] 4
-} -result {Ncl0 ph0 vload ph0 vss nmos_slvt l=20n nfin=4000 ; load}
+test hold-lines {drain, gate, source, bulk and a capacitor node move, with the rest of each line kept} -body {
+    changed [small_ring] [supply::hold_ring [small_ring] 0.7]
+} -result {{Npq q_b bbq vload vload pmos_slvt l=20n nfin=4 ; buffer} {Npa half_a en vload vload pmos_slvt l=20n nfin=2} {Cdd vload vss 1f}}
 
-test hold-order {loads listed out of order are all moved} -body {
-    gates [supply::hold_loads [small_ring {7 6 5 4 3 2 1 0}] 0.665]
-} -result {7 vload 6 vload 5 vload 4 vload 3 vload 2 vload 1 vload 0 vload}
+test hold-other {a device on vdd in another cell stays} -body {
+    lindex [split [supply::hold_ring [small_ring] 0.7] \n] end-1
+} -result {Npx x y vdd vdd pmos_slvt l=20n nfin=1}
 
 test hold-voltage {the held source takes the voltage given} -body {
-    lindex [split [supply::hold_loads [small_ring] 0.735] \n] 2
+    lindex [split [supply::hold_ring [small_ring] 0.735] \n] 2
 } -result {Vvload vload 0 0.735}
 
-test hold-missing {a ring with seven loads fails} -body {
-    supply::hold_loads [small_ring {0 1 2 3 4 5 6}] 0.7
-} -returnCodes error -match glob -result {*7 node loads found*}
+test hold-nothing {a ring with nothing on vdd fails} -body {
+    supply::hold_ring [join [list ".subckt sairo_ring vdd vss ph0" "Ncl0 vss ph0 vss vss nmos_slvt" ".ends"] \n] 0.7
+} -returnCodes error -match glob -result {*would hold nothing*}
 
-test hold-twice {a load listed twice fails} -body {
-    supply::hold_loads [small_ring {0 1 2 3 4 5 6 6 7}] 0.7
-} -returnCodes error -match glob -result {*appears twice*}
+test hold-no-ring {a netlist without the ring fails} -body {
+    supply::hold_ring [string map {sairo_ring sairo_other} [small_ring]] 0.7
+} -returnCodes error -match glob -result {*has no sairo_ring*}
 
-test hold-gate {a load whose gate is not on vdd fails} -body {
-    supply::hold_loads [string map {"Ncl3 ph3 vdd" "Ncl3 ph3 vr"} [small_ring]] 0.7
-} -returnCodes error -match glob -result {*gate on vr*}
+test hold-twice {a ring defined twice fails} -body {
+    supply::hold_ring "[small_ring]\n[small_ring]" 0.7
+} -returnCodes error -match glob -result {*defined twice*}
 
-test hold-channel {a load on another phase node fails} -body {
-    supply::hold_loads [string map {"Ncl3 ph3 vdd ph3" "Ncl3 ph4 vdd ph4"} [small_ring]] 0.7
-} -returnCodes error -match glob -result {*channel on ph4*}
-
-test hold-outside {a load outside sairo_ring fails} -body {
-    supply::hold_loads "[small_ring]\n.subckt other vdd ph0\nNcl0 ph0 vdd ph0 vss nmos_slvt\n.ends" 0.7
-} -returnCodes error -match glob -result {*outside sairo_ring*}
+test hold-continued {a continued device line in the ring fails} -body {
+    supply::hold_ring [string map {"nfin=4 ; buffer" "\n+ nfin=4"} [small_ring]] 0.7
+} -returnCodes error -match glob -result {*is continued*}
 
 test hold-again {a copy that already holds vload fails} -body {
-    supply::hold_loads [supply::hold_loads [small_ring] 0.7] 0.7
+    supply::hold_ring [supply::hold_ring [small_ring] 0.7] 0.7
 } -returnCodes error -match glob -result {*already holds vload*}
 
 test hold-empty {an empty netlist fails} -body {
-    supply::hold_loads "" 0.7
-} -returnCodes error -match glob -result {*0 node loads found*}
+    supply::hold_ring "" 0.7
+} -returnCodes error -match glob -result {*has no sairo_ring*}
 
 test hold-volts {a garbled voltage fails} -body {
-    supply::hold_loads [small_ring] 0.7V
+    supply::hold_ring [small_ring] 0.7V
 } -returnCodes error -match glob -result {*not a finite number*}
 
 test held-file {the copy is written into the folder and the source is left alone} -setup {
@@ -107,28 +119,28 @@ test held-file {the copy is written into the folder and the source is left alone
     set fh [open $source]
     set original [read $fh]
     close $fh
-    list [file dirname $path] [lindex [gates $held] 1] [lindex [gates $original] 1]
+    list [file dirname $path] [lindex [split $held \n] 5] [lindex [split $original \n] 2]
 } -cleanup {
     removeFile ring.sp
     removeDirectory supply_held
-} -result [list [file join [temporaryDirectory] supply_held] vload vdd]
+} -result [list [file join [temporaryDirectory] supply_held] {Npq q_b bbq vload vload pmos_slvt l=20n nfin=4 ; buffer} {Npq q_b bbq vdd vdd pmos_slvt l=20n nfin=4 ; buffer}]
 
 test held-no-file {a missing netlist fails} -body {
     supply::held_netlist [file join [temporaryDirectory] no_such.sp] [temporaryDirectory] 0.7
 } -returnCodes error -match glob -result {*no_such.sp*}
 
 # SPLIT
-# 34 MHz down over 70 mV as designed, 14 MHz up with the loads held
+# 34 MHz down over 70 mV as designed, 14 MHz up with the ring's supply held
 set supplies {0.665 0.7 0.735}
 
-test split-known {a slower ring at high supply, a faster one with the loads held} -match near -body {
+test split-known {a slower ring at high supply, a faster one with the ring's supply held} -match near -body {
     set split [supply::shares $supplies {4.017e9 4.0e9 3.983e9} {3.993e9 4.0005e9 4.007e9}]
-    lmap key {dfdvdd dfdvdd_held dfdvdd_loads nominal_gap} {expr {[dict get $split $key] / 1e6}}
+    lmap key {dfdvdd dfdvdd_held dfdvdd_ring nominal_gap} {expr {[dict get $split $key] / 1e6}}
 } -result {-485.714 200.0 -685.714 0.5 0.01}
 
 test split-swapped {rising as designed and falling when held gives the opposite shares} -match near -body {
     set split [supply::shares $supplies {3.993e9 4.0e9 4.007e9} {4.017e9 4.0e9 3.983e9}]
-    lmap key {dfdvdd dfdvdd_held dfdvdd_loads} {expr {[dict get $split $key] / 1e6}}
+    lmap key {dfdvdd dfdvdd_held dfdvdd_ring} {expr {[dict get $split $key] / 1e6}}
 } -result {200.0 -485.714 685.714 0.01}
 
 test split-gap {nominal runs 3 MHz apart fail} -body {

@@ -1,48 +1,68 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval supply {
-    variable loads 8                 ;# node loads Ncl0 to Ncl7 of sairo_ring
+    variable cell sairo_ring
     variable net vload
     variable agree 2e6               ;# nominal runs of both netlists, the settling test of blocks::frequency_at
 }
 
-# HELD NODE LOADS
-# Netlist text with the gates of the ring's node loads moved from vdd to the global net vload,
-# and vload driven at volts. Every load must be found exactly once in sairo_ring, with its
-# gate on vdd and its channel on its own phase node.
-proc supply::hold_loads {text volts} {
-    variable loads
+# HELD RING SUPPLY
+# Netlist text with every device terminal of sairo_ring that sits on vdd moved to the global net
+# vload, and vload driven at volts. The ports stay, so only what the ring itself draws from vdd is
+# held. A ring with no device on vdd, a second definition or a device line continued on the next
+# line fails, because the copy would then hold less than it claims.
+proc supply::hold_ring {text volts} {
+    variable cell
     variable net
-    measure::check_numbers [list $volts] "held gate voltage"
-    if {$volts <= 0} { error "held gate voltage '$volts' is not positive" }
+    measure::check_numbers [list $volts] "held supply"
+    if {$volts <= 0} { error "held supply '$volts' is not positive" }
     if {[regexp -line -nocase "^\\s*\\.global\\s.*\\m$net\\M" $text] || [regexp -line -nocase "^\\s*V$net\\s" $text]} {
         error "the netlist already holds $net"
     }
     set lines {}
     set inside 0
-    set found {}
+    set seen 0
+    set device 0
+    set moved 0
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> cell]} {
-            set inside [expr {[string tolower $cell] eq "sairo_ring"}]
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+            set inside [expr {[string tolower $name] eq $cell}]
+            if {$inside} {
+                if {$seen} { error "$cell is defined twice" }
+                set seen 1
+            }
+            set device 0
         } elseif {[regexp -nocase {^\s*\.ends} $line]} {
             set inside 0
-        } elseif {[regexp -nocase {^(\s*N+cl(\d+))\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$} $line -> name k drain gate source bulk rest]} {
-            if {!$inside} { error "node load [string trim $name] lies outside sairo_ring" }
-            if {$k >= $loads} { error "node load [string trim $name] is not one of the $loads" }
-            if {$k in $found} { error "node load $k appears twice" }
-            if {[string tolower $gate] ne "vdd"} { error "node load [string trim $name] has its gate on $gate, not vdd" }
-            if {$drain ne "ph$k" || $source ne "ph$k"} {
-                error "node load [string trim $name] has its channel on $drain and $source, not ph$k"
+        } elseif {$inside && [regexp {^\s*\+} $line]} {
+            if {$device} { error "a device line of $cell is continued: [string trim $line]" }
+        } elseif {$inside && [regexp -nocase {^\s*([nmcr])\S*\s} $line -> kind]} {
+            set device 1
+            set count [expr {[string tolower $kind] in {n m} ? 4 : 2}]
+            set fields [regexp -all -inline {\S+} $line]
+            if {[llength $fields] <= $count} { error "device line of $cell too short: [string trim $line]" }
+            set changed 0
+            for {set k 1} {$k <= $count} {incr k} {
+                if {[string tolower [lindex $fields $k]] eq "vdd"} {
+                    lset fields $k $net
+                    set changed 1
+                    incr moved
+                }
             }
-            lappend found $k
-            set line "$name $drain $net $source $bulk$rest"
+            if {$changed} {
+                regexp {^(\s*)} $line -> indent
+                set rest {}
+                regexp "^\\s*(?:\\S+\\s+){[expr {$count + 1}]}(.*)\$" $line -> rest
+                set line "$indent[join [lrange $fields 0 $count] { }] $rest"
+            }
+        } else {
+            set device 0
         }
         lappend lines $line
     }
-    if {[llength $found] != $loads} {
-        error "[llength $found] node loads found in sairo_ring, $loads expected"
-    }
-    set head [list "* Diagnostic copy: node-load gates of sairo_ring held on $net at $volts V" \
+    if {!$seen} { error "the netlist has no $cell" }
+    if {$moved == 0} { error "no device terminal of $cell sits on vdd, so the held copy would hold nothing" }
+    set head [list "* Diagnostic copy: the supply of $cell held on $net at $volts V" \
         ".global $net" "V$net $net 0 $volts"]
     return [join [concat $head $lines] \n]
 }
@@ -52,15 +72,15 @@ proc supply::held_netlist {source dir volts} {
     set fh [open $source]
     set text [read $fh]
     close $fh
-    set path [file join $dir held_loads.sp]
+    set path [file join $dir held_ring.sp]
     set fh [open $path w]
-    puts $fh [supply::hold_loads $text $volts]
+    puts $fh [supply::hold_ring $text $volts]
     close $fh
     return $path
 }
 
 # SPLIT
-# df/dvdd (Hz/V) as designed and with the loads held, and the loads' share, from frequencies
+# df/dvdd (Hz/V) as designed and with the ring's supply held, and the ring's share, from frequencies
 # {low nominal high} (Hz) of each netlist at the supplies {low nominal high} (V)
 proc supply::shares {supplies designed held} {
     variable agree
@@ -75,12 +95,12 @@ proc supply::shares {supplies designed held} {
     }
     set gap [expr {[lindex $held 1] - [lindex $designed 1]}]
     if {abs($gap) > $agree} {
-        error [format "the nominal runs differ by %.2f MHz, so the held copy changes more than the load gates" \
+        error [format "the nominal runs differ by %.2f MHz, so the held copy changes more than the ring's supply" \
             [expr {$gap / 1e6}]]
     }
     set span [expr {$high - $low}]
     set slope [expr {([lindex $designed 2] - [lindex $designed 0]) / $span}]
     set slope_held [expr {([lindex $held 2] - [lindex $held 0]) / $span}]
-    return [dict create dfdvdd $slope dfdvdd_held $slope_held dfdvdd_loads [expr {$slope - $slope_held}] \
+    return [dict create dfdvdd $slope dfdvdd_held $slope_held dfdvdd_ring [expr {$slope - $slope_held}] \
         nominal_gap $gap]
 }
