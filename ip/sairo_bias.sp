@@ -9,18 +9,22 @@ Npoff vbp en_t vdd vdd pmos_lvt l=20n nfin=2 ; holds every DAC cell off while di
 Nnoff follow en_b vss vss nmos_slvt l=20n nfin=16 ; cuts the follower while disabled, and must outpull the 512-fin copy or the bias stays on
 
 * REFERENCE
-* The current is the gate-source voltage of Nref over the resistor. Nref is an lvt at l = 40n near
-* 1.7 uA a fin, where its gate-source voltage at a fixed current barely moves from -40 to 125 C.
-* The diode's channel noise reaches vr scaled by the DAC-to-diode fin ratio, so the diode is made
-* large against the DAC at the cost of bias current. The copy branch adds less noise and stays
-* smaller, which keeps Nref at the same current density and res at the same voltage.
-Npdiode vbp vbp vdd vdd pmos_slvt l=40n nfin=2560 ; load of the loop, holds vbp a gate-source voltage under vdd
-Npset set vbp vdd vdd pmos_slvt l=40n nfin=2560 ; 3.1 mA, 1/1.9 of the DAC at the tt codes, cuts the mirrored noise 20 times
-Rtop set res {25*rscale} ; puts the drain of Npset near the ring's vr at 4 GHz
-Npcopy follow vbp vdd vdd pmos_slvt l=40n nfin=512 ; 1/5 of Npset, load of Nref
+* The current is the gate-source voltage of Nref over the resistors, and it is set in Npset, a
+* replica of the DAC cells whose drain sits near the ring's vr. Npset and the cells see the same
+* change of drain-source voltage when vdd moves, so the loop moves vbp until both carry the set
+* current again, and the DCO's frequency stays put. A diode-connected reference would leave every
+* cell's output conductance acting on the full step. Nref is an lvt at l = 40n near 1.7 uA a fin,
+* where its gate-source voltage at a fixed current barely moves from -40 to 125 C.
+* Npset's channel noise reaches vr scaled by the DAC-to-replica fin ratio, so it is made large
+* against the DAC at the cost of bias current. The diode only closes the loop.
+Npdiode vbp vbp vdd vdd pmos_slvt l=40n nfin=7680 ; load of the loop, holds vbp a gate-source voltage under vdd
+Npset set vbp vdd vdd pmos_slvt l=40n nfin=7680 ; 3.1 mA at the DAC cells' 0.41 uA a fin, near the DAC current at the tt codes
+Rtop set res {32*rscale} ; puts the drain of Npset near the ring's vr at 4 GHz
+Npcopy follow vbp vdd vdd pmos_slvt l=40n nfin=1536 ; 1/5 of Npset, load of Nref
 Nref follow res vss vss nmos_lvt l=40n nfin=368 ; sets 0.30 V across the resistor at 1.7 uA a fin
 Nfollow vbp follow vss vss nmos_slvt l=20n nfin=640 ; closes the loop around Nref and sinks the diode's 3.1 mA
-Rref res vss {95*rscale} ; 0.30 V over 95 ohm gives 3.1 mA, 1.22 uA for each fin of Npset
+Rref res vss {95*rscale} ; 0.30 V over 95 ohm gives 3.1 mA, 0.41 uA for each fin of Npset
+Cfollow follow vss {2p*cscale} ; dominant pole of the loop, which oscillated at 9 to 13 GHz without it
 
 * START-UP
 * The inverter trips near 0.15 V, far under the 0.30 V on res, so it only pulls vbp down while no
