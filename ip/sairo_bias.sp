@@ -19,7 +19,7 @@ Nnoff follow en_b vss vss nmos_slvt l=20n nfin=16 ; cuts the follower while disa
 * against the DAC at the cost of bias current. The diode only closes the loop.
 Npdiode vbp vbp vdd vdd pmos_slvt l=40n nfin=7680 ; load of the loop, holds vbp a gate-source voltage under vdd
 Npset set vbp vdd vdd pmos_slvt l=40n nfin=7680 ; 3.1 mA at the DAC cells' 0.41 uA a fin, near the DAC current at the tt codes
-Rtop set res {32*rscale} ; puts the drain of Npset near the ring's vr at 4 GHz
+Rtop set res {31*rscale} ; puts the drain of Npset near the ring's vr at 4 GHz
 Npcopy follow vbp vdd vdd pmos_slvt l=40n nfin=1536 ; 1/5 of Npset, load of Nref
 Nref follow res vss vss nmos_lvt l=40n nfin=368 ; sets 0.30 V across the resistor at 1.7 uA a fin
 Nfollow vbp follow vss vss nmos_slvt l=20n nfin=640 ; closes the loop around Nref and sinks the diode's 3.1 mA
