@@ -100,7 +100,7 @@ class Regs:
         if addr == INTEG_REG:
             return core.dlf.word >> 12
         if addr == KP_REG:
-            return core.pico.kp_acc >> 7
+            return core.pico.kp_acc >> Pico.KP_FRAC
         if addr == KI_REG:
             return core.pico.ki_acc >> 16
         if addr == STEP_REG:
@@ -649,7 +649,8 @@ class Pico:
 
     WINDOW = 4096
     DONE_UPDATES = 65536
-    KP_FRAC = 7
+    KP_FRAC = 13
+    KP_TARGET = 2               # lag-1 product that kp settles at, in 64ths
     KI_FRAC = 16
     KI_MIN = 1
     KI_MAX = 1023
@@ -670,7 +671,7 @@ class Pico:
         self.cal_done = 0
 
     def kp_at_ceiling(self, kp_ceiling):
-        return int(self.kp_acc >> 7 == (kp_ceiling or 1))
+        return int(self.kp_acc >> Pico.KP_FRAC == (kp_ceiling or 1))
 
     # PRESET GAINS
     # kp clamped to its floor alone, ki into its limits, each half a code above.
@@ -686,13 +687,13 @@ class Pico:
         kp_default = self.kp_default(kp_preset)
         ki_top = self.ki_top(kp_default, ki_ratio)
         ki_default = 1 if ki_preset < 1 else ki_top if ki_preset > ki_top else ki_preset
-        return (kp_default << 7) | 0x40, (ki_default << 16) | 0x8000
+        return (kp_default << Pico.KP_FRAC) | (1 << (Pico.KP_FRAC - 1)), (ki_default << 16) | 0x8000
 
     def clock(self, bb, enable, restart, kp_load, ki_load, kp_preset, ki_preset, kp_rate,
               ki_rate, kp_ceiling, ki_ratio):
         kp_acc = self.kp_acc
         ki_acc = self.ki_acc
-        kp = kp_acc >> 7
+        kp = kp_acc >> Pico.KP_FRAC
         ki = ki_acc >> 16
         ceiling = kp_ceiling or 1
         active = enable and not self.cal_failed
@@ -750,20 +751,24 @@ class Pico:
 
         # accumulators
         if active:
-            kp_increment = 1 << (7 - kp_rate)
+            # Rises are a little shorter than falls, so kp settles where the lag-1 product
+            # of bb is KP_TARGET/64 rather than zero.
+            kp_increment = 1 << (Pico.KP_FRAC - kp_rate)
+            kp_bias = Pico.KP_TARGET << (Pico.KP_FRAC - 6 - kp_rate)
             ki_increment = 1 << (16 - (6 + kp_rate + ki_rate))
             if kp_up:
-                kp_acc += kp_increment
+                kp_acc += kp_increment - kp_bias
             else:
-                kp_acc = kp_acc - kp_increment if kp_acc > kp_increment else 0
+                kp_down = kp_increment + kp_bias
+                kp_acc = kp_acc - kp_down if kp_acc > kp_down else 0
             if ki_up:
                 ki_acc += ki_increment
             else:
                 ki_acc = ki_acc - ki_increment if ki_acc > ki_increment else 0
         # The ceiling bounds rises only, so a kp above it may step down but never up.
-        kp_high = (max(kp, ceiling) << 7) | 0x7F
-        if kp_acc < 0x80:
-            kp_acc = 0x80
+        kp_high = (max(kp, ceiling) << Pico.KP_FRAC) | ((1 << Pico.KP_FRAC) - 1)
+        if kp_acc < 1 << Pico.KP_FRAC:
+            kp_acc = 1 << Pico.KP_FRAC
         elif kp_acc > kp_high:
             kp_acc = kp_high
         ki_high = (ki_top << 16) | 0xFFFF
@@ -775,7 +780,7 @@ class Pico:
         # gains
         if restart or fail_now or kp_load or ki_load:
             ki_default = 1 if ki_preset < 1 else ki_top if ki_preset > ki_top else ki_preset
-            kp_start = (kp_default << 7) | 0x40
+            kp_start = (kp_default << Pico.KP_FRAC) | (1 << (Pico.KP_FRAC - 1))
             ki_start = (ki_default << 16) | 0x8000
             if restart or fail_now:
                 kp_acc = kp_start
@@ -836,7 +841,7 @@ class Outputs:
     div_rst = property(lambda self: self.core.seq.div_rst_q)
     lock = property(lambda self: self.core.seq.lock())
     word = property(lambda self: self.core.dlf.word >> 12)
-    kp = property(lambda self: self.core.pico.kp_acc >> 7)
+    kp = property(lambda self: self.core.pico.kp_acc >> Pico.KP_FRAC)
     code = property(lambda self: self.core.code)
     state = property(lambda self: self.core.seq.state_q)
     lol = property(lambda self: self.core.seq.lol_q)
@@ -917,7 +922,7 @@ class Logic:
         shift_down = seq.shift_down_q
         shifting = seq.shift_left_q != 0
         long_run = seq.long_run(bb, hold, regs.lol_run)
-        kp = pico.kp_acc >> 7
+        kp = pico.kp_acc >> Pico.KP_FRAC
         ki = pico.ki_acc >> 16
 
         rdata = regs.read_data(self.addr, self)

@@ -166,24 +166,24 @@ class Quiet:
 # LOOP FILTER, PICO AND DSM
 WORD_MIN = 1 << 12
 WORD_MAX = (253 << 12) | 0xFFF
-KP_FRAC = 7
+KP_FRAC = logic.Pico.KP_FRAC
 KI_FRAC = 16
 WINDOW = 4096
 
 
-def kernel(integ, kp, ki, calibrate, step=None, ki_frozen=False, gear=True, code=None, guard=0):
+def kernel(integ, kp, ki, calibrate, step=None, ki_frozen=False, gear=True, code=None,
+           kp_target=None):
     """Track and calibrate modes of sairo_dlf, sairo_pico and sairo_dsm, one edge a send.
 
     A generator: the first next() gives the outputs held from reset, and each send(bb) the
     outputs registered at the next reference edge, as (code, kpen, word, kp, ki, gear). The
     sequencer is not part of it, so force_word, load, hold and restart never occur here.
     ki_frozen keeps ki at its preset for the Kp-only cases; the logic has no such mode.
-    gear and code replace the reset's for a start from a recorded state. guard, in eighths,
-    is a study of a kp rule that the logic does not have: kp steps up by 1 - guard/8 of its
-    step and down by 1 + guard/8, so it settles where the lag-1 autocorrelation of bb is
-    guard/8 rather than zero. The whole P bank on a long run, which the sequencer asks for
-    in lock, is applied from the end of the gear, so the kernel differs from the logic only
-    on a long run inside the sequencer's verify window.
+    gear and code replace the reset's for a start from a recorded state. kp_target is the
+    lag-1 target of kp in 64ths, the logic's own when None; other values are studies. The
+    whole P bank on a long run, which the sequencer asks for in lock, is applied from the
+    end of the gear, so the kernel differs from the logic only on a long run inside the
+    sequencer's verify window.
     """
     step = dict(RESET_STEP, **(step or {}))
     kp_rate = step["kp_rate"]
@@ -194,11 +194,11 @@ def kernel(integ, kp, ki, calibrate, step=None, ki_frozen=False, gear=True, code
     gear_changes = step["gear_changes"]
     gear_limit = step["gear_limit"]
     lol_run = step["lol_run"]
+    kp_target = logic.Pico.KP_TARGET if kp_target is None else kp_target
     kp_increment = 1 << (KP_FRAC - kp_rate)
-    if guard and kp_increment % 8:
-        raise ValueError("a kp guard needs kp_rate 4 or less")
-    kp_increment_up = kp_increment - kp_increment * guard // 8
-    kp_increment_down = kp_increment + kp_increment * guard // 8
+    kp_bias = kp_target << (KP_FRAC - 6 - kp_rate)
+    kp_increment_up = kp_increment - kp_bias
+    kp_increment_down = kp_increment + kp_bias
     ki_increment = 1 << (KI_FRAC - (6 + kp_rate + ki_rate))
 
     # Reset state
@@ -280,7 +280,7 @@ def kernel(integ, kp, ki, calibrate, step=None, ki_frozen=False, gear=True, code
         if ki_top > 1023:
             ki_top = 1023
         ki_high = (ki_top << KI_FRAC) | 0xFFFF
-        kp_high = (max(kp, ceiling) << KP_FRAC) | 0x7F
+        kp_high = (max(kp, ceiling) << KP_FRAC) | ((1 << KP_FRAC) - 1)
         kp_next = 1 << KP_FRAC if kp_move < 1 << KP_FRAC else kp_high if kp_move > kp_high else kp_move
         ki_next = 1 << KI_FRAC if ki_move < 1 << KI_FRAC else ki_high if ki_move > ki_high else ki_move
 

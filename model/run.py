@@ -54,7 +54,7 @@ def settable(kp, ki, step):
 
 
 # JITTER AT FIXED GAINS
-GUARD = 0          # kp guard in eighths, a study; the logic has none
+KP_TARGET = None   # lag-1 target of kp in 64ths for a study; None is the logic's
 
 
 def track(blocks, noise, corner, kp, ki, step):
@@ -96,7 +96,7 @@ def calibrate(blocks, noise, corner, step, ki_frozen=False, samples=None, minimu
     minimum = PICO_MIN if minimum is None else minimum
     maximum = PICO_MAX if maximum is None else maximum
     filter_ = loop.kernel(blocks["integ"], loop.RESET_KP, loop.RESET_KI, calibrate=True,
-                          step=step, ki_frozen=ki_frozen, guard=GUARD)
+                          step=step, ki_frozen=ki_frozen, kp_target=KP_TARGET)
     closed = loop.Closed(blocks, filter_)
     samples = [] if samples is None else samples
     medians = []
@@ -636,8 +636,8 @@ def main(argv=None):
     figures_parser.add_argument("noise", type=pathlib.Path)
     figures_parser.add_argument("--step", action="append", default=[], metavar="FIELD=VALUE",
                                 help="STEP or LOCKCFG field other than its reset value (studies only)")
-    figures_parser.add_argument("--guard", type=int, default=0, metavar="EIGHTHS",
-                                help="kp guard of PICO in eighths, a rule the logic lacks (studies only)")
+    figures_parser.add_argument("--kp-target", type=int, default=None, metavar="SIXTYFOURTHS",
+                                help="lag-1 target of PICO's kp other than the logic's (studies only)")
     plots_parser = commands.add_parser("plots", help="lock from reset at the worst start, as a PNG")
     plots_parser.add_argument("blocks", type=pathlib.Path)
     plots_parser.add_argument("noise", type=pathlib.Path)
@@ -659,8 +659,8 @@ def main(argv=None):
                 if name not in loop.RESET_STEP or not value.isdigit():
                     raise loop.ParameterError(f"--step {item}: unknown field or value")
                 fields[name] = int(value)
-            global GUARD
-            GUARD = args.guard
+            global KP_TARGET
+            KP_TARGET = args.kp_target
             failures = figures(args.blocks, args.noise, fields)
         elif args.command == "plots":
             failures = plot_lock(args.blocks, args.noise, args.png)

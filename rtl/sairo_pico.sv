@@ -1,7 +1,8 @@
 // Sign-sign LMS calibration of kp and ki from the bang-bang autocorrelation (PICO).
 module sairo_pico #(
   parameter int unsigned WINDOW      = 4096,   // updates over which a rail push is judged
-  parameter int unsigned DONE_UPDATES = 65536
+  parameter int unsigned DONE_UPDATES = 65536,
+  parameter int unsigned KP_TARGET   = 2       // lag-1 product kp settles at, in 64ths
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -24,7 +25,7 @@ module sairo_pico #(
 );
 
   // Each accumulator carries enough fraction bits for its slowest step.
-  localparam int unsigned KP_FRAC     = 7;
+  localparam int unsigned KP_FRAC     = 13;
   localparam int unsigned KI_FRAC     = 16;
   localparam int unsigned KP_BITS     = 7 + KP_FRAC;
   localparam int unsigned KI_BITS     = 10 + KI_FRAC;
@@ -34,12 +35,21 @@ module sairo_pico #(
   localparam logic [9:0]  KI_MAX      = 10'd1023;
 
   // STEPS
+  // kp rises by a little less than it falls, so it settles where the lag-1 product of bb
+  // is KP_TARGET/64 rather than zero. That holds the loop gain a little under the
+  // jitter optimum at every corner, which a fixed kp code cannot do.
   logic [KP_BITS-1:0] kp_increment;
+  logic [KP_BITS-1:0] kp_bias;
+  logic [KP_BITS-1:0] kp_rise;
+  logic [KP_BITS-1:0] kp_fall;
   logic [KI_BITS-1:0] ki_increment;
   logic [4:0]         ki_shift;
 
   assign ki_shift     = 5'd6 + {2'd0, kp_rate} + {3'd0, ki_rate};
-  assign kp_increment = KP_BITS'(1) << (3'(KP_FRAC) - kp_rate);
+  assign kp_increment = KP_BITS'(1) << (4'(KP_FRAC) - {1'b0, kp_rate});
+  assign kp_bias      = KP_BITS'(KP_TARGET) << (4'(KP_FRAC - 6) - {1'b0, kp_rate});
+  assign kp_rise      = kp_increment - kp_bias;
+  assign kp_fall      = kp_increment + kp_bias;
   assign ki_increment = KI_BITS'(1) << (5'(KI_FRAC) - ki_shift);
 
   // LIMITS
@@ -132,9 +142,9 @@ module sairo_pico #(
     ki_move = {1'b0, ki_acc};
     if (active) begin
       if (kp_up)
-        kp_move = {1'b0, kp_acc} + {1'b0, kp_increment};
+        kp_move = {1'b0, kp_acc} + {1'b0, kp_rise};
       else
-        kp_move = (kp_acc > kp_increment) ? {1'b0, kp_acc - kp_increment} : '0;
+        kp_move = (kp_acc > kp_fall) ? {1'b0, kp_acc - kp_fall} : '0;
 
       if (ki_up)
         ki_move = {1'b0, ki_acc} + {1'b0, ki_increment};

@@ -889,7 +889,20 @@ module tb_sairo_core;
     ki_before = ki;
     for (int i = 0; i < 8192; i++) step(i[1]);
     check(ki == ki_before - 10'd2, $sformatf("pattern ++-- lowers ki by 2 in 8192 updates (%0d)", ki));
-    check(kp == 7'd30, "pattern ++-- leaves kp at its code");
+    // A lag-1 product of zero lies under kp's target of 2/64, so each four updates lower
+    // kp by four times the bias of 4/8192 a step: 8192 updates take 30.5 to 26.5.
+    check(kp == 7'd26, $sformatf("pattern ++-- lowers kp 30 -> 26, under its lag-1 target (%0d)", kp));
+
+    // kp's lag-1 target: 66 equal and 62 unequal neighbours in every 128 updates give a
+    // product of 4/128 = 2/64, so kp holds (it would rise to 34 with no target and fall to
+    // 26 with twice the bias).
+    start(6'h10, 8'd100, 7'd30, 10'd40, 2'd0, 5'd14);
+    release_reset;
+    no_slip;
+    slow_pico;
+    leave_gear;
+    for (int i = 0; i < 8192; i++) step((i % 128) < 62 ? i[0] : 1'b0);
+    check(kp == 7'd30, $sformatf("a lag-1 product of 2/64 holds kp at 30 (%0d)", kp));
 
     start(6'h10, 8'd100, 7'd30, 10'd40, 2'd0, 5'd14);
     release_reset;
