@@ -4,7 +4,7 @@ SETTLE, BAND, NEAREST, INTEG, DIVRST, ACQUIRE, VERIFY, LOCKED, HELD = range(9)
 # REGISTER ADDRESSES
 CTRL, STATUS, BAND_REG, INTEG_REG, KP_REG, KI_REG, STEP_REG, LOCKCFG_REG = range(8)
 
-STEP_RESET = (2 << 14) | (13 << 7) | (1 << 5) | (0 << 3) | 4
+STEP_RESET = (1 << 14) | (20 << 7) | (1 << 5) | (0 << 3) | 4
 LOCKCFG_RESET = (7 << 13) | (6 << 10) | (15 << 4) | 4
 BAND_STEP_RESET = 115
 

@@ -1,6 +1,8 @@
 import argparse
 import math
+import multiprocessing
 import pathlib
+import resource
 import sys
 import time
 
@@ -36,6 +38,13 @@ SEED_PICO = 1002
 SEED_LOCK = 1003
 SEED_DRIFT = 1004
 
+# The three jitter rows are judged on the worst of five noise seeds, each a pair of the
+# jitter seed (track runs and grids) and the PICO seed (calibration). The first pair is
+# the one whose gains and loop figures are printed on their own.
+JITTER_SEEDS = {"a": (SEED_JITTER, SEED_PICO), "b": (2001, 2002), "c": (3001, 3002),
+                "d": (4001, 4002), "e": (5001, 5002)}
+WORKERS = 3
+
 # GAIN GRID
 # Coarse codes first, then two finer rings of codes around the least jitter found.
 GRID_KP = (2, 4, 8, 16, 32, 64, 127)
@@ -57,9 +66,9 @@ def settable(kp, ki, step):
 KP_TARGET = None   # lag-1 target of kp in 64ths for a study; None is the logic's
 
 
-def track(blocks, noise, corner, kp, ki, step):
-    """Track mode at fixed gains on the jitter seed. Returns jitter (s), BBPD gain (1/s)."""
-    streams = loop.Noise(noise, blocks["fref_hz"], SETTLE + RECORD, SEED_JITTER, corner)
+def track(blocks, noise, corner, kp, ki, step, seed=SEED_JITTER):
+    """Track mode at fixed gains on a jitter seed. Returns jitter (s), BBPD gain (1/s)."""
+    streams = loop.Noise(noise, blocks["fref_hz"], SETTLE + RECORD, seed, corner)
     filter_ = loop.kernel(blocks["integ"], kp, ki, calibrate=False, step=step)
     output, seen, last = loop.run(blocks, filter_, streams, SETTLE + RECORD, record_from=SETTLE)
     if last[3] != kp or last[4] != ki:
@@ -67,14 +76,14 @@ def track(blocks, noise, corner, kp, ki, step):
     return float(loop.integrated_jitter(output, blocks["fref_hz"])[0]), float(loop.bbpd_gain(seen)[()])
 
 
-def grid(blocks, noise, corner, step):
+def grid(blocks, noise, corner, step, seed=SEED_JITTER):
     """Jitter over the settable gain grid, refined twice around its least value."""
     table = {}
 
     def visit(points):
         for kp, ki in points:
             if (kp, ki) not in table and settable(kp, ki, step):
-                table[(kp, ki)] = track(blocks, noise, corner, kp, ki, step)[0]
+                table[(kp, ki)] = track(blocks, noise, corner, kp, ki, step, seed)[0]
 
     visit((kp, ki) for kp in GRID_KP for ki in GRID_KI)
     for kp_ratio, ki_ratio in ((2 ** 0.5, 2.0), (2 ** 0.25, 2 ** 0.5)):
@@ -85,7 +94,8 @@ def grid(blocks, noise, corner, step):
 
 
 # CALIBRATION
-def calibrate(blocks, noise, corner, step, ki_frozen=False, samples=None, minimum=None, maximum=None):
+def calibrate(blocks, noise, corner, step, ki_frozen=False, samples=None, minimum=None, maximum=None,
+              seed=SEED_PICO):
     """PICO from the reset gains in pieces of a million cycles, each with its own noise seed.
 
     It has converged when the median codes of the last four pieces span at most two kp
@@ -103,7 +113,7 @@ def calibrate(blocks, noise, corner, step, ki_frozen=False, samples=None, minimu
     piece = 0
     while closed.cycle < maximum:
         length = min(PICO_PIECE, maximum - closed.cycle)
-        streams = loop.Noise(noise, blocks["fref_hz"], length, SEED_PICO + 7919 * piece, corner)
+        streams = loop.Noise(noise, blocks["fref_hz"], length, seed + 7919 * piece, corner)
         mark = len(samples)
         closed.run(streams, length, record_from=length, every=min(1 << 12, max(length // 16, 1)),
                    samples=samples)
@@ -277,10 +287,74 @@ def drift_figures(blocks, noise, logic_module, step=None):
     }
 
 
+# JITTER ROWS ON ONE SEED PAIR
+def seed_figures(blocks, noise, step, seeds, kp_target=None):
+    """PICO, the grids and the Kp-only cases on one pair of jitter and PICO seeds. Returns
+    a dict of results, with failures as text."""
+    global KP_TARGET
+    KP_TARGET = kp_target
+    jitter_seed, pico_seed = seeds
+    result = {"failures": []}
+    kp, ki, cycles, converged = calibrate(blocks, noise, None, step, seed=pico_seed)
+    if not converged:
+        result["failures"].append(f"PICO not converged after {cycles} cycles")
+    jitter, gain = track(blocks, noise, None, kp, ki, step, jitter_seed)
+    result.update(kp=kp, ki=ki, cycles=cycles, converged=converged, jitter=jitter, gain=gain)
+
+    least = {}
+    for case, corner in CASES.items():
+        table = grid(blocks, noise, corner, step, jitter_seed)
+        (kp0, ki0), least[case] = min(table.items(), key=lambda item: item[1])
+        result[case] = dict(least=least[case], kp=kp0, ki=ki0, points=len(table))
+    result["pico_excess"] = 100.0 * (jitter - least["corner"]) / least["corner"]
+
+    for case in ("fc20m", "fc1k"):
+        kp_only, _, _, converged = calibrate(blocks, noise, CASES[case], step, ki_frozen=True, seed=pico_seed)
+        if not converged:
+            result["failures"].append(f"Kp-only calibration ({case}) not converged")
+        ki_default = min(loop.RESET_KI, min(kp_only << (step["ki_ratio"] + 2), 1023))
+        jitter_only, _ = track(blocks, noise, CASES[case], kp_only, ki_default, step, jitter_seed)
+        result[case].update(kponly_kp=kp_only,
+                            kponly_excess=100.0 * (jitter_only - least[case]) / least[case])
+
+    # PICO itself at the 20 MHz flicker corner, beside the Kp-only case; it gates nothing
+    kp20, ki20, cycles20, converged = calibrate(blocks, noise, CASES["fc20m"], step, seed=pico_seed)
+    if not converged:
+        result["failures"].append(f"PICO at the 20 MHz flicker corner not converged after {cycles20} cycles")
+    jitter20, _ = track(blocks, noise, CASES["fc20m"], kp20, ki20, step, jitter_seed)
+    result["fc20m"].update(pico_kp=kp20, pico_ki=ki20,
+                           pico_excess=100.0 * (jitter20 - least["fc20m"]) / least["fc20m"])
+    return result
+
+
+def _seed_task(arguments):
+    return seed_figures(*arguments)
+
+
+def seed_runs(blocks, noise, step, workers):
+    """seed_figures on every pair of JITTER_SEEDS, workers at a time, in the order of the pairs."""
+    tasks = [(blocks, noise, step, seeds, KP_TARGET) for seeds in JITTER_SEEDS.values()]
+    if workers <= 1:
+        results = [_seed_task(task) for task in tasks]
+    else:
+        with multiprocessing.get_context("fork").Pool(min(workers, len(tasks))) as pool:
+            results = pool.map(_seed_task, tasks, chunksize=1)
+            pool.close()
+            pool.join()
+    return dict(zip(JITTER_SEEDS, results))
+
+
+def worst_seed(results, key):
+    """Largest of a figure over the seed pairs, NaN counted as worst, and its pair's name."""
+    names = list(results)
+    return loop.worst([key(results[name]) for name in names], names)
+
+
 # FIGURES
-def figures(blocks_path, noise_path, step=None, out=sys.stdout):
+def figures(blocks_path, noise_path, step=None, out=sys.stdout, workers=WORKERS):
     """Prints the figures as they are found, so a later failure keeps the earlier ones."""
     started = time.process_time()
+    wall_started = time.monotonic()
     blocks = loop.read_blocks(blocks_path)
     noise = loop.read_noise(noise_path)
     step = dict(loop.RESET_STEP, **(step or {}))
@@ -293,38 +367,59 @@ def figures(blocks_path, noise_path, step=None, out=sys.stdout):
             text = f"{value:.4g}" if isinstance(value, float) else f"{value}"
             print(f"{name} = {text}", file=out, flush=True)
 
-    # PICO at the corner's own noise
-    kp, ki, cycles, converged = calibrate(blocks, noise, None, step)
-    if not converged:
-        failures.append(f"PICO not converged after {cycles} cycles")
-    jitter, gain = track(blocks, noise, None, kp, ki, step)
+    # Jitter rows on every seed pair, side by side
+    emit(model_workers=workers, model_seeds=len(JITTER_SEEDS))
+    seeds_wall = time.monotonic()
+    results = seed_runs(blocks, noise, step, workers)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    emit(seeds_wall_s=time.monotonic() - seeds_wall, seeds_child_cpu_s=children.ru_utime + children.ru_stime)
+    for name, result in results.items():
+        failures += [f"seeds {name}: {text}" for text in result["failures"]]
+
+    # PICO at the corner's own noise, first seed pair
+    first = results[next(iter(JITTER_SEEDS))]
+    kp, ki, gain = first["kp"], first["ki"], first["gain"]
     bandwidth, peaking = transfer(blocks, gain, kp, ki)
-    emit(jitter_ps=jitter * 1e12, kp=kp, ki=ki, pico_cycles=cycles, pico_converged=int(converged),
-         bw_mhz=bandwidth / 1e6, peaking_db=peaking, bbpd_gain_per_ps=gain * 1e-12,
-         loop_gain=gain * kp * blocks["p_unit_s"])
+    emit(jitter_ps=first["jitter"] * 1e12, kp=kp, ki=ki, pico_cycles=first["cycles"],
+         pico_converged=int(first["converged"]), bw_mhz=bandwidth / 1e6, peaking_db=peaking,
+         bbpd_gain_per_ps=gain * 1e-12, loop_gain=gain * kp * blocks["p_unit_s"])
 
     # Limits of the linear loop at this run's detector gain
     ki_top = min(kp << (step["ki_ratio"] + 2), 1023)
     emit(peaking_at_ki_top_db=transfer(blocks, gain, kp, ki_top)[1],
          kp_bw_limit=max([code for code in range(1, 128) if transfer(blocks, gain, code, 0)[0] <= BW_LIMIT_HZ],
                          default=0))
+    for case in CASES:
+        grid_first = first[case]
+        emit(**{f"grid_{case}_min_ps": grid_first["least"] * 1e12, f"grid_{case}_kp": grid_first["kp"],
+                f"grid_{case}_ki": grid_first["ki"], f"grid_{case}_points": grid_first["points"]})
 
-    # Grids and the Kp-only cases
-    least = {}
-    for case, corner in CASES.items():
-        table = grid(blocks, noise, corner, step)
-        (kp0, ki0), least[case] = min(table.items(), key=lambda item: item[1])
-        emit(**{f"grid_{case}_min_ps": least[case] * 1e12, f"grid_{case}_kp": kp0, f"grid_{case}_ki": ki0,
-                f"grid_{case}_points": len(table)})
-    emit(pico_excess_pct=100.0 * (jitter - least["corner"]) / least["corner"])
+    # Each seed pair, then the worst, which the rows judge
+    for name, result in results.items():
+        rest_bandwidth, rest_peaking = transfer(blocks, result["gain"], result["kp"], result["ki"])
+        emit(**{f"seed_{name}_kp": result["kp"], f"seed_{name}_ki": result["ki"],
+                f"seed_{name}_bw_mhz": rest_bandwidth / 1e6, f"seed_{name}_peaking_db": rest_peaking,
+                f"seed_{name}_jitter_ps": result["jitter"] * 1e12,
+                f"seed_{name}_grid_min_ps": result["corner"]["least"] * 1e12,
+                f"seed_{name}_pico_excess_pct": result["pico_excess"],
+                f"seed_{name}_kponly_fc20m_excess_pct": result["fc20m"]["kponly_excess"],
+                f"seed_{name}_kponly_fc1k_excess_pct": result["fc1k"]["kponly_excess"],
+                f"seed_{name}_pico_fc20m_excess_pct": result["fc20m"]["pico_excess"]})
+    value, name = worst_seed(results, lambda result: result["pico_excess"])
+    emit(pico_excess_pct=value, pico_excess_seed=name)
     for case in ("fc20m", "fc1k"):
-        kp_only, _, _, converged = calibrate(blocks, noise, CASES[case], step, ki_frozen=True)
-        if not converged:
-            failures.append(f"Kp-only calibration ({case}) not converged")
-        ki_default = min(loop.RESET_KI, min(kp_only << (step["ki_ratio"] + 2), 1023))
-        jitter_only, _ = track(blocks, noise, CASES[case], kp_only, ki_default, step)
-        emit(**{f"kponly_{case}_excess_pct": 100.0 * (jitter_only - least[case]) / least[case],
-                f"kponly_{case}_kp": kp_only})
+        # The Kp-only rows ask for a large excess at 20 MHz and a small one at 1 kHz, so the
+        # worst at 20 MHz is the least.
+        if case == "fc20m":
+            value, name = worst_seed(results, lambda result: -result[case]["kponly_excess"])
+            value = -value
+        else:
+            value, name = worst_seed(results, lambda result: result[case]["kponly_excess"])
+        emit(**{f"kponly_{case}_excess_pct": value, f"kponly_{case}_seed": name,
+                f"kponly_{case}_kp": results[name][case]["kponly_kp"]})
+    value, name = worst_seed(results, lambda result: result["fc20m"]["pico_excess"])
+    emit(pico_fc20m_excess_pct=value, pico_fc20m_seed=name, pico_fc20m_kp=results[name]["fc20m"]["pico_kp"],
+         pico_fc20m_ki=results[name]["fc20m"]["pico_ki"])
 
     # Lock from reset
     lock_s, (divide, phase), unlocked, median_s = lock_figures(blocks, noise, logic_module, step=step)
@@ -333,7 +428,9 @@ def figures(blocks_path, noise_path, step=None, out=sys.stdout):
 
     # Drift
     emit(**drift_figures(blocks, noise, logic_module, step))
-    emit(cpu_s=time.process_time() - started)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    emit(cpu_s=time.process_time() - started + children.ru_utime + children.ru_stime,
+         wall_s=time.monotonic() - wall_started)
     return failures
 
 
@@ -636,6 +733,8 @@ def main(argv=None):
     figures_parser.add_argument("noise", type=pathlib.Path)
     figures_parser.add_argument("--step", action="append", default=[], metavar="FIELD=VALUE",
                                 help="STEP or LOCKCFG field other than its reset value (studies only)")
+    figures_parser.add_argument("--workers", type=int, default=WORKERS,
+                                help=f"seed pairs run side by side (default {WORKERS})")
     figures_parser.add_argument("--kp-target", type=int, default=None, metavar="SIXTYFOURTHS",
                                 help="lag-1 target of PICO's kp other than the logic's (studies only)")
     plots_parser = commands.add_parser("plots", help="lock from reset at the worst start, as a PNG")
@@ -661,7 +760,9 @@ def main(argv=None):
                 fields[name] = int(value)
             global KP_TARGET
             KP_TARGET = args.kp_target
-            failures = figures(args.blocks, args.noise, fields)
+            if args.workers < 1:
+                raise loop.ParameterError(f"--workers {args.workers}: at least one")
+            failures = figures(args.blocks, args.noise, fields, workers=args.workers)
         elif args.command == "plots":
             failures = plot_lock(args.blocks, args.noise, args.png)
         elif args.command == "startup":

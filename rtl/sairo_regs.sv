@@ -60,7 +60,7 @@ module sairo_regs (
   localparam logic [2:0] STEP    = 3'h6;
   localparam logic [2:0] LOCKCFG = 3'h7;
 
-  localparam logic [15:0] STEP_RESET    = {2'd2, 7'd13, 2'd1, 2'd0, 3'd4};
+  localparam logic [15:0] STEP_RESET    = {2'd1, 7'd20, 2'd1, 2'd0, 3'd4};
   localparam logic [15:0] LOCKCFG_RESET = {3'd7, 3'd6, 6'd15, 4'd4};
   localparam logic [7:0]  BAND_STEP_RESET = 8'd115;
 

@@ -31,8 +31,8 @@ def compare(test, straps, bits, step_word=None, kp_trace=None):
 
 class StepFields(unittest.TestCase):
     def test_reset_fields(self):
-        self.assertEqual(loop.RESET_STEP, {"kp_rate": 4, "ki_rate": 0, "gear_step": 1, "kp_ceiling": 13,
-                                           "ki_ratio": 2, "lock_window": 64, "lol_run": 63,
+        self.assertEqual(loop.RESET_STEP, {"kp_rate": 4, "ki_rate": 0, "gear_step": 1, "kp_ceiling": 20,
+                                           "ki_ratio": 1, "lock_window": 64, "lol_run": 63,
                                            "gear_changes": 6, "gear_limit": 1023})
 
     def test_words_round_trip(self):

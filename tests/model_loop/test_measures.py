@@ -79,6 +79,26 @@ class Worst(unittest.TestCase):
             loop.worst([])
 
 
+class SeedWorst(unittest.TestCase):
+    def test_both_orders(self):
+        self.assertEqual(run.worst_seed({"a": 4.0, "b": 9.0, "c": 1.0}, lambda value: value), (9.0, "b"))
+        self.assertEqual(run.worst_seed({"c": 1.0, "b": 9.0, "a": 4.0}, lambda value: value), (9.0, "b"))
+
+    def test_least_by_negation(self):
+        # The Kp-only 20 MHz row's worst is its least excess
+        self.assertEqual(run.worst_seed({"a": 12.0, "b": 80.0}, lambda value: -value), (-12.0, "a"))
+        self.assertEqual(run.worst_seed({"b": 80.0, "a": 12.0}, lambda value: -value), (-12.0, "a"))
+
+    def test_nan_is_worst(self):
+        self.assertTrue(math.isnan(run.worst_seed({"a": 1.0, "b": math.nan, "c": 5.0}, lambda v: v)[0]))
+
+    def test_five_named_seed_pairs(self):
+        self.assertEqual(len(run.JITTER_SEEDS), 5)
+        self.assertEqual(run.JITTER_SEEDS["a"], (run.SEED_JITTER, run.SEED_PICO))
+        pairs = list(run.JITTER_SEEDS.values())
+        self.assertEqual(len({seed for pair in pairs for seed in pair}), 10)
+
+
 class LockTime(unittest.TestCase):
     def scripted(self, settle_at, flag_at, length=800):
         errors = np.where(np.arange(length) < settle_at, 50e-12, 2e-12)

@@ -34,7 +34,7 @@ module tb_sairo_core;
   localparam logic [2:0] STEP    = 3'h6;
   localparam logic [2:0] LOCKCFG = 3'h7;
 
-  localparam logic [15:0] STEP_RESET    = 16'h86a4;   // ratio 16, ceiling 13, gear 1, rates 4/+0
+  localparam logic [15:0] STEP_RESET    = 16'h4a24;   // ratio 8, ceiling 20, gear 1, rates 4/+0
   localparam logic [15:0] LOCKCFG_RESET = 16'hf8f4;   // limit 1023, 6 changes, run 63, window 64
 
   function automatic logic [15:0] ctrl(input logic [1:0] mode, input logic start,
@@ -412,11 +412,11 @@ module tb_sairo_core;
 
     // RESET VALUES
     // two strap sets with every field different
-    start(6'h2a, 8'h93, 7'd21, 10'd300, 2'd0, 5'd13);
+    start(6'h2a, 8'h93, 7'd21, 10'd150, 2'd0, 5'd13);
     check(band == 6'h2a && m == 4'd6 && sw == 1'b1, "reset band, m and sw from straps (N = 13)");
     check(word == 20'h93800 && code == 8'h93, "reset word and code from strap_integ");
     check(ith == 15'h01ff && ibin == 4'h3, "reset thermometer and binary DAC bits");
-    check(kp == 7'd21 && ki == 10'd300, "reset kp and ki from straps");
+    check(kp == 7'd21 && ki == 10'd150, "reset kp and ki from straps");
     check(kpen == 7'h7f && gear == 1'b1, "gear on and kpen all ones in reset");
     check(fc_en == 1'b0 && fc_clr == 1'b1 && bias_en == 1'b1 && div_rst == 1'b0,
           "counter, bias and divider controls with skip set");
@@ -443,15 +443,15 @@ module tb_sairo_core;
     @(negedge clk);
     rst_n = 1'b0;
     strap_kp = 7'd40;
-    strap_ki = 10'd600;
+    strap_ki = 10'd300;
     @(posedge clk);
     #0.5;
     release_reset;
-    check(kp == 7'd40 && ki == 10'd600 && dut.kp_ceiling == 7'd13,
+    check(kp == 7'd40 && ki == 10'd300 && dut.kp_ceiling == 7'd20,
           $sformatf("one reset edge loads kp %0d and ki %0d under the reset ceilings", kp, ki));
 
     start(6'h00, 8'd100, 7'd10, 10'd1000, 2'd0, 5'd12);
-    check(ki == 10'd160, $sformatf("strap_ki 1000 with kp 10 starts at 16 kp (%0d)", ki));
+    check(ki == 10'd80, $sformatf("strap_ki 1000 with kp 10 starts at 8 kp (%0d)", ki));
 
     start(6'h00, 8'd100, 7'd10, 10'd50, 2'd0, 5'd9);
     check(m == 4'd6 && sw == 1'b0 && dut.n == 5'd12, "strap N 9 is read as 12");
@@ -586,7 +586,7 @@ module tb_sairo_core;
 
     // GEAR INTEGRAL STEP
     // whole LSB a cycle in the gear, ki after it
-    start(6'h10, 8'h80, 7'd20, 10'd256, 2'd1, 5'd14);
+    start(6'h10, 8'h80, 7'd20, 10'd128, 2'd1, 5'd14);
     release_reset;
     check(word == 20'h81800, "release edge in the gear adds one whole LSB on bb = 0");
     step(1'b0);
@@ -607,10 +607,10 @@ module tb_sairo_core;
     check(!gear, "gear closed by alternating bb");
     word_before = word;
     step(1'b0);
-    check(word == word_before + 20'd256, "after the gear bb = 0 adds ki at the next edge");
+    check(word == word_before + 20'd128, "after the gear bb = 0 adds ki at the next edge");
     word_before = word;
     step(1'b1);
-    check(word == word_before - 20'd256, "after the gear bb = 1 subtracts ki at the next edge");
+    check(word == word_before - 20'd128, "after the gear bb = 1 subtracts ki at the next edge");
 
     // KP UNTOUCHED DURING THE GEAR
     // 1000 equal samples would raise kp by 15 codes if PICO ran in the gear.
@@ -737,7 +737,7 @@ module tb_sairo_core;
     check(low >= 252 && high == 255, $sformatf("high-rail codes %0d..%0d, no wrap", low, high));
     check_mean("high rail");
 
-    // clamp at the low rail
+    // clamp at the low rail, reached after about 100 steps of ki 160
     start(6'h10, 8'd4, 7'd20, 10'd1023, 2'd1, 5'd14);
     release_reset;
     no_slip;
@@ -745,9 +745,9 @@ module tb_sairo_core;
     leave_gear;
     low = 255;
     high = 0;
-    for (int i = 0; i < 200; i++) begin
+    for (int i = 0; i < 300; i++) begin
       step(1'b1);
-      if (i > 100) begin
+      if (i > 200) begin
         if (int'(code) < low) low = int'(code);
         if (int'(code) > high) high = int'(code);
       end
@@ -798,7 +798,7 @@ module tb_sairo_core;
 
     // HOLD AND TRACK
     // hold from reset: P bank parked, word frozen, DSM running
-    start(6'h10, 8'd77, 7'd20, 10'd300, 2'd2, 5'd14);
+    start(6'h10, 8'd77, 7'd20, 10'd150, 2'd2, 5'd14);
     check(kpen == 7'd0, "hold parks kpen in reset");
     release_reset;
     count = 0;
@@ -812,7 +812,7 @@ module tb_sairo_core;
     end
     check(count == 0, "hold keeps kpen at 0 and the word frozen");
     check(low == 77 && high == 78, $sformatf("DSM runs in hold (codes %0d..%0d)", low, high));
-    check(kp == 7'd20 && ki == 10'd300, "gains frozen in hold");
+    check(kp == 7'd20 && ki == 10'd150, "gains frozen in hold");
 
     // hold entered by CTRL in calibrate mode, then left
     start(6'h10, 8'd100, 7'd30, 10'd40, 2'd0, 5'd14);
@@ -975,7 +975,7 @@ module tb_sairo_core;
 
     // CEILING AND PRESETS
     // At the reset STEP a preset of 64 is kept through the pull-in, PICO walks it down to
-    // the ceiling of 13 and never above, and a preset of 10 rises to the ceiling and stops.
+    // the ceiling of 20 and never above, and a preset of 10 rises to the ceiling and stops.
     start(6'h10, 8'd100, 7'd64, 10'd64, 2'd0, 5'd14);
     release_reset;
     write_reg(LOCKCFG, lockcfg(4'd4, 6'd63, 3'd6, 3'd7));
@@ -996,10 +996,10 @@ module tb_sairo_core;
       kp_before = kp;
       b = b ^ chance(60);
       step(b);
-      if (kp > kp_before && kp > 7'd13) count++;
-      if (late == 0 && kp <= 7'd13) late = i + 1;
+      if (kp > kp_before && kp > 7'd20) count++;
+      if (late == 0 && kp <= 7'd20) late = i + 1;
     end
-    check(count == 0 && late > 0 && kp <= 7'd13 && !cal_failed,
+    check(count == 0 && late > 0 && kp <= 7'd20 && !cal_failed,
           $sformatf("PICO walks kp down to the ceiling (at update %0d, %0d rises above it, kp %0d)",
                     late, count, kp));
     peak = 0;
@@ -1010,8 +1010,8 @@ module tb_sairo_core;
       end
       b = ~b;
     end
-    check(peak == 13 && kp == 7'd13 && kp_at_ceiling,
-          $sformatf("runs of equal samples then stop kp at the ceiling of 13 (peak %0d)", peak));
+    check(peak == 20 && kp == 7'd20 && kp_at_ceiling,
+          $sformatf("runs of equal samples then stop kp at the ceiling of 20 (peak %0d)", peak));
 
     start(6'h10, 8'd100, 7'd10, 10'd64, 2'd0, 5'd14);
     release_reset;
@@ -1027,13 +1027,16 @@ module tb_sairo_core;
       end
       b = ~b;
     end
-    check(peak == 13 && kp == 7'd13 && kp_at_ceiling,
+    check(peak == 20 && kp == 7'd20 && kp_at_ceiling,
           $sformatf("a preset under the ceiling rises no higher than it (peak %0d)", peak));
 
     // KI CEILING RELATIVE TO KP
     start(6'h10, 8'd100, 7'd20, 10'd300, 2'd1, 5'd14);
+    check(ki == 10'd160, $sformatf("strap ki 300 starts at 8 kp (%0d)", ki));
     release_reset;
     no_slip;
+    write_reg(STEP, step_value(3'd4, 2'd0, 2'd1, 7'd20, 2'd2));
+    write_reg(KI, 16'd300);
     leave_gear;
     check(ki == 10'd300, "ki 300 under 16 kp (320)");
     write_reg(STEP, step_value(3'd6, 2'd0, 2'd1, 7'd64, 2'd1));
@@ -1173,6 +1176,7 @@ module tb_sairo_core;
     no_slip;
     leave_gear;
     write_reg(STEP, step_value(3'd6, 2'd0, 2'd1, 7'd64, 2'd3));
+    write_reg(KI, 16'd1023);
     seed = 32'h0badcafe;
     count = 0;
     low = 1023;
@@ -1191,15 +1195,15 @@ module tb_sairo_core;
     no_slip;
     leave_gear;
     write_reg(KP, 16'd6);
-    write_reg(KI, 16'd70);
+    write_reg(KI, 16'd40);
     for (int i = 0; i < 8000 && !cal_failed; i++) step(i[0]);
-    check(cal_failed && kp == 7'd6 && ki == 10'd70, $sformatf(
+    check(cal_failed && kp == 7'd6 && ki == 10'd40, $sformatf(
           "failure keeps the register gains (kp %0d, ki %0d)", kp, ki));
 
     // a start clears the failure and begins again from the presets
     write_reg(CTRL, ctrl(2'd0, 1'b1, 5'd14, 1'b1));
     step(1'b0);
-    check(!cal_failed && kp == 7'd6 && ki == 10'd70, "start clears the failure");
+    check(!cal_failed && kp == 7'd6 && ki == 10'd40, "start clears the failure");
 
     // CALIBRATION DONE
     start(6'h10, 8'd100, 7'd30, 10'd40, 2'd0, 5'd14);
@@ -1218,7 +1222,7 @@ module tb_sairo_core;
     check(!cal_done && kp == 7'd30 && ki == 10'd40, "start clears done and restores the presets");
 
     // REGISTERS
-    start(6'h2a, 8'h93, 7'd21, 10'd300, 2'd1, 5'd13);
+    start(6'h2a, 8'h93, 7'd21, 10'd150, 2'd1, 5'd13);
     read_reg(CTRL, data);
     check(data == ctrl(2'd1, 1'b0, 5'd13, 1'b1), $sformatf("CTRL reset from straps (%h)", data));
     read_reg(BAND, data);
@@ -1228,7 +1232,7 @@ module tb_sairo_core;
     read_reg(KP, data);
     check(data == 16'd21, $sformatf("KP reset from strap (%h)", data));
     read_reg(KI, data);
-    check(data == 16'd300, $sformatf("KI reset from strap (%h)", data));
+    check(data == 16'd150, $sformatf("KI reset from strap (%h)", data));
     read_reg(STEP, data);
     check(data == STEP_RESET, $sformatf("STEP reset value (%h)", data));
     read_reg(LOCKCFG, data);
@@ -1236,7 +1240,7 @@ module tb_sairo_core;
     check(dut.lock_window == 8'd64 && dut.lol_run == 8'd63 && dut.gear_changes == 3'd6 &&
           dut.gear_limit == 10'd1023, "LOCKCFG reset fields");
     check(dut.kp_rate == 3'd4 && dut.ki_rate == 2'd0 && dut.gear_step == 2'd1 &&
-          dut.kp_ceiling == 7'd13 && dut.ki_ratio == 2'd2, "STEP reset fields");
+          dut.kp_ceiling == 7'd20 && dut.ki_ratio == 2'd1, "STEP reset fields");
     release_reset;
 
     write_reg(STEP, 16'h5a3c);
@@ -1256,15 +1260,15 @@ module tb_sairo_core;
     step(1'b0);
     read_reg(KP, data);
     check(data == 16'd45 && kp == 7'd45, $sformatf("KP write takes effect at once in track (%0d)", data));
-    write_reg(KI, 16'd600);
+    write_reg(KI, 16'd300);
     step(1'b0);
     read_reg(KI, data);
-    check(data == 16'd600 && ki == 10'd600, $sformatf("KI write takes effect at once (%0d)", data));
+    check(data == 16'd300 && ki == 10'd300, $sformatf("KI write takes effect at once (%0d)", data));
     write_reg(KP, 16'd90);
     step(1'b0);
     read_reg(KP, data);
     check(data == 16'd90 && !kp_at_ceiling, $sformatf("KP write above the ceiling is kept (%0d)", data));
-    write_reg(KP, 16'd13);
+    write_reg(KP, 16'd20);
     step(1'b0);
 
     read_reg(STATUS, word_before[15:0]);

@@ -66,8 +66,8 @@ The register block `sairo_regs` has 8 registers of 16 bits on a port synchronous
 
 | field | bits | width | reset | access | latency | meaning |
 |---|---|---|---|---|---|---|
-| `ki_ratio` | 15:14 | 2 | 2 | RW | 1 | ki kept at or below kp x 2^(ki_ratio + 2) |
-| `kp_ceiling` | 13:7 | 7 | 13 | RW | 1 | highest kp that PICO rises to, 0 read as 1 |
+| `ki_ratio` | 15:14 | 2 | 1 | RW | 1 | ki kept at or below kp x 2^(ki_ratio + 2) |
+| `kp_ceiling` | 13:7 | 7 | 20 | RW | 1 | highest kp that PICO rises to, 0 read as 1 |
 | `gear_step` | 6:5 | 2 | 1 | RW | 1 | integral LSB a cycle in the gear |
 | `ki_rate` | 4:3 | 2 | 0 | RW | 1 | ki moves one code per 2^(kp_rate + 6 + ki_rate) net updates |
 | `kp_rate` | 2:0 | 3 | 4 | RW | 1 | kp moves one code per 2^kp_rate net PICO updates |
