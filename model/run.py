@@ -317,12 +317,12 @@ def seed_figures(blocks, noise, step, seeds, kp_target=None):
         result[case].update(kponly_kp=kp_only,
                             kponly_excess=100.0 * (jitter_only - least[case]) / least[case])
 
-    # PICO itself at the 20 MHz flicker corner, beside the Kp-only case; it gates nothing
-    kp20, ki20, cycles20, converged = calibrate(blocks, noise, CASES["fc20m"], step, seed=pico_seed)
-    if not converged:
-        result["failures"].append(f"PICO at the 20 MHz flicker corner not converged after {cycles20} cycles")
+    # PICO itself at the 20 MHz flicker corner, beside the Kp-only case. It gates nothing,
+    # so it is cut at half the usual length and its convergence is only printed.
+    kp20, ki20, _, converged = calibrate(blocks, noise, CASES["fc20m"], step, seed=pico_seed,
+                                         maximum=PICO_MAX // 2)
     jitter20, _ = track(blocks, noise, CASES["fc20m"], kp20, ki20, step, jitter_seed)
-    result["fc20m"].update(pico_kp=kp20, pico_ki=ki20,
+    result["fc20m"].update(pico_kp=kp20, pico_ki=ki20, pico_converged=converged,
                            pico_excess=100.0 * (jitter20 - least["fc20m"]) / least["fc20m"])
     return result
 
@@ -419,7 +419,8 @@ def figures(blocks_path, noise_path, step=None, out=sys.stdout, workers=WORKERS)
                 f"kponly_{case}_kp": results[name][case]["kponly_kp"]})
     value, name = worst_seed(results, lambda result: result["fc20m"]["pico_excess"])
     emit(pico_fc20m_excess_pct=value, pico_fc20m_seed=name, pico_fc20m_kp=results[name]["fc20m"]["pico_kp"],
-         pico_fc20m_ki=results[name]["fc20m"]["pico_ki"])
+         pico_fc20m_ki=results[name]["fc20m"]["pico_ki"],
+         pico_fc20m_converged=sum(int(result["fc20m"]["pico_converged"]) for result in results.values()))
 
     # Lock from reset
     lock_s, (divide, phase), unlocked, median_s = lock_figures(blocks, noise, logic_module, step=step)

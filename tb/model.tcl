@@ -26,7 +26,8 @@ foreach {stage seconds} [string map {beside noise} [dict get $blocks::last stage
 
 # LOOP MODEL
 # Its figures are the bench's own name = value lines; a failed model run fails the bench.
-puts [exec python3 [file join $root model run.py] figures \
+# The jitter rows' five seeds run three at a time.
+puts [exec python3 [file join $root model run.py] figures --workers 3 \
     [file join $dir blocks.json] [file join $dir noise.json] 2>@stderr]
 
 # COST
