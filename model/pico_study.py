@@ -87,15 +87,15 @@ def variant_point(blocks, noise, kp, ki, latency=1, mash=True, dac_lag=True, cor
 
 
 # SWEEPS
-def sweep_kp(blocks, noise, codes, ki):
+def sweep_kp(blocks, noise, codes, ki, step):
     print(f"{'kp':>4}{'ki':>6}{'jitter_ps':>11}{'lag1':>9}{'lag2':>9}{'bw_mhz':>9}{'peak_db':>9}")
     for kp in codes:
-        jitter, lags, bandwidth, peaking = kernel_point(blocks, noise, kp, ki)
+        jitter, lags, bandwidth, peaking = kernel_point(blocks, noise, kp, ki, step)
         print(f"{kp:>4}{ki:>6}{jitter * 1e12:>11.4f}{lags[1]:>9.4f}{lags[2]:>9.4f}"
               f"{bandwidth / 1e6:>9.2f}{peaking:>9.2f}", flush=True)
 
 
-def sweep_ki(blocks, noise, kp, codes, variants):
+def sweep_ki(blocks, noise, kp, codes, variants, step):
     names = {"logic": dict(), "kernel": None, "no lag": dict(dac_lag=False),
              "no mash": dict(mash=False), "latency 0": dict(latency=0),
              "latency 0, no lag": dict(latency=0, dac_lag=False), "latency 2": dict(latency=2)}
@@ -104,7 +104,7 @@ def sweep_ki(blocks, noise, kp, codes, variants):
         print(f"{'ki':>6}{'jitter_ps':>11}{'lag1':>9}{'lag2':>9}{'lag3':>9}")
         for ki in codes:
             if names[name] is None:
-                jitter, lags, _, _ = kernel_point(blocks, noise, kp, ki)
+                jitter, lags, _, _ = kernel_point(blocks, noise, kp, ki, step)
             else:
                 jitter, lags = variant_point(blocks, noise, kp, ki, **names[name])
             print(f"{ki:>6}{jitter * 1e12:>11.4f}{lags[1]:>9.4f}{lags[2]:>9.4f}{lags[3]:>9.4f}", flush=True)
@@ -142,10 +142,13 @@ def main(argv=None):
     print(f"loop model, corner {blocks.get('corner', '?')}, {args.blocks}, {args.noise}")
     if args.what == "pico":
         converge(blocks, noise, args.target, args.ratio, args.ceiling)
-    elif args.what == "kp":
-        sweep_kp(blocks, noise, args.kp, args.ki[0])
     else:
-        sweep_ki(blocks, noise, args.kp[0], args.ki, args.variant)
+        # Fixed gains are held in track mode under the ki limit of the first --ratio
+        step = dict(loop.RESET_STEP, ki_ratio=args.ratio[0], kp_ceiling=127)
+        if args.what == "kp":
+            sweep_kp(blocks, noise, args.kp, args.ki[0], step)
+        else:
+            sweep_ki(blocks, noise, args.kp[0], args.ki, args.variant, step)
     return 0
 
 

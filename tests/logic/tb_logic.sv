@@ -99,7 +99,7 @@ module tb_logic;
 
   // MONITOR
   // Rules that hold at every edge are counted here and judged once at the end.
-  int  ceiling = 13;                  // STEP reset value of the kp ceiling
+  int  ceiling = 20;                  // STEP reset value of the kp ceiling
   bit  monitor_on = 1'b0;
   int  counting_with_sw = 0;
   int  kpen_errors = 0;
@@ -214,7 +214,7 @@ module tb_logic;
     strap_n = n;
     strap_skip = skip;
     strap_n_now = n;
-    ceiling = 13;
+    ceiling = 20;
     analog.ref_run = 1'b1;
     analog.ring_sigma = RING_SIGMA;
     analog.det_sigma = DET_SIGMA;
@@ -547,7 +547,7 @@ module tb_logic;
     codes = skip_codes(15);
 
     // reset values from the straps, in hold so that the word stays at its preset
-    start_core(codes[13:8], codes[7:0], 7'd33, 10'd517, 2'd2, 5'd15, 1'b1);
+    start_core(codes[13:8], codes[7:0], 7'd33, 10'd250, 2'd2, 5'd15, 1'b1);
     read_reg(CTRL, data);
     check(data[1:0] == 2'd2 && data[7:3] == 5'd15 && data[CTRL_SKIP],
           $sformatf("CTRL resets to the straps (%h)", data));
@@ -558,9 +558,9 @@ module tb_logic;
     read_reg(KP, data);
     check(data[6:0] == 7'd33, $sformatf("KP resets to the strap (%0d)", data[6:0]));
     read_reg(KI, data);
-    check(data[9:0] == 10'd517, $sformatf("KI resets to the strap (%0d)", data[9:0]));
+    check(data[9:0] == 10'd250, $sformatf("KI resets to the strap (%0d)", data[9:0]));
     read_reg(STEP, step_reset);
-    check(step_reset[STEP_CEILING+:7] == 7'd13, $sformatf("STEP resets with the kp ceiling at 13 (%h)", step_reset));
+    check(step_reset[STEP_CEILING+:7] == 7'd20, $sformatf("STEP resets with the kp ceiling at 20 (%h)", step_reset));
     write_reg(CTRL, ctrl_word(2'd1, 5'd15, 1'b1, 1'b0));
 
     // each writable field both ways
