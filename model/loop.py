@@ -44,26 +44,67 @@ def read_json(path, keys):
     return values
 
 
-def read_blocks(path):
-    blocks = read_json(path, BLOCK_KEYS)
-    rows = blocks.get("tuning")
+FAR_KEYS = ("temp", "integ_lsb_hz", "band_step_hz", "band_step_lsb", "p_unit_s", "vr_tau_s", "dfdt_hz_per_k")
+
+
+def _finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def _tuning(rows, path, what="tuning"):
     if not isinstance(rows, list) or len(rows) < 2:
-        raise ParameterError(f"{path}: tuning must list at least two bands")
+        raise ParameterError(f"{path}: {what} must list at least two bands")
     table = {}
     for row in rows:
-        if (not isinstance(row, list) or len(row) != 3
-                or not all(isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
-                           for v in row)
+        if (not isinstance(row, list) or len(row) != 3 or not all(_finite(v) for v in row)
                 or row[0] != int(row[0]) or not 0 <= row[0] <= 63 or row[2] <= row[1]):
-            raise ParameterError(f"{path}: tuning row {row!r} is not [band 0..63, f0, f255 above f0]")
+            raise ParameterError(f"{path}: {what} row {row!r} is not [band 0..63, f0, f255 above f0]")
         table[int(row[0])] = (float(row[1]), float(row[2]))
-    blocks["tuning"] = table
+    return table
+
+
+def _optional_blocks(blocks, path):
+    """The model bench's extra measurements, checked where present: the worst mismatch seed's
+    band step errors at the carries and the DCO at the far end of the temperature range."""
+    if "band_step_errors" in blocks:
+        rows = blocks["band_step_errors"]
+        if not isinstance(rows, list) or not rows:
+            raise ParameterError(f"{path}: band_step_errors must list [carry, lsb, hz] rows")
+        errors = []
+        for row in rows:
+            if (not isinstance(row, list) or len(row) != 3 or not all(_finite(v) for v in row)
+                    or row[0] != int(row[0]) or not 1 <= row[0] <= 63):
+                raise ParameterError(f"{path}: band step error {row!r} is not [carry 1..63, lsb, hz]")
+            errors.append((int(row[0]), float(row[1]), float(row[2])))
+        if len({carry for carry, _, _ in errors}) != len(errors):
+            raise ParameterError(f"{path}: band_step_errors names a carry twice")
+        blocks["band_step_errors"] = errors
+    if "mismatch_seed" in blocks:
+        seed = blocks["mismatch_seed"]
+        if not _finite(seed) or seed != int(seed) or seed < 1:
+            raise ParameterError(f"{path}: mismatch_seed {seed!r} is not a positive whole number")
+    if "far" in blocks:
+        far = blocks["far"]
+        if not isinstance(far, dict):
+            raise ParameterError(f"{path}: far is not an object")
+        for key in FAR_KEYS:
+            far[key] = _number(far, key, f"{path} far")
+        far["tuning"] = _tuning(far.get("tuning"), path, "far tuning")
+        if far["temp"] == blocks["temp"] or far["p_unit_s"] == 0.0:
+            raise ParameterError(f"{path}: far end at the corner's own temperature, or a zero P unit")
+
+
+def read_blocks(path):
+    blocks = read_json(path, BLOCK_KEYS)
+    blocks["tuning"] = _tuning(blocks.get("tuning"), path)
+    table = blocks["tuning"]
     if int(blocks["band"]) not in table:
         raise ParameterError(f"{path}: band {int(blocks['band'])} has no tuning row")
     if blocks["p_unit_s"] == 0.0 or blocks["fref_hz"] <= 0 or blocks["integ_codes"] != 256:
         raise ParameterError(f"{path}: p_unit_s is zero, fref_hz not positive or integ_codes not 256")
     if blocks["n"] not in range(12, 17) or not 0 <= blocks["integ"] <= 255 or blocks["vr_tau_s"] < 0:
         raise ParameterError(f"{path}: n outside 12..16, integ outside 0..255 or vr_tau_s negative")
+    _optional_blocks(blocks, path)
     return blocks
 
 
@@ -87,16 +128,20 @@ class Dco:
 
     Bands without a measured row (the band search visits bands far from the target) are
     interpolated, or extrapolated along the two nearest measured bands, so that the search
-    reads them fast or slow.
+    reads them fast or slow. steps, (carry, hz) pairs, add an error to the step into each
+    carry's band, which moves that band and every band above it.
     """
 
-    def __init__(self, blocks):
+    def __init__(self, blocks, steps=()):
         bands = sorted(blocks["tuning"])
         low = np.array([blocks["tuning"][band][0] for band in bands])
         high = np.array([blocks["tuning"][band][1] for band in bands])
         every = np.arange(64)
         self.low = self._fill(every, bands, low)
         self.high = self._fill(every, bands, high)
+        for carry, hz in steps:
+            self.low[carry:] += hz
+            self.high[carry:] += hz
         self.measured = set(bands)
 
     @staticmethod

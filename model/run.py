@@ -214,21 +214,57 @@ def lock_figures(blocks, noise, logic_module, straps=None, step=None):
 
 
 # DRIFT
-def drift_run(blocks, noise, logic_module, offset, cycles, seed, step=None):
-    """Lock from reset with offset(cycle) added to the DCO; returns lock losses and band
-    searches after the first lock, the worst edge error less the offset (s) while locked
-    after it, whether lock was held at the end, and the band steps made in lock."""
+class DriftDco:
+    """The DCO between its measurements at the corner's own temperature and at the far end:
+    weight 0 reads the own tables, 1 the far ones, and values outside extrapolate."""
+
+    def __init__(self, own, far):
+        self.own = own
+        self.far = far
+        self.weight = 0.0
+        self.low = own.low
+        self.high = own.high
+
+    def set_weight(self, weight):
+        if weight != self.weight:
+            self.weight = weight
+            self.low = self.own.low + (self.far.low - self.own.low) * weight
+            self.high = self.own.high + (self.far.high - self.own.high) * weight
+
+
+def drift_steps(blocks):
+    """The worst mismatch seed's band step errors as (carry, hz) pairs."""
+    if "band_step_errors" not in blocks:
+        raise loop.ParameterError("blocks: no band_step_errors, which the model bench measures for the drift case")
+    return [(carry, hz) for carry, _, hz in blocks["band_step_errors"]]
+
+
+def drift_run(blocks, noise, logic_module, offset, cycles, seed, step=None, weight=None):
+    """Lock from reset with offset(cycle) added to the DCO, or with the DCO and P unit taken
+    weight(cycle) of the way from the corner's own measurement to the far end's; both carry
+    the worst seed's band step errors. Returns lock losses and band searches after the first
+    lock, the worst edge error less the offset (s) while locked after it, whether lock was held
+    at the end, and the band steps made in lock."""
     straps = dict(band=int(blocks["band"]), integ=int(blocks["integ"]), kp=loop.RESET_KP,
                   ki=loop.RESET_KI, mode=0, n=int(blocks["n"]), skip=0)
     logic, writes = new_logic(logic_module, straps, step)
     streams = loop.Noise(noise, blocks["fref_hz"], cycles, seed)
     acquisition = loop.Acquisition(blocks, logic, streams, 0.0, drift=offset, writes=writes)
+    steps = drift_steps(blocks)
+    dco = DriftDco(loop.Dco(blocks, steps), loop.Dco(blocks["far"], steps) if weight else None)
+    acquisition.dco = dco
+    p_own = blocks["p_unit_s"]
+    p_far = blocks["far"]["p_unit_s"] if weight else p_own
     locked_once = False
     losses = 0
     searches_before = 0
     was_locked = False
     worst_error = 0.0
-    for _ in range(cycles):
+    for cycle in range(cycles):
+        if weight:
+            share = weight(cycle)
+            dco.set_weight(share)
+            acquisition.p_unit = p_own + (p_far - p_own) * share
         acquisition.step()
         locked = bool(logic.out.lock)
         if locked and not locked_once:
@@ -247,22 +283,29 @@ def drift_run(blocks, noise, logic_module, offset, cycles, seed, step=None):
 
 
 def drift_figures(blocks, noise, logic_module, step=None):
-    dfdt = blocks["dfdt_hz_per_k"]
+    if "far" not in blocks:
+        raise loop.ParameterError("blocks: no far-end measurement, which the model bench makes for the drift case")
     dfdv = blocks["dfdvdd_hz_per_v"]
     temp = blocks["temp"]
+    far = blocks["far"]["temp"]
     lock_settle = LOCK_CYCLES
     runs = []
     for index, (begin, end) in enumerate((TEMPERATURES, TEMPERATURES[::-1])):
-        def ramp(cycle, begin=begin, end=end):
+        def weight(cycle, begin=begin, end=end):
             share = min(max((cycle - lock_settle) / RAMP_CYCLES, 0.0), 1.0)
-            return dfdt * (begin + (end - begin) * share - temp)
-        runs.append(drift_run(blocks, noise, logic_module, ramp, lock_settle + RAMP_CYCLES + DRIFT_HOLD,
-                              SEED_DRIFT + index, step))
+            return (begin + (end - begin) * share - temp) / (far - temp)
+        runs.append(drift_run(blocks, noise, logic_module, None, lock_settle + RAMP_CYCLES + DRIFT_HOLD,
+                              SEED_DRIFT + index, step, weight=weight))
     for index, sign in enumerate((1.0, -1.0)):
         def supply(cycle, sign=sign):
             return dfdv * blocks["vdd"] * SUPPLY_STEP * sign if cycle >= lock_settle else 0.0
         runs.append(drift_run(blocks, noise, logic_module, supply, lock_settle + DRIFT_HOLD,
                               SEED_DRIFT + 2 + index, step))
+
+    # span at the 4 GHz codes, from the two ends' tables
+    band, integ = int(blocks["band"]), blocks["integ"]
+    own = loop.Dco(blocks).frequency(band, integ)
+    chord = (loop.Dco(blocks["far"]).frequency(band, integ) - own) / (far - temp)
     return {
         "drift_lock_lost": sum(run[0] for run in runs),
         "drift_temp_lock_lost": sum(run[0] for run in runs[:2]),
@@ -272,7 +315,10 @@ def drift_figures(blocks, noise, logic_module, step=None):
         "drift_edge_err_ps": max(run[2] for run in runs) * 1e12,
         "drift_unlocked_at_end": sum(0 if run[3] else 1 for run in runs),
         "drift_band_steps": sum(run[4] for run in runs),
-        "drift_temp_span_mhz": abs(dfdt) * (TEMPERATURES[1] - TEMPERATURES[0]) / 1e6,
+        "drift_far_temp_c": far,
+        "drift_dfdt_chord_mhz_per_k": chord / 1e6,
+        "drift_temp_span_mhz": abs(chord) * (TEMPERATURES[1] - TEMPERATURES[0]) / 1e6,
+        "drift_step_err_mhz_max": max(abs(hz) for _, hz in drift_steps(blocks)) / 1e6,
         "drift_supply_step_mhz": abs(dfdv) * blocks["vdd"] * SUPPLY_STEP / 1e6,
     }
 

@@ -8,11 +8,38 @@ set started [clock milliseconds]
 
 # BLOCKS AND NOISE AT THIS CORNER
 # The noise measurement needs the codes alone, so it runs beside the other block runs.
-set blocks [blocks::measure noise::measure]
+set blocks [blocks::measure noise::measure {far mismatch}]
 set noise [dict get $blocks::last beside]
 foreach key {band integ band_step_hz integ_lsb_hz band_step_lsb p_unit_s vr_tau_s bbpd_offset_s dfdt_hz_per_k dfdvdd_hz_per_v} {
     puts "$key = [dict get $blocks $key]"
 }
+
+# FAR END
+set far [dict get $blocks far]
+foreach key {temp band_step_hz integ_lsb_hz band_step_lsb p_unit_s vr_tau_s dfdt_hz_per_k} {
+    puts "far_$key = [dict get $far $key]"
+}
+
+# BAND STEPS UNDER MISMATCH
+set mismatch [dict get $blocks::last extra mismatch]
+set largest 0.0
+set index 0
+foreach carry [dict get $mismatch carries] drawn [dict get $mismatch drawn] {
+    set errors [lmap sample [dict get $mismatch samples] {lindex $sample 1 $index}]
+    lassign [blocks::spread $errors] mean rms worst
+    set lsb_hz [blocks::carry_lsb_hz [dict get $blocks tuning] $carry [dict get $blocks integ_lsb_hz]]
+    puts [format "band_step_drawn_lsb_c%d = %.2f" $carry $drawn]
+    puts [format "band_step_err_mean_lsb_c%d = %.2f" $carry $mean]
+    puts [format "band_step_err_rms_lsb_c%d = %.2f" $carry $rms]
+    puts [format "band_step_err_lsb_c%d = %.2f" $carry $worst]
+    puts [format "band_step_err_mhz_c%d = %.3f" $carry [expr {$worst * $lsb_hz / 1e6}]]
+    set largest [expr {max($largest, abs($worst))}]
+    incr index
+}
+puts [format "band_step_err_lsb_max = %.2f" $largest]
+puts "band_step_err_seed = [dict get $blocks mismatch_seed]"
+
+# NOISE
 puts [format "ring_white_s2_per_s = %.4e" [dict get $noise ring_white_s2_per_s]]
 puts [format "ring_flicker_corner_khz = %.2f" [expr {[dict get $noise ring_flicker_corner_hz] / 1e3}]]
 puts [format "ring_pn_1mhz_dbc = %.2f" [dict get $noise ring_pn_1mhz_dbc]]

@@ -410,6 +410,114 @@ test json-hex {an integer in another base is written in decimal} -body {
     blocks::json_number 0x10 n
 } -result 16
 
+test json-far {the far end and the step errors are written after the interface's keys} -body {
+    set data [dict merge [good_data] [dict create mismatch_seed 23 band_step_errors {{32 34.2 1.16e7}} \
+        far [dict create temp -40 tuning {{23 4.2e9 4.3e9} {24 4.25e9 4.35e9}} integ_lsb_hz 4.9e5 \
+            band_step_hz 5.6e7 band_step_lsb 114.0 p_unit_s 1.5e-14 vr_tau_s 5e-10 dfdt_hz_per_k -2.5e6]]]
+    lrange [split [blocks::json_text $data] \n] end-4 end-2
+} -result {{  "mismatch_seed": 23,} {  "band_step_errors": [[32, 34.2, 11600000]],} {  "far": {"temp": -40, "tuning": [[23, 4200000000, 4300000000], [24, 4250000000, 4350000000]], "integ_lsb_hz": 490000, "band_step_hz": 56000000, "band_step_lsb": 114, "p_unit_s": 1.5e-14, "vr_tau_s": 5e-10, "dfdt_hz_per_k": -2500000}}}
+
+test json-far-missing {a far end without its P unit fails} -body {
+    blocks::json_text [dict merge [good_data] [dict create far [dict create temp -40 tuning {{23 4.2e9 4.3e9}} \
+        integ_lsb_hz 4.9e5 band_step_hz 5.6e7 band_step_lsb 114.0 vr_tau_s 5e-10 dfdt_hz_per_k -2.5e6]]]
+} -returnCodes error -match glob -result {*far end has no p_unit_s*}
+
+test json-far-unknown {an unknown far key fails} -body {
+    blocks::json_text [dict merge [good_data] [dict create far [dict create temp -40 tuning {{23 4.2e9 4.3e9}} \
+        integ_lsb_hz 4.9e5 band_step_hz 5.6e7 band_step_lsb 114.0 p_unit_s 1.5e-14 vr_tau_s 5e-10 \
+        dfdt_hz_per_k -2.5e6 band 24]]]
+} -returnCodes error -match glob -result {*unknown far key band*}
+
+test json-errors-row {a step error row without its frequency fails} -body {
+    blocks::json_text [dict merge [good_data] [dict create band_step_errors {{32 34.2}}]]
+} -returnCodes error -match glob -result {*not {carry lsb hz}*}
+
+# BAND STEPS UNDER MISMATCH
+test step-known {115 LSB up, and the same currents in the other order give -115} -match near -body {
+    blocks::step_lsb {1.0e-3 1.115e-3 1.255e-3 1.115e-3 1.0e-3 1.37e-3}
+} -result {115.0 -115.0 1e-9}
+
+test step-lsb-scale {a doubled integral LSB halves the step} -match near -body {
+    blocks::step_lsb {1.0e-3 1.115e-3 1.51e-3}
+} -result {57.5 1e-9}
+
+test step-count {currents that are not three a carry fail} -body {
+    blocks::step_lsb {1.0e-3 1.115e-3}
+} -returnCodes error -match glob -result {*not three a carry*}
+
+test step-garbled {a garbled current fails} -body {
+    blocks::step_lsb {1.0e-3 1.1mA 1.255e-3}
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test step-flat {an integral code that adds nothing fails} -body {
+    blocks::step_lsb {1.0e-3 1.115e-3 1.0e-3}
+} -returnCodes error -match glob -result {*adds no current*}
+
+test worst-seed {the seed with the largest error, in either order} -body {
+    list [blocks::worst_seed {{11 {1.0 -5.0 2.0}} {23 {3.0 4.0 -4.5}}}] \
+        [blocks::worst_seed {{23 {3.0 4.0 -4.5}} {11 {1.0 -5.0 2.0}}}]
+} -result {{11 {1.0 -5.0 2.0}} {11 {1.0 -5.0 2.0}}}
+
+test worst-seed-none {no seeds fail} -body {
+    blocks::worst_seed {}
+} -returnCodes error -match glob -result {*no seeds*}
+
+test worst-seed-garbled {a garbled error fails} -body {
+    blocks::worst_seed {{11 {1.0 x 2.0}}}
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test spread-known {mean, rms and signed worst} -match near -body {
+    blocks::spread {3.0 -4.0 1.0}
+} -result {0.0 2.9439 -4.0 1e-4}
+
+test spread-orders {the signed worst in either order} -body {
+    list [lindex [blocks::spread {4.0 -4.5 1.0}] 2] [lindex [blocks::spread {1.0 -4.5 4.0}] 2]
+} -result {-4.5 -4.5}
+
+test dac-currents {currents read from a log in order} -body {
+    blocks::dac_currents "dac_current_0 = 5.345124430107e-03\nother = 1\ndac_current_1 = 5.452870777731e-03\n" 2
+} -result {5.345124430107e-03 5.452870777731e-03}
+
+test dac-currents-missing {a missing operating point fails} -body {
+    blocks::dac_currents "dac_current_0 = 5.3e-03\n" 2
+} -returnCodes error -match glob -result {*no value for dac_current_1*}
+
+test dac-currents-garbled {a garbled current fails} -body {
+    blocks::dac_currents "dac_current_0 = 5.3e-03\ndac_current_1 = nan\n" 2
+} -returnCodes error -match glob -result {*no value for dac_current_1*}
+
+test dac-currents-negative {a current into the DAC fails} -body {
+    blocks::dac_currents "dac_current_0 = -5.3e-03\n" 1
+} -returnCodes error -match glob -result {*not positive*}
+
+test dac-control {band 32 at integral 0 with band 5 high alone, then its operating point} -body {
+    set lines [split [blocks::dac_control {{32 0 0.45} {31 255 0.46}} 0.7] \n]
+    list [lrange $lines 2 7] [lrange $lines 27 30] [lsearch -all -inline $lines "alter vt0 = *"] [lindex $lines end-1]
+} -result {{{alter vb5 = 0.7} {alter vb4 = 0.0} {alter vb3 = 0.0} {alter vb2 = 0.0} {alter vb1 = 0.0} {alter vb0 = 0.0}} {{alter vvr = 0.45} op {let dac_current_0 = vout#branch} {print dac_current_0}} {{alter vt0 = 0.0} {alter vt0 = 0.7}} {echo tran_end = 1}}
+
+test carry-lsb {the LSB of the band below the carry, and the 4 GHz LSB beyond the table} -match near -body {
+    list [blocks::carry_lsb_hz {{31 3.9e9 4.0e9} {32 3.95e9 4.06e9}} 32 4.0e5] \
+        [blocks::carry_lsb_hz {{31 3.9e9 4.0e9} {32 3.95e9 4.06e9}} 48 4.0e5]
+} -result {392156.86 400000.0 0.01}
+
+# FAR END
+test far-hot {the hot corner's far end is the cold one} -body { blocks::far_temp 125 } -result -40.0
+test far-cold {the cold corner's far end is the hot one} -body { blocks::far_temp -40 } -result 125.0
+test far-typical {from 25 C the hot end is farther} -body { blocks::far_temp 25 } -result 125.0
+test far-warm {from 60 C the cold end is farther} -body { blocks::far_temp 60 } -result -40.0
+test far-outside {a corner outside the range fails} -body {
+    blocks::far_temp 130
+} -returnCodes error -match glob -result {*outside*}
+
+test far-figures {LSB and band step from the far anchors} -match near -body {
+    proc dco::predict {band integ} { return [list 0.4 [expr {3.5e9 + $band * 5e7 + $integ * 4e5}]] }
+    set far [dict create temp -40 p_unit_s 2e-14 vr_tau_s 5e-10 dfdt_hz_per_k -2.5e6 \
+        anchors {{24 0 4.8e9 4.7e9} {24 255 4.9e9 4.802e9} {25 0 4.85e9 4.75e9} {7 0 3.9e9 3.85e9} {16 128 4.4e9 4.3512e9}}]
+    set figures [blocks::far_figures $far {24 25}]
+    list [dict get $figures integ_lsb_hz] [dict get $figures band_step_hz] [dict get $figures band_step_lsb] \
+        [lindex [dict get $figures tuning] 0 1]
+} -result {392156.86 5e7 127.5 4.8e9 0.01}
+
 # SIDE BY SIDE
 # The code search, the runs after it and the detector with every run replaced. The anchors
 # end in the reverse order of the sequence, the first one last.

@@ -43,6 +43,26 @@ test annotate-8 "a device with a draw already fails" -body {
     mismatch::annotate "Nmi mir inp vss vss nmos_slvt nfin=2 delvtrand=0.01"
 } -returnCodes error -match glob -result {*delvtrand already}
 
+test annotate-9 "the draw goes before an inline comment, and nfin in the comment is not read" -body {
+    mismatch::annotate "Nmi mir inp vss vss nmos_slvt l=20n nfin=4 ; sized as nfin=8 would be"
+} -result "Nmi mir inp vss vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0, sigvt_1fin/sqrt(4), 1)} ; sized as nfin=8 would be"
+
+test annotate-10 "a device whose nfin lies only in its comment fails" -body {
+    mismatch::annotate "Nmi mir inp vss vss nmos_slvt l=20n ; nfin=4"
+} -returnCodes error -result "mismatch: Nmi has no nfin"
+
+test seeds-known "the first three fixed seeds" -body {
+    mismatch::seeds 3
+} -result {11 23 37}
+
+test seeds-too-many "more seeds than are named fail" -body {
+    mismatch::seeds 13
+} -returnCodes error -match glob -result "*13 seeds asked for*"
+
+test seeds-garbled "a garbled count fails" -body {
+    mismatch::seeds 3x
+} -returnCodes error -match glob -result "*not a count*"
+
 test header-1 "the header's seed line is replaced in place" -body {
     lrange [split [mismatch::seed_header [case_text mismatch_header.spice] 23] \n] 1 3
 } -result {{.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm} {.option seed=23} {.temp 25}}

@@ -4,6 +4,7 @@ source [file join [file dirname [info script]] dco.tcl]
 source [file join [file dirname [info script]] bbpd.tcl]
 source [file join [file dirname [info script]] div.tcl]
 source [file join [file dirname [info script]] schedule.tcl]
+source [file join [file dirname [info script]] mismatch.tcl]
 
 namespace eval blocks {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
@@ -28,6 +29,10 @@ namespace eval blocks {
     variable vdd_step 0.05
     # tuning table: bands reaching into this range, and one more at either end
     variable tuning_range {2.9e9 4.1e9}
+    # band steps under mismatch: the major carries, stepped up from the word below
+    variable carries {16 32 48}
+    variable carry_integ 230         ;# the logic's band-up threshold
+    variable far_keys {temp tuning integ_lsb_hz band_step_hz band_step_lsb p_unit_s vr_tau_s dfdt_hz_per_k}
     variable last {}                  ;# details of the last blocks::measure, for printing
 }
 
@@ -38,6 +43,12 @@ proc blocks::keys {} {
     return {corner vdd temp fref_hz n f_target_hz band integ band_step_hz integ_lsb_hz integ_codes
         band_step_lsb tuning p_unit_ppm_static p_unit_s vr_tau_s bbpd_offset_s ref_to_bbq_s
         div_delay_s dfdt_hz_per_k dfdvdd_hz_per_v}
+}
+
+# Written only where the model bench measures them: the worst seed's step errors
+# ({carry lsb hz} rows) and the DCO at the far end of the temperature range (a dict of far_keys)
+proc blocks::optional_keys {} {
+    return {mismatch_seed band_step_errors far}
 }
 
 proc blocks::json_number {value what} {
@@ -56,25 +67,54 @@ proc blocks::json_text {data} {
                 if {![regexp {^[A-Za-z0-9_]+$} $value]} { error "blocks.json: corner '$value' is not a name" }
                 set text "\"$value\""
             }
-            tuning {
-                if {[llength $value] == 0} { error "blocks.json: the tuning table is empty" }
-                set rows {}
-                foreach row $value {
-                    if {[llength $row] != 3} { error "blocks.json: tuning row '$row' is not {band f0 f255}" }
-                    set items {}
-                    foreach item $row { lappend items [blocks::json_number $item "tuning row '$row'"] }
-                    lappend rows "\[[join $items {, }]\]"
+            tuning { set text [blocks::json_rows $value {band f0 f255} tuning] }
+            default { set text [blocks::json_number $value $key] }
+        }
+        lappend lines "  \"$key\": $text"
+    }
+    foreach key [blocks::optional_keys] {
+        if {![dict exists $data $key]} continue
+        set value [dict get $data $key]
+        switch -- $key {
+            band_step_errors { set text [blocks::json_rows $value {carry lsb hz} "band step error"] }
+            far {
+                set items {}
+                foreach far_key $blocks::far_keys {
+                    if {![dict exists $value $far_key]} { error "blocks.json: far end has no $far_key" }
+                    set item [dict get $value $far_key]
+                    if {$far_key eq "tuning"} {
+                        set item [blocks::json_rows $item {band f0 f255} "far tuning"]
+                    } else {
+                        set item [blocks::json_number $item "far $far_key"]
+                    }
+                    lappend items "\"$far_key\": $item"
                 }
-                set text "\[[join $rows {, }]\]"
+                foreach far_key [dict keys $value] {
+                    if {$far_key ni $blocks::far_keys} { error "blocks.json: unknown far key $far_key" }
+                }
+                set text "\{[join $items {, }]\}"
             }
             default { set text [blocks::json_number $value $key] }
         }
         lappend lines "  \"$key\": $text"
     }
     foreach key [dict keys $data] {
-        if {$key ni [blocks::keys]} { error "blocks.json: unknown key $key" }
+        if {$key ni [blocks::keys] && $key ni [blocks::optional_keys]} { error "blocks.json: unknown key $key" }
     }
     return "\{\n[join $lines ,\n]\n\}\n"
+}
+
+# Rows of the shape's numbers, as a JSON list of lists
+proc blocks::json_rows {value shape what} {
+    if {[llength $value] == 0} { error "blocks.json: the $what table is empty" }
+    set rows {}
+    foreach row $value {
+        if {[llength $row] != [llength $shape]} { error "blocks.json: $what row '$row' is not {$shape}" }
+        set items {}
+        foreach item $row { lappend items [blocks::json_number $item "$what row '$row'"] }
+        lappend rows "\[[join $items {, }]\]"
+    }
+    return "\[[join $rows {, }]\]"
 }
 
 proc blocks::write_json {path data} {
@@ -392,7 +432,7 @@ proc blocks::preset {band integ} {
 # One run at the 4 GHz codes with kpen at blocks::kpen: a settle with bbq low, then bbq at
 # blocks::levels for one reference cycle each, then bbq held low and ibin bit step_bit
 # flipped, which steps the integral code by 8 LSB.
-proc blocks::p_step {band integ} {
+proc blocks::p_step {band integ {temp ""} {offset ""}} {
     variable fref
     variable kpen
     variable levels
@@ -413,9 +453,16 @@ proc blocks::p_step {band integ} {
     set t_step $t
     set bit [expr {($integ >> $step_bit) & 1}]
     set tstop [expr {$t_step + $step_hold}]
-    set table [blocks::simulate p_step [dict create band $band integ $integ vr [blocks::preset $band $integ] \
+    set settings [dict create band $band integ $integ vr [blocks::preset $band $integ] \
         kpen $kpen bbq $bbq step [list 0 $bit $t_step [expr {1 - $bit}]] tstop $tstop \
-        tsave [expr {$settle - 0.5e-9}]]]
+        tsave [expr {$settle - 0.5e-9}]]
+    set name p_step
+    if {$temp ne ""} {
+        dict set settings temp $temp
+        dict set settings vr [expr {[lindex [dco::predict $band $integ] 0] + $offset}]
+        set name p_step_far
+    }
+    set table [blocks::simulate $name $settings]
     set figures [blocks::p_step_figures $table $levels $kpen $period $vdd]
     puts stderr [format "P step: advances %s, %.2f fs a unit (%.0f ppm for %d units, static %.0f ppm), vr %.4f V, tau %.3f ns" \
         [join [lmap a [dict get $figures advances] {format %.4f $a}] { }] [expr {[dict get $figures p_unit_s] * 1e15}] \
@@ -484,12 +531,25 @@ proc blocks::p_step_figures {table levels kpen period vdd} {
 }
 
 # DRIFT
-# Frequency (Hz) at band and integ, P bank parked, at temp (C) and supply (V). A run whose vr
-# still moves by more than 2 MHz worth across its window is run once more from where it ended.
+# Frequency (Hz) at band and integ, P bank parked, at temp (C) and supply (V)
 proc blocks::frequency_at {name band integ temp vdd} {
+    return [dict get [blocks::settle_at $name $band $integ $temp $vdd] f]
+}
+
+# Frequency (Hz), vr at the end (V) and the vr preset (V) at band and integ, P bank parked, at
+# temp (C) and supply (V). The preset is the table's vr plus offset, or blocks::preset without
+# one. A run whose vr still moves by more than 2 MHz worth across its window is run once more
+# from where it ended.
+proc blocks::settle_at {name band integ temp vdd {offset ""}} {
     variable drift_settle
     variable drift_window
-    set vr [blocks::preset $band $integ]
+    if {$offset eq ""} {
+        set vr [blocks::preset $band $integ]
+    } else {
+        measure::check_numbers [list $offset] "vr offset"
+        set vr [expr {[lindex [dco::predict $band $integ] 0] + $offset}]
+    }
+    set preset $vr
     set settle $drift_settle
     set half [expr {$vdd / 2.0}]
     for {set attempt 0} {$attempt < 2} {incr attempt} {
@@ -508,7 +568,9 @@ proc blocks::frequency_at {name band integ temp vdd} {
     if {$drift >= 2e6} { error "drift run $name: vr still moves by [format %.1f [expr {$drift / 1e6}]] MHz worth" }
     puts stderr [format "%s: %.1f C, %.4f V: %.4f GHz, vr %.4f V, drift %.2f MHz" $name $temp $vdd \
         [expr {$f / 1e9}] $late [expr {$drift / 1e6}]]
-    return $f
+    if {$offset eq ""} { set offset [expr {$preset - [lindex [dco::predict $band $integ] 0]}] }
+    return [dict create f $f vr $late preset $preset \
+        offset [expr {$offset + $late - $preset}]]
 }
 
 # Second temperature: temp_step above the corner's, or below where that leaves the range
@@ -632,8 +694,10 @@ proc blocks::div_delay {vr} {
 # Once the 4 GHz codes are known, the anchors, the P step with the divider after it, and the
 # drift runs go side by side, schedule::limit ngspice runs at once in all. beside, when given,
 # is a command that is called with the band and the integral code in a lane of its own, and
-# its result is kept in blocks::last.
-proc blocks::measure {{beside {}}} {
+# its result is kept in blocks::last. extras names the measurements that the model bench adds:
+# far (the DCO at the far end of the temperature range) and mismatch (band steps at the major
+# carries over the mismatch seeds).
+proc blocks::measure {{beside {}} {extras {}}} {
     variable fref
     variable n
     variable target
@@ -641,7 +705,7 @@ proc blocks::measure {{beside {}}} {
     variable last
     set wall_start [clock milliseconds]
     set cpu_start [spice::process_cpu_seconds]
-    lassign [schedule::all [list [list detector blocks::detector] [list codes [list blocks::from_codes $beside]]]] \
+    lassign [schedule::all [list [list detector blocks::detector] [list codes [list blocks::from_codes $beside $extras]]]] \
         detector measured
     dict with measured {}
     set offset [dict get $detector offset]
@@ -660,6 +724,24 @@ proc blocks::measure {{beside {}}} {
         vr_tau_s [dict get $step vr_tau_s] bbpd_offset_s $offset ref_to_bbq_s $bbq_delay \
         div_delay_s $div_delay dfdt_hz_per_k [dict get $drift dfdt_hz_per_k] \
         dfdvdd_hz_per_v [dict get $drift dfdvdd_hz_per_v]]
+    set extra {}
+    if {[dict exists $extra_results far]} {
+        set far [blocks::far_figures [dict get $extra_results far] $bands]
+        dict set data far $far
+        dict set extra far $far
+        dict set extra far_f_base [dict get $extra_results far f_base]
+    }
+    if {[dict exists $extra_results mismatch]} {
+        set mismatch [dict get $extra_results mismatch]
+        lassign [blocks::worst_seed [dict get $mismatch samples]] seed errors
+        set rows {}
+        foreach carry [dict get $mismatch carries] error $errors {
+            lappend rows [list $carry $error [expr {$error * [blocks::carry_lsb_hz $tuning $carry $lsb]}]]
+        }
+        dict set data mismatch_seed $seed
+        dict set data band_step_errors $rows
+        dict set extra mismatch $mismatch
+    }
     blocks::write_json [file join [spice::env DIR] blocks.json] $data
 
     # Stage figures are the ngspice CPU of each stage's runs and the wall time from its first
@@ -668,13 +750,15 @@ proc blocks::measure {{beside {}}} {
     set walls {}
     set names {codes tuning p_step drift divider detector}
     if {$beside ne ""} { lappend names beside }
+    lappend names {*}$extras
     foreach stage $names {
         lappend stages $stage [schedule::cpu_seconds $stage]
         lappend walls $stage [schedule::wall_seconds $stage]
     }
     set last [dict create cpu_s [expr {[spice::process_cpu_seconds] - $cpu_start}] \
         wall_s [expr {([clock milliseconds] - $wall_start) / 1000.0}] parallel [schedule::peak] \
-        stages $stages walls $walls step $step drift $drift anchors $anchors beside $beside_result]
+        stages $stages walls $walls step $step drift $drift anchors $anchors beside $beside_result \
+        extra $extra]
     return $data
 }
 
@@ -686,8 +770,9 @@ proc blocks::detector {} {
     return [dict create offset [expr {$offset * 1e-12}] delay [expr {$delay * 1e-12}]]
 }
 
-# The 4 GHz codes, then every DCO figure and the divider side by side
-proc blocks::from_codes {beside} {
+# The 4 GHz codes, then every DCO figure and the divider side by side, and the extra
+# measurements (far, mismatch) in lanes of their own after them
+proc blocks::from_codes {beside {extras {}}} {
     dco::characterize
     set codes [dco::codes_for $blocks::target]
     set band [dict get $codes band]
@@ -703,7 +788,21 @@ proc blocks::from_codes {beside} {
     lappend tasks [list drift [list blocks::drift $band $integ]]
     set points [list $band 0 $band 255 [expr {$band + 1}] 0 $bottom 0 $middle 128]
     foreach {b i} $points { lappend tasks [list tuning [list blocks::anchor_run $b $i]] }
+    set extra_results {}
+    foreach extra $extras {
+        switch -- $extra {
+            far { lappend tasks [list far [list blocks::far_end $band $integ $points]] }
+            mismatch { lappend tasks [list mismatch blocks::band_step_mismatch] }
+            default { error "blocks: unknown extra measurement '$extra'" }
+        }
+    }
     set results [schedule::all $tasks]
+    if {[llength $extras]} {
+        foreach extra $extras result [lrange $results end-[expr {[llength $extras] - 1}] end] {
+            dict set extra_results $extra $result
+        }
+        set results [lrange $results 0 end-[llength $extras]]
+    }
     lassign [lindex $results 0] step div_delay
     if {$beside ne ""} {
         set beside_result [lindex $results 1]
@@ -730,7 +829,8 @@ proc blocks::from_codes {beside} {
     set band_step [expr {$f_next - $f0}]
     set tuning [blocks::tuning_rows $bands $anchors]
     return [dict create band $band integ $integ anchors $anchors lsb $lsb band_step $band_step \
-        tuning $tuning step $step div_delay $div_delay drift $drift beside_result $beside_result]
+        tuning $tuning step $step div_delay $div_delay drift $drift beside_result $beside_result \
+        bands $bands extra_results $extra_results]
 }
 
 # An anchor with the vr offset that its run left for the next preset
@@ -744,4 +844,187 @@ proc blocks::step_and_divider {band integ} {
     set step [blocks::p_step $band $integ]
     set div_delay [lindex [schedule::all [list [list divider [list blocks::div_delay [dict get $step vr]]]]] 0]
     return [list $step $div_delay]
+}
+
+# BAND STEPS UNDER MISMATCH
+# Each carry c is read from three DAC codes at one held vr: band c-1 and band c at integral 0,
+# and band c-1 at integral 255. The step in LSB is the current the band adds over the
+# integral LSB of the same sample.
+
+# Codes {band integ vr} of the carries, vr where the word reaches the band-up threshold
+proc blocks::carry_codes {carries} {
+    variable carry_integ
+    set codes {}
+    foreach carry $carries {
+        if {![string is integer -strict $carry] || $carry < 1 || $carry > 63} { error "carry '$carry' is not 1..63" }
+        set below [expr {$carry - 1}]
+        lassign [dco::predict $below $carry_integ] vr
+        lappend codes [list $below 0 $vr] [list $carry 0 $vr] [list $below 255 $vr]
+    }
+    return $codes
+}
+
+# Control block for tb/blocks_idac.sp: every bit and vr set, then one operating point, for
+# each code {band integ vr}
+proc blocks::dac_control {codes vdd} {
+    set pins {b5 b4 b3 b2 b1 b0 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 i3 i2 i1 i0}
+    set lines {.control {set numdgt=12}}
+    set k 0
+    foreach code $codes {
+        lassign $code band integ vr
+        measure::check_numbers [list $vr] "held vr"
+        foreach pin $pins bit [dco::code_bits $band $integ] {
+            lappend lines "alter v$pin = [expr {$bit * $vdd}]"
+        }
+        lappend lines "alter vvr = $vr" op "let dac_current_$k = vout#branch" "print dac_current_$k"
+        incr k
+    }
+    lappend lines "echo tran_end = 1" .endc
+    return [join $lines \n]
+}
+
+# DAC currents (A) of count codes from a log, in order
+proc blocks::dac_currents {text count} {
+    set currents {}
+    for {set k 0} {$k < $count} {incr k} {
+        set value [spice::value $text dac_current_$k]
+        if {$value <= 0} { error "DAC current $k is $value A, not positive" }
+        lappend currents $value
+    }
+    return $currents
+}
+
+# Band steps (LSB) from the currents of blocks::carry_codes, one a carry
+proc blocks::step_lsb {currents} {
+    if {[llength $currents] == 0 || [llength $currents] % 3} {
+        error "band steps: [llength $currents] currents, not three a carry"
+    }
+    measure::check_numbers $currents "DAC currents"
+    set steps {}
+    foreach {below above full} $currents {
+        set lsb [expr {($full - $below) / 255.0}]
+        if {$lsb <= 0} { error "band steps: the integral code adds no current" }
+        lappend steps [expr {($above - $below) / $lsb}]
+    }
+    return $steps
+}
+
+# The seed whose largest step error is the largest, from {seed {error ...}} items, as
+# {seed {error ...}}. The first of equal seeds is kept.
+proc blocks::worst_seed {samples} {
+    if {[llength $samples] == 0} { error "band steps: no seeds" }
+    set best {}
+    foreach sample $samples {
+        if {[llength $sample] != 2} { error "band steps: sample '$sample' is not {seed errors}" }
+        lassign $sample seed errors
+        measure::check_numbers $errors "step errors of seed $seed"
+        if {[llength $errors] == 0} { error "band steps: seed $seed has no errors" }
+        set size [tcl::mathfunc::max {*}[lmap error $errors {expr {abs($error)}}]]
+        if {$best eq "" || $size > [lindex $best 0]} { set best [list $size $sample] }
+    }
+    return [lindex $best 1]
+}
+
+# Mean, rms and signed worst of a list
+proc blocks::spread {values} {
+    measure::check_numbers $values "spread"
+    if {[llength $values] == 0} { error "spread: no values" }
+    set count [llength $values]
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set squares 0.0
+    foreach value $values { set squares [expr {$squares + $value * $value}] }
+    set worst [lindex $values 0]
+    foreach value $values { if {abs($value) > abs($worst)} { set worst $value } }
+    return [list $mean [expr {sqrt($squares / $count)}] $worst]
+}
+
+# One DC run of the codes, with the sample of seed, or the netlist as drawn for seed 0
+proc blocks::dac_run {name seed codes} {
+    variable root
+    set dir [spice::workdir blocks/$name]
+    if {$seed == 0} {
+        spice::setup $dir {}
+    } else {
+        mismatch::setup $dir {} $seed
+    }
+    set fh [open [file join $dir codes.inc] w]
+    puts $fh [blocks::dac_control $codes [spice::env VDD]]
+    close $fh
+    set text [spice::run $dir [file join $root tb blocks_idac.sp] 1]
+    return [blocks::dac_currents $text [llength $codes]]
+}
+
+# Step errors (LSB) against the drawn DAC at every carry for each seed of the corner
+proc blocks::band_step_mismatch {} {
+    variable carries
+    set codes [blocks::carry_codes $carries]
+    set drawn [blocks::step_lsb [blocks::dac_run dac_drawn 0 $codes]]
+    set samples {}
+    foreach seed [mismatch::seeds [spice::env MISMATCH_SEEDS]] {
+        set steps [blocks::step_lsb [blocks::dac_run dac_seed$seed $seed $codes]]
+        lappend samples [list $seed [lmap step $steps nominal $drawn {expr {$step - $nominal}}]]
+    }
+    return [dict create carries $carries drawn $drawn samples $samples]
+}
+
+# Integral LSB (Hz) below a carry from the tuning rows, or lsb beyond them
+proc blocks::carry_lsb_hz {tuning carry lsb} {
+    foreach row $tuning {
+        lassign $row band f0 f255
+        if {$band == $carry - 1} { return [expr {($f255 - $f0) / 255.0}] }
+    }
+    return $lsb
+}
+
+# FAR END OF THE TEMPERATURE RANGE
+# The end of the range farther from the corner's temperature, the upper one at equal distance
+proc blocks::far_temp {temp} {
+    variable temp_range
+    measure::check_numbers [list $temp] "corner temperature"
+    lassign $temp_range low high
+    if {$temp < $low || $temp > $high} { error "corner temperature $temp C is outside $temp_range" }
+    if {$high - $temp >= $temp - $low} { return $high }
+    return $low
+}
+
+# The anchors, the integral LSB and band step, df/dT and the P step at the far end, with
+# the P bank parked. The run at the 4 GHz codes comes first, and its vr sets the preset of
+# the others, since vr moves by tens of mV over the range.
+proc blocks::far_end {band integ points} {
+    variable temp_step
+    set vdd [spice::env VDD]
+    set far [blocks::far_temp [spice::env TEMP]]
+    set start [expr {$dco::offset eq "" ? 0.0 : $dco::offset}]
+    set base [blocks::settle_at far_base $band $integ $far $vdd $start]
+    set offset [dict get $base offset]
+    set partner [blocks::other_temp $far]
+
+    set tasks [list [list far [list blocks::p_step $band $integ $far $offset]] \
+        [list far [list blocks::settle_at far_partner $band $integ $partner $vdd $offset]]]
+    foreach {b i} $points { lappend tasks [list far [list blocks::settle_at far_b${b}_$i $b $i $far $vdd $offset]] }
+    set results [schedule::all $tasks]
+    set step [lindex $results 0]
+    set f_partner [dict get [lindex $results 1] f]
+    set anchors {}
+    foreach {b i} $points result [lrange $results 2 end] {
+        lappend anchors [list $b $i [dict get $result f] [lindex [dco::predict $b $i] 1]]
+    }
+    return [dict create temp $far anchors $anchors p_unit_s [dict get $step p_unit_s] \
+        vr_tau_s [dict get $step vr_tau_s] f_base [dict get $base f] \
+        dfdt_hz_per_k [expr {($f_partner - [dict get $base f]) / ($partner - $far)}]]
+}
+
+# The far end's figures for blocks.json from its anchors, ordered as the corner's own:
+# the 4 GHz band at integral 0 and 255 and the band above at 0 first
+proc blocks::far_figures {far bands} {
+    lassign [lindex [dict get $far anchors] 0] - - f0
+    lassign [lindex [dict get $far anchors] 1] - - f1
+    lassign [lindex [dict get $far anchors] 2] - - f_next
+    set lsb [expr {($f1 - $f0) / 255.0}]
+    if {$lsb <= 0} { error "far end: the integral code does not raise the frequency" }
+    set band_step [expr {$f_next - $f0}]
+    return [dict create temp [dict get $far temp] tuning [blocks::tuning_rows $bands [dict get $far anchors]] \
+        integ_lsb_hz $lsb band_step_hz $band_step band_step_lsb [expr {$band_step / $lsb}] \
+        p_unit_s [dict get $far p_unit_s] vr_tau_s [dict get $far vr_tau_s] \
+        dfdt_hz_per_k [dict get $far dfdt_hz_per_k]]
 }

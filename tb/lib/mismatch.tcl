@@ -1,6 +1,19 @@
 source [file join [file dirname [info script]] spice.tcl]
 
-namespace eval mismatch {}
+namespace eval mismatch {
+    variable seed_list {11 23 37 41 53 67 79 83 97 101 113 127}
+}
+
+# SEEDS
+# The first count of the fixed seeds, as the phases bench draws them
+proc mismatch::seeds {count} {
+    variable seed_list
+    measure::check_count $count "mismatch seeds"
+    if {$count > [llength $seed_list]} {
+        error "mismatch: $count seeds asked for, [llength $seed_list] are named"
+    }
+    return [lrange $seed_list 0 $count-1]
+}
 
 # NETLIST
 # Every BSIM-CMG instance (a line starting with N, with its + continuations) gets its own
@@ -22,7 +35,9 @@ proc mismatch::annotate {text} {
             incr i
             lappend device [lindex $lines $i]
         }
-        set joined [join $device " "]
+        # An inline comment (from ";") would swallow a draw appended after it, so the draw
+        # goes before it and nfin is read from the code alone.
+        set joined [join [lmap part $device {lindex [split $part ";"] 0}] " "]
         set name [lindex [regexp -all -inline {\S+} $joined] 0]
         if {[regexp -nocase {delvtrand} $joined]} { error "mismatch: $name has a delvtrand already" }
         set fins [regexp -all -inline -nocase {\mnfin\s*=\s*(\S*)} $joined]
@@ -30,7 +45,14 @@ proc mismatch::annotate {text} {
         if {[llength $fins] > 2} { error "mismatch: $name gives nfin twice" }
         set value [lindex $fins 1]
         if {![regexp {^[1-9][0-9]*$} $value]} { error "mismatch: $name has nfin '$value', not a whole number of fins" }
-        lset device end "[string trimright [lindex $device end]] delvtrand={agauss(0, sigvt_1fin/sqrt($value), 1)}"
+        set last [lindex $device end]
+        set cut [string first ";" $last]
+        set draw "delvtrand={agauss(0, sigvt_1fin/sqrt($value), 1)}"
+        if {$cut < 0} {
+            lset device end "[string trimright $last] $draw"
+        } else {
+            lset device end "[string trimright [string range $last 0 $cut-1]] $draw [string range $last $cut end]"
+        }
         lappend result {*}$device
     }
     return [join $result \n]

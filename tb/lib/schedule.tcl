@@ -11,6 +11,14 @@ namespace eval schedule {
     variable spans {}           ;# tag to {first start, last end} in ms
 }
 
+# A machine shared with other work can set a lower count through SAIRO_SPICE_SLOTS.
+if {[info exists ::env(SAIRO_SPICE_SLOTS)]} {
+    if {![string is integer -strict $::env(SAIRO_SPICE_SLOTS)] || $::env(SAIRO_SPICE_SLOTS) < 1} {
+        error "schedule: SAIRO_SPICE_SLOTS '$::env(SAIRO_SPICE_SLOTS)' is not a positive whole number"
+    }
+    set schedule::limit $::env(SAIRO_SPICE_SLOTS)
+}
+
 # SIDE BY SIDE
 # Runs each task {tag script} in a lane of its own and returns their results in the order
 # given. A script runs at the global level, and every spice::run inside it waits for a free
