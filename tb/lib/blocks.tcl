@@ -536,10 +536,10 @@ proc blocks::frequency_at {name band integ temp vdd} {
     return [dict get [blocks::settle_at $name $band $integ $temp $vdd] f]
 }
 
-# Frequency (Hz), vr at the end (V) and the vr preset (V) at band and integ, P bank parked, at
-# temp (C) and supply (V). The preset is the table's vr plus offset, or blocks::preset without
-# one. A run whose vr still moves by more than 2 MHz worth across its window is run once more
-# from where it ended.
+# Frequency (Hz), vr at the end (V), the vr preset (V) and the offset of the settled vr from the
+# table's (V) at band and integ, P bank parked, at temp (C) and supply (V). The preset is the
+# table's vr plus offset, or blocks::preset without one. A run whose vr still moves by more than
+# 2 MHz worth across its window is run once more from where it ended.
 proc blocks::settle_at {name band integ temp vdd {offset ""}} {
     variable drift_settle
     variable drift_window
@@ -552,12 +552,14 @@ proc blocks::settle_at {name band integ temp vdd {offset ""}} {
     set preset $vr
     set settle $drift_settle
     set half [expr {$vdd / 2.0}]
+    # Every lane needs two rising edges in the window, which 0.6 ns misses below about 3 GHz.
+    set window [expr {max($drift_window, 2.4 / [lindex [dco::predict $band $integ] 1])}]
     for {set attempt 0} {$attempt < 2} {incr attempt} {
-        set tstop [expr {$settle + $drift_window}]
+        set tstop [expr {$settle + $window}]
         set table [blocks::simulate ${name}_$attempt [dict create band $band integ $integ vr $vr \
             temp $temp vdd $vdd tstop $tstop tsave [expr {$settle - 0.1e-9}]]]
         set f [dco::frequency $table $half $settle $tstop]
-        set middle [expr {$settle + $drift_window / 2.0}]
+        set middle [expr {$settle + $window / 2.0}]
         set early [dco::period_average $table v(xdco.vr) $half $settle $middle]
         set late [dco::period_average $table v(xdco.vr) $half $middle $tstop]
         set drift [expr {2.0 * abs($late - $early) * [dco::slope $late]}]
