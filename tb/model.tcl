@@ -50,6 +50,9 @@ puts [format "blocks_cpu_s = %.1f" [dict get $blocks::last cpu_s]]
 foreach {stage seconds} [string map {beside noise} [dict get $blocks::last stages]] {
     puts [format "cpu_%s_s = %.1f" $stage $seconds]
 }
+foreach {stage seconds} [string map {beside noise} [dict get $blocks::last walls]] {
+    puts [format "wall_%s_s = %.1f" $stage $seconds]
+}
 
 # LOOP MODEL
 # Its figures are the bench's own name = value lines; a failed model run fails the bench.

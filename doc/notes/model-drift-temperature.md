@@ -48,3 +48,54 @@ The rule acts only in lock, so the track kernel of `model/loop.py`, which runs t
 - The logic bench (`signoff sim signoff/sairo.toml logic --corner tt`) has a new case: a 0.8 MHz step at kp = 20 and ki = 64 in track mode holds lock with a longest run of 41 and the edge within 14 ps, and 3 MHz more, beyond the whole bank, sets loss of lock. It passes with 478 checks, and with the rule taken out of `sairo_seq` the case fails twice (longest run 71, lock lost).
 
 Not run: the whole model bench, and any transistor run with the rule.
+
+## Both ends of the range
+
+The ramps above ran on df/dT from a 20 K secant at the corner's temperature, with the tuning table, LSB and P unit of that temperature too. Over 165 K the ring is not that linear, so the model bench now also measures the DCO at the far end of the range and the ramps interpolate between the two measurements.
+
+### Measurement
+
+The far end is -40 °C at ss (125 °C) and 125 °C at ff (-40 °C). At tt (25 °C) we measure the farther end only, 125 °C, and the ramp to -40 °C extrapolates the line through the two measurements by 65 K. Measuring both ends at tt would add about 230 s of CPU more.
+
+At the far end the bench runs `tb/blocks_dco.sp` with the P bank parked, in the lane `far`:
+
+- the 4 GHz codes first, whose settled `vr` sets the preset of the other runs (`vr` moves by 20 to 45 mV over the range),
+- the five tuning anchors of the corner's own table (the 4 GHz band at integral 0 and 255, the band above at 0, the bottom band at 0 and a middle band at 128), which give the far tuning table, the integral LSB and the band step,
+- the 4 GHz codes 20 K inside the range, for df/dT at that end,
+- the P step run, for `p_unit_s` and the `vr` time constant.
+
+The far tuning table scales the corner's preset tables by the far anchors, as the own table does. A frequency run's window now holds at least 2.4 predicted periods, since 0.6 ns left a lane of the bottom anchor at -40 °C with one rising edge. The figures go into `blocks.json` as the object `far` and are printed as `far_*` lines.
+
+### Model
+
+In each ramp the temperature sets a weight, 0 at the corner's own temperature and 1 at the far end, and both the DCO table (every band at both integral ends) and the P unit are taken that far along the line between the two measurements. The secant df/dT is no longer used by the ramps. The `vr` time constant stays at the corner's own value. The worst mismatch seed's band step errors are added at their carries in both tables (see the note on band steps under mismatch). `drift_temp_span_mhz` is now the span at the 4 GHz codes from the two tables, and `drift_dfdt_chord_mhz_per_k` the slope of that chord.
+
+### Results
+
+Schematic, from `signoff sim signoff/sairo.toml model --corner C --out /work/runs/drift/model_C` on this branch (commit a7fd79f with the wall lines of `tb/model.tcl` at ff only).
+
+| figure | tt, 25 °C | tt, 125 °C | ss, 125 °C | ss, -40 °C | ff, -40 °C | ff, 125 °C |
+|---|---|---|---|---|---|---|
+| frequency at the 4 GHz codes, parked (GHz) | 3.9971 | 3.7713 | 3.9968 | 4.4888 | 3.9976 | 3.6752 |
+| band step (MHz) | 53.86 | 47.27 | 39.43 | 54.15 | 60.83 | 49.53 |
+| integral LSB (MHz) | 0.4790 | 0.4180 | 0.3390 | 0.4726 | 0.5435 | 0.4432 |
+| band step (LSB) | 112.4 | 113.1 | 116.3 | 114.6 | 111.9 | 111.8 |
+| P step a unit (fs) | 29.61 | 28.40 | 25.26 | 26.07 | 33.79 | 32.37 |
+| vr time constant (ns) | 0.512 | 0.584 | 0.709 | 0.596 | 0.345 | 0.435 |
+| df/dT, 20 K secant at that end (MHz/K) | -2.44 | -1.97 | -2.51 | -3.20 | -2.08 | -1.61 |
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| chord between the ends at the 4 GHz codes (MHz/K) | -2.30 | -2.95 | -1.98 |
+| span over -40 to 125 °C, chord (MHz) | 380 | 487 | 326 |
+| the same from the own secant, as before (MHz) | 403 | 414 | 343 |
+| `drift_temp_lock_lost` | 0 | 0 | 0 |
+| `drift_temp_band_searches` | 0 | 0 | 0 |
+| `drift_band_steps` | 14 | 16 | 11 |
+| bands visited in lock in the ramps | 22 to 29 | 24 to 32 | 22 to 28 |
+| worst edge error in lock, the two ramps (ps) | 6.0, 6.8 | 102.2, 138.3 | 6.0, 11.9 |
+| `drift_supply_lock_lost` | 2 | 2 | 2 |
+
+The far end moves the figures the ramps depend on by far more than the secant implied. At ss the DCO runs 492 MHz faster at -40 °C, 19 % more than the secant's 414 MHz, and its band step and LSB are 37 to 39 % larger there, with df/dT at -3.2 MHz/K. At tt and ff the hot end is slower than the secant predicts. The band step in LSB, which the logic stores as one value, stays within 112 to 116 LSB at both ends of every corner. The chord from the tables agrees with the two parked runs at the 4 GHz codes to within 1 % (tt -2.26, ss -2.98, ff -1.95 MHz/K), the rest being the small difference between the DCO bench's deck, which measured the own anchors, and the blocks deck.
+
+Lock was held in every ramp with no band search. The worst edge errors come from runs of `drift_run` on each corner's `blocks.json` and `noise.json`, outside the bench. The ss figure of over 100 ps is the mismatch error of the 31 to 32 carry, which only the ss ramps cross (4.8 and 10.9 ps with the errors set to zero). The supply step still loses lock twice at every corner, as before this change (see the note on the supply step).
