@@ -214,7 +214,7 @@ test real-fields {a field of each access and reset kind} -body {
     set map [map_of [file join $root rtl sairo_regs.sv]]
     list [field $map CTRL start] [field $map CTRL n] [field $map BAND band] \
         [field $map STEP kp_ceiling] [field $map LOCKCFG lol_run]
-} -result {{2 W0 {} 1} {7:3 RW {wire strap_n_legal {strap_n clamped to 12..16}} 1} {5:0 RP {port strap_band} 1} {13:7 RW {number 13} 1} {9:4 RW {number 15} 1}}
+} -result {{2 W0 {} 1} {7:3 RW {wire strap_n_legal {strap_n clamped to 12..16}} 1} {5:0 RP {port strap_band} 1} {13:7 RW {number 20} 1} {9:4 RW {number 15} 1}}
 
 test real-doc {doc/registers.md is what the generator makes of the RTL} -body {
     set made [generate -states rtl/sairo_seq.sv rtl/sairo_regs.sv]

@@ -92,3 +92,7 @@ These runs came before the logic switched in the whole P bank on a long run in l
 ## Checks
 
 The core self-check has a case for the rule at the reset STEP: a preset of 64 is kept through the gear and held by equal samples, noisy samples walk it down to the ceiling with no rise above it, and a preset of 10 rises to the ceiling and no further. Its six checks that were written for the ceiling of 29 (STEP reset value and fields, the two ceiling checks, a reset edge that loads `kp` 40, and track by CTRL, which now starts from a preset of 8 so that `kp` can rise under the ceiling) use 13. The record of the logic port test holds a KP write of 64 and a start in calibrate mode, after which `kp` fell to 15 in 4000 cycles, and the kernel test walks a preset of 64 down to the ceiling and then pushes it against it.
+
+## Later change
+
+The ceiling of 13 left ss at 16.5 MHz and 9.4 % above the grid. `kp` is now bounded by a lag-1 target instead, with the ceiling at 20 as a backstop and the `ki` limit at 8 `kp` (notes "PICO bounds the loop gain by a lag-1 target" and "PICO's lag-2 rule has no zero for ki to settle at").

@@ -40,7 +40,26 @@ The ceiling of 20 lies three codes above PICO's `kp` at ss and does not bind at 
 
 ## Results
 
-MODEL_RESULTS
+The model bench on this branch at each corner (`signoff sim signoff/sairo.toml model --corner tt --out DIR`, and ss and ff), schematic block and noise measurements, loop model. The three jitter rows are now judged on the worst of five named pairs of noise seeds (a to e), and `kp`, `ki`, the bandwidth and the peaking are those of pair a. Main's figures at 2f3947c are in parentheses.
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| PICO's `kp`, `ki` | | 13, 73 (13, 161) | 16, 97 (13, 181) | 10, 53 (11, 117) |
+| `jitter_ps` | 5 (ss) | 0.6294 (0.641) | 0.6582 (0.703) | 0.5981 (0.600) |
+| `bw_mhz` | 25 | 21.82 (22.1) | 21.46 (16.5) | 19.58 (22.7) |
+| `peaking_db` | 3 | 0.39 (0.83) | 0.36 (0.95) | 0.40 (0.70) |
+| `pico_excess_pct`, worst of five | 10 | 3.00 (4.2, one seed) | 3.10 (9.4) | 3.53 (2.7) |
+| each pair a to e | | 2.34, 2.73, 2.74, 2.96, 3.00 | 2.39, 2.48, 2.62, 2.33, 3.10 | 2.38, 3.07, 2.64, 2.25, 3.53 |
+| `kponly_fc20m_excess_pct`, least of five | at least 10 | 53.4 (162) | 115.7 (253) | 20.1 (92) |
+| `kponly_fc1k_excess_pct`, worst of five | 10 | 2.83 (2.0) | 2.91 (6.9) | 3.26 (2.0) |
+| `pico_fc20m_excess_pct`, worst of five, no limit | | 29.5 | 79.5 | 11.3 |
+| `lock_time_us` | 3 (ss) | 2.19 | 2.38 | 2.12 |
+| temperature ramps, lock lost | 0 | 0 | 0 | 0 |
+| supply steps, lock lost | 0 | 2 | 2 | 2 |
+
+Every pair converged with the same `kp` at each corner, and the bandwidth of the five pairs spans 0.2 MHz. ff lies at 19.6 MHz because one code there moves the bandwidth by 2.7 MHz. The Kp-only cases and PICO at the 20 MHz flicker corner stop at the ceiling of 20 (19 at ff), where the grid's least lies near `kp` 38 and `ki` 512. The supply steps lost lock before this change as well.
+
+The five pairs run three at a time in worker processes (`--workers 3`, which the bench passes). The model's CPU time rose from 198, 220 and 224 s to 885, 1066 and 859 s at tt, ss and ff. On two cores shared with the bench's ngspice runs the model took 538, 646 and 504 s of wall time, against 198, 221 and 225 s before (bench wall time less block wall time).
 
 ## Checks
 
