@@ -13,12 +13,12 @@ vbb bb 0 pulse(0 {vdd} 10.99n 20p 20p 3.98n 8n)
 
 * INPUT BRIDGES
 * din is listed MSB first, because d_cosim hands its first input to din[52].
-* strap_skip = 1, divclk = 0, strap_n = 13, strap_mode = 0, strap_ki = 300, strap_kp = 21,
+* strap_skip = 1, divclk = 0, strap_n = 13, strap_mode = 0, strap_ki = 150, strap_kp = 21,
 * strap_integ = 0x93, strap_band = 0x2a, cnt = 0
 ain_skip  [vdd 0] [d52 d51] bridge_in
 ain_n     [0 vdd vdd 0 vdd] [d50 d49 d48 d47 d46] bridge_in
 ain_mode  [0 0] [d45 d44] bridge_in
-ain_ki    [0 vdd 0 0 vdd 0 vdd vdd 0 0] [d43 d42 d41 d40 d39 d38 d37 d36 d35 d34] bridge_in
+ain_ki    [0 0 vdd 0 0 vdd 0 vdd vdd 0] [d43 d42 d41 d40 d39 d38 d37 d36 d35 d34] bridge_in
 ain_kp    [0 0 vdd 0 vdd 0 vdd] [d33 d32 d31 d30 d29 d28 d27] bridge_in
 ain_integ [vdd 0 0 vdd 0 0 vdd vdd] [d26 d25 d24 d23 d22 d21 d20 d19] bridge_in
 ain_band  [vdd 0 vdd 0 vdd 0] [d18 d17 d16 d15 d14 d13] bridge_in
@@ -131,7 +131,7 @@ if bias_value ne 1 | fc_value ne 2 | div_rst_value ne 0 | lock_value ne 0
   let failures = failures + 1
   echo FAIL bias_en, fc_clr, fc_en, div_rst or lock
 end
-if ki_value ne 300
+if ki_value ne 150
   let failures = failures + 1
   echo FAIL ki
 end
