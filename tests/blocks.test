@@ -539,7 +539,20 @@ proc dco::measure_code {band integ args} {
     dict set dco::offsets $integ $dco::offset
     return [dict create f [expr {0.99 * [lindex [dco::predict $band $integ] 1]}]]
 }
-proc blocks::p_step {band integ} { spice::run . 0.2 1; return {vr 0.43 p_unit_s 3e-14} }
+proc blocks::p_step {band integ {temp ""} {offset ""}} {
+    spice::run . 0.2 1
+    if {$temp eq ""} { return {vr 0.43 p_unit_s 3e-14} }
+    return [list vr 0.43 p_unit_s [expr {3e-14 - 1e-17 * ($temp - 25)}] vr_tau_s [expr {$offset * 1e-8}]]
+}
+# Parked runs at the far end: 3 MHz/K, and a settled vr 20 mV above the table's, which the
+# far P step is given as its offset
+proc blocks::settle_at {name band integ temp vdd {offset ""}} {
+    spice::run . 0.1 1
+    set preset [expr {0.43 + $offset}]
+    return [dict create f [expr {[lindex [dco::predict $band $integ] 1] - 3e6 * ($temp - 25)}] \
+        vr [expr {0.45}] preset $preset offset [expr {0.02}]]
+}
+proc blocks::band_step_mismatch {} { spice::run . 0.1 1; return {carries {16 32} samples {{11 {1.0 -2.0}}}} }
 proc blocks::div_delay {vr} { return [expr {$vr * 1e-10}] }
 proc blocks::frequency_at {name band integ temp vdd} {
     spice::run . 0.1 1
@@ -569,6 +582,32 @@ test side-beside {the lane beside gets the codes and its result is kept} -body {
 test side-no-beside {without a lane beside there is no result of one} -body {
     dict get [blocks::from_codes {}] beside_result
 } -result {}
+
+test side-far {the far end at 125 C: its anchors in the order of the sequence, df/dT and P unit} -match near -body {
+    set dco::offset 0.001
+    set far [dict get [blocks::from_codes {} {far}] extra_results far]
+    list [dict get $far temp] [expr {[dict get $far dfdt_hz_per_k] / 1e6}] [expr {[dict get $far p_unit_s] * 1e15}] \
+        [expr {[dict get $far vr_tau_s] * 1e12}] {*}[concat {*}[lmap anchor [dict get $far anchors] {lrange $anchor 0 1}]]
+} -result {125.0 -3.0 29.0 200.0 24 0 24 255 25 0 22 0 24 128 1e-9}
+
+test side-far-figures {the far figures from the far anchors} -match near -body {
+    set result [blocks::from_codes {} {far}]
+    set figures [blocks::far_figures [dict get $result extra_results far] [dict get $result bands]]
+    list [expr {[dict get $figures integ_lsb_hz] / 0.5e6}] [expr {[dict get $figures band_step_hz] / 50e6}] \
+        [expr {[lindex [dict get $figures tuning] 2 1] / 1e9}]
+} -result {1.0 1.0 3.9 1e-9}
+
+test side-mismatch {the mismatch lane's result is kept beside the far one} -body {
+    dict get [blocks::from_codes beside_lane {far mismatch}] extra_results mismatch
+} -result {carries {16 32} samples {{11 {1.0 -2.0}}}}
+
+test side-no-extras {without extras there are no extra results} -body {
+    dict get [blocks::from_codes {}] extra_results
+} -result {}
+
+test side-unknown-extra {an unknown extra fails} -body {
+    blocks::from_codes {} {noise}
+} -returnCodes error -result {blocks: unknown extra measurement 'noise'}
 
 test side-failure {a failed drift run fails the measurement} -body {
     rename blocks::frequency_at frequency_good
