@@ -33,6 +33,14 @@ In the same run `bbq` stays low after the third cycle and the driver on `ibin3` 
 
 Four runs at the 4 GHz codes with the P bank parked: the corner's temperature and supply, 20 K above (below at ss, where 125 C is the top of the range), and the supply 5 % low and high. Each run's `setup.inc` sets `.param vdd` after the header, which every source of the deck follows, and the control block sets the run's temperature (`option temp`) before the transient, and the bench reads back the temperature (from a `temper` source) and the supply from the log and fails a run where they did not take. The runs settle for 2.5 ns from the table's `vr` and measure over 0.6 ns, and a run whose `vr` still moves by more than 2 MHz worth is run once more from where it ended. `dfdt_hz_per_k` and `dfdvdd_hz_per_v` are the differences over the step.
 
+## Far end of the temperature range
+
+The model bench alone (`blocks::measure` with the extra `far`) also measures the DCO at the end of -40 to 125 °C farther from the corner's temperature: 125 °C at tt and ff, -40 °C at ss. It runs the 4 GHz codes there first, then the five tuning anchors, the 4 GHz codes 20 K inside the range and the P step run, each from the `vr` offset that the first run found. The anchors give the far tuning table, integral LSB and band step, the pair of runs df/dT at that end, and the P step run `p_unit_s` and the `vr` time constant. These go into `blocks.json` as the object `far`. The figures and their use in the ramps are in the note on lock lost in the model's temperature ramps.
+
+## Band steps under mismatch
+
+The model bench alone (the extra `mismatch`) solves DC operating points of `sairo_idac` and `sairo_bias` in `tb/blocks_idac.sp`, with `vr` held, at the three major carries, once for the netlist as drawn and once for each mismatch seed. The worst seed's step errors go into `blocks.json` (`band_step_errors`, `mismatch_seed`). The method and results are in the note on band steps under mismatch.
+
 ## Divider and detector
 
 `div_delay_s` is the divider bench's delay from the buffer's input crossing to the rising divider output, from one count period at N = 16 driven at 4 GHz with the ring swing of the P step run. `bbpd_offset_s` is the offset search with the counter's own output stage, over ±20 ps of requested skew to 1.3 ps, and `ref_to_bbq_s` the detector bench's reference-to-`bbq` delay at a 20 ps lead and lag. The reference source of these decks carries flat vertices after each rising edge, and a run that stops fails the measurement (see the note on the BBPD runs at ff).
@@ -44,6 +52,8 @@ Only the code search has to come first. The BBPD runs need no codes, so the coun
 `schedule::all` in `tb/lib/schedule.tcl` runs the lanes. Every `spice::run` inside a lane waits for one of `schedule::limit` slots (4) and hands the slot back when its ngspice ends, and a lane given earlier gets a free slot first, which keeps the bisection, the longest chain, moving. A library that starts its own ngspice (the divider's job runner) holds a slot through `schedule::hold` while the schedule waits. The anchors preset `vr` from the offset that the code search left, and afterwards the offsets are set as the anchors in turn would have left them, so a later `dco::measure_code` starts from the same preset as before. After a failed run no new run starts, every running one is waited for, and the first real failure is raised.
 
 Run one after another, each anchor and the P step took its preset from the run before it. Now they take the code search's, which moved the scaled tuning table by up to 1.75 MHz, within the runs' settling error. At tt the middle anchor (band 17, integral code 128) gave 3.5883 GHz against 3.5899 GHz, and the model's worst lock from reset at tt fell from 2.43 to 2.22 µs with that table alone (the model of the previous commit run on both sets of block figures). At ss PICO's excess went from 9.60 to 9.68 %.
+
+The far end and the mismatch runs are two more lanes, given last, so the code search's successors and the bisection keep their slots first. Inside the far lane the runs after the first go side by side.
 
 The benches print `blocks_parallel`, the most ngspice runs at once. Sign-off counts a command bench as one core, so the cost of a whole run must count these.
 
@@ -115,3 +125,17 @@ Each stage's CPU is the GNU time figure of its own ngspice runs, and its wall ti
 Run one after another, the same runs took 477 to 531 s of CPU, and the noise measurement 146 to 178 s more, before the model ran. The model bench of the previous commit took 635 s of wall time and 635 s of CPU at ss on the same machine within the same hour, against 294 s and 604 s side by side. In the ff blocks run the offset bisection (147 s) set the wall time of `blocks::measure`. In the model bench the noise lane, which starts after the code search, took 159 s of wall time at tt.
 
 We cut the measurement from about 10.5 CPU minutes at tt to the figures above. The tuning table is scaled from five runs instead of measured band by band. The static P unit comes from the P step run instead of the DCO bench's 14 ns P gain run, and it lies within 0.7 % of that bench's figure at each corner (15.59, 13.62 and 17.72 ppm). The P step uses three reference cycles and a 1.6 ns integral step (four cycles gave the same unit within 0.1 %). The divider run counts one output period, and the offset search spans ±20 ps of requested skew to 1.3 ps (five passes against eight). A switch outside the span fails the search.
+
+### With the far end and the mismatch runs
+
+From `signoff sim signoff/sairo.toml model --corner C` on this branch with three ngspice at once (`SAIRO_SPICE_SLOTS=3`) on the shared machine, load average 6 to 9. The ss column is the run at 087ebfe, and "ss, main" is the model bench of 2f3947c run the same way within the same hour, for comparison. CPU and wall in seconds.
+
+| figure | tt | ss | ff | ss, main |
+|---|---|---|---|---|
+| far end, CPU (`cpu_far_s`) | 233.6 | 331.2 | 224.7 | |
+| far end, wall (`wall_far_s`) | | 163.3 | 96.0 | |
+| mismatch, CPU and wall | 12.8 | 14.4, 15.7 | 17.8, 70.0 | |
+| `blocks::measure`, CPU and wall | 748.8, 291.7 | 939.4, 371.9 | 892.2, 320.7 | 719.2, 260.0 |
+| model bench, CPU and wall | 927.5, 470.4 | 1115.9, 548.4 | 1144.4, 572.9 | 900.2, 440.9 |
+
+The two lanes add about 345 s of ngspice CPU at ss, 250 s at tt and 240 s at ff, nearly all of it in the far lane. At ss the model bench took 108 s more wall time and 216 s more CPU than main's in that pair of runs, and an earlier run of this branch at ss, with more load on the machine, took 599.0 s and 1249.5 s. The mismatch runs are cheap (ten DC runs of about 1.3 s each). In the far lane the P step run costs 95 s at ss, and two runs are repeated at a longer settle because the preset `vr` is still 10 to 30 mV off at the far end: the 4 GHz codes (46 s) and the bottom anchor (39 s). The P-gating fault reruns this bench at ss, so it grows by the same amount.

@@ -12,7 +12,7 @@ The seed with the largest error at any carry is the worst seed. Its errors go in
 
 ## Results
 
-Schematic, from `signoff sim signoff/sairo.toml model --corner C` on this branch (runs `/work/runs/drift/model_C`), 10 seeds. Worst is the largest error of any seed at that carry, and the worst seed is 23 at every corner.
+Schematic, from `signoff sim signoff/sairo.toml model --corner C` on this branch at a7fd79f (runs `/work/runs/drift/model_C`, and the same figures again at ss at 087ebfe), 10 seeds. Worst is the largest error of any seed at that carry, and the worst seed is 23 at every corner.
 
 | corner | carry | drawn step (LSB) | mean error (LSB) | rms error (LSB) | worst error (LSB) | worst error (MHz) | seed 23 (LSB) |
 |---|---|---|---|---|---|---|---|

@@ -72,7 +72,7 @@ In each ramp the temperature sets a weight, 0 at the corner's own temperature an
 
 ### Results
 
-Schematic, from `signoff sim signoff/sairo.toml model --corner C --out /work/runs/drift/model_C` on this branch (commit a7fd79f with the wall lines of `tb/model.tcl` at ff only).
+Schematic, from `signoff sim signoff/sairo.toml model --corner C --out /work/runs/drift/model_C` on this branch at a7fd79f (tt, ss) and with the wall lines of 3c72638 (ff). The ss run repeated at 087ebfe (`model_ss_2`) gave the same figures.
 
 | figure | tt, 25 °C | tt, 125 °C | ss, 125 °C | ss, -40 °C | ff, -40 °C | ff, 125 °C |
 |---|---|---|---|---|---|---|
