@@ -59,7 +59,7 @@ The far end is -40 °C at ss (125 °C) and 125 °C at ff (-40 °C). At tt (25 °
 
 At the far end the bench runs `tb/blocks_dco.sp` with the P bank parked, in the lane `far`:
 
-- the 4 GHz codes first, whose settled `vr` sets the preset of the other runs (`vr` moves by 20 to 45 mV over the range),
+- the 4 GHz codes first, whose settled `vr` sets the preset of the other runs (at the 4 GHz codes `vr` moves by 20 to 35 mV over the range),
 - the five tuning anchors of the corner's own table (the 4 GHz band at integral 0 and 255, the band above at 0, the bottom band at 0 and a middle band at 128), which give the far tuning table, the integral LSB and the band step,
 - the 4 GHz codes 20 K inside the range, for df/dT at that end,
 - the P step run, for `p_unit_s` and the `vr` time constant.
