@@ -2,21 +2,21 @@
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 
 * DELAY STAGES
-Npd0 ph0 ph3 vr vr pmos_slvt l=20n nfin=256 ; with the node load, 4 GHz near vr = 0.43 V and about 15 ppm a P unit
+Npd0 ph0 ph3 vr vr pmos_slvt l=20n nfin=256 ; with the node load, 4 GHz near vr = 0.37 V and about 22 ppm a P unit at tt
 Nnd0 ph0 ph3 vss vss nmos_slvt l=20n nfin=256 ; equal to the pull-up, trip near mid-swing
-Npd1 ph1 ph4 vr vr pmos_slvt l=20n nfin=256 ; with the node load, 4 GHz near vr = 0.43 V and about 15 ppm a P unit
+Npd1 ph1 ph4 vr vr pmos_slvt l=20n nfin=256 ; with the node load, 4 GHz near vr = 0.37 V and about 22 ppm a P unit at tt
 Nnd1 ph1 ph4 vss vss nmos_slvt l=20n nfin=256 ; equal to the pull-up, trip near mid-swing
-Npd2 ph2 ph5 vr vr pmos_slvt l=20n nfin=256 ; with the node load, 4 GHz near vr = 0.43 V and about 15 ppm a P unit
+Npd2 ph2 ph5 vr vr pmos_slvt l=20n nfin=256 ; with the node load, 4 GHz near vr = 0.37 V and about 22 ppm a P unit at tt
 Nnd2 ph2 ph5 vss vss nmos_slvt l=20n nfin=256 ; equal to the pull-up, trip near mid-swing
-Npd3 ph3 ph6 vr vr pmos_slvt l=20n nfin=256 ; with the node load, 4 GHz near vr = 0.43 V and about 15 ppm a P unit
+Npd3 ph3 ph6 vr vr pmos_slvt l=20n nfin=256 ; with the node load, 4 GHz near vr = 0.37 V and about 22 ppm a P unit at tt
 Nnd3 ph3 ph6 vss vss nmos_slvt l=20n nfin=256 ; equal to the pull-up, trip near mid-swing
-Npd4 ph4 ph7 vr vr pmos_slvt l=20n nfin=256 ; with the node load, 4 GHz near vr = 0.43 V and about 15 ppm a P unit
+Npd4 ph4 ph7 vr vr pmos_slvt l=20n nfin=256 ; with the node load, 4 GHz near vr = 0.37 V and about 22 ppm a P unit at tt
 Nnd4 ph4 ph7 vss vss nmos_slvt l=20n nfin=256 ; equal to the pull-up, trip near mid-swing
-Npd5 ph5 ph0 vr vr pmos_slvt l=20n nfin=256 ; with the node load, 4 GHz near vr = 0.43 V and about 15 ppm a P unit
+Npd5 ph5 ph0 vr vr pmos_slvt l=20n nfin=256 ; with the node load, 4 GHz near vr = 0.37 V and about 22 ppm a P unit at tt
 Nnd5 ph5 ph0 vss vss nmos_slvt l=20n nfin=256 ; equal to the pull-up, trip near mid-swing
-Npd6 ph6 ph1 vr vr pmos_slvt l=20n nfin=256 ; with the node load, 4 GHz near vr = 0.43 V and about 15 ppm a P unit
+Npd6 ph6 ph1 vr vr pmos_slvt l=20n nfin=256 ; with the node load, 4 GHz near vr = 0.37 V and about 22 ppm a P unit at tt
 Nnd6 ph6 ph1 vss vss nmos_slvt l=20n nfin=256 ; equal to the pull-up, trip near mid-swing
-Npd7 ph7 ph2 vr vr pmos_slvt l=20n nfin=256 ; with the node load, 4 GHz near vr = 0.43 V and about 15 ppm a P unit
+Npd7 ph7 ph2 vr vr pmos_slvt l=20n nfin=256 ; with the node load, 4 GHz near vr = 0.37 V and about 22 ppm a P unit at tt
 Nnd7 ph7 ph2 vss vss nmos_slvt l=20n nfin=256 ; equal to the pull-up, trip near mid-swing
 
 * LATCHES
