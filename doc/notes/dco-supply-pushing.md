@@ -76,23 +76,26 @@ In DC runs of the bias and one DAC at the 4 GHz codes, channels of 80 nm instead
 
 Schematic, this branch, one corner at a time.
 
-| Figure | tt | ss | Before (datasheet, tt / ss) |
-|---|---|---|---|
-| Lowest band (GHz) | 2.5701 | 2.4984 | 2.2834 / 2.2248 |
-| Highest band (GHz) | 6.1031 | 5.0709 | 5.6938 / 4.9568 |
-| Band overlap (%) | 119.0 | 123.2 | 121.5 / 118.0 |
-| Band step (MHz) | 73.11 | 41.96 | |
-| Integral LSB (MHz) | 0.6423 | 0.3741 | |
-| Static P unit (ppm) | 21.93 | 16.65 | 15.59 / 13.62 |
-| `vr` at 4 GHz (V) | 0.3697 | 0.4072 | 0.434 / |
-| Cold starts failed | 0 | 0 | |
+| Figure | tt | ss | ff | Before (tt / ss / ff) |
+|---|---|---|---|---|
+| Lowest band (GHz) | 2.5701 | 2.4984 | 2.7664 | 2.2834 / 2.2248 / 2.2751 |
+| Highest band (GHz) | 6.1031 | 5.0709 | 6.9457 | 5.6938 / 4.9568 / 6.0096 |
+| Band overlap (%) | 119.0 | 123.2 | 119.0 | 121.5 / 118.0 / 122.9 |
+| Band step (MHz) | 73.11 | 41.96 | 102.69 | |
+| Integral LSB (MHz) | 0.6423 | 0.3741 | 0.8963 | |
+| Static P unit (ppm) | 21.93 | 16.65 | 28.76 | 15.59 / 13.62 / 17.72 |
+| `vr` at 4 GHz (V) | 0.3697 | 0.4072 | 0.3500 | 0.434 at tt |
+| Cold starts failed | 0 | 0 | 0 | |
 
 The range and overlap come from `signoff sim signoff/sairo.toml dco --corner <corner>`. At ss the model bench (`signoff sim signoff/sairo.toml model --corner ss`) gave no loss of lock after the supply step (`drift_supply_lock_lost` 0, with its own df/dvdd of +48.4 MHz/V) and none in the temperature ramps, a lock time of 2.196 us and a bandwidth of 15.44 MHz. It also gave 0.9369 ps of jitter against 0.7033 before, with the ring at -88.37 dBc/Hz at 1 MHz (-90.78 before) and white FM of 8.71e-17 s^2/s (4.80e-17). PICO's excess over the grid rose to 15.71 % and the Kp-only case with a 1 kHz flicker corner to 12.38 %, so both of those rows (at most 10 %) are now missed at ss.
 
-Two effects of the change reach the loop. We expect the DAC cells nearer weak inversion to give more current noise for the same current, and the DAC and bias already set the ring's thermal noise (note "Lower DAC and bias noise"). The noise bench, which splits the noise by source, was not run on this design. The P unit grew by 22 % at ss and 41 % at tt, because the new load holds less charge than the old one at the 4 GHz `vr` while the P units still switch between full inversion and none, so every `kp` code is a larger step. The `kp` ceiling of 13 was set by tt with the old unit.
+At tt the phase-spacing bench (`signoff sim signoff/sairo.toml phases --corner tt`) gave a worst spacing error of 2.035 ps against 1.097 before, and the power bench (`power --corner tt`) 8.0537 mW in all, with 4.7879 mW in the bias (the replica adds 3.1 mA). Both runs measured the ring before it had settled: the phases bench's cold runs averaged 3.6794 GHz over their last window and its gaps drifted by up to 1.303 ps between the window's halves, and the power run ran at 3.7768 GHz with `vr` still moving by 29.5 mV. In a cold start of the DCO and bias at tt (band 14, integral code 0, enable at 0.5 ns, outside the project) `vbp` reached its final value about 5 ns after the enable, against about 3 ns before, and the ring settled about 9 ns after it. The start-up pull-down `Nkick` now pulls three times the gate capacitance. The sequencer's 128 ns of bias settling covers this, but the cold windows of those two benches do not.
+
+Two effects of the change reach the loop. We expect the DAC cells nearer weak inversion to give more current noise for the same current, and the DAC and bias already set the ring's thermal noise (note "Lower DAC and bias noise"). The noise bench, which splits the noise by source, was not run on this design. The P unit grew by 41 % at tt, 22 % at ss and 62 % at ff, because the new load holds less charge than the old one at the 4 GHz `vr` while the P units still switch between full inversion and none, so every `kp` code is a larger step. The `kp` ceiling of 13 was set by tt with the old unit.
 
 ## Open points
 
 - The PICO rows at ss. Either the P units shrink to bring the unit back near 15.6 ppm at tt (the smallest units are one fin, so the bank would need a new split), or the ceiling follows the DCO gain as the design review proposes for its finding S6.
+- The start-up pull-down, three times larger to restore the 3 ns, then the phases and power benches again.
 - The DAC noise. A larger `Npset` against the DAC would cut the bias share at the cost of bias current, but the cells' own share stays.
 - The tt figure is within 7 MHz/V of its limit and rests on where `set` lands against `vr`. A regulated ring supply, a block of its own with its own bench, would remove the dependence on `vdd` without this balance and would let the cells go back to their old density.
