@@ -24,7 +24,7 @@ The node loads `Ncl0` to `Ncl7` are now MOS capacitors from the phase node to `v
                          vss
 ```
 
-`Npset` carries V(res)/Rref, 3.1 mA, with its drain at `set`, near the ring's `vr` at 4 GHz. When `vdd` rises, `Npset` and every DAC cell see the same rise of their drain-source voltage, and the loop raises `vbp` until `Npset` carries the set current again. The cells follow, because their drains, like `set`, are tied to ground and not to `vdd`. The diode only closes the loop. `Rtop` places `set`. The cancellation is exact only where the cell drains sit at the same voltage as `set`, and the 4 GHz `vr` differs by corner (0.37 V at tt, 0.41 V at ss, 0.35 V at ff), so `Rtop` balances tt against ss.
+`Npset` carries V(res)/Rref, 3.1 mA, with its drain at `set`, near the ring's `vr` at 4 GHz. When `vdd` rises, `Npset` and every DAC cell see the same rise of their drain-source voltage, and the loop raises `vbp` until `Npset` carries the set current again. The cells follow, because their drains, like `set`, are held by the ring and the resistors and do not move with `vdd`. The diode only closes the loop. `Rtop` places `set`. The cancellation is exact only where the cell drains sit at the same voltage as `set`, and the 4 GHz `vr` differs by corner (0.37 V at tt, 0.41 V at ss, 0.35 V at ff), so `Rtop` balances tt against ss.
 
 The DAC cells now run at 0.41 uA a fin instead of 1.22 (every cell fin count three times larger, the integral LSB three fins). Nearer weak inversion their current depends less on the gap between their drain voltage and `set`, which is what lets one `Rtop` serve tt and ss.
 
