@@ -87,7 +87,7 @@ Schematic, this branch, one corner at a time.
 | `vr` at 4 GHz (V) | 0.3697 | 0.4072 | 0.3500 | 0.434 at tt |
 | Cold starts failed | 0 | 0 | 0 | |
 
-The range and overlap come from `signoff sim signoff/sairo.toml dco --corner <corner>`. At ss the model bench (`signoff sim signoff/sairo.toml model --corner ss`) gave no loss of lock after the supply step (`drift_supply_lock_lost` 0, with its own df/dvdd of +48.4 MHz/V) and none in the temperature ramps, a lock time of 2.196 us and a bandwidth of 15.44 MHz. It also gave 0.9369 ps of jitter against 0.7033 before, with the ring at -88.37 dBc/Hz at 1 MHz (-90.78 before) and white FM of 8.71e-17 s^2/s (4.80e-17). PICO's excess over the grid rose to 15.71 % and the Kp-only case with a 1 kHz flicker corner to 12.38 %, so both of those rows (at most 10 %) are now missed at ss.
+The range and overlap come from `signoff sim signoff/sairo.toml dco --corner <corner>`. At ss the model bench (`signoff sim signoff/sairo.toml model --corner ss`) gave no loss of lock after the supply step (`drift_supply_lock_lost` 0, with its own df/dvdd of +48.4 MHz/V) and none in the temperature ramps, a lock time of 2.196 us and a bandwidth of 15.44 MHz. It also gave 0.9369 ps of jitter against 0.7033 before, with the ring at -88.37 dBc/Hz at 1 MHz (-90.78 before) and white FM of 8.71e-17 s^2/s (4.80e-17). PICO's excess over the grid rose to 15.71 % and the Kp-only case with a 1 kHz flicker corner to 12.38 %, so both of those rows (at most 10 %) are now missed at ss. At ff the model bench (`model --corner ff`) met every row it judges: no loss of lock after the supply step (its own df/dvdd -48.2 MHz/V) or in the ramps, 0.8304 ps of jitter, PICO's excess 3.726 %, the Kp-only excesses 60.18 % and 3.042 %, a bandwidth of 22.97 MHz and a lock time of 1.964 us. The model bench was not run at tt, nor the loop bench at any corner.
 
 At tt the phase-spacing bench (`signoff sim signoff/sairo.toml phases --corner tt`) gave a worst spacing error of 2.035 ps against 1.097 before, and the power bench (`power --corner tt`) 8.0537 mW in all, with 4.7879 mW in the bias (the replica adds 3.1 mA). Both runs measured the ring before it had settled: the phases bench's cold runs averaged 3.6794 GHz over their last window and its gaps drifted by up to 1.303 ps between the window's halves, and the power run ran at 3.7768 GHz with `vr` still moving by 29.5 mV. In a cold start of the DCO and bias at tt (band 14, integral code 0, enable at 0.5 ns, outside the project) `vbp` reached its final value about 5 ns after the enable, against about 3 ns before, and the ring settled about 9 ns after it. The start-up pull-down `Nkick` now pulls three times the gate capacitance. The sequencer's 128 ns of bias settling covers this, but the cold windows of those two benches do not.
 

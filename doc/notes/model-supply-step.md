@@ -41,3 +41,5 @@ Schematic, `signoff sim signoff/sairo.toml supply --corner <corner>` on this bra
 | ff | 9, 107 | -48.2 MHz/V | -44.8 MHz/V | -3.4 MHz/V | 80 MHz/V |
 
 At ss the 5 % drop moves the DCO by -1.8 MHz and the rise by +1.4 MHz, at tt by +2.7 and -1.8 MHz, and at ff by +2.1 and -1.5 MHz. These are within the 2.0 and 3.0 MHz steps that held lock above at ss and ff, while the drop at tt lies 0.2 MHz past the 2.5 MHz that held there, so tt has the least margin. The attempts that led here are in the note "DCO supply pushing".
+
+The loop model with these block measurements (`signoff sim signoff/sairo.toml model --corner ss` and `--corner ff`, this branch) lost lock in neither direction of the step at ss or ff. It was not run at tt.
