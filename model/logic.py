@@ -650,7 +650,7 @@ class Pico:
     WINDOW = 4096
     DONE_UPDATES = 65536
     KP_FRAC = 13
-    KP_TARGET = 2               # lag-1 product that kp settles at, in 64ths
+    KP_TARGET = 4               # lag-1 product that kp settles at, in 64ths
     KI_FRAC = 16
     KI_MIN = 1
     KI_MAX = 1023

@@ -2,7 +2,7 @@
 module sairo_pico #(
   parameter int unsigned WINDOW      = 4096,   // updates over which a rail push is judged
   parameter int unsigned DONE_UPDATES = 65536,
-  parameter int unsigned KP_TARGET   = 2       // lag-1 product kp settles at, in 64ths
+  parameter int unsigned KP_TARGET   = 4       // lag-1 product kp settles at, in 64ths
 ) (
   input  logic       clk,
   input  logic       rst_n,

@@ -8,7 +8,7 @@ namespace eval phases {
     variable step 2.5e-12
     variable retry_step 1e-12
     variable latched_tstop 2.5e-9
-    variable cold_tstop 7.5e-9
+    variable cold_tstop 10e-9      ;# the bias servo and vr settle by about 7 ns from a cold start
     variable spacing_window 2.0e-9   ;# eight periods at the end of the cold run
     variable cold_enable 0.5e-9
     variable start_window 1.5e-9     ;# oscillation is judged over the last part of a start run

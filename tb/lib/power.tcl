@@ -7,7 +7,7 @@ namespace eval power {
     variable retry_step 1e-12
     variable period 4e-9        ;# reference period
     variable tref 1e-9          ;# first reference rise at the source
-    variable start 3e-9         ;# window start, after the ring and bias have settled
+    variable start 7e-9         ;# window start, after the bias servo and the ring have settled
     variable cycles 2           ;# reference cycles in the window, 32 DCO cycles at 4 GHz
     variable n 16
     # kpen in lock equals kp, and PICO converges to 13 at tt and ss in the loop model.

@@ -87,15 +87,17 @@ class Calibration(unittest.TestCase):
         saved = run.PICO_PIECE
         run.PICO_PIECE = 20000
         try:
-            # ki's step of one code per 4096 net updates cannot move it in 80,000 cycles,
-            # and kp settles well inside the first piece
-            _, ki, cycles, converged = run.calibrate(parameters, noise, None, dict(loop.RESET_STEP),
-                                                     minimum=0, maximum=200000)
+            # ki's step of one code per 4096 net updates moves it a few codes at most,
+            # and kp settles well inside the first piece. ki may still sit on its limit of
+            # 8 kp when kp settles under 8.
+            kp, ki, cycles, converged = run.calibrate(parameters, noise, None, dict(loop.RESET_STEP),
+                                                      minimum=0, maximum=200000)
         finally:
             run.PICO_PIECE = saved
         self.assertTrue(converged)
         self.assertLessEqual(cycles, 200000)
-        self.assertLessEqual(abs(ki - loop.RESET_KI), 6)
+        held = min(loop.RESET_KI, kp << (loop.RESET_STEP["ki_ratio"] + 2))
+        self.assertLessEqual(abs(ki - held), cycles // 4096)
 
 
 class Tuning(unittest.TestCase):

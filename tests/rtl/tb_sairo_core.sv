@@ -867,8 +867,8 @@ module tb_sairo_core;
     slow_pico;
     leave_gear;
     check(kp == 7'd20, "kp untouched until the gear ends");
-    repeat (640) step(1'b0);
-    check(kp == 7'd30 && kpen == 7'd30, $sformatf("640 equal neighbours raise kp 20 -> 30 (%0d)", kp));
+    repeat (672) step(1'b0);
+    check(kp == 7'd30 && kpen == 7'd30, $sformatf("672 equal neighbours raise kp 20 -> 30 (%0d)", kp));
     check(ki == 10'd40, "ki moves far slower than kp");
 
     start(6'h10, 8'd100, 7'd40, 10'd40, 2'd0, 5'd14);
@@ -876,9 +876,9 @@ module tb_sairo_core;
     no_slip;
     slow_pico;
     leave_gear;
-    for (int i = 0; i < 640; i++) step(i[0]);
+    for (int i = 0; i < 608; i++) step(i[0]);
     check(kp == 7'd30 && kpen == 7'd30,
-          $sformatf("640 alternating samples lower kp 40 -> 30 (%0d)", kp));
+          $sformatf("608 alternating samples lower kp 40 -> 30 (%0d)", kp));
 
     // ki from the lag-two sign
     start(6'h10, 8'd100, 7'd30, 10'd40, 2'd0, 5'd14);
@@ -889,20 +889,20 @@ module tb_sairo_core;
     ki_before = ki;
     for (int i = 0; i < 8192; i++) step(i[1]);
     check(ki == ki_before - 10'd2, $sformatf("pattern ++-- lowers ki by 2 in 8192 updates (%0d)", ki));
-    // A lag-1 product of zero lies under kp's target of 2/64, so each four updates lower
-    // kp by four times the bias of 4/8192 a step: 8192 updates take 30.5 to 26.5.
-    check(kp == 7'd26, $sformatf("pattern ++-- lowers kp 30 -> 26, under its lag-1 target (%0d)", kp));
+    // A lag-1 product of zero lies under kp's target of 4/64, so each four updates lower
+    // kp by four times the bias of 8/8192 a step: 8192 updates take 30.5 to 22.5.
+    check(kp == 7'd22, $sformatf("pattern ++-- lowers kp 30 -> 22, under its lag-1 target (%0d)", kp));
 
-    // kp's lag-1 target: 66 equal and 62 unequal neighbours in every 128 updates give a
-    // product of 4/128 = 2/64, so kp holds (it would rise to 34 with no target and fall to
-    // 26 with twice the bias).
+    // kp's lag-1 target: 68 equal and 60 unequal neighbours in every 128 updates give a
+    // product of 8/128 = 4/64, so kp holds (it would rise to 38 with no target and fall to
+    // 22 with twice the bias).
     start(6'h10, 8'd100, 7'd30, 10'd40, 2'd0, 5'd14);
     release_reset;
     no_slip;
     slow_pico;
     leave_gear;
-    for (int i = 0; i < 8192; i++) step((i % 128) < 62 ? i[0] : 1'b0);
-    check(kp == 7'd30, $sformatf("a lag-1 product of 2/64 holds kp at 30 (%0d)", kp));
+    for (int i = 0; i < 8192; i++) step((i % 128) < 60 ? i[0] : 1'b0);
+    check(kp == 7'd30, $sformatf("a lag-1 product of 4/64 holds kp at 30 (%0d)", kp));
 
     start(6'h10, 8'd100, 7'd30, 10'd40, 2'd0, 5'd14);
     release_reset;
@@ -919,8 +919,8 @@ module tb_sairo_core;
     no_slip;
     leave_gear;
     write_reg(STEP, step_value(3'd4, 2'd1, 2'd1, 7'd64, 2'd2));
-    repeat (159) step(1'b0);
-    check(kp == 7'd30, $sformatf("kp rate 4: 160 equal neighbours raise kp 20 -> 30 (%0d)", kp));
+    repeat (167) step(1'b0);
+    check(kp == 7'd30, $sformatf("kp rate 4: 168 equal neighbours raise kp 20 -> 30 (%0d)", kp));
     start(6'h10, 8'd100, 7'd40, 10'd40, 2'd0, 5'd14);
     release_reset;
     no_slip;
@@ -992,7 +992,8 @@ module tb_sairo_core;
     b = 1'b0;
     count = 0;
     late = 0;
-    for (int i = 0; i < 8000; i++) begin
+    // Stops well before kp reaches its floor, where the floor rail would restart it
+    for (int i = 0; i < 3000; i++) begin
       kp_before = kp;
       b = b ^ chance(60);
       step(b);
