@@ -1,6 +1,6 @@
 # PICO bounds the loop gain by a lag-1 target
 
-PICO's `kp` now settles where the lag-1 product of `bb` is 2/64 rather than zero. A rise of `kp` is 1/32 of a step shorter than a fall (`kp_rise` and `kp_fall` in `sairo_pico`), so the sign-sign update balances when equal neighbours outnumber unequal ones by 2/64 of the updates. The target is the parameter `KP_TARGET` of `sairo_pico` in 64ths. The accumulator of `kp` carries 13 fraction bits (7 before), so the bias is a whole number of LSB at every `kp_rate`. The `kp` ceiling stays, with its rule of bounding rises only, as a backstop at 20, and the `ki` limit is now 8 `kp` (note "PICO's lag-2 rule has no zero for ki to settle at").
+PICO's `kp` now settles where the lag-1 product of `bb` is 4/64 rather than zero (2/64 in the first version, section "Target after the supply fix"). A rise of `kp` is 1/16 of a step shorter than a fall (`kp_rise` and `kp_fall` in `sairo_pico`), so the sign-sign update balances when equal neighbours outnumber unequal ones by 4/64 of the updates. The target is the parameter `KP_TARGET` of `sairo_pico` in 64ths. The accumulator of `kp` carries 13 fraction bits (7 before), so the bias is a whole number of LSB at every `kp_rate`. The `kp` ceiling stays, with its rule of bounding rises only, as a backstop at 20, and the `ki` limit is now 8 `kp` (note "PICO's lag-2 rule has no zero for ki to settle at").
 
 The target is a parameter and not a register field because the STEP and LOCKCFG registers have no spare bits.
 
@@ -63,4 +63,15 @@ The five pairs run three at a time in worker processes (`--workers 3`, which the
 
 ## Checks
 
-The core self-check has two new cases at `kp_rate` 6. A `bb` pattern of ++-- (lag-1 product zero, under the target) lowers `kp` from 30 to 26 in 8192 updates, and a pattern with 66 equal and 62 unequal neighbours in every 128 (product 2/64) holds `kp` at 30, where no target would give 34 and twice the bias 26. The checks written for the ceiling of 13 and the limit of 16 `kp` use 20 and 8 `kp`. The logic port's replay of the recorded Verilator run (`make model-test`) is exact to the bit, and the kernel tests compare the kernel with the port in calibrate mode.
+The core self-check has two new cases at `kp_rate` 6. A `bb` pattern of ++-- (lag-1 product zero, under the target) lowers `kp` from 30 to 22 in 8192 updates, and a pattern with 68 equal and 60 unequal neighbours in every 128 (product 4/64) holds `kp` at 30, where no target would give 38 and twice the bias 22. The checks written for the ceiling of 13 and the limit of 16 `kp` use 20 and 8 `kp`. The logic port's replay of the recorded Verilator run (`make model-test`) is exact to the bit, and the kernel tests compare the kernel with the port in calibrate mode.
+
+## Target after the supply fix
+
+The DCO of the note "DCO supply pushing" has a larger P unit and more ring noise, and with it the product of 2/64 moved to a higher loop gain. The model bench put the bandwidth at 25.7 MHz at tt (`kp` 13) and 25.25 MHz at ss (`kp` 18), over the specification's 25 MHz (`signoff sim signoff/sairo.toml model --corner tt` and `ss`, integration of the margins branches at ad87ea1, schematic blocks). PICO's runs on those block and noise files (`python3 model/pico_study.py pico BLOCKS NOISE --target T --ratio 1 --ceiling 20`, one seed):
+
+| Target | tt: `kp`, `ki`, bandwidth, jitter | ss | ff |
+|---|---|---|---|
+| 3/64 | 12, 73, 22.66 MHz, 0.8246 ps | 18, 112, 25.22 MHz, 0.8271 ps | not run |
+| 4/64 | 12, 67, 22.65 MHz, 0.8248 ps | 17, 106, 23.01 MHz, 0.8363 ps | 8, 41, 19.09 MHz, 0.8333 ps |
+
+We took 4/64, the least target that holds ss under 25 MHz. One `kp` code moves the bandwidth by about 3 MHz at tt and ff, so tt sits at `kp` 12 under both targets and ff lands low, at 19 MHz. The ff jitter is then about 5.7 % over the grid's least on this seed (0.788 ps at target 2/64 in the same bench), within the specification's 10 % but over the 5 % aimed at. A `kp` bound from the DCO gain that band search measures would serve ff better and was not built. The core self-check follows the new bias.
