@@ -317,8 +317,9 @@ Review of the second landing
 
 The fourth review read the second landing (the logic, the loop model, the noise budget and the
 behavioural loop) with one whole sign-off run in a clean clone, and traced the ff stop on a copy
-of the loop deck. S1 to S4 are carried by the loop bench and CI, S5 in part. The design fix of
-S5 and the whole of S6 to S8 belong to the margins work and stay listed until it lands.
+of the loop deck. S1 to S4 are carried by the loop bench and CI. S5 to S8 were closed by the
+margins work, whose figures below come from ``signoff sim`` runs of the model, supply, phases and
+power benches on the merged branches (schematic), and again from the whole run in the README.
 
 .. list-table::
    :header-rows: 1
@@ -374,24 +375,43 @@ S5 and the whole of S6 to S8 belong to the margins work and stay listed until it
      - A 5 % supply step loses lock at every corner, and the reason blamed the DAC, though the
        sign of df/dvdd at tt and ff points at the ring's node loads.
      - medium
-     - The split, measured with the load gates held at the nominal supply, gives the DAC and bias
-       +1640, +2594 and +1093 MHz/V and the node loads -2127, -2369 and -1881 MHz/V at tt, ss
-       and ff, so both parts need the design fix, which waits for the margins work.
-     - ``supply`` bench (diagnostic, no row); ``drift_supply`` stays pending.
+     - The split gave the DAC and bias +1640, +2594 and +1093 MHz/V and the node loads -2127,
+       -2369 and -1881 MHz/V at tt, ss and ff. The node loads became MOS capacitors from the
+       phase node to ``vss``, and the bias sets the DAC current in a replica of the DAC cells
+       whose drain sits near the 4 GHz ``vr``, with the cells at a third of their current
+       density. df/dvdd is now -63, +48 and -48 MHz/V, under the 70, 60 and 80 MHz/V that the
+       logic holds (four recorded attempts).
+     - ``supply`` bench (diagnostic), and ``drift_supply`` met at every corner in the model
+       bench. Phase spacing (1.79 ps at tt), range, overlap and power stay met. The jitter rose
+       from 0.70 to about 0.83 ps at ss with the DAC cells nearer weak inversion.
    * - S6
      - PICO's row at ss had 0.4 points of margin on one seed, with ``kp`` bounded by one code
        set at tt and ``ki`` ending at its limit.
      - medium
-     - A bound on the loop gain, the lag-2 study and five seeds.
-     - Still to come, with the margins work.
+     - ``kp`` settles at a lag-1 product of 4/64 in place of zero, so the loop gain, not a
+       code, is bounded. The ceiling stays at 20 as a backstop. The lag-2 product is set by
+       ``kp`` and has no zero below 16 ``kp`` with this noise, and the integral path's cycle of
+       latency turns its slope the wrong way, so the ``ki`` limit went from 16 to 8 ``kp``. The
+       three PICO rows are judged on the worst of five named seed pairs, and PICO's excess at
+       the 20 MHz flicker corner is printed.
+     - ``model`` bench and the logic bench. The bandwidth is 22.7, 23.0 and 19.1 MHz at tt, ss
+       and ff. PICO's excess stays under 4 % at tt and ss, while ff, where one ``kp`` code is
+       3 MHz of bandwidth, sits near 6 %, over the 5 % aimed at and within the 10 % row
+       (notes on the lag-1 target and the lag-2 rule).
    * - S7
      - A band step in lock at the major carry is off by about 20 LSB sigma under mismatch, which
        the model never sees.
      - medium
-     - Band-step error over the mismatch seeds, and segmented upper band bits if lock is lost.
-     - Still to come, with the margins work.
+     - The model bench measures the band steps at the carries 15 to 16, 31 to 32 and 47 to 48
+       over the ten mismatch seeds with one DC run of the DAC a seed, and the temperature ramps
+       carry the worst seed's errors (up to 24 LSB, 15.7 MHz at tt).
+     - ``model`` bench: no loss of lock and no band search in the ramps at any corner. The edge
+       error after a step over the worst carry reaches 144 ps at tt for a few tens of cycles
+       while the lock flag holds. Unary upper band cells, which would remove it, were not built.
    * - S8
      - The temperature ramps run on block figures extrapolated over 165 K.
      - low
-     - Block figures at the far temperature inside the model bench.
-     - Still to come, with the margins work.
+     - The model bench measures the DCO at the far end of the temperature range beside the
+       corner's own runs (125 °C for tt), and the ramps interpolate the tuning, the P unit and
+       the band steps between the two ends.
+     - ``model`` bench, drift rows met at every corner, with the added CPU in the cost note.
