@@ -1,6 +1,6 @@
 # SAIRO
 
-SAIRO is an eight-phase ring-DCO bang-bang digital PLL on ASAP7 FinFETs at 0.7 V. It multiplies a 250 MHz reference by an integer N from 12 to 16 to give 3.0 to 4.0 GHz, and its eight phases clock the samplers of four receiver lanes. The loop gains are calibrated in the background by P/I-path gain co-optimization (PICO): one sign-sign LMS accumulator moves the proportional gain until the detector's output has zero autocorrelation at a lag of one reference period, and a second, 64 times slower, moves the integral gain until the autocorrelation at two periods is zero.
+SAIRO is an eight-phase ring-DCO bang-bang digital PLL on ASAP7 FinFETs at 0.7 V. It multiplies a 250 MHz reference by an integer N from 12 to 16 to give 3.0 to 4.0 GHz, and its eight phases clock the samplers of four receiver lanes. The loop gains are calibrated in the background by P/I-path gain co-optimization (PICO): one sign-sign LMS accumulator moves the proportional gain until the detector's output has a small positive autocorrelation (4/64) at a lag of one reference period, which holds the loop gain a little under the jitter optimum, and a second, 64 times slower, moves the integral gain until the autocorrelation at two periods is zero.
 
 It is a pre-layout design on predictive models. The analog blocks are hand-written SPICE subcircuits, the logic is synthesisable SystemVerilog, and ngspice runs the two together through `d_cosim` and Verilator.
 
