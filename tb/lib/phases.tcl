@@ -7,7 +7,7 @@ namespace eval phases {
     variable seed_list {11 23 37 41 53 67 79 83 97 101 113 127}
     variable step 2.5e-12
     variable retry_step 1e-12
-    variable latched_tstop 2.5e-9
+    variable latched_tstop 5e-9    ;# from the latched state vr is preset but the bias servo is not
     variable cold_tstop 10e-9      ;# the bias servo and vr settle by about 7 ns from a cold start
     variable spacing_window 2.0e-9   ;# eight periods at the end of the cold run
     variable cold_enable 0.5e-9

@@ -38,45 +38,47 @@ It is a pre-layout design on predictive models. The analog blocks are hand-writt
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists with estimated wire loads, no layout) or, for the flow rows and the logic's power, from the routed logic, from one whole `signoff run signoff/sairo.toml` by `.ci/run` in a fresh clone of main at 2679258 with an empty HOME on this machine on 2026-12-22, at the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, -40 °C). Figures of the `model` bench come from the Python loop model with that corner's own block and noise measurements, and the jitter is an estimate from simulated impulse sensitivity and device noise, with the reference floor assumed at -150 dBc/Hz.
+Every figure below is from the schematic (transistor netlists with estimated wire loads, no layout) or, for the flow rows and the logic's power, from the routed logic, at the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, -40 °C). The DCO changed in the margins work (supply pushing), so the table mixes three sources, each named here. The `model`, `div` and `phases` figures come from one whole `signoff run signoff/sairo.toml` by `.ci/run` in a fresh clone of main at 4b84348 with an empty HOME on this machine on 2026-12-22. That run was not green: its `dco` bench ran out of its 20-minute time-out at every corner, and the `phases` bench at ff judged every latched start as not oscillating, because the run ended before the new bias servo had settled (`doc/notes/phases-bias-settle.md`). With the latched runs at 5 ns in place of 2.5 ns, `signoff sim signoff/sairo.toml phases --corner ff` met the row on the same design (marked †). The rows marked * come from `signoff sim signoff/sairo.toml dco --corner <corner>` on the same ring, DAC and bias netlists (branch of the supply fix, schematic), and the power row from `signoff sim signoff/sairo.toml power --corner tt` on the merged branches. The `loop` rows below are still those of the whole run at 2679258, before the supply fix, since the loop bench of the run at 4b84348 had not ended when this was written. Figures of the `model` bench come from the Python loop model with that corner's own block and noise measurements, and the jitter is an estimate from simulated impulse sensitivity and device noise, with the reference floor assumed at -150 dBc/Hz.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Lowest band frequency (GHz) | at most 3.0 | 2.283 | 2.225 | 2.275 | dco |
-| Highest band frequency (GHz) | at least 4.0 | 5.694 | 4.957 | 6.010 | dco |
-| Least band overlap (% of a step) | at least 25 | 121.5 | 118.0 | 122.9 | dco |
-| Band step near 4 GHz (MHz) |  | 53.7 | 39.6 | 60.4 | dco |
-| Integral LSB near 4 GHz (MHz) |  | 0.48 | 0.34 | 0.54 | dco |
-| Integral range near 4 GHz (MHz) |  | 122 | 87 | 138 | dco |
-| P unit (ppm), static |  | 15.6 | 13.7 | 18.1 | dco |
-| Mean shift over kpen codes (ppm) |  | 10.3 | 7.9 | 28.1 | dco |
-| Ring fails to start, latched or cold |  | 0 | 0 | 0 | dco |
-| `vr` at 4 GHz (V) |  | 0.434 | 0.456 | 0.423 | dco |
-| DCO and bias current at 4 GHz (mA) |  | 9.5 | 8.6 | 11.3 | dco |
-| Worst adjacent phase-spacing error, ten mismatch seeds (ps) | at most 3 | 1.10 | 1.06 | 1.13 | phases |
-| Worst duty-cycle error of a lane clock (%) |  | 0.60 | 0.68 | 0.68 | phases |
-| Ring fails to start over the seeds, latched or cold |  | 0 | 0 | 0 | phases |
-| Power at 4.0 GHz, analog blocks and routed logic (mW) | at most 30 (tt) | 7.58 |  |  | power |
-| of it: DCO, bias, lane buffers, divider, logic (mW) |  | 4.08, 2.57, 0.38, 0.06, 0.50 |  |  | power, flow |
+| Lowest band frequency (GHz) | at most 3.0 | 2.570 | 2.498 | 2.766 | dco * |
+| Highest band frequency (GHz) | at least 4.0 | 6.103 | 5.071 | 6.946 | dco * |
+| Least band overlap (% of a step) | at least 25 | 119.0 | 123.2 | 119.0 | dco * |
+| Band step near 4 GHz (MHz) |  | 73.1 | 42.0 | 102.7 | dco * |
+| Integral LSB near 4 GHz (MHz) |  | 0.64 | 0.37 | 0.90 | dco * |
+| Integral range near 4 GHz (MHz) |  | 164 | 95 | 229 | dco * |
+| P unit (ppm), static |  | 21.9 | 16.7 | 28.8 | dco * |
+| Mean shift over kpen codes (ppm) |  | 27.8 | 15.0 | 37.3 | dco * |
+| Ring fails to start, latched or cold |  | 0 | 0 | 0 | dco * |
+| `vr` at 4 GHz (V) |  | 0.370 | 0.407 | 0.350 | dco * |
+| DCO and bias current at 4 GHz (mA) |  | 10.7 | 9.9 | 12.0 | dco * |
+| Worst adjacent phase-spacing error, ten mismatch seeds (ps) | at most 3 | 1.79 | 1.48 | 1.99 † | phases |
+| Worst duty-cycle error of a lane clock (%) |  | 1.07 | 1.07 | 1.20 † | phases |
+| Ring fails to start over the seeds, latched or cold |  | 0 | 0 | 0 † | phases |
+| Power at 4.0 GHz, analog blocks and routed logic (mW) | at most 30 (tt) | 8.33 |  |  | power * |
+| of it: DCO, bias, lane buffers, divider, logic (mW) |  | 2.55, 4.93, 0.28, 0.05, 0.50 |  |  | power, flow |
 | Divider miscounts, N = 12 to 16 at 4.4 GHz | 0 | 0 | 0 | 0 | div |
-| Ring's high level at 4.4 GHz, the divider's input swing (V) |  | 0.461 | 0.490 | 0.445 | div |
-| Divider delay at N = 16 (ps) |  | 52.6 | 66.1 | 43.3 | div |
-| P unit with `vr` free (fs a reference cycle) |  | 29.6 | 25.3 | 33.8 | model |
-| df/dT at the 4 GHz codes (MHz/K) |  | -2.44 | -2.51 | -2.08 | model |
-| df/dvdd at the 4 GHz codes (MHz/V) |  | -490 | 232 | -789 | model |
-| DCO phase noise at 1 MHz, free running (dBc/Hz) |  | -91.4 | -90.8 | -92.2 | model |
-| DCO flicker corner (kHz) |  | 89 | 90 | 79 | model |
+| Ring's high level at 4.4 GHz, the divider's input swing (V) |  | 0.396 | 0.450 | 0.369 | div |
+| Divider delay at N = 16 (ps) |  | 54.8 | 67.1 | 46.4 | div |
+| P unit with `vr` free (fs a reference cycle) |  | 41.2 | 30.4 | 54.6 | model |
+| df/dT at the 4 GHz codes (MHz/K) |  | -2.89 | -2.85 | -2.16 | model |
+| df/dvdd at the 4 GHz codes (MHz/V) |  | -63 | +48 | -48 | model |
+| DCO phase noise at 1 MHz, free running (dBc/Hz) |  | -88.8 | -88.4 | -89.4 | model |
+| DCO flicker corner (kHz) |  | 35 | 45 | 27 | model |
 | BBPD noise width (ps rms) |  | 0.19 | 0.27 | 0.15 | model |
-| Random jitter, 10 kHz to 100 MHz, PICO's gains (ps rms) | at most 5 (ss) | 0.64 | 0.70 | 0.60 | model |
-| PICO's converged `kp`, `ki` |  | 13, 161 | 13, 181 | 11, 117 | model |
-| Jitter above the grid's least at PICO's gains (%) | at most 10 | 4.2 | 9.4 | 2.7 | model |
-| Kp-only, 20 MHz flicker corner, above the grid (%) | at least 10 | 162 | 253 | 92 | model |
-| Kp-only, 1 kHz flicker corner, above the grid (%) | at most 10 | 2.0 | 6.9 | 2.0 | model |
-| Closed-loop bandwidth (MHz) | at most 25 | 22.1 | 16.5 | 22.7 | model |
-| Closed-loop peaking (dB) | at most 3 | 0.83 | 0.95 | 0.70 | model |
-| Lock from reset, worst over N and start phase (µs) | at most 3 (ss) | 2.19 | 2.38 | 2.12 | model |
+| Random jitter, 10 kHz to 100 MHz, PICO's gains (ps rms) | at most 5 (ss) | 0.82 | 0.84 | 0.83 | model |
+| PICO's converged `kp`, `ki` |  | 12, 69 | 17, 107 | 8, 41 | model |
+| Jitter above the grid's least at PICO's gains (%) | at most 10 | 4.6 | 4.8 | 5.5 | model |
+| PICO above the grid at the 20 MHz flicker corner (%) |  | 32.2 | 125 | 17.0 | model |
+| Kp-only, 20 MHz flicker corner, above the grid (%) | at least 10 | 55.5 | 169 | 22.5 | model |
+| Kp-only, 1 kHz flicker corner, above the grid (%) | at most 10 | 4.0 | 4.0 | 6.4 | model |
+| Closed-loop bandwidth (MHz) | at most 25 | 22.7 | 23.1 | 19.1 | model |
+| Closed-loop peaking (dB) | at most 3 | 0.38 | 0.32 | 0.40 | model |
+| Lock from reset, worst over N and start phase (µs) | at most 3 (ss) | 2.16 | 2.20 | 1.96 | model |
 | Losses of lock in the temperature ramps, and band searches | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model |
-| Losses of lock after a 5 % supply step either way | 0 | 2 | 2 | 2 | model |
+| Losses of lock after a 5 % supply step either way | 0 | 0 | 0 | 0 | model |
+| Largest edge error in lock during the drift runs (ps) |  | 146 | 91 | 21 | model |
 | Lock error over the last 20 cycles, less the BBPD offset (ps) | at most 10 | 2.16 | 1.85 | 2.71 | loop |
 | Raw edge difference over the same cycles (ps) |  | 3.61 | 3.24 | 4.02 | loop |
 | Least-squares slope over the same cycles (ps a cycle) |  | -0.007 | 0.030 | -0.015 | loop |
@@ -110,13 +112,25 @@ The whole transistor loop locks at every corner in one run a corner. The run sta
 
 The behavioural loop and the model are judged on the same lock run, from its first cycle to the cycle before its first change of `bb` (cycles 0 to 10 at tt and ss, 0 to 9 at ff). Both take their start frequency from the two trims by one estimate, start from the run's straps and its measured first edge difference, and read nothing else of the run. The largest difference in the edge error stays within 2.4 to 8.8 % of the start error, and both loops end the window on the transistors' integral word. In the tests, the model with its integral sign reversed, or with the gear's integral step doubled, misses the 20 % limit on the recorded lock traces (`doc/notes/loop-step-agreement.md`). Past the first change of `bb` the decisions sit within 2 ps of the detector's threshold, where two noiseless loops need not decide alike, so those cycles are not compared.
 
-In the model, PICO converges to `kp` 13 at tt and ss, the reset ceiling that holds the bandwidth under 23 MHz at every corner, and to 11 at ff, and the jitter at ss is 0.70 ps, 9.4 % above the least of the gain grid (`doc/notes/pico-ceiling-rule.md`). Lock from reset, through bias start, band and integral search, divider release and pull-in, takes at most 2.38 µs. The temperature ramps keep lock and the band (`doc/notes/model-drift-temperature.md`). A 5 % supply step still loses lock at every corner. The `supply` bench (a diagnostic with no row, schematic, run at each corner by `signoff sim`) splits df/dvdd into the DAC and bias, which lift `vr` (+1640, +2594 and +1093 MHz/V at tt, ss and ff), and the ring's node loads, whose gates sit on `vdd` (-2127, -2369 and -1881 MHz/V), so both need the design fix (`doc/notes/model-supply-step.md`).
+In the model, PICO's `kp` settles where the lag-1 product of `bb` is 4/64, which bounds the loop gain rather than a code: `kp` 12, 17 and 8 at tt, ss and ff for a bandwidth of 22.7, 23.1 and 19.1 MHz (`doc/notes/pico-lag1-target.md`). The PICO rows are judged on the worst of five named seed pairs, and PICO's jitter sits 4.6, 4.8 and 5.5 % above the least of the gain grid, so ff is over the 5 % aimed at but inside the specification's 10 %. The lag-2 product is set by `kp` and has no zero below 16 `kp` with this noise, and the integral path's cycle of latency turns its slope the wrong way, so the `ki` limit went from 16 to 8 `kp` (`doc/notes/pico-lag2.md`). Lock from reset, through bias start, band and integral search, divider release and pull-in, takes at most 2.20 µs.
+
+The DCO's supply pushing came down from -490, +232 and -789 MHz/V to -63, +48 and -48 MHz/V at tt, ss and ff, under the 70, 60 and 80 MHz/V that the logic holds through a 5 % step, and `drift_supply` is met at every corner. The ring's node loads are MOS capacitors from the phase node to `vss`, and the bias sets the DAC current in a replica of the DAC cells whose drain sits near the 4 GHz `vr`, with the cells at a third of their old current density (four recorded attempts, `doc/notes/dco-supply-pushing.md`). It cost bias power (4.9 mW of the 8.3 mW total at tt) and noise: the jitter at ss went from 0.70 to 0.84 ps, still far inside 5 ps. tt keeps the least margin (2.2 MHz for the 5 % step against about 2.5 MHz held), and a regulated ring supply, a block of its own, would remove the balance that the replica's resistor strikes between tt and ss.
+
+The temperature ramps run on block measurements at both ends of the range: the model bench measures the DCO at the far temperature (125 °C for tt and ff, -40 °C for ss) beside the corner's own runs, and the ramps interpolate the tuning, the P unit and the band steps between the two ends (`doc/notes/model-drift-temperature.md`). The band steps at the major carries are measured over the ten mismatch seeds with one DC run of the DAC a seed, and the ramps carry the worst seed's errors (`doc/notes/model-band-step-mismatch.md`):
+
+| Carry | tt: mean, rms, worst (LSB) | ss | ff |
+|---|---|---|---|
+| 15 to 16 | -1.1, 12.2, -24.2 (-15.1 MHz) | -0.9, 9.2, -18.0 (-8.4 MHz) | -1.4, 15.3, -29.9 (-26.9 MHz) |
+| 31 to 32 | -4.4, 15.3, -22.7 (-14.6 MHz) | -4.9, 11.7, -18.1 (-6.6 MHz) | -5.5, 19.0, -28.4 (-25.5 MHz) |
+| 47 to 48 | -1.3, 12.4, -24.3 (-15.7 MHz) | -0.9, 9.3, -18.2 (-6.7 MHz) | -1.7, 15.4, -30.2 (-27.2 MHz) |
+
+Seed 23 is the worst at every corner. With its errors the ramps keep lock and the band at every corner (11, 19 and 5 band steps in lock), but after a step over a carry the edge moves by up to 146 ps at tt and 91 ps at ss for a few tens of cycles while the lock flag holds. Unary upper band cells would take the carry error down to a few LSB and were not built.
 
 The logic goes through the kit's stock OpenROAD flow for ASAP7 by one script (`flow/run.tcl`), with a 250 MHz clock, `bb` as the half-cycle path that it is from the detector's falling-edge flop, the straps as false paths, the divider clock's crossings cut at their synchronisers and a 5 % derate. The script then times the routed design with its extracted parasitics at the slow and the fast Liberty corner, one at a time, and reads the typical power. The `flow` bench runs it in 6.3 minutes with four threads, and the power bench runs it beside its transistor run for the logic's share (`doc/notes/flow.md`). The flow's `make lvs` fails as installed and is not run. The STATUS copies of `lock` and `ref_missing`, which come from the divider's clock, are read through two-flop synchronisers, while the pins themselves stay asynchronous so that `lock` falls when the reference stops.
 
 The logic's own benches have no corner. The `logic` bench (Verilator, the logic closed around a behavioural analog, plus the core's and the sequencer's self-checks) made 484 checks with 0 failures, and the `reset` bench (Icarus) found 0 unknown outputs, in the same sign-off run. Each of the six planted logic faults, the divider fault (24 miscounts at every corner), the P-gating fault (`bbq` and `bbqb` swapped in the ring, which took the model's jitter at ss to 29.1 ns) and the flow with its derate dropped (0 %) failed its row in the same run (faults 9 of 9). `make test` also replays a recorded Verilator run of the logic, about 101,000 reference edges, into the model's port of the logic and finds every output code equal.
 
-The whole `.ci/run` took 44 minutes of wall time and 224 minutes of CPU on 8 cores, of which the sign-off run took 42.4 (rows 34.9, faults 7.5). Every row but `drift_supply` was met (30 of 31). Each bench's time is in `doc/notes/simulator-cost.md`.
+The whole `.ci/run` at 4b84348 took longer than the 60 minutes aimed at and was not green (above). The model bench, with its five seed pairs on three workers and its far-temperature and mismatch runs, took 31 to 32 minutes of wall time a corner in that run against about 9 before, and the three model benches and the others together kept about 20 processes on the 8 cores, so the `dco` bench, started first with them, ran out at 20 minutes and the loop bench started 19 minutes after the run. Every bench's time-out is now at least three times its wall time in that run (`signoff/sairo.toml`). Bringing the whole run back near 40 minutes, with the loop bench started first and the benches' own runs within the 8 cores, is the next item of work (`doc/notes/simulator-cost.md`).
 
 The phase buffers, the lane loads and the mismatch are in the `phases` bench: the ring, the nine buffers and a whole lane sampler clocked by each lane buffer at the 4.0 GHz codes, over ten fixed seeds of threshold mismatch on every device (`delvtrand` with sigma 10 mV over the root of the fin count), each seed with a cold start from `vr` at zero and a start from the latched state. The buffer's comparator devices went from 2 to 8 fins for it: the 2-fin buffer gave 2.44 to 2.67 ps of worst spacing error (`doc/notes/phase-spacing.md`). The `power` bench gives each analog block its own supply branch and adds the routed logic's power from the flow (`doc/notes/power.md`). The decks of the loop, dco, phases, power, divider, detector, bias and block benches are plain ngspice files under `tb/` that take the run's values from an include written into the run folder, while the noise budget's `.noise` decks, the behavioural loop's decks and the bias operating-point deck of the loop bench are still written line by line from Tcl.
 
@@ -124,7 +138,7 @@ Benches with no row, which a whole sign-off run leaves out, were run by `signoff
 
 `make crossings` runs each block's shortest bench once, outside CI, at four crossings of the specification's ranges (`tb/crossings.toml`): slow and cold (ss, 0.665 V, -40 °C), fast and hot at low supply (ff, 0.665 V, 125 °C), and passives against transistors (ss devices with passives 15 % low, ff devices with passives 15 % high). Every row was met, and the three benches that first stopped there (the detector's ramp search at slow and cold, the DCO's latched start at slow and cold, the ripple-counter check at fast and hot) were mended and run again (`doc/notes/crossings.md`, table in `doc/crossings.csv`).
 
-`make wire-loads` runs every bench with a row again at tt, ss and ff with the estimated wire load on every local net at its nominal 0.15 fF and doubled, as a stand-in for layout, in one `signoff sim` outside CI (50 minutes on 6 slots). In that sweep (schematic, at e71a4df) every row kept a margin at twice the load except `drift_supply`, which misses at both. The least margin is PICO against the gain grid at ss, 9.40 % at 1x and 9.99 % at 2x against 10 %, and the detector and divider nets move the most (`doc/wire_loads.md`).
+`make wire-loads` runs every bench with a row again at tt, ss and ff with the estimated wire load on every local net at its nominal 0.15 fF and doubled, as a stand-in for layout, in one `signoff sim` outside CI (50 minutes on 6 slots). In that sweep (schematic, at e71a4df, before the supply fix and PICO's lag-1 target) every row kept a margin at twice the load except `drift_supply`, which missed at both. The least margin was PICO against the gain grid at ss, 9.40 % at 1x and 9.99 % at 2x against 10 %, and the detector and divider nets move the most (`doc/wire_loads.md`).
 
 ![Lock transient](doc/plots/lock_transient.png)
 
@@ -134,7 +148,7 @@ Benches with no row, which a whole sign-off run leaves out, were run by `signoff
 
 ![Model lock from reset at ss](doc/plots/model_lock_ss.png)
 
-A release run, `signoff run signoff/sairo.toml --release`, in the same clone at 2679258 right after its CI run, ended SIGNOFF FAIL (exit 1) after 44 minutes: every row but `drift_supply` was met (30 of 31), and faults 9 of 9. `drift_supply` still loses lock twice at every corner after a 5 % supply step, so SAIRO is not signed off.
+The last release run, `signoff run signoff/sairo.toml --release` at 2679258 before the margins work, ended SIGNOFF FAIL (exit 1) on `drift_supply`. No release run was made at 4b84348, whose whole run was not green, so SAIRO is not signed off.
 
 The open items, with their reasons, are in `signoff/pending`, which `make test` prints.
 

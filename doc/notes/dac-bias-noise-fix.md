@@ -160,3 +160,5 @@ Every figure here is from the schematic, run on 2026-12-20, except the loop and 
 - Model bench at tt, ss and ff with their own `--out`, with the kp ceiling of 29, and at ss again with the ceiling of 13. Loop bench at tt and at ss with its own `--out`, with the ceiling of 13.
 
 Not run: the blocks and power benches, and the loop bench at ff. The power bench will show the added bias current.
+
+The node loads, the DAC cells' current density and the bias that sets it changed later to cut the supply pushing (note "DCO supply pushing"), so the sizes and figures above are those of the earlier design.

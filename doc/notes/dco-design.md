@@ -59,3 +59,5 @@ The mean shift is the spread of the five codes' means. Most of it is the half un
 | sairo_ring | 150 |
 | sairo_idac | 95 |
 | sairo_bias | 14 |
+
+The node loads, the DAC cells' current density and the bias that sets it changed later to cut the supply pushing (note "DCO supply pushing"), so the sizes and figures above are those of the earlier design.

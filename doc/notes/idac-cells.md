@@ -12,3 +12,5 @@ The integral cells therefore switch in series at the drain, with the gate held o
 | band (gate switched) | 6 | 3 | 18 |
 | ith (drain switched) | 15 | 4 | 60 |
 | ibin (drain switched) | 4 | 4 | 16 |
+
+The node loads, the DAC cells' current density and the bias that sets it changed later to cut the supply pushing (note "DCO supply pushing"), so the sizes and figures above are those of the earlier design.

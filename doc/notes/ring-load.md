@@ -13,3 +13,5 @@ The benches that measure the ring used to load each lane buffer with an ideal 0.
 The ring sees only the buffer inputs, so the load behind a buffer barely moves its frequency. At tt with the 8-fin comparator in `sairo_phbuf`, band 24 at integral codes 0 and 255 and band 25 at 0 ran at 3.9172, 4.0393 and 3.9710 GHz with whole samplers on every lane (dco bench) and at 3.9173, 4.0394 and 3.9711 GHz with the loop's loads (blocks bench), at the same `vr`. With the 2-fin comparator, band 24 gave 3.9246 and 4.0480 GHz with whole samplers and 3.9247 and 4.0480 GHz with 0.3 fF.
 
 The buffer's own input does load the ring. Going from 2 to 8 fins in the comparator lowered band 24 at integral code 255 from 4.0480 to 4.0393 GHz (0.21 %) at tt with `vr` unchanged at 0.4364 V.
+
+The node loads, the DAC cells' current density and the bias that sets it changed later to cut the supply pushing (note "DCO supply pushing"), so the sizes and figures above are those of the earlier design.

@@ -76,7 +76,7 @@ The register map is in the document "SAIRO registers", which `rtl/regmap.tcl` ge
 
 - A restart (a start, or an accepted write of a new N) starts band search, or with skip set loads BAND into the band and INTEG into the word and runs the gear. It also loads the KP and KI presets into PICO and clears `cal_failed` and `cal_done`.
 - A KP or KI write loads the gain at the next edge in every mode, and the written value is also the gain kept on a failure. A KP write of 0 reads back as 1, and a KI write outside its limits reads back clamped. A KP write above the ceiling is kept.
-- The `kp_rate` of 4, the loss-of-lock run of 63 and the gear closure on 6 changes come from the loop model with the first measured blocks and noise, and the ceiling of 13 from the loop model with the blocks and noise of the lower-noise bias (notes "PICO's kp ceiling bounds rises only", "Loss of lock from noise alone at a lower kp" and "PICO's ki converges in tens of millions of cycles"). The ki ratio of 16 and the lock window are provisional until the model sets them from the peaking and lock rows.
+- The `kp_rate` of 4, the loss-of-lock run of 63 and the gear closure on 6 changes come from the loop model with the first measured blocks and noise, and the ceiling of 20, a backstop behind PICO's lag-1 target of 4/64, and the ki ratio of 8 from the loop model (notes "PICO bounds the loop gain by a lag-1 target" and "PICO's lag-2 rule has no zero for ki to settle at"). The lock window is provisional until the model sets it from the lock rows.
 - Track freezes `kp` and `ki`. Hold freezes the word and parks `kpen` at 0, and the sequencer reacquires when hold ends.
 
 `make registers-test` holds the RTL to the map. It generates the field table as an include, and an Icarus testbench (`tests/rtl/tb_sairo_regs.sv`) drives `sairo_regs` through its port with two strap sets. It checks every field's value while reset is held and after it, the read latency of the address and of every read-only field, the CTRL refusal and the restart pulse, and walking ones, walking zeros and a legal CTRL word with one bit flipped at every address, with all eight registers read back after each write.

@@ -92,3 +92,18 @@ We took these times from one whole `.ci/run` in a fresh clone of main at 78bffb2
 The rows took 35.8 minutes and the faults 3.9, and the whole `.ci/run` 41.7 minutes of wall time and 191 minutes of CPU, against 58 and 241 in the run before the lane loads. `signoff` starts the benches in the order of the rows, so the dco, phases, power and divider benches take the first eight slots, and the loop benches started 5.0, 6.5 and 10.1 minutes in. The dco bench now runs the two ends of each band side by side.
 
 The lock run took 20.0 to 20.8 CPU minutes with 854 devices, where the same work took 32.5 to 32.9 with 798 devices in the run before, and 29.5 at ff beside other workers' runs. The lock runs ran here with little else on the machine after the first ten minutes, so the CPU of a run moves by about a third with the machine's load, on cores that share no threads. The 30-minute aim is met in this whole run.
+
+## The whole run after the margins work
+
+The margins work added to the model bench the five PICO seed pairs (three worker processes beside the bench's own), the far-temperature runs of the DCO and one DC run of the DAC for each mismatch seed. In the whole run of `.ci/run` at 4b84348 (clean clone, empty HOME, this machine):
+
+| bench | tt wall, CPU (min) | ss wall, CPU (min) | ff wall, CPU (min) |
+|---|---|---|---|
+| model, whole bench | 31.4, 37.5 | 32.4, 39.3 | 32.0, 39.6 |
+| of it: block and noise runs | 13.0, 16.6 | 13.2, 16.9 | 13.9, 17.9 |
+| of it: five seed pairs, three workers | 12.3, 16.2 | 12.6, 16.6 | 13.3, 17.5 |
+| phases | 12.7, 16.4 | 12.8, 16.7 | 12.8, 16.7 |
+| div | 5.1, 5.9 | 6.9, 6.5 | 6.6, 6.6 |
+| dco | over 20 (ran out) | over 20 (ran out) | over 20 (ran out) |
+
+The model bench's figures before these changes were 8.0 to 8.8 minutes of wall time. Up to about 20 processes shared the 8 cores in the first half hour (load average 22 to 24), the `dco` bench ran out of its 20-minute time-out at every corner, and the loop bench, though first in the configuration, started 19 minutes after the sign-off run. Every bench's `minutes` was then set to at least three times its wall time in this run (loop 180, model 100, dco 60, phases 50, power 40, div 25, logic 15). The wall time of the whole run and of its faults was not recorded here, because the run had not ended when this was written.
