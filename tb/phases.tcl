@@ -17,7 +17,7 @@ puts "integ = $integ"
 
 # MISMATCH SEEDS
 # The cold starts are the longest runs, so they take the first slots.
-set seeds [phases::seeds [spice::env MISMATCH_SEEDS]]
+set seeds [mismatch::seeds [spice::env MISMATCH_SEEDS]]
 set tasks {}
 foreach kind {cold latched} {
     foreach seed $seeds {

@@ -174,18 +174,6 @@ test worst-1 "the worst over seeds is the same in either order" -body {
     list [measure::worst {0.8e-12 -2.1e-12 1.9e-12}] [measure::worst {1.9e-12 -2.1e-12 0.8e-12}]
 } -result {2.1e-12 2.1e-12}
 
-test seeds-1 "the bench's first seeds, in order" -body {
-    phases::seeds 3
-} -result {11 23 37}
-
-test seeds-2 "more seeds than the bench names fails" -body {
-    phases::seeds 40
-} -returnCodes error -match glob -result {*40 mismatch seeds asked for*}
-
-test seeds-3 "a garbled count fails" -body {
-    phases::seeds ten
-} -returnCodes error -match glob -result {*not a count*}
-
 test outcome-1 "a run to its end has not stopped" -body {
     phases::outcome "some lines\ntran_end = 3.000000e-09\n" 3e-9
 } -result {stopped 0 tend 3.000000e-09}

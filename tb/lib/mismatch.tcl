@@ -5,7 +5,7 @@ namespace eval mismatch {
 }
 
 # SEEDS
-# The first count of the fixed seeds, as the phases bench draws them
+# The first count of the fixed seeds, shared by the phases and model benches
 proc mismatch::seeds {count} {
     variable seed_list
     measure::check_count $count "mismatch seeds"

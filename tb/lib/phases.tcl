@@ -4,7 +4,6 @@ source [file join [file dirname [info script]] schedule.tcl]
 
 namespace eval phases {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
-    variable seed_list {11 23 37 41 53 67 79 83 97 101 113 127}
     variable step 2.5e-12
     variable retry_step 1e-12
     variable latched_tstop 5e-9    ;# from the latched state vr is preset but the bias servo is not
@@ -12,17 +11,6 @@ namespace eval phases {
     variable spacing_window 2.0e-9   ;# eight periods at the end of the cold run
     variable cold_enable 0.5e-9
     variable start_window 1.5e-9     ;# oscillation is judged over the last part of a start run
-}
-
-# SEEDS
-# The first count of the bench's own seeds
-proc phases::seeds {count} {
-    variable seed_list
-    measure::check_count $count "mismatch seeds"
-    if {$count > [llength $seed_list]} {
-        error "phases: $count mismatch seeds asked for, the bench names [llength $seed_list]"
-    }
-    return [lrange $seed_list 0 $count-1]
 }
 
 # EDGES
