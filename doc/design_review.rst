@@ -318,8 +318,10 @@ Review of the second landing
 The fourth review read the second landing (the logic, the loop model, the noise budget and the
 behavioural loop) with one whole sign-off run in a clean clone, and traced the ff stop on a copy
 of the loop deck. S1 to S4 are carried by the loop bench and CI. S5 to S8 were closed by the
-margins work, whose figures below come from ``signoff sim`` runs of the model, supply, phases and
-power benches on the merged branches (schematic), and again from the whole run in the README.
+margins work, whose figures below come from the model bench of the whole run at 4b84348 and from
+``signoff sim`` runs of the supply, dco, phases and power benches (schematic). That whole run was
+not green (a time-out of the dco bench and the phases bench's latched window at ff), so the
+margins work is not closed until a whole run is.
 
 .. list-table::
    :header-rows: 1
@@ -383,7 +385,7 @@ power benches on the merged branches (schematic), and again from the whole run i
        logic holds (four recorded attempts).
      - ``supply`` bench (diagnostic), and ``drift_supply`` met at every corner in the model
        bench. Phase spacing (1.79 ps at tt), range, overlap and power stay met. The jitter rose
-       from 0.70 to about 0.83 ps at ss with the DAC cells nearer weak inversion.
+       from 0.70 to 0.84 ps at ss with the DAC cells nearer weak inversion.
    * - S6
      - PICO's row at ss had 0.4 points of margin on one seed, with ``kp`` bounded by one code
        set at tt and ``ki`` ending at its limit.
@@ -394,19 +396,19 @@ power benches on the merged branches (schematic), and again from the whole run i
        latency turns its slope the wrong way, so the ``ki`` limit went from 16 to 8 ``kp``. The
        three PICO rows are judged on the worst of five named seed pairs, and PICO's excess at
        the 20 MHz flicker corner is printed.
-     - ``model`` bench and the logic bench. The bandwidth is 22.7, 23.0 and 19.1 MHz at tt, ss
-       and ff. PICO's excess stays under 4 % at tt and ss, while ff, where one ``kp`` code is
-       3 MHz of bandwidth, sits near 6 %, over the 5 % aimed at and within the 10 % row
-       (notes on the lag-1 target and the lag-2 rule).
+     - ``model`` bench and the logic bench. The bandwidth is 22.7, 23.1 and 19.1 MHz at tt, ss
+       and ff. PICO's excess on the worst of five seeds is 4.6 % at tt and 4.8 % at ss, while
+       ff, where one ``kp`` code is 3 MHz of bandwidth, sits at 5.5 %, over the 5 % aimed at and
+       within the 10 % row (notes on the lag-1 target and the lag-2 rule).
    * - S7
      - A band step in lock at the major carry is off by about 20 LSB sigma under mismatch, which
        the model never sees.
      - medium
      - The model bench measures the band steps at the carries 15 to 16, 31 to 32 and 47 to 48
        over the ten mismatch seeds with one DC run of the DAC a seed, and the temperature ramps
-       carry the worst seed's errors (up to 24 LSB, 15.7 MHz at tt).
+       carry the worst seed's errors (up to 24 LSB, 15.7 MHz at tt, and 30 LSB, 27 MHz at ff).
      - ``model`` bench: no loss of lock and no band search in the ramps at any corner. The edge
-       error after a step over the worst carry reaches 144 ps at tt for a few tens of cycles
+       error after a step over the worst carry reaches 146 ps at tt for a few tens of cycles
        while the lock flag holds. Unary upper band cells, which would remove it, were not built.
    * - S8
      - The temperature ramps run on block figures extrapolated over 165 K.
