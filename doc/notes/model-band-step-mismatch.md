@@ -51,3 +51,15 @@ The loss-of-lock detector does not fire because its run counter is held for the 
 ## Segmenting the upper band bits
 
 The error at 31 to 32 can only be cut in the DAC. Segmenting `band5` and `band4` into three equal cells of 16 band steps (1760 fins each, decoded from the two bits in the logic) would turn the 31 to 32 carry into the 15 to 16 kind, 6 to 8 LSB rms at these corners. Only a fully unary band DAC (63 cells of 110 fins) would bring every step down to one cell's error, about 1 LSB rms. Either is a change to `sairo_idac` and to the band decoding, so it was not tried here.
+
+## After the supply fix
+
+The DAC cells now run at a third of their old current density (note "DCO supply pushing"). The model bench of the whole run at 4b84348 (schematic, ten seeds, one DC run a seed) gave these band-step errors, mean, rms and worst over the seeds in LSB, with the worst in MHz:
+
+| Carry | tt | ss | ff |
+|---|---|---|---|
+| 15 to 16 | -1.1, 12.2, -24.2 (-15.1 MHz) | -0.9, 9.2, -18.0 (-8.4 MHz) | -1.4, 15.3, -29.9 (-26.9 MHz) |
+| 31 to 32 | -4.4, 15.3, -22.7 (-14.6 MHz) | -4.9, 11.7, -18.1 (-6.6 MHz) | -5.5, 19.0, -28.4 (-25.5 MHz) |
+| 47 to 48 | -1.3, 12.4, -24.3 (-15.7 MHz) | -0.9, 9.3, -18.2 (-6.7 MHz) | -1.7, 15.4, -30.2 (-27.2 MHz) |
+
+Seed 23 is the worst at every corner. The 4 GHz bands are now 14, 24 and 9, so the tt ramp crosses the carry from 15 to 16 and the ss ramp the same carry on cooling. With seed 23's errors the ramps lost no lock and started no band search at any corner (11, 19 and 5 band steps in lock), and the largest edge error in lock over the drift runs was 146 ps at tt, 91 ps at ss and 21 ps at ff. The lock flag holds because the loss-of-lock count is held for 32 cycles after a band step. Unary cells for the upper band bits would bring the carry error down to a few LSB and were not built.
