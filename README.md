@@ -38,7 +38,7 @@ It is a pre-layout design on predictive models. The analog blocks are hand-writt
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists with estimated wire loads, no layout) or, for the flow rows and the logic's power, from the routed logic, at the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, -40 °C). The DCO changed in the margins work (supply pushing), so the table mixes three sources, each named here. The `model`, `div` and `phases` figures come from one whole `signoff run signoff/sairo.toml` by `.ci/run` in a fresh clone of main at 4b84348 with an empty HOME on this machine on 2026-12-22. That run was not green: its `dco` bench ran out of its 20-minute time-out at every corner, and the `phases` bench at ff judged every latched start as not oscillating, because the run ended before the new bias servo had settled (`doc/notes/phases-bias-settle.md`). With the latched runs at 5 ns in place of 2.5 ns, `signoff sim signoff/sairo.toml phases --corner ff` met the row on the same design (marked †). The rows marked * come from `signoff sim signoff/sairo.toml dco --corner <corner>` on the same ring, DAC and bias netlists (branch of the supply fix, schematic), and the power row from `signoff sim signoff/sairo.toml power --corner tt` on the merged branches. The `loop` rows below are still those of the whole run at 2679258, before the supply fix, since the loop bench of the run at 4b84348 had not ended when this was written. Figures of the `model` bench come from the Python loop model with that corner's own block and noise measurements, and the jitter is an estimate from simulated impulse sensitivity and device noise, with the reference floor assumed at -150 dBc/Hz.
+Every figure below is from the schematic (transistor netlists with estimated wire loads, no layout) or, for the flow rows and the logic's power, from the routed logic, at the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, -40 °C). The DCO changed in the margins work (supply pushing), so the table mixes three sources, each named here. The `model`, `div` and `phases` figures come from one whole `signoff run signoff/sairo.toml` by `.ci/run` in a fresh clone of main at 4b84348 with an empty HOME on this machine on 2026-12-22. That run was not green: its `dco` bench ran out of its 20-minute time-out at every corner, and the `phases` bench at ff judged every latched start as not oscillating, because the run ended before the new bias servo had settled (`doc/notes/phases-bias-settle.md`). With the latched runs at 5 ns in place of 2.5 ns, `signoff sim signoff/sairo.toml phases --corner ff` met the row on the same design (marked †). The rows marked * come from `signoff sim signoff/sairo.toml dco --corner <corner>` on the same ring, DAC and bias netlists (branch of the supply fix, schematic), and the power row from `signoff sim signoff/sairo.toml power --corner tt` on the merged branches. The `loop` rows come from the same whole run at 4b84348, where every loop row was met at every corner, but the 48-cycle lock run took 38.7 to 42.2 CPU minutes a corner, over the 30 minutes aimed at (20.0 to 20.8 before the supply fix). Figures of the `model` bench come from the Python loop model with that corner's own block and noise measurements, and the jitter is an estimate from simulated impulse sensitivity and device noise, with the reference floor assumed at -150 dBc/Hz.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -79,23 +79,23 @@ Every figure below is from the schematic (transistor netlists with estimated wir
 | Losses of lock in the temperature ramps, and band searches | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model |
 | Losses of lock after a 5 % supply step either way | 0 | 0 | 0 | 0 | model |
 | Largest edge error in lock during the drift runs (ps) |  | 146 | 91 | 21 | model |
-| Lock error over the last 20 cycles, less the BBPD offset (ps) | at most 10 | 2.16 | 1.85 | 2.71 | loop |
-| Raw edge difference over the same cycles (ps) |  | 3.61 | 3.24 | 4.02 | loop |
-| Least-squares slope over the same cycles (ps a cycle) |  | -0.007 | 0.030 | -0.015 | loop |
-| Start error of the loop run (ps) | at least 30 | 35.4 | 35.1 | 35.3 | loop |
-| Move of the first cycle (ps) |  | 1.51 | 1.76 | 1.92 | loop |
-| Reference spur at 4.0 GHz, over the judged cycles (dBc) | at most -35 | -61.1 | -69.3 | -86.3 | loop |
+| Lock error over the last 20 cycles, less the BBPD offset (ps) | at most 10 | 2.91 | 2.33 | 3.81 | loop |
+| Raw edge difference over the same cycles (ps) |  | 4.37 | 4.03 | 4.58 | loop |
+| Least-squares slope over the same cycles (ps a cycle) |  | 0.036 | 0.019 | 0.003 | loop |
+| Start error of the loop run (ps) | at least 30 | 35.4 | 34.5 | 36.4 | loop |
+| Move of the first cycle (ps) |  | 2.08 | 2.11 | 2.70 | loop |
+| Reference spur at 4.0 GHz, over the judged cycles (dBc) | at most -35 | -66.3 | -68.0 | -63.7 | loop |
 | BBPD offset with the counter driving it (ps) |  | 1.46 | 1.70 | 1.31 | loop |
 | Reference edge to `bbq` (ps) |  | 56.5 | 76.5 | 43.3 | loop |
-| Integral word at the first edge, and the trimmed code | | 189, 183 | 195, 189 | 167, 161 | loop |
-| Integral word at the last edge |  | 182 | 187 | 160 | loop |
-| Cycle where the gear ended, of 48 |  | 22 | 23 | 20 | loop |
-| `kp` (from `kpen`) and `ki` at the end | | 63, 64 | 63, 64 | 63, 64 | loop |
-| Behavioural loop against the transistors' first slew (% of the start error) | at most 20 | 7.4 | 7.3 | 2.4 | loop |
-| Loop model against the transistors' first slew (% of the start error) | at most 20 | 8.8 | 8.8 | 3.4 | loop |
-| Cycles compared, and the integral word at the last one (transistors, behavioural, model) |  | 10; 179, 179, 179 | 11; 184, 184, 184 | 10; 157, 157, 157 | loop |
-| Devices in the loop deck |  | 854 | 854 | 854 | loop |
-| CPU of the 48-cycle lock run (min) |  | 20.8 | 20.0 | 20.8 | loop |
+| Integral word at the first edge, and the trimmed code | | 111, 105 | 151, 145 | 117, 111 | loop |
+| Integral word at the last edge |  | 104 | 141 | 111 | loop |
+| Cycle where the gear ended, of 48 |  | 18 | 17 | 17 | loop |
+| `kp` (from `kpen`) and `ki` at the end | | 63, 64 | 64, 64 | 63, 64 | loop |
+| Behavioural loop against the transistors' first slew (% of the start error) | at most 20 | 8.4 | 6.8 | 9.7 | loop |
+| Loop model against the transistors' first slew (% of the start error) | at most 20 | 10.5 | 8.9 | 11.3 | loop |
+| Cycles compared, and the integral word at the last one (transistors, behavioural, model) |  | 9; 102, 102, 102 | 10; 141, 141, 141 | 8; 109, 109, 109 | loop |
+| Devices in the loop deck |  | 855 | 855 | 855 | loop |
+| CPU of the 48-cycle lock run (min) |  | 40.6 | 38.7 | 42.2 | loop |
 
 | Logic through the OpenROAD flow | Limit | Figure |
 |---|---|---|
@@ -108,9 +108,9 @@ Every figure below is from the schematic (transistor netlists with estimated wir
 | Cells without fill and tap, and their area |  | 4131, 525 µm² |
 | Power at the typical Liberty corner (mW) |  | 0.50 |
 
-The whole transistor loop locks at every corner in one run a corner. The run starts with the divider 36 ps early and the DCO 6 LSB fast of the trimmed code, so the divider slews back over about ten cycles with the gear's whole P bank and its one-LSB integral steps both acting. The gear ends after 20 to 23 cycles and hands over to `kp` = 64, after which the edge difference stays within 4.1 ps of the reference edge with no measurable slope over the last 20 cycles. The ff run, which used to stop with a time step too small, runs through since flat vertices on the reference hold the step at the detector's clock edge and the sampling edges are kept off the solver's step lattice (`doc/notes/loop-ff-timestep.md`). Every lane buffer drives a lane sampler's clock: lane 0, where the spur is measured, a whole `sairo_sa`, and lanes 1 to 7 the sampler's clock-input devices (`tb/lane_clock.sp`). The deck is the plain ngspice file `tb/loop.sp` (`doc/notes/loop-deck.md`). In one ff run with the earlier 2-fin phase buffers `bb` fell into a 1, 1, 0, 0 limit cycle that the gear's closing rule did not catch, so the gear now also closes on a steady period-4 cycle (`doc/notes/gear-period-four.md`).
+The whole transistor loop locks at every corner in one run a corner. The run starts with the divider 36 ps early and the DCO 6 LSB fast of the trimmed code, so the divider slews back over about ten cycles with the gear's whole P bank and its one-LSB integral steps both acting. The gear ends after 17 or 18 cycles and hands over to `kp` = 64, after which the edge difference stays within 4.6 ps of the reference edge with no measurable slope over the last 20 cycles. The ff run, which used to stop with a time step too small, runs through since flat vertices on the reference hold the step at the detector's clock edge and the sampling edges are kept off the solver's step lattice (`doc/notes/loop-ff-timestep.md`). Every lane buffer drives a lane sampler's clock: lane 0, where the spur is measured, a whole `sairo_sa`, and lanes 1 to 7 the sampler's clock-input devices (`tb/lane_clock.sp`). The deck is the plain ngspice file `tb/loop.sp` (`doc/notes/loop-deck.md`). In one ff run with the earlier 2-fin phase buffers `bb` fell into a 1, 1, 0, 0 limit cycle that the gear's closing rule did not catch, so the gear now also closes on a steady period-4 cycle (`doc/notes/gear-period-four.md`).
 
-The behavioural loop and the model are judged on the same lock run, from its first cycle to the cycle before its first change of `bb` (cycles 0 to 10 at tt and ss, 0 to 9 at ff). Both take their start frequency from the two trims by one estimate, start from the run's straps and its measured first edge difference, and read nothing else of the run. The largest difference in the edge error stays within 2.4 to 8.8 % of the start error, and both loops end the window on the transistors' integral word. In the tests, the model with its integral sign reversed, or with the gear's integral step doubled, misses the 20 % limit on the recorded lock traces (`doc/notes/loop-step-agreement.md`). Past the first change of `bb` the decisions sit within 2 ps of the detector's threshold, where two noiseless loops need not decide alike, so those cycles are not compared.
+The behavioural loop and the model are judged on the same lock run, from its first cycle to the cycle before its first change of `bb` (cycles 0 to 8 at tt, 0 to 9 at ss and 0 to 7 at ff in the run at 4b84348). Both take their start frequency from the two trims by one estimate, start from the run's straps and its measured first edge difference, and read nothing else of the run. The largest difference in the edge error stays within 6.8 to 11.3 % of the start error, and both loops end the window on the transistors' integral word. In the tests, the model with its integral sign reversed, or with the gear's integral step doubled, misses the 20 % limit on the recorded lock traces (`doc/notes/loop-step-agreement.md`). Past the first change of `bb` the decisions sit within 2 ps of the detector's threshold, where two noiseless loops need not decide alike, so those cycles are not compared.
 
 In the model, PICO's `kp` settles where the lag-1 product of `bb` is 4/64, which bounds the loop gain rather than a code: `kp` 12, 17 and 8 at tt, ss and ff for a bandwidth of 22.7, 23.1 and 19.1 MHz (`doc/notes/pico-lag1-target.md`). The PICO rows are judged on the worst of five named seed pairs, and PICO's jitter sits 4.6, 4.8 and 5.5 % above the least of the gain grid, so ff is over the 5 % aimed at but inside the specification's 10 %. The lag-2 product is set by `kp` and has no zero below 16 `kp` with this noise, and the integral path's cycle of latency turns its slope the wrong way, so the `ki` limit went from 16 to 8 `kp` (`doc/notes/pico-lag2.md`). Lock from reset, through bias start, band and integral search, divider release and pull-in, takes at most 2.20 µs.
 
