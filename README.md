@@ -38,7 +38,7 @@ It is a pre-layout design on predictive models. The analog blocks are hand-writt
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists with estimated wire loads, no layout) or, for the flow rows and the logic's power, from the routed logic, at the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, -40 °C). The DCO changed in the margins work (supply pushing), so the table mixes three sources, each named here. The `model`, `div` and `phases` figures come from one whole `signoff run signoff/sairo.toml` by `.ci/run` in a fresh clone of main at 4b84348 with an empty HOME on this machine on 2026-12-22. That run was not green: its `dco` bench ran out of its 20-minute time-out at every corner, and the `phases` bench at ff judged every latched start as not oscillating, because the run ended before the new bias servo had settled (`doc/notes/phases-bias-settle.md`). With the latched runs at 5 ns in place of 2.5 ns, `signoff sim signoff/sairo.toml phases --corner ff` met the row on the same design (marked †). The rows marked * come from `signoff sim signoff/sairo.toml dco --corner <corner>` on the same ring, DAC and bias netlists (branch of the supply fix, schematic), and the power row from `signoff sim signoff/sairo.toml power --corner tt` on the merged branches. The `loop` rows come from the same whole run at 4b84348, where every loop row was met at every corner, but the 48-cycle lock run took 38.7 to 42.2 CPU minutes a corner, over the 30 minutes aimed at (20.0 to 20.8 before the supply fix). Figures of the `model` bench come from the Python loop model with that corner's own block and noise measurements, and the jitter is an estimate from simulated impulse sensitivity and device noise, with the reference floor assumed at -150 dBc/Hz.
+Every figure below is from the schematic (transistor netlists with estimated wire loads, no layout) or, for the flow rows and the logic's power, from the routed logic, at the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, -40 °C). The DCO changed in the margins work (supply pushing), so the table mixes three sources, each named here. The `model`, `div` and `phases` figures come from one whole `signoff run signoff/sairo.toml` by `.ci/run` in a fresh clone of main at 4b84348 with an empty HOME on this machine on 2026-12-22. That run was not green: its `dco` bench ran out of its 20-minute time-out at every corner, the `power` bench out of its 30 minutes while its flow ran, and the `phases` bench at ff judged every latched start as not oscillating, because the run ended before the new bias servo had settled (`doc/notes/phases-bias-settle.md`). With the latched runs at 5 ns in place of 2.5 ns, `signoff sim signoff/sairo.toml phases --corner ff` met the row on the same design (marked †). The rows marked * come from `signoff sim signoff/sairo.toml dco --corner <corner>` on the same ring, DAC and bias netlists (branch of the supply fix, schematic), and the power row from `signoff sim signoff/sairo.toml power --corner tt` on the merged branches. The `loop` rows come from the same whole run at 4b84348, where every loop row was met at every corner, but the 48-cycle lock run took 38.7 to 42.2 CPU minutes a corner, over the 30 minutes aimed at (20.0 to 20.8 before the supply fix). Figures of the `model` bench come from the Python loop model with that corner's own block and noise measurements, and the jitter is an estimate from simulated impulse sensitivity and device noise, with the reference floor assumed at -150 dBc/Hz.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -130,7 +130,7 @@ The logic goes through the kit's stock OpenROAD flow for ASAP7 by one script (`f
 
 The logic's own benches have no corner. The `logic` bench (Verilator, the logic closed around a behavioural analog, plus the core's and the sequencer's self-checks) made 484 checks with 0 failures, and the `reset` bench (Icarus) found 0 unknown outputs, in the same sign-off run. Each of the six planted logic faults, the divider fault (24 miscounts at every corner), the P-gating fault (`bbq` and `bbqb` swapped in the ring, which took the model's jitter at ss to 29.1 ns) and the flow with its derate dropped (0 %) failed its row in the same run (faults 9 of 9). `make test` also replays a recorded Verilator run of the logic, about 101,000 reference edges, into the model's port of the logic and finds every output code equal.
 
-The whole `.ci/run` at 4b84348 took longer than the 60 minutes aimed at and was not green (above). The model bench, with its five seed pairs on three workers and its far-temperature and mismatch runs, took 31 to 32 minutes of wall time a corner in that run against about 9 before, and the three model benches and the others together kept about 20 processes on the 8 cores, so the `dco` bench, started first with them, ran out at 20 minutes and the loop bench started 19 minutes after the run. Every bench's time-out is now at least three times its wall time in that run (`signoff/sairo.toml`). Bringing the whole run back near 40 minutes, with the loop bench started first and the benches' own runs within the 8 cores, is the next item of work (`doc/notes/simulator-cost.md`).
+The whole `.ci/run` at 4b84348 was not green (above): 26 of the 31 rows were met and the other five gave no value, and its rows alone took 86.6 minutes, far over the 60 minutes aimed at. The model bench, with its five seed pairs on three workers and its far-temperature and mismatch runs, took 31 to 32 minutes of wall time a corner in that run against about 9 before, and the three model benches and the others together kept about 20 processes on the 8 cores, so the `dco` bench, started first with them, ran out at 20 minutes and the loop bench started 19 minutes after the run. Every bench's time-out is now at least three times its wall time in that run (`signoff/sairo.toml`). Bringing the whole run back near 40 minutes, with the loop bench started first and the benches' own runs within the 8 cores, is the next item of work (`doc/notes/simulator-cost.md`).
 
 The phase buffers, the lane loads and the mismatch are in the `phases` bench: the ring, the nine buffers and a whole lane sampler clocked by each lane buffer at the 4.0 GHz codes, over ten fixed seeds of threshold mismatch on every device (`delvtrand` with sigma 10 mV over the root of the fin count), each seed with a cold start from `vr` at zero and a start from the latched state. The buffer's comparator devices went from 2 to 8 fins for it: the 2-fin buffer gave 2.44 to 2.67 ps of worst spacing error (`doc/notes/phase-spacing.md`). The `power` bench gives each analog block its own supply branch and adds the routed logic's power from the flow (`doc/notes/power.md`). The decks of the loop, dco, phases, power, divider, detector, bias and block benches are plain ngspice files under `tb/` that take the run's values from an include written into the run folder, while the noise budget's `.noise` decks, the behavioural loop's decks and the bias operating-point deck of the loop bench are still written line by line from Tcl.
 
