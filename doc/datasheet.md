@@ -4,6 +4,8 @@ SAIRO is an eight-phase ring-DCO bang-bang digital PLL for ASAP7 FinFETs at 0.7 
 
 It is a pre-layout design on predictive models. The analog blocks exist as transistor schematics with estimated wire loads, the logic as synthesisable SystemVerilog that has been taken through the kit's OpenROAD flow, and every figure below says which of the two, or the loop model, it comes from.
 
+The electrical figures below are those of the whole run at 2679258, before the margins work changed the ring's node loads, the DAC and its bias, and PICO's `kp` rule. The figures of the present design are in the README's results (whole run at 4b84348, which was not green), and the table will be generated again from the next green whole run.
+
 ## Block diagram
 
 ```
