@@ -130,7 +130,7 @@ The logic goes through the kit's stock OpenROAD flow for ASAP7 by one script (`f
 
 The logic's own benches have no corner. The `logic` bench (Verilator, the logic closed around a behavioural analog, plus the core's and the sequencer's self-checks) made 484 checks with 0 failures, and the `reset` bench (Icarus) found 0 unknown outputs, in the same sign-off run. Each of the six planted logic faults, the divider fault (24 miscounts at every corner), the P-gating fault (`bbq` and `bbqb` swapped in the ring, which took the model's jitter at ss to 29.1 ns) and the flow with its derate dropped (0 %) failed its row in the same run (faults 9 of 9). `make test` also replays a recorded Verilator run of the logic, about 101,000 reference edges, into the model's port of the logic and finds every output code equal.
 
-The whole `.ci/run` at 4b84348 was not green (above): 26 of the 31 rows were met and the other five gave no value, and its rows alone took 86.6 minutes, far over the 60 minutes aimed at. The model bench, with its five seed pairs on three workers and its far-temperature and mismatch runs, took 31 to 32 minutes of wall time a corner in that run against about 9 before, and the three model benches and the others together kept about 20 processes on the 8 cores, so the `dco` bench, started first with them, ran out at 20 minutes and the loop bench started 19 minutes after the run. Every bench's time-out is now at least three times its wall time in that run (`signoff/sairo.toml`). Bringing the whole run back near 40 minutes, with the loop bench started first and the benches' own runs within the 8 cores, is the next item of work (`doc/notes/simulator-cost.md`).
+The whole `.ci/run` at 4b84348 was not green (above): 26 of the 31 rows were met and the other five gave no value, its rows took 86.6 minutes and its faults 17.6 (9 of 9 caught), and it ended SIGNOFF FAIL after 107.5 minutes of wall time and 556 minutes of CPU, far over the 60 minutes aimed at. The model bench, with its five seed pairs on three workers and its far-temperature and mismatch runs, took 31 to 32 minutes of wall time a corner in that run against about 9 before, and the three model benches and the others together kept about 20 processes on the 8 cores, so the `dco` bench, started first with them, ran out at 20 minutes and the loop bench started 19 minutes after the run. Every bench's time-out is now at least three times its wall time in that run (`signoff/sairo.toml`). Bringing the whole run back near 40 minutes, with the loop bench started first and the benches' own runs within the 8 cores, is the next item of work (`doc/notes/simulator-cost.md`).
 
 The phase buffers, the lane loads and the mismatch are in the `phases` bench: the ring, the nine buffers and a whole lane sampler clocked by each lane buffer at the 4.0 GHz codes, over ten fixed seeds of threshold mismatch on every device (`delvtrand` with sigma 10 mV over the root of the fin count), each seed with a cold start from `vr` at zero and a start from the latched state. The buffer's comparator devices went from 2 to 8 fins for it: the 2-fin buffer gave 2.44 to 2.67 ps of worst spacing error (`doc/notes/phase-spacing.md`). The `power` bench gives each analog block its own supply branch and adds the routed logic's power from the flow (`doc/notes/power.md`). The decks of the loop, dco, phases, power, divider, detector, bias and block benches are plain ngspice files under `tb/` that take the run's values from an include written into the run folder, while the noise budget's `.noise` decks, the behavioural loop's decks and the bias operating-point deck of the loop bench are still written line by line from Tcl.
 

@@ -109,4 +109,4 @@ The margins work added to the model bench the five PICO seed pairs (three worker
 | loop, whole bench | 65.2, not recorded | 62.9, not recorded | 66.6, not recorded |
 | of it: 48-cycle lock run, CPU | 40.6 | 38.7 | 42.2 |
 
-The model bench's figures before these changes were 8.0 to 8.8 minutes of wall time. Up to about 20 processes shared the 8 cores in the first half hour (load average 22 to 24), the `dco` bench ran out of its 20-minute time-out at every corner, and the loop bench, though first in the configuration, started 19 minutes after the sign-off run. Every bench's `minutes` was then set to at least three times its wall time in this run (loop 180, model 100, dco 60, phases 50, power 90, div 25, logic 15). The rows of the run took 86.6 minutes (5194 s), and 26 of the 31 were met, the other five (the three range rows, the power row and the phase spacing at ff) giving no value. The lock run took 38.7 to 42.2 CPU minutes a corner against 20.0 to 20.8 before the supply fix, over the 30 minutes aimed at, and the time step that the new bias servo and loads ask for has not been traced yet. The wall time of the whole run and of its faults was not recorded here, because the run had not ended when this was written.
+The model bench's figures before these changes were 8.0 to 8.8 minutes of wall time. Up to about 20 processes shared the 8 cores in the first half hour (load average 22 to 24), the `dco` bench ran out of its 20-minute time-out at every corner, and the loop bench, though first in the configuration, started 19 minutes after the sign-off run. Every bench's `minutes` was then set to at least three times its wall time in this run (loop 180, model 100, dco 60, phases 50, power 90, div 25, logic 15). The rows of the run took 86.6 minutes (5194 s), and 26 of the 31 were met, the other five (the three range rows, the power row and the phase spacing at ff) giving no value. The lock run took 38.7 to 42.2 CPU minutes a corner against 20.0 to 20.8 before the supply fix, over the 30 minutes aimed at, and the time step that the new bias servo and loads ask for has not been traced yet. The whole `.ci/run` took 107.5 minutes of wall time and 556 minutes of CPU (unit tests about 3, rows 86.6, faults 17.6 with 9 of 9 caught), against 44.3 and 224 at 2679258.
