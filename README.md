@@ -161,7 +161,7 @@ make        # builds the logic library and runs the whole transistor loop at typ
 make test   # builds everything, runs the unit tests and the whole sign-off run
 ```
 
-`make` runs the `loop` bench at tt through `signoff sim`: the block measurements (up to four ngspice at once), the two integral trims side by side, then the 48-cycle lock run with the behavioural loop started beside it, and last the comparisons with the behavioural loop and the model. It took 29 minutes in the whole sign-off run and 24 minutes alone. `signoff sim` prints its table only when it ends, and while it runs the bench's figures grow in `build/signoff/sairo.sim.loop/spec/loop/tt/command.log`. `make` was run in a fresh clone of main at 570487c with an empty HOME: it printed the loop's figures (schematic, lock error 2.155 ps, spur -61.08 dBc, behavioural agreement 7.36 %, model 8.80 %, the same as the whole run), met every loop row at tt and ended with exit 0 after 24 minutes.
+`make` runs the `loop` bench at tt through `signoff sim`: the block measurements (up to four ngspice at once), the two integral trims side by side, then the 48-cycle lock run with the behavioural loop started beside it, and last the comparisons with the behavioural loop and the model. It took 29 minutes in the whole sign-off run and 24 minutes alone. `signoff sim` prints its table only when it ends, and while it runs the bench's figures grow in `build/signoff/sairo.sim.loop/spec/loop/tt/command.log`. `make` has not been run again since the margins work, whose lock run takes about 40 CPU minutes a corner, so the time below is the earlier design's. It was run in a fresh clone of main at 570487c with an empty HOME: it printed the loop's figures (schematic, lock error 2.155 ps, spur -61.08 dBc, behavioural agreement 7.36 %, model 8.80 %, the same as the whole run), met every loop row at tt and ended with exit 0 after 24 minutes.
 
 `make beh` runs the behavioural loop (Verilog-A oscillator, XSPICE divider and detector, the real logic), `make divlow` the divider's 3.0 GHz and ripple-counter bench at every corner, `make crossings` the crossing runs, `make wire-loads` the sweep with doubled wire loads, and `make plots` redraws the PNGs in `doc/plots/` from the last runs.
 
