@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] lib spice.tcl]
 namespace eval crossings {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable benches {bias bbpd dco phases div divlow}
-    variable corners {ss_cold ff_hot_low ss_passives_low ff_passives_high}
+    variable corners {ss_cold ff_hot_low ss_passives_low ff_passives_high ss_cold_passives_low}
     variable limits {signoff/sairo.limits.toml signoff/sairo.toml}
     variable records build/crossings
     variable runs build/signoff

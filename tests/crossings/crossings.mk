@@ -5,7 +5,7 @@
 # phases benches start four or five ngspice at once, so keep make at -j 1 while one is due.
 CROSS_CONFIG  := tb/crossings.toml
 CROSS_BENCHES := bias bbpd dco phases div divlow
-CROSS_CORNERS := ss_cold ff_hot_low ss_passives_low ff_passives_high
+CROSS_CORNERS := ss_cold ff_hot_low ss_passives_low ff_passives_high ss_cold_passives_low
 CROSS_RUNS    := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),build/crossings/$(b)-$(c).rc))
 
 .PHONY: crossings crossings-table crossings-test $(foreach b,$(CROSS_BENCHES),crossings-$(b))
