@@ -1,12 +1,12 @@
 .subckt sairo_bias vdd vss en vbp
 
 * ENABLE
-Npe1 en_b en vdd vdd pmos_slvt l=20n nfin=4 ; input buffer, drives the 16-fin Nnoff
-Nne1 en_b en vss vss nmos_slvt l=20n nfin=4 ; input buffer, drives the 16-fin Nnoff
+Npe1 en_b en vdd vdd pmos_slvt l=20n nfin=4 ; input buffer, drives Nnoff and the true enable
+Nne1 en_b en vss vss nmos_slvt l=20n nfin=4 ; input buffer, drives Nnoff and the true enable
 Npe2 en_t en_b vdd vdd pmos_slvt l=20n nfin=1 ; true enable for the start-up and the pull-up
 Nne2 en_t en_b vss vss nmos_slvt l=20n nfin=1 ; true enable for the start-up and the pull-up
 Npoff vbp en_t vdd vdd pmos_lvt l=20n nfin=2 ; holds every DAC cell off while disabled
-Nnoff follow en_b vss vss nmos_slvt l=20n nfin=16 ; cuts the follower while disabled, and must outpull the 512-fin copy or the bias stays on
+Nnoff follow en_b vss vss nmos_slvt l=20n nfin=64 ; cuts the follower while disabled, and must outpull the copy at ss, -40 C and passives 15 % low or the bias stays on
 
 * REFERENCE
 * The current is the gate-source voltage of Nref over the resistors, and it is set in Npset, a
@@ -27,12 +27,15 @@ Rref res vss {95*rscale} ; 0.30 V over 95 ohm gives 3.1 mA, 0.41 uA for each fin
 Cfollow follow vss {2p*cscale} ; dominant pole of the loop, which oscillated at 9 to 13 GHz without it
 
 * START-UP
-* The inverter trips near 0.15 V, far under the 0.30 V on res, so it only pulls vbp down while no
-* current flows.
+* The inverter trips near 0.15 V, far under the 0.30 V on res, so it only acts while no current
+* flows. It pulls vbp down and lifts follow towards its working level, because the copy alone
+* charged Cfollow from the kicked current in up to 8 ns at ss and -40 C.
 Npst kick res vdd vdd pmos_rvt l=40n nfin=1 ; weak pull-up puts the trip point low
 Nnst kick res vss vss nmos_slvt l=20n nfin=2 ; strong pull-down puts the trip point low
 Nkick vbp kick start vss nmos_rvt l=20n nfin=32 ; pulls vbp and its 2 pF down within a few ns, rvt keeps its leakage out of the bias when off
 Nstart start en_t vss vss nmos_slvt l=20n nfin=16 ; no start-up while disabled
+Nlift lift kick vdd vss nmos_slvt l=20n nfin=64 ; source follower, lifts follow to about a threshold under vdd within a nanosecond
+Nlift_en follow en_t lift vss nmos_lvt l=20n nfin=64 ; no lift while disabled, lvt keeps its leakage off follow
 
 * WIRING
 Cw0 en_b vss {cwire}
@@ -42,4 +45,5 @@ Cw3 follow vss {cwire}
 Cw4 res vss {cwire}
 Cw5 kick vss {cwire}
 Cw6 start vss {cwire}
+Cw7 lift vss {cwire}
 .ends sairo_bias

@@ -7,7 +7,7 @@
 * their current follows the bias replica closely as vdd moves.
 
 * BASE
-Nbase vr vbp vdd vdd pmos_slvt l=40n nfin=3600 ; band 0 at integral zero under 3.0 GHz at every corner
+Nbase vr vbp vdd vdd pmos_slvt l=40n nfin=3000 ; band 0 at integral zero under 2.8 GHz at every crossing of process, supply, temperature and passives
 
 * BANDS
 * Band cells switch their gate between vdd and vbp. They only move during band search, so the

@@ -38,8 +38,11 @@ xdco vdd_dco 0 vbp band5 band4 band3 band2 band1 band0
 * A cold start begins with the bias disabled and every node of the ring at zero, and an
 * alternating start latched (ph_k = ph_k+4) with vr preset. Both starts skip the operating
 * point (uic), which failed in the latched state at ss, 0.665 V and -40 C, so every node
-* outside the list starts at zero.
-.if (start == 2)
+* outside the list starts at zero. A preset start is a normal one without the operating point,
+* for codes whose operating point fails, and drive.inc then starts the bias at its own point.
+.if (start == 3)
+.ic v(xdco.vr)={vr} v(ph0)={vr} v(ph5)={vr} v(ph6)={vr} v(ph7)={vr} v(ph1)=0 v(ph2)=0 v(ph3)=0 v(ph4)=0
+.elseif (start == 2)
 .ic v(vbp)={vdd} v(xbias.follow)=0 v(xbias.res)=0
 .ic v(xdco.vr)=0 v(ph0)=0 v(ph1)=0 v(ph2)=0 v(ph3)=0 v(ph4)=0 v(ph5)=0 v(ph6)=0 v(ph7)=0
 .elseif (start == 1)

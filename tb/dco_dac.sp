@@ -30,6 +30,15 @@ dc Vvr 0.2 0.7 0.01
 set wr_singlescale
 set wr_vecnames
 wrdata dac.dat i(Vbase) i(Vband) i(Vinteg)
+* The bias point, which no vr moves, as a starting guess for the operating point of the DCO runs
+let vbp0 = v(vbp)[0]
+let follow0 = v(xbias.follow)[0]
+let res0 = v(xbias.res)[0]
+let set0 = v(xbias.set)[0]
+echo bias_vbp = $&vbp0
+echo bias_follow = $&follow0
+echo bias_res = $&res0
+echo bias_set = $&set0
 echo tran_end = 1
 .endc
 .end

@@ -263,6 +263,48 @@ test deck-drive {kpen 64 then 1, bbq rising, enable late} -body {
     list [llength $lines] [lindex $lines 0] [lindex $lines 6] [lindex $lines 8] [lindex $lines 9]
 } -result {10 {Vk6 src_k6 0 pwl(0 0.7 1e-9 0.7 1.02e-9 0.0)} {Vk0 src_k0 0 pwl(0 0.0 1e-9 0.0 1.02e-9 0.7)} {Vqb src_qb 0 pwl(0 0.7 1e-9 0.7 1.02e-9 0.0)} {Ven src_en 0 pwl(0 0.0 1e-9 0.0 1.02e-9 0.7)}}
 
+proc drive_lines {settings} {
+    set dir [file join $::scratch deck]
+    file mkdir $dir
+    dco::deck $dir $settings
+    set fh [open [file join $dir drive.inc]]
+    set lines [split [string trim [read $fh]] \n]
+    close $fh
+    return [lsearch -all -inline -regexp $lines {^\.(nodeset|ic) }]
+}
+
+test deck-bias-point {a normal run guesses the bias point, a preset run starts from it, a cold run neither} -setup {
+    set kept $dco::presets
+    set dco::presets [dict create bias {vbp 0.43 follow 0.30 res 0.335 set 0.445}]
+} -body {
+    list [drive_lines {band 24 tstop 1e-9}] [drive_lines {band 24 tstop 1e-9 start preset}] \
+        [drive_lines {band 24 tstop 1e-8 start cold}]
+} -cleanup {
+    set dco::presets $kept
+} -result {{{.nodeset v(vbp)=0.43 v(xbias.follow)=0.30 v(xbias.res)=0.335 v(xbias.set)=0.445}} {{.ic v(vbp)=0.43 v(xbias.follow)=0.30 v(xbias.res)=0.335 v(xbias.set)=0.445}} {}}
+
+test deck-preset-without-bias {a preset start without the bias point fails} -setup {
+    set kept $dco::presets
+    set dco::presets {}
+} -body {
+    dco::deck [file join $scratch deck] {tstop 1e-9 start preset}
+} -cleanup {
+    set dco::presets $kept
+} -returnCodes error -result {dco deck: a preset start needs the bias point of dco::characterize}
+
+test op-failed {an operating point that failed is told from a step that stopped mid-run} -body {
+    set dir [file join $scratch logs]
+    file mkdir $dir
+    set fh [open [file join $dir op.log] w]
+    puts $fh "Error: Transient op failed, timestep too small\ndoAnalyses: TRAN:  Timestep too small; initial timepoint"
+    close $fh
+    set fh [open [file join $dir step.log] w]
+    puts $fh "doAnalyses: TRAN:  Timestep too small; time = 1.45e-08, timestep = 3.1e-24"
+    close $fh
+    list [dco::op_failed [file join $dir op.log]] [dco::op_failed [file join $dir step.log]] \
+        [dco::op_failed [file join $dir missing.log]] [dco::step_stop [file join $dir step.log]]
+} -result {1 0 0 1}
+
 test deck-loads {unknown loads fail} -body {
     dco::deck [file join $scratch deck] {tstop 1e-9 loads cap}
 } -returnCodes error -result {dco deck: unknown loads 'cap'}

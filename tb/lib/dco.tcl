@@ -51,8 +51,9 @@ proc dco::pwl {events vdd {invert 0}} {
 # DECK
 # tb/dco.sp runs from a folder of its own, where setup.inc carries the run's values and
 # drive.inc the sources of kpen, bbq and the bias enable. Settings (dict): band, integ, vr
-# (preset, V), tstop, tsave, step, start (normal, alternating or cold), loads (sampler or loop),
-# kpen and bbq (events {time value ...}) and enable (events of the bias enable). Returns the deck.
+# (preset, V), tstop, tsave, step, start (normal, alternating, cold or preset), loads (sampler or
+# loop), kpen and bbq (events {time value ...}) and enable (events of the bias enable). A preset
+# start needs the bias point of dco::characterize. Returns the deck.
 proc dco::deck {dir settings} {
     variable root
     variable step
@@ -61,7 +62,7 @@ proc dco::deck {dir settings} {
         tsave 0 step $step band 0 integ 0 vr 0.45 loads $dco::loads] $settings]
     if {![dict exists $s tstop]} { error "dco deck: no tstop" }
     dco::code_bits [dict get $s band] [dict get $s integ]
-    set starts {normal 0 alternating 1 cold 2}
+    set starts {normal 0 alternating 1 cold 2 preset 3}
     if {![dict exists $starts [dict get $s start]]} { error "dco deck: unknown start '[dict get $s start]'" }
     set whole [dict create sampler 1 loop 0]
     if {![dict exists $whole [dict get $s loads]]} { error "dco deck: unknown loads '[dict get $s loads]'" }
@@ -75,6 +76,25 @@ proc dco::deck {dir settings} {
     lappend lines "Vq src_q 0 [dco::pwl [dict get $s bbq] $vdd]"
     lappend lines "Vqb src_qb 0 [dco::pwl [dict get $s bbq] $vdd 1]"
     lappend lines "Ven src_en 0 [dco::pwl [dict get $s enable] $vdd]"
+
+    # A run from the operating point starts its search at the bias point of the DAC table, without
+    # which the operating point failed for some codes at ss, -40 C and passives 15 % low. A preset
+    # start begins there.
+    variable presets
+    if {[dict get $s start] in {normal preset}} {
+        set point {}
+        if {[dict exists $presets bias]} {
+            foreach {node net} {vbp v(vbp) follow v(xbias.follow) res v(xbias.res) set v(xbias.set)} {
+                lappend point "$net=[dict get $presets bias $node]"
+            }
+        }
+        if {[dict get $s start] eq "normal" && [llength $point]} {
+            lappend lines ".nodeset [join $point { }]"
+        } elseif {[dict get $s start] eq "preset"} {
+            if {![llength $point]} { error "dco deck: a preset start needs the bias point of dco::characterize" }
+            lappend lines ".ic [join $point { }]"
+        }
+    }
     set fh [open [file join $dir drive.inc] w]
     puts $fh [join $lines \n]
     close $fh
@@ -86,8 +106,9 @@ proc dco::deck {dir settings} {
 }
 
 # Runs tb/dco.sp with settings in the folder dco/name and returns its table, with the DCO supply
-# current as idco. A run that stops on its time step is run once more at retry_step. The stop
-# is reported in words of our own, because signoff reads ngspice's message as a failed bench.
+# current as idco. A normal run whose operating point fails is run once more as a preset start,
+# and a run that stops on its time step once more at retry_step. The stop is reported in words
+# of our own, because signoff reads ngspice's message as a failed bench.
 proc dco::simulate {name settings} {
     variable retry_step
     set tstop [dict get $settings tstop]
@@ -95,6 +116,17 @@ proc dco::simulate {name settings} {
     set deck [dco::deck $dir $settings]
     if {[catch {spice::run $dir $deck $tstop} text options]} {
         set log [file join $dir dco.log]
+        set start [expr {[dict exists $settings start] ? [dict get $settings start] : "normal"}]
+        if {$start eq "normal" && [dco::op_failed $log]} {
+            dco::count $log
+            puts stderr "dco run $name: no operating point, running it again from the bias point with the ring preset"
+            dict set settings start preset
+            set dir [spice::workdir dco/${name}_preset]
+            set deck [dco::deck $dir $settings]
+            set text [spice::run $dir $deck $tstop]
+            dco::count [file join $dir dco.log]
+            return [dco::result $dir $text $settings]
+        }
         if {![dco::step_stop $log]} { return -options $options $text }
         dco::count $log
         set first [expr {[dict exists $settings step] ? [dict get $settings step] : $dco::step}]
@@ -110,12 +142,26 @@ proc dco::simulate {name settings} {
         }
     }
     dco::count [file join $dir dco.log]
+    return [dco::result $dir $text $settings]
+}
+
+# The table of a finished run in dir, with idco and, for an alternating start, split
+proc dco::result {dir text settings} {
     set table [spice::read_table [file join $dir dco.dat]]
     dict set table idco [spice::value $text idco_avg]
     if {[dict exists $settings start] && [dict get $settings start] eq "alternating"} {
         dict set table split [dco::latched_split $text]
     }
     return $table
+}
+
+# 1 when a log shows that the operating point of a transient failed
+proc dco::op_failed {log} {
+    if {![file readable $log]} { return 0 }
+    set fh [open $log]
+    set text [read $fh]
+    close $fh
+    return [regexp {Transient op failed} $text]
 }
 
 # Largest difference of a latched pair (ph_k, ph_k+4) over the first 20 ps, from the deck's
@@ -328,11 +374,13 @@ proc dco::characterize {} {
     # DAC currents of the base, of all bands and of the full integral code, against vr
     set dir [spice::workdir dco_presets/dac]
     spice::setup $dir {}
-    spice::run $dir [file join $root tb dco_dac.sp] 1
+    set text [spice::run $dir [file join $root tb dco_dac.sp] 1]
     set dac [spice::read_table [file join $dir dac.dat]]
     set dac_v [dict get $dac v-sweep]
+    set bias {}
+    foreach node {vbp follow res set} { dict set bias $node [spice::value $text bias_$node] }
     set presets [dict create ring_v $ring_v ring_i $ring_i ring_f $ring_f dac_v $dac_v \
-        base [dict get $dac i(Vbase)] band [dict get $dac i(Vband)] integ [dict get $dac i(Vinteg)]]
+        base [dict get $dac i(Vbase)] band [dict get $dac i(Vband)] integ [dict get $dac i(Vinteg)] bias $bias]
     return $presets
 }
 
