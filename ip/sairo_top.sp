@@ -4,7 +4,7 @@
 + ith14 ith13 ith12 ith11 ith10 ith9 ith8 ith7 ith6 ith5 ith4 ith3 ith2 ith1 ith0
 + ibin3 ibin2 ibin1 ibin0
 + m3 m2 m1 m0 sw fc_en fc_clr div_rst
-+ bb cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0
++ bb divclk cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0
 + lane0 lane1 lane2 lane3 lane4 lane5 lane6 lane7
 
 * BIAS AND DCO
@@ -27,4 +27,9 @@ xlane7 vdd vss ph7 ph3 lane7 sairo_phbuf
 * DIVIDER AND DETECTOR
 xdiv vdd vss ph0 ph4 m3 m2 m1 m0 sw fc_en fc_clr div_rst div divb cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 sairo_div
 xbbpd vdd vss ref div divb bbq bbqb bb sairo_bbpd
+
+* LOGIC CLOCK
+* The logic's missing-reference detector and its lock gate run on the divider output.
+Xdivclk vdd vss div divclk sairo_drv
+Cw0 divclk vss {cwire}
 .ends sairo_top

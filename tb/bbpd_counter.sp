@@ -48,8 +48,11 @@ Xgate_ref vdd 0 ref gate_ref sairo_drv
 Cgate_ref gate_ref 0 {cwire}
 Xgate_bb vdd 0 bb gate_bb sairo_drv
 Cgate_bb gate_bb 0 {cwire}
-Xgate_div vdd 0 div gate_div sairo_drv
-Cgate_div gate_div 0 {cwire}
+
+* DIVIDER CLOCK DRIVER
+* as sairo_top places it on div
+Xdivclk vdd 0 div divclk sairo_drv
+Cdivclk divclk 0 {cwire}
 
 * COUNTER
 * M = 8 from a 2 GHz clock through a kit-device driver gives div and divb every 4 ns.
@@ -60,7 +63,7 @@ Xcnt vdd 0 ck vdd 0 0 0 0 0 mc div divb sairo_counter
 
 * The TSPC stages have floating nodes, so the run starts from zero as at power-up.
 * DRIVERS START WITH THEIR INPUTS LOW
-.ic v(xref.mid)={vdd} v(xgate_ref.mid)={vdd} v(xgate_bb.mid)={vdd} v(xgate_div.mid)={vdd} v(xck.mid)={vdd}
+.ic v(xref.mid)={vdd} v(xgate_ref.mid)={vdd} v(xgate_bb.mid)={vdd} v(xdivclk.mid)={vdd} v(xck.mid)={vdd}
 
 .csparam tstop={tstop}
 .csparam tmax={tmax}

@@ -50,8 +50,11 @@ Xgate_ref vdd 0 ref gate_ref sairo_drv
 Cgate_ref gate_ref 0 {cwire}
 Xgate_bb vdd 0 bb gate_bb sairo_drv
 Cgate_bb gate_bb 0 {cwire}
-Xgate_div vdd 0 div gate_div sairo_drv
-Cgate_div gate_div 0 {cwire}
+
+* DIVIDER CLOCK DRIVER
+* as sairo_top places it on div
+Xdivclk vdd 0 div divclk sairo_drv
+Cdivclk divclk 0 {cwire}
 
 * DIVIDER
 * Complementary 50 % square waves whose rising edges start at div0 to div3
@@ -72,7 +75,7 @@ Cdivb divb 0 {cwire}
 Cbb bb 0 0.5f
 
 * DRIVERS START WITH THEIR INPUTS LOW
-.ic v(xref.mid)={vdd} v(xgate_ref.mid)={vdd} v(xgate_bb.mid)={vdd} v(xgate_div.mid)={vdd}
+.ic v(xref.mid)={vdd} v(xgate_ref.mid)={vdd} v(xgate_bb.mid)={vdd} v(xdivclk.mid)={vdd}
 
 .csparam tstop={tstop}
 .csparam tmax={tmax}

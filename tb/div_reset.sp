@@ -64,9 +64,11 @@ Cq q 0 {cwire}
 Cqb qb 0 {cwire}
 
 * LOADS
-* sampler inputs of the BBPD
+* sampler inputs of the BBPD, and the divider clock driver of sairo_top
 Cdiv div 0 0.3f
 Cdivb divb 0 0.3f
+Xdivclk vdd 0 div divclk sairo_drv
+Cdivclk divclk 0 {cwire}
 
 * The floating nodes of the TSPC stages defeat the operating point, so the run starts from
 * zero node voltages as at power-up.

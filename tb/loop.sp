@@ -25,7 +25,7 @@ Xtop vdd 0 ref bias_en
 + ith14 ith13 ith12 ith11 ith10 ith9 ith8 ith7 ith6 ith5 ith4 ith3 ith2 ith1 ith0
 + ibin3 ibin2 ibin1 ibin0
 + m3 m2 m1 m0 sw fc_en fc_clr div_rst
-+ bb cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0
++ bb divclk cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0
 + lane0 lane1 lane2 lane3 lane4 lane5 lane6 lane7 sairo_top
 
 * LANE SAMPLERS
@@ -53,13 +53,12 @@ Clane6 lane6 0 {cwire}
 Clane7 lane7 0 {cwire}
 
 * LOGIC INPUT GATES
-* The logic sees the reference, bb and the divider as a logic input loads them. sairo_top has
-* no div port, so the gate on the divider output takes the inner net.
+* The logic sees the reference, bb and the divider clock as a logic input loads them.
 Xgate_ref vdd 0 ref gate_ref sairo_drv
 Cgate_ref gate_ref 0 {cwire}
 Xgate_bb vdd 0 bb gate_bb sairo_drv
 Cgate_bb gate_bb 0 {cwire}
-Xgate_div vdd 0 xtop.div gate_div sairo_drv
+Xgate_div vdd 0 divclk gate_div sairo_drv
 Cgate_div gate_div 0 {cwire}
 
 * STRAPS
@@ -274,6 +273,7 @@ Coword7 oword7 0 1f
 + v(xtop.ph0)={vr} v(xtop.ph5)={vr} v(xtop.ph6)={vr} v(xtop.ph7)={vr}
 + v(xtop.ph1)=0 v(xtop.ph2)=0 v(xtop.ph3)=0 v(xtop.ph4)=0
 + v(xref.mid)={vdd} v(xgate_ref.mid)={vdd} v(xgate_bb.mid)={vdd} v(xgate_div.mid)={vdd}
++ v(xtop.xdivclk.mid)={vdd}
 + v(xdrv_kpen0.mid)={vdd} v(xdrv_kpen1.mid)={vdd} v(xdrv_kpen2.mid)={vdd} v(xdrv_kpen3.mid)={vdd}
 + v(xdrv_kpen4.mid)={vdd} v(xdrv_kpen5.mid)={vdd} v(xdrv_kpen6.mid)={vdd} v(xdrv_band0.mid)={vdd}
 + v(xdrv_band1.mid)={vdd} v(xdrv_band2.mid)={vdd} v(xdrv_band3.mid)={vdd} v(xdrv_band4.mid)={vdd}

@@ -89,9 +89,13 @@ Ccnt2 cnt2 0 {cwire}
 Ccnt1 cnt1 0 {cwire}
 Ccnt0 cnt0 0 {cwire}
 
+* DIVIDER CLOCK DRIVER
+Xdivclk vdd_div 0 div divclk sairo_drv
+Cdivclk divclk 0 {cwire}
+
 * LOGIC INPUT GATES
 Xgate_bb vdd_drivers 0 bb gate_bb sairo_drv
-Xgate_div vdd_drivers 0 div gate_div sairo_drv
+Xgate_div vdd_drivers 0 divclk gate_div sairo_drv
 Cgate_bb gate_bb 0 {cwire}
 Cgate_div gate_div 0 {cwire}
 
@@ -118,7 +122,7 @@ xsa7 vdd_lane_samplers 0 lane7 dn dp outp7 outn7 sairo_sa
 * within 0.5 ns. Every driver starts in the state of its low input.
 .ic v(xdco.vr)={vr} v(vbp)={vbp}
 + v(ph0)={vr} v(ph5)={vr} v(ph6)={vr} v(ph7)={vr} v(ph1)=0 v(ph2)=0 v(ph3)=0 v(ph4)=0
-+ v(xref.mid)={vdd} v(xgate_bb.mid)={vdd} v(xgate_div.mid)={vdd}
++ v(xref.mid)={vdd} v(xgate_bb.mid)={vdd} v(xgate_div.mid)={vdd} v(xdivclk.mid)={vdd}
 
 .save i(vdd) i(vbias) i(vdco) i(vlane_buffers) i(vdiv) i(vbbpd) i(vlane_samplers) i(vdrivers)
 .save v(lane0) v(xdco.vr) v(ref) v(div) v(bbq) v(bb)

@@ -157,8 +157,21 @@ test deck-gates {the reference, bb and div reach the logic through input gates} 
     set text [deck_text]
     set analog [vector $text Ain 0]
     list [lrange $analog 0 2] [lindex $analog 51] [lindex $analog 52] [llength $analog] \
-        [regexp {\nXgate_div vdd 0 xtop.div gate_div sairo_drv\n} $text]
+        [regexp {\nXgate_div vdd 0 divclk gate_div sairo_drv\n} $text]
 } -result {{gate_ref rstn gate_bb} gate_div sskip 53 1}
+
+test deck-logic-inputs {every logic input comes from a pin of sairo_top or a bench source, never from inside the top} -body {
+    set text [deck_text]
+    set pins [loop::ports [file join $root ip sairo_top.sp] sairo_top]
+    set unsourced {}
+    foreach net [vector $text Ain 0] {
+        set source $net
+        regexp "\nXgate_\\w+ vdd 0 (\\S+) $net sairo_drv\n" $text -> source
+        if {$source in $pins || [regexp {^(rstn|s(band|integ|kp|ki|mode|n)\d|sskip)$} $source]} continue
+        lappend unsourced $net:$source
+    }
+    set unsourced
+} -result {}
 
 test deck-logic-order {d_cosim takes both vectors MSB first, the bridges LSB first} -body {
     set text [deck_text]
