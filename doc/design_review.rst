@@ -5,7 +5,7 @@ The plan went through two reviews that read it against the specification and wor
 cases by hand. The first found R1 to R11, and the plan carried their fixes before any block was
 drawn. The second found C1 to C5 while the first blocks were being drawn. A third read the
 first whole loop and the plan changed after it, and found F1 to F14 and P1 to P5. A fourth
-read the second landing and found S1 to S8. The tables keep the
+read the second landing and found S1 to S8, and later runs found T1 to T3. The tables keep the
 failing case, its severity, the fix, and the run that covers it now or the part still to come
 that will.
 
@@ -417,3 +417,31 @@ margins work is not closed until a whole run is.
        corner's own runs (125 °C for tt), and the ramps interpolate the tuning, the P unit and
        the band steps between the two ends.
      - ``model`` bench, drift rows met at every corner, with the added CPU in the cost note.
+
+Later runs
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - ss, -40 °C, passives 15 % low: band 0 at 3.05 GHz.
+     - high
+     - Base 3000 fins; faster bias start and firm disable.
+     - Crossing ``ss_cold_passives_low``, ``dco`` bench.
+   * - T2
+     - ``sairo_top`` had no pin for the logic's ``divclk``.
+     - high
+     - ``divclk`` pin through a driver.
+     - ``deck-logic-inputs``, ``loop`` bench.
+   * - T3
+     - Bandwidth and PICO figures hold only for the assumed reference floor.
+     - low
+     - Datasheet states the -150 dBc/Hz floor as a condition.
+     - Datasheet and README.

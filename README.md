@@ -33,7 +33,7 @@ It is a pre-layout design on predictive models. The analog blocks are hand-writt
 | `sairo_div` | `ip/sairo_div.sp` | Divider buffer, prescaler, counter and ripple counter, N = 2M + sw |
 | `sairo_drv` | `ip/sairo_drv.sp` | Two-inverter driver that stands for a logic output or input cell between the logic and the analog pins |
 | `sairo_bias` | `ip/sairo_bias.sp` | Replica-biased current reference with start-up |
-| `sairo_top` | `ip/sairo_top.sp` | The analog blocks wired together; the logic joins in the loop deck |
+| `sairo_top` | `ip/sairo_top.sp` | The analog blocks wired together, with the divider clock `divclk` driven out for the logic; the logic joins in the loop deck |
 | logic | `rtl/` | Loop filter with the acquisition gear, PICO, MASH 1-1, start-up sequencer with band and integral search, lock and loss-of-lock detection, missing-reference detector, register block, co-simulation wrapper |
 
 ## Results
@@ -113,6 +113,8 @@ The whole transistor loop locks at every corner in one run a corner. The run sta
 The behavioural loop and the model are judged on the same lock run, from its first cycle to the cycle before its first change of `bb` (cycles 0 to 8 at tt, 0 to 9 at ss and 0 to 7 at ff in the run at 4b84348). Both take their start frequency from the two trims by one estimate, start from the run's straps and its measured first edge difference, and read nothing else of the run. The largest difference in the edge error stays within 6.8 to 11.3 % of the start error, and both loops end the window on the transistors' integral word. In the tests, the model with its integral sign reversed, or with the gear's integral step doubled, misses the 20 % limit on the recorded lock traces (`doc/notes/loop-step-agreement.md`). Past the first change of `bb` the decisions sit within 2 ps of the detector's threshold, where two noiseless loops need not decide alike, so those cycles are not compared.
 
 In the model, PICO's `kp` settles where the lag-1 product of `bb` is 4/64, which bounds the loop gain rather than a code: `kp` 12, 17 and 8 at tt, ss and ff for a bandwidth of 22.7, 23.1 and 19.1 MHz (`doc/notes/pico-lag1-target.md`). The PICO rows are judged on the worst of five named seed pairs, and PICO's jitter sits 4.6, 4.8 and 5.5 % above the least of the gain grid, so ff is over the 5 % aimed at but inside the specification's 10 %. The lag-2 product is set by `kp` and has no zero below 16 `kp` with this noise, and the integral path's cycle of latency turns its slope the wrong way, so the `ki` limit went from 16 to 8 `kp` (`doc/notes/pico-lag2.md`). Lock from reset, through bias start, band and integral search, divider release and pull-in, takes at most 2.20 µs.
+
+The bandwidth and peaking figures hold for a reference with a white phase-noise floor of -150 dBc/Hz, the floor that the jitter estimate assumes. PICO sets `kp` from the autocorrelation of `bb`, to which the reference's noise contributes a large part, so with a cleaner reference PICO settles at a wider loop and the bandwidth can exceed the specification's 25 MHz.
 
 The DCO's supply pushing came down from -490, +232 and -789 MHz/V to -63, +48 and -48 MHz/V at tt, ss and ff, under the 70, 60 and 80 MHz/V that the logic holds through a 5 % step, and `drift_supply` is met at every corner. The ring's node loads are MOS capacitors from the phase node to `vss`, and the bias sets the DAC current in a replica of the DAC cells whose drain sits near the 4 GHz `vr`, with the cells at a third of their old current density (four recorded attempts, `doc/notes/dco-supply-pushing.md`). It cost bias power (4.9 mW of the 8.3 mW total at tt) and noise: the jitter at ss went from 0.70 to 0.84 ps, still far inside 5 ps. tt keeps the least margin (2.2 MHz for the 5 % step against about 2.5 MHz held), and a regulated ring supply, a block of its own, would remove the balance that the replica's resistor strikes between tt and ss.
 

@@ -53,6 +53,9 @@ The straps stand for fuses and are constant while the PLL runs. The register map
 | Division ratio N | 12 | | 16 | |
 | Output frequency | 3.0 | | 4.0 | GHz |
 | Load on each lane output | | one lane sampler's clock input | | |
+| Reference white phase-noise floor | | -150 | | dBc/Hz |
+
+The jitter, bandwidth, peaking and PICO figures hold for a reference at this white phase-noise floor.
 
 The corners of the tables are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, -40 °C), each with the kit's process corner of that name, resistors and capacitors at their nominal, +15 % and -15 % values, 0.15 fF of wire load on every local net, and threshold mismatch of 10 mV sigma for a one-fin device where a bench draws it.
 
@@ -99,6 +102,8 @@ Figures from the whole CI run at 2679258 (.ci/run in a clean clone of main on 20
 | Losses of lock after a 5 percent supply step either way in lock (model) | at most 0 |  | 2.0 | 2.0 | 2.0 | missed on the schematic |
 
 <!-- end of the generated table -->
+
+The bandwidth and peaking rows hold for the reference floor of the operating conditions. PICO sets `kp` from the autocorrelation of `bb`, and the reference's own noise is a large part of the noise at the detector's input, so with a cleaner reference PICO settles at a wider loop and the bandwidth can exceed the specification's 25 MHz.
 
 The logic bench, the reset test and the flow have no process corner, and their figures stand in the tt column. The power is the analog blocks on the schematic (7.08 mW) and the routed logic at the typical Liberty corner (0.50 mW). The Status column is the sign-off command's own verdict on each row.
 

@@ -1,6 +1,6 @@
 # The loop deck
 
-The whole loop on transistors is one plain ngspice deck, `tb/loop.sp`. It holds `sairo_top` with the logic in `d_cosim`, a `sairo_drv` on each of the 41 IP pins that the logic drives, one on the reference, input gates on the reference, `bb` and the divider, and the lane samplers. The loop bench (`tb/loop.tcl`) runs it for both trims and the lock run, and only chooses the values, starts ngspice and measures.
+The whole loop on transistors is one plain ngspice deck, `tb/loop.sp`. It holds `sairo_top` with the logic in `d_cosim`, a `sairo_drv` on each of the 41 IP pins that the logic drives, one on the reference, input gates on the reference, `bb` and the divider clock pin `divclk`, and the lane samplers. The loop bench (`tb/loop.tcl`) runs it for both trims and the lock run, and only chooses the values, starts ngspice and measures.
 
 ## Run files
 
