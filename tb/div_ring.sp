@@ -111,6 +111,9 @@ Cq q 0 {cwire}
 Cqb qb 0 {cwire}
 
 * PRESET
+* The operating point's search starts at the bias point, without which it failed at ss, -40 C
+* and passives 15 % low.
+.nodeset v(vbp)={bias_vbp} v(xbias.follow)={bias_follow} v(xbias.res)={bias_res} v(xbias.set)={bias_set}
 .ic v(xdco.vr)={vr0} v(ph0)={vr0} v(ph5)={vr0} v(ph6)={vr0} v(ph7)={vr0} v(ph1)=0 v(ph2)=0 v(ph3)=0 v(ph4)=0
 
 .csparam tstart={tstart}

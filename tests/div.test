@@ -470,11 +470,14 @@ test setup-5 {fcount deck reads exactly what the writer gives} -body {
 test setup-6 {ring deck reads exactly what the writer gives} -body {
     rename dco::predict dco::predict_kept
     proc dco::predict {band integ} { return {0.45 4.0e9} }
+    set kept $dco::presets
+    set dco::presets [dict create bias {vbp 0.43 follow 0.30 res 0.335 set 0.445}]
     try {
         spice::setup $setup_dir [div::ring_params 32 116]
     } finally {
         rename dco::predict {}
         rename dco::predict_kept dco::predict
+        set dco::presets $kept
     }
     set params [setup_params]
     list [expr {[deck_reads div_ring.sp] eq [lsort [dict keys $params]]}] \

@@ -177,17 +177,20 @@ proc div::ring_codes {f_hz} {
     return [dict create band [lindex $bottom 0] integ 0 reach bottom]
 }
 
-# Parameters of the ring deck for a code, with the preset of the ring supply
+# Parameters of the ring deck for a code, with the preset of the ring supply and the bias point
+# of the DAC table, where the operating point's search starts
 proc div::ring_params {band integ} {
     variable ring_settle
     variable ring_window
     variable ring_step
+    if {![dict exists $dco::presets bias]} { error "div: the ring deck needs the bias point of dco::characterize" }
     set params {}
     set names {b5 b4 b3 b2 b1 b0 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 u3 u2 u1 u0}
     foreach name $names bit [dco::code_bits $band $integ] { lappend params $name $bit }
     set vr0 [lindex [dco::predict $band $integ] 0]
     set tstop [expr {$ring_settle + $ring_window}]
     lappend params vr0 $vr0 tstart [expr {$ring_settle - 0.1e-9}] tstop $tstop tmax $ring_step
+    foreach node {vbp follow res set} { lappend params bias_$node [dict get $dco::presets bias $node] }
     return $params
 }
 
