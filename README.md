@@ -138,7 +138,7 @@ The phase buffers, the lane loads and the mismatch are in the `phases` bench: th
 
 Benches with no row, which a whole sign-off run leaves out, were run by `signoff sim` at each corner (schematic). `divrst` released the divider at eight phases over one DCO period at 4.0 GHz: the first divider edge came 4.065 ns (tt), 4.070 ns (ss) and 4.031 ns (ff) after the release at N = 16, spread over 219 ps, and N input cycles after it, within one. `divlow` (`make divlow`) found no miscount at 3.0 GHz for N = 12 to 16 and no ripple-counter error at any corner (`doc/notes/div-low.md`). `bbpd` and `bias` repeat the detector's offset and hysteresis runs and the bias's settling run of the notes.
 
-`make crossings` runs each block's shortest bench once, outside CI, at four crossings of the specification's ranges (`tb/crossings.toml`): slow and cold (ss, 0.665 V, -40 °C), fast and hot at low supply (ff, 0.665 V, 125 °C), and passives against transistors (ss devices with passives 15 % low, ff devices with passives 15 % high). Every row was met, and the three benches that first stopped there (the detector's ramp search at slow and cold, the DCO's latched start at slow and cold, the ripple-counter check at fast and hot) were mended and run again (`doc/notes/crossings.md`, table in `doc/crossings.csv`).
+`make crossings` runs each block's shortest bench once, outside CI, at five crossings of the specification's ranges (`tb/crossings.toml`): slow and cold (ss, 0.665 V, -40 °C), fast and hot at low supply (ff, 0.665 V, 125 °C), passives against transistors (ss devices with passives 15 % low, ff devices with passives 15 % high), and slow and cold with passives 15 % low, which draws the most bias current and sets the bottom of the range. In the runs at 2945fdd (schematic) every row was met at every crossing: the lowest band is 1.976 to 2.748 GHz, the highest 5.414 to 6.463 GHz, the least overlap 115.5 %, the worst phase spacing 2.534 ps (`ff_passives_high`) and the divider made no miscount (`doc/notes/crossings.md`, table in `doc/crossings.csv`). DC tables of the DCO over all 36 combinations of the three process corners, both supply ends, -40, 25 and 125 °C and both passive ends put band 0 at integral zero at most at 2.762 GHz and band 63 at least at 5.058 GHz (`doc/notes/dco-range-low-passives.md`).
 
 `make wire-loads` runs every bench with a row again at tt, ss and ff with the estimated wire load on every local net at its nominal 0.15 fF and doubled, as a stand-in for layout, in one `signoff sim` outside CI (50 minutes on 6 slots). In that sweep (schematic, at e71a4df, before the supply fix and PICO's lag-1 target) every row kept a margin at twice the load except `drift_supply`, which missed at both. The least margin was PICO against the gain grid at ss, 9.40 % at 1x and 9.99 % at 2x against 10 %, and the detector and divider nets move the most (`doc/wire_loads.md`).
 
