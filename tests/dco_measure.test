@@ -386,6 +386,23 @@ test retry-twice {a retry that stops as well fails} -body {
     fake_simulate retry_twice always
 } -returnCodes error -match glob -result {dco run retry_twice: the retry ended early as well*}
 
+test retry-op {a run without an operating point is run again from the bias point, with a notice of our own} -setup {
+    set kept $dco::presets
+    set dco::presets [dict create bias {vbp 0.43 follow 0.30 res 0.335 set 0.445}]
+} -body {
+    set runs $dco::runs
+    set table [fake_simulate retry_op op {band 24 integ 157 tstop 1e-9 step 1.5e-12}]
+    set dir [file join $scratch dco retry_op_preset]
+    set fh [open [file join $dir drive.inc]]
+    set drive [read $fh]
+    close $fh
+    list [dict get $table idco] [expr {$dco::runs - $runs}] [regexp -nocase {op failed|timestep} $caught::text] \
+        [string match "dco run retry_op: no operating point, running it again from the bias point*" $caught::text] \
+        [dict get [params $dir] start] [regexp {\n\.ic v\(vbp\)=0.43 } "\n$drive"]
+} -cleanup {
+    set dco::presets $kept
+} -result {9.5e-03 2 0 1 3 1}
+
 file delete -force $scratch
 
 cleanupTests
