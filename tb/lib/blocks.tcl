@@ -378,6 +378,15 @@ proc blocks::deck {dir settings} {
     lappend lines "Vbbq src_bbq 0 [dco::pwl $bbq $vdd]"
     lappend lines "Vbbqb src_bbqb 0 [dco::pwl $bbq $vdd 1]"
     lappend lines "Vistep src_istep 0 [dco::pwl $events $vdd]"
+    # The operating point starts its search at the bias point of the DAC table, without which it
+    # failed at ss at the far temperature.
+    if {[dict exists $dco::presets bias]} {
+        set point {}
+        foreach {node net} {vbp v(vbp) follow v(xbias.follow) res v(xbias.res) set v(xbias.set)} {
+            lappend point "$net=[dict get $dco::presets bias $node]"
+        }
+        lappend lines ".nodeset [join $point { }]"
+    }
     set fh [open [file join $dir drive.inc] w]
     puts $fh [join $lines \n]
     close $fh

@@ -180,30 +180,13 @@ proc loop::index_at {times t} {
 }
 
 # PRESETS
-# Settled bias voltage from an operating point of sairo_bias alone
+# Settled bias voltage, from the bias point of the DCO's DAC table (dco::characterize). An
+# operating point of sairo_bias alone failed at ff once the start-up lift was added.
 proc loop::bias_vbp {} {
+    if {![dict exists $dco::presets bias vbp]} { error "loop: no bias point, run dco::characterize first" }
+    set vbp [dict get $dco::presets bias vbp]
     set vdd [spice::env VDD]
-    set dir [spice::workdir bias]
-    set fh [open [file join $dir bias.sp] w]
-    puts $fh "bias operating point"
-    puts $fh ".include [spice::header]"
-    puts $fh ".include [spice::netlist]"
-    puts $fh "Vdd vdd 0 $vdd"
-    puts $fh "Ven en 0 $vdd"
-    puts $fh "Xbias vdd 0 en vbp sairo_bias"
-    puts $fh ".control"
-    puts $fh "op"
-    puts $fh "print v(vbp)"
-    puts $fh "let tend = 0"
-    puts $fh "echo tran_end = 0"
-    puts $fh ".endc"
-    puts $fh ".end"
-    close $fh
-    set log [spice::run $dir [file join $dir bias.sp] 0]
-    if {![regexp {v\(vbp\)\s*=\s*([-+0-9.eE]+)} $log -> vbp]} {
-        error "loop: the bias operating point gave no vbp"
-    }
-    if {$vbp <= 0 || $vbp >= $vdd} { error "loop: vbp of $vbp V is outside the supply" }
+    if {![string is double -strict $vbp] || $vbp <= 0 || $vbp >= $vdd} { error "loop: vbp of $vbp V is outside the supply" }
     return $vbp
 }
 

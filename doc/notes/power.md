@@ -30,7 +30,7 @@ The reference is a 250 MHz source through a `sairo_drv`, with flat vertices afte
 
 ## Start and window
 
-The operating point does not converge with `sairo_div` in the deck: gmin stepping, source stepping and the transient operating point all failed at tt, with the divider in reset as well, and with `rshunt` at 1e9 or 1e12 ohm. The same deck without the divider converged. The run therefore starts from presets with `uic`, as the loop and divider decks do: `vr` and half of the ring's phases at the settled `vr` of the DCO bench's run at the same codes, `vbp` from the bias's own operating point (`loop::bias_vbp`), and each driver in the state of its low input.
+The operating point does not converge with `sairo_div` in the deck: gmin stepping, source stepping and the transient operating point all failed at tt, with the divider in reset as well, and with `rshunt` at 1e9 or 1e12 ohm. The same deck without the divider converged. The run therefore starts from presets with `uic`, as the loop and divider decks do: `vr` and half of the ring's phases at the settled `vr` of the DCO bench's run at the same codes, `vbp` from the bias point of the DCO bench's DAC table (`loop::bias_vbp`), and each driver in the state of its low input.
 
 In a 6 ns trial of the deck at tt, with the earlier 2-fin buffer, the bias current reached its final value within 0.5 ns, `vr` was within 0.1 mV of its final value by 2.5 ns, and the ring's period was within 0.3 ps (0.1 %) of its final value by 2.2 ns and within 0.1 ps by 3 ns. The window therefore runs from 3 ns to 11 ns. The first reference rise is at 1 ns, so the window holds two whole reference cycles, and the divider and the detector's sampler switch exactly twice in it. A 19 ns run of the same deck at tt with the 2-fin buffer, outside the bench, gave a total of 6.7822, 6.7823 and 6.7821 mW over 3 to 11, 7 to 15 and 11 to 19 ns, and 6.7822 mW over 3 to 19 ns, so two cycles are enough. The bench prints the frequency of lane 0 in the window (`f_ghz`) and the change of the mean `vr` from the first cycle to the second (`vr_drift_mv`).
 
