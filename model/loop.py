@@ -568,10 +568,14 @@ class Acquisition:
                 self.phase = -first * mean / divide
                 start = self.phase
                 self.held = False
+                self.phase = start + self.period * mean / divide
             else:
+                # The divider's period this cycle, P moves and ring noise included, so that its
+                # phase and the falls of divclk stay with the edge error
                 move = out.kpen * self.p_unit
-                self.error += divide / mean - self.period + (move if bbq else -move) + noise.ring[cycle]
-            self.phase = start + self.period * mean / divide
+                spent = divide / mean + (move if bbq else -move) + noise.ring[cycle]
+                self.error += spent - self.period
+                self.phase = start + self.period / spent
             falls = math.floor(max(self.phase, 0.0) - 0.5) - math.floor(max(start, 0.0) - 0.5)
         before = self.prescale
         self.prescale = self.prescale + (self.phase - start) * modulus if not out.div_rst else 0.0

@@ -66,6 +66,27 @@ class LockFromReset(unittest.TestCase):
         self.assertIn(windows[0][2], (127, 128, 129))
 
 
+class DividerPhase(unittest.TestCase):
+    def test_falls_stay_with_the_edge_under_a_ramp(self):
+        # A frequency ramp keeps the P path leaning one way in lock. The divider's rising edges
+        # must stay at the reference edge, so its falling edges stay half a period from it; a
+        # phase that left out the P moves walked half a cycle off here.
+        parameters = blocks()
+        noise = loop.read_noise(helpers.STUB_NOISE)
+        cycles = 40000
+        port = logic.Logic({"band": int(parameters["band"]), "integ": int(parameters["integ"]),
+                            "kp": loop.RESET_KP, "ki": loop.RESET_KI, "mode": 0, "n": 16, "skip": 0})
+        acquisition = loop.Acquisition(parameters, port, loop.Noise(noise, parameters["fref_hz"], cycles, 7),
+                                       0.0, drift=lambda cycle: 2000.0 * max(cycle - 1500, 0))
+        worst = 0.0
+        for cycle in range(cycles):
+            acquisition.step()
+            if cycle > 3000 and port.out.lock:
+                worst = max(worst, abs(acquisition.phase - round(acquisition.phase)))
+        self.assertGreater(acquisition.band_steps, 0)
+        self.assertLess(worst, 0.05)
+
+
 class Calibration(unittest.TestCase):
     def test_short_run_is_not_converged(self):
         parameters = blocks()
