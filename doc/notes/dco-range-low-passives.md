@@ -28,6 +28,9 @@ Every scale of the base moved band 0 by about 90 MHz for each 5 %, and band 63 b
   - Disable. With the enable low the DAC kept 5.3 mA at this crossing, with `vbp` at 0.42 V, because the 16-fin `Nnoff` could not outpull the copy. At 64 fins the DAC leaks 0.6 to 0.7 µA at -40 °C and up to 460 µA at 125 °C (the DAC cells' leakage with `vbp` a few mV under `vdd`).
 - The dco bench's runs from the operating point failed to find it for a few codes at slow and cold ("Transient op failed", trouble on `band5`), for example band 9 at integral 0 at `ss_cold`. Every normal run now starts its operating-point search at the bias point of the DAC table (`.nodeset`), and a run whose operating point still fails is run again without it, from that bias point with `vr` and the ring preset.
 
+- With the start-up lift, the operating point of `sairo_bias` alone failed at ff and that of a block run at the far temperature (-40 °C) at ss, in the whole run at 2945fdd. The loop and power benches now take `vbp` from the bias point of the DAC table, whose DC sweep found it at every corner and crossing, and the block runs use that point as `.nodeset`.
+- In the next whole run the loop model lost lock once in the temperature ramp at ff, a fault of the model's divider phase that the moved 4 GHz codes brought out (note "Divider phase in the loop model").
+
 ## Bias attempts
 
 | Attempt | Change | Result (bias bench at tt, ss, ff and the five crossings) |
