@@ -14,3 +14,4 @@ The logic's missing-reference detector runs on `divclk`, the divider output, and
 
 - `tclsh tests/all.tcl -file loop.test`: 87 of 87 after the fix.
 - `make loop` (`signoff sim signoff/sairo.toml loop --corner tt`, schematic, with the base and bias changes of the note "Lowest band above 3.0 GHz at slow, cold and passives low"): every loop row met at tt, lock error 3.62 ps, spur -76.6 dBc, behavioural agreement 12.4 %, model agreement 14.8 %, 861 devices, 45.8 CPU minutes for the lock run.
+- `signoff sim signoff/sairo.toml bbpd --corner tt,ss,ff` (schematic, with the driver on `div`): offset with the counter driving the detector 1.40, 1.31 and 1.35 ps, hysteresis at most 0.20 ps, reference edge to `bbq` 56.5, 76.5 and 43.3 ps. The divider and loop rows at every corner are those of the whole run in the README.
